@@ -1,0 +1,33 @@
+RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
+COSIM := build/cosim/mixlock_cosim.so
+PYTHON ?= python3
+
+.PHONY: all cosim lint test signoff loop ring clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# vlnggen names its output after a .v source, so an .sv build leaves a bare .so;
+# it also exits 0 when verilator fails, which the mv turns into a failure
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 && mv .so mixlock_cosim.so
+
+lint:
+	verilator --lint-only -Wall $(RTL)
+
+test: cosim lint
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/mixlock.toml
+
+loop: cosim
+	signoff sim signoff/mixlock.toml loop --corner tt
+
+ring:
+	signoff sim signoff/mixlock.toml ring --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure import MeasureError, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 50e6
+TREF = 1 / FREF
+
+# settings of signoff's own runs, kept for decks that this bench writes itself
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+SUPPLIES = ["bias", "refbuf", "mixer", "amp", "v2i", "intdump", "comparator",
+            "dac", "ring", "outbuf", "div2", "div456", "dcc"]
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                 "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def bits(value, width):
+    if not 0 <= value < 1 << width:
+        raise MeasureError(f"code {value} does not fit {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def code_sources(corner, prefix, value, width):
+    """Constant digital inputs as supply-level sources, LSB first."""
+    return [f"v{prefix}{index} {prefix}{index} 0 {bit * corner.vdd}"
+            for index, bit in enumerate(bits(value, width))]
+
+
+def top_instance(corner, code_nets=None):
+    """The analog top with ammeters on every block's supply and on the fine current."""
+    band = " ".join(f"band{index}" for index in range(4))
+    dac = " ".join(f"dac{index}" for index in range(10))
+    gain = " ".join(f"gain{index}" for index in range(5))
+    supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
+    lines = [
+        f"vdd vdd 0 {corner.vdd}",
+        *[f"vs_{name} vdd vdd_{name} 0" for name in SUPPLIES],
+        "vs_fine ifine ctl 0",
+        f"xtop ref refo cmp cnt_clk clk_out {band} {dac} {gain} nsel0 nsel1 mute trim_p trim_m"
+        f" ifine ctl {supplies} 0 mixlock",
+        "* spine input of the core clock tree",
+        "cspine clk_out 0 500f",
+        "* counter and logic inputs",
+        "ccnt cnt_clk 0 5f",
+        "ccmp cmp 0 5f",
+        "crefo refo 0 5f",
+    ]
+    return lines
+
+
+def reference_pwl(rising, stop, vdd):
+    """The reference pin's source: 50 % duty, 100 ps edges, behind 50 ohm."""
+    edge = 100e-12
+    points = [(0.0, 0.0)]
+    for time in rising:
+        if time + TREF / 2 + edge >= stop:
+            break
+        if time - edge / 2 <= points[-1][0]:
+            raise MeasureError(f"reference edge at {time * 1e9:.3f} ns overlaps the one before")
+        fall = time + TREF / 2
+        points += [(time - edge / 2, 0.0), (time + edge / 2, vdd),
+                   (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    points.append((stop, 0.0))
+    text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    return [f"vrefpin refpin 0 pwl({text})", "rrefpin refpin ref 50"]
+
+
+def write_deck(corner, name, title, body, control):
+    folder = corner.folder
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    text = "\n".join([
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'circuits' / 'mixlock.spice'}",
+        *body,
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / name).write_text(text)
+    return name
+
+
+def simulate(corner, name, title, body, control, timeout):
+    deck = write_deck(corner, name, title, body, control)
+    return run_deck(deck, corner.folder, timeout)
+
+
+def require(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"figures missing from the run: {', '.join(missing)}")
+    return [figures[name] for name in names]

@@ -1,0 +1,242 @@
+"""Whole transistor loop at one corner, from presets found on the same corner's blocks."""
+
+import csv
+import sys
+import time
+
+import numpy as np
+
+from measure import (MeasureError, crossings, lock_error_ps, phase_errors,
+                     quadrature_offset_ps, read_wrdata, settle_ns, spur_dbc)
+
+from .deck import (ROOT, SUPPLIES, TREF, Corner, code_sources, reference_pwl,
+                   require, simulate, top_instance)
+from .presets import find_presets
+
+NDIV = 24
+NSEL = 2
+START_ERROR = -1e-9
+STEP = 1e-9
+SETTLE_LIMIT = 2.0e-6
+LOCK_CYCLES = 20
+STEP_CYCLES = 30
+SETTLE_BAND = 50e-12
+RESET_RELEASE = 5e-9
+FIRST_EDGE = 20e-9
+CLOSING_EDGE = 12
+PRE_RUN_TIMEOUT = 1800
+LOOP_TIMEOUT = 7200
+COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def logic_lines(corner, presets):
+    """The logic in co-simulation, with bridges of 10 ps or less."""
+    half = corner.vdd / 2
+    constants = (code_sources(corner, "pband", presets.band, 4)
+                 + code_sources(corner, "pdac", presets.dac, 10)
+                 + code_sources(corner, "pgain", presets.gain, 5)
+                 + code_sources(corner, "pnsel", presets.nsel, 2))
+    preset_nets = ([f"pband{index}" for index in reversed(range(4))]
+                   + [f"pdac{index}" for index in reversed(range(10))]
+                   + [f"pgain{index}" for index in reversed(range(5))]
+                   + [f"pnsel{index}" for index in reversed(range(2))])
+    analog_in = ["refo", "rst_n", "cmp", *preset_nets]
+    digital_in = [f"d_{net}" for net in analog_in]
+    code_nets = ([f"band{index}" for index in reversed(range(4))]
+                 + [f"dac{index}" for index in reversed(range(10))]
+                 + [f"gain{index}" for index in reversed(range(5))]
+                 + [f"nsel{index}" for index in reversed(range(2))])
+    analog_out = [*code_nets, "mute", "trim_p", "trim_m", "tracking", "decision"]
+    digital_out = [f"q_{net}" for net in analog_out]
+    return [
+        *constants,
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})",
+        f"alogic_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
+        f".model logic_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] mixlock_logic",
+        f'.model mixlock_logic d_cosim simulation="{COSIM}" delay=10p',
+        f"alogic_out [{' '.join(digital_out)}] [{' '.join(analog_out)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={corner.vdd} t_rise=50p t_fall=50p",
+    ]
+
+
+def reference_edges(first, step_at, stop):
+    edges = []
+    time_now = first
+    while time_now < stop - TREF:
+        edges.append(time_now + (STEP if time_now >= step_at else 0.0))
+        time_now += TREF
+    return edges
+
+
+def loop_run(corner, presets, name, first, step_at, stop, timeout, saves, windows):
+    body = [
+        *top_instance(corner),
+        *reference_pwl(reference_edges(first, step_at, stop), stop, corner.vdd),
+        *logic_lines(corner, presets),
+        ".ic v(xtop.p1)=0",
+    ]
+    dac_code = " + ".join(f"{1 << index}*v(dac{index})" for index in range(10))
+    control = [
+        f"tran 20p {stop:.5e} 0 16p",
+        f"let code = ({dac_code}) / {corner.vdd}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat {' '.join(saves)}",
+    ]
+    if windows:
+        start, end = windows
+        for supply in SUPPLIES:
+            control += [f"meas tran i_{supply} avg i(vs_{supply}) from={start:.5e} to={end:.5e}",
+                        f"let i_{supply}_ua = i_{supply} * 1e6",
+                        f'echo "i_{supply}_ua = $&i_{supply}_ua"']
+        control += [f"meas tran i_fine avg i(vs_fine) from={start:.5e} to={end:.5e}",
+                    "let fine_ua = i_fine * 1e6",
+                    'echo "fine_mean_ua = $&fine_ua"']
+    figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, timeout)
+    wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
+    return figures, wave
+
+
+def edges_of(wave, net, vdd, edge="rise"):
+    key = f"v({net})" if f"v({net})" in wave else net
+    if key not in wave:
+        raise MeasureError(f"waveform {net} not saved")
+    return crossings(wave["time"], wave[key], vdd / 2, edge, hysteresis=0.1 * vdd)
+
+
+def closing_time(wave, vdd):
+    rising = edges_of(wave, "tracking", vdd)
+    if rising.size == 0:
+        raise MeasureError("the logic never entered the track state")
+    return rising[0]
+
+
+def start_error(wave, vdd, closed):
+    """Quadrature error at the reference edge that closed the loop."""
+    ref = edges_of(wave, "refo", vdd)
+    div = edges_of(wave, "xtop.div", vdd)
+    closing = ref[ref <= closed + 1e-9][-1]
+    times, errors = phase_errors(ref, div, TREF, closing - 1e-12, closing + TREF + 1e-12)
+    if times.size == 0:
+        raise MeasureError("no divided edge after the closing edge")
+    return closing, errors[0]
+
+
+def sample_at(wave, key, times):
+    return np.interp(times, wave["time"], wave[key])
+
+
+def main():
+    started = time.monotonic()
+    corner = Corner.from_environment()
+    if not COSIM.is_file():
+        raise MeasureError(f"{COSIM.relative_to(ROOT)} missing: run make cosim")
+
+    presets = find_presets(corner, NDIV, NSEL, log)
+    print(f"preset_band = {presets.band}")
+    print(f"preset_dac = {presets.dac}")
+    print(f"preset_gain = {presets.gain}")
+    print(f"kpd_v_per_rad = {presets.kpd_v_per_rad:.5g}")
+    print(f"trim_rad = {presets.trim_rad:.5g}")
+    print(f"dac_lsb_khz = {presets.dac_slope_hz / 1e3:.5g}")
+    print(f"preset_f_ghz = {presets.f_vco_hz / 1e9:.6g}")
+
+    # phase of the reference: a short run finds the divided edge at the closing edge
+    saves_pre = ["v(refo)", "v(xtop.div)", "v(tracking)"]
+    pre_stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
+    _, wave = loop_run(corner, presets, "phase", FIRST_EDGE, 1.0, pre_stop,
+                       PRE_RUN_TIMEOUT, saves_pre, None)
+    closed = closing_time(wave, corner.vdd)
+    _, error = start_error(wave, corner.vdd, closed)
+    shift = error - START_ERROR
+    if shift > TREF / 2:
+        shift -= TREF
+    first = FIRST_EDGE + shift
+    if first <= RESET_RELEASE + 1e-9:
+        first += TREF
+    log(f"closing edge error {error * 1e12:.1f} ps before the shift, reference moved {shift * 1e9:.3f} ns")
+
+    # the loop run
+    closing_nominal = first + (CLOSING_EDGE - 1) * TREF
+    step_at = closing_nominal + SETTLE_LIMIT + (LOCK_CYCLES + 0.5) * TREF
+    lock_start = step_at - (LOCK_CYCLES + 0.5) * TREF
+    lock_end = step_at - 0.5 * TREF
+    stop = step_at + (STEP_CYCLES + 1) * TREF
+    saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code",
+             "i(vs_fine)"]
+    figures, wave = loop_run(corner, presets, "loop", first, step_at, stop, LOOP_TIMEOUT,
+                             saves, (lock_start, lock_end))
+    vdd = corner.vdd
+
+    closed = closing_time(wave, vdd)
+    closing, initial = start_error(wave, vdd, closed)
+    ref = edges_of(wave, "refo", vdd)
+    div = edges_of(wave, "xtop.div", vdd)
+    out = edges_of(wave, "clk_out", vdd)
+
+    # lock window: the 20 cycles before the step
+    lock = lock_error_ps(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES)
+    offset = quadrature_offset_ps(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES)
+    settle = settle_ns(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES, SETTLE_BAND,
+                       start=closing)
+    window_start = ref[ref >= lock_start][0]
+    window_stop = window_start + LOCK_CYCLES * TREF
+    spur_50 = spur_dbc(out, 50e6, window_start, window_stop)
+    spur_100 = spur_dbc(out, 100e6, window_start, window_stop)
+
+    # integral path over the lock window
+    falling = edges_of(wave, "refo", vdd, "fall")
+    falling = falling[(falling >= window_start) & (falling < window_stop)]
+    decisions = sample_at(wave, "v(cmp)", falling) > vdd / 2
+    if decisions.size != LOCK_CYCLES:
+        raise MeasureError(f"{decisions.size} decisions in the lock window, {LOCK_CYCLES} expected")
+    up_share = 100.0 * decisions.mean()
+    rising = ref[(ref >= window_start) & (ref < window_stop)]
+    codes = np.round(sample_at(wave, "code", rising + TREF / 4))
+    code_pp = codes.max() - codes.min()
+    code_net = codes[-1] - codes[0]
+
+    # step response: the phase error of the 30 cycles after the step
+    step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
+                                           step_at + STEP_CYCLES * TREF)
+    with open(corner.folder / "step_response.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_ns", "error_ps"])
+        for edge, error in zip(step_edges, step_errors):
+            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
+    step_relative = step_errors - offset * 1e-12
+
+    # power over the lock window
+    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in SUPPLIES}
+    power = vdd * sum(currents.values()) * 1e-3
+    fine = require(figures, "fine_mean_ua")[0]
+
+    print(f"start_error_ps = {initial * 1e12:.2f}")
+    print(f"lock_error_ps = {lock:.3f}")
+    print(f"quadrature_offset_ps = {offset:.3f}")
+    print(f"settle_ns = {settle:.2f}")
+    print(f"spur_50_dbc = {spur_50:.2f}")
+    print(f"spur_100_dbc = {spur_100:.2f}")
+    print(f"up_share_pct = {up_share:.1f}")
+    print(f"dac_pp_lsb = {code_pp:.0f}")
+    print(f"dac_net_lsb = {code_net:.0f}")
+    print(f"v2i_mean_ua = {fine:.3f}")
+    print(f"step_peak_ps = {np.max(np.abs(step_relative)) * 1e12:.2f}")
+    print(f"step_last_ps = {step_relative[-1] * 1e12:.2f}")
+    for supply, current in currents.items():
+        print(f"i_{supply}_ua = {current:.2f}")
+    print(f"power_mw = {power:.4f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,41 @@
+.subckt amp inp inn outp outn vbn vbp vdd vss
+* vmid, the output common mode, is one lvt pmos vsg below vdd: 1.02 V (0.98 V slow, 1.11 V fast).
+* outp - outn = +5 (inp - inn) below the 15 MHz feedback pole, and the output rc adds a pole at 25 MHz.
+
+* tail
+* 12 units, 60 uA a side
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* wide lvt keeps the tail in saturation at a 0.8 V input common mode, long for gain
+xm1 on sn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 op sp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* loads
+* gates at the output common mode sensed by rc1 and rc2, so the loads act as diodes for the common
+* mode only and no separate common-mode loop is needed
+xm3 on cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4 op cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrc1 op cm vss sky130_fd_pr__res_high_po_0p35 l=499
+xrc2 on cm vss sky130_fd_pr__res_high_po_0p35 l=499
+cwop op vss 3f
+cwon on vss 3f
+
+* feedback network
+* 40 k in, 240 k back: the ratio of 6 is set above 5 to make up the open-loop gain of about 40
+xri1 inp sn vss sky130_fd_pr__res_high_po_0p35 l=39.3
+xri2 inn sp vss sky130_fd_pr__res_high_po_0p35 l=39.3
+xrf1 on sn vss sky130_fd_pr__res_high_po_0p35 l=239
+xrf2 op sp vss sky130_fd_pr__res_high_po_0p35 l=239
+* 35 fF with the resistor and wiring capacitance sets the 15 MHz pole
+xcf1 on sn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcf2 op sp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* output rc
+* 40 k and 147 fF to vss, 25 MHz with the v2i gates
+xrp1 op outp vss sky130_fd_pr__res_high_po_0p35 l=39.3
+xrp2 on outn vss sky130_fd_pr__res_high_po_0p35 l=39.3
+xcp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+xcp2 outn vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+
+.ends amp

@@ -1,0 +1,60 @@
+* mixlock analog top
+* every block has its own supply pin so that the loop bench can read each block's current;
+* the v2i output (ifine) and the ring control node (ctl) are joined by the level above for the same reason
+
+.subckt mixlock ref refo cmp cnt_clk clk_out
++ band0 band1 band2 band3
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
++ gain0 gain1 gain2 gain3 gain4 nsel0 nsel1 mute trim_p trim_m
++ ifine ctl
++ vdd_bias vdd_refbuf vdd_mixer vdd_amp vdd_v2i vdd_intdump vdd_comparator
++ vdd_dac vdd_ring vdd_outbuf vdd_div2 vdd_div456 vdd_dcc vss
+
+* bias and reference
+xbias vbn vbp vdd_bias vss bias
+xrefbuf ref refo refo_b vdd_refbuf vss refbuf
+
+* detector
+xmixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd_mixer vss mixer
+
+* proportional path
+xamp mixp mixn ampp ampn vbn vbp vdd_amp vss amp
+xv2i ampp ampn gain0 gain1 gain2 gain3 gain4 ifine vbn vbp vdd_v2i vss v2i
+
+* integral path front end
+xintdump mixp mixn refo refo_b vbn intp intn vdd_intdump vss intdump
+xcomparator intp intn refo cmp vdd_comparator vss comparator
+
+* oscillator
+xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ctl vbp vdd_dac vss dac
+xring ctl band0 band1 band2 band3 p1 p2 p3 vbp vdd_ring vss ring
+xoutbuf p1 p2 p3 clk_dcc clk_div vdd_outbuf vss outbuf
+
+* dividers
+xdiv2a clk_div half half_b vdd_div2 vss div2
+xdiv2b half cnt_clk quarter_b vdd_div2 vss div2
+xdiv456 cnt_clk nsel0 nsel1 div div_b vdd_div456 vss div456
+
+* output
+xdcc clk_dcc clk_out vbn vbp vdd_dcc vss dcc
+
+* wire loads, estimated from a 150 um x 100 um floorplan
+cw_refo refo vss 8f
+cw_refo_b refo_b vss 6f
+cw_mixp mixp vss 4f
+cw_mixn mixn vss 4f
+cw_ampp ampp vss 2f
+cw_ampn ampn vss 2f
+cw_ctl ctl vss 4f
+cw_ifine ifine vss 2f
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 10f
+cw_clk_div clk_div vss 3f
+cw_clk_dcc clk_dcc vss 3f
+cw_cnt_clk cnt_clk vss 3f
+cw_div div vss 4f
+cw_div_b div_b vss 4f
+cw_intp intp vss 2f
+cw_intn intn vss 2f
+cw_cmp cmp vss 4f
+.ends mixlock

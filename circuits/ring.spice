@@ -1,0 +1,85 @@
+* tt, stand-in bias, 4 fF tap loads: ctl 0.80 V at mid-code (357 uA into ctl),
+* kf 2.25 MHz/uA near 1.2 GHz (band 3), dac span 0.17 to 0.19 GHz per band
+* mid-code GHz by band 0..15: 1.50 1.39 1.29 1.20 1.12 1.06 1.00 0.94
+*   0.90 0.85 0.81 0.78 0.74 0.72 0.69 0.66
+.subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbp vdd vss
+
+* control mirror
+* base current, 32 vbp units (320 uA), puts mid dac code at mid-band
+xbase ctl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ctl diode, stage nmos mirror 1:1
+xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pmos leg at 1/3, stage pmos 4x its diode, overdriven so the rising edge stays starved
+xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* band buffers, true polarity at the switch gates
+xbp0 bb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn0 bb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp0 bg0 bb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn0 bg0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp1 bb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn1 bb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp1 bg1 bb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn1 bg1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp2 bb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn2 bb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp2 bg2 bb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn2 bg2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp3 bb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn3 bb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp3 bg3 bb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn3 bg3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* stage 1
+* starving devices at twice minimum length for flicker noise
+xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* binary band, unit 3.9 fF, switches scaled with their cap
+xc10 p1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xs10 cb10 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc11 p1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
+xs11 cb11 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc12 p1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xs12 cb12 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc13 p1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
+xs13 cb13 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fixed mim sets band 0 and keeps the fast end starved at ff
+xf1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* wire load on the stage node
+cw1 p1 vss 2f
+
+* stage 2
+xps2 sp2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi2 p2 p1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xs20 cb20 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc21 p2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
+xs21 cb21 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc22 p2 cb22 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xs22 cb22 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc23 p2 cb23 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
+xs23 cb23 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+cw2 p2 vss 2f
+
+* stage 3
+xps3 sp3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpi3 p3 p2 sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xs30 cb30 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc31 p3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
+xs31 cb31 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc32 p3 cb32 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xs32 cb32 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc33 p3 cb33 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
+xs33 cb33 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+cw3 p3 vss 2f
+.ends

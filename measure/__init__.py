@@ -1,0 +1,28 @@
+from .base import MeasureError
+from .wave import read_wrdata
+from .edges import crossings
+from .lock import phase_errors, lock_error_ps, quadrature_offset_ps, settle_ns
+from .spur import SPUR_FLOOR_DBC, spur_dbc
+from .duty import duty_percent, worst_duty
+from .power import average_current, average_power_mw, block_power_mw
+from .spice import check_log, parse_figures, run_deck
+
+__all__ = [
+    "MeasureError",
+    "read_wrdata",
+    "crossings",
+    "phase_errors",
+    "lock_error_ps",
+    "quadrature_offset_ps",
+    "settle_ns",
+    "SPUR_FLOOR_DBC",
+    "spur_dbc",
+    "duty_percent",
+    "worst_duty",
+    "average_current",
+    "average_power_mw",
+    "block_power_mw",
+    "check_log",
+    "parse_figures",
+    "run_deck",
+]

@@ -1,0 +1,104 @@
+`timescale 1ns/1ps
+
+module mixlock_cosim (
+    input  logic [23:0] stimulus,
+    output logic [25:0] response
+);
+
+    logic        ref_clk;
+    logic        rst_n;
+    logic        cmp;
+    logic [3:0]  preset_band;
+    logic [9:0]  preset_dac;
+    logic [4:0]  preset_gain;
+    logic [1:0]  preset_nsel;
+
+    logic [1:0]  reset_sync;
+    logic [3:0]  phase;
+    logic [2:0]  write_index;
+    logic        psel;
+    logic        penable;
+    logic [3:0]  paddr;
+    logic [15:0] pwdata;
+
+    logic [3:0]  band;
+    logic [9:0]  dac;
+    logic [4:0]  gain;
+    logic [1:0]  nsel;
+    logic        mute;
+    logic [1:0]  trim_test;
+    logic        tracking;
+    logic        decision;
+    logic [20:0] codes;
+
+    // input vector, d_cosim port 0 is the top bit
+    assign {ref_clk, rst_n, cmp, preset_band, preset_dac, preset_gain, preset_nsel} = stimulus;
+
+    // preset writes after reset: band, dac, gain, nsel, then control
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            phase <= 4'd0;
+        else if (reset_sync[1] && phase != 4'd10)
+            phase <= phase + 4'd1;
+    end
+
+    assign write_index = phase[3:1];
+    assign psel        = reset_sync[1] && phase != 4'd10;
+    assign penable     = phase[0];
+
+    always_comb begin
+        case (write_index)
+            3'd0:    begin paddr = 4'h1; pwdata = {12'd0, preset_band}; end
+            3'd1:    begin paddr = 4'h2; pwdata = {6'd0, preset_dac};   end
+            3'd2:    begin paddr = 4'h3; pwdata = {11'd0, preset_gain}; end
+            3'd3:    begin paddr = 4'h4; pwdata = {14'd0, preset_nsel}; end
+            default: begin paddr = 4'h0; pwdata = 16'h0001;             end
+        endcase
+    end
+
+    /* verilator lint_off PINCONNECTEMPTY */
+    mixlock_ctrl control (
+        .clk       (ref_clk),
+        .rst_n     (rst_n),
+        .psel      (psel),
+        .penable   (penable),
+        .pwrite    (1'b1),
+        .paddr     (paddr),
+        .pwdata    (pwdata),
+        .prdata    (),
+        .cmp       (cmp),
+        .cnt_clk   (1'b0),
+        .band      (band),
+        .dac       (dac),
+        .gain      (gain),
+        .nsel      (nsel),
+        .mute      (mute),
+        .trim_test (trim_test),
+        .locked    (),
+        .cal_fail  ()
+    );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    assign tracking = control.track;
+    assign decision = control.decision;
+
+    // the presets drive the codes until the writes are done, so the ring runs at
+    // its preset frequency from time zero; the registers hold the same values after
+    always_comb begin
+        if (tracking)
+            codes = {band, dac, gain, nsel};
+        else
+            codes = {preset_band, preset_dac, preset_gain, preset_nsel};
+    end
+
+    // output vector, d_cosim port 0 is the top bit
+    assign response = {codes, mute, trim_test, tracking, decision};
+
+endmodule
