@@ -101,7 +101,7 @@ def write_deck(corner, name, title, body, control):
         f".include {corner.netlist}",
         f".include {ROOT / 'circuits' / 'mixlock.spice'}",
         *body,
-        ".options method=trap",
+        ".options method=trap bypass=1 xtrtol=7",
         ".control",
         "set num_threads=1",
         *control,

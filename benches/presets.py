@@ -1,15 +1,16 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from measure import MeasureError
 
-from .deck import TREF, code_sources, reference_pwl, require, simulate, top_instance
+from .deck import TREF, code_sources, reference_pwl, require, simulate
 
 CROSSOVER_HZ = 2.2e6
-COUNT_START = 80e-9
-COUNT_PERIODS = 24
-SETTLE_PERIODS = 3
+COUNT_START = 20e-9
+COUNT_PERIODS = 12
 RUN_TIMEOUT = 900
+WORKERS = 4
 
 
 @dataclass
@@ -26,22 +27,46 @@ class Presets:
 
 
 def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
-    """Ring frequency counted on cnt_clk with the quad held, as the calibration counts it."""
+    """Ring frequency counted on the VCO/4 clock with the quad held, as the calibration counts it.
+
+    The deck holds the oscillator, both dividers that feed the counter, the
+    corrector with the spine load and the proportional path from a muted
+    mixer. With the quad held and the reference still, the operating point is
+    the steady state of everything but the ring and dividers, so the count
+    can start after a few nanoseconds.
+    """
     stop = COUNT_START + (COUNT_PERIODS + 2) * 4 / 0.6e9
-    rising = [TREF * (index + 0.5) for index in range(int(stop / TREF) + 1)]
+    vdd = corner.vdd
+    band_nets = " ".join(f"band{index}" for index in range(4))
+    dac_nets = " ".join(f"dac{index}" for index in range(10))
+    gain_nets = " ".join(f"gain{index}" for index in range(5))
     body = [
-        *top_instance(corner),
-        *reference_pwl(rising, stop, corner.vdd),
+        f"vdd vdd 0 {vdd}",
         *code_sources(corner, "band", band, 4),
         *code_sources(corner, "dac", dac, 10),
         *code_sources(corner, "gain", gain, 5),
+        f"vrefo refo 0 {vdd}",
+        "vrefo_b refo_b 0 0",
+        f"vmute mute 0 {vdd}",
+        f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
+        f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
+        "xbias vbn vbp vdd 0 bias",
+        "xmixer refo refo_b 0 0 mute trim_p trim_m vbn mixp mixn vdd 0 mixer",
+        "xamp mixp mixn ampp ampn vbn vbp vdd 0 amp",
+        f"xv2i ampp ampn {gain_nets} ctl vbn vbp vdd 0 v2i",
+        f"xdac {dac_nets} ctl vbp vdd 0 dac",
+        f"xring ctl {band_nets} p1 p2 p3 vbp vdd 0 ring",
+        "xoutbuf p1 p2 p3 clk_dcc clk_div vdd 0 outbuf",
+        "xdiv2a clk_div half half_b vdd 0 div2",
+        "xdiv2b half cnt_clk quarter_b vdd 0 div2",
+        "* real loads: the divide-by-4/5/6 input and the spine",
+        f"xdiv456 cnt_clk nsel0 nsel1 div div_b vdd 0 div456",
         *code_sources(corner, "nsel", nsel, 2),
-        f"vmute mute 0 {corner.vdd}",
-        f"vtrim_p trim_p 0 {corner.vdd if trim > 0 else 0}",
-        f"vtrim_m trim_m 0 {corner.vdd if trim < 0 else 0}",
-        ".ic v(xtop.p1)=0",
+        "xdcc clk_dcc clk_out vbn vbp vdd 0 dcc",
+        "cspine clk_out 0 500f",
+        ".ic v(p1)=0",
     ]
-    half = corner.vdd / 2
+    half = vdd / 2
     control = [
         f"tran 20p {stop:.4e} 0 16p",
         f"meas tran t_first when v(cnt_clk)={half} rise=1 td={COUNT_START:.4e}",
@@ -96,6 +121,13 @@ def mixer_average(corner, label, phase_rad, trim=0):
     return require(figures, "mix_average_v")[0]
 
 
+def in_parallel(function, calls):
+    """Independent runs side by side, each a single-threaded ngspice."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def find_presets(corner, ndiv, nsel, log):
     """Band, DAC and gain presets by the calibration's own counts, run on this corner's blocks."""
     target = ndiv / TREF
@@ -121,8 +153,8 @@ def find_presets(corner, ndiv, nsel, log):
     band = min(counts, key=lambda code: abs(counts[code] - target))
 
     # dac: two counts and interpolation
-    low = count_frequency(corner, "dac256", band, 256, gain_mid, nsel)
-    high = count_frequency(corner, "dac768", band, 768, gain_mid, nsel)
+    low, high = in_parallel(count_frequency, [(corner, "dac256", band, 256, gain_mid, nsel),
+                                              (corner, "dac768", band, 768, gain_mid, nsel)])
     slope = (high - low) / 512
     if not slope > 0:
         raise MeasureError(f"ring frequency does not rise with the DAC code: {low:.4e} to {high:.4e} Hz")
@@ -131,9 +163,8 @@ def find_presets(corner, ndiv, nsel, log):
         raise MeasureError(f"band {band} cannot reach {target / 1e9:.3f} GHz: DAC code {code}")
 
     # detector gain and trim step on the mixer at this corner
-    lag = mixer_average(corner, "lag", 0.3)
-    lead = mixer_average(corner, "lead", -0.3)
-    trimmed = mixer_average(corner, "trim", 0.0, trim=1)
+    lag, lead, trimmed = in_parallel(mixer_average, [(corner, "lag", 0.3), (corner, "lead", -0.3),
+                                                     (corner, "trim", 0.0, 1)])
     kpd = (lag - lead) / 0.6
     if not kpd > 0:
         raise MeasureError(f"mixer output does not rise with lag: {lead:.4f} V to {lag:.4f} V")
@@ -142,12 +173,12 @@ def find_presets(corner, ndiv, nsel, log):
         raise MeasureError(f"trim_p moves the mixer the wrong way: {trim_rad:.4f} rad")
 
     # gain: trim step at two codes, linear in the code
-    steps = {}
-    for gain in (8, 24):
-        plus = count_frequency(corner, f"gain{gain}_plus", band, code, gain, nsel, trim=1)
-        minus = count_frequency(corner, f"gain{gain}_minus", band, code, gain, nsel, trim=-1)
-        steps[gain] = plus - minus
-        log(f"gain {gain}: trim step {steps[gain] / 1e6:.3f} MHz")
+    calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim)
+             for gain in (8, 24) for name, trim in (("plus", 1), ("minus", -1))]
+    counted = in_parallel(count_frequency, calls)
+    steps = {8: counted[0] - counted[1], 24: counted[2] - counted[3]}
+    for gain, step in steps.items():
+        log(f"gain {gain}: trim step {step / 1e6:.3f} MHz")
     wanted = 2 * trim_rad * ndiv * CROSSOVER_HZ
     per_code = (steps[24] - steps[8]) / 16
     if not per_code > 0:

@@ -23,16 +23,16 @@ xip9 db9 d9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xin9 db9 d9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * coarse units of 32 lsb (2.34 uA), length trimmed from the vbp unit ratio
-xsc5 s5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.46 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc6 s6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.46 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc7 s7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.46 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc8 s8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.46 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc9 s9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.46 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc5 s5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc6 s6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc7 s7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc8 s8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc9 s9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fine reference
 * One coarse unit is mirrored into a diode of 32 fine units, so the carry from d4 to d5
 * depends on matching and not on the ratio of two different geometries.
-xref nr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.46 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref nr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnf vbf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -44,17 +44,19 @@ xsf2 s2 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1
 xsf3 s3 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsf4 s4 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output switches, 0.1 V drop at 37 uA
-xsw0 iout db0 s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1 iout db1 s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2 iout db2 s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3 iout db3 s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw4 iout db4 s4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw5 iout db5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw6 iout db6 s6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw7 iout db7 s7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw8 iout db8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw9 iout db9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output switches at twice minimum length, since minimum-length switches leak about one lsb at 125 C
+* Coarse switches scale with their unit count to give every coarse source the same drain
+* voltage. The msb must match the lower bits to 0.1 % for a monotonic carry at mid-code.
+xsw0 iout db0 s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 iout db1 s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2 iout db2 s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3 iout db3 s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4 iout db4 s4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw5 iout db5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw6 iout db6 s6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw7 iout db7 s7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw8 iout db8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw9 iout db9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load of the output bus
 cw iout vss 5f

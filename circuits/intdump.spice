@@ -1,4 +1,5 @@
 .subckt intdump inp inn clk clk_b vbn outp outn vdd vss
+* clk_b is left unused: the toggle and the reset both run from clk
 
 * split tails
 * unit mirrors, 10 uA a side
@@ -6,11 +7,12 @@ mtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 mtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degenerated pair
-* lvt keeps the tails in saturation at a 0.8 V input common mode
+* the inp device drains the outn side, so outp - outn follows the integral of inp - inn
+* lvt keeps the tails in saturation down to the 0.72 V mixer output of the slow corner
 * 8 um2 a side: 2.7 mV sigma of the vth difference
 mgp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 mgn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 40 kohm: linear to about +-0.5 V of differential input
+* 40 kohm: gain within 4 % up to the +-0.3 V mixer swing
 rdeg sp sn vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * the drain nodes run across the capacitor array
@@ -21,7 +23,7 @@ cwdn dn vss 5f
 * tspc stage with d taken from its own inverting output
 mt1 t1 qa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mt2 t2 clk t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-mt3 t2 qa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+mt3 t2 qa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 mt4 t3 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mt5 t3 t2 t4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mt6 t4 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,7 +44,7 @@ msbp dp qa bp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 msbn dn qa bn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integration capacitors
-* 0.5 pF: 0.4 V of common-mode droop over one period
+* 0.5 pF: about 0.45 V of common-mode droop over one period
 cap ap vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 can an vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 cbp bp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

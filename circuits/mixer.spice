@@ -1,7 +1,7 @@
 .subckt mixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd vss
 * mixp and mixn sit at 0.91 V common mode (0.81 V slow, 1.01 V fast). Each output is a square wave
-* of 0.32 V peak to peak (0.26 V fast, 0.39 V slow), so in lock the differential output swings about
-* +-0.32 V at 100 MHz with a zero average. Kpd is 0.20 V/rad (0.17 fast, 0.24 slow).
+* of 0.33 V peak to peak (0.27 V fast, 0.39 V slow), so in lock the differential output swings about
+* +-0.33 V at 100 MHz with a zero average. Kpd is 0.20 V/rad (0.17 fast, 0.24 slow).
 
 * input buffers
 xmbn mute_b mute vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -25,14 +25,28 @@ xqb4 qb mute_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 cwqa qa vss 2f
 cwqb qb vss 2f
 
+* reference gate drive
+* same nand2 and sizing as the quad drive, with the second input tied high. Both pairs must see
+* equal gate delay, because a skew of one gate moves the detector zero by 65 to 90 ps
+xra1 ra refo_b nra vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra2 nra vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra3 ra refo_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra4 ra vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb1 rb refo nrb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb2 nrb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb3 rb refo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb4 rb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwra ra vss 2f
+cwrb rb vss 2f
+
 * tail
 * 16 units, 160 uA, plus 60 uA from the trim cells while they are off
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference pair
 * rail-to-rail gates switch 220 uA fully at every corner
-xra ca refo tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrb cb refo_b tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra ca ra tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb cb rb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * quad
 * current goes to ln while refo xor div is high, which makes mixp - mixn positive

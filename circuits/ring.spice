@@ -1,19 +1,21 @@
-* tt, stand-in bias, 4 fF tap loads: ctl 0.80 V at mid-code (357 uA into ctl),
-* kf 2.25 MHz/uA near 1.2 GHz (band 3), dac span 0.17 to 0.19 GHz per band
-* mid-code GHz by band 0..15: 1.50 1.39 1.29 1.20 1.12 1.06 1.00 0.94
-*   0.90 0.85 0.81 0.78 0.74 0.72 0.69 0.66
+* ring bench at tt with its real loads: ctl 0.80 V, 357 uA into ctl at mid-code, kf 2.27 MHz/uA
+* near 1.2 GHz (band 3), dac span 0.11 to 0.19 GHz a band
+* mid-code GHz (mean of codes 0 and 1023) by band 0..15: 1.52 1.41 1.30 1.21 1.13 1.06 1.00 0.95 0.90 0.85 0.81
+* 0.78 0.75 0.72 0.69 0.66
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbp vdd vss
 
 * control mirror
-* base current, 32 vbp units (320 uA), puts mid dac code at mid-band
+* base current, 32 vbp units (320 uA), so mid dac code runs mid-band
 xbase ctl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ctl diode, stage nmos mirror 1:1
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pmos leg at 1/3, stage pmos 4x its diode, overdriven so the rising edge stays starved
+* pmos leg at 1/3 and stage pmos at 4x its diode
+* The pmos side is set a third stronger than the nmos side because its starving device
+* runs close to triode on the rising edge.
 xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* band buffers, true polarity at the switch gates
+* band buffers, minimum size, two inverters so a set bit turns its switch on
 xbp0 bb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbn0 bb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp0 bg0 bb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,12 +34,12 @@ xgp3 bg3 bb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xgn3 bg3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 1
-* starving devices at twice minimum length for flicker noise
+* starving devices at twice minimum length for flicker noise, inverters at minimum for speed
 xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* binary band, unit 3.9 fF, switches scaled with their cap
+* binary band, unit 3.9 fF, switches scaled with their cap for a 10 ps rc
 xc10 p1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 xs10 cb10 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc11 p1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
@@ -46,7 +48,7 @@ xc12 p1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xs12 cb12 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc13 p1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs13 cb13 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* fixed mim sets band 0 and keeps the fast end starved at ff
+* fixed 14 fF mim sets band 0 and keeps the fast bands starved at the fast corner
 xf1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * wire load on the stage node
 cw1 p1 vss 2f

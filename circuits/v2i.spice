@@ -1,6 +1,6 @@
 .subckt v2i inp inn g0 g1 g2 g3 g4 iout vbn vbp vdd vss
 * Gm is 11 uA/V at code 0 and 44 uA/V at code 31 (10.5 to 36 slow, 11.9 to 52 fast). The step
-* grows with the code, from 2 % at the bottom to 7 % at the top.
+* grows with the code from 2 % to 12 %, and is 5 % near 22 uA/V (code 22).
 
 * gain code buffers
 * two inverters a bit, so a set bit turns its nmos switch on
@@ -51,7 +51,7 @@ xw0 c1 s0 c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 xrf c0 sb vss sky130_fd_pr__res_high_po_0p35 l=32.3
 
 * loads and output mirrors
-* 2 um long for an output offset under 0.5 uA over the ring's ctl range
+* 2 um long for an output offset under 1 uA over the ring's ctl range
 xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpo iout da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

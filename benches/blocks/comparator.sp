@@ -10,7 +10,7 @@ vclk clk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 
 * input near the common mode of a closed intdump half
 * sign alternates every period, changing while clk is low
-.param vcm={vdd-0.35}
+.param vcm={vdd-0.45}
 vinn inn 0 {vcm}
 vinp inp 0 pwl(0 {vcm-1m} 35n {vcm-1m} 35.1n {vcm+1m} 55n {vcm+1m} 55.1n {vcm-1m}
 + 75n {vcm-1m} 75.1n {vcm+1m} 95n {vcm+1m} 95.1n {vcm-1m})

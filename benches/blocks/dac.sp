@@ -5,70 +5,41 @@ xbias vbn vbp vdd 0 bias
 * output held at the ring control voltage
 vout iout 0 0.8
 
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-vd7 d7 0 0
-vd8 d8 0 0
-vd9 d9 0 0
+* code ramp decoded into cmos levels
+vcode code 0 0
+bd0 d0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bd1 d1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bd2 d2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bd3 d3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bd4 d4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bd5 d5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bd6 d6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bd7 d7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+bd8 d8 0 v = {vdd} * (floor((v(code) + 0.5) / 256) - 2 * floor((v(code) + 0.5) / 512))
+bd9 d9 0 v = {vdd} * (floor((v(code) + 0.5) / 512) - 2 * floor((v(code) + 0.5) / 1024))
+
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 iout vbp vdd 0 dac
 
 .options method=trap
 .control
 set num_threads=1
-op
-let value = v(vdd)
-set high = $&value
-let value = i(vout)
-set izero = $&value
-
-* full scale
-foreach k 0 1 2 3 4 5 6 7 8 9
-  alter vd$k dc = $high
-end
-op
-let value = i(vout)
-set ifull = $&value
-let value = ($ifull - $izero) / 1023
-set lsb = $&value
-set step_min = 1
-set dnl_max = 0
-set iprev = $izero
-
-* every code
-* Plots change with each op, so results are carried in shell variables.
-let value = 1
-set code = $&value
-repeat 1023
-  foreach k 0 1 2 3 4 5 6 7 8 9
-    let level = $high * (floor($code / 2^$k) % 2)
-    alter vd$k dc = $&level
-  end
-  op
-  let step = (i(vout) - $iprev) / $lsb
-  let dnl = abs(step - 1)
-  if dnl > $dnl_max
-    set dnl_max = $&dnl
-  end
-  if step < $step_min
-    set step_min = $&step
-  end
-  let value = i(vout)
-  set iprev = $&value
-  let value = $code + 1
-  set code = $&value
+dc vcode 0 1023 1
+let iout = i(vout)
+if length(iout) ne 1024
+  echo "dac sweep incomplete"
+  quit 1
 end
 
-let lsb_na = $lsb * 1e9
-let fs_ua = ($ifull - $izero) * 1e6
-let zero_na = $izero * 1e9
-let monotonic = $step_min > 0
-let dnl_lsb_max = $dnl_max
-let step_min_lsb = $step_min
+let lsb = (iout[1023] - iout[0]) / 1023
+let step = (iout[1,1023] - iout[0,1022]) / lsb
+let dnl = abs(step - 1)
+
+let lsb_na = lsb * 1e9
+let fs_ua = (iout[1023] - iout[0]) * 1e6
+let zero_na = iout[0] * 1e9
+let monotonic = vecmin(step) gt 0
+let dnl_lsb_max = vecmax(dnl)
+let step_min_lsb = vecmin(step)
 echo "lsb_na = $&lsb_na"
 echo "fs_ua = $&fs_ua"
 echo "zero_na = $&zero_na"

@@ -4,22 +4,22 @@ intdump: gain, ripple rejection and output common mode
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-* separate supply so that i_ua holds the intdump alone
+* separate supplies so that i_ua holds the intdump alone
 vddc vddc 0 {vdd}
 
-* bias stand-in: ideal 10 uA into a unit diode (bench only)
-ibias 0 vbn 10u
-xbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias on its own supply too
+vddb vddb 0 {vdd}
+xbias vbn vbp vddb vss bias
 
 * reference clock, rising at 5 ns + k x 20 ns
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 vclkb clk_b 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
 
-* differential input around the mixer output common mode
+* differential input at the mixer output common mode and swing
 * each stimulus holds for four periods and the middle two windows (one per half) are read:
-* zero 25-105 ns, +0.1 V 105-185, -0.1 V 185-265, +0.6 V 265-345,
-* 100 MHz square of +-0.6 V 345-425
-.param vcm=0.8 vsmall=0.1 vbig=0.6
+* zero 25-105 ns, +0.1 V 105-185, -0.1 V 185-265, +0.3 V 265-345,
+* 100 MHz square of +-0.3 V 345-425
+.param vcm=0.84 vsmall=0.1 vbig=0.3
 .csparam vsmall={vsmall}
 vdc dc 0 pwl(0 0 105n 0 105.05n {vsmall} 185n {vsmall} 185.05n {-vsmall} 265n {-vsmall}
 + 265.05n {vbig} 345n {vbig} 345.05n 0)

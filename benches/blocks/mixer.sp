@@ -32,10 +32,9 @@ vtrimm trim_m 0 {trimm_lvl * vdd}
 
 xdut refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vddb 0 mixer
 
-* real loads: amplifier and the wires of the analog top, with 20 fF standing in for the intdump gates
+* real loads: amplifier, intdump and the wires of the analog top
 xamp mixp mixn ampp ampn vbn vbp vdd 0 amp
-cip mixp 0 20f
-cin mixn 0 20f
+xintdump mixp mixn refo refo_b vbn intp intn vdd 0 intdump
 cwp mixp 0 4f
 cwn mixn 0 4f
 

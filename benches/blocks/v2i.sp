@@ -26,10 +26,9 @@ vg3 g3 0 0
 vg4 g4 0 0
 xdut inp inn g0 g1 g2 g3 g4 iout vbn vbp vddb 0 v2i
 
-* stand-in for the ring control input: 500 uA into a diode
+* real ring control input, band 3 (near 1.2 GHz)
 viout iout ctl 0
-ictl vdd ctl 500u
-xctl ctl ctl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xring ctl vdd vdd 0 0 p1 p2 p3 vbp vdd 0 ring
 
 .options method=trap
 
