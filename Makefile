@@ -2,7 +2,7 @@ RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring clean
+.PHONY: all cosim lint test signoff loop ring bringup clean
 
 all: cosim
 
@@ -31,3 +31,6 @@ ring:
 
 clean:
 	rm -rf build
+
+bringup:
+	mkdir -p build/bringup && cd build/bringup && ngspice -b ../../benches/bringup/loop_behavioural.sp

@@ -92,7 +92,14 @@ def reference_pwl(rising, stop, vdd):
     return [f"vrefpin refpin 0 pwl({text})", "rrefpin refpin ref 50"]
 
 
-def write_deck(corner, name, title, body, control):
+# The operating point of the whole analog top does not converge by Newton steps
+# at the fast corner: gmin stepping fails and hands back a state with the DAC's
+# input inverters at mid-rail and 117 mA of supply current. A pseudo-transient
+# operating point finds the right one.
+TRANSIENT_OP = "noopiter gminsteps=0 srcsteps=0"
+
+
+def write_deck(corner, name, title, body, control, options=""):
     folder = corner.folder
     (folder / ".spiceinit").write_text(SPICEINIT)
     text = "\n".join([
@@ -101,7 +108,7 @@ def write_deck(corner, name, title, body, control):
         f".include {corner.netlist}",
         f".include {ROOT / 'circuits' / 'mixlock.spice'}",
         *body,
-        ".options method=trap bypass=1 xtrtol=7",
+        f".options method=trap bypass=1 xtrtol=7 {options}".rstrip(),
         ".control",
         "set num_threads=1",
         *control,
@@ -113,8 +120,8 @@ def write_deck(corner, name, title, body, control):
     return name
 
 
-def simulate(corner, name, title, body, control, timeout):
-    deck = write_deck(corner, name, title, body, control)
+def simulate(corner, name, title, body, control, timeout, options=""):
+    deck = write_deck(corner, name, title, body, control, options)
     return run_deck(deck, corner.folder, timeout)
 
 
@@ -123,3 +130,20 @@ def require(figures, *names):
     if missing:
         raise MeasureError(f"figures missing from the run: {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def operating_point(corner, name, body, timeout):
+    """Node voltages of a deck's operating point, found by the pseudo-transient method."""
+    deck = write_deck(corner, name, f"mixlock operating point {name}", body,
+                      ["op", "print all"], TRANSIENT_OP)
+    text = (corner.folder / deck).with_suffix(".log")
+    run_deck(deck, corner.folder, timeout)
+    voltages = {}
+    for line in text.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and all(
+                character.isalnum() or character in "_." for character in fields[0]):
+            voltages[fields[0]] = float(fields[2])
+    if not voltages:
+        raise MeasureError(f"{text}: no node voltages printed")
+    return voltages

@@ -9,8 +9,8 @@ import numpy as np
 from measure import (MeasureError, crossings, lock_error_ps, phase_errors,
                      quadrature_offset_ps, read_wrdata, settle_ns, spur_dbc)
 
-from .deck import (ROOT, SUPPLIES, TREF, Corner, code_sources, reference_pwl,
-                   require, simulate, top_instance)
+from .deck import (ROOT, SUPPLIES, TREF, Corner, code_sources, operating_point,
+                   reference_pwl, require, simulate, top_instance)
 from .presets import find_presets
 
 NDIV = 24
@@ -73,16 +73,40 @@ def reference_edges(first, step_at, stop):
     return edges
 
 
-def loop_run(corner, presets, name, first, step_at, stop, timeout, saves, windows):
+def start_guess(corner, presets):
+    """Node voltages of the muted top at the preset codes, as the loop deck's starting guess.
+
+    With the logic in the deck the pseudo-transient operating point does not
+    finish, so the analog top's own operating point is found without it and
+    handed over as .nodeset lines.
+    """
+    body = [
+        *top_instance(corner),
+        "vrefpin ref 0 0",
+        *code_sources(corner, "band", presets.band, 4),
+        *code_sources(corner, "dac", presets.dac, 10),
+        *code_sources(corner, "gain", presets.gain, 5),
+        *code_sources(corner, "nsel", presets.nsel, 2),
+        f"vmute mute 0 {corner.vdd}",
+        "vtrim_p trim_p 0 0",
+        "vtrim_m trim_m 0 0",
+        ".ic v(xtop.p1)=0",
+    ]
+    voltages = operating_point(corner, "start.sp", body, PRE_RUN_TIMEOUT)
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())
+            if name != "ref"]
+
+
+def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, windows):
     body = [
         *top_instance(corner),
         *reference_pwl(reference_edges(first, step_at, stop), stop, corner.vdd),
         *logic_lines(corner, presets),
-        ".ic v(xtop.p1)=0",
+        *guess,
     ]
     dac_code = " + ".join(f"{1 << index}*v(dac{index})" for index in range(10))
     control = [
-        f"tran 20p {stop:.5e} 0 16p",
+        f"tran 20p {stop:.5e} 0 16p uic",
         f"let code = ({dac_code}) / {corner.vdd}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -149,7 +173,8 @@ def main():
     # phase of the reference: a short run finds the divided edge at the closing edge
     saves_pre = ["v(refo)", "v(xtop.div)", "v(tracking)"]
     pre_stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
-    _, wave = loop_run(corner, presets, "phase", FIRST_EDGE, 1.0, pre_stop,
+    guess = start_guess(corner, presets)
+    _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, pre_stop,
                        PRE_RUN_TIMEOUT, saves_pre, None)
     closed = closing_time(wave, corner.vdd)
     _, error = start_error(wave, corner.vdd, closed)
@@ -169,7 +194,7 @@ def main():
     stop = step_at + (STEP_CYCLES + 1) * TREF
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code",
              "i(vs_fine)"]
-    figures, wave = loop_run(corner, presets, "loop", first, step_at, stop, LOOP_TIMEOUT,
+    figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop, LOOP_TIMEOUT,
                              saves, (lock_start, lock_end))
     vdd = corner.vdd
 

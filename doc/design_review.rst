@@ -134,11 +134,15 @@ from a second reading of the plan against the specification.
      - Calibrated at -40 °C and then heated to 125 °C with the band fixed,
        the ring drifts further than the DAC span can follow.
      - high
-     - Still open. The ring's base current must track temperature, or the
-       DAC span must cover the drift left after compensation.
-     - The ring bench at the two temperature extremes with the band fixed
-       (see ``signoff/pending``). A row that calibrates at one extreme and
-       checks lock at the other is still to be built.
+     - Still open, and worse than the case. On the schematic ring at tt,
+       band 3 runs 0.89 to 1.05 GHz over the DAC span at -40 °C and 1.40 to
+       1.57 GHz at 125 °C, a drift of about 50 % against a 14 % span,
+       because the beta multiplier's current and the ring's own speed both
+       rise with temperature. The ring's control current must be
+       compensated for temperature before a DAC span can cover what remains.
+     - The ring bench at tt with ``--at temp=-40,125``. A row that
+       calibrates at one extreme and checks lock at the other, band fixed, is
+       still to be built and stands in ``signoff/pending``.
    * - DR-15
      - Near lock, jitter sets the comparator's mean gain. With a 1/8 LSB step
        the integral zero comes within a factor of two of the crossover and

@@ -70,3 +70,34 @@ bounded at 16 ps by the 50 points per cycle that the ring needs anyway.
 Frequency counts on the whole analog top took 160 s each, so the counts that
 set the presets run on the oscillator, dividers, corrector and proportional
 path alone, at about 50 s each.
+
+DAC carry glitch broke lock
+---------------------------
+
+The first whole transistor loop at tt locked within 150 ns but read a lock
+error of 131 ps, against 100 ps. The phase jumped by about 90 ps whenever
+the sigma-delta moved the DAC code from 352 to 351, where bit 5 turns off and
+bits 0 to 4 turn on: one output period shrank from 830 ps to 788 ps. The DAC
+switched each source on and off with a single switch, so a source's drain
+node rose to vdd while off and dumped its charge into the ring's control node
+when switched on. A deck that steps the code across that carry into a copy of
+the ring's control diode measured 24.5 fC. Each source now conducts all the
+time and is steered into iout or into a dump diode that sits near the control
+voltage. The same deck measures 0.9 fC, and the DAC bench still gives 73.9 nA
+per LSB, monotonic, with a largest DNL of 0.17 LSB.
+
+Operating point at the fast corner
+----------------------------------
+
+At the fast corner the first loop run started with the ring at 1.9 GHz,
+which fell to 0.89 GHz over 150 ns, and the divided clock never came near the
+reference. The operating point was wrong: Newton steps did not converge on the
+whole top, gmin stepping failed, and ngspice went on from a state with the
+DAC's input inverters at mid-rail, vbp at 0.32 V and 117 mA of supply
+current. Bisection put the failure on the corrector, whose integrator closes a
+DC loop around the spine driver. The frequency counts that set the presets
+started from the same state and were wrong too. Every deck that the loop bench
+writes now finds its operating point by the pseudo-transient method
+(``noopiter gminsteps=0 srcsteps=0``). With the logic in co-simulation that
+method does not finish, so the loop deck starts with ``uic`` from the node
+voltages of the analog top's own operating point at the preset codes.

@@ -1,0 +1,45 @@
+"""Lock transient of a loop bench run: phase error and DAC code against time.
+
+Usage: python3 -m scripts.plot_loop RUN_FOLDER OUTPUT.png
+RUN_FOLDER is the loop bench's $SIGNOFF_DIR, which holds loop.dat.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure import crossings, phase_errors, read_wrdata
+
+TREF = 20e-9
+
+
+def main(folder, output):
+    wave = read_wrdata(Path(folder) / "loop.dat", single_scale=True)
+    time = wave["time"]
+    vdd = np.max(wave["v(refo)"])
+    ref = crossings(time, wave["v(refo)"], vdd / 2, "rise", 0.1 * vdd)
+    div = crossings(time, wave["v(xtop.div)"], vdd / 2, "rise", 0.1 * vdd)
+    closed = crossings(time, wave["v(tracking)"], vdd / 2, "rise", 0.1 * vdd)[0]
+    edges, errors = phase_errors(ref, div, TREF, closed - 1e-9, time[-1] - TREF)
+
+    figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
+    phase.plot((edges - closed) * 1e6, errors * 1e12, ".-", markersize=3)
+    phase.set_ylabel("divided edge from\nquadrature (ps)")
+    phase.grid(True, alpha=0.3)
+    after = time >= closed
+    code.plot((time[after] - closed) * 1e6, wave["code"][after], linewidth=0.8)
+    code.set_ylabel("DAC code")
+    code.set_xlabel("time after the loop closes (us)")
+    code.grid(True, alpha=0.3)
+    figure.suptitle("whole transistor loop, 1.2 GHz, tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

@@ -15,7 +15,34 @@ suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference b
 
 ## Results
 
-LOOP_RESULTS
+The whole transistor loop locks at 1.2 GHz at the typical corner with the logic in Verilator co-simulation. Every figure below is from a schematic run (no layout is extracted yet). The loop figures come from one run of the loop bench at tt (`signoff sim signoff/mixlock.toml loop --corner tt`), read over the 20 reference cycles before the 1 ns phase step.
+
+| figure | value | limit |
+|---|---|---|
+| lock error (largest divided-edge deviation) | 30.6 ps | 100 ps |
+| settling from a 1 ns start error, to within 50 ps | 780 ns | 2 us |
+| spur at 50 MHz offset | -54.4 dBc | -30 dBc |
+| spur at 100 MHz offset | -35.3 dBc | -30 dBc |
+| power, whole loop with corrector and 500 fF spine load | 5.66 mW | 16 mW |
+| share of up decisions of the integral path | 60 % | 25 to 75 % |
+| DAC code over the lock window | 1 LSB peak-to-peak, 0 net | |
+| mean v2i current | 0.48 uA | |
+| offset from quadrature | -11 ps | |
+| presets found on the corner's blocks | band 3, DAC 351, gain 25 | |
+
+![lock transient](doc/plots/lock_transient_tt.png)
+
+Supply current by block in the same run (uA): ring 823, dcc 1417, mixer 276, outbuf 229, amp 110, dac 80, v2i 75, div2 pair 50, comparator 22, bias 21, intdump 20, div456 13, refbuf 8.
+
+The ring bench (`signoff sim signoff/mixlock.toml ring`, schematic with its real loads) gives:
+
+| corner | lowest band at code 0 | highest band at full code | smallest band overlap | largest band step / DAC span |
+|---|---|---|---|---|
+| tt | 0.608 GHz | 1.619 GHz | 36.9 % | 65 % |
+| slow | 0.547 GHz | 1.433 GHz | 24.5 % | 78 % |
+| fast | 0.701 GHz | 1.930 GHz | 36.9 % | 65 % |
+
+The loop has not yet been settled at the slow and fast corners, the model, the calibration logic, the logic's bench and flow and the drawn ring are not built, and the band step exceeds the plan's 40 % of the DAC span. Each open item stands in `signoff/pending` with its reason.
 
 ## Running it
 
