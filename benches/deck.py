@@ -92,11 +92,12 @@ def reference_pwl(rising, stop, vdd):
     return [f"vrefpin refpin 0 pwl({text})", "rrefpin refpin ref 50"]
 
 
-# The operating point of the whole analog top does not converge by Newton steps
-# at the fast corner: gmin stepping fails and hands back a state with the DAC's
-# input inverters at mid-rail and 117 mA of supply current. A pseudo-transient
-# operating point finds the right one.
-TRANSIENT_OP = "noopiter gminsteps=0 srcsteps=0"
+# At the fast corner gmin stepping on the whole analog top hands back a state
+# with the DAC's input inverters at mid-rail and 117 mA of supply current. With
+# it off, ngspice goes from Newton steps to source stepping and then to the
+# pseudo-transient method, which finds the right state. Going straight to the
+# pseudo-transient method instead does not finish at the slow corner.
+OP_OPTIONS = "gminsteps=0"
 
 
 def write_deck(corner, name, title, body, control, options=""):
@@ -133,9 +134,9 @@ def require(figures, *names):
 
 
 def operating_point(corner, name, body, timeout):
-    """Node voltages of a deck's operating point, found by the pseudo-transient method."""
+    """Node voltages of a deck's operating point."""
     deck = write_deck(corner, name, f"mixlock operating point {name}", body,
-                      ["op", "print all"], TRANSIENT_OP)
+                      ["op", "print all"], OP_OPTIONS)
     text = (corner.folder / deck).with_suffix(".log")
     run_deck(deck, corner.folder, timeout)
     voltages = {}

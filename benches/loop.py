@@ -76,9 +76,9 @@ def reference_edges(first, step_at, stop):
 def start_guess(corner, presets):
     """Node voltages of the muted top at the preset codes, as the loop deck's starting guess.
 
-    With the logic in the deck the pseudo-transient operating point does not
-    finish, so the analog top's own operating point is found without it and
-    handed over as .nodeset lines.
+    With the logic in the deck the operating point does not converge, so the
+    analog top's own operating point is found without it and the loop deck
+    starts from it with uic.
     """
     body = [
         *top_instance(corner),

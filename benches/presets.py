@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from measure import MeasureError
 
-from .deck import TRANSIENT_OP, TREF, code_sources, reference_pwl, require, simulate
+from .deck import OP_OPTIONS, TREF, code_sources, reference_pwl, require, simulate
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
@@ -75,7 +75,7 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
         'echo "f_vco_hz = $&f_vco"',
     ]
     figures = simulate(corner, f"count_{label}.sp", f"mixlock frequency count {label}",
-                       body, control, RUN_TIMEOUT, TRANSIENT_OP)
+                       body, control, RUN_TIMEOUT, OP_OPTIONS)
     return require(figures, "f_vco_hz")[0]
 
 
@@ -117,7 +117,7 @@ def mixer_average(corner, label, phase_rad, trim=0):
         'echo "mix_average_v = $&mix_average"',
     ]
     figures = simulate(corner, f"mixer_{label}.sp", f"mixlock mixer characteristic {label}",
-                       body, control, RUN_TIMEOUT, TRANSIENT_OP)
+                       body, control, RUN_TIMEOUT, OP_OPTIONS)
     return require(figures, "mix_average_v")[0]
 
 

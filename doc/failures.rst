@@ -97,7 +97,10 @@ DAC's input inverters at mid-rail, vbp at 0.32 V and 117 mA of supply
 current. Bisection put the failure on the corrector, whose integrator closes a
 DC loop around the spine driver. The frequency counts that set the presets
 started from the same state and were wrong too. Every deck that the loop bench
-writes now finds its operating point by the pseudo-transient method
-(``noopiter gminsteps=0 srcsteps=0``). With the logic in co-simulation that
-method does not finish, so the loop deck starts with ``uic`` from the node
-voltages of the analog top's own operating point at the preset codes.
+writes now turns gmin stepping off (``gminsteps=0``), so ngspice falls back
+from Newton steps to source stepping and then to the pseudo-transient method,
+which finds the right state at the fast corner. Going straight to the
+pseudo-transient method did not finish at the slow corner. With the logic in
+co-simulation the operating point does not converge at all, so the loop deck
+starts with ``uic`` from the node voltages of the analog top's own operating
+point at the preset codes.
