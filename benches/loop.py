@@ -90,9 +90,11 @@ def start_guess(corner, presets):
         f"vmute mute 0 {corner.vdd}",
         "vtrim_p trim_p 0 0",
         "vtrim_m trim_m 0 0",
-        ".ic v(xtop.p1)=0",
     ]
     voltages = operating_point(corner, "start.sp", body, PRE_RUN_TIMEOUT)
+
+    # one ring node pulled low kicks the ring out of its balanced operating point
+    voltages["xtop.p1"] = 0.0
     return [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())
             if name != "ref"]
 

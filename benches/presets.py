@@ -64,7 +64,8 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
         *code_sources(corner, "nsel", nsel, 2),
         "xdcc clk_dcc clk_out vbn vbp vdd 0 dcc",
         "cspine clk_out 0 500f",
-        ".ic v(p1)=0",
+        "* start-up kick, since the operating point is a balanced ring",
+        "ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)",
     ]
     half = vdd / 2
     control = [

@@ -37,9 +37,10 @@ from a second reading of the plan against the specification.
      - high
      - A ping-pong integrate-and-dump averages the mixer output over exactly
        one reference period ahead of the comparator.
-     - The detector bench (refbuf, mixer, intdump and comparator, divided
-       clock swept by 300 ps either way) prints where the up share crosses
-       50 %. The loop bench prints the mean v2i current over the lock window.
+     - The project row ``detector_zero`` holds the detector bench (refbuf,
+       mixer, intdump and comparator, divided clock swept by 300 ps either
+       way) to a 50 % crossing within 20 ps of quadrature at every corner. The
+       loop bench prints the mean v2i current over the lock window.
    * - DR-3
      - Whole-LSB bang-bang steps with one cycle of latency limit-cycle at
        3.5 LSB, over 10 ps rms, with 3 to 7 dB of jitter peaking.
