@@ -19,20 +19,24 @@ The whole transistor loop locks at 1.2 GHz at the typical corner with the logic 
 
 | figure | value | limit |
 |---|---|---|
-| lock error (largest divided-edge deviation) | 30.6 ps | 100 ps |
-| settling from a 1 ns start error, to within 50 ps | 780 ns | 2 us |
-| spur at 50 MHz offset | -54.4 dBc | -30 dBc |
-| spur at 100 MHz offset | -35.3 dBc | -30 dBc |
+| lock error (largest divided-edge deviation) | 17.6 ps | 100 ps |
+| settling from a 1 ns start error, to within 50 ps | 740 ns | 2 us |
+| spur at 50 MHz offset | -52.0 dBc | -30 dBc |
+| spur at 100 MHz offset | -35.0 dBc | -30 dBc |
 | power, whole loop with corrector and 500 fF spine load | 5.66 mW | 16 mW |
-| share of up decisions of the integral path | 60 % | 25 to 75 % |
-| DAC code over the lock window | 1 LSB peak-to-peak, 0 net | |
-| mean v2i current | 0.48 uA | |
-| offset from quadrature | -11 ps | |
-| presets found on the corner's blocks | band 3, DAC 351, gain 25 | |
+| share of up decisions of the integral path | 40 % | 25 to 75 % |
+| DAC code over the lock window | 2 LSB peak-to-peak, 1 LSB net | |
+| mean v2i current | 0.39 uA | |
+| offset from quadrature | -22 ps | |
+| presets found on the corner's blocks | band 3, DAC 413, gain 26 | |
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-Supply current by block in the same run (uA): ring 823, dcc 1417, mixer 276, outbuf 229, amp 110, dac 80, v2i 75, div2 pair 50, comparator 22, bias 21, intdump 20, div456 13, refbuf 8.
+Supply current by block in the same run (uA): dcc 1417, ring 825, mixer 276, outbuf 229, amp 110, dac 80, v2i 75, div2 pair 50, bias 21, comparator 21, intdump 20, div456 13, refbuf 8.
+
+The preset DAC code of 413 came from frequency counts on the oscillator's own deck, and the loop settled at code 385, so those counts read about 4.7 MHz low at tt. The integral path walks the difference out within 0.7 us.
+
+At the slow corner the same bench locks with a lock error of 39 ps, but over the lock window the integral path still walks down (every decision down, the DAC code 3 LSB lower, the edge 103 ps early), so `lock_balance` stands pending there.
 
 The ring bench (`signoff sim signoff/mixlock.toml ring`, schematic with its real loads) gives:
 
@@ -42,7 +46,7 @@ The ring bench (`signoff sim signoff/mixlock.toml ring`, schematic with its real
 | slow | 0.547 GHz | 1.433 GHz | 24.5 % | 78 % |
 | fast | 0.701 GHz | 1.930 GHz | 36.9 % | 65 % |
 
-The loop has not yet been settled at the slow and fast corners, the model, the calibration logic, the logic's bench and flow and the drawn ring are not built, and the band step exceeds the plan's 40 % of the DAC span. Each open item stands in `signoff/pending` with its reason.
+The model, the calibration logic, the logic's bench and flow and the drawn ring are not built, and the band step exceeds the plan's 40 % of the DAC span. Each open item stands in `signoff/pending` with its reason.
 
 ## Running it
 
