@@ -112,9 +112,9 @@ The frequency counts that set the DAC preset run 20 ns to 60 ns after the
 operating point. At tt the preset from counts with the ring kicked by a
 200 ps current pulse was code 413, and the loop settled at 385, so the counts
 read 4.7 MHz low. Counts that started from a ring node held low at the
-operating point read 2.3 MHz high instead (preset 351, settled at 365). The
-count window falls inside the corrector's settling, which sets its input
-load on the ring's output buffer. The integral path walks either error out
+operating point read 2.3 MHz high instead (preset 351, settled at 365). A likely cause,
+not yet checked by a run, is that the count window falls inside the settling
+of the corrector's integrator. The integral path walks either error out
 within 0.7 us, but the error is larger than the 1.5 MHz that the calibration
 must reach. This is still open: the counts need a start from the corrector's
 settled state, or a later window.
