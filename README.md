@@ -36,7 +36,7 @@ Supply current by block in the same run (uA): dcc 1417, ring 825, mixer 276, out
 
 The preset DAC code of 413 came from frequency counts on the oscillator's own deck, and the loop settled at code 385, so those counts read about 4.7 MHz low at tt. The integral path walks the difference out within 0.7 us.
 
-At the slow corner the same bench locks with a lock error of 39 ps, but over the lock window the integral path still walks down (every decision down, the DAC code 3 LSB lower, the edge 103 ps early), so `lock_balance` stands pending there.
+The same bench locks at the slow corner with a lock error of 39 ps and at the fast corner with 30 ps (settling 1100 ns and 380 ns). At the slow corner the integral path still walks down over the lock window (every decision down, the DAC code 3 LSB lower, the edge 103 ps early), so `lock_balance` stands pending there. At the fast corner the up share is 50 %.
 
 The ring bench (`signoff sim signoff/mixlock.toml ring`, schematic with its real loads) gives:
 
