@@ -31,9 +31,9 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
 
     The deck holds the oscillator, both dividers that feed the counter, the
     corrector with the spine load and the proportional path from a muted
-    mixer. With the quad held and the reference still, the operating point is
-    the steady state of everything but the ring and dividers, so the count
-    can start after a few nanoseconds.
+    mixer, with the quad held and the reference still. The count starts 20 ns
+    after a current kick starts the ring, before the corrector's integrator
+    has settled, and reads a few MHz off the locked loop.
     """
     stop = COUNT_START + (COUNT_PERIODS + 2) * 4 / 0.6e9
     vdd = corner.vdd
