@@ -1,4 +1,6 @@
-RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
+CTRL_RTL := rtl/mixlock_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/freq_counter.sv \
+	rtl/accumulator.sv rtl/gain_trim.sv rtl/divider.sv rtl/lock_detect.sv
+RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
@@ -14,8 +16,13 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 && mv .so mixlock_cosim.so
 
+# yosys fails on any error, so a clean run means the top synthesises
 lint:
-	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall --top-module mixlock_ctrl $(CTRL_RTL)
+	verilator --lint-only -Wall --top-module mixlock_cosim $(RTL)
+	python3 rtl/gain_table.py --check
+	mkdir -p build/lint
+	yosys -q -l build/lint/yosys.log -p 'read_slang $(CTRL_RTL); synth -top mixlock_ctrl; stat' > /dev/null
 
 test: cosim lint
 	$(PYTHON) -m pytest -q tests

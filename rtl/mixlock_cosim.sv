@@ -1,15 +1,15 @@
 `timescale 1ns/1ps
 
 module mixlock_cosim (
-    input  logic [23:0] stimulus,
-    output logic [25:0] response
+    input  logic [24:0] stimulus,
+    output logic [26:0] response
 );
 
     logic        ref_clk;
     logic        rst_n;
     logic        cmp;
     logic [3:0]  preset_band;
-    logic [9:0]  preset_dac;
+    logic [10:0] preset_dac;
     logic [4:0]  preset_gain;
     logic [1:0]  preset_nsel;
 
@@ -22,14 +22,14 @@ module mixlock_cosim (
     logic [15:0] pwdata;
 
     logic [3:0]  band;
-    logic [9:0]  dac;
+    logic [10:0] dac;
     logic [4:0]  gain;
     logic [1:0]  nsel;
     logic        mute;
     logic [1:0]  trim_test;
     logic        tracking;
     logic        decision;
-    logic [20:0] codes;
+    logic [21:0] codes;
 
     // input vector, d_cosim port 0 is the top bit
     assign {ref_clk, rst_n, cmp, preset_band, preset_dac, preset_gain, preset_nsel} = stimulus;
@@ -56,7 +56,7 @@ module mixlock_cosim (
     always_comb begin
         case (write_index)
             3'd0:    begin paddr = 4'h1; pwdata = {12'd0, preset_band}; end
-            3'd1:    begin paddr = 4'h2; pwdata = {6'd0, preset_dac};   end
+            3'd1:    begin paddr = 4'h2; pwdata = {5'd0, preset_dac};   end
             3'd2:    begin paddr = 4'h3; pwdata = {11'd0, preset_gain}; end
             3'd3:    begin paddr = 4'h4; pwdata = {14'd0, preset_nsel}; end
             default: begin paddr = 4'h0; pwdata = 16'h0001;             end

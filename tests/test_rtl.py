@@ -1,5 +1,8 @@
+import math
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,7 +10,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
-COSIM_SOURCES = ["mixlock_cosim.sv", "mixlock_ctrl.sv", "regs.sv", "accumulator.sv"]
+CTRL_SOURCES = [
+    "mixlock_ctrl.sv",
+    "regs.sv",
+    "sequencer.sv",
+    "freq_counter.sv",
+    "accumulator.sv",
+    "gain_trim.sv",
+    "divider.sv",
+    "lock_detect.sv",
+]
+COSIM_SOURCES = ["mixlock_cosim.sv"] + CTRL_SOURCES
+
+sys.path.insert(0, str(RTL))
+import gain_table  # noqa: E402
 
 
 def run(command, cwd, timeout=300):
@@ -17,34 +33,106 @@ def run(command, cwd, timeout=300):
     return result.returncode, result.stdout + result.stderr
 
 
-def run_icarus(tmp_path, bench, sources):
+def compile_icarus(tmp_path, bench, sources):
     image = tmp_path / f"{bench}.vvp"
     files = [str(RTL / name) for name in sources] + [str(BENCHES / f"{bench}.sv")]
     status, log = run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + files, tmp_path)
-    assert status == 0 and "error" not in log.lower(), log
-    status, log = run(["vvp", "-n", str(image)], tmp_path)
+    assert status == 0 and log.strip() == "", log
+    return image
+
+
+def run_icarus(tmp_path, bench, sources):
+    image = compile_icarus(tmp_path, bench, sources)
+    status, log = run(["vvp", "-n", str(image)], tmp_path, timeout=120)
     assert status == 0, log
     assert "FAIL" not in log and "error" not in log.lower(), log
     assert f"PASS {bench}" in log, log
+    return log
 
 
 def test_accumulator(tmp_path):
     run_icarus(tmp_path, "accumulator_tb", ["accumulator.sv"])
 
 
-def test_mixlock_ctrl(tmp_path):
-    run_icarus(
-        tmp_path, "mixlock_ctrl_tb", ["accumulator.sv", "regs.sv", "mixlock_ctrl.sv"]
-    )
+def test_freq_counter(tmp_path):
+    log = run_icarus(tmp_path, "freq_counter_tb", ["freq_counter.sv"])
+    assert "largest_count = 2560" in log, log
+
+
+def test_gain_trim(tmp_path):
+    run_icarus(tmp_path, "gain_trim_tb", ["gain_trim.sv"])
+
+
+def test_regs(tmp_path):
+    run_icarus(tmp_path, "regs_tb", CTRL_SOURCES)
+
+
+def test_sequencer(tmp_path):
+    log = run_icarus(tmp_path, "sequencer_tb", CTRL_SOURCES)
+    assert "band = 7, gain = 20" in log, log
+
+
+def test_reset(tmp_path):
+    image = compile_icarus(tmp_path, "reset_tb", CTRL_SOURCES)
+    status, log = run(["vvp", "-n", str(image)], tmp_path, timeout=60)
+    assert status == 0, log
+    lines = log.strip().splitlines()
+    assert len(lines) == 1, log
+    match = re.fullmatch(r"unknown_outputs = (\d+)", lines[0])
+    assert match, log
+    assert int(match.group(1)) == 0, log
+
+
+def test_gain_table():
+    assert gain_table.replace_table((RTL / "gain_trim.sv").read_text()) == (
+        RTL / "gain_trim.sv"
+    ).read_text()
+
+
+def formula_code(ratio, difference):
+    if difference <= 0:
+        return 31
+    wanted = 2 * 0.21 * ratio * 2.2e6 * 256 * 20e-9 / 4
+    code = 16 + math.floor(math.log(wanted / difference) / math.log(1.07) + 0.5)
+    return min(31, max(0, code))
+
+
+def test_gain_table_values():
+    # D_24 = 2 * 0.21 * 24 * 2.2 MHz * 256 * 20 ns / 4 = 28.385 counts
+    assert gain_table.wanted_difference(24) == pytest.approx(28.385, abs=1e-3)
+    assert formula_code(24, 28) == 16
+    assert formula_code(24, 21.66) == 20
+    assert formula_code(16, 28) == 10
+    for code, ratio in gain_table.RATIOS.items():
+        thresholds = gain_table.thresholds(ratio)
+        assert thresholds == sorted(thresholds, reverse=True)
+        assert max(thresholds) < 2**14
+        for difference in range(-5, 401):
+            above = sum(1 for value in thresholds if gain_table.SCALE * difference < value)
+            assert above == formula_code(ratio, difference), (ratio, difference)
+
+
+def test_gain_table_markers():
+    with pytest.raises(ValueError):
+        gain_table.replace_table("module gain_trim; endmodule\n")
 
 
 @pytest.mark.parametrize("top", ["mixlock_ctrl", "mixlock_cosim"])
 def test_lint(tmp_path, top):
-    files = [str(RTL / name) for name in COSIM_SOURCES]
+    sources = CTRL_SOURCES if top == "mixlock_ctrl" else COSIM_SOURCES
+    files = [str(RTL / name) for name in sources]
     status, log = run(
         ["verilator", "--lint-only", "-Wall", "--top-module", top] + files, tmp_path
     )
     assert status == 0 and "%Warning" not in log and "%Error" not in log, log
+
+
+def test_synthesis(tmp_path):
+    files = " ".join(str(RTL / name) for name in CTRL_SOURCES)
+    status, log = run(
+        ["yosys", "-p", f"read_slang {files}; synth -top mixlock_ctrl"], tmp_path
+    )
+    assert status == 0 and "ERROR" not in log, log[-4000:]
 
 
 def test_cosim_smoke(tmp_path):

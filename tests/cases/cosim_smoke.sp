@@ -8,27 +8,28 @@ vslow refslow 0 pulse(0 1.8 40n 50p 50p 9.95n 20n)
 * reset release between the first and second edge
 vrst rst_n 0 pwl(0 0 2.45n 0 2.5n 1.8)
 
-* cmp up for edges 13 to 17, then down, switching 1 ns after the edge
+* cmp up for edges 13 to 17, then down, switching 1 ns after the edge; the
+* first down decision reverses the sign, so the code falls by half steps
 vcmp cmp 0 pwl(0 1.8 141n 1.8 141.05n 0)
 
 vhi hi 0 1.8
 vlo lo 0 0
 
-* presets band 5, dac 300, gain 17, nsel 1
-abridge_in [ref rst_n cmp lo hi lo hi lo hi lo lo hi lo hi hi lo lo hi lo lo lo hi lo hi]
-+ [d_ref d_rst_n d_cmp d_b3 d_b2 d_b1 d_b0 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0
+* presets band 5, dac 1300, gain 17, nsel 1
+abridge_in [ref rst_n cmp lo hi lo hi hi lo hi lo lo lo hi lo hi lo lo hi lo lo lo hi lo hi]
++ [d_ref d_rst_n d_cmp d_b3 d_b2 d_b1 d_b0 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0
 + d_g4 d_g3 d_g2 d_g1 d_g0 d_n1 d_n0] logic_in
 .model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 
-alogic [d_ref d_rst_n d_cmp d_b3 d_b2 d_b1 d_b0 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0
+alogic [d_ref d_rst_n d_cmp d_b3 d_b2 d_b1 d_b0 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0
 + d_g4 d_g3 d_g2 d_g1 d_g0 d_n1 d_n0]
-+ [q_b3 q_b2 q_b1 q_b0 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
++ [q_b3 q_b2 q_b1 q_b0 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 + q_g4 q_g3 q_g2 q_g1 q_g0 q_n1 q_n0 q_mute q_t1 q_t0 q_track q_dec] mixlock_logic
 .model mixlock_logic d_cosim simulation="build/cosim/mixlock_cosim.so" delay=10p
 
-abridge_out [q_b3 q_b2 q_b1 q_b0 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
+abridge_out [q_b3 q_b2 q_b1 q_b0 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
 + q_g4 q_g3 q_g2 q_g1 q_g0 q_n1 q_n0 q_mute q_t1 q_t0 q_track q_dec]
-+ [b3 b2 b1 b0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 g4 g3 g2 g1 g0 n1 n0 mute t1 t0 tracking decision]
++ [b3 b2 b1 b0 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 g4 g3 g2 g1 g0 n1 n0 mute t1 t0 tracking decision]
 + logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=10p t_fall=10p
 
@@ -36,7 +37,7 @@ abridge_out [q_b3 q_b2 q_b1 q_b0 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_
 set num_threads=1
 tran 10p 300n
 
-let code = (v(d9)*512 + v(d8)*256 + v(d7)*128 + v(d6)*64 + v(d5)*32
+let code = (v(d10)*1024 + v(d9)*512 + v(d8)*256 + v(d7)*128 + v(d6)*64 + v(d5)*32
 + + v(d4)*16 + v(d3)*8 + v(d2)*4 + v(d1)*2 + v(d0)) / 1.8
 let band = (v(b3)*8 + v(b2)*4 + v(b1)*2 + v(b0)) / 1.8
 let gain = (v(g4)*16 + v(g3)*8 + v(g2)*4 + v(g1)*2 + v(g0)) / 1.8
@@ -46,8 +47,8 @@ let nsel = (v(n1)*2 + v(n0)) / 1.8
 set failed = 0
 let sample_ns = vector(8)
 let expected = vector(8)
-compose sample_ns values 24 50 65 85 145 165 185 245
-compose expected values 300 300 301 302 305 304 303 300
+compose sample_ns values 24 50 65 85 145 165 225 265
+compose expected values 1300 1300 1301 1302 1305 1304 1303 1302
 let i = 0
 repeat 8
   let at_ns = sample_ns[i]

@@ -2,23 +2,27 @@
 
 module accumulator_tb;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       load = 1'b0;
-    logic [9:0] preset = '0;
-    logic       step = 1'b0;
-    logic       up = 1'b0;
-    logic [9:0] code;
-    int         errors = 0;
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        load = 1'b0;
+    logic [10:0] preset = '0;
+    logic        fine_step = 1'b0;
+    logic        step = 1'b0;
+    logic        up = 1'b0;
+    logic [10:0] code;
+    logic        at_end;
+    int          errors = 0;
 
     accumulator dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .load   (load),
-        .preset (preset),
-        .step   (step),
-        .up     (up),
-        .code   (code)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .load      (load),
+        .preset    (preset),
+        .fine_step (fine_step),
+        .step      (step),
+        .up        (up),
+        .code      (code),
+        .at_end    (at_end)
     );
 
     always #10 clk = !clk;
@@ -34,7 +38,7 @@ module accumulator_tb;
     task automatic reload(input int start);
         @(negedge clk);
         load   = 1'b1;
-        preset = 10'(start);
+        preset = 11'(start);
         step   = 1'b0;
         @(negedge clk);
         load   = 1'b0;
@@ -48,74 +52,94 @@ module accumulator_tb;
         step = 1'b0;
     endtask
 
+    // one decision and the value it must leave, in 1/64 LSB
+    task automatic decide_to(input bit direction, input int expected, input string message);
+        decide(direction, 1);
+        check(dut.value == 17'(expected), message);
+    endtask
+
     int total;
+    int value;
+    int seed = 7;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
         #25 rst_n = 1'b1;
 
         // preset load
-        reload(300);
-        check(code == 300, "preset load");
-        check(dut.value == 300 * 64, "preset load value");
+        reload(1300);
+        check(code == 1300, "preset load");
+        check(dut.value == 1300 * 64, "preset load value");
+        check(!at_end, "not at an end");
 
-        // one LSB per decision for 64 decisions, then 1/8
+        // one LSB a decision until the first sign change, then halving to 1/8
         @(negedge clk);
         step = 1'b1;
         up   = 1'b1;
-        for (int i = 1; i <= 64; i++) begin
+        for (int i = 1; i <= 20; i++) begin
             @(negedge clk);
-            check(code == 300 + i, "coarse step up");
-        end
-        for (int i = 1; i <= 16; i++) begin
-            @(negedge clk);
-            check(dut.value == 364 * 64 + 8 * i, "fine step up");
+            check(code == 11'(1300 + i), "whole steps up, cmp = 1 raises the code");
         end
         step = 1'b0;
-        check(code == 366, "code after fine steps");
+        value = 1320 * 64;
+        decide_to(1'b0, value - 32, "first reversal halves to 1/2");
+        decide_to(1'b0, value - 64, "same sign keeps 1/2");
+        decide_to(1'b1, value - 48, "second reversal halves to 1/4");
+        decide_to(1'b0, value - 56, "third reversal halves to 1/8");
+        decide_to(1'b1, value - 48, "1/8 is the last step");
+        decide_to(1'b0, value - 56, "1/8 holds at each reversal");
+        decide_to(1'b0, value - 64, "1/8 holds without reversal");
 
+        // fine_step goes on to 1/16 and 1/32
+        fine_step = 1'b1;
+        decide_to(1'b1, value - 60, "fine: reversal halves to 1/16");
+        decide_to(1'b0, value - 62, "fine: reversal halves to 1/32");
+        decide_to(1'b1, value - 60, "fine: 1/32 is the last step");
+
+        // leaving fine_step returns to 1/8 at once
+        fine_step = 1'b0;
+        decide_to(1'b1, value - 52, "coarse again: 1/8");
         reload(500);
-        @(negedge clk);
-        step = 1'b1;
-        up   = 1'b0;
-        for (int i = 1; i <= 64; i++) begin
-            @(negedge clk);
-            check(code == 500 - i, "coarse step down");
-        end
-        @(negedge clk);
-        check(dut.value == 436 * 64 - 8, "fine step down");
-        step = 1'b0;
+        decide_to(1'b0, 499 * 64, "reload restarts at one LSB");
+        decide_to(1'b1, 499 * 64 + 32, "reload restarts the halving");
 
         // sigma-delta mean over 64 cycles with the fraction held
-        for (int fine = 1; fine <= 7; fine++) begin
-            reload(700);
-            decide(1'b1, 64 + fine);
-            repeat (3) @(negedge clk);
+        fine_step = 1'b1;
+        for (int trial = 0; trial < 24; trial++) begin
+            reload(700 + trial);
+            repeat (12) decide(1'($urandom(seed) % 2), 1);
+            repeat (2) @(negedge clk);
             total = 0;
             repeat (64) begin
                 @(negedge clk);
                 total += code;
             end
-            check(total - dut.value <= 1 && dut.value - total <= 1, "sigma-delta mean");
-            check(dut.value == 764 * 64 + 8 * fine, "held value");
+            check(total == dut.value, "sigma-delta mean over 64 cycles");
+            seed++;
         end
+        fine_step = 1'b0;
 
-        // saturation at 1023 + 63/64
-        reload(1020);
-        decide(1'b1, 200);
-        check(dut.value == 16'hffff, "upper saturation value");
+        // saturation at 2047 + 63/64
+        reload(2040);
+        decide(1'b1, 20);
+        check(dut.value == 17'h1ffff, "upper saturation value");
+        check(at_end, "upper end flagged");
         repeat (64) begin
             @(negedge clk);
-            check(code == 1023, "upper saturation code");
+            check(code == 2047, "upper saturation code");
         end
 
         // saturation at 0
         reload(3);
-        decide(1'b0, 70);
+        decide(1'b0, 10);
         check(dut.value == 0, "lower saturation value");
         check(code == 0, "lower saturation code");
+        check(at_end, "lower end flagged");
         decide(1'b1, 1);
-        check(dut.value == 8, "step up from 0");
+        check(dut.value == 32, "reversal from 0 halves");
+        check(at_end, "still in the lowest code");
+        decide(1'b1, 70);
+        check(!at_end, "off the lower end");
 
         if (errors == 0)
             $display("PASS accumulator_tb");
