@@ -1,196 +1,408 @@
 Logic
 =====
 
-The logic runs on the reference clock (``ref``, 50 MHz) and is written in
-SystemVerilog in ``rtl/``, one module a file. This release contains the
-register block (``regs``), the integral accumulator with its sigma-delta
-(``accumulator``) and the top ``mixlock_ctrl``, which has a track state for
-starting the loop from preset codes. The sequencer, frequency counter, gain
-trim and lock detect are not part of it, so ``trim_test``, ``locked`` and
-``cal_fail`` are held at 0 and ``cnt_clk`` is not used.
+The logic calibrates the oscillator by counting it, then closes the integral
+path and watches the lock. It is synthesisable SystemVerilog in ``rtl/``, one
+module a file, with ``mixlock_ctrl`` as its top. Everything runs on the
+reference clock (``clk``, 50 MHz) except the front end of the frequency
+counter, which runs on ``cnt_clk`` (VCO/4, up to about 500 MHz).
+
+============= ==================================================================
+Module        Function
+============= ==================================================================
+mixlock_ctrl  top: reset synchroniser, code sources, decision capture
+regs          register block on the APB-style port
+sequencer     calibration steps, band search, DAC preset arithmetic
+freq_counter  count window on ``clk``, prescaled counter on ``cnt_clk``
+divider       restoring divider, one quotient bit a cycle
+gain_trim     gain code from the trim count difference
+accumulator   integral accumulator with its sigma-delta
+lock_detect   lock and loss of lock from 64-cycle counts
+mixlock_cosim wrapper for ngspice ``d_cosim`` (not part of the design)
+============= ==================================================================
 
 ``rst_n`` resets the logic asynchronously. Its release is synchronised by two
-flip-flops, so the logic leaves reset on the second rising ``ref`` edge after
-``rst_n`` rises.
+flip-flops, so the logic leaves reset on the second rising ``clk`` edge after
+``rst_n`` rises. The ``cnt_clk`` flip-flops take the same synchronised reset,
+and because the count gate is low when it is released they hold their reset
+values whatever ``cnt_clk`` does at that moment.
 
 Ports
 -----
 
-============================ ====== ==========================================
-Port                         Dir.   Function
-============================ ====== ==========================================
-clk                          in     reference clock (``ref``)
-rst_n                        in     reset, active low
-psel, penable, pwrite        in     register port control
-paddr[3:0]                   in     register address
-pwdata[15:0]                 in     write data
-prdata[15:0]                 out    read data
-cmp                          in     comparator decision, 1 raises the DAC code
-cnt_clk                      in     counter clock (not used yet)
-band[3:0]                    out    ring band code
-dac[9:0]                     out    integral DAC code
-gain[4:0]                    out    v2i gain code
-nsel[1:0]                    out    div456 ratio select
-mute                         out    holds the mixer quad
-trim_test[1:0]               out    mixer trim steering (0)
-locked, cal_fail             out    status (0)
-============================ ====== ==========================================
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir.
+     - Function
+   * - clk
+     - in
+     - reference clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - psel, penable, pwrite, paddr[3:0], pwdata[15:0]
+     - in
+     - register port
+   * - prdata[15:0]
+     - out
+     - read data
+   * - cmp
+     - in
+     - comparator decision, 1 when the divided clock lags quadrature, raises the DAC code and the frequency
+   * - cnt_clk
+     - in
+     - VCO/4 for the frequency counter
+   * - band[3:0]
+     - out
+     - ring band, 0 fastest
+   * - dac[10:0]
+     - out
+     - integral DAC code
+   * - gain[4:0]
+     - out
+     - v2i gain code, about 7 % of Gm a code
+   * - nsel[1:0]
+     - out
+     - 0, 1, 2 divide by 4, 5, 6 after the two divide-by-2 stages (N = 16, 20, 24)
+   * - mute
+     - out
+     - holds the mixer quad
+   * - trim_test[1:0]
+     - out
+     - 00 off, 01 plus, 10 minus (bit 0 drives ``trim_p``, bit 1 ``trim_m``)
+   * - locked, cal_fail
+     - out
+     - status
 
 Registers
 ---------
 
 The register port follows APB timing without wait states. A write takes a
 setup cycle (``psel`` high, ``penable`` low) and an access cycle (both high),
-and the register changes on the rising ``ref`` edge that ends the access
-cycle. ``prdata`` follows ``paddr`` combinationally and is valid during the
-access cycle. Each address holds one 16-bit register. Bits not listed, and
-addresses 7 to 15, read as 0 and ignore writes.
+and takes effect on the rising edge that ends the access cycle. ``prdata``
+follows ``paddr`` combinationally and is valid during the access cycle. Each
+register is 16 bits wide. Bits not listed and addresses 9 to 15 read as 0 and
+ignore writes.
 
-======= ======== ====== ====== ======= ===========================================
-Address Register Bits   Access Reset   Function
-======= ======== ====== ====== ======= ===========================================
-0x0     control  0      RW     0       track: 1 enters the track state
-0x0     control  1      RO     0       reserved for the calibration start
-0x1     band     3:0    RW     0       drives ``band``
-0x2     dac      9:0    RW     512     DAC code outside the track state, and the
-                                       accumulator preset
-0x3     gain     4:0    RW     16      drives ``gain``
-0x4     nsel     1:0    RW     2       drives ``nsel``, keeps its value when 3
-                                       is written
-0x5     status   0      RO     0       locked
-0x5     status   1      RO     0       cal_fail
-0x6     code     9:0    RO             DAC code as driven on ``dac``
-======= ======== ====== ====== ======= ===========================================
+======= ======== ========= ====== ====== ===================================================
+Address Register Bits      Access Reset  Function
+======= ======== ========= ====== ====== ===================================================
+0x0     control  0         RW     0      track: 1 enters the track state with the band,
+                                         dac and gain registers and stops any calibration,
+                                         0 leaves it
+0x0     control  1         W      0      calibrate: 1 restarts calibration from start-up
+                                         when bit 0 is written 0 in the same write, reads 0
+0x0     control  2         RW     0      fine_step: last accumulator step 0 = 1/8 LSB,
+                                         1 = 1/32 LSB
+0x1     band     3:0       RW     0      band code for the track state
+0x2     dac      10:0      RW     1024   DAC code for the track state (accumulator preset)
+0x3     gain     4:0       RW     16     gain code for the track state
+0x4     nsel     1:0       RW     2      divider ratio, a write of 3 is ignored
+0x5     status   0         RO     0      locked
+0x5     status   1         RO     0      cal_fail
+0x5     status   2         RO     0      busy (states 1 to 12)
+0x5     status   3         RO     0      lost: loss of lock seen since the last write of
+                                         control with bit 0 or bit 1 set
+0x5     status   7:4       RO     0      sequencer state
+0x6     code     10:0      RO            DAC code as driven on ``dac``
+0x7     result   3:0, 8:4  RO     0      band and gain chosen by the last calibration
+0x8     count    12:0      RO     0      last finished count
+======= ======== ========= ====== ====== ===================================================
+
+The sequencer state reads as follows.
+
+===== =========== ============================================================
+State Name        Action
+===== =========== ============================================================
+0     idle        muted, codes from the registers
+1     startup     64 cycles, muted
+2     band        binary search, four counts of 32 cycles
+3     neighbour   count of the neighbouring band, 32 cycles
+4     preset_low  count at DAC code 512, 128 cycles
+5     preset_high count at DAC code 1536, 128 cycles
+6     interpolate division for the preset code
+7     trim_plus   count with ``trim_test`` plus, 256 cycles
+8     trim_minus  count with ``trim_test`` minus, 256 cycles
+9     trim_code   gain code from the table
+10    final       count at the new gain, 256 cycles
+11    correct     division for the code correction
+12    close       accumulator loaded with the corrected code
+13    lock        loop closed, 64-cycle lock counts
+14    fail        cal_fail, muted, codes held
+15    track       loop closed on the register codes, 64-cycle lock counts
+===== =========== ============================================================
+
+Calibration sequence
+--------------------
+
+After reset the sequencer spends one cycle in idle and starts calibration by
+itself. A write of calibrate starts it again from start-up, from any state.
+The nsel register is read when band search starts, and that ratio is driven
+on ``nsel`` until the next calibration or the track state. During calibration
+``mute`` is 1 and ``trim_test`` is 00 except in the two trim counts.
+
+Every count compares with the target N·W/4 for a window of W reference
+cycles, which is (4 + nsel)·W. A count starts on the first cycle of its step
+and takes W + 10 cycles: 4 cycles for the codes to settle before the gate
+opens, W with the gate open, 4 for the result to return, and 2 of hand-over.
+Each step of the sequence lasts as follows.
+
+================================ ============================ ======== ========
+Step                             Counts                       Cycles   Time
+================================ ============================ ======== ========
+start-up                         none                         64       1.28 us
+band search                      4 × W = 32, then 1 × W = 32  210      4.20 us
+DAC preset                       2 × W = 128, then division   301      6.02 us
+gain trim                        2 × W = 256, then table      564      11.28 us
+final count and correction       1 × W = 256, then division   291      5.82 us
+close                            none                         1        0.02 us
+total to closing                                              1431     28.62 us
+first lock count                 1 × W = 64                   74       1.48 us
+================================ ============================ ======== ========
+
+The cycle counts were read from the state changes of ``sequencer_tb``
+(RTL simulation in Icarus with the testbench's behavioural oscillator). In
+the same run the loop closed 28.69 us after ``rst_n`` rose and ``locked``
+rose at 30.19 us.
+
+Band search
+   The search starts at band 8 and DAC code 1024 with gain 16, and decides
+   one band bit a count, from bit 3 down. A bit stays set when the count is
+   above the target, because the ring is then too fast and needs a higher
+   band. The last band counted (the candidate) lies next to the target. If
+   its count was at or below the target the band one lower is counted,
+   otherwise the band one higher. The band whose count is nearer the target
+   is kept, and the candidate on a tie. When the candidate is band 15 and
+   still counts above the target there is no neighbour to count, and band 15
+   is kept.
+
+DAC preset
+   Counts are taken at codes 512 and 1536 over 128 cycles (C_low and
+   C_high). The preset code is 512 + round((T - C_low)·1024/(C_high -
+   C_low)), computed by a 24-cycle restoring division. If C_high is not
+   above C_low, or the code falls outside 0 to 2047, no band brings the
+   target within the DAC span: ``cal_fail`` is set and the sequencer stops in
+   state 14, muted, with the codes of the last count held.
+
+Gain trim
+   At the preset code and gain 16 two counts of 256 cycles are taken with
+   ``trim_test`` plus and minus, and D is their difference (plus - minus).
+   The wanted difference is D_N = 2·0.21·N·2.2 MHz·256·20 ns/4, about
+   1.18·N counts (18.9, 23.7 and 28.4). The gain code is
+   16 + round(ln(D_N/D)/ln 1.07), clamped to 0 to 31. It is found as the
+   number of thresholds D_N·1.07^(16.5 - i), i = 1 to 31, that lie above D,
+   one comparison a cycle. The thresholds are held in 1/128 of a count in a
+   table generated by ``rtl/gain_table.py``. A difference of 0 or below gives
+   code 31.
+
+Final count and correction
+   Because the gain code moves the v2i's standing current, one more count of
+   256 cycles is taken at the preset code and the new gain. The code is
+   corrected by round((T - C)·512/(C_high - C_low)), the residual over the
+   slope of the preset counts scaled to 256 cycles, and clamped to 0 to 2047.
+
+Close
+   The accumulator is loaded with the corrected code, the loop is unmuted
+   and the band and gain are written to the result register.
+
+Frequency counter
+-----------------
+
+The window gate is a ``clk`` flip-flop that stays high for exactly W cycles.
+It crosses into ``cnt_clk`` through two flip-flops, and the counter counts
+every rising ``cnt_clk`` edge at which the synchronised gate is high. The
+first such edge of a window clears the counter and counts 1. The count is
+held in three parts: a toggle stage that changes on every counted edge, a
+2-bit Johnson prescaler that steps on every second, and a 10-bit counter that
+steps on every eighth. The 10-bit counter is split into two 5-bit halves with
+a registered carry, so no path on ``cnt_clk`` has more than a 5-bit increment.
+The parts read together as a 13-bit count (10-bit counter, Johnson state as
+0 to 3, toggle), so a window of 256 cycles can count up to 8191 edges.
+
+The gate is delayed equally at its opening and its closing, so the count is
+N·W/4 within one for any phase of ``cnt_clk``. The result is read on ``clk``
+4 cycles after the gate closes, when the counter has been still for at least
+two ``cnt_clk`` periods, which holds for ``cnt_clk`` above about 25 MHz. The
+synchronised gate also returns to ``clk`` through two flip-flops. A window in
+which it never came back reads 0, so a stopped ``cnt_clk`` cannot leave the
+previous count in place. The gate is low for at least 4 cycles between
+windows, and an aborted window starts over.
+
+Integral path
+-------------
+
+The comparator decides on the rising ``clk`` edge that closes an integration
+half. The logic registers ``cmp`` on the following falling edge, and the
+accumulator and the DAC code register update together on the next rising
+edge, so a decision reaches ``dac`` one reference period after the comparator
+made it. A change of ``cmp`` after a falling edge is not seen until the next
+falling edge. Decisions are captured only while the loop is closed (states 13
+and 15). The decision taken on the edge that closes the loop covers a muted
+period and is discarded, so the first step comes two edges after closing.
+
+The accumulator holds 11 integer and 6 fraction bits. It is loaded with the
+preset code and a step of 1 LSB. Every decision adds or subtracts the step,
+and the step halves at every change of sign of the decisions, down to 1/8 LSB
+(1/32 LSB with fine_step). Clearing fine_step returns the step to 1/8 LSB at
+once. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
+adds the fraction to a 6-bit residue every cycle, and its carry is added to
+the integer part to form the DAC code, which saturates at 2047. With the
+fraction held, the sum of the DAC codes over any 64 cycles equals the
+accumulator value in units of 1/64 LSB.
+
+Lock and loss of lock
+---------------------
+
+While the loop is closed the counter runs 64-cycle windows back to back, one
+every 74 cycles. The loop is locked from the first window whose count is
+within one of the target. Once locked, loss of lock is declared when the
+accumulator's integer part sits at 0 or 2047, or when two windows in a row
+miss the target by more than two counts. A window that misses by two counts
+or less breaks a run of misses. Loss only clears ``locked`` and sets the lost
+bit of the status register. It never restarts calibration, and a later window
+within one count sets ``locked`` again. Leaving the closed states clears
+``locked`` without setting lost.
 
 Track state
 -----------
 
-Outside the track state ``mute`` is 1, ``dac`` equals the dac register and the
-accumulator is held loaded with it (integer part from the register, fraction
-and sigma-delta state cleared). No comparator decision is captured.
+Writing 1 to the track bit enters the track state on the edge that ends the
+access cycle, from any state, and stops any count in progress. In the track
+state ``band``, ``gain`` and ``nsel`` come from their registers, ``mute`` is
+0, and the accumulator starts from the dac register with a step of 1 LSB. The
+accumulator is loaded on the entry edge itself, so ``dac`` does not move when
+the state is entered. No calibration step runs while the track bit is 1, and
+a calibrate write that also writes the track bit as 1 is ignored. The lock
+detector runs as after a calibration, with the target taken from the nsel
+register.
 
-Writing 1 to the track bit enters the track state on the rising edge that ends
-the access cycle (R0). ``mute`` falls and ``dac`` switches to the accumulator
-code, which at that moment equals the dac register, so the code does not step.
-The decision taken on R0 covers a muted period and is discarded. The first
-decision used is the one taken on the next rising edge (R1), and the 64-decision
-count of the accumulator starts with it. Writing 0 leaves the track state and
-restores the register code on the same edge.
+Writing 0 to the track bit leaves the track state on the same edge. The
+logic mutes, restores the dac register's code and waits in idle until
+calibrate is written.
 
-Accumulator
------------
+Co-simulation wrapper
+---------------------
 
-The accumulator holds 10 integer and 6 fraction bits, so one unit is 1/64 of a
-DAC step. Every captured decision adds or subtracts a step, and the size of the
-step depends on the number of decisions since the track state was entered.
-
-=============== ============= ========
-Decisions       Step (units)  Step (LSB)
-=============== ============= ========
-1 to 64         64            1
-65 onwards      8             1/8
-=============== ============= ========
-
-The value saturates at 0 and at 1023 + 63/64. A first-order sigma-delta adds
-the fraction to a 6-bit residue on every cycle, and its carry is added to the
-integer part to form the DAC code, which saturates at 1023. With the fraction
-held, the mean DAC code over any 64 cycles equals the accumulator value exactly.
-
-Timing
-------
-
-The comparator decides on the rising ``ref`` edge that closes an integration
-half. The logic captures ``cmp`` on the following falling edge (10 ns later at
-50 MHz), and the accumulator and the DAC code register update together on the
-next rising edge. A decision therefore reaches ``dac`` one reference period
-after the comparator made it. A change of ``cmp`` after a falling edge is not
-seen until the next falling edge.
-
-Co-simulation
--------------
-
-The loop run uses ``mixlock_cosim``, a wrapper for the ngspice ``d_cosim``
-model compiled by Verilator. Because vlnggen reorders ports, the wrapper has
-one input vector (``stimulus[23:0]``) and one output vector
-(``response[25:0]``). The first node in each ``d_cosim`` port list is the top
-bit of the vector.
+The loop run uses ``mixlock_cosim``, compiled by Verilator through
+``ngspice vlnggen`` for the ngspice ``d_cosim`` model. Because vlnggen
+reorders ports, the wrapper has one input vector and one output vector. Port
+0 of a ``d_cosim`` list is the top bit of the vector. ``cnt_clk`` is tied low
+inside the wrapper, so lock counts read 0 and ``locked`` stays 0 in the loop
+run.
 
 ========== ============ ==============================
 d_cosim    stimulus     Input
 ========== ============ ==============================
-0          23           ref
-1          22           rst_n
-2          21           cmp
-3 to 6     20 to 17     preset band[3] to band[0]
-7 to 16    16 to 7      preset dac[9] to dac[0]
-17 to 21   6 to 2       preset gain[4] to gain[0]
-22, 23     1, 0         preset nsel[1], nsel[0]
+0          24           ref
+1          23           rst_n
+2          22           cmp
+3 to 6     21 to 18     preset band[3] to band[0]
+7 to 17    17 to 7      preset dac[10] to dac[0]
+18 to 22   6 to 2       preset gain[4] to gain[0]
+23, 24     1, 0         preset nsel[1], nsel[0]
 ========== ============ ==============================
 
 ========== ============ ==============================
 d_cosim    response     Output
 ========== ============ ==============================
-0 to 3     25 to 22     band[3] to band[0]
-4 to 13    21 to 12     dac[9] to dac[0]
-14 to 18   11 to 7      gain[4] to gain[0]
-19, 20     6, 5         nsel[1], nsel[0]
-21         4            mute
-22, 23     3, 2         trim_test[1], trim_test[0]
-24         1            tracking (track state)
-25         0            decision (captured ``cmp``)
+0 to 3     26 to 23     band[3] to band[0]
+4 to 14    22 to 12     dac[10] to dac[0]
+15 to 19   11 to 7      gain[4] to gain[0]
+20, 21     6, 5         nsel[1], nsel[0]
+22         4            mute
+23, 24     3, 2         trim_test[1], trim_test[0]
+25         1            tracking (track bit)
+26         0            decision (captured ``cmp``)
 ========== ============ ==============================
 
-After reset the wrapper writes band, dac, gain and nsel from the preset inputs
-and then sets the track bit, through the register port and clocked by ``ref``.
-The first write starts on the second rising edge after ``rst_n`` rises, and
-each write takes two cycles, so ``tracking`` rises on the 12th rising edge
-after the release. The first decision is taken on the 13th edge, captured on
-its falling edge and reaches ``dac`` on the 14th. The count holds when
-``rst_n`` is released while ``ref`` is low. The smoke deck drives the first 12
-edges after the release at a 2 ns period and starts the 50 MHz reference with
-the 13th.
+After reset the wrapper writes band, dac, gain and nsel from the preset
+inputs and then sets the track bit, through the register port. The first
+write starts on the second rising edge after ``rst_n`` rises and each write
+takes two cycles, so ``tracking`` rises on the 12th rising edge after the
+release. The first decision is taken on the 13th edge, captured on its
+falling edge, and reaches ``dac`` on the 14th. Until ``tracking`` rises the
+preset inputs drive the codes, so the ring runs at its preset frequency from
+the start, while the logic behind them is in its start-up step.
 
-The instance in the smoke deck lists the bridged nodes in vector order, and
-the model sets the output delay, which defaults to 1 ns::
-
-    alogic [d_ref d_rst_n d_cmp d_b3 d_b2 d_b1 d_b0 d_d9 d_d8 d_d7 d_d6 d_d5
-    + d_d4 d_d3 d_d2 d_d1 d_d0 d_g4 d_g3 d_g2 d_g1 d_g0 d_n1 d_n0]
-    + [q_b3 q_b2 q_b1 q_b0 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
-    + q_g4 q_g3 q_g2 q_g1 q_g0 q_n1 q_n0 q_mute q_t1 q_t0 q_track q_dec]
-    + mixlock_logic
-    .model mixlock_logic d_cosim simulation="build/cosim/mixlock_cosim.so"
-    + delay=10p
-
-The library is built from the project root with::
-
-    mkdir -p build/cosim
-    cd build/cosim && rm -f .so && ngspice vlnggen ../../rtl/mixlock_cosim.sv \
-        ../../rtl/mixlock_ctrl.sv ../../rtl/regs.sv ../../rtl/accumulator.sv \
-        && mv .so mixlock_cosim.so
-
-vlnggen names the library after a ``.v`` source and writes ``.so`` when all
-sources are ``.sv``, hence the rename. It exits with 0 even when Verilator
-fails, so the missing file is what stops the build. The library path is opened
-relative to the directory ngspice runs in, not the source path.
+The library is built from the project root with ``make cosim``, which runs
+``ngspice vlnggen`` on the wrapper and the logic in ``build/cosim`` and renames
+the result to ``mixlock_cosim.so``. vlnggen names the library after a ``.v``
+source and writes ``.so`` when all sources are ``.sv``, hence the rename. It
+exits with 0 even when Verilator fails, so the missing file is what stops the
+build. ``d_cosim`` opens the library relative to the directory ngspice runs
+in. Bridges and the model need their delays set (10 ps in the smoke deck),
+because XSPICE defaults to 1 ns.
 
 Verification
 ------------
 
-==================================== ==========================================
-Testbench                            Checks
-==================================== ==========================================
-tests/rtl/accumulator_tb.sv          preset load, step schedule, sigma-delta
-                                     mean, both saturation ends, polarity
-tests/rtl/mixlock_ctrl_tb.sv         reset values, register writes and reads,
-                                     nsel 3 refused, track entry and exit,
-                                     first decision, capture edge, schedule
-                                     restart on re-entry
-tests/cases/cosim_smoke.sp           the library in ngspice, with preset
-                                     writes, track entry on the 12th edge,
-                                     first capture and step, and one LSB a
-                                     cycle up and down
-==================================== ==========================================
+``tests/test_rtl.py`` runs every testbench below in Icarus
+(``iverilog -g2012``), ``verilator --lint-only -Wall`` on both tops, a Yosys
+synthesis of ``mixlock_ctrl`` read through ``read_slang``, the check that the
+gain table in ``rtl/gain_trim.sv`` matches its generator, and the smoke deck.
+``make lint`` runs the same lint, table check and synthesis.
 
-``tests/test_rtl.py`` runs the two Icarus testbenches (``iverilog -g2012``),
-``verilator --lint-only -Wall`` on both tops, and builds the library in a
-scratch folder to run the smoke deck.
+=================================== ============================================
+Testbench                           Checks
+=================================== ============================================
+tests/rtl/accumulator_tb.sv         preset load, whole steps until the first
+                                    reversal, halving to 1/8 and to 1/32 LSB,
+                                    return from 1/32 to 1/8, sigma-delta sum
+                                    over 64 cycles after 24 random decision
+                                    runs, saturation and end flag at both
+                                    ends, polarity
+tests/rtl/freq_counter_tb.sv        N·W/4 within one for N = 16, 20, 24,
+                                    24.37, 33.3 and every window, 6 random
+                                    ``cnt_clk`` phases each; 2560 within one
+                                    at 500 MHz over 256 cycles (13 bits);
+                                    gate length; abort and restart; a stopped
+                                    ``cnt_clk`` reads 0
+tests/rtl/gain_trim_tb.sv           gain code against the formula for every
+                                    difference from -5 to 400 at N = 16, 20,
+                                    24
+tests/rtl/regs_tb.sv                reset values, widths, nsel 3 refused,
+                                    read-only and unlisted addresses, track
+                                    written in start-up stops calibration
+                                    before any count, track entry and exit,
+                                    decision capture edge and first step,
+                                    half step at reversal, calibrate reads 0
+                                    and restarts, track during band search
+tests/rtl/sequencer_tb.sv           calibration from reset at N = 24 on a
+                                    behavioural ring (order of steps, muting,
+                                    ``trim_test`` in the trim counts only, band,
+                                    gain against the measured difference,
+                                    preset within 1.5 MHz, lock, result and
+                                    status registers), loss of lock with no
+                                    recalibration, ``cal_fail`` with a ring too
+                                    slow and too fast for every band, track
+                                    written in the trim
+tests/rtl/reset_tb.sv               every output bit of ``mixlock_ctrl`` for
+                                    x or z over 200 cycles after the release
+                                    synchroniser, with ``paddr`` stepping
+                                    through every address; prints
+                                    ``unknown_outputs = N``
+tests/cases/cosim_smoke.sp          the library in ngspice: preset writes,
+                                    track entry on the 12th edge, first
+                                    capture and step, whole steps up and half
+                                    steps down after the reversal, preset
+                                    codes on the other outputs
+=================================== ============================================
+
+The behavioural ring of ``sequencer_tb`` runs at 1500 MHz - 45 MHz·band +
+0.16 MHz·(dac - 1024) + 0.5 MHz·(gain - 16), and ``trim_test`` moves it by
+±8.46 MHz·1.07^(gain - 16). Its comparator returns 1 while the ring is below
+1200 MHz. The results of that run (RTL simulation in Icarus, neither model
+nor schematic) were as follows.
+
+==================================== =========== ====================
+Figure                               Result      Expected
+==================================== =========== ====================
+band                                 7           7
+gain code                            20          20
+DAC code at closing                  1107        1105.2
+frequency error at closing           0.28 MHz    within 1.5 MHz
+loop closed after reset release      28.69 us    within 40 us
+locked after reset release           30.19 us
+==================================== =========== ====================
