@@ -211,24 +211,33 @@ Frequency counter
 -----------------
 
 The window gate is a ``clk`` flip-flop that stays high for exactly W cycles.
-It crosses into ``cnt_clk`` through two flip-flops, and the counter counts
-every rising ``cnt_clk`` edge at which the synchronised gate is high. The
-first such edge of a window clears the counter and counts 1. The count is
-held in three parts: a toggle stage that changes on every counted edge, a
-2-bit Johnson prescaler that steps on every second, and a 10-bit counter that
-steps on every eighth. The 10-bit counter is split into two 5-bit halves with
-a registered carry, so no path on ``cnt_clk`` has more than a 5-bit increment.
-The parts read together as a 13-bit count (10-bit counter, Johnson state as
-0 to 3, toggle), so a window of 256 cycles can count up to 8191 edges.
+It crosses into ``cnt_clk`` through two flip-flops, and every rising
+``cnt_clk`` edge at which the synchronised gate is high is counted. The
+counter has three parts. A toggle stage on ``cnt_clk`` changes on every
+counted edge, a 2-bit Johnson prescaler steps on every falling edge of the
+toggle stage, and a 10-bit counter steps on every falling edge of the
+prescaler's upper bit. The parts read together as a 13-bit count (10-bit
+counter, Johnson state as 0 to 3, toggle), so one window can hold up to 8191
+edges.
 
-The gate is delayed equally at its opening and its closing, so the count is
-N·W/4 within one for any phase of ``cnt_clk``. The result is read on ``clk``
-4 cycles after the gate closes, when the counter has been still for at least
-two ``cnt_clk`` periods, which holds for ``cnt_clk`` above about 25 MHz. The
-synchronised gate also returns to ``clk`` through two flip-flops. A window in
-which it never came back reads 0, so a stopped ``cnt_clk`` cannot leave the
-previous count in place. The gate is low for at least 4 cycles between
-windows, and an aborted window starts over.
+The toggle stage is the only flip-flop that runs at the ``cnt_clk`` rate, and
+the two later stages ripple from it at 1/2 and 1/8 of that rate. The gate
+stops the toggle stage, so the counter is never cleared. Its value is read on
+``clk`` on the edge that opens the gate and again 4 cycles after the gate
+closes, when the ripple has long settled, and the count is the difference of
+the two modulo 8192. The gate is delayed equally at its opening and its
+closing, so the count is N·W/4 within one for any phase of ``cnt_clk``.
+The synchronised gate also returns to ``clk`` through two flip-flops. A window
+in which it never came back reads 0, so a stopped ``cnt_clk`` reads 0 rather
+than a stale value. The gate is low for at least 4 cycles between windows, and
+an aborted window starts over.
+
+The prescaler's two stages are clocked by flip-flop outputs. Static timing
+needs them as generated clocks of ``cnt_clk`` divided by 2 (the toggle stage
+output, ``counter.toggle``) and by 8 (``counter.johnson[1]``), in the same
+asynchronous group as ``cnt_clk``. Every path between ``clk`` and the
+``cnt_clk`` side is a synchroniser or a read of a value that is still, so the
+two groups are asynchronous.
 
 Integral path
 -------------
@@ -242,13 +251,19 @@ falling edge. Decisions are captured only while the loop is closed (states 13
 and 15). The decision taken on the edge that closes the loop covers a muted
 period and is discarded, so the first step comes two edges after closing.
 
+The decision is captured half a cycle before the code must move. To keep
+logic out of that half cycle, the accumulator registers its next state for
+both outcomes on every rising edge, together with the decision, and the
+decision only selects between the two registered states. The DAC code is
+therefore a multiplexer output of flip-flops, not a flip-flop output.
+
 The accumulator holds 11 integer and 6 fraction bits. It is loaded with the
 preset code and a step of 1 LSB. Every decision adds or subtracts the step,
 and the step halves at every change of sign of the decisions, down to 1/8 LSB
 (1/32 LSB with fine_step). Clearing fine_step returns the step to 1/8 LSB at
 once. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
-adds the fraction to a 6-bit residue every cycle, and its carry is added to
-the integer part to form the DAC code, which saturates at 2047. With the
+adds a 6-bit residue to the value every cycle. The DAC code is the integer
+part of that sum, saturated at 2047, and the residue its fraction. With the
 fraction held, the sum of the DAC codes over any 64 cycles equals the
 accumulator value in units of 1/64 LSB.
 

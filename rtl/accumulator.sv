@@ -12,71 +12,143 @@ module accumulator (
     output logic        at_end
 );
 
+    // The decision is captured on the falling edge, half a cycle before the
+    // code must move. Both outcomes are therefore registered on the rising
+    // edge beside the decision, which selects between them, so no logic lies
+    // between the falling-edge flip-flop and the rising edge.
+    logic        decision;
+    logic [16:0] if_up_value;
+    logic [16:0] if_down_value;
+    logic [5:0]  if_up_residue;
+    logic [5:0]  if_down_residue;
+    logic [10:0] if_up_code;
+    logic [10:0] if_down_code;
+    logic [2:0]  if_up_shift;
+    logic [2:0]  if_down_shift;
+    logic        if_up_last;
+    logic        if_down_last;
+    logic        stepped;
+
     logic [16:0] value;
     logic [5:0]  residue;
     logic [2:0]  shift;
     logic        last_up;
-    logic        stepped;
 
     logic [2:0]  last_shift;
-    logic        reversal;
-    logic [2:0]  next_shift;
-    logic [16:0] step_size;
+    logic [2:0]  shift_up;
+    logic [2:0]  shift_down;
+    logic [16:0] size_up;
+    logic [16:0] size_down;
     logic [17:0] raised;
-    logic [16:0] stepped_up;
-    logic [16:0] stepped_down;
-    logic [16:0] next_value;
-    logic [6:0]  residue_sum;
-    logic [11:0] next_code;
+    logic        below_zero;
+    logic [18:0] sum_up;
+    logic [18:0] sum_down;
+    logic [18:0] sum_hold;
+    logic [16:0] value_up;
+    logic [16:0] value_down;
+    logic [5:0]  residue_up;
+    logic [5:0]  residue_down;
+    logic [5:0]  residue_hold;
+    logic [10:0] code_up;
+    logic [10:0] code_down;
+    logic [10:0] code_hold;
 
-    // step halves at each sign change, down to 1/8 or 1/32 LSB
-    assign last_shift = fine_step ? 3'd5 : 3'd3;
-    assign reversal   = stepped && (up != last_up);
+    // state after the last decision
+    assign value   = decision ? if_up_value : if_down_value;
+    assign residue = decision ? if_up_residue : if_down_residue;
+    assign code    = decision ? if_up_code : if_down_code;
+    assign shift   = decision ? if_up_shift : if_down_shift;
+    assign last_up = decision ? if_up_last : if_down_last;
 
-    always_comb begin
-        if (shift > last_shift)
-            next_shift = last_shift;
-        else if (reversal && shift < last_shift)
-            next_shift = shift + 3'd1;
+    // the step halves at each sign change, down to 1/8 or 1/32 LSB
+    function automatic logic [2:0] next_shift(input logic [2:0] current, input logic [2:0] last,
+                                              input logic reversal);
+        if (current > last)
+            return last;
+        else if (reversal && current < last)
+            return current + 3'd1;
         else
-            next_shift = shift;
-    end
+            return current;
+    endfunction
 
-    assign step_size = 17'd64 >> next_shift;
+    // First-order sigma-delta: the residue is added to the whole value, so the
+    // code is the integer part of the sum and the residue its fraction. At the
+    // ends of the range the code saturates and the residue is only dither.
+    function automatic logic [16:0] sigma_delta(input logic [18:0] sum);
+        return {(sum[18:17] != 2'b00) ? 11'd2047 : sum[16:6], sum[5:0]};
+    endfunction
 
-    // next value, saturating at both ends
-    assign raised       = {1'b0, value} + {1'b0, step_size};
-    assign stepped_up   = raised[17] ? 17'h1ffff : raised[16:0];
-    assign stepped_down = (value < step_size) ? 17'd0 : value - step_size;
-    assign next_value   = !step ? value : (up ? stepped_up : stepped_down);
+    assign last_shift = fine_step ? 3'd5 : 3'd3;
+    assign shift_up   = next_shift(shift, last_shift, stepped && !last_up);
+    assign shift_down = next_shift(shift, last_shift, stepped && last_up);
 
-    // first-order sigma-delta on the fraction
-    assign residue_sum = {1'b0, residue} + {1'b0, next_value[5:0]};
-    assign next_code   = {1'b0, next_value[16:6]} + {11'd0, residue_sum[6]};
+    // next value either way, saturating at both ends
+    assign size_up    = 17'd64 >> shift_up;
+    assign size_down  = 17'd64 >> shift_down;
+    assign raised     = {1'b0, value} + {1'b0, size_up};
+    assign value_up   = raised[17] ? 17'h1ffff : raised[16:0];
+    assign below_zero = value < size_down;
+    assign value_down = below_zero ? 17'd0 : value - size_down;
+
+    assign sum_up   = {2'b00, value} + {2'b00, size_up} + {13'd0, residue};
+    assign sum_down = {2'b00, value} - {2'b00, size_down} + {13'd0, residue};
+    assign sum_hold = {2'b00, value} + {13'd0, residue};
+
+    assign {code_up, residue_up}     = sigma_delta(sum_up);
+    assign {code_down, residue_down} = below_zero ? {11'd0, residue} : sigma_delta(sum_down);
+    assign {code_hold, residue_hold} = sigma_delta(sum_hold);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            value   <= {11'd1024, 6'd0};
-            residue <= '0;
-            shift   <= '0;
-            last_up <= 1'b0;
-            stepped <= 1'b0;
-            code    <= 11'd1024;
-        end else if (load) begin
-            value   <= {preset, 6'd0};
-            residue <= '0;
-            shift   <= '0;
-            last_up <= 1'b0;
-            stepped <= 1'b0;
-            code    <= preset;
+            decision        <= 1'b0;
+            if_up_value     <= {11'd1024, 6'd0};
+            if_down_value   <= {11'd1024, 6'd0};
+            if_up_residue   <= '0;
+            if_down_residue <= '0;
+            if_up_code      <= 11'd1024;
+            if_down_code    <= 11'd1024;
+            if_up_shift     <= '0;
+            if_down_shift   <= '0;
+            if_up_last      <= 1'b0;
+            if_down_last    <= 1'b0;
+            stepped         <= 1'b0;
         end else begin
-            value   <= next_value;
-            residue <= residue_sum[5:0];
-            code    <= next_code[11] ? 11'd2047 : next_code[10:0];
-            if (step) begin
-                shift   <= next_shift;
-                last_up <= up;
-                stepped <= 1'b1;
+            decision <= up;
+            if (load) begin
+                if_up_value     <= {preset, 6'd0};
+                if_down_value   <= {preset, 6'd0};
+                if_up_residue   <= '0;
+                if_down_residue <= '0;
+                if_up_code      <= preset;
+                if_down_code    <= preset;
+                if_up_shift     <= '0;
+                if_down_shift   <= '0;
+                if_up_last      <= 1'b0;
+                if_down_last    <= 1'b0;
+                stepped         <= 1'b0;
+            end else if (!step) begin
+                if_up_value     <= value;
+                if_down_value   <= value;
+                if_up_residue   <= residue_hold;
+                if_down_residue <= residue_hold;
+                if_up_code      <= code_hold;
+                if_down_code    <= code_hold;
+                if_up_shift     <= shift;
+                if_down_shift   <= shift;
+                if_up_last      <= last_up;
+                if_down_last    <= last_up;
+            end else begin
+                if_up_value     <= value_up;
+                if_down_value   <= value_down;
+                if_up_residue   <= residue_up;
+                if_down_residue <= residue_down;
+                if_up_code      <= code_up;
+                if_down_code    <= code_down;
+                if_up_shift     <= shift_up;
+                if_down_shift   <= shift_down;
+                if_up_last      <= 1'b1;
+                if_down_last    <= 1'b0;
+                stepped         <= 1'b1;
             end
         end
     end

@@ -27,18 +27,13 @@ module freq_counter (
     logic        gate;
     logic [1:0]  running_sync;
     logic        seen;
+    logic [12:0] start_value;
+    logic [12:0] cnt_value;
 
     logic [1:0]  gate_sync;
-    logic        gate_last;
-    logic        first_edge;
     logic        toggle;
     logic [1:0]  johnson;
-    logic [4:0]  low;
-    logic [4:0]  high;
-    logic        low_full;
-    logic        carry;
-    logic [1:0]  johnson_value;
-    logic [12:0] cnt_value;
+    logic [9:0]  upper;
 
     always_comb begin
         case (window_held)
@@ -55,10 +50,11 @@ module freq_counter (
             phase       <= IDLE;
             timer       <= '0;
             window_held <= '0;
+            start_value <= '0;
             gate        <= 1'b0;
             seen        <= 1'b0;
-            done  <= 1'b0;
-            count <= '0;
+            done        <= 1'b0;
+            count       <= '0;
         end else begin
             done <= 1'b0;
             if (abort) begin
@@ -76,9 +72,10 @@ module freq_counter (
                     end
                     SETTLE: begin
                         if (timer == 8'd0) begin
-                            phase <= GATE;
-                            gate  <= 1'b1;
-                            timer <= window_last;
+                            phase       <= GATE;
+                            gate        <= 1'b1;
+                            timer       <= window_last;
+                            start_value <= cnt_value;
                         end else begin
                             timer <= timer - 8'd1;
                         end
@@ -98,7 +95,7 @@ module freq_counter (
                         if (timer == 8'd0) begin
                             phase <= IDLE;
                             done  <= 1'b1;
-                            count <= seen ? cnt_value : 13'd0;
+                            count <= seen ? cnt_value - start_value : 13'd0;
                         end else begin
                             timer <= timer - 8'd1;
                         end
@@ -108,8 +105,7 @@ module freq_counter (
         end
     end
 
-    // The counter flops are reset from the ref domain and released while the
-    // gate is low, so they hold their reset values whatever cnt_clk does then.
+    // gate returned, so a stopped cnt_clk reads 0
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             running_sync <= 2'b00;
@@ -119,61 +115,47 @@ module freq_counter (
 
     assign busy = (phase != IDLE);
 
-    // gate crossing into cnt_clk
+    // The toggle stage is the only flip-flop clocked at the cnt_clk rate, and
+    // the Johnson prescaler and the 10-bit counter ripple from it, at 1/2 and
+    // 1/8 of that rate. The gate stops the toggle stage, so the count is the
+    // difference of the values read on ref before the gate opens and after it
+    // has closed.
     always_ff @(posedge cnt_clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_sync <= 2'b00;
-            gate_last <= 1'b0;
+            toggle    <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[0], gate};
-            gate_last <= gate_sync[1];
+            toggle    <= toggle ^ gate_sync[1];
         end
     end
 
-    assign first_edge = gate_sync[1] && !gate_last;
-
-    // toggle stage, Johnson prescaler and 10-bit counter
-    // The 10-bit counter moves once every eight edges at most, so its carry
-    // from the low half is registered to keep each path to one 5-bit step.
-    assign carry = gate_sync[1] && toggle && (johnson == 2'b10);
-
-    always_ff @(posedge cnt_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            toggle   <= 1'b0;
-            johnson  <= 2'b00;
-            low      <= '0;
-            high     <= '0;
-            low_full <= 1'b0;
-        end else begin
-            low_full <= (low == 5'd31);
-            if (first_edge) begin
-                toggle  <= 1'b1;
-                johnson <= 2'b00;
-                low     <= '0;
-                high    <= '0;
-            end else if (gate_sync[1]) begin
-                toggle <= !toggle;
-                if (toggle)
-                    johnson <= {johnson[0], !johnson[1]};
-                if (carry) begin
-                    low <= low + 5'd1;
-                    if (low_full)
-                        high <= high + 5'd1;
-                end
-            end
-        end
+    always_ff @(negedge toggle or negedge rst_n) begin
+        if (!rst_n)
+            johnson <= 2'b00;
+        else
+            johnson <= {johnson[0], !johnson[1]};
     end
 
-    // count read on ref once the gate has closed and the counter is still
-    always_comb begin
-        case (johnson)
-            2'b00:   johnson_value = 2'd0;
-            2'b01:   johnson_value = 2'd1;
-            2'b11:   johnson_value = 2'd2;
-            default: johnson_value = 2'd3;
+    always_ff @(negedge johnson[1] or negedge rst_n) begin
+        if (!rst_n)
+            upper <= '0;
+        else
+            upper <= upper + 10'd1;
+    end
+
+    // counter read on ref, Johnson state as 0 to 3
+    function automatic logic [12:0] binary(input logic [12:0] raw);
+        logic [1:0] prescale;
+        case (raw[2:1])
+            2'b00:   prescale = 2'd0;
+            2'b01:   prescale = 2'd1;
+            2'b11:   prescale = 2'd2;
+            default: prescale = 2'd3;
         endcase
-    end
+        return {raw[12:3], prescale, raw[0]};
+    endfunction
 
-    assign cnt_value = {high, low, johnson_value, toggle};
+    assign cnt_value = binary({upper, johnson, toggle});
 
 endmodule

@@ -64,7 +64,6 @@ module mixlock_ctrl (
     logic        use_registers_next;
     logic        armed;
     logic        decision;
-    logic        decision_valid;
     logic        at_end;
     logic        loss;
     logic [12:0] lock_target;
@@ -165,14 +164,10 @@ module mixlock_ctrl (
     end
 
     always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            decision       <= 1'b0;
-            decision_valid <= 1'b0;
-        end else begin
-            decision_valid <= armed;
-            if (armed)
-                decision <= cmp;
-        end
+        if (!reset_n)
+            decision <= 1'b0;
+        else if (armed)
+            decision <= cmp;
     end
 
     // integral path, loaded on the edge that closes or opens the loop
@@ -182,7 +177,7 @@ module mixlock_ctrl (
         .load      (!(closed && closed_next)),
         .preset    (use_registers_next ? dac_register : sequence_dac),
         .fine_step (fine_step),
-        .step      (decision_valid),
+        .step      (armed),
         .up        (decision),
         .code      (dac),
         .at_end    (at_end)

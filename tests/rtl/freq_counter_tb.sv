@@ -3,7 +3,7 @@
 module freq_counter_tb;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        cnt_clk = 1'b0;
     logic        start = 1'b0;
     logic        abort = 1'b0;
@@ -79,7 +79,9 @@ module freq_counter_tb;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
-        #35 rst_n = 1'b1;
+        // reset falls after time 0 so that the cnt_clk flops see it
+        #1 rst_n = 1'b0;
+        #34 rst_n = 1'b1;
 
         // N * W / 4 within one for random cnt_clk phase
         foreach (ratios[r]) begin
