@@ -20,7 +20,7 @@ $(COSIM): $(RTL)
 lint:
 	verilator --lint-only -Wall --top-module mixlock_ctrl $(CTRL_RTL)
 	verilator --lint-only -Wall --top-module mixlock_cosim $(RTL)
-	python3 rtl/gain_table.py --check
+	$(PYTHON) rtl/gain_table.py --check
 	mkdir -p build/lint
 	yosys -q -l build/lint/yosys.log -p 'read_slang $(CTRL_RTL); synth -top mixlock_ctrl; stat' > /dev/null
 

@@ -164,8 +164,8 @@ first lock count                 1 × W = 64                   74       1.48 us
 
 The cycle counts were read from the state changes of ``sequencer_tb``
 (RTL simulation in Icarus with the testbench's behavioural oscillator). In
-the same run the loop closed 28.69 us after ``rst_n`` rose and ``locked``
-rose at 30.19 us.
+the same run the loop closed 28.66 us after ``rst_n`` rose and ``locked``
+rose at 30.16 us.
 
 Band search
    The search starts at band 8 and DAC code 1024 with gain 16, and decides
@@ -384,8 +384,9 @@ tests/rtl/regs_tb.sv                reset values, widths, nsel 3 refused,
                                     decision capture edge and first step,
                                     half step at reversal, calibrate reads 0
                                     and restarts, track during band search
-tests/rtl/sequencer_tb.sv           calibration from reset at N = 24 on a
-                                    behavioural ring (order of steps, muting,
+tests/rtl/sequencer_tb.sv           calibration from reset at N = 24, then at
+                                    N = 20 and 16, on a behavioural ring
+                                    (order of steps, muting,
                                     ``trim_test`` in the trim counts only, band,
                                     gain against the measured difference,
                                     preset within 1.5 MHz, lock, result and
@@ -408,16 +409,26 @@ tests/cases/cosim_smoke.sp          the library in ngspice: preset writes,
 The behavioural ring of ``sequencer_tb`` runs at 1500 MHz - 45 MHz·band +
 0.16 MHz·(dac - 1024) + 0.5 MHz·(gain - 16), and ``trim_test`` moves it by
 ±8.46 MHz·1.07^(gain - 16). Its comparator returns 1 while the ring is below
-1200 MHz. The results of that run (RTL simulation in Icarus, neither model
+N·50 MHz. The results of that run (RTL simulation in Icarus, neither model
 nor schematic) were as follows.
 
-==================================== =========== ====================
-Figure                               Result      Expected
-==================================== =========== ====================
-band                                 7           7
-gain code                            20          20
-DAC code at closing                  1107        1105.2
-frequency error at closing           0.28 MHz    within 1.5 MHz
-loop closed after reset release      28.69 us    within 40 us
-locked after reset release           30.19 us
-==================================== =========== ====================
+=============================== ========== ========== ==========
+Figure                          N = 24     N = 20     N = 16
+=============================== ========== ========== ==========
+band (expected)                 7 (7)      11 (11)    15 (15)
+gain code                       20         16         14
+gain code from the ideal step   20         17         14
+DAC code at closing             1107       995        871
+DAC code for the target         1105.2     992.8      874.0
+frequency error at closing      0.28 MHz   0.36 MHz   -0.48 MHz
+loop closed after the start     28.66 us   28.60 us   27.76 us
+locked after the start          30.16 us   30.10 us   29.26 us
+=============================== ========== ========== ==========
+
+The gain code must equal 16 + round(ln(D_N/D)/ln 1.07) for the difference D
+that was counted, and lie within one code of the value for the ring's ideal
+trim step. At N = 20 the counted difference was 23 against an ideal 21.7, so
+the code is one below the ideal. Every frequency error at closing must lie
+within 1.5 MHz and every closing within 40 us. At N = 16 band 15 still counts
+above the target at mid-code, so no neighbour is counted. The start is the
+release of ``rst_n`` for N = 24 and the calibrate write for the others.

@@ -3,6 +3,7 @@
 module sequencer_tb;
 
     localparam logic [3:0] ADDR_CONTROL = 4'h0;
+    localparam logic [3:0] ADDR_NSEL    = 4'h4;
     localparam logic [3:0] ADDR_STATUS  = 4'h5;
     localparam logic [3:0] ADDR_RESULT  = 4'h7;
 
@@ -21,7 +22,6 @@ module sequencer_tb;
     localparam real LSB_MHZ       = 0.16;
     localparam real GAIN_MHZ      = 0.5;
     localparam real TRIM_STEP_MHZ = 16.92;
-    localparam real TARGET_MHZ    = 1200.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -68,6 +68,7 @@ module sequencer_tb;
     always #10 clk = !clk;
 
     real offset_mhz = 0.0;
+    real target_mhz = 1200.0;
     real vco_mhz;
     real next_edge_ns = 0.37;
     bit  comparator_on = 1'b1;
@@ -100,7 +101,7 @@ module sequencer_tb;
     always @(posedge clk) begin
         #0.5;
         if (comparator_on)
-            cmp = (vco_mhz < TARGET_MHZ);
+            cmp = (vco_mhz < target_mhz);
     end
 
     task automatic check(input bit condition, input string message);
@@ -189,44 +190,60 @@ module sequencer_tb;
     int  ideal_gain;
     int  measured_gain;
     real close_us;
+    real start_us;
 
-    initial begin
-        $timeformat(-9, 1, " ns", 0);
-        repeat (2) @(posedge clk);
-        #3 rst_n = 1'b1;
+    function automatic int trim_formula(input int ratio, input real measured);
+        real wanted;
+        int  result;
+        wanted = 2.0 * 0.21 * ratio * 2.2e6 * 256.0 * 20e-9 / 4.0;
+        result = 16 + $rtoi($floor($ln(wanted / measured) / $ln(1.07) + 0.5));
+        if (result > 31)
+            result = 31;
+        if (result < 0)
+            result = 0;
+        return result;
+    endfunction
 
-        // calibration from reset at N = 24
+    // a calibration that must succeed, checked on the behavioural ring
+    task automatic check_calibration(input int ratio, input int expected_band, input string steps_wanted);
+        target_mhz = 50.0 * ratio;
         wait (dut.calibration.state == CLOSE);
-        close_us = $realtime / 1000.0;
+        close_us = $realtime / 1000.0 - start_us;
         @(posedge clk);
         #2;
-        error_mhz = vco_mhz - TARGET_MHZ;
-        ideal_dac = 1024.0 + (TARGET_MHZ - TOP_MHZ + BAND_STEP_MHZ * 7
+        error_mhz = vco_mhz - target_mhz;
+        ideal_dac = 1024.0 + (target_mhz - TOP_MHZ + BAND_STEP_MHZ * expected_band
                               - GAIN_MHZ * (real'(gain) - 16.0)) / LSB_MHZ;
-        ideal_gain = 16 + $rtoi($floor($ln(28.38528 / (TRIM_STEP_MHZ * 5.12 / 4.0))
-                                       / $ln(1.07) + 0.5));
-        measured_gain = 16 + $rtoi($floor($ln(28.38528 / difference) / $ln(1.07) + 0.5));
-        if (measured_gain > 31)
-            measured_gain = 31;
-        if (measured_gain < 0)
-            measured_gain = 0;
-        $display("close_us = %0.2f", close_us);
-        $display("band = %0d, gain = %0d (ideal %0d, from the measured difference %0.0f: %0d)",
-                 band, gain, ideal_gain, difference, measured_gain);
-        $display("dac = %0d (ideal %0.1f), preset_offset_mhz = %0.3f", dac, ideal_dac, error_mhz);
-        check(band == 4'd7, "band nearest the target");
+        ideal_gain = trim_formula(ratio, TRIM_STEP_MHZ * 5.12 / 4.0);
+        measured_gain = trim_formula(ratio, difference);
+        $display("N %0d: close_us = %0.2f", ratio, close_us);
+        $display("N %0d: band = %0d, gain = %0d (ideal %0d, from the measured difference %0.0f: %0d)",
+                 ratio, band, gain, ideal_gain, difference, measured_gain);
+        $display("N %0d: dac = %0d (ideal %0.1f), preset_offset_mhz = %0.3f",
+                 ratio, dac, ideal_dac, error_mhz);
+        check(band == 4'(expected_band), "band nearest the target");
         check(gain == 5'(measured_gain), "gain code from the measured difference");
         check(gain >= 5'(ideal_gain - 1) && gain <= 5'(ideal_gain + 1), "gain code near ideal");
         check(error_mhz < 1.5 && error_mhz > -1.5, "preset within 1.5 MHz");
         check(close_us < 40.0, "calibration within 40 us");
         wait (locked);
-        $display("lock_us = %0.2f", $realtime / 1000.0);
-        expect_steps(" 0 1 2 3 4 5 6 7 8 9 10 11 12 13", "calibration");
+        $display("N %0d: lock_us = %0.2f", ratio, $realtime / 1000.0 - start_us);
+        expect_steps(steps_wanted, $sformatf("calibration at N = %0d", ratio));
         check(!unmuted_early && !trim_wrong, "muted until closing, trim_test only in the trim");
         read_register(ADDR_RESULT, read_value);
         check(read_value == {7'd0, gain, band}, "result register");
         read_register(ADDR_STATUS, read_value);
         check(read_value == 16'h00d1, $sformatf("status 0x%04h when locked", read_value));
+    endtask
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+        repeat (2) @(posedge clk);
+        #3 rst_n = 1'b1;
+        start_us = $realtime / 1000.0;
+
+        // calibration from reset at N = 24
+        check_calibration(24, 7, " 0 1 2 3 4 5 6 7 8 9 10 11 12 13");
 
         // loss of lock: the comparator stuck at 1 walks the code up
         comparator_on = 1'b0;
@@ -277,6 +294,17 @@ module sequencer_tb;
         check(trim_test == 2'b00 && !mute && !dut.counter.gate
               && dut.calibration.state == TRACK, "track stops the trim");
         expect_steps(" 1 2 3 4 5 6 7 8 15", "track in the trim");
+
+        // N = 20, and N = 16, where band 15 still runs fast at mid-code and
+        // no neighbour is counted
+        write_register(ADDR_NSEL, 16'd1);
+        write_register(ADDR_CONTROL, 16'h0002);
+        start_us = $realtime / 1000.0;
+        check_calibration(20, 11, " 1 2 3 4 5 6 7 8 9 10 11 12 13");
+        write_register(ADDR_NSEL, 16'd0);
+        write_register(ADDR_CONTROL, 16'h0002);
+        start_us = $realtime / 1000.0;
+        check_calibration(16, 15, " 1 2 4 5 6 7 8 9 10 11 12 13");
 
         if (errors == 0)
             $display("PASS sequencer_tb");
