@@ -205,7 +205,8 @@ Final count and correction
 
 Close
    The accumulator is loaded with the corrected code, the loop is unmuted
-   and the band and gain are written to the result register.
+   and the band and gain are written to the result register. A calibration
+   that fails leaves the result register as it was.
 
 Frequency counter
 -----------------
