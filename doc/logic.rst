@@ -245,9 +245,8 @@ Integral path
 
 The comparator decides on the rising ``clk`` edge that closes an integration
 half. The logic registers ``cmp`` on the following falling edge, and the
-accumulator and the DAC code register update together on the next rising
-edge, so a decision reaches ``dac`` one reference period after the comparator
-made it. A change of ``cmp`` after a falling edge is not seen until the next
+accumulator and the DAC code change on the next rising edge, so a decision
+reaches ``dac`` one reference period after the comparator made it. A change of ``cmp`` after a falling edge is not seen until the next
 falling edge. Decisions are captured only while the loop is closed (states 13
 and 15). The decision taken on the edge that closes the loop covers a muted
 period and is discarded, so the first step comes two edges after closing.
