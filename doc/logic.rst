@@ -355,8 +355,10 @@ Verification
 
 ``tests/test_rtl.py`` runs every testbench below in Icarus
 (``iverilog -g2012``), ``verilator --lint-only -Wall`` on both tops, a Yosys
-synthesis of ``mixlock_ctrl`` read through ``read_slang``, the check that the
-gain table in ``rtl/gain_trim.sv`` matches its generator, and the smoke deck.
+synthesis of ``mixlock_ctrl`` read through ``read_slang``, the reset test
+again on the netlist of that synthesis (Yosys generic cells), the check that
+the gain table in ``rtl/gain_trim.sv`` matches its generator, and the smoke
+deck.
 ``make lint`` runs the same lint, table check and synthesis.
 
 =================================== ============================================

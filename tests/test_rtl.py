@@ -83,6 +83,31 @@ def test_reset(tmp_path):
     assert int(match.group(1)) == 0, log
 
 
+def test_reset_netlist(tmp_path):
+    # the same reset test on the Yosys netlist, so that synthesis cannot
+    # rely on an initial value that the RTL simulation gives for free
+    netlist = tmp_path / "netlist.v"
+    files = " ".join(str(RTL / name) for name in CTRL_SOURCES)
+    status, log = run(
+        ["yosys", "-q", "-p", f"read_slang {files}; synth -top mixlock_ctrl; "
+         f"write_verilog -noattr {netlist}"], tmp_path
+    )
+    assert status == 0 and netlist.exists(), log[-4000:]
+    status, datdir = run(["yosys-config", "--datdir"], tmp_path)
+    assert status == 0, datdir
+    cells = Path(datdir.strip()) / "simcells.v"
+    image = tmp_path / "reset_netlist.vvp"
+    status, log = run(
+        ["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", str(netlist), str(cells),
+         str(BENCHES / "reset_tb.sv")], tmp_path
+    )
+    assert status == 0, log
+    status, log = run(["vvp", "-n", str(image)], tmp_path, timeout=60)
+    assert status == 0, log
+    lines = log.strip().splitlines()
+    assert lines == ["unknown_outputs = 0"], log
+
+
 def test_gain_table():
     assert gain_table.replace_table((RTL / "gain_trim.sv").read_text()) == (
         RTL / "gain_trim.sv"
