@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vsr vdd vddr 0
 
 xbias vbn vbp vdd 0 bias
+vbt vbt vbp 0
 
 * band code
 vb0 band0 0 {vdd * (floor(bandcode / 1) - 2 * floor(bandcode / 2))}
@@ -14,7 +15,7 @@ vb1 band1 0 {vdd * (floor(bandcode / 2) - 2 * floor(bandcode / 4))}
 vb2 band2 0 {vdd * (floor(bandcode / 4) - 2 * floor(bandcode / 8))}
 vb3 band3 0 {vdd * floor(bandcode / 8)}
 
-* integral code 0 or 1023
+* integral code 0 or 2047
 vd0 d0 0 {vdd * dachigh}
 vd1 d1 0 {vdd * dachigh}
 vd2 d2 0 {vdd * dachigh}
@@ -25,7 +26,8 @@ vd6 d6 0 {vdd * dachigh}
 vd7 d7 0 {vdd * dachigh}
 vd8 d8 0 {vdd * dachigh}
 vd9 d9 0 {vdd * dachigh}
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 idac vbp vdd 0 dac
+vd10 d10 0 {vdd * dachigh}
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 idac vbt vdd 0 dac
 vdm idac ctl 0
 
 * proportional path at its midpoint, gain code 16, inputs near the amplifier output common mode
@@ -37,7 +39,7 @@ vg3 g3 0 0
 vg4 g4 0 {vdd}
 xv2i vmid vmid g0 g1 g2 g3 g4 ctl vbn vbp vdd 0 v2i
 
-xring ctl band0 band1 band2 band3 p1 p2 p3 vbp vddr 0 ring
+xring ctl band0 band1 band2 band3 p1 p2 p3 vbt vddr 0 ring
 xout p1 p2 p3 clk_dcc clk_div vddr 0 outbuf
 
 * loads: corrector with the spine input, first divider with the second one as caps

@@ -1,4 +1,4 @@
-.subckt dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 iout vbp vdd vss
+.subckt dac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 iout vbt vdd vss
 
 * input inverters, minimum size
 xip0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -21,6 +21,8 @@ xip8 db8 d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xin8 db8 d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip9 db9 d9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin9 db9 d9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip10 db10 d10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin10 db10 d10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * true copies for the steering switches
 xbp0 dt0 db0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -43,18 +45,21 @@ xbp8 dt8 db8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xbn8 dt8 db8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp9 dt9 db9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbn9 dt9 db9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp10 dt10 db10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn10 dt10 db10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* coarse units of 32 lsb (2.34 uA), length trimmed from the vbp unit ratio
-xsc5 s5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc6 s6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc7 s7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc8 s8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc9 s9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* coarse units of 32 lsb (2.34 uA), length trimmed from the vbt unit ratio
+xsc5 s5 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc6 s6 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc7 s7 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc8 s8 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc9 s9 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc10 s10 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fine reference
 * One coarse unit is mirrored into a diode of 32 fine units, so the carry from d4 to d5
 * depends on matching and not on the ratio of two different geometries.
-xref nr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref nr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.39 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnf vbf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -90,6 +95,8 @@ xsw8 iout db8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.
 xdw8 dump dt8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw9 iout db9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdw9 dump dt9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw10 iout db10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw10 dump dt10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dump diode, sized like the ring's control diode per unit current so the dump sits near ctl
 xdd dump dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -4,7 +4,7 @@
 
 .subckt mixlock ref refo cmp cnt_clk clk_out
 + band0 band1 band2 band3
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10
 + gain0 gain1 gain2 gain3 gain4 nsel0 nsel1 mute trim_p trim_m
 + ifine ctl
 + vdd_bias vdd_refbuf vdd_mixer vdd_amp vdd_v2i vdd_intdump vdd_comparator
@@ -26,7 +26,7 @@ xintdump mixp mixn refo refo_b vbn intp intn vdd_intdump vss intdump
 xcomparator intp intn refo cmp vdd_comparator vss comparator
 
 * oscillator
-xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 ctl vbp vdd_dac vss dac
+xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 ctl vbp vdd_dac vss dac
 xring ctl band0 band1 band2 band3 p1 p2 p3 vbp vdd_ring vss ring
 xoutbuf p1 p2 p3 clk_dcc clk_div vdd_outbuf vss outbuf
 

@@ -2,11 +2,11 @@
 * near 1.2 GHz (band 3), dac span 0.11 to 0.19 GHz a band
 * mid-code GHz (mean of codes 0 and 1023) by band 0..15: 1.52 1.41 1.30 1.21 1.13 1.06 1.00 0.95 0.90 0.85 0.81
 * 0.78 0.75 0.72 0.69 0.66
-.subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbp vdd vss
+.subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
-* base current, 32 vbp units (320 uA), so mid dac code runs mid-band
-xbase ctl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* base current, 32 vbt units (320 uA), so mid dac code runs mid-band
+xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ctl diode, stage nmos mirror 1:1
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pmos leg at 1/3 and stage pmos at 4x its diode
@@ -42,12 +42,16 @@ xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.
 * binary band, unit 3.9 fF, switches scaled with their cap for a 10 ps rc
 xc10 p1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 xs10 cb10 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xh10 cb10 bb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc11 p1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
 xs11 cb11 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh11 cb11 bb1 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc12 p1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xs12 cb12 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh12 cb12 bb2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc13 p1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs13 cb13 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh13 cb13 bb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fixed 14 fF mim sets band 0 and keeps the fast bands starved at the fast corner
 xf1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * wire load on the stage node
@@ -60,12 +64,16 @@ xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 xs20 cb20 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xh20 cb20 bb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc21 p2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
 xs21 cb21 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh21 cb21 bb1 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc22 p2 cb22 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xs22 cb22 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh22 cb22 bb2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc23 p2 cb23 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs23 cb23 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh23 cb23 bb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 cw2 p2 vss 2f
 
@@ -76,12 +84,16 @@ xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 xs30 cb30 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xh30 cb30 bb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc31 p3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
 xs31 cb31 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh31 cb31 bb1 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc32 p3 cb32 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
 xs32 cb32 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh32 cb32 bb2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc33 p3 cb33 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs33 cb33 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xh33 cb33 bb3 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 cw3 p3 vss 2f
 .ends

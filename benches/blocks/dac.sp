@@ -1,6 +1,7 @@
 dac transfer over every code
 vdd vdd 0 {vdd}
 xbias vbn vbp vdd 0 bias
+vbt vbt vbp 0
 
 * output held at the ring control voltage
 vout iout 0 0.8
@@ -17,25 +18,26 @@ bd6 d6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 
 bd7 d7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
 bd8 d8 0 v = {vdd} * (floor((v(code) + 0.5) / 256) - 2 * floor((v(code) + 0.5) / 512))
 bd9 d9 0 v = {vdd} * (floor((v(code) + 0.5) / 512) - 2 * floor((v(code) + 0.5) / 1024))
+bd10 d10 0 v = {vdd} * (floor((v(code) + 0.5) / 1024) - 2 * floor((v(code) + 0.5) / 2048))
 
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 iout vbp vdd 0 dac
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 iout vbt vdd 0 dac
 
 .options method=trap
 .control
 set num_threads=1
-dc vcode 0 1023 1
+dc vcode 0 2047 1
 let iout = i(vout)
-if length(iout) ne 1024
+if length(iout) ne 2048
   echo "dac sweep incomplete"
   quit 1
 end
 
-let lsb = (iout[1023] - iout[0]) / 1023
-let step = (iout[1,1023] - iout[0,1022]) / lsb
+let lsb = (iout[2047] - iout[0]) / 2047
+let step = (iout[1,2047] - iout[0,2046]) / lsb
 let dnl = abs(step - 1)
 
 let lsb_na = lsb * 1e9
-let fs_ua = (iout[1023] - iout[0]) * 1e6
+let fs_ua = (iout[2047] - iout[0]) * 1e6
 let zero_na = iout[0] * 1e9
 let monotonic = vecmin(step) gt 0
 let dnl_lsb_max = vecmax(dnl)
