@@ -9,7 +9,7 @@ detector: integral path decisions against divided-clock delay around quadrature
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-xbias vbn vbp vdd vss bias
+xbias vbn vbp vbt vdd vss bias
 
 * reference through the real receiver, rising at 5 ns + k x 20 ns at the source
 vsrc src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)

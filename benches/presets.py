@@ -50,7 +50,7 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
         f"vmute mute 0 {vdd}",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        "xbias vbn vbp vdd 0 bias",
+        "xbias vbn vbp vbt vdd 0 bias",
         "xmixer refo refo_b 0 0 mute trim_p trim_m vbn mixp mixn vdd 0 mixer",
         "xamp mixp mixn ampp ampn vbn vbp vdd 0 amp",
         f"xv2i ampp ampn {gain_nets} ctl vbn vbp vdd 0 v2i",
@@ -95,7 +95,7 @@ def mixer_average(corner, label, phase_rad, trim=0):
     body = [
         f"vdd vdd 0 {vdd}",
         *reference_pwl(rising, stop, vdd),
-        "xbias vbn vbp vdd 0 bias",
+        "xbias vbn vbp vbt vdd 0 bias",
         "xrefbuf ref refo refo_b vdd 0 refbuf",
         div, div_b,
         "rdiv div divq 200",

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * ring and outbuf on their own supply for the current reading
 vsr vdd vddr 0
 
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * band code
 vb0 band0 0 {vdd * (floor(bandcode / 1) - 2 * floor(bandcode / 2))}

@@ -11,7 +11,7 @@
 + vdd_dac vdd_ring vdd_outbuf vdd_div2 vdd_div456 vdd_dcc vss
 
 * bias and reference
-xbias vbn vbp vdd_bias vss bias
+xbias vbn vbp vbt vdd_bias vss bias
 xrefbuf ref refo refo_b vdd_refbuf vss refbuf
 
 * detector

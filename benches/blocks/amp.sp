@@ -3,7 +3,7 @@ amp: gain, poles and output common mode
 vdd vdd 0 {vdd}
 vblock vdd vddb 0
 
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * a muted mixer sets the input common mode and source impedance
 vref refo 0 0

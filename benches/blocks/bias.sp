@@ -3,7 +3,7 @@ bias: unit mirror current and start-up from a supply ramp
 * supply ramps from 0 V in 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vblock vdd vddb 0
-xdut vbn vbp vddb 0 bias
+xdut vbn vbp vbt vddb 0 bias
 
 * unit mirrors with their drains at mid-rail
 vmid mid 0 pwl(0 0 1u {vdd/2})
@@ -11,10 +11,13 @@ vn mid dn 0
 xun dn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vp dp mid 0
 xup dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vt dt mid 0
+xut dt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate load of the consumer mirrors
 cln vbn 0 200f
 clp vbp vdd 200f
+clt vbt vdd 200f
 
 .options method=trap
 .tran 5n 6u
@@ -25,10 +28,12 @@ run
 let in_a = -1
 let ip_a = -1
 let iblk_a = -1
+let it_a = -1
 meas tran in_a avg i(vn) from=5u to=6u
 meas tran ip_a avg i(vp) from=5u to=6u
+meas tran it_a avg i(vt) from=5u to=6u
 meas tran iblk_a avg i(vblock) from=5u to=6u
-if (in_a < 0 or ip_a < 0 or iblk_a < 0)
+if (in_a < 0 or ip_a < 0 or iblk_a < 0 or it_a < 0)
   echo "error: a measure failed"
   quit 1
 end
@@ -36,6 +41,7 @@ let i_unit_ua = (in_a + ip_a) / 2 * 1e6
 let i_unit_n_ua = in_a * 1e6
 let i_unit_p_ua = ip_a * 1e6
 let i_ua = iblk_a * 1e6
+let i_unit_t_ua = it_a * 1e6
 let start_ok = 0
 if (i_unit_ua > 5 and i_unit_ua < 20)
   let start_ok = 1
@@ -43,6 +49,7 @@ end
 echo "i_unit_ua = $&i_unit_ua"
 echo "i_unit_n_ua = $&i_unit_n_ua"
 echo "i_unit_p_ua = $&i_unit_p_ua"
+echo "i_unit_t_ua = $&i_unit_t_ua"
 echo "i_ua = $&i_ua"
 echo "start_ok = $&start_ok"
 .endc

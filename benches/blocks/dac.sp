@@ -1,6 +1,6 @@
 dac transfer over every code
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * output held at the ring control voltage
 vout iout 0 0.8

@@ -9,7 +9,7 @@ dcc: duty cycle at the spine input for input duty din at fclk
 
 vdd vdd 0 {vdd}
 vblock vdd vdd_dcc 0
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * ring phases
 * each source drives its outbuf input through the ring's output resistance, 1/3 period apart

@@ -9,7 +9,7 @@ vddc vddc 0 {vdd}
 
 * bias on its own supply too
 vddb vddb 0 {vdd}
-xbias vbn vbp vddb vss bias
+xbias vbn vbp vbt vddb vss bias
 
 * reference clock, rising at 5 ns + k x 20 ns
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)

@@ -4,7 +4,7 @@ mixer: phase characteristic, mute offset and trim step at 50 MHz
 vdd vdd 0 {vdd}
 vblock vdd vddb 0
 
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * reference through the real receiver
 vsrc src 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * outbuf on its own supply for the current reading
 vsb vdd vddb 0
 
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * ring nodes stand-in: three phases 120 degrees apart with ring-like ramps
 vp1 p1 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5 / fin - tedge} {1 / fin})

@@ -3,7 +3,7 @@ v2i: transconductance over the gain code, range and offset
 vdd vdd 0 {vdd}
 vblock vdd vddb 0
 
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vdd 0 bias
 
 * muted mixer and amplifier set the input common mode
 vref refo 0 0
