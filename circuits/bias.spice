@@ -35,12 +35,13 @@ xtp2 tb tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xtcap tb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vbt
-* The threshold current and a small beta share are summed, set so that the ring's own
-* rise in frequency with temperature is cancelled; the band near 1.2 GHz is held at tt.
-* threshold share, 1.85x the loop
-xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.8 l=1 ad=4.29 as=4.29 pd=30.38 ps=30.38
-* beta share, about 4.5 uA at tt
-xsb ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.79 l=1 ad=0.52 as=0.52 pd=4.16 ps=4.16
+* The threshold current and a beta share are summed. The ring at a fixed current runs
+* 7 to 18 % faster at 125 C than at -40 C, less at ff than at ss, and the shares split that
+* spread between the slow and fast corners.
+* threshold share, 1.8x the loop
+xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 ad=4.18 as=4.18 pd=29.58 ps=29.58
+* beta share, about 5 uA at tt
+xsb ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * summing diode and sink, two units each
 xsn ts ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnt vbt ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
