@@ -2,8 +2,7 @@ ring settle: frequency count 20 ns after start and again at 1.4 us
 .param bandcode=3 daccode=800 gaincode=16
 
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
-vbt vbt vbp 0
+xbias vbn vbp vbt vdd 0 bias
 
 * codes
 vb0 band0 0 {vdd * (floor(bandcode / 1) - 2 * floor(bandcode / 2))}
