@@ -2,6 +2,7 @@ ring settle: frequency count 20 ns after start and again at 1.4 us
 .param bandcode=3 daccode=800 gaincode=16
 
 vdd vdd 0 {vdd}
+.csparam vsup = {vdd}
 xbias vbn vbp vbt vdd 0 bias
 
 * codes
@@ -51,10 +52,13 @@ cspine clk_out 0 500f
 * start-up kick, since the operating point is a balanced ring
 ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)
 
+* keep only what is measured: the run is long
+.save v(cnt_clk) v(xring.cb12)
+
 .options method=trap gminsteps=0
 .control
 set num_threads=1
-let vh = vdd / 2
+let vh = vsup / 2
 tran 20p 1.42u 0 16p
 
 * twelve counter periods from 20 ns and from 1.35 us

@@ -51,6 +51,9 @@ cqb qb 0 3f
 * start-up kick, since the operating point is a balanced ring
 ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)
 
+* keep only what is measured, since every run's plot stays in memory
+.save v(clk_div)
+
 .options method=trap
 .control
 set num_threads=1
@@ -107,7 +110,7 @@ foreach pass 0 1
       echo "temperature: band $band code $code at $tnow C has no frequency"
       quit 1
     end
-    let f = 12 / (t2 - t1) / 1e9
+    let f = 6 / (t2 - t1) / 1e9
     set fghz = "$&f"
     if $fghz ge target
       set found = $band
@@ -129,7 +132,7 @@ foreach pass 0 1
     echo "temperature: band $band code $code at $tnow C has no frequency"
     quit 1
   end
-  let f = 12 / (t2 - t1) / 1e9
+  let f = 6 / (t2 - t1) / 1e9
   set fghz = "$&f"
   let const.f_here = $fghz
   set chosen = $found
@@ -149,7 +152,7 @@ foreach pass 0 1
       echo "temperature: band $band code $code at $tnow C has no frequency"
       quit 1
     end
-    let f = 12 / (t2 - t1) / 1e9
+    let f = 6 / (t2 - t1) / 1e9
     set fghz = "$&f"
     if abs($fghz - target) lt abs(f_here - target)
       set chosen = $band
@@ -174,7 +177,7 @@ foreach pass 0 1
     echo "temperature: band $band code $code at $tnow C has no frequency"
     quit 1
   end
-  let f = 12 / (t2 - t1) / 1e9
+  let f = 6 / (t2 - t1) / 1e9
   set fghz = "$&f"
   let const.f_other_mid = $fghz
   set code = 0
@@ -191,7 +194,7 @@ foreach pass 0 1
     echo "temperature: band $band code $code at $tnow C has no frequency"
     quit 1
   end
-  let f = 12 / (t2 - t1) / 1e9
+  let f = 6 / (t2 - t1) / 1e9
   set fghz = "$&f"
   let const.f_zero = $fghz
   set code = 2047
@@ -208,7 +211,7 @@ foreach pass 0 1
     echo "temperature: band $band code $code at $tnow C has no frequency"
     quit 1
   end
-  let f = 12 / (t2 - t1) / 1e9
+  let f = 6 / (t2 - t1) / 1e9
   set fghz = "$&f"
   let const.f_full = $fghz
   if f_full le f_zero
@@ -234,7 +237,7 @@ foreach pass 0 1
       echo "temperature: band $band code $code at $tnow C has no frequency"
       quit 1
     end
-    let f = 12 / (t2 - t1) / 1e9
+    let f = 6 / (t2 - t1) / 1e9
     set fghz = "$&f"
     if $fghz lt target
       let const.need = inner + (full - inner) * (target - $fghz) / (f_full - $fghz)
