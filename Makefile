@@ -2,7 +2,7 @@ RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring bringup clean
+.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle bringup clean
 
 all: cosim
 
@@ -28,6 +28,18 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+ring-crossings:
+	signoff sim signoff/mixlock.toml ring --corner slow --at temp=-40,125 --out build/signoff/ring_slow
+	signoff sim signoff/mixlock.toml ring --corner fast --at temp=-40,125 --out build/signoff/ring_fast
+
+temperature:
+	for corner in tt slow fast; do \
+		signoff sim signoff/mixlock.toml temperature --corner $$corner --out build/signoff/temperature_$$corner || exit 1; \
+	done
+
+ring-settle:
+	signoff sim signoff/mixlock.toml ring_settle --corner tt
 
 clean:
 	rm -rf build

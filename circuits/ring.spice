@@ -5,8 +5,8 @@
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
-* base current, 32 vbt units (320 uA), so mid dac code runs mid-band
-xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* base current, 30 vbt units (300 uA), so the dac's 2047 codes add about half again
+xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ctl diode, stage nmos mirror 1:1
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pmos leg at 1/3 and stage pmos at 4x its diode
@@ -39,14 +39,17 @@ xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16
 xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* binary band, unit 3.9 fF, switches scaled with their cap for a 10 ps rc
-xc10 p1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+* binary band, 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
+* The drawn ratio falls short of binary towards the msb because the off plate's own
+* capacitance takes a larger share of the small caps, which switch less than drawn. Each off plate is held to its stage node by a minimum
+* nmos, so it rests at the node's mean and swings with it, inside the rails.
+xc10 p1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs10 cb10 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh10 cb10 bb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc11 p1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
+xc11 p1 cb11 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.87
 xs11 cb11 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh11 cb11 bb1 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc12 p1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xc12 p1 cb12 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.71
 xs12 cb12 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh12 cb12 bb2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc13 p1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
@@ -62,13 +65,13 @@ xps2 sp2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16
 xpi2 p2 p1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs20 cb20 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh20 cb20 bb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc21 p2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
+xc21 p2 cb21 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.87
 xs21 cb21 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh21 cb21 bb1 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc22 p2 cb22 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xc22 p2 cb22 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.71
 xs22 cb22 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh22 cb22 bb2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc23 p2 cb23 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
@@ -82,13 +85,13 @@ xps3 sp3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16
 xpi3 p3 p2 sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs30 cb30 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh30 cb30 bb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc31 p3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.65
+xc31 p3 cb31 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=2.87
 xs31 cb31 bg1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh31 cb31 bb1 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc32 p3 cb32 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xc32 p3 cb32 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.71
 xs32 cb32 bg2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh32 cb32 bb2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc33 p3 cb33 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
