@@ -1,7 +1,7 @@
-* ring bench at tt with its real loads: ctl 0.80 V, 357 uA into ctl at mid-code, kf 2.27 MHz/uA
-* near 1.2 GHz (band 3), dac span 0.11 to 0.19 GHz a band
-* mid-code GHz (mean of codes 0 and 1023) by band 0..15: 1.52 1.41 1.30 1.21 1.13 1.06 1.00 0.95 0.90 0.85 0.81
-* 0.78 0.75 0.72 0.69 0.66
+* ring bench at tt, schematic with its real loads: ctl 0.80 V, kf 2.11 MHz/uA near
+* 1.19 GHz (band 3), dac span 0.21 to 0.36 GHz a band
+* mid-code GHz (mean of codes 0 and 2047) by band 0..15: 1.48 1.37 1.27 1.19 1.12 1.06 1.00
+* 0.95 0.90 0.86 0.82 0.79 0.76 0.73 0.70 0.67
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
