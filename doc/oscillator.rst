@@ -151,7 +151,9 @@ lies between bands 0 and 1, near 2 GHz, far above the bands that a 0.8 to
      - 9 / 8
      - -22.1
 
-The count deck (``ring_settle`` at tt, band 3, code 800) read the same ring
-at 20 ns and at 1.35 us within the figures below, with the off plate of the
-first stage's 16 fF capacitor at a mean of 0.815 V both times, swinging between
-0.06 and 1.60 V.
+The count deck (``ring_settle`` at tt, band 3, code 800) counted 1167.5 MHz
+20 ns after start and 1167.3 MHz at 1.35 us, 0.25 MHz apart. The off plate of
+the first stage's 16 fF capacitor had a mean of 0.818 V in both windows and
+swung between 0.06 and 1.61 V. The ring bench takes about 85 s a temperature
+on an idle core and 220 to 250 s with the machine fully loaded, the temperature
+bench about 270 s and the count deck about 12 minutes (loaded).
