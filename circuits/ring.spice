@@ -41,8 +41,8 @@ xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * binary band, 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
 * The drawn ratio falls short of binary towards the msb because the off plate's own
-* capacitance takes a larger share of the small caps, which switch less than drawn. Each off plate is held to its stage node by a minimum
-* nmos, so it rests at the node's mean and swings with it, inside the rails.
+* capacitance takes a larger share of the small caps. Each off plate is held to its
+* stage node by a minimum nmos, so it rests at the node's mean and swings with it.
 xc10 p1 cb10 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs10 cb10 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh10 cb10 bb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
