@@ -2,7 +2,7 @@ RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring bringup clean
+.PHONY: all cosim lint test signoff loop ring corners bringup clean
 
 all: cosim
 
@@ -28,6 +28,11 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+# block, ring and detector benches once at each crossing, two ngspice runs at a time;
+# the configuration and the log are left in build/corners
+corners:
+	$(PYTHON) -m scripts.corners --jobs 2
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+include = "tests/cases/corners/limits.toml"
+[library
+cells = ["bias"]
