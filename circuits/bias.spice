@@ -1,13 +1,13 @@
 .subckt bias vbn vbp vbt vdd vss
 
 * beta multiplier
-* The mirror pair is lvt because a 1.8 V pmos diode needs 1.35 V at ss, 1.71 V, -40 C
-* and would leave the 4x nmos in triode.
+* The mirror pair is lvt because a 1.8 V pmos diode at ss, 1.71 V, -40 C would leave
+* the 4x nmos in triode.
 * unit nmos diode: vbn gives 10 uA in every unit mirror
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4x unit against the resistor (k = 4)
 xmn2 pb vbn ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt mirror, 1:1, its diode 0.92 V at ss, 1.71 V, -40 C
+* lvt mirror, 1:1
 xmp1 vbn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * length trimmed for 10 uA at tt
@@ -19,8 +19,8 @@ xnp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xpp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * threshold loop
-* The resistor carries the gate voltage of a wide lvt nmos in weak inversion, about
-* -1700 ppm/K of current with the resistor's own coefficient.
+* The resistor carries the gate voltage of a wide lvt nmos in weak inversion, a current
+* that falls with temperature.
 * length sets about 8 uA at tt
 xtr ta vss vss sky130_fd_pr__res_high_po_0p35 l=47
 * wide for weak inversion and a steep gate voltage
@@ -30,14 +30,15 @@ xt1 tc tb ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * lvt mirror for headroom above the follower
 xtp1 tc tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtp2 tb tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Dominant pole of the loop: 1.8 pF on tb, because the loop gain is about 12 and the
-* wide nmos puts its second pole near 18 MHz; 0.8 pF still rang at ff, 1.89 V, -40 C.
+* 1.8 pF on tb sets the dominant pole, because by hand estimate the loop gain is about 12
+* and the wide nmos puts the second pole near 18 MHz. With 0.8 pF the loop rang at ff,
+* 1.89 V, -40 C.
 xtcap tb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vbt
 * The threshold current and a beta share are summed. The ring at a fixed current runs
-* 7 to 18 % faster at 125 C than at -40 C, less at ff than at ss, and the shares split that
-* spread between the slow and fast corners.
+* faster when hot, more at ss than at ff, and the shares were set on the ring so that its
+* drift at the slow and fast corners is about equal and opposite.
 * threshold share, 1.8x the loop
 xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 ad=4.18 as=4.18 pd=29.58 ps=29.58
 * beta share, about 5 uA at tt
