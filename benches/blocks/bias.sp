@@ -24,7 +24,9 @@ cln vbn 0 200f
 clp vbp vdd 200f
 clt vbt vdd 200f
 
-.options method=trap
+* gear, because trap leaves the mirror currents ringing from step to step after the
+* ramp ends and the settling figure reads the instantaneous current
+.options method=gear
 .tran 5n 6u 0 5n
 
 .control
