@@ -68,17 +68,16 @@ nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
 125 °C. Both are schematic runs.
 
 Unit currents and start-up, from ``signoff sim signoff/mixlock.toml bias
---corner CORNER --at temp=-40,125`` (and without ``--at`` for 27 °C), on
-commit b3187b1 (schematic):
+--corner CORNER --at temp=-40,27,125`` on commit 5d12b09 (schematic):
 
 ====== ====== ======= ======= ======= ========= ======== =======
 Corner Temp   vbn     vbp     vbt     Ring base Supply   Settled
 ====== ====== ======= ======= ======= ========= ======== =======
-tt     -40 °C 8.53 uA 8.09 uA 10.7 uA 343 uA    90.2 uA  0.99 us
-tt     27 °C  10.6 uA 10.1 uA 10.0 uA 322 uA    90.3 uA  0.98 us
+tt     -40 °C 8.53 uA 8.09 uA 10.7 uA 343 uA    90.2 uA  0.98 us
+tt     27 °C  10.6 uA 10.1 uA 10.0 uA 322 uA    90.3 uA  0.97 us
 tt     125 °C 13.1 uA 12.7 uA 8.83 uA 283 uA    87.8 uA  0.97 us
 slow   -40 °C 7.08 uA 6.64 uA 9.53 uA 306 uA    79.8 uA  1.06 us
-slow   125 °C 10.9 uA 10.5 uA 7.88 uA 253 uA    76.7 uA  0.99 us
+slow   125 °C 10.9 uA 10.5 uA 7.88 uA 253 uA    76.7 uA  1.00 us
 fast   -40 °C 10.6 uA 10.1 uA 12.3 uA 395 uA    105 uA   0.98 us
 fast   125 °C 16.6 uA 16.1 uA 10.3 uA 331 uA    105 uA   0.97 us
 ====== ====== ======= ======= ======= ========= ======== =======
