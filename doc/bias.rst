@@ -59,9 +59,12 @@ nmos on and the loop off, a second stable state.
 Results
 -------
 
-The ``bias`` bench ramps the supply from 0 V in 1 us and loads each line with
-a unit mirror (drain at mid-rail), ``vbt`` also with the ring's 32-unit base
-mirror into 0.8 V. The ``ring_drift`` bench runs the ring with its loads
+The ``bias`` bench ramps the supply from 0 V in 20 ns and then, in a second
+run, in 1 us, and loads each line with a unit mirror (drain at mid-rail),
+``vbt`` also with the ring's 32-unit base mirror into 0.8 V. Both runs must
+end within 1 % of each other. The bench integrates with gear, because trap
+left the mirror currents ringing from one time step to the next after the
+ramp, by up to 3 % at tt, which read as a slow settling tail. The ``ring_drift`` bench runs the ring with its loads
 (DAC at mid-code and ring base both on ``vbt``, v2i at midpoint, outbuf,
 corrector with the 500 fF spine input, first divider), finds the band
 nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
@@ -70,21 +73,21 @@ nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
 Unit currents and start-up, from ``signoff sim signoff/mixlock.toml bias
 --corner CORNER --at temp=-40,27,125`` on commit 5d12b09 (schematic):
 
-====== ====== ======= ======= ======= ========= ======== =======
-Corner Temp   vbn     vbp     vbt     Ring base Supply   Settled
-====== ====== ======= ======= ======= ========= ======== =======
-tt     -40 °C 8.53 uA 8.09 uA 10.7 uA 343 uA    90.2 uA  0.98 us
-tt     27 °C  10.6 uA 10.1 uA 10.0 uA 322 uA    90.3 uA  0.97 us
-tt     125 °C 13.1 uA 12.7 uA 8.83 uA 283 uA    87.8 uA  0.97 us
-slow   -40 °C 7.08 uA 6.64 uA 9.53 uA 306 uA    79.8 uA  1.06 us
-slow   125 °C 10.9 uA 10.5 uA 7.88 uA 253 uA    76.7 uA  1.00 us
-fast   -40 °C 10.6 uA 10.1 uA 12.3 uA 395 uA    105 uA   0.98 us
-fast   125 °C 16.6 uA 16.1 uA 10.3 uA 331 uA    105 uA   0.97 us
-====== ====== ======= ======= ======= ========= ======== =======
+====== ====== ======= ======= ======= ========= ======== ======= =======
+Corner Temp   vbn     vbp     vbt     Ring base Supply   1 us    20 ns
+====== ====== ======= ======= ======= ========= ======== ======= =======
+tt     -40 °C 8.53 uA 8.09 uA 10.7 uA 343 uA    90.2 uA  0.98 us 0.19 us
+tt     27 °C  10.6 uA 10.1 uA 10.0 uA 322 uA    90.3 uA  0.97 us 0.17 us
+tt     125 °C 13.1 uA 12.7 uA 8.83 uA 283 uA    87.8 uA  0.97 us 0.15 us
+slow   -40 °C 7.08 uA 6.64 uA 9.53 uA 306 uA    79.8 uA  1.06 us 0.23 us
+slow   125 °C 10.9 uA 10.5 uA 7.88 uA 253 uA    76.7 uA  1.00 us 0.18 us
+fast   -40 °C 10.6 uA 10.1 uA 12.3 uA 395 uA    105 uA   0.97 us 0.14 us
+fast   125 °C 16.6 uA 16.1 uA 10.3 uA 331 uA    105 uA   0.97 us 0.17 us
+====== ====== ======= ======= ======= ========= ======== ======= =======
 
-Supply is the block's own current. Settled is the last time any unit current
-is more than 2 % from its final value, counted from the start of the 1 us
-supply ramp. The crossings are in the crossing corners document.
+Supply is the block's own current. The last two columns give the last time
+any unit current is more than 2 % from its final value, counted from the
+start of the 1 us and the 20 ns supply ramp. The crossings are in the crossing corners document.
 
 Ring frequency at a fixed band and mid-code, from ``signoff sim
 signoff/mixlock.toml ring_drift --corner tt,slow,fast`` on commit b3187b1
