@@ -71,7 +71,7 @@ nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
 125 °C. Both are schematic runs.
 
 Unit currents and start-up, from ``signoff sim signoff/mixlock.toml bias
---corner CORNER --at temp=-40,27,125`` on commit 5d12b09 (schematic):
+--corner CORNER --at temp=-40,27,125`` on commit ff859d6 (schematic):
 
 ====== ====== ======= ======= ======= ========= ======== ======= =======
 Corner Temp   vbn     vbp     vbt     Ring base Supply   1 us    20 ns
