@@ -64,7 +64,7 @@ run, in 1 us, and loads each line with a unit mirror (drain at mid-rail),
 ``vbt`` also with the ring's 32-unit base mirror into 0.8 V. Both runs must
 end within 1 % of each other. The bench integrates with gear, because trap
 left the mirror currents ringing from one time step to the next after the
-ramp, by up to 3 % at tt, which read as a slow settling tail. The ``ring_drift`` bench runs the ring with its loads
+ramp by a few percent, which read as a slow settling tail. The ``ring_drift`` bench runs the ring with its loads
 (DAC at mid-code and ring base both on ``vbt``, v2i at midpoint, outbuf,
 corrector with the 500 fF spine input, first divider), finds the band
 nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
