@@ -64,14 +64,17 @@ run, in 1 us, and loads each line with a unit mirror (drain at mid-rail),
 ``vbt`` also with the ring's 32-unit base mirror into 0.8 V. Both runs must
 end within 1 % of each other. The bench integrates with gear, because trap
 left the mirror currents ringing from one time step to the next after the
-ramp by a few percent, which read as a slow settling tail. The ``ring_drift`` bench runs the ring with its loads
+ramp by a few percent, which read as a slow settling tail.
+
+The ``ring_drift`` bench runs the ring with its loads
 (DAC at mid-code and ring base both on ``vbt``, v2i at midpoint, outbuf,
 corrector with the 500 fF spine input, first divider), finds the band
 nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
 125 °C. Both are schematic runs.
 
 Unit currents and start-up, from ``signoff sim signoff/mixlock.toml bias
---corner CORNER --at temp=-40,27,125`` on commit ff859d6 (schematic):
+--corner tt,slow,fast --at temp=-40,125`` and ``--corner tt`` on commit
+ff859d6 (schematic):
 
 ====== ====== ======= ======= ======= ========= ======== ======= =======
 Corner Temp   vbn     vbp     vbt     Ring base Supply   1 us    20 ns
