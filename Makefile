@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle bringup clean
+.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle corners bringup clean
 
 all: cosim
 
@@ -47,6 +47,11 @@ temperature:
 
 ring-settle:
 	signoff sim signoff/mixlock.toml ring_settle --corner tt
+
+# block, ring and detector benches once at each crossing, two ngspice runs at a time;
+# the configuration and the log are left in build/corners
+corners:
+	$(PYTHON) -m scripts.corners --jobs 2
 
 clean:
 	rm -rf build
