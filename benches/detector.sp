@@ -113,9 +113,9 @@ repeat 18
   let n = 0
   repeat 8
     let tread = 75n + n*20n
-    let c = -1
+    let c = -99
     meas tran c find v(cmp) at=$&tread
-    if ( c < 0 )
+    if ( c < -90 )
       echo "error: cmp missing at $&tread"
       quit 1
     end
