@@ -1,9 +1,9 @@
 .subckt v2i inp inn g0 g1 g2 g3 g4 iout vbn vbp vdd vss
-* Gm is 11 uA/V at code 0 and 44 uA/V at code 31 (10.5 to 36 slow, 11.9 to 52 fast). The step
-* grows with the code from 2 % to 12 %, and is 5 % near 22 uA/V (code 22).
+* gm rises about 7 % a code as a floating-point number: g3 and g4 pick one of four degeneration
+* values a factor 37/21 apart, and g0 to g2 add 0 to 14 units to an output mirror of 21 units
 
-* gain code buffers
-* two inverters a bit, so a set bit turns its nmos switch on
+* mantissa buffers
+* the first inverter drives the pmos source switches, the second the nmos ones
 xb0a g0_b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb0b g0_b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb0c s0 g0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -16,19 +16,35 @@ xb2a g2_b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xb2b g2_b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2c s2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xb2d s2 g2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3a g3_b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb3b g3_b g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3c s3 g3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb3d s3 g3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb4a g4_b g4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb4b g4_b g4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb4c s4 g4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xb4d s4 g4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* exponent decode
+* thermometer: e1 for exponent 1 and up (g3 or g4), e2 for 2 and up (g4), e3 for 3 (g3 and g4)
+xo1 o34 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo2 o34 g4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo3 no34 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo4 o34 g4 no34 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo5 e1 o34 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xo6 e1 o34 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1 g4_b g4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xt2 g4_b g4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3 e2 g4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xt4 e2 g4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1 a34 g3 na34 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2 na34 g4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa3 a34 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa4 a34 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa5 e3 a34 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xa6 e3 a34 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails
-* 2 units a side: 20 uA each gives +-23 uA of output before gm halves
-xta sa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 uA a side from stacks of three bias units, six stacks a side. The stack raises the output
+* resistance that shunts the degeneration, and unit devices keep the ratio to vbn
+xta1 sa vbn ta1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta2 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta3 ta2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb1 sb vbn tb1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb2 tb1 vbn tb2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb3 tb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * wide lvt for gm well above the degeneration conductance
@@ -36,31 +52,46 @@ xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * degeneration
-* 32 k fixed plus binary segments of 5.4 k, each shorted by the switch of its bit. The values
-* allow for the tail output resistance, which shunts the chain by about 700 k at code 0.
-xr4 sa c4 vss sky130_fd_pr__res_high_po_0p35 l=85.3
-xw4 sa s4 c4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr3 c4 c3 vss sky130_fd_pr__res_high_po_0p35 l=42.16
-xw3 c4 s3 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2 c3 c2 vss sky130_fd_pr__res_high_po_0p35 l=20.6
-xw2 c3 s2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1 c2 c1 vss sky130_fd_pr__res_high_po_0p35 l=9.82
-xw1 c2 s1 c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr0 c1 c0 vss sky130_fd_pr__res_high_po_0p35 l=4.42
-xw0 c1 s0 c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrf c0 sb vss sky130_fd_pr__res_high_po_0p35 l=32.3
+* fixed halves at the ends, three segments shorted in turn by the exponent; each step divides the
+* whole, pair and tails included, by 37/21
+xrfa sa c1 vss sky130_fd_pr__res_high_po_0p35 l=14.45
+xr1 c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=29.3
+xw1 c1 e3 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2 c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=54.25
+xw2 c2 e2 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3 c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=107.5
+xw3 c3 e1 c4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrfb c4 sb vss sky130_fd_pr__res_high_po_0p35 l=14.45
 
-* loads and output mirrors
-* 2 um long for an output offset under 1 uA over the ring's ctl range
-xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo iout da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm nd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xno iout nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads
+* 21 units of w 0.5, 2 um long for an output offset under 1 uA over the ring's ctl range
+xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpm nd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire load of the degeneration chain
+* output mirrors
+* 21 fixed units a side and 2, 4 and 8 switched units; the switches sit at the sources, where
+* they see the full gate drive
+xpo iout da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo0 iout da ps0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo1 iout da ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo2 iout da ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xps0 ps0 g0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps1 ps1 g1_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps2 ps2 g2_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno iout nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno0 iout nd ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno1 iout nd ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno2 iout nd ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns0 ns0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns1 ns1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns2 ns2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads of the degeneration chain and the output mirror rows
 cwsa sa vss 2f
 cwsb sb vss 2f
+cwda da vss 2f
+cwnd nd vss 2f
 
 .ends v2i

@@ -35,13 +35,16 @@ xring ctl vdd vdd 0 0 p1 p2 p3 vbp vdd 0 ring
 .control
 set num_threads=1
 let gm = vector(32)
+let off = vector(32)
 let state = vector(4)
 let code = 0
 let rest = 0
 let bit = 0
 let b = 0
 let lv = 0
-let v15 = 0
+let v16 = 0
+let stepmin = 1
+let offmax = 0
 let monotonic = 1
 let step = 0
 op
@@ -58,18 +61,19 @@ repeat 32
     alter vg$&bit dc = $&lv
     let bit = bit + 1
   end
-  dc vd -0.01 0.01 0.02
-  let gm[code] = (i(viout)[1] - i(viout)[0]) / 0.02
+  dc vd -0.01 0.01 0.01
+  let gm[code] = (i(viout)[2] - i(viout)[0]) / 0.02
+  let off[code] = i(viout)[1]
   let code = code + 1
 end
 
-* range and offset at code 15
-let v15 = state[0]
-alter vg0 dc = $&v15
-alter vg1 dc = $&v15
-alter vg2 dc = $&v15
-alter vg3 dc = $&v15
-alter vg4 dc = 0
+* range and offset at code 16
+let v16 = state[0]
+alter vg0 dc = 0
+alter vg1 dc = 0
+alter vg2 dc = 0
+alter vg3 dc = 0
+alter vg4 dc = $&v16
 
 * the sweep stays inside the rails, so where gm never halves the end current is a lower bound
 dc vd -1.4 1.4 0.005
@@ -93,11 +97,15 @@ repeat 31
   if (gm[code] / gm[code - 1] - 1 > step)
     let step = gm[code] / gm[code - 1] - 1
   end
+  if (gm[code] / gm[code - 1] - 1 < stepmin)
+    let stepmin = gm[code] / gm[code - 1] - 1
+  end
   let code = code + 1
 end
 let gm_min_uav = gm[0] * 1e6
 let gm_max_uav = gm[31] * 1e6
-let gm_15_uav = gm[15] * 1e6
+let gm_16_uav = gm[16] * 1e6
+let mean_step_pct = 100 * ((gm[31] / gm[0])^(1 / 31) - 1)
 let range_ua = -ineg * 1e6
 if (ipos < -ineg)
   let range_ua = ipos * 1e6
@@ -106,11 +114,27 @@ let offset_ua = offset * 1e6
 let i_ua = isup * 1e6
 let ctl_v = state[1]
 let step_pct = step * 100
+let step_min_pct = stepmin * 100
+let code = 0
+repeat 32
+  let gmc = gm[code] * 1e6
+  let offc = off[code] * 1e6
+  if (abs(offc) > offmax)
+    let offmax = abs(offc)
+  end
+  echo "gm_c$&code = $&gmc"
+  echo "off_c$&code = $&offc"
+  let code = code + 1
+end
+let off_max_ua = offmax
 echo "gm_min_uav = $&gm_min_uav"
 echo "gm_max_uav = $&gm_max_uav"
-echo "gm_15_uav = $&gm_15_uav"
+echo "gm_16_uav = $&gm_16_uav"
+echo "mean_step_pct = $&mean_step_pct"
 echo "monotonic = $&monotonic"
 echo "step_pct = $&step_pct"
+echo "step_min_pct = $&step_min_pct"
+echo "off_max_ua = $&off_max_ua"
 echo "range_ua = $&range_ua"
 echo "offset_ua = $&offset_ua"
 echo "ctl_v = $&ctl_v"
