@@ -3,7 +3,7 @@ chain: detector to ring control, ripple in lock and small-signal response
 .options method=trap
 
 * code is the v2i gain code; skew0 puts the divided clock at quadrature at the mixer pins
-.param code=26 skew0=0
+.param code=14 skew0=0
 .param tdiv={5n + 5n + skew0}
 .param b0={floor(code) - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
@@ -155,38 +155,53 @@ reset
 alter vmute dc = 0
 
 * ripple over 80 ns (eight 100 MHz cycles) after 100 ns of settling
-save v(mixp) v(mixn) v(ctl) i(viout)
+save v(mixp) v(mixn) v(ctl) i(viout) v(vbp) v(vbn)
 tran 10p 180n 0 10p
-linearize v(mixp) v(mixn) v(ctl) i(viout)
+linearize v(mixp) v(mixn) v(ctl) i(viout) v(vbp) v(vbn)
 let t = time
-let w = (t ge 100n) & (t lt 180n)
+let w = (t ge 99.995n) & (t lt 179.995n)
 let nw = mean(w)
 let npts = length(w) * nw
-if ( npts < 7000 )
-  echo "error: ripple window too short"
+if ( npts < 7999 | npts > 8001 )
+  echo "error: ripple window is not 8000 points"
   quit 1
 end
-let vm = v(mixp) - v(mixn)
-let io = i(viout)
-let vc = v(ctl)
+let tm = mean(w * t) / nw
+let tv = mean(w * (t - tm)^2) / nw
 let c1 = cos(2 * pi * 50e6 * t)
 let s1 = sin(2 * pi * 50e6 * t)
 let c2 = cos(2 * pi * 100e6 * t)
 let s2 = sin(2 * pi * 100e6 * t)
-let i50_ua = 2e6 * sqrt((mean(w * io * c1) / nw)^2 + (mean(w * io * s1) / nw)^2)
-let i100_ua = 2e6 * sqrt((mean(w * io * c2) / nw)^2 + (mean(w * io * s2) / nw)^2)
-let ctl100_uv = 2e6 * sqrt((mean(w * vc * c2) / nw)^2 + (mean(w * vc * s2) / nw)^2)
-let mix100_mv = 2e3 * sqrt((mean(w * vm * c2) / nw)^2 + (mean(w * vm * s2) / nw)^2)
-let mix_mean_mv = 1e3 * mean(w * vm) / nw
-let iout_mean_ua = 1e6 * mean(w * io) / nw
+
+* each signal loses its mean and slope over the window before the fourier sums
+let x = v(mixp) - v(mixn)
+let mix_mean_mv = 1e3 * mean(w * x) / nw
+let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
+let mix100_mv = 2e3 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
+let x = i(viout)
+let iout_mean_ua = 1e6 * mean(w * x) / nw
+let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
+let i50_ua = 2e6 * sqrt((mean(w * xd * c1) / nw)^2 + (mean(w * xd * s1) / nw)^2)
+let i100_ua = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
+let x = v(ctl)
+let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
+let ctl50_uv = 2e6 * sqrt((mean(w * xd * c1) / nw)^2 + (mean(w * xd * s1) / nw)^2)
+let ctl100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
+let x = v(vbp)
+let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
+let vbp100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
+let x = v(vbn)
+let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
+let vbn100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
 let gmdc = $gmdc
 let att100_db = 20 * log10(i100_ua / (mix100_mv * 1e-3 * gmdc))
 
-echo "mix100_mv = $&mix100_mv"
-echo "mix_mean_mv = $&mix_mean_mv"
 echo "i50_ua = $&i50_ua"
 echo "i100_ua = $&i100_ua"
+echo "ctl50_uv = $&ctl50_uv"
 echo "ctl100_uv = $&ctl100_uv"
+echo "vbp100_uv = $&vbp100_uv"
+echo "vbn100_uv = $&vbn100_uv"
 echo "iout_mean_ua = $&iout_mean_ua"
 echo "att100_db = $&att100_db"
 quit 0

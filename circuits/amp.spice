@@ -1,6 +1,7 @@
 .subckt amp inp inn outp outn vbn vbp vdd vss
 * vmid, the output common mode, is one lvt pmos vsg below vdd: 1.02 V (0.98 V slow, 1.11 V fast).
-* outp - outn = +5 (inp - inn) below the 15 MHz feedback pole, and the output rc adds a pole at 25 MHz.
+* outp - outn = +5 (inp - inn) at low frequency. The input twin-t nulls near 105 mhz, the feedback
+* pole sits near 25 mhz and the output rc near 25 mhz (amp bench, schematic, tt).
 
 * tail
 * 12 units, 60 uA a side
@@ -21,18 +22,35 @@ xrc2 on cm vss sky130_fd_pr__res_high_po_0p35 l=499
 cwop op vss 3f
 cwon on vss 3f
 
-* feedback network
-* 40 k in, 240 k back: the ratio of 6 is set above 5 to make up the open-loop gain of about 40
-xri1 inp sn vss sky130_fd_pr__res_high_po_0p35 l=39.3
-xri2 inn sp vss sky130_fd_pr__res_high_po_0p35 l=39.3
+* input twin-t
+* 40 k at dc like a plain input resistor, with a transmission zero at 1/(2 pi r c) that nulls the
+* mixer's 100 mhz ripple whatever loads it. r/2 and 2c are two units in parallel, so the null
+* depends on unit matching and moves only with the rc product over corners
+xrt1a inp tr1 vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xrt1b tr1 sn vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xct1a tr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xct1b tr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xct1c inp tc1 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xct1d tc1 sn sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xrt1c tc1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xrt1d tc1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xrt2a inn tr2 vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xrt2b tr2 sp vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xct2a tr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xct2b tr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xct2c inn tc2 sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xct2d tc2 sp sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+xrt2c tc2 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
+xrt2d tc2 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
+
+* feedback
+* 240 k back: the ratio of 6 is set above 5 to make up the open-loop gain of about 40
 xrf1 on sn vss sky130_fd_pr__res_high_po_0p35 l=239
 xrf2 op sp vss sky130_fd_pr__res_high_po_0p35 l=239
-* 35 fF with the resistor and wiring capacitance sets the 15 MHz pole
-xcf1 on sn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcf2 op sp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcf1 on sn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcf2 op sp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * output rc
-* 40 k and 147 fF to vss, 25 MHz with the v2i gates
 xrp1 op outp vss sky130_fd_pr__res_high_po_0p35 l=39.3
 xrp2 on outn vss sky130_fd_pr__res_high_po_0p35 l=39.3
 xcp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4

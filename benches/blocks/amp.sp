@@ -50,7 +50,26 @@ let rnorm = rmag / r0
 meas ac pole when gnorm=0.7071 fall=1
 meas ac rpole when rnorm=0.7071 fall=1
 let peak_db = 20 * log10(vecmax(gnorm))
-if (pole < 0 or rpole < 0)
+
+* input twin-t null, searched above 30 mhz, and the whole path's loss at 100 mhz
+let hpath = (v(outp) - v(outn)) / vin
+let pnorm = abs(hpath) / abs(hpath[0])
+let f = frequency
+let above = real(f) gt 30e6
+let notch = -1
+let idx = 0
+let lowest = 1e9
+let nf = length(f)
+repeat $&nf
+  if (above[idx] > 0.5 & pnorm[idx] < lowest)
+    let lowest = pnorm[idx]
+    let notch = real(f[idx])
+  end
+  let idx = idx + 1
+end
+let a100 = -1
+meas ac a100 find pnorm at=100e6
+if (pole < 0 or rpole < 0 or notch < 0 or a100 < 0)
   echo "error: a measure failed"
   quit 1
 end
@@ -61,5 +80,9 @@ echo "gain = $&gain"
 echo "pole_mhz = $&pole_mhz"
 echo "rc_pole_mhz = $&rc_pole_mhz"
 echo "peak_db = $&peak_db"
+let notch_mhz = notch / 1e6
+let att100_db = 20 * log10(a100)
+echo "notch_mhz = $&notch_mhz"
+echo "att100_db = $&att100_db"
 .endc
 .end
