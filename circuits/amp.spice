@@ -1,7 +1,7 @@
 .subckt amp inp inn outp outn vbn vbp vdd vss
 * vmid, the output common mode, is one lvt pmos vsg below vdd: 1.02 V (0.98 V slow, 1.11 V fast).
-* outp - outn = +5 (inp - inn) at low frequency. The input twin-t nulls near 105 mhz, the feedback
-* pole sits near 25 mhz and the output rc near 25 mhz (amp bench, schematic, tt).
+* outp - outn = +5 (inp - inn) at low frequency. The input twin-t nulls near 105 mhz, the amplifier
+* rolls off at 18 mhz and the output rc at 25 mhz (amp bench, schematic, tt).
 
 * tail
 * 12 units, 60 uA a side
