@@ -14,7 +14,7 @@ chain: detector to ring control, ripple in lock and small-signal response
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-xbias vbn vbp vdd vss bias
+xbias vbn vbp vbt vdd vss bias
 
 * reference through the real receiver, rising at 5 ns + k x 20 ns at the source
 vsrc src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -58,7 +58,7 @@ viout ifine ctl 0
 
 * ring control node, copied from the ring: base mirror, a mid-code dac share, the diode,
 * the pmos leg and the three starving gates with their drains near the stage sources
-xbase ctl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -155,9 +155,9 @@ reset
 alter vmute dc = 0
 
 * ripple over 80 ns (eight 100 MHz cycles) after 100 ns of settling
-save v(mixp) v(mixn) v(ctl) i(viout) v(vbp) v(vbn)
+save v(mixp) v(mixn) v(ctl) i(viout) v(vbt) v(vbn)
 tran 10p 180n 0 10p
-linearize v(mixp) v(mixn) v(ctl) i(viout) v(vbp) v(vbn)
+linearize v(mixp) v(mixn) v(ctl) i(viout) v(vbt) v(vbn)
 let t = time
 let w = (t ge 99.995n) & (t lt 179.995n)
 let nw = mean(w)
@@ -187,9 +187,9 @@ let x = v(ctl)
 let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
 let ctl50_uv = 2e6 * sqrt((mean(w * xd * c1) / nw)^2 + (mean(w * xd * s1) / nw)^2)
 let ctl100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
-let x = v(vbp)
+let x = v(vbt)
 let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
-let vbp100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
+let vbt100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
 let x = v(vbn)
 let xd = x - mean(w * x) / nw - (mean(w * (t - tm) * x) / nw) / tv * (t - tm)
 let vbn100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)^2)
@@ -200,7 +200,7 @@ echo "i50_ua = $&i50_ua"
 echo "i100_ua = $&i100_ua"
 echo "ctl50_uv = $&ctl50_uv"
 echo "ctl100_uv = $&ctl100_uv"
-echo "vbp100_uv = $&vbp100_uv"
+echo "vbt100_uv = $&vbt100_uv"
 echo "vbn100_uv = $&vbn100_uv"
 echo "iout_mean_ua = $&iout_mean_ua"
 echo "att100_db = $&att100_db"

@@ -15,8 +15,8 @@ xm2 op sp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 * loads
 * gates at the output common mode sensed by rc1 and rc2, so the loads act as diodes for the common
 * mode only and no separate common-mode loop is needed
-xm3 on cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4 op cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3 on cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm4 op cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrc1 op cm vss sky130_fd_pr__res_high_po_0p35 l=499
 xrc2 on cm vss sky130_fd_pr__res_high_po_0p35 l=499
 cwop op vss 3f
@@ -45,8 +45,8 @@ xrt2d tc2 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
 
 * feedback
 * 240 k back: the ratio of 6 is set above 5 to make up the open-loop gain of about 40
-xrf1 on sn vss sky130_fd_pr__res_high_po_0p35 l=239
-xrf2 op sp vss sky130_fd_pr__res_high_po_0p35 l=239
+xrf1 on sn vss sky130_fd_pr__res_high_po_0p35 l=241.5
+xrf2 op sp vss sky130_fd_pr__res_high_po_0p35 l=241.5
 xcf1 on sn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcf2 op sp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 

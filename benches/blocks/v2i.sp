@@ -28,7 +28,7 @@ xdut inp inn g0 g1 g2 g3 g4 iout vbn vbp vddb 0 v2i
 
 * real ring control input, band 3 (near 1.2 GHz)
 viout iout ctl 0
-xring ctl vdd vdd 0 0 p1 p2 p3 vbp vdd 0 ring
+xring ctl vdd vdd 0 0 p1 p2 p3 vbt vdd 0 ring
 
 .options method=trap
 
