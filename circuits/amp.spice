@@ -1,7 +1,8 @@
 .subckt amp inp inn outp outn vbn vbp vdd vss
-* vmid, the output common mode, is one lvt pmos vsg below vdd: 1.02 V (0.98 V slow, 1.11 V fast).
+* vmid, the output common mode, is one lvt pmos vsg below vdd: 1.11 V (1.08 V slow, 1.18 V fast).
+* It is kept high because the v2i's tails sit below its input pair.
 * outp - outn = +5 (inp - inn) at low frequency. The input twin-t nulls near 105 mhz, the amplifier
-* rolls off at 18 mhz and the output rc at 25 mhz (amp bench, schematic, tt).
+* rolls off at 17 mhz and the output rc at 24 mhz (amp bench, schematic, tt).
 
 * tail
 * 12 units, 60 uA a side
@@ -25,7 +26,7 @@ cwon on vss 3f
 * input twin-t
 * 40 k at dc like a plain input resistor, with a transmission zero at 1/(2 pi r c) that nulls the
 * mixer's 100 mhz ripple whatever loads it. r/2 and 2c are two units in parallel, so the null
-* depends on unit matching and moves only with the rc product over corners
+* depends on unit matching and moves only with the rc product over corners. units of 20 k and 74 ff
 xrt1a inp tr1 vss sky130_fd_pr__res_high_po_0p35 l=19.25
 xrt1b tr1 sn vss sky130_fd_pr__res_high_po_0p35 l=19.25
 xct1a tr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
@@ -47,10 +48,12 @@ xrt2d tc2 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
 * 240 k back: the ratio of 6 is set above 5 to make up the open-loop gain of about 40
 xrf1 on sn vss sky130_fd_pr__res_high_po_0p35 l=241.5
 xrf2 op sp vss sky130_fd_pr__res_high_po_0p35 l=241.5
+* 21 ff across 240 k, a pole near 30 mhz that the amplifier's own roll-off brings to 17 mhz
 xcf1 on sn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcf2 op sp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * output rc
+* 40 k and 147 ff, with the v2i gates a pole at 24 mhz
 xrp1 op outp vss sky130_fd_pr__res_high_po_0p35 l=39.3
 xrp2 on outn vss sky130_fd_pr__res_high_po_0p35 l=39.3
 xcp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4

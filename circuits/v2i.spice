@@ -1,6 +1,8 @@
 .subckt v2i inp inn g0 g1 g2 g3 g4 iout vbn vbp vdd vss
-* gm rises about 7 % a code as a floating-point number: g3 and g4 pick one of four degeneration
-* values a factor 37/21 apart, and g0 to g2 add 0 to 14 units to an output mirror of 21 units
+* gm rises about 7.5 % a code as a floating-point number: g3 and g4 pick one of four degeneration
+* values a factor 37/21 apart, and g0 to g2 add 0 to 14 units to an output mirror of 21 units.
+* v2i bench, schematic: 8.3 to 79 uA/V at tt, 7.1 to 66 slow, 9.6 to 93 fast, steps 5.3 to 9.6 %
+* over the corners and their temperature extremes, offset under 0.36 uA at every code
 
 * mantissa buffers
 * the first inverter drives the pmos source switches, the second the nmos ones
