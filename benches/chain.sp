@@ -196,6 +196,8 @@ let vbn100_uv = 2e6 * sqrt((mean(w * xd * c2) / nw)^2 + (mean(w * xd * s2) / nw)
 let gmdc = $gmdc
 let att100_db = 20 * log10(i100_ua / (mix100_mv * 1e-3 * gmdc))
 
+echo "mix100_mv = $&mix100_mv"
+echo "mix_mean_mv = $&mix_mean_mv"
 echo "i50_ua = $&i50_ua"
 echo "i100_ua = $&i100_ua"
 echo "ctl50_uv = $&ctl50_uv"
