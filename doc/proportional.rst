@@ -82,7 +82,7 @@ For a narrow-band frequency modulation the spur at 100 MHz offset is :math:`20 \
 Gain law
 --------
 
-The gain code is a floating-point number. Bits ``g3`` and ``g4`` are the exponent: they select one of four degeneration values a factor of 37/21 apart, through a thermometer decode that shorts three resistor segments in turn. Bits ``g0`` to ``g2`` are the mantissa: they add 2, 4 and 8 units to an output mirror of 21 units on both the pmos and the nmos side, so the standing current still cancels. Within a group of eight codes the transconductance is linear in the code, with steps from 9.5 % down to 6 %, and the step from one group to the next lies between 7 and 9.6 % at the three corners. The output offset depends on the mantissa only.
+The gain code is a floating-point number. Bits ``g3`` and ``g4`` are the exponent: they select one of four degeneration values a factor of 37/21 apart, through a thermometer decode that shorts three resistor segments in turn. Bits ``g0`` to ``g2`` are the mantissa: they add 2, 4 and 8 units to an output mirror of 21 units on both the pmos and the nmos side, so the standing current still cancels. Within a group of eight codes the transconductance is linear in the code, with steps from 9.5 % down to 6 %, and the step from one group to the next lies between 6.4 and 9.6 % at the three corners. The output offset depends on the mantissa only.
 
 .. list-table:: v2i bench (``v2i``): transconductance (uA/V) and offset (uA)
    :header-rows: 1
