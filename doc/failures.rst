@@ -118,3 +118,130 @@ of the corrector's integrator. The integral path walks either error out
 within 0.7 us, but the error is larger than the 1.5 MHz that the calibration
 must reach. This is still open: the counts need a start from the corrector's
 settled state, or a later window.
+
+Band plate held at half the supply
+----------------------------------
+
+The first fix for the floating band plates held every off plate near vdd/2
+through a weak device. No MOS channel at about 1 GHz is both weak and small:
+at any length it presents roughly 25 kohm, about the impedance of the 4.5 fF
+unit capacitor itself, so the hold loaded the band. Each off plate is now held
+by a minimum NMOS to its own stage node, which is where the operating point
+puts it anyway. The count deck (``ring_settle`` bench, tt) reads 1167.5 MHz
+20 ns after start and 1167.3 MHz at 1.35 us, with the off plate at a mean of
+0.82 V swinging from 0.06 to 1.61 V.
+
+Band weights not binary
+-----------------------
+
+The off plate's own junction takes a larger share of the small band
+capacitors, so the bits weighed 1 : 2.25 : 4.7 : 9.7 at tt and some band steps
+reached 35 % of the DAC span. The drawn sizes were corrected to 4.5, 8.5, 16
+and 31 fF, which gives 1 : 2.0 : 3.9 : 7.5 at slow and 1 : 2.15 : 4.4 : 8.8 at
+fast. The fixed 14 fF capacitor stays, because a smaller one raised the band
+step at the fast corner to 48 to 73 % of the span.
+
+Bias collapse at the slow and cold crossing
+-------------------------------------------
+
+At ss, 1.71 V and -40 °C the beta multiplier's PMOS diode sat over the 4x
+NMOS, which went into triode, and the bias fell to 53 uA of supply current.
+The mirror pair is now ``pfet_01v8_lvt`` (0.92 V of gate drive at 10 uA there,
+against 1.35 V for ``pfet_01v8``), and ``vbp`` comes from its own unit PMOS
+diode over an NMOS sink.
+
+Temperature loop of the bias
+----------------------------
+
+The threshold-referenced loop that makes ``vbt`` oscillated with a 0.2 pF
+compensation capacitor (the unit current swung from 2.6 to 24 uA at tt) and
+still rang with 0.8 pF at ff, 1.89 V and -40 °C. It is stable with 1.8 pF.
+Its first start-up, a 0.7 uA trickle from ``vbp``, took 3 to 5 us at ss and
+-40 °C, and a kick into the resistor node then locked the loop in a second
+state at 17 to 18 uA. The start-up now pulls the PMOS diode's gate low, under
+its own detector. The bias bench uses gear integration, because trap made the
+mirror currents ring after a 20 ns supply ramp and read as slow settling.
+
+Residual drift of the ring over temperature
+-------------------------------------------
+
+With ``vbt`` compensated, the ring at a fixed band and code still moves with
+temperature, because its own speed at a fixed current rises by 15.4 % at tt,
+18.4 % at slow and 7.3 % at fast from -40 to 125 °C, and differs between
+bands. No single temperature coefficient of ``vbt`` cancels every corner, so
+the mix was set for about equal and opposite drift at slow and fast
+(``ring_drift`` bench: +1.1 % at tt, +5.7 % at slow, -6.7 % at fast). This is
+still too much at slow (see the ``temperature_hold`` row in
+``signoff/pending``).
+
+v2i gain law
+------------
+
+Binary degeneration segments in series give a hyperbolic gain law, with steps
+from 2 % to 12 % and too narrow a range for the slow corner (DR-20). The v2i
+now has a floating-point law: two bits choose one of four degeneration values
+a factor 37/21 apart, and three bits add 2, 4 and 8 units to a 21-unit output
+mirror on both sides, so the standing current still cancels. Tails made of one
+long device did not copy the bias unit (supply current rose from 75 to
+119 uA) and are now stacks of unit devices. At ss, 1.71 V and -40 °C the tails
+first lost their headroom and code 8 read 4 % below code 7. The input pair was
+widened and the amplifier's output common mode raised by about 90 mV.
+
+Ripple attenuation spread over corners
+--------------------------------------
+
+The proportional path's RC poles move by about ±30 % with the resistor and
+capacitor corners, so the loss at 100 MHz varied by 10 dB and was worst at
+fast, where the loop read the 100 MHz spur at -29.2 dBc. A twin-T network at
+the amplifier input now puts a null near 105 MHz at tt (79 MHz slow, 145 MHz
+fast) whose depth does not depend on loading. The chain bench reads the
+100 MHz loss at -56.0, -46.4 and -35.8 dB at tt, slow and fast, against
+-30.6, -35.9 and -25.8 dB before, for 1.2 to 1.3 degrees more lag at 2.2 MHz.
+
+Counter front end too slow for cnt_clk
+--------------------------------------
+
+A synchronous, gated 13-bit counter on ``cnt_clk`` missed its 1.6 ns period at
+ss by 2.0 ns before buffering and 0.43 ns after repair, because of the
+asynchronous-reset flop's clock-to-output delay and a multiplexer select. Only
+the toggle stage runs on ``cnt_clk`` now. The Johnson prescaler and the 10-bit
+counter ripple from it, and a count is the difference of two still readings.
+
+Accumulator timing
+------------------
+
+The half cycle from the falling-edge decision through the 17-bit adder and the
+sigma-delta to the DAC code missed by 0.81 ns in a placement estimate at ss.
+Both outcomes are now registered on the rising edge and the decision only
+selects between them. The accumulator's own path (adder, sigma-delta adder,
+incrementer) was merged into one sum.
+
+Gain trim table rounding
+------------------------
+
+Thresholds of the gain trim rounded to 1/16 of a count gave one-code errors at
+three count differences. They are held to 1/128 of a count, and a test sweeps
+every difference from -5 to 400.
+
+Bench faults
+------------
+
+Faults in benches, each found by a run and fixed in the bench:
+
+- The count deck's threshold ``let vh = vdd / 2`` failed because ``vdd`` is a
+  parameter and not a vector, so every measure of a 22-minute run failed. The
+  deck now takes the supply through ``.csparam``.
+- The temperature bench first read twice the ring frequency, because it took
+  ``clk_div`` (the buffered ring tap) for a divided clock.
+- ngspice's ``reset`` restores the deck's own ``.temp``, so ``option temp``
+  must follow every reset, and ``reset`` also undoes ``alter``, which left the
+  first ripple run of the chain bench muted.
+- A Fourier window one sample off read 200 uV of 100 MHz ripple that was not
+  there. The chain bench removes each signal's mean and slope first and
+  checks the window's point count.
+- The detector bench took any negative comparator reading for a missing
+  measure, and a low output of -0.17 nV stopped the slow and cold crossing
+  run. A missing reading is now marked by a sentinel below the output range.
+- In Icarus, a reset set by a variable initialiser at time 0 never fires an
+  asynchronous reset, so a counter clocked only by ``cnt_clk`` stayed
+  unknown. The counter testbench drives a reset edge.
