@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was shown by a worked case.
 The fix is in the design, and the last column names the test or run that
-covers it. Where that test is still to be built, the row says so and the item
-stands in ``signoff/pending``.
+covers it. Where that test is still to be built, or the figure still misses,
+the row says so and the item stands in ``signoff/pending``.
 
 The first thirteen findings come from the first review. DR-14 to DR-16 come
-from a second reading of the plan against the specification.
+from a second reading of the plan against the specification, and DR-17 to
+DR-25 from the review of the first transistor loop, its logs and four short
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +29,10 @@ from a second reading of the plan against the specification.
      - The bandwidth is the closed-loop -3 dB frequency of the phase
        transfer. The crossover target is 2.2 MHz (Gm about 22 uA/V at N = 24),
        which leaves a trim budget of about 18 % either way.
-     - The loop bench presets the gain code for a 2.2 MHz crossover from the
-       trim step counted on the corner's blocks. The model's bandwidth
-       measurement and the bandwidth rows are still to be built.
+     - A unit test of the model's bandwidth measurement (3.00 MHz for a
+       single-pole loop with K/2π = 3 MHz, 4.68 MHz for the three-pole loop).
+       The model bench's bandwidth rows after the logic's own trim at N = 16,
+       20 and 24.
    * - DR-2
      - A comparator clocked on the reference edge samples the 100 MHz mixer
        ripple at its peak, so the loop settles 1.1 ns off quadrature with
@@ -45,21 +48,22 @@ from a second reading of the plan against the specification.
      - Whole-LSB bang-bang steps with one cycle of latency limit-cycle at
        3.5 LSB, over 10 ps rms, with 3 to 7 dB of jitter peaking.
      - high
-     - The accumulator has 10 integer and 6 fraction bits. It steps one LSB
-       per decision for 64 decisions after closing, then 1/8 LSB, with a
-       first-order sigma-delta into the DAC code.
+     - The accumulator has 11 integer and 6 fraction bits. Its step starts at
+       one LSB and halves at each change of sign down to 1/32 LSB (1/8 with
+       fine_step cleared), with a first-order sigma-delta into the DAC code.
      - The Icarus accumulator testbench checks the schedule and the
-       sigma-delta mean. The loop bench prints the DAC code's peak-to-peak
-       and net movement over the lock window. The model's limit-cycle jitter
-       is still to be built.
+       sigma-delta mean. The model bench prints the limit cycle alone
+       (``model.limit_cycle_ps``). The loop bench prints the DAC code's
+       peak-to-peak and net movement over the lock window.
    * - DR-4
      - A successive-approximation DAC preset decides its top bit on a
        4-cycle window and misses 1.5 MHz in about half of all presets.
      - high
-     - Counts at codes 256 and 768 over 128 cycles, linear interpolation, a
-       256-cycle count at the result and one correction.
-     - The loop bench presets the DAC this way. The cocotb sweep of the
-       target over the DAC range is still to be built.
+     - Counts at codes 512 and 1536 of the 11-bit DAC over 128 cycles, linear
+       interpolation, a 256-cycle count at the result and one correction.
+     - The logic bench sweeps the target across every bit boundary with
+       random gate phase on the slow, typical and fast fits and prints the
+       largest preset error.
    * - DR-5
      - A mute that holds the amplifier hides the trim step from the v2i, and
        a linear reference pair leaves Kpd untracked by 1.65 times across
@@ -67,8 +71,10 @@ from a second reading of the plan against the specification.
      - high
      - Mute holds the quad only. Both mixer pairs switch fully, so Kpd and
        the trim step both scale with the tail current times the load.
-     - The mixer bench prints Kpd and the trim step as a phase. The bench
-       of mixer to v2i at slow and fast is still to be built.
+     - The mixer bench prints Kpd and the trim step as a phase. The fits
+       give the trim step at 0.234, 0.235 and 0.231 rad at tt, slow and fast
+       against Kpd of 0.214, 0.257 and 0.183 V/rad. The model's bandwidth
+       rows after trim.
    * - DR-6
      - Band search by bracketing can keep a band whose DAC span misses the
        target, then set the calibration-failed flag.
@@ -76,23 +82,24 @@ from a second reading of the plan against the specification.
      - Binary search at mid-code, then the neighbouring band, keeping the
        band whose mid-code count is nearest the target. Every band step
        stays within 40 % of the DAC span.
-     - The ring bench prints the largest band step as a share of the DAC
-       span. The loop bench's presets use the same search. The model sweep
-       across band boundaries is still to be built.
+     - The project row ``band_step`` (at most 40 % of the DAC span) on the
+       ring bench. The logic bench sweeps targets across every band boundary
+       at slow and fast.
    * - DR-7
      - The loop run was too short, and after reset the logic would mute the
        loop and start a band search inside it.
      - medium
      - The run lasts 3.2 us after closing. The logic has a track state,
        loaded through the register port.
-     - The loop bench prints its settling time, and the lock window starts
-       2 us after closing. The track-state case of the cocotb bench is still
-       to be built. The Icarus control testbench loads the track state.
+     - The loop bench prints its settling time and starts the lock window
+       after it. The logic bench's track-state case and the Icarus register
+       testbench load the track state and check that no calibration step
+       runs.
    * - DR-8
      - The CI time budget left out the planted faults.
      - medium
      - About 160 CPU minutes in all, under 30 minutes on 8 cores.
-     - CI prints its wall time and the loop bench prints its own.
+     - CI prints the wall time of each bench and of the whole run.
    * - DR-9
      - The power table did not add up.
      - medium
@@ -129,36 +136,110 @@ from a second reading of the plan against the specification.
        comparator decides on the rising reference edge, the logic captures on
        the falling edge and the DAC moves on the next rising edge. The count
        has 13 bits.
-     - The Icarus testbenches check polarity and the capture edge. The loop
-       bench's up share. The count width is still to be built.
+     - The Icarus register and counter testbenches check the polarity, the
+       capture edge and counts above 1023. The logic bench's polarity and
+       count-width case. The loop bench's up share.
    * - DR-14
      - Calibrated at -40 °C and then heated to 125 °C with the band fixed,
        the ring drifts further than the DAC span can follow.
      - high
-     - Still open, and worse than the case. On the schematic ring at tt,
-       band 3 runs 0.89 to 1.05 GHz over the DAC span at -40 °C and 1.40 to
-       1.57 GHz at 125 °C, a drift of about 50 % against a 14 % span,
-       because the beta multiplier's current and the ring's own speed both
-       rise with temperature. The ring's control current must be
-       compensated for temperature before a DAC span can cover what remains.
-     - The ring bench at tt with ``--at temp=-40,125``. A row that
-       calibrates at one extreme and checks lock at the other, band fixed, is
-       still to be built and stands in ``signoff/pending``.
+     - The ring and the DAC take a temperature-compensated current (``vbt``)
+       and the DAC has an eleventh bit (DR-19, DR-22).
+     - The project row ``temperature_hold`` on the temperature bench, which
+       runs the ring at -40 and 125 °C in one run: 42.6 % at tt and 29.0 % at
+       fast, 4.6 % at slow against 10 % (pending).
    * - DR-15
      - Near lock, jitter sets the comparator's mean gain. With a 1/8 LSB step
        the integral zero comes within a factor of two of the crossover and
        peaking reaches about 3 dB, which a model run with a 1 ns stimulus
        would not show.
      - medium
-     - The peaking and bandwidth rows are to be measured with about 5 ps of
-       modulation and the estimated noise injected. A final step of 1/32 LSB
-       is the fix to try first.
-     - The model rows, still to be built.
+     - Peaking and bandwidth are measured with 5 ps of modulation and every
+       noise source on. The model showed 1.4 to 2.0 dB of peaking with a last
+       step of 1/8 LSB and 0.4 to 0.6 dB with 1/32, so fine_step (1/32) is
+       set at reset.
+     - The model bench's ``peaking`` row, with the 1/8 step printed beside it
+       (``model.peaking_coarse_db``).
    * - DR-16
      - The gain trim changes the v2i's standing current after the DAC has
        been preset, so the loop closes with an uncounted offset of a few MHz.
      - medium
      - The last 256-cycle count and the DAC correction follow the gain trim.
-     - The loop bench's presets count last at the trimmed gain code. The
-       calibration sequencer and the model's v2i midpoint current per code
-       are still to be built.
+     - The sequencer counts last at the trimmed gain code (Icarus sequencer
+       testbench). The model takes the v2i's offset per code from the fits.
+       The loop bench prints its preset error (``loop.preset_error_mhz``).
+   * - DR-17
+     - The band capacitors' bottom plates floated with their switch off, so
+       the same band and code counted 1195.3 MHz 20 ns after start and
+       1198.4 MHz at 1.4 us, and the presets read 4.7 MHz low.
+     - high
+     - Every off plate is held by a minimum NMOS to its own stage node while
+       its band bit is clear. Counts start from one operating point of the
+       muted top.
+     - The project row ``ring_settle`` (0.25 MHz between counts at 20 ns and
+       1.35 us, tt). The project row ``preset_error`` on the loop bench at
+       every corner. The locked ``lock_balance`` row at slow.
+   * - DR-18
+     - The bias collapsed at ss, 1.71 V and -40 °C, where its PMOS diode over
+       NMOS diode branch needs more than 1.71 V.
+     - high
+     - The beta multiplier's mirror pair is ``pfet_01v8_lvt`` and ``vbp``
+       comes from its own unit PMOS diode over an NMOS sink.
+     - The project rows ``bias_start``, ``bias_unit_low``,
+       ``bias_unit_high`` and ``bias_settle`` at every corner and their
+       ``_temp`` twins at -40 and 125 °C of slow and fast. ``make corners``.
+   * - DR-19
+     - The ring's range moved with temperature beyond what the bands cover:
+       at ff, 1.89 V and 125 °C the lowest band ran at 1.073 GHz.
+     - high
+     - A temperature-compensated current ``vbt`` (a threshold-referenced
+       current that falls with temperature plus a share of the beta
+       multiplier's) feeds the ring and the DAC.
+     - The project rows ``range_low_crossings``, ``range_high_crossings`` and
+       ``band_overlap_crossings`` at -40 and 125 °C of slow and fast. The
+       stretch row ``ring_drift_stretch``.
+   * - DR-20
+     - The gain trim ran out of code at slow, where it wanted about 38 of 31.
+     - medium
+     - The v2i has a floating-point gain law of about 7.6 % a code, from
+       8.3 to 79 uA/V at tt.
+     - The project rows ``v2i_monotonic``, ``v2i_step_low`` and
+       ``v2i_step_high``, also at -40 and 125 °C. The model bench prints the
+       trimmed code at each N.
+   * - DR-21
+     - The loop bench took about 48 minutes a corner.
+     - medium
+     - Presets within 1.5 MHz, a halving accumulator step and a run of about
+       1.8 us.
+     - CI prints each bench's wall time; the loop bench prints ``wall_s``.
+   * - DR-22
+     - Drift and band step together exhausted the 10-bit DAC's span.
+     - high
+     - The DAC has an eleventh bit at the same LSB, a span of about 30 % of
+       the ring's control current.
+     - ``temperature_hold`` and ``band_step``. The temperature budget (half
+       the largest band step plus the drift plus 10 %) reads 33.7 % of the
+       span at tt, 46.5 % at fast and 55.6 % at slow, against 50 %.
+   * - DR-23
+     - An off band plate held at vdd would swing to 2.6 V.
+     - high
+     - The plate is held to its own stage node, and swings from 0.06 to
+       1.61 V at tt.
+     - ``ring_settle``; the ring bench at the crossings.
+   * - DR-24
+     - The loop bench stayed over 30 minutes, and a fixed 64 coarse decisions
+       left a limit cycle that reads 0 or 100 % in the lock window.
+     - medium
+     - A run of about 1.8 us, a step that halves at each change of sign, no
+       fault aimed at the loop bench.
+     - CI's bench times; ``lock_balance`` at every corner.
+   * - DR-25
+     - The 100 MHz spur read -29.2 dBc at fast against -30 dBc.
+     - medium
+     - A twin-T null at the amplifier input near 105 MHz at tt (79 MHz slow,
+       145 MHz fast); the chain bench reads the 100 MHz loss at -56.0, -46.4
+       and -35.8 dB at tt, slow and fast, against -30.6, -35.9 and -25.8 dB
+       before.
+     - The project rows ``spur_50_corners`` and ``spur_100_corners`` on the
+       loop bench at every corner, and ``prop_ripple`` and ``prop_lag`` on
+       the chain bench.
