@@ -1,0 +1,53 @@
+from .blocks import GAIN_BITS, bus, code_sources, instance
+
+
+def muted_front(vdd, prefix="", amp_in=None, amp_out=None):
+    """A muted mixer and the amplifier, which set the v2i's input common mode and source."""
+    inp, inn = amp_in or (f"{prefix}mixp", f"{prefix}mixn")
+    outp, outn = amp_out or (f"{prefix}ampp", f"{prefix}ampn")
+    return [
+        f"v{prefix}still_refo {prefix}still_refo 0 0",
+        f"v{prefix}still_refo_b {prefix}still_refo_b 0 {vdd}",
+        f"v{prefix}still_div {prefix}still_div 0 0",
+        f"v{prefix}still_div_b {prefix}still_div_b 0 {vdd}",
+        f"v{prefix}still_mute {prefix}still_mute 0 {vdd}",
+        instance("mixer", f"{prefix}mixer", {
+            "refo": f"{prefix}still_refo", "refo_b": f"{prefix}still_refo_b",
+            "div": f"{prefix}still_div", "div_b": f"{prefix}still_div_b",
+            "mute": f"{prefix}still_mute", "trim_p": "0", "trim_m": "0",
+            "mixp": f"{prefix}mixp", "mixn": f"{prefix}mixn"}, prefix),
+        instance("amp", f"{prefix}amp", {"inp": inp, "inn": inn, "outp": outp, "outn": outn},
+                 prefix),
+    ]
+
+
+def v2i_at_code(vdd, gain, output, prefix=""):
+    """The v2i at a fixed gain code with both inputs on the amplifier outputs."""
+    gains = bus(f"{prefix}gain", GAIN_BITS)
+    return [
+        *code_sources(vdd, f"{prefix}gain", gain, GAIN_BITS),
+        instance("v2i", f"{prefix}v2i", {
+            "inp": f"{prefix}ampp", "inn": f"{prefix}ampn",
+            **{f"g{index}": net for index, net in enumerate(gains)}, "iout": output}, prefix),
+    ]
+
+
+def ring_loads(prefix=""):
+    """Output buffer, the corrector into the spine and both divide-by-2 stages.
+
+    The divide-by-4/5/6 is left off: it loads the ring only through three
+    buffered stages and costs a fifth of the run.
+    """
+    return [
+        instance("outbuf", f"{prefix}outbuf", {
+            "p1": f"{prefix}p1", "p2": f"{prefix}p2", "p3": f"{prefix}p3",
+            "clk_dcc": f"{prefix}clk_dcc", "clk_div": f"{prefix}clk_div"}, prefix),
+        instance("div2", f"{prefix}div2a", {"clk": f"{prefix}clk_div", "q": f"{prefix}half",
+                                            "qb": f"{prefix}half_b"}, prefix),
+        instance("div2", f"{prefix}div2b", {"clk": f"{prefix}half", "q": f"{prefix}cnt_clk",
+                                            "qb": f"{prefix}quarter_b"}, prefix),
+        f"c{prefix}cnt_clk {prefix}cnt_clk 0 5f",
+        instance("dcc", f"{prefix}dcc", {"clk_in": f"{prefix}clk_dcc", "out": f"{prefix}clk_out"},
+                 prefix),
+        f"c{prefix}spine {prefix}clk_out 0 500f",
+    ]

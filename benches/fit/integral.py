@@ -1,0 +1,165 @@
+import numpy as np
+
+from measure import MeasureError
+
+from ..deck import TREF, reference_pwl
+from .blocks import DAC_BITS, GAIN_BITS, bus, code_bits, code_sources, instance
+from .common import muted_front, v2i_at_code
+from .run import require, simulate
+
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+HELD_V = 0.05
+OFFSET_SPAN_V = 0.04
+BISECTIONS = 12
+READ_DELAY = 1e-9
+
+
+def dac_run(corner):
+    """DAC output current into the ring's control input at code 0, each bit alone and full scale."""
+    full = (1 << DAC_BITS) - 1
+    codes = [0, *[1 << bit for bit in range(DAC_BITS)], full]
+    dac_nets = bus("dac", DAC_BITS)
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        "xbias vbn vbp vbt vdd 0 bias",
+        *[f"vdac{index} dac{index} 0 0" for index in range(DAC_BITS)],
+        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
+                                "iout": "iout"}),
+        "viout iout ctl 0",
+        "* real load: the ring's control input, with the v2i at its gain-16 offset",
+        *muted_front(corner.vdd),
+        *v2i_at_code(corner.vdd, 16, "ctl"),
+        *code_sources(corner.vdd, "band", 3, 4),
+        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": f"band{index}" for index in range(4)},
+                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+    ]
+    control = []
+    for code in codes:
+        control += [f"alter vdac{index} dc = {bit * corner.vdd}"
+                    for index, bit in enumerate(code_bits(code, DAC_BITS))]
+        control += ["op", f"let i_code = i(viout)", f'echo "dac_code{code}_a = $&i_code"']
+    figures, seconds = simulate(corner, "fit_dac.sp", "mixlock fit dac bits", body, control,
+                                "gminsteps=0")
+    currents = require(figures, *[f"dac_code{code}_a" for code in codes])
+    result = dac_figures(currents[0], currents[1:-1], currents[-1])
+    result["seconds"] = seconds
+    return result
+
+
+def dac_figures(zero, single, full):
+    """Mean LSB from the full-scale span and each bit's own current above code 0."""
+    bits = len(single)
+    bit_a = [float(current - zero) for current in single]
+    lsb = (full - zero) / ((1 << bits) - 1)
+    if not lsb > 0:
+        raise MeasureError(f"dac: full scale {full:.4e} A is not above code 0 {zero:.4e} A")
+    return {"bits": bits, "lsb_a": float(lsb), "bit_a": bit_a, "zero_a": float(zero)}
+
+
+def clock_lines(corner, periods):
+    stop = (periods + 1.1) * TREF
+    rising = [TREF * (period + 0.5) for period in range(periods + 1)]
+    return stop, [*reference_pwl(rising, stop, corner.vdd),
+                  instance("refbuf", "refbuf", {"ref": "ref", "refo": "refo", "refo_b": "refo_b"})]
+
+
+def intdump_run(corner):
+    """Comparator input per volt of mixer output held over a period, and the comparator's common mode."""
+    block = 4
+    stop, clock = clock_lines(corner, 1 + 2 * block)
+    flip = (1 + block) * TREF
+    held = (f"vheld held 0 pwl(0 {HELD_V} {flip:.5e} {HELD_V} {flip + 50e-12:.5e} {-HELD_V}"
+            f" {stop:.5e} {-HELD_V})")
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        "xbias vbn vbp vbt vdd 0 bias",
+        *clock,
+        *muted_front(corner.vdd),
+        "* held differential input in series with the muted mixer outputs",
+        held,
+        "esp inp mixp held 0 0.5",
+        "esn inn mixn held 0 -0.5",
+        instance("intdump", "intdump", {"inp": "inp", "inn": "inn", "clk": "refo", "clk_b": "refo_b",
+                                        "outp": "intp", "outn": "intn"}),
+        "* real load",
+        instance("comparator", "comparator", {"inp": "intp", "inn": "intn", "clk": "refo",
+                                              "cmp": "cmp"}),
+        "ccmp cmp 0 5f",
+    ]
+    # the last two closing edges of each held block
+    reads = {"plus": [(block - 0.5) * TREF, (block + 0.5) * TREF],
+             "minus": [(2 * block + 0.5) * TREF, (2 * block + 1.5) * TREF]}
+    control = [f"tran 20p {stop:.4e} 0 50p"]
+    for sign, times in reads.items():
+        for number, time in enumerate(times):
+            at = time + READ_DELAY
+            control += [f"meas tran {sign}{number}_p find v(intp) at={at:.5e}",
+                        f"meas tran {sign}{number}_n find v(intn) at={at:.5e}",
+                        f"let {sign}{number}_d = {sign}{number}_p - {sign}{number}_n",
+                        f"let {sign}{number}_c = ({sign}{number}_p + {sign}{number}_n) / 2",
+                        f'echo "{sign}{number}_diff_v = $&{sign}{number}_d"',
+                        f'echo "{sign}{number}_cm_v = $&{sign}{number}_c"']
+    figures, seconds = simulate(corner, "fit_intdump.sp", "mixlock fit intdump gain", body, control,
+                                "method=trap gminsteps=0")
+    plus = require(figures, "plus0_diff_v", "plus1_diff_v")
+    minus = require(figures, "minus0_diff_v", "minus1_diff_v")
+    common = require(figures, "plus0_cm_v", "plus1_cm_v", "minus0_cm_v", "minus1_cm_v")
+    gain = (np.mean(plus) - np.mean(minus)) / (2 * HELD_V)
+    return {"gain": float(gain), "cm_v": float(np.mean(common)), "seconds": seconds}
+
+
+def comparator_run(corner, seed, common):
+    """Input offset of one mismatch draw, by bisection on a held input decided at one clock edge."""
+    stop, clock = clock_lines(corner, 1)
+    read = 0.5 * TREF + 4e-9
+    # ngspice takes the first seed option it meets, so this one goes ahead of the
+    # header's; the mismatch switch must come after it, since the last .param wins
+    preamble = [f".option seed={seed}"]
+    body = [
+        "* mismatch on",
+        ".param MC_MM_SWITCH=1",
+        f"vdd vdd 0 {corner.vdd}",
+        *clock,
+        f"vinn inn 0 {common:.5f}",
+        f"vinp inp 0 {common:.5f}",
+        instance("comparator", "comparator", {"inp": "inp", "inn": "inn", "clk": "refo",
+                                              "cmp": "cmp"}),
+        "ccmp cmp 0 5f",
+    ]
+    half = corner.vdd / 2
+    # bisection state is kept in variables, because each tran starts a new plot
+    # and the vectors of the last one drop out of reach
+    run = [f"tran 20p {read + 1e-9:.4e} 0 20p", "let level = -1",
+           f"meas tran level find v(cmp) at={read:.4e}"]
+    control = [
+        f"alter vinp dc = {common - OFFSET_SPAN_V:.6f}", *run, 'echo "low_end_v = $&level"',
+        f"alter vinp dc = {common + OFFSET_SPAN_V:.6f}", *run, 'echo "high_end_v = $&level"',
+        f"set low = {-OFFSET_SPAN_V}",
+        f"set high = {OFFSET_SPAN_V}",
+        f"repeat {BISECTIONS}",
+        "  let middle = ($low + $high) / 2",
+        '  set middle = "$&middle"',
+        f"  let input = {common:.6f} + middle",
+        "  alter vinp dc = $&input",
+        *[f"  {line}" for line in run],
+        "  if level < -0.5",
+        '    echo "error: no decision read"',
+        "    quit 1",
+        "  end",
+        f"  if level > {half}",
+        '    set high = "$middle"',
+        "  else",
+        '    set low = "$middle"',
+        "  end",
+        "end",
+        "let offset = ($low + $high) / 2",
+        'echo "offset_v = $&offset"',
+    ]
+    figures, seconds = simulate(corner, f"fit_comparator_seed{seed}.sp",
+                                f"mixlock fit comparator offset seed {seed}", body, control,
+                                "method=trap", preamble=preamble)
+    low_end, high_end, offset = require(figures, "low_end_v", "high_end_v", "offset_v")
+    if not (low_end < half < high_end):
+        raise MeasureError(f"comparator seed {seed}: offset beyond ±{OFFSET_SPAN_V * 1e3:.0f} mV"
+                           f" or wrong sign (cmp {low_end:.2f} V low, {high_end:.2f} V high)")
+    return {"seed": seed, "offset_v": offset, "seconds": seconds}

@@ -1,0 +1,146 @@
+import numpy as np
+
+from measure import MeasureError, crossings
+
+from .blocks import BAND_BITS, DAC_BITS, bus, code_bits, code_sources, instance
+from .common import muted_front, ring_loads, v2i_at_code
+from .run import data, simulate
+
+GAIN_MID = 16
+KF_STEP_A = 4e-6
+SUPPLY_STEP_V = 0.05
+EDGE = 50e-12
+TARGET_HZ = 1.2e9
+
+
+def dac_codes():
+    full = (1 << DAC_BITS) - 1
+    return [0, 1 << (DAC_BITS - 1), full]
+
+
+# (DAC code, extra control current, length, counting window) of each segment. The
+# first one also starts the ring, and a step down in code settles slowest.
+def segments():
+    zero, mid, full = dac_codes()
+    return [(mid, 0.0, 25e-9, 8e-9), (mid, KF_STEP_A, 12e-9, 6e-9),
+            (full, 0.0, 15e-9, 8e-9), (zero, 0.0, 18e-9, 8e-9)]
+
+
+def stepped_pwl(values, ends):
+    """A piecewise-constant PWL that moves to the next value at the end of each segment."""
+    points = [(0.0, values[0])]
+    for value, end in zip(values[1:], ends[:-1]):
+        points += [(end, points[-1][1]), (end + EDGE, value)]
+    points.append((ends[-1], values[-1]))
+    return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
+
+
+def oscillator(corner, band, dac_lines, supply_line, extra_lines=()):
+    """Ring with its DAC, the v2i at its gain-16 offset and its real loads, started by a kick."""
+    dac_nets = bus("dac", DAC_BITS)
+    return [
+        supply_line,
+        *dac_lines,
+        *code_sources(corner.vdd, "band", band, BAND_BITS),
+        "xbias vbn vbp vbt vdd 0 bias",
+        *muted_front(corner.vdd),
+        *v2i_at_code(corner.vdd, GAIN_MID, "ctl"),
+        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
+                                "iout": "ctl"}),
+        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": f"band{index}"
+                                                  for index in range(BAND_BITS)},
+                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        *ring_loads(),
+        *extra_lines,
+        "* start-up kick, since the operating point is a balanced ring",
+        "ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)",
+    ]
+
+
+def band_run(corner, band):
+    plan = segments()
+    ends = list(np.cumsum([length for _, _, length, _ in plan]))
+    dac_lines = [f"vdac{index} dac{index} 0 pwl("
+                 + stepped_pwl([code_bits(code, DAC_BITS)[index] * corner.vdd
+                                for code, *_ in plan], ends) + ")"
+                 for index in range(DAC_BITS)]
+    body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
+        "* fine current step for the oscillator gain",
+        f"ikf 0 ctl pwl({stepped_pwl([extra for _, extra, _, _ in plan], ends)})",
+    ])
+    control = [f"tran 20p {ends[-1]:.4e} 0 16p", f"wrdata ring_band{band}.txt v(p1)"]
+    _, seconds = simulate(corner, f"fit_ring_band{band}.sp", f"mixlock fit ring band {band}",
+                          body, control, "method=trap gminsteps=0")
+    wave = data(corner, f"ring_band{band}.txt")
+    frequencies = [window_frequency(wave["time"], wave["v(p1)"], corner.vdd / 2, end - window, end)
+                   for (*_, window), end in zip(plan, ends)]
+    mid, stepped, full, zero = frequencies
+    return {"band": band, "f_hz": [zero, mid, full],
+            "kf_hz_per_a": (stepped - mid) / KF_STEP_A, "seconds": seconds}
+
+
+def window_frequency(time, value, threshold, start, stop):
+    """Mean frequency from the first to the last rising edge inside a window."""
+    edges = crossings(time, value, threshold, "rise", hysteresis=0.1 * threshold)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise MeasureError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def nearest(f_hz, codes, target=TARGET_HZ):
+    """Band whose mid-code frequency is nearest the target, and the code that reaches it."""
+    middle = [band[1] for band in f_hz]
+    band = int(np.argmin([abs(value - target) for value in middle]))
+    curve = np.asarray(f_hz[band], dtype=float)
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError(f"band {band}: frequency does not rise with the DAC code: {curve}")
+    code = int(round(np.interp(target, curve, codes)))
+    return band, code
+
+
+def supply_run(corner, band, code):
+    """Frequency at one band and code before and after a supply step."""
+    settle, window = 25e-9, 8e-9
+    ends = [settle, 2 * settle]
+    dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    supply = f"vdd vdd 0 pwl({stepped_pwl([corner.vdd, corner.vdd + SUPPLY_STEP_V], ends)})"
+    body = oscillator(corner, band, dac_lines, supply)
+    control = [f"tran 20p {ends[-1]:.4e} 0 16p", "wrdata ring_supply.txt v(p1)"]
+    _, seconds = simulate(corner, "fit_ring_supply.sp", "mixlock fit ring supply step",
+                          body, control, "method=trap gminsteps=0")
+    wave = data(corner, "ring_supply.txt")
+    before, after = [window_frequency(wave["time"], wave["v(p1)"], corner.vdd / 2, end - window, end)
+                     for end in ends]
+    return {"supply_hz_per_v": (after - before) / SUPPLY_STEP_V, "seconds": seconds}
+
+
+def pole_run(corner, band, code):
+    """Pole of the control node from its impedance, with p1 held at mid-rail to break the ring."""
+    dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
+        "iprobe 0 ctl dc 0 ac 1",
+        f"vhold p1 0 {corner.vdd / 2}",
+    ])
+    body = [line for line in body if not line.startswith("ikick")]
+    control = ["ac dec 40 1e5 1e10", "let zctl = mag(v(ctl))", "wrdata ring_pole.txt zctl"]
+    _, seconds = simulate(corner, "fit_ring_pole.sp", "mixlock fit ring control pole",
+                          body, control, "gminsteps=0")
+    table = data(corner, "ring_pole.txt")
+    return {"pole_hz": first_pole(table["time"], table["zctl"]), "seconds": seconds}
+
+
+def first_pole(frequency, magnitude):
+    """Frequency at which a low-pass magnitude first falls 3 dB below its low-frequency value."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 3 or frequency.size != magnitude.size or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("pole: needs an ascending frequency sweep of at least 3 points")
+    level = magnitude / magnitude[0]
+    below = np.flatnonzero(level < 1 / np.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("pole: the magnitude never falls 3 dB inside the sweep")
+    index = below[0]
+    span = np.log(frequency[index - 1:index + 1])
+    fraction = (1 / np.sqrt(2) - level[index - 1]) / (level[index] - level[index - 1])
+    return float(np.exp(span[0] + fraction * (span[1] - span[0])))
