@@ -2,7 +2,7 @@ RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring bringup clean
+.PHONY: all cosim lint test signoff loop ring fits bringup clean
 
 all: cosim
 
@@ -28,6 +28,13 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+# one corner at a time, since each fit runs three simulations side by side
+fits:
+	for corner in tt slow fast; do \
+		signoff sim signoff/mixlock.toml fits --corner $$corner --out build/signoff/fits_$$corner || exit 1; \
+		cp build/signoff/fits_$$corner/spec/fits/$$corner/fit.json tests/cases/fit_$$corner.json || exit 1; \
+	done
 
 clean:
 	rm -rf build

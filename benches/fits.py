@@ -1,13 +1,16 @@
 import json
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from measure import MeasureError
 
 from .deck import FREF, Corner
-from .fit import detector, integral, proportional, ring
+from .fit import detector, integral, noise, proportional, ring
 from .fit.blocks import BAND_BITS, DAC_BITS
 from .fit.run import WORKERS
 
@@ -20,13 +23,16 @@ def log(text):
 
 
 def corner_record(corner):
-    import os
     return {"name": corner.name, "process": os.environ.get("SIGNOFF_PROCESS", corner.name),
             "vdd": corner.vdd, "temp": corner.temp,
             "res": os.environ.get("SIGNOFF_RES", ""), "cap": os.environ.get("SIGNOFF_CAP", "")}
 
 
-def fit_corner(corner, noise=True):
+def dac_current(dac, code):
+    return sum(current for bit, current in enumerate(dac["bit_a"]) if (code >> bit) & 1)
+
+
+def fit_corner(corner, with_noise=True):
     """Every parameter of the loop model from block benches at one corner, as the fit file's dict."""
     start = time.monotonic()
     times = {}
@@ -48,14 +54,25 @@ def fit_corner(corner, noise=True):
                   for index, plan in enumerate(detector.mixer_plan())]
         amp = pool.submit(timed("amp", proportional.amp_run, corner))
         dac = pool.submit(timed("dac", integral.dac_run, corner))
+        if with_noise:
+            densities = {name: pool.submit(timed(name, function, corner)) for name, function in (
+                ("detector_v2_per_hz", noise.detector_noise_run), ("v2i_a2_per_hz", noise.v2i_noise_run),
+                ("dac_a2_per_hz", noise.dac_noise_run))}
         common = intdump.result()["cm_v"]
         comparators = [pool.submit(timed(f"seed{seed}", integral.comparator_run, corner, seed, common))
                        for seed in integral.SEEDS]
         f_hz = [future.result()["f_hz"] for future in bands]
         band, code = ring.nearest(f_hz, ring.dac_codes())
         log(f"band {band}, code {code} nearest {ring.TARGET_HZ / 1e9:.2f} GHz")
+        f_near = float(np.interp(code, ring.dac_codes(), f_hz[band]))
+        isf = pool.submit(timed("isf", noise.isf_run, corner, band, code, f_near)) if with_noise else None
         supply = pool.submit(timed("supply", ring.supply_run, corner, band, code))
         pole = pool.submit(timed("pole", ring.pole_run, corner, band, code))
+        if with_noise:
+            held = dac_current(dac.result(), code) + v2i.result()["offset_a"][ring.GAIN_MID]
+            sensitivity = isf.result()
+            spectra, _ = pool.submit(timed("ring_noise", noise.stage_noise_run, corner, band, held,
+                                           sensitivity, "")).result()
 
         mixer = detector.mixer_figures([future.result()[0] for future in mixers])
         fit = {
@@ -79,6 +96,20 @@ def fit_corner(corner, noise=True):
                            "seeds": list(integral.SEEDS)},
             "intdump": {"gain": intdump.result()["gain"]},
         }
+        if with_noise:
+            offsets, dbc = noise.ring_phase_noise(sensitivity, spectra, sensitivity["f_hz"])
+            keep = offsets <= noise.OFFSET_LIMIT_HZ
+            fit["noise"] = {
+                "ring_dbc_per_hz": {"offset_hz": offsets[keep], "value": dbc[keep]},
+                **{name: {"freq_hz": future.result()["freq_hz"], "value": future.result()["value"]}
+                   for name, future in densities.items()},
+                "reference_dbc_per_hz": REFERENCE_FLOOR_DBC,
+                "estimate": "ring phase noise from simulated impulse sensitivity and .noise of its"
+                            " devices at eight bias points of the cycle",
+                "ring_f_hz": sensitivity["f_hz"],
+                "isf_phase": sensitivity["phase"],
+                "isf_s_per_c": sensitivity["isf_s_per_c"],
+            }
     fit["wall_s"] = time.monotonic() - start
     fit["run_s"] = times
     return plain(fit)
@@ -88,6 +119,8 @@ def plain(value):
     """Numbers as Python floats and ints, every one finite."""
     if isinstance(value, dict):
         return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, np.ndarray):
+        value = value.tolist()
     if isinstance(value, (list, tuple)):
         return [plain(item) for item in value]
     if isinstance(value, (bool, str)) or value is None:

@@ -1,4 +1,4 @@
-from .blocks import GAIN_BITS, bus, code_sources, instance
+from .blocks import BAND_BITS, GAIN_BITS, bus, code_sources, instance
 
 
 def muted_front(vdd, prefix="", amp_in=None, amp_out=None):
@@ -50,4 +50,18 @@ def ring_loads(prefix=""):
         instance("dcc", f"{prefix}dcc", {"clk_in": f"{prefix}clk_dcc", "out": f"{prefix}clk_out"},
                  prefix),
         f"c{prefix}spine {prefix}clk_out 0 500f",
+    ]
+
+
+def control_input(vdd, band=3):
+    """The ring as a DC load on ctl, with p1 held at mid-rail.
+
+    The balanced ring is a hard operating point, and without the hold every
+    step of a sweep falls back to source stepping.
+    """
+    return [
+        *code_sources(vdd, "band", band, BAND_BITS),
+        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": f"band{index}" for index in range(BAND_BITS)},
+                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        f"vhold p1 0 {vdd / 2}",
     ]

@@ -4,7 +4,7 @@ from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
 from .blocks import DAC_BITS, GAIN_BITS, bus, code_bits, code_sources, instance
-from .common import muted_front, v2i_at_code
+from .common import control_input, muted_front, v2i_at_code
 from .run import require, simulate
 
 SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
@@ -29,9 +29,7 @@ def dac_run(corner):
         "* real load: the ring's control input, with the v2i at its gain-16 offset",
         *muted_front(corner.vdd),
         *v2i_at_code(corner.vdd, 16, "ctl"),
-        *code_sources(corner.vdd, "band", 3, 4),
-        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": f"band{index}" for index in range(4)},
-                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        *control_input(corner.vdd),
     ]
     control = []
     for code in codes:

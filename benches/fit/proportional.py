@@ -3,12 +3,12 @@ import numpy as np
 from measure import MeasureError
 
 from .blocks import DAC_BITS, GAIN_BITS, bus, code_bits, code_sources, instance
-from .common import muted_front
+from .common import control_input, muted_front
 from .run import data, simulate
 
 GAIN_MID = 16
 SMALL_SWEEP_V = 0.02
-WIDE_SWEEP_V = 1.0
+WIDE_SWEEP_V = 1.4
 SMALL_STEP_V = 0.005
 WIDE_STEP_V = 0.01
 
@@ -21,9 +21,7 @@ def ring_load(vdd):
         *code_sources(vdd, "dac", mid, DAC_BITS),
         instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
                                 "iout": "ctl"}),
-        *code_sources(vdd, "band", 3, 4),
-        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": f"band{index}" for index in range(4)},
-                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        *control_input(vdd),
     ]
 
 

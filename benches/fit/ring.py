@@ -35,25 +35,26 @@ def stepped_pwl(values, ends):
     return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
 
 
-def oscillator(corner, band, dac_lines, supply_line, extra_lines=()):
+def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", loads=True):
     """Ring with its DAC, the v2i at its gain-16 offset and its real loads, started by a kick."""
-    dac_nets = bus("dac", DAC_BITS)
+    dac_nets = bus(f"{prefix}dac", DAC_BITS)
+    band_nets = bus(f"{prefix}band", BAND_BITS)
+    ring_nets = {"ctl": f"{prefix}ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
+                 "p1": f"{prefix}p1", "p2": f"{prefix}p2", "p3": f"{prefix}p3"}
     return [
         supply_line,
         *dac_lines,
-        *code_sources(corner.vdd, "band", band, BAND_BITS),
-        "xbias vbn vbp vbt vdd 0 bias",
-        *muted_front(corner.vdd),
-        *v2i_at_code(corner.vdd, GAIN_MID, "ctl"),
-        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
-                                "iout": "ctl"}),
-        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": f"band{index}"
-                                                  for index in range(BAND_BITS)},
-                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
-        *ring_loads(),
+        *code_sources(corner.vdd, f"{prefix}band", band, BAND_BITS),
+        instance("bias", f"{prefix}bias", prefix=prefix),
+        *muted_front(corner.vdd, prefix),
+        *v2i_at_code(corner.vdd, GAIN_MID, f"{prefix}ctl", prefix),
+        instance("dac", f"{prefix}dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
+                                         "iout": f"{prefix}ctl"}, prefix),
+        instance("ring", f"{prefix}ring", ring_nets, prefix),
+        *(ring_loads(prefix) if loads else []),
         *extra_lines,
         "* start-up kick, since the operating point is a balanced ring",
-        "ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)",
+        f"i{prefix}kick {prefix}p1 0 pulse(0 200u 0 20p 20p 200p 1)",
     ]
 
 

@@ -1,0 +1,256 @@
+import numpy as np
+
+from measure import MeasureError, crossings
+
+from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bus, code_sources, instance
+from .common import control_input, muted_front, v2i_at_code
+from .proportional import ring_load
+from .ring import GAIN_MID, oscillator
+from .run import data, simulate
+
+KICKS = 24
+KICK_CYCLES = 4
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 20e-12
+SETTLE = 20e-9
+INSTANTS = 8
+SWEEP = "dec 10 1e3 1e9"
+OFFSET_LIMIT_HZ = 1e8
+STAGES = ("p1", "p2", "p3")
+
+
+def kick_times(period):
+    """Kick instants, each a further 1/KICKS of a period into the cycle, KICK_CYCLES apart."""
+    return [SETTLE + index * KICK_CYCLES * period + (index + 0.5) / KICKS * period
+            for index in range(KICKS)]
+
+
+def kick_pwl(times):
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time, 0.0), (time + KICK_WIDTH / 2, peak), (time + KICK_WIDTH, 0.0)]
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def isf_run(corner, band, code, f_estimate):
+    """Kicked and unkicked copies of the oscillator side by side, both written out."""
+    period = 1 / f_estimate
+    times = kick_times(period)
+    stop = times[-1] + KICK_CYCLES * period
+    body = []
+    for prefix in ("a_", "b_"):
+        body += oscillator(corner, band, code_sources(corner.vdd, f"{prefix}dac", code, DAC_BITS),
+                           f"v{prefix}vdd {prefix}vdd 0 {corner.vdd}", prefix=prefix)
+    body += ["* charge kicks into the first stage of copy a", f"iisf 0 a_p1 pwl({kick_pwl(times)})"]
+    control = [f"tran 20p {stop:.4e} 0 8p",
+               "wrdata ring_isf.txt v(a_p1) v(b_p1) v(b_p2) v(b_p3)"]
+    _, seconds = simulate(corner, "fit_ring_isf.sp", "mixlock fit ring impulse sensitivity",
+                          body, control, "method=trap gminsteps=0")
+    wave = data(corner, "ring_isf.txt")
+    half = corner.vdd / 2
+    kicked = crossings(wave["time"], wave["v(a_p1)"], half, "rise", 0.1 * half)
+    still = crossings(wave["time"], wave["v(b_p1)"], half, "rise", 0.1 * half)
+    phase, sensitivity = impulse_sensitivity(kicked, still, times, KICK_CHARGE)
+    instants, voltages, delays = bias_points(wave, still, half)
+    return {"phase": phase, "isf_s_per_c": sensitivity, "instants": instants,
+            "voltages": voltages, "delays": delays, "f_hz": 1 / np.mean(np.diff(still[-8:])),
+            "seconds": seconds}
+
+
+def impulse_sensitivity(kicked, still, times, charge):
+    """Edge delay per injected charge (s/C) against the kick's phase in the cycle (0 to 1).
+
+    Edges of the two copies are paired by index. The delay a kick adds is read
+    on the last edge before the next kick, less the delay that was there before it.
+    """
+    kicked = np.asarray(kicked, dtype=float)
+    still = np.asarray(still, dtype=float)
+    count = min(kicked.size, still.size)
+    if count < 4:
+        raise MeasureError("impulse sensitivity: too few edges")
+    kicked, still = kicked[:count], still[:count]
+    lag = kicked - still
+    period = np.median(np.diff(still))
+    if np.any(np.abs(lag) > period / 4):
+        raise MeasureError("impulse sensitivity: a kick moved an edge by more than a quarter period")
+    bounds = [*times, still[-1] + period]
+    phases, values = [], []
+    previous = 0.0
+    for index, time in enumerate(times):
+        before = np.flatnonzero(still < time)
+        settled = np.flatnonzero(still < bounds[index + 1] - period / 4)
+        if before.size == 0 or settled.size == 0 or settled[-1] <= before[-1] + 1:
+            raise MeasureError(f"impulse sensitivity: no settled edge after kick {index}")
+        start = still[before[-1]]
+        phases.append(((time - start) / period) % 1.0)
+        values.append((lag[settled[-1]] - previous) / charge)
+        previous = lag[settled[-1]]
+    order = np.argsort(phases)
+    return np.asarray(phases)[order], np.asarray(values)[order]
+
+
+def bias_points(wave, still, threshold):
+    """Stage voltages at INSTANTS evenly spaced over the cycle before the first kick, and stage delays."""
+    period = np.median(np.diff(still))
+    first = still[still < SETTLE - period][-1]
+    instants = first + np.arange(INSTANTS) / INSTANTS * period
+    voltages = [[float(np.interp(instant, wave["time"], wave[f"v(b_{stage})"])) for stage in STAGES]
+                for instant in instants]
+    delays = []
+    for stage in STAGES:
+        edges = crossings(wave["time"], wave[f"v(b_{stage})"], threshold, "rise", 0.1 * threshold)
+        after = edges[edges >= first]
+        delays.append(float(((after[0] - first) / period) % 1.0))
+    return [float(value) for value in (instants - first) / period], voltages, delays
+
+
+def sensitivity_at(phase, isf_phase, isf_value):
+    """Impulse sensitivity interpolated at a cycle phase, periodic."""
+    return float(np.interp(phase % 1.0, isf_phase, isf_value, period=1.0))
+
+
+def stage_noise_run(corner, band, held_current, isf, label):
+    """Noise current of each stage's node with the ring held at each bias point, weighted by its sensitivity.
+
+    The DAC and v2i are replaced by their bias-point current, since their own
+    noise is given separately.
+    """
+    band_nets = bus("band", BAND_BITS)
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        *code_sources(corner.vdd, "band", band, BAND_BITS),
+        "xbias vbn vbp vbt vdd 0 bias",
+        "* bias-point current of the dac and v2i, without their noise",
+        f"iheld 0 ctl dc {held_current:.6e}",
+        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
+                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        instance("outbuf", "outbuf", {"p1": "p1", "p2": "p2", "p3": "p3", "clk_dcc": "clk_dcc",
+                                      "clk_div": "clk_div"}),
+        "cclk_dcc clk_dcc 0 5f",
+        "cclk_div clk_div 0 5f",
+        *[f"vhold_{stage} hold_{stage} 0 dc 0" for stage in STAGES],
+        *[f"vsense_{stage} {stage} hold_{stage} 0" for stage in STAGES],
+        "* weighted sum of the stage currents",
+        "hweight_p1 weighted w2 vsense_p1 0",
+        "hweight_p2 w2 w3 vsense_p2 0",
+        "hweight_p3 w3 0 vsense_p3 0",
+        "rweighted weighted 0 1g",
+        *NOISE_INPUT,
+    ]
+    control = []
+    analysis = 0
+    for instant, (phase, voltages) in enumerate(zip(isf["instants"], isf["voltages"])):
+        control += [f"alter vhold_{stage} dc = {voltage:.6f}" for stage, voltage in zip(STAGES, voltages)]
+        for active in range(len(STAGES)):
+            for stage, delay in enumerate(isf["delays"]):
+                weight = sensitivity_at(phase - delay, isf["phase"], isf["isf_s_per_c"]) if stage == active else 0.0
+                control.append(f"alter @hweight_{STAGES[stage]}[gain] = {weight:.6e}")
+            analysis += 1
+            control += [f"noise v(weighted) vnoise_input {SWEEP}",
+                        f"setplot noise{2 * analysis - 1}",
+                        f"wrdata ring_noise_{instant}_{active}.txt onoise_spectrum"]
+    _, seconds = simulate(corner, f"fit_ring_noise{label}.sp", "mixlock fit ring device noise",
+                          body, control, "gminsteps=0")
+    spectra = {}
+    for instant in range(len(isf["instants"])):
+        for active in range(len(STAGES)):
+            table = data(corner, f"ring_noise_{instant}_{active}.txt")
+            spectra[(instant, active)] = (table["time"], table["onoise_spectrum"] ** 2)
+    return spectra, seconds
+
+
+def ring_phase_noise(isf, spectra, f0):
+    """Free-running phase noise (dBc/Hz) against offset, from sensitivity-weighted stage noise.
+
+    Each stage's weighted noise is a rate of excess delay. Its low-frequency part
+    is the square of its mean over the bias points, each taken with the sign of
+    the sensitivity there; what the mean leaves of the highest-frequency value
+    is white. The stages add in power.
+    """
+    instants = len(isf["instants"])
+    frequency = spectra[(0, 0)][0]
+    total = np.zeros_like(frequency)
+    for active in range(len(STAGES)):
+        signs = np.array([np.sign(sensitivity_at(phase - isf["delays"][active], isf["phase"],
+                                                  isf["isf_s_per_c"])) for phase in isf["instants"]])
+        density = np.array([spectra[(instant, active)][1] for instant in range(instants)])
+        amplitude = signs[:, None] * np.sqrt(density)
+        low = np.mean(amplitude, axis=0) ** 2
+        white = np.mean(density[:, -1]) - low[-1]
+        total += low + max(white, 0.0)
+    return frequency, 10 * np.log10(f0 ** 2 * total / (2 * frequency ** 2))
+
+
+NOISE_INPUT = ["* input source that noise analysis asks for, joined to nothing else",
+               "vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1meg"]
+
+
+def output_noise_run(corner, name, body, output, control_before=()):
+    body = [*body, *NOISE_INPUT]
+    control = [*control_before, f"noise {output} vnoise_input {SWEEP}", "setplot noise1",
+               f"wrdata {name}.txt onoise_spectrum"]
+    _, seconds = simulate(corner, f"fit_{name}.sp", f"mixlock fit {name}", body, control, "gminsteps=0")
+    table = data(corner, f"{name}.txt")
+    return {"freq_hz": table["time"], "value": table["onoise_spectrum"] ** 2, "seconds": seconds}
+
+
+def detector_noise_run(corner):
+    """Noise at the v2i input from the mixer, its level shift and the amplifier, the mixer in one switch state."""
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        "xbias vbn vbp vbt vdd 0 bias",
+        f"vrefo refo 0 {corner.vdd}",
+        "vrefo_b refo_b 0 0",
+        f"vdiv div 0 {corner.vdd}",
+        "vdiv_b div_b 0 0",
+        "vmute mute 0 0",
+        instance("mixer", "mixer", {"refo": "refo", "refo_b": "refo_b", "div": "div", "div_b": "div_b",
+                                    "mute": "mute", "trim_p": "0", "trim_m": "0",
+                                    "mixp": "mixp", "mixn": "mixn"}),
+        instance("amp", "amp", {"inp": "mixp", "inn": "mixn", "outp": "ampp", "outn": "ampn"}),
+        *v2i_at_code(corner.vdd, GAIN_MID, "ctl"),
+        *ring_load(corner.vdd),
+    ]
+    return output_noise_run(corner, "detector_noise", body, "v(ampp,ampn)")
+
+
+def current_probe(output):
+    return [f"vsense {output} ctl 0", "hprobe probe 0 vsense 1", "rprobe probe 0 1g"]
+
+
+def v2i_noise_run(corner):
+    """v2i output current noise at gain 16, its inputs held at the amplifier's output levels."""
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        "xbias vbn vbp vbt vdd 0 bias",
+        *muted_front(corner.vdd),
+        "* the amplifier sets the input levels and its noise stays out",
+        "vinp inp 0 dc 0",
+        "vinn inn 0 dc 0",
+        *code_sources(corner.vdd, "gain", GAIN_MID, GAIN_BITS),
+        instance("v2i", "v2i", {"inp": "inp", "inn": "inn",
+                                **{f"g{index}": f"gain{index}" for index in range(GAIN_BITS)},
+                                "iout": "iout"}),
+        *current_probe("iout"),
+        *ring_load(corner.vdd),
+    ]
+    before = ["op", "let levelp = v(ampp)", "let leveln = v(ampn)",
+              "alter vinp dc = $&levelp", "alter vinn dc = $&leveln"]
+    return output_noise_run(corner, "v2i_noise", body, "v(probe)", before)
+
+
+def dac_noise_run(corner):
+    """DAC output current noise at mid-code into the ring's control input."""
+    mid = 1 << (DAC_BITS - 1)
+    dac_nets = bus("dac", DAC_BITS)
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        "xbias vbn vbp vbt vdd 0 bias",
+        *code_sources(corner.vdd, "dac", mid, DAC_BITS),
+        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
+                                "iout": "iout"}),
+        *current_probe("iout"),
+        *control_input(corner.vdd),
+    ]
+    return output_noise_run(corner, "dac_noise", body, "v(probe)")

@@ -1,0 +1,259 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from benches.fit import detector, integral, noise, proportional, ring
+from benches.fit.blocks import PORTS, instance
+from benches.fits import key_figures, plain
+from measure import MeasureError
+
+
+# ring frequency
+
+def square(frequency, stop, step=5e-12, vdd=1.8):
+    time = np.arange(0, stop, step)
+    return time, vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))
+
+
+def test_window_frequency_of_a_known_tone():
+    time, value = square(1.2e9, 20e-9)
+    assert ring.window_frequency(time, value, 0.9, 5e-9, 15e-9) == pytest.approx(1.2e9, rel=1e-4)
+
+
+def test_window_frequency_needs_edges():
+    time, value = square(1.2e9, 20e-9)
+    with pytest.raises(MeasureError):
+        ring.window_frequency(time, value, 0.9, 5e-9, 6e-9)
+
+
+def test_nearest_band_and_code():
+    codes = [0, 512, 1023]
+    f_hz = [[1.3e9, 1.4e9, 1.5e9], [1.1e9, 1.19e9, 1.28e9], [0.9e9, 1.0e9, 1.1e9]]
+    band, code = ring.nearest(f_hz, codes)
+    assert band == 1
+    assert code == round(512 + 0.01e9 / 0.09e9 * 511)
+
+
+def test_nearest_refuses_a_falling_band():
+    with pytest.raises(MeasureError):
+        ring.nearest([[1.3e9, 1.2e9, 1.1e9]], [0, 512, 1023])
+
+
+def test_stepped_pwl_holds_each_value_to_its_segment_end():
+    text = ring.stepped_pwl([0, 4e-6, 0], [10e-9, 20e-9, 30e-9]).split()
+    points = list(zip(map(float, text[::2]), map(float, text[1::2])))
+    assert points[0] == (0.0, 0.0)
+    assert (10e-9, 0.0) in points and (20e-9, 4e-6) in points
+    assert points[-1] == (30e-9, 0.0)
+
+
+# poles
+
+def one_pole(frequency, pole, gain=3.0):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def test_first_pole_of_a_single_pole():
+    frequency = np.geomspace(1e5, 1e10, 201)
+    magnitude = np.abs(one_pole(frequency, 60e6))
+    assert ring.first_pole(frequency, magnitude) == pytest.approx(60e6, rel=0.01)
+
+
+def test_first_pole_needs_the_fall():
+    frequency = np.geomspace(1e5, 1e6, 20)
+    with pytest.raises(MeasureError):
+        ring.first_pole(frequency, np.abs(one_pole(frequency, 60e6)))
+
+
+def test_two_pole_fit_finds_both_poles_in_either_order():
+    frequency = np.geomspace(1e4, 1e9, 101)
+    response = 5 / ((1 + 1j * frequency / 25e6) * (1 + 1j * frequency / 15e6))
+    gain, poles = proportional.two_pole_fit(frequency, response)
+    assert gain == pytest.approx(5, rel=1e-3)
+    assert poles == pytest.approx([15e6, 25e6], rel=0.01)
+
+
+def test_two_pole_fit_gives_a_complex_pair_as_a_double_pole():
+    frequency = np.geomspace(1e4, 1e9, 101)
+    s = 1j * frequency / 20e6
+    response = 5 / (1 + 1.6 * s + s * s)
+    _, poles = proportional.two_pole_fit(frequency, response)
+    assert poles[0] == poles[1]
+    assert 15e6 < poles[0] < 25e6
+
+
+def test_two_pole_fit_refuses_garbage():
+    frequency = np.geomspace(1e4, 1e9, 101)
+    with pytest.raises(MeasureError):
+        proportional.two_pole_fit(frequency, np.full(frequency.size, np.nan, dtype=complex))
+    with pytest.raises(MeasureError):
+        proportional.two_pole_fit(frequency[::-1], one_pole(frequency, 1e6))
+
+
+# v2i
+
+def test_small_signal_slope_and_offset():
+    vin = np.linspace(-0.1, 0.1, 41)
+    slope, offset = proportional.small_signal(vin, 0.5e-6 + 20e-6 * vin)
+    assert slope == pytest.approx(20e-6)
+    assert offset == pytest.approx(0.5e-6)
+
+
+def test_half_gm_current_of_a_tanh():
+    limit = 15e-6
+    gm = 20e-6
+    vin = np.linspace(-1.5, 1.5, 3001)
+    iout = 1e-6 + limit * np.tanh(gm * vin / limit)
+    # gm halves where sech^2 = 1/2, at tanh = 1/sqrt(2)
+    assert proportional.half_gm_current(vin, iout) == pytest.approx(limit / math.sqrt(2), rel=0.01)
+
+
+def test_half_gm_current_needs_the_fall():
+    vin = np.linspace(-0.1, 0.1, 41)
+    with pytest.raises(MeasureError):
+        proportional.half_gm_current(vin, 20e-6 * vin)
+
+
+# dac
+
+def test_dac_figures_per_bit():
+    bit_a = [75e-9 * (1 << bit) for bit in range(10)]
+    result = integral.dac_figures(1e-10, [current + 1e-10 for current in bit_a], 1023 * 75e-9 + 1e-10)
+    assert result["bits"] == 10
+    assert result["lsb_a"] == pytest.approx(75e-9)
+    assert result["bit_a"] == pytest.approx(bit_a)
+
+
+def test_dac_figures_refuse_a_reversed_dac():
+    with pytest.raises(MeasureError):
+        integral.dac_figures(1e-6, [1e-7] * 10, 0.0)
+
+
+# mixer
+
+def test_mixer_figures_and_detector_gain():
+    kpd = 0.2
+    delays = [float(delay) for delay in detector.SWEEP_S]
+    means = [kpd * 2 * math.pi * 50e6 * delay - 0.01 for delay in delays]
+    results = [{f"d{index}": value for index, value in enumerate(means)},
+               {"mute": 0.002, "trim": means[6] + 0.04}]
+    figures = detector.mixer_figures(results)
+    assert figures["delay_s"][0] == pytest.approx(-1.5e-9)
+    assert figures["delay_s"][-1] == pytest.approx(1.5e-9)
+    assert figures["trim_v"] == pytest.approx(0.04)
+    assert figures["mute_v"] == 0.002
+    assert detector.detector_gain(figures["delay_s"], figures["mean_v"]) == pytest.approx(kpd)
+
+
+def test_detector_gain_sign_follows_the_slope():
+    delays = [-1e-9, 0.0, 1e-9]
+    assert detector.detector_gain(delays, [0.1, 0.0, -0.1]) < 0
+
+
+def test_mixer_plan_covers_the_sweep_once():
+    labels = [label for plan in detector.mixer_plan() for label, *_ in plan]
+    assert sorted(labels) == sorted([f"d{index}" for index in range(13)] + ["mute", "trim"])
+    assert len(detector.SWEEP_S) >= 9
+    assert min(detector.SWEEP_S) <= -1.5e-9 and max(detector.SWEEP_S) >= 1.5e-9
+
+
+# impulse sensitivity and phase noise
+
+def test_impulse_sensitivity_recovers_a_known_shape():
+    period = 1e-9
+    charge = 1e-15
+    times = [20e-9 + index * 4 * period + (index + 0.5) / 8 * period for index in range(8)]
+    shape = lambda phase: 2e3 * math.sin(2 * math.pi * phase)
+    still = np.arange(0, 60e-9, period)
+    lag = np.zeros_like(still)
+    for time in times:
+        lag[still > time + period] += shape(((time % period) / period)) * charge
+    phase, value = noise.impulse_sensitivity(still + lag, still, times, charge)
+    expected = [shape(p) for p in phase]
+    assert value == pytest.approx(expected, rel=1e-6, abs=1e-6)
+    assert phase == pytest.approx(sorted(phase))
+
+
+def test_impulse_sensitivity_refuses_a_big_jump():
+    still = np.arange(0, 20e-9, 1e-9)
+    kicked = still + np.where(still > 5e-9, 0.4e-9, 0)
+    with pytest.raises(MeasureError):
+        noise.impulse_sensitivity(kicked, still, [4.5e-9], 1e-15)
+
+
+def test_ring_phase_noise_of_white_noise():
+    # a constant sensitivity h and white current noise S give L = f0^2 h^2 S / (2 f^2)
+    frequency = np.geomspace(1e3, 1e9, 61)
+    h, density, f0 = 1e3, 1e-23, 1.2e9
+    isf = {"instants": [index / 8 for index in range(8)], "delays": [0.0, 1 / 3, 2 / 3],
+           "phase": np.array([0.0, 0.5]), "isf_s_per_c": np.array([h, h])}
+    spectra = {(instant, stage): (frequency, np.full(frequency.size, (h ** 2) * density))
+               for instant in range(8) for stage in range(3)}
+    offsets, dbc = noise.ring_phase_noise(isf, spectra, f0)
+    expected = 10 * np.log10(3 * f0 ** 2 * h ** 2 * density / (2 * frequency ** 2))
+    assert dbc == pytest.approx(expected, abs=1e-6)
+
+
+def test_ring_phase_noise_cancels_flicker_of_an_odd_sensitivity():
+    # flicker seen with opposite signs on the two halves of the cycle does not upconvert
+    frequency = np.geomspace(1e3, 1e9, 61)
+    isf = {"instants": [index / 8 for index in range(8)], "delays": [0.0, 0.0, 0.0],
+           "phase": np.array([0.0, 0.25, 0.5, 0.75]), "isf_s_per_c": np.array([0.0, 1e3, 0.0, -1e3])}
+    flicker = 1e-17 / frequency
+    spectra = {(instant, stage): (frequency, flicker) for instant in range(8) for stage in range(3)}
+    _, odd = noise.ring_phase_noise(isf, spectra, 1.2e9)
+    isf["isf_s_per_c"] = np.array([0.0, 1e3, 0.0, 1e3])
+    _, even = noise.ring_phase_noise(isf, spectra, 1.2e9)
+    assert even[0] - odd[0] > 20
+
+
+# ports and file
+
+def test_instance_wires_by_port_name():
+    line = instance("div2", "d", {"clk": "a", "q": "b", "qb": "c"})
+    assert line == "xd a b c vdd 0 div2"
+    assert instance("bias", "b", prefix="x_") == "xb x_vbn x_vbp x_vbt x_vdd 0 bias"
+
+
+def test_instance_refuses_unknown_or_unwired_ports():
+    with pytest.raises(MeasureError):
+        instance("div2", "d", {"clk": "a", "q": "b", "qb": "c", "nokit": "d"})
+    with pytest.raises(MeasureError):
+        instance("div2", "d", {"clk": "a"})
+    assert PORTS["dac"][-4] == "iout"
+
+
+def test_plain_refuses_non_finite_figures():
+    assert plain({"a": np.float64(1.5), "b": [np.int64(2)]}) == {"a": 1.5, "b": [2.0]}
+    with pytest.raises(MeasureError):
+        plain({"a": [1.0, float("nan")]})
+    json.dumps(plain({"a": np.arange(3)}))
+
+
+def fit_for_figures(offsets):
+    delays = [float(delay) for delay in detector.SWEEP_S]
+    return {
+        "fref_hz": 50e6,
+        "mixer": {"delay_s": delays, "mean_v": [0.2 * 2 * math.pi * 50e6 * d for d in delays],
+                  "mute_v": 0.0, "trim_v": 0.02},
+        "amp": {"gain": 5.0, "poles_hz": [15e6, 25e6]},
+        "v2i": {"gm_a_per_v": [1e-6 * code for code in range(32)], "offset_a": [0.0] * 32, "limit_a": 1e-5},
+        "ring": {"near_target": {"band": 2, "dac_code": 500}, "kf_hz_per_a": [float(b) for b in range(16)],
+                 "supply_hz_per_v": 1e8, "pole_hz": 1e9, "f_hz": [[1e9, 1.1e9, 1.2e9]] * 16},
+        "dac": {"lsb_a": 7.5e-8},
+        "comparator": {"offset_v": offsets},
+        "intdump": {"gain": 1.2},
+        "wall_s": 1.0,
+    }
+
+
+@pytest.mark.parametrize("offsets", [[0.001, -0.004, 0.003], [0.003, 0.001, -0.004]])
+def test_key_figures_worst_offset_in_either_order(offsets):
+    figures = key_figures(fit_for_figures(offsets))
+    assert figures["comparator_worst_offset_v"] == -0.004
+    assert figures["kpd_v_per_rad"] == pytest.approx(0.2)
+    assert figures["trim_rad"] == pytest.approx(0.1)
+    assert figures["gm16_a_per_v"] == 16e-6
+    assert figures["kf_hz_per_a"] == 2.0
