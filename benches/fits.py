@@ -3,7 +3,7 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, wait
 
 import numpy as np
 
@@ -12,7 +12,7 @@ from measure import MeasureError
 from .deck import FREF, Corner
 from .fit import detector, integral, noise, proportional, ring
 from .fit.blocks import BAND_BITS, DAC_BITS
-from .fit.run import WORKERS
+from .fit.run import Scheduler
 
 GENERATED_BY = "benches/fits.py from block benches; regenerate, do not edit"
 REFERENCE_FLOOR_DBC = -150.0
@@ -32,6 +32,10 @@ def dac_current(dac, code):
     return sum(current for bit, current in enumerate(dac["bit_a"]) if (code >> bit) & 1)
 
 
+# bands near 1.2 GHz at every corner go first, so the noise runs can start early
+BAND_ORDER = [2, 3, 4, 5, 1, 6, 7, 0, 8, 9, 10, 11, 12, 13, 14, 15]
+
+
 def fit_corner(corner, with_noise=True):
     """Every parameter of the loop model from block benches at one corner, as the fit file's dict."""
     start = time.monotonic()
@@ -44,36 +48,51 @@ def fit_corner(corner, with_noise=True):
             return result
         return job
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with Scheduler() as pool:
         # longest first, the comparator runs wait for the intdump's common mode
-        v2i = pool.submit(timed("v2i", proportional.v2i_run, corner))
-        intdump = pool.submit(timed("intdump", integral.intdump_run, corner))
-        bands = [pool.submit(timed(f"band{band}", ring.band_run, corner, band))
-                 for band in range(1 << BAND_BITS)]
-        mixers = [pool.submit(timed(f"mixer{index}", detector.mixer_run, corner, index, plan))
+        v2i = pool.submit(1, timed("v2i", proportional.v2i_run, corner))
+        intdump = pool.submit(1, timed("intdump", integral.intdump_run, corner))
+        bands = {band: pool.submit(2, timed(f"band{band}", ring.band_run, corner, band))
+                 for band in BAND_ORDER}
+        mixers = [pool.submit(3, timed(f"mixer{index}", detector.mixer_run, corner, index, plan))
                   for index, plan in enumerate(detector.mixer_plan())]
-        amp = pool.submit(timed("amp", proportional.amp_run, corner))
-        dac = pool.submit(timed("dac", integral.dac_run, corner))
+        amp = pool.submit(3, timed("amp", proportional.amp_run, corner))
+        dac = pool.submit(3, timed("dac", integral.dac_run, corner))
         if with_noise:
-            densities = {name: pool.submit(timed(name, function, corner)) for name, function in (
+            densities = {name: pool.submit(3, timed(name, function, corner)) for name, function in (
                 ("detector_v2_per_hz", noise.detector_noise_run), ("v2i_a2_per_hz", noise.v2i_noise_run),
                 ("dac_a2_per_hz", noise.dac_noise_run))}
         common = intdump.result()["cm_v"]
-        comparators = [pool.submit(timed(f"seed{seed}", integral.comparator_run, corner, seed, common))
+        comparators = [pool.submit(3, timed(f"seed{seed}", integral.comparator_run, corner, seed, common))
                        for seed in integral.SEEDS]
-        f_hz = [future.result()["f_hz"] for future in bands]
-        band, code = ring.nearest(f_hz, ring.dac_codes())
+
+        # band and code nearest 1.2 GHz, as soon as the bands run so far settle it
+        band = None
+        while band is None:
+            pending = [future for future in bands.values() if not future.done()]
+            if pending:
+                wait(pending, return_when=FIRST_COMPLETED)
+            middle = {number: future.result()["f_hz"][1] for number, future in bands.items()
+                      if future.done()}
+            band = ring.nearest_band(middle)
+            if band is None and not pending:
+                raise MeasureError("no band settles the one nearest 1.2 GHz")
+        code = ring.code_for(bands[band].result()["f_hz"], ring.dac_codes())
+        f_near = float(np.interp(code, ring.dac_codes(), bands[band].result()["f_hz"]))
         log(f"band {band}, code {code} nearest {ring.TARGET_HZ / 1e9:.2f} GHz")
-        f_near = float(np.interp(code, ring.dac_codes(), f_hz[band]))
-        isf = pool.submit(timed("isf", noise.isf_run, corner, band, code, f_near)) if with_noise else None
-        supply = pool.submit(timed("supply", ring.supply_run, corner, band, code))
-        pole = pool.submit(timed("pole", ring.pole_run, corner, band, code))
+        if with_noise:
+            isf = pool.submit(0, timed("isf", noise.isf_run, corner, band, code, f_near))
+        supply = pool.submit(2, timed("supply", ring.supply_run, corner, band, code))
+        pole = pool.submit(2, timed("pole", ring.pole_run, corner, band, code))
         if with_noise:
             held = dac_current(dac.result(), code) + v2i.result()["offset_a"][ring.GAIN_MID]
             sensitivity = isf.result()
-            spectra, _ = pool.submit(timed("ring_noise", noise.stage_noise_run, corner, band, held,
-                                           sensitivity, "")).result()
+            spectra, _ = pool.submit(0, timed("ring_noise", noise.stage_noise_run, corner, band, held,
+                                              sensitivity, "")).result()
 
+        f_hz = [bands[number].result()["f_hz"] for number in range(1 << BAND_BITS)]
+        if ring.nearest(f_hz, ring.dac_codes())[0] != band:
+            raise MeasureError(f"band {band} was taken as nearest 1.2 GHz, the full set disagrees")
         mixer = detector.mixer_figures([future.result()[0] for future in mixers])
         fit = {
             "generated_by": GENERATED_BY,
@@ -86,7 +105,7 @@ def fit_corner(corner, with_noise=True):
             "ring": {
                 "dac_code": ring.dac_codes(),
                 "f_hz": f_hz,
-                "kf_hz_per_a": [future.result()["kf_hz_per_a"] for future in bands],
+                "kf_hz_per_a": [bands[number].result()["kf_hz_per_a"] for number in range(1 << BAND_BITS)],
                 "supply_hz_per_v": supply.result()["supply_hz_per_v"],
                 "pole_hz": pole.result()["pole_hz"],
                 "near_target": {"band": band, "dac_code": code},
@@ -159,7 +178,24 @@ def key_figures(fit):
         "intdump_gain": fit["intdump"]["gain"],
         "fit_wall_s": fit["wall_s"],
     }
+    if "noise" in fit:
+        section = fit["noise"]
+        ring_noise = section["ring_dbc_per_hz"]
+        figures["ring_pn_1mhz_dbc"] = at_frequency(ring_noise["offset_hz"], ring_noise["value"], 1e6)
+        figures["ring_pn_100khz_dbc"] = at_frequency(ring_noise["offset_hz"], ring_noise["value"], 1e5)
+        for name, key in (("detector_1mhz_v_rthz", "detector_v2_per_hz"),
+                          ("v2i_1mhz_a_rthz", "v2i_a2_per_hz"), ("dac_1mhz_a_rthz", "dac_a2_per_hz")):
+            density = section[key]
+            figures[name] = math.sqrt(at_frequency(density["freq_hz"], density["value"], 1e6))
     return figures
+
+
+def at_frequency(frequency, value, where):
+    """A spectrum's value at one frequency, interpolated on a log frequency axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= where <= frequency[-1]:
+        raise MeasureError(f"{where:.3g} Hz is outside the spectrum")
+    return float(np.interp(np.log(where), np.log(frequency), np.asarray(value, dtype=float)))
 
 
 def main():

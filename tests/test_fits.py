@@ -1,12 +1,14 @@
 import json
 import math
+import threading
 
 import numpy as np
 import pytest
 
 from benches.fit import detector, integral, noise, proportional, ring
 from benches.fit.blocks import PORTS, instance
-from benches.fits import key_figures, plain
+from benches.fit.run import Scheduler
+from benches.fits import at_frequency, key_figures, plain
 from measure import MeasureError
 
 
@@ -257,3 +259,59 @@ def test_key_figures_worst_offset_in_either_order(offsets):
     assert figures["trim_rad"] == pytest.approx(0.1)
     assert figures["gm16_a_per_v"] == 16e-6
     assert figures["kf_hz_per_a"] == 2.0
+
+
+# early band choice
+
+def test_nearest_band_waits_for_a_bracket():
+    assert ring.nearest_band({2: 1.3e9}) is None
+    assert ring.nearest_band({2: 1.3e9, 4: 1.1e9}) is None
+    assert ring.nearest_band({2: 1.3e9, 3: 1.22e9}) is None
+    assert ring.nearest_band({3: 1.22e9, 4: 1.13e9}) == 3
+    assert ring.nearest_band({3: 1.27e9, 4: 1.19e9}) == 4
+
+
+def test_nearest_band_at_the_ends():
+    assert ring.nearest_band({0: 1.1e9, 1: 1.0e9}) == 0
+    assert ring.nearest_band({14: 1.4e9, 15: 1.3e9}) == 15
+    assert ring.nearest_band({}) is None
+
+
+def test_code_for_interpolates_and_clips():
+    codes = [0, 512, 1023]
+    assert ring.code_for([1.1e9, 1.2e9, 1.3e9], codes) == 512
+    assert ring.code_for([1.25e9, 1.3e9, 1.35e9], codes) == 0
+    with pytest.raises(MeasureError):
+        ring.code_for([1.3e9, 1.2e9, 1.1e9], codes)
+
+
+def test_at_frequency_on_a_log_axis():
+    frequency = [1e3, 1e4, 1e5, 1e6, 1e7]
+    assert at_frequency(frequency, [5, 4, 3, 2, 1], 1e6) == 2
+    assert at_frequency(frequency, [5, 4, 3, 2, 1], math.sqrt(1e5 * 1e6)) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        at_frequency(frequency, [5, 4, 3, 2, 1], 1e8)
+
+
+# scheduler
+
+def test_scheduler_runs_the_lowest_priority_number_first():
+    started = []
+    gate = threading.Event()
+    with Scheduler(workers=1) as pool:
+        pool.submit(0, gate.wait)
+        futures = [pool.submit(priority, lambda name=name: started.append(name))
+                   for priority, name in ((3, "late"), (1, "early"), (2, "middle"))]
+        gate.set()
+        for future in futures:
+            future.result()
+    assert started == ["early", "middle", "late"]
+
+
+def test_scheduler_passes_a_failure_on():
+    def broken():
+        raise MeasureError("deck failed")
+    with Scheduler(workers=2) as pool:
+        future = pool.submit(0, broken)
+        with pytest.raises(MeasureError):
+            future.result()

@@ -8,11 +8,11 @@ from .proportional import ring_load
 from .ring import GAIN_MID, oscillator
 from .run import data, simulate
 
-KICKS = 24
+KICKS = 20
 KICK_CYCLES = 4
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 20e-12
-SETTLE = 20e-9
+SETTLE = 12e-9
 INSTANTS = 8
 SWEEP = "dec 10 1e3 1e9"
 OFFSET_LIMIT_HZ = 1e8
@@ -43,7 +43,7 @@ def isf_run(corner, band, code, f_estimate):
         body += oscillator(corner, band, code_sources(corner.vdd, f"{prefix}dac", code, DAC_BITS),
                            f"v{prefix}vdd {prefix}vdd 0 {corner.vdd}", prefix=prefix)
     body += ["* charge kicks into the first stage of copy a", f"iisf 0 a_p1 pwl({kick_pwl(times)})"]
-    control = [f"tran 20p {stop:.4e} 0 8p",
+    control = [f"tran 20p {stop:.4e} 0 10p",
                "wrdata ring_isf.txt v(a_p1) v(b_p1) v(b_p2) v(b_p3)"]
     _, seconds = simulate(corner, "fit_ring_isf.sp", "mixlock fit ring impulse sensitivity",
                           body, control, "method=trap gminsteps=0")

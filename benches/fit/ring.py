@@ -89,15 +89,35 @@ def window_frequency(time, value, threshold, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def nearest_band(middle, target=TARGET_HZ):
+    """Band nearest the target at mid-code, once the bands run so far settle it, else None.
+
+    middle maps band to its mid-code frequency, which falls as the band rises.
+    """
+    last = max(middle) if middle else -1
+    if 0 in middle and middle[0] <= target:
+        return 0
+    if last == (1 << BAND_BITS) - 1 and middle[last] >= target:
+        return last
+    for band in sorted(middle):
+        if band + 1 in middle and middle[band] >= target >= middle[band + 1]:
+            return band if middle[band] - target <= target - middle[band + 1] else band + 1
+    return None
+
+
 def nearest(f_hz, codes, target=TARGET_HZ):
     """Band whose mid-code frequency is nearest the target, and the code that reaches it."""
     middle = [band[1] for band in f_hz]
     band = int(np.argmin([abs(value - target) for value in middle]))
-    curve = np.asarray(f_hz[band], dtype=float)
+    return band, code_for(f_hz[band], codes, target)
+
+
+def code_for(row, codes, target=TARGET_HZ):
+    """DAC code at which a band reaches the target, clipped to the code range."""
+    curve = np.asarray(row, dtype=float)
     if np.any(np.diff(curve) <= 0):
-        raise MeasureError(f"band {band}: frequency does not rise with the DAC code: {curve}")
-    code = int(round(np.interp(target, curve, codes)))
-    return band, code
+        raise MeasureError(f"frequency does not rise with the DAC code: {curve}")
+    return int(round(np.interp(target, curve, codes)))
 
 
 def supply_run(corner, band, code):

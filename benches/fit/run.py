@@ -1,5 +1,8 @@
+import heapq
+import itertools
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 from measure import MeasureError, read_wrdata, run_deck
 
@@ -57,3 +60,55 @@ def side_by_side(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
+
+
+class Scheduler:
+    """At most WORKERS jobs at once, the lowest priority number first, then in order of submission."""
+
+    def __init__(self, workers=WORKERS):
+        self.queue = []
+        self.order = itertools.count()
+        self.lock = threading.Condition()
+        self.closed = False
+        self.threads = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def submit(self, priority, job):
+        future = Future()
+        with self.lock:
+            heapq.heappush(self.queue, (priority, next(self.order), job, future))
+            self.lock.notify()
+        return future
+
+    def work(self):
+        while True:
+            with self.lock:
+                while not self.queue and not self.closed:
+                    self.lock.wait()
+                if not self.queue:
+                    return
+                _, _, job, future = heapq.heappop(self.queue)
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(job())
+            except BaseException as error:
+                future.set_exception(error)
+
+    def close(self, cancel=False):
+        with self.lock:
+            if cancel:
+                for *_, future in self.queue:
+                    future.cancel()
+                self.queue.clear()
+            self.closed = True
+            self.lock.notify_all()
+        for thread in self.threads:
+            thread.join()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(cancel=error is not None)
