@@ -1,0 +1,96 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .logic import Accumulator
+from .plant import Engine, SOURCES
+
+BEFORE = 20
+
+
+class LockError(Exception):
+    pass
+
+
+@dataclass
+class Record:
+    edge_error: np.ndarray
+    error_end: np.ndarray
+    cmp: np.ndarray
+    code: np.ndarray
+    comparator_input: np.ndarray
+    f_vco: np.ndarray
+
+
+class ClosedLoop:
+    """The engine closed through the logic's integral path, from given codes.
+
+    The comparator decides at the rising edge that ends a period, the logic
+    captures the decision on the next falling edge, and the accumulator and the
+    DAC code move on the rising edge after that.
+    """
+
+    def __init__(self, fit, ndiv, band, dac, gain, batch=1, seed=1, noise=True,
+                 sources=SOURCES, fine_step=False, offset_run=None, noise_cycles=4096,
+                 substeps=None):
+        options = {} if substeps is None else {"substeps": substeps}
+        self.engine = Engine(fit, ndiv, batch, seed, noise, sources, offset_run,
+                             noise_cycles=noise_cycles, **options)
+        self.accumulator = Accumulator(dac, batch, fine_step, fit.dac.bits)
+        self.band = band
+        self.gain = gain
+        self.code = self.accumulator.code.copy()
+        self.pending = None
+
+    def run(self, cycles):
+        batch = self.engine.batch
+        names = ("edge_error", "error_end", "cmp", "code", "comparator_input", "f_vco")
+        store = {name: np.empty((batch, cycles)) for name in names}
+        for index in range(cycles):
+            out = self.engine.step(self.band, self.code, self.gain, False, 0)
+            store["code"][:, index] = self.code
+            self.code = self.accumulator.clock(self.pending).copy()
+            self.pending = out["cmp"]
+            for name in ("edge_error", "error_end", "cmp", "comparator_input"):
+                store[name][:, index] = out[name]
+            store["f_vco"][:, index] = out["f_vco"]
+        return Record(**store)
+
+
+def settle(loop, cycles, window=64, limit=100e-12):
+    """Runs the loop and checks that it has locked over its last window.
+
+    A copy whose divided edge still moves by more than limit over the window,
+    or has no divided edge in some period, has not locked.
+    """
+    record = loop.run(cycles)
+    tail = record.edge_error[:, -window:]
+    if np.any(np.isnan(tail)):
+        raise LockError("a divided edge is missing from a period of the last window")
+    spread = np.max(tail, axis=1) - np.min(tail, axis=1)
+    if np.any(spread > 2 * limit):
+        worst = int(np.argmax(spread))
+        raise LockError(f"copy {worst}: divided edge moves {spread[worst] * 1e12:.0f} ps over the"
+                        f" last {window} cycles")
+    return record
+
+
+def step_response(fit, ndiv, band, dac, gain, step_s=1e-9, cycles=30, settle_cycles=1500,
+                  fine_step=False, offset_run=None):
+    """Divided-edge error of each cycle after a reference phase step (s).
+
+    The loop starts at the given codes without noise, settles, and the step
+    delays every reference edge from the next one on. Each error is taken
+    relative to the mean error over the 20 cycles before the step, so a step
+    of +1 ns starts near -1 ns.
+    """
+    loop = ClosedLoop(fit, ndiv, band, dac, gain, noise=False, fine_step=fine_step,
+                      offset_run=offset_run)
+    before = np.mean(settle(loop, settle_cycles).edge_error[0, -BEFORE:])
+
+    # the period now running started on the last edge before the step
+    loop.engine.shift = loop.engine.shift + step_s
+    after = loop.run(cycles + 1).edge_error[0, 1:]
+    if np.any(np.isnan(after)):
+        raise LockError("a divided edge is missing after the step")
+    return after - before

@@ -1,0 +1,53 @@
+import numpy as np
+
+FRACTION_BITS = 6
+UNIT = 1 << FRACTION_BITS
+COARSE_SHIFT = 3
+FINE_SHIFT = 5
+
+
+class Accumulator:
+    """The integral accumulator and its sigma-delta, one copy a batch element.
+
+    It follows the logic's accumulator clock for clock: a step of one LSB that
+    halves at each reversal down to 1/8 LSB (1/32 with fine_step), a value of
+    11 integer and 6 fraction bits saturating at both ends, and a first-order
+    sigma-delta whose carry is added to the integer part.
+    """
+
+    def __init__(self, code, batch=1, fine_step=False, bits=11):
+        self.top = (1 << (bits + FRACTION_BITS)) - 1
+        self.code_top = (1 << bits) - 1
+        self.value = np.full(batch, int(code) * UNIT, dtype=np.int64)
+        self.residue = np.zeros(batch, dtype=np.int64)
+        self.shift = np.zeros(batch, dtype=np.int64)
+        self.last_up = np.zeros(batch, dtype=bool)
+        self.stepped = np.zeros(batch, dtype=bool)
+        self.last_shift = FINE_SHIFT if fine_step else COARSE_SHIFT
+        self.code = np.full(batch, int(code), dtype=np.int64)
+
+    def clock(self, up=None):
+        """One rising reference edge, with the captured decision or None."""
+        if up is not None:
+            up = np.asarray(up, dtype=bool)
+            reversal = self.stepped & (up != self.last_up)
+            shift = np.where(reversal & (self.shift < self.last_shift), self.shift + 1, self.shift)
+            size = UNIT >> shift
+            self.value = np.where(up, np.minimum(self.value + size, self.top),
+                                  np.maximum(self.value - size, 0))
+            self.shift = shift
+            self.last_up = up
+            self.stepped[:] = True
+        total = self.residue + (self.value & (UNIT - 1))
+        self.residue = total & (UNIT - 1)
+        self.code = np.minimum((self.value >> FRACTION_BITS) + (total >> FRACTION_BITS),
+                               self.code_top)
+        return self.code
+
+    @property
+    def lsb(self):
+        return self.value / UNIT
+
+    @property
+    def step_lsb(self):
+        return (UNIT >> self.shift) / UNIT

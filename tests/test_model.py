@@ -1,0 +1,185 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import Accumulator, FitError, Plant, load_fit, parse_fit, worst_index
+from tests.plan_fit import plan_fit
+
+
+def write(tmp_path, data, name="fit.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.fixture(scope="module")
+def fit():
+    return parse_fit(json.dumps(plan_fit()))
+
+
+# loader
+
+def test_loader_reads_the_plan_fit(tmp_path):
+    loaded = load_fit(write(tmp_path, plan_fit()))
+    assert loaded.v2i.gm_a_per_v.size == 32
+    assert loaded.ring.f_hz.shape == (16, 3)
+    assert loaded.dac.bits == 11
+
+
+def test_loader_keeps_extra_fields(tmp_path):
+    data = plan_fit()
+    data["divider"] = {"f_max_hz": 2e9}
+    assert load_fit(write(tmp_path, data)).extra == {"divider": {"f_max_hz": 2e9}}
+
+
+@pytest.mark.parametrize("section, key", [
+    ("", "fref_hz"), ("mixer", "trim_v"), ("v2i", "offset_a"), ("ring", "kf_hz_per_a"),
+    ("comparator", "offset_v"), ("noise", "dac_a2_per_hz"), ("", "intdump")])
+def test_loader_fails_on_a_missing_field(tmp_path, section, key):
+    data = plan_fit()
+    del (data[section] if section else data)[key]
+    with pytest.raises(FitError, match=key):
+        load_fit(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["amp"].__setitem__("gain", "5"),
+    lambda data: data["dac"].__setitem__("bits", 11.0),
+    lambda data: data["v2i"]["gm_a_per_v"].__setitem__(3, None),
+    lambda data: data["ring"].__setitem__("f_hz", data["ring"]["f_hz"][:15]),
+    lambda data: data["comparator"].__setitem__("offset_v", [1e-3] * 7),
+    lambda data: data["mixer"].__setitem__("delay_s", data["mixer"]["delay_s"][::-1]),
+    lambda data: data.__setitem__("corner", "tt"),
+    lambda data: data["amp"].__setitem__("poles_hz", [15e6, True]),
+])
+def test_loader_fails_on_a_wrong_type_or_shape(tmp_path, change):
+    data = plan_fit()
+    change(data)
+    with pytest.raises(FitError):
+        load_fit(write(tmp_path, data))
+
+
+def test_loader_fails_on_nan(tmp_path):
+    text = json.dumps(plan_fit()).replace('"limit_a": 1.5e-05', '"limit_a": NaN')
+    assert "NaN" in text
+    path = tmp_path / "nan.json"
+    path.write_text(text)
+    with pytest.raises(FitError, match="NaN"):
+        load_fit(path)
+
+
+def test_loader_fails_on_infinity_in_a_list(tmp_path):
+    data = plan_fit()
+    data["ring"]["f_hz"][4][1] = math.inf
+    path = tmp_path / "inf.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(FitError):
+        load_fit(path)
+
+
+def test_loader_fails_on_a_truncated_file(tmp_path):
+    text = json.dumps(plan_fit())
+    path = tmp_path / "short.json"
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(FitError, match="not valid JSON"):
+        load_fit(path)
+
+
+def test_loader_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(FitError):
+        load_fit(tmp_path / "none.json")
+
+
+def test_loader_fails_on_a_short_mixer_span(tmp_path):
+    data = plan_fit()
+    data["mixer"]["delay_s"] = [value / 2 for value in data["mixer"]["delay_s"]]
+    with pytest.raises(FitError, match="1.5"):
+        load_fit(write(tmp_path, data))
+
+
+# worst of the mismatch runs
+
+def test_worst_offset_in_both_orders():
+    assert worst_index([1e-3, -3e-3, 2e-3]) == 1
+    assert worst_index([2e-3, -3e-3, 1e-3][::-1]) == 1
+    assert worst_index([-1e-3, 0.5e-3, 4e-3]) == 2
+    assert worst_index([4e-3, 0.5e-3, -1e-3]) == 0
+
+
+def test_plant_takes_the_worst_comparator_run(fit):
+    assert Plant(fit, 24, noise=False).offset_run == 3
+    assert Plant(fit, 24, noise=False, offset_run=5).offset_run == 5
+
+
+# plant
+
+def quadrature_start(fit, delay):
+    plant = Plant(fit, 24, noise=False)
+    plant.engine.phase[:] = 24 * (0.75 - delay * fit.fref_hz)
+    return plant
+
+
+def test_lagging_divided_edge_raises_the_frequency(fit):
+    lagging = quadrature_start(fit, 1e-9)
+    leading = quadrature_start(fit, -1e-9)
+    for _ in range(3):
+        late = lagging.cycle(3, 965, 16, False, 0)
+        early = leading.cycle(3, 965, 16, False, 0)
+    assert late.f_vco_hz > early.f_vco_hz + 1e6
+    assert late.cmp == 1 and early.cmp == 0
+    assert late.error_s > 0 > early.error_s
+
+
+def test_counter_edges_count_a_quarter_of_the_ring(fit):
+    plant = Plant(fit, 24, noise=False)
+    edges = []
+    for index in range(50):
+        out = plant.cycle(3, 965, 16, True, 0)
+        edges += list(index * 20e-9 + out.cnt_edges)
+    measured = 4 * (len(edges) - 1) / (edges[-1] - edges[0])
+    assert measured == pytest.approx(out.f_vco_hz, rel=2e-3)
+    assert 1.1e9 < measured < 1.3e9
+
+
+def test_trim_steps_the_frequency_both_ways(fit):
+    frequency = {}
+    for trim in (-1, 0, 1):
+        plant = Plant(fit, 24, noise=False)
+        for _ in range(20):
+            out = plant.cycle(3, 965, 16, True, trim)
+        frequency[trim] = out.f_vco_hz
+    assert frequency[1] > frequency[0] > frequency[-1]
+    # the plan fit's trim is sized for 1.18 N counts over 256 cycles
+    wanted = 1.18 * 24 * 4 / (256 * 20e-9)
+    assert frequency[1] - frequency[-1] == pytest.approx(wanted, rel=0.05)
+
+
+# accumulator
+
+def test_accumulator_halves_at_each_reversal_to_an_eighth():
+    accumulator = Accumulator(1000)
+    steps = []
+    for up in [1, 1, 0, 1, 0, 1, 0, 1, 0]:
+        before = accumulator.lsb[0]
+        accumulator.clock(np.array([bool(up)]))
+        steps.append(abs(accumulator.lsb[0] - before))
+    assert steps == [1, 1, 0.5, 0.25, 0.125, 0.125, 0.125, 0.125, 0.125]
+
+
+def test_accumulator_fine_step_goes_to_a_thirty_second():
+    accumulator = Accumulator(1000, fine_step=True)
+    for up in [1, 0] * 6:
+        accumulator.clock(np.array([bool(up)]))
+    assert accumulator.step_lsb[0] == 1 / 32
+
+
+def test_sigma_delta_mean_equals_the_value():
+    accumulator = Accumulator(500)
+    for up in [1, 0, 1]:
+        accumulator.clock(np.array([bool(up)]))
+    codes = [accumulator.clock()[0] for _ in range(64)]
+    assert np.mean(codes) == pytest.approx(accumulator.lsb[0], abs=1e-9)
+    assert accumulator.lsb[0] == 500.75
