@@ -20,6 +20,7 @@ class Record:
     code: np.ndarray
     comparator_input: np.ndarray
     f_vco: np.ndarray
+    edge_offset: np.ndarray
 
 
 class ClosedLoop:
@@ -32,10 +33,10 @@ class ClosedLoop:
 
     def __init__(self, fit, ndiv, band, dac, gain, batch=1, seed=1, noise=True,
                  sources=SOURCES, fine_step=False, offset_run=None, noise_cycles=4096,
-                 substeps=None):
+                 substeps=None, noise_rows=None):
         options = {} if substeps is None else {"substeps": substeps}
         self.engine = Engine(fit, ndiv, batch, seed, noise, sources, offset_run,
-                             noise_cycles=noise_cycles, **options)
+                             noise_cycles=noise_cycles, noise_rows=noise_rows, **options)
         self.accumulator = Accumulator(dac, batch, fine_step, fit.dac.bits)
         self.band = band
         self.gain = gain
@@ -44,30 +45,37 @@ class ClosedLoop:
 
     def run(self, cycles):
         batch = self.engine.batch
-        names = ("edge_error", "error_end", "cmp", "code", "comparator_input", "f_vco")
+        names = ("edge_error", "error_end", "cmp", "code", "comparator_input", "f_vco",
+                 "edge_offset")
         store = {name: np.empty((batch, cycles)) for name in names}
         for index in range(cycles):
             out = self.engine.step(self.band, self.code, self.gain, False, 0)
             store["code"][:, index] = self.code
             self.code = self.accumulator.clock(self.pending).copy()
             self.pending = out["cmp"]
-            for name in ("edge_error", "error_end", "cmp", "comparator_input"):
+            for name in ("edge_error", "error_end", "cmp", "comparator_input", "edge_offset"):
                 store[name][:, index] = out[name]
             store["f_vco"][:, index] = out["f_vco"]
         return Record(**store)
 
 
-def settle(loop, cycles, window=64, limit=100e-12):
+def settle(loop, cycles, window=64, limit=100e-12, checked=None):
     """Runs the loop and checks that it has locked over its last window.
 
-    A copy whose divided edge still moves by more than limit over the window,
-    or has no divided edge in some period, has not locked.
+    A copy that has no divided edge in some period of the window, or one
+    farther than a quarter period from quadrature, has not locked. A checked
+    copy (every copy by default) whose divided edge still moves by more than
+    limit either way over the window has not locked either.
     """
     record = loop.run(cycles)
     tail = record.edge_error[:, -window:]
     if np.any(np.isnan(tail)):
         raise LockError("a divided edge is missing from a period of the last window")
+    if np.any(np.abs(tail) > loop.engine.period / 4):
+        raise LockError("a divided edge is a quarter period or more from quadrature")
     spread = np.max(tail, axis=1) - np.min(tail, axis=1)
+    if checked is not None:
+        spread = np.where(checked, spread, 0.0)
     if np.any(spread > 2 * limit):
         worst = int(np.argmax(spread))
         raise LockError(f"copy {worst}: divided edge moves {spread[worst] * 1e12:.0f} ps over the"

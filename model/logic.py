@@ -18,13 +18,14 @@ class Accumulator:
     def __init__(self, code, batch=1, fine_step=False, bits=11):
         self.top = (1 << (bits + FRACTION_BITS)) - 1
         self.code_top = (1 << bits) - 1
-        self.value = np.full(batch, int(code) * UNIT, dtype=np.int64)
+        code = np.broadcast_to(np.asarray(code, dtype=np.int64), (batch,))
+        self.value = code * UNIT
         self.residue = np.zeros(batch, dtype=np.int64)
         self.shift = np.zeros(batch, dtype=np.int64)
         self.last_up = np.zeros(batch, dtype=bool)
         self.stepped = np.zeros(batch, dtype=bool)
         self.last_shift = FINE_SHIFT if fine_step else COARSE_SHIFT
-        self.code = np.full(batch, int(code), dtype=np.int64)
+        self.code = code.copy()
 
     def clock(self, up=None):
         """One rising reference edge, with the captured decision or None."""

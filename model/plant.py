@@ -34,7 +34,8 @@ class Engine:
     """
 
     def __init__(self, fit, ndiv, batch=1, seed=1, noise=True, sources=SOURCES,
-                 offset_run=None, substeps=SUBSTEPS, noise_cycles=NOISE_BLOCK, counter=False):
+                 offset_run=None, substeps=SUBSTEPS, noise_cycles=NOISE_BLOCK, counter=False,
+                 noise_rows=None):
         if ndiv not in NDIVS:
             raise FitError(f"divider ratio {ndiv} is not one of {NDIVS}")
         unknown = set(sources) - set(SOURCES)
@@ -50,6 +51,9 @@ class Engine:
         self.sources = set(sources) if noise else set()
         self.noise_cycles = 1 << max(12, math.ceil(math.log2(max(noise_cycles, 2))))
         self.noise_at = self.noise_cycles
+        self.noise_rows = np.arange(batch) if noise_rows is None else np.asarray(noise_rows)
+        if self.noise_rows.shape != (batch,) or np.any(self.noise_rows < 0):
+            raise ValueError("noise_rows must give each copy a row")
 
         # detector: table inside its span, the ideal triangle scaled to each end outside it
         mixer = fit.mixer
@@ -108,6 +112,7 @@ class Engine:
         self.cycles = 0
         self.modulation = None
         self.supply = None
+        self.noise_scale = np.ones(shape)
 
     # detector
 
@@ -152,7 +157,7 @@ class Engine:
     def _refill(self):
         count = self.noise_cycles
         rate = 1 / self.period
-        zeros = np.zeros((self.batch, count))
+        zeros = np.zeros((int(self.noise_rows.max()) + 1, count))
         f0 = self.ndiv * self.fit.fref_hz
         density = self.fit.noise
         table = {}
@@ -180,7 +185,8 @@ class Engine:
             self._refill()
         index = self.noise_at
         self.noise_at += 1
-        return {name: values[:, index] for name, values in self.noise.items()}
+        rows = self.noise_rows
+        return {name: values[rows, index] * self.noise_scale for name, values in self.noise.items()}
 
     # stimulus
 
@@ -297,6 +303,7 @@ class Engine:
         position = position - np.floor(position)
         error_end = period * (np.mod(-position - 0.25 + 0.5, 1.0) - 0.5)
 
+        start_offset = self.edge_offset - self.shift
         wrap = np.floor(self.phase / ndiv) * ndiv
         self.phase = self.phase - wrap
         self.edge_offset = next_offset
@@ -310,6 +317,7 @@ class Engine:
             "mixer_mean": mixer_mean,
             "counts": np.array(counts),
             "length": length,
+            "edge_offset": start_offset,
         }
 
 
