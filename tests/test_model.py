@@ -5,7 +5,13 @@ import math
 import numpy as np
 import pytest
 
-from model import Accumulator, FitError, Plant, load_fit, parse_fit, worst_index
+from model import (Accumulator, Engine, FitError, Plant, load_fit, parse_fit, step_response,
+                   worst_index)
+from model.linear import LinearLoop
+from model.noise import shaped
+from model.analysis import (AnalysisError, bandwidth_hz, closed_loop, integrated_rms, log_grid,
+                            peaking_db, pole_loop, sequence_rms, tone_response)
+from model.runs import MEASURE_CYCLES, MODULATION_HZ, loop_figures, snapped
 from tests.plan_fit import plan_fit
 
 
@@ -183,3 +189,128 @@ def test_sigma_delta_mean_equals_the_value():
     codes = [accumulator.clock()[0] for _ in range(64)]
     assert np.mean(codes) == pytest.approx(accumulator.lsb[0], abs=1e-9)
     assert accumulator.lsb[0] == 500.75
+
+
+# bandwidth, peaking and jitter measurements
+
+PLAN_POLES = (15e6, 25e6, 60e6)
+
+
+@pytest.mark.parametrize("crossover, poles, expected", [
+    (3e6, (), 3.00e6),
+    (3e6, PLAN_POLES, 4.68e6),
+    (2.2e6, PLAN_POLES, 3.05e6),
+])
+def test_bandwidth_known_answers(crossover, poles, expected):
+    freq = log_grid(1e5, 3e7, 3000)
+    measured = bandwidth_hz(freq, closed_loop(pole_loop(freq, crossover, poles)))
+    assert measured == pytest.approx(expected, rel=0.005)
+
+
+def test_bandwidth_on_the_bench_grid():
+    freq = snapped(MODULATION_HZ, MEASURE_CYCLES, 50e6)
+    measured = bandwidth_hz(freq, closed_loop(pole_loop(freq, 2.2e6, PLAN_POLES)))
+    assert measured == pytest.approx(3.05e6, rel=0.02)
+
+
+def test_bandwidth_is_the_closed_loop_not_the_crossover():
+    freq = log_grid(1e5, 3e7, 3000)
+    open_loop = pole_loop(freq, 3e6, PLAN_POLES)
+    crossover = freq[np.argmax(np.abs(open_loop) < 1)]
+    assert crossover == pytest.approx(2.92e6, rel=0.02)
+    assert bandwidth_hz(freq, closed_loop(open_loop)) > 1.5 * crossover
+
+
+def test_bandwidth_fails_when_the_transfer_never_falls():
+    freq = log_grid(1e5, 1e6, 100)
+    with pytest.raises(AnalysisError):
+        bandwidth_hz(freq, closed_loop(pole_loop(freq, 3e6)))
+
+
+def second_order(freq, natural_hz, damping):
+    s = 2j * np.pi * freq
+    omega = 2 * np.pi * natural_hz
+    return omega ** 2 / (s ** 2 + 2 * damping * omega * s + omega ** 2)
+
+
+def test_peaking_of_a_known_second_order_loop():
+    freq = log_grid(1e5, 3e7, 4000)
+    damping = 0.3
+    expected = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+    assert peaking_db(second_order(freq, 2e6, damping)) == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(4.85, abs=0.01)
+    assert peaking_db(second_order(freq, 2e6, 1.0)) == 0.0
+
+
+def test_jitter_integral_of_a_flat_density():
+    freq = log_grid(1e3, 1e8, 500)
+    density = np.full(freq.size, 4e-30)
+    expected = math.sqrt(4e-30 * (25e6 - 10e3))
+    assert integrated_rms(freq, density, 10e3, 25e6) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(10.0e-12, rel=0.01)
+
+
+def test_jitter_integral_needs_the_whole_band():
+    freq = log_grid(1e5, 1e8, 100)
+    with pytest.raises(AnalysisError):
+        integrated_rms(freq, np.ones(freq.size), 10e3, 25e6)
+
+
+def test_sequence_rms_of_a_tone_inside_and_outside_the_band():
+    rate = 50e6
+    index = np.arange(4096)
+    tone = 3e-12 * math.sqrt(2) * np.sin(2 * np.pi * (100 * rate / 4096) * index / rate)
+    assert sequence_rms(tone, rate, 10e3, 25e6) == pytest.approx(3e-12, rel=1e-6)
+    assert sequence_rms(tone, rate, 2e6, 25e6) == pytest.approx(0, abs=1e-18)
+
+
+def test_tone_response_recovers_gain_and_sign():
+    rate = 50e6
+    freq = 40 * rate / 4096
+    index = np.arange(4096)
+    output = -0.5 * 5e-12 * np.sin(2 * np.pi * freq * index / rate)
+    assert tone_response(output, 5e-12, freq, rate) == pytest.approx(-0.5, abs=1e-9)
+    with pytest.raises(AnalysisError):
+        tone_response(output, 5e-12, freq * 1.003, rate)
+
+
+# model runs
+
+def test_step_response_starts_at_the_step_and_settles(fit):
+    errors = step_response(fit, 24, 3, 965, 16, cycles=30, settle_cycles=600)
+    assert errors.size == 30
+    assert errors[0] == pytest.approx(-1e-9, rel=0.05)
+    assert np.all(np.abs(errors[15:]) < 50e-12)
+    assert np.all(np.diff(errors[:8]) > 0)
+
+
+def test_step_response_follows_the_sign_of_the_step(fit):
+    errors = step_response(fit, 24, 3, 965, 16, step_s=-0.5e-9, cycles=5, settle_cycles=600)
+    assert errors[0] == pytest.approx(0.5e-9, rel=0.05)
+
+
+def test_modulated_transfer_agrees_with_the_linear_loop(fit):
+    freqs = (1.0e6, 5.0e6)
+    result = loop_figures(fit, 24, 3, 965, 16, freqs=freqs, settle_cycles=600,
+                          measure_cycles=1024)
+    linear = LinearLoop(fit, 24, 3, 965, 16, result.step_lsb, result.sigma_v)
+    expected = np.abs(linear.transfer(result.freq))
+    assert np.abs(result.trimmed) == pytest.approx(expected, rel=0.08)
+    assert result.step_lsb == 1 / 8
+    assert result.limit_cycle_s < 3e-12
+
+
+def test_detector_outside_the_table_follows_the_triangle(fit):
+    engine = Engine(fit, 24, noise=False)
+    edge = fit.mixer.delay_s[-1]
+    inside = engine.detector(np.array([edge - 1e-15]))[0]
+    outside = engine.detector(np.array([edge + 1e-15]))[0]
+    assert outside == pytest.approx(inside, rel=1e-3)
+    assert engine.detector(np.array([5e-9]))[0] > engine.detector(np.array([8e-9]))[0] > 0
+    assert engine.detector(np.array([-5e-9]))[0] < 0
+
+
+def test_shaped_noise_has_the_asked_variance():
+    rng = np.random.default_rng(3)
+    samples = shaped(rng, (4, 8192), 50e6, lambda f: np.full(f.shape, 2e-24))
+    assert np.var(samples) == pytest.approx(2e-24 * 25e6, rel=0.05)

@@ -1,0 +1,198 @@
+"""The loop model at one corner, fitted to the same corner's block benches.
+
+Under signoff the fit comes from the block benches and the codes from the
+logic's own calibration around the plant. For design work a fit file and the
+codes can be given instead:
+
+    python3 -m benches.model --fit FIT.json --out FOLDER [--codes N:BAND,DAC,GAIN ...]
+"""
+
+import argparse
+import csv
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from model import FitError, LockError, load_fit
+from model.analysis import AnalysisError, bandwidth_hz, log_grid, peaking_db
+from model.linear import JITTER_HIGH_HZ, JITTER_LOW_HZ, JITTER_SOURCES, LinearLoop
+
+NDIVS = (16, 20, 24)
+JITTER_NDIV = 24
+COLD_START_SEED = 1
+PEAKING_LIMIT_DB = 1.5
+
+
+def say(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def fit_from_block_benches(corner):
+    """Runs the block benches and writes the corner's fit file into the run folder."""
+    from .fits import fit_corner
+
+    result = fit_corner(corner)
+    path = corner.folder / "fit.json"
+    if isinstance(result, (str, Path)):
+        path = Path(result)
+    else:
+        path.write_text(json.dumps(result, indent=1))
+    return path
+
+
+def cold_starts(fit_path, folder):
+    """The logic calibrated from reset around the plant, at each N."""
+    from .cocotb_logic.cold_start import cold_start
+
+    results = {}
+    for ndiv in NDIVS:
+        result = cold_start(fit_path, ndiv, COLD_START_SEED, folder / f"cold_start_{ndiv}")
+        if result.cal_fail or not result.locked or not math.isfinite(result.cold_start_us):
+            raise LockError(f"N = {ndiv}: the cold start did not lock"
+                            f" (cal_fail {int(result.cal_fail)}, locked {int(result.locked)})")
+        results[ndiv] = (result.band, result.dac, result.gain, result.cold_start_us)
+    return results
+
+
+def given_codes(entries):
+    codes = {}
+    for entry in entries:
+        ndiv, values = entry.split(":")
+        band, dac, gain = (int(value) for value in values.split(","))
+        codes[int(ndiv)] = (band, dac, gain, math.nan)
+    missing = set(NDIVS) - set(codes)
+    if missing:
+        raise MeasureError(f"codes missing for N = {sorted(missing)}")
+    return codes
+
+
+def write_noise(folder, linear, limit_cycle_s):
+    """Output phase noise of each source (dBc/Hz at the output) for the plot script."""
+    freq = log_grid(JITTER_LOW_HZ, JITTER_HIGH_HZ, 400)
+    densities = linear.densities(freq)
+    scale = (2 * math.pi * linear.f0) ** 2 / 2
+    with open(folder / "noise_by_source.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["freq_hz", *JITTER_SOURCES])
+        for index, value in enumerate(freq):
+            writer.writerow([f"{value:.6g}", *(
+                f"{10 * math.log10(max(densities[name][index] * scale, 1e-30)):.3f}"
+                for name in JITTER_SOURCES)])
+    (folder / "noise_by_source.json").write_text(json.dumps({
+        "f0_hz": linear.f0, "limit_cycle_s": limit_cycle_s, "sigma_v": linear.sigma_v,
+        "step_lsb": linear.step_lsb}, indent=1))
+
+
+def run(fit, folder, codes):
+    from model.runs import loop_figures
+
+    started = time.monotonic()
+    log(f"fit: {fit.generated_by}; corner {fit.corner.name}, {fit.view}")
+    engine_run = fit.worst_offset()
+    print(f"comparator_run = {engine_run}")
+    say("comparator_offset_mv", fit.comparator.offset_v[engine_run] * 1e3)
+
+    trimmed, untrimmed, peaking, figures = {}, {}, {}, {}
+    for ndiv in NDIVS:
+        band, dac, gain, cold_us = codes[ndiv]
+        print(f"band_{ndiv} = {band}")
+        print(f"dac_{ndiv} = {dac}")
+        print(f"gain_{ndiv} = {gain}")
+        if math.isfinite(cold_us):
+            say(f"cold_start_{ndiv}_us", cold_us)
+        result = loop_figures(fit, ndiv, band, dac, gain)
+        figures[ndiv] = result
+        trimmed[ndiv] = bandwidth_hz(result.freq, result.trimmed) / 1e6
+        untrimmed[ndiv] = bandwidth_hz(result.freq, result.untrimmed) / 1e6
+        peaking[ndiv] = peaking_db(result.trimmed)
+        linear = LinearLoop(fit, ndiv, band, dac, gain, result.step_lsb, result.sigma_v)
+        say(f"crossover_{ndiv}_mhz", linear.crossover_hz() / 1e6)
+        say(f"bw_{ndiv}_mhz", trimmed[ndiv])
+        say(f"bw_untrimmed_{ndiv}_mhz", untrimmed[ndiv])
+        say(f"peaking_{ndiv}_db", peaking[ndiv])
+        log(f"N = {ndiv} done at {time.monotonic() - started:.0f} s")
+
+    say("bw_min_mhz", min(trimmed.values()))
+    say("bw_max_mhz", max(trimmed.values()))
+    say("bw_untrimmed_min_mhz", min(untrimmed.values()))
+    say("bw_untrimmed_max_mhz", max(untrimmed.values()))
+    say("peaking_db", max(peaking.values()))
+
+    # the 1/32 last step, when 1/8 peaks
+    if max(peaking.values()) > PEAKING_LIMIT_DB:
+        fine = []
+        for ndiv in NDIVS:
+            band, dac, gain, _ = codes[ndiv]
+            result = loop_figures(fit, ndiv, band, dac, gain, fine_step=True)
+            fine.append((bandwidth_hz(result.freq, result.trimmed) / 1e6,
+                         peaking_db(result.trimmed)))
+            say(f"peaking_fine_{ndiv}_db", fine[-1][1])
+        say("peaking_fine_db", max(value[1] for value in fine))
+        say("bw_fine_min_mhz", min(value[0] for value in fine))
+        say("bw_fine_max_mhz", max(value[0] for value in fine))
+
+    # jitter at 1.2 GHz: each source through the loop linearised about the run's own noise
+    result = figures[JITTER_NDIV]
+    band, dac, gain, cold_us = codes[JITTER_NDIV]
+    linear = LinearLoop(fit, JITTER_NDIV, band, dac, gain, result.step_lsb, result.sigma_v)
+    shares = linear.jitter_s()
+    say("comparator_sigma_mv", result.sigma_v * 1e3)
+    for name in JITTER_SOURCES:
+        say(f"jitter_{name}_ps", shares[name] * 1e12)
+    say("limit_cycle_ps", result.limit_cycle_s * 1e12)
+    total = math.sqrt(sum(value ** 2 for value in shares.values()) + result.limit_cycle_s ** 2)
+    say("jitter_ps", total * 1e12)
+    say("jitter_run_ps", result.run_jitter_s * 1e12)
+    say("ripple_pp_ps", result.ripple_pp_s * 1e12)
+    write_noise(folder, linear, result.limit_cycle_s)
+    if math.isfinite(cold_us):
+        say("cold_start_us", cold_us)
+    say("model_wall_s", time.monotonic() - started, 4)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.model")
+    parser.add_argument("--fit", help="fit file to use instead of the block benches")
+    parser.add_argument("--out", help="run folder with --fit")
+    parser.add_argument("--codes", nargs="+", metavar="N:BAND,DAC,GAIN",
+                        help="codes to use instead of the logic's cold start")
+    args = parser.parse_args(argv)
+
+    if args.fit:
+        if not args.out:
+            raise MeasureError("--fit needs --out")
+        folder = Path(args.out)
+        folder.mkdir(parents=True, exist_ok=True)
+        fit_path = Path(args.fit)
+        log("fit given on the command line, block benches not run")
+    else:
+        from .deck import Corner
+
+        corner = Corner.from_environment()
+        folder = corner.folder
+        fit_path = fit_from_block_benches(corner)
+    fit = load_fit(fit_path)
+
+    if args.codes:
+        codes = given_codes(args.codes)
+        log("codes given on the command line, cold start not run")
+    else:
+        codes = cold_starts(fit_path, folder)
+    run(fit, folder, codes)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, FitError, LockError, AnalysisError, ImportError) as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
