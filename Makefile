@@ -2,7 +2,7 @@ RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring bringup clean
+.PHONY: all cosim lint test signoff loop ring model noise_plot bringup clean
 
 all: cosim
 
@@ -28,6 +28,12 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+model:
+	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
+
+noise_plot:
+	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt doc/plots/noise_by_source_tt.png
 
 clean:
 	rm -rf build

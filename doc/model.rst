@@ -1,0 +1,228 @@
+Loop model
+==========
+
+The loop model is a Python package (``model``) that advances the loop one
+reference period at a time. It takes every parameter from a fit file written
+from the block benches of one corner, so the model of a corner is only as good
+as that corner's block benches. Figures from it are model figures, and its
+noise figures are estimates from simulated sensitivities and device noise.
+
+Plant
+-----
+
+Within a reference period the proportional path, the ring's control node and
+the ring phase are integrated over 20 equal sub-steps. The mixer's
+instantaneous output is a square wave of swing V0 set by the exclusive OR of
+the reference and the divided clock. Its average over each sub-step is taken
+exactly from the two waveforms' edge times, and its mean over a period follows
+the fitted characteristic ``mean_v`` against the divided-clock delay from
+quadrature. Outside the fitted span of delays the characteristic is the ideal
+triangle scaled to meet the table at each end, so the model also runs far from
+lock. V0 is the table's slope near zero times T/4.
+
+The amplifier is a cascade of real poles with DC gain A, integrated exactly for
+a held input. The v2i gives
+
+   i = I_os(g) + I_L tanh(Gm(g) v / I_L)
+
+at gain code g, where I_L is the fitted half-Gm current divided by sqrt(1/2),
+since a tanh law's slope halves at tanh(acosh(sqrt 2)) = sqrt(1/2) of I_L.
+The ring's frequency settles through the control-node pole towards
+
+   f = F_band(I_dac(code)) + Kf_band (i - I_os(16)) + i_n Kf_band
+
+where F_band is interpolated in DAC current (a parabola through three fitted
+codes, linear between more) and I_dac sums the measured current of each set
+bit, so the DAC's own steps are kept. The ring table is taken with the v2i at
+its code-16 standing current, which is why the standing current of any other
+code shifts the frequency (DR-16). The supply term ``supply_hz_per_v`` times the
+ripple and the ring's own frequency noise act on the ring directly.
+
+The divided clock rises when the ring phase passes a multiple of N and falls
+halfway. The counter clock rises at every fourth ring period. The
+integrate-and-dump averages the mixer output over exactly the period, and the
+comparator decides 1 when ``intdump.gain`` times that average exceeds the
+offset of the chosen mismatch run. By default the plant takes the run with the
+largest offset magnitude, and any run can be chosen by its index.
+
+The loop gain of the proportional path is K = Kpd A Gm 2 pi Kf / N, with Kpd the
+table's slope near zero in V/rad.
+
+Interface
+---------
+
+``Plant(fit, ndiv, seed=1, noise=True, offset_run=None)`` is the plant the
+logic bench closes its loops around.
+
+=================================== ==================================================
+Call                                Effect
+=================================== ==================================================
+``plant.cycle(band, dac, gain,      advances one reference period with the codes the
+mute, trim)``                       logic drives in it, trim -1, 0 or +1
+``plant.shift_reference(seconds)``  delays every reference edge from the next one on
+``plant.set_supply_ripple(volts,    sine on the supply
+hertz)``
+``plant.offset_run``                index of the comparator mismatch run in use
+=================================== ==================================================
+
+=================== ==============================================================
+Result field        Meaning
+=================== ==============================================================
+``cnt_edges``       rising counter-clock (VCO/4) edge times in the period (s), from
+                    the period's start
+``cmp``             decision at the rising reference edge that ends the period, 1
+                    when the divided clock lags
+``error_s``         divided-clock phase from quadrature at the end of the period
+                    (s), positive when it lags
+``f_vco_hz``        mean ring frequency over the period
+=================== ==============================================================
+
+Noise is drawn per reference period in records of 4096 periods, from the seed.
+Flicker noise below 12 kHz is therefore missing from the time-domain runs.
+
+Closed loop
+-----------
+
+``ClosedLoop`` closes the plant through ``Accumulator``, a copy of the logic's
+accumulator clock for clock. The comparator decides on the rising edge that
+ends a period, the decision is captured on the next falling edge, and the DAC
+code moves on the rising edge after that. The step is one LSB and halves at
+each reversal down to 1/8 LSB (1/32 with ``fine_step``). The value has 11
+integer and 6 fraction bits, and a first-order sigma-delta adds the carry of
+its fraction to the DAC code. ``ClosedLoop`` runs any number of independent
+copies side by side, each with its own codes, modulation, supply ripple and
+noise record.
+
+``step_response(fit, ndiv, band, dac, gain, step_s=1e-9, cycles=30)`` starts
+the loop without noise at the given codes and checks lock after 1500 periods.
+It then delays the reference by ``step_s`` and returns the divided-edge error
+e = t_div - t_ref - T/4 of each following period, from the first delayed
+reference edge on, less the mean error over the 20 periods before the step.
+A step of +1 ns therefore starts near -1 ns.
+
+A run counts as locked when every copy has a divided edge in every period of
+its last 64, all within a quarter period of quadrature, and each edge moves by
+less than 200 ps over that window. The bench also fails when the DAC code comes
+within 8 codes of either end. A copy with supply ripple is held to the first
+two conditions alone.
+
+Model bench
+-----------
+
+The ``model`` bench (``python3 -m benches.model``) runs the block benches of
+its corner through ``fit_corner`` and writes ``fit.json`` into the run folder.
+The logic's own calibration then runs from reset around the plant at N = 16, 20
+and 24 (``cold_start`` of the logic bench), which gives the band, DAC and gain
+codes the loop closes at and the cold-start time. A fit with a missing or
+garbled figure, a cold start that sets ``cal_fail`` or does not lock, and a
+model run that does not lock all fail the bench.
+
+At each N one batch of copies measures the phase transfer. The loop with the
+trimmed code and the loop at gain code 16 each run 18 pairs of copies, one
+pair a modulation frequency from 0.2 to 8 MHz, with every noise source on. The
+two copies of a pair share one noise record and see 5 ps of sinusoidal
+reference phase modulation of opposite sign. Half their difference, over 4096
+periods after 1500 periods of settling, is the response to the modulation with
+the pair's noise cancelled, while the bang-bang comparator still sees the
+noise that sets its gain (DR-15). The bandwidth is the first frequency above
+the transfer's maximum at which it falls below -3 dB, interpolated in log
+frequency, and the peaking is the maximum in dB.
+
+The jitter is an estimate from the fit's noise entries through the loop
+linearised at N = 24 (``LinearLoop``). The comparator's gain there is
+sqrt(2/pi)/sigma, with sigma the rms of the comparator input in a noisy copy of
+the same batch. Each source's output density is integrated from 10 kHz to
+25 MHz. The ring's table at 1.2 GHz is scaled with the square of the
+frequency. The integral limit cycle is the rms over the same band of the
+divided edge in a copy without noise, and the total is the root sum of squares
+of all six. A noisy copy's own divided-edge jitter is printed beside it as a
+check of the linearisation. The ripple figure is the peak-to-peak divided-edge
+time in a copy without noise and with 20 mV of supply ripple at 1 MHz, so it
+contains the limit cycle too.
+
+=========================== =====================================================
+Figure                      Definition
+=========================== =====================================================
+band_N, dac_N, gain_N       codes at loop closing from the cold start at N
+cold_start_N_us             reset to within 100 ps of the final phase at N
+cold_start_us               the same at N = 24
+crossover_N_mhz             K/2pi of the proportional path at the trimmed code
+bw_N_mhz, bw_untrimmed_N_mhz closed-loop -3 dB at the trimmed code and at code 16
+bw_min_mhz, bw_max_mhz      extremes of bw_N_mhz over N
+bw_untrimmed_min_mhz,       extremes of bw_untrimmed_N_mhz over N
+bw_untrimmed_max_mhz
+peaking_N_db, peaking_db    peaking at the trimmed code, and its largest over N
+peaking_fine_N_db,          the same and the bandwidth extremes with the 1/32 LSB
+peaking_fine_db,            last step, printed only when the 1/8 LSB step peaks
+bw_fine_min_mhz,            by more than 1.5 dB
+bw_fine_max_mhz
+comparator_run,             mismatch run in use and its offset
+comparator_offset_mv
+comparator_sigma_mv         rms comparator input in the noisy locked copy at N = 24
+jitter_SOURCE_ps            each source's integrated jitter at 1.2 GHz (ring,
+                            detector, v2i, dac, reference)
+limit_cycle_ps              integral limit cycle at 1.2 GHz, no noise
+jitter_ps                   root sum of squares of the six
+jitter_run_ps               divided-edge jitter of the noisy copy, as a check
+ripple_pp_ps                peak-to-peak divided-edge time with 20 mV at 1 MHz
+=========================== =====================================================
+
+``noise_by_source.csv`` in the run folder holds each source's output phase
+noise, which ``python3 -m scripts.plot_noise RUN_FOLDER OUTPUT.png`` plots.
+For design work the bench also runs on a given fit and given codes:
+
+   python3 -m benches.model --fit FIT.json --out FOLDER --codes 16:B,D,G 20:B,D,G 24:B,D,G
+
+Fit file
+--------
+
+One JSON file per corner holds every parameter. All values are SI. The loader
+``load_fit(path)`` raises ``FitError`` on a missing field, a wrong type or
+length, a value that is not finite, and a file that is not valid JSON. Fields
+not listed are kept in ``fit.extra``.
+
+=============================== ===============================================
+Field                           Content
+=============================== ===============================================
+generated_by, view              text, view ``schematic`` or ``extracted``
+corner                          name, process, vdd, temp, res, cap
+fref_hz                         reference frequency
+mixer.delay_s, mixer.mean_v     mean differential mixer output over whole
+                                periods against the divided-clock delay from
+                                quadrature, 9 points at least, over -1.5 to
+                                +1.5 ns at least, ascending
+mixer.mute_v, mixer.trim_v      mean output with mute on, and the output step
+                                of trim plus at quadrature
+amp.gain, amp.poles_hz          DC gain and real poles to the v2i input
+v2i.gm_a_per_v, v2i.offset_a    Gm and standing current at each of 32 codes
+v2i.limit_a                     output current at which Gm has halved
+ring.dac_code, ring.f_hz        frequency of each of 16 bands at the listed DAC
+                                codes, from 0 to full scale
+ring.kf_hz_per_a                gain of each band to the fine current
+ring.supply_hz_per_v            supply sensitivity near 1.2 GHz
+ring.pole_hz                    control-node pole
+dac.bits, dac.lsb_a, dac.bit_a  width, mean LSB and each bit's current
+comparator.offset_v, .seeds     offsets of 8 fixed-seed mismatch runs
+intdump.gain                    comparator input per volt of mean mixer output
+noise.ring_dbc_per_hz           free-running ring at 1.2 GHz (offset_hz, value)
+noise.detector_v2_per_hz        at the v2i input (freq_hz, value)
+noise.v2i_a2_per_hz,            output current noise (freq_hz, value)
+noise.dac_a2_per_hz
+noise.reference_dbc_per_hz      reference floor
+=============================== ===============================================
+
+The model's signs are those of the circuit. ``mean_v`` rises with the delay
+(a lagging divided clock), a positive v2i input raises the fine current, and
+the fine current raises the frequency. A fit whose signs differ gives a loop
+that does not lock.
+
+Limits of the model
+-------------------
+
+Noise densities are interpolated in log frequency and log value, held beyond
+their tables, except the ring's, whose end slopes are carried on. The detector
+noise also reaches the comparator, referred to the mixer output through the
+amplifier's DC gain. The ring's noise is taken at 1.2 GHz for every band and
+scaled with the square of the frequency. The comparator has no noise or
+metastability of its own beyond what the detector noise gives it, and its
+decision has no hysteresis. Supply ripple acts on the ring alone.
