@@ -54,16 +54,16 @@ Interface
 ``Plant(fit, ndiv, seed=1, noise=True, offset_run=None)`` is the plant the
 logic bench closes its loops around.
 
-=================================== ==================================================
-Call                                Effect
-=================================== ==================================================
-``plant.cycle(band, dac, gain,      advances one reference period with the codes the
-mute, trim)``                       logic drives in it, trim -1, 0 or +1
-``plant.shift_reference(seconds)``  delays every reference edge from the next one on
-``plant.set_supply_ripple(volts,    sine on the supply
-hertz)``
-``plant.offset_run``                index of the comparator mismatch run in use
-=================================== ==================================================
+================================================== ===========================================
+Call                                               Effect
+================================================== ===========================================
+``plant.cycle(band, dac, gain, mute, trim)``       advances one reference period with the codes
+                                                   the logic drives in it, trim -1, 0 or +1
+``plant.shift_reference(seconds)``                 delays every reference edge from the next
+                                                   one on
+``plant.set_supply_ripple(volts, hertz)``          sine on the supply
+``plant.offset_run``                               index of the comparator mismatch run in use
+================================================== ===========================================
 
 =================== ==============================================================
 Result field        Meaning
@@ -140,32 +140,35 @@ check of the linearisation. The ripple figure is the peak-to-peak divided-edge
 time in a copy without noise and with 20 mV of supply ripple at 1 MHz, so it
 contains the limit cycle too.
 
-=========================== =====================================================
-Figure                      Definition
-=========================== =====================================================
-band_N, dac_N, gain_N       codes at loop closing from the cold start at N
-cold_start_N_us             reset to within 100 ps of the final phase at N
-cold_start_us               the same at N = 24
-crossover_N_mhz             K/2pi of the proportional path at the trimmed code
-bw_N_mhz, bw_untrimmed_N_mhz closed-loop -3 dB at the trimmed code and at code 16
-bw_min_mhz, bw_max_mhz      extremes of bw_N_mhz over N
-bw_untrimmed_min_mhz,       extremes of bw_untrimmed_N_mhz over N
-bw_untrimmed_max_mhz
-peaking_N_db, peaking_db    peaking at the trimmed code, and its largest over N
-peaking_fine_N_db,          the same and the bandwidth extremes with the 1/32 LSB
-peaking_fine_db,            last step, printed only when the 1/8 LSB step peaks
-bw_fine_min_mhz,            by more than 1.5 dB
-bw_fine_max_mhz
-comparator_run,             mismatch run in use and its offset
-comparator_offset_mv
-comparator_sigma_mv         rms comparator input in the noisy locked copy at N = 24
-jitter_SOURCE_ps            each source's integrated jitter at 1.2 GHz (ring,
-                            detector, v2i, dac, reference)
-limit_cycle_ps              integral limit cycle at 1.2 GHz, no noise
-jitter_ps                   root sum of squares of the six
-jitter_run_ps               divided-edge jitter of the noisy copy, as a check
-ripple_pp_ps                peak-to-peak divided-edge time with 20 mV at 1 MHz
-=========================== =====================================================
+============================== =====================================================
+Figure                         Definition
+============================== =====================================================
+band_N, dac_N, gain_N          codes at loop closing from the cold start at N
+cold_start_N_us                reset to within 100 ps of the final phase at N
+cold_start_us                  the same at N = 24
+crossover_N_mhz                K/2pi of the proportional path at the trimmed code
+bw_N_mhz, bw_untrimmed_N_mhz   closed-loop -3 dB at the trimmed code and at code 16
+bw_min_mhz                     smallest bw_N_mhz over N
+bw_max_mhz                     largest bw_N_mhz over N
+bw_untrimmed_min_mhz           smallest bw_untrimmed_N_mhz over N
+bw_untrimmed_max_mhz           largest bw_untrimmed_N_mhz over N
+peaking_N_db                   peaking at the trimmed code
+peaking_db                     largest peaking_N_db over N
+peaking_fine_N_db              peaking with the 1/32 LSB last step, printed only
+                               when the 1/8 LSB step peaks by more than 1.5 dB
+peaking_fine_db                largest peaking_fine_N_db over N
+bw_fine_min_mhz                smallest bandwidth with the 1/32 LSB last step
+bw_fine_max_mhz                largest bandwidth with the 1/32 LSB last step
+comparator_run                 index of the mismatch run in use
+comparator_offset_mv           its input-referred offset
+comparator_sigma_mv            rms comparator input in the noisy locked copy at N = 24
+jitter_SOURCE_ps               each source's integrated jitter at 1.2 GHz (ring,
+                               detector, v2i, dac, reference)
+limit_cycle_ps                 integral limit cycle at 1.2 GHz, no noise
+jitter_ps                      root sum of squares of the six
+jitter_run_ps                  divided-edge jitter of the noisy copy, as a check
+ripple_pp_ps                   peak-to-peak divided-edge time with 20 mV at 1 MHz
+============================== =====================================================
 
 ``noise_by_source.csv`` in the run folder holds each source's output phase
 noise, which ``python3 -m scripts.plot_noise RUN_FOLDER OUTPUT.png`` plots.
