@@ -7,6 +7,8 @@ import pytest
 
 from model import (Accumulator, Engine, FitError, Plant, load_fit, parse_fit, step_response,
                    worst_index)
+from benches import model as bench
+from measure import MeasureError
 from model.linear import LinearLoop
 from model.noise import shaped
 from model.analysis import (AnalysisError, bandwidth_hz, closed_loop, integrated_rms, log_grid,
@@ -314,3 +316,28 @@ def test_shaped_noise_has_the_asked_variance():
     rng = np.random.default_rng(3)
     samples = shaped(rng, (4, 8192), 50e6, lambda f: np.full(f.shape, 2e-24))
     assert np.var(samples) == pytest.approx(2e-24 * 25e6, rel=0.05)
+
+
+def test_linear_loop_crossover_is_the_plan_formula(fit):
+    linear = LinearLoop(fit, 24, 3, 965, 16, 1 / 8, 1e-3)
+    kpd = linear.kd * 20e-9 / (2 * math.pi)
+    expected = kpd * 5.0 * fit.v2i.gm_a_per_v[16] * 2 * math.pi * fit.ring.kf_hz_per_a[3] / 24
+    assert linear.crossover_hz() * 2 * math.pi == pytest.approx(expected, rel=1e-9)
+    assert kpd == pytest.approx(0.2, rel=0.02)
+    assert linear.crossover_hz() == pytest.approx(2.2e6 * 1.21 / 1.2, rel=0.02)
+
+
+# the bench
+
+def test_bench_fails_on_a_garbled_fit(tmp_path):
+    data = plan_fit()
+    data["ring"]["pole_hz"] = "60 MHz"
+    path = write(tmp_path, data)
+    with pytest.raises(FitError, match="pole_hz"):
+        bench.main(["--fit", str(path), "--out", str(tmp_path / "run"),
+                    "--codes", "16:10,1000,16", "20:6,1000,16", "24:3,965,16"])
+
+
+def test_bench_needs_codes_for_every_ratio():
+    with pytest.raises(MeasureError, match="20"):
+        bench.given_codes(["16:10,1000,16", "24:3,965,16"])
