@@ -1,0 +1,118 @@
+import copy
+import math
+
+import numpy as np
+
+CODES = 2048
+STATUS_LOCKED = 0x1
+STATUS_CAL_FAIL = 0x2
+STATUS_BUSY = 0x4
+STATUS_LOST = 0x8
+
+
+class TraceError(ValueError):
+    pass
+
+
+def finite(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise TraceError(f"{name} is empty or not finite")
+    return array
+
+
+def settle_time(times, errors, tolerance, final_cycles):
+    """Time of the first sample after which every error stays within tolerance of the final mean.
+
+    The final phase is the mean of the last final_cycles errors. Returns inf
+    when the last sample itself is outside the band.
+    """
+    times = finite(times, "times")
+    errors = finite(errors, "errors")
+    if times.size != errors.size or errors.size < final_cycles or final_cycles < 1:
+        raise TraceError("times and errors differ in length or are shorter than the final window")
+    final = errors[-final_cycles:].mean()
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] == errors.size - 1:
+        return math.inf
+    return times[outside[-1] + 1]
+
+
+def falling_index(values, start=0):
+    """First index at or after start where values goes from 1 to 0."""
+    for index in range(max(start, 1), len(values)):
+        if values[index - 1] == 1 and values[index] == 0:
+            return index
+    return None
+
+
+def first_index(values, value, start=0):
+    for index in range(start, len(values)):
+        if values[index] == value:
+            return index
+    return None
+
+
+def count_matches(count, edges, index, window, slack=12, tolerance=2):
+    """Whether a count equals the cnt_clk edges of some window of reference cycles ending shortly before index."""
+    best = math.inf
+    for delay in range(slack):
+        stop = index - delay
+        if stop - window < 0:
+            break
+        best = min(best, abs(count - sum(edges[stop - window:stop])))
+    return best <= tolerance
+
+
+def band_frequency(fit, band, code):
+    """Oscillator frequency of one band at an integral code, linear between the fitted codes."""
+    return float(np.interp(code, fit["ring"]["dac_code"], fit["ring"]["f_hz"][band]))
+
+
+def reachable(fit, target):
+    """Whether some band brings target within the DAC span."""
+    for row in fit["ring"]["f_hz"]:
+        if min(row) <= target <= max(row):
+            return True
+    return False
+
+
+def scaled_fit(fit, scale):
+    """The fit with the oscillator's frequency and gains multiplied by scale."""
+    scaled = copy.deepcopy(fit)
+    ring = scaled["ring"]
+    ring["f_hz"] = [[value * scale for value in row] for row in ring["f_hz"]]
+    ring["kf_hz_per_a"] = [value * scale for value in ring["kf_hz_per_a"]]
+    ring["supply_hz_per_v"] *= scale
+    return scaled
+
+
+def single_band_fit(fit, band):
+    """The fit with every band given one band's curve, so that the band choice cannot move the preset."""
+    flat = copy.deepcopy(fit)
+    ring = flat["ring"]
+    ring["f_hz"] = [list(ring["f_hz"][band]) for _ in ring["f_hz"]]
+    ring["kf_hz_per_a"] = [ring["kf_hz_per_a"][band] for _ in ring["kf_hz_per_a"]]
+    return flat
+
+
+def nearest_band(fit, target, code=CODES // 2):
+    errors = [abs(band_frequency(fit, band, code) - target) for band in range(len(fit["ring"]["f_hz"]))]
+    return int(np.argmin(errors))
+
+
+def code_for(fit, band, target):
+    """Integral code at which one band reaches target, by inverse linear interpolation."""
+    row = fit["ring"]["f_hz"][band]
+    codes = fit["ring"]["dac_code"]
+    if not min(row) <= target <= max(row):
+        raise ValueError(f"band {band} does not reach {target:.4g} Hz")
+    order = np.argsort(row)
+    return float(np.interp(target, np.asarray(row)[order], np.asarray(codes)[order]))
+
+
+def middle_codes(share=0.8):
+    margin = CODES * (1 - share) / 2
+    return math.ceil(margin), math.floor(CODES - 1 - margin)

@@ -1,0 +1,372 @@
+import json
+import math
+import random
+from dataclasses import dataclass
+
+import numpy as np
+
+from .analysis import (STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOST, band_frequency, code_for,
+                       count_matches, falling_index, first_index, middle_codes, nearest_band,
+                       reachable, scaled_fit, single_band_fit)
+from .cold_start import cold_start_job, cold_start_result
+from .harness import ADDR_COUNT, ADDR_RESULT, ADDR_STATUS, TREF_PS
+
+FREF = 50e6
+CORNERS = ("slow", "tt", "fast")
+RATIOS = (16, 20, 24)
+COLD_START_LIMIT_US = 40
+FINAL_CYCLES = 100
+PRESET_LIMIT_HZ = 1.5e6
+CALIBRATION_CYCLES = 3000
+TRACK_CYCLES = 600
+TRACK_BY_CYCLE = 12
+UNREACHABLE_SCALES = (0.5, 2.0)
+BAND_MARGIN = 0.004
+STEP_OFFSET_PS = -1000
+STEP_CYCLES = 600
+SEED = 20261220
+POLARITY_CODES = 60
+POLARITY_LAG = 0.5e-9
+LOCK_COUNT_SLACK = 8
+
+
+@dataclass
+class Outcome:
+    name: str
+    passed: bool
+    detail: str
+
+
+def rows_after(result):
+    """Index of the first trace row that starts after reset release."""
+    times = result["trace"]["time_ps"]
+    index = first_index([time > result["release_ps"] for time in times], True)
+    if index is None:
+        raise ValueError(f"{result['name']}: no cycle after reset release")
+    return index
+
+
+def register_reads(result, address, start_ps=0):
+    return [(time, value) for time, reg, value in result["reads"] if reg == address and time >= start_ps]
+
+
+def job(name, kind, fit, ndiv, seed, **extra):
+    return {"name": name, "kind": kind, "fit": str(fit), "ndiv": ndiv, "seed": seed, **extra}
+
+
+class Cases:
+    """Jobs for one simulation and the checks on their results."""
+
+    def __init__(self, fits, folder, plant_factory):
+        self.fits = {corner: json.loads(fits[corner].read_text()) for corner in CORNERS}
+        self.fit_paths = dict(fits)
+        self.folder = folder
+        self.plant_factory = plant_factory
+        self.random = random.Random(SEED)
+        (folder / "fits").mkdir(parents=True, exist_ok=True)
+        self.jobs = []
+        self.checks = []
+
+    def derived(self, name, fit):
+        path = self.folder / "fits" / f"{name}.json"
+        path.write_text(json.dumps(fit))
+        return path
+
+    def add(self, check, *jobs):
+        self.jobs.extend(jobs)
+        self.checks.append((check, [item["name"] for item in jobs]))
+
+    def seed(self):
+        return self.random.randrange(1, 2**31)
+
+    def gate_shift(self):
+        return self.random.uniform(0, TREF_PS) * 1e-12
+
+    def muted_frequency(self, fit_path, ndiv, band, code, gain):
+        """Oscillator frequency at the given codes with the quad held, from a noiseless plant."""
+        plant = self.plant_factory(fit_path, ndiv)
+        for _ in range(30):
+            out = plant.cycle(band, code, gain, 1, 0)
+        return out.f_vco_hz
+
+    # cases
+
+    def build(self):
+        for corner in CORNERS:
+            for ndiv in RATIOS:
+                self.add(self.check_cold_start,
+                         cold_start_job(f"cold_start_{corner}_n{ndiv}", self.fit_paths[corner], ndiv, self.seed()))
+        for scale in UNREACHABLE_SCALES:
+            path = self.derived(f"tt_scaled_{scale:g}", scaled_fit(self.fits["tt"], scale))
+            self.add(self.check_unreachable,
+                     job(f"unreachable_x{scale:g}", "calibrate", path, 24, self.seed(),
+                         max_cycles=CALIBRATION_CYCLES, hold=FINAL_CYCLES))
+        self.add_track()
+        self.add_polarity()
+        for corner in CORNERS:
+            self.add_dac_sweep(corner)
+        for corner in ("slow", "fast"):
+            self.add_band_sweep(corner)
+        self.add(self.check_loss,
+                 job("loss_and_recovery", "loss", self.fit_paths["tt"], 24, self.seed(),
+                     max_cycles=CALIBRATION_CYCLES, hold=100, offset_ps=STEP_OFFSET_PS,
+                     step_cycles=STEP_CYCLES))
+        return self.jobs
+
+    def ideal_presets(self, corner, ndiv):
+        fit = self.fits[corner]
+        target = ndiv * FREF
+        band = nearest_band(fit, target)
+        return band, round(code_for(fit, band, target))
+
+    def add_track(self):
+        band, code = self.ideal_presets("tt", 24)
+        self.add(self.check_track,
+                 job("track_state", "track", self.fit_paths["tt"], 24, self.seed(), band=band,
+                     dac=code, gain=17, cycles=TRACK_CYCLES))
+
+    def add_polarity(self):
+        band, code = self.ideal_presets("tt", 24)
+        self.add(self.check_polarity,
+                 job("polarity", "track", self.fit_paths["tt"], 24, self.seed(), band=band,
+                     dac=code - POLARITY_CODES, gain=16, lag_s=POLARITY_LAG, cycles=200),
+                 job("count_width", "calibrate", self.fit_paths["tt"], 24, self.seed(),
+                     gate_shift_s=self.gate_shift(), max_cycles=CALIBRATION_CYCLES, stop="close"))
+
+    def dac_sweep_codes(self):
+        codes = {1024, 512, 1536}
+        for bit in range(9):
+            step = 2 ** bit
+            for position in (0.15, 0.45, 0.8):
+                multiple = round(position * 2048 / step)
+                if multiple % 2 == 0:
+                    multiple += 1
+                codes.add(multiple * step)
+        return sorted(codes)
+
+    def add_dac_sweep(self, corner):
+        fit = self.fits[corner]
+        band = len(fit["ring"]["f_hz"]) // 2
+        target = 24 * FREF
+        jobs = []
+        for code in self.dac_sweep_codes():
+            # the target sits halfway across the bit boundary below code
+            middle = (band_frequency(fit, band, code - 1) + band_frequency(fit, band, code)) / 2
+            path = self.derived(f"{corner}_code_{code}", scaled_fit(single_band_fit(fit, band), target / middle))
+            jobs.append(job(f"preset_{corner}_{code}", "calibrate", path, 24, self.seed(),
+                            gate_shift_s=self.gate_shift(), max_cycles=CALIBRATION_CYCLES, stop="close",
+                            code=code))
+        self.add(self.check_dac_sweep, *jobs)
+
+    def add_band_sweep(self, corner):
+        fit = self.fits[corner]
+        target = 24 * FREF
+        jobs = []
+        for band in range(len(fit["ring"]["f_hz"]) - 1):
+            boundary = (band_frequency(fit, band, 1024) + band_frequency(fit, band + 1, 1024)) / 2
+            for side, factor in (("above", 1 + BAND_MARGIN), ("below", 1 - BAND_MARGIN)):
+                scale = target / (boundary * factor)
+                path = self.derived(f"{corner}_boundary_{band}_{side}", scaled_fit(fit, scale))
+                jobs.append(job(f"band_{corner}_{band}_{side}", "calibrate", path, 24, self.seed(),
+                                gate_shift_s=self.gate_shift(), max_cycles=CALIBRATION_CYCLES,
+                                stop="close", reachable=reachable(scaled_fit(fit, scale), target)))
+        self.add(self.check_band_sweep, *jobs)
+
+    # checks
+
+    def check_cold_start(self, result):
+        outcome = cold_start_result(result)
+        codes = f"band {outcome.band} dac {outcome.dac} gain {outcome.gain}"
+        passed = outcome.locked and outcome.cold_start_us <= COLD_START_LIMIT_US
+        self.figures.setdefault("cold_start_max_us", 0.0)
+        self.figures["cold_start_max_us"] = max(self.figures["cold_start_max_us"], outcome.cold_start_us)
+        return [Outcome(result["name"], passed, f"{outcome.cold_start_us:.2f} us to 100 ps, "
+                                               f"locked {int(outcome.locked)}, {codes}")]
+
+    def check_unreachable(self, result):
+        trace = result["trace"]
+        name = result["name"]
+        rise = first_index(trace["cal_fail"], 1, rows_after(result))
+        if rise is None:
+            return [Outcome(name, False, "cal_fail never rose")]
+        after = {field: trace[field][rise:] for field in ("band", "dac", "gain", "mute", "trim_test", "locked")}
+        held = all(len(set(values)) == 1 for values in after.values())
+        status = [value for _, value in register_reads(result, ADDR_STATUS, trace["time_ps"][rise])]
+        stopped = bool(status) and all(value & STATUS_CAL_FAIL and not value & STATUS_BUSY for value in status)
+        passed = held and after["mute"][0] == 1 and after["locked"][0] == 0 and stopped
+        return [Outcome(name, passed, f"cal_fail at cycle {rise - rows_after(result)}, codes held {int(held)}, "
+                                      f"muted {after['mute'][0]}, status busy clear {int(stopped)}")]
+
+    def check_track(self, result):
+        trace = result["trace"]
+        name = result["name"]
+        start = rows_after(result)
+        entry = falling_index(trace["mute"], start)
+        job_ = self.job_named(name)
+        problems = []
+        if entry is None:
+            problems.append("mute never fell")
+        elif entry - start > TRACK_BY_CYCLE:
+            problems.append(f"mute fell {entry - start} cycles after release")
+        if any(trace["trim_test"][start:]):
+            problems.append("trim_test active")
+        if entry is not None:
+            if any(trace["mute"][entry:]):
+                problems.append("mute rose again")
+            if (trace["band"][entry], trace["dac"][entry], trace["gain"][entry]) != (job_["band"], job_["dac"], job_["gain"]):
+                problems.append("codes differ from the registers at entry")
+            if set(trace["band"][entry:]) != {job_["band"]} or set(trace["gain"][entry:]) != {job_["gain"]}:
+                problems.append("band or gain moved")
+        if entry is not None:
+            entry_ps = trace["time_ps"][entry]
+            after = [value for time, value in register_reads(result, ADDR_COUNT) if time > entry_ps]
+            # the lock detector's own 64-cycle windows run in the track state
+            lock_target = job_["ndiv"] * 16
+            if not after:
+                problems.append("count never read")
+            elif any(value and abs(value - lock_target) > LOCK_COUNT_SLACK for value in after):
+                problems.append("a calibration count window finished")
+            status = [value for time, value in register_reads(result, ADDR_STATUS) if time > entry_ps]
+            if not status:
+                problems.append("status never read")
+            elif any(value & STATUS_BUSY for value in status) or len({value >> 4 & 0xF for value in status}) != 1:
+                problems.append("busy set or sequencer state moved")
+        locked = first_index(trace["locked"], 1, start)
+        detail = "; ".join(problems) or (f"entered on cycle {entry - start}, no calibration count, no trim, codes "
+                                         f"from the registers, locked on cycle {locked - start if locked else 'never'}")
+        return [Outcome(name, not problems, detail)]
+
+    def check_polarity(self, polarity, width):
+        outcomes = []
+        trace = polarity["trace"]
+        start = rows_after(polarity)
+        entry = falling_index(trace["mute"], start)
+        preset = self.job_named("polarity")["dac"]
+        if entry is None:
+            outcomes.append(Outcome("polarity", False, "track state never entered"))
+        else:
+            codes = trace["dac"][entry:entry + 14]
+            decisions = trace["cmp"][entry + 1:entry + 13]
+            lag = trace["error_s"][entry]
+            # the decision on the entering edge is discarded and each later one reaches dac a cycle
+            # after it was taken, one LSB at a time until the first change of sign
+            run = 0
+            while run < len(decisions) and decisions[run] == decisions[0]:
+                run += 1
+            step = 1 if decisions[0] else -1
+            expected = [preset, preset] + [preset + step * index for index in range(1, run + 1)]
+            passed = lag > 0 and decisions[0] == 1 and run >= 3 and codes[:len(expected)] == expected
+            outcomes.append(Outcome("polarity", passed, f"lag {lag * 1e12:.0f} ps at entry, {run} up decisions, "
+                                                        f"codes {codes[:len(expected)]}"))
+        trace = width["trace"]
+        counts = register_reads(width, ADDR_COUNT)
+        changes = [(time, value) for index, (time, value) in enumerate(counts)
+                   if index and value != counts[index - 1][1]]
+        large = [(time, value) for time, value in changes if value > 1023]
+        matched = []
+        for time, value in large:
+            index = first_index([row_time > time for row_time in trace["time_ps"]], True) or len(trace["time_ps"])
+            matched.append(count_matches(value, trace["edges"], index, 256))
+        passed = bool(large) and all(matched)
+        outcomes.append(Outcome("count_width", passed,
+                                f"{len(large)} counts above 1023 read, {sum(matched)} equal to the cnt_clk edges "
+                                f"of their window, largest {max((value for _, value in large), default=0)}"))
+        return outcomes
+
+    def check_dac_sweep(self, *results):
+        errors = []
+        problems = []
+        for result in results:
+            trace = result["trace"]
+            close = falling_index(trace["mute"], rows_after(result))
+            if close is None:
+                problems.append(f"{result['name']} never closed")
+                continue
+            code = trace["dac"][close]
+            frequency = self.muted_frequency(self.job_named(result["name"])["fit"], 24, trace["band"][close], code,
+                                             trace["gain"][close])
+            errors.append((abs(frequency - 24 * FREF), result["name"], code))
+        worst = max(errors, default=(math.inf, "none", 0))
+        corner = results[0]["name"].split("_")[1]
+        passed = not problems and worst[0] <= PRESET_LIMIT_HZ
+        detail = (f"{len(errors)} targets, largest preset error {worst[0] / 1e6:.3f} MHz at {worst[1]} (code {worst[2]})"
+                  + ("; " + "; ".join(problems) if problems else ""))
+        self.figures[f"preset_error_{corner}_mhz"] = worst[0] / 1e6
+        return [Outcome(f"dac_preset_{corner}", passed, detail)]
+
+    def check_band_sweep(self, *results):
+        low, high = middle_codes()
+        problems = []
+        spread = []
+        for result in results:
+            trace = result["trace"]
+            name = result["name"]
+            failed = 1 in trace["cal_fail"]
+            expected = self.job_named(name)["reachable"]
+            if failed == expected:
+                problems.append(f"{name} cal_fail {int(failed)} for a target reachable {int(expected)}")
+                continue
+            close = falling_index(trace["mute"], rows_after(result))
+            if expected and close is None:
+                problems.append(f"{name} never closed")
+            elif expected:
+                code = trace["dac"][close]
+                spread.append(code)
+                if not low <= code <= high:
+                    problems.append(f"{name} preset {code} outside {low} to {high}")
+        corner = results[0]["name"].split("_")[1]
+        detail = (f"{len(results)} targets, presets {min(spread, default=0)} to {max(spread, default=0)}"
+                  + ("; " + "; ".join(problems[:4]) if problems else ""))
+        return [Outcome(f"band_boundaries_{corner}", not problems, detail)]
+
+    def check_loss(self, result):
+        trace = result["trace"]
+        name = result["name"]
+        step = result["marks"]["step"]
+        restart = result["marks"]["calibrate"]
+        problems = []
+        if trace["locked"][step - 1] != 1:
+            problems.append("not locked before the step")
+        dropped = first_index(trace["locked"], 0, step)
+        if dropped is None or dropped >= restart:
+            problems.append("locked never fell")
+        step_ps = trace["time_ps"][step]
+        restart_ps = trace["time_ps"][restart]
+        status = [value for time, value in register_reads(result, ADDR_STATUS, step_ps) if time < restart_ps]
+        if not any(value & STATUS_LOST for value in status):
+            problems.append("lost never read")
+        if any(value & STATUS_BUSY for value in status):
+            problems.append("calibration restarted by itself")
+        if any(trace["mute"][step:restart]):
+            problems.append("muted before calibrate was written")
+        relock = first_index(trace["locked"], 1, restart)
+        if relock is None:
+            problems.append("no lock after calibrate")
+        after = [value for _, value in register_reads(result, ADDR_STATUS, restart_ps + 4 * TREF_PS)]
+        if after and after[-1] & STATUS_LOST:
+            problems.append("lost still set after recalibration")
+        relock_us = ((trace["time_ps"][relock] - restart_ps) * 1e-6 if relock is not None else math.inf)
+        if relock_us > COLD_START_LIMIT_US:
+            problems.append(f"relock took {relock_us:.1f} us")
+        detail = "; ".join(problems) or f"lock dropped {dropped - step} cycles after the step, relocked {relock_us:.2f} us after calibrate"
+        return [Outcome(name, not problems, detail)]
+
+    def job_named(self, name):
+        for item in self.jobs:
+            if item["name"] == name:
+                return item
+        raise KeyError(name)
+
+    def judge(self, results):
+        by_name = {result["name"]: result for result in results}
+        missing = [item["name"] for item in self.jobs if item["name"] not in by_name]
+        if missing:
+            raise ValueError(f"no result for {', '.join(missing)}")
+        self.figures = {}
+        outcomes = []
+        for check, names in self.checks:
+            try:
+                outcomes += check(*(by_name[name] for name in names))
+            except (ValueError, IndexError, KeyError, TypeError) as error:
+                outcomes.append(Outcome(names[0], False, f"check could not run: {error}"))
+        return outcomes

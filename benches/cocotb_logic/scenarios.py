@@ -1,0 +1,119 @@
+import json
+import os
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+from model import Plant, load_fit
+
+from .harness import (ADDR_BAND, ADDR_CODE, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC, ADDR_GAIN,
+                      ADDR_NSEL, ADDR_RESULT, ADDR_STATUS, NSEL, Bench)
+
+POLLED = (ADDR_STATUS, ADDR_COUNT, ADDR_STATUS, ADDR_CODE)
+TRACK = 0x1
+CALIBRATE = 0x2
+
+
+async def until(bench, done, limit):
+    """Advance one reference cycle at a time until done() or limit cycles; returns the cycles taken."""
+    for count in range(limit):
+        if done():
+            return count
+        await RisingEdge(bench.dut.clk)
+    return limit
+
+
+def held(bench, name, value, cycles):
+    column = bench.trace.rows[name]
+    return len(column) >= cycles and all(item == value for item in column[-cycles:])
+
+
+async def settle_calibration(bench, job):
+    """Run until the loop has held lock, cal_fail has held, or the muted calibration has closed."""
+    hold = job.get("hold", 200)
+    stop = job.get("stop", "lock")
+    rows = bench.trace.rows
+
+    def done():
+        if held(bench, "cal_fail", 1, 100):
+            return True
+        if stop == "close":
+            mutes = rows["mute"]
+            return len(mutes) > 80 and mutes[-1] == 0 and 1 in mutes[-20:] and 1 in rows["mute"][:-1]
+        return held(bench, "locked", 1, hold)
+
+    return await until(bench, done, job["max_cycles"])
+
+
+async def calibrate(bench, job):
+    poller = cocotb.start_soon(bench.poll(POLLED))
+    await settle_calibration(bench, job)
+    bench.polling = False
+    await poller
+    await bench.read(ADDR_RESULT)
+
+
+async def track(bench, job):
+    await bench.write(ADDR_BAND, job["band"])
+    await bench.write(ADDR_DAC, job["dac"])
+    await bench.write(ADDR_GAIN, job["gain"])
+    await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
+    if "lag_s" in job:
+        # a reference delayed by s moves the divided edge s earlier against it
+        bench.plant.shift_reference(bench.trace.last("error_s") - job["lag_s"])
+    await bench.write(ADDR_CONTROL, TRACK)
+    poller = cocotb.start_soon(bench.poll(POLLED))
+    await bench.cycles(job["cycles"])
+    bench.polling = False
+    await poller
+
+
+async def loss(bench, job):
+    """Lock, step the reference period, wait, then restart calibration through the register port."""
+    poller = cocotb.start_soon(bench.poll(POLLED))
+    await settle_calibration(bench, job)
+    bench.marks["step"] = len(bench.trace)
+    bench.offset_ps = job["offset_ps"]
+    await bench.cycles(job["step_cycles"])
+    bench.polling = False
+    await poller
+    bench.marks["calibrate"] = len(bench.trace)
+    await bench.write(ADDR_CONTROL, CALIBRATE)
+    poller = cocotb.start_soon(bench.poll(POLLED))
+    await settle_calibration(bench, job)
+    bench.polling = False
+    await poller
+
+
+SCENARIOS = {"calibrate": calibrate, "track": track, "loss": loss}
+
+
+async def run_job(bench, job):
+    fit = load_fit(job["fit"])
+    plant = Plant(fit, job["ndiv"], seed=job["seed"], noise=job.get("noise", True))
+    bench.attach(plant)
+    bench.offset_ps = 0
+    bench.marks = {}
+    if job.get("gate_shift_s"):
+        plant.shift_reference(job["gate_shift_s"])
+    release = await bench.reset()
+    if job["kind"] != "track":
+        await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
+    await SCENARIOS[job["kind"]](bench, job)
+    return {"name": job["name"], "release_ps": release, "trace": bench.trace.rows,
+            "reads": bench.reads, "marks": bench.marks}
+
+
+@cocotb.test()
+async def jobs(dut):
+    """Every job of the list in MIXLOCK_JOBS, results into MIXLOCK_RESULTS."""
+    with open(os.environ["MIXLOCK_JOBS"]) as handle:
+        job_list = json.load(handle)
+    bench = Bench(dut)
+    bench.start()
+    results = []
+    for job in job_list:
+        results.append(await run_job(bench, job))
+        results[-1]["unknown_cycles"] = bench.unknown
+    with open(os.environ["MIXLOCK_RESULTS"], "w") as handle:
+        json.dump(results, handle)

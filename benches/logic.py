@@ -1,0 +1,88 @@
+"""Logic bench: the calibration logic in Icarus closed around the loop model, and the reset test."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .cocotb_logic.cases import Cases
+from .cocotb_logic.cold_start import ColdStart, cold_start
+from .cocotb_logic.runner import ROOT, SimulationError, rtl_sources, run_jobs
+
+__all__ = ["ColdStart", "cold_start", "main"]
+
+RESET_TIMEOUT = 300
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def reset_test(folder):
+    """Run the Icarus reset test; returns its unknown_outputs figure."""
+    image = folder / "reset_tb.vvp"
+    bench = ROOT / "tests" / "rtl" / "reset_tb.sv"
+    if not bench.exists():
+        raise BenchError("tests/rtl/reset_tb.sv is missing")
+    command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, rtl_sources()), str(bench)]
+    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RESET_TIMEOUT)
+    (folder / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
+                         timeout=RESET_TIMEOUT)
+    (folder / "reset_run.log").write_text(run.stdout + run.stderr)
+    figures = UNKNOWN.findall(run.stdout)
+    if run.returncode != 0 or len(figures) != 1:
+        raise BenchError(f"reset test exited {run.returncode} with {len(figures)} unknown_outputs lines")
+    return int(figures[0])
+
+
+def plant_factory(fit_path, ndiv):
+    from model import Plant, load_fit
+    return Plant(load_fit(fit_path), ndiv, seed=1, noise=False)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fits", type=Path, default=ROOT / "tests" / "cases",
+                        help="folder holding fit_slow.json, fit_tt.json and fit_fast.json")
+    parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
+    options = parser.parse_args(argv)
+    folder = options.out.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        unknown = reset_test(folder)
+    except (BenchError, subprocess.TimeoutExpired, SimulationError) as error:
+        print(f"reset test failed: {error}", file=sys.stderr)
+        return 1
+    print(f"unknown_outputs = {unknown}")
+
+    fits = {corner: options.fits / f"fit_{corner}.json" for corner in ("slow", "tt", "fast")}
+    missing = [str(path) for path in fits.values() if not path.exists()]
+    if missing:
+        print(f"missing fit files: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    cases = Cases({corner: path.resolve() for corner, path in fits.items()}, folder, plant_factory)
+    jobs = cases.build()
+    try:
+        results = run_jobs(folder / "cocotb", jobs)
+    except SimulationError as error:
+        print(f"cocotb run failed: {error}", file=sys.stderr)
+        return 1
+    outcomes = cases.judge(results)
+
+    for outcome in outcomes:
+        print(f"case {outcome.name} {'pass' if outcome.passed else 'FAIL'}: {outcome.detail}")
+    for name, value in cases.figures.items():
+        print(f"{name} = {value:.3f}")
+    print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from benches.cocotb_logic.analysis import (TraceError, band_frequency, code_for, count_matches,
+                                           falling_index, middle_codes, nearest_band, reachable,
+                                           scaled_fit, settle_time, single_band_fit)
+from benches.cocotb_logic.cold_start import cold_start_result
+from benches.cocotb_logic.harness import Bench
+
+TREF = 20e-9
+
+
+def ring_fit():
+    rows = [[1.0e9 * 1.05 ** (3 - band), 1.15e9 * 1.05 ** (3 - band), 1.3e9 * 1.05 ** (3 - band)] for band in range(4)]
+    return {"ring": {"dac_code": [0, 1024, 2047], "f_hz": rows, "kf_hz_per_a": [2e12] * 4,
+                     "supply_hz_per_v": 1e8}}
+
+
+def decaying(cycles, settle_cycle, size=1e-9, final=-20e-12):
+    errors = np.full(cycles, final)
+    errors[:settle_cycle] = final + size * (-1) ** np.arange(settle_cycle)
+    return np.arange(cycles) * TREF, errors
+
+
+def test_settle_time_known_answer():
+    times, errors = decaying(400, 150)
+    assert settle_time(times, errors, 100e-12, 100) == pytest.approx(150 * TREF)
+
+
+def test_settle_time_tolerance_is_about_the_final_mean():
+    times, errors = decaying(400, 150, size=0)
+    errors[50] = errors[-1] + 150e-12
+    errors[60] = errors[-1] + 80e-12
+    assert settle_time(times, errors, 100e-12, 100) == pytest.approx(51 * TREF)
+    errors[60] = errors[-1] - 120e-12
+    assert settle_time(times, errors, 100e-12, 100) == pytest.approx(61 * TREF)
+
+
+def test_settle_time_not_settled_is_infinite():
+    times, errors = decaying(400, 150)
+    errors[-1] += 1e-9
+    assert math.isinf(settle_time(times, errors, 100e-12, 100))
+
+
+@pytest.mark.parametrize("errors", [[], [0.0, math.nan, 0.0], "garbage"])
+def test_settle_time_rejects_bad_input(errors):
+    with pytest.raises((TraceError, ValueError)):
+        settle_time(np.arange(len(errors)) * TREF, errors, 100e-12, 1)
+
+
+def test_settle_time_rejects_short_trace():
+    with pytest.raises(TraceError):
+        settle_time([0.0, TREF], [0.0, 0.0], 100e-12, 100)
+
+
+def test_falling_index():
+    assert falling_index([1, 1, 0, 0, 1, 0]) == 2
+    assert falling_index([1, 1, 0, 0, 1, 0], 3) == 5
+    assert falling_index([0, 0, 1, 1]) is None
+
+
+def test_count_matches_window_and_width():
+    edges = [6] * 300
+    assert count_matches(1536, edges, 300, 256)
+    assert not count_matches(1536 - 1024, edges, 300, 256)
+    assert not count_matches(768, edges, 300, 256)
+
+
+def test_band_helpers():
+    fit = ring_fit()
+    assert band_frequency(fit, 3, 512) == pytest.approx(1.075e9, rel=1e-3)
+    assert code_for(fit, 3, 1.075e9) == pytest.approx(512, abs=1)
+    assert nearest_band(fit, 1.15e9) == 3
+    assert nearest_band(fit, 1.15e9 * 1.05 ** 3) == 0
+    assert reachable(fit, 1.2e9) and not reachable(fit, 0.99e9) and not reachable(fit, 1.6e9)
+    with pytest.raises(ValueError):
+        code_for(fit, 3, 1.4e9)
+
+
+def test_fit_variants_leave_the_original():
+    fit = ring_fit()
+    original = json.dumps(fit)
+    doubled = scaled_fit(fit, 2.0)
+    flat = single_band_fit(fit, 1)
+    assert json.dumps(fit) == original
+    assert doubled["ring"]["f_hz"][2][1] == pytest.approx(2 * fit["ring"]["f_hz"][2][1])
+    assert doubled["ring"]["kf_hz_per_a"][0] == pytest.approx(4e12)
+    assert all(row == fit["ring"]["f_hz"][1] for row in flat["ring"]["f_hz"])
+
+
+def test_middle_codes():
+    assert middle_codes() == (205, 1842)
+
+
+def cold_start_trace(cycles=600, close=300, settle=380, lock=400):
+    times = list(range(0, cycles * 20000, 20000))
+    errors = [((-1) ** index) * 5e-9 if index < settle else 10e-12 for index in range(cycles)]
+    return {"name": "cold", "release_ps": 10000,
+            "trace": {"time_ps": times, "error_s": errors,
+                      "mute": [1 if index < close else 0 for index in range(cycles)],
+                      "locked": [1 if index >= lock else 0 for index in range(cycles)],
+                      "cal_fail": [0] * cycles, "band": [5] * cycles, "dac": [1000 + index for index in range(cycles)],
+                      "gain": [17] * cycles}}
+
+
+def test_cold_start_result_known_answer():
+    result = cold_start_result(cold_start_trace())
+    # the first settled error ends cycle 380, whose period starts at 380 * 20 ns
+    assert result.cold_start_us == pytest.approx((380 * 20000 + 20000 - 10000) * 1e-6)
+    assert (result.band, result.dac, result.gain) == (5, 1300, 17)
+    assert result.locked and not result.cal_fail
+
+
+def test_cold_start_result_unlocked_is_infinite():
+    trace = cold_start_trace(lock=10**6)
+    result = cold_start_result(trace)
+    assert math.isinf(result.cold_start_us) and not result.locked
+
+
+def test_cold_start_result_rejects_a_run_without_cycles():
+    trace = cold_start_trace()
+    trace["release_ps"] = 10**12
+    with pytest.raises(ValueError):
+        cold_start_result(trace)
+
+
+def test_counter_clock_edges():
+    # rising edges at the plant's times, falling edges halfway to the next
+    events = Bench._cnt_events(1000000, 20000, [1e-9, 4.4e-9], [])
+    assert events == [(1001000, "cnt_clk", 1), (1002700, "cnt_clk", 0),
+                      (1004400, "cnt_clk", 1), (1006100, "cnt_clk", 0)]
+    # a falling edge carried from the last period is kept only before the first new rising edge
+    carried = Bench._cnt_events(0, 20000, [2e-9], [(500, "cnt_clk", 0), (2500, "cnt_clk", 0)])
+    assert carried[0] == (500, "cnt_clk", 0) and (2500, "cnt_clk", 0) not in carried
