@@ -2,7 +2,7 @@ RTL := rtl/mixlock_cosim.sv rtl/mixlock_ctrl.sv rtl/regs.sv rtl/accumulator.sv
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring bringup clean
+.PHONY: all cosim lint test signoff loop ring logic bringup clean
 
 all: cosim
 
@@ -28,6 +28,9 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+logic:
+	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
 
 clean:
 	rm -rf build
