@@ -7,6 +7,7 @@ import pytest
 from benches.cocotb_logic.analysis import (TraceError, band_frequency, code_for, count_matches,
                                            falling_index, middle_codes, nearest_band, reachable,
                                            scaled_fit, settle_time, single_band_fit)
+from benches.cocotb_logic.cases import wanted_trim_counts
 from benches.cocotb_logic.cold_start import cold_start_result
 from benches.cocotb_logic.harness import Bench
 
@@ -135,3 +136,8 @@ def test_counter_clock_edges():
     # a falling edge carried from the last period is kept only before the first new rising edge
     carried = Bench._cnt_events(0, 20000, [2e-9], [(500, "cnt_clk", 0), (2500, "cnt_clk", 0)])
     assert carried[0] == (500, "cnt_clk", 0) and (2500, "cnt_clk", 0) not in carried
+
+
+def test_wanted_trim_counts():
+    assert wanted_trim_counts(24) == pytest.approx(1.18 * 24, rel=0.01)
+    assert wanted_trim_counts(16) == pytest.approx(wanted_trim_counts(24) * 16 / 24)

@@ -25,6 +25,11 @@ BAND_MARGIN = 0.004
 STEP_OFFSET_PS = -1000
 STEP_CYCLES = 600
 SEED = 20261220
+TRIM_WINDOW = 256
+TRIM_RADIANS = 0.21
+CROSSOVER_HZ = 2.2e6
+# the bandwidth rows allow a crossover from 1.75 to 2.56 MHz around 2.2 MHz
+TRIM_BUDGET = 0.18
 POLARITY_CODES = 60
 POLARITY_LAG = 0.5e-9
 LOCK_COUNT_SLACK = 8
@@ -50,6 +55,11 @@ def register_reads(result, address, start_ps=0):
     return [(time, value) for time, reg, value in result["reads"] if reg == address and time >= start_ps]
 
 
+def wanted_trim_counts(ndiv):
+    """Plus-minus trim difference over 256 cycles that gives the wanted crossover at ratio ndiv."""
+    return 2 * TRIM_RADIANS * ndiv * CROSSOVER_HZ * TRIM_WINDOW / FREF / 4
+
+
 def job(name, kind, fit, ndiv, seed, **extra):
     return {"name": name, "kind": kind, "fit": str(fit), "ndiv": ndiv, "seed": seed, **extra}
 
@@ -73,8 +83,9 @@ class Cases:
         return path
 
     def add(self, check, *jobs):
-        self.jobs.extend(jobs)
-        self.checks.append((check, [item["name"] for item in jobs]))
+        """A check on new jobs, or on jobs already added when given by name."""
+        self.jobs.extend(item for item in jobs if not isinstance(item, str))
+        self.checks.append((check, [item if isinstance(item, str) else item["name"] for item in jobs]))
 
     def seed(self):
         return self.random.randrange(1, 2**31)
@@ -82,12 +93,19 @@ class Cases:
     def gate_shift(self):
         return self.random.uniform(0, TREF_PS) * 1e-12
 
-    def muted_frequency(self, fit_path, ndiv, band, code, gain):
+    def muted_frequency(self, fit_path, ndiv, band, code, gain, trim=0):
         """Oscillator frequency at the given codes with the quad held, from a noiseless plant."""
         plant = self.plant_factory(fit_path, ndiv)
         for _ in range(30):
-            out = plant.cycle(band, code, gain, 1, 0)
+            out = plant.cycle(band, code, gain, 1, trim)
         return out.f_vco_hz
+
+    def trim_share(self, fit_path, ndiv, band, code, gain):
+        """Trim step at the chosen codes as a share of the wanted one, both in counts over 256 cycles."""
+        step = (self.muted_frequency(fit_path, ndiv, band, code, gain, 1)
+                - self.muted_frequency(fit_path, ndiv, band, code, gain, -1))
+        counts = step * TRIM_WINDOW / FREF / 4
+        return counts / wanted_trim_counts(ndiv)
 
     # cases
 
@@ -130,18 +148,19 @@ class Cases:
         self.add(self.check_polarity,
                  job("polarity", "track", self.fit_paths["tt"], 24, self.seed(), band=band,
                      dac=code - POLARITY_CODES, gain=16, lag_s=POLARITY_LAG, cycles=200),
-                 job("count_width", "calibrate", self.fit_paths["tt"], 24, self.seed(),
-                     gate_shift_s=self.gate_shift(), max_cycles=CALIBRATION_CYCLES, stop="close"))
+                 "cold_start_tt_n24")
 
-    def dac_sweep_codes(self):
-        codes = {1024, 512, 1536}
-        for bit in range(9):
+    @staticmethod
+    def dac_sweep_codes():
+        """Codes at which one bit and every bit below it change, one per bit, spread over the range."""
+        codes = {512, 1536}
+        for bit in range(11):
             step = 2 ** bit
-            for position in (0.15, 0.45, 0.8):
-                multiple = round(position * 2048 / step)
-                if multiple % 2 == 0:
-                    multiple += 1
-                codes.add(multiple * step)
+            position = (0.1 + 0.8 * bit / 10) if bit < 10 else 0.5
+            multiple = max(1, round(position * 2048 / step))
+            if multiple % 2 == 0:
+                multiple += 1 if multiple * step < 1024 else -1
+            codes.add(multiple * step)
         return sorted(codes)
 
     def add_dac_sweep(self, corner):
@@ -169,7 +188,7 @@ class Cases:
                 path = self.derived(f"{corner}_boundary_{band}_{side}", scaled_fit(fit, scale))
                 jobs.append(job(f"band_{corner}_{band}_{side}", "calibrate", path, 24, self.seed(),
                                 gate_shift_s=self.gate_shift(), max_cycles=CALIBRATION_CYCLES,
-                                stop="close", reachable=reachable(scaled_fit(fit, scale), target)))
+                                stop="trim", reachable=reachable(scaled_fit(fit, scale), target)))
         self.add(self.check_band_sweep, *jobs)
 
     # checks
@@ -177,7 +196,11 @@ class Cases:
     def check_cold_start(self, result):
         outcome = cold_start_result(result)
         codes = f"band {outcome.band} dac {outcome.dac} gain {outcome.gain}"
-        passed = outcome.locked and outcome.cold_start_us <= COLD_START_LIMIT_US
+        item = self.job_named(result["name"])
+        share = self.trim_share(item["fit"], item["ndiv"], outcome.band, outcome.dac, outcome.gain)
+        codes += f", trim step {share:.3f} of wanted"
+        passed = (outcome.locked and outcome.cold_start_us <= COLD_START_LIMIT_US
+                  and abs(share - 1) <= TRIM_BUDGET)
         self.figures.setdefault("cold_start_max_us", 0.0)
         self.figures["cold_start_max_us"] = max(self.figures["cold_start_max_us"], outcome.cold_start_us)
         return [Outcome(result["name"], passed, f"{outcome.cold_start_us:.2f} us to 100 ps, "
@@ -239,8 +262,7 @@ class Cases:
     def check_polarity(self, polarity, width):
         outcomes = []
         trace = polarity["trace"]
-        start = rows_after(polarity)
-        entry = falling_index(trace["mute"], start)
+        entry = falling_index(trace["mute"], polarity["marks"]["entry"])
         preset = self.job_named("polarity")["dac"]
         if entry is None:
             outcomes.append(Outcome("polarity", False, "track state never entered"))
@@ -306,11 +328,12 @@ class Cases:
             if failed == expected:
                 problems.append(f"{name} cal_fail {int(failed)} for a target reachable {int(expected)}")
                 continue
-            close = falling_index(trace["mute"], rows_after(result))
-            if expected and close is None:
-                problems.append(f"{name} never closed")
+            # the interpolated preset is on dac while the trim counts run
+            trim = first_index([value != 0 for value in trace["trim_test"]], True, rows_after(result))
+            if expected and trim is None:
+                problems.append(f"{name} never reached the gain trim")
             elif expected:
-                code = trace["dac"][close]
+                code = trace["dac"][trim]
                 spread.append(code)
                 if not low <= code <= high:
                     problems.append(f"{name} preset {code} outside {low} to {high}")
@@ -369,4 +392,6 @@ class Cases:
                 outcomes += check(*(by_name[name] for name in names))
             except (ValueError, IndexError, KeyError, TypeError) as error:
                 outcomes.append(Outcome(names[0], False, f"check could not run: {error}"))
+        unknown = results[-1]["unknown_cycles"]
+        outcomes.append(Outcome("outputs_known", unknown == 0, f"{unknown} cycles with an output at x or z"))
         return outcomes

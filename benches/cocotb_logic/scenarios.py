@@ -6,6 +6,7 @@ from cocotb.triggers import RisingEdge
 
 from model import Plant, load_fit
 
+from .analysis import falling_index
 from .harness import (ADDR_BAND, ADDR_CODE, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC, ADDR_GAIN,
                       ADDR_NSEL, ADDR_RESULT, ADDR_STATUS, NSEL, Bench)
 
@@ -38,8 +39,9 @@ async def settle_calibration(bench, job):
         if held(bench, "cal_fail", 1, 100):
             return True
         if stop == "close":
-            mutes = rows["mute"]
-            return len(mutes) > 80 and mutes[-1] == 0 and 1 in mutes[-20:] and 1 in rows["mute"][:-1]
+            return falling_index(rows["mute"], bench.marks["release"]) is not None
+        if stop == "trim":
+            return any(rows["trim_test"][bench.marks["release"]:])
         return held(bench, "locked", 1, hold)
 
     return await until(bench, done, job["max_cycles"])
@@ -58,10 +60,15 @@ async def track(bench, job):
     await bench.write(ADDR_DAC, job["dac"])
     await bench.write(ADDR_GAIN, job["gain"])
     await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
-    if "lag_s" in job:
-        # a reference delayed by s moves the divided edge s earlier against it
-        bench.plant.shift_reference(bench.trace.last("error_s") - job["lag_s"])
     await bench.write(ADDR_CONTROL, TRACK)
+    if "lag_s" in job:
+        # leave the track state to hold the register codes muted, then set the phase and enter again;
+        # a reference delayed by s moves the divided edge s earlier against it
+        await bench.write(ADDR_CONTROL, 0)
+        await bench.cycles(16)
+        bench.plant.shift_reference(bench.trace.last("error_s") - job["lag_s"])
+        bench.marks["entry"] = len(bench.trace)
+        await bench.write(ADDR_CONTROL, TRACK)
     poller = cocotb.start_soon(bench.poll(POLLED))
     await bench.cycles(job["cycles"])
     bench.polling = False
@@ -97,6 +104,7 @@ async def run_job(bench, job):
     if job.get("gate_shift_s"):
         plant.shift_reference(job["gate_shift_s"])
     release = await bench.reset()
+    bench.marks["release"] = len(bench.trace)
     if job["kind"] != "track":
         await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
     await SCENARIOS[job["kind"]](bench, job)
