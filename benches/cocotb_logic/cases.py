@@ -20,7 +20,7 @@ PRESET_LIMIT_HZ = 1.5e6
 CALIBRATION_CYCLES = 3000
 TRACK_CYCLES = 600
 TRACK_BY_CYCLE = 12
-UNREACHABLE_SCALES = (0.5, 2.0)
+UNREACHABLE_MARGIN = 0.2
 BAND_MARGIN = 0.004
 STEP_OFFSET_PS = -1000
 STEP_CYCLES = 600
@@ -114,11 +114,11 @@ class Cases:
             for ndiv in RATIOS:
                 self.add(self.check_cold_start,
                          cold_start_job(f"cold_start_{corner}_n{ndiv}", self.fit_paths[corner], ndiv, self.seed()))
-        for scale in UNREACHABLE_SCALES:
-            path = self.derived(f"tt_scaled_{scale:g}", scaled_fit(self.fits["tt"], scale))
+        for name, scale in self.unreachable_scales(24 * FREF).items():
+            path = self.derived(f"tt_{name}", scaled_fit(self.fits["tt"], scale))
             self.add(self.check_unreachable,
-                     job(f"unreachable_x{scale:g}", "calibrate", path, 24, self.seed(),
-                         max_cycles=CALIBRATION_CYCLES, hold=FINAL_CYCLES))
+                     job(f"unreachable_{name}", "calibrate", path, 24, self.seed(),
+                         max_cycles=CALIBRATION_CYCLES, hold=FINAL_CYCLES, scale=scale))
         self.add_track()
         self.add_polarity()
         for corner in CORNERS:
@@ -130,6 +130,12 @@ class Cases:
                      max_cycles=CALIBRATION_CYCLES, hold=100, offset_ps=STEP_OFFSET_PS,
                      step_cycles=STEP_CYCLES))
         return self.jobs
+
+    def unreachable_scales(self, target):
+        """Oscillator scales that leave target a margin outside every band's span, slow and fast."""
+        frequencies = [value for row in self.fits["tt"]["ring"]["f_hz"] for value in row]
+        return {"slow": target / (max(frequencies) * (1 + UNREACHABLE_MARGIN)),
+                "fast": target * (1 + UNREACHABLE_MARGIN) / min(frequencies)}
 
     def ideal_presets(self, corner, ndiv):
         fit = self.fits[corner]

@@ -52,7 +52,7 @@ def cold_start_result(result):
     settle = settle_time(ends, trace["error_s"][start:], PHASE_TOLERANCE, FINAL_CYCLES) if locked else math.inf
     close = falling_index(trace["mute"], start)
     row = close if close is not None else len(times) - 1
-    return ColdStart(cold_start_us=settle * 1e6, band=trace["band"][row], dac=trace["dac"][row],
+    return ColdStart(cold_start_us=float(settle * 1e6), band=trace["band"][row], dac=trace["dac"][row],
                      gain=trace["gain"][row], cal_fail=cal_fail, locked=locked)
 
 
@@ -62,6 +62,10 @@ def cold_start(fit_path, ndiv, seed, folder=None):
     Without a folder a temporary one is used and removed afterwards. The DAC
     code returned is the one the loop closes at.
     """
+    from model import load_fit
+
+    # a bad fit file raises FitError here rather than inside the simulator
+    load_fit(fit_path)
     scratch = folder is None
     folder = Path(tempfile.mkdtemp(prefix="cold_start_")) if scratch else Path(folder)
     try:

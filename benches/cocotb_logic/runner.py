@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -43,16 +42,21 @@ def run_jobs(folder, jobs, runner=None):
     result_file = folder / "results.json"
     job_file.write_text(json.dumps(jobs, indent=1))
     result_file.unlink(missing_ok=True)
-    python_path = os.pathsep.join([str(ROOT), *[entry for entry in sys.path if entry]])
     log = folder / "sim.log"
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    saved = list(sys.path)
+    sys.path[:] = [str(ROOT), *(entry for entry in saved if entry and entry != str(ROOT))]
     try:
         xml = runner.test(test_module="benches.cocotb_logic.scenarios", hdl_toplevel=TOP,
                           build_dir=folder / "sim", test_dir=folder, results_xml=str(folder / "results.xml"),
                           timescale=("1ns", "1ps"), log_file=log,
-                          extra_env={"MIXLOCK_JOBS": str(job_file), "MIXLOCK_RESULTS": str(result_file),
-                                     "PYTHONPATH": python_path})
+                          extra_env={"MIXLOCK_JOBS": str(job_file), "MIXLOCK_RESULTS": str(result_file)})
     except SystemExit as error:
         raise SimulationError(f"simulation failed ({error}), see {log}") from None
+    finally:
+        sys.path[:] = saved
+    if not Path(xml).exists():
+        raise SimulationError(f"the simulation ended without results, see {log}")
     tests, failed = get_results(xml)
     if tests != 1 or failed or not result_file.exists():
         raise SimulationError(f"cocotb reported {failed} of {tests} failed, see {log}")

@@ -120,8 +120,9 @@ async def jobs(dut):
     bench = Bench(dut)
     bench.start()
     results = []
-    for job in job_list:
+    for number, job in enumerate(job_list, 1):
         results.append(await run_job(bench, job))
         results[-1]["unknown_cycles"] = bench.unknown
+        dut._log.info("job %d of %d done: %s, %d cycles", number, len(job_list), job["name"], len(bench.trace))
     with open(os.environ["MIXLOCK_RESULTS"], "w") as handle:
         json.dump(results, handle)
