@@ -38,7 +38,7 @@ def plan_fit():
         f_hz.append([ghz * 1e9 + slope * (code - 1024) * (1 - 0.05 * (code - 1024) / 1024)
                      for code in codes])
 
-    bit_a = [LSB * 2 ** bit * (1 + 0.003 * (-1) ** bit) for bit in range(BITS)]
+    bit_a = [LSB * (2 ** bit + 0.05 * (-1) ** bit) for bit in range(BITS)]
     offsets = [0.8e-3, -1.4e-3, 0.3e-3, 2.1e-3, -0.6e-3, 1.1e-3, -1.9e-3, 0.2e-3]
 
     # trim step of 1.18 N counts over 256 cycles at the wanted gain
