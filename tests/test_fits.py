@@ -139,11 +139,13 @@ def test_mixer_figures_and_detector_gain():
     kpd = 0.2
     delays = [float(delay) for delay in detector.SWEEP_S]
     means = [kpd * 2 * math.pi * 50e6 * delay - 0.01 for delay in delays]
+    zero = len(delays) // 2
     results = [{f"d{index}": value for index, value in enumerate(means)},
-               {"mute": 0.002, "trim": means[6] + 0.04}]
+               {"mute": 0.002, "trim": means[zero] + 0.04}]
     figures = detector.mixer_figures(results)
-    assert figures["delay_s"][0] == pytest.approx(-1.5e-9)
-    assert figures["delay_s"][-1] == pytest.approx(1.5e-9)
+    assert figures["delay_s"][0] <= -1.5e-9
+    assert figures["delay_s"][-1] >= 1.5e-9
+    assert figures["delay_s"][zero] == 0.0
     assert figures["trim_v"] == pytest.approx(0.04)
     assert figures["mute_v"] == 0.002
     assert detector.detector_gain(figures["delay_s"], figures["mean_v"]) == pytest.approx(kpd)
@@ -156,7 +158,7 @@ def test_detector_gain_sign_follows_the_slope():
 
 def test_mixer_plan_covers_the_sweep_once():
     labels = [label for plan in detector.mixer_plan() for label, *_ in plan]
-    assert sorted(labels) == sorted([f"d{index}" for index in range(13)] + ["mute", "trim"])
+    assert sorted(labels) == sorted([f"d{index}" for index in range(len(detector.SWEEP_S))] + ["mute", "trim"])
     assert len(detector.SWEEP_S) >= 9
     assert min(detector.SWEEP_S) <= -1.5e-9 and max(detector.SWEEP_S) >= 1.5e-9
 

@@ -1,6 +1,6 @@
 from measure import MeasureError
 
-DAC_BITS = 10
+DAC_BITS = 11
 GAIN_BITS = 5
 BAND_BITS = 4
 
@@ -15,9 +15,9 @@ PORTS = {
             "vbn", "vbp", "vdd", "vss"],
     "intdump": ["inp", "inn", "clk", "clk_b", "vbn", "outp", "outn", "vdd", "vss"],
     "comparator": ["inp", "inn", "clk", "cmp", "vdd", "vss"],
-    "dac": [*[f"d{index}" for index in range(DAC_BITS)], "iout", "vbp", "vdd", "vss"],
+    "dac": [*[f"d{index}" for index in range(DAC_BITS)], "iout", "vbt", "vdd", "vss"],
     "ring": ["ctl", *[f"band{index}" for index in range(BAND_BITS)], "p1", "p2", "p3",
-             "vbp", "vdd", "vss"],
+             "vbt", "vdd", "vss"],
     "outbuf": ["p1", "p2", "p3", "clk_dcc", "clk_div", "vdd", "vss"],
     "div2": ["clk", "q", "qb", "vdd", "vss"],
     "div456": ["clk", "nsel0", "nsel1", "div", "div_b", "vdd", "vss"],

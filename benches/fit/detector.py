@@ -3,22 +3,23 @@ import numpy as np
 from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
-from .blocks import instance
+from .blocks import bias, instance
 from .run import require, simulate
 
 EDGE = 100e-12
 SEGMENT_PERIODS = 3
 START_PERIODS = 2
-SWEEP_S = [step * 0.25e-9 for step in range(-6, 7)]
+# a step past 1.5 ns each side, so the span holds at least -1.5 to +1.5 ns after rounding
+SWEEP_S = [step * 0.25e-9 for step in range(-7, 8)]
 
 
 def mixer_plan():
-    """(label, delay, mute, trim) of every segment, three decks of five."""
+    """(label, delay, mute, trim) of every segment, in three decks."""
     sweep = [(f"d{index}", float(delay), 0, 0) for index, delay in enumerate(SWEEP_S)]
     zero = len(SWEEP_S) // 2
     extra = [("mute", 0.0, 1, 0), ("trim", 0.0, 0, 1)]
     ordered = sweep[:zero] + sweep[zero + 1:]
-    return [ordered[0:5], ordered[5:10], [*ordered[10:], sweep[zero], *extra]]
+    return [ordered[0:6], ordered[6:12], [*ordered[12:], sweep[zero], *extra]]
 
 
 def divided_pwl(name, delays, vdd, invert=False):
@@ -52,7 +53,7 @@ def mixer_run(corner, index, plan):
     body = [
         f"vdd vdd 0 {vdd}",
         *reference_pwl(rising, stop, vdd),
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         instance("refbuf", "refbuf", {"ref": "ref", "refo": "refo", "refo_b": "refo_b"}),
         divided_pwl("div", [delay for _, delay, _, _ in per_period], vdd),
         divided_pwl("div_b", [delay for _, delay, _, _ in per_period], vdd, invert=True),

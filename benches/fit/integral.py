@@ -3,7 +3,7 @@ import numpy as np
 from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
-from .blocks import DAC_BITS, GAIN_BITS, bus, code_bits, code_sources, instance
+from .blocks import DAC_BITS, GAIN_BITS, bias, bus, code_bits, code_sources, instance
 from .common import control_input, muted_front, v2i_at_code
 from .run import require, simulate
 
@@ -21,7 +21,7 @@ def dac_run(corner):
     dac_nets = bus("dac", DAC_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         *[f"vdac{index} dac{index} 0 0" for index in range(DAC_BITS)],
         instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
                                 "iout": "iout"}),
@@ -70,7 +70,7 @@ def intdump_run(corner):
             f" {stop:.5e} {-HELD_V})")
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         *clock,
         *muted_front(corner.vdd),
         "* held differential input in series with the muted mixer outputs",

@@ -2,7 +2,7 @@ import numpy as np
 
 from measure import MeasureError, crossings
 
-from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bus, code_sources, instance
+from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bias, bus, code_sources, instance
 from .common import control_input, muted_front, v2i_at_code
 from .proportional import ring_load
 from .ring import GAIN_MID, oscillator
@@ -120,7 +120,7 @@ def stage_noise_run(corner, band, held_current, isf, label):
     body = [
         f"vdd vdd 0 {corner.vdd}",
         *code_sources(corner.vdd, "band", band, BAND_BITS),
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         "* bias-point current of the dac and v2i, without their noise",
         f"iheld 0 ctl dc {held_current:.6e}",
         instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
@@ -199,7 +199,7 @@ def detector_noise_run(corner):
     """Noise at the v2i input from the mixer, its level shift and the amplifier, the mixer in one switch state."""
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         f"vrefo refo 0 {corner.vdd}",
         "vrefo_b refo_b 0 0",
         f"vdiv div 0 {corner.vdd}",
@@ -223,7 +223,7 @@ def v2i_noise_run(corner):
     """v2i output current noise at gain 16, its inputs held at the amplifier's output levels."""
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         *muted_front(corner.vdd),
         "* the amplifier sets the input levels and its noise stays out",
         "vinp inp 0 dc 0",
@@ -246,7 +246,7 @@ def dac_noise_run(corner):
     dac_nets = bus("dac", DAC_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         *code_sources(corner.vdd, "dac", mid, DAC_BITS),
         instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
                                 "iout": "iout"}),

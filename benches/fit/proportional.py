@@ -2,7 +2,7 @@ import numpy as np
 
 from measure import MeasureError
 
-from .blocks import DAC_BITS, GAIN_BITS, bus, code_bits, code_sources, instance
+from .blocks import DAC_BITS, GAIN_BITS, bias, bus, code_bits, code_sources, instance
 from .common import control_input, muted_front
 from .run import data, simulate
 
@@ -30,7 +30,7 @@ def amp_run(corner):
     gains = bus("gain", GAIN_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         *muted_front(corner.vdd, amp_in=("inp", "inn"), amp_out=("outp", "outn")),
         "* differential test signal in series with the mixer outputs",
         "vsp mixp inp dc 0 ac 0.5",
@@ -101,7 +101,7 @@ def v2i_run(corner):
     """Output current against differential input at every gain code, wide at gain 16."""
     body = [
         f"vdd vdd 0 {corner.vdd}",
-        "xbias vbn vbp vbt vdd 0 bias",
+        bias(),
         *muted_front(corner.vdd),
         "* differential input in series with the amplifier outputs",
         "vd vd 0 0",
