@@ -11,7 +11,7 @@ from measure import MeasureError
 
 from .deck import FREF, Corner
 from .fit import detector, integral, noise, proportional, ring
-from .fit.blocks import BAND_BITS, DAC_BITS
+from .fit.blocks import BAND_BITS, GAIN_BITS
 from .fit.run import Scheduler
 
 GENERATED_BY = "benches/fits.py from block benches; regenerate, do not edit"
@@ -50,7 +50,9 @@ def fit_corner(corner, with_noise=True):
 
     with Scheduler() as pool:
         # longest first, the comparator runs wait for the intdump's common mode
-        v2i = pool.submit(1, timed("v2i", proportional.v2i_run, corner))
+        half = 1 << (GAIN_BITS - 1)
+        v2i_parts = [pool.submit(1, timed(f"v2i_{codes[0]}", proportional.v2i_run, corner, codes))
+                     for codes in (list(range(half)), list(range(half, 2 * half)))]
         intdump = pool.submit(1, timed("intdump", integral.intdump_run, corner))
         bands = {band: pool.submit(2, timed(f"band{band}", ring.band_run, corner, band))
                  for band in BAND_ORDER}
@@ -85,7 +87,7 @@ def fit_corner(corner, with_noise=True):
         supply = pool.submit(2, timed("supply", ring.supply_run, corner, band, code))
         pole = pool.submit(2, timed("pole", ring.pole_run, corner, band, code))
         if with_noise:
-            held = dac_current(dac.result(), code) + v2i.result()["offset_a"][ring.GAIN_MID]
+            held = dac_current(dac.result(), code) + v2i_parts[1].result()["offset_a"][ring.GAIN_MID]
             sensitivity = isf.result()
             spectra, _ = pool.submit(0, timed("ring_noise", noise.stage_noise_run, corner, band, held,
                                               sensitivity, "")).result()
@@ -101,7 +103,7 @@ def fit_corner(corner, with_noise=True):
             "fref_hz": FREF,
             "mixer": mixer,
             "amp": {key: amp.result()[key] for key in ("gain", "poles_hz")},
-            "v2i": {key: v2i.result()[key] for key in ("gm_a_per_v", "offset_a", "limit_a")},
+            "v2i": proportional.v2i_figures([future.result() for future in v2i_parts]),
             "ring": {
                 "dac_code": ring.dac_codes(),
                 "f_hz": f_hz,

@@ -1,6 +1,7 @@
 import json
 import math
 import threading
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,9 @@ from benches.fit.blocks import PORTS, instance
 from benches.fit.run import Scheduler
 from benches.fits import at_frequency, key_figures, plain
 from measure import MeasureError
+from model import load_fit
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ring frequency
@@ -317,3 +321,14 @@ def test_scheduler_passes_a_failure_on():
         future = pool.submit(0, broken)
         with pytest.raises(MeasureError):
             future.result()
+
+
+# committed fit files
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_fit_file_loads(corner):
+    fit = load_fit(CASES / f"fit_{corner}.json")
+    assert fit.corner.name == corner
+    assert fit.generated_by.startswith("benches/fits.py")
+    assert fit.dac.bits == len(fit.dac.bit_a)
+    assert detector.detector_gain(fit.mixer.delay_s, fit.mixer.mean_v) > 0

@@ -7,10 +7,10 @@ from .common import control_input, muted_front
 from .run import data, simulate
 
 GAIN_MID = 16
-SMALL_SWEEP_V = 0.02
+SMALL_SWEEP_V = 0.01
 WIDE_SWEEP_V = 1.4
 SMALL_STEP_V = 0.005
-WIDE_STEP_V = 0.01
+WIDE_STEP_V = 0.02
 
 
 def ring_load(vdd):
@@ -97,8 +97,12 @@ def two_pole_fit(frequency, response):
     return gain, [pole, pole]
 
 
-def v2i_run(corner):
-    """Output current against differential input at every gain code, wide at gain 16."""
+def v2i_run(corner, codes):
+    """Output current against differential input at some gain codes, wide at gain 16.
+
+    Every sweep step of a deck with the bias falls back to source stepping, so
+    the codes are split over two decks.
+    """
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
@@ -115,7 +119,7 @@ def v2i_run(corner):
         *ring_load(corner.vdd),
     ]
     control = []
-    for code in range(1 << GAIN_BITS):
+    for code in codes:
         control += [f"alter vg{index} dc = {bit * corner.vdd}"
                     for index, bit in enumerate(code_bits(code, GAIN_BITS))]
         span, step = (WIDE_SWEEP_V, WIDE_STEP_V) if code == GAIN_MID else (SMALL_SWEEP_V, SMALL_STEP_V)
@@ -123,20 +127,34 @@ def v2i_run(corner):
                     "let vin = v(inp) - v(inn)",
                     "let iout = i(viout)",
                     f"wrdata v2i_code{code}.txt vin iout"]
-    _, seconds = simulate(corner, "fit_v2i.sp", "mixlock fit v2i transfer", body, control,
-                          "gminsteps=0")
-    gm, offset = [], []
-    for code in range(1 << GAIN_BITS):
+    label = f"{codes[0]}_{codes[-1]}"
+    _, seconds = simulate(corner, f"fit_v2i_{label}.sp", f"mixlock fit v2i transfer codes {label}",
+                          body, control, "gminsteps=0")
+    result = {"gm_a_per_v": {}, "offset_a": {}, "seconds": seconds}
+    for code in codes:
         table = data(corner, f"v2i_code{code}.txt")
-        slope, standing = small_signal(table["vin"], table["iout"])
-        gm.append(slope)
-        offset.append(standing)
+        result["gm_a_per_v"][code], result["offset_a"][code] = small_signal(table["vin"], table["iout"])
         if code == GAIN_MID:
-            limit = half_gm_current(table["vin"], table["iout"])
-    return {"gm_a_per_v": gm, "offset_a": offset, "limit_a": limit, "seconds": seconds}
+            result["limit_a"] = half_gm_current(table["vin"], table["iout"])
+    return result
 
 
-def small_signal(vin, iout, span=0.02):
+def v2i_figures(parts):
+    merged = {"gm_a_per_v": {}, "offset_a": {}}
+    for part in parts:
+        for key in merged:
+            merged[key].update(part[key])
+        if "limit_a" in part:
+            merged["limit_a"] = part["limit_a"]
+    codes = range(1 << GAIN_BITS)
+    missing = [code for code in codes if code not in merged["gm_a_per_v"]]
+    if missing or "limit_a" not in merged:
+        raise MeasureError(f"v2i: codes {missing} or the limit missing from the runs")
+    return {"gm_a_per_v": [merged["gm_a_per_v"][code] for code in codes],
+            "offset_a": [merged["offset_a"][code] for code in codes], "limit_a": merged["limit_a"]}
+
+
+def small_signal(vin, iout, span=0.01):
     """Slope and value at zero input of a line fitted within ±span of zero."""
     vin = np.asarray(vin, dtype=float)
     iout = np.asarray(iout, dtype=float)
