@@ -341,3 +341,10 @@ def test_bench_fails_on_a_garbled_fit(tmp_path):
 def test_bench_needs_codes_for_every_ratio():
     with pytest.raises(MeasureError, match="20"):
         bench.given_codes(["16:10,1000,16", "24:3,965,16"])
+
+
+def test_fit_of_the_typical_corner_locks_and_settles():
+    typical = load_fit("tests/cases/fit_tt.json")
+    errors = step_response(typical, 24, 4, 1157, 20, cycles=30, settle_cycles=600)
+    assert errors[0] == pytest.approx(-1e-9, rel=0.05)
+    assert np.max(np.abs(errors[-10:])) < 60e-12
