@@ -9,7 +9,7 @@ from .analysis import (STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOST, band_frequency
                        count_matches, falling_index, first_index, middle_codes, nearest_band,
                        reachable, scaled_fit, single_band_fit)
 from .cold_start import cold_start_job, cold_start_result
-from .harness import ADDR_COUNT, ADDR_RESULT, ADDR_STATUS, TREF_PS
+from .harness import ADDR_COUNT, ADDR_RESULT, ADDR_STATUS, TREF_PS, TRIM_ROWS
 
 FREF = 50e6
 CORNERS = ("slow", "tt", "fast")
@@ -21,7 +21,8 @@ CALIBRATION_CYCLES = 3000
 TRACK_CYCLES = 600
 TRACK_BY_CYCLE = 12
 UNREACHABLE_MARGIN = 0.2
-BAND_MARGIN = 0.004
+BAND_MARGIN = 0.015
+SETTLE_CYCLES = 12
 STEP_OFFSET_PS = -1000
 STEP_CYCLES = 600
 SEED = 20261220
@@ -96,9 +97,16 @@ class Cases:
     def muted_frequency(self, fit_path, ndiv, band, code, gain, trim=0):
         """Oscillator frequency at the given codes with the quad held, from a noiseless plant."""
         plant = self.plant_factory(fit_path, ndiv)
-        for _ in range(30):
+        for _ in range(SETTLE_CYCLES):
             out = plant.cycle(band, code, gain, 1, trim)
         return out.f_vco_hz
+
+    def nearest_at_mid_code(self, item, chosen):
+        """Band nearest the target at mid-code among the boundary's pair and the chosen band."""
+        candidates = sorted({*item["pair"], chosen})
+        errors = [abs(self.muted_frequency(item["fit"], item["ndiv"], band, 1024, 16) - item["ndiv"] * FREF)
+                  for band in candidates]
+        return candidates[int(np.argmin(errors))]
 
     def trim_share(self, fit_path, ndiv, band, code, gain):
         """Trim step at the chosen codes as a share of the wanted one, both in counts over 256 cycles."""
@@ -188,13 +196,18 @@ class Cases:
         target = 24 * FREF
         jobs = []
         for band in range(len(fit["ring"]["f_hz"]) - 1):
-            boundary = (band_frequency(fit, band, 1024) + band_frequency(fit, band + 1, 1024)) / 2
-            for side, factor in (("above", 1 + BAND_MARGIN), ("below", 1 - BAND_MARGIN)):
+            faster = band_frequency(fit, band, 1024)
+            slower = band_frequency(fit, band + 1, 1024)
+            boundary = (faster + slower) / 2
+            # either side by a share small against the band step, large against a 32-cycle count
+            margin = min(BAND_MARGIN, abs(faster / slower - 1) / 4)
+            for side, factor in (("above", 1 + margin), ("below", 1 - margin)):
                 scale = target / (boundary * factor)
                 path = self.derived(f"{corner}_boundary_{band}_{side}", scaled_fit(fit, scale))
                 jobs.append(job(f"band_{corner}_{band}_{side}", "calibrate", path, 24, self.seed(),
                                 gate_shift_s=self.gate_shift(), max_cycles=CALIBRATION_CYCLES,
-                                stop="trim", reachable=reachable(scaled_fit(fit, scale), target)))
+                                stop="trim", reachable=reachable(scaled_fit(fit, scale), target),
+                                pair=[band, band + 1]))
         self.add(self.check_band_sweep, *jobs)
 
     # checks
@@ -205,8 +218,12 @@ class Cases:
         item = self.job_named(result["name"])
         share = self.trim_share(item["fit"], item["ndiv"], outcome.band, outcome.dac, outcome.gain)
         codes += f", trim step {share:.3f} of wanted"
+        reads = register_reads(result, ADDR_RESULT)
+        reported = (reads[-1][1] & 0xF, reads[-1][1] >> 4 & 0x1F) if reads else None
+        if reported != (outcome.band, outcome.gain):
+            codes += f", result register {reported}"
         passed = (outcome.locked and outcome.cold_start_us <= COLD_START_LIMIT_US
-                  and abs(share - 1) <= TRIM_BUDGET)
+                  and abs(share - 1) <= TRIM_BUDGET and reported == (outcome.band, outcome.gain))
         self.figures.setdefault("cold_start_max_us", 0.0)
         self.figures["cold_start_max_us"] = max(self.figures["cold_start_max_us"], outcome.cold_start_us)
         return [Outcome(result["name"], passed, f"{outcome.cold_start_us:.2f} us to 100 ps, "
@@ -334,8 +351,9 @@ class Cases:
             if failed == expected:
                 problems.append(f"{name} cal_fail {int(failed)} for a target reachable {int(expected)}")
                 continue
-            # the interpolated preset is on dac while the trim counts run
+            # the interpolated preset is on dac while the trim counts run, a cycle after trim_test
             trim = first_index([value != 0 for value in trace["trim_test"]], True, rows_after(result))
+            trim = trim + TRIM_ROWS - 1 if trim is not None and trim + TRIM_ROWS <= len(trace["dac"]) else None
             if expected and trim is None:
                 problems.append(f"{name} never reached the gain trim")
             elif expected:
@@ -343,6 +361,9 @@ class Cases:
                 spread.append(code)
                 if not low <= code <= high:
                     problems.append(f"{name} preset {code} outside {low} to {high}")
+                chosen = trace["band"][trim]
+                if chosen != self.nearest_at_mid_code(self.job_named(name), chosen):
+                    problems.append(f"{name} kept band {chosen}, not the nearest at mid-code")
         corner = results[0]["name"].split("_")[1]
         detail = (f"{len(results)} targets, presets {min(spread, default=0)} to {max(spread, default=0)}"
                   + ("; " + "; ".join(problems[:4]) if problems else ""))

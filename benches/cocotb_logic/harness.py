@@ -7,6 +7,8 @@ from cocotb.utils import get_sim_time
 TREF_PS = 20000
 CMP_DELAY_PS = 2000
 RESET_CYCLES = 4
+# rows of trim_test activity after which the interpolated preset is on dac
+TRIM_ROWS = 4
 
 ADDR_CONTROL = 0x0
 ADDR_BAND = 0x1

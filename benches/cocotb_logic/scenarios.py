@@ -8,7 +8,7 @@ from model import Plant, load_fit
 
 from .analysis import falling_index
 from .harness import (ADDR_BAND, ADDR_CODE, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC, ADDR_GAIN,
-                      ADDR_NSEL, ADDR_RESULT, ADDR_STATUS, NSEL, Bench)
+                      ADDR_NSEL, ADDR_RESULT, ADDR_STATUS, NSEL, TRIM_ROWS, Bench)
 
 POLLED = (ADDR_STATUS, ADDR_COUNT, ADDR_STATUS, ADDR_CODE)
 TRACK = 0x1
@@ -41,7 +41,7 @@ async def settle_calibration(bench, job):
         if stop == "close":
             return falling_index(rows["mute"], bench.marks["release"]) is not None
         if stop == "trim":
-            return any(rows["trim_test"][bench.marks["release"]:])
+            return len(rows["trim_test"]) > TRIM_ROWS and all(rows["trim_test"][-TRIM_ROWS:])
         return held(bench, "locked", 1, hold)
 
     return await until(bench, done, job["max_cycles"])
