@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring logic bringup clean
+.PHONY: all cosim lint test signoff loop ring model noise_plot logic bringup clean
 
 all: cosim
 
@@ -35,6 +35,12 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+model:
+	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
+
+noise_plot:
+	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt doc/plots/noise_by_source_tt.png
 
 logic:
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
