@@ -81,13 +81,15 @@ fixed generator.
 Case                     Passes when
 ======================== ========================================================
 cold_start_CORNER_nN     at N = 16, 20 and 24 on each fit, the loop locks with
-                         ``cold_start_us`` of 40 us or less, and the trim step
-                         at the chosen codes lies within 18 % of the wanted one
-                         (the bandwidth rows' crossover window)
-unreachable_x0.5, _x2    with the typical oscillator scaled by 0.5 and by 2 no
-                         band reaches 1.2 GHz; ``cal_fail`` rises, and from then
-                         on the codes hold, ``mute`` stays 1, ``locked`` stays 0
-                         and ``status`` reads busy clear
+                         ``cold_start_us`` of 40 us or less, the trim step at
+                         the chosen codes lies within 18 % of the wanted one
+                         (the bandwidth rows' crossover window), and ``result``
+                         reads the band and gain the loop closed with
+unreachable_slow, _fast  the typical oscillator is scaled so that 1.2 GHz lies
+                         20 % beyond its fastest or below its slowest band;
+                         ``cal_fail`` rises, and from then on the codes hold,
+                         ``mute`` stays 1, ``locked`` stays 0 and ``status``
+                         reads busy clear
 track_state              band, dac, gain, nsel and track are written from the
                          reset release on; ``mute`` falls within 12 cycles,
                          ``trim_test`` stays 00, the codes at entry are the
@@ -106,10 +108,12 @@ dac_preset_CORNER        the target is placed halfway across a bit boundary of
                          have one band's curve; the frequency at the code the
                          loop closes at, muted and at the trimmed gain, is within
                          1.5 MHz of the target
-band_boundaries_CORNER   at slow and fast, targets 0.4 % either side of the
-                         point midway between adjacent bands at mid-code;
-                         ``cal_fail`` only where no band reaches the target, and
-                         the interpolated preset between codes 205 and 1842
+band_boundaries_CORNER   at slow and fast, targets either side of the point
+                         midway between adjacent bands at mid-code, by 1.5 % or
+                         a quarter of the band step if that is less;
+                         ``cal_fail`` only where no band reaches the target, the
+                         band kept is the nearer one at mid-code, and the
+                         interpolated preset lies between codes 205 and 1842
 loss_and_recovery        the typical cold start at N = 24 locks, the reference
                          period then shortens by 1 ns; ``locked`` falls,
                          ``status`` shows lost and never busy, the loop stays
@@ -118,8 +122,11 @@ loss_and_recovery        the typical cold start at N = 24 locks, the reference
 outputs_known            no output of the logic read x or z on any cycle
 ======================== ========================================================
 
-The frequency of the preset and the trim step come from a noiseless plant
-built from the same fit, run muted for 30 cycles at the codes in question.
+The frequency of the preset, the nearer band and the trim step come from a
+noiseless plant built from the same fit, run muted for 12 cycles at the codes
+in question. The interpolated preset is read on the fourth cycle of the trim,
+because ``dac`` follows ``trim_test`` by one cycle (the counter waits four
+cycles before it opens its gate).
 A case that fails is printed as ``FAIL`` and counts in ``failures``.
 
 Reset test
