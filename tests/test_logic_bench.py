@@ -10,6 +10,9 @@ from benches.cocotb_logic.analysis import (TraceError, band_frequency, code_for,
 from benches.cocotb_logic.cases import wanted_trim_counts
 from benches.cocotb_logic.cold_start import cold_start_result
 from benches.cocotb_logic.harness import Bench
+from benches.cocotb_logic.runner import SimulationError, run_jobs
+from benches import logic as logic_bench
+from benches.logic import reset_test
 
 TREF = 20e-9
 
@@ -141,3 +144,20 @@ def test_counter_clock_edges():
 def test_wanted_trim_counts():
     assert wanted_trim_counts(24) == pytest.approx(1.18 * 24, rel=0.01)
     assert wanted_trim_counts(16) == pytest.approx(wanted_trim_counts(24) * 16 / 24)
+
+
+def test_reset_test_reads_its_figure(tmp_path):
+    assert reset_test(tmp_path) == 0
+
+
+def test_reset_test_without_testbench_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    with pytest.raises(logic_bench.BenchError):
+        reset_test(tmp_path)
+
+
+def test_simulation_with_a_missing_fit_fails(tmp_path):
+    job = {"name": "broken", "kind": "calibrate", "fit": str(tmp_path / "absent.json"), "ndiv": 24,
+           "seed": 1, "max_cycles": 10}
+    with pytest.raises(SimulationError):
+        run_jobs(tmp_path, [job])
