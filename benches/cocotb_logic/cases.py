@@ -291,10 +291,11 @@ class Cases:
             outcomes.append(Outcome("polarity", False, "track state never entered"))
         else:
             codes = trace["dac"][entry:entry + 14]
-            decisions = trace["cmp"][entry + 1:entry + 13]
+            decisions = trace["cmp"][entry:entry + 12]
             lag = trace["error_s"][entry]
-            # the decision on the entering edge is discarded and each later one reaches dac a cycle
-            # after it was taken, one LSB at a time until the first change of sign
+            # the decision on the entering edge is discarded; the one that closes the entry period
+            # reaches dac two edges after entry, each later one a cycle after it was taken, one LSB
+            # at a time until the first change of sign
             run = 0
             while run < len(decisions) and decisions[run] == decisions[0]:
                 run += 1

@@ -33,7 +33,11 @@ def read(handle):
 
 
 class Trace:
-    """One row per reference cycle, taken just after its rising edge."""
+    """One row per reference cycle, taken just after its rising edge.
+
+    The codes are those driven for the period that the edge opens; cmp and
+    error_s are the plant's decision and edge error at the edge that closes it.
+    """
 
     FIELDS = ("time_ps", *OUTPUTS, "cmp", "error_s", "f_vco_hz", "edges")
 
