@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring model noise_plot logic bringup clean
+.PHONY: all cosim lint test signoff loop ring model noise_plot logic fits bringup clean
 
 all: cosim
 
@@ -36,6 +36,16 @@ loop: cosim
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
 
+<<<<<<< HEAD
+=======
+# one corner at a time, since each fit runs three simulations side by side
+fits:
+	for corner in tt slow fast; do \
+		signoff sim signoff/mixlock.toml fits --corner $$corner --out build/signoff/fits_$$corner || exit 1; \
+		cp build/signoff/fits_$$corner/spec/fits/$$corner/fit.json tests/cases/fit_$$corner.json || exit 1; \
+	done
+
+>>>>>>> ready-fits
 model:
 	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
 
