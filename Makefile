@@ -36,8 +36,6 @@ loop: cosim
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
 
-<<<<<<< HEAD
-=======
 # one corner at a time, since each fit runs three simulations side by side
 fits:
 	for corner in tt slow fast; do \
@@ -45,7 +43,6 @@ fits:
 		cp build/signoff/fits_$$corner/spec/fits/$$corner/fit.json tests/cases/fit_$$corner.json || exit 1; \
 	done
 
->>>>>>> ready-fits
 model:
 	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
 
