@@ -7,6 +7,8 @@ from cocotb.utils import get_sim_time
 TREF_PS = 20000
 CMP_DELAY_PS = 2000
 RESET_CYCLES = 4
+# rows of trim_test activity after which the interpolated preset is on dac
+TRIM_ROWS = 4
 
 ADDR_CONTROL = 0x0
 ADDR_BAND = 0x1
@@ -31,7 +33,11 @@ def read(handle):
 
 
 class Trace:
-    """One row per reference cycle, taken just after its rising edge."""
+    """One row per reference cycle, taken just after its rising edge.
+
+    The codes are those driven for the period that the edge opens; cmp and
+    error_s are the plant's decision and edge error at the edge that closes it.
+    """
 
     FIELDS = ("time_ps", *OUTPUTS, "cmp", "error_s", "f_vco_hz", "edges")
 
