@@ -11,6 +11,7 @@ import argparse
 import csv
 import json
 import math
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -172,7 +173,9 @@ def main(argv):
             raise MeasureError("--fit needs --out")
         folder = Path(args.out)
         folder.mkdir(parents=True, exist_ok=True)
-        fit_path = Path(args.fit)
+        fit_path = folder / "fit.json"
+        if Path(args.fit).resolve() != fit_path.resolve():
+            shutil.copyfile(args.fit, fit_path)
         log("fit given on the command line, block benches not run")
     else:
         from .deck import Corner
