@@ -47,7 +47,7 @@ model:
 	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
 
 noise_plot:
-	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt doc/plots/noise_by_source_tt.png
+	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt/spec/model/tt doc/plots/noise_by_source_tt.png
 
 logic:
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic

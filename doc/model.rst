@@ -176,6 +176,51 @@ For design work the bench also runs on a given fit and given codes:
 
    python3 -m benches.model --fit FIT.json --out FOLDER --codes 16:B,D,G 20:B,D,G 24:B,D,G
 
+Results
+-------
+
+The figures below are model figures from the committed fit of the typical
+corner (``tests/cases/fit_tt.json``, schematic block benches), with the codes
+from the logic's cold start around the plant. They come from one run,
+``python3 -m benches.model --fit tests/cases/fit_tt.json --out build/model/run_tt``.
+The slow and fast corners and the bench under signoff, which makes its own fit
+from the block benches, have not given figures yet. Jitter figures are
+estimates.
+
+======================== ========= ========= ========= ==============================
+Figure                   N = 16    N = 20    N = 24    limit
+======================== ========= ========= ========= ==============================
+band, DAC, gain codes    12, 1060, 7, 912,   4, 1157,
+                         18        21        20
+cold start               29.07 us  29.57 us  29.09 us  40 us
+crossover K/2pi          1.78 MHz  1.98 MHz  1.74 MHz
+bandwidth, trimmed       2.51 MHz  2.75 MHz  2.44 MHz  2.25 to 3.75 MHz
+bandwidth, gain code 16  2.39 MHz  2.35 MHz  2.15 MHz  printed
+peaking, 1/8 LSB step    2.10 dB   1.79 dB   1.80 dB   1.5 dB
+peaking, 1/32 LSB step   0.54 dB   0.48 dB   0.52 dB   1.5 dB
+bandwidth, 1/32 LSB step 2.44 MHz  2.42 MHz  2.10 MHz  2.25 to 3.75 MHz
+======================== ========= ========= ========= ==============================
+
+The comparator runs with mismatch run 5, whose offset (-3.70 mV) is the
+largest of the eight. At 1.2 GHz the jitter estimate is 18.1 ps rms, against
+12 ps. The ring gives 16.0 ps, the DAC 7.4 ps, the detector 3.1 ps, the v2i
+2.1 ps, the reference floor 0.3 ps and the integral limit cycle 1.9 ps. A
+noisy copy of the same run reads 18.8 ps on its own divided edge. With 20 mV
+of supply ripple at 1 MHz the divided edge moves 1782 ps peak to peak, because
+the ring's supply sensitivity is 0.61 GHz/V with no regulator.
+
+The 1/8 LSB step peaks by up to 2.1 dB, as DR-15 expects, and the 1/32 LSB
+step (``fine_step``) brings the peaking under 0.6 dB. The same step takes away
+the bandwidth that the peaking added, so at N = 24 the trimmed loop falls to
+2.10 MHz. The trim leaves the crossover at 1.74 to 1.98 MHz against the
+intended 2.2 MHz.
+
+.. image:: plots/noise_by_source_tt.png
+
+The plot (``python3 -m scripts.plot_noise build/model/run_tt
+doc/plots/noise_by_source_tt.png``) shows each source's output phase noise
+from the same run.
+
 Fit file
 --------
 
