@@ -51,17 +51,18 @@ def fit_from_block_benches(corner):
 
 
 def cold_starts(fit_path, folder):
-    """The logic calibrated from reset around the plant, at each N."""
+    """The logic calibrated from reset around the plant at each N, and the N that failed."""
     from .cocotb_logic.cold_start import cold_start
 
-    results = {}
+    results, failures = {}, []
     for ndiv in NDIVS:
         result = cold_start(fit_path, ndiv, COLD_START_SEED, folder / f"cold_start_{ndiv}")
         if result.cal_fail or not result.locked or not math.isfinite(result.cold_start_us):
-            raise LockError(f"N = {ndiv}: the cold start did not lock"
+            failures.append(f"N = {ndiv}: the cold start did not lock"
                             f" (cal_fail {int(result.cal_fail)}, locked {int(result.locked)})")
+            continue
         results[ndiv] = (result.band, result.dac, result.gain, result.cold_start_us)
-    return results
+    return results, failures
 
 
 def given_codes(entries):
@@ -93,7 +94,12 @@ def write_noise(folder, linear, limit_cycle_s):
         "step_lsb": linear.step_lsb}, indent=1))
 
 
-def run(fit, folder, codes):
+def run(fit, folder, codes, failures):
+    """Prints the figures of every N that locks; the summary figures need all three.
+
+    Failures are collected, so that one N that does not lock still leaves the
+    figures of the others in the log, and raised together at the end.
+    """
     from model.runs import loop_figures
 
     started = time.monotonic()
@@ -104,13 +110,19 @@ def run(fit, folder, codes):
 
     trimmed, untrimmed, peaking, figures = {}, {}, {}, {}
     for ndiv in NDIVS:
+        if ndiv not in codes:
+            continue
         band, dac, gain, cold_us = codes[ndiv]
         print(f"band_{ndiv} = {band}")
         print(f"dac_{ndiv} = {dac}")
         print(f"gain_{ndiv} = {gain}")
         if math.isfinite(cold_us):
             say(f"cold_start_{ndiv}_us", cold_us)
-        result = loop_figures(fit, ndiv, band, dac, gain)
+        try:
+            result = loop_figures(fit, ndiv, band, dac, gain)
+        except LockError as error:
+            failures.append(f"N = {ndiv}: the model did not lock ({error})")
+            continue
         figures[ndiv] = result
         trimmed[ndiv] = bandwidth_hz(result.freq, result.trimmed) / 1e6
         untrimmed[ndiv] = bandwidth_hz(result.freq, result.untrimmed) / 1e6
@@ -121,6 +133,8 @@ def run(fit, folder, codes):
         say(f"bw_untrimmed_{ndiv}_mhz", untrimmed[ndiv])
         say(f"peaking_{ndiv}_db", peaking[ndiv])
         log(f"N = {ndiv} done at {time.monotonic() - started:.0f} s")
+    if failures:
+        raise LockError("; ".join(failures))
 
     say("bw_min_mhz", min(trimmed.values()))
     say("bw_max_mhz", max(trimmed.values()))
@@ -186,11 +200,11 @@ def main(argv):
     fit = load_fit(fit_path)
 
     if args.codes:
-        codes = given_codes(args.codes)
+        codes, failures = given_codes(args.codes), []
         log("codes given on the command line, cold start not run")
     else:
-        codes = cold_starts(fit_path, folder)
-    run(fit, folder, codes)
+        codes, failures = cold_starts(fit_path, folder)
+    run(fit, folder, codes, failures)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ COUNTER_DIVIDE = 4
 SUBSTEPS = 20
 NOISE_BLOCK = 4096
 SOURCES = ("ring", "detector", "v2i", "dac", "reference")
+SLOPE_SPAN = 0.5e-9
 
 # tanh(acosh(sqrt(2))): a tanh law's output where its slope has fallen to half
 HALF_GM_SHARE = math.sqrt(0.5)
@@ -59,16 +60,16 @@ class Engine:
         mixer = fit.mixer
         self.delay = mixer.delay_s
         self.mean = mixer.mean_v
-        slope = np.polyfit(self.delay[np.abs(self.delay) <= 0.5e-9 + 1e-15],
-                           self.mean[np.abs(self.delay) <= 0.5e-9 + 1e-15], 1)[0] \
-            if np.sum(np.abs(self.delay) <= 0.5e-9 + 1e-15) >= 2 else \
-            (self.mean[-1] - self.mean[0]) / (self.delay[-1] - self.delay[0])
-        self.kd = slope
-        self.swing = slope * self.period / 4
+        near = np.abs(self.delay) <= SLOPE_SPAN * (1 + 1e-6)
+        if np.sum(near) < 2:
+            near = np.ones(self.delay.size, dtype=bool)
+        self.kd = np.polyfit(self.delay[near], self.mean[near], 1)[0]
+        self.swing = self.kd * self.period / 4
         self.end_scale = (self.mean[0] / self._triangle(self.delay[0]),
                           self.mean[-1] / self._triangle(self.delay[-1]))
 
-        # amplifier poles as independent modes
+        # amplifier poles as independent modes; a repeated pole is moved by a millionth,
+        # because the cascade cannot be diagonalised with two equal poles
         poles = 2 * np.pi * np.array(fit.amp.poles_hz, dtype=float)
         for index in range(1, poles.size):
             while np.any(np.isclose(poles[index], poles[:index], rtol=1e-9)):
