@@ -1,12 +1,3 @@
-"""The loop model at one corner, fitted to the same corner's block benches.
-
-Under signoff the fit comes from the block benches and the codes from the
-logic's own calibration around the plant. For design work a fit file and the
-codes can be given instead:
-
-    python3 -m benches.model --fit FIT.json --out FOLDER [--codes N:BAND,DAC,GAIN ...]
-"""
-
 import argparse
 import csv
 import json

@@ -14,7 +14,7 @@ from model.noise import shaped
 from model.analysis import (AnalysisError, bandwidth_hz, closed_loop, integrated_rms, log_grid,
                             peaking_db, pole_loop, sequence_rms, tone_response)
 from model.runs import MEASURE_CYCLES, MODULATION_HZ, loop_figures, snapped
-from tests.plan_fit import plan_fit
+from tests.hand_fit import hand_fit
 
 
 def write(tmp_path, data, name="fit.json"):
@@ -25,20 +25,20 @@ def write(tmp_path, data, name="fit.json"):
 
 @pytest.fixture(scope="module")
 def fit():
-    return parse_fit(json.dumps(plan_fit()))
+    return parse_fit(json.dumps(hand_fit()))
 
 
 # loader
 
-def test_loader_reads_the_plan_fit(tmp_path):
-    loaded = load_fit(write(tmp_path, plan_fit()))
+def test_loader_reads_the_hand_fit(tmp_path):
+    loaded = load_fit(write(tmp_path, hand_fit()))
     assert loaded.v2i.gm_a_per_v.size == 32
     assert loaded.ring.f_hz.shape == (16, 3)
     assert loaded.dac.bits == 11
 
 
 def test_loader_keeps_extra_fields(tmp_path):
-    data = plan_fit()
+    data = hand_fit()
     data["divider"] = {"f_max_hz": 2e9}
     assert load_fit(write(tmp_path, data)).extra == {"divider": {"f_max_hz": 2e9}}
 
@@ -47,7 +47,7 @@ def test_loader_keeps_extra_fields(tmp_path):
     ("", "fref_hz"), ("mixer", "trim_v"), ("v2i", "offset_a"), ("ring", "kf_hz_per_a"),
     ("comparator", "offset_v"), ("noise", "dac_a2_per_hz"), ("", "intdump")])
 def test_loader_fails_on_a_missing_field(tmp_path, section, key):
-    data = plan_fit()
+    data = hand_fit()
     del (data[section] if section else data)[key]
     with pytest.raises(FitError, match=key):
         load_fit(write(tmp_path, data))
@@ -64,14 +64,14 @@ def test_loader_fails_on_a_missing_field(tmp_path, section, key):
     lambda data: data["amp"].__setitem__("poles_hz", [15e6, True]),
 ])
 def test_loader_fails_on_a_wrong_type_or_shape(tmp_path, change):
-    data = plan_fit()
+    data = hand_fit()
     change(data)
     with pytest.raises(FitError):
         load_fit(write(tmp_path, data))
 
 
 def test_loader_fails_on_nan(tmp_path):
-    text = json.dumps(plan_fit()).replace('"limit_a": 1.5e-05', '"limit_a": NaN')
+    text = json.dumps(hand_fit()).replace('"limit_a": 1.5e-05', '"limit_a": NaN')
     assert "NaN" in text
     path = tmp_path / "nan.json"
     path.write_text(text)
@@ -80,7 +80,7 @@ def test_loader_fails_on_nan(tmp_path):
 
 
 def test_loader_fails_on_infinity_in_a_list(tmp_path):
-    data = plan_fit()
+    data = hand_fit()
     data["ring"]["f_hz"][4][1] = math.inf
     path = tmp_path / "inf.json"
     path.write_text(json.dumps(data))
@@ -89,7 +89,7 @@ def test_loader_fails_on_infinity_in_a_list(tmp_path):
 
 
 def test_loader_fails_on_a_truncated_file(tmp_path):
-    text = json.dumps(plan_fit())
+    text = json.dumps(hand_fit())
     path = tmp_path / "short.json"
     path.write_text(text[: len(text) // 2])
     with pytest.raises(FitError, match="not valid JSON"):
@@ -102,7 +102,7 @@ def test_loader_fails_on_a_missing_file(tmp_path):
 
 
 def test_loader_fails_on_a_short_mixer_span(tmp_path):
-    data = plan_fit()
+    data = hand_fit()
     data["mixer"]["delay_s"] = [value / 2 for value in data["mixer"]["delay_s"]]
     with pytest.raises(FitError, match="1.5"):
         load_fit(write(tmp_path, data))
@@ -160,7 +160,7 @@ def test_trim_steps_the_frequency_both_ways(fit):
             out = plant.cycle(3, 965, 16, True, trim)
         frequency[trim] = out.f_vco_hz
     assert frequency[1] > frequency[0] > frequency[-1]
-    # the plan fit's trim is sized for 1.18 N counts over 256 cycles
+    # the hand fit's trim is sized for 1.18 N counts over 256 cycles
     wanted = 1.18 * 24 * 4 / (256 * 20e-9)
     assert frequency[1] - frequency[-1] == pytest.approx(wanted, rel=0.05)
 
@@ -195,13 +195,13 @@ def test_sigma_delta_mean_equals_the_value():
 
 # bandwidth, peaking and jitter measurements
 
-PLAN_POLES = (15e6, 25e6, 60e6)
+THREE_POLES = (15e6, 25e6, 60e6)
 
 
 @pytest.mark.parametrize("crossover, poles, expected", [
     (3e6, (), 3.00e6),
-    (3e6, PLAN_POLES, 4.68e6),
-    (2.2e6, PLAN_POLES, 3.05e6),
+    (3e6, THREE_POLES, 4.68e6),
+    (2.2e6, THREE_POLES, 3.05e6),
 ])
 def test_bandwidth_known_answers(crossover, poles, expected):
     freq = log_grid(1e5, 3e7, 3000)
@@ -211,13 +211,13 @@ def test_bandwidth_known_answers(crossover, poles, expected):
 
 def test_bandwidth_on_the_bench_grid():
     freq = snapped(MODULATION_HZ, MEASURE_CYCLES, 50e6)
-    measured = bandwidth_hz(freq, closed_loop(pole_loop(freq, 2.2e6, PLAN_POLES)))
+    measured = bandwidth_hz(freq, closed_loop(pole_loop(freq, 2.2e6, THREE_POLES)))
     assert measured == pytest.approx(3.05e6, rel=0.02)
 
 
 def test_bandwidth_is_the_closed_loop_not_the_crossover():
     freq = log_grid(1e5, 3e7, 3000)
-    open_loop = pole_loop(freq, 3e6, PLAN_POLES)
+    open_loop = pole_loop(freq, 3e6, THREE_POLES)
     crossover = freq[np.argmax(np.abs(open_loop) < 1)]
     assert crossover == pytest.approx(2.92e6, rel=0.02)
     assert bandwidth_hz(freq, closed_loop(open_loop)) > 1.5 * crossover
@@ -318,7 +318,7 @@ def test_shaped_noise_has_the_asked_variance():
     assert np.var(samples) == pytest.approx(2e-24 * 25e6, rel=0.05)
 
 
-def test_linear_loop_crossover_is_the_plan_formula(fit):
+def test_linear_loop_crossover_is_the_loop_gain_formula(fit):
     linear = LinearLoop(fit, 24, 3, 965, 16, 1 / 8, 1e-3)
     kpd = linear.kd * 20e-9 / (2 * math.pi)
     expected = kpd * 5.0 * fit.v2i.gm_a_per_v[16] * 2 * math.pi * fit.ring.kf_hz_per_a[3] / 24
@@ -330,7 +330,7 @@ def test_linear_loop_crossover_is_the_plan_formula(fit):
 # the bench
 
 def test_bench_fails_on_a_garbled_fit(tmp_path):
-    data = plan_fit()
+    data = hand_fit()
     data["ring"]["pole_hz"] = "60 MHz"
     path = write(tmp_path, data)
     with pytest.raises(FitError, match="pole_hz"):

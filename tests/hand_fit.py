@@ -1,6 +1,6 @@
-"""A fit built from the plan's figures, not from block benches, for the model's tests.
+"""A fit made by hand from the architecture's design figures, for the model's tests.
 
-Usage: python3 -m tests.plan_fit OUTPUT.json
+Usage: python3 -m tests.hand_fit OUTPUT.json
 """
 
 import json
@@ -19,7 +19,7 @@ MID_GHZ = [1.52, 1.41, 1.30, 1.21, 1.13, 1.06, 1.00, 0.95, 0.90, 0.85, 0.81, 0.7
            0.69, 0.66]
 
 
-def plan_fit():
+def hand_fit():
     period = 1 / FREF
     delay = np.linspace(-2e-9, 2e-9, 17)
     v0 = KPD * 2 * math.pi / 4
@@ -52,7 +52,7 @@ def plan_fit():
     freq = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
     flicker = [1 + 1e5 / f for f in freq]
     return {
-        "generated_by": "tests/plan_fit.py from the plan's figures, not from block benches",
+        "generated_by": "tests/hand_fit.py by hand from the architecture's design figures",
         "corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "res": "", "cap": ""},
         "view": "schematic",
         "fref_hz": FREF,
@@ -77,4 +77,4 @@ def plan_fit():
 
 if __name__ == "__main__":
     with open(sys.argv[1], "w") as handle:
-        json.dump(plan_fit(), handle, indent=1)
+        json.dump(hand_fit(), handle, indent=1)
