@@ -18,7 +18,8 @@ exactly from the two waveforms' edge times, and its mean over a period follows
 the fitted characteristic ``mean_v`` against the divided-clock delay from
 quadrature. Outside the fitted span of delays the characteristic is the ideal
 triangle scaled to meet the table at each end, so the model also runs far from
-lock. V0 is the table's slope near zero times T/4.
+lock. V0 is the table's slope near zero times T/4. With mute the output is
+``mute_v``, and trim plus or minus adds or subtracts ``trim_v``.
 
 The amplifier is a cascade of real poles with DC gain A, integrated exactly for
 a held input. The v2i gives
@@ -31,7 +32,7 @@ The ring's frequency settles through the control-node pole towards
 
    f = F_band(I_dac(code)) + Kf_band (i - I_os(16)) + i_n Kf_band
 
-where F_band is interpolated in DAC current (a parabola through three fitted
+where i_n is the v2i and DAC current noise, F_band is interpolated in DAC current (a parabola through three fitted
 codes, linear between more) and I_dac sums the measured current of each set
 bit, so the DAC's own steps are kept. The ring table is taken with the v2i at
 its code-16 standing current, which is why the standing current of any other
