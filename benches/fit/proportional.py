@@ -118,12 +118,20 @@ def v2i_run(corner, codes):
         "viout iout ctl 0",
         *ring_load(corner.vdd),
     ]
-    control = []
+    # the sweeps are centred where the v2i inputs are equal, across the amplifier's offset
+    control = ["op", "let centre = v(ampn) - v(ampp)"]
+    for span in sorted({SMALL_SWEEP_V, WIDE_SWEEP_V}):
+        step = WIDE_STEP_V if span == WIDE_SWEEP_V else SMALL_STEP_V
+        control += [f"let from_{int(span * 1e3)} = centre - {span}",
+                    f"let to_{int(span * 1e3)} = centre + {span + step / 2}",
+                    f'set from_{int(span * 1e3)} = "$&from_{int(span * 1e3)}"',
+                    f'set to_{int(span * 1e3)} = "$&to_{int(span * 1e3)}"']
     for code in codes:
         control += [f"alter vg{index} dc = {bit * corner.vdd}"
                     for index, bit in enumerate(code_bits(code, GAIN_BITS))]
         span, step = (WIDE_SWEEP_V, WIDE_STEP_V) if code == GAIN_MID else (SMALL_SWEEP_V, SMALL_STEP_V)
-        control += [f"dc vd {-span} {span + step / 2:.4f} {step}",
+        name = int(span * 1e3)
+        control += [f"dc vd $from_{name} $to_{name} {step}",
                     "let vin = v(inp) - v(inn)",
                     "let iout = i(viout)",
                     f"wrdata v2i_code{code}.txt vin iout"]
@@ -154,13 +162,13 @@ def v2i_figures(parts):
             "offset_a": [merged["offset_a"][code] for code in codes], "limit_a": merged["limit_a"]}
 
 
-def small_signal(vin, iout, span=0.01):
-    """Slope and value at zero input of a line fitted within ±span of zero."""
+def small_signal(vin, iout, points=5):
+    """Slope and value at zero input of a line through the points nearest zero input."""
     vin = np.asarray(vin, dtype=float)
     iout = np.asarray(iout, dtype=float)
-    near = np.abs(vin) <= span
-    if np.count_nonzero(near) < 3 or vin.min() > 0 or vin.max() < 0:
-        raise MeasureError("v2i: the sweep has too few points around zero input")
+    if vin.size < points or vin.size != iout.size or vin.min() > 0 or vin.max() < 0:
+        raise MeasureError("v2i: the sweep does not cross zero input with enough points")
+    near = np.argsort(np.abs(vin))[:points]
     slope, value = np.polyfit(vin[near], iout[near], 1)
     return float(slope), float(value)
 
