@@ -111,6 +111,8 @@ def fit_corner(corner, with_noise=True):
                 "supply_hz_per_v": supply.result()["supply_hz_per_v"],
                 "pole_hz": pole.result()["pole_hz"],
                 "near_target": {"band": band, "dac_code": code},
+                "pole_ctl_hz": pole.result()["pole_ctl_hz"],
+                "pole_vpg_hz": pole.result()["pole_vpg_hz"],
             },
             "dac": {key: dac.result()[key] for key in ("bits", "lsb_a", "bit_a")},
             "comparator": {"offset_v": [future.result()["offset_v"] for future in comparators],

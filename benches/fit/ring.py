@@ -144,11 +144,15 @@ def pole_run(corner, band, code):
         f"vhold p1 0 {corner.vdd / 2}",
     ])
     body = [line for line in body if not line.startswith("ikick")]
-    control = ["ac dec 40 1e5 1e10", "let zctl = mag(v(ctl))", "wrdata ring_pole.txt zctl"]
+    # the pmos side is driven through the mirror node vpg, which adds its own pole
+    control = ["ac dec 40 1e5 1e10", "let zctl = mag(v(ctl))", "let zvpg = mag(v(xring.vpg))",
+               "wrdata ring_pole.txt zctl zvpg"]
     _, seconds = simulate(corner, "fit_ring_pole.sp", "mixlock fit ring control pole",
                           body, control, "gminsteps=0")
     table = data(corner, "ring_pole.txt")
-    return {"pole_hz": first_pole(table["time"], table["zctl"]), "seconds": seconds}
+    ctl = first_pole(table["time"], table["zctl"])
+    vpg = first_pole(table["time"], table["zvpg"])
+    return {"pole_hz": min(ctl, vpg), "pole_ctl_hz": ctl, "pole_vpg_hz": vpg, "seconds": seconds}
 
 
 def first_pole(frequency, magnitude):
