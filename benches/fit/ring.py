@@ -22,7 +22,7 @@ def dac_codes():
 # first one also starts the ring, and a step down in code settles slowest.
 def segments():
     zero, mid, full = dac_codes()
-    return [(mid, 0.0, 25e-9, 8e-9), (mid, KF_STEP_A, 12e-9, 6e-9),
+    return [(mid, 0.0, 25e-9, 8e-9), (mid, KF_STEP_A, 14e-9, 8e-9),
             (full, 0.0, 15e-9, 8e-9), (zero, 0.0, 18e-9, 8e-9)]
 
 
