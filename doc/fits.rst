@@ -1,0 +1,72 @@
+Block-bench fits
+================
+
+The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits`` (``signoff sim signoff/mixlock.toml fits --corner tt``), writes ``fit.json`` in the run folder and prints a few key figures. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
+
+Every deck includes the corner's model header and cell netlist from signoff, so the blocks run as schematics with their junction areas and estimated wire loads. Each block is loaded by its next stage. At most three single-threaded ngspice runs go side by side in the corner's own folder, and a failed run, a failed measure or a missing output fails the whole fit.
+
+``make fits`` runs the bench at tt, slow and fast in turn and copies the three files to ``tests/cases/fit_tt.json``, ``fit_slow.json`` and ``fit_fast.json``. The files are generated, and carry a ``generated_by`` field that says so.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit field
+     - Deck
+     - Figure
+   * - ``mixer``
+     - refbuf, mixer, amplifier, intdump and comparator, reference through 50 ohm, divided clock through 200 ohm with 100 ps edges, three decks of segments of three reference periods
+     - mean of mixp - mixn over the last two whole periods of each segment, at 15 delays from -1.75 to +1.75 ns, with mute and with trim_p at quadrature
+   * - ``amp``
+     - muted mixer, amplifier and output RC, v2i at gain 16 on the ring's control input, AC
+     - DC gain and two real poles from (outp - outn) / (inp - inn)
+   * - ``v2i``
+     - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC at mid-code, two DC decks
+     - Gm and output current at equal inputs for each of the 32 codes, every code measured, and the current from the zero-input value at which Gm has halved (gain 16, mean of both sides)
+   * - ``ring``
+     - ring with its DAC, the v2i at its gain-16 offset, output buffer, corrector into 500 fF, both divide-by-2 stages, one transient per band with the DAC code stepped by sources
+     - frequency at codes 0, mid and full scale, and the gain for a 4 uA step of control current at mid-code
+   * - ``ring.supply_hz_per_v``
+     - the same oscillator at the band and code nearest 1.2 GHz, with a 50 mV supply step
+     - change of frequency per volt
+   * - ``ring.pole_hz``
+     - the same oscillator with p1 held at mid-rail, AC current into ctl
+     - the lower -3 dB frequency of ctl and of the pmos mirror node
+   * - ``dac``
+     - DAC into the ring's control input, operating point at code 0, each bit alone and full scale
+     - each bit's current above code 0, and the full-scale span over 2^bits - 1
+   * - ``intdump``
+     - muted mixer with a held differential source in series, intdump, comparator load
+     - (outp - outn) 1 ns after the closing edge per volt of held input
+   * - ``comparator``
+     - comparator with mismatch drawn from seeds 1 to 8, inputs at the intdump's output common mode, reference through refbuf
+     - input offset by 12 bisection steps over ±40 mV, each one decision at a clock edge
+
+The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
+
+Mismatch
+--------
+
+A command bench runs once for each corner, so the comparator decks draw their own mismatch. Each sets ``MC_MM_SWITCH=1`` after the model header, and puts ``.option seed=N`` ahead of the header, because ngspice takes the first seed option it reads and the header carries its own.
+
+Noise
+-----
+
+Every noise figure is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The ring's impulse sensitivity comes from one transient with two copies of the oscillator at the band and code nearest 1.2 GHz. One copy takes 20 charge kicks of 2 fC into p1, four cycles apart and each a twentieth of a cycle further into it. The delay that each kick adds to the kicked copy's p1 edges, against the other copy, divided by the charge, gives the sensitivity h (s/C) at that phase.
+
+Device noise comes from ``.noise`` of the ring held at eight instants of one cycle of the same transient. Each stage's node is held at its voltage by a source, and the current into each source is weighted by that node's sensitivity at that instant, shifted by the node's delay after p1. The DAC and the v2i are replaced by their bias-point current, because their noise has its own fields. For each stage the weighted noise S_j(f) (1/Hz) at the eight instants gives a low-frequency part, the square of the mean of sign(h_j) sqrt(S_j), and a white part, the mean of S_j less that square at 1 GHz. The stages add in power, and
+
+   L(f) = 10 log10( f0^2 S(f) / (2 f^2) )
+
+in dBc/Hz at offset f from the oscillation frequency f0. Noise from the control mirror reaches all three stages together but is added in power, which can read it up to 4.8 dB low.
+
+The detector noise is ``.noise`` of the mixer (one switch state, mute off), the amplifier and the RC at the v2i inputs. The v2i noise is its output current at gain 16 with its inputs held by noiseless sources at the amplifier's output levels. The DAC noise is its output current at mid-code. Each current flows into the ring's control input through a zero-volt source that a current-controlled source reads out. The reference floor is a constant of -150 dBc/Hz, a typical crystal reference, since the specification gives none.
+
+Time
+----
+
+A fit takes about 5.5 minutes of wall time at tt with three runs side by side on a shared machine. The ring decks take about two thirds of the simulator time, and the two-copy sensitivity run is the longest single run. The file records the wall time (``wall_s``) and each run's time (``run_s``).
