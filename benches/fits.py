@@ -36,8 +36,11 @@ def dac_current(dac, code):
 BAND_ORDER = [2, 3, 4, 5, 1, 6, 7, 0, 8, 9, 10, 11, 12, 13, 14, 15]
 
 
-def fit_corner(corner, with_noise=True):
-    """Every parameter of the loop model from block benches at one corner, as the fit file's dict."""
+def fit_corner(corner, with_noise=True, workers=None):
+    """Every parameter of the loop model from block benches at one corner, as the fit file's dict.
+
+    workers limits the simulations run side by side (three by default).
+    """
     start = time.monotonic()
     times = {}
 
@@ -48,7 +51,7 @@ def fit_corner(corner, with_noise=True):
             return result
         return job
 
-    with Scheduler() as pool:
+    with (Scheduler(workers) if workers else Scheduler()) as pool:
         # longest first, the comparator runs wait for the intdump's common mode
         half = 1 << (GAIN_BITS - 1)
         v2i_parts = [pool.submit(1, timed(f"v2i_{codes[0]}", proportional.v2i_run, corner, codes))
@@ -102,7 +105,7 @@ def fit_corner(corner, with_noise=True):
             "view": "schematic",
             "fref_hz": FREF,
             "mixer": mixer,
-            "amp": {key: amp.result()[key] for key in ("gain", "poles_hz")},
+            "amp": {key: amp.result()[key] for key in ("gain", "poles_hz", "quality")},
             "v2i": proportional.v2i_figures([future.result() for future in v2i_parts]),
             "ring": {
                 "dac_code": ring.dac_codes(),

@@ -76,16 +76,18 @@ def test_first_pole_needs_the_fall():
 def test_two_pole_fit_finds_both_poles_in_either_order():
     frequency = np.geomspace(1e4, 1e9, 101)
     response = 5 / ((1 + 1j * frequency / 25e6) * (1 + 1j * frequency / 15e6))
-    gain, poles = proportional.two_pole_fit(frequency, response)
+    gain, poles, quality = proportional.two_pole_fit(frequency, response)
     assert gain == pytest.approx(5, rel=1e-3)
     assert poles == pytest.approx([15e6, 25e6], rel=0.01)
+    assert quality == pytest.approx(np.sqrt(15 * 25) / 40, rel=0.01)
 
 
 def test_two_pole_fit_gives_a_complex_pair_as_a_double_pole():
     frequency = np.geomspace(1e4, 1e9, 101)
     s = 1j * frequency / 20e6
     response = 5 / (1 + 1.6 * s + s * s)
-    _, poles = proportional.two_pole_fit(frequency, response)
+    _, poles, quality = proportional.two_pole_fit(frequency, response)
+    assert quality == pytest.approx(1 / 1.6, rel=0.01)
     assert poles[0] == poles[1]
     assert 15e6 < poles[0] < 25e6
 

@@ -52,15 +52,16 @@ def amp_run(corner):
                           "gminsteps=0")
     table = data(corner, "amp_ac.txt")
     response = table["response_re"] + 1j * table["response_im"]
-    gain, poles = two_pole_fit(table["time"], response)
-    return {"gain": gain, "poles_hz": poles, "seconds": seconds}
+    gain, poles, quality = two_pole_fit(table["time"], response)
+    return {"gain": gain, "poles_hz": poles, "quality": quality, "seconds": seconds}
 
 
 def two_pole_fit(frequency, response):
-    """DC gain and two real poles (Hz) of a measured low-pass response.
+    """DC gain, two real poles (Hz) and the quality factor of a measured low-pass response.
 
     1/H = (1 + s/p1)(1 + s/p2) / G = (1 + a s + b s^2) / G is linear in a and b,
     which are fitted by least squares up to where the magnitude has fallen 20 dB.
+    The quality factor sqrt(b)/a is under 0.5 for two real poles.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -83,9 +84,10 @@ def two_pole_fit(frequency, response):
     (a, b), *_ = np.linalg.lstsq(rows, np.concatenate([excess.real, excess.imag]), rcond=None)
     if not (a > 0 and b > 0):
         raise MeasureError(f"two-pole fit: the response is not a low-pass (a={a:.3e}, b={b:.3e})")
+    quality = float(np.sqrt(b) / a)
     if a * a >= 4 * b:
         roots = np.roots([b, a, 1.0])
-        return gain, sorted(float(-root.real / (2 * np.pi)) for root in roots)
+        return gain, sorted(float(-root.real / (2 * np.pi)) for root in roots), quality
 
     # a slightly complex pair is given as the nearest double real pole, fitted alone
     best = None
@@ -94,7 +96,7 @@ def two_pole_fit(frequency, response):
         if best is None or error < best[0]:
             best = (error, tau)
     pole = float(1 / (2 * np.pi * best[1]))
-    return gain, [pole, pole]
+    return gain, [pole, pole], quality
 
 
 def v2i_run(corner, codes):

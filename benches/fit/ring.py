@@ -22,8 +22,8 @@ def dac_codes():
 # first one also starts the ring, and a step down in code settles slowest.
 def segments():
     zero, mid, full = dac_codes()
-    return [(mid, 0.0, 25e-9, 8e-9), (mid, KF_STEP_A, 14e-9, 8e-9),
-            (full, 0.0, 15e-9, 8e-9), (zero, 0.0, 18e-9, 8e-9)]
+    return [(mid, 0.0, 25e-9, 10e-9), (mid, KF_STEP_A, 16e-9, 10e-9),
+            (full, 0.0, 17e-9, 10e-9), (zero, 0.0, 20e-9, 10e-9)]
 
 
 def stepped_pwl(values, ends):
@@ -84,7 +84,7 @@ def window_frequency(time, value, threshold, start, stop):
     """Mean frequency from the first to the last rising edge inside a window."""
     edges = crossings(time, value, threshold, "rise", hysteresis=0.1 * threshold)
     inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 4:
+    if inside.size < 3:
         raise MeasureError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
