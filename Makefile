@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring model noise_plot logic fits bringup clean
+.PHONY: all cosim lint test signoff loop ring model noise_plot logic fits corners bringup clean
 
 all: cosim
 
@@ -51,6 +51,11 @@ noise_plot:
 
 logic:
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
+
+# block, ring and detector benches once at each crossing, two ngspice runs at a time;
+# the configuration and the log are left in build/corners
+corners:
+	$(PYTHON) -m scripts.corners --jobs 2
 
 clean:
 	rm -rf build
