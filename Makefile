@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring model noise_plot logic fits corners bringup clean
+.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup clean
 
 all: cosim
 
@@ -56,6 +56,18 @@ logic:
 # the configuration and the log are left in build/corners
 corners:
 	$(PYTHON) -m scripts.corners --jobs 2
+
+ring-crossings:
+	signoff sim signoff/mixlock.toml ring --corner slow --at temp=-40,125 --out build/signoff/ring_slow
+	signoff sim signoff/mixlock.toml ring --corner fast --at temp=-40,125 --out build/signoff/ring_fast
+
+temperature:
+	for corner in tt slow fast; do \
+		signoff sim signoff/mixlock.toml temperature --corner $$corner --out build/signoff/temperature_$$corner || exit 1; \
+	done
+
+ring-settle:
+	signoff sim signoff/mixlock.toml ring_settle --corner tt
 
 clean:
 	rm -rf build
