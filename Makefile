@@ -20,7 +20,7 @@ $(COSIM): $(RTL)
 lint:
 	verilator --lint-only -Wall --top-module mixlock_ctrl $(CTRL_RTL)
 	verilator --lint-only -Wall --top-module mixlock_cosim $(RTL)
-	python3 rtl/gain_table.py --check
+	$(PYTHON) rtl/gain_table.py --check
 	mkdir -p build/lint
 	yosys -q -l build/lint/yosys.log -p 'read_slang $(CTRL_RTL); synth -top mixlock_ctrl; stat' > /dev/null
 
@@ -47,7 +47,7 @@ model:
 	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
 
 noise_plot:
-	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt doc/plots/noise_by_source_tt.png
+	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt/spec/model/tt doc/plots/noise_by_source_tt.png
 
 logic:
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
