@@ -105,7 +105,7 @@ def fit_corner(corner, with_noise=True, workers=None):
             "view": "schematic",
             "fref_hz": FREF,
             "mixer": mixer,
-            "amp": {key: amp.result()[key] for key in ("gain", "poles_hz", "quality")},
+            "amp": {key: amp.result()[key] for key in ("gain", "poles_hz", "quality", "ripple_100mhz_db")},
             "v2i": proportional.v2i_figures([future.result() for future in v2i_parts]),
             "ring": {
                 "dac_code": ring.dac_codes(),

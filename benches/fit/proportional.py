@@ -11,6 +11,8 @@ SMALL_SWEEP_V = 0.01
 WIDE_SWEEP_V = 1.4
 SMALL_STEP_V = 0.005
 WIDE_STEP_V = 0.02
+FIT_LEVEL = 10 ** (-10 / 20)
+RIPPLE_HZ = 100e6
 
 
 def ring_load(vdd):
@@ -53,14 +55,17 @@ def amp_run(corner):
     table = data(corner, "amp_ac.txt")
     response = table["response_re"] + 1j * table["response_im"]
     gain, poles, quality = two_pole_fit(table["time"], response)
-    return {"gain": gain, "poles_hz": poles, "quality": quality, "seconds": seconds}
+    ripple = np.interp(np.log(RIPPLE_HZ), np.log(table["time"]), np.abs(response)) / abs(gain)
+    return {"gain": gain, "poles_hz": poles, "quality": quality,
+            "ripple_100mhz_db": float(20 * np.log10(ripple)), "seconds": seconds}
 
 
 def two_pole_fit(frequency, response):
     """DC gain, two real poles (Hz) and the quality factor of a measured low-pass response.
 
     1/H = (1 + s/p1)(1 + s/p2) / G = (1 + a s + b s^2) / G is linear in a and b,
-    which are fitted by least squares up to where the magnitude has fallen 20 dB.
+    which are fitted by least squares up to where the magnitude has fallen 10 dB,
+    below the input notch's reach.
     The quality factor sqrt(b)/a is under 0.5 for two real poles.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -73,10 +78,10 @@ def two_pole_fit(frequency, response):
     if gain == 0 or abs(np.imag(response[0])) > 0.02 * abs(gain):
         raise MeasureError("two-pole fit: the sweep does not start inside the pass band")
     normal = response / gain
-    fallen = np.flatnonzero(np.abs(normal) < 0.1)
+    fallen = np.flatnonzero(np.abs(normal) < FIT_LEVEL)
     last = fallen[0] if fallen.size else frequency.size
     if last < 5:
-        raise MeasureError("two-pole fit: too few points above -20 dB")
+        raise MeasureError("two-pole fit: too few points above -10 dB")
     omega = 2 * np.pi * frequency[:last]
     excess = 1 / normal[:last] - 1
     rows = np.concatenate([np.column_stack([np.zeros_like(omega), -omega ** 2]),
