@@ -20,8 +20,8 @@ Benches
      - refbuf, mixer, amplifier, intdump and comparator, reference through 50 ohm, divided clock through 200 ohm with 100 ps edges, three decks of segments of three reference periods
      - mean of mixp - mixn over the last two whole periods of each segment, at 15 delays from -1.75 to +1.75 ns, with mute and with trim_p at quadrature
    * - ``amp``
-     - muted mixer, amplifier and output RC, v2i at gain 16 on the ring's control input, AC
-     - DC gain and two real poles from (outp - outn) / (inp - inn)
+     - muted mixer, amplifier with its input notch and output RC, v2i at gain 16 on the ring's control input, AC
+     - DC gain and two real poles from (outp - outn) / (inp - inn), fitted down to -10 dB, where the notch is still far off
    * - ``v2i``
      - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC at mid-code, two DC decks
      - Gm and output current at equal inputs for each of the 32 codes, every code measured, and the current from the zero-input value at which Gm has halved (gain 16, mean of both sides)
@@ -44,7 +44,30 @@ Benches
      - comparator with mismatch drawn from seeds 1 to 8, inputs at the intdump's output common mode, reference through refbuf
      - input offset by 12 bisection steps over ±40 mV, each one decision at a clock edge
 
-The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
+Each ring segment is counted over its last 10 ns, which holds at least four periods in the slowest band at the slow corner. The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
+
+The two-pole fit solves 1/H = (1 + a s + b s^2)/G by least squares. Where the pair comes out slightly complex, the file gives the double real pole that fits best, and the extra field ``amp.quality`` (sqrt(b)/a, 0.5 for a double pole) says how far the pair was from real. ``amp.ripple_100mhz_db`` is the response at 100 MHz against DC.
+
+Extra fields
+------------
+
+The file carries these optional fields beside the ones the model reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``amp.quality``, ``amp.ripple_100mhz_db``
+     - quality factor of the fitted pair, and the response at 100 MHz (dB against DC)
+   * - ``ring.near_target``
+     - band and DAC code nearest 1.2 GHz, where the supply, pole and noise runs are made
+   * - ``ring.pole_ctl_hz``, ``ring.pole_vpg_hz``
+     - -3 dB frequencies of ctl and of the pmos mirror node for a current into ctl
+   * - ``noise.ring_f_hz``, ``noise.isf_phase``, ``noise.isf_s_per_c``
+     - frequency of the sensitivity run, and the measured sensitivity against phase
+   * - ``wall_s``, ``run_s``
+     - wall time of the fit, and each run's time (s)
 
 Mismatch
 --------
