@@ -10,6 +10,7 @@ GAIN_CODES = 32
 MISMATCH_RUNS = 8
 MIXER_POINTS = 9
 MIXER_SPAN = 1.5e-9
+BIT_TOLERANCE = 0.5
 
 
 class FitError(Exception):
@@ -275,6 +276,8 @@ def _ring(data, bits):
         raise FitError(f"{row_where}: expected {BANDS} lists, one a band")
     f_hz = np.array([_array(row, f"{row_where}[{band}]", length=codes.size, positive=True)
                      for band, row in enumerate(rows)])
+    for band, row in enumerate(f_hz):
+        _ascending(row, f"{row_where}[{band}]")
     return Ring(codes, f_hz, _numbers(section, where, "kf_hz_per_a", length=BANDS, positive=True),
                 _number(section, where, "supply_hz_per_v"),
                 _number(section, where, "pole_hz", positive=True))
@@ -285,8 +288,15 @@ def _dac(data):
     bits = _integer(section, where, "bits")
     if not 1 <= bits <= 16:
         raise FitError(f"{where}.bits: {bits} is out of range")
-    return Dac(bits, _number(section, where, "lsb_a", positive=True),
-               _numbers(section, where, "bit_a", length=bits, positive=True))
+    lsb = _number(section, where, "lsb_a", positive=True)
+    bit_a = _numbers(section, where, "bit_a", length=bits, positive=True)
+    share = bit_a / (lsb * 2.0 ** np.arange(bits))
+    wrong = np.flatnonzero(np.abs(share - 1) > BIT_TOLERANCE)
+    if wrong.size:
+        bit = int(wrong[0])
+        raise FitError(f"{where}.bit_a[{bit}]: {share[bit]:.3g} times 2**{bit} LSB,"
+                       f" a bit must lie within {BIT_TOLERANCE:.0%} of its weight")
+    return Dac(bits, lsb, bit_a)
 
 
 def _comparator(data):

@@ -348,3 +348,26 @@ def test_fit_of_the_typical_corner_locks_and_settles():
     errors = step_response(typical, 24, 4, 1157, 20, cycles=30, settle_cycles=600)
     assert errors[0] == pytest.approx(-1e-9, rel=0.05)
     assert np.max(np.abs(errors[-10:])) < 60e-12
+
+
+def test_loader_fails_on_a_dac_bit_far_from_its_weight(tmp_path):
+    data = hand_fit()
+    data["dac"]["bit_a"][2] = 1300 * data["dac"]["lsb_a"]
+    with pytest.raises(FitError, match=r"bit_a\[2\]"):
+        load_fit(write(tmp_path, data))
+
+
+def test_loader_fails_on_a_band_that_falls_with_the_dac_code(tmp_path):
+    data = hand_fit()
+    data["ring"]["f_hz"][9][1] = data["ring"]["f_hz"][9][2] * 1.01
+    with pytest.raises(FitError, match=r"f_hz\[9\]"):
+        load_fit(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("corner", [
+    "tt", "slow",
+    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=FitError, reason=(
+        "listed miss: the fast fit's DAC bits 1, 2, 3 and 6 read about 1330 LSB each"))),
+])
+def test_committed_fits_load(corner):
+    load_fit(f"tests/cases/fit_{corner}.json")
