@@ -180,47 +180,59 @@ For design work the bench also runs on a given fit and given codes:
 Results
 -------
 
-The figures below are model figures from the committed fit of the typical
-corner (``tests/cases/fit_tt.json``, schematic block benches), with the codes
-from the logic's cold start around the plant. They come from one run,
-``python3 -m benches.model --fit tests/cases/fit_tt.json --out build/model/run_tt``.
-The slow and fast corners and the bench under signoff, which makes its own fit
-from the block benches, have not given figures yet. Jitter figures are
-estimates.
+The figures below are model figures from the committed fits of the typical
+and slow corners (``tests/cases/fit_tt.json`` and ``fit_slow.json``, schematic
+block benches), with the codes from the logic's cold start around the plant.
+Each corner comes from one run,
+``python3 -m benches.model --fit tests/cases/fit_CORNER.json --out build/model/fits_CORNER``.
+The bench under signoff, which makes its own fit from the block benches, has
+not given figures yet. The committed fast fit does not load, because its DAC
+bits 1, 2, 3 and 6 read about 1330 LSB each. Jitter figures are estimates.
 
-======================== ========= ========= ========= ==============================
-Figure                   N = 16    N = 20    N = 24    limit
-======================== ========= ========= ========= ==============================
-band, DAC, gain codes    12, 1060, 7, 912,   4, 1157,
-                         18        21        20
-cold start               29.07 us  29.57 us  29.09 us  40 us
-crossover K/2pi          1.78 MHz  1.98 MHz  1.74 MHz
-bandwidth, trimmed       2.51 MHz  2.75 MHz  2.44 MHz  2.25 to 3.75 MHz
-bandwidth, gain code 16  2.39 MHz  2.35 MHz  2.15 MHz  printed
-peaking, 1/8 LSB step    2.10 dB   1.79 dB   1.80 dB   1.5 dB
-peaking, 1/32 LSB step   0.54 dB   0.48 dB   0.52 dB   1.5 dB
-bandwidth, 1/32 LSB step 2.44 MHz  2.42 MHz  2.10 MHz  2.25 to 3.75 MHz
-======================== ========= ========= ========= ==============================
+========================= ===================== ===================== ==================
+Figure                    tt (N = 16, 20, 24)   slow (N = 16, 20, 24) limit
+========================= ===================== ===================== ==================
+band                      11, 6, 3              5, 2, 0
+DAC code at closing       1071, 962, 990        1105, 1303, 1481
+gain code                 11, 12, 12            8, 11, 12
+cold start (us)           29.9, 29.1, 29.1      30.3, 29.2, 30.6      40 at N = 24
+crossover K/2pi (MHz)     1.98, 2.05, 1.93      1.83, 2.12, 2.02
+bandwidth, trimmed (MHz)  3.09, 3.19, 2.97      3.07, 3.55, 3.33      2.25 to 3.75
+bandwidth, code 16 (MHz)  4.36, 4.14, 3.92      5.57, 5.00, 4.38      printed
+peaking, 1/8 LSB (dB)     1.57, 1.64, 1.70      2.03, 1.60, 1.41      1.5
+peaking, 1/32 LSB (dB)    0.47, 0.44, 0.39      0.63, 0.49, 0.46      1.5
+bandwidth, 1/32 LSB (MHz) 2.89, 2.84, 2.68      2.73, 3.25, 2.84      2.25 to 3.75
+========================= ===================== ===================== ==================
 
-The comparator runs with mismatch run 5, whose offset (-3.70 mV) is the
-largest of the eight. At 1.2 GHz the jitter estimate is 18.1 ps rms, against
-12 ps. The ring gives 16.0 ps, the DAC 7.4 ps, the detector 3.1 ps, the v2i
-2.1 ps, the reference floor 0.3 ps and the integral limit cycle 1.9 ps. A
-noisy copy of the same run reads 18.8 ps on its own divided edge. With 20 mV
-of supply ripple at 1 MHz the divided edge moves 1782 ps peak to peak, because
-the ring's supply sensitivity is 0.61 GHz/V with no regulator.
+========================= ========= ========= ======
+Jitter at 1.2 GHz (ps)    tt        slow      limit
+========================= ========= ========= ======
+ring                      16.3      13.4
+DAC                       7.6       7.0
+detector                  3.9       2.6
+v2i                       1.7       1.8
+reference floor           0.3       0.3
+integral limit cycle      2.1       1.5       3
+total, root sum squared   18.6      15.5      12
+noisy copy's own edge     18.0      15.0
+========================= ========= ========= ======
 
-The 1/8 LSB step peaks by up to 2.1 dB, as DR-15 expects, and the 1/32 LSB
-step (``fine_step``) brings the peaking under 0.6 dB. The same step takes away
-the bandwidth that the peaking added, so at N = 24 the trimmed loop falls to
-2.10 MHz. The trim leaves the crossover at 1.74 to 1.98 MHz against the
-intended 2.2 MHz.
+The comparator runs with mismatch run 5 at both corners, whose offset is the
+largest of the eight (-3.70 mV at tt, -10.7 mV at slow). With 20 mV of supply
+ripple at 1 MHz the divided edge moves 1605 ps peak to peak at tt and 2018 ps
+at slow, because the ring has no regulator.
+
+The trimmed bandwidth stays inside its window at both corners, while gain code
+16 would put it at up to 5.6 MHz. The 1/8 LSB step peaks by up to 2.0 dB, as
+DR-15 expects, and the 1/32 LSB step (``fine_step``) brings the peaking under
+0.7 dB with the bandwidth still inside its window. The ring's own noise sets
+most of the jitter.
 
 .. image:: plots/noise_by_source_tt.png
 
-The plot (``python3 -m scripts.plot_noise build/model/run_tt
-doc/plots/noise_by_source_tt.png``) shows each source's output phase noise
-from the same run.
+The plot (``python3 -m scripts.plot_noise build/model/fits_tt
+doc/plots/noise_by_source_tt.png``) shows each source's output phase noise in
+the typical corner's run.
 
 Fit file
 --------
