@@ -334,3 +334,23 @@ def test_fit_file_loads(corner):
     assert fit.generated_by.startswith("benches/fits.py")
     assert fit.dac.bits == len(fit.dac.bit_a)
     assert detector.detector_gain(fit.mixer.delay_s, fit.mixer.mean_v) > 0
+
+
+def test_small_signal_refuses_a_jump():
+    vin = np.linspace(-0.01, 0.01, 5)
+    iout = 20e-6 * vin
+    iout[2] += 5e-6
+    with pytest.raises(MeasureError):
+        proportional.small_signal(vin, iout)
+
+
+def test_v2i_schedule_reads_every_step_of_every_code():
+    codes_at, points, reads, ramps, stop = proportional.v2i_schedule([15, 16, 17])
+    assert [code for _, code in codes_at] == [15, 16, 17]
+    assert all(len(times) == 5 for times in reads.values())
+    assert list(ramps) == [16]
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert max(times) <= stop
+    levels = [np.interp(time, times, [value for _, value in points]) for time in reads[17]]
+    assert levels == pytest.approx([-0.01, -0.005, 0.0, 0.005, 0.01])

@@ -104,53 +104,102 @@ def two_pole_fit(frequency, response):
     return gain, [pole, pole], quality
 
 
-def v2i_run(corner, codes):
-    """Output current against differential input at some gain codes, wide at gain 16.
+CODE_SETTLE = 1e-6
+STEP_HOLD = 40e-9
+RAMP = 2e-6
+EDGE = 100e-12
 
-    Every sweep step of a deck with the bias falls back to source stepping, so
-    the codes are split over two decks.
+
+def v2i_schedule(codes):
+    """Gain code, input steps and their read times, and the ramp of the wide sweep, in one transient.
+
+    A transient carries its state from step to step. A DC sweep here starts every
+    step from source stepping, which at the fast corner lands some steps on another
+    operating point.
     """
+    steps = [SMALL_STEP_V * index for index in range(-round(SMALL_SWEEP_V / SMALL_STEP_V),
+                                                       round(SMALL_SWEEP_V / SMALL_STEP_V) + 1)]
+    time = 0.0
+    code_points, input_points, reads, ramps = [], [(0.0, steps[0])], {}, {}
+    for code in codes:
+        code_points.append((time, code))
+        input_points += [(time, input_points[-1][1]), (time + EDGE, steps[0])]
+        time += CODE_SETTLE
+        reads[code] = []
+        for step in steps:
+            input_points += [(time, input_points[-1][1]), (time + EDGE, step)]
+            time += STEP_HOLD
+            reads[code].append(time - EDGE)
+        if code == GAIN_MID:
+            input_points += [(time, input_points[-1][1]), (time + CODE_SETTLE, -WIDE_SWEEP_V)]
+            time += 2 * CODE_SETTLE
+            input_points.append((time, -WIDE_SWEEP_V))
+            ramps[code] = (time, time + RAMP)
+            time += RAMP
+            input_points.append((time, WIDE_SWEEP_V))
+            input_points += [(time + CODE_SETTLE, steps[0])]
+            time += 2 * CODE_SETTLE
+    input_points.append((time, input_points[-1][1]))
+    return code_points, increasing(input_points), reads, ramps, time
+
+
+def increasing(points):
+    """PWL points with strictly rising times, a repeated time dropped or moved a picosecond on."""
+    kept = [points[0]]
+    for time, value in points[1:]:
+        if time <= kept[-1][0]:
+            if value == kept[-1][1]:
+                continue
+            time = kept[-1][0] + 1e-12
+        kept.append((time, value))
+    return kept
+
+
+def v2i_run(corner, codes):
+    """Output current against differential input at some gain codes, wide at gain 16."""
+    code_points, input_points, reads, ramps, stop = v2i_schedule(codes)
+
+    def bit_pwl(index):
+        points = [(0.0, code_bits(code_points[0][1], GAIN_BITS)[index] * corner.vdd)]
+        for time, code in code_points[1:]:
+            level = code_bits(code, GAIN_BITS)[index] * corner.vdd
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+        points.append((stop, points[-1][1]))
+        return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+    steps = " ".join(f"{time:.6e} {value:.5g}" for time, value in input_points)
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
         *muted_front(corner.vdd),
-        "* differential input in series with the amplifier outputs",
-        "vd vd 0 0",
+        "* differential input in series with the amplifier outputs, centred by the control block",
+        "vcentre vd vstep dc 0",
+        f"vstep vstep 0 pwl({steps})",
         "esp inp ampp vd 0 0.5",
         "esn inn ampn vd 0 -0.5",
-        *[f"vg{index} g{index} 0 0" for index in range(GAIN_BITS)],
+        *[f"vg{index} g{index} 0 pwl({bit_pwl(index)})" for index in range(GAIN_BITS)],
         instance("v2i", "v2i", {"inp": "inp", "inn": "inn",
                                 **{f"g{index}": f"g{index}" for index in range(GAIN_BITS)},
                                 "iout": "iout"}),
         "viout iout ctl 0",
         *ring_load(corner.vdd),
     ]
-    # the sweeps are centred where the v2i inputs are equal, across the amplifier's offset
-    control = ["op", "let centre = v(ampn) - v(ampp)"]
-    for span in sorted({SMALL_SWEEP_V, WIDE_SWEEP_V}):
-        step = WIDE_STEP_V if span == WIDE_SWEEP_V else SMALL_STEP_V
-        control += [f"let from_{int(span * 1e3)} = centre - {span}",
-                    f"let to_{int(span * 1e3)} = centre + {span + step / 2}",
-                    f'set from_{int(span * 1e3)} = "$&from_{int(span * 1e3)}"',
-                    f'set to_{int(span * 1e3)} = "$&to_{int(span * 1e3)}"']
-    for code in codes:
-        control += [f"alter vg{index} dc = {bit * corner.vdd}"
-                    for index, bit in enumerate(code_bits(code, GAIN_BITS))]
-        span, step = (WIDE_SWEEP_V, WIDE_STEP_V) if code == GAIN_MID else (SMALL_SWEEP_V, SMALL_STEP_V)
-        name = int(span * 1e3)
-        control += [f"dc vd $from_{name} $to_{name} {step}",
-                    "let vin = v(inp) - v(inn)",
-                    "let iout = i(viout)",
-                    f"wrdata v2i_code{code}.txt vin iout"]
+    # centred where the v2i inputs are equal, across the amplifier's offset
+    control = ["op", "let centre = v(ampn) - v(ampp)", "alter vcentre dc = $&centre",
+               f"tran 1n {stop:.5e} 0 2n", "let vin = v(inp) - v(inn)", "let iout = i(viout)",
+               f"wrdata v2i_{codes[0]}_{codes[-1]}.txt vin iout"]
     label = f"{codes[0]}_{codes[-1]}"
     _, seconds = simulate(corner, f"fit_v2i_{label}.sp", f"mixlock fit v2i transfer codes {label}",
-                          body, control, "gminsteps=0")
+                          body, control, "method=trap gminsteps=0")
+    table = data(corner, f"v2i_{label}.txt")
     result = {"gm_a_per_v": {}, "offset_a": {}, "seconds": seconds}
     for code in codes:
-        table = data(corner, f"v2i_code{code}.txt")
-        result["gm_a_per_v"][code], result["offset_a"][code] = small_signal(table["vin"], table["iout"])
-        if code == GAIN_MID:
-            result["limit_a"] = half_gm_current(table["vin"], table["iout"])
+        vin = np.interp(reads[code], table["time"], table["vin"])
+        iout = np.interp(reads[code], table["time"], table["iout"])
+        result["gm_a_per_v"][code], result["offset_a"][code] = small_signal(vin, iout)
+        if code in ramps:
+            inside = (table["time"] >= ramps[code][0]) & (table["time"] <= ramps[code][1])
+            result["limit_a"] = half_gm_current(table["vin"][inside], table["iout"][inside])
     return result
 
 
@@ -170,13 +219,21 @@ def v2i_figures(parts):
 
 
 def small_signal(vin, iout, points=5):
-    """Slope and value at zero input of a line through the points nearest zero input."""
+    """Slope and value at zero input of a line through the points nearest zero input.
+
+    Points off the line by more than a tenth of the swing mean an operating point
+    jumped, and fail.
+    """
     vin = np.asarray(vin, dtype=float)
     iout = np.asarray(iout, dtype=float)
     if vin.size < points or vin.size != iout.size or vin.min() > 0 or vin.max() < 0:
         raise MeasureError("v2i: the sweep does not cross zero input with enough points")
     near = np.argsort(np.abs(vin))[:points]
     slope, value = np.polyfit(vin[near], iout[near], 1)
+    residual = iout[near] - (slope * vin[near] + value)
+    swing = abs(slope) * np.ptp(vin[near])
+    if not swing > 0 or np.max(np.abs(residual)) > 0.1 * swing:
+        raise MeasureError("v2i: the output is not a line near zero input")
     return float(slope), float(value)
 
 
