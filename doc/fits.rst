@@ -44,7 +44,7 @@ Benches
      - comparator with mismatch drawn from seeds 1 to 8, inputs at the intdump's output common mode, reference through refbuf
      - input offset by 12 bisection steps over ±40 mV, each one decision at a clock edge
 
-Each ring segment is counted over its last 10 ns, which holds at least four periods in the slowest band at the slow corner. The mixer's delay is that of the divided clock at the mixer's input, from a quarter period after the reference edge at the reference pin, so the reference buffer's delay is part of the characteristic. The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The v2i is measured in a transient, because every step of a DC sweep with the bias falls back to source stepping, and at the fast corner that put eight of the 32 codes on another operating point (Gm up to 680 uA/V). Each code is held 1 us before its steps, since a code change disturbs the bias lines for about that long. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
+Each ring segment is counted over its last 10 ns, which holds at least four periods in the slowest band at the slow corner. The mixer's delay is that of the divided clock at the mixer's input, from a quarter period after the reference edge at the reference pin, so the reference buffer's delay is part of the characteristic. The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The v2i is measured in a transient, because every step of a DC sweep with the bias falls back to source stepping, and at the fast corner that put eight of the 32 codes on another operating point (Gm up to 680 uA/V). Each code is held 3 us before its steps, since a code change disturbs the bias lines for microseconds. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
 
 The two-pole fit solves 1/H = (1 + a s + b s^2)/G by least squares. Where the pair comes out slightly complex, the file gives the double real pole that fits best, and the extra field ``amp.quality`` (sqrt(b)/a, 0.5 for a double pole) says how far the pair was from real. ``amp.ripple_100mhz_db`` is the response at 100 MHz against DC.
 

@@ -104,7 +104,7 @@ def two_pole_fit(frequency, response):
     return gain, [pole, pole], quality
 
 
-CODE_SETTLE = 1e-6
+CODE_SETTLE = 3e-6
 STEP_HOLD = 40e-9
 RAMP = 2e-6
 EDGE = 100e-12
