@@ -226,8 +226,8 @@ class Cases:
                   and abs(share - 1) <= TRIM_BUDGET and reported == (outcome.band, outcome.gain))
         self.figures.setdefault("cold_start_max_us", 0.0)
         self.figures["cold_start_max_us"] = max(self.figures["cold_start_max_us"], outcome.cold_start_us)
-        return [Outcome(result["name"], passed, f"{outcome.cold_start_us:.2f} us to 100 ps, "
-                                               f"locked {int(outcome.locked)}, {codes}")]
+        return [Outcome(result["name"], passed, f"{outcome.cold_start_us:.2f} us to 100 ps, locked "
+                                               f"{int(outcome.locked)}, cal_fail {int(outcome.cal_fail)}, {codes}")]
 
     def check_unreachable(self, result):
         trace = result["trace"]
