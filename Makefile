@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring model noise_plot logic fits bringup clean
+.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup clean
 
 all: cosim
 
@@ -47,10 +47,27 @@ model:
 	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
 
 noise_plot:
-	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt doc/plots/noise_by_source_tt.png
+	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt/spec/model/tt doc/plots/noise_by_source_tt.png
 
 logic:
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
+
+# block, ring and detector benches once at each crossing, two ngspice runs at a time;
+# the configuration and the log are left in build/corners
+corners:
+	$(PYTHON) -m scripts.corners --jobs 2
+
+ring-crossings:
+	signoff sim signoff/mixlock.toml ring --corner slow --at temp=-40,125 --out build/signoff/ring_slow
+	signoff sim signoff/mixlock.toml ring --corner fast --at temp=-40,125 --out build/signoff/ring_fast
+
+temperature:
+	for corner in tt slow fast; do \
+		signoff sim signoff/mixlock.toml temperature --corner $$corner --out build/signoff/temperature_$$corner || exit 1; \
+	done
+
+ring-settle:
+	signoff sim signoff/mixlock.toml ring_settle --corner tt
 
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@ SMALL_SWEEP_V = 0.01
 WIDE_SWEEP_V = 1.4
 SMALL_STEP_V = 0.005
 WIDE_STEP_V = 0.02
+FIT_LEVEL = 10 ** (-10 / 20)
+RIPPLE_HZ = 100e6
 
 
 def ring_load(vdd):
@@ -52,15 +54,19 @@ def amp_run(corner):
                           "gminsteps=0")
     table = data(corner, "amp_ac.txt")
     response = table["response_re"] + 1j * table["response_im"]
-    gain, poles = two_pole_fit(table["time"], response)
-    return {"gain": gain, "poles_hz": poles, "seconds": seconds}
+    gain, poles, quality = two_pole_fit(table["time"], response)
+    ripple = np.interp(np.log(RIPPLE_HZ), np.log(table["time"]), np.abs(response)) / abs(gain)
+    return {"gain": gain, "poles_hz": poles, "quality": quality,
+            "ripple_100mhz_db": float(20 * np.log10(ripple)), "seconds": seconds}
 
 
 def two_pole_fit(frequency, response):
-    """DC gain and two real poles (Hz) of a measured low-pass response.
+    """DC gain, two real poles (Hz) and the quality factor of a measured low-pass response.
 
     1/H = (1 + s/p1)(1 + s/p2) / G = (1 + a s + b s^2) / G is linear in a and b,
-    which are fitted by least squares up to where the magnitude has fallen 20 dB.
+    which are fitted by least squares up to where the magnitude has fallen 10 dB,
+    below the input notch's reach.
+    The quality factor sqrt(b)/a is under 0.5 for two real poles.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -72,10 +78,10 @@ def two_pole_fit(frequency, response):
     if gain == 0 or abs(np.imag(response[0])) > 0.02 * abs(gain):
         raise MeasureError("two-pole fit: the sweep does not start inside the pass band")
     normal = response / gain
-    fallen = np.flatnonzero(np.abs(normal) < 0.1)
+    fallen = np.flatnonzero(np.abs(normal) < FIT_LEVEL)
     last = fallen[0] if fallen.size else frequency.size
     if last < 5:
-        raise MeasureError("two-pole fit: too few points above -20 dB")
+        raise MeasureError("two-pole fit: too few points above -10 dB")
     omega = 2 * np.pi * frequency[:last]
     excess = 1 / normal[:last] - 1
     rows = np.concatenate([np.column_stack([np.zeros_like(omega), -omega ** 2]),
@@ -83,9 +89,10 @@ def two_pole_fit(frequency, response):
     (a, b), *_ = np.linalg.lstsq(rows, np.concatenate([excess.real, excess.imag]), rcond=None)
     if not (a > 0 and b > 0):
         raise MeasureError(f"two-pole fit: the response is not a low-pass (a={a:.3e}, b={b:.3e})")
+    quality = float(np.sqrt(b) / a)
     if a * a >= 4 * b:
         roots = np.roots([b, a, 1.0])
-        return gain, sorted(float(-root.real / (2 * np.pi)) for root in roots)
+        return gain, sorted(float(-root.real / (2 * np.pi)) for root in roots), quality
 
     # a slightly complex pair is given as the nearest double real pole, fitted alone
     best = None
@@ -94,7 +101,7 @@ def two_pole_fit(frequency, response):
         if best is None or error < best[0]:
             best = (error, tau)
     pole = float(1 / (2 * np.pi * best[1]))
-    return gain, [pole, pole]
+    return gain, [pole, pole], quality
 
 
 def v2i_run(corner, codes):
@@ -118,12 +125,20 @@ def v2i_run(corner, codes):
         "viout iout ctl 0",
         *ring_load(corner.vdd),
     ]
-    control = []
+    # the sweeps are centred where the v2i inputs are equal, across the amplifier's offset
+    control = ["op", "let centre = v(ampn) - v(ampp)"]
+    for span in sorted({SMALL_SWEEP_V, WIDE_SWEEP_V}):
+        step = WIDE_STEP_V if span == WIDE_SWEEP_V else SMALL_STEP_V
+        control += [f"let from_{int(span * 1e3)} = centre - {span}",
+                    f"let to_{int(span * 1e3)} = centre + {span + step / 2}",
+                    f'set from_{int(span * 1e3)} = "$&from_{int(span * 1e3)}"',
+                    f'set to_{int(span * 1e3)} = "$&to_{int(span * 1e3)}"']
     for code in codes:
         control += [f"alter vg{index} dc = {bit * corner.vdd}"
                     for index, bit in enumerate(code_bits(code, GAIN_BITS))]
         span, step = (WIDE_SWEEP_V, WIDE_STEP_V) if code == GAIN_MID else (SMALL_SWEEP_V, SMALL_STEP_V)
-        control += [f"dc vd {-span} {span + step / 2:.4f} {step}",
+        name = int(span * 1e3)
+        control += [f"dc vd $from_{name} $to_{name} {step}",
                     "let vin = v(inp) - v(inn)",
                     "let iout = i(viout)",
                     f"wrdata v2i_code{code}.txt vin iout"]
@@ -154,13 +169,13 @@ def v2i_figures(parts):
             "offset_a": [merged["offset_a"][code] for code in codes], "limit_a": merged["limit_a"]}
 
 
-def small_signal(vin, iout, span=0.01):
-    """Slope and value at zero input of a line fitted within ±span of zero."""
+def small_signal(vin, iout, points=5):
+    """Slope and value at zero input of a line through the points nearest zero input."""
     vin = np.asarray(vin, dtype=float)
     iout = np.asarray(iout, dtype=float)
-    near = np.abs(vin) <= span
-    if np.count_nonzero(near) < 3 or vin.min() > 0 or vin.max() < 0:
-        raise MeasureError("v2i: the sweep has too few points around zero input")
+    if vin.size < points or vin.size != iout.size or vin.min() > 0 or vin.max() < 0:
+        raise MeasureError("v2i: the sweep does not cross zero input with enough points")
+    near = np.argsort(np.abs(vin))[:points]
     slope, value = np.polyfit(vin[near], iout[near], 1)
     return float(slope), float(value)
 

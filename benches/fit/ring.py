@@ -22,8 +22,8 @@ def dac_codes():
 # first one also starts the ring, and a step down in code settles slowest.
 def segments():
     zero, mid, full = dac_codes()
-    return [(mid, 0.0, 25e-9, 8e-9), (mid, KF_STEP_A, 12e-9, 6e-9),
-            (full, 0.0, 15e-9, 8e-9), (zero, 0.0, 18e-9, 8e-9)]
+    return [(mid, 0.0, 25e-9, 10e-9), (mid, KF_STEP_A, 16e-9, 10e-9),
+            (full, 0.0, 17e-9, 10e-9), (zero, 0.0, 20e-9, 10e-9)]
 
 
 def stepped_pwl(values, ends):
@@ -84,7 +84,7 @@ def window_frequency(time, value, threshold, start, stop):
     """Mean frequency from the first to the last rising edge inside a window."""
     edges = crossings(time, value, threshold, "rise", hysteresis=0.1 * threshold)
     inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 4:
+    if inside.size < 3:
         raise MeasureError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
@@ -144,11 +144,15 @@ def pole_run(corner, band, code):
         f"vhold p1 0 {corner.vdd / 2}",
     ])
     body = [line for line in body if not line.startswith("ikick")]
-    control = ["ac dec 40 1e5 1e10", "let zctl = mag(v(ctl))", "wrdata ring_pole.txt zctl"]
+    # the pmos side is driven through the mirror node vpg, which adds its own pole
+    control = ["ac dec 40 1e5 1e10", "let zctl = mag(v(ctl))", "let zvpg = mag(v(xring.vpg))",
+               "wrdata ring_pole.txt zctl zvpg"]
     _, seconds = simulate(corner, "fit_ring_pole.sp", "mixlock fit ring control pole",
                           body, control, "gminsteps=0")
     table = data(corner, "ring_pole.txt")
-    return {"pole_hz": first_pole(table["time"], table["zctl"]), "seconds": seconds}
+    ctl = first_pole(table["time"], table["zctl"])
+    vpg = first_pole(table["time"], table["zvpg"])
+    return {"pole_hz": min(ctl, vpg), "pole_ctl_hz": ctl, "pole_vpg_hz": vpg, "seconds": seconds}
 
 
 def first_pole(frequency, magnitude):
