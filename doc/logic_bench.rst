@@ -117,8 +117,10 @@ band_boundaries_CORNER   at slow and fast, targets either side of the point
 loss_and_recovery        the typical cold start at N = 24 locks, the reference
                          period then shortens by 1 ns; ``locked`` falls,
                          ``status`` shows lost and never busy, the loop stays
-                         unmuted, and after a write of calibrate the loop locks
-                         again within 40 us with lost cleared
+                         unmuted, and after a write of calibrate the
+                         calibration runs again and its loop locks within 40 us
+                         of the write with lost cleared (the loop may regain
+                         lock by itself before the write, which is allowed)
 outputs_known            no output of the logic read x or z on any cycle
 ======================== ========================================================
 

@@ -390,8 +390,14 @@ class Cases:
             problems.append("calibration restarted by itself")
         if any(trace["mute"][step:restart]):
             problems.append("muted before calibrate was written")
-        relock = first_index(trace["locked"], 1, restart)
-        if relock is None:
+        # the loop may regain lock on its own at the new reference, so time the lock that follows
+        # the recalibration's own close
+        rerun = first_index(trace["mute"], 1, restart)
+        close = falling_index(trace["mute"], rerun) if rerun is not None else None
+        relock = first_index(trace["locked"], 1, close) if close is not None else None
+        if rerun is None:
+            problems.append("calibration did not restart")
+        elif relock is None:
             problems.append("no lock after calibrate")
         after = [value for _, value in register_reads(result, ADDR_STATUS, restart_ps + 4 * TREF_PS)]
         if after and after[-1] & STATUS_LOST:
@@ -399,7 +405,11 @@ class Cases:
         relock_us = ((trace["time_ps"][relock] - restart_ps) * 1e-6 if relock is not None else math.inf)
         if relock_us > COLD_START_LIMIT_US:
             problems.append(f"relock took {relock_us:.1f} us")
-        detail = "; ".join(problems) or f"lock dropped {dropped - step} cycles after the step, relocked {relock_us:.2f} us after calibrate"
+        regained = first_index(trace["locked"], 1, dropped) if dropped is not None else None
+        detail = "; ".join(problems) or (f"lock dropped {dropped - step} cycles after the step"
+                                         + (f", regained by itself {regained - dropped} cycles later"
+                                            if regained is not None and regained < restart else "")
+                                         + f", relocked {relock_us:.2f} us after calibrate")
         return [Outcome(name, not problems, detail)]
 
     def job_named(self, name):
