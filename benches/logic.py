@@ -1,6 +1,7 @@
 """Logic bench: the calibration logic in Icarus closed around the loop model, and the reset test."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -78,8 +79,10 @@ def main(argv=None):
 
     for outcome in outcomes:
         print(f"case {outcome.name} {'pass' if outcome.passed else 'FAIL'}: {outcome.detail}")
+    # a run that never locked has no finite figure and is shown on its case line
     for name, value in cases.figures.items():
-        print(f"{name} = {value:.3f}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.3f}")
     print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
     return 0
 
