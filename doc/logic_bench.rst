@@ -148,7 +148,8 @@ Figure                Meaning
 ===================== =========================================================
 unknown_outputs       from the reset test (row ``logic_reset``)
 failures              cases that failed (row ``logic_bench``)
-cold_start_max_us     the longest cold start of the nine
+cold_start_max_us     the longest cold start of the nine, printed only when all
+                      nine locked
 preset_error_X_mhz    largest preset error of the sweep at corner X
 ===================== =========================================================
 
