@@ -1,7 +1,8 @@
 from .base import MeasureError
 from .wave import read_wrdata
 from .edges import crossings
-from .lock import phase_errors, lock_error_ps, quadrature_offset_ps, settle_ns
+from .lock import phase_errors, lock_error_ps, quadrature_offset_ps, settle_ns, settled_lock_window_ns
+from .codes import preset_error_mhz, step_error_pct
 from .spur import SPUR_FLOOR_DBC, spur_dbc
 from .duty import duty_percent, worst_duty
 from .power import average_current, average_power_mw, block_power_mw
@@ -15,6 +16,9 @@ __all__ = [
     "lock_error_ps",
     "quadrature_offset_ps",
     "settle_ns",
+    "settled_lock_window_ns",
+    "preset_error_mhz",
+    "step_error_pct",
     "SPUR_FLOOR_DBC",
     "spur_dbc",
     "duty_percent",

@@ -60,3 +60,17 @@ def settle_ns(ref_edges, div_edges, period, stop, cycles, band, start=0.0):
     if outside[-1] == times.size - 1:
         raise MeasureError(f"phase error outside the band at {times[-1] * 1e9:.3f} ns, not settled before stop")
     return float((times[outside[-1] + 1] - start) * 1e9)
+
+
+def settled_lock_window_ns(ref_edges, div_edges, period, closing, window_start, cycles, band):
+    """Settling time (ns) from the closing edge, checked to end before the lock window.
+
+    The final value is the mean error over the cycles-long lock window that
+    starts at window_start, and the error is followed up to the window's end.
+    """
+    stop = window_start + cycles * period
+    settle = settle_ns(ref_edges, div_edges, period, stop, cycles, band, start=closing)
+    if settle > (window_start - closing) * 1e9 + 1e-3:
+        raise MeasureError(f"phase error settles {settle:.1f} ns after the closing edge, "
+                           f"after the lock window starts at {(window_start - closing) * 1e9:.1f} ns")
+    return settle

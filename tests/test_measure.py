@@ -12,11 +12,14 @@ from measure import (
     duty_percent,
     lock_error_ps,
     parse_figures,
+    preset_error_mhz,
     quadrature_offset_ps,
     read_wrdata,
     run_deck,
     settle_ns,
+    settled_lock_window_ns,
     spur_dbc,
+    step_error_pct,
     worst_duty,
 )
 
@@ -103,6 +106,67 @@ def test_lock_failures():
         lock_error_ps(ref, div, REF_PERIOD, stop, 200)
     with pytest.raises(MeasureError, match="no divided edge"):
         lock_error_ps(ref, np.delete(div, 90), REF_PERIOD, stop, 20)
+
+
+def stepped_edges():
+    ref = np.arange(120) * REF_PERIOD
+    error = np.where(ref < 1000e-9, 300e-12, 30e-12)
+    return ref, ref + REF_PERIOD / 4 + error
+
+
+def test_settled_before_lock_window():
+    ref, div = stepped_edges()
+    settle = settled_lock_window_ns(ref, div, REF_PERIOD, 100e-9, 1200e-9, 20, 50e-12)
+    assert settle == pytest.approx(900)
+
+
+def test_lock_window_before_settling_fails():
+    ref, div = stepped_edges()
+    with pytest.raises(MeasureError, match="after the lock window"):
+        settled_lock_window_ns(ref, div, REF_PERIOD, 100e-9, 900e-9, 20, 100e-12)
+    div[110] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        settled_lock_window_ns(ref, div, REF_PERIOD, 100e-9, 1200e-9, 20, 50e-12)
+
+
+# codes and model agreement
+
+def test_preset_error_known():
+    codes = [385] * 10 + [386] * 10
+    assert preset_error_mhz(413, codes, 166.7e3) == pytest.approx(27.5 * 0.1667)
+    assert preset_error_mhz(380, codes, 166.7e3) == pytest.approx(-5.5 * 0.1667)
+
+
+@pytest.mark.parametrize("preset, codes, lsb", [
+    (413, [], 166.7e3),
+    (413, [385, float("nan")], 166.7e3),
+    (413, [385, 386], 0.0),
+    (413, ["x"], 166.7e3),
+])
+def test_preset_error_garbled(preset, codes, lsb):
+    with pytest.raises(MeasureError):
+        preset_error_mhz(preset, codes, lsb)
+
+
+def test_step_error_both_orders():
+    model = np.zeros(30)
+    transistor = np.zeros(30)
+    transistor[3] = 150e-12
+    transistor[20] = -100e-12
+    assert step_error_pct(model, transistor, 1e-9) == pytest.approx(15)
+    assert step_error_pct(transistor, model, 1e-9) == pytest.approx(15)
+    assert step_error_pct(model[::-1], transistor[::-1], 1e-9) == pytest.approx(15)
+    transistor[20] = -180e-12
+    assert step_error_pct(model, transistor, 1e-9) == pytest.approx(18)
+
+
+def test_step_error_garbled():
+    with pytest.raises(MeasureError, match="29"):
+        step_error_pct(np.zeros(30), np.zeros(29), 1e-9)
+    with pytest.raises(MeasureError, match="NaN"):
+        step_error_pct(np.full(30, np.nan), np.zeros(30), 1e-9)
+    with pytest.raises(MeasureError, match="positive"):
+        step_error_pct(np.zeros(30), np.zeros(30), 0)
 
 
 # spur
