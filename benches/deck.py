@@ -1,5 +1,7 @@
 import os
+import re
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 from measure import MeasureError, run_deck
@@ -16,8 +18,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-SUPPLIES = ["bias", "refbuf", "mixer", "amp", "v2i", "intdump", "comparator",
-            "dac", "ring", "outbuf", "div2", "div456", "dcc"]
+TOP_NETLIST = ROOT / "circuits" / "mixlock.spice"
+COSIM_SOURCE = ROOT / "rtl" / "mixlock_cosim.sv"
+CODES = ("band", "dac", "gain", "nsel")
 
 
 @dataclass
@@ -47,24 +50,85 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def code_sources(corner, prefix, value, width):
-    """Constant digital inputs as supply-level sources, LSB first."""
+def subckt_ports(path, name):
+    """Port names of a subcircuit, read from its .subckt line and continuations."""
+    lines = Path(path).read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for following in lines[number + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise MeasureError(f"{path}: no subcircuit {name}")
+
+
+@cache
+def top_ports():
+    return tuple(subckt_ports(TOP_NETLIST, "mixlock"))
+
+
+def block_instance(block, label, nets=None):
+    """One block of circuits/, each port on the net of its own name unless renamed."""
+    nets = nets or {}
+    ports = subckt_ports(ROOT / "circuits" / f"{block}.spice", block)
+    unknown = set(nets) - set(ports)
+    if unknown:
+        raise MeasureError(f"block {block} has no port {', '.join(sorted(unknown))}")
+    pins = [nets.get(port, "0" if port == "vss" else port) for port in ports]
+    return f"x{label} {' '.join(pins)} {block}"
+
+
+def supplies():
+    """Block names of the analog top's separate supply pins."""
+    return [port[len("vdd_"):] for port in top_ports() if port.startswith("vdd_")]
+
+
+@cache
+def code_width(prefix):
+    """Width of a code bus on the analog top, from its ports prefix0, prefix1, ..."""
+    indices = sorted(int(match[1]) for port in top_ports()
+                     if (match := re.fullmatch(rf"{prefix}(\d+)", port)))
+    if not indices or indices != list(range(len(indices))):
+        raise MeasureError(f"analog top has no whole {prefix} bus: bits {indices}")
+    return len(indices)
+
+
+def code_nets(prefix, msb_first=False):
+    nets = [f"{prefix}{index}" for index in range(code_width(prefix))]
+    return nets[::-1] if msb_first else nets
+
+
+@cache
+def cosim_widths():
+    """Widths of the co-simulation wrapper's stimulus and response vectors."""
+    text = COSIM_SOURCE.read_text()
+    widths = {}
+    for name in ("stimulus", "response"):
+        match = re.search(rf"(?:input|output)\s+logic\s*\[(\d+):0\]\s*{name}\b", text)
+        if not match:
+            raise MeasureError(f"{COSIM_SOURCE.relative_to(ROOT)}: no {name} vector")
+        widths[name] = int(match[1]) + 1
+    return widths
+
+
+def code_sources(corner, code, value, prefix=None):
+    """Constant digital inputs of a code's width as supply-level sources, LSB first."""
+    prefix = prefix or code
     return [f"v{prefix}{index} {prefix}{index} 0 {bit * corner.vdd}"
-            for index, bit in enumerate(bits(value, width))]
+            for index, bit in enumerate(bits(value, code_width(code)))]
 
 
-def top_instance(corner, code_nets=None):
+def top_instance(corner):
     """The analog top with ammeters on every block's supply and on the fine current."""
-    band = " ".join(f"band{index}" for index in range(4))
-    dac = " ".join(f"dac{index}" for index in range(10))
-    gain = " ".join(f"gain{index}" for index in range(5))
-    supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
+    pins = ["0" if port == "vss" else port for port in top_ports()]
     lines = [
         f"vdd vdd 0 {corner.vdd}",
-        *[f"vs_{name} vdd vdd_{name} 0" for name in SUPPLIES],
+        *[f"vs_{name} vdd vdd_{name} 0" for name in supplies()],
         "vs_fine ifine ctl 0",
-        f"xtop ref refo cmp cnt_clk clk_out {band} {dac} {gain} nsel0 nsel1 mute trim_p trim_m"
-        f" ifine ctl {supplies} 0 mixlock",
+        f"xtop {' '.join(pins)} mixlock",
         "* spine input of the core clock tree",
         "cspine clk_out 0 500f",
         "* counter and logic inputs",

@@ -6,18 +6,19 @@ import time
 
 import numpy as np
 
-from measure import (MeasureError, crossings, lock_error_ps, phase_errors,
-                     quadrature_offset_ps, read_wrdata, settle_ns, spur_dbc)
+from measure import (MeasureError, crossings, lock_error_ps, phase_errors, preset_error_mhz,
+                     quadrature_offset_ps, read_wrdata, settled_lock_window_ns, spur_dbc,
+                     step_error_pct)
 
-from .deck import (ROOT, SUPPLIES, TREF, Corner, code_sources, operating_point,
-                   reference_pwl, require, simulate, top_instance)
+from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
+                   operating_point, reference_pwl, require, simulate, supplies, top_instance)
 from .presets import find_presets
 
 NDIV = 24
 NSEL = 2
 START_ERROR = -1e-9
 STEP = 1e-9
-SETTLE_LIMIT = 2.0e-6
+SETTLE_TIME = 0.8e-6
 LOCK_CYCLES = 20
 STEP_CYCLES = 30
 SETTLE_BAND = 50e-12
@@ -25,32 +26,34 @@ RESET_RELEASE = 5e-9
 FIRST_EDGE = 20e-9
 CLOSING_EDGE = 12
 PRE_RUN_TIMEOUT = 1800
-LOOP_TIMEOUT = 7200
+LOOP_TIMEOUT = 5400
 COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
+STARTED = time.monotonic()
 
 
 def log(text):
-    print(f"# {text}", flush=True)
+    print(f"# {time.monotonic() - STARTED:6.0f} s  {text}", flush=True)
 
 
 def logic_lines(corner, presets):
     """The logic in co-simulation, with bridges of 10 ps or less."""
     half = corner.vdd / 2
-    constants = (code_sources(corner, "pband", presets.band, 4)
-                 + code_sources(corner, "pdac", presets.dac, 10)
-                 + code_sources(corner, "pgain", presets.gain, 5)
-                 + code_sources(corner, "pnsel", presets.nsel, 2))
-    preset_nets = ([f"pband{index}" for index in reversed(range(4))]
-                   + [f"pdac{index}" for index in reversed(range(10))]
-                   + [f"pgain{index}" for index in reversed(range(5))]
-                   + [f"pnsel{index}" for index in reversed(range(2))])
+    values = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
+    constants = [line for code in CODES
+                 for line in code_sources(corner, code, values[code], f"p{code}")]
+
+    # vector order of the wrapper, top bit first
+    preset_nets = [f"p{net}" for code in CODES for net in code_nets(code, msb_first=True)]
     analog_in = ["refo", "rst_n", "cmp", *preset_nets]
+    analog_out = [*[net for code in CODES for net in code_nets(code, msb_first=True)],
+                  "mute", "trim_m", "trim_p", "tracking", "decision"]
+    widths = cosim_widths()
+    if (widths["stimulus"], widths["response"]) != (len(analog_in), len(analog_out)):
+        raise MeasureError(f"co-simulation wrapper has {widths['stimulus']} inputs and "
+                           f"{widths['response']} outputs, the analog top wants "
+                           f"{len(analog_in)} and {len(analog_out)}")
+
     digital_in = [f"d_{net}" for net in analog_in]
-    code_nets = ([f"band{index}" for index in reversed(range(4))]
-                 + [f"dac{index}" for index in reversed(range(10))]
-                 + [f"gain{index}" for index in reversed(range(5))]
-                 + [f"nsel{index}" for index in reversed(range(2))])
-    analog_out = [*code_nets, "mute", "trim_p", "trim_m", "tracking", "decision"]
     digital_out = [f"q_{net}" for net in analog_out]
     return [
         *constants,
@@ -80,13 +83,11 @@ def start_guess(corner, presets):
     analog top's own operating point is found without it and the loop deck
     starts from it with uic.
     """
+    values = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
     body = [
         *top_instance(corner),
         "vrefpin ref 0 0",
-        *code_sources(corner, "band", presets.band, 4),
-        *code_sources(corner, "dac", presets.dac, 10),
-        *code_sources(corner, "gain", presets.gain, 5),
-        *code_sources(corner, "nsel", presets.nsel, 2),
+        *[line for code in CODES for line in code_sources(corner, code, values[code])],
         f"vmute mute 0 {corner.vdd}",
         "vtrim_p trim_p 0 0",
         "vtrim_m trim_m 0 0",
@@ -99,14 +100,14 @@ def start_guess(corner, presets):
             if name != "ref"]
 
 
-def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, windows):
+def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, window):
     body = [
         *top_instance(corner),
         *reference_pwl(reference_edges(first, step_at, stop), stop, corner.vdd),
         *logic_lines(corner, presets),
         *guess,
     ]
-    dac_code = " + ".join(f"{1 << index}*v(dac{index})" for index in range(10))
+    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
     control = [
         f"tran 20p {stop:.5e} 0 16p uic",
         f"let code = ({dac_code}) / {corner.vdd}",
@@ -114,15 +115,12 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves,
         "set wr_vecnames",
         f"wrdata {name}.dat {' '.join(saves)}",
     ]
-    if windows:
-        start, end = windows
-        for supply in SUPPLIES:
+    if window:
+        start, end = window
+        for supply in [*supplies(), "fine"]:
             control += [f"meas tran i_{supply} avg i(vs_{supply}) from={start:.5e} to={end:.5e}",
                         f"let i_{supply}_ua = i_{supply} * 1e6",
                         f'echo "i_{supply}_ua = $&i_{supply}_ua"']
-        control += [f"meas tran i_fine avg i(vs_fine) from={start:.5e} to={end:.5e}",
-                    "let fine_ua = i_fine * 1e6",
-                    'echo "fine_mean_ua = $&fine_ua"']
     figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, timeout)
     wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
     return figures, wave
@@ -157,16 +155,33 @@ def sample_at(wave, key, times):
     return np.interp(times, wave["time"], wave[key])
 
 
+def model_step_error(corner, presets, step_relative):
+    """Step response of the model fitted at this corner against the transistor loop's.
+
+    Returns None while the fits and the model are not in the repository.
+    """
+    if not (ROOT / "benches" / "fits.py").is_file() or not (ROOT / "model").exists():
+        return None
+    from benches.fits import fit_corner
+    from model import load_fit, step_response
+    fit = load_fit(fit_corner(corner.name))
+    errors = np.asarray(step_response(fit, NDIV, presets.band, presets.dac, presets.gain,
+                                      step_s=STEP, cycles=STEP_CYCLES))
+    return step_error_pct(errors, step_relative, STEP)
+
+
 def main():
-    started = time.monotonic()
     corner = Corner.from_environment()
     if not COSIM.is_file():
         raise MeasureError(f"{COSIM.relative_to(ROOT)} missing: run make cosim")
+    vdd = corner.vdd
 
     presets = find_presets(corner, NDIV, NSEL, log)
+    preset_s = time.monotonic() - STARTED
     print(f"preset_band = {presets.band}")
     print(f"preset_dac = {presets.dac}")
     print(f"preset_gain = {presets.gain}")
+    print(f"gain_exact = {presets.gain_exact:.2f}")
     print(f"kpd_v_per_rad = {presets.kpd_v_per_rad:.5g}")
     print(f"trim_rad = {presets.trim_rad:.5g}")
     print(f"dac_lsb_khz = {presets.dac_slope_hz / 1e3:.5g}")
@@ -178,27 +193,29 @@ def main():
     guess = start_guess(corner, presets)
     _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, pre_stop,
                        PRE_RUN_TIMEOUT, saves_pre, None)
-    closed = closing_time(wave, corner.vdd)
-    _, error = start_error(wave, corner.vdd, closed)
+    closed = closing_time(wave, vdd)
+    _, error = start_error(wave, vdd, closed)
     shift = error - START_ERROR
     if shift > TREF / 2:
         shift -= TREF
     first = FIRST_EDGE + shift
     if first <= RESET_RELEASE + 1e-9:
         first += TREF
-    log(f"closing edge error {error * 1e12:.1f} ps before the shift, reference moved {shift * 1e9:.3f} ns")
+    phase_s = time.monotonic() - STARTED - preset_s
+    log(f"phase run of {pre_stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from "
+        f"quadrature, reference moved {shift * 1e9:.3f} ns")
 
-    # the loop run
+    # the loop run: settling, lock window, step
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
-    step_at = closing_nominal + SETTLE_LIMIT + (LOCK_CYCLES + 0.5) * TREF
-    lock_start = step_at - (LOCK_CYCLES + 0.5) * TREF
+    lock_start = closing_nominal + SETTLE_TIME
+    step_at = lock_start + (LOCK_CYCLES + 0.5) * TREF
     lock_end = step_at - 0.5 * TREF
     stop = step_at + (STEP_CYCLES + 1) * TREF
-    saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code",
-             "i(vs_fine)"]
+    saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop, LOOP_TIMEOUT,
                              saves, (lock_start, lock_end))
-    vdd = corner.vdd
+    loop_s = time.monotonic() - STARTED - preset_s - phase_s
+    log(f"loop run of {stop * 1e6:.3f} us")
 
     closed = closing_time(wave, vdd)
     closing, initial = start_error(wave, vdd, closed)
@@ -206,13 +223,17 @@ def main():
     div = edges_of(wave, "xtop.div", vdd)
     out = edges_of(wave, "clk_out", vdd)
 
-    # lock window: the 20 cycles before the step
-    lock = lock_error_ps(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES)
-    offset = quadrature_offset_ps(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES)
-    settle = settle_ns(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES, SETTLE_BAND,
-                       start=closing)
-    window_start = ref[ref >= lock_start][0]
+    # lock window: the 20 cycles before the step, which must start after settling
+    window_start = ref[ref >= lock_start - 0.25 * TREF][0]
     window_stop = window_start + LOCK_CYCLES * TREF
+    lock = lock_error_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
+    offset = quadrature_offset_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
+    try:
+        settle = settled_lock_window_ns(ref, div, TREF, closing, window_start, LOCK_CYCLES,
+                                        SETTLE_BAND)
+        unsettled = None
+    except MeasureError as error:
+        settle, unsettled = None, error
     spur_50 = spur_dbc(out, 50e6, window_start, window_stop)
     spur_100 = spur_dbc(out, 100e6, window_start, window_stop)
 
@@ -225,40 +246,59 @@ def main():
     up_share = 100.0 * decisions.mean()
     rising = ref[(ref >= window_start) & (ref < window_stop)]
     codes = np.round(sample_at(wave, "code", rising + TREF / 4))
-    code_pp = codes.max() - codes.min()
-    code_net = codes[-1] - codes[0]
+    preset_error = preset_error_mhz(presets.dac, codes, presets.dac_slope_hz)
 
     # step response: the phase error of the 30 cycles after the step
     step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
-                                           step_at + STEP_CYCLES * TREF)
+                                           step_at + (STEP_CYCLES + 0.75) * TREF)
+    if step_edges.size != STEP_CYCLES:
+        raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
     with open(corner.folder / "step_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_ns", "error_ps"])
         for edge, error in zip(step_edges, step_errors):
             writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
     step_relative = step_errors - offset * 1e-12
+    step_error = model_step_error(corner, presets, step_relative)
 
     # power over the lock window
-    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in SUPPLIES}
+    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
     power = vdd * sum(currents.values()) * 1e-3
-    fine = require(figures, "fine_mean_ua")[0]
+    fine = require(figures, "i_fine_ua")[0]
 
     print(f"start_error_ps = {initial * 1e12:.2f}")
+    if settle is not None:
+        print(f"settle_ns = {settle:.2f}")
     print(f"lock_error_ps = {lock:.3f}")
     print(f"quadrature_offset_ps = {offset:.3f}")
-    print(f"settle_ns = {settle:.2f}")
     print(f"spur_50_dbc = {spur_50:.2f}")
     print(f"spur_100_dbc = {spur_100:.2f}")
     print(f"up_share_pct = {up_share:.1f}")
-    print(f"dac_pp_lsb = {code_pp:.0f}")
-    print(f"dac_net_lsb = {code_net:.0f}")
+    print(f"dac_mean = {codes.mean():.2f}")
+    print(f"dac_pp_lsb = {codes.max() - codes.min():.0f}")
+    print(f"dac_net_lsb = {codes[-1] - codes[0]:.0f}")
+    print(f"preset_error_mhz = {preset_error:.3f}")
+    print(f"preset_error_abs_mhz = {abs(preset_error):.3f}")
     print(f"v2i_mean_ua = {fine:.3f}")
     print(f"step_peak_ps = {np.max(np.abs(step_relative)) * 1e12:.2f}")
     print(f"step_last_ps = {step_relative[-1] * 1e12:.2f}")
+    if step_error is None:
+        log("step_error_pct not measured: the fits and the model are not in this tree")
+    else:
+        print(f"step_error_pct = {step_error:.2f}")
     for supply, current in currents.items():
         print(f"i_{supply}_ua = {current:.2f}")
     print(f"power_mw = {power:.4f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    print(f"dac_bits = {code_width('dac')}")
+    print(f"preset_s = {preset_s:.0f}")
+    print(f"phase_run_s = {phase_s:.0f}")
+    print(f"loop_run_s = {loop_s:.0f}")
+    print(f"loop_run_us = {stop * 1e6:.4f}")
+    print(f"wall_s = {time.monotonic() - STARTED:.0f}")
+
+    # figures first, so that a loop still settling in the lock window shows them
+    if unsettled is not None:
+        raise MeasureError(f"lock window taken before the loop settled: {unsettled}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 from measure import MeasureError
 
-from .deck import OP_OPTIONS, TREF, code_sources, reference_pwl, require, simulate
+from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, reference_pwl,
+                   require, simulate, top_instance)
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
@@ -24,48 +25,32 @@ class Presets:
     kpd_v_per_rad: float
     trim_rad: float
     trim_step_hz: float
+    gain_exact: float
 
 
 def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
-    """Ring frequency counted on the VCO/4 clock with the quad held, as the calibration counts it.
+    """Ring frequency counted on the VCO/4 clock of the muted analog top, as the calibration counts it.
 
-    The deck holds the oscillator, both dividers that feed the counter, the
-    corrector with the spine load and the proportional path from a muted
-    mixer, with the quad held and the reference still. The count starts 20 ns
-    after a current kick starts the ring, before the corrector's integrator
-    has settled, and reads a few MHz off the locked loop.
+    The reference is held still, so the top runs open loop at the given codes
+    with the proportional path fed from the muted mixer. A current kick starts
+    the ring, and the count runs once the corrector and the proportional path
+    have settled.
     """
     stop = COUNT_START + (COUNT_PERIODS + 2) * 4 / 0.6e9
     vdd = corner.vdd
-    band_nets = " ".join(f"band{index}" for index in range(4))
-    dac_nets = " ".join(f"dac{index}" for index in range(10))
-    gain_nets = " ".join(f"gain{index}" for index in range(5))
     body = [
-        f"vdd vdd 0 {vdd}",
-        *code_sources(corner, "band", band, 4),
-        *code_sources(corner, "dac", dac, 10),
-        *code_sources(corner, "gain", gain, 5),
-        f"vrefo refo 0 {vdd}",
-        "vrefo_b refo_b 0 0",
+        *top_instance(corner),
+        "vrefpin refpin 0 0",
+        "rrefpin refpin ref 50",
+        *code_sources(corner, "band", band),
+        *code_sources(corner, "dac", dac),
+        *code_sources(corner, "gain", gain),
+        *code_sources(corner, "nsel", nsel),
         f"vmute mute 0 {vdd}",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        "xbias vbn vbp vdd 0 bias",
-        "xmixer refo refo_b 0 0 mute trim_p trim_m vbn mixp mixn vdd 0 mixer",
-        "xamp mixp mixn ampp ampn vbn vbp vdd 0 amp",
-        f"xv2i ampp ampn {gain_nets} ctl vbn vbp vdd 0 v2i",
-        f"xdac {dac_nets} ctl vbp vdd 0 dac",
-        f"xring ctl {band_nets} p1 p2 p3 vbp vdd 0 ring",
-        "xoutbuf p1 p2 p3 clk_dcc clk_div vdd 0 outbuf",
-        "xdiv2a clk_div half half_b vdd 0 div2",
-        "xdiv2b half cnt_clk quarter_b vdd 0 div2",
-        "* real loads: the divide-by-4/5/6 input and the spine",
-        f"xdiv456 cnt_clk nsel0 nsel1 div div_b vdd 0 div456",
-        *code_sources(corner, "nsel", nsel, 2),
-        "xdcc clk_dcc clk_out vbn vbp vdd 0 dcc",
-        "cspine clk_out 0 500f",
         "* start-up kick, since the operating point is a balanced ring",
-        "ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)",
+        "ikick xtop.p1 0 pulse(0 200u 0 20p 20p 200p 1)",
     ]
     half = vdd / 2
     control = [
@@ -95,18 +80,19 @@ def mixer_average(corner, label, phase_rad, trim=0):
     body = [
         f"vdd vdd 0 {vdd}",
         *reference_pwl(rising, stop, vdd),
-        "xbias vbn vbp vdd 0 bias",
-        "xrefbuf ref refo refo_b vdd 0 refbuf",
+        block_instance("bias", "bias"),
+        block_instance("refbuf", "refbuf"),
         div, div_b,
         "rdiv div divq 200",
         "rdiv_b div_b divq_b 200",
         "vmute mute 0 0",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        "xmixer refo refo_b divq divq_b mute trim_p trim_m vbn mixp mixn vdd 0 mixer",
+        block_instance("mixer", "mixer", {"div": "divq", "div_b": "divq_b"}),
         "* real loads: amplifier and integrator inputs",
-        "xamp mixp mixn ampp ampn vbn vbp vdd 0 amp",
-        "xintdump mixp mixn refo refo_b vbn intp intn vdd 0 intdump",
+        block_instance("amp", "amp", {"inp": "mixp", "inn": "mixn", "outp": "ampp", "outn": "ampn"}),
+        block_instance("intdump", "intdump", {"inp": "mixp", "inn": "mixn", "clk": "refo",
+                                              "clk_b": "refo_b", "outp": "intp", "outn": "intn"}),
     ]
     start = (2 + 0.5) * TREF
     end = start + (periods - 1) * TREF
@@ -132,35 +118,38 @@ def in_parallel(function, calls):
 def find_presets(corner, ndiv, nsel, log):
     """Band, DAC and gain presets by the calibration's own counts, run on this corner's blocks."""
     target = ndiv / TREF
-    gain_mid = 16
+    gain_low, gain_high = 8, 24
+    middle_code = 1 << (code_width("dac") - 1)
+    full_code = (1 << code_width("dac")) - 1
 
     # band: binary search at mid-code, then the neighbour
     counts = {}
 
     def band_count(band):
         if band not in counts:
-            counts[band] = count_frequency(corner, f"band{band}", band, 512, gain_mid, nsel)
-            log(f"band {band} at code 512: {counts[band] / 1e9:.4f} GHz")
+            counts[band] = count_frequency(corner, f"band{band}", band, middle_code, 16, nsel)
+            log(f"band {band} at code {middle_code}: {counts[band] / 1e9:.4f} GHz")
         return counts[band]
 
     band = 0
-    for bit in (8, 4, 2, 1):
+    for bit in reversed([1 << index for index in range(code_width("band"))]):
         if band_count(band | bit) >= target:
             band |= bit
-    if band < 15:
+    if band < (1 << code_width("band")) - 1:
         band_count(band + 1)
     if band_count(band) < target and band > 0:
         band_count(band - 1)
     band = min(counts, key=lambda code: abs(counts[code] - target))
 
-    # dac: two counts and interpolation
-    low, high = in_parallel(count_frequency, [(corner, "dac256", band, 256, gain_mid, nsel),
-                                              (corner, "dac768", band, 768, gain_mid, nsel)])
-    slope = (high - low) / 512
+    # dac: counts a quarter of the span either side of mid-code
+    codes = (middle_code // 2, 3 * middle_code // 2)
+    low, high = in_parallel(count_frequency, [(corner, f"dac{code}", band, code, 16, nsel)
+                                              for code in codes])
+    slope = (high - low) / (codes[1] - codes[0])
     if not slope > 0:
         raise MeasureError(f"ring frequency does not rise with the DAC code: {low:.4e} to {high:.4e} Hz")
-    code = round(256 + (target - low) / slope)
-    if not 0 <= code <= 1023:
+    code = round(codes[0] + (target - low) / slope)
+    if not 0 <= code <= full_code:
         raise MeasureError(f"band {band} cannot reach {target / 1e9:.3f} GHz: DAC code {code}")
 
     # detector gain and trim step on the mixer at this corner
@@ -173,24 +162,27 @@ def find_presets(corner, ndiv, nsel, log):
     if not trim_rad > 0:
         raise MeasureError(f"trim_p moves the mixer the wrong way: {trim_rad:.4f} rad")
 
-    # gain: trim step at two codes, linear in the code
+    # gain: trim step at two codes; the v2i's gain is exponential in its code,
+    # so the logarithm of the step is interpolated
     calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim)
-             for gain in (8, 24) for name, trim in (("plus", 1), ("minus", -1))]
+             for gain in (gain_low, gain_high) for name, trim in (("plus", 1), ("minus", -1))]
     counted = in_parallel(count_frequency, calls)
-    steps = {8: counted[0] - counted[1], 24: counted[2] - counted[3]}
+    steps = {gain_low: counted[0] - counted[1], gain_high: counted[2] - counted[3]}
     for gain, step in steps.items():
         log(f"gain {gain}: trim step {step / 1e6:.3f} MHz")
-    wanted = 2 * trim_rad * ndiv * CROSSOVER_HZ
-    per_code = (steps[24] - steps[8]) / 16
-    if not per_code > 0:
+    if not 0 < steps[gain_low] < steps[gain_high]:
         raise MeasureError(f"trim step does not grow with the gain code: {steps}")
-    gain = min(31, max(0, round(8 + (wanted - steps[8]) / per_code)))
-    log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, gain {gain}")
+    wanted = 2 * trim_rad * ndiv * CROSSOVER_HZ
+    per_code = math.log(steps[gain_high] / steps[gain_low]) / (gain_high - gain_low)
+    exact = gain_low + math.log(wanted / steps[gain_low]) / per_code
+    gain = min((1 << code_width("gain")) - 1, max(0, round(exact)))
+    log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, "
+        f"gain {exact:.2f} set to {gain}")
 
     # last count after the gain code is set, because the code moves the v2i's
     # standing current and with it the frequency
-    middle = count_frequency(corner, f"dac{code}", band, code, gain, nsel)
-    code = min(1023, max(0, round(code + (target - middle) / slope)))
-    log(f"band {band}, dac {code}: {middle / 1e9:.5f} GHz before correction, {slope / 1e3:.1f} kHz/LSB")
+    counted = count_frequency(corner, f"dac{code}", band, code, gain, nsel)
+    code = min(full_code, max(0, round(code + (target - counted) / slope)))
+    log(f"band {band}, dac {code}: {counted / 1e9:.5f} GHz before correction, {slope / 1e3:.1f} kHz/LSB")
 
-    return Presets(band, code, gain, nsel, middle, slope, kpd, trim_rad, wanted)
+    return Presets(band, code, gain, nsel, counted, slope, kpd, trim_rad, wanted, exact)

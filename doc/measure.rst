@@ -20,6 +20,12 @@ The whole-loop testbench reads ngspice output and computes its figures with the 
      - mean of e (ps)
    * - ``settle_ns(ref_edges, div_edges, period, stop, cycles, band, start=0.0)``
      - settling time from ``start`` (ns)
+   * - ``settled_lock_window_ns(ref_edges, div_edges, period, closing, window_start, cycles, band)``
+     - settling time from ``closing`` (ns), checked to end before the lock window
+   * - ``preset_error_mhz(preset, codes, lsb_hz)``
+     - preset DAC code against the settled codes (MHz)
+   * - ``step_error_pct(model, transistor, step)``
+     - largest model-minus-transistor step response difference (% of the step)
    * - ``spur_dbc(edges, offset, start, stop, tolerance=0.01)``
      - reference spur at ``offset`` Hz (dBc)
    * - ``duty_percent(rising, falling, start=-inf, stop=inf)``
@@ -65,6 +71,15 @@ because the loop locks in quadrature. A divided edge later than quadrature gives
      - time of the first reference edge after which \|e_k - e_final\| stays within ``band`` up to ``stop``, where e_final is mean(e) over the last N cycles
 
 ``settle_ns`` fails when the error is still outside the band at the last cycle.
+
+``settled_lock_window_ns`` takes the lock window as the ``cycles`` reference periods from the reference edge ``window_start`` and measures ``settle_ns`` from the closing edge up to the window's end. It fails when the error leaves the band after the window has started, because the lock figures would then describe a loop that is still settling.
+
+Codes and model agreement
+-------------------------
+
+``preset_error_mhz`` is the preset DAC code minus the mean of the codes the loop holds over the lock window, times the measured DAC LSB, in MHz of ring frequency. It is positive when the preset lies above the settled code. The LSB must be positive and every code a finite number.
+
+``step_error_pct`` compares two step responses over the same cycles after the phase step, each given as divided-edge errors from its own offset before the step. The result is 100 max\|model_k - transistor_k\| / step. The two must have the same number of cycles.
 
 Reference spur
 --------------

@@ -66,9 +66,10 @@ def settled_lock_window_ns(ref_edges, div_edges, period, closing, window_start, 
     """Settling time (ns) from the closing edge, checked to end before the lock window.
 
     The final value is the mean error over the cycles-long lock window that
-    starts at window_start, and the error is followed up to the window's end.
+    starts at the reference edge window_start, and the error is followed up to
+    the window's end.
     """
-    stop = window_start + cycles * period
+    stop = window_start + (cycles + 0.25) * period
     settle = settle_ns(ref_edges, div_edges, period, stop, cycles, band, start=closing)
     if settle > (window_start - closing) * 1e9 + 1e-3:
         raise MeasureError(f"phase error settles {settle:.1f} ns after the closing edge, "
