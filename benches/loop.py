@@ -186,6 +186,7 @@ def main():
     print(f"trim_rad = {presets.trim_rad:.5g}")
     print(f"dac_lsb_khz = {presets.dac_slope_hz / 1e3:.5g}")
     print(f"preset_f_ghz = {presets.f_vco_hz / 1e9:.6g}")
+    print(f"count_drift_mhz = {presets.count_drift_hz / 1e6:.3f}")
 
     # phase of the reference: a short run finds the divided edge at the closing edge
     saves_pre = ["v(refo)", "v(xtop.div)", "v(tracking)"]

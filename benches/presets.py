@@ -9,6 +9,8 @@ from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, r
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
+COUNT_SETTLED = 200e-9
+COUNT_REFERENCE = 5e-9
 COUNT_PERIODS = 12
 RUN_TIMEOUT = 900
 WORKERS = 2
@@ -26,22 +28,24 @@ class Presets:
     trim_rad: float
     trim_step_hz: float
     gain_exact: float
+    count_drift_hz: float
 
 
-def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
+def count_frequency(corner, label, band, dac, gain, nsel, trim=0, start=COUNT_START, windows=1,
+                    slowest_hz=0.6e9):
     """Ring frequency counted on the VCO/4 clock of the muted analog top, as the calibration counts it.
 
-    The reference is held still, so the top runs open loop at the given codes
-    with the proportional path fed from the muted mixer. A current kick starts
-    the ring, and the count runs once the corrector and the proportional path
-    have settled.
+    The top runs open loop at the given codes with the reference running and
+    the proportional path fed from the muted mixer. A current kick starts the
+    ring. Each window holds 12 periods of the VCO/4 clock, the first starting
+    at start, and one frequency is returned for each window.
     """
-    stop = COUNT_START + (COUNT_PERIODS + 2) * 4 / 0.6e9
+    stop = start + (windows * COUNT_PERIODS + 2) * 4 / slowest_hz
     vdd = corner.vdd
+    reference = [COUNT_REFERENCE + index * TREF for index in range(int(stop / TREF) + 2)]
     body = [
         *top_instance(corner),
-        "vrefpin refpin 0 0",
-        "rrefpin refpin ref 50",
+        *reference_pwl(reference, stop, vdd),
         *code_sources(corner, "band", band),
         *code_sources(corner, "dac", dac),
         *code_sources(corner, "gain", gain),
@@ -53,16 +57,20 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
         "ikick xtop.p1 0 pulse(0 200u 0 20p 20p 200p 1)",
     ]
     half = vdd / 2
-    control = [
-        f"tran 20p {stop:.4e} 0 16p",
-        f"meas tran t_first when v(cnt_clk)={half} rise=1 td={COUNT_START:.4e}",
-        f"meas tran t_last when v(cnt_clk)={half} rise={COUNT_PERIODS + 1} td={COUNT_START:.4e}",
-        f"let f_vco = {4 * COUNT_PERIODS} / (t_last - t_first)",
-        'echo "f_vco_hz = $&f_vco"',
-    ]
+    control = [f"tran 20p {stop:.4e} 0 16p"]
+    for window in range(windows + 1):
+        control.append(f"meas tran t_{window} when v(cnt_clk)={half} "
+                       f"rise={window * COUNT_PERIODS + 1} td={start:.4e}")
+    for window in range(windows):
+        control += [f"let f_vco = {4 * COUNT_PERIODS} / (t_{window + 1} - t_{window})",
+                    f'echo "f_vco_{window}_hz = $&f_vco"']
     figures = simulate(corner, f"count_{label}.sp", f"mixlock frequency count {label}",
                        body, control, RUN_TIMEOUT, OP_OPTIONS)
-    return require(figures, "f_vco_hz")[0]
+    return require(figures, *[f"f_vco_{window}_hz" for window in range(windows)])
+
+
+def count_one(*arguments):
+    return count_frequency(*arguments)[0]
 
 
 def mixer_average(corner, label, phase_rad, trim=0):
@@ -127,7 +135,7 @@ def find_presets(corner, ndiv, nsel, log):
 
     def band_count(band):
         if band not in counts:
-            counts[band] = count_frequency(corner, f"band{band}", band, middle_code, 16, nsel)
+            counts[band] = count_one(corner, f"band{band}", band, middle_code, 16, nsel)
             log(f"band {band} at code {middle_code}: {counts[band] / 1e9:.4f} GHz")
         return counts[band]
 
@@ -143,7 +151,7 @@ def find_presets(corner, ndiv, nsel, log):
 
     # dac: counts a quarter of the span either side of mid-code
     codes = (middle_code // 2, 3 * middle_code // 2)
-    low, high = in_parallel(count_frequency, [(corner, f"dac{code}", band, code, 16, nsel)
+    low, high = in_parallel(count_one, [(corner, f"dac{code}", band, code, 16, nsel)
                                               for code in codes])
     slope = (high - low) / (codes[1] - codes[0])
     if not slope > 0:
@@ -166,7 +174,7 @@ def find_presets(corner, ndiv, nsel, log):
     # so the logarithm of the step is interpolated
     calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim)
              for gain in (gain_low, gain_high) for name, trim in (("plus", 1), ("minus", -1))]
-    counted = in_parallel(count_frequency, calls)
+    counted = in_parallel(count_one, calls)
     steps = {gain_low: counted[0] - counted[1], gain_high: counted[2] - counted[3]}
     for gain, step in steps.items():
         log(f"gain {gain}: trim step {step / 1e6:.3f} MHz")
@@ -179,10 +187,16 @@ def find_presets(corner, ndiv, nsel, log):
     log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, "
         f"gain {exact:.2f} set to {gain}")
 
-    # last count after the gain code is set, because the code moves the v2i's
-    # standing current and with it the frequency
-    counted = count_frequency(corner, f"dac{code}", band, code, gain, nsel)
+    # Last count after the gain code is set, because the code moves the v2i's
+    # standing current and with it the frequency. It waits until the
+    # proportional path has settled from the reference's start, which moves the
+    # ring by a few MHz over the first 100 ns; the differences above cancel it.
+    first, second = count_frequency(corner, "final", band, code, gain, nsel,
+                                    start=COUNT_SETTLED, windows=2, slowest_hz=0.9 * target)
+    counted = (first + second) / 2
+    log(f"band {band}, dac {code}: {first / 1e9:.5f} and {second / 1e9:.5f} GHz, "
+        f"{slope / 1e3:.1f} kHz/LSB")
     code = min(full_code, max(0, round(code + (target - counted) / slope)))
-    log(f"band {band}, dac {code}: {counted / 1e9:.5f} GHz before correction, {slope / 1e3:.1f} kHz/LSB")
 
-    return Presets(band, code, gain, nsel, counted, slope, kpd, trim_rad, wanted, exact)
+    return Presets(band, code, gain, nsel, counted, slope, kpd, trim_rad, wanted, exact,
+                   (second - first))
