@@ -3,6 +3,7 @@
 import csv
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,7 +13,7 @@ from measure import (MeasureError, crossings, lock_error_ps, phase_errors, prese
 
 from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
                    operating_point, reference_pwl, require, simulate, supplies, top_instance)
-from .presets import find_presets
+from .presets import find_presets, last_count
 
 NDIV = 24
 NSEL = 2
@@ -76,7 +77,7 @@ def reference_edges(first, step_at, stop):
     return edges
 
 
-def start_guess(corner, presets):
+def start_guess(corner, presets, name):
     """Node voltages of the muted top at the preset codes, as the loop deck's starting guess.
 
     With the logic in the deck the operating point does not converge, so the
@@ -92,12 +93,25 @@ def start_guess(corner, presets):
         "vtrim_p trim_p 0 0",
         "vtrim_m trim_m 0 0",
     ]
-    voltages = operating_point(corner, "start.sp", body, PRE_RUN_TIMEOUT)
+    voltages = operating_point(corner, f"{name}.sp", body, PRE_RUN_TIMEOUT)
 
     # one ring node pulled low kicks the ring out of its balanced operating point
     voltages["xtop.p1"] = 0.0
     return [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())
             if name != "ref"]
+
+
+def phase_run(corner, presets):
+    """Divided-edge error at the closing edge, and the divided edge's time, from a short run."""
+    saves = ["v(refo)", "v(xtop.div)", "v(tracking)"]
+    stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
+    guess = start_guess(corner, presets, "phase_start")
+    _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, stop, PRE_RUN_TIMEOUT,
+                       saves, None)
+    closed = closing_time(wave, corner.vdd)
+    closing, error = start_error(wave, corner.vdd, closed)
+    log(f"phase run of {stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from quadrature")
+    return error, closing + TREF / 4 + error
 
 
 def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, window):
@@ -155,8 +169,11 @@ def sample_at(wave, key, times):
     return np.interp(times, wave["time"], wave[key])
 
 
-def model_step_error(corner, presets, step_relative):
+def model_step_error(corner, presets, settled_code, step_relative):
     """Step response of the model fitted at this corner against the transistor loop's.
+
+    The model starts at the code the transistor loop settled at, so both take
+    the step from the same operating point.
 
     Returns None while the fits and the model are not in the repository.
     """
@@ -165,7 +182,7 @@ def model_step_error(corner, presets, step_relative):
     from benches.fits import fit_corner
     from model import load_fit, step_response
     fit = load_fit(fit_corner(corner.name))
-    errors = np.asarray(step_response(fit, NDIV, presets.band, presets.dac, presets.gain,
+    errors = np.asarray(step_response(fit, NDIV, presets.band, settled_code, presets.gain,
                                       step_s=STEP, cycles=STEP_CYCLES))
     return step_error_pct(errors, step_relative, STEP)
 
@@ -176,7 +193,14 @@ def main():
         raise MeasureError(f"{COSIM.relative_to(ROOT)} missing: run make cosim")
     vdd = corner.vdd
 
-    presets = find_presets(corner, NDIV, NSEL, log)
+    # The phase run starts on the first DAC code, side by side with the last
+    # count, and its divided edge is then moved to the corrected code's frequency.
+    draft = find_presets(corner, NDIV, NSEL, log)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        counting = pool.submit(last_count, corner, draft, log)
+        phasing = pool.submit(phase_run, corner, draft)
+        presets = counting.result()
+        error, divided = phasing.result()
     preset_s = time.monotonic() - STARTED
     print(f"preset_band = {presets.band}")
     print(f"preset_dac = {presets.dac}")
@@ -185,26 +209,22 @@ def main():
     print(f"kpd_v_per_rad = {presets.kpd_v_per_rad:.5g}")
     print(f"trim_rad = {presets.trim_rad:.5g}")
     print(f"dac_lsb_khz = {presets.dac_slope_hz / 1e3:.5g}")
-    print(f"preset_f_ghz = {presets.f_vco_hz / 1e9:.6g}")
+    print(f"first_dac = {presets.first_dac}")
+    print(f"counted_f_ghz = {presets.counted_hz / 1e9:.6g}")
     print(f"count_drift_mhz = {presets.count_drift_hz / 1e6:.3f}")
 
-    # phase of the reference: a short run finds the divided edge at the closing edge
-    saves_pre = ["v(refo)", "v(xtop.div)", "v(tracking)"]
-    pre_stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
-    guess = start_guess(corner, presets)
-    _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, pre_stop,
-                       PRE_RUN_TIMEOUT, saves_pre, None)
-    closed = closing_time(wave, vdd)
-    _, error = start_error(wave, vdd, closed)
+    # reference shift for the start error
+    corrected = presets.counted_hz + (presets.dac - presets.first_dac) * presets.dac_slope_hz
+    error -= divided * (1 - presets.counted_hz / corrected)
     shift = error - START_ERROR
     if shift > TREF / 2:
         shift -= TREF
     first = FIRST_EDGE + shift
     if first <= RESET_RELEASE + 1e-9:
         first += TREF
-    phase_s = time.monotonic() - STARTED - preset_s
-    log(f"phase run of {pre_stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from "
-        f"quadrature, reference moved {shift * 1e9:.3f} ns")
+    log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
+        f"reference moved {shift * 1e9:.3f} ns")
+    guess = start_guess(corner, presets, "start")
 
     # the loop run: settling, lock window, step
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
@@ -215,7 +235,7 @@ def main():
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop, LOOP_TIMEOUT,
                              saves, (lock_start, lock_end))
-    loop_s = time.monotonic() - STARTED - preset_s - phase_s
+    loop_s = time.monotonic() - STARTED - preset_s
     log(f"loop run of {stop * 1e6:.3f} us")
 
     closed = closing_time(wave, vdd)
@@ -260,7 +280,7 @@ def main():
         for edge, error in zip(step_edges, step_errors):
             writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
     step_relative = step_errors - offset * 1e-12
-    step_error = model_step_error(corner, presets, step_relative)
+    step_error = model_step_error(corner, presets, int(round(codes.mean())), step_relative)
 
     # power over the lock window
     currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
@@ -292,7 +312,6 @@ def main():
     print(f"power_mw = {power:.4f}")
     print(f"dac_bits = {code_width('dac')}")
     print(f"preset_s = {preset_s:.0f}")
-    print(f"phase_run_s = {phase_s:.0f}")
     print(f"loop_run_s = {loop_s:.0f}")
     print(f"loop_run_us = {stop * 1e6:.4f}")
     print(f"wall_s = {time.monotonic() - STARTED:.0f}")

@@ -1,6 +1,6 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from measure import MeasureError
 
@@ -9,9 +9,10 @@ from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, r
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
-COUNT_SETTLED = 200e-9
+COUNT_SETTLED = 150e-9
 COUNT_REFERENCE = 5e-9
 COUNT_PERIODS = 12
+BAND_PERIODS = 6
 RUN_TIMEOUT = 900
 WORKERS = 2
 
@@ -22,25 +23,27 @@ class Presets:
     dac: int
     gain: int
     nsel: int
-    f_vco_hz: float
+    target_hz: float
     dac_slope_hz: float
     kpd_v_per_rad: float
     trim_rad: float
     trim_step_hz: float
     gain_exact: float
-    count_drift_hz: float
+    first_dac: int
+    counted_hz: float = math.nan
+    count_drift_hz: float = math.nan
 
 
 def count_frequency(corner, label, band, dac, gain, nsel, trim=0, start=COUNT_START, windows=1,
-                    slowest_hz=0.6e9):
+                    slowest_hz=0.6e9, periods=COUNT_PERIODS):
     """Ring frequency counted on the VCO/4 clock of the muted analog top, as the calibration counts it.
 
     The top runs open loop at the given codes with the reference running and
     the proportional path fed from the muted mixer. A current kick starts the
-    ring. Each window holds 12 periods of the VCO/4 clock, the first starting
-    at start, and one frequency is returned for each window.
+    ring. Each window holds a number of periods of the VCO/4 clock, the first
+    starting at start, and one frequency is returned for each window.
     """
-    stop = start + (windows * COUNT_PERIODS + 2) * 4 / slowest_hz
+    stop = start + (windows * periods + 2) * 4 / slowest_hz
     vdd = corner.vdd
     reference = [COUNT_REFERENCE + index * TREF for index in range(int(stop / TREF) + 2)]
     body = [
@@ -60,9 +63,9 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0, start=COUNT_ST
     control = [f"tran 20p {stop:.4e} 0 16p"]
     for window in range(windows + 1):
         control.append(f"meas tran t_{window} when v(cnt_clk)={half} "
-                       f"rise={window * COUNT_PERIODS + 1} td={start:.4e}")
+                       f"rise={window * periods + 1} td={start:.4e}")
     for window in range(windows):
-        control += [f"let f_vco = {4 * COUNT_PERIODS} / (t_{window + 1} - t_{window})",
+        control += [f"let f_vco = {4 * periods} / (t_{window + 1} - t_{window})",
                     f'echo "f_vco_{window}_hz = $&f_vco"']
     figures = simulate(corner, f"count_{label}.sp", f"mixlock frequency count {label}",
                        body, control, RUN_TIMEOUT, OP_OPTIONS)
@@ -130,24 +133,36 @@ def find_presets(corner, ndiv, nsel, log):
     middle_code = 1 << (code_width("dac") - 1)
     full_code = (1 << code_width("dac")) - 1
 
-    # band: binary search at mid-code, then the neighbour
+    # band: the ring's period is nearly linear in the band code, so two
+    # counts far apart predict the band, and counts of a pair of neighbours
+    # then bracket the target
+    last_band = (1 << code_width("band")) - 1
     counts = {}
 
-    def band_count(band):
-        if band not in counts:
-            counts[band] = count_one(corner, f"band{band}", band, middle_code, 16, nsel)
-            log(f"band {band} at code {middle_code}: {counts[band] / 1e9:.4f} GHz")
-        return counts[band]
+    def band_counts(bands):
+        wanted = sorted(set(bands) - set(counts))
+        found = in_parallel(count_one, [(corner, f"band{band}", band, middle_code, 16, nsel,
+                                         0, COUNT_START, 1, 0.6e9, BAND_PERIODS)
+                                        for band in wanted])
+        for band, frequency in zip(wanted, found):
+            counts[band] = frequency
+            log(f"band {band} at code {middle_code}: {frequency / 1e9:.4f} GHz")
 
-    band = 0
-    for bit in reversed([1 << index for index in range(code_width("band"))]):
-        if band_count(band | bit) >= target:
-            band |= bit
-    if band < (1 << code_width("band")) - 1:
-        band_count(band + 1)
-    if band_count(band) < target and band > 0:
-        band_count(band - 1)
-    band = min(counts, key=lambda code: abs(counts[code] - target))
+    far = (last_band + 1) // 2
+    band_counts([0, far])
+    per_band = (1 / counts[far] - 1 / counts[0]) / far
+    if not per_band > 0:
+        raise MeasureError(f"ring does not slow down with the band code: {counts}")
+    band = min(last_band - 1, max(0, math.floor((1 / target - 1 / counts[0]) / per_band)))
+    for _ in range(last_band):
+        band_counts([band, band + 1])
+        if counts[band] < target and band > 0:
+            band -= 1
+        elif counts[band + 1] >= target and band + 1 < last_band:
+            band += 1
+        else:
+            break
+    band = min((band, band + 1), key=lambda code: abs(counts[code] - target))
 
     # dac: counts a quarter of the span either side of mid-code
     codes = (middle_code // 2, 3 * middle_code // 2)
@@ -187,16 +202,25 @@ def find_presets(corner, ndiv, nsel, log):
     log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, "
         f"gain {exact:.2f} set to {gain}")
 
-    # Last count after the gain code is set, because the code moves the v2i's
-    # standing current and with it the frequency. It waits until the
-    # proportional path has settled from the reference's start, which moves the
-    # ring by a few MHz over the first 100 ns; the differences above cancel it.
-    first, second = count_frequency(corner, "final", band, code, gain, nsel,
-                                    start=COUNT_SETTLED, windows=2, slowest_hz=0.9 * target)
-    counted = (first + second) / 2
-    log(f"band {band}, dac {code}: {first / 1e9:.5f} and {second / 1e9:.5f} GHz, "
-        f"{slope / 1e3:.1f} kHz/LSB")
-    code = min(full_code, max(0, round(code + (target - counted) / slope)))
+    return Presets(band, code, gain, nsel, target, slope, kpd, trim_rad, wanted, exact, code)
 
-    return Presets(band, code, gain, nsel, counted, slope, kpd, trim_rad, wanted, exact,
-                   (second - first))
+
+def last_count(corner, presets, log):
+    """The DAC preset corrected by a last count at the chosen gain code.
+
+    The gain code moves the v2i's standing current and with it the frequency,
+    so this count follows the gain trim. It waits until the proportional path
+    has settled from the reference's start, which moves the ring by a few MHz
+    over the first 100 ns; the earlier counts are used as differences, which
+    cancel that.
+    """
+    target = presets.target_hz
+    first, second = count_frequency(corner, "last", presets.band, presets.dac, presets.gain,
+                                    presets.nsel, start=COUNT_SETTLED, windows=2,
+                                    slowest_hz=0.9 * target)
+    counted = (first + second) / 2
+    full_code = (1 << code_width("dac")) - 1
+    code = min(full_code, max(0, round(presets.dac + (target - counted) / presets.dac_slope_hz)))
+    log(f"band {presets.band}, dac {presets.dac}: {first / 1e9:.5f} and {second / 1e9:.5f} GHz, "
+        f"{presets.dac_slope_hz / 1e3:.1f} kHz/LSB, dac set to {code}")
+    return replace(presets, dac=code, counted_hz=counted, count_drift_hz=second - first)

@@ -5,40 +5,66 @@ The loop bench (``python3 -m benches.loop``, bench ``loop`` in
 ``signoff/mixlock.toml``) closes the whole transistor loop at one corner with
 the logic in Verilator co-simulation. It is a command bench: signoff runs it
 once per corner with the corner's models and cells, and it writes and runs its
-own ngspice decks in the run folder.
+own ngspice decks in the run folder. It finds presets on the corner's own
+blocks, closes the loop with a 1 ns start error, reads lock over 20 reference
+cycles and then records 30 cycles after a 1 ns reference phase step.
+
+The analog top's port list is read from the ``.subckt mixlock`` line in
+``circuits/mixlock.spice``. The width of every code bus (band, dac, gain,
+nsel) and the supply pins whose currents are reported follow from it, and the
+widths of the co-simulation wrapper's stimulus and response vectors in
+``rtl/mixlock_cosim.sv`` are checked against it before any loop deck is
+written. Blocks instanced on their own in a bench deck are connected by port
+name from their ``.subckt`` lines.
 
 Presets
 -------
 
-The presets come from block benches of the same corner, counted the way the
-calibration counts them. A frequency count runs the oscillator, both
-divide-by-2 stages, the divide-by-4/5/6 as a load, the corrector with its
-500 fF spine input and the proportional path from a muted mixer. It reads the
-ring frequency from 12 periods of the VCO/4 clock.
+The presets come from the corner's blocks, counted the way the calibration
+counts them. A frequency count runs the whole analog top open loop with the
+mixer muted, the reference running from 5 ns and the codes held by sources.
+A current kick into a ring node starts the ring, and the frequency is read
+from 12 periods of the VCO/4 clock.
 
-1. Band: binary search at DAC code 512 for the highest band still at or
-   above 1.2 GHz, then the neighbouring band, keeping the one whose count is
-   nearest the target.
-2. DAC: counts at codes 256 and 768 and linear interpolation.
-3. Gain: Kpd and the trim step as a phase come from the mixer with the real
-   refbuf, amplifier and intdump loads, at a divided-clock phase of 0.3 rad
-   either side of quadrature and with trim_p set. Counts with trim_p and trim_m
-   at gain codes 8 and 24 give the trim step against the code, and the code
-   is chosen for a step of 2 x trim x N x 2.2 MHz, which is a 2.2 MHz
-   crossover.
-4. A last count at the chosen gain code and one correction of the DAC code
-   by the residual over the measured slope.
+1. Band: binary search at DAC mid-code for the highest band still at or
+   above the target (1.2 GHz at N = 24), then the neighbouring band, keeping
+   the one whose count is nearest the target.
+2. DAC: counts a quarter of the DAC span either side of mid-code give the LSB
+   and, by linear interpolation, a first code.
+3. Gain: the detector gain Kpd and the trim step as a phase come from the
+   mixer with the real refbuf, amplifier and intdump loads, at a
+   divided-clock phase of 0.3 rad either side of quadrature and with trim_p
+   set. Counts with trim_p and trim_m at gain codes 8 and 24 give the trim
+   step at two codes. The v2i's gain is exponential in its code, so the
+   logarithm of the step is interpolated, and the code is chosen for a step of
+   2 x trim x N x 2.2 MHz, which is a 2.2 MHz crossover.
+4. A last count at the chosen gain code and one correction of the DAC code by
+   the residual over the measured LSB.
+
+The counts in steps 1 to 3 start 20 ns after the kick. Their results are used
+as differences or only to choose a band, so a common error cancels. The last
+count sets the preset code by itself. It starts at 200 ns and reads two
+windows one after the other, because the start of the reference moves the
+proportional path, and with it the ring, by a few MHz over the first 100 ns.
+The duty-cycle corrector's integrator is still slewing during that count but
+does not move the ring measurably (see Settling of the counts below).
 
 Run
 ---
 
-The logic is loaded with the presets through the register port after reset
+The logic is loaded with the presets through its register port after reset
 and enters the track state on the twelfth reference edge, which closes the
 loop. A short run first finds the divided edge at that closing edge. The
 reference is then shifted so that the closing edge lies 1 ns late of
-quadrature, that is the divided clock leads by 1 ns. The loop then runs for
-2 us of settling, a 20-cycle lock window, a 1 ns reference phase step and 30
-cycles of step response. Time steps are at most 16 ps, 50 a cycle at 1.2 GHz.
+quadrature, that is the divided clock leads by 1 ns. The loop run then gives
+0.8 us to settle, a 20-cycle lock window, a 1 ns reference phase step and 30
+cycles of step response, about 2.1 us of transient in all. Time steps are at
+most 16 ps, 50 a cycle at 1.2 GHz.
+
+The lock window must start after the loop has settled. The phase error must
+stay within 50 ps of its lock-window mean from ``settle_ns`` after the closing
+edge up to the end of the window, and ``settle_ns`` must not exceed the 0.8 us
+before the window. Otherwise the bench prints its figures and fails.
 
 Figures
 -------
@@ -46,24 +72,55 @@ Figures
 ============================ ==================================================
 Figure                       Definition
 ============================ ==================================================
+preset_band, preset_dac,     the presets, and the gain code before rounding
+preset_gain, gain_exact
+dac_lsb_khz                  ring frequency step of one DAC LSB, from the counts
+count_drift_mhz              second minus first window of the last count
+start_error_ps               divided-edge error at the closing edge
+settle_ns                    from the closing edge until the phase error stays
+                             within 50 ps of its lock-window mean
 lock_error_ps                largest deviation of the divided edge from its
                              mean over the lock window
 quadrature_offset_ps         mean divided-edge offset from quadrature over the
                              lock window, positive when late
-settle_ns                    from the closing edge until the phase error stays
-                             within 50 ps of its lock-window mean
 spur_50_dbc, spur_100_dbc    sidebands of the spine clock's edges over the
                              lock window
 up_share_pct                 share of comparator decisions equal to 1 at the
                              falling reference edges of the lock window
+dac_mean                     mean DAC code over the lock window, the settled
+                             code
 dac_pp_lsb, dac_net_lsb      DAC code range and net change over the window
+preset_error_mhz             preset DAC code minus the settled code, times the
+                             measured LSB
+preset_error_abs_mhz         its magnitude
 v2i_mean_ua                  mean v2i output current into the ring control node
 step_peak_ps, step_last_ps   phase error after the step, from the lock-window
                              mean, at its largest and at the last cycle
+step_error_pct               largest model-minus-transistor difference of the
+                             step response over the 30 cycles, as a share of
+                             the step
 i_BLOCK_ua, power_mw         each block's mean supply current and the total
                              power over the lock window
-wall_s                       the bench's own wall time
+preset_s, phase_run_s,       wall time of the presets, the phase run, the loop
+loop_run_s, wall_s           run and the whole bench
+loop_run_us                  simulated time of the loop run
 ============================ ==================================================
 
-The step response is written to ``step_response.csv`` in the run folder for
-the comparison with the model, which is not built yet.
+The step response is written to ``step_response.csv`` in the run folder.
+``step_error_pct`` is printed only where the fits and the model are in the
+tree (``benches/fits.py`` and ``model/``): ``benches.fits.fit_corner`` fits
+the block benches at the same corner and ``model.step_response`` starts the
+model locked at the preset codes and applies the same step. Without them the
+figure is missing and its row fails.
+
+Settling of the counts
+----------------------
+
+A count deck of the muted top at tt (band 3, DAC code 385 of the ten-bit DAC,
+gain 26), reading the frequency in 12-period windows every 50 ns, ran at
+1203.6 ± 0.5 MHz from 20 ns to 520 ns with the reference still, while the
+corrector's integrator slewed from 1.77 V to 0.84 V and settled at 420 ns.
+The corrector therefore does not move the ring during a count by more than
+the count's own scatter. With the reference running from 5 ns the same deck
+read 1204.4 MHz at 20 ns and 1201.0 to 1201.5 MHz from 120 ns on. Both runs
+were schematic, on the ring before its band plates were held.
