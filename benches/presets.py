@@ -9,10 +9,11 @@ from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, r
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
-COUNT_SETTLED = 150e-9
+COUNT_SETTLED = 120e-9
 COUNT_REFERENCE = 5e-9
-COUNT_PERIODS = 12
+COUNT_PERIODS = 24
 BAND_PERIODS = 6
+LAST_PERIODS = 48
 RUN_TIMEOUT = 900
 WORKERS = 2
 
@@ -166,8 +167,8 @@ def find_presets(corner, ndiv, nsel, log):
 
     # dac: counts a quarter of the span either side of mid-code
     codes = (middle_code // 2, 3 * middle_code // 2)
-    low, high = in_parallel(count_one, [(corner, f"dac{code}", band, code, 16, nsel)
-                                              for code in codes])
+    low, high = in_parallel(count_one, [(corner, f"dac{code}", band, code, 16, nsel, 0,
+                                         COUNT_START, 1, 0.8 * target) for code in codes])
     slope = (high - low) / (codes[1] - codes[0])
     if not slope > 0:
         raise MeasureError(f"ring frequency does not rise with the DAC code: {low:.4e} to {high:.4e} Hz")
@@ -187,7 +188,8 @@ def find_presets(corner, ndiv, nsel, log):
 
     # gain: trim step at two codes; the v2i's gain is exponential in its code,
     # so the logarithm of the step is interpolated
-    calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim)
+    calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim, COUNT_SETTLED, 1,
+              0.8 * target)
              for gain in (gain_low, gain_high) for name, trim in (("plus", 1), ("minus", -1))]
     counted = in_parallel(count_one, calls)
     steps = {gain_low: counted[0] - counted[1], gain_high: counted[2] - counted[3]}
@@ -211,13 +213,13 @@ def last_count(corner, presets, log):
     The gain code moves the v2i's standing current and with it the frequency,
     so this count follows the gain trim. It waits until the proportional path
     has settled from the reference's start, which moves the ring by a few MHz
-    over the first 100 ns; the earlier counts are used as differences, which
-    cancel that.
+    over the first 100 ns, and it spans 8 reference periods at the target,
+    because 40 ns windows of the ring scatter by about 2 MHz.
     """
     target = presets.target_hz
     first, second = count_frequency(corner, "last", presets.band, presets.dac, presets.gain,
                                     presets.nsel, start=COUNT_SETTLED, windows=2,
-                                    slowest_hz=0.9 * target)
+                                    slowest_hz=0.9 * target, periods=LAST_PERIODS // 2)
     counted = (first + second) / 2
     full_code = (1 << code_width("dac")) - 1
     code = min(full_code, max(0, round(presets.dac + (target - counted) / presets.dac_slope_hz)))
