@@ -24,11 +24,13 @@ The presets come from the corner's blocks, counted the way the calibration
 counts them. A frequency count runs the whole analog top open loop with the
 mixer muted, the reference running from 5 ns and the codes held by sources.
 A current kick into a ring node starts the ring, and the frequency is read
-from 12 periods of the VCO/4 clock.
+from a whole number of periods of the VCO/4 clock.
 
-1. Band: binary search at DAC mid-code for the highest band still at or
-   above the target (1.2 GHz at N = 24), then the neighbouring band, keeping
-   the one whose count is nearest the target.
+1. Band: counts at band 0 and band 8, at DAC mid-code, predict the band,
+   since the ring's period is nearly linear in the band code. Counts of that
+   band and the next then bracket the target (1.2 GHz at N = 24), moving one
+   band at a time if they do not, and the band of the two nearest the target
+   is kept.
 2. DAC: counts a quarter of the DAC span either side of mid-code give the LSB
    and, by linear interpolation, a first code.
 3. Gain: the detector gain Kpd and the trim step as a phase come from the
@@ -41,21 +43,35 @@ from 12 periods of the VCO/4 clock.
 4. A last count at the chosen gain code and one correction of the DAC code by
    the residual over the measured LSB.
 
-The counts in steps 1 to 3 start 20 ns after the kick. Their results are used
-as differences or only to choose a band, so a common error cancels. The last
-count sets the preset code by itself. It starts at 200 ns and reads two
-windows one after the other, because the start of the reference moves the
-proportional path, and with it the ring, by a few MHz over the first 100 ns.
-The duty-cycle corrector's integrator is still slewing during that count but
-does not move the ring measurably (see Settling of the counts below).
+=========== =========== ============= ==========================================
+Count       Starts at   VCO/4 periods Use
+=========== =========== ============= ==========================================
+band        20 ns       6             choice of band
+DAC         20 ns       24            difference of two codes
+trim        120 ns      24            difference of trim_p and trim_m
+last        120 ns      2 x 24        absolute, sets the preset
+=========== =========== ============= ==========================================
+
+The start of the reference moves the proportional path, and with it the ring,
+by a few MHz over the first 100 ns, which a difference of two counts taken at
+the same time cancels. The trim counts wait for it because the trim itself
+settles through the amplifier's poles. The last count is used alone, so it
+waits as well, and it spans 8 reference periods at the target because
+windows of 40 ns scatter by about 2 MHz on the ring with held band plates.
+It is read as two halves, and their difference is printed as
+``count_drift_mhz``. The duty-cycle corrector's integrator is still slewing
+during the counts but does not move the ring measurably (see Settling of the
+counts below).
 
 Run
 ---
 
 The logic is loaded with the presets through its register port after reset
 and enters the track state on the twelfth reference edge, which closes the
-loop. A short run first finds the divided edge at that closing edge. The
-reference is then shifted so that the closing edge lies 1 ns late of
+loop. A short run first finds the divided edge at that closing edge. It runs
+side by side with the last count, at the first DAC code, and its divided edge
+is then moved by the ratio of the two codes' frequencies. The reference is
+then shifted so that the closing edge lies 1 ns late of
 quadrature, that is the divided clock leads by 1 ns. The loop run then gives
 0.8 us to settle, a 20-cycle lock window, a 1 ns reference phase step and 30
 cycles of step response, about 2.1 us of transient in all. Time steps are at
