@@ -1,9 +1,12 @@
 """Whole transistor loop at one corner, from presets found on the same corner's blocks."""
 
 import csv
+import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -169,22 +172,44 @@ def sample_at(wave, key, times):
     return np.interp(times, wave["time"], wave[key])
 
 
-def model_step_error(corner, presets, settled_code, step_relative):
+def model_available():
+    return (ROOT / "benches" / "fits.py").is_file() and (ROOT / "model" / "__init__.py").is_file()
+
+
+def corner_fit(corner):
+    """The loop model fitted to this corner's block benches, run in a folder of its own.
+
+    It runs beside the loop run, so its block benches go one at a time.
+    """
+    from benches.fit import run as fit_run
+    from benches.fits import fit_corner
+    from model import load_fit
+
+    folder = corner.folder / "fit"
+    folder.mkdir(exist_ok=True)
+    fit_run.Scheduler.__init__.__defaults__ = (1,)
+    started = time.monotonic()
+    fit = fit_corner(replace(corner, folder=folder))
+    path = folder / "fit.json"
+    if isinstance(fit, (str, Path)):
+        path = Path(fit)
+    else:
+        path.write_text(json.dumps(fit, indent=1) + "\n")
+    log(f"fit at {corner.name} in {time.monotonic() - started:.0f} s")
+    return load_fit(path)
+
+
+def model_step_error(fit, presets, settled_code, step_relative):
     """Step response of the model fitted at this corner against the transistor loop's.
 
     The model starts at the code the transistor loop settled at, so both take
     the step from the same operating point.
-
-    Returns None while the fits and the model are not in the repository.
     """
-    if not (ROOT / "benches" / "fits.py").is_file() or not (ROOT / "model").exists():
-        return None
-    from benches.fits import fit_corner
-    from model import load_fit, step_response
-    fit = load_fit(fit_corner(corner.name))
+    from model import step_response
+
     errors = np.asarray(step_response(fit, NDIV, presets.band, settled_code, presets.gain,
                                       step_s=STEP, cycles=STEP_CYCLES))
-    return step_error_pct(errors, step_relative, STEP)
+    return step_error_pct(errors, step_relative, STEP), errors
 
 
 def main():
@@ -233,9 +258,17 @@ def main():
     lock_end = step_at - 0.5 * TREF
     stop = step_at + (STEP_CYCLES + 1) * TREF
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
-    figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop, LOOP_TIMEOUT,
-                             saves, (lock_start, lock_end))
-    loop_s = time.monotonic() - STARTED - preset_s
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(corner_fit, corner) if model_available() else None
+        figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop,
+                                 LOOP_TIMEOUT, saves, (lock_start, lock_end))
+        loop_s = time.monotonic() - STARTED - preset_s
+        fit, fit_failure = None, None
+        if fitting:
+            try:
+                fit = fitting.result()
+            except Exception as error:
+                fit_failure = error
     log(f"loop run of {stop * 1e6:.3f} us")
 
     closed = closing_time(wave, vdd)
@@ -274,13 +307,21 @@ def main():
                                            step_at + (STEP_CYCLES + 0.75) * TREF)
     if step_edges.size != STEP_CYCLES:
         raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
+    step_relative = step_errors - offset * 1e-12
+    step_error, model_errors = None, np.full(STEP_CYCLES, np.nan)
+    if fit is not None:
+        try:
+            step_error, model_errors = model_step_error(fit, presets, int(round(codes.mean())),
+                                                        step_relative)
+        except Exception as error:
+            fit_failure = error
     with open(corner.folder / "step_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["time_ns", "error_ps"])
-        for edge, error in zip(step_edges, step_errors):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
-    step_relative = step_errors - offset * 1e-12
-    step_error = model_step_error(corner, presets, int(round(codes.mean())), step_relative)
+        writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
+        for edge, error, relative, model in zip(step_edges, step_errors, step_relative,
+                                                model_errors):
+            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
+                             f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])
 
     # power over the lock window
     currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
@@ -303,8 +344,10 @@ def main():
     print(f"v2i_mean_ua = {fine:.3f}")
     print(f"step_peak_ps = {np.max(np.abs(step_relative)) * 1e12:.2f}")
     print(f"step_last_ps = {step_relative[-1] * 1e12:.2f}")
-    if step_error is None:
+    if not model_available():
         log("step_error_pct not measured: the fits and the model are not in this tree")
+    elif step_error is None:
+        log(f"step_error_pct not measured: {fit_failure}")
     else:
         print(f"step_error_pct = {step_error:.2f}")
     for supply, current in currents.items():
@@ -319,6 +362,8 @@ def main():
     # figures first, so that a loop still settling in the lock window shows them
     if unsettled is not None:
         raise MeasureError(f"lock window taken before the loop settled: {unsettled}")
+    if fit_failure is not None:
+        raise MeasureError(f"model comparison failed: {fit_failure}")
 
 
 if __name__ == "__main__":
