@@ -122,12 +122,19 @@ loop_run_s, wall_s           run and the whole bench
 loop_run_us                  simulated time of the loop run
 ============================ ==================================================
 
-The step response is written to ``step_response.csv`` in the run folder.
-``step_error_pct`` is printed only where the fits and the model are in the
-tree (``benches/fits.py`` and ``model/``): ``benches.fits.fit_corner`` fits
-the block benches at the same corner and ``model.step_response`` starts the
-model locked at the preset codes and applies the same step. Without them the
-figure is missing and its row fails.
+Model agreement
+---------------
+
+The loop model is fitted to the same corner's block benches
+(``benches.fits.fit_corner``) in the run folder's ``fit`` folder, beside the
+loop run and one block bench at a time, so the bench keeps two ngspice runs at
+once. ``model.step_response`` then starts the model locked at the band and
+gain presets and at the code the transistor loop settled at, and applies the
+same 1 ns step. ``step_error_pct`` is the largest difference of the two
+responses over the 30 cycles, each taken from its own offset before the
+step, as a share of the step. The step response of both is written to
+``step_response.csv`` in the run folder. A fit or model that fails leaves the
+figure out and fails the bench after the other figures are printed.
 
 Settling of the counts
 ----------------------
