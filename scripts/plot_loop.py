@@ -36,7 +36,7 @@ def main(folder, output):
     code.set_ylabel("DAC code")
     code.set_xlabel("time after the loop closes (us)")
     code.grid(True, alpha=0.3)
-    figure.suptitle("whole transistor loop, 1.2 GHz, tt (schematic)")
+    figure.suptitle(f"whole transistor loop, 1.2 GHz, {Path(folder).resolve().name} (schematic)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
