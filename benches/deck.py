@@ -212,3 +212,25 @@ def operating_point(corner, name, body, timeout):
     if not voltages:
         raise MeasureError(f"{text}: no node voltages printed")
     return voltages
+
+
+def top_guess(corner, name, codes, timeout):
+    """Node voltages of the muted top at the given codes, as .ic lines for a run with uic.
+
+    The nets driven by the run's own sources (codes, trims, reference) are left
+    out, and one ring node is pulled low to kick the ring out of its balanced
+    operating point.
+    """
+    body = [
+        *top_instance(corner),
+        "vrefpin ref 0 0",
+        *[line for code in CODES for line in code_sources(corner, code, codes[code])],
+        f"vmute mute 0 {corner.vdd}",
+        "vtrim_p trim_p 0 0",
+        "vtrim_m trim_m 0 0",
+    ]
+    voltages = operating_point(corner, f"{name}.sp", body, timeout)
+    voltages["xtop.p1"] = 0.0
+    driven = re.compile("ref|refpin|trim_p|trim_m|(" + "|".join(CODES) + r")\d+")
+    return [f".ic v({net})={value:.6g}" for net, value in sorted(voltages.items())
+            if not driven.fullmatch(net)]

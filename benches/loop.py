@@ -15,7 +15,7 @@ from measure import (MeasureError, crossings, lock_error_ps, phase_errors, prese
                      step_error_pct)
 
 from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
-                   operating_point, reference_pwl, require, simulate, supplies, top_instance)
+                   reference_pwl, require, simulate, supplies, top_guess, top_instance)
 from .presets import find_presets, last_count
 
 NDIV = 24
@@ -81,27 +81,14 @@ def reference_edges(first, step_at, stop):
 
 
 def start_guess(corner, presets, name):
-    """Node voltages of the muted top at the preset codes, as the loop deck's starting guess.
+    """The muted top's operating point at the preset codes, as the loop deck's starting state.
 
     With the logic in the deck the operating point does not converge, so the
     analog top's own operating point is found without it and the loop deck
     starts from it with uic.
     """
-    values = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
-    body = [
-        *top_instance(corner),
-        "vrefpin ref 0 0",
-        *[line for code in CODES for line in code_sources(corner, code, values[code])],
-        f"vmute mute 0 {corner.vdd}",
-        "vtrim_p trim_p 0 0",
-        "vtrim_m trim_m 0 0",
-    ]
-    voltages = operating_point(corner, f"{name}.sp", body, PRE_RUN_TIMEOUT)
-
-    # one ring node pulled low kicks the ring out of its balanced operating point
-    voltages["xtop.p1"] = 0.0
-    return [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())
-            if name != "ref"]
+    codes = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
+    return top_guess(corner, name, codes, PRE_RUN_TIMEOUT)
 
 
 def phase_run(corner, presets):

@@ -1,11 +1,11 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 from measure import MeasureError
 
 from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, reference_pwl,
-                   require, simulate, top_instance)
+                   require, simulate, top_guess, top_instance)
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
@@ -33,15 +33,17 @@ class Presets:
     first_dac: int
     counted_hz: float = math.nan
     count_drift_hz: float = math.nan
+    guess: list = field(default_factory=list, repr=False)
 
 
-def count_frequency(corner, label, band, dac, gain, nsel, trim=0, start=COUNT_START, windows=1,
-                    slowest_hz=0.6e9, periods=COUNT_PERIODS):
+def count_frequency(corner, guess, label, band, dac, gain, nsel, trim=0, start=COUNT_START,
+                    windows=1, slowest_hz=0.6e9, periods=COUNT_PERIODS):
     """Ring frequency counted on the VCO/4 clock of the muted analog top, as the calibration counts it.
 
     The top runs open loop at the given codes with the reference running and
-    the proportional path fed from the muted mixer. A current kick starts the
-    ring. Each window holds a number of periods of the VCO/4 clock, the first
+    the proportional path fed from the muted mixer. It starts with uic from
+    the guess, one operating point of the muted top for every count, because
+    the operating point at some codes takes ngspice's slowest method. Each window holds a number of periods of the VCO/4 clock, the first
     starting at start, and one frequency is returned for each window.
     """
     stop = start + (windows * periods + 2) * 4 / slowest_hz
@@ -57,11 +59,10 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0, start=COUNT_ST
         f"vmute mute 0 {vdd}",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        "* start-up kick, since the operating point is a balanced ring",
-        "ikick xtop.p1 0 pulse(0 200u 0 20p 20p 200p 1)",
+        *guess,
     ]
     half = vdd / 2
-    control = [f"tran 20p {stop:.4e} 0 16p"]
+    control = [f"tran 20p {stop:.4e} 0 16p uic"]
     for window in range(windows + 1):
         control.append(f"meas tran t_{window} when v(cnt_clk)={half} "
                        f"rise={window * periods + 1} td={start:.4e}")
@@ -69,7 +70,7 @@ def count_frequency(corner, label, band, dac, gain, nsel, trim=0, start=COUNT_ST
         control += [f"let f_vco = {4 * periods} / (t_{window + 1} - t_{window})",
                     f'echo "f_vco_{window}_hz = $&f_vco"']
     figures = simulate(corner, f"count_{label}.sp", f"mixlock frequency count {label}",
-                       body, control, RUN_TIMEOUT, OP_OPTIONS)
+                       body, control, RUN_TIMEOUT)
     return require(figures, *[f"f_vco_{window}_hz" for window in range(windows)])
 
 
@@ -133,23 +134,25 @@ def find_presets(corner, ndiv, nsel, log):
     gain_low, gain_high = 8, 24
     middle_code = 1 << (code_width("dac") - 1)
     full_code = (1 << code_width("dac")) - 1
+    last_band = (1 << code_width("band")) - 1
+    far = (last_band + 1) // 2
+    guess = top_guess(corner, "count_start",
+                      {"band": far, "dac": middle_code, "gain": 16, "nsel": nsel}, RUN_TIMEOUT)
 
     # band: the ring's period is nearly linear in the band code, so two
     # counts far apart predict the band, and counts of a pair of neighbours
     # then bracket the target
-    last_band = (1 << code_width("band")) - 1
     counts = {}
 
     def band_counts(bands):
         wanted = sorted(set(bands) - set(counts))
-        found = in_parallel(count_one, [(corner, f"band{band}", band, middle_code, 16, nsel,
+        found = in_parallel(count_one, [(corner, guess, f"band{band}", band, middle_code, 16, nsel,
                                          0, COUNT_START, 1, 0.6e9, BAND_PERIODS)
                                         for band in wanted])
         for band, frequency in zip(wanted, found):
             counts[band] = frequency
             log(f"band {band} at code {middle_code}: {frequency / 1e9:.4f} GHz")
 
-    far = (last_band + 1) // 2
     band_counts([0, far])
     per_band = (1 / counts[far] - 1 / counts[0]) / far
     if not per_band > 0:
@@ -167,7 +170,7 @@ def find_presets(corner, ndiv, nsel, log):
 
     # dac: counts a quarter of the span either side of mid-code
     codes = (middle_code // 2, 3 * middle_code // 2)
-    low, high = in_parallel(count_one, [(corner, f"dac{code}", band, code, 16, nsel, 0,
+    low, high = in_parallel(count_one, [(corner, guess, f"dac{code}", band, code, 16, nsel, 0,
                                          COUNT_START, 1, 0.8 * target) for code in codes])
     slope = (high - low) / (codes[1] - codes[0])
     if not slope > 0:
@@ -188,7 +191,7 @@ def find_presets(corner, ndiv, nsel, log):
 
     # gain: trim step at two codes; the v2i's gain is exponential in its code,
     # so the logarithm of the step is interpolated
-    calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim, COUNT_SETTLED, 1,
+    calls = [(corner, guess, f"gain{gain}_{name}", band, code, gain, nsel, trim, COUNT_SETTLED, 1,
               0.8 * target)
              for gain in (gain_low, gain_high) for name, trim in (("plus", 1), ("minus", -1))]
     counted = in_parallel(count_one, calls)
@@ -204,7 +207,8 @@ def find_presets(corner, ndiv, nsel, log):
     log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, "
         f"gain {exact:.2f} set to {gain}")
 
-    return Presets(band, code, gain, nsel, target, slope, kpd, trim_rad, wanted, exact, code)
+    return Presets(band, code, gain, nsel, target, slope, kpd, trim_rad, wanted, exact, code,
+                   guess=guess)
 
 
 def last_count(corner, presets, log):
@@ -217,8 +221,8 @@ def last_count(corner, presets, log):
     because 40 ns windows of the ring scatter by about 2 MHz.
     """
     target = presets.target_hz
-    first, second = count_frequency(corner, "last", presets.band, presets.dac, presets.gain,
-                                    presets.nsel, start=COUNT_SETTLED, windows=2,
+    first, second = count_frequency(corner, presets.guess, "last", presets.band, presets.dac,
+                                    presets.gain, presets.nsel, start=COUNT_SETTLED, windows=2,
                                     slowest_hz=0.9 * target, periods=LAST_PERIODS // 2)
     counted = (first + second) / 2
     full_code = (1 << code_width("dac")) - 1
