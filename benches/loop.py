@@ -1,23 +1,28 @@
 """Whole transistor loop at one corner, from presets found on the same corner's blocks."""
 
 import csv
+import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, crossings, lock_error_ps, phase_errors,
-                     quadrature_offset_ps, read_wrdata, settle_ns, spur_dbc)
+from measure import (MeasureError, crossings, lock_error_ps, phase_errors, preset_error_mhz,
+                     quadrature_offset_ps, read_wrdata, settled_lock_window_ns, spur_dbc,
+                     step_error_pct)
 
-from .deck import (ROOT, SUPPLIES, TREF, Corner, code_sources, operating_point,
-                   reference_pwl, require, simulate, top_instance)
-from .presets import find_presets
+from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
+                   reference_pwl, require, simulate, supplies, top_guess, top_instance)
+from .presets import find_presets, last_count
 
 NDIV = 24
 NSEL = 2
 START_ERROR = -1e-9
 STEP = 1e-9
-SETTLE_LIMIT = 2.0e-6
+SETTLE_TIME = 0.8e-6
 LOCK_CYCLES = 20
 STEP_CYCLES = 30
 SETTLE_BAND = 50e-12
@@ -25,32 +30,34 @@ RESET_RELEASE = 5e-9
 FIRST_EDGE = 20e-9
 CLOSING_EDGE = 12
 PRE_RUN_TIMEOUT = 1800
-LOOP_TIMEOUT = 7200
+LOOP_TIMEOUT = 5400
 COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
+STARTED = time.monotonic()
 
 
 def log(text):
-    print(f"# {text}", flush=True)
+    print(f"# {time.monotonic() - STARTED:6.0f} s  {text}", flush=True)
 
 
 def logic_lines(corner, presets):
     """The logic in co-simulation, with bridges of 10 ps or less."""
     half = corner.vdd / 2
-    constants = (code_sources(corner, "pband", presets.band, 4)
-                 + code_sources(corner, "pdac", presets.dac, 10)
-                 + code_sources(corner, "pgain", presets.gain, 5)
-                 + code_sources(corner, "pnsel", presets.nsel, 2))
-    preset_nets = ([f"pband{index}" for index in reversed(range(4))]
-                   + [f"pdac{index}" for index in reversed(range(10))]
-                   + [f"pgain{index}" for index in reversed(range(5))]
-                   + [f"pnsel{index}" for index in reversed(range(2))])
+    values = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
+    constants = [line for code in CODES
+                 for line in code_sources(corner, code, values[code], f"p{code}")]
+
+    # vector order of the wrapper, top bit first
+    preset_nets = [f"p{net}" for code in CODES for net in code_nets(code, msb_first=True)]
     analog_in = ["refo", "rst_n", "cmp", *preset_nets]
+    analog_out = [*[net for code in CODES for net in code_nets(code, msb_first=True)],
+                  "mute", "trim_m", "trim_p", "tracking", "decision"]
+    widths = cosim_widths()
+    if (widths["stimulus"], widths["response"]) != (len(analog_in), len(analog_out)):
+        raise MeasureError(f"co-simulation wrapper has {widths['stimulus']} inputs and "
+                           f"{widths['response']} outputs, the analog top wants "
+                           f"{len(analog_in)} and {len(analog_out)}")
+
     digital_in = [f"d_{net}" for net in analog_in]
-    code_nets = ([f"band{index}" for index in reversed(range(4))]
-                 + [f"dac{index}" for index in reversed(range(10))]
-                 + [f"gain{index}" for index in reversed(range(5))]
-                 + [f"nsel{index}" for index in reversed(range(2))])
-    analog_out = [*code_nets, "mute", "trim_p", "trim_m", "tracking", "decision"]
     digital_out = [f"q_{net}" for net in analog_out]
     return [
         *constants,
@@ -73,40 +80,38 @@ def reference_edges(first, step_at, stop):
     return edges
 
 
-def start_guess(corner, presets):
-    """Node voltages of the muted top at the preset codes, as the loop deck's starting guess.
+def start_guess(corner, presets, name):
+    """The muted top's operating point at the preset codes, as the loop deck's starting state.
 
     With the logic in the deck the operating point does not converge, so the
     analog top's own operating point is found without it and the loop deck
     starts from it with uic.
     """
-    body = [
-        *top_instance(corner),
-        "vrefpin ref 0 0",
-        *code_sources(corner, "band", presets.band, 4),
-        *code_sources(corner, "dac", presets.dac, 10),
-        *code_sources(corner, "gain", presets.gain, 5),
-        *code_sources(corner, "nsel", presets.nsel, 2),
-        f"vmute mute 0 {corner.vdd}",
-        "vtrim_p trim_p 0 0",
-        "vtrim_m trim_m 0 0",
-    ]
-    voltages = operating_point(corner, "start.sp", body, PRE_RUN_TIMEOUT)
-
-    # one ring node pulled low kicks the ring out of its balanced operating point
-    voltages["xtop.p1"] = 0.0
-    return [f".ic v({name})={value:.6g}" for name, value in sorted(voltages.items())
-            if name != "ref"]
+    codes = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
+    return top_guess(corner, name, codes, PRE_RUN_TIMEOUT)
 
 
-def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, windows):
+def phase_run(corner, presets):
+    """Divided-edge error at the closing edge, and the divided edge's time, from a short run."""
+    saves = ["v(refo)", "v(xtop.div)", "v(tracking)"]
+    stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
+    guess = start_guess(corner, presets, "phase_start")
+    _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, stop, PRE_RUN_TIMEOUT,
+                       saves, None)
+    closed = closing_time(wave, corner.vdd)
+    closing, error = start_error(wave, corner.vdd, closed)
+    log(f"phase run of {stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from quadrature")
+    return error, closing + TREF / 4 + error
+
+
+def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, window):
     body = [
         *top_instance(corner),
         *reference_pwl(reference_edges(first, step_at, stop), stop, corner.vdd),
         *logic_lines(corner, presets),
         *guess,
     ]
-    dac_code = " + ".join(f"{1 << index}*v(dac{index})" for index in range(10))
+    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
     control = [
         f"tran 20p {stop:.5e} 0 16p uic",
         f"let code = ({dac_code}) / {corner.vdd}",
@@ -114,15 +119,12 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves,
         "set wr_vecnames",
         f"wrdata {name}.dat {' '.join(saves)}",
     ]
-    if windows:
-        start, end = windows
-        for supply in SUPPLIES:
+    if window:
+        start, end = window
+        for supply in [*supplies(), "fine"]:
             control += [f"meas tran i_{supply} avg i(vs_{supply}) from={start:.5e} to={end:.5e}",
                         f"let i_{supply}_ua = i_{supply} * 1e6",
                         f'echo "i_{supply}_ua = $&i_{supply}_ua"']
-        control += [f"meas tran i_fine avg i(vs_fine) from={start:.5e} to={end:.5e}",
-                    "let fine_ua = i_fine * 1e6",
-                    'echo "fine_mean_ua = $&fine_ua"']
     figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, timeout)
     wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
     return figures, wave
@@ -157,48 +159,104 @@ def sample_at(wave, key, times):
     return np.interp(times, wave["time"], wave[key])
 
 
-def main():
+def model_available():
+    return (ROOT / "benches" / "fits.py").is_file() and (ROOT / "model" / "__init__.py").is_file()
+
+
+def corner_fit(corner):
+    """The loop model fitted to this corner's block benches, run in a folder of its own.
+
+    It runs beside the loop run, so its block benches go one at a time.
+    """
+    from benches.fit import run as fit_run
+    from benches.fits import fit_corner
+    from model import load_fit
+
+    folder = corner.folder / "fit"
+    folder.mkdir(exist_ok=True)
+    fit_run.Scheduler.__init__.__defaults__ = (1,)
     started = time.monotonic()
+    fit = fit_corner(replace(corner, folder=folder))
+    path = folder / "fit.json"
+    if isinstance(fit, (str, Path)):
+        path = Path(fit)
+    else:
+        path.write_text(json.dumps(fit, indent=1) + "\n")
+    log(f"fit at {corner.name} in {time.monotonic() - started:.0f} s")
+    return load_fit(path)
+
+
+def model_step_error(fit, presets, settled_code, step_relative):
+    """Step response of the model fitted at this corner against the transistor loop's.
+
+    The model starts at the code the transistor loop settled at, so both take
+    the step from the same operating point.
+    """
+    from model import step_response
+
+    errors = np.asarray(step_response(fit, NDIV, presets.band, settled_code, presets.gain,
+                                      step_s=STEP, cycles=STEP_CYCLES))
+    return step_error_pct(errors, step_relative, STEP), errors
+
+
+def main():
     corner = Corner.from_environment()
     if not COSIM.is_file():
         raise MeasureError(f"{COSIM.relative_to(ROOT)} missing: run make cosim")
+    vdd = corner.vdd
 
-    presets = find_presets(corner, NDIV, NSEL, log)
+    # The phase run starts on the first DAC code, side by side with the last
+    # count, and its divided edge is then moved to the corrected code's frequency.
+    draft = find_presets(corner, NDIV, NSEL, log)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        counting = pool.submit(last_count, corner, draft, log)
+        phasing = pool.submit(phase_run, corner, draft)
+        presets = counting.result()
+        error, divided = phasing.result()
+    preset_s = time.monotonic() - STARTED
     print(f"preset_band = {presets.band}")
     print(f"preset_dac = {presets.dac}")
     print(f"preset_gain = {presets.gain}")
+    print(f"gain_exact = {presets.gain_exact:.2f}")
     print(f"kpd_v_per_rad = {presets.kpd_v_per_rad:.5g}")
     print(f"trim_rad = {presets.trim_rad:.5g}")
     print(f"dac_lsb_khz = {presets.dac_slope_hz / 1e3:.5g}")
-    print(f"preset_f_ghz = {presets.f_vco_hz / 1e9:.6g}")
+    print(f"first_dac = {presets.first_dac}")
+    print(f"counted_f_ghz = {presets.counted_hz / 1e9:.6g}")
+    print(f"count_drift_mhz = {presets.count_drift_hz / 1e6:.3f}")
 
-    # phase of the reference: a short run finds the divided edge at the closing edge
-    saves_pre = ["v(refo)", "v(xtop.div)", "v(tracking)"]
-    pre_stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
-    guess = start_guess(corner, presets)
-    _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, pre_stop,
-                       PRE_RUN_TIMEOUT, saves_pre, None)
-    closed = closing_time(wave, corner.vdd)
-    _, error = start_error(wave, corner.vdd, closed)
+    # reference shift for the start error
+    corrected = presets.counted_hz + (presets.dac - presets.first_dac) * presets.dac_slope_hz
+    error -= divided * (1 - presets.counted_hz / corrected)
     shift = error - START_ERROR
     if shift > TREF / 2:
         shift -= TREF
     first = FIRST_EDGE + shift
     if first <= RESET_RELEASE + 1e-9:
         first += TREF
-    log(f"closing edge error {error * 1e12:.1f} ps before the shift, reference moved {shift * 1e9:.3f} ns")
+    log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
+        f"reference moved {shift * 1e9:.3f} ns")
+    guess = start_guess(corner, presets, "start")
 
-    # the loop run
+    # the loop run: settling, lock window, step
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
-    step_at = closing_nominal + SETTLE_LIMIT + (LOCK_CYCLES + 0.5) * TREF
-    lock_start = step_at - (LOCK_CYCLES + 0.5) * TREF
+    lock_start = closing_nominal + SETTLE_TIME
+    step_at = lock_start + (LOCK_CYCLES + 0.5) * TREF
     lock_end = step_at - 0.5 * TREF
     stop = step_at + (STEP_CYCLES + 1) * TREF
-    saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code",
-             "i(vs_fine)"]
-    figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop, LOOP_TIMEOUT,
-                             saves, (lock_start, lock_end))
-    vdd = corner.vdd
+    saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(corner_fit, corner) if model_available() else None
+        figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop,
+                                 LOOP_TIMEOUT, saves, (lock_start, lock_end))
+        loop_s = time.monotonic() - STARTED - preset_s
+        fit, fit_failure = None, None
+        if fitting:
+            try:
+                fit = fitting.result()
+            except Exception as error:
+                fit_failure = error
+    log(f"loop run of {stop * 1e6:.3f} us")
 
     closed = closing_time(wave, vdd)
     closing, initial = start_error(wave, vdd, closed)
@@ -206,13 +264,17 @@ def main():
     div = edges_of(wave, "xtop.div", vdd)
     out = edges_of(wave, "clk_out", vdd)
 
-    # lock window: the 20 cycles before the step
-    lock = lock_error_ps(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES)
-    offset = quadrature_offset_ps(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES)
-    settle = settle_ns(ref, div, TREF, lock_end + 0.25 * TREF, LOCK_CYCLES, SETTLE_BAND,
-                       start=closing)
-    window_start = ref[ref >= lock_start][0]
+    # lock window: the 20 cycles before the step, which must start after settling
+    window_start = ref[ref >= lock_start - 0.25 * TREF][0]
     window_stop = window_start + LOCK_CYCLES * TREF
+    lock = lock_error_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
+    offset = quadrature_offset_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
+    try:
+        settle = settled_lock_window_ns(ref, div, TREF, closing, window_start, LOCK_CYCLES,
+                                        SETTLE_BAND)
+        unsettled = None
+    except MeasureError as error:
+        settle, unsettled = None, error
     spur_50 = spur_dbc(out, 50e6, window_start, window_stop)
     spur_100 = spur_dbc(out, 100e6, window_start, window_stop)
 
@@ -225,40 +287,70 @@ def main():
     up_share = 100.0 * decisions.mean()
     rising = ref[(ref >= window_start) & (ref < window_stop)]
     codes = np.round(sample_at(wave, "code", rising + TREF / 4))
-    code_pp = codes.max() - codes.min()
-    code_net = codes[-1] - codes[0]
+    preset_error = preset_error_mhz(presets.dac, codes, presets.dac_slope_hz)
 
     # step response: the phase error of the 30 cycles after the step
     step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
-                                           step_at + STEP_CYCLES * TREF)
+                                           step_at + (STEP_CYCLES + 0.75) * TREF)
+    if step_edges.size != STEP_CYCLES:
+        raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
+    step_relative = step_errors - offset * 1e-12
+    step_error, model_errors = None, np.full(STEP_CYCLES, np.nan)
+    if fit is not None:
+        try:
+            step_error, model_errors = model_step_error(fit, presets, int(round(codes.mean())),
+                                                        step_relative)
+        except Exception as error:
+            fit_failure = error
     with open(corner.folder / "step_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["time_ns", "error_ps"])
-        for edge, error in zip(step_edges, step_errors):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}"])
-    step_relative = step_errors - offset * 1e-12
+        writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
+        for edge, error, relative, model in zip(step_edges, step_errors, step_relative,
+                                                model_errors):
+            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
+                             f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])
 
     # power over the lock window
-    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in SUPPLIES}
+    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
     power = vdd * sum(currents.values()) * 1e-3
-    fine = require(figures, "fine_mean_ua")[0]
+    fine = require(figures, "i_fine_ua")[0]
 
     print(f"start_error_ps = {initial * 1e12:.2f}")
+    if settle is not None:
+        print(f"settle_ns = {settle:.2f}")
     print(f"lock_error_ps = {lock:.3f}")
     print(f"quadrature_offset_ps = {offset:.3f}")
-    print(f"settle_ns = {settle:.2f}")
     print(f"spur_50_dbc = {spur_50:.2f}")
     print(f"spur_100_dbc = {spur_100:.2f}")
     print(f"up_share_pct = {up_share:.1f}")
-    print(f"dac_pp_lsb = {code_pp:.0f}")
-    print(f"dac_net_lsb = {code_net:.0f}")
+    print(f"dac_mean = {codes.mean():.2f}")
+    print(f"dac_pp_lsb = {codes.max() - codes.min():.0f}")
+    print(f"dac_net_lsb = {codes[-1] - codes[0]:.0f}")
+    print(f"preset_error_mhz = {preset_error:.3f}")
+    print(f"preset_error_abs_mhz = {abs(preset_error):.3f}")
     print(f"v2i_mean_ua = {fine:.3f}")
     print(f"step_peak_ps = {np.max(np.abs(step_relative)) * 1e12:.2f}")
     print(f"step_last_ps = {step_relative[-1] * 1e12:.2f}")
+    if not model_available():
+        log("step_error_pct not measured: the fits and the model are not in this tree")
+    elif step_error is None:
+        log(f"step_error_pct not measured: {fit_failure}")
+    else:
+        print(f"step_error_pct = {step_error:.2f}")
     for supply, current in currents.items():
         print(f"i_{supply}_ua = {current:.2f}")
     print(f"power_mw = {power:.4f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    print(f"dac_bits = {code_width('dac')}")
+    print(f"preset_s = {preset_s:.0f}")
+    print(f"loop_run_s = {loop_s:.0f}")
+    print(f"loop_run_us = {stop * 1e6:.4f}")
+    print(f"wall_s = {time.monotonic() - STARTED:.0f}")
+
+    # figures first, so that a loop still settling in the lock window shows them
+    if unsettled is not None:
+        raise MeasureError(f"lock window taken before the loop settled: {unsettled}")
+    if fit_failure is not None:
+        raise MeasureError(f"model comparison failed: {fit_failure}")
 
 
 if __name__ == "__main__":
