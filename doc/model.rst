@@ -185,8 +185,8 @@ and slow corners (``tests/cases/fit_tt.json`` and ``fit_slow.json``, schematic
 block benches), with the codes from the logic's cold start around the plant.
 Each corner comes from one run,
 ``python3 -m benches.model --fit tests/cases/fit_CORNER.json --out build/model/fits_CORNER``.
-The bench under signoff at tt, which makes its own fit from the block benches
-(run one at a time), gave the same figures as the committed fit. The committed
+The bench under signoff at tt and at slow, which makes its own fit from the
+block benches (run one at a time), gave the same figures as the committed fits. The committed
 fast fit does not load, because its DAC
 bits 1, 2, 3 and 6 read about 1330 LSB each. Jitter figures are estimates.
 
