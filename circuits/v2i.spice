@@ -1,6 +1,8 @@
 .subckt v2i inp inn g0 g1 g2 g3 g4 iout vbn vbp vdd vss
-* gm rises about 7 % a code as a floating-point number: g3 and g4 pick one of four degeneration
-* values a factor 37/21 apart, and g0 to g2 add 0 to 14 units to an output mirror of 21 units
+* gm rises about 7.5 % a code as a floating-point number: g3 and g4 pick one of four degeneration
+* values a factor 37/21 apart, and g0 to g2 add 0 to 14 units to an output mirror of 21 units.
+* v2i bench, schematic: 8.3 to 79 uA/V at tt, 7.1 to 66 slow, 9.6 to 93 fast, steps 5.3 to 9.6 %
+* over the corners and their temperature extremes, offset under 0.36 uA at every code
 
 * mantissa buffers
 * the first inverter drives the pmos source switches, the second the nmos ones
@@ -48,8 +50,8 @@ xtb3 tb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58
 
 * input pair
 * wide lvt for gm well above the degeneration conductance
-xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * degeneration
 * fixed halves at the ends, three segments shorted in turn by the exponent; each step divides the

@@ -164,8 +164,8 @@ first lock count                 1 × W = 64                   74       1.48 us
 
 The cycle counts were read from the state changes of ``sequencer_tb``
 (RTL simulation in Icarus with the testbench's behavioural oscillator). In
-the same run the loop closed 28.69 us after ``rst_n`` rose and ``locked``
-rose at 30.19 us.
+the same run the loop closed 28.66 us after ``rst_n`` rose and ``locked``
+rose at 30.16 us.
 
 Band search
    The search starts at band 8 and DAC code 1024 with gain 16, and decides
@@ -205,50 +205,65 @@ Final count and correction
 
 Close
    The accumulator is loaded with the corrected code, the loop is unmuted
-   and the band and gain are written to the result register.
+   and the band and gain are written to the result register. A calibration
+   that fails leaves the result register as it was.
 
 Frequency counter
 -----------------
 
 The window gate is a ``clk`` flip-flop that stays high for exactly W cycles.
-It crosses into ``cnt_clk`` through two flip-flops, and the counter counts
-every rising ``cnt_clk`` edge at which the synchronised gate is high. The
-first such edge of a window clears the counter and counts 1. The count is
-held in three parts: a toggle stage that changes on every counted edge, a
-2-bit Johnson prescaler that steps on every second, and a 10-bit counter that
-steps on every eighth. The 10-bit counter is split into two 5-bit halves with
-a registered carry, so no path on ``cnt_clk`` has more than a 5-bit increment.
-The parts read together as a 13-bit count (10-bit counter, Johnson state as
-0 to 3, toggle), so a window of 256 cycles can count up to 8191 edges.
+It crosses into ``cnt_clk`` through two flip-flops, and every rising
+``cnt_clk`` edge at which the synchronised gate is high is counted. The
+counter has three parts. A toggle stage on ``cnt_clk`` changes on every
+counted edge, a 2-bit Johnson prescaler steps on every falling edge of the
+toggle stage, and a 10-bit counter steps on every falling edge of the
+prescaler's upper bit. The parts read together as a 13-bit count (10-bit
+counter, Johnson state as 0 to 3, toggle), so one window can hold up to 8191
+edges.
 
-The gate is delayed equally at its opening and its closing, so the count is
-N·W/4 within one for any phase of ``cnt_clk``. The result is read on ``clk``
-4 cycles after the gate closes, when the counter has been still for at least
-two ``cnt_clk`` periods, which holds for ``cnt_clk`` above about 25 MHz. The
-synchronised gate also returns to ``clk`` through two flip-flops. A window in
-which it never came back reads 0, so a stopped ``cnt_clk`` cannot leave the
-previous count in place. The gate is low for at least 4 cycles between
-windows, and an aborted window starts over.
+The toggle stage is the only flip-flop that runs at the ``cnt_clk`` rate, and
+the two later stages ripple from it at 1/2 and 1/8 of that rate. The gate
+stops the toggle stage, so the counter is never cleared. Its value is read on
+``clk`` on the edge that opens the gate and again 4 cycles after the gate
+closes, when the ripple has long settled, and the count is the difference of
+the two modulo 8192. The gate is delayed equally at its opening and its
+closing, so the count is N·W/4 within one for any phase of ``cnt_clk``.
+The synchronised gate also returns to ``clk`` through two flip-flops. A window
+in which it never came back reads 0, so a stopped ``cnt_clk`` reads 0 rather
+than a stale value. The gate is low for at least 4 cycles between windows, and
+an aborted window starts over.
+
+The prescaler's two stages are clocked by flip-flop outputs. Static timing
+needs them as generated clocks of ``cnt_clk`` divided by 2 (the toggle stage
+output, ``counter.toggle``) and by 8 (``counter.johnson[1]``), in the same
+asynchronous group as ``cnt_clk``. Every path between ``clk`` and the
+``cnt_clk`` side is a synchroniser or a read of a value that is still, so the
+two groups are asynchronous.
 
 Integral path
 -------------
 
 The comparator decides on the rising ``clk`` edge that closes an integration
 half. The logic registers ``cmp`` on the following falling edge, and the
-accumulator and the DAC code register update together on the next rising
-edge, so a decision reaches ``dac`` one reference period after the comparator
-made it. A change of ``cmp`` after a falling edge is not seen until the next
+accumulator and the DAC code change on the next rising edge, so a decision
+reaches ``dac`` one reference period after the comparator made it. A change of ``cmp`` after a falling edge is not seen until the next
 falling edge. Decisions are captured only while the loop is closed (states 13
 and 15). The decision taken on the edge that closes the loop covers a muted
 period and is discarded, so the first step comes two edges after closing.
+
+The decision is captured half a cycle before the code must move. To keep
+logic out of that half cycle, the accumulator registers its next state for
+both outcomes on every rising edge, together with the decision, and the
+decision only selects between the two registered states. The DAC code is
+therefore a multiplexer output of flip-flops, not a flip-flop output.
 
 The accumulator holds 11 integer and 6 fraction bits. It is loaded with the
 preset code and a step of 1 LSB. Every decision adds or subtracts the step,
 and the step halves at every change of sign of the decisions, down to 1/8 LSB
 (1/32 LSB with fine_step). Clearing fine_step returns the step to 1/8 LSB at
 once. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
-adds the fraction to a 6-bit residue every cycle, and its carry is added to
-the integer part to form the DAC code, which saturates at 2047. With the
+adds a 6-bit residue to the value every cycle. The DAC code is the integer
+part of that sum, saturated at 2047, and the residue its fraction. With the
 fraction held, the sum of the DAC codes over any 64 cycles equals the
 accumulator value in units of 1/64 LSB.
 
@@ -340,8 +355,10 @@ Verification
 
 ``tests/test_rtl.py`` runs every testbench below in Icarus
 (``iverilog -g2012``), ``verilator --lint-only -Wall`` on both tops, a Yosys
-synthesis of ``mixlock_ctrl`` read through ``read_slang``, the check that the
-gain table in ``rtl/gain_trim.sv`` matches its generator, and the smoke deck.
+synthesis of ``mixlock_ctrl`` read through ``read_slang``, the reset test
+again on the netlist of that synthesis (Yosys generic cells), the check that
+the gain table in ``rtl/gain_trim.sv`` matches its generator, and the smoke
+deck.
 ``make lint`` runs the same lint, table check and synthesis.
 
 =================================== ============================================
@@ -369,8 +386,9 @@ tests/rtl/regs_tb.sv                reset values, widths, nsel 3 refused,
                                     decision capture edge and first step,
                                     half step at reversal, calibrate reads 0
                                     and restarts, track during band search
-tests/rtl/sequencer_tb.sv           calibration from reset at N = 24 on a
-                                    behavioural ring (order of steps, muting,
+tests/rtl/sequencer_tb.sv           calibration from reset at N = 24, then at
+                                    N = 20 and 16, on a behavioural ring
+                                    (order of steps, muting,
                                     ``trim_test`` in the trim counts only, band,
                                     gain against the measured difference,
                                     preset within 1.5 MHz, lock, result and
@@ -393,16 +411,26 @@ tests/cases/cosim_smoke.sp          the library in ngspice: preset writes,
 The behavioural ring of ``sequencer_tb`` runs at 1500 MHz - 45 MHz·band +
 0.16 MHz·(dac - 1024) + 0.5 MHz·(gain - 16), and ``trim_test`` moves it by
 ±8.46 MHz·1.07^(gain - 16). Its comparator returns 1 while the ring is below
-1200 MHz. The results of that run (RTL simulation in Icarus, neither model
+N·50 MHz. The results of that run (RTL simulation in Icarus, neither model
 nor schematic) were as follows.
 
-==================================== =========== ====================
-Figure                               Result      Expected
-==================================== =========== ====================
-band                                 7           7
-gain code                            20          20
-DAC code at closing                  1107        1105.2
-frequency error at closing           0.28 MHz    within 1.5 MHz
-loop closed after reset release      28.69 us    within 40 us
-locked after reset release           30.19 us
-==================================== =========== ====================
+=============================== ========== ========== ==========
+Figure                          N = 24     N = 20     N = 16
+=============================== ========== ========== ==========
+band (expected)                 7 (7)      11 (11)    15 (15)
+gain code                       20         16         14
+gain code from the ideal step   20         17         14
+DAC code at closing             1107       995        871
+DAC code for the target         1105.2     992.8      874.0
+frequency error at closing      0.28 MHz   0.36 MHz   -0.48 MHz
+loop closed after the start     28.66 us   28.60 us   27.76 us
+locked after the start          30.16 us   30.10 us   29.26 us
+=============================== ========== ========== ==========
+
+The gain code must equal 16 + round(ln(D_N/D)/ln 1.07) for the difference D
+that was counted, and lie within one code of the value for the ring's ideal
+trim step. At N = 20 the counted difference was 23 against an ideal 21.7, so
+the code is one below the ideal. Every frequency error at closing must lie
+within 1.5 MHz and every closing within 40 us. At N = 16 band 15 still counts
+above the target at mid-code, so no neighbour is counted. The start is the
+release of ``rst_n`` for N = 24 and the calibrate write for the others.

@@ -76,16 +76,18 @@ def test_first_pole_needs_the_fall():
 def test_two_pole_fit_finds_both_poles_in_either_order():
     frequency = np.geomspace(1e4, 1e9, 101)
     response = 5 / ((1 + 1j * frequency / 25e6) * (1 + 1j * frequency / 15e6))
-    gain, poles = proportional.two_pole_fit(frequency, response)
+    gain, poles, quality = proportional.two_pole_fit(frequency, response)
     assert gain == pytest.approx(5, rel=1e-3)
     assert poles == pytest.approx([15e6, 25e6], rel=0.01)
+    assert quality == pytest.approx(np.sqrt(15 * 25) / 40, rel=0.01)
 
 
 def test_two_pole_fit_gives_a_complex_pair_as_a_double_pole():
     frequency = np.geomspace(1e4, 1e9, 101)
     s = 1j * frequency / 20e6
     response = 5 / (1 + 1.6 * s + s * s)
-    _, poles = proportional.two_pole_fit(frequency, response)
+    _, poles, quality = proportional.two_pole_fit(frequency, response)
+    assert quality == pytest.approx(1 / 1.6, rel=0.01)
     assert poles[0] == poles[1]
     assert 15e6 < poles[0] < 25e6
 
@@ -332,3 +334,23 @@ def test_fit_file_loads(corner):
     assert fit.generated_by.startswith("benches/fits.py")
     assert fit.dac.bits == len(fit.dac.bit_a)
     assert detector.detector_gain(fit.mixer.delay_s, fit.mixer.mean_v) > 0
+
+
+def test_small_signal_refuses_a_jump():
+    vin = np.linspace(-0.01, 0.01, 5)
+    iout = 20e-6 * vin
+    iout[2] += 5e-6
+    with pytest.raises(MeasureError):
+        proportional.small_signal(vin, iout)
+
+
+def test_v2i_schedule_reads_every_step_of_every_code():
+    codes_at, points, reads, ramps, stop = proportional.v2i_schedule([15, 16, 17])
+    assert [code for _, code in codes_at] == [15, 16, 17]
+    assert all(len(times) == 5 for times in reads.values())
+    assert list(ramps) == [16]
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert max(times) <= stop
+    levels = [np.interp(time, times, [value for _, value in points]) for time in reads[17]]
+    assert levels == pytest.approx([-0.01, -0.005, 0.0, 0.005, 0.01])
