@@ -163,6 +163,12 @@ def reference_pwl(rising, stop, vdd):
 # pseudo-transient method instead does not finish at the slow corner.
 OP_OPTIONS = "gminsteps=0"
 
+# At the fast corner the pseudo-transient method itself can run for more than
+# ten minutes on the muted top, so an operating point that takes longer than
+# this gives way to a power-up run, whose end state serves instead.
+OP_TIMEOUT = 180
+POWER_UP = 0.6e-6
+
 
 def write_deck(corner, name, title, body, control, options=""):
     folder = corner.folder
@@ -214,6 +220,40 @@ def operating_point(corner, name, body, timeout):
     return voltages
 
 
+def powered_state(corner, name, body, timeout):
+    """Node voltages at the end of a power-up run: the supply ramps from 0 V in 20 ns.
+
+    Node names are the ones ``print all`` gives after an operating point.
+    """
+    ramped = [f"vdd vdd 0 pwl(0 0 20n {corner.vdd})" if line.startswith("vdd vdd 0 ") else line
+              for line in body]
+    ramped.append("ikick xtop.p1 0 pulse(0 200u 30n 20p 20p 200p 1)")
+    control = ["set filetype=ascii", f"tran 20p {POWER_UP:.4e} {POWER_UP - 1e-9:.4e} 16p uic",
+               f"write {name}.raw"]
+    write_deck(corner, f"{name}.sp", f"mixlock power-up {name}", ramped, control)
+    run_deck(f"{name}.sp", corner.folder, timeout)
+    lines = (corner.folder / f"{name}.raw").read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = lines.index("Values:") + 1
+        points = [line.split() for line in lines[values:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{name}.raw: not an ngspice ASCII raw file") from None
+
+    # the last point: its index line carries the first value
+    last = [float(field) for row in points[-count:] for field in row[-1:]]
+    if len(last) != count or names[0] != "time":
+        raise MeasureError(f"{name}.raw: {len(last)} values for {count} vectors")
+    voltages = {}
+    for vector, value in zip(names, last):
+        net = re.fullmatch(r"v\((.+)\)", vector)[1] if vector.startswith("v(") else vector
+        if "#" not in net and net != "time" and not net.startswith("i("):
+            voltages[net] = value
+    return voltages
+
+
 def top_guess(corner, name, codes, timeout):
     """Node voltages of the muted top at the given codes, as .ic lines for a run with uic.
 
@@ -229,8 +269,13 @@ def top_guess(corner, name, codes, timeout):
         "vtrim_p trim_p 0 0",
         "vtrim_m trim_m 0 0",
     ]
-    voltages = operating_point(corner, f"{name}.sp", body, timeout)
-    voltages["xtop.p1"] = 0.0
+    try:
+        voltages = operating_point(corner, f"{name}.sp", body, OP_TIMEOUT)
+        voltages["xtop.p1"] = 0.0
+    except MeasureError as error:
+        if "no result within" not in str(error):
+            raise
+        voltages = powered_state(corner, f"{name}_power_up", body, timeout)
     driven = re.compile("ref|refpin|trim_p|trim_m|(" + "|".join(CODES) + r")\d+")
     return [f".ic v({net})={value:.6g}" for net, value in sorted(voltages.items())
             if not driven.fullmatch(net)]

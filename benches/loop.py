@@ -15,7 +15,7 @@ from measure import (MeasureError, crossings, lock_error_ps, phase_errors, prese
                      step_error_pct)
 
 from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
-                   reference_pwl, require, simulate, supplies, top_guess, top_instance)
+                   reference_pwl, require, simulate, supplies, top_instance)
 from .presets import find_presets, last_count
 
 NDIV = 24
@@ -80,23 +80,11 @@ def reference_edges(first, step_at, stop):
     return edges
 
 
-def start_guess(corner, presets, name):
-    """The muted top's operating point at the preset codes, as the loop deck's starting state.
-
-    With the logic in the deck the operating point does not converge, so the
-    analog top's own operating point is found without it and the loop deck
-    starts from it with uic.
-    """
-    codes = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
-    return top_guess(corner, name, codes, PRE_RUN_TIMEOUT)
-
-
 def phase_run(corner, presets):
     """Divided-edge error at the closing edge, and the divided edge's time, from a short run."""
     saves = ["v(refo)", "v(xtop.div)", "v(tracking)"]
     stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
-    guess = start_guess(corner, presets, "phase_start")
-    _, wave = loop_run(corner, presets, guess, "phase", FIRST_EDGE, 1.0, stop, PRE_RUN_TIMEOUT,
+    _, wave = loop_run(corner, presets, presets.guess, "phase", FIRST_EDGE, 1.0, stop, PRE_RUN_TIMEOUT,
                        saves, None)
     closed = closing_time(wave, corner.vdd)
     closing, error = start_error(wave, corner.vdd, closed)
@@ -236,7 +224,6 @@ def main():
         first += TREF
     log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
         f"reference moved {shift * 1e9:.3f} ns")
-    guess = start_guess(corner, presets, "start")
 
     # the loop run: settling, lock window, step
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
@@ -247,7 +234,7 @@ def main():
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(corner_fit, corner) if model_available() else None
-        figures, wave = loop_run(corner, presets, guess, "loop", first, step_at, stop,
+        figures, wave = loop_run(corner, presets, presets.guess, "loop", first, step_at, stop,
                                  LOOP_TIMEOUT, saves, (lock_start, lock_end))
         loop_s = time.monotonic() - STARTED - preset_s
         fit, fit_failure = None, None
