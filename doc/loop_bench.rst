@@ -24,11 +24,15 @@ The presets come from the corner's blocks, counted the way the calibration
 counts them. A frequency count runs the whole analog top open loop with the
 mixer muted, the reference running from 5 ns and the codes held by sources.
 The frequency is read from a whole number of periods of the VCO/4 clock.
-Every count starts with ``uic`` from one operating point of the muted top at
-band 8 and mid-codes, found once per corner, with one ring node pulled low to
-start the ring. An operating point of its own for each count is avoided
-because at some codes (gain 8 with trim_p at tt) ngspice falls back to its
-pseudo-transient method, which ran for more than 10 minutes.
+Every count, the phase run and the loop run start with ``uic`` from one
+operating point of the muted top at band 8 and mid-codes, found once per
+corner, with one ring node pulled low to start the ring. An operating point
+of its own for each deck is avoided because at some codes (gain 8 with
+trim_p at tt, the fast corner's presets) ngspice falls back to its
+pseudo-transient method, which ran for more than 10 minutes. When even the
+one operating point takes more than 3 minutes, a power-up run (supply ramped
+from 0 V in 20 ns, a current kick into the ring at 30 ns, 0.6 us in all)
+stands in for it and its last time point is used.
 
 1. Band: counts at band 0 and band 8, at DAC mid-code, predict the band,
    since the ring's period is nearly linear in the band code. Counts of that
