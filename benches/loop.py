@@ -156,15 +156,13 @@ def corner_fit(corner):
 
     It runs beside the loop run, so its block benches go one at a time.
     """
-    from benches.fit import run as fit_run
     from benches.fits import fit_corner
     from model import load_fit
 
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)
-    fit_run.Scheduler.__init__.__defaults__ = (1,)
     started = time.monotonic()
-    fit = fit_corner(replace(corner, folder=folder))
+    fit = fit_corner(replace(corner, folder=folder), workers=1)
     path = folder / "fit.json"
     if isinstance(fit, (str, Path)):
         path = Path(fit)
