@@ -92,4 +92,4 @@ The detector noise is ``.noise`` of the mixer (one switch state, mute off), the 
 Time
 ----
 
-A fit took 236 s of wall time at tt, 195 s at slow and 294 s at fast (``make fits``, schematic, three runs side by side on a shared machine). The ring decks take about two thirds of the simulator time, and the two-copy sensitivity run is the longest single run. The file records the wall time (``wall_s``) and each run's time (``run_s``).
+A fit took 259 s of wall time at tt, 287 s at slow and 302 s at fast (``make fits``, schematic, three runs side by side on a shared machine). The ring decks take about two thirds of the simulator time, and the two-copy sensitivity run is the longest single run. The file records the wall time (``wall_s``) and each run's time (``run_s``).
