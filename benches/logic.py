@@ -68,6 +68,13 @@ def main(argv=None):
     if missing:
         print(f"missing fit files: {', '.join(missing)}", file=sys.stderr)
         return 1
+    from model import FitError, load_fit
+    try:
+        for path in fits.values():
+            load_fit(path)
+    except FitError as error:
+        print(f"fit file refused: {error}", file=sys.stderr)
+        return 1
     cases = Cases({corner: path.resolve() for corner, path in fits.items()}, folder, plant_factory)
     jobs = cases.build()
     try:

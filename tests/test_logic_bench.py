@@ -161,3 +161,11 @@ def test_simulation_with_a_missing_fit_fails(tmp_path):
            "seed": 1, "max_cycles": 10}
     with pytest.raises(SimulationError):
         run_jobs(tmp_path, [job])
+
+
+def test_bench_refuses_a_garbled_fit(tmp_path):
+    fits = tmp_path / "fits"
+    fits.mkdir()
+    for corner in ("slow", "tt", "fast"):
+        (fits / f"fit_{corner}.json").write_text("{\"fref_hz\": ")
+    assert logic_bench.main(["--fits", str(fits), "--out", str(tmp_path / "run")]) == 1
