@@ -12,17 +12,34 @@ HELD_V = 0.05
 OFFSET_SPAN_V = 0.04
 BISECTIONS = 12
 READ_DELAY = 1e-9
+DAC_HOLD = 300e-9
+DAC_READ = 100e-9
 
 
 def dac_run(corner):
-    """DAC output current into the ring's control input at code 0, each bit alone and full scale."""
+    """DAC output current into the ring's control input at code 0, each bit alone and full scale.
+
+    The codes follow one another in one transient, each held DAC_HOLD and read
+    as the mean over its last DAC_READ. A separate operating point per code
+    put some codes of the fast corner on a wrong state.
+    """
     full = (1 << DAC_BITS) - 1
     codes = [0, *[1 << bit for bit in range(DAC_BITS)], full]
+    edge = 100e-12
+    stop = len(codes) * DAC_HOLD
+    sources = []
+    for index in range(DAC_BITS):
+        points = [(0.0, code_bits(codes[0], DAC_BITS)[index] * corner.vdd)]
+        for step, code in enumerate(codes[1:], start=1):
+            level = code_bits(code, DAC_BITS)[index] * corner.vdd
+            points += [(step * DAC_HOLD, points[-1][1]), (step * DAC_HOLD + edge, level)]
+        text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+        sources.append(f"vdac{index} dac{index} 0 pwl({text})")
     dac_nets = bus("dac", DAC_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
-        *[f"vdac{index} dac{index} 0 0" for index in range(DAC_BITS)],
+        *sources,
         instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
                                 "iout": "iout"}),
         "viout iout ctl 0",
@@ -31,11 +48,10 @@ def dac_run(corner):
         *v2i_at_code(corner.vdd, 16, "ctl"),
         *control_input(corner.vdd),
     ]
-    control = []
-    for code in codes:
-        control += [f"alter vdac{index} dc = {bit * corner.vdd}"
-                    for index, bit in enumerate(code_bits(code, DAC_BITS))]
-        control += ["op", f"let i_code = i(viout)", f'echo "dac_code{code}_a = $&i_code"']
+    control = [f"tran 1n {stop:.4e} 0 1n"]
+    for step, code in enumerate(codes):
+        end = (step + 1) * DAC_HOLD
+        control += [f"meas tran dac_code{code}_a avg i(viout) from={end - DAC_READ:.5e} to={end:.5e}"]
     figures, seconds = simulate(corner, "fit_dac.sp", "mixlock fit dac bits", body, control,
                                 "gminsteps=0")
     currents = require(figures, *[f"dac_code{code}_a" for code in codes])
