@@ -17,7 +17,6 @@ from model.linear import JITTER_HIGH_HZ, JITTER_LOW_HZ, JITTER_SOURCES, LinearLo
 NDIVS = (16, 20, 24)
 JITTER_NDIV = 24
 COLD_START_SEED = 1
-PEAKING_LIMIT_DB = 1.5
 
 
 def say(name, value, digits=5):
@@ -133,18 +132,14 @@ def run(fit, folder, codes, failures):
     say("bw_untrimmed_max_mhz", max(untrimmed.values()))
     say("peaking_db", max(peaking.values()))
 
-    # the 1/32 last step, when 1/8 peaks
-    if max(peaking.values()) > PEAKING_LIMIT_DB:
-        fine = []
-        for ndiv in NDIVS:
-            band, dac, gain, _ = codes[ndiv]
-            result = loop_figures(fit, ndiv, band, dac, gain, fine_step=True)
-            fine.append((bandwidth_hz(result.freq, result.trimmed) / 1e6,
-                         peaking_db(result.trimmed)))
-            say(f"peaking_fine_{ndiv}_db", fine[-1][1])
-        say("peaking_fine_db", max(value[1] for value in fine))
-        say("bw_fine_min_mhz", min(value[0] for value in fine))
-        say("bw_fine_max_mhz", max(value[0] for value in fine))
+    # the 1/8 last step, for comparison with the reset value of 1/32
+    coarse = []
+    for ndiv in NDIVS:
+        band, dac, gain, _ = codes[ndiv]
+        result = loop_figures(fit, ndiv, band, dac, gain, fine_step=False)
+        coarse.append(peaking_db(result.trimmed))
+        say(f"peaking_coarse_{ndiv}_db", coarse[-1])
+    say("peaking_coarse_db", max(coarse))
 
     # jitter at 1.2 GHz: each source through the loop linearised about the run's own noise
     result = figures[JITTER_NDIV]

@@ -94,7 +94,7 @@ Address Register Bits      Access Reset  Function
                                          0 leaves it
 0x0     control  1         W      0      calibrate: 1 restarts calibration from start-up
                                          when bit 0 is written 0 in the same write, reads 0
-0x0     control  2         RW     0      fine_step: last accumulator step 0 = 1/8 LSB,
+0x0     control  2         RW     1      fine_step: last accumulator step 0 = 1/8 LSB,
                                          1 = 1/32 LSB
 0x1     band     3:0       RW     0      band code for the track state
 0x2     dac      10:0      RW     1024   DAC code for the track state (accumulator preset)
@@ -260,8 +260,12 @@ therefore a multiplexer output of flip-flops, not a flip-flop output.
 The accumulator holds 11 integer and 6 fraction bits. It is loaded with the
 preset code and a step of 1 LSB. Every decision adds or subtracts the step,
 and the step halves at every change of sign of the decisions, down to 1/8 LSB
-(1/32 LSB with fine_step). Clearing fine_step returns the step to 1/8 LSB at
-once. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
+(1/32 LSB with fine_step, which is set at reset). Clearing fine_step returns
+the step to 1/8 LSB at once. The loop model shows 1.4 to 2.0 dB of jitter
+peaking with a last step of 1/8 LSB and 0.4 to 0.6 dB with 1/32 (model bench,
+tt and slow fits), so 1/32 is the reset value. A write to the control register
+sets fine_step from its bit 2, so a write that enters the track state must
+carry bit 2 to keep the 1/32 step. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
 adds a 6-bit residue to the value every cycle. The DAC code is the integer
 part of that sum, saturated at 2047, and the residue its fraction. With the
 fraction held, the sum of the DAC codes over any 64 cycles equals the
@@ -333,7 +337,8 @@ d_cosim    response     Output
 ========== ============ ==============================
 
 After reset the wrapper writes band, dac, gain and nsel from the preset
-inputs and then sets the track bit, through the register port. The first
+inputs and then writes 0x0005 to the control register (track and fine_step),
+through the register port. The first
 write starts on the second rising edge after ``rst_n`` rises and each write
 takes two cycles, so ``tracking`` rises on the 12th rising edge after the
 release. The first decision is taken on the 13th edge, captured on its

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .logic import Accumulator
+from .logic import Accumulator, RESET_FINE_STEP
 from .plant import Engine, SOURCES
 
 BEFORE = 20
@@ -32,7 +32,7 @@ class ClosedLoop:
     """
 
     def __init__(self, fit, ndiv, band, dac, gain, batch=1, seed=1, noise=True,
-                 sources=SOURCES, fine_step=False, offset_run=None, noise_cycles=4096,
+                 sources=SOURCES, fine_step=RESET_FINE_STEP, offset_run=None, noise_cycles=4096,
                  substeps=None, noise_rows=None):
         options = {} if substeps is None else {"substeps": substeps}
         self.engine = Engine(fit, ndiv, batch, seed, noise, sources, offset_run,
@@ -84,7 +84,7 @@ def settle(loop, cycles, window=64, limit=100e-12, checked=None):
 
 
 def step_response(fit, ndiv, band, dac, gain, step_s=1e-9, cycles=30, settle_cycles=1500,
-                  fine_step=False, offset_run=None):
+                  fine_step=RESET_FINE_STEP, offset_run=None):
     """Divided-edge error of each cycle after a reference phase step (s).
 
     The loop starts at the given codes without noise, settles, and the step

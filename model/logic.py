@@ -5,6 +5,9 @@ UNIT = 1 << FRACTION_BITS
 COARSE_SHIFT = 3
 FINE_SHIFT = 5
 
+# the control register's fine_step is set at reset
+RESET_FINE_STEP = True
+
 
 class Accumulator:
     """The integral accumulator and its sigma-delta, one copy a batch element.

@@ -5,6 +5,7 @@ import numpy as np
 from .analysis import sequence_rms, tone_response
 from .closed import ClosedLoop, LockError, settle
 from .linear import JITTER_HIGH_HZ, JITTER_LOW_HZ
+from .logic import RESET_FINE_STEP
 
 MODULATION_S = 5e-12
 MODULATION_HZ = (0.2e6, 0.5e6, 0.8e6, 1.1e6, 1.4e6, 1.7e6, 2.0e6, 2.4e6, 2.8e6, 3.2e6, 3.6e6,
@@ -36,7 +37,7 @@ def snapped(freqs, cycles, rate):
     return np.array([max(1, round(freq / resolution)) * resolution for freq in freqs])
 
 
-def loop_figures(fit, ndiv, band, dac, gain, fine_step=False, seed=1, freqs=MODULATION_HZ,
+def loop_figures(fit, ndiv, band, dac, gain, fine_step=RESET_FINE_STEP, seed=1, freqs=MODULATION_HZ,
                  settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES):
     """The locked loop's phase transfer, noise and limit cycle from one batch of model runs.
 

@@ -59,7 +59,7 @@ module mixlock_cosim (
             3'd1:    begin paddr = 4'h2; pwdata = {5'd0, preset_dac};   end
             3'd2:    begin paddr = 4'h3; pwdata = {11'd0, preset_gain}; end
             3'd3:    begin paddr = 4'h4; pwdata = {14'd0, preset_nsel}; end
-            default: begin paddr = 4'h0; pwdata = 16'h0001;             end
+            default: begin paddr = 4'h0; pwdata = 16'h0005;             end
         endcase
     end
 

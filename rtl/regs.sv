@@ -55,7 +55,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             track     <= 1'b0;
-            fine_step <= 1'b0;
+            fine_step <= 1'b1;
             band      <= 4'd0;
             dac       <= 11'd1024;
             gain      <= 5'd16;

@@ -127,7 +127,7 @@ module regs_tb;
         repeat (2) @(posedge clk);
         #3 rst_n = 1'b1;
         repeat (2) @(posedge clk);
-        expect_register(ADDR_CONTROL, 16'h0000, "control reset");
+        expect_register(ADDR_CONTROL, 16'h0004, "control reset: fine_step set");
         expect_register(ADDR_BAND, 16'd0, "band reset");
         expect_register(ADDR_DAC, 16'd1024, "dac reset");
         expect_register(ADDR_GAIN, 16'd16, "gain reset");
