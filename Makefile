@@ -37,9 +37,14 @@ ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
 
 # one corner at a time, since each fit runs three simulations side by side
+# The fits bench stays out of the sign-off configuration, because the model and
+# loop benches run the same fits; make fits adds it to a copy under build/.
+# One corner at a time, since each fit runs three simulations side by side.
 fits:
+	mkdir -p build/fits
+	cat signoff/mixlock.toml benches/fits.toml > build/fits/fits.toml
 	for corner in tt slow fast; do \
-		signoff sim signoff/mixlock.toml fits --corner $$corner --out build/signoff/fits_$$corner || exit 1; \
+		signoff sim build/fits/fits.toml fits --corner $$corner --out build/signoff/fits_$$corner || exit 1; \
 		cp build/signoff/fits_$$corner/spec/fits/$$corner/fit.json tests/cases/fit_$$corner.json || exit 1; \
 	done
 

@@ -1,7 +1,7 @@
 Block-bench fits
 ================
 
-The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits`` (``signoff sim signoff/mixlock.toml fits --corner tt``), writes ``fit.json`` in the run folder and prints a few key figures. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
+The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits``, writes ``fit.json`` in the run folder and prints a few key figures. The bench is kept out of ``signoff/mixlock.toml``, because the model and loop benches run the same fits at every corner; ``benches/fits.toml`` holds its entry, and ``make fits`` appends it to a copy of the configuration under ``build/fits``. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
 
 Every deck includes the corner's model header and cell netlist from signoff, so the blocks run as schematics with their junction areas and estimated wire loads. Each block is loaded by its next stage. At most three single-threaded ngspice runs go side by side in the corner's own folder, and a failed run, a failed measure or a missing output fails the whole fit.
 
