@@ -364,10 +364,6 @@ def test_loader_fails_on_a_band_that_falls_with_the_dac_code(tmp_path):
         load_fit(write(tmp_path, data))
 
 
-@pytest.mark.parametrize("corner", [
-    "tt", "slow",
-    pytest.param("fast", marks=pytest.mark.xfail(strict=True, raises=FitError, reason=(
-        "listed miss: the fast fit's DAC bits 1, 2, 3 and 6 read about 1330 LSB each"))),
-])
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_committed_fits_load(corner):
     load_fit(f"tests/cases/fit_{corner}.json")
