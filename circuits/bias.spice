@@ -71,4 +71,9 @@ xts3 tc su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 cwn vbn vss 5f
 cwp vbp vdd 5f
 cwt vbt vdd 5f
+
+* vbt reservoir
+* 7.2 pf to vdd. Without it the vbt line, loaded by the ring base and the dac mirrors,
+* oscillated near 12 mhz in the whole top and swung the ring by about 2 mhz rms.
+xdect vdd vbt sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 .ends bias
