@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle corners bringup clean
+.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup clean
 
 all: cosim
 
@@ -36,6 +36,32 @@ loop: cosim
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
 
+# one corner at a time, since each fit runs three simulations side by side
+# The fits bench stays out of the sign-off configuration, because the model and
+# loop benches run the same fits; make fits adds it to a copy under build/.
+# One corner at a time, since each fit runs three simulations side by side.
+fits:
+	mkdir -p build/fits
+	cat signoff/mixlock.toml benches/fits.toml > build/fits/fits.toml
+	for corner in tt slow fast; do \
+		signoff sim build/fits/fits.toml fits --corner $$corner --out build/signoff/fits_$$corner || exit 1; \
+		cp build/signoff/fits_$$corner/spec/fits/$$corner/fit.json tests/cases/fit_$$corner.json || exit 1; \
+	done
+
+model:
+	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
+
+noise_plot:
+	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt/spec/model/tt doc/plots/noise_by_source_tt.png
+
+logic:
+	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
+
+# block, ring and detector benches once at each crossing, two ngspice runs at a time;
+# the configuration and the log are left in build/corners
+corners:
+	$(PYTHON) -m scripts.corners --jobs 2
+
 ring-crossings:
 	signoff sim signoff/mixlock.toml ring --corner slow --at temp=-40,125 --out build/signoff/ring_slow
 	signoff sim signoff/mixlock.toml ring --corner fast --at temp=-40,125 --out build/signoff/ring_fast
@@ -47,11 +73,6 @@ temperature:
 
 ring-settle:
 	signoff sim signoff/mixlock.toml ring_settle --corner tt
-
-# block, ring and detector benches once at each crossing, two ngspice runs at a time;
-# the configuration and the log are left in build/corners
-corners:
-	$(PYTHON) -m scripts.corners --jobs 2
 
 clean:
 	rm -rf build

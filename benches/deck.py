@@ -1,5 +1,7 @@
 import os
+import re
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 from measure import MeasureError, run_deck
@@ -16,8 +18,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-SUPPLIES = ["bias", "refbuf", "mixer", "amp", "v2i", "intdump", "comparator",
-            "dac", "ring", "outbuf", "div2", "div456", "dcc"]
+TOP_NETLIST = ROOT / "circuits" / "mixlock.spice"
+COSIM_SOURCE = ROOT / "rtl" / "mixlock_cosim.sv"
+CODES = ("band", "dac", "gain", "nsel")
 
 
 @dataclass
@@ -47,24 +50,85 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def code_sources(corner, prefix, value, width):
-    """Constant digital inputs as supply-level sources, LSB first."""
+def subckt_ports(path, name):
+    """Port names of a subcircuit, read from its .subckt line and continuations."""
+    lines = Path(path).read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for following in lines[number + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise MeasureError(f"{path}: no subcircuit {name}")
+
+
+@cache
+def top_ports():
+    return tuple(subckt_ports(TOP_NETLIST, "mixlock"))
+
+
+def block_instance(block, label, nets=None):
+    """One block of circuits/, each port on the net of its own name unless renamed."""
+    nets = nets or {}
+    ports = subckt_ports(ROOT / "circuits" / f"{block}.spice", block)
+    unknown = set(nets) - set(ports)
+    if unknown:
+        raise MeasureError(f"block {block} has no port {', '.join(sorted(unknown))}")
+    pins = [nets.get(port, "0" if port == "vss" else port) for port in ports]
+    return f"x{label} {' '.join(pins)} {block}"
+
+
+def supplies():
+    """Block names of the analog top's separate supply pins."""
+    return [port[len("vdd_"):] for port in top_ports() if port.startswith("vdd_")]
+
+
+@cache
+def code_width(prefix):
+    """Width of a code bus on the analog top, from its ports prefix0, prefix1, ..."""
+    indices = sorted(int(match[1]) for port in top_ports()
+                     if (match := re.fullmatch(rf"{prefix}(\d+)", port)))
+    if not indices or indices != list(range(len(indices))):
+        raise MeasureError(f"analog top has no whole {prefix} bus: bits {indices}")
+    return len(indices)
+
+
+def code_nets(prefix, msb_first=False):
+    nets = [f"{prefix}{index}" for index in range(code_width(prefix))]
+    return nets[::-1] if msb_first else nets
+
+
+@cache
+def cosim_widths():
+    """Widths of the co-simulation wrapper's stimulus and response vectors."""
+    text = COSIM_SOURCE.read_text()
+    widths = {}
+    for name in ("stimulus", "response"):
+        match = re.search(rf"(?:input|output)\s+logic\s*\[(\d+):0\]\s*{name}\b", text)
+        if not match:
+            raise MeasureError(f"{COSIM_SOURCE.relative_to(ROOT)}: no {name} vector")
+        widths[name] = int(match[1]) + 1
+    return widths
+
+
+def code_sources(corner, code, value, prefix=None):
+    """Constant digital inputs of a code's width as supply-level sources, LSB first."""
+    prefix = prefix or code
     return [f"v{prefix}{index} {prefix}{index} 0 {bit * corner.vdd}"
-            for index, bit in enumerate(bits(value, width))]
+            for index, bit in enumerate(bits(value, code_width(code)))]
 
 
-def top_instance(corner, code_nets=None):
+def top_instance(corner):
     """The analog top with ammeters on every block's supply and on the fine current."""
-    band = " ".join(f"band{index}" for index in range(4))
-    dac = " ".join(f"dac{index}" for index in range(10))
-    gain = " ".join(f"gain{index}" for index in range(5))
-    supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
+    pins = ["0" if port == "vss" else port for port in top_ports()]
     lines = [
         f"vdd vdd 0 {corner.vdd}",
-        *[f"vs_{name} vdd vdd_{name} 0" for name in SUPPLIES],
+        *[f"vs_{name} vdd vdd_{name} 0" for name in supplies()],
         "vs_fine ifine ctl 0",
-        f"xtop ref refo cmp cnt_clk clk_out {band} {dac} {gain} nsel0 nsel1 mute trim_p trim_m"
-        f" ifine ctl {supplies} 0 mixlock",
+        f"xtop {' '.join(pins)} mixlock",
         "* spine input of the core clock tree",
         "cspine clk_out 0 500f",
         "* counter and logic inputs",
@@ -98,6 +162,12 @@ def reference_pwl(rising, stop, vdd):
 # pseudo-transient method, which finds the right state. Going straight to the
 # pseudo-transient method instead does not finish at the slow corner.
 OP_OPTIONS = "gminsteps=0"
+
+# At the fast corner the pseudo-transient method itself can run for more than
+# ten minutes on the muted top, so an operating point that takes longer than
+# this gives way to a power-up run, whose end state serves instead.
+OP_TIMEOUT = 180
+POWER_UP = 0.6e-6
 
 
 def write_deck(corner, name, title, body, control, options=""):
@@ -148,3 +218,64 @@ def operating_point(corner, name, body, timeout):
     if not voltages:
         raise MeasureError(f"{text}: no node voltages printed")
     return voltages
+
+
+def powered_state(corner, name, body, timeout):
+    """Node voltages at the end of a power-up run: the supply ramps from 0 V in 20 ns.
+
+    Node names are the ones ``print all`` gives after an operating point.
+    """
+    ramped = [f"vdd vdd 0 pwl(0 0 20n {corner.vdd})" if line.startswith("vdd vdd 0 ") else line
+              for line in body]
+    ramped.append("ikick xtop.p1 0 pulse(0 200u 30n 20p 20p 200p 1)")
+    control = ["set filetype=ascii", f"tran 20p {POWER_UP:.4e} {POWER_UP - 1e-9:.4e} 16p uic",
+               f"write {name}.raw"]
+    write_deck(corner, f"{name}.sp", f"mixlock power-up {name}", ramped, control)
+    run_deck(f"{name}.sp", corner.folder, timeout)
+    lines = (corner.folder / f"{name}.raw").read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = lines.index("Values:") + 1
+        points = [line.split() for line in lines[values:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{name}.raw: not an ngspice ASCII raw file") from None
+
+    # the last point: its index line carries the first value
+    last = [float(field) for row in points[-count:] for field in row[-1:]]
+    if len(last) != count or names[0] != "time":
+        raise MeasureError(f"{name}.raw: {len(last)} values for {count} vectors")
+    voltages = {}
+    for vector, value in zip(names, last):
+        net = re.fullmatch(r"v\((.+)\)", vector)[1] if vector.startswith("v(") else vector
+        if "#" not in net and net != "time" and not net.startswith("i("):
+            voltages[net] = value
+    return voltages
+
+
+def top_guess(corner, name, codes, timeout):
+    """Node voltages of the muted top at the given codes, as .ic lines for a run with uic.
+
+    The nets driven by the run's own sources (codes, trims, reference) are left
+    out, and one ring node is pulled low to kick the ring out of its balanced
+    operating point.
+    """
+    body = [
+        *top_instance(corner),
+        "vrefpin ref 0 0",
+        *[line for code in CODES for line in code_sources(corner, code, codes[code])],
+        f"vmute mute 0 {corner.vdd}",
+        "vtrim_p trim_p 0 0",
+        "vtrim_m trim_m 0 0",
+    ]
+    try:
+        voltages = operating_point(corner, f"{name}.sp", body, OP_TIMEOUT)
+        voltages["xtop.p1"] = 0.0
+    except MeasureError as error:
+        if "no result within" not in str(error):
+            raise
+        voltages = powered_state(corner, f"{name}_power_up", body, timeout)
+    driven = re.compile("ref|refpin|trim_p|trim_m|(" + "|".join(CODES) + r")\d+")
+    return [f".ic v({net})={value:.6g}" for net, value in sorted(voltages.items())
+            if not driven.fullmatch(net)]

@@ -1,14 +1,19 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 from measure import MeasureError
 
-from .deck import OP_OPTIONS, TREF, code_sources, reference_pwl, require, simulate
+from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, reference_pwl,
+                   require, simulate, top_guess, top_instance)
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
-COUNT_PERIODS = 12
+COUNT_SETTLED = 120e-9
+COUNT_REFERENCE = 5e-9
+COUNT_PERIODS = 24
+BAND_PERIODS = 6
+LAST_PERIODS = 48
 RUN_TIMEOUT = 900
 WORKERS = 2
 
@@ -19,65 +24,58 @@ class Presets:
     dac: int
     gain: int
     nsel: int
-    f_vco_hz: float
+    target_hz: float
     dac_slope_hz: float
     kpd_v_per_rad: float
     trim_rad: float
     trim_step_hz: float
+    gain_exact: float
+    first_dac: int
+    counted_hz: float = math.nan
+    count_drift_hz: float = math.nan
+    guess: list = field(default_factory=list, repr=False)
 
 
-def count_frequency(corner, label, band, dac, gain, nsel, trim=0):
-    """Ring frequency counted on the VCO/4 clock with the quad held, as the calibration counts it.
+def count_frequency(corner, guess, label, band, dac, gain, nsel, trim=0, start=COUNT_START,
+                    windows=1, slowest_hz=0.6e9, periods=COUNT_PERIODS):
+    """Ring frequency counted on the VCO/4 clock of the muted analog top, as the calibration counts it.
 
-    The deck holds the oscillator, both dividers that feed the counter, the
-    corrector with the spine load and the proportional path from a muted
-    mixer, with the quad held and the reference still. The count starts 20 ns
-    after a current kick starts the ring, before the corrector's integrator
-    has settled, and reads a few MHz off the locked loop.
+    The top runs open loop at the given codes with the reference running and
+    the proportional path fed from the muted mixer. It starts with uic from
+    the guess, one operating point of the muted top for every count, because
+    the operating point at some codes takes ngspice's slowest method. Each window holds a number of periods of the VCO/4 clock, the first
+    starting at start, and one frequency is returned for each window.
     """
-    stop = COUNT_START + (COUNT_PERIODS + 2) * 4 / 0.6e9
+    stop = start + (windows * periods + 2) * 4 / slowest_hz
     vdd = corner.vdd
-    band_nets = " ".join(f"band{index}" for index in range(4))
-    dac_nets = " ".join(f"dac{index}" for index in range(10))
-    gain_nets = " ".join(f"gain{index}" for index in range(5))
+    reference = [COUNT_REFERENCE + index * TREF for index in range(int(stop / TREF) + 2)]
     body = [
-        f"vdd vdd 0 {vdd}",
-        *code_sources(corner, "band", band, 4),
-        *code_sources(corner, "dac", dac, 10),
-        *code_sources(corner, "gain", gain, 5),
-        f"vrefo refo 0 {vdd}",
-        "vrefo_b refo_b 0 0",
+        *top_instance(corner),
+        *reference_pwl(reference, stop, vdd),
+        *code_sources(corner, "band", band),
+        *code_sources(corner, "dac", dac),
+        *code_sources(corner, "gain", gain),
+        *code_sources(corner, "nsel", nsel),
         f"vmute mute 0 {vdd}",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        "xbias vbn vbp vbt vdd 0 bias",
-        "xmixer refo refo_b 0 0 mute trim_p trim_m vbn mixp mixn vdd 0 mixer",
-        "xamp mixp mixn ampp ampn vbn vbp vdd 0 amp",
-        f"xv2i ampp ampn {gain_nets} ctl vbn vbp vdd 0 v2i",
-        f"xdac {dac_nets} ctl vbp vdd 0 dac",
-        f"xring ctl {band_nets} p1 p2 p3 vbp vdd 0 ring",
-        "xoutbuf p1 p2 p3 clk_dcc clk_div vdd 0 outbuf",
-        "xdiv2a clk_div half half_b vdd 0 div2",
-        "xdiv2b half cnt_clk quarter_b vdd 0 div2",
-        "* real loads: the divide-by-4/5/6 input and the spine",
-        f"xdiv456 cnt_clk nsel0 nsel1 div div_b vdd 0 div456",
-        *code_sources(corner, "nsel", nsel, 2),
-        "xdcc clk_dcc clk_out vbn vbp vdd 0 dcc",
-        "cspine clk_out 0 500f",
-        "* start-up kick, since the operating point is a balanced ring",
-        "ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)",
+        *guess,
     ]
     half = vdd / 2
-    control = [
-        f"tran 20p {stop:.4e} 0 16p",
-        f"meas tran t_first when v(cnt_clk)={half} rise=1 td={COUNT_START:.4e}",
-        f"meas tran t_last when v(cnt_clk)={half} rise={COUNT_PERIODS + 1} td={COUNT_START:.4e}",
-        f"let f_vco = {4 * COUNT_PERIODS} / (t_last - t_first)",
-        'echo "f_vco_hz = $&f_vco"',
-    ]
+    control = [f"tran 20p {stop:.4e} 0 16p uic"]
+    for window in range(windows + 1):
+        control.append(f"meas tran t_{window} when v(cnt_clk)={half} "
+                       f"rise={window * periods + 1} td={start:.4e}")
+    for window in range(windows):
+        control += [f"let f_vco = {4 * periods} / (t_{window + 1} - t_{window})",
+                    f'echo "f_vco_{window}_hz = $&f_vco"']
     figures = simulate(corner, f"count_{label}.sp", f"mixlock frequency count {label}",
-                       body, control, RUN_TIMEOUT, OP_OPTIONS)
-    return require(figures, "f_vco_hz")[0]
+                       body, control, RUN_TIMEOUT)
+    return require(figures, *[f"f_vco_{window}_hz" for window in range(windows)])
+
+
+def count_one(*arguments):
+    return count_frequency(*arguments)[0]
 
 
 def mixer_average(corner, label, phase_rad, trim=0):
@@ -95,18 +93,19 @@ def mixer_average(corner, label, phase_rad, trim=0):
     body = [
         f"vdd vdd 0 {vdd}",
         *reference_pwl(rising, stop, vdd),
-        "xbias vbn vbp vbt vdd 0 bias",
-        "xrefbuf ref refo refo_b vdd 0 refbuf",
+        block_instance("bias", "bias"),
+        block_instance("refbuf", "refbuf"),
         div, div_b,
         "rdiv div divq 200",
         "rdiv_b div_b divq_b 200",
         "vmute mute 0 0",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        "xmixer refo refo_b divq divq_b mute trim_p trim_m vbn mixp mixn vdd 0 mixer",
+        block_instance("mixer", "mixer", {"div": "divq", "div_b": "divq_b"}),
         "* real loads: amplifier and integrator inputs",
-        "xamp mixp mixn ampp ampn vbn vbp vdd 0 amp",
-        "xintdump mixp mixn refo refo_b vbn intp intn vdd 0 intdump",
+        block_instance("amp", "amp", {"inp": "mixp", "inn": "mixn", "outp": "ampp", "outn": "ampn"}),
+        block_instance("intdump", "intdump", {"inp": "mixp", "inn": "mixn", "clk": "refo",
+                                              "clk_b": "refo_b", "outp": "intp", "outn": "intn"}),
     ]
     start = (2 + 0.5) * TREF
     end = start + (periods - 1) * TREF
@@ -132,35 +131,52 @@ def in_parallel(function, calls):
 def find_presets(corner, ndiv, nsel, log):
     """Band, DAC and gain presets by the calibration's own counts, run on this corner's blocks."""
     target = ndiv / TREF
-    gain_mid = 16
+    gain_low, gain_high = 8, 24
+    middle_code = 1 << (code_width("dac") - 1)
+    full_code = (1 << code_width("dac")) - 1
+    last_band = (1 << code_width("band")) - 1
+    far = (last_band + 1) // 2
+    guess = top_guess(corner, "count_start",
+                      {"band": far, "dac": middle_code, "gain": 16, "nsel": nsel}, RUN_TIMEOUT)
 
-    # band: binary search at mid-code, then the neighbour
+    # band: the ring's period is nearly linear in the band code, so two
+    # counts far apart predict the band, and counts of a pair of neighbours
+    # then bracket the target
     counts = {}
 
-    def band_count(band):
-        if band not in counts:
-            counts[band] = count_frequency(corner, f"band{band}", band, 512, gain_mid, nsel)
-            log(f"band {band} at code 512: {counts[band] / 1e9:.4f} GHz")
-        return counts[band]
+    def band_counts(bands):
+        wanted = sorted(set(bands) - set(counts))
+        found = in_parallel(count_one, [(corner, guess, f"band{band}", band, middle_code, 16, nsel,
+                                         0, COUNT_START, 1, 0.6e9, BAND_PERIODS)
+                                        for band in wanted])
+        for band, frequency in zip(wanted, found):
+            counts[band] = frequency
+            log(f"band {band} at code {middle_code}: {frequency / 1e9:.4f} GHz")
 
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if band_count(band | bit) >= target:
-            band |= bit
-    if band < 15:
-        band_count(band + 1)
-    if band_count(band) < target and band > 0:
-        band_count(band - 1)
-    band = min(counts, key=lambda code: abs(counts[code] - target))
+    band_counts([0, far])
+    per_band = (1 / counts[far] - 1 / counts[0]) / far
+    if not per_band > 0:
+        raise MeasureError(f"ring does not slow down with the band code: {counts}")
+    band = min(last_band - 1, max(0, math.floor((1 / target - 1 / counts[0]) / per_band)))
+    for _ in range(last_band):
+        band_counts([band, band + 1])
+        if counts[band] < target and band > 0:
+            band -= 1
+        elif counts[band + 1] >= target and band + 1 < last_band:
+            band += 1
+        else:
+            break
+    band = min((band, band + 1), key=lambda code: abs(counts[code] - target))
 
-    # dac: two counts and interpolation
-    low, high = in_parallel(count_frequency, [(corner, "dac256", band, 256, gain_mid, nsel),
-                                              (corner, "dac768", band, 768, gain_mid, nsel)])
-    slope = (high - low) / 512
+    # dac: counts a quarter of the span either side of mid-code
+    codes = (middle_code // 2, 3 * middle_code // 2)
+    low, high = in_parallel(count_one, [(corner, guess, f"dac{code}", band, code, 16, nsel, 0,
+                                         COUNT_START, 1, 0.8 * target) for code in codes])
+    slope = (high - low) / (codes[1] - codes[0])
     if not slope > 0:
         raise MeasureError(f"ring frequency does not rise with the DAC code: {low:.4e} to {high:.4e} Hz")
-    code = round(256 + (target - low) / slope)
-    if not 0 <= code <= 1023:
+    code = round(codes[0] + (target - low) / slope)
+    if not 0 <= code <= full_code:
         raise MeasureError(f"band {band} cannot reach {target / 1e9:.3f} GHz: DAC code {code}")
 
     # detector gain and trim step on the mixer at this corner
@@ -173,24 +189,44 @@ def find_presets(corner, ndiv, nsel, log):
     if not trim_rad > 0:
         raise MeasureError(f"trim_p moves the mixer the wrong way: {trim_rad:.4f} rad")
 
-    # gain: trim step at two codes, linear in the code
-    calls = [(corner, f"gain{gain}_{name}", band, code, gain, nsel, trim)
-             for gain in (8, 24) for name, trim in (("plus", 1), ("minus", -1))]
-    counted = in_parallel(count_frequency, calls)
-    steps = {8: counted[0] - counted[1], 24: counted[2] - counted[3]}
+    # gain: trim step at two codes; the v2i's gain is exponential in its code,
+    # so the logarithm of the step is interpolated
+    calls = [(corner, guess, f"gain{gain}_{name}", band, code, gain, nsel, trim, COUNT_SETTLED, 1,
+              0.8 * target)
+             for gain in (gain_low, gain_high) for name, trim in (("plus", 1), ("minus", -1))]
+    counted = in_parallel(count_one, calls)
+    steps = {gain_low: counted[0] - counted[1], gain_high: counted[2] - counted[3]}
     for gain, step in steps.items():
         log(f"gain {gain}: trim step {step / 1e6:.3f} MHz")
-    wanted = 2 * trim_rad * ndiv * CROSSOVER_HZ
-    per_code = (steps[24] - steps[8]) / 16
-    if not per_code > 0:
+    if not 0 < steps[gain_low] < steps[gain_high]:
         raise MeasureError(f"trim step does not grow with the gain code: {steps}")
-    gain = min(31, max(0, round(8 + (wanted - steps[8]) / per_code)))
-    log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, gain {gain}")
+    wanted = 2 * trim_rad * ndiv * CROSSOVER_HZ
+    per_code = math.log(steps[gain_high] / steps[gain_low]) / (gain_high - gain_low)
+    exact = gain_low + math.log(wanted / steps[gain_low]) / per_code
+    gain = min((1 << code_width("gain")) - 1, max(0, round(exact)))
+    log(f"kpd {kpd:.4f} V/rad, trim {trim_rad:.4f} rad, wanted step {wanted / 1e6:.3f} MHz, "
+        f"gain {exact:.2f} set to {gain}")
 
-    # last count after the gain code is set, because the code moves the v2i's
-    # standing current and with it the frequency
-    middle = count_frequency(corner, f"dac{code}", band, code, gain, nsel)
-    code = min(1023, max(0, round(code + (target - middle) / slope)))
-    log(f"band {band}, dac {code}: {middle / 1e9:.5f} GHz before correction, {slope / 1e3:.1f} kHz/LSB")
+    return Presets(band, code, gain, nsel, target, slope, kpd, trim_rad, wanted, exact, code,
+                   guess=guess)
 
-    return Presets(band, code, gain, nsel, middle, slope, kpd, trim_rad, wanted)
+
+def last_count(corner, presets, log):
+    """The DAC preset corrected by a last count at the chosen gain code.
+
+    The gain code moves the v2i's standing current and with it the frequency,
+    so this count follows the gain trim. It waits until the proportional path
+    has settled from the reference's start, which moves the ring by a few MHz
+    over the first 100 ns, and it spans 8 reference periods at the target,
+    because 40 ns windows of the ring scatter by about 2 MHz.
+    """
+    target = presets.target_hz
+    first, second = count_frequency(corner, presets.guess, "last", presets.band, presets.dac,
+                                    presets.gain, presets.nsel, start=COUNT_SETTLED, windows=2,
+                                    slowest_hz=0.9 * target, periods=LAST_PERIODS // 2)
+    counted = (first + second) / 2
+    full_code = (1 << code_width("dac")) - 1
+    code = min(full_code, max(0, round(presets.dac + (target - counted) / presets.dac_slope_hz)))
+    log(f"band {presets.band}, dac {presets.dac}: {first / 1e9:.5f} and {second / 1e9:.5f} GHz, "
+        f"{presets.dac_slope_hz / 1e3:.1f} kHz/LSB, dac set to {code}")
+    return replace(presets, dac=code, counted_hz=counted, count_drift_hz=second - first)
