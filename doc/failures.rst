@@ -245,3 +245,80 @@ Faults in benches, each found by a run and fixed in the bench:
 - In Icarus, a reset set by a variable initialiser at time 0 never fires an
   asynchronous reset, so a counter clocked only by ``cnt_clk`` stayed
   unknown. The counter testbench drives a reset edge.
+
+Ring frequency swing from the vbt line
+--------------------------------------
+
+The first whole-loop runs with the compensated ring current read lock errors
+of 97.9 ps at tt and 154 ps at slow, and the phase error never stayed within
+50 ps of its mean. With static codes the ring frequency swung by about 2 MHz
+rms with a period near 80 ns, and followed the ``vbt`` line. A probe of the
+muted top at tt showed the swing going on after the reference had stopped, so
+the ``vbt`` line, loaded by the ring base and the DAC mirrors, was oscillating
+by itself. The bias bench, which loads ``vbt`` with the ring's mirror alone,
+did not show it. A 7.2 pF MIM reservoir from ``vbt`` to vdd stops it: the same
+probe reads 0.38 MHz rms that settles, against 1.75 MHz rms that does not.
+
+Operating point of the whole top
+--------------------------------
+
+With the new bias, ngspice's operating point of the muted top fell from
+Newton steps through source stepping to its pseudo-transient method, and ran
+for more than 10 minutes at the fast corner. Gmin stepping gave a state with
+218 mA of supply current. The count, phase and loop runs now start with
+``uic`` from one operating point per corner, and a 0.6 us power-up run from a
+20 ns supply ramp stands in when that operating point takes over 180 s. The
+fits measure the v2i and the DAC in transients that step the code, because
+one operating point per code put some codes of the fast corner on a wrong
+state (Gm of 35 to 680 uA/V, DAC bits of about 1330 LSB).
+
+Preset counts on a held reference
+---------------------------------
+
+The block-only count deck with the reference held still read 1195 to 1198 MHz
+at the code where the top with the reference running reads about 1201 MHz.
+Runs on the muted top at tt showed the corrector's settling does not move the
+ring during a count (12-period counts every 50 ns read 1203.6 ± 0.5 MHz from
+20 to 520 ns), but starting the reference moves it by about 3 MHz over the
+first 100 ns. Counts now run on the muted top with the reference running, and
+the last count starts at 120 ns and spans 8 reference periods.
+
+Jitter peaking with a 1/8 LSB last step
+---------------------------------------
+
+With the comparator's gain set by jitter, a last accumulator step of 1/8 LSB
+puts the integral zero too near the crossover, and the model read 1.4 to
+2.0 dB of peaking at tt and slow (DR-15). With 1/32 it reads 0.4 to 0.6 dB,
+so fine_step is set at reset. A DAC fit with bit errors of 0.3 % of each
+bit's weight gave a 3 LSB step at the major carry, an 11.4 ps limit cycle and
+5.4 dB of peaking in the model, so the DAC's error at its major carry must
+stay well under 1 LSB (the DAC bench reads a largest DNL of 0.16 LSB at tt).
+
+Fit benches
+-----------
+
+Each failure below was found by a run of the fits and fixed there:
+
+- The signoff header's own seed option wins over any later one, so all eight
+  comparator mismatch runs drew the same sample. The seed option now comes
+  ahead of the header.
+- The held mixer's source on ``refo`` shorted the reference buffer's output,
+  and the intdump gain read 0. The held mixer has its own nets.
+- At slow, band 15 at code 0 runs at 0.41 GHz, and a 6 to 8 ns count window
+  caught only three edges. The windows are 10 ns.
+- The amplifier's output offset moved equal inputs outside a ±10 mV sweep at
+  slow. The sweep is centred from an operating point.
+- The fitted pole pair of the amplifier is slightly complex (Q 0.60 to 0.61),
+  so the file gives the best double real pole and the quality as an extra.
+
+Logic bench
+-----------
+
+The cocotb runner replaces PYTHONPATH with the caller's ``sys.path``, so a
+cold start from a temporary folder could not import the benches. The runner
+now puts the project root first. The polarity case first started 6.4 ns from
+quadrature, because the sequencer's start-up codes run the ring elsewhere
+until the track entry; the case leaves and re-enters the track state first.
+The loss-of-lock case first reported a relock 0 us after calibrate, because
+the loop had regained lock by itself at the new reference; it now times the
+lock that follows the recalibration's own close.
