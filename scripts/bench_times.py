@@ -5,12 +5,13 @@ from pathlib import Path
 
 
 def run_folders(root):
-    for log in sorted(root.glob("*/spec/*/**/run.log")):
-        yield log.parent
+    """Each run's folder: a deck's holds run.log, a command bench's command.log."""
+    logs = [*root.glob("*/spec/*/**/run.log"), *root.glob("*/spec/*/**/command.log")]
+    return sorted({log.parent for log in logs})
 
 
 def wall_seconds(folder):
-    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
     return max(times) - min(times)
 
 
