@@ -61,6 +61,16 @@ def code_bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
+def bit_pwl(vdd, schedule, index, width, stop, edge):
+    """PWL text of one code bit over a schedule of (time, code) pairs, each change an edge long."""
+    points = [(0.0, code_bits(schedule[0][1], width)[index] * vdd)]
+    for time, code in schedule[1:]:
+        level = code_bits(code, width)[index] * vdd
+        points += [(time, points[-1][1]), (time + edge, level)]
+    points.append((stop, points[-1][1]))
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
 def code_sources(vdd, prefix, value, width):
     """Constant digital inputs as supply-level sources, LSB first."""
     return [f"v{prefix}{index} {prefix}{index} 0 {bit * vdd}"

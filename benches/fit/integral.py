@@ -3,7 +3,7 @@ import numpy as np
 from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
-from .blocks import DAC_BITS, GAIN_BITS, bias, bus, code_bits, code_sources, instance
+from .blocks import DAC_BITS, bias, bit_pwl, bus, instance
 from .common import control_input, muted_front, v2i_at_code
 from .run import require, simulate
 
@@ -25,16 +25,10 @@ def dac_run(corner):
     """
     full = (1 << DAC_BITS) - 1
     codes = [0, *[1 << bit for bit in range(DAC_BITS)], full]
-    edge = 100e-12
     stop = len(codes) * DAC_HOLD
-    sources = []
-    for index in range(DAC_BITS):
-        points = [(0.0, code_bits(codes[0], DAC_BITS)[index] * corner.vdd)]
-        for step, code in enumerate(codes[1:], start=1):
-            level = code_bits(code, DAC_BITS)[index] * corner.vdd
-            points += [(step * DAC_HOLD, points[-1][1]), (step * DAC_HOLD + edge, level)]
-        text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
-        sources.append(f"vdac{index} dac{index} 0 pwl({text})")
+    schedule = [(step * DAC_HOLD, code) for step, code in enumerate(codes)]
+    sources = [f"vdac{index} dac{index} 0 pwl({bit_pwl(corner.vdd, schedule, index, DAC_BITS, stop, 100e-12)})"
+               for index in range(DAC_BITS)]
     dac_nets = bus("dac", DAC_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",

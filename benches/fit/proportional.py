@@ -2,7 +2,7 @@ import numpy as np
 
 from measure import MeasureError
 
-from .blocks import DAC_BITS, GAIN_BITS, bias, bus, code_bits, code_sources, instance
+from .blocks import DAC_BITS, GAIN_BITS, bias, bit_pwl, bus, code_sources, instance
 from .common import control_input, muted_front
 from .run import data, simulate
 
@@ -159,14 +159,6 @@ def v2i_run(corner, codes):
     """Output current against differential input at some gain codes, wide at gain 16."""
     code_points, input_points, reads, ramps, stop = v2i_schedule(codes)
 
-    def bit_pwl(index):
-        points = [(0.0, code_bits(code_points[0][1], GAIN_BITS)[index] * corner.vdd)]
-        for time, code in code_points[1:]:
-            level = code_bits(code, GAIN_BITS)[index] * corner.vdd
-            points += [(time, points[-1][1]), (time + EDGE, level)]
-        points.append((stop, points[-1][1]))
-        return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
-
     steps = " ".join(f"{time:.6e} {value:.5g}" for time, value in input_points)
     body = [
         f"vdd vdd 0 {corner.vdd}",
@@ -177,7 +169,8 @@ def v2i_run(corner, codes):
         f"vstep vstep 0 pwl({steps})",
         "esp inp ampp vd 0 0.5",
         "esn inn ampn vd 0 -0.5",
-        *[f"vg{index} g{index} 0 pwl({bit_pwl(index)})" for index in range(GAIN_BITS)],
+        *[f"vg{index} g{index} 0 pwl({bit_pwl(corner.vdd, code_points, index, GAIN_BITS, stop, EDGE)})"
+          for index in range(GAIN_BITS)],
         instance("v2i", "v2i", {"inp": "inp", "inn": "inn",
                                 **{f"g{index}": f"g{index}" for index in range(GAIN_BITS)},
                                 "iout": "iout"}),
