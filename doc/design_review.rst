@@ -146,8 +146,8 @@ runs.
      - The ring and the DAC take a temperature-compensated current (``vbt``)
        and the DAC has an eleventh bit (DR-19, DR-22).
      - The project row ``temperature_hold`` on the temperature bench, which
-       runs the ring at -40 and 125 °C in one run: 42.6 % at tt and 29.0 % at
-       fast, 4.6 % at slow against 10 % (pending).
+       runs the ring at -40 and 125 °C in one run: 42.3 % at tt and 28.1 % at
+       fast, 4.2 % at slow against 10 % (pending).
    * - DR-15
      - Near lock, jitter sets the comparator's mean gain. With a 1/8 LSB step
        the integral zero comes within a factor of two of the crossover and
@@ -212,6 +212,8 @@ runs.
      - Presets within 1.5 MHz, a halving accumulator step and a run of about
        1.8 us.
      - CI prints each bench's wall time; the loop bench prints ``wall_s``.
+       With the whole sign-off beside it the loop bench took 36 minutes at
+       tt and slow and 43 at fast (pending ``loop_time``).
    * - DR-22
      - Drift and band step together exhausted the 10-bit DAC's span.
      - high
@@ -232,7 +234,8 @@ runs.
      - medium
      - A run of about 1.8 us, a step that halves at each change of sign, no
        fault aimed at the loop bench.
-     - CI's bench times; ``lock_balance`` at every corner.
+     - CI's bench times; ``lock_balance`` at every corner (55 % at tt and
+       75 % at fast; the run at slow fails its settling check, pending).
    * - DR-25
      - The 100 MHz spur read -29.2 dBc at fast against -30 dBc.
      - medium

@@ -1,67 +1,104 @@
 # suksa-mixlock
 
-suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference by N = 16, 20 or 24 and delivers 0.8, 1.0 or 1.2 GHz through its own duty-cycle corrector into a 500 fF clock-spine input, from 1.8 V ± 5 % over -40 to 125 °C. The loop has no charge pump. A Gilbert-cell mixer compares the reference with the divided clock and settles at quadrature. Its output drives a continuous proportional path (feedback amplifier, RC poles and a V-to-I converter) into a current-starved ring, and an integral path in which an integrate-and-dump and a clocked comparator step a digital accumulator that drives a 10-bit current DAC.
+suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference by N = 16, 20 or 24 and delivers 0.8, 1.0 or 1.2 GHz through its own duty-cycle corrector into a 500 fF clock-spine input, from 1.8 V ± 5 % over -40 to 125 °C. The loop has no charge pump. A Gilbert-cell mixer compares the reference with the divided clock and settles at quadrature. Its output drives a continuous proportional path (feedback amplifier with a twin-T null at 100 MHz, RC poles and a V-to-I converter with a 5-bit floating-point gain code) into a current-starved ring, and an integral path in which an integrate-and-dump and a clocked comparator step a digital accumulator that drives an 11-bit current DAC. The ring and the DAC take a temperature-compensated current from the bias. After reset the logic calibrates the loop by counting the oscillator: band search, DAC preset, gain trim, a last count after the trim, then close and lock.
 
 ```
- ref ─► refbuf ─┬──────────► mixer ─┬─► amp + RC ─► v2i ──────────┐ fine current
-                │              ▲    └─► intdump ─► comparator ──┐  │
-                │              │ div, div_b                cmp  │  ▼
+ ref ─► refbuf ─┬──────────► mixer ─┬─► amp + twin-T + RC ─► v2i ─────┐ fine current
+                │              ▲    └─► intdump ─► comparator ──┐     │
+                │              │ div, div_b                cmp  │     ▼
                 │   div456 ◄── div2 ◄── div2 ◄── outbuf ◄── ring ◄── control current sum
-                │     ▲ nsel     cnt_clk          │          ▲ band      ▲
-                ▼     │                           ▼          │           │
-             logic: registers, accumulator, track state ─────┴── dac ◄───┘ dac[9:0]
-                                                dcc ─► clk_out (500 fF spine input)
+                │     ▲ nsel     │ cnt_clk         │          ▲ band[3:0]  ▲
+                ▼     │          ▼                 │          │            │
+  logic: sequencer, counter, gain trim, accumulator, lock detect, registers ─── dac ◄── dac[10:0]
+                                                   ▼
+                                       dcc ─► clk_out (500 fF spine input)
+  bias: vbn, vbp (beta multiplier) and vbt (temperature-compensated, ring and DAC)
 ```
 
 ## Results
 
-The whole transistor loop locks at 1.2 GHz at the typical corner with the logic in Verilator co-simulation. Every figure below is from a schematic run (no layout is extracted yet). The loop figures come from one run of the loop bench at tt (`signoff sim signoff/mixlock.toml loop --corner tt`), read over the 20 reference cycles before the 1 ns phase step.
+Every figure below is schematic or model; no layout is extracted yet. Each names the run that made it. Model figures come from the edge-by-edge loop model fitted to block benches at the same corner (`doc/model.rst`), and jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 
-| figure | value | limit |
-|---|---|---|
-| lock error (largest divided-edge deviation) | 17.6 ps | 100 ps |
-| settling from a 1 ns start error, to within 50 ps | 740 ns | 2 us |
-| spur at 50 MHz offset | -52.0 dBc | -30 dBc |
-| spur at 100 MHz offset | -35.0 dBc | -30 dBc |
-| power, whole loop with corrector and 500 fF spine load | 5.66 mW | 16 mW |
-| share of up decisions of the integral path | 40 % | 25 to 75 % |
-| DAC code over the lock window | 2 LSB peak-to-peak, 1 LSB net | |
-| mean v2i current | 0.39 uA | |
-| offset from quadrature | -22 ps | |
-| presets found on the corner's blocks | band 3, DAC 413, gain 26 | |
+### Whole transistor loop (schematic)
+
+Run: the `loop` bench of `.ci/run` on a fresh clone of this release (`signoff run signoff/mixlock.toml`), at 1.2 GHz with the logic in Verilator co-simulation, from presets counted on the corner's own blocks, a 1 ns start error, 1.2 us to settle, a 20-cycle lock window, then a 1 ns reference phase step and 30 cycles.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| presets: band, DAC, gain | 3, 995, 16 | 0, 1479, 16 | 9, 984, 18 | |
+| settled within 50 ps after closing | 300 ns | not settled | 140 ns | before the lock window (1.2 us) |
+| lock error (largest deviation over the lock window) | 38.1 ps | 75.2 ps, run failed | 48.9 ps | 100 ps |
+| share of up decisions | 55 % | 45 %, run failed | 75 % | 25 to 75 % |
+| preset error against the settled code | 0.71 MHz | 2.31 MHz | 0.42 MHz | 1.5 MHz |
+| model against transistors after the 1 ns step | 9.6 % | 12.7 %, run failed | 8.4 % | 20 % |
+| spur at 50 / 100 MHz | -53.1 / -58.8 dBc | -45.8 / -50.1 dBc | -52.5 / -42.5 dBc | -30 dBc |
+| power, whole loop with corrector and 500 fF spine load | 6.01 mW | 5.22 mW | 7.00 mW | 16 mW at tt |
+| bench wall time with the whole sign-off beside it | 36 min | 36 min | 43 min | 30 min |
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-Supply current by block in the same run (uA): dcc 1417, ring 825, mixer 276, outbuf 229, amp 110, dac 80, v2i 75, div2 pair 50, bias 21, comparator 21, intdump 20, div456 13, refbuf 8.
+Supply current by block at tt (uA): dcc 1418, ring 846, mixer 294, outbuf 229, dac 159, amp 118, bias 90, v2i 71, div2 pair 50, intdump 21, comparator 20, div456 13, refbuf 8.
 
-The preset DAC code of 413 came from frequency counts on the oscillator's own deck, and the loop settled at code 385, so those counts read about 4.7 MHz low at tt. The integral path walks the difference out within 0.7 us.
+The loop does not meet its settling check at the slow corner. There the phase error rings by up to about 80 ps with a period of about 14 reference cycles after settling, so it never stays within the 50 ps band and the run fails, which fails `lock_corners` at slow. The transistor trim counts chose gain code 16 at slow, where the logic's trim around the fitted model chooses 12. A run of the mixer deck with the quad held shows a trim step 11 % smaller than with it running (53.8 mV against 60.3 mV at slow), which accounts for about two codes of that difference. The slow corner's loop gain is therefore above its 2.2 MHz target, and the gain trim's reference must be taken under the same conditions as its counts.
 
-The same bench locks at the slow corner with a lock error of 39 ps and at the fast corner with 30 ps (settling 1100 ns and 380 ns). At the slow corner the integral path still walks down over the lock window (every decision down, the DAC code 3 LSB lower, the edge 103 ps early), so `lock_balance` stands pending there. At the fast corner the up share is 50 %.
 
-The ring bench (`signoff sim signoff/mixlock.toml ring`, schematic with its real loads) gives:
+### Model
 
-| corner | lowest band at code 0 | highest band at full code | smallest band overlap | largest band step / DAC span |
+Run: the `model` bench of `signoff run signoff/mixlock.toml` at each corner (block benches fitted at that corner, then the model). The trimmed gain codes come from the logic's own trim in the cold start, the RTL in Icarus under cocotb around the model.
+
+| figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| tt | 0.608 GHz | 1.619 GHz | 36.9 % | 65 % |
-| slow | 0.547 GHz | 1.433 GHz | 24.5 % | 78 % |
-| fast | 0.701 GHz | 1.930 GHz | 36.9 % | 65 % |
+| trimmed gain code, N = 16 / 20 / 24 | 12 / 12 / 12 | 9 / 10 / 12 | cal_fail / 14 / 14 | |
+| bandwidth after trim, N = 16 / 20 / 24 | 2.97 / 2.87 / 2.66 MHz | 3.06 / 2.96 / 3.08 MHz | none / 2.67 / 2.63 MHz | 2.25 to 3.75 MHz |
+| bandwidth at gain code 16 (untrimmed) | 3.71 to 4.19 MHz | 4.17 to 5.46 MHz | 3.04 to 3.11 MHz (N = 20, 24) | printed |
+| jitter peaking, 1/32 LSB last step (reset value) | 0.57 dB | 0.61 dB | 0.42 dB (N = 20, 24) | 1.5 dB |
+| jitter peaking, 1/8 LSB last step | 1.85 dB | 2.29 dB | | printed |
+| cold start to within 100 ps, N = 16 / 20 / 24 | 29.9 / 29.9 / 30.0 us | 30.2 / 29.2 / 30.0 us | cal_fail / 29.9 / 29.1 us | 40 us |
+| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 17.5 ps | 12.9 ps | | 12 ps (stretch 9) |
+| share: ring / DAC / detector / v2i / reference / limit cycle | 15.5 / 6.9 / 3.7 / 1.7 / 0.3 / 0.8 ps | 11.3 / 5.5 / 2.5 / 1.8 / 0.3 / 0.6 ps | | |
+| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1302 ps | 1633 ps | | 60 ps (stretch) |
 
-The model, the calibration logic, the logic's bench and flow and the drawn ring are not built, and the band step exceeds the plan's 40 % of the DAC span. Each open item stands in `signoff/pending` with its reason.
+![phase noise by source](doc/plots/noise_by_source_tt.png)
+
+At the fast corner the slowest band reaches 0.80 GHz only at DAC code 0, so the calibration at N = 16 ends in cal_fail, and the model bench fails there with the figures of N = 20 and 24 printed. The ring's own phase noise (about -80 dBc/Hz at 1 MHz from the fits, an estimate) and the DAC set the jitter, and the ring has no supply regulator yet, hence the ripple figure.
+
+### Oscillator and blocks (schematic)
+
+The ring bench (`signoff sim signoff/mixlock.toml ring --corner CORNER`, with `--at temp=-40,125` at slow and fast) with its real loads:
+
+| corner | lowest band at code 0 | highest band at code 2047 | smallest overlap | largest band step / DAC span |
+|---|---|---|---|---|
+| tt | 0.569 GHz | 1.661 GHz | 70.8 % | 31.8 % |
+| slow (125 °C) | 0.411 GHz | 1.261 GHz | 64.4 % | 37.6 % |
+| slow at -40 °C | 0.399 GHz | 1.210 GHz | 72.4 % | 33.8 % |
+| fast (-40 °C) | 0.797 GHz | 2.248 GHz | 74.4 % | 28.8 % |
+| fast at 125 °C | 0.722 GHz | 2.176 GHz | 49.9 % | |
+
+The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 42.3 % of the DAC span inside its range at tt, 28.1 % at fast and 4.2 % at slow, against 10 %. At a fixed band and code the ring moves by 1.9 % at tt, 6.2 % at slow and 7.0 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.14 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). The bias starts from a 0 V supply ramp and holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes (bias bench). The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.0, 46.4 and 35.8 dB down at the v2i at tt, slow and fast.
+
+### Logic
+
+The `logic` bench of the same run (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24, unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 1.05 MHz at slow, 0.94 MHz at tt, 0.67 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. One case fails and stays as a listed miss: the cold start at N = 16 on the fast fit ends in cal_fail. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass.
+
+### Open items
+
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: the loop's ringing at the slow corner (above), integrated jitter (17.5 ps at tt against 12 ps, set by the ring's flicker noise and the DAC), the ring's range margins (1.21 GHz at slow and -40 °C and 0.797 GHz at fast on the schematic, against the 1.5 and 0.72 GHz the extracted ring needs), which also leave N = 16 uncalibrated at fast and `temperature_hold` at 4.6 % at slow, the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. Sign-off uses the `signoff` command, a tool the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every figure not yet met stands in `signoff/pending` with its reason.
+The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with numpy, pytest and cocotb, and the SKY130 kit under `$PDK_ROOT`. Sign-off uses the `signoff` command, a tool the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every figure not yet met stands in `signoff/pending` with its reason.
 
-Build the co-simulation library and run the whole transistor loop at the typical corner:
+| command | what it does |
+|---|---|
+| `make test` | builds the co-simulation library, lints and synthesises the logic, runs the pytest tests and the Icarus testbenches |
+| `signoff sim signoff/mixlock.toml loop --corner tt` | the whole transistor loop at one corner (about 30 minutes) |
+| `make model`, `make logic` | the model bench at tt, the logic bench |
+| `make fits` | regenerates `tests/cases/fit_*.json` from the block benches at tt, slow and fast |
+| `make corners` | each block's bench once at the four crossings (`doc/corners.rst`) |
+| `make temperature`, `make ring-crossings`, `make ring-settle` | the ring's temperature, crossing and count-settling runs |
+| `make noise_plot` | the phase-noise plot from a model bench run |
 
-    make cosim
-    signoff sim signoff/mixlock.toml loop --corner tt
-
-Run the project's tests:
-
-    make test
-
-`.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall time and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -69,8 +106,9 @@ Run the project's tests:
 |---|---|
 | `circuits/` | one subcircuit per block on kit devices, and the analog top `mixlock.spice` |
 | `rtl/` | the logic in SystemVerilog and its co-simulation wrapper |
-| `benches/` | the ring, detector and loop benches, block benches under `blocks/`, the behavioural bring-up deck under `bringup/` |
-| `measure/` | measurement code for the loop bench (edges, lock error, spur, duty, power) |
-| `tests/` | pytest tests of the measurement code and the Icarus testbenches of the logic |
+| `model/` | the edge-by-edge loop model and its noise estimate |
+| `benches/` | the loop, model, fits and logic command benches, the ring, temperature, detector and chain decks, block benches under `blocks/` |
+| `measure/` | measurement code for the loop bench (edges, lock error, settling, spur, preset and step error, power) |
+| `tests/` | pytest tests, Icarus testbenches, the fit files and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, logic and measurement reference |
+| `doc/` | reference pages for each part, the design review, the crossings and the design failures |
