@@ -322,3 +322,17 @@ until the track entry; the case leaves and re-enters the track state first.
 The loss-of-lock case first reported a relock 0 us after calibrate, because
 the loop had regained lock by itself at the new reference; it now times the
 lock that follows the recalibration's own close.
+
+Loop gain above target at the slow corner
+-----------------------------------------
+
+With the wider v2i, the loop bench's presets set the gain code from trim
+counts taken with the quad held, but scaled the wanted trim step by a trim
+phase measured on the running mixer. Held, the trim step is about a tenth
+smaller (53.8 mV against 60.3 mV at slow, mixer deck), so the presets chose
+gain 16 at slow where the logic's trim around the fitted model chose 12, and
+the loop rang by up to about 80 ps near 3.5 MHz after settling (loop bench at
+slow). Presets that took the trim step with the quad held chose gain 14 at
+slow and 15 at tt, and cut the ringing at slow to 55.9 ps, but the loop then
+settled only 1360 ns (slow) and 1460 ns (tt) after closing, after the 1.2 us
+window, so that change was not kept. The slow corner still fails.

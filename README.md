@@ -41,6 +41,8 @@ Supply current by block at tt (uA): dcc 1418, ring 846, mixer 294, outbuf 229, d
 
 The loop does not meet its settling check at the slow corner. There the phase error rings by up to about 80 ps with a period of about 14 reference cycles after settling, so it never stays within the 50 ps band and the run fails, which fails `lock_corners` at slow. The transistor trim counts chose gain code 16 at slow, where the logic's trim around the fitted model chooses 12. A run of the mixer deck with the quad held shows a trim step 11 % smaller than with it running (53.8 mV against 60.3 mV at slow), which accounts for about two codes of that difference. The slow corner's loop gain is therefore above its 2.2 MHz target, and the gain trim's reference must be taken under the same conditions as its counts.
 
+Development runs of the loop bench with the presets taking the trim step with the quad held (`signoff sim signoff/mixlock.toml loop --corner CORNER`, schematic) chose gain 15 at tt and 14 at slow. At slow the lock error fell to 55.9 ps and the model step error to 6.2 %, but the phase error settled only 1360 ns after closing at slow and 1460 ns at tt, after the 1.2 us window, so both runs failed and the change was not kept.
+
 
 ### Model
 
