@@ -77,5 +77,11 @@ def code_sources(vdd, prefix, value, width):
             for index, bit in enumerate(code_bits(value, width))]
 
 
+def dac(output):
+    """The DAC with its code on the dac bus and its current into output."""
+    code = {f"d{index}": net for index, net in enumerate(bus("dac", DAC_BITS))}
+    return instance("dac", "dac", {**code, "iout": output})
+
+
 def bias(prefix=""):
     return instance("bias", f"{prefix}bias", prefix=prefix)

@@ -3,7 +3,7 @@ import numpy as np
 from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
-from .blocks import DAC_BITS, bias, bit_pwl, bus, instance
+from .blocks import DAC_BITS, bias, bit_pwl, dac, instance
 from .common import control_input, muted_front, v2i_at_code
 from .run import require, simulate
 
@@ -29,13 +29,11 @@ def dac_run(corner):
     schedule = [(step * DAC_HOLD, code) for step, code in enumerate(codes)]
     sources = [f"vdac{index} dac{index} 0 pwl({bit_pwl(corner.vdd, schedule, index, DAC_BITS, stop, 100e-12)})"
                for index in range(DAC_BITS)]
-    dac_nets = bus("dac", DAC_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
         *sources,
-        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
-                                "iout": "iout"}),
+        dac("iout"),
         "viout iout ctl 0",
         "* real load: the ring's control input, with the v2i at its gain-16 offset",
         *muted_front(corner.vdd),

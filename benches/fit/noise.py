@@ -2,7 +2,7 @@ import numpy as np
 
 from measure import MeasureError, crossings
 
-from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bias, bus, code_sources, instance
+from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bias, bus, code_sources, dac, instance
 from .common import control_input, muted_front, v2i_at_code
 from .proportional import ring_load
 from .ring import GAIN_MID, oscillator
@@ -243,13 +243,11 @@ def v2i_noise_run(corner):
 def dac_noise_run(corner):
     """DAC output current noise at mid-code into the ring's control input."""
     mid = 1 << (DAC_BITS - 1)
-    dac_nets = bus("dac", DAC_BITS)
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
         *code_sources(corner.vdd, "dac", mid, DAC_BITS),
-        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
-                                "iout": "iout"}),
+        dac("iout"),
         *current_probe("iout"),
         *control_input(corner.vdd),
     ]

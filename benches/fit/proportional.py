@@ -2,7 +2,7 @@ import numpy as np
 
 from measure import MeasureError
 
-from .blocks import DAC_BITS, GAIN_BITS, bias, bit_pwl, bus, code_sources, instance
+from .blocks import DAC_BITS, GAIN_BITS, bias, bit_pwl, bus, code_sources, dac, instance
 from .common import control_input, muted_front
 from .run import data, simulate
 
@@ -18,11 +18,9 @@ RIPPLE_HZ = 100e6
 def ring_load(vdd):
     """The ring's control input with the DAC at mid-code, as the v2i's load."""
     mid = 1 << (DAC_BITS - 1)
-    dac_nets = bus("dac", DAC_BITS)
     return [
         *code_sources(vdd, "dac", mid, DAC_BITS),
-        instance("dac", "dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
-                                "iout": "ctl"}),
+        dac("ctl"),
         *control_input(vdd),
     ]
 
