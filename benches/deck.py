@@ -170,6 +170,9 @@ OP_TIMEOUT = 180
 POWER_UP = 0.6e-6
 
 
+# Device bypass (bypass=1) stays off, as in ngspice's default: with it, the bias's
+# threshold loop wandered by about 2 mV at slow, which moved the ring by about
+# 2 MHz and the locked loop's phase by about 80 ps (doc/failures.rst).
 def write_deck(corner, name, title, body, control, options=""):
     folder = corner.folder
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -179,7 +182,7 @@ def write_deck(corner, name, title, body, control, options=""):
         f".include {corner.netlist}",
         f".include {ROOT / 'circuits' / 'mixlock.spice'}",
         *body,
-        f".options method=trap bypass=1 xtrtol=7 {options}".rstrip(),
+        f".options method=trap {options}".rstrip(),
         ".control",
         "set num_threads=1",
         *control,
