@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup clean
+.PHONY: all cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup clean
 
 all: cosim
 
@@ -35,6 +35,17 @@ loop: cosim
 
 ring:
 	signoff sim signoff/mixlock.toml ring --corner tt
+
+# the whole transistor loop at the three corners side by side, about an hour;
+# its results are recorded in doc/loop_bench.rst
+whole-loop: cosim
+	mkdir -p build/whole_loop
+	cat signoff/mixlock.toml benches/whole_loop.toml > build/whole_loop/whole_loop.toml
+	for corner in tt slow fast; do \
+		signoff sim build/whole_loop/whole_loop.toml whole_loop --corner $$corner \
+			--out build/signoff/whole_loop_$$corner > build/whole_loop/$$corner.log 2>&1 & \
+	done; wait
+	tail -n 40 build/whole_loop/*.log
 
 # one corner at a time, since each fit runs three simulations side by side
 # The fits bench stays out of the sign-off configuration, because the model and

@@ -1,341 +1,353 @@
-"""Whole transistor loop at one corner, from presets found on the same corner's blocks."""
+"""The sign-off's loop bench at one corner: the specification's two runs.
+
+The whole transistor loop takes over 30 minutes a corner (benches/whole_loop.py,
+make whole-loop, results in doc/loop_bench.rst). In its place, as the
+specification allows, this bench makes two runs at the corner, and every figure
+it prints names the run that made it:
+
+- the settling run: the analog top on transistors with the oscillator and
+  dividers behavioural and fitted at this corner (benches/behavioural.py) and
+  the logic in co-simulation, from the presets and a 1 ns phase error, through
+  settling, the 20-cycle lock window and a 1 ns reference step;
+- the transistor run: the whole top on transistors, started in lock with a
+  0.5 ns phase error, for ten reference cycles after the loop closes, which
+  show the divider's count, a correction of the right sign and the supply power.
+
+The presets are the codes that the calibration logic sets when it runs from
+reset around the model fitted at this corner (the logic bench's cold start).
+"""
 
 import csv
 import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
-from pathlib import Path
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from measure import (MeasureError, crossings, lock_error_ps, phase_errors, preset_error_mhz,
-                     quadrature_offset_ps, read_wrdata, settled_lock_window_ns, spur_dbc,
-                     step_error_pct)
+from measure import (MeasureError, counts_per_period, edges_from_phase, lock_error_ps, phase_errors,
+                     preset_error_mhz, quadrature_offset_ps, settled_lock_window_ns, spur_dbc)
 
-from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
-                   reference_pwl, require, simulate, supplies, top_instance)
-from .presets import find_presets, last_count
+from .behavioural import SUBCKT, frequency_poly, settling_top
+from .deck import (FREF, TREF, Corner, code_sources, code_width, reference_pwl, require, simulate,
+                   supplies, top_guess, top_instance)
+from .whole_loop import (CLOSING_EDGE, COSIM, FIRST_EDGE, LOCK_CYCLES, RESET_RELEASE, SETTLE_BAND,
+                         SETTLE_TIME, START_ERROR, STEP, STEP_CYCLES, closing_time, edges_of,
+                         loop_run, model_step_error, phase_run, sample_at, start_error)
 
 NDIV = 24
 NSEL = 2
-START_ERROR = -1e-9
-STEP = 1e-9
-SETTLE_TIME = 1.2e-6
-LOCK_CYCLES = 20
-STEP_CYCLES = 30
-SETTLE_BAND = 50e-12
-RESET_RELEASE = 5e-9
-FIRST_EDGE = 20e-9
-CLOSING_EDGE = 12
-PRE_RUN_TIMEOUT = 1800
-LOOP_TIMEOUT = 5400
-COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
+COLD_START_SEED = 1
+SETTLING_MAX_STEP = "50p"
+SETTLING_TIMEOUT = 3600
+TRANSISTOR_START_ERROR = -0.5e-9
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_TIMEOUT = 3600
+GUESS_TIMEOUT = 1800
+CORRECTION_CYCLES = 5
+CORRECTION_SHARE = 0.5
+LAST_COUNT_START = 120e-9
+LAST_COUNT_STOP = 280e-9
 STARTED = time.monotonic()
+
+SETTLING = "settling run (behavioural oscillator and dividers)"
+TRANSISTORS = "transistor run (ten cycles in lock)"
 
 
 def log(text):
     print(f"# {time.monotonic() - STARTED:6.0f} s  {text}", flush=True)
 
 
-def logic_lines(corner, presets):
-    """The logic in co-simulation, with bridges of 10 ps or less."""
-    half = corner.vdd / 2
-    values = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
-    constants = [line for code in CODES
-                 for line in code_sources(corner, code, values[code], f"p{code}")]
-
-    # vector order of the wrapper, top bit first
-    preset_nets = [f"p{net}" for code in CODES for net in code_nets(code, msb_first=True)]
-    analog_in = ["refo", "rst_n", "cmp", *preset_nets]
-    analog_out = [*[net for code in CODES for net in code_nets(code, msb_first=True)],
-                  "mute", "trim_m", "trim_p", "tracking", "decision"]
-    widths = cosim_widths()
-    if (widths["stimulus"], widths["response"]) != (len(analog_in), len(analog_out)):
-        raise MeasureError(f"co-simulation wrapper has {widths['stimulus']} inputs and "
-                           f"{widths['response']} outputs, the analog top wants "
-                           f"{len(analog_in)} and {len(analog_out)}")
-
-    digital_in = [f"d_{net}" for net in analog_in]
-    digital_out = [f"q_{net}" for net in analog_out]
-    return [
-        *constants,
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})",
-        f"alogic_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
-        f".model logic_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
-        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] mixlock_logic",
-        f'.model mixlock_logic d_cosim simulation="{COSIM}" delay=10p',
-        f"alogic_out [{' '.join(digital_out)}] [{' '.join(analog_out)}] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={corner.vdd} t_rise=50p t_fall=50p",
-    ]
+def say(name, value, run, digits=4):
+    print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"#   {name}: {run}")
 
 
-def reference_edges(first, step_at, stop):
-    edges = []
-    time_now = first
-    while time_now < stop - TREF:
-        edges.append(time_now + (STEP if time_now >= step_at else 0.0))
-        time_now += TREF
-    return edges
-
-
-def phase_run(corner, presets):
-    """Divided-edge error at the closing edge, and the divided edge's time, from a short run."""
-    saves = ["v(refo)", "v(xtop.div)", "v(tracking)"]
-    stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
-    _, wave = loop_run(corner, presets, presets.guess, "phase", FIRST_EDGE, 1.0, stop, PRE_RUN_TIMEOUT,
-                       saves, None)
-    closed = closing_time(wave, corner.vdd)
-    closing, error = start_error(wave, corner.vdd, closed)
-    log(f"phase run of {stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from quadrature")
-    return error, closing + TREF / 4 + error
-
-
-def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, window):
-    body = [
-        *top_instance(corner),
-        *reference_pwl(reference_edges(first, step_at, stop), stop, corner.vdd),
-        *logic_lines(corner, presets),
-        *guess,
-    ]
-    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
-    control = [
-        f"tran 20p {stop:.5e} 0 16p uic",
-        f"let code = ({dac_code}) / {corner.vdd}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat {' '.join(saves)}",
-    ]
-    if window:
-        start, end = window
-        for supply in [*supplies(), "fine"]:
-            control += [f"meas tran i_{supply} avg i(vs_{supply}) from={start:.5e} to={end:.5e}",
-                        f"let i_{supply}_ua = i_{supply} * 1e6",
-                        f'echo "i_{supply}_ua = $&i_{supply}_ua"']
-    figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, timeout)
-    wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
-    return figures, wave
-
-
-def edges_of(wave, net, vdd, edge="rise"):
-    key = f"v({net})" if f"v({net})" in wave else net
-    if key not in wave:
-        raise MeasureError(f"waveform {net} not saved")
-    return crossings(wave["time"], wave[key], vdd / 2, edge, hysteresis=0.1 * vdd)
-
-
-def closing_time(wave, vdd):
-    rising = edges_of(wave, "tracking", vdd)
-    if rising.size == 0:
-        raise MeasureError("the logic never entered the track state")
-    return rising[0]
-
-
-def start_error(wave, vdd, closed):
-    """Quadrature error at the reference edge that closed the loop."""
-    ref = edges_of(wave, "refo", vdd)
-    div = edges_of(wave, "xtop.div", vdd)
-    closing = ref[ref <= closed + 1e-9][-1]
-    times, errors = phase_errors(ref, div, TREF, closing - 1e-12, closing + TREF + 1e-12)
-    if times.size == 0:
-        raise MeasureError("no divided edge after the closing edge")
-    return closing, errors[0]
-
-
-def sample_at(wave, key, times):
-    return np.interp(times, wave["time"], wave[key])
-
-
-def model_available():
-    return (ROOT / "benches" / "fits.py").is_file() and (ROOT / "model" / "__init__.py").is_file()
+@dataclass
+class Codes:
+    band: int
+    dac: int
+    gain: int
+    nsel: int
+    guess: list = field(default_factory=list, repr=False)
 
 
 def corner_fit(corner):
-    """The loop model fitted to this corner's block benches, run in a folder of its own.
-
-    It runs beside the loop run, so its block benches go one at a time.
-    """
+    """The loop model's parameters from this corner's block benches, three simulations at a time."""
     from benches.fits import fit_corner
-    from model import load_fit
 
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)
     started = time.monotonic()
-    fit = fit_corner(replace(corner, folder=folder), workers=1)
+    result = fit_corner(replace(corner, folder=folder))
     path = folder / "fit.json"
-    if isinstance(fit, (str, Path)):
-        path = Path(fit)
-    else:
-        path.write_text(json.dumps(fit, indent=1) + "\n")
+    path.write_text(json.dumps(result, indent=1) + "\n")
     log(f"fit at {corner.name} in {time.monotonic() - started:.0f} s")
-    return load_fit(path)
+    return path
 
 
-def model_step_error(fit, presets, settled_code, step_relative):
-    """Step response of the model fitted at this corner against the transistor loop's.
+def presets_from_logic(fit_path, folder):
+    """The band, DAC and gain codes that the logic closes the loop at, calibrating around the model."""
+    from benches.cocotb_logic.cold_start import cold_start
 
-    The model starts at the code the transistor loop settled at, so both take
-    the step from the same operating point.
-    """
-    from model import step_response
+    result = cold_start(fit_path, NDIV, COLD_START_SEED, folder / "cold_start")
+    if result.cal_fail or not result.locked:
+        raise MeasureError(f"the logic's calibration around the fitted model did not lock at N = {NDIV}"
+                           f" (cal_fail {int(result.cal_fail)}, locked {int(result.locked)})")
+    log(f"logic's calibration around the model: band {result.band}, dac {result.dac}, "
+        f"gain {result.gain}, {result.cold_start_us:.1f} us")
+    return Codes(result.band, result.dac, result.gain, NSEL)
 
-    errors = np.asarray(step_response(fit, NDIV, presets.band, settled_code, presets.gain,
-                                      step_s=STEP, cycles=STEP_CYCLES))
-    return step_error_pct(errors, step_relative, STEP), errors
+
+def control_voltage(guess):
+    for line in guess:
+        if line.startswith(".ic v(ctl)="):
+            return float(line.split("=", 1)[1])
+    raise MeasureError("the operating point of the top gives no voltage on ctl")
 
 
-def main():
-    corner = Corner.from_environment()
-    if not COSIM.is_file():
-        raise MeasureError(f"{COSIM.relative_to(ROOT)} missing: run make cosim")
-    vdd = corner.vdd
-
-    # The phase run starts on the first DAC code, side by side with the last
-    # count, and its divided edge is then moved to the corrected code's frequency.
-    draft = find_presets(corner, NDIV, NSEL, log)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        counting = pool.submit(last_count, corner, draft, log)
-        phasing = pool.submit(phase_run, corner, draft)
-        presets = counting.result()
-        error, divided = phasing.result()
-    preset_s = time.monotonic() - STARTED
-    print(f"preset_band = {presets.band}")
-    print(f"preset_dac = {presets.dac}")
-    print(f"preset_gain = {presets.gain}")
-    print(f"gain_exact = {presets.gain_exact:.2f}")
-    print(f"kpd_v_per_rad = {presets.kpd_v_per_rad:.5g}")
-    print(f"trim_rad = {presets.trim_rad:.5g}")
-    print(f"dac_lsb_khz = {presets.dac_slope_hz / 1e3:.5g}")
-    print(f"first_dac = {presets.first_dac}")
-    print(f"counted_f_ghz = {presets.counted_hz / 1e9:.6g}")
-    print(f"count_drift_mhz = {presets.count_drift_hz / 1e6:.3f}")
-
-    # reference shift for the start error
-    corrected = presets.counted_hz + (presets.dac - presets.first_dac) * presets.dac_slope_hz
-    error -= divided * (1 - presets.counted_hz / corrected)
-    shift = error - START_ERROR
+def reference_shift(error, wanted):
+    """First reference edge that puts the closing edge's error at the wanted value."""
+    shift = error - wanted
     if shift > TREF / 2:
         shift -= TREF
     first = FIRST_EDGE + shift
     if first <= RESET_RELEASE + 1e-9:
         first += TREF
-    log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
-        f"reference moved {shift * 1e9:.3f} ns")
+    return first
 
-    # the loop run: settling, lock window, step
+
+def dac_lsb_hz(fit, codes):
+    poly = frequency_poly(fit, codes.band)
+    current = (fit.dac_current(np.array([codes.dac]))[0] + fit.v2i.offset_a[16]) * 1e6
+    slope_ghz_per_ua = np.polyval(np.polyder(poly), current)
+    return float(slope_ghz_per_ua * 1e9 * fit.dac.lsb_a * 1e6)
+
+
+def settling_lines(corner, fit, codes, ctl_v):
+    return [*settling_top(fit, codes.band, NDIV, corner.vdd, ctl_v),
+            *[line.replace(" mixlock", f" {SUBCKT}") if line.startswith("xtop ") else line
+              for line in top_instance(corner)]]
+
+
+def settling_tran(stop):
+    return f"tran 20p {stop:.5e} 0 {SETTLING_MAX_STEP}"
+
+
+def last_count(corner, fit, codes, ctl_v):
+    """The DAC preset corrected by the last count, on the muted top of the settling run.
+
+    The logic's own last count, after the gain trim (DR-16), counts the
+    oscillator on the muted top with the reference running; here the
+    oscillator's frequency is read from its excess phase over the same span.
+    The model behind the logic's presets has no offset of the amplifier, which
+    this count sees, as the logic's count sees it on the circuit.
+    """
+    stop = LAST_COUNT_STOP
+    vdd = corner.vdd
+    reference = [5e-9 + index * TREF for index in range(int(stop / TREF) + 2)]
+    body = [
+        *settling_lines(corner, fit, codes, ctl_v),
+        *reference_pwl(reference, stop, vdd),
+        *code_sources(corner, "band", codes.band),
+        *code_sources(corner, "dac", codes.dac),
+        *code_sources(corner, "gain", codes.gain),
+        *code_sources(corner, "nsel", codes.nsel),
+        f"vmute mute 0 {vdd}",
+        "vtrim_p trim_p 0 0",
+        "vtrim_m trim_m 0 0",
+    ]
+    control = [settling_tran(stop),
+               f"meas tran ex_start find v(xtop.excess) at={LAST_COUNT_START:.4e}",
+               f"meas tran ex_stop find v(xtop.excess) at={LAST_COUNT_STOP - 1e-12:.4e}",
+               f"let f_count = {NDIV * FREF:.10g} + (ex_stop - ex_start) / "
+               f"{LAST_COUNT_STOP - 1e-12 - LAST_COUNT_START:.6e}",
+               'echo "f_count_hz = $&f_count"']
+    figures = simulate(corner, "settling_count.sp", "mixlock settling top, last count", body, control,
+                       SETTLING_TIMEOUT)
+    counted = require(figures, "f_count_hz")[0]
+    lsb_hz = dac_lsb_hz(fit, codes)
+    full = (1 << code_width("dac")) - 1
+    code = min(full, max(0, round(codes.dac + (NDIV * FREF - counted) / lsb_hz)))
+    log(f"last count on the muted settling top: {counted / 1e9:.6f} GHz at dac {codes.dac}, "
+        f"{lsb_hz / 1e3:.1f} kHz/LSB, dac set to {code}")
+    return replace(codes, dac=code), counted
+
+
+def settling(corner, fit, codes, ctl_v):
+    """The settling run, from its own closing-phase run: its figures, all named after it."""
+    top = settling_lines(corner, fit, codes, ctl_v)
+    tran = settling_tran
+
+    error, _ = phase_run(corner, codes, top, tran, "settling_phase")
+    first = reference_shift(error, START_ERROR)
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
     lock_start = closing_nominal + SETTLE_TIME
     step_at = lock_start + (LOCK_CYCLES + 0.5) * TREF
-    lock_end = step_at - 0.5 * TREF
     stop = step_at + (STEP_CYCLES + 1) * TREF
-    saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        fitting = pool.submit(corner_fit, corner) if model_available() else None
-        figures, wave = loop_run(corner, presets, presets.guess, "loop", first, step_at, stop,
-                                 LOOP_TIMEOUT, saves, (lock_start, lock_end))
-        loop_s = time.monotonic() - STARTED - preset_s
-        fit, fit_failure = None, None
-        if fitting:
-            try:
-                fit = fitting.result()
-            except Exception as error:
-                fit_failure = error
-    log(f"loop run of {stop * 1e6:.3f} us")
+    saves = ["v(refo)", "v(xtop.div)", "v(cmp)", "v(tracking)", "code", "v(xtop.excess)"]
+    started = time.monotonic()
+    _, wave = loop_run(corner, codes, [], "settling", first, step_at, stop, SETTLING_TIMEOUT, saves,
+                       None, top, tran)
+    log(f"settling run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
 
+    vdd = corner.vdd
     closed = closing_time(wave, vdd)
     closing, initial = start_error(wave, vdd, closed)
     ref = edges_of(wave, "refo", vdd)
     div = edges_of(wave, "xtop.div", vdd)
-    out = edges_of(wave, "clk_out", vdd)
-
-    # lock window: the 20 cycles before the step, which must start after settling
     window_start = ref[ref >= lock_start - 0.25 * TREF][0]
     window_stop = window_start + LOCK_CYCLES * TREF
     lock = lock_error_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
     offset = quadrature_offset_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
     try:
-        settle = settled_lock_window_ns(ref, div, TREF, closing, window_start, LOCK_CYCLES,
-                                        SETTLE_BAND)
+        settle = settled_lock_window_ns(ref, div, TREF, closing, window_start, LOCK_CYCLES, SETTLE_BAND)
         unsettled = None
-    except MeasureError as error:
-        settle, unsettled = None, error
+    except MeasureError as failure:
+        settle, unsettled = None, failure
+
+    # the oscillator's edges from its phase, for the spurs
+    phase = NDIV * FREF * wave["time"] + wave["v(xtop.excess)"]
+    out = edges_from_phase(wave["time"], phase)
     spur_50 = spur_dbc(out, 50e6, window_start, window_stop)
     spur_100 = spur_dbc(out, 100e6, window_start, window_stop)
 
-    # integral path over the lock window
     falling = edges_of(wave, "refo", vdd, "fall")
     falling = falling[(falling >= window_start) & (falling < window_stop)]
     decisions = sample_at(wave, "v(cmp)", falling) > vdd / 2
     if decisions.size != LOCK_CYCLES:
         raise MeasureError(f"{decisions.size} decisions in the lock window, {LOCK_CYCLES} expected")
-    up_share = 100.0 * decisions.mean()
     rising = ref[(ref >= window_start) & (ref < window_stop)]
-    codes = np.round(sample_at(wave, "code", rising + TREF / 4))
-    preset_error = preset_error_mhz(presets.dac, codes, presets.dac_slope_hz)
+    settled_codes = np.round(sample_at(wave, "code", rising + TREF / 4))
+    lsb_hz = dac_lsb_hz(fit, codes)
 
-    # step response: the phase error of the 30 cycles after the step
     step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
                                            step_at + (STEP_CYCLES + 0.75) * TREF)
     if step_edges.size != STEP_CYCLES:
         raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
     step_relative = step_errors - offset * 1e-12
-    step_error, model_errors = None, np.full(STEP_CYCLES, np.nan)
-    if fit is not None:
-        try:
-            step_error, model_errors = model_step_error(fit, presets, int(round(codes.mean())),
-                                                        step_relative)
-        except Exception as error:
-            fit_failure = error
+    step_error, model_errors = model_step_error(fit, codes, int(round(settled_codes.mean())),
+                                                step_relative)
     with open(corner.folder / "step_response.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
-        for edge, error, relative, model in zip(step_edges, step_errors, step_relative,
-                                                model_errors):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
-                             f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])
+        for edge, value, relative, model in zip(step_edges, step_errors, step_relative, model_errors):
+            writer.writerow([f"{edge * 1e9:.4f}", f"{value * 1e12:.3f}", f"{relative * 1e12:.3f}",
+                             f"{model * 1e12:.3f}"])
 
-    # power over the lock window
-    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
-    power = vdd * sum(currents.values()) * 1e-3
-    fine = require(figures, "i_fine_ua")[0]
-
-    print(f"start_error_ps = {initial * 1e12:.2f}")
+    figures = {
+        "start_error_ps": initial * 1e12,
+        "lock_error_ps": lock,
+        "quadrature_offset_ps": offset,
+        "spur_50_dbc": spur_50,
+        "spur_100_dbc": spur_100,
+        "up_share_pct": 100.0 * decisions.mean(),
+        "dac_mean": settled_codes.mean(),
+        "dac_pp_lsb": settled_codes.max() - settled_codes.min(),
+        "dac_lsb_khz": lsb_hz / 1e3,
+        "preset_error_mhz": preset_error_mhz(codes.dac, settled_codes, lsb_hz),
+        "step_peak_ps": float(np.max(np.abs(step_relative)) * 1e12),
+        "step_error_pct": step_error,
+        "settling_run_us": stop * 1e6,
+    }
+    figures["preset_error_abs_mhz"] = abs(figures["preset_error_mhz"])
     if settle is not None:
-        print(f"settle_ns = {settle:.2f}")
-    print(f"lock_error_ps = {lock:.3f}")
-    print(f"quadrature_offset_ps = {offset:.3f}")
-    print(f"spur_50_dbc = {spur_50:.2f}")
-    print(f"spur_100_dbc = {spur_100:.2f}")
-    print(f"up_share_pct = {up_share:.1f}")
-    print(f"dac_mean = {codes.mean():.2f}")
-    print(f"dac_pp_lsb = {codes.max() - codes.min():.0f}")
-    print(f"dac_net_lsb = {codes[-1] - codes[0]:.0f}")
-    print(f"preset_error_mhz = {preset_error:.3f}")
-    print(f"preset_error_abs_mhz = {abs(preset_error):.3f}")
-    print(f"v2i_mean_ua = {fine:.3f}")
-    print(f"step_peak_ps = {np.max(np.abs(step_relative)) * 1e12:.2f}")
-    print(f"step_last_ps = {step_relative[-1] * 1e12:.2f}")
-    if not model_available():
-        log("step_error_pct not measured: the fits and the model are not in this tree")
-    elif step_error is None:
-        log(f"step_error_pct not measured: {fit_failure}")
-    else:
-        print(f"step_error_pct = {step_error:.2f}")
-    for supply, current in currents.items():
-        print(f"i_{supply}_ua = {current:.2f}")
-    print(f"power_mw = {power:.4f}")
+        figures["settle_ns"] = settle
+    return figures, unsettled
+
+
+def transistors(corner, codes):
+    """The transistor run, from its own closing-phase run: its figures and any failed check."""
+    error, _ = phase_run(corner, codes, name="transistor_phase")
+    first = reference_shift(error, TRANSISTOR_START_ERROR)
+    closing_nominal = first + (CLOSING_EDGE - 1) * TREF
+    window = (closing_nominal + 0.5 * TREF, closing_nominal + (TRANSISTOR_CYCLES + 0.5) * TREF)
+    stop = closing_nominal + (TRANSISTOR_CYCLES + 1.5) * TREF
+    saves = ["v(refo)", "v(xtop.div)", "v(xtop.clk_div)", "v(cmp)", "v(tracking)", "code"]
+    started = time.monotonic()
+    figures, wave = loop_run(corner, codes, codes.guess, "transistors", first, 1.0, stop,
+                             TRANSISTOR_TIMEOUT, saves, window)
+    log(f"transistor run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
+
+    vdd = corner.vdd
+    closed = closing_time(wave, vdd)
+    closing, initial = start_error(wave, vdd, closed)
+    ref = edges_of(wave, "refo", vdd)
+    div = edges_of(wave, "xtop.div", vdd)
+    fast = edges_of(wave, "xtop.clk_div", vdd)
+    edges, errors = phase_errors(ref, div, TREF, closing - 1e-12, closing + (TRANSISTOR_CYCLES + 1) * TREF)
+    if edges.size < TRANSISTOR_CYCLES:
+        raise MeasureError(f"{edges.size} cycles after the loop closed, {TRANSISTOR_CYCLES} expected")
+    divided = div[(div >= closing) & (div <= closing + (TRANSISTOR_CYCLES + 1) * TREF)]
+    counts = counts_per_period(fast, divided)
+    code_start, code_after = sample_at(wave, "code", [closing + TREF / 4,
+                                                      closing + (CORRECTION_CYCLES + 0.25) * TREF])
+    ratio = errors[CORRECTION_CYCLES] / errors[0]
+    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
+    result = {
+        "transistor_start_error_ps": initial * 1e12,
+        "transistor_count_min": int(counts.min()),
+        "transistor_count_max": int(counts.max()),
+        "transistor_error_ratio": float(ratio),
+        "transistor_code_move_lsb": float(round(code_after - code_start)),
+        "transistor_run_us": stop * 1e6,
+        **{f"i_{supply}_ua": current for supply, current in currents.items()},
+        "power_mw": vdd * sum(currents.values()) * 1e-3,
+    }
+    failures = []
+    if counts.min() != NDIV or counts.max() != NDIV:
+        failures.append(f"the divider counted {counts.min()} to {counts.max()} oscillator cycles a "
+                        f"divided cycle, {NDIV} wanted")
+    if not abs(ratio) < CORRECTION_SHARE:
+        failures.append(f"the phase error went from {errors[0] * 1e12:.1f} ps to "
+                        f"{errors[CORRECTION_CYCLES] * 1e12:.1f} ps in {CORRECTION_CYCLES} cycles")
+    if not np.sign(code_after - code_start) == -np.sign(errors[0]):
+        failures.append(f"the DAC code moved {code_after - code_start:+.0f} LSB after a "
+                        f"{errors[0] * 1e12:+.1f} ps error, the wrong way or not at all")
+    return result, failures
+
+
+def main():
+    corner = Corner.from_environment()
+    if not COSIM.is_file():
+        raise MeasureError(f"{COSIM.name} missing: run make cosim")
+    from model import load_fit
+
+    fit_path = corner_fit(corner)
+    fit = load_fit(fit_path)
+    codes = presets_from_logic(fit_path, corner.folder)
+    codes.guess = top_guess(corner, "guess", {"band": codes.band, "dac": codes.dac, "gain": codes.gain,
+                                              "nsel": codes.nsel}, GUESS_TIMEOUT)
+    ctl_v = control_voltage(codes.guess)
+    log(f"operating point of the top: ctl at {ctl_v:.4f} V")
+    logic_dac = codes.dac
+    codes, counted = last_count(corner, fit, codes, ctl_v)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling_job = pool.submit(settling, corner, fit, codes, ctl_v)
+        transistor_job = pool.submit(transistors, corner, codes)
+        settled, unsettled = settling_job.result()
+        checked, failures = transistor_job.result()
+
+    for name, value in [("preset_band", codes.band), ("logic_dac", logic_dac),
+                        ("preset_gain", codes.gain)]:
+        say(name, value, "the logic's calibration around the model fitted at this corner")
+    say("counted_f_ghz", counted / 1e9, "last count on the muted top of the settling run", 6)
+    say("preset_dac", codes.dac, "the logic's DAC code corrected by that count")
+    say("ctl_v", ctl_v, "operating point of the transistor top at the presets")
+    for name, value in settled.items():
+        say(name, value, SETTLING)
+    for name, value in checked.items():
+        say(name, value, TRANSISTORS)
     print(f"dac_bits = {code_width('dac')}")
-    print(f"preset_s = {preset_s:.0f}")
-    print(f"loop_run_s = {loop_s:.0f}")
-    print(f"loop_run_us = {stop * 1e6:.4f}")
     print(f"wall_s = {time.monotonic() - STARTED:.0f}")
 
-    # figures first, so that a loop still settling in the lock window shows them
+    # figures first, so that a failed check still shows them
     if unsettled is not None:
-        raise MeasureError(f"lock window taken before the loop settled: {unsettled}")
-    if fit_failure is not None:
-        raise MeasureError(f"model comparison failed: {fit_failure}")
+        raise MeasureError(f"settling run: lock window taken before the loop settled: {unsettled}")
+    if failures:
+        raise MeasureError("transistor run: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

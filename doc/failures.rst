@@ -336,3 +336,41 @@ slow). Presets that took the trim step with the quad held chose gain 14 at
 slow and 15 at tt, and cut the ringing at slow to 55.9 ps, but the loop then
 settled only 1360 ns (slow) and 1460 ns (tt) after closing, after the 1.2 us
 window, so that change was not kept. The slow corner still fails.
+
+The ringing at slow was the simulator's
+-----------------------------------------
+
+The cause of the ringing above was found later, and it was not the gain. The
+loop decks were written with ngspice's device bypass on (``bypass=1``), which
+skips a device's evaluation while its terminal voltages move less than the
+relative tolerance, about 0.9 mV at the bias's threshold-loop nodes. The
+threshold loop, with a loop gain of about 12, then wandered by about ±1.7 mV
+at slow and 125 °C, ``vbt`` by about ±0.4 mV, and the ring, which moves about
+5 MHz a millivolt of ``vbt``, by about ±2 MHz. Runs of the slow deck, 1.3 us
+each with the DAC held (development runs, schematic): with bypass the phase
+error swung 134 ps peak to peak, with the intdump and comparator taken off or
+the corrector taken off it still swung 187 and 145 ps, with an 8 ps time step
+69 ps, and without bypass 3.3 ps, ``vbt`` still to 10 uV; the bias alone
+after a 5 ns current kick rang for over a microsecond with bypass and settled
+within 300 ns without it. The decks now leave bypass off, as ngspice's default
+and the other benches do. A run without bypass costs about 1.7 times as much,
+so the whole transistor loop became a make target and the sign-off's loop
+bench runs the specification's two runs instead (doc/loop_bench.rst). The 7.2
+pF reservoir on ``vbt``, added against a 12 MHz oscillation seen in the same
+decks, stays: it also filters the bias's own noise, and no run without bypass
+has yet shown whether the oscillation was real.
+
+Muted mixer level of the fit
+----------------------------
+
+The logic's calibration around the model fitted at slow closed the loop at
+DAC code 1487, but the settling run's loop settled near code 1510, 2.7 MHz
+away (development run of the loop bench's settling run, schematic). The
+muted top read 1.19711 GHz at code 1487: its mixer gave -1.2 mV and the v2i
+-0.24 uA, where the fit's mixer bench gives a muted level of +15.6 mV, which
+the model turns into about +1.25 uA at gain 12. The fit's muted level is
+taken in a segment of the mixer deck that follows others, and does not match
+the mixer muted in the top with the reference and divided clock running; it
+is still open in the fit. The loop bench now corrects the logic's DAC code
+by a last count on the muted top of the settling run, as the logic's own last
+count does on the circuit, and the preset error at slow fell to 0.20 MHz.

@@ -1,11 +1,107 @@
 Loop bench
 ==========
 
-The loop bench (``python3 -m benches.loop``, bench ``loop`` in
-``signoff/mixlock.toml``) closes the whole transistor loop at one corner with
-the logic in Verilator co-simulation. It is a command bench: signoff runs it
-once per corner with the corner's models and cells, and it writes and runs its
-own ngspice decks in the run folder. It finds presets on the corner's own
+The specification asks for the closed loop, every analog block as
+transistors, to reach and hold lock in ngspice at each corner, and lets two
+runs serve in its place where that would take over 30 minutes a corner. The
+whole transistor loop took 36 to 43 minutes a corner in the sign-off run of the
+last release with ngspice's device bypass on, and bypass had to go (see the
+design failures: it made the bias wander and the locked loop ring by about
+80 ps at slow), which makes every run about 1.7 times dearer. So the sign-off's
+loop bench (``python3 -m benches.loop``, bench ``loop`` in
+``signoff/mixlock.toml``) runs the two runs, and the whole transistor loop is a
+make target whose results are recorded below (Whole transistor loop).
+
+Every figure the loop bench prints is followed by a comment line that names
+the run that made it.
+
+Presets
+-------
+
+1. The loop model is fitted to the corner's block benches
+   (``benches.fits.fit_corner``, three simulations at a time) in the run
+   folder's ``fit`` folder.
+2. The calibration logic runs from reset around that model in Icarus (the
+   logic bench's cold start, seed 1) at N = 24, and the band, DAC and gain
+   codes at which it closes the loop are taken. A calibration that fails or
+   does not lock fails the bench.
+3. One operating point of the muted transistor top at those codes gives the
+   control node's voltage and the transistor run's starting state.
+4. A last count, as the logic's own last count after the gain trim (DR-16),
+   runs on the muted top of the settling run with the reference running and
+   reads the oscillator's frequency from its excess phase between 120 and
+   280 ns; the DAC code is corrected by the residual over the fitted LSB.
+   The model behind step 2 misses what this count sees: at slow the muted
+   mixer of the fit reads +15.6 mV, the muted mixer in the top -1.2 mV, which
+   moves the v2i by about 1.5 uA and the ring by about 3 MHz (development
+   run, schematic).
+
+Settling run
+------------
+
+The analog top on transistors (bias, reference buffer, mixer, amplifier, v2i,
+intdump, comparator, DAC) with the logic in co-simulation, and the
+oscillator and dividers behavioural (``benches/behavioural.py``): the ring's
+control node is held at its voltage from step 3 through a 1 ohm sense
+resistor, the frequency follows the current into it by the quadratic through
+the fitted band's three DAC points, lags by the fitted control pole, and is
+integrated into an excess phase against 24 times the reference; the divided
+clock and its complement are tanh-edged square waves of that phase. The run
+is the whole loop's: a short run finds the divided edge at the closing edge,
+the reference is moved so that the loop closes 1 ns from quadrature, and the
+run gives 1.2 us to settle, the 20-cycle lock window, a 1 ns reference step
+and 30 cycles after it, with time steps of at most 50 ps. The spurs come
+from the oscillator's edges, found where its phase passes whole cycles.
+
+Transistor run
+--------------
+
+The whole top on transistors, started in lock: from the operating point of
+step 3 (uic), a short run finds the divided edge at the closing edge, and the
+reference is moved so that the loop closes 0.5 ns from quadrature. The run
+stops 10.5 reference cycles after the loop closes. It shows
+
+* the count: every divided period holds 24 rising edges of the divider's
+  input clock;
+* a correction of the right sign: five cycles after closing the phase error
+  is under half its value at closing, and the DAC code has moved against the
+  error's sign (the divided clock early, the code falls);
+* the supply current of every block over the ten cycles, and the power.
+
+A wrong count or a wrong correction fails the bench after the figures are
+printed.
+
+=============================== ==========================================
+Figure                          Run
+=============================== ==========================================
+preset_band, logic_dac,         the logic's calibration around the model
+preset_gain
+counted_f_ghz, preset_dac       the last count on the settling run's top
+lock_error_ps,                  settling run
+quadrature_offset_ps,
+settle_ns, up_share_pct,
+dac_mean, preset_error_mhz,
+step_error_pct, spur_50_dbc,
+spur_100_dbc
+transistor_count_min/max,       transistor run
+transistor_error_ratio,
+transistor_code_move_lsb,
+i_BLOCK_ua, power_mw
+=============================== ==========================================
+
+``step_error_pct`` compares the model fitted at the corner with the
+settling run's response to the 1 ns step (Model agreement below); its ring
+and dividers are the fitted ones, so the figure tests the detector, the
+proportional and the integral paths on transistors against the model.
+
+Whole transistor loop
+=====================
+
+The whole-loop bench (``python3 -m benches.whole_loop``, bench ``whole_loop``
+in ``benches/whole_loop.toml``, ``make whole-loop``) closes the whole
+transistor loop at one corner with the logic in Verilator co-simulation. It is
+a command bench: signoff runs it once per corner with the corner's models and
+cells, and it writes and runs its own ngspice decks in the run folder. It finds presets on the corner's own
 blocks, closes the loop with a 1 ns start error, reads lock over 20 reference
 cycles and then records 30 cycles after a 1 ns reference phase step.
 
