@@ -374,3 +374,17 @@ the mixer muted in the top with the reference and divided clock running; it
 is still open in the fit. The loop bench now corrects the logic's DAC code
 by a last count on the muted top of the settling run, as the logic's own last
 count does on the circuit, and the preset error at slow fell to 0.20 MHz.
+
+Lowest band at fast, band capacitors a quarter larger
+-----------------------------------------------------
+
+At fast the lowest band reaches 0.80 GHz only at DAC code 0, so the logic
+ends N = 16 in cal_fail. Band capacitors a quarter larger (5.5, 10.4, 19.6
+and 38.5 fF, switches unchanged) brought band 15 at code 0 to 0.695 GHz at
+fast and -40 °C and 0.628 GHz at 125 °C, left band 0 at full code at 1.208
+GHz at slow and -40 °C, and kept every overlap above 40 % (ring bench,
+development runs, schematic). But the largest band step grew to 39.2 % of the
+narrower band's DAC span at tt and 44.6 % at slow, against the 40 % of
+``band_step``, which the circuit met before. The change was not kept. The
+lowest band needs either a wider DAC span (more DAC current against less base
+current, at a larger LSB) or a fifth band bit, with the logic one bit wider.
