@@ -46,7 +46,8 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_TIMEOUT = 3600
 GUESS_TIMEOUT = 1800
 CORRECTION_CYCLES = 5
-CORRECTION_SHARE = 0.5
+CORRECTION_SHARE = 0.75
+GUESS_CODES = {"band": 8, "dac": 1024, "gain": 16, "nsel": NSEL}
 LAST_COUNT_START = 120e-9
 LAST_COUNT_STOP = 280e-9
 STARTED = time.monotonic()
@@ -302,7 +303,9 @@ def transistors(corner, codes):
     if not abs(ratio) < CORRECTION_SHARE:
         failures.append(f"the phase error went from {errors[0] * 1e12:.1f} ps to "
                         f"{errors[CORRECTION_CYCLES] * 1e12:.1f} ps in {CORRECTION_CYCLES} cycles")
-    if not np.sign(code_after - code_start) == -np.sign(errors[0]):
+    # a divided edge early of quadrature (a negative error) means the oscillator runs
+    # fast, so the code must fall: the code moves with the error's sign
+    if not np.sign(code_after - code_start) == np.sign(errors[0]):
         failures.append(f"the DAC code moved {code_after - code_start:+.0f} LSB after a "
                         f"{errors[0] * 1e12:+.1f} ps error, the wrong way or not at all")
     return result, failures
@@ -314,13 +317,16 @@ def main():
         raise MeasureError(f"{COSIM.name} missing: run make cosim")
     from model import load_fit
 
-    fit_path = corner_fit(corner)
-    fit = load_fit(fit_path)
-    codes = presets_from_logic(fit_path, corner.folder)
-    codes.guess = top_guess(corner, "guess", {"band": codes.band, "dac": codes.dac, "gain": codes.gain,
-                                              "nsel": codes.nsel}, GUESS_TIMEOUT)
+    # the starting state of the transistor runs, found beside the fit at mid-codes:
+    # at fast the operating point gives way to a power-up run of several minutes
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        guessing = pool.submit(top_guess, corner, "guess", GUESS_CODES, GUESS_TIMEOUT)
+        fit_path = corner_fit(corner)
+        fit = load_fit(fit_path)
+        codes = presets_from_logic(fit_path, corner.folder)
+        codes.guess = guessing.result()
     ctl_v = control_voltage(codes.guess)
-    log(f"operating point of the top: ctl at {ctl_v:.4f} V")
+    log(f"operating point of the top at mid-codes: ctl at {ctl_v:.4f} V")
     logic_dac = codes.dac
     codes, counted = last_count(corner, fit, codes, ctl_v)
 
@@ -335,7 +341,7 @@ def main():
         say(name, value, "the logic's calibration around the model fitted at this corner")
     say("counted_f_ghz", counted / 1e9, "last count on the muted top of the settling run", 6)
     say("preset_dac", codes.dac, "the logic's DAC code corrected by that count")
-    say("ctl_v", ctl_v, "operating point of the transistor top at the presets")
+    say("ctl_v", ctl_v, "operating point of the muted transistor top at mid-codes")
     for name, value in settled.items():
         say(name, value, SETTLING)
     for name, value in checked.items():

@@ -232,10 +232,16 @@ runs.
      - The loop bench stayed over 30 minutes, and a fixed 64 coarse decisions
        left a limit cycle that reads 0 or 100 % in the lock window.
      - medium
-     - A run of about 1.8 us, a step that halves at each change of sign, no
-       fault aimed at the loop bench.
-     - CI's bench times; ``lock_balance`` at every corner (55 % at tt and
-       75 % at fast; the run at slow fails its settling check, pending).
+     - A step that halves at each change of sign, no fault aimed at the loop
+       bench. The whole transistor loop, once ngspice's device bypass was
+       found to make the bias wander and was turned off, costs about 1.7
+       times more and stays over 30 minutes a corner, so the sign-off's loop
+       bench runs the specification's two runs (a settling run with the
+       oscillator and dividers behavioural and fitted at the corner, and ten
+       cycles on transistors started in lock), and the whole loop is
+       ``make whole-loop`` with its results recorded (doc/loop_bench.rst).
+     - CI's bench times; ``lock_balance`` at every corner from the settling
+       run; the whole-loop make target.
    * - DR-25
      - The 100 MHz spur read -29.2 dBc at fast against -30 dBc.
      - medium

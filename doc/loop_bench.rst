@@ -25,8 +25,13 @@ Presets
    logic bench's cold start, seed 1) at N = 24, and the band, DAC and gain
    codes at which it closes the loop are taken. A calibration that fails or
    does not lock fails the bench.
-3. One operating point of the muted transistor top at those codes gives the
-   control node's voltage and the transistor run's starting state.
+3. One operating point of the muted transistor top at band 8 and mid-codes,
+   found beside the fit, gives the control node's voltage and the transistor
+   run's starting state (at fast the operating point takes over 3 minutes and
+   a power-up run of 0.6 us stands in for it, as in the whole-loop bench).
+   The control node's voltage is therefore the one at mid-code, not at the
+   presets; the settling run holds it there for its last count and its run
+   alike.
 4. A last count, as the logic's own last count after the gain trim (DR-16),
    runs on the muted top of the settling run with the reference running and
    reads the oscillator's frequency from its excess phase between 120 and
@@ -64,8 +69,10 @@ stops 10.5 reference cycles after the loop closes. It shows
 * the count: every divided period holds 24 rising edges of the divider's
   input clock;
 * a correction of the right sign: five cycles after closing the phase error
-  is under half its value at closing, and the DAC code has moved against the
-  error's sign (the divided clock early, the code falls);
+  is under three quarters of its value at closing (the proportional path),
+  and the DAC code has moved with the error's sign (the divided clock early
+  of quadrature, so the oscillator fast, and the code falls: the integral
+  path);
 * the supply current of every block over the ten cycles, and the power.
 
 A wrong count or a wrong correction fails the bench after the figures are

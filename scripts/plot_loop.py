@@ -1,7 +1,8 @@
-"""Lock transient of a loop bench run: phase error and DAC code against time.
+"""Lock transient of a loop run: phase error and DAC code against time.
 
 Usage: python3 -m scripts.plot_loop RUN_FOLDER OUTPUT.png
-RUN_FOLDER is the loop bench's $SIGNOFF_DIR, which holds loop.dat.
+RUN_FOLDER is a loop bench's $SIGNOFF_DIR: the sign-off loop bench's holds the
+settling run's settling.dat, the whole-loop bench's holds loop.dat.
 """
 
 import sys
@@ -18,8 +19,16 @@ from measure import crossings, phase_errors, read_wrdata
 TREF = 20e-9
 
 
+RUNS = [("settling.dat", "settling run, behavioural oscillator and dividers"),
+        ("loop.dat", "whole transistor loop")]
+
+
 def main(folder, output):
-    wave = read_wrdata(Path(folder) / "loop.dat", single_scale=True)
+    name, label = next(((name, label) for name, label in RUNS if (Path(folder) / name).is_file()),
+                       (None, None))
+    if name is None:
+        sys.exit(f"{folder}: no settling.dat or loop.dat")
+    wave = read_wrdata(Path(folder) / name, single_scale=True)
     time = wave["time"]
     vdd = np.max(wave["v(refo)"])
     ref = crossings(time, wave["v(refo)"], vdd / 2, "rise", 0.1 * vdd)
@@ -36,7 +45,7 @@ def main(folder, output):
     code.set_ylabel("DAC code")
     code.set_xlabel("time after the loop closes (us)")
     code.grid(True, alpha=0.3)
-    figure.suptitle(f"whole transistor loop, 1.2 GHz, {Path(folder).resolve().name} (schematic)")
+    figure.suptitle(f"{label}, 1.2 GHz, {Path(folder).resolve().name} (schematic)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
