@@ -17,7 +17,6 @@ The presets are the codes that the calibration logic sets when it runs from
 reset around the model fitted at this corner (the logic bench's cold start).
 """
 
-import csv
 import json
 import sys
 import time
@@ -26,15 +25,15 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from measure import (MeasureError, counts_per_period, edges_from_phase, lock_error_ps, phase_errors,
-                     preset_error_mhz, quadrature_offset_ps, settled_lock_window_ns, spur_dbc)
+from measure import (MeasureError, counts_per_period, edges_from_phase, phase_errors, preset_error_mhz,
+                     spur_dbc)
 
 from .behavioural import SUBCKT, frequency_poly, settling_top
 from .deck import (FREF, TREF, Corner, code_sources, code_width, reference_pwl, require, simulate,
                    supplies, top_guess, top_instance)
-from .whole_loop import (CLOSING_EDGE, COSIM, FIRST_EDGE, LOCK_CYCLES, RESET_RELEASE, SETTLE_BAND,
-                         SETTLE_TIME, START_ERROR, STEP, STEP_CYCLES, closing_time, edges_of,
-                         loop_run, model_step_error, phase_run, sample_at, start_error)
+from .whole_loop import (CLOSING_EDGE, COSIM, LOCK_CYCLES, SETTLE_TIME, START_ERROR, STEP_CYCLES,
+                         closing_time, edges_of, lock_window, loop_run, model_step_error, phase_run,
+                         reference_shift, sample_at, start_error, write_step_response)
 
 NDIV = 24
 NSEL = 2
@@ -106,17 +105,6 @@ def control_voltage(guess):
         if line.startswith(".ic v(ctl)="):
             return float(line.split("=", 1)[1])
     raise MeasureError("the operating point of the top gives no voltage on ctl")
-
-
-def reference_shift(error, wanted):
-    """First reference edge that puts the closing edge's error at the wanted value."""
-    shift = error - wanted
-    if shift > TREF / 2:
-        shift -= TREF
-    first = FIRST_EDGE + shift
-    if first <= RESET_RELEASE + 1e-9:
-        first += TREF
-    return first
 
 
 def dac_lsb_hz(fit, codes):
@@ -193,57 +181,28 @@ def settling(corner, fit, codes, ctl_v):
                        None, top, tran)
     log(f"settling run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
 
-    vdd = corner.vdd
-    closed = closing_time(wave, vdd)
-    closing, initial = start_error(wave, vdd, closed)
-    ref = edges_of(wave, "refo", vdd)
-    div = edges_of(wave, "xtop.div", vdd)
-    window_start = ref[ref >= lock_start - 0.25 * TREF][0]
-    window_stop = window_start + LOCK_CYCLES * TREF
-    lock = lock_error_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
-    offset = quadrature_offset_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
-    try:
-        settle = settled_lock_window_ns(ref, div, TREF, closing, window_start, LOCK_CYCLES, SETTLE_BAND)
-        unsettled = None
-    except MeasureError as failure:
-        settle, unsettled = None, failure
+    window = lock_window(wave, corner.vdd, lock_start, step_at)
 
     # the oscillator's edges from its phase, for the spurs
     phase = NDIV * FREF * wave["time"] + wave["v(xtop.excess)"]
     out = edges_from_phase(wave["time"], phase)
-    spur_50 = spur_dbc(out, 50e6, window_start, window_stop)
-    spur_100 = spur_dbc(out, 100e6, window_start, window_stop)
+    spur_50 = spur_dbc(out, 50e6, window.start, window.stop)
+    spur_100 = spur_dbc(out, 100e6, window.start, window.stop)
 
-    falling = edges_of(wave, "refo", vdd, "fall")
-    falling = falling[(falling >= window_start) & (falling < window_stop)]
-    decisions = sample_at(wave, "v(cmp)", falling) > vdd / 2
-    if decisions.size != LOCK_CYCLES:
-        raise MeasureError(f"{decisions.size} decisions in the lock window, {LOCK_CYCLES} expected")
-    rising = ref[(ref >= window_start) & (ref < window_stop)]
-    settled_codes = np.round(sample_at(wave, "code", rising + TREF / 4))
+    settled_codes = window.codes
     lsb_hz = dac_lsb_hz(fit, codes)
-
-    step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
-                                           step_at + (STEP_CYCLES + 0.75) * TREF)
-    if step_edges.size != STEP_CYCLES:
-        raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
-    step_relative = step_errors - offset * 1e-12
+    step_relative = window.step_relative
     step_error, model_errors = model_step_error(fit, codes, int(round(settled_codes.mean())),
                                                 step_relative)
-    with open(corner.folder / "step_response.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
-        for edge, value, relative, model in zip(step_edges, step_errors, step_relative, model_errors):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{value * 1e12:.3f}", f"{relative * 1e12:.3f}",
-                             f"{model * 1e12:.3f}"])
+    write_step_response(corner.folder, window, model_errors)
 
     figures = {
-        "start_error_ps": initial * 1e12,
-        "lock_error_ps": lock,
-        "quadrature_offset_ps": offset,
+        "start_error_ps": window.initial * 1e12,
+        "lock_error_ps": window.lock_ps,
+        "quadrature_offset_ps": window.offset_ps,
         "spur_50_dbc": spur_50,
         "spur_100_dbc": spur_100,
-        "up_share_pct": 100.0 * decisions.mean(),
+        "up_share_pct": 100.0 * window.decisions.mean(),
         "dac_mean": settled_codes.mean(),
         "dac_pp_lsb": settled_codes.max() - settled_codes.min(),
         "dac_lsb_khz": lsb_hz / 1e3,
@@ -253,9 +212,9 @@ def settling(corner, fit, codes, ctl_v):
         "settling_run_us": stop * 1e6,
     }
     figures["preset_error_abs_mhz"] = abs(figures["preset_error_mhz"])
-    if settle is not None:
-        figures["settle_ns"] = settle
-    return figures, unsettled
+    if window.settle_ns is not None:
+        figures["settle_ns"] = window.settle_ns
+    return figures, window.unsettled
 
 
 def transistors(corner, codes):

@@ -10,7 +10,7 @@ import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -96,6 +96,17 @@ def phase_run(corner, presets, top=None, tran=None, name="phase"):
     closing, error = start_error(wave, corner.vdd, closed)
     log(f"phase run of {stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from quadrature")
     return error, closing + TREF / 4 + error
+
+
+def reference_shift(error, wanted):
+    """First reference edge that puts the closing edge's error at the wanted value."""
+    shift = error - wanted
+    if shift > TREF / 2:
+        shift -= TREF
+    first = FIRST_EDGE + shift
+    if first <= RESET_RELEASE + 1e-9:
+        first += TREF
+    return first
 
 
 def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, window,
@@ -198,6 +209,73 @@ def model_step_error(fit, presets, settled_code, step_relative):
     return step_error_pct(errors, step_relative, STEP), errors
 
 
+@dataclass
+class LockWindow:
+    """The phase error of a loop run around its lock window and after its step."""
+    closing: float
+    initial: float
+    start: float
+    stop: float
+    lock_ps: float
+    offset_ps: float
+    settle_ns: float
+    unsettled: Exception
+    decisions: np.ndarray
+    codes: np.ndarray
+    step_edges: np.ndarray
+    step_relative: np.ndarray
+
+
+def lock_window(wave, vdd, lock_start, step_at):
+    """Lock error, settling, decisions and codes over the 20 cycles before the step, and the step.
+
+    A phase error that has not settled before the window is kept in unsettled
+    rather than raised, so that the run's figures can still be printed.
+    """
+    closed = closing_time(wave, vdd)
+    closing, initial = start_error(wave, vdd, closed)
+    ref = edges_of(wave, "refo", vdd)
+    div = edges_of(wave, "xtop.div", vdd)
+
+    # lock window: the 20 cycles before the step, which must start after settling
+    start = ref[ref >= lock_start - 0.25 * TREF][0]
+    stop = start + LOCK_CYCLES * TREF
+    lock = lock_error_ps(ref, div, TREF, stop + 0.25 * TREF, LOCK_CYCLES)
+    offset = quadrature_offset_ps(ref, div, TREF, stop + 0.25 * TREF, LOCK_CYCLES)
+    try:
+        settle = settled_lock_window_ns(ref, div, TREF, closing, start, LOCK_CYCLES, SETTLE_BAND)
+        unsettled = None
+    except MeasureError as error:
+        settle, unsettled = None, error
+
+    # integral path over the lock window
+    falling = edges_of(wave, "refo", vdd, "fall")
+    falling = falling[(falling >= start) & (falling < stop)]
+    decisions = sample_at(wave, "v(cmp)", falling) > vdd / 2
+    if decisions.size != LOCK_CYCLES:
+        raise MeasureError(f"{decisions.size} decisions in the lock window, {LOCK_CYCLES} expected")
+    rising = ref[(ref >= start) & (ref < stop)]
+    codes = np.round(sample_at(wave, "code", rising + TREF / 4))
+
+    # step response: the phase error of the 30 cycles after the step, from the window's mean
+    step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
+                                           step_at + (STEP_CYCLES + 0.75) * TREF)
+    if step_edges.size != STEP_CYCLES:
+        raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
+    return LockWindow(closing, initial, start, stop, lock, offset, settle, unsettled, decisions, codes,
+                      step_edges, step_errors - offset * 1e-12)
+
+
+def write_step_response(folder, window, model_errors):
+    with open(folder / "step_response.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
+        for edge, relative, model in zip(window.step_edges, window.step_relative, model_errors):
+            error = relative + window.offset_ps * 1e-12
+            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
+                             f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])
+
+
 def main():
     corner = Corner.from_environment()
     if not COSIM.is_file():
@@ -227,14 +305,9 @@ def main():
     # reference shift for the start error
     corrected = presets.counted_hz + (presets.dac - presets.first_dac) * presets.dac_slope_hz
     error -= divided * (1 - presets.counted_hz / corrected)
-    shift = error - START_ERROR
-    if shift > TREF / 2:
-        shift -= TREF
-    first = FIRST_EDGE + shift
-    if first <= RESET_RELEASE + 1e-9:
-        first += TREF
+    first = reference_shift(error, START_ERROR)
     log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
-        f"reference moved {shift * 1e9:.3f} ns")
+        f"reference moved {(first - FIRST_EDGE) * 1e9:.3f} ns")
 
     # the loop run: settling, lock window, step
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
@@ -256,43 +329,13 @@ def main():
                 fit_failure = error
     log(f"loop run of {stop * 1e6:.3f} us")
 
-    closed = closing_time(wave, vdd)
-    closing, initial = start_error(wave, vdd, closed)
-    ref = edges_of(wave, "refo", vdd)
-    div = edges_of(wave, "xtop.div", vdd)
+    window = lock_window(wave, vdd, lock_start, step_at)
     out = edges_of(wave, "clk_out", vdd)
-
-    # lock window: the 20 cycles before the step, which must start after settling
-    window_start = ref[ref >= lock_start - 0.25 * TREF][0]
-    window_stop = window_start + LOCK_CYCLES * TREF
-    lock = lock_error_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
-    offset = quadrature_offset_ps(ref, div, TREF, window_stop + 0.25 * TREF, LOCK_CYCLES)
-    try:
-        settle = settled_lock_window_ns(ref, div, TREF, closing, window_start, LOCK_CYCLES,
-                                        SETTLE_BAND)
-        unsettled = None
-    except MeasureError as error:
-        settle, unsettled = None, error
-    spur_50 = spur_dbc(out, 50e6, window_start, window_stop)
-    spur_100 = spur_dbc(out, 100e6, window_start, window_stop)
-
-    # integral path over the lock window
-    falling = edges_of(wave, "refo", vdd, "fall")
-    falling = falling[(falling >= window_start) & (falling < window_stop)]
-    decisions = sample_at(wave, "v(cmp)", falling) > vdd / 2
-    if decisions.size != LOCK_CYCLES:
-        raise MeasureError(f"{decisions.size} decisions in the lock window, {LOCK_CYCLES} expected")
-    up_share = 100.0 * decisions.mean()
-    rising = ref[(ref >= window_start) & (ref < window_stop)]
-    codes = np.round(sample_at(wave, "code", rising + TREF / 4))
+    spur_50 = spur_dbc(out, 50e6, window.start, window.stop)
+    spur_100 = spur_dbc(out, 100e6, window.start, window.stop)
+    codes = window.codes
     preset_error = preset_error_mhz(presets.dac, codes, presets.dac_slope_hz)
-
-    # step response: the phase error of the 30 cycles after the step
-    step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
-                                           step_at + (STEP_CYCLES + 0.75) * TREF)
-    if step_edges.size != STEP_CYCLES:
-        raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
-    step_relative = step_errors - offset * 1e-12
+    step_relative = window.step_relative
     step_error, model_errors = None, np.full(STEP_CYCLES, np.nan)
     if fit is not None:
         try:
@@ -300,27 +343,21 @@ def main():
                                                         step_relative)
         except Exception as error:
             fit_failure = error
-    with open(corner.folder / "step_response.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
-        for edge, error, relative, model in zip(step_edges, step_errors, step_relative,
-                                                model_errors):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
-                             f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])
+    write_step_response(corner.folder, window, model_errors)
 
     # power over the lock window
     currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
     power = vdd * sum(currents.values()) * 1e-3
     fine = require(figures, "i_fine_ua")[0]
 
-    print(f"start_error_ps = {initial * 1e12:.2f}")
-    if settle is not None:
-        print(f"settle_ns = {settle:.2f}")
-    print(f"lock_error_ps = {lock:.3f}")
-    print(f"quadrature_offset_ps = {offset:.3f}")
+    print(f"start_error_ps = {window.initial * 1e12:.2f}")
+    if window.settle_ns is not None:
+        print(f"settle_ns = {window.settle_ns:.2f}")
+    print(f"lock_error_ps = {window.lock_ps:.3f}")
+    print(f"quadrature_offset_ps = {window.offset_ps:.3f}")
     print(f"spur_50_dbc = {spur_50:.2f}")
     print(f"spur_100_dbc = {spur_100:.2f}")
-    print(f"up_share_pct = {up_share:.1f}")
+    print(f"up_share_pct = {100.0 * window.decisions.mean():.1f}")
     print(f"dac_mean = {codes.mean():.2f}")
     print(f"dac_pp_lsb = {codes.max() - codes.min():.0f}")
     print(f"dac_net_lsb = {codes[-1] - codes[0]:.0f}")
@@ -345,8 +382,8 @@ def main():
     print(f"wall_s = {time.monotonic() - STARTED:.0f}")
 
     # figures first, so that a loop still settling in the lock window shows them
-    if unsettled is not None:
-        raise MeasureError(f"lock window taken before the loop settled: {unsettled}")
+    if window.unsettled is not None:
+        raise MeasureError(f"lock window taken before the loop settled: {window.unsettled}")
     if fit_failure is not None:
         raise MeasureError(f"model comparison failed: {fit_failure}")
 
