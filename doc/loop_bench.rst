@@ -108,7 +108,8 @@ The whole-loop bench (``python3 -m benches.whole_loop``, bench ``whole_loop``
 in ``benches/whole_loop.toml``, ``make whole-loop``) closes the whole
 transistor loop at one corner with the logic in Verilator co-simulation. It is
 a command bench: signoff runs it once per corner with the corner's models and
-cells, and it writes and runs its own ngspice decks in the run folder. It finds presets on the corner's own
+cells, and it writes and runs its own ngspice decks in the run folder. Its
+decks, like the loop bench's, run without device bypass. It finds presets on the corner's own
 blocks, closes the loop with a 1 ns start error, reads lock over 20 reference
 cycles and then records 30 cycles after a 1 ns reference phase step.
 
@@ -233,6 +234,36 @@ preset_s, phase_run_s,       wall time of the presets, the phase run, the loop
 loop_run_s, wall_s           run and the whole bench
 loop_run_us                  simulated time of the loop run
 ============================ ==================================================
+
+Results of the whole loop
+-------------------------
+
+``make whole-loop`` on this release's circuits, without device bypass, the
+three corners side by side with development runs and part of a sign-off run
+beside them (schematic):
+
+============================== ============ ============ ============
+figure                         tt           slow         fast
+============================== ============ ============ ============
+presets: band, DAC, gain       3, 1009, 16  0, 1507, 16  9, 992, 18
+count drift of the last count  -0.15 MHz    -0.19 MHz    -0.07 MHz
+settled within 50 ps           140 ns       140 ns       140 ns
+lock error                     2.4 ps       2.0 ps       2.1 ps
+share of up decisions          55 %         50 %         50 %
+preset error                   0.99 MHz     0.60 MHz     0.27 MHz
+model step error               5.2 %        6.9 %        4.6 %
+spur at 50 / 100 MHz           -62.8 /      -73.3 /      -56.4 /
+                               -61.0 dBc    -52.5 dBc    -40.0 dBc
+power                          6.01 mW      5.20 mW      7.00 mW
+wall time                      68 min       61 min       78 min
+============================== ============ ============ ============
+
+With bypass, in the last release's sign-off run, the same bench read a count
+drift of 2.24 MHz and a phase error ringing by about 80 ps at slow, and did
+not settle there. The transistor counts choose gain codes 16 to 18, where the
+logic's trim around the model chooses 12 to 14 (the settling run's presets);
+both settle, and the difference is the open trim reference noted in the
+design failures.
 
 Model agreement
 ---------------

@@ -49,7 +49,7 @@ Supply current by block at tt over the transistor run's ten cycles (uA): dcc 133
 
 `lock_balance` is met at tt and slow and missed at fast (20 %). Locked, the integral path hunts in runs of 12 to 17 decisions of one sign, about 30 reference cycles a cycle, so 20 cycles can read anywhere from about 20 to 80 %; the lock error that this hunting leaves is 3 to 5 ps.
 
-The whole transistor loop (`make whole-loop`) runs over 30 minutes a corner and is recorded in `doc/loop_bench.rst`. In the last release it rang by about 80 ps at slow. The cause was ngspice's device bypass in the loop decks, which let the bias's threshold loop wander by about 2 mV and the ring by about 2 MHz; without it the same deck, with the DAC held, stays within 3.3 ps (development runs, `doc/failures.rst`).
+The whole transistor loop (`make whole-loop`, over an hour a corner here) is recorded in `doc/loop_bench.rst`: on this release's circuits it settled within 140 ns at every corner, with 2.0 to 2.4 ps of lock error, 50 to 55 % up decisions, preset errors of 0.27 to 0.99 MHz, model step errors of 4.6 to 6.9 % and 5.20 to 7.00 mW (schematic). In the last release it rang by about 80 ps at slow. The cause was ngspice's device bypass in the loop decks, which let the bias's threshold loop wander by about 2 mV and the ring by about 2 MHz; without it the same deck, with the DAC held, stays within 3.3 ps (development runs, `doc/failures.rst`).
 
 ### Model
 
