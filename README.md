@@ -45,6 +45,8 @@ Run: the `loop` bench of `.ci/run` on a fresh clone of this release (`signoff ru
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
+The plot is the settling run at tt from the same run. The bench took 37, 35 and 39 minutes at tt, slow and fast there, of which its fit took 13 to 16, with the three whole-loop runs beside it for its first half hour; that `.ci/run` took 58.7 minutes in all and ended `SIGNOFF OPEN` with every failure on `signoff/pending`.
+
 Supply current by block at tt over the transistor run's ten cycles (uA): dcc 1335, ring 844, mixer 293, outbuf 228, dac 159, amp 118, bias 90, v2i 77, div2 pair 50, intdump 21, comparator 18, div456 13, refbuf 8.
 
 `lock_balance` is met at tt and slow and missed at fast (20 %). Locked, the integral path hunts in runs of 12 to 17 decisions of one sign, about 30 reference cycles a cycle, so 20 cycles can read anywhere from about 20 to 80 %; the lock error that this hunting leaves is 3 to 5 ps.
