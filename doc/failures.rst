@@ -388,3 +388,24 @@ narrower band's DAC span at tt and 44.6 % at slow, against the 40 % of
 ``band_step``, which the circuit met before. The change was not kept. The
 lowest band needs either a wider DAC span (more DAC current against less base
 current, at a larger LSB) or a fifth band bit, with the logic one bit wider.
+
+Lowest band at fast, a wider DAC span
+-------------------------------------
+
+The second attempt took the range from the DAC instead of the band: the
+ring's base current went from 30 to 26 ``vbt`` units and the DAC's coarse
+and reference units from 1.39 to 1.10 um long, so the DAC's full scale rose
+from about 154 to 202 uA at tt, about three quarters of the base current
+instead of half. Ring bench, development runs, schematic: band 15 at code 0
+ran at 0.707 GHz at fast and -40 °C, band 0 at full code at 1.218 GHz at
+slow and -40 °C, the largest band step fell to 21.5 to 27.7 % of the
+narrower band's DAC span, and every overlap stayed above 73 %; the logic's
+cold start around fits of these circuits (make fits) calibrated N = 16 at
+fast (band 15, code 410, gain 10) and locked, and the slow temperature hold
+rose from 4.2 to 5.6 %. But at fast and 125 °C the ring at band 0 and code
+0, now 260 uA, oscillated for five cycles and stopped, its first stage node
+settling at 0.94 V (a 30 ns run of the ring bench's deck), so the ring bench
+had no frequency there and the crossing rows could not be measured. The
+change was not kept. The ring's gain at its lowest current is the limit:
+a smaller base current needs stronger stage devices, or a floor on the
+current at code 0, before the DAC can take a larger share of the range.
