@@ -93,7 +93,7 @@ The `logic` bench of the same run (RTL in Icarus under cocotb around the model o
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: the integral path's balance over 20 cycles at fast (above), the loop bench's time (35 to 39 minutes a corner with its fit in the sign-off rehearsal), integrated jitter (17.5 ps at tt against 12 ps, set by the ring's flicker noise and the DAC), the ring's range margins (1.21 GHz at slow and -40 °C and 0.797 GHz at fast on the schematic, against the 1.5 and 0.72 GHz the extracted ring needs), which also leave N = 16 uncalibrated at fast and `temperature_hold` at 4.2 % at slow, the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: the integral path's balance over 20 cycles at fast (above), the loop bench's time (35 to 39 minutes a corner with its fit in the sign-off rehearsal), integrated jitter (17.5 ps at tt against 12 ps, set by the ring's flicker noise and the DAC), the ring's range margins (1.21 GHz at slow and -40 °C and 0.797 GHz at fast on the schematic, against the 1.5 and 0.72 GHz the extracted ring needs), which also leave N = 16 uncalibrated at fast and `temperature_hold` at 4.2 % at slow, two rows missed at one crossing each (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors; `make corners`, `doc/corners.rst`), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
 
 ## Running it
 
