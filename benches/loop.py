@@ -129,9 +129,10 @@ def last_count(corner, fit, codes, ctl_v):
 
     The logic's own last count, after the gain trim (DR-16), counts the
     oscillator on the muted top with the reference running; here the
-    oscillator's frequency is read from its excess phase over the same span.
-    The model behind the logic's presets has no offset of the amplifier, which
-    this count sees, as the logic's count sees it on the circuit.
+    oscillator's frequency is read from its excess phase from 120 to 280 ns.
+    The fit behind the logic's presets takes a muted mixer level that the
+    muted top does not show (doc/failures.rst); this count sees the top's
+    own, as the logic's count sees the circuit's.
     """
     stop = LAST_COUNT_STOP
     vdd = corner.vdd
