@@ -45,7 +45,7 @@ Run: the `loop` bench of `.ci/run` on a fresh clone of this release (`signoff ru
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The plot is the settling run at tt from the same run. The bench took 37, 35 and 39 minutes at tt, slow and fast there, of which its fit at the corner took 23 to 25, with the three whole-loop runs beside it for its first half hour; that `.ci/run` took 58.7 minutes in all and ended `SIGNOFF OPEN` with every failure on `signoff/pending`.
+The plot is the settling run at tt of the `.ci/run` of commit dce12cf. The last `.ci/run` of this release, on a fresh clone of commit c502dbc with the machine otherwise idle, gave the same figures; there the bench took 34, 33 and 38 minutes at tt, slow and fast, of which its fit at the corner took 17 to 18, and the whole `.ci/run` took 58.3 minutes, close to its 60-minute limit, and ended `SIGNOFF OPEN` (exit 0) with every failure on `signoff/pending`.
 
 Supply current by block at tt over the transistor run's ten cycles (uA): dcc 1335, ring 844, mixer 293, outbuf 228, dac 159, amp 118, bias 90, v2i 77, div2 pair 50, intdump 21, comparator 18, div456 13, refbuf 8.
 
@@ -93,7 +93,7 @@ The `logic` bench of the same run (RTL in Icarus under cocotb around the model o
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: the integral path's balance over 20 cycles at fast (above), the loop bench's time (35 to 39 minutes a corner with its fit in the sign-off rehearsal), integrated jitter (17.5 ps at tt against 12 ps, set by the ring's flicker noise and the DAC), the ring's range margins (1.21 GHz at slow and -40 °C and 0.797 GHz at fast on the schematic, against the 1.5 and 0.72 GHz the extracted ring needs), which also leave N = 16 uncalibrated at fast and `temperature_hold` at 4.2 % at slow, two rows missed at one crossing each (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors; `make corners`, `doc/corners.rst`), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: the integral path's balance over 20 cycles at fast (above), the loop bench's time (33 to 38 minutes a corner with its fit) and with it CI's (58.3 minutes), integrated jitter (17.5 ps at tt against 12 ps, set by the ring's flicker noise and the DAC), the ring's range margins (1.21 GHz at slow and -40 °C and 0.797 GHz at fast on the schematic, against the 1.5 and 0.72 GHz the extracted ring needs), which also leave N = 16 uncalibrated at fast and `temperature_hold` at 4.2 % at slow, two rows missed at one crossing each (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors; `make corners`, `doc/corners.rst`), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
 
 ## Running it
 
