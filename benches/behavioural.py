@@ -16,7 +16,7 @@ corrector taken out and these put in their place:
 * the excess phase, in oscillator cycles, as the integral of the frequency's
   departure from N times the reference;
 * the divided clock and its complement as tanh-edged square waves of the
-  phase, with 10-90 % edges of about 60 ps.
+  phase, with 10-90 % edges of about 70 ps.
 """
 
 import math
@@ -35,13 +35,19 @@ SENSE_OHM = 1.0
 EXCESS_FARAD = 1e-12
 
 
+def control_current_ua(fit, codes):
+    """Current into the control node (uA) at DAC codes, with the v2i at gain 16 and no input,
+    as in the ring's fit bench."""
+    codes = np.asarray(codes, dtype=np.int64)
+    return (np.asarray(fit.dac_current(codes), dtype=float) + fit.v2i.offset_a[16]) * 1e6
+
+
 def frequency_poly(fit, band):
     """Ring frequency (GHz) against the current into the control node (uA), highest power first."""
-    codes = np.asarray(fit.ring.dac_code, dtype=np.int64)
     rows = np.asarray(fit.ring.f_hz, dtype=float)
     if not 0 <= band < rows.shape[0]:
         raise MeasureError(f"the fit has no band {band}")
-    current = (np.asarray(fit.dac_current(codes), dtype=float) + fit.v2i.offset_a[16]) * 1e6
+    current = control_current_ua(fit, fit.ring.dac_code)
     frequency = rows[band] / 1e9
     if current.size < 2 or np.any(np.diff(current) <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"band {band}: the fitted frequency does not rise with the DAC current")

@@ -28,7 +28,7 @@ import numpy as np
 from measure import (MeasureError, counts_per_period, edges_from_phase, phase_errors, preset_error_mhz,
                      spur_dbc)
 
-from .behavioural import SUBCKT, frequency_poly, settling_top
+from .behavioural import SUBCKT, control_current_ua, frequency_poly, settling_top
 from .deck import (FREF, TREF, Corner, code_sources, code_width, reference_pwl, require, simulate,
                    supplies, top_guess, top_instance)
 from .whole_loop import (CLOSING_EDGE, COSIM, LOCK_CYCLES, SETTLE_TIME, START_ERROR, STEP_CYCLES,
@@ -109,7 +109,7 @@ def control_voltage(guess):
 
 def dac_lsb_hz(fit, codes):
     poly = frequency_poly(fit, codes.band)
-    current = (fit.dac_current(np.array([codes.dac]))[0] + fit.v2i.offset_a[16]) * 1e6
+    current = control_current_ua(fit, [codes.dac])[0]
     slope_ghz_per_ua = np.polyval(np.polyder(poly), current)
     return float(slope_ghz_per_ua * 1e9 * fit.dac.lsb_a * 1e6)
 
