@@ -45,9 +45,25 @@ xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 ad=4.18 as=4.18 pd=29.5
 xsb ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * summing diode and sink, two units each
 xsn ts ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt vbt ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt vtd ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two unit pmos diodes: vbt gives 10 uA in every unit mirror at tt, 27 C
-xpt vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbt filter
+* The ring's control current is mirrored about 19 times from this branch, so the flicker
+* noise of the summing mirror and the beta multiplier set the loop's jitter. 500 kohm and
+* the 14.4 pF reservoir hold the vbt line to a 22 kHz corner.
+xtf vtd vbt vss sky130_fd_pr__res_high_po_0p35 l=500
+* fast start
+* The switch bypasses the filter until the weak vbp source has charged ft past the
+* inverter, about 2.5 us after the beta multiplier starts, so vbt settles at power-up and
+* not over the filter's 7 us time constant. The nmos switch gets the full supply on its
+* gate because vbt sits near 0.55 V at tt.
+xfc ft vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xfk ft vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp fs ft vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfn fs ft vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfs vtd fs vbt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up of the beta multiplier
 * weak pull-up of about 1 uA
@@ -73,7 +89,7 @@ cwp vbp vdd 5f
 cwt vbt vdd 5f
 
 * vbt reservoir
-* 7.2 pf to vdd. Without it the vbt line, loaded by the ring base and the dac mirrors,
+* 14.4 pf to vdd. Without it the vbt line, loaded by the ring base and the dac mirrors,
 * oscillated near 12 mhz in the whole top and swung the ring by about 2 mhz rms.
-xdect vdd vbt sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xdect vdd vbt sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 .ends bias

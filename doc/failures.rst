@@ -409,3 +409,54 @@ had no frequency there and the crossing rows could not be measured. The
 change was not kept. The ring's gain at its lowest current is the limit:
 a smaller base current needs stronger stage devices, or a floor on the
 current at code 0, before the DAC can take a larger share of the range.
+
+Jitter from the vbt branch and the control diode
+------------------------------------------------
+
+The model bench at tt gave 17.5 ps of jitter against 12 ps, 15.5 ps of it
+from the ring and 6.9 ps from the DAC. A per-device ``.noise`` breakdown of
+the fit's decks (schematic, tt) traced nearly all of it to flicker noise that
+reaches the ring's control node: the ring's whole control current, base and
+DAC together, is mirrored about 19 times from the 20 uA ``vbt`` branch of the
+bias, and the flicker noise of that branch's summing mirror (``xsn``,
+``xnt``, w=2 l=1) and of the beta multiplier's unit diode is amplified by the
+same ratio. Of the DAC's 6.9 ps, 6.8 ps is this bias noise and 0.85 ps the
+DAC's own devices. The control diode ``xnd`` adds about 15 ps more by the
+same route.
+
+``vbt`` is now low-pass filtered in the bias: the diode branch drives the
+line through 500 kohm, and the line's reservoir doubles to 14.4 pF, a corner
+near 22 kHz. A switch bypasses the resistor for about 2.5 us after power-up,
+timed by a weak ``vbp`` source charging 1.5 pF, so ``vbt`` settles within
+2 us of the supply ramp at tt (bias and ring transient, schematic) and not
+over the filter's 7 us. The DC point is unchanged. Start-up at the other
+corners and crossings has not been simulated.
+
+Longer starving and mirror devices (``xnd``, ``xns``, ``xnm``, ``xpd``,
+``xps`` from l=0.3 to 0.6 at the same W/L) were tried for the diode's
+flicker noise. The ring bench then ran band 0 at full code at 1.70 GHz at
+slow and -40 °C, band 15 at code 0 at 1.53 GHz at fast and -40 °C, with
+band steps of 62 % and above against the 40 % of ``band_step``, so the
+change was not kept. The control diode's flicker noise still needs a fix
+that holds the ring's range.
+
+Ring noise of shared sources underestimated by the fit
+------------------------------------------------------
+
+The ring's phase noise in the fit comes from the stage currents at eight
+bias points, weighted by the impulse sensitivity. Its low-frequency part
+takes the sign of each bias point from the sensitivity alone and adds the
+three stages in power. Both are right for a device inside one stage. A
+source that all three stages share (the control diode, the base current and
+``vbt``) enters through the nmos on the falling edge and through the pmos
+leg on the rising edge, so its terms cancel in the estimate where they add
+in the ring, and its three stages add in amplitude. A 1 Mohm resistor from
+the control node to a fixed voltage, whose effect on frequency is exactly
+the ring's measured gain times its current, gave 0.16 of that power in the
+fit's estimate (0.48 with the stages added in amplitude). Computed as a
+current into the control node times the ring's gain, as the DAC's noise is,
+the shared sources give about 41 ps at tt on the unfiltered bias, so the
+model's 15.5 ps for the ring is low by more than a factor of two. The fix is
+to take shared sources out of the sensitivity estimate (hold the control
+node in the stage runs) and to fit one control-node current density that
+holds the DAC, the base current, the diode and the bias together.
