@@ -51,9 +51,9 @@ xpt vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 
 
 * vbt filter
 * The ring's control current is mirrored about 19 times from this branch, so the flicker
-* noise of the summing mirror and the beta multiplier set the loop's jitter. 500 kohm and
-* the 14.4 pF reservoir hold the vbt line to a 22 kHz corner.
-xtf vtd vbt vss sky130_fd_pr__res_high_po_0p35 l=500
+* noise of the summing mirror and the beta multiplier set the loop's jitter. 1 Mohm and
+* the 7.2 pF reservoir hold the vbt line to a 22 kHz corner.
+xtf vtd vbt vss sky130_fd_pr__res_high_po_0p35 l=1000
 * fast start
 * The switch bypasses the filter until the weak vbp source has charged ft past the
 * inverter, about 2.5 us after the beta multiplier starts, so vbt settles at power-up and
@@ -89,7 +89,7 @@ cwp vbp vdd 5f
 cwt vbt vdd 5f
 
 * vbt reservoir
-* 14.4 pf to vdd. Without it the vbt line, loaded by the ring base and the dac mirrors,
+* 7.2 pf to vdd. Without it the vbt line, loaded by the ring base and the dac mirrors,
 * oscillated near 12 mhz in the whole top and swung the ring by about 2 mhz rms.
-xdect vdd vbt sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+xdect vdd vbt sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 .ends bias

@@ -1,12 +1,13 @@
-* ring bench at tt, schematic with its real loads: ctl 0.80 V, kf 2.11 MHz/uA near
-* 1.19 GHz (band 3), dac span 0.21 to 0.36 GHz a band
-* mid-code GHz (mean of codes 0 and 2047) by band 0..15: 1.48 1.37 1.27 1.19 1.12 1.06 1.00
-* 0.95 0.90 0.86 0.82 0.79 0.76 0.73 0.70 0.67
+* ring bench at tt, schematic with its real loads: ctl 0.80 V, kf 2.20 MHz/uA near
+* 1.23 GHz (band 3), dac span 0.26 to 0.50 GHz a band
+* mid-code GHz (mean of codes 0 and 2047) by band 0..15: 1.61 1.46 1.34 1.23 1.15 1.07 1.00
+* 0.94 0.89 0.84 0.80 0.76 0.73 0.70 0.67 0.64
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
-* base current, 30 vbt units (300 uA), so the dac's 2047 codes add about half again
-xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* base current, 26 vbt units (260 uA), so the dac's 2047 codes add about three quarters
+* again: with 30 units and half again, band 15 at code 0 ran at 0.80 GHz at ff, -40 C
+xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=26 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ctl diode, stage nmos mirror 1:1
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pmos leg at 1/3 and stage pmos at 4x its diode
@@ -34,10 +35,13 @@ xgp3 bg3 bb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xgn3 bg3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 1
-* starving devices at twice minimum length for flicker noise, inverters at minimum for speed
+* starving devices at twice minimum length for flicker noise
+* Inverters at 0.18 um and not minimum length. At minimum length their gain fell short at
+* ff, 1.89 V, 125 C and the lowest current, and band 0 stopped after a few cycles; at 0.18 um
+* it still runs with the base current cut to 19 units.
 xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * binary band, 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
 * The drawn ratio falls short of binary towards the msb because the off plate's own
@@ -55,15 +59,13 @@ xh12 cb12 bb2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xc13 p1 cb13 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs13 cb13 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh13 cb13 bb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fixed 14 fF mim sets band 0 and keeps the fast bands starved at the fast corner
-xf1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * wire load on the stage node
 cw1 p1 vss 2f
 
 * stage 2
 xps2 sp2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpi2 p2 p1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi2 p2 p1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs20 cb20 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -77,13 +79,12 @@ xh22 cb22 bb2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xc23 p2 cb23 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs23 cb23 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh23 cb23 bb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 cw2 p2 vss 2f
 
 * stage 3
 xps3 sp3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpi3 p3 p2 sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi3 p3 p2 sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs30 cb30 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -97,6 +98,5 @@ xh32 cb32 bb2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xc33 p3 cb33 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=5.45
 xs33 cb33 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xh33 cb33 bb3 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 cw3 p3 vss 2f
 .ends

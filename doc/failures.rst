@@ -425,12 +425,16 @@ DAC's own devices. The control diode ``xnd`` adds about 15 ps more by the
 same route.
 
 ``vbt`` is now low-pass filtered in the bias: the diode branch drives the
-line through 500 kohm, and the line's reservoir doubles to 14.4 pF, a corner
-near 22 kHz. A switch bypasses the resistor for about 2.5 us after power-up,
-timed by a weak ``vbp`` source charging 1.5 pF, so ``vbt`` settles within
-2 us of the supply ramp at tt (bias and ring transient, schematic) and not
-over the filter's 7 us. The DC point is unchanged. Start-up at the other
-corners and crossings has not been simulated.
+line through a resistor into the line's reservoir, a corner near 22 kHz. A
+switch bypasses the resistor for about 2.5 us after power-up, timed by a weak
+``vbp`` source charging 1.5 pF, so ``vbt`` settles with the supply ramp and
+not over the filter's 7 us. The DC point is unchanged. The first cut used
+500 kohm and a reservoir doubled to 14.4 pF; the bias bench then read a
+settling time of 2.59 us at slow and 125 °C against 2.3 us, because the
+larger reservoir, pulled up with the supply, takes longer to discharge to
+its final level. 1 Mohm into the original 7.2 pF gives the same corner, and
+the bias bench settles in 1.21 to 1.67 us at every corner and temperature
+(schematic).
 
 Longer starving and mirror devices (``xnd``, ``xns``, ``xnm``, ``xpd``,
 ``xps`` from l=0.3 to 0.6 at the same W/L) were tried for the diode's
@@ -460,3 +464,24 @@ model's 15.5 ps for the ring is low by more than a factor of two. The fix is
 to take shared sources out of the sensitivity estimate (hold the control
 node in the stage runs) and to fit one control-node current density that
 holds the DAC, the base current, the diode and the bias together.
+
+Lowest band at fast, a wider DAC span on stronger stages
+--------------------------------------------------------
+
+The third attempt kept the wider DAC span and found why band 0 stopped. At
+ff, 1.89 V and 125 °C the balanced point of a stage puts both starving devices
+in triode (source nodes 0.18 V and 1.73 V) and the minimum-length inverting
+devices at the edge of saturation, where their gain is lowest. In development
+runs of the ring bench's deck at band 0 and code 0, the released stage with
+0.15 um inverters and the fixed 14 fF capacitor oscillated with 28 and 30
+base units and stopped with 26 or fewer, so the released ring, at 30 units,
+had been little more than 10 % of current from the stop. At 1.71 V it
+oscillated down to 22 units.
+Inverting devices of 0.18 um run down to 19 units, but cost 4 % of speed at
+slow and -40 °C; without the fixed 14 fF capacitor on each stage node, band 0
+at full code runs at 1.47 GHz there instead of 1.21 GHz, and band 15 at code
+0 at fast and -40 °C at 0.692 GHz (ring bench, schematic). The largest band
+step rose to 39.3 % of the span at slow and 125 °C, between bands 0 and 1,
+against the 40 % of ``band_step``, and the temperature hold rose to 36.0,
+34.5 and 41.5 % at tt, slow and fast (temperature bench). This change was
+kept.

@@ -29,13 +29,22 @@ raises the current into ``ctl`` and the frequency.
 Ring
 ----
 
-The control diode mirrors 30 ``vbt`` units (300 uA at tt) plus the DAC and
+The control diode mirrors 26 ``vbt`` units (260 uA at tt) plus the DAC and
 v2i currents 1:1 into the NMOS starving devices of every stage, and through a
 one-third leg into a PMOS diode whose stage devices run at four times that
-current. Every stage node carries a fixed 14 fF MIM capacitor and four
-switched MIM capacitors of 4.5, 8.5, 16 and 31 fF. The small capacitors are
-drawn above binary because the off plate's own capacitance takes a larger share
-of them.
+current. The DAC's full scale is about three quarters of the base current, so
+one band covers about 1.6 times in frequency. Every stage node carries four
+switched MIM capacitors of 4.5, 8.5, 16 and 31 fF and no fixed capacitor, so
+band 0 is loaded by the next stage's gates and the switches alone. The small
+capacitors are drawn above binary because the off plate's own capacitance
+takes a larger share of them.
+
+The inverting devices are 0.18 um long. At minimum length a stage's gain at
+its balanced point fell below what a three-stage ring needs at ff, 1.89 V,
+125 °C and the lowest current, and band 0 at code 0 stopped after a few
+cycles. At 0.18 um band 0 at code 0 still oscillates there with the base
+current cut from 26 to 19 units (development runs of the ring bench's deck,
+schematic).
 
 A switched capacitor whose switch is off has its bottom plate held to its own
 stage node by a minimum NMOS that is on while the band bit is clear. The plate
@@ -49,7 +58,7 @@ without adding more capacitance than the unit itself.
 DAC
 ---
 
-Bits 0 to 4 are fine units of one LSB (about 74 nA), mirrored from one coarse
+Bits 0 to 4 are fine units of one LSB (about 99 nA), mirrored from one coarse
 unit into a 32-unit diode so that the carry from bit 4 to bit 5 rests on
 matching. Bits 5 to 10 are binary groups of 32-LSB coarse units taken straight
 from ``vbt``. Every source conducts all the time, into ``iout`` or into a dump
@@ -98,38 +107,38 @@ temperature extremes of the ring bench come from ``--at temp=-40,125``.
      - Smallest overlap (%)
      - Largest band step (% of span)
    * - tt
-     - 0.569
-     - 1.661
-     - 70.8
-     - 31.8
+     - 0.509
+     - 1.857
+     - 72.2
+     - 30.7
    * - slow (125 °C)
-     - 0.412
-     - 1.262
-     - 64.3
-     - 37.8
+     - 0.381
+     - 1.511
+     - 61.1
+     - 39.3
    * - slow at -40 °C
-     - 0.400
-     - 1.211
-     - 72.4
-     - 33.8
+     - 0.371
+     - 1.473
+     - 72.2
+     - 35.1
    * - fast (-40 °C)
-     - 0.798
-     - 2.249
-     - 74.4
-     - 28.8
+     - 0.692
+     - 2.351
+     - 78.8
+     - 25.6
    * - fast at 125 °C
-     - 0.724
-     - 2.179
-     - 51.2
-     - 79.2
+     - 0.657
+     - 2.305
+     - 70.2
+     - 33.5
 
-At tt the ring's gain is 2.11 MHz/uA near 1.19 GHz (band 3), so one DAC LSB
-moves the ring by about 0.16 MHz. The ``vbt`` current, read from the DAC's full
+At tt the ring's gain is 2.20 MHz/uA near 1.23 GHz (band 3), so one DAC LSB
+moves the ring by about 0.22 MHz. The ``vbt`` current, read from the DAC's full
 scale, is 0.785 of its tt value at the slow corner and 1.24 at the fast corner.
-This spread, with the ring's weak current control above about 1.8 GHz, sets
-how far the range reaches at the corners. The largest step at fast and 125 °C
-lies between bands 0 and 1, near 2 GHz, far above the bands that a 0.8 to
-1.2 GHz target selects.
+This spread sets how far the range reaches at the corners. The largest band
+step, 39.3 % of the narrower band's span at slow and 125 °C, lies between
+bands 0 and 1, where the band capacitor adds most to a stage node that has no
+fixed capacitor.
 
 .. list-table:: Temperature bench
    :header-rows: 1
@@ -139,17 +148,17 @@ lies between bands 0 and 1, near 2 GHz, far above the bands that a 0.8 to
      - Band, calibrated cold / hot
      - Drift, cold to hot (% of span)
    * - tt
-     - 42.6
-     - 3 / 3
-     - 7.8
+     - 36.0
+     - 3 / 4
+     - 6.7
    * - slow
-     - 4.6
-     - 0 / 0
-     - 26.8
+     - 34.5
+     - 1 / 1
+     - 19.6
    * - fast
-     - 29.0
-     - 9 / 8
-     - -22.1
+     - 41.5
+     - 8 / 8
+     - -7.5
 
 The count deck (``ring_settle`` at tt, band 3, code 800) counted 1167.5 MHz
 20 ns after start and 1167.3 MHz at 1.35 us, 0.25 MHz apart. The off plate of
