@@ -91,6 +91,8 @@ def fit_corner(corner, with_noise=True, workers=None):
         pole = pool.submit(2, timed("pole", ring.pole_run, corner, band, code))
         if with_noise:
             held = dac_current(dac.result(), code) + v2i_parts[1].result()["offset_a"][ring.GAIN_MID]
+            node_gain = pool.submit(2, timed("node_gain", ring.node_gain_run, corner, band, code))
+            control = pool.submit(2, timed("control_noise", noise.control_noise_run, corner, band, held))
             sensitivity = isf.result()
             spectra, _ = pool.submit(0, timed("ring_noise", noise.stage_noise_run, corner, band, held,
                                               sensitivity, "")).result()
@@ -125,13 +127,24 @@ def fit_corner(corner, with_noise=True, workers=None):
         if with_noise:
             offsets, dbc = noise.ring_phase_noise(sensitivity, spectra, sensitivity["f_hz"])
             keep = offsets <= noise.OFFSET_LIMIT_HZ
+            gains = node_gain.result()
+            vpg_per_ctl = gains["vpg_hz_per_a"] / gains["ctl_hz_per_a"]
+            shared = control.result()
             fit["noise"] = {
                 "ring_dbc_per_hz": {"offset_hz": offsets[keep], "value": dbc[keep]},
                 **{name: {"freq_hz": future.result()["freq_hz"], "value": future.result()["value"]}
                    for name, future in densities.items()},
+                "control_a2_per_hz": {"freq_hz": shared["freq_hz"],
+                                      "value": noise.control_density(shared, vpg_per_ctl)},
                 "reference_dbc_per_hz": REFERENCE_FLOOR_DBC,
-                "estimate": "ring phase noise from simulated impulse sensitivity and .noise of its"
-                            " devices at eight bias points of the cycle",
+                "estimate": "ring phase noise from simulated impulse sensitivity and .noise of each"
+                            " stage's own devices at eight bias points of the cycle, ctl and vpg held;"
+                            " shared sources as the short-circuit current into ctl and vpg, vpg"
+                            " referred to ctl by the ratio of the ring's gains from the two nodes",
+                "control_parts": {"ctl_a2_per_hz": shared["ctl_a2_per_hz"],
+                                  "vpg_a2_per_hz": shared["vpg_a2_per_hz"],
+                                  "ctl_hz_per_a": gains["ctl_hz_per_a"],
+                                  "vpg_hz_per_a": gains["vpg_hz_per_a"]},
                 "ring_f_hz": sensitivity["f_hz"],
                 "isf_phase": sensitivity["phase"],
                 "isf_s_per_c": sensitivity["isf_s_per_c"],
@@ -191,7 +204,8 @@ def key_figures(fit):
         figures["ring_pn_1mhz_dbc"] = at_frequency(ring_noise["offset_hz"], ring_noise["value"], 1e6)
         figures["ring_pn_100khz_dbc"] = at_frequency(ring_noise["offset_hz"], ring_noise["value"], 1e5)
         for name, key in (("detector_1mhz_v_rthz", "detector_v2_per_hz"),
-                          ("v2i_1mhz_a_rthz", "v2i_a2_per_hz"), ("dac_1mhz_a_rthz", "dac_a2_per_hz")):
+                          ("v2i_1mhz_a_rthz", "v2i_a2_per_hz"), ("dac_1mhz_a_rthz", "dac_a2_per_hz"),
+                          ("control_1mhz_a_rthz", "control_a2_per_hz")):
             density = section[key]
             figures[name] = math.sqrt(at_frequency(density["freq_hz"], density["value"], 1e6))
     return figures

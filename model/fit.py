@@ -87,6 +87,7 @@ class Noise:
     detector_v2_per_hz: Density
     v2i_a2_per_hz: Density
     dac_a2_per_hz: Density
+    control_a2_per_hz: Density
     reference_dbc_per_hz: float
 
 
@@ -311,6 +312,7 @@ def _noise(data):
                  _power_density(section, where, "detector_v2_per_hz"),
                  _power_density(section, where, "v2i_a2_per_hz"),
                  _power_density(section, where, "dac_a2_per_hz"),
+                 _power_density(section, where, "control_a2_per_hz"),
                  _number(section, where, "reference_dbc_per_hz"))
 
 

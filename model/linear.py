@@ -3,13 +3,13 @@ import math
 import numpy as np
 
 from .analysis import closed_loop, integrated_rms, log_grid
-from .noise import loglog, reference_time_density, ring_phase_density
+from .noise import current_frequency_density, loglog, reference_time_density, ring_phase_density
 from .plant import Engine
 
 BANG_BANG_GAIN = math.sqrt(2 / math.pi)
 JITTER_LOW_HZ = 10e3
 JITTER_HIGH_HZ = 25e6
-JITTER_SOURCES = ("ring", "detector", "v2i", "dac", "reference")
+JITTER_SOURCES = ("ring", "control", "detector", "v2i", "dac", "reference")
 
 
 class LinearLoop:
@@ -85,14 +85,16 @@ class LinearLoop:
         detector = loglog(freq, noise.detector_v2_per_hz.freq_hz, noise.detector_v2_per_hz.value)
         detector_gain = np.abs(self.control(freq) * (
             self.gm * self.kf + self.integral(freq) / (self.fit.amp.gain * self.kd))) ** 2
-        v2i = loglog(freq, noise.v2i_a2_per_hz.freq_hz, noise.v2i_a2_per_hz.value)
-        dac = loglog(freq, noise.dac_a2_per_hz.freq_hz, noise.dac_a2_per_hz.value)
+        v2i = current_frequency_density(noise.v2i_a2_per_hz, freq, self.kf)
+        dac = current_frequency_density(noise.dac_a2_per_hz, freq, self.kf)
+        node = current_frequency_density(noise.control_a2_per_hz, freq, self.kf)
         ring = ring_phase_density(self.fit, freq, self.f0) / (2 * np.pi * self.f0) ** 2
         return {
             "ring": ring * error,
+            "control": node * control * through_ring,
             "detector": detector * detector_gain * through_ring,
-            "v2i": v2i * self.kf ** 2 * control * through_ring,
-            "dac": dac * self.kf ** 2 * control * through_ring,
+            "v2i": v2i * control * through_ring,
+            "dac": dac * control * through_ring,
             "reference": reference_time_density(self.fit) * np.abs(closed_loop(loop)) ** 2,
         }
 

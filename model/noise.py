@@ -51,6 +51,11 @@ def ring_frequency_density(fit, freq, f0):
     return ring_phase_density(fit, freq, f0) * freq ** 2
 
 
+def current_frequency_density(table, freq, kf):
+    """Frequency noise S_nu (Hz^2/Hz) of a noise current into ctl, below the control pole."""
+    return kf ** 2 * loglog(freq, table.freq_hz, table.value)
+
+
 def reference_time_density(fit):
     """Reference jitter density (s^2/Hz) of the flat floor."""
     return 2 * 10 ** (fit.noise.reference_dbc_per_hz / 10) / (2 * np.pi * fit.fref_hz) ** 2

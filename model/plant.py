@@ -10,7 +10,7 @@ NDIVS = (16, 20, 24)
 COUNTER_DIVIDE = 4
 SUBSTEPS = 20
 NOISE_BLOCK = 4096
-SOURCES = ("ring", "detector", "v2i", "dac", "reference")
+SOURCES = ("ring", "control", "detector", "v2i", "dac", "reference")
 SLOPE_SPAN = 0.5e-9
 
 # tanh(acosh(sqrt(2))): a tanh law's output where its slope has fallen to half
@@ -169,7 +169,8 @@ class Engine:
             table["detector"] = shaped(self.rng, zeros.shape, rate, lambda f: loglog(
                 f, density.detector_v2_per_hz.freq_hz, density.detector_v2_per_hz.value))
         current = zeros.copy()
-        for name, entry in (("v2i", density.v2i_a2_per_hz), ("dac", density.dac_a2_per_hz)):
+        for name, entry in (("v2i", density.v2i_a2_per_hz), ("dac", density.dac_a2_per_hz),
+                            ("control", density.control_a2_per_hz)):
             if name in self.sources:
                 current += shaped(self.rng, zeros.shape, rate,
                                   lambda f, entry=entry: loglog(f, entry.freq_hz, entry.value))

@@ -20,7 +20,8 @@ import numpy as np
 from model import load_fit
 
 LABELS = {
-    "ring": "ring",
+    "ring": "ring stages",
+    "control": "control node",
     "detector": "mixer, level shift and amplifier",
     "v2i": "v2i",
     "dac": "DAC",

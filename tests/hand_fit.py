@@ -70,6 +70,7 @@ def hand_fit():
             "detector_v2_per_hz": {"freq_hz": freq, "value": [1e-14 * k for k in flicker]},
             "v2i_a2_per_hz": {"freq_hz": freq, "value": [2e-24 * k for k in flicker]},
             "dac_a2_per_hz": {"freq_hz": freq, "value": [5e-24 * k for k in flicker]},
+            "control_a2_per_hz": {"freq_hz": freq, "value": [2e-22 * k for k in flicker]},
             "reference_dbc_per_hz": -150.0,
         },
     }

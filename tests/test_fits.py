@@ -9,9 +9,11 @@ import pytest
 from benches.fit import detector, integral, noise, proportional, ring
 from benches.fit.blocks import PORTS, instance
 from benches.fit.run import Scheduler
+from benches.deck import Corner
 from benches.fits import at_frequency, key_figures, plain
 from measure import MeasureError
-from model import load_fit
+from model import load_fit, parse_fit
+from model.noise import current_frequency_density
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -217,6 +219,44 @@ def test_ring_phase_noise_cancels_flicker_of_an_odd_sensitivity():
     isf["isf_s_per_c"] = np.array([0.0, 1e3, 0.0, 1e3])
     _, even = noise.ring_phase_noise(isf, spectra, 1.2e9)
     assert even[0] - odd[0] > 20
+
+
+# control node noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def test_control_noise_of_resistors_on_ctl_and_vpg(tmp_path):
+    # stand-in ring: 1 Mohm on ctl and 2 Mohm on vpg, every other part noiseless
+    (tmp_path / "header.spice").write_text("* no models\n")
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", CASES / "control_noise_cells.spice",
+                    tmp_path)
+    result = noise.control_noise_run(corner, 3, 60e-6)
+    thermal = 4 * BOLTZMANN * (27.0 + 273.15)
+    assert result["ctl_a2_per_hz"] == pytest.approx(np.full(result["freq_hz"].size, thermal / 1e6), rel=0.02)
+    assert result["vpg_a2_per_hz"] == pytest.approx(np.full(result["freq_hz"].size, thermal / 2e6), rel=0.02)
+
+    # the model's frequency noise of the fitted density
+    kf, vpg_per_ctl = 2.1e12, -0.7
+    data = json.loads((CASES / "fit_tt.json").read_text())
+    data["noise"]["control_a2_per_hz"] = {"freq_hz": result["freq_hz"].tolist(),
+                                          "value": noise.control_density(result, vpg_per_ctl).tolist()}
+    fit = parse_fit(json.dumps(data))
+    offsets = np.array([1e4, 1e6, 2.5e7])
+    expected = kf ** 2 * thermal * (1 / 1e6 + vpg_per_ctl ** 2 / 2e6)
+    assert current_frequency_density(fit.noise.control_a2_per_hz, offsets, kf) == pytest.approx(
+        np.full(offsets.size, expected), rel=0.2)
+
+
+def test_control_noise_refuses_a_ring_without_vpg(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    cells = tmp_path / "cells.spice"
+    kept = [line for line in (CASES / "control_noise_cells.spice").read_text().splitlines()
+            if "vpg" not in line]
+    cells.write_text("\n".join(kept) + "\n")
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", cells, tmp_path)
+    with pytest.raises(MeasureError, match="vpg"):
+        noise.control_noise_run(corner, 3, 60e-6)
 
 
 # ports and file

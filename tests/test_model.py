@@ -45,7 +45,8 @@ def test_loader_keeps_extra_fields(tmp_path):
 
 @pytest.mark.parametrize("section, key", [
     ("", "fref_hz"), ("mixer", "trim_v"), ("v2i", "offset_a"), ("ring", "kf_hz_per_a"),
-    ("comparator", "offset_v"), ("noise", "dac_a2_per_hz"), ("", "intdump")])
+    ("comparator", "offset_v"), ("noise", "dac_a2_per_hz"), ("noise", "control_a2_per_hz"),
+    ("", "intdump")])
 def test_loader_fails_on_a_missing_field(tmp_path, section, key):
     data = hand_fit()
     del (data[section] if section else data)[key]
@@ -62,6 +63,9 @@ def test_loader_fails_on_a_missing_field(tmp_path, section, key):
     lambda data: data["mixer"].__setitem__("delay_s", data["mixer"]["delay_s"][::-1]),
     lambda data: data.__setitem__("corner", "tt"),
     lambda data: data["amp"].__setitem__("poles_hz", [15e6, True]),
+    lambda data: data["noise"]["control_a2_per_hz"]["value"].__setitem__(2, -1e-22),
+    lambda data: data["noise"]["control_a2_per_hz"].__setitem__("value", [1e-22] * 5),
+    lambda data: data["noise"]["control_a2_per_hz"]["freq_hz"].reverse(),
 ])
 def test_loader_fails_on_a_wrong_type_or_shape(tmp_path, change):
     data = hand_fit()

@@ -17,6 +17,11 @@ INSTANTS = 8
 SWEEP = "dec 10 1e3 1e9"
 OFFSET_LIMIT_HZ = 1e8
 STAGES = ("p1", "p2", "p3")
+SHARED_NODES = {"ctl": "ctl", "vpg": "xring.vpg"}
+OPEN_LINK = 1e15
+# a 1 mohm link passes a negligible share of its own noise into the hold
+HOLD_LINK = 1e-3
+QUIET_A2_PER_HZ = 1e-30
 
 
 def kick_times(period):
@@ -105,6 +110,26 @@ def bias_points(wave, still, threshold):
     return [float(value) for value in (instants - first) / period], voltages, delays
 
 
+def shared_holds():
+    """Sources that hold ctl and vpg, each joined through a link left open for the first operating point.
+
+    vpg is the ring's own pmos mirror node, reached by its flattened name.
+    """
+    lines = []
+    for name, net in SHARED_NODES.items():
+        lines += [f"vhold_{name} hold_{name} 0 dc 0", f"rhold_{name} {net} hold_{name} {OPEN_LINK:g}"]
+    return lines
+
+
+def close_holds():
+    """Control lines that set each hold to its node's operating voltage and close the link."""
+    lines = ["op"]
+    for name, net in SHARED_NODES.items():
+        lines += [f"let level_{name} = v({net})", f"alter vhold_{name} dc = $&level_{name}",
+                  f"alter rhold_{name} = {HOLD_LINK:g}"]
+    return lines
+
+
 def sensitivity_at(phase, isf_phase, isf_value):
     """Impulse sensitivity interpolated at a cycle phase, periodic."""
     return float(np.interp(phase % 1.0, isf_phase, isf_value, period=1.0))
@@ -114,7 +139,9 @@ def stage_noise_run(corner, band, held_current, isf, label):
     """Noise current of each stage's node with the ring held at each bias point, weighted by its sensitivity.
 
     The DAC and v2i are replaced by their bias-point current, since their own
-    noise is given separately.
+    noise is given separately. ctl and vpg are held at their operating
+    voltages, so only the stage's own devices are weighted, and the shared
+    sources are left to the control node's run.
     """
     band_nets = bus("band", BAND_BITS)
     body = [
@@ -129,6 +156,7 @@ def stage_noise_run(corner, band, held_current, isf, label):
                                       "clk_div": "clk_div"}),
         "cclk_dcc clk_dcc 0 5f",
         "cclk_div clk_div 0 5f",
+        *shared_holds(),
         *[f"vhold_{stage} hold_{stage} 0 dc 0" for stage in STAGES],
         *[f"vsense_{stage} {stage} hold_{stage} 0" for stage in STAGES],
         "* weighted sum of the stage currents",
@@ -138,7 +166,7 @@ def stage_noise_run(corner, band, held_current, isf, label):
         "rweighted weighted 0 1g",
         *NOISE_INPUT,
     ]
-    control = []
+    control = close_holds()
     analysis = 0
     for instant, (phase, voltages) in enumerate(zip(isf["instants"], isf["voltages"])):
         control += [f"alter vhold_{stage} dc = {voltage:.6f}" for stage, voltage in zip(STAGES, voltages)]
@@ -166,7 +194,9 @@ def ring_phase_noise(isf, spectra, f0):
     Each stage's weighted noise is a rate of excess delay. Its low-frequency part
     is the square of its mean over the bias points, each taken with the sign of
     the sensitivity there; what the mean leaves of the highest-frequency value
-    is white. The stages add in power.
+    is white. The stages add in power, which holds only for devices inside one
+    stage. Sources that all stages share are held out of the stage runs and
+    enter as the control node's current.
     """
     instants = len(isf["instants"])
     frequency = spectra[(0, 0)][0]
@@ -252,3 +282,53 @@ def dac_noise_run(corner):
         *control_input(corner.vdd),
     ]
     return output_noise_run(corner, "dac_noise", body, "v(probe)")
+
+
+def control_noise_run(corner, band, held_current):
+    """Short-circuit noise current into ctl and into vpg, each held at its operating voltage.
+
+    ctl carries the base current with the bias line behind it and the control
+    diode, vpg the pmos-side mirror. The DAC and v2i are their bias-point
+    current here as in the stage runs.
+    """
+    band_nets = bus("band", BAND_BITS)
+    body = [
+        f"vdd vdd 0 {corner.vdd}",
+        *code_sources(corner.vdd, "band", band, BAND_BITS),
+        bias(),
+        "* bias-point current of the dac and v2i, without their noise",
+        f"iheld 0 ctl dc {held_current:.6e}",
+        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
+                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        f"vp1 p1 0 {corner.vdd / 2}",
+        *shared_holds(),
+        *[f"hprobe_{name} probe_{name} 0 vhold_{name} 1" for name in SHARED_NODES],
+        *[f"rprobe_{name} probe_{name} 0 1g" for name in SHARED_NODES],
+        *NOISE_INPUT,
+    ]
+    control = close_holds()
+    for analysis, name in enumerate(SHARED_NODES):
+        control += [f"noise v(probe_{name}) vnoise_input {SWEEP}", f"setplot noise{2 * analysis + 1}",
+                    f"wrdata control_noise_{name}.txt onoise_spectrum"]
+    _, seconds = simulate(corner, "fit_control_noise.sp", "mixlock fit control node noise",
+                          body, control, "gminsteps=0")
+    tables = {name: data(corner, f"control_noise_{name}.txt") for name in SHARED_NODES}
+    frequency = tables["ctl"]["time"]
+    if any(table["time"].size != frequency.size for table in tables.values()):
+        raise MeasureError("control noise: the ctl and vpg sweeps differ")
+    # a node missing from the ring leaves its hold on a net of its own, which carries no noise
+    for name, table in tables.items():
+        if np.all(table["onoise_spectrum"] ** 2 < QUIET_A2_PER_HZ):
+            raise MeasureError(f"control noise: no noise current into {name}, is the node in the ring?")
+    return {"freq_hz": frequency, **{f"{name}_a2_per_hz": table["onoise_spectrum"] ** 2
+                                     for name, table in tables.items()}, "seconds": seconds}
+
+
+def control_density(control, vpg_per_ctl):
+    """Noise current into ctl that moves the ring as both held nodes' currents do.
+
+    The two nodes' currents come from separate devices and add in power, the
+    vpg current referred to ctl by the ratio of the ring's gains from the two
+    nodes.
+    """
+    return np.asarray(control["ctl_a2_per_hz"]) + vpg_per_ctl ** 2 * np.asarray(control["vpg_a2_per_hz"])

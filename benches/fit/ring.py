@@ -136,6 +136,31 @@ def supply_run(corner, band, code):
     return {"supply_hz_per_v": (after - before) / SUPPLY_STEP_V, "seconds": seconds}
 
 
+def node_gain_run(corner, band, code):
+    """Ring gain (Hz/A) for a current step into ctl and, alone, into vpg, at one band and code.
+
+    vpg is reached by its flattened name. Its gain over the ctl gain refers
+    the pmos-side mirror's noise to ctl.
+    """
+    plan = [(0.0, 0.0, 25e-9), (KF_STEP_A, 0.0, 16e-9), (0.0, KF_STEP_A, 16e-9)]
+    window = 10e-9
+    ends = list(np.cumsum([length for *_, length in plan]))
+    dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
+        "* current steps into the two control nodes in turn",
+        f"ictl_step 0 ctl pwl({stepped_pwl([step for step, _, _ in plan], ends)})",
+        f"ivpg_step 0 xring.vpg pwl({stepped_pwl([step for _, step, _ in plan], ends)})",
+    ])
+    control = [f"tran 20p {ends[-1]:.4e} 0 16p", "wrdata ring_node_gain.txt v(p1)"]
+    _, seconds = simulate(corner, "fit_ring_node_gain.sp", "mixlock fit ring gain from ctl and vpg",
+                          body, control, "method=trap gminsteps=0")
+    wave = data(corner, "ring_node_gain.txt")
+    still, ctl, vpg = [window_frequency(wave["time"], wave["v(p1)"], corner.vdd / 2, end - window, end)
+                       for end in ends]
+    return {"ctl_hz_per_a": (ctl - still) / KF_STEP_A, "vpg_hz_per_a": (vpg - still) / KF_STEP_A,
+            "seconds": seconds}
+
+
 def pole_run(corner, band, code):
     """Pole of the control node from its impedance, with p1 held at mid-rail to break the ring."""
     dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
