@@ -447,23 +447,52 @@ that holds the ring's range.
 Ring noise of shared sources underestimated by the fit
 ------------------------------------------------------
 
-The ring's phase noise in the fit comes from the stage currents at eight
+The ring's phase noise in the fit came from the stage currents at eight
 bias points, weighted by the impulse sensitivity. Its low-frequency part
 takes the sign of each bias point from the sensitivity alone and adds the
 three stages in power. Both are right for a device inside one stage. A
-source that all three stages share (the control diode, the base current and
-``vbt``) enters through the nmos on the falling edge and through the pmos
-leg on the rising edge, so its terms cancel in the estimate where they add
-in the ring, and its three stages add in amplitude. A 1 Mohm resistor from
-the control node to a fixed voltage, whose effect on frequency is exactly
-the ring's measured gain times its current, gave 0.16 of that power in the
-fit's estimate (0.48 with the stages added in amplitude). Computed as a
-current into the control node times the ring's gain, as the DAC's noise is,
-the shared sources give about 41 ps at tt on the unfiltered bias, so the
-model's 15.5 ps for the ring is low by more than a factor of two. The fix is
-to take shared sources out of the sensitivity estimate (hold the control
-node in the stage runs) and to fit one control-node current density that
-holds the DAC, the base current, the diode and the bias together.
+source that all three stages share (the control diode, the base current,
+``vbt`` and the pmos-side mirror that sets ``vpg``) enters through the nmos
+on the falling edge and through the pmos leg on the rising edge, so its
+terms cancelled in the estimate where they add in the ring, and its three
+stages add in amplitude. A 1 Mohm resistor from the control node to a fixed
+voltage, whose effect on frequency is exactly the ring's measured gain times
+its current, gave 0.16 of that power in the fit's estimate (0.48 with the
+stages added in amplitude). Computed as a current into the control node
+times the ring's gain, as the DAC's noise is, the shared sources gave about
+41 ps at tt on the unfiltered bias, against the model's 15.5 ps for the
+whole ring.
+
+The estimate is fixed. The stage runs hold ``ctl`` and ``vpg`` at their
+operating voltages, so only each stage's own devices are weighted by the
+sensitivity, and the shared sources are fitted as one noise current into
+``ctl`` (Block-bench fits, section Noise). The ``vpg`` current is referred to
+``ctl`` by the ring's measured gain from each node, -0.71 of the ``ctl`` gain
+at tt. The model bench at tt (one run under signoff, schematic fits, with
+the first cut of the ``vbt`` filter and the ring as it was before the change
+below) gave, as model figures:
+
+========================= ===========
+Jitter at 1.2 GHz         tt (ps)
+========================= ===========
+ring stages               8.0
+control node              15.9
+detector                  3.7
+v2i                       1.7
+DAC                       1.1
+reference floor           0.3
+integral limit cycle      0.7
+total, root sum squared   18.3
+noisy copy's own edge     19.0
+========================= ===========
+
+The jitter row still misses its 12 ps. A per-device ``.noise`` breakdown of
+the same run's control-node deck, weighted by the loop as the model weights
+it, puts 14.4 ps of the control node's 15.9 ps on the flicker noise of the
+control diode ``xnd`` and 5.5 ps on the mirror ``xnm`` through ``vpg``. The
+bias line adds about 3 ps and the base current's own devices 1.8 ps. The two
+nmos devices of the control mirror are the ones to fix, within the ring's
+range (see the longer devices tried above).
 
 Lowest band at fast, a wider DAC span on stronger stages
 --------------------------------------------------------

@@ -66,6 +66,8 @@ The file carries these optional fields beside the ones the model reads.
      - -3 dB frequencies of ctl and of the pmos mirror node for a current into ctl
    * - ``noise.ring_f_hz``, ``noise.isf_phase``, ``noise.isf_s_per_c``
      - frequency of the sensitivity run, and the measured sensitivity against phase
+   * - ``noise.control_parts``
+     - short-circuit noise current into ``ctl`` and into ``vpg`` (A^2/Hz on the ``noise.control_a2_per_hz`` frequencies), and the ring's gain from each node (Hz/A)
    * - ``wall_s``, ``run_s``
      - wall time of the fit, and each run's time (s)
 
@@ -81,11 +83,17 @@ Every noise figure is an estimate from simulated sensitivities and device noise.
 
 The ring's impulse sensitivity comes from one transient with two copies of the oscillator at the band and code nearest 1.2 GHz. One copy takes 20 charge kicks of 2 fC into p1, four cycles apart and each a twentieth of a cycle further into it. The delay that each kick adds to the kicked copy's p1 edges, against the other copy, divided by the charge, gives the sensitivity h (s/C) at that phase.
 
-Device noise comes from ``.noise`` of the ring held at eight instants of one cycle of the same transient. Each stage's node is held at its voltage by a source, and the current into each source is weighted by that node's sensitivity at that instant, shifted by the node's delay after p1. The DAC and the v2i are replaced by their bias-point current, because their noise has its own fields. For each stage the weighted noise S_j(f) (1/Hz) at the eight instants gives a low-frequency part, the square of the mean of sign(h_j) sqrt(S_j), and a white part, the mean of S_j less that square at 1 GHz. The stages add in power, and
+Device noise comes from ``.noise`` of the ring held at eight instants of one cycle of the same transient. Each stage's node is held at its voltage by a source, and the current into each source is weighted by that node's sensitivity at that instant, shifted by the node's delay after p1. The control node ``ctl`` and the pmos mirror node ``vpg`` are held at their operating voltages too, so only each stage's own devices are weighted. The DAC and the v2i are replaced by their bias-point current, because their noise has its own fields. For each stage the weighted noise S_j(f) (1/Hz) at the eight instants gives a low-frequency part, the square of the mean of sign(h_j) sqrt(S_j), and a white part, the mean of S_j less that square at 1 GHz. The stages add in power, and
 
    L(f) = 10 log10( f0^2 S(f) / (2 f^2) )
 
-in dBc/Hz at offset f from the oscillation frequency f0. Noise from the control mirror reaches all three stages together but is added in power, which can read it up to 4.8 dB low.
+in dBc/Hz at offset f from the oscillation frequency f0.
+
+Sources that all three stages share cannot be weighted this way. They enter through the nmos on the falling edge and through the pmos leg on the rising edge, so their terms cancel in the mean where they add in the ring, and their stages add in amplitude, not in power. They are the base current with the ``vbt`` line behind it, the control diode ``xnd``, and the pmos-side mirror ``xnm`` and ``xpd`` that sets ``vpg``. Their noise is the short-circuit current into ``ctl`` and into ``vpg``, each held at its operating voltage, in one ``.noise`` deck with the ring at the same band and the DAC and v2i at their bias-point current. One transient at the same band and code steps 4 uA into ``ctl`` and then, alone, into ``vpg``, and the ratio of the two frequency steps refers the ``vpg`` current to ``ctl``. The two currents come from separate devices and add in power:
+
+   S_ctl(f) = S_i,ctl(f) + (K_vpg / K_ctl)^2 S_i,vpg(f)
+
+The model turns S_ctl into frequency noise with the band's Kf, as it does the DAC's current. At tt K_vpg / K_ctl is -0.71, and the pmos-side mirror gives about an eighth of the control node's noise power in the loop's jitter band (model bench at tt, schematic). The ``vbt`` noise that reaches the DAC's mirrors is in the DAC's field and is not correlated with the base current's share in the model, which reads the sum low by at most their cross term.
 
 The detector noise is ``.noise`` of the mixer (one switch state, mute off), the amplifier and the RC at the v2i inputs. The v2i noise is its output current at gain 16 with its inputs held by noiseless sources at the amplifier's output levels. The DAC noise is its output current at mid-code. Each current flows into the ring's control input through a zero-volt source that a current-controlled source reads out. The reference floor is a constant of -150 dBc/Hz, a typical crystal reference, since the specification gives none.
 

@@ -32,7 +32,7 @@ The ring's frequency settles through the control-node pole towards
 
    f = F_band(I_dac(code)) + Kf_band (i - I_os(16)) + i_n Kf_band
 
-where i_n is the v2i and DAC current noise, F_band is interpolated in DAC current (a parabola through three fitted
+where i_n is the current noise of the v2i, the DAC and the control node, F_band is interpolated in DAC current (a parabola through three fitted
 codes, linear between more) and I_dac sums the measured current of each set
 bit, so the DAC's own steps are kept. The ring table is taken with the v2i at
 its code-16 standing current, which is why the standing current of any other
@@ -134,9 +134,13 @@ linearised at N = 24 (``LinearLoop``). The comparator's gain there is
 sqrt(2/pi)/sigma, with sigma the rms of the comparator input in a noisy copy of
 the same batch. Each source's output density is integrated from 10 kHz to
 25 MHz. The ring's table at 1.2 GHz is scaled with the square of the
-frequency. The integral limit cycle is the rms over the same band of the
+frequency. The ring's table holds only the stages' own devices. The sources
+that all three stages share (the base current and the ``vbt`` line behind it,
+the control diode and the pmos-side mirror) are the control node's current
+noise, which reaches the ring through Kf and the control-node pole as the
+DAC's does. The integral limit cycle is the rms over the same band of the
 divided edge in a copy without noise, and the total is the root sum of squares
-of all six. A noisy copy's own divided-edge jitter is printed beside it as a
+of all seven. A noisy copy's own divided-edge jitter is printed beside it as a
 check of the linearisation. The ripple figure is the peak-to-peak divided-edge
 time in a copy without noise and with 20 mV of supply ripple at 1 MHz, so it
 contains the limit cycle too.
@@ -164,9 +168,9 @@ comparator_run                 index of the mismatch run in use
 comparator_offset_mv           its input-referred offset
 comparator_sigma_mv            rms comparator input in the noisy locked copy at N = 24
 jitter_SOURCE_ps               each source's integrated jitter at 1.2 GHz (ring,
-                               detector, v2i, dac, reference)
+                               control, detector, v2i, dac, reference)
 limit_cycle_ps                 integral limit cycle at 1.2 GHz, no noise
-jitter_ps                      root sum of squares of the six
+jitter_ps                      root sum of squares of the seven
 jitter_run_ps                  divided-edge jitter of the noisy copy, as a check
 ripple_pp_ps                   peak-to-peak divided-edge time with 20 mV at 1 MHz
 ============================== =====================================================
@@ -182,52 +186,53 @@ Results
 
 The figures below are model figures from the committed fits of the typical
 and slow corners (``tests/cases/fit_tt.json`` and ``fit_slow.json``, schematic
-block benches), with the codes from the logic's cold start around the plant.
-Each corner comes from one run,
+block benches, with the ``vbt`` filter in the bias), with the codes from the
+logic's cold start around the plant. Each corner comes from one run,
 ``python3 -m benches.model --fit tests/cases/fit_CORNER.json --out build/model/fits_CORNER``.
-The bench under signoff at tt and at slow, which makes its own fit from the
-block benches (run one at a time), gave the same figures as the committed fits. The committed
-fast fit does not load, because its DAC
-bits 1, 2, 3 and 6 read about 1330 LSB each. Jitter figures are estimates.
+The bench under signoff at tt, whose own fit is the committed one, gave the
+same figures. The model was not run on the fast fit. Jitter figures are
+estimates.
 
 ========================= ===================== ===================== ==================
 Figure                    tt (N = 16, 20, 24)   slow (N = 16, 20, 24) limit
 ========================= ===================== ===================== ==================
 band                      11, 6, 3              5, 2, 0
-DAC code at closing       1071, 962, 990        1105, 1303, 1481
-gain code                 11, 12, 12            8, 11, 12
-cold start (us)           29.9, 29.1, 29.1      30.3, 29.2, 30.6      40 at N = 24
-crossover K/2pi (MHz)     1.98, 2.05, 1.93      1.83, 2.12, 2.02
-bandwidth, trimmed (MHz)  3.09, 3.19, 2.97      3.07, 3.55, 3.33      2.25 to 3.75
-bandwidth, code 16 (MHz)  4.36, 4.14, 3.92      5.57, 5.00, 4.38      printed
-peaking, 1/8 LSB (dB)     1.57, 1.64, 1.70      2.03, 1.60, 1.41      1.5
-peaking, 1/32 LSB (dB)    0.47, 0.44, 0.39      0.63, 0.49, 0.46      1.5
-bandwidth, 1/32 LSB (MHz) 2.89, 2.84, 2.68      2.73, 3.25, 2.84      2.25 to 3.75
+DAC code at closing       1071, 963, 994        1105, 1300, 1487
+gain code                 11, 12, 13            9, 11, 12
+cold start (us)           29.9, 29.9, 30.2      30.1, 29.2, 30.0      40 at N = 24
+crossover K/2pi (MHz)     1.96, 2.01, 2.06      1.98, 2.10, 2.00
+bandwidth, trimmed (MHz)  2.74, 2.85, 2.90      2.99, 3.22, 3.01      2.25 to 3.75
+bandwidth, code 16 (MHz)  4.16, 3.98, 3.73      5.37, 4.82, 4.14      2.25 to 3.75
+peaking, 1/32 LSB (dB)    0.26, 0.44, 0.32      0.37, 0.34, 0.33      1.5
+peaking, 1/8 LSB (dB)     1.76, 1.67, 1.64      1.71, 1.28, 1.35      printed
 ========================= ===================== ===================== ==================
 
 ========================= ========= ========= ======
 Jitter at 1.2 GHz (ps)    tt        slow      limit
 ========================= ========= ========= ======
-ring                      16.3      13.4
-DAC                       7.6       7.0
-detector                  3.9       2.6
+ring stages               8.0       8.0
+control node              15.9      14.6
+DAC                       1.1       1.0
+detector                  3.7       2.5
 v2i                       1.7       1.8
 reference floor           0.3       0.3
-integral limit cycle      2.1       1.5       3
-total, root sum squared   18.6      15.5      12
-noisy copy's own edge     18.0      15.0
+integral limit cycle      0.7       0.5       3
+total, root sum squared   18.3      16.9      12
+noisy copy's own edge     19.0      17.6
 ========================= ========= ========= ======
 
 The comparator runs with mismatch run 5 at both corners, whose offset is the
 largest of the eight (-3.70 mV at tt, -10.7 mV at slow). With 20 mV of supply
-ripple at 1 MHz the divided edge moves 1605 ps peak to peak at tt and 2018 ps
+ripple at 1 MHz the divided edge moves 977 ps peak to peak at tt and 1500 ps
 at slow, because the ring has no regulator.
 
 The trimmed bandwidth stays inside its window at both corners, while gain code
-16 would put it at up to 5.6 MHz. The 1/8 LSB step peaks by up to 2.0 dB, as
-DR-15 expects, and the 1/32 LSB step (``fine_step``) brings the peaking under
-0.7 dB with the bandwidth still inside its window. The ring's own noise sets
-most of the jitter.
+16 would put it at up to 5.4 MHz. The 1/8 LSB step peaks by up to 1.8 dB, as
+DR-15 expects, and the 1/32 LSB step (``fine_step``) keeps the peaking under
+0.5 dB. The control node's current noise sets most of the jitter. At tt,
+14.4 ps of its 15.9 ps is the flicker noise of the control diode ``xnd`` and
+5.5 ps that of the mirror ``xnm`` through ``vpg``, from a per-device
+``.noise`` breakdown of the bench's control-node deck weighted by the loop.
 
 .. image:: plots/noise_by_source_tt.png
 
@@ -266,10 +271,13 @@ ring.pole_hz                    control-node pole
 dac.bits, dac.lsb_a, dac.bit_a  width, mean LSB and each bit's current
 comparator.offset_v, .seeds     offsets of 8 fixed-seed mismatch runs
 intdump.gain                    comparator input per volt of mean mixer output
-noise.ring_dbc_per_hz           free-running ring at 1.2 GHz (offset_hz, value)
+noise.ring_dbc_per_hz           free-running ring at 1.2 GHz, stages' own devices
+                                (offset_hz, value)
 noise.detector_v2_per_hz        at the v2i input (freq_hz, value)
 noise.v2i_a2_per_hz,            output current noise (freq_hz, value)
 noise.dac_a2_per_hz
+noise.control_a2_per_hz         shared sources as a current into ctl (freq_hz,
+                                value)
 noise.reference_dbc_per_hz      reference floor
 =============================== ===============================================
 
@@ -285,6 +293,9 @@ Noise densities are interpolated in log frequency and log value, held beyond
 their tables, except the ring's, whose end slopes are carried on. The detector
 noise also reaches the comparator, referred to the mixer output through the
 amplifier's DC gain. The ring's noise is taken at 1.2 GHz for every band and
-scaled with the square of the frequency. The comparator has no noise or
+scaled with the square of the frequency. The control node's current noise is
+taken at the band nearest 1.2 GHz and used at every band with that band's Kf,
+and the ``vbt`` noise in it and in the DAC's current add in power, although
+both come from the same line. The comparator has no noise or
 metastability of its own beyond what the detector noise gives it, and its
 decision has no hysteresis. Supply ripple acts on the ring alone.
