@@ -60,7 +60,7 @@ runs.
        4-cycle window and misses 1.5 MHz in about half of all presets.
      - high
      - Counts at codes 512 and 1536 of the 11-bit DAC over 128 cycles, linear
-       interpolation, a 256-cycle count at the result and one correction.
+       interpolation, then two rounds of a 256-cycle count and a correction.
      - The logic bench sweeps the target across every bit boundary with
        random gate phase on the slow, typical and fast fits and prints the
        largest preset error.
@@ -164,7 +164,7 @@ runs.
      - The gain trim changes the v2i's standing current after the DAC has
        been preset, so the loop closes with an uncounted offset of a few MHz.
      - medium
-     - The last 256-cycle count and the DAC correction follow the gain trim.
+     - The two 256-cycle counts and DAC corrections follow the gain trim.
      - The sequencer counts last at the trimmed gain code (Icarus sequencer
        testbench). The model takes the v2i's offset per code from the fits.
        The loop bench prints its preset error (``loop.preset_error_mhz``).

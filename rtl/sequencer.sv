@@ -59,8 +59,8 @@ module sequencer (
     logic [12:0] count_low;
     logic [12:0] count_high;
     logic [12:0] count_plus;
-    logic [10:0] interpolated;
     logic        below;
+    logic        second_count;
 
     logic        counting;
     logic [12:0] target;
@@ -100,8 +100,8 @@ module sequencer (
     logic [12:0] count_low_next;
     logic [12:0] count_high_next;
     logic [12:0] count_plus_next;
-    logic [10:0] interpolated_next;
     logic        below_next;
+    logic        second_count_next;
     logic [3:0]  result_band_next;
     logic [4:0]  result_gain_next;
     logic [10:0] corrected;
@@ -185,15 +185,15 @@ module sequencer (
     // corrected code, clamped to the DAC range
     always_comb begin
         if (below) begin
-            if (rounded > {13'd0, interpolated})
+            if (rounded > {13'd0, dac})
                 corrected = 11'd0;
             else
-                corrected = interpolated - rounded_code;
+                corrected = dac - rounded_code;
         end else begin
-            if (rounded > 24'd2047 - {13'd0, interpolated})
+            if (rounded > 24'd2047 - {13'd0, dac})
                 corrected = 11'd2047;
             else
-                corrected = interpolated + rounded_code;
+                corrected = dac + rounded_code;
         end
     end
 
@@ -213,8 +213,8 @@ module sequencer (
         count_low_next       = count_low;
         count_high_next      = count_high;
         count_plus_next      = count_plus;
-        interpolated_next    = interpolated;
         below_next           = below;
+        second_count_next    = second_count;
         result_band_next     = result_band;
         result_gain_next     = result_gain;
 
@@ -222,13 +222,14 @@ module sequencer (
             state_next = TRACK;
             trim_next  = TEST_OFF;
         end else if (calibrate || start_pending) begin
-            state_next    = STARTUP;
-            band_next     = 4'd8;
-            dac_next      = 11'd1024;
-            gain_next     = 5'd16;
-            trim_next     = TEST_OFF;
-            timer_next    = '0;
-            cal_fail_next = 1'b0;
+            state_next        = STARTUP;
+            band_next         = 4'd8;
+            dac_next          = 11'd1024;
+            gain_next         = 5'd16;
+            trim_next         = TEST_OFF;
+            timer_next        = '0;
+            cal_fail_next     = 1'b0;
+            second_count_next = 1'b0;
         end else begin
             case (state)
                 TRACK: state_next = IDLE;
@@ -294,11 +295,9 @@ module sequencer (
                         state_next    = FAIL;
                         cal_fail_next = 1'b1;
                     end else begin
-                        interpolated_next = below ? 11'd512 - rounded_code
-                                                  : 11'd512 + rounded_code;
-                        dac_next          = interpolated_next;
-                        trim_next         = TEST_PLUS;
-                        state_next        = TRIM_PLUS;
+                        dac_next   = below ? 11'd512 - rounded_code : 11'd512 + rounded_code;
+                        trim_next  = TEST_PLUS;
+                        state_next = TRIM_PLUS;
                     end
                 end
 
@@ -323,9 +322,16 @@ module sequencer (
                     state_next = CORRECT;
                 end
 
+                // a second count and correction, because on the curved ring
+                // the chord slope leaves the first correction past the target
                 CORRECT: if (divide_done) begin
-                    dac_next   = corrected;
-                    state_next = CLOSE;
+                    dac_next = corrected;
+                    if (second_count)
+                        state_next = CLOSE;
+                    else begin
+                        second_count_next = 1'b1;
+                        state_next        = FINAL;
+                    end
                 end
 
                 CLOSE: begin
@@ -360,8 +366,8 @@ module sequencer (
             count_low       <= '0;
             count_high      <= '0;
             count_plus      <= '0;
-            interpolated    <= 11'd1024;
             below           <= 1'b0;
+            second_count    <= 1'b0;
             result_band     <= '0;
             result_gain     <= '0;
         end else begin
@@ -380,8 +386,8 @@ module sequencer (
             count_low       <= count_low_next;
             count_high      <= count_high_next;
             count_plus      <= count_plus_next;
-            interpolated    <= interpolated_next;
             below           <= below_next;
+            second_count    <= second_count_next;
             result_band     <= result_band_next;
             result_gain     <= result_gain_next;
 

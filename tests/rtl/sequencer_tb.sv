@@ -243,7 +243,7 @@ module sequencer_tb;
         start_us = $realtime / 1000.0;
 
         // calibration from reset at N = 24
-        check_calibration(24, 7, " 0 1 2 3 4 5 6 7 8 9 10 11 12 13");
+        check_calibration(24, 7, " 0 1 2 3 4 5 6 7 8 9 10 11 10 11 12 13");
 
         // loss of lock: the comparator stuck at 1 walks the code up
         comparator_on = 1'b0;
@@ -300,11 +300,11 @@ module sequencer_tb;
         write_register(ADDR_NSEL, 16'd1);
         write_register(ADDR_CONTROL, 16'h0002);
         start_us = $realtime / 1000.0;
-        check_calibration(20, 11, " 1 2 3 4 5 6 7 8 9 10 11 12 13");
+        check_calibration(20, 11, " 1 2 3 4 5 6 7 8 9 10 11 10 11 12 13");
         write_register(ADDR_NSEL, 16'd0);
         write_register(ADDR_CONTROL, 16'h0002);
         start_us = $realtime / 1000.0;
-        check_calibration(16, 15, " 1 2 4 5 6 7 8 9 10 11 12 13");
+        check_calibration(16, 15, " 1 2 4 5 6 7 8 9 10 11 10 11 12 13");
 
         if (errors == 0)
             $display("PASS sequencer_tb");
