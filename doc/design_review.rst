@@ -51,6 +51,7 @@ runs.
      - The accumulator has 11 integer and 6 fraction bits. Its step starts at
        one LSB and halves at each change of sign down to 1/32 LSB (1/8 with
        fine_step cleared), with a first-order sigma-delta into the DAC code.
+       After each decision the code leads the value by two steps.
      - The Icarus accumulator testbench checks the schedule and the
        sigma-delta mean. The model bench prints the limit cycle alone
        (``model.limit_cycle_ps``). The loop bench prints the DAC code's

@@ -223,6 +223,29 @@ Thresholds of the gain trim rounded to 1/16 of a count gave one-code errors at
 three count differences. They are held to 1/128 of a count, and a test sweeps
 every difference from -5 to 400.
 
+Integral path hunting through the lock window
+---------------------------------------------
+
+The settling run of the loop bench read 20 % up decisions over its lock window
+at fast, against 25 to 75 % for ``lock_balance``, with runs of 12 to 17
+decisions of one sign. The phase error answers a code change only through the
+proportional loop's lag of about three reference cycles and the decision's
+latency, so a settled run lasts about 8 decisions at any step from 1 to 1/16
+LSB (model without noise). Each halving of the step leaves the overshoot of
+the larger step to be walked back at half the rate, and the run after it is
+about twice as long. The halvings from 1 LSB to 1/32 LSB took about 100
+cycles after the loop closed, past the lock window 60 to 80 cycles after it.
+The model of the fast fit, started 1 ns off with the settling run's presets
+and the largest comparator offset, read the same 20 % over that window.
+
+The code now leads the accumulator value by two steps in the direction of
+each decision. Over four start errors and the eight comparator offsets of each
+fit, every 20-cycle window from cycle 40 on reads 30 to 70 % in the model
+without noise, where windows from cycle 60 on read 5 to 85 % before. The
+longest run fell from 19 to 11 decisions. The trimmed bandwidth rose by about
+5 %, the peaking stayed within the scatter between noise seeds, and the cold
+start became one cycle shorter.
+
 Bench faults
 ------------
 

@@ -267,9 +267,20 @@ tt and slow fits), so 1/32 is the reset value. A write to the control register
 sets fine_step from its bit 2, so a write that enters the track state must
 carry bit 2 to keep the 1/32 step. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
 adds a 6-bit residue to the value every cycle. The DAC code is the integer
-part of that sum, saturated at 2047, and the residue its fraction. With the
-fraction held, the sum of the DAC codes over any 64 cycles equals the
-accumulator value in units of 1/64 LSB.
+part of that sum, saturated at 2047 and held at 0 where the sum would fall
+below it, and the residue its fraction. With the fraction held, the sum of the
+DAC codes over any 64 cycles equals the accumulator value in units of 1/64 LSB.
+
+In a cycle that takes a decision the sigma-delta is given the value plus two
+steps in the decision's direction, so the code leads the value by twice the
+current step (2 LSB at first, 1/16 LSB at the 1/32 step). A cycle without a
+decision gives it the value alone. The lead is a proportional term in the
+integral path. Without it, each halving of the step leaves the overshoot of
+the larger step to be walked back at half the rate, and the runs of one sign
+grow to 12 to 19 decisions for about 100 cycles after the loop closes. With
+it, every 20-cycle window from cycle 40 on holds 30 to 70 % up decisions in
+the model without noise (Design failures, integral path hunting through the
+lock window).
 
 Lock and loss of lock
 ---------------------

@@ -98,8 +98,9 @@ track_state              band, dac, gain, nsel and track are written from the
                          64-cycle lock window
 polarity                 the track state is entered with the divided clock
                          lagging and the code 60 LSB low; the first decision is
-                         discarded and every following up decision raises
-                         ``dac`` by one LSB exactly one cycle later
+                         discarded, the next one raises ``dac`` by three LSB
+                         (the step and the two-step lead) and every later up
+                         decision by one LSB, each exactly one cycle later
 count_width              in the typical cold start at N = 24, counts above 1023
                          are read from ``count`` and each equals the ``cnt_clk``
                          edges of a 256-cycle window within 2

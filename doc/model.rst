@@ -90,9 +90,10 @@ ends a period, the decision is captured on the next falling edge, and the DAC
 code moves on the rising edge after that. The step is one LSB and halves at
 each reversal down to 1/8 LSB (1/32 with ``fine_step``). The value has 11
 integer and 6 fraction bits, and a first-order sigma-delta adds the carry of
-its fraction to the DAC code. ``ClosedLoop`` runs any number of independent
-copies side by side, each with its own codes, modulation, supply ripple and
-noise record.
+its fraction to the DAC code. After a decision the sigma-delta takes the value
+plus two steps in the decision's direction, as the logic does. ``ClosedLoop``
+runs any number of independent copies side by side, each with its own codes,
+modulation, supply ripple and noise record.
 
 ``step_response(fit, ndiv, band, dac, gain, step_s=1e-9, cycles=30)`` starts
 the loop without noise at the given codes and checks lock after 1500 periods.
@@ -132,8 +133,9 @@ frequency, and the peaking is the maximum in dB.
 The jitter is an estimate from the fit's noise entries through the loop
 linearised at N = 24 (``LinearLoop``). The comparator's gain there is
 sqrt(2/pi)/sigma, with sigma the rms of the comparator input in a noisy copy of
-the same batch. Each source's output density is integrated from 10 kHz to
-25 MHz. The ring's table at 1.2 GHz is scaled with the square of the
+the same batch, and the code's lead of two steps adds a proportional term to
+the accumulator's integrator. Each source's output density is integrated from
+10 kHz to 25 MHz. The ring's table at 1.2 GHz is scaled with the square of the
 frequency. The integral limit cycle is the rms over the same band of the
 divided edge in a copy without noise, and the total is the root sum of squares
 of all six. A noisy copy's own divided-edge jitter is printed beside it as a

@@ -4,6 +4,7 @@ import numpy as np
 
 from .analysis import closed_loop, integrated_rms, log_grid
 from .noise import loglog, reference_time_density, ring_phase_density
+from .logic import LEAD_STEPS
 from .plant import Engine
 
 BANG_BANG_GAIN = math.sqrt(2 / math.pi)
@@ -19,7 +20,8 @@ class LinearLoop:
     period: the integrate-and-dump averages the error over the period, the
     comparator acts as a gain of sqrt(2/pi)/sigma on an input whose rms
     deviation is sigma, the decision reaches the DAC one period later, and the
-    accumulator with the held DAC current acts as an integrator.
+    accumulator with the held DAC current acts as an integrator. The code's
+    lead of two steps adds a proportional term beside it.
     """
 
     def __init__(self, fit, ndiv, band, dac, gain, step_lsb, sigma_v):
@@ -57,7 +59,7 @@ class LinearLoop:
         sample = s * self.period
         average = (1 - np.exp(-sample)) / sample
         gain = self.f_lsb * self.step_lsb * self.bang_bang * self.fit.intdump.gain * self.kd
-        return gain * average * np.exp(-sample) / sample
+        return gain * average * np.exp(-sample) * (1 / sample + LEAD_STEPS)
 
     def proportional(self, freq):
         return self.kd * self.amplifier(freq) * self.gm * self.kf

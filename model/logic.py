@@ -4,6 +4,7 @@ FRACTION_BITS = 6
 UNIT = 1 << FRACTION_BITS
 COARSE_SHIFT = 3
 FINE_SHIFT = 5
+LEAD_STEPS = 2
 
 # the control register's fine_step is set at reset
 RESET_FINE_STEP = True
@@ -15,7 +16,9 @@ class Accumulator:
     It follows the logic's accumulator clock for clock: a step of one LSB that
     halves at each reversal down to 1/8 LSB (1/32 with fine_step), a value of
     11 integer and 6 fraction bits saturating at both ends, and a first-order
-    sigma-delta whose carry is added to the integer part.
+    sigma-delta whose carry is added to the integer part. After a decision the
+    sigma-delta takes the value two steps further in the decision's direction,
+    clipped at both ends, and after a cycle without a decision the value alone.
     """
 
     def __init__(self, code, batch=1, fine_step=False, bits=11):
@@ -32,6 +35,7 @@ class Accumulator:
 
     def clock(self, up=None):
         """One rising reference edge, with the captured decision or None."""
+        lead = 0
         if up is not None:
             up = np.asarray(up, dtype=bool)
             reversal = self.stepped & (up != self.last_up)
@@ -42,9 +46,11 @@ class Accumulator:
             self.shift = shift
             self.last_up = up
             self.stepped[:] = True
-        total = self.residue + (self.value & (UNIT - 1))
+            lead = np.where(up, LEAD_STEPS * size, -LEAD_STEPS * size)
+        shown = np.clip(self.value + lead, 0, self.top)
+        total = self.residue + (shown & (UNIT - 1))
         self.residue = total & (UNIT - 1)
-        self.code = np.minimum((self.value >> FRACTION_BITS) + (total >> FRACTION_BITS),
+        self.code = np.minimum((shown >> FRACTION_BITS) + (total >> FRACTION_BITS),
                                self.code_top)
         return self.code
 

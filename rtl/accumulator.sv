@@ -39,8 +39,11 @@ module accumulator (
     logic [2:0]  shift_down;
     logic [16:0] size_up;
     logic [16:0] size_down;
+    logic [16:0] reach_up;
+    logic [16:0] reach_down;
     logic [17:0] raised;
     logic        below_zero;
+    logic        code_at_zero;
     logic [18:0] sum_up;
     logic [18:0] sum_down;
     logic [18:0] sum_hold;
@@ -90,12 +93,19 @@ module accumulator (
     assign below_zero = value < size_down;
     assign value_down = below_zero ? 17'd0 : value - size_down;
 
-    assign sum_up   = {2'b00, value} + {2'b00, size_up} + {13'd0, residue};
-    assign sum_down = {2'b00, value} - {2'b00, size_down} + {13'd0, residue};
+    // After a decision the code leads the value by two steps in its direction,
+    // a proportional term that ends the long runs after each halving. A cycle
+    // without a decision drops the lead.
+    assign reach_up     = 17'd192 >> shift_up;
+    assign reach_down   = 17'd192 >> shift_down;
+    assign code_at_zero = value < reach_down;
+
+    assign sum_up   = {2'b00, value} + {2'b00, reach_up} + {13'd0, residue};
+    assign sum_down = {2'b00, value} - {2'b00, reach_down} + {13'd0, residue};
     assign sum_hold = {2'b00, value} + {13'd0, residue};
 
     assign {code_up, residue_up}     = sigma_delta(sum_up);
-    assign {code_down, residue_down} = below_zero ? {11'd0, residue} : sigma_delta(sum_down);
+    assign {code_down, residue_down} = code_at_zero ? {11'd0, residue} : sigma_delta(sum_down);
     assign {code_hold, residue_hold} = sigma_delta(sum_hold);
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -184,6 +184,21 @@ def test_accumulator_fine_step_goes_to_a_thirty_second():
     assert accumulator.step_lsb[0] == 1 / 32
 
 
+def test_code_leads_the_value_by_two_steps():
+    accumulator = Accumulator(1000)
+    codes = [accumulator.clock(np.array([True]))[0], accumulator.clock(np.array([False]))[0],
+             accumulator.clock()[0]]
+    assert codes == [1003, 999, 1001]
+    assert accumulator.lsb[0] == 1000.5
+
+
+def test_code_lead_stops_at_zero():
+    accumulator = Accumulator(1)
+    codes = [accumulator.clock(np.array([False]))[0] for _ in range(3)]
+    assert codes == [0, 0, 0]
+    assert accumulator.lsb[0] == 0
+
+
 def test_sigma_delta_mean_equals_the_value():
     accumulator = Accumulator(500)
     for up in [1, 0, 1]:

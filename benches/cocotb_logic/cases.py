@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.logic import LEAD_STEPS
+
 from .analysis import (STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOST, band_frequency, code_for,
                        count_matches, falling_index, first_index, middle_codes, nearest_band,
                        reachable, scaled_fit, single_band_fit)
@@ -295,12 +297,13 @@ class Cases:
             lag = trace["error_s"][entry]
             # the decision on the entering edge is discarded; the one that closes the entry period
             # reaches dac two edges after entry, each later one a cycle after it was taken, one LSB
-            # at a time until the first change of sign
+            # at a time until the first change of sign, with the code two steps ahead
             run = 0
             while run < len(decisions) and decisions[run] == decisions[0]:
                 run += 1
             step = 1 if decisions[0] else -1
-            expected = [preset, preset] + [preset + step * index for index in range(1, run + 1)]
+            expected = [preset, preset] + [preset + step * (index + LEAD_STEPS)
+                                           for index in range(1, run + 1)]
             passed = lag > 0 and decisions[0] == 1 and run >= 3 and codes[:len(expected)] == expected
             outcomes.append(Outcome("polarity", passed, f"lag {lag * 1e12:.0f} ps at entry, {run} up decisions, "
                                                         f"codes {codes[:len(expected)]}"))

@@ -43,12 +43,12 @@ let band = (v(b3)*8 + v(b2)*4 + v(b1)*2 + v(b0)) / 1.8
 let gain = (v(g4)*16 + v(g3)*8 + v(g2)*4 + v(g1)*2 + v(g0)) / 1.8
 let nsel = (v(n1)*2 + v(n0)) / 1.8
 
-* code before and after each step
+* code before and after each step, two steps ahead of the value after a decision
 set failed = 0
 let sample_ns = vector(8)
 let expected = vector(8)
 compose sample_ns values 24 50 65 85 145 165 225 265
-compose expected values 1300 1300 1301 1302 1305 1304 1303 1302
+compose expected values 1300 1300 1303 1304 1307 1303 1302 1301
 let i = 0
 repeat 8
   let at_ns = sample_ns[i]

@@ -78,7 +78,7 @@ module accumulator_tb;
         up   = 1'b1;
         for (int i = 1; i <= 20; i++) begin
             @(negedge clk);
-            check(code == 11'(1300 + i), "whole steps up, cmp = 1 raises the code");
+            check(code == 11'(1302 + i), "whole steps up, cmp = 1 raises the code two steps ahead");
         end
         step = 1'b0;
         value = 1320 * 64;
@@ -101,7 +101,11 @@ module accumulator_tb;
         decide_to(1'b1, value - 52, "coarse again: 1/8");
         reload(500);
         decide_to(1'b0, 499 * 64, "reload restarts at one LSB");
+        check(code == 497, "code two steps below the value after a down decision");
+        @(negedge clk);
+        check(code == 499, "a cycle without a decision drops the lead");
         decide_to(1'b1, 499 * 64 + 32, "reload restarts the halving");
+        check(code == 500, "code two half steps above the value after an up decision");
 
         // sigma-delta mean over 64 cycles with the fraction held
         fine_step = 1'b1;

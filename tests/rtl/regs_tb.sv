@@ -162,20 +162,20 @@ module regs_tb;
         check(dac == 11'd1400, "no step on the first edge in track");
         @(posedge clk);
         #1;
-        check(dac == 11'd1401, "first step up");
+        check(dac == 11'd1403, "first step up, two steps ahead");
         @(posedge clk);
         #1;
-        check(dac == 11'd1402, "cmp = 1 raises the code");
+        check(dac == 11'd1404, "cmp = 1 raises the code");
 
         // cmp changes after the falling edge are taken one cycle later
         @(negedge clk);
         #2 cmp = 1'b0;
         @(posedge clk);
         #1;
-        check(dac == 11'd1403, "late change not taken");
+        check(dac == 11'd1405, "late change not taken");
         @(posedge clk);
         #1;
-        check(dac == 11'd1402 && dut.integral.value == 17'(1402 * 64 + 32),
+        check(dac == 11'd1401 && dut.integral.value == 17'(1402 * 64 + 32),
               "reversal takes a half step");
         read_register(ADDR_CODE, read_value);
         check(read_value == {5'd0, dac_at_read}, "code read-back");
