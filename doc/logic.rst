@@ -440,18 +440,19 @@ nor schematic) were as follows.
 Figure                          N = 24     N = 20     N = 16
 =============================== ========== ========== ==========
 band (expected)                 7 (7)      11 (11)    15 (15)
-gain code                       20         17         14
+gain code                       20         16         14
 gain code from the ideal step   20         17         14
-DAC code at closing             1107       989        873
-DAC code for the target         1105.2     989.6      874.0
-frequency error at closing      0.28 MHz   -0.10 MHz  -0.16 MHz
+DAC code at closing             1107       990        873
+DAC code for the target         1105.2     992.8      874.0
+frequency error at closing      0.28 MHz   -0.44 MHz  -0.16 MHz
 loop closed after the start     34.48 us   34.42 us   33.58 us
 locked after the start          35.98 us   35.92 us   35.08 us
 =============================== ========== ========== ==========
 
 The gain code must equal 16 + round(ln(D_N/D)/ln 1.07) for the difference D
 that was counted, and lie within one code of the value for the ring's ideal
-trim step. Every frequency error at closing must lie within 1.5 MHz and every
-closing within 40 us. At N = 16 band 15 still counts above the target at
-mid-code, so no neighbour is counted. The start is the release of ``rst_n``
-for N = 24 and the calibrate write for the others.
+trim step. At N = 20 the counted difference was 23 against an ideal 21.7, so
+the code is one below the ideal. Every frequency error at closing must lie
+within 1.5 MHz and every closing within 40 us. At N = 16 band 15 still counts
+above the target at mid-code, so no neighbour is counted. The start is the
+release of ``rst_n`` for N = 24 and the calibrate write for the others.
