@@ -537,3 +537,26 @@ step rose to 39.3 % of the span at slow and 125 °C, between bands 0 and 1,
 against the 40 % of ``band_step``, and the temperature hold rose to 36.0,
 34.5 and 41.5 % at tt, slow and fast (temperature bench). This change was
 kept.
+
+Jitter, a long control diode
+----------------------------
+
+With the shared noise fitted as a current into ``ctl``, the model put 17.4,
+15.6 and 19.2 ps of jitter at tt, slow and fast on the ring above with the
+filtered ``vbt`` line, the control node 14.8, 12.0 and 16.5 ps of it (model
+on the fits committed with these circuits, ``python3 -m benches.model
+--fit``). The third attempt at the jitter made the control diode ``xnd`` and
+the pmos leg ``xnm`` 1 um long (w=18, three and one fingers) against the
+stages' 0.3 um, so their flicker noise current falls about tenfold at the
+same current, with the width set for the same ``ctl`` voltage within 13 mV.
+The ring bench kept its range (0.663 GHz lowest at fast, 1.469 GHz highest at
+slow and -40 °C, band steps at most 33.1 %), and the model gave 11.9, 12.2
+and 13.2 ps, the control node 8.0, 7.3 and 8.7 ps (fits bench on that ring,
+then the model as above). But the long diode's threshold moves with
+temperature unlike the stages' short devices, so the ring at a fixed band and
+code drifted 41.6 % of the DAC span from -40 to 125 °C at slow, and the
+temperature bench read a hold of 7.9 % there against 10 %. The change was not
+kept. The stages' own noise (7.4 to 8.9 ps) and the control node's are of the
+same size, so the jitter row needs both the control mirror's flicker noise
+and the stages' reduced, with the bias's temperature shares set again for
+the mirror that results.
