@@ -147,8 +147,8 @@ runs.
      - The ring and the DAC take a temperature-compensated current (``vbt``)
        and the DAC has an eleventh bit (DR-19, DR-22).
      - The project row ``temperature_hold`` on the temperature bench, which
-       runs the ring at -40 and 125 °C in one run: 42.3 % at tt and 28.1 % at
-       fast, 4.2 % at slow against 10 % (pending).
+       runs the ring at -40 and 125 °C in one run: 36.0 % at tt, 34.5 % at
+       slow and 41.5 % at fast against 10 % (last ``.ci/run``).
    * - DR-15
      - Near lock, jitter sets the comparator's mean gain. With a 1/8 LSB step
        the integral zero comes within a factor of two of the crossover and
@@ -213,16 +213,16 @@ runs.
      - Presets within 1.5 MHz, a halving accumulator step and a run of about
        1.8 us.
      - CI prints each bench's wall time; the loop bench prints ``wall_s``.
-       With the whole sign-off beside it the loop bench took 36 minutes at
-       tt and slow and 43 at fast (pending ``loop_time``).
+       In the last ``.ci/run`` the loop bench took 31 minutes at tt, 29 at
+       slow and 34 at fast (pending ``loop_time``).
    * - DR-22
      - Drift and band step together exhausted the 10-bit DAC's span.
      - high
-     - The DAC has an eleventh bit at the same LSB, a span of about 30 % of
-       the ring's control current.
+     - The DAC has an eleventh bit, and its full scale is about three
+       quarters of the ring's base current (an LSB of about 99 nA at tt).
      - ``temperature_hold`` and ``band_step``. The temperature budget (half
-       the largest band step plus the drift plus 10 %) reads 33.7 % of the
-       span at tt, 46.5 % at fast and 55.6 % at slow, against 50 %.
+       the largest band step plus the drift plus 10 %) reads 32.1 % of the
+       span at tt, 30.3 % at fast and 49.3 % at slow, against 50 %.
    * - DR-23
      - An off band plate held at vdd would swing to 2.6 V.
      - high
@@ -247,7 +247,7 @@ runs.
      - The 100 MHz spur read -29.2 dBc at fast against -30 dBc.
      - medium
      - A twin-T null at the amplifier input near 105 MHz at tt (79 MHz slow,
-       145 MHz fast); the chain bench reads the 100 MHz loss at -56.0, -46.4
+       145 MHz fast); the chain bench reads the 100 MHz loss at -56.1, -46.4
        and -35.8 dB at tt, slow and fast, against -30.6, -35.9 and -25.8 dB
        before.
      - The project rows ``spur_50_corners`` and ``spur_100_corners`` on the

@@ -238,9 +238,12 @@ loop_run_us                  simulated time of the loop run
 Results of the whole loop
 -------------------------
 
-``make whole-loop`` on this release's circuits, without device bypass, the
-three corners side by side with development runs and part of a sign-off run
-beside them (schematic):
+``make whole-loop`` without device bypass, the three corners side by side
+with development runs and part of a sign-off run beside them (schematic). It
+ran on the circuits and logic of the release before this one. It has not been
+rerun since the ring's inverters, DAC span and base current, the ``vbt``
+filter, the accumulator's lead and the second preset count changed, because a
+corner takes over an hour here:
 
 ============================== ============ ============ ============
 figure                         tt           slow         fast

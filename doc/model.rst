@@ -186,55 +186,56 @@ For design work the bench also runs on a given fit and given codes:
 Results
 -------
 
-The figures below are model figures from the committed fits of the typical
-and slow corners (``tests/cases/fit_tt.json`` and ``fit_slow.json``, schematic
-block benches, with the ``vbt`` filter in the bias), with the codes from the
-logic's cold start around the plant. Each corner comes from one run,
-``python3 -m benches.model --fit tests/cases/fit_CORNER.json --out build/model/fits_CORNER``.
-The bench under signoff at tt, whose own fit is the committed one, gave the
-same figures. The model was not run on the fast fit. Jitter figures are
-estimates.
+The figures below are model figures from the model bench of the last
+``.ci/run`` of this release (fresh clone of commit c4592d5), which fits the
+block benches at each corner (schematic) and takes the codes from the logic's
+cold start around the plant. Jitter figures are estimates.
 
-========================= ===================== ===================== ==================
-Figure                    tt (N = 16, 20, 24)   slow (N = 16, 20, 24) limit
-========================= ===================== ===================== ==================
-band                      11, 6, 3              5, 2, 0
-DAC code at closing       1071, 963, 994        1105, 1300, 1487
-gain code                 11, 12, 13            9, 11, 12
-cold start (us)           29.9, 29.9, 30.2      30.1, 29.2, 30.0      40 at N = 24
-crossover K/2pi (MHz)     1.96, 2.01, 2.06      1.98, 2.10, 2.00
-bandwidth, trimmed (MHz)  2.74, 2.85, 2.90      2.99, 3.22, 3.01      2.25 to 3.75
-bandwidth, code 16 (MHz)  4.16, 3.98, 3.73      5.37, 4.82, 4.14      2.25 to 3.75
-peaking, 1/32 LSB (dB)    0.26, 0.44, 0.32      0.37, 0.34, 0.33      1.5
-peaking, 1/8 LSB (dB)     1.76, 1.67, 1.64      1.71, 1.28, 1.35      printed
-========================= ===================== ===================== ==================
+========================= ==================== ==================== ==================== =============
+Figure                    tt (N = 16/20/24)    slow (N = 16/20/24)  fast (N = 16/20/24)  limit
+========================= ==================== ==================== ==================== =============
+band                      10, 6, 4             6, 3, 1              15, 12, 8
+DAC code at closing       915, 916, 1182       1107, 1062, 953      521, 1017, 1014
+gain code                 11, 12, 13           9, 10, 12            11, 14, 14
+cold start (us)           34.8, 35.2, 34.8     35.4, 35.4, 34.8     33.9, 35.6, 34.9     40
+crossover K/2pi (MHz)     2.02, 2.04, 2.03     1.97, 1.99, 2.08     1.93, 2.07, 2.00
+bandwidth, trimmed (MHz)  3.04, 3.08, 3.03     3.15, 3.19, 3.38     2.75, 2.93, 2.78     2.25 to 3.75
+bandwidth, code 16 (MHz)  4.57, 4.32, 3.86     5.56, 5.19, 4.54     3.92, 3.38, 3.20     printed
+peaking, 1/32 LSB (dB)    0.45, 0.41, 0.44     0.55, 0.48, 0.43     0.51, 0.39, 0.54     1.5
+peaking, 1/8 LSB (dB)     1.62, 1.53, 1.60     1.57, 1.55, 1.66     1.85, 1.53, 1.59     printed
+========================= ==================== ==================== ==================== =============
 
-========================= ========= ========= ======
-Jitter at 1.2 GHz (ps)    tt        slow      limit
-========================= ========= ========= ======
-ring stages               8.0       8.0
-control node              15.9      14.6
-DAC                       1.1       1.0
-detector                  3.7       2.5
-v2i                       1.7       1.8
-reference floor           0.3       0.3
-integral limit cycle      0.7       0.5       3
-total, root sum squared   18.3      16.9      12
-noisy copy's own edge     19.0      17.6
-========================= ========= ========= ======
+========================= ========= ========= ========= ======
+Jitter at 1.2 GHz (ps)    tt        slow      fast      limit
+========================= ========= ========= ========= ======
+control node              14.8      12.0      16.4
+ring stages               8.1       9.2       7.8
+detector                  3.8       2.5       5.5
+v2i                       1.6       1.8       1.5
+DAC                       1.3       1.2       1.5
+reference floor           0.3       0.3       0.3
+integral limit cycle      1.0       0.9       1.2       3
+total, root sum squared   17.4      15.6      19.2      12
+noisy copy's own edge     17.9      15.9      19.9
+========================= ========= ========= ========= ======
 
-The comparator runs with mismatch run 5 at both corners, whose offset is the
-largest of the eight (-3.70 mV at tt, -10.7 mV at slow). With 20 mV of supply
-ripple at 1 MHz the divided edge moves 977 ps peak to peak at tt and 1500 ps
-at slow, because the ring has no regulator.
+The comparator runs with mismatch run 5 at every corner, whose offset is the
+largest of the eight (-3.70 mV at tt, -10.7 mV at slow, -4.48 mV at fast).
+With 20 mV of supply ripple at 1 MHz the divided edge moves 1313 ps peak to
+peak at tt, 1877 ps at slow and 903 ps at fast, because the ring has no
+regulator.
 
-The trimmed bandwidth stays inside its window at both corners, while gain code
-16 would put it at up to 5.4 MHz. The 1/8 LSB step peaks by up to 1.8 dB, as
-DR-15 expects, and the 1/32 LSB step (``fine_step``) keeps the peaking under
-0.5 dB. The control node's current noise sets most of the jitter. At tt,
-14.4 ps of its 15.9 ps is the flicker noise of the control diode ``xnd`` and
-5.5 ps that of the mirror ``xnm`` through ``vpg``, from a per-device
-``.noise`` breakdown of the bench's control-node deck weighted by the loop.
+The trimmed bandwidth stays inside its window at every corner, while gain
+code 16 would put it at up to 5.6 MHz. The 1/8 LSB step peaks by up to
+1.9 dB, as DR-15 expects, and the 1/32 LSB step (``fine_step``) keeps the
+peaking under 0.6 dB. The control node's current noise sets most of the
+jitter. On the ring before its inverters and DAC span changed, 14.4 ps of the
+control node's 15.9 ps at tt was the flicker noise of the control diode
+``xnd`` and 5.5 ps that of the mirror ``xnm`` through ``vpg``, from a
+per-device ``.noise`` breakdown of the bench's control-node deck weighted by
+the loop. A 1 um control diode and pmos leg brought the total to 11.9 ps at
+tt and 13.2 ps at fast but moved the ring with temperature, and was not kept
+(design failures).
 
 .. image:: plots/noise_by_source_tt.png
 

@@ -31,47 +31,48 @@ Run: the `loop` bench of `.ci/run` on a fresh clone of this release (`signoff ru
 
 | figure | run | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| presets: band, DAC, gain | logic around the model, last count | 3, 1013, 12 | 0, 1511, 12 | 9, 996, 14 | |
-| settled within 50 ps after closing | settling | 480 ns | 180 ns | 460 ns | before the lock window (1.2 us) |
-| lock error (largest deviation over the lock window) | settling | 4.8 ps | 4.3 ps | 3.2 ps | 100 ps |
-| share of up decisions over the lock window | settling | 30 % | 75 % | 20 % | 25 to 75 % |
-| preset error against the settled code | settling | 0.31 MHz | 0.25 MHz | 0.23 MHz | 1.5 MHz |
-| model against the settling run after the 1 ns step | settling | 2.9 % | 4.7 % | 2.9 % | 20 % |
-| spur at 50 / 100 MHz | settling | -73.9 / -65.1 dBc | -71.8 / -54.3 dBc | -63.8 / -42.9 dBc | -30 dBc |
+| presets: band, DAC, gain | logic around the model, last count | 4, 1198, 13 | 1, 971, 12 | 8, 1031, 14 | |
+| settled within 50 ps after closing | settling | 360 ns | 280 ns | 400 ns | before the lock window (1.2 us) |
+| lock error (largest deviation over the lock window) | settling | 3.8 ps | 0.8 ps | 3.2 ps | 100 ps |
+| share of up decisions over the lock window | settling | 55 % | 50 % | 50 % | 25 to 75 % |
+| preset error against the settled code | settling | 0.39 MHz | 0.35 MHz | 0.40 MHz | 1.5 MHz |
+| model against the settling run after the 1 ns step | settling | 3.8 % | 3.6 % | 3.2 % | 20 % |
+| spur at 50 / 100 MHz | settling | -73.0 / -64.6 dBc | -72.1 / -53.3 dBc | -60.8 / -42.8 dBc | -30 dBc |
 | oscillator cycles a divided cycle, all ten | transistor | 24 | 24 | 24 | 24 |
-| phase error five cycles after closing, share of the closing error | transistor | 0.45 | 0.48 | 0.41 | under 0.75 |
-| DAC code five cycles after a negative closing error | transistor | -4 LSB | -4 LSB | -4 LSB | falls |
-| power, whole loop with corrector and 500 fF spine load | transistor | 5.86 mW | 4.69 mW | 6.97 mW | 16 mW at tt |
+| phase error five cycles after closing, share of the closing error | transistor | 0.35 | 0.41 | 0.35 | under 0.75 |
+| DAC code five cycles after a negative closing error | transistor | -6 LSB | -6 LSB | -6 LSB | falls |
+| power, whole loop with corrector and 500 fF spine load | transistor | 5.85 mW | 4.71 mW | 6.84 mW | 16 mW at tt |
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The plot is the settling run at tt of the `.ci/run` of commit dce12cf. The last `.ci/run` of this release, on a fresh clone of commit c502dbc with the machine otherwise idle, gave the same figures; there the bench took 34, 33 and 38 minutes at tt, slow and fast, of which its fit at the corner took 17 to 18, and the whole `.ci/run` took 58.3 minutes, close to its 60-minute limit, and ended `SIGNOFF OPEN` (exit 0) with every failure on `signoff/pending`.
+The plot is the settling run at tt of the last `.ci/run` of this release, on a fresh clone of commit c4592d5 with the machine otherwise idle and HOME empty. That run ended `SIGNOFF OPEN` (exit 0) with every failure on `signoff/pending`, and took 56.6 minutes against its 60-minute limit. The loop bench took 31, 29 and 34 minutes at tt, slow and fast, of which its fit at the corner is about half.
 
-Supply current by block at tt over the transistor run's ten cycles (uA): dcc 1335, ring 844, mixer 293, outbuf 228, dac 159, amp 118, bias 90, v2i 77, div2 pair 50, intdump 21, comparator 18, div456 13, refbuf 8.
+Supply current by block at tt over the transistor run's ten cycles (uA): dcc 1372, ring 750, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
 
-`lock_balance` is met at tt and slow and missed at fast (20 %). Locked, the integral path hunts in runs of 12 to 17 decisions of one sign, about 30 reference cycles a cycle, so 20 cycles can read anywhere from about 20 to 80 %; the lock error that this hunting leaves is 3 to 5 ps.
+The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 50 to 55 % up decisions (`doc/failures.rst`).
 
-The whole transistor loop (`make whole-loop`, over an hour a corner here) is recorded in `doc/loop_bench.rst`: on this release's circuits it settled within 140 ns at every corner, with 2.0 to 2.4 ps of lock error, 50 to 55 % up decisions, preset errors of 0.27 to 0.99 MHz, model step errors of 4.6 to 6.9 % and 5.20 to 7.00 mW (schematic). In the last release it rang by about 80 ps at slow. The cause was ngspice's device bypass in the loop decks, which let the bias's threshold loop wander by about 2 mV and the ring by about 2 MHz; without it the same deck, with the DAC held, stays within 3.3 ps (development runs, `doc/failures.rst`).
+The whole transistor loop (`make whole-loop`, over an hour a corner here) is recorded in `doc/loop_bench.rst`. On the circuits and logic of the release before this one it settled within 140 ns at every corner, with 2.0 to 2.4 ps of lock error, 50 to 55 % up decisions, preset errors of 0.27 to 0.99 MHz, model step errors of 4.6 to 6.9 % and 5.20 to 7.00 mW (schematic). It has not been rerun on this release's ring, bias and logic.
 
 ### Model
 
-Run: the `model` bench of `signoff run signoff/mixlock.toml` at each corner (block benches fitted at that corner, then the model). The trimmed gain codes come from the logic's own trim in the cold start, the RTL in Icarus under cocotb around the model.
+Run: the `model` bench of the same `.ci/run` at each corner (block benches fitted at that corner, then the model). The trimmed gain codes come from the logic's own trim in the cold start, the RTL in Icarus under cocotb around the model.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trimmed gain code, N = 16 / 20 / 24 | 12 / 12 / 12 | 9 / 10 / 12 | cal_fail / 14 / 14 | |
-| bandwidth after trim, N = 16 / 20 / 24 | 2.97 / 2.87 / 2.66 MHz | 3.06 / 2.96 / 3.08 MHz | none / 2.67 / 2.63 MHz | 2.25 to 3.75 MHz |
-| bandwidth at gain code 16 (untrimmed) | 3.71 to 4.19 MHz | 4.17 to 5.46 MHz | 3.04 to 3.11 MHz (N = 20, 24) | printed |
-| jitter peaking, 1/32 LSB last step (reset value) | 0.57 dB | 0.61 dB | 0.42 dB (N = 20, 24) | 1.5 dB |
-| jitter peaking, 1/8 LSB last step | 1.85 dB | 2.29 dB | | printed |
-| cold start to within 100 ps, N = 16 / 20 / 24 | 29.9 / 29.9 / 30.0 us | 30.2 / 29.2 / 30.0 us | cal_fail / 29.9 / 29.1 us | 40 us |
-| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 17.5 ps | 12.9 ps | | 12 ps (stretch 9) |
-| share: ring / DAC / detector / v2i / reference / limit cycle | 15.5 / 6.9 / 3.7 / 1.7 / 0.3 / 0.8 ps | 11.3 / 5.5 / 2.5 / 1.8 / 0.3 / 0.6 ps | | |
-| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1302 ps | 1633 ps | | 60 ps (stretch) |
+| band, N = 16 / 20 / 24 | 10 / 6 / 4 | 6 / 3 / 1 | 15 / 12 / 8 | |
+| trimmed gain code, N = 16 / 20 / 24 | 11 / 12 / 13 | 9 / 10 / 12 | 11 / 14 / 14 | |
+| bandwidth after trim, N = 16 / 20 / 24 | 3.04 / 3.08 / 3.03 MHz | 3.15 / 3.19 / 3.38 MHz | 2.75 / 2.93 / 2.78 MHz | 2.25 to 3.75 MHz |
+| bandwidth at gain code 16 (untrimmed) | 3.86 to 4.57 MHz | 4.54 to 5.56 MHz | 3.20 to 3.92 MHz | printed |
+| jitter peaking, 1/32 LSB last step (reset value) | 0.45 dB | 0.55 dB | 0.54 dB | 1.5 dB |
+| jitter peaking, 1/8 LSB last step | 1.62 dB | 1.66 dB | 1.85 dB | printed |
+| cold start to within 100 ps, N = 16 / 20 / 24 | 34.8 / 35.2 / 34.8 us | 35.4 / 35.4 / 34.8 us | 33.9 / 35.6 / 34.9 us | 40 us |
+| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 17.4 ps | 15.6 ps | 19.2 ps | 12 ps (stretch 9) |
+| share: control node / ring stages / detector / v2i / DAC / limit cycle / reference | 14.8 / 8.1 / 3.8 / 1.6 / 1.3 / 1.0 / 0.3 ps | 12.0 / 9.2 / 2.5 / 1.8 / 1.2 / 0.9 / 0.3 ps | 16.4 / 7.8 / 5.5 / 1.5 / 1.5 / 1.2 / 0.3 ps | |
+| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1313 ps | 1877 ps | 903 ps | 60 ps (stretch) |
 
 ![phase noise by source](doc/plots/noise_by_source_tt.png)
 
-At the fast corner the slowest band reaches 0.80 GHz only at DAC code 0, so the calibration at N = 16 ends in cal_fail, and the model bench fails there with the figures of N = 20 and 24 printed. The ring's own phase noise (about -80 dBc/Hz at 1 MHz from the fits, an estimate) and the DAC set the jitter, and the ring has no supply regulator yet, hence the ripple figure.
+The jitter misses its 12 ps at every corner. The fit now takes the noise that all three ring stages share (the control diode, the base current, the `vbt` line and the pmos-side mirror) as one current into the control node, where it was weighted by the impulse sensitivity before and came out low by more than a factor of two. That current, mostly the control diode's flicker noise, leads, and the stages' own devices follow. The ring has no supply regulator yet, hence the ripple figure.
 
 ### Oscillator and blocks (schematic)
 
@@ -79,21 +80,21 @@ The ring bench (`signoff sim signoff/mixlock.toml ring --corner CORNER`, with `-
 
 | corner | lowest band at code 0 | highest band at code 2047 | smallest overlap | largest band step / DAC span |
 |---|---|---|---|---|
-| tt | 0.569 GHz | 1.661 GHz | 70.8 % | 31.8 % |
-| slow (125 °C) | 0.411 GHz | 1.261 GHz | 64.4 % | 37.6 % |
-| slow at -40 °C | 0.399 GHz | 1.210 GHz | 72.4 % | 33.8 % |
-| fast (-40 °C) | 0.797 GHz | 2.248 GHz | 74.4 % | 28.8 % |
-| fast at 125 °C | 0.722 GHz | 2.176 GHz | 49.9 % | |
+| tt | 0.509 GHz | 1.857 GHz | 72.2 % | 30.7 % |
+| slow (125 °C) | 0.381 GHz | 1.511 GHz | 61.1 % | 39.3 % |
+| slow at -40 °C | 0.371 GHz | 1.473 GHz | 72.2 % | 35.1 % |
+| fast (-40 °C) | 0.692 GHz | 2.351 GHz | 78.8 % | 25.6 % |
+| fast at 125 °C | 0.657 GHz | 2.305 GHz | 70.2 % | 33.5 % |
 
-The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 42.3 % of the DAC span inside its range at tt, 28.1 % at fast and 4.2 % at slow, against 10 %. At a fixed band and code the ring moves by 1.9 % at tt, 6.2 % at slow and 7.0 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.14 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). The bias starts from a 0 V supply ramp and holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes (bias bench). The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.0, 46.4 and 35.8 dB down at the v2i at tt, slow and fast.
+The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 36.0 % of the DAC span inside its range at tt, 34.5 % at slow and 41.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.4 % at tt, 5.9 % at slow and 2.9 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.02 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us (bias bench). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.1, 46.4 and 35.8 dB down at the v2i at tt, slow and fast.
 
 ### Logic
 
-The `logic` bench of the same run (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24, unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 1.05 MHz at slow, 0.94 MHz at tt, 0.67 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. One case fails and stays as a listed miss: the cold start at N = 16 on the fast fit ends in cal_fail. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass.
+The `logic` bench of the same run (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (36.6 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.86 MHz at slow, 0.97 MHz at tt, 0.84 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The four planted faults (a ring band plate held to the wrong stage, the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same run.
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: the integral path's balance over 20 cycles at fast (above), the loop bench's time (33 to 38 minutes a corner with its fit) and with it CI's (58.3 minutes), integrated jitter (17.5 ps at tt against 12 ps, set by the ring's flicker noise and the DAC), the ring's range margins (1.21 GHz at slow and -40 °C and 0.797 GHz at fast on the schematic, against the 1.5 and 0.72 GHz the extracted ring needs), which also leave N = 16 uncalibrated at fast and `temperature_hold` at 4.2 % at slow, two rows missed at one crossing each (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors; `make corners`, `doc/corners.rst`), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (17.4, 15.6 and 19.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the ring's top frequency at slow and -40 °C (1.473 GHz against the 1.5 GHz that the extracted ring needs), the crossings of `make corners` on these circuits, the loop bench's time (29 to 34 minutes a corner), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
 
 ## Running it
 
