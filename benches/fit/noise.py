@@ -135,6 +135,20 @@ def sensitivity_at(phase, isf_phase, isf_value):
     return float(np.interp(phase % 1.0, isf_phase, isf_value, period=1.0))
 
 
+def ring_at_bias_point(corner, band, held_current):
+    """The ring in a band with the DAC and v2i replaced by their bias-point current, without their noise."""
+    band_nets = bus("band", BAND_BITS)
+    return [
+        f"vdd vdd 0 {corner.vdd}",
+        *code_sources(corner.vdd, "band", band, BAND_BITS),
+        bias(),
+        "* bias-point current of the dac and v2i, without their noise",
+        f"iheld 0 ctl dc {held_current:.6e}",
+        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
+                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+    ]
+
+
 def stage_noise_run(corner, band, held_current, isf, label):
     """Noise current of each stage's node with the ring held at each bias point, weighted by its sensitivity.
 
@@ -143,15 +157,8 @@ def stage_noise_run(corner, band, held_current, isf, label):
     voltages, so only the stage's own devices are weighted, and the shared
     sources are left to the control node's run.
     """
-    band_nets = bus("band", BAND_BITS)
     body = [
-        f"vdd vdd 0 {corner.vdd}",
-        *code_sources(corner.vdd, "band", band, BAND_BITS),
-        bias(),
-        "* bias-point current of the dac and v2i, without their noise",
-        f"iheld 0 ctl dc {held_current:.6e}",
-        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
-                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        *ring_at_bias_point(corner, band, held_current),
         instance("outbuf", "outbuf", {"p1": "p1", "p2": "p2", "p3": "p3", "clk_dcc": "clk_dcc",
                                       "clk_div": "clk_div"}),
         "cclk_dcc clk_dcc 0 5f",
@@ -291,15 +298,8 @@ def control_noise_run(corner, band, held_current):
     diode, vpg the pmos-side mirror. The DAC and v2i are their bias-point
     current here as in the stage runs.
     """
-    band_nets = bus("band", BAND_BITS)
     body = [
-        f"vdd vdd 0 {corner.vdd}",
-        *code_sources(corner.vdd, "band", band, BAND_BITS),
-        bias(),
-        "* bias-point current of the dac and v2i, without their noise",
-        f"iheld 0 ctl dc {held_current:.6e}",
-        instance("ring", "ring", {"ctl": "ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
-                                  "p1": "p1", "p2": "p2", "p3": "p3"}),
+        *ring_at_bias_point(corner, band, held_current),
         f"vp1 p1 0 {corner.vdd / 2}",
         *shared_holds(),
         *[f"hprobe_{name} probe_{name} 0 vhold_{name} 1" for name in SHARED_NODES],
