@@ -39,44 +39,51 @@ and every measure is found.
 Results
 -------
 
-The run below is ``make corners`` on commit 0c53a49, every block as a
-schematic (the circuits of the last release's sign-off run). ``make corners``
-exits non-zero because two rows are missed at one crossing each.
+The run below is ``make corners`` on commit c4592d5, every block as a
+schematic (the circuits of this release's last sign-off run). ``make
+corners`` exits non-zero because three rows are missed at one crossing each.
 
 Rows judged at the crossings (schematic):
 
 ============== ============= ========= ============ ================ =================
 Row            Limit         slow_cold fast_hot_low slow_passive_low fast_passive_high
 ============== ============= ========= ============ ================ =================
-range_low      at most 0.8   0.399 GHz 0.733 GHz    0.699 GHz        0.462 GHz
-range_high     at least 1.2  1.210 GHz 2.043 GHz    1.669 GHz        1.645 GHz
-band_overlap   at least 10   72.4 %    67.1 %       70.7 %           65.8 %
-band_step      at most 40    33.8 %    34.6 %       32.1 %           38.3 %
+range_low      at most 0.8   0.371 GHz 0.643 GHz    0.628 GHz        0.418 GHz
+range_high     at least 1.2  1.473 GHz 2.084 GHz    1.742 GHz        1.989 GHz
+band_overlap   at least 10   72.2 %    73.2 %       73.7 %           62.9 %
+band_step      at most 40    35.1 %    28.2 %       28.8 %           41.4 %
 duty           47 to 53      51.3 %    50.5 %       50.7 %           51.0 %
 detector_zero  -20 to 20     -21.9 ps  -9.4 ps      -7.8 ps          -15.6 ps
 bias_start     at least 1    1         1            1                1
-bias_unit_low  at least 5    6.64 uA   9.79 uA      11.2 uA          6.98 uA
-bias_unit_high at most 20    9.53 uA   15.8 uA      17.1 uA          9.07 uA
-bias_settle    at most 2.3   1.54 us   1.23 us      1.24 us          1.47 us
+bias_unit_low  at least 5    6.64 uA   9.80 uA      11.2 uA          6.98 uA
+bias_unit_high at most 20    9.54 uA   15.8 uA      17.1 uA          9.07 uA
+bias_settle    at most 2.3   1.57 us   1.29 us      1.31 us          1.51 us
 v2i_step_low   at least 5    5.29 %    5.99 %       4.51 %           6.04 %
 v2i_step_high  at most 10    9.45 %    9.36 %       9.41 %           9.92 %
-v2i_offset     at most 1     0.32 uA   0.36 uA      0.06 uA          0.27 uA
-v2i_range      at least 15   19.2 uA   35.7 uA      37.7 uA          22.9 uA
+v2i_offset     at most 1     0.27 uA   0.40 uA      0.16 uA          0.24 uA
+v2i_range      at least 15   19.2 uA   35.6 uA      37.6 uA          22.9 uA
 ============== ============= ========= ============ ================ =================
 
 The ``_temp`` and ``_crossings`` rows give the same values, because the
-crossings fix the temperature. Two rows are missed:
+crossings fix the temperature. Three rows are missed:
 
 - ``detector_zero`` at slow_cold, -21.9 ps against ±20 ps: the divided-clock
   delay at which the integral path's up share crosses 50 % lies just outside
-  the window. The detector bench now has a value there (the check of the
-  earlier run read a negative comparator output as missing).
+  the window, as on the circuits before (the detector's blocks did not
+  change).
 - ``v2i_step_low`` at slow_passive_low, 4.51 % against 5 %: one step of the
   v2i's gain law is short where the resistors are low and the transistors
-  slow; the law's other steps and its range hold.
+  slow; the law's other steps and its range hold. The v2i did not change.
+- ``band_step`` at fast_passive_high, 41.4 % against 40 %, between bands 0
+  and 1: with the capacitors high and the transistors fast, the switched
+  4.5 fF capacitor weighs most against a stage node that no longer has a
+  fixed capacitor, while the DAC's full scale, set by ``vbt`` with the
+  resistors high, is 193 uA against 250 uA at the fast corner. At the locked
+  corners the largest step is 39.3 % (slow).
 
-The range rows are met with little to spare at two crossings: the lowest band
-reaches 0.733 GHz at fast_hot_low and the highest 1.210 GHz at slow_cold.
+The ring's range is met with room at every crossing: the lowest band reaches
+0.643 GHz at fast_hot_low and the highest 1.473 GHz at slow_cold (0.733 and
+1.210 GHz before the ring's inverters, capacitors and DAC span changed).
 
 Blocks with no row at the crossings (schematic, each bench's own figures):
 
@@ -87,15 +94,15 @@ refbuf     duty_pct                49.88     50.00        50.07            49.94
 mixer      kpd_v_per_rad           0.157     0.287        0.291            0.169
 amp        gain                    4.99      4.76         4.89             5.05
 amp        pole_mhz                14.1      20.8         21.7             13.5
-v2i        gm_min_uav              8.00      8.96         10.1             7.16
-v2i        gm_max_uav              72.2      83.7         88.3             70.4
-v2i        offset_ua               -0.18     0.36         0.05             -0.16
+v2i        gm_min_uav              8.00      8.95         10.1             7.16
+v2i        gm_max_uav              72.2      83.7         88.3             70.3
+v2i        offset_ua               -0.16     0.39         0.11             -0.14
 intdump    gain_v_per_vns          0.046     0.073        0.083            0.044
 intdump    ripple_reject_db        46.4      50.0         44.7             57.4
 comparator t_decide_ns             1.55      1.25         1.67             0.93
 comparator sign_ok                 1         1            1                1
-dac        fs_ua                   146.9     152.0        163.5            146.9
-dac        dnl_lsb_max             0.39      0.40         0.19             0.23
+dac        fs_ua                   189.6     202.9        214.0            193.0
+dac        dnl_lsb_max             0.35      0.32         0.12             0.19
 dac        monotonic               1         1            1                1
 div2       f_max_ghz               3.5       3.5          3.5              3.5
 div456     duty_n5_pct             49.8      49.7         49.7             49.9
@@ -107,10 +114,10 @@ Every block bench ran to its end at every crossing.
 Failures
 --------
 
-The two missed rows above stand in ``signoff/pending`` under
-``corner_crossings`` until the detector's zero and the v2i's law are trimmed
-for the crossings; neither is judged at the locked corners, where both are
-met.
+The three missed rows above stand in ``signoff/pending`` under
+``corner_crossings`` until the detector's zero, the v2i's law and the ring's
+first band step are trimmed for the crossings; none is judged at the locked
+corners, where all three are met.
 
 The mixer's phase gain spans 0.157 to 0.291 V/rad over the crossings, a
 factor of 1.85, because both its tail current (from ``vbn``) and its load

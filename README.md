@@ -94,7 +94,7 @@ The `logic` bench of the same run (RTL in Icarus under cocotb around the model o
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (17.4, 15.6 and 19.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the ring's top frequency at slow and -40 °C (1.473 GHz against the 1.5 GHz that the extracted ring needs), the crossings of `make corners` on these circuits, the loop bench's time (29 to 34 minutes a corner), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (17.4, 15.6 and 19.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the ring's top frequency at slow and -40 °C (1.473 GHz against the 1.5 GHz that the extracted ring needs), three rows missed at one crossing each in `make corners` (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors, `band_step` at 41.4 % with fast transistors and high capacitors; `doc/corners.rst`), the loop bench's time (29 to 34 minutes a corner), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
 
 ## Running it
 
