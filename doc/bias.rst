@@ -56,6 +56,21 @@ at ff, 1.89 V, -40 °C. Its start-up device pulls the pmos diode's gate to groun
 into the resistor node, because a kick into the resistor node held the wide
 nmos on and the loop off, a second stable state.
 
+Filter on vbt
+-------------
+
+The ring's whole control current, base and DAC together, is mirrored about
+19 times from the 20 uA ``vbt`` branch, so the flicker noise of the summing
+mirror and of the beta multiplier reaches the ring multiplied by that ratio.
+The diode branch therefore drives the ``vbt`` line through a 1 Mohm
+res_high_po into the line's 7.2 pF reservoir, a corner near 22 kHz. An nmos
+switch bypasses the resistor after power-up until a weak ``vbp`` source has
+charged a 1.5 pF timer past an inverter, about 2.5 us at tt, so the line
+settles with the bias and not over the filter's 7 us. A first cut with
+500 kohm into a doubled reservoir settled in 2.59 us at slow and 125 °C,
+because the larger reservoir, pulled up with the supply, takes longer to
+come down to its level.
+
 Results
 -------
 
@@ -73,35 +88,34 @@ nearest 1.2 GHz at 27 °C by bisection and runs that band at -40, 27 and
 125 °C. Both are schematic runs.
 
 Unit currents and start-up, from ``signoff sim signoff/mixlock.toml bias
---corner tt,slow,fast --at temp=-40,125`` and ``--corner tt`` on commit
-ff859d6 (schematic):
+--corner tt,slow,fast --at temp=-40,27,125`` on commit ba7c4d6 (schematic):
 
 ====== ====== ======= ======= ======= ========= ======== ======= =======
 Corner Temp   vbn     vbp     vbt     Ring base Supply   1 us    20 ns
 ====== ====== ======= ======= ======= ========= ======== ======= =======
-tt     -40 °C 8.53 uA 8.09 uA 10.7 uA 343 uA    90.2 uA  0.98 us 0.19 us
-tt     27 °C  10.6 uA 10.1 uA 10.0 uA 322 uA    90.3 uA  0.97 us 0.17 us
-tt     125 °C 13.1 uA 12.7 uA 8.83 uA 283 uA    87.8 uA  0.97 us 0.15 us
-slow   -40 °C 7.08 uA 6.64 uA 9.53 uA 306 uA    79.8 uA  1.06 us 0.23 us
-slow   125 °C 10.9 uA 10.5 uA 7.88 uA 253 uA    76.7 uA  1.00 us 0.18 us
-fast   -40 °C 10.6 uA 10.1 uA 12.3 uA 395 uA    105 uA   0.97 us 0.14 us
-fast   125 °C 16.6 uA 16.1 uA 10.3 uA 331 uA    105 uA   0.97 us 0.17 us
+tt     -40 °C 8.53 uA 8.09 uA 10.7 uA 343 uA    90.7 uA  1.37 us 0.58 us
+tt     27 °C  10.6 uA 10.1 uA 10.1 uA 323 uA    90.8 uA  1.38 us 0.62 us
+tt     125 °C 13.1 uA 12.7 uA 8.83 uA 284 uA    88.8 uA  1.44 us 0.72 us
+slow   -40 °C 7.08 uA 6.64 uA 9.54 uA 306 uA    80.2 uA  1.57 us 0.74 us
+slow   125 °C 10.9 uA 10.5 uA 7.88 uA 253 uA    81.6 uA  1.67 us 0.90 us
+fast   -40 °C 10.6 uA 10.1 uA 12.3 uA 395 uA    105 uA   1.21 us 0.45 us
+fast   125 °C 16.6 uA 16.1 uA 10.3 uA 331 uA    105 uA   1.23 us 0.55 us
 ====== ====== ======= ======= ======= ========= ======== ======= =======
 
 Supply is the block's own current. The last two columns give the last time
 any unit current is more than 2 % from its final value, counted from the
 start of the 1 us and the 20 ns supply ramp. The crossings are in the crossing corners document.
 
-Ring frequency at a fixed band and mid-code, from ``signoff sim
-signoff/mixlock.toml ring_drift --corner tt,slow,fast`` on commit b3187b1
-(schematic, ring with held band plates and the 11-bit DAC on ``vbt``):
+Ring frequency at a fixed band and mid-code, from the ``ring_drift`` bench of
+the last ``.ci/run`` of this release (fresh clone of commit c4592d5,
+schematic, ring with 0.18 um inverters and no fixed stage capacitor):
 
 ====== ==== ======= ======= ======= =====================
 Corner Band -40 °C  27 °C   125 °C  125 °C against -40 °C
 ====== ==== ======= ======= ======= =====================
-tt     4    1.155   1.178   1.168   +1.1 %
-slow   0    1.111   1.148   1.176   +5.7 %
-fast   10   1.208   1.197   1.127   -6.7 %
+tt     4    1.148   1.165   1.165   +1.4 %
+slow   1    1.140   1.175   1.210   +5.9 %
+fast   8    1.199   1.196   1.164   -2.9 %
 ====== ==== ======= ======= ======= =====================
 
 Frequencies are in GHz. The first bias, whose ring current came from the beta
@@ -109,4 +123,4 @@ multiplier, ran 54 % faster at 125 °C than at -40 °C at tt. The remaining
 drift at the slow and fast corners comes from the ring's own rise with
 temperature at a fixed current, which differs between those corners, so no
 single temperature coefficient of ``vbt`` can cancel it at both. The change
-stays within 6 % (about ±3 %) at tt and slow, and is 6.7 % at fast.
+stays within 6 % at every corner.
