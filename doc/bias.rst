@@ -107,8 +107,9 @@ any unit current is more than 2 % from its final value, counted from the
 start of the 1 us and the 20 ns supply ramp. The crossings are in the crossing corners document.
 
 Ring frequency at a fixed band and mid-code, from the ``ring_drift`` bench of
-the last ``.ci/run`` of this release (fresh clone of commit c4592d5,
-schematic, ring with 0.18 um inverters and no fixed stage capacitor):
+a ``.ci/run`` of this release (fresh clone of commit c4592d5, schematic,
+ring with 0.18 um inverters and no fixed stage capacitor); the last one, on
+commit e0e50e5, gave the same figures:
 
 ====== ==== ======= ======= ======= =====================
 Corner Band -40 °C  27 °C   125 °C  125 °C against -40 °C

@@ -213,8 +213,9 @@ runs.
      - Presets within 1.5 MHz, a halving accumulator step and a run of about
        1.8 us.
      - CI prints each bench's wall time; the loop bench prints ``wall_s``.
-       In the last ``.ci/run`` the loop bench took 31 minutes at tt, 29 at
-       slow and 34 at fast (pending ``loop_time``).
+       In the last two ``.ci/run`` rehearsals the loop bench took 25 to 31
+       minutes at tt, 24 to 29 at slow and 28 to 34 at fast (pending
+       ``loop_time``).
    * - DR-22
      - Drift and band step together exhausted the 10-bit DAC's span.
      - high

@@ -186,10 +186,11 @@ For design work the bench also runs on a given fit and given codes:
 Results
 -------
 
-The figures below are model figures from the model bench of the last
-``.ci/run`` of this release (fresh clone of commit c4592d5), which fits the
-block benches at each corner (schematic) and takes the codes from the logic's
-cold start around the plant. Jitter figures are estimates.
+The figures below are model figures from the model bench of a ``.ci/run``
+of this release (fresh clone of commit c4592d5), which fits the block benches
+at each corner (schematic) and takes the codes from the logic's cold start
+around the plant. The last ``.ci/run``, on commit e0e50e5, gave the same
+figures. Jitter figures are estimates.
 
 ========================= ==================== ==================== ==================== =============
 Figure                    tt (N = 16/20/24)    slow (N = 16/20/24)  fast (N = 16/20/24)  limit

@@ -45,7 +45,7 @@ Run: the `loop` bench of `.ci/run` on a fresh clone of this release (`signoff ru
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The plot is the settling run at tt of the last `.ci/run` of this release, on a fresh clone of commit c4592d5 with the machine otherwise idle and HOME empty. That run ended `SIGNOFF OPEN` (exit 0) with every failure on `signoff/pending`, and took 56.6 minutes against its 60-minute limit. The loop bench took 31, 29 and 34 minutes at tt, slow and fast, of which its fit at the corner is about half.
+The plot is the settling run at tt of a `.ci/run` of this release on a fresh clone of commit c4592d5. The last `.ci/run` of this release, on a fresh clone of commit e0e50e5 with the machine otherwise idle and HOME empty, gave the same figures, ended `SIGNOFF OPEN` (exit 0) with every failure on `signoff/pending`, and took 47.9 minutes against its 60-minute limit (56.6 minutes in the run before). The loop bench took 25, 24 and 28 minutes at tt, slow and fast (31, 29 and 34 before), of which its fit at the corner is about half.
 
 Supply current by block at tt over the transistor run's ten cycles (uA): dcc 1372, ring 750, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
 
@@ -94,7 +94,7 @@ The `logic` bench of the same run (RTL in Icarus under cocotb around the model o
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (17.4, 15.6 and 19.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the ring's top frequency at slow and -40 °C (1.473 GHz against the 1.5 GHz that the extracted ring needs), three rows missed at one crossing each in `make corners` (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors, `band_step` at 41.4 % with fast transistors and high capacitors; `doc/corners.rst`), the loop bench's time (29 to 34 minutes a corner), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (17.4, 15.6 and 19.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the ring's top frequency at slow and -40 °C (1.473 GHz against the 1.5 GHz that the extracted ring needs), three rows missed at one crossing each in `make corners` (`detector_zero` at -21.9 ps at slow and -40 °C, `v2i_step_low` at 4.51 % with slow transistors and low resistors, `band_step` at 41.4 % with fast transistors and high capacitors; `doc/corners.rst`), the loop bench's time (24 to 34 minutes a corner over the last two runs), the logic's OpenROAD flow, the drawn ring, the divider deck and the loop at N = 16 and 20.
 
 ## Running it
 
