@@ -560,3 +560,17 @@ kept. The stages' own noise (7.4 to 8.9 ps) and the control node's are of the
 same size, so the jitter row needs both the control mirror's flicker noise
 and the stages' reduced, with the bias's temperature shares set again for
 the mirror that results.
+
+DAC preset past the target on the curved ring
+---------------------------------------------
+
+With the wider DAC span the ring's frequency is more curved against the
+code: at slow the slope at code 189 is 1.15 times the chord from 512 to 1536,
+where it was 1.10. The preset extrapolates along that chord and corrects once
+with it, so the correction overshot, and the logic bench's preset sweep read
+2.082 MHz at slow (target preset_slow_205, code 189) against 1.5 MHz, 1.196
+at tt and 0.939 at fast (logic bench on the fits of the new ring, model
+around the RTL). The sequencer now takes a second 256-cycle count and
+correction after the first, and the sweep reads 0.863, 0.973 and 0.842 MHz;
+the longest cold start grew from 30.8 to 36.6 us against 40 us (logic bench
+of the last ``.ci/run``).
