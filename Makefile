@@ -4,7 +4,7 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup clean
+.PHONY: all cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout clean
 
 all: cosim
 
@@ -84,6 +84,13 @@ temperature:
 
 ring-settle:
 	signoff sim signoff/mixlock.toml ring_settle --corner tt
+
+# magic exits 0 even when the script fails, so the gds is removed first and checked after
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ring.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/ring.gds
 
 clean:
 	rm -rf build

@@ -1,0 +1,485 @@
+set out build/layout
+if {[info exists env(LAYOUT_OUT)]} {
+    set out $env(LAYOUT_OUT)
+}
+file mkdir $out
+cd $out
+
+snap internal
+cellname create ring
+load ring
+cellname delete (UNNAMED)
+
+# helpers
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc around {layer x y half_width half_height} {
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
+proc via1 {x y {direction v}} {
+    around via1 $x $y 0.13 0.13
+    if {$direction eq "v"} {
+        around m1 $x $y 0.13 0.18
+        around m2 $x $y 0.13 0.18
+    } else {
+        around m1 $x $y 0.18 0.13
+        around m2 $x $y 0.18 0.13
+    }
+}
+
+proc via2 {x y} {
+    around via2 $x $y 0.14 0.14
+    around m2 $x $y 0.14 0.19
+    around m3 $x $y 0.19 0.165
+}
+
+proc via3 {x y} {
+    around via3 $x $y 0.16 0.16
+    around m3 $x $y 0.21 0.16
+    around m4 $x $y 0.165 0.165
+}
+
+proc label_port {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# kit mos placed by its diffusion centre and bottom, mirrored in x when flip is
+# set; returns the source/drain strip offsets from the centre before mirroring
+proc mos {name type x bottom flip args} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type guard 0 {*}$args]
+    load $cell
+    select top cell
+    select clear
+    if {[string match pfet* $type]} {
+        select area pdiffc
+    } else {
+        select area ndiffc
+    }
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load ring
+    box values 0 0 0 0
+    getcell $cell [expr {$flip ? "h" : "0"}] child 0 0 \
+        parent [um $x] [um [expr {$bottom - ($y1 * 0.005 - 0.06)}]]
+    identify $name
+    set nf [dict get $args nf]
+    set first [expr {$x1 * 0.005 + 0.085}]
+    set pitch [expr {($x2 * 0.005 - 0.085 - $first) / $nf}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$first + $k * $pitch}]
+    }
+    return $strips
+}
+
+# kit mim cap placed by the lower left corner of its capm; flip puts the bottom
+# plate contact on the left
+proc mim {name w l left bottom flip} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    load $cell
+    select top cell
+    select clear
+    select area mimcap
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load ring
+    box values 0 0 0 0
+    if {$flip} {
+        set origin [expr {$left + $x2 * 0.005}]
+    } else {
+        set origin [expr {$left - $x1 * 0.005}]
+    }
+    getcell $cell [expr {$flip ? "h" : "0"}] child 0 0 parent [um $origin] [um [expr {$bottom - $y1 * 0.005}]]
+    identify $name
+}
+
+# unmirrored mos with absolute strip x
+proc place {name type x bottom args} {
+    lmap offset [mos $name $type $x $bottom 0 {*}$args] {expr {$x + $offset}}
+}
+
+# stage frame: offsets from the left edge of a stage as drawn for stages 1 and 2
+set frame {0 0}
+
+proc at {dx} {
+    global frame d
+    lassign $frame x flip
+    if {$flip} {
+        return [expr {$x + $d - $dx}]
+    }
+    return [expr {$x + $dx}]
+}
+
+proc srect {layer dx1 y1 dx2 y2} {
+    set x1 [at $dx1]
+    set x2 [at $dx2]
+    rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+}
+
+proc smos {name type dx bottom args} {
+    global frame
+    set flip [lindex $frame 1]
+    set strips {}
+    foreach offset [mos $name $type [at $dx] $bottom $flip {*}$args] {
+        lappend strips [expr {$dx + $offset}]
+    }
+    return $strips
+}
+
+# strip of substrate or well contacts under a metal1 rail
+proc tap {kind x1 x2 yc} {
+    rect ${kind}sd $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+    rect ${kind}sc [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+}
+
+# floor plan
+# pmos diffusions start at y = 0 and nmos diffusions end at y = -1.4; stage 3 is
+# the mirror image of stages 1 and 2, so that its inverter faces stage 2's and the
+# track closing the ring is shorter
+
+set d 5.75
+set stage_x {14.45 20.7 27.5}
+set left -0.6
+set right [expr {[lindex $stage_x 2] + $d + 0.9}]
+
+set row_vpg 4.4
+set row_ctl -4.4
+set track_rows {1.0 0.35 -0.72}
+
+# the inverter input is taken this far right of its output
+set reach 0.9
+
+# band capacitors: capm bottom and top, plate vias for the switch and the hold
+set cap_size {{1.35 1.35} {1.25 2.87} {2.65 2.71} {2.65 5.45}}
+set capm {{-28.235 -26.885} {-24.285 -21.415} {-19.245 -16.535} {-13.935 -8.485}}
+set plate_via {{-28.2 -26.95} {-21.5 -24.3} {-19.0 -16.6} {-10.5 -13.9}}
+
+# switch width, diffusion bottom, gate contact on top or below, its corridor, how
+# much of the cb strip gets metal1 (little, and at the end near the plate via), and
+# whether it is drawn in two halves
+set switches {{0.5 -28.775 0 -29.05 100 1} {1 -21.875 1 -20.6 40 1} {2 -19.785 0 -20.06 -40 2} {4 -10.9 1 -7.9 +40 2}}
+
+# one hold pair in each gap that holds an island: the upper finger serves the
+# capacitor above
+set gaps {{-15.235 3 2} {-25.585 1 0}}
+
+# rails and taps
+
+rect m1 $left 6.6 $right 7.6
+tap n [expr {$left + 0.3}] [expr {$right - 0.3}] 7.1
+rect m1 $left -7.6 $right -6.6
+tap p [expr {$left + 0.3}] [expr {$right - 0.3}] -7.1
+rect m1 $left -30.4 $right -29.4
+tap p [expr {$left + 0.3}] [expr {$right - 0.3}] -29.9
+rect nwell [expr {$left - 0.2}] -0.6 [expr {$right + 0.2}] 12.6
+
+# gate corridors of the band switches and holds, filled in by the stages
+array set corridor {}
+
+proc svia {kind dx y args} {
+    $kind [at $dx] $y {*}$args
+}
+
+# one ring stage in the frame of its left edge x; the inverter sits at offset 4.75
+proc stage {i x flip} {
+    global d frame row_vpg row_ctl track_rows reach cap_size capm switches plate_via gaps
+    global corridor stage_output stage_input stage_tap
+    set frame [list $x $flip]
+    set inverter 4.75
+    set input [expr {$inverter + $reach}]
+    set stage_output($i) [at $inverter]
+    set stage_input($i) [at $input]
+
+    # starving devices and inverter
+    set ps [smos xps$i pfet_01v8 1.9 0 w 6.4 l 0.3 nf 5 topc 0 botc 1]
+    set ns [smos xns$i nfet_01v8 1.9 -6.4 w 5 l 0.3 nf 6 topc 1 botc 0]
+    set pi [smos xpi$i pfet_01v8 $inverter 0 w 6 l 0.18 nf 2 viasrc +30 viadrn 30]
+    set ni [smos xni$i nfet_01v8_lvt $inverter -3.4 w 2 l 0.18 nf 2 viasrc -40 viadrn +40]
+
+    # supplies on the outer strips of the starving devices
+    foreach k {0 2 4} {
+        set sx [lindex $ps $k]
+        srect m1 [expr {$sx - 0.115}] 6.3 [expr {$sx + 0.115}] 6.7
+    }
+    foreach k {0 2 4 6} {
+        set sx [lindex $ns $k]
+        srect m1 [expr {$sx - 0.115}] -6.7 [expr {$sx + 0.115}] -6.3
+    }
+
+    # sp and sn
+    set first [expr {[lindex $ps 1] - 0.13}]
+    set last [expr {[lindex $pi 2] + 0.13}]
+    srect m2 $first 3.32 $last 3.68
+    foreach sx [list [lindex $ps 1] [lindex $ps 3] [lindex $ps 5] [lindex $pi 0] [lindex $pi 2]] {
+        svia via1 $sx 3.5
+    }
+    srect m2 [expr {[lindex $ns 1] - 0.13}] -3.4 $last -3.04
+    foreach sx [list [lindex $ns 1] [lindex $ns 3] [lindex $ns 5] [lindex $ni 0] [lindex $ni 2]] {
+        svia via1 $sx -3.22
+    }
+
+    # gate bars of the starving devices, taken to the vpg and ctl rows; the taps sit
+    # inside the first strip to keep their jogs off the next stage's input jog
+    set tap 0.6
+    set stage_tap($i) [expr {max([at 0.6], [at 0.3])}]
+    srect m1 [expr {$tap - 0.18}] -0.435 [expr {[lindex $ps end] - 0.15}] -0.205
+    svia via1 $tap -0.32 h
+    srect m2 [expr {$tap - 0.13}] -0.45 [expr {$tap + 0.13}] $row_vpg
+    svia via2 $tap $row_vpg
+    set tap 0.3
+    srect m1 [expr {$tap - 0.18}] -1.24 [expr {[lindex $ns end] - 0.15}] -1.01
+    svia via1 $tap -1.125 h
+    srect m2 [expr {$tap - 0.13}] $row_ctl [expr {$tap + 0.13}] -1.0
+    svia via2 $tap $row_ctl
+
+    # inverter input: one poly block joins all four fingers in the gap
+    srect poly [expr {$inverter - 0.405}] -1.29 [expr {$inverter + 0.405}] -0.13
+    srect m1 [expr {$inverter + 0.095}] -1.255 [expr {$input + 0.18}] -0.995
+    svia via1 $input -1.125 h
+    srect m2 [expr {$input - 0.18}] -1.255 [expr {$input + 0.18}] 1.19
+
+    # the spare gate contacts need metal for the minimum area
+    srect m1 [expr {$inverter - 0.6}] -0.435 [expr {$inverter - 0.095}] -0.205
+    srect m1 [expr {$inverter + 0.095}] 6.14 [expr {$inverter + 0.385}] 6.435
+    srect m1 [expr {$inverter - 0.385}] -3.86 [expr {$inverter - 0.095}] -3.56
+
+    # inverter output: drain to drain across the gap, down the spine
+    svia via1 $inverter 1.0
+    svia via1 $inverter -2.05
+    srect m2 [expr {$inverter - 0.13}] -2.9 [expr {$inverter + 0.13}] 1.19
+    svia via2 $inverter -2.71
+    svia via3 $inverter -2.71
+    srect m3 [expr {$inverter - 0.4}] -2.875 [expr {$inverter + 0.4}] -2.545
+    srect m4 [expr {$inverter - 0.15}] -8.9 [expr {$inverter + 0.15}] -2.545
+
+    # band capacitors, with each switch in the strip beside the plates where no
+    # metal3 may come near a capm; the two widest switches are drawn as halves that
+    # share the cb contact, to halve its junction
+    set cap_left 2.5
+    set vss_x -0.45
+    set plate_x 1.6
+    for {set k 0} {$k < 4} {incr k} {
+        lassign [lindex $cap_size $k] w l
+        set left [expr {$flip ? [at [expr {$cap_left + $w}]] : [at $cap_left]}]
+        mim xc$i$k $w $l $left [lindex [lindex $capm $k] 0] [expr {!$flip}]
+        lassign [lindex $switches $k] sw sb top y cover halves
+        set fw [expr {$sw / $halves}]
+        set contacts [list topc $top botc [expr {!$top}]]
+        set pad [expr {$top ? $sb + $fw + 0.275 : $sb - 0.275}]
+        set ss [smos xs${i}${k}a nfet_01v8 [expr {$vss_x + 0.22}] $sb w $fw l 0.15 nf 1 {*}$contacts \
+            viadrn 40 viasrc $cover]
+        if {$halves == 2} {
+            # a poly bridge feeds the second half, as two gate contacts 0.44 apart
+            # would break poly spacing
+            smos xs${i}${k}b nfet_01v8 [expr {$vss_x + 0.66}] $sb w $fw l 0.15 nf 1 topc 0 botc 0 \
+                viadrn $cover viasrc 40
+            set edge [expr {$top ? $sb + $fw : $sb}]
+            set sign [expr {$top ? 1 : -1}]
+            srect poly [expr {$vss_x + 0.055}] [expr {$edge + $sign * 0.11}] \
+                [expr {$vss_x + 0.735}] [expr {$edge + $sign * 0.44}]
+            set bar [expr {$top ? $sb - 0.255 : $sb + $fw + 0.255}]
+            foreach sx [list $vss_x [expr {$vss_x + 0.88}]] {
+                srect m1 [expr {$sx - 0.115}] [expr {min($bar, $sb + $fw / 2.0)}] \
+                    [expr {$sx + 0.115}] [expr {max($bar, $sb + $fw / 2.0)}]
+            }
+            srect m1 [expr {$vss_x - 0.115}] [expr {$bar - 0.115}] [expr {$vss_x + 0.995}] [expr {$bar + 0.115}]
+        }
+        set corridor(bg$k) $y
+        srect m1 [expr {$vss_x + 0.075}] [expr {min($y, $pad) - 0.115}] \
+            [expr {$vss_x + 0.365}] [expr {max($y, $pad) + 0.115}]
+
+        # cb to the plate through a via2 clear of the capm
+        set yv [lindex [lindex $plate_via $k] 0]
+        svia via2 $plate_x $yv
+        set yd [expr {min(max($yv, $sb + 0.18), $sb + $fw - 0.18)}]
+        set xd [lindex $ss 1]
+        svia via1 $xd $yd
+        srect m2 [expr {$xd - 0.13}] [expr {min($yv, $yd) - 0.19}] [expr {$xd + 0.13}] [expr {max($yv, $yd) + 0.19}]
+        srect m2 [expr {$xd - 0.13}] [expr {$yv - 0.19}] [expr {$plate_x + 0.14}] [expr {$yv + 0.19}]
+        svia via1 $vss_x [expr {$sb + $fw / 2.0}]
+    }
+
+    # hold pairs, fed from stage node islands clear of the capm
+    foreach gap $gaps {
+        lassign $gap yc upper lower
+        set hs [smos xh$i$upper$lower nfet_01v8 1.3 [expr {$yc - 0.21}] w 0.42 l 0.15 nf 2]
+        set corridor(bb$upper) [expr {$yc + 0.21 + 0.275}]
+        set corridor(bb$lower) [expr {$yc - 0.21 - 0.275}]
+        set xp [lindex $hs 1]
+        svia via1 $xp $yc
+        svia via2 $xp $yc
+        svia via3 $xp $yc
+        srect m3 [expr {$xp - 0.21}] [expr {$yc - 0.3}] [expr {$xp + 0.21}] [expr {$yc + 0.3}]
+
+        # upper finger to the plate above, lower finger to the plate below
+        foreach k [list $upper $lower] xs [list [lindex $hs 2] [lindex $hs 0]] {
+            set yv [lindex [lindex $plate_via $k] 1]
+            svia via2 $plate_x $yv
+            svia via1 $xs $yc
+            srect m2 [expr {$xs - 0.13}] [expr {min($yv, $yc) - 0.19}] [expr {$xs + 0.13}] [expr {max($yv, $yc) + 0.19}]
+            srect m2 [expr {min($xs, $plate_x) - 0.13}] [expr {$yv - 0.19}] [expr {max($xs, $plate_x) + 0.14}] [expr {$yv + 0.19}]
+        }
+
+        # stage node across the gap
+        srect m4 [expr {$xp - 0.165}] [expr {$yc - 0.15}] 3.0 [expr {$yc + 0.15}]
+    }
+
+    # capacitor tops joined down the stack
+    for {set k 0} {$k < 3} {incr k} {
+        set y1 [expr {[lindex [lindex $capm $k] 1] - 0.295}]
+        set y2 [expr {[lindex [lindex $capm [expr {$k + 1}]] 0] + 0.295}]
+        srect m4 2.7 $y1 3.0 $y2
+    }
+
+    # vss line for the switch sources
+    srect m2 [expr {$vss_x - 0.13}] -29.9 [expr {$vss_x + 0.13}] -7.1
+    svia via1 $vss_x -7.1
+    svia via1 $vss_x -29.9
+}
+
+for {set i 1} {$i <= 3} {incr i} {
+    stage $i [lindex $stage_x [expr {$i - 1}]] [expr {$i == 3}]
+}
+
+# band buffers: bb is the band bit inverted, bg the bit again; the second
+# inverter of each pair takes its output from the right strip
+set buffer_x {0.8 2.8 4.8 6.8}
+for {set k 0} {$k < 4} {incr k} {
+    set g1 [lindex $buffer_x $k]
+    set g2 [expr {$g1 + 1.0}]
+    foreach g [list $g1 $g2] part {1 2} side {-0.22 0.22} {
+        place xbp$k$part pfet_01v8 $g 0 w 0.84 l 0.15 nf 1 topc 0 botc 1
+        place xbn$k$part nfet_01v8 $g -1.82 w 0.42 l 0.15 nf 1 topc 1 botc 0
+        rect m1 [expr {$g - 0.145}] -1.24 [expr {$g + 0.145}] -0.205
+        set supply [expr {$g - $side}]
+        rect m1 [expr {$supply - 0.115}] 0.79 [expr {$supply + 0.115}] 6.7
+        rect m1 [expr {$supply - 0.115}] -6.7 [expr {$supply + 0.115}] -1.77
+        set output [expr {$g + $side}]
+        via1 $output 0.42
+        via1 $output -1.61
+    }
+    set bb [expr {$g1 - 0.22}]
+    via1 [expr {$g2 - 0.25}] -0.72 h
+    rect m2 [expr {$bb - 0.13}] -0.85 [expr {$g2 - 0.07}] -0.59
+    foreach name [list bb$k bg$k] x [list $bb [expr {$g2 + 0.22}]] {
+        set y $corridor($name)
+        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] 0.6
+        via1 $x $y h
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.115}] [expr {$right - 0.3}] [expr {$y + 0.115}]
+    }
+}
+
+# control mirror: vpg diode over its ctl leg, then the ctl diode
+set gm 9.3
+set gd 12.25
+set pd [place xpd pfet_01v8 $gm 0 w 4 l 0.3 nf 2 topc 0 botc 1]
+set nm [place xnm nfet_01v8 $gm -6.4 w 5 l 0.3 nf 2 topc 1 botc 0]
+set nd [place xnd nfet_01v8 $gd -6.4 w 5 l 0.3 nf 6 topc 1 botc 0]
+foreach k {0 2} {
+    set sx [lindex $pd $k]
+    rect m1 [expr {$sx - 0.115}] 3.95 [expr {$sx + 0.115}] 6.7
+    set sx [lindex $nm $k]
+    rect m1 [expr {$sx - 0.115}] -6.7 [expr {$sx + 0.115}] -6.35
+}
+rect m1 [expr {$gm - 0.44}] -0.435 [expr {$gm + 0.44}] -0.205
+rect m1 [expr {$gm - 0.115}] -0.3 [expr {$gm + 0.115}] 0.05
+rect m2 [expr {$gm - 0.13}] -1.98 [expr {$gm + 0.13}] [expr {$row_vpg + 0.19}]
+via1 $gm -1.8
+via1 $gm 0.3
+via2 $gm $row_vpg
+rect m1 [expr {$gm - 0.44}] -1.24 [expr {$gm + 0.68}] -1.01
+via1 [expr {$gm + 0.5}] -1.125 h
+rect m2 [expr {$gm + 0.37}] $row_ctl [expr {$gm + 0.63}] -1.0
+via2 [expr {$gm + 0.5}] $row_ctl
+
+foreach k {0 2 4 6} {
+    set sx [lindex $nd $k]
+    rect m1 [expr {$sx - 0.115}] -6.7 [expr {$sx + 0.115}] -6.35
+}
+foreach k {1 3 5} {
+    set sx [lindex $nd $k]
+    rect m1 [expr {$sx - 0.115}] -1.45 [expr {$sx + 0.115}] -1.1
+}
+rect m1 [expr {[lindex $nd 0] + 0.15}] -1.24 [expr {[lindex $nd end] - 0.15}] -1.01
+set ctl_x [lindex $nd 3]
+via1 $ctl_x -3.2
+rect m2 [expr {$ctl_x - 0.13}] [expr {$row_ctl - 0.19}] [expr {$ctl_x + 0.13}] -3.02
+via2 $ctl_x $row_ctl
+
+# base current source above the vdd rail, its drains to the ctl diode
+set xb [expr {($left + $right) / 2.0}]
+set base [place xbase pfet_01v8 $xb 7.9 w 4.335 l 1 nf 24 topc 1 botc 0]
+for {set k 0} {$k <= 24} {incr k} {
+    set sx [lindex $base $k]
+    if {$k % 2 == 0} {
+        rect m1 [expr {$sx - 0.115}] 7.5 [expr {$sx + 0.115}] 7.95
+    } else {
+        via1 $sx 10.0
+    }
+}
+rect m2 [expr {[lindex $base 1] - 0.13}] 9.82 [expr {[lindex $base 23] + 0.13}] 10.18
+rect m1 [lindex $base 0] 12.44 [lindex $base 24] 12.67
+set down [lindex $nd 1]
+via1 $down -1.125 h
+rect m2 [expr {$down - 0.13}] -1.255 [expr {$down + 0.13}] 10.18
+
+# vpg and ctl rows
+set row_end [expr {max($stage_tap(1), $stage_tap(2), $stage_tap(3)) + 0.19}]
+rect m3 [expr {$gm - 0.19}] [expr {$row_vpg - 0.15}] $row_end [expr {$row_vpg + 0.15}]
+rect m3 [expr {$gm + 0.31}] [expr {$row_ctl - 0.15}] $row_end [expr {$row_ctl + 0.15}]
+
+# stage node tracks in metal4, from each output to the next input; p1 and p2 get
+# spurs that make them as long as p3, so that the three stage nodes carry the same
+# wiring
+set natural {}
+for {set i 1} {$i <= 3} {incr i} {
+    lappend natural [expr {abs($stage_input([expr {$i % 3 + 1}]) - $stage_output($i))}]
+}
+set track_length [tcl::mathfunc::max {*}$natural]
+set spur_x [list $stage_output(1) [expr {($stage_input(2) + $stage_input(3)) / 2.0}] {}]
+for {set i 1} {$i <= 3} {incr i} {
+    set y [lindex $track_rows [expr {$i - 1}]]
+    set x1 $stage_output($i)
+    set x2 $stage_input([expr {$i % 3 + 1}])
+    rect m4 [expr {min($x1, $x2) - 0.165}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.165}] [expr {$y + 0.15}]
+    foreach x [list $x1 $x2] {
+        via2 $x $y
+        via3 $x $y
+        around m3 $x $y 0.25 0.25
+    }
+    set spur [expr {$track_length - [lindex $natural [expr {$i - 1}]]}]
+    if {$spur > 0} {
+        set x [lindex $spur_x [expr {$i - 1}]]
+        rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + $spur}]
+    }
+}
+
+# ports, in the order of the schematic
+label_port ctl m3 $ctl_x $row_ctl
+for {set k 0} {$k < 4} {incr k} {
+    label_port band$k m1 [lindex $buffer_x $k] -0.72
+}
+for {set i 1} {$i <= 3} {incr i} {
+    label_port p$i m3 $stage_output($i) [lindex $track_rows [expr {$i - 1}]]
+}
+label_port vbt m1 $xb 12.555
+label_port vdd m1 [expr {$left + 0.5}] 7.1
+label_port vss m1 [expr {$left + 0.5}] -7.1
+
+writeall force
+gds write ring
+quit -noprompt
