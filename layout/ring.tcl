@@ -147,9 +147,10 @@ proc tap {kind x1 x2 yc} {
 }
 
 # floor plan
-# pmos diffusions start at y = 0 and nmos diffusions end at y = -1.4; stage 3 is
-# the mirror image of stages 1 and 2, so that its inverter faces stage 2's and the
-# track closing the ring is shorter
+# pmos diffusions start at y = 0 and nmos diffusions end at y = -1.4, except the
+# stage nmos starving devices, which end at -1.15; stage 3 is the mirror image of
+# stages 1 and 2, so that its inverter faces stage 2's and the track closing the
+# ring is shorter
 
 set d 5.75
 set stage_x {14.45 20.7 27.5}
@@ -159,6 +160,14 @@ set right [expr {[lindex $stage_x 2] + $d + 0.9}]
 set row_vpg 4.4
 set row_ctl -4.4
 set track_rows {1.0 0.35 -0.72}
+
+# The stage nmos starving devices rise 0.25 into the gap and reach down to just
+# above the vss rail, which is kept narrow so that the band 3 gate line still fits
+# between it and the capacitors.
+set ns_top -1.15
+set ns_width 6.67
+set vss_rail {-8.35 -7.96}
+set vss_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
 
 # the inverter input is taken this far right of its output
 set reach 0.9
@@ -171,7 +180,7 @@ set plate_via {{-28.2 -26.95} {-21.5 -24.3} {-19.0 -16.6} {-10.5 -13.9}}
 # switch width, diffusion bottom, gate contact on top or below, its corridor, how
 # much of the cb strip gets metal1 (little, and at the end near the plate via), and
 # whether it is drawn in two halves
-set switches {{0.5 -28.775 0 -29.05 100 1} {1 -21.875 1 -20.6 40 1} {2 -19.785 0 -20.06 -40 2} {4 -10.9 1 -7.9 +40 2}}
+set switches {{0.5 -28.775 0 -29.05 100 1} {1 -21.875 1 -20.6 40 1} {2 -19.785 0 -20.06 -40 2} {4 -10.9 1 -8.625 +40 2}}
 
 # one hold pair in each gap that holds an island: the upper finger serves the
 # capacitor above
@@ -181,8 +190,7 @@ set gaps {{-15.235 3 2} {-25.585 1 0}}
 
 rect m1 $left 6.6 $right 7.6
 tap n [expr {$left + 0.3}] [expr {$right - 0.3}] 7.1
-rect m1 $left -7.6 $right -6.6
-tap p [expr {$left + 0.3}] [expr {$right - 0.3}] -7.1
+rect m1 $left [lindex $vss_rail 0] $right [lindex $vss_rail 1]
 rect m1 $left -30.4 $right -29.4
 tap p [expr {$left + 0.3}] [expr {$right - 0.3}] -29.9
 rect nwell [expr {$left - 0.2}] -0.6 [expr {$right + 0.2}] 12.6
@@ -197,7 +205,7 @@ proc svia {kind dx y args} {
 # one ring stage in the frame of its left edge x; the inverter sits at offset 4.75
 proc stage {i x flip} {
     global d frame row_vpg row_ctl track_rows reach cap_size capm switches plate_via gaps
-    global corridor stage_output stage_input stage_tap
+    global corridor stage_output stage_input stage_tap ns_top ns_width vss_rail vss_y ns_span
     set frame [list $x $flip]
     set inverter 4.75
     set input [expr {$inverter + $reach}]
@@ -206,7 +214,10 @@ proc stage {i x flip} {
 
     # starving devices and inverter
     set ps [smos xps$i pfet_01v8 1.9 0 w 6.4 l 0.3 nf 5 topc 0 botc 1]
-    set ns [smos xns$i nfet_01v8 1.9 -6.4 w 5 l 0.3 nf 6 topc 1 botc 0]
+    set ns_bottom [expr {$ns_top - $ns_width}]
+    set ns [smos xns$i nfet_01v8 1.9 $ns_bottom w $ns_width l 0.3 nf 6 topc 1 botc 0]
+    set edges [list [at [expr {[lindex $ns 0] - 0.145}]] [at [expr {[lindex $ns end] + 0.145}]]]
+    lappend ns_span [tcl::mathfunc::min {*}$edges] [tcl::mathfunc::max {*}$edges]
     set pi [smos xpi$i pfet_01v8 $inverter 0 w 6 l 0.18 nf 2 viasrc +30 viadrn 30]
     set ni [smos xni$i nfet_01v8_lvt $inverter -3.4 w 2 l 0.18 nf 2 viasrc -40 viadrn +40]
 
@@ -217,7 +228,7 @@ proc stage {i x flip} {
     }
     foreach k {0 2 4 6} {
         set sx [lindex $ns $k]
-        srect m1 [expr {$sx - 0.115}] -6.7 [expr {$sx + 0.115}] -6.3
+        srect m1 [expr {$sx - 0.115}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$sx + 0.115}] [expr {$ns_bottom + 0.1}]
     }
 
     # sp and sn
@@ -241,9 +252,10 @@ proc stage {i x flip} {
     srect m2 [expr {$tap - 0.13}] -0.45 [expr {$tap + 0.13}] $row_vpg
     svia via2 $tap $row_vpg
     set tap 0.3
-    srect m1 [expr {$tap - 0.18}] -1.24 [expr {[lindex $ns end] - 0.15}] -1.01
-    svia via1 $tap -1.125 h
-    srect m2 [expr {$tap - 0.13}] $row_ctl [expr {$tap + 0.13}] -1.0
+    set bar [expr {$ns_top + 0.275}]
+    srect m1 [expr {$tap - 0.18}] [expr {$bar - 0.115}] [expr {[lindex $ns end] - 0.15}] [expr {$bar + 0.115}]
+    svia via1 $tap $bar h
+    srect m2 [expr {$tap - 0.13}] $row_ctl [expr {$tap + 0.13}] [expr {$bar + 0.125}]
     svia via2 $tap $row_ctl
 
     # inverter input: one poly block joins all four fingers in the gap
@@ -346,13 +358,23 @@ proc stage {i x flip} {
     }
 
     # vss line for the switch sources
-    srect m2 [expr {$vss_x - 0.13}] -29.9 [expr {$vss_x + 0.13}] -7.1
-    svia via1 $vss_x -7.1
+    srect m2 [expr {$vss_x - 0.13}] -29.9 [expr {$vss_x + 0.13}] $vss_y
+    svia via1 $vss_x $vss_y
     svia via1 $vss_x -29.9
 }
 
+set ns_span {}
 for {set i 1} {$i <= 3} {incr i} {
     stage $i [lindex $stage_x [expr {$i - 1}]] [expr {$i == 3}]
+}
+
+# vss rail taps, kept clear of the stage nmos starving devices that reach down to
+# the rail, and set high in it to clear the band 3 switch gate contacts below
+set between [concat $left [lsort -real $ns_span] $right]
+foreach {x1 x2} $between {
+    if {$x2 - $x1 > 1.6} {
+        tap p [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] [expr {$vss_y + 0.065}]
+    }
 }
 
 # band buffers: bb is the band bit inverted, bg the bit again; the second
@@ -367,7 +389,7 @@ for {set k 0} {$k < 4} {incr k} {
         rect m1 [expr {$g - 0.145}] -1.24 [expr {$g + 0.145}] -0.205
         set supply [expr {$g - $side}]
         rect m1 [expr {$supply - 0.115}] 0.79 [expr {$supply + 0.115}] 6.7
-        rect m1 [expr {$supply - 0.115}] -6.7 [expr {$supply + 0.115}] -1.77
+        rect m1 [expr {$supply - 0.115}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$supply + 0.115}] -1.77
         set output [expr {$g + $side}]
         via1 $output 0.42
         via1 $output -1.61
@@ -386,14 +408,14 @@ for {set k 0} {$k < 4} {incr k} {
 # control mirror: vpg diode over its ctl leg, then the ctl diode
 set gm 9.3
 set gd 12.25
-set pd [place xpd pfet_01v8 $gm 0 w 4 l 0.3 nf 2 topc 0 botc 1]
+set pd [place xpd pfet_01v8 $gm 0 w 3 l 0.3 nf 2 topc 0 botc 1]
 set nm [place xnm nfet_01v8 $gm -6.4 w 5 l 0.3 nf 2 topc 1 botc 0]
 set nd [place xnd nfet_01v8 $gd -6.4 w 5 l 0.3 nf 6 topc 1 botc 0]
 foreach k {0 2} {
     set sx [lindex $pd $k]
-    rect m1 [expr {$sx - 0.115}] 3.95 [expr {$sx + 0.115}] 6.7
+    rect m1 [expr {$sx - 0.115}] 2.95 [expr {$sx + 0.115}] 6.7
     set sx [lindex $nm $k]
-    rect m1 [expr {$sx - 0.115}] -6.7 [expr {$sx + 0.115}] -6.35
+    rect m1 [expr {$sx - 0.115}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$sx + 0.115}] -6.35
 }
 rect m1 [expr {$gm - 0.44}] -0.435 [expr {$gm + 0.44}] -0.205
 rect m1 [expr {$gm - 0.115}] -0.3 [expr {$gm + 0.115}] 0.05
@@ -408,7 +430,7 @@ via2 [expr {$gm + 0.5}] $row_ctl
 
 foreach k {0 2 4 6} {
     set sx [lindex $nd $k]
-    rect m1 [expr {$sx - 0.115}] -6.7 [expr {$sx + 0.115}] -6.35
+    rect m1 [expr {$sx - 0.115}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$sx + 0.115}] -6.35
 }
 foreach k {1 3 5} {
     set sx [lindex $nd $k]
@@ -478,7 +500,7 @@ for {set i 1} {$i <= 3} {incr i} {
 }
 label_port vbt m1 $xb 12.555
 label_port vdd m1 [expr {$left + 0.5}] 7.1
-label_port vss m1 [expr {$left + 0.5}] -7.1
+label_port vss m1 [expr {$left + 0.5}] $vss_y
 
 writeall force
 gds write ring
