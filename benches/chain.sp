@@ -61,11 +61,11 @@ viout ifine ctl 0
 xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.3 ad=1.934 as=1.934 pd=13.92 ps=13.92
 vsn_stage sn 0 0.3
-xns1 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xns2 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xns3 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xns1 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xns2 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xns3 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire loads of the analog top
 cw_refo refo vss 8f

@@ -1,22 +1,23 @@
-* ring bench at tt, schematic with its real loads: ctl 0.80 V, kf 2.20 MHz/uA near
-* 1.23 GHz (band 3), dac span 0.26 to 0.50 GHz a band
-* mid-code GHz (mean of codes 0 and 2047) by band 0..15: 1.61 1.46 1.34 1.23 1.15 1.07 1.00
-* 0.94 0.89 0.84 0.80 0.76 0.73 0.70 0.67 0.64
+* ring bench at tt, drawn ring extracted, with its real loads: ctl 0.80 V, kf 2.05 MHz/uA
+* near 1.19 GHz (band 3), dac span 0.26 to 0.46 GHz a band
+* mid-code GHz (mean of codes 0 and 2047) by band 0..15: 1.45 1.36 1.26 1.19 1.11 1.05 0.99
+* 0.95 0.89 0.86 0.82 0.79 0.75 0.73 0.70 0.68
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
 * base current, 26 vbt units (260 uA), so the dac's 2047 codes add about three quarters
 * again: with 30 units and half again, band 15 at code 0 ran at 0.80 GHz at ff, -40 C
 xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=26 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ctl diode, stage nmos at 4/3 of it
-* The stage nmos is a third wider than its diode because each drawn stage node carries
-* about 12 fF of wiring, and only the extra current keeps band 0 above 1.2 GHz at slow.
+* ctl diode, stage nmos at 6/5 of it
+* The stage nmos is a fifth wider than its diode because each drawn stage node carries
+* about 12 fF of wiring. The extra current puts band 0 back above 1.2 GHz at slow; at 4/3
+* band 15 at code 0 ran at 0.79 GHz at fast, too close to 0.8.
 xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pmos leg at 1/3 and stage pmos at 16/3 of its diode, so 16/9 of the ctl current
+* pmos leg at 1/3 and stage pmos at 4.8 times its diode, so 8/5 of the ctl current
 * The pmos side is set a third stronger than the nmos side because its starving device
 * runs close to triode on the rising edge.
 xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.3 ad=1.934 as=1.934 pd=13.92 ps=13.92
 
 * band buffers, minimum size, two inverters so a set bit turns its switch on
 xbp0 bb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -44,7 +45,7 @@ xgn3 bg3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * binary band, 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
 * The drawn ratio falls short of binary towards the msb because the off plate's own
 * capacitance takes a larger share of the small caps. Each off plate is held to its
@@ -66,7 +67,7 @@ xh13 cb13 bb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xps2 sp2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi2 p2 p1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs20 cb20 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh20 cb20 bb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,7 +85,7 @@ xh23 cb23 bb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xps3 sp3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi3 p3 p2 sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xs30 cb30 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh30 cb30 bb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

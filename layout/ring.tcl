@@ -165,7 +165,7 @@ set track_rows {1.0 0.35 -0.72}
 # above the vss rail, which is kept narrow so that the band 3 gate line still fits
 # between it and the capacitors.
 set ns_top -1.15
-set ns_width 6.67
+set ns_width 6.0
 set vss_rail {-8.35 -7.96}
 set vss_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
 
@@ -408,7 +408,7 @@ for {set k 0} {$k < 4} {incr k} {
 # control mirror: vpg diode over its ctl leg, then the ctl diode
 set gm 9.3
 set gd 12.25
-set pd [place xpd pfet_01v8 $gm 0 w 3 l 0.3 nf 2 topc 0 botc 1]
+set pd [place xpd pfet_01v8 $gm 0 w 3.335 l 0.3 nf 2 topc 0 botc 1]
 set nm [place xnm nfet_01v8 $gm -6.4 w 5 l 0.3 nf 2 topc 1 botc 0]
 set nd [place xnd nfet_01v8 $gd -6.4 w 5 l 0.3 nf 6 topc 1 botc 0]
 foreach k {0 2} {
