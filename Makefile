@@ -4,9 +4,9 @@ RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout clean
+.PHONY: all cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout layout-plot clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -27,7 +27,7 @@ lint:
 test: cosim lint
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/mixlock.toml
 
 loop: cosim
@@ -91,6 +91,9 @@ layout:
 	rm -f build/layout/ring.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/ring.gds
+
+layout-plot: layout
+	$(PYTHON) -m scripts.plot_layout build/layout/ring.gds doc/plots/ring_layout.png 900
 
 clean:
 	rm -rf build
