@@ -65,6 +65,21 @@ def subckt_ports(path, name):
     raise MeasureError(f"{path}: no subcircuit {name}")
 
 
+def netlist_view(path):
+    """Which blocks of a netlist that signoff wrote are extracted, as the view to record with its figures.
+
+    signoff heads each extracted subcircuit with a line such as '* ring, extracted by Magic'.
+    """
+    text = Path(path).read_text()
+    if ".subckt" not in text.lower():
+        raise MeasureError(f"{path}: no subcircuit")
+    extracted = sorted({line[1:].split(",")[0].strip() for line in text.splitlines()
+                        if line.startswith("*") and line.rstrip().endswith(", extracted by Magic")})
+    if not extracted:
+        return "schematic"
+    return f"{', '.join(extracted)} extracted (capacitance), other blocks schematic"
+
+
 @cache
 def top_ports():
     return tuple(subckt_ports(TOP_NETLIST, "mixlock"))

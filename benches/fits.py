@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import MeasureError
 
-from .deck import FREF, Corner
+from .deck import FREF, Corner, netlist_view
 from .fit import detector, integral, noise, proportional, ring
 from .fit.blocks import BAND_BITS, GAIN_BITS
 from .fit.run import Scheduler
@@ -104,7 +104,7 @@ def fit_corner(corner, with_noise=True, workers=None):
         fit = {
             "generated_by": GENERATED_BY,
             "corner": corner_record(corner),
-            "view": "schematic",
+            "view": netlist_view(corner.netlist),
             "fref_hz": FREF,
             "mixer": mixer,
             "amp": {key: amp.result()[key] for key in ("gain", "poles_hz", "quality", "ripple_100mhz_db")},

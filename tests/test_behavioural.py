@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.behavioural import SUBCKT, frequency_poly, polynomial, settling_top
-from benches.deck import subckt_ports, top_ports
+from benches.deck import netlist_view, subckt_ports, top_ports
 from measure import MeasureError
 from model import load_fit
 
@@ -59,3 +59,21 @@ def test_settling_top_replaces_the_oscillator_and_keeps_the_ports(fit, tmp_path)
     divider = next(line for line in lines if line.startswith("bdiv "))
     assert "/ 24)" in divider and "0.9 *" in divider
 
+
+
+def test_netlist_view_names_the_extracted_blocks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench ring\n* ring, extracted by Magic\n.subckt ring a b\n.ends\n"
+                       "* dac, schematic\n.subckt dac a b\n.ends\n")
+    assert netlist_view(netlist) == "ring extracted (capacitance), other blocks schematic"
+    netlist.write_text("* The cells of bench ring\n.subckt ring a b\n.ends\n")
+    assert netlist_view(netlist) == "schematic"
+
+
+def test_netlist_view_refuses_a_netlist_without_subcircuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* ring, extracted by Magic\n")
+    with pytest.raises(MeasureError):
+        netlist_view(netlist)
+    with pytest.raises(FileNotFoundError):
+        netlist_view(tmp_path / "missing.spice")
