@@ -574,3 +574,58 @@ around the RTL). The sequencer now takes a second 256-cycle count and
 correction after the first, and the sweep reads 0.863, 0.973 and 0.842 MHz;
 the longest cold start grew from 30.8 to 36.6 us against 40 us (logic bench
 of the last ``.ci/run``).
+
+Drawn ring a quarter slower than its schematic
+----------------------------------------------
+
+The first drawn ring ran band 0 at full code at 1.094 GHz at slow, against
+1.511 GHz for the schematic with its estimated 2 fF wire loads (ring bench,
+extracted with capacitance only). The band switches, the ``vss`` line and the
+switch gate lines sat under the capacitor plates, the stage node tracks were
+about 11 um long, and metal1 covered the inverters' drain strips in full. The
+switches now sit beside the plates, the gate lines run in the gaps between
+them, the drain strips carry metal1 over a third of their length, the stage
+nodes run in metal4, and the third stage is drawn as the mirror image of the
+other two so that the track closing the ring is as short as the others. The
+two widest switches are drawn as halves that share the bottom plate contact,
+which halves its junction. The ring then ran at 1.2145 GHz at slow and
+1.188 GHz at slow and -40 °C, behaving like the bare schematic with about
+11 fF more on every stage node, where 2 fF had been estimated.
+
+Extracted ring below 1.2 GHz at slow and -40 °C
+-----------------------------------------------
+
+With no speed left in the drawing, the stage currents were raised at the same
+control current. At 4/3 of the control diode (stage NMOS 40 um, PMOS diode
+6 um) band 0 reached 1.454 GHz at slow and 1.440 GHz at slow and -40 °C, but
+band 15 at code 0 ran at 0.790 GHz at fast against the 0.8 GHz that
+``range_low`` allows, because the low end of the range rose by 30 % while the
+top rose by 20 %. The ratio is now 6/5 (stage NMOS 36 um, PMOS diode 6.67 um),
+which leaves about the same share at both ends: 1.350 GHz at slow and -40 °C
+and 0.719 GHz at fast (ring bench on the extracted ring).
+
+Layout rules met while drawing the ring
+---------------------------------------
+
+Each of these was found by Magic's full rules or the kit's KLayout deck and
+fixed in ``layout/ring.tcl``:
+
+- Metal3 hold vias beside the plates broke the 1.34 um clearance from metal3
+  to a ``capm`` (Magic capm.11, KLayout capm.2b_a). The hold pairs and their
+  stage-node islands sit in widened gaps between the capacitors.
+- A bottom-plate via2 under the plate broke capm.8. The plate vias sit in the
+  kit capacitor's own contact strip, 0.1 um clear of the ``capm``.
+- Via stacks left metal3 pieces under the 0.24 um² minimum area (met3.6), and
+  a tap beside the third stage's NMOS came out as a 0.15 um sliver of local
+  interconnect (li.6). The islands are 0.42 by 0.6 um, and a rail tap is drawn
+  only where the opening along the rail is longer than 1.6 um.
+- The kit generator alternates gate contacts top and bottom for a length under
+  0.26 um whatever its contact options say, and two gate contacts 0.44 um apart
+  on the split switches broke poly spacing. One poly block in the gap joins the
+  inverter's four fingers, and only one half of a split switch has a contact.
+- Rail taps came within 0.185 um of the widest switch's gate contacts
+  (licon.14, licon.9 with psdm.5a). The taps sit 0.065 um higher in the rail.
+
+LVS found one open: when the stage NMOS was widened to six fingers, its source
+bar started from the PMOS device's strip and left one ``sn`` strip
+unconnected. The bar now starts from the NMOS device's own strip.

@@ -29,10 +29,12 @@ raises the current into ``ctl`` and the frequency.
 Ring
 ----
 
-The control diode mirrors 26 ``vbt`` units (260 uA at tt) plus the DAC and
-v2i currents 1:1 into the NMOS starving devices of every stage, and through a
-one-third leg into a PMOS diode whose stage devices run at four times that
-current. The DAC's full scale is about three quarters of the base current, so
+The control diode carries 26 ``vbt`` units (260 uA at tt) plus the DAC and
+v2i currents. It mirrors them at 6/5 into the NMOS starving devices of every
+stage, and through a one-third leg into a PMOS diode whose stage devices run
+at 4.8 times that leg, so the PMOS side carries 8/5 of the control current and
+stays a third stronger than the NMOS side. The 6/5 ratio is set by the drawn
+ring (see Layout below). The DAC's full scale is about three quarters of the base current, so
 one band covers about 1.6 times in frequency. Every stage node carries four
 switched MIM capacitors of 4.5, 8.5, 16 and 31 fF and no fixed capacitor, so
 band 0 is loaded by the next stage's gates and the switches alone. The small
@@ -94,11 +96,12 @@ the analysis temperature of every run.
 Results
 -------
 
-Every figure below is schematic, from ``signoff sim signoff/mixlock.toml
-BENCH --corner CORNER`` with the bias's compensated ``vbt`` line. The
-temperature extremes of the ring bench come from ``--at temp=-40,125``.
+Every figure below is from the drawn ring, extracted with capacitance only,
+with the bench's other blocks as schematics: ``signoff sim
+signoff/mixlock.toml BENCH --corner CORNER`` on the layout of this release.
+The temperature extremes of the ring bench come from ``--at temp=-40,125``.
 
-.. list-table:: Ring bench
+.. list-table:: Ring bench (extracted ring)
    :header-rows: 1
 
    * - Corner
@@ -107,58 +110,58 @@ temperature extremes of the ring bench come from ``--at temp=-40,125``.
      - Smallest overlap (%)
      - Largest band step (% of span)
    * - tt
-     - 0.509
-     - 1.857
-     - 72.2
-     - 30.7
+     - 0.544
+     - 1.678
+     - 77.8
+     - 27.1
    * - slow (125 °C)
-     - 0.381
-     - 1.511
-     - 61.1
-     - 39.3
+     - 0.414
+     - 1.369
+     - 71.7
+     - 32.9
    * - slow at -40 °C
-     - 0.371
-     - 1.473
-     - 72.2
-     - 35.1
+     - 0.398
+     - 1.350
+     - 78.0
+     - 29.3
    * - fast (-40 °C)
-     - 0.692
-     - 2.351
-     - 78.8
-     - 25.6
+     - 0.719
+     - 2.089
+     - 81.0
+     - 24.6
    * - fast at 125 °C
-     - 0.657
-     - 2.305
-     - 70.2
-     - 33.5
+     - 0.701
+     - 2.022
+     - 76.0
+     - 27.2
 
-At tt the ring's gain is 2.20 MHz/uA near 1.23 GHz (band 3), so one DAC LSB
-moves the ring by about 0.22 MHz. The ``vbt`` current, read from the DAC's full
-scale, is 0.785 of its tt value at the slow corner and 1.24 at the fast corner.
-This spread sets how far the range reaches at the corners. The largest band
-step, 39.3 % of the narrower band's span at slow and 125 °C, lies between
-bands 0 and 1, where the band capacitor adds most to a stage node that has no
-fixed capacitor.
+At tt the ring's gain is 2.05 MHz/uA near 1.19 GHz (band 3), so one DAC LSB
+moves the ring by about 0.20 MHz. The ``vbt`` current, read from the DAC's full
+scale, is 0.79 of its tt value at the slow corner and 1.24 at the fast corner.
+This spread sets how far the range reaches at the corners. At slow, 1.2 GHz
+falls in band 0, 0.50 of the way up its DAC span at 125 °C. The largest band
+step, 32.9 % of the narrower band's span at slow and 125 °C, lies between
+bands 0 and 1.
 
-.. list-table:: Temperature bench
+.. list-table:: Temperature bench (extracted ring)
    :header-rows: 1
 
    * - Corner
      - ``hold_pct`` (%)
      - Band, calibrated cold / hot
-     - Drift, cold to hot (% of span)
+     - Drift to -40 °C / to 125 °C (% of span)
    * - tt
-     - 36.0
-     - 3 / 4
-     - 6.7
+     - 46.3
+     - 3 / 3
+     - 4.7 / -4.2
    * - slow
-     - 34.5
-     - 1 / 1
-     - 19.6
+     - 43.1
+     - 0 / 0
+     - 14.0 / -11.9
    * - fast
-     - 41.5
-     - 8 / 8
-     - -7.5
+     - 36.5
+     - 8 / 7
+     - -5.8 / 4.6
 
 The count deck (``ring_settle`` at tt, band 3, code 800) counted 1167.5 MHz
 20 ns after start and 1167.3 MHz at 1.35 us, 0.25 MHz apart. The off plate of
@@ -166,3 +169,67 @@ the first stage's 16 fF capacitor had a mean of 0.818 V in both windows and
 swung between 0.06 and 1.61 V. The ring bench takes about 85 s a temperature
 on an idle core and 220 to 250 s with the machine fully loaded, the temperature
 bench about 270 s and the count deck about 12 minutes (loaded).
+
+Layout
+------
+
+The ring is the IP's one drawn block. ``layout/ring.tcl`` places the kit's
+own generated devices in Magic at fixed coordinates and draws the wiring by
+hand; ``make layout`` writes ``build/layout/ring.gds`` and ``make
+layout-plot`` the picture below from it. The cell is 35.15 by 43.15 um
+(1516.5 um²).
+
+.. image:: plots/ring_layout.png
+   :width: 60 %
+
+The base current source runs along the top above the ``vdd`` rail, the band
+buffers and the control mirror sit at the left of the device rows, and the
+three stages stand side by side with their starving devices and inverter in
+the PMOS and NMOS rows. Each stage's four band capacitors hang in a column
+below it, with their switches and hold devices in the gaps beside the plates,
+since no other metal3 may come within 1.34 um of a plate. The third stage is
+the mirror image of the first two, so the track that closes the ring is no
+longer than the others. The stage nodes run in metal4, each 8.4 um long (the
+two shorter ones carry a spur to that length), and every stage node sees the
+same wiring. The substrate is tapped to ``vss`` alone, and one n-well holds
+every PMOS device.
+
+.. list-table:: Wiring capacitance (extracted, capacitance only)
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Note
+   * - ``p1``, ``p2``, ``p3``
+     - 12.45, 12.33, 12.34
+     - 4.7 fF of each lies across its own band capacitors
+   * - ``sp1``, ``sn1`` (each stage alike)
+     - 7.8, 7.2
+     - stage sources
+   * - ``ctl``
+     - 37.8
+     - control node
+   * - whole cell
+     - 253.6
+     - signoff's ``ring.wiring_fF``
+
+The drawn ring runs like the bare schematic with about 11 fF more on every
+stage node. Against the bare schematic of the same sizes (development runs of
+the ring bench's deck at each corner, no wire loads) the lowest band at code
+0 runs at 0.89 of the schematic at tt, 0.91 at slow and 0.87 at fast, and the
+highest band at full code at 0.76, 0.77 and 0.75. The stage starving devices
+run at 6/5 of the control current to bring the top back above 1.2 GHz at slow
+(Design failures, "Extracted ring below 1.2 GHz at slow and -40 °C"). The drawn ring's fixed capacitance also narrows the
+band steps, which reached 47.6 % of the span at slow on the bare schematic.
+
+``signoff/ring.toml`` signs the cell off as a drawn analog block: no error in
+the kit's KLayout deck or in Magic's full rules, an LVS match of its 68
+devices and 11 ports, and the extracted netlist that every bench holding the
+ring simulates, the loop benches and the model's fits included.
+``ring_range_high`` is met on the extracted ring at every corner, but signoff
+counts it as met on the schematic because the bench's other blocks are not
+drawn, so it stays on the pending list. Two planted faults are caught by LVS:
+a missing via between a hold pair's island and its stage node
+(``tests/faults/layout_hold_via_missing.patch``, rebuilt with ``make
+layout``), and a hold device tied to the wrong stage in the schematic alone
+(``tests/faults/ring_hold_wrong_stage.patch``).
