@@ -173,15 +173,16 @@ def reference_pwl(rising, stop, vdd):
 
 # At the fast corner gmin stepping on the whole analog top hands back a state
 # with the DAC's input inverters at mid-rail and 117 mA of supply current. With
-# it off, ngspice goes from Newton steps to source stepping and then to the
-# pseudo-transient method, which finds the right state. Going straight to the
-# pseudo-transient method instead does not finish at the slow corner.
+# it off, ngspice goes from Newton steps to source stepping, which finds the
+# right state at tt and slow.
 OP_OPTIONS = "gminsteps=0"
 
-# At the fast corner the pseudo-transient method itself can run for more than
-# ten minutes on the muted top, so an operating point that takes longer than
-# this gives way to a power-up run, whose end state serves instead.
+# At the fast corner source stepping fails and ngspice's pseudo-transient
+# fallback either runs for more than ten minutes on the muted top or ends with
+# the vbt filter unsettled, so either gives way to a power-up run, whose end
+# state serves instead.
 OP_TIMEOUT = 180
+PSEUDO_TRANSIENT = "operating point from ngspice's transient fallback"
 POWER_UP = 0.6e-6
 
 
@@ -222,11 +223,19 @@ def require(figures, *names):
 
 
 def operating_point(corner, name, body, timeout):
-    """Node voltages of a deck's operating point."""
+    """Node voltages of a deck's operating point.
+
+    When Newton's method fails, ngspice falls back to a short transient of its
+    own, which ends before slow nodes such as the bias's filtered vbt line have
+    settled (19 mV off across the filter resistor at fast). Such a result is
+    refused, with PSEUDO_TRANSIENT in the message.
+    """
     deck = write_deck(corner, name, f"mixlock operating point {name}", body,
                       ["op", "print all"], OP_OPTIONS)
     text = (corner.folder / deck).with_suffix(".log")
     run_deck(deck, corner.folder, timeout)
+    if "Transient op started" in text.read_text():
+        raise MeasureError(f"{text}: {PSEUDO_TRANSIENT}")
     voltages = {}
     for line in text.read_text().splitlines():
         fields = line.split()
@@ -291,7 +300,7 @@ def top_guess(corner, name, codes, timeout):
         voltages = operating_point(corner, f"{name}.sp", body, OP_TIMEOUT)
         voltages["xtop.p1"] = 0.0
     except MeasureError as error:
-        if "no result within" not in str(error):
+        if "no result within" not in str(error) and PSEUDO_TRANSIENT not in str(error):
             raise
         voltages = powered_state(corner, f"{name}_power_up", body, timeout)
     driven = re.compile("ref|refpin|trim_p|trim_m|(" + "|".join(CODES) + r")\d+")
