@@ -42,6 +42,8 @@ Results
 The run below is ``make corners`` on commit c4592d5, every block as a
 schematic (the circuits of this release's last sign-off run). ``make
 corners`` exits non-zero because three rows are missed at one crossing each.
+It has not been rerun since the ring was drawn and its stage current raised,
+so the ring's rows below are those of the schematic ring.
 
 Rows judged at the crossings (schematic):
 

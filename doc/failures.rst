@@ -629,3 +629,29 @@ fixed in ``layout/ring.tcl``:
 LVS found one open: when the stage NMOS was widened to six fingers, its source
 bar started from the PMOS device's strip and left one ``sn`` strip
 unconnected. The bar now starts from the NMOS device's own strip.
+
+Transistor run 9 % slow at fast on the extracted ring
+-----------------------------------------------------
+
+The first sign-off run on the drawn ring failed the loop bench's transistor
+run at fast: the phase error went from -467 ps to 5.66 ns in five cycles,
+because the top oscillated at 1.092 GHz before the loop closed, where the
+presets aimed at 1.2 GHz (``.ci/run`` rehearsal on commit b8df8eb). The run
+starts from the operating point of the muted top. At fast, source stepping
+fails there and ngspice falls back to its own short pseudo-transient, which
+had run past its time limit on the schematic ring but now finished, with the
+``vbt`` line 19 mV above its diode across the 1 Mohm filter (0.5617 V against
+0.5430 V) and the DAC and ring currents 11 % low. A 7.2 us filter does not
+settle in a 0.48 us run. An operating point from that fallback is now refused,
+and the power-up run that already served at fast takes its place.
+
+Ring bench starved past its time-out
+------------------------------------
+
+To keep the loop benches on the sign-off's longest path, one rehearsal ran the
+ring's own configuration at a lower priority beside the whole IP's (commit
+32c2d1f). Its three ring benches on the extracted ring then got almost no
+processor time while the fits and loop runs were busy, and each was stopped
+at signoff's 30-minute time-out, so ``ring_range_high`` had no value. Both
+configurations run at the same priority again, as in the rehearsal before,
+where the ring's benches took 9 to 11 minutes.

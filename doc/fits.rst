@@ -3,7 +3,7 @@ Block-bench fits
 
 The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits``, writes ``fit.json`` in the run folder and prints a few key figures. The bench is kept out of ``signoff/mixlock.toml``, because the model and loop benches run the same fits at every corner; ``benches/fits.toml`` holds its entry, and ``make fits`` appends it to a copy of the configuration under ``build/fits``. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
 
-Every deck includes the corner's model header and cell netlist from signoff, so the blocks run as schematics with their junction areas and estimated wire loads. Each block is loaded by its next stage. At most three single-threaded ngspice runs go side by side in the corner's own folder, and a failed run, a failed measure or a missing output fails the whole fit.
+Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. At most three single-threaded ngspice runs go side by side in the corner's own folder, and a failed run, a failed measure or a missing output fails the whole fit.
 
 ``make fits`` runs the bench at tt, slow and fast in turn and copies the three files to ``tests/cases/fit_tt.json``, ``fit_slow.json`` and ``fit_fast.json``. The files are generated, and carry a ``generated_by`` field that says so.
 

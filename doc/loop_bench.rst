@@ -242,8 +242,8 @@ Results of the whole loop
 with development runs and part of a sign-off run beside them (schematic). It
 ran on the circuits and logic of the release before this one. It has not been
 rerun since the ring's inverters, DAC span and base current, the ``vbt``
-filter, the accumulator's lead and the second preset count changed, because a
-corner takes over an hour here:
+filter, the accumulator's lead and the second preset count changed, nor on
+the drawn ring, because a corner takes over an hour here:
 
 ============================== ============ ============ ============
 figure                         tt           slow         fast

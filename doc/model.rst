@@ -255,7 +255,7 @@ not listed are kept in ``fit.extra``.
 =============================== ===============================================
 Field                           Content
 =============================== ===============================================
-generated_by, view              text, view ``schematic`` or ``extracted``
+generated_by, view              text; the view names the extracted blocks
 corner                          name, process, vdd, temp, res, cap
 fref_hz                         reference frequency
 mixer.delay_s, mixer.mean_v     mean differential mixer output over whole

@@ -97,9 +97,10 @@ Results
 -------
 
 Every figure below is from the drawn ring, extracted with capacitance only,
-with the bench's other blocks as schematics: ``signoff sim
-signoff/mixlock.toml BENCH --corner CORNER`` on the layout of this release.
-The temperature extremes of the ring bench come from ``--at temp=-40,125``.
+with the bench's other blocks as schematics, from the ``.ci/run`` rehearsal on
+commit b8df8eb (``signoff sim signoff/mixlock.toml BENCH --corner CORNER`` on
+the same circuits gave the same figures). The temperature extremes of the ring
+bench come from its crossing rows (``--at temp=-40,125`` with ``signoff sim``).
 
 .. list-table:: Ring bench (extracted ring)
    :header-rows: 1
@@ -163,12 +164,16 @@ bands 0 and 1.
      - 8 / 7
      - -5.8 / 4.6
 
-The count deck (``ring_settle`` at tt, band 3, code 800) counted 1167.5 MHz
-20 ns after start and 1167.3 MHz at 1.35 us, 0.25 MHz apart. The off plate of
-the first stage's 16 fF capacitor had a mean of 0.818 V in both windows and
-swung between 0.06 and 1.61 V. The ring bench takes about 85 s a temperature
-on an idle core and 220 to 250 s with the machine fully loaded, the temperature
-bench about 270 s and the count deck about 12 minutes (loaded).
+The count deck (``ring_settle`` at tt, band 3, code 800, extracted ring)
+counted 1170.03 MHz 20 ns after start and 1170.02 MHz at 1.35 us, 0.008 MHz
+apart. The off plate of the first stage's 16 fF capacitor had a mean of
+0.749 V in both windows and swung between 0.03 and 1.52 V. At a fixed band
+and mid-code the ring moves by 1.5 % at tt, 3.9 % at slow and -2.1 % at fast
+from -40 to 125 °C (``ring_drift``). These come from the ``.ci/run``
+rehearsal on commit b8df8eb. In that run, with the machine fully loaded, the
+extracted ring bench took 520 to 660 s a corner (on the schematic it took 340
+to 410 s), the temperature bench about 200 s and the count deck about 9
+minutes.
 
 Layout
 ------

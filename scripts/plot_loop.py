@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from benches.deck import netlist_view
 from measure import crossings, phase_errors, read_wrdata
 
 TREF = 20e-9
@@ -45,7 +46,8 @@ def main(folder, output):
     code.set_ylabel("DAC code")
     code.set_xlabel("time after the loop closes (us)")
     code.grid(True, alpha=0.3)
-    figure.suptitle(f"{label}, 1.2 GHz, {Path(folder).resolve().name} (schematic)")
+    view = netlist_view(Path(folder) / "cells.spice")
+    figure.suptitle(f"{label}, 1.2 GHz, {Path(folder).resolve().name}\n{view}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

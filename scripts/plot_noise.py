@@ -51,7 +51,7 @@ def main(folder, output):
     axes.legend(loc="lower left", fontsize=8)
     limit_cycle = summary["limit_cycle_s"] * 1e12
     source = "block benches" if fit.generated_by.startswith("benches/fits.py") else "figures by hand"
-    axes.set_title(f"loop model estimate, {fit.corner.name} corner, {fit.view} fit from {source}\n"
+    axes.set_title(f"loop model estimate, {fit.corner.name} corner, fit from {source}\n{fit.view}\n"
                    f"integral limit cycle {limit_cycle:.2f} ps rms (not shown), last step "
                    f"1/{round(1 / summary['step_lsb'])} LSB", fontsize=9)
     figure.tight_layout()
