@@ -161,9 +161,9 @@ set row_vpg 4.4
 set row_ctl -4.4
 set track_rows {1.0 0.35 -0.72}
 
-# The stage nmos starving devices rise 0.25 into the gap and reach down to just
-# above the vss rail, which is kept narrow so that the band 3 gate line still fits
-# between it and the capacitors.
+# The stage nmos starving devices rise 0.25 into the gap, and their sources reach
+# the vss rail on metal1. The rail is kept narrow so that the band 3 gate line
+# still fits between it and the capacitors.
 set ns_top -1.15
 set ns_width 6.0
 set vss_rail {-8.35 -7.96}
