@@ -2,7 +2,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import shutil
 import sys
 import time
@@ -181,9 +180,6 @@ def main(argv):
     else:
         from .deck import Corner
 
-        # the loop bench at the same corner sets the sign-off's longest path, so the
-        # model bench's simulations give way to it on a loaded machine
-        os.nice(5)
         corner = Corner.from_environment()
         folder = corner.folder
         fit_path = fit_from_block_benches(corner)

@@ -655,3 +655,12 @@ processor time while the fits and loop runs were busy, and each was stopped
 at signoff's 30-minute time-out, so ``ring_range_high`` had no value. Both
 configurations run at the same priority again, as in the rehearsal before,
 where the ring's benches took 9 to 11 minutes.
+
+Model bench starved past a fit time-out
+---------------------------------------
+
+With the model bench at a lower priority than the loop bench (commit
+32c2d1f), the rehearsal on commit f768d8e stopped the model bench at tt: its
+v2i fit run, about 3.5 minutes on a loaded machine before, had no result within
+the fit's 900 s time-out. The model bench runs at normal priority again, as in
+the rehearsal on commit b8df8eb, where it passed at every corner.
