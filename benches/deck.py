@@ -234,10 +234,11 @@ def operating_point(corner, name, body, timeout):
                       ["op", "print all"], OP_OPTIONS)
     text = (corner.folder / deck).with_suffix(".log")
     run_deck(deck, corner.folder, timeout)
-    if "Transient op started" in text.read_text():
+    log = text.read_text()
+    if "Transient op started" in log:
         raise MeasureError(f"{text}: {PSEUDO_TRANSIENT}")
     voltages = {}
-    for line in text.read_text().splitlines():
+    for line in log.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[1] == "=" and all(
                 character.isalnum() or character in "_." for character in fields[0]):

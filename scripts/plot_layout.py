@@ -7,7 +7,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = Path("sky130A/libs.tech/klayout/tech/sky130A.lyp")
