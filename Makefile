@@ -2,13 +2,22 @@ CTRL_RTL := rtl/mixlock_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/freq_counter.sv
 	rtl/accumulator.sv rtl/gain_trim.sv rtl/divider.sv rtl/lock_detect.sv
 RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
+GDS := build/layout/ring.gds
+MODEL_RUN := build/signoff/model_tt/spec/model/tt
 PYTHON ?= python3
 
-.PHONY: all cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout layout-plot clean
+.PHONY: all deps cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout layout-plot clean
 
 all: cosim layout
 
+# pip runs only when a pinned package is missing or at another version
+deps:
+	@$(PYTHON) -c 'import sys; from importlib.metadata import version; pins = [line.split("#")[0].split("==") for line in open("requirements.txt")]; sys.exit(any(version(pin[0].strip()) != pin[1].strip() for pin in pins if len(pin) == 2))' 2> /dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 cosim: $(COSIM)
+
+layout: $(GDS)
 
 # vlnggen names its output after a .v source, so an .sv build leaves a bare .so;
 # it also exits 0 when verilator fails, which the mv turns into a failure
@@ -24,21 +33,21 @@ lint:
 	mkdir -p build/lint
 	yosys -q -l build/lint/yosys.log -p 'read_slang $(CTRL_RTL); synth -top mixlock_ctrl; stat' > /dev/null
 
-test: cosim lint
+test: deps $(COSIM) lint
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: deps $(COSIM) $(GDS)
 	signoff run signoff/mixlock.toml
 
-loop: cosim
+loop: deps $(COSIM) $(GDS)
 	signoff sim signoff/mixlock.toml loop --corner tt
 
-ring:
+ring: $(GDS)
 	signoff sim signoff/mixlock.toml ring --corner tt
 
 # the whole transistor loop at the three corners side by side, about an hour;
 # its results are recorded in doc/loop_bench.rst
-whole-loop: cosim
+whole-loop: deps $(COSIM) $(GDS)
 	mkdir -p build/whole_loop
 	cat signoff/mixlock.toml benches/whole_loop.toml > build/whole_loop/whole_loop.toml
 	for corner in tt slow fast; do \
@@ -47,11 +56,10 @@ whole-loop: cosim
 	done; wait
 	tail -n 40 build/whole_loop/*.log
 
+# the fits bench is kept out of the sign-off configuration, because the model and
+# loop benches run the same fits, and is appended to a copy under build/ instead.
 # one corner at a time, since each fit runs three simulations side by side
-# The fits bench stays out of the sign-off configuration, because the model and
-# loop benches run the same fits; make fits adds it to a copy under build/.
-# One corner at a time, since each fit runs three simulations side by side.
-fits:
+fits: deps $(GDS)
 	mkdir -p build/fits
 	cat signoff/mixlock.toml benches/fits.toml > build/fits/fits.toml
 	for corner in tt slow fast; do \
@@ -59,41 +67,45 @@ fits:
 		cp build/signoff/fits_$$corner/spec/fits/$$corner/fit.json tests/cases/fit_$$corner.json || exit 1; \
 	done
 
-model:
+model: deps $(GDS)
 	signoff sim signoff/mixlock.toml model --corner tt --out build/signoff/model_tt
 
-noise_plot:
-	$(PYTHON) -m scripts.plot_noise build/signoff/model_tt/spec/model/tt doc/plots/noise_by_source_tt.png
+# the plot reads the last model run, and makes one only when there is none
+$(MODEL_RUN)/noise_by_source.csv:
+	$(MAKE) model
 
-logic:
+noise_plot: deps $(MODEL_RUN)/noise_by_source.csv
+	$(PYTHON) -m scripts.plot_noise $(MODEL_RUN) doc/plots/noise_by_source_tt.png
+
+logic: deps
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
 
 # block, ring and detector benches once at each crossing, two ngspice runs at a time;
 # the configuration and the log are left in build/corners
-corners:
+corners: $(GDS)
 	$(PYTHON) -m scripts.corners --jobs 2
 
-ring-crossings:
+ring-crossings: $(GDS)
 	signoff sim signoff/mixlock.toml ring --corner slow --at temp=-40,125 --out build/signoff/ring_slow
 	signoff sim signoff/mixlock.toml ring --corner fast --at temp=-40,125 --out build/signoff/ring_fast
 
-temperature:
+temperature: $(GDS)
 	for corner in tt slow fast; do \
 		signoff sim signoff/mixlock.toml temperature --corner $$corner --out build/signoff/temperature_$$corner || exit 1; \
 	done
 
-ring-settle:
+ring-settle: $(GDS)
 	signoff sim signoff/mixlock.toml ring_settle --corner tt
 
 # magic exits 0 even when the script fails, so the gds is removed first and checked after
-layout:
+$(GDS): layout/ring.tcl
 	mkdir -p build/layout
-	rm -f build/layout/ring.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl > build/layout/magic.log 2>&1
-	test -s build/layout/ring.gds
+	test -s $@
 
-layout-plot: layout
-	$(PYTHON) -m scripts.plot_layout build/layout/ring.gds doc/plots/ring_layout.png 900
+layout-plot: deps $(GDS)
+	$(PYTHON) -m scripts.plot_layout $(GDS) doc/plots/ring_layout.png 900
 
 clean:
 	rm -rf build

@@ -102,19 +102,28 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Python 3.11 with numpy, pytest and cocotb (and the `klayout` module for the layout picture), and the SKY130 kit under `$PDK_ROOT`. Sign-off uses the `signoff` command, a tool the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every figure not yet met stands in `signoff/pending` with its reason.
+```
+make loop
+make test
+```
+
+The first runs the main job, the loop bench's two runs at tt (about 30 minutes with its fit), and the second passes the tests. Each first builds what it needs: the Python packages pinned in `requirements.txt`, installed by pip only where one is missing or at another version, the co-simulation library `build/cosim/mixlock_cosim.so` from the RTL, and, for the loop, the drawn ring's GDS `build/layout/ring.gds` from `layout/ring.tcl` in Magic. Every other target below builds its own prerequisites in the same way, and a file already built is not built again.
+
+The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Python 3.11 with pip, and the SKY130 kit under `$PDK_ROOT`. The Python packages are numpy, pytest and cocotb, matplotlib for the plots and the `klayout` module for the layout picture. Sign-off uses the `signoff` command, a tool the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every figure not yet met stands in `signoff/pending` with its reason.
 
 | command | what it does |
 |---|---|
-| `make test` | builds the co-simulation library, lints and synthesises the logic, runs the pytest tests and the Icarus testbenches |
-| `signoff sim signoff/mixlock.toml loop --corner tt` | the loop bench's two runs at one corner (about 30 minutes with its fit) |
+| `make loop` | the loop bench's two runs at tt (about 30 minutes with its fit) |
+| `make test` | lints and synthesises the logic, runs the pytest tests and the Icarus testbenches |
+| `make deps` | installs the pinned Python packages where one is missing or at another version |
+| `make signoff` | `signoff run signoff/mixlock.toml`, the whole IP's sign-off |
 | `make whole-loop` | the whole transistor loop at the three corners side by side (over an hour) |
 | `make model`, `make logic` | the model bench at tt, the logic bench |
 | `make fits` | regenerates `tests/cases/fit_*.json` from the block benches at tt, slow and fast |
 | `make corners` | each block's bench once at the four crossings (`doc/corners.rst`) |
-| `make temperature`, `make ring-crossings`, `make ring-settle` | the ring's temperature, crossing and count-settling runs |
-| `make noise_plot` | the phase-noise plot from a model bench run |
-| `make layout`, `make layout-plot` | the drawn ring's GDS under `build/layout/` from `layout/ring.tcl` in Magic, and its picture |
+| `make ring`, `make temperature`, `make ring-crossings`, `make ring-settle` | the ring bench at tt, and the ring's temperature, crossing and count-settling runs |
+| `make noise_plot` | the phase-noise plot from the model bench's run in `build/signoff/model_tt`, which `make model` makes first when there is none |
+| `make cosim`, `make layout`, `make layout-plot` | the co-simulation library, the drawn ring's GDS, and its picture |
 
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall time and prints `signoff/pending`.
 
