@@ -1,7 +1,3 @@
-* ring bench at tt, drawn ring extracted, with its real loads: ctl 0.80 V, kf 2.05 MHz/uA
-* near 1.19 GHz (band 3), dac span 0.26 to 0.46 GHz a band
-* mid-code GHz (mean of codes 0 and 2047) by band 0..15: 1.45 1.36 1.26 1.19 1.11 1.05 0.99
-* 0.95 0.89 0.86 0.82 0.79 0.75 0.73 0.70 0.68
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
