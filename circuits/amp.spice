@@ -1,8 +1,4 @@
 .subckt amp inp inn outp outn vbn vbp vdd vss
-* vmid, the output common mode, is one lvt pmos vsg below vdd: 1.11 V (1.08 V slow, 1.18 V fast).
-* It is kept high because the v2i's tails sit below its input pair.
-* outp - outn = +5 (inp - inn) at low frequency. The input twin-t nulls near 105 mhz, the amplifier
-* rolls off at 17 mhz and the output rc at 24 mhz (amp bench, schematic, tt).
 
 * tail
 * 12 units, 60 uA a side
@@ -15,7 +11,8 @@ xm2 op sp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 
 * loads
 * gates at the output common mode sensed by rc1 and rc2, so the loads act as diodes for the common
-* mode only and no separate common-mode loop is needed
+* mode only and no separate common-mode loop is needed. the common mode is one lvt vsg below vdd,
+* kept high because the v2i's tails sit below its input pair
 xm3 on cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm4 op cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrc1 op cm vss sky130_fd_pr__res_high_po_0p35 l=499
@@ -45,7 +42,7 @@ xrt2c tc2 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
 xrt2d tc2 vss vss sky130_fd_pr__res_high_po_0p35 l=19.25
 
 * feedback
-* 240 k back: the ratio of 6 is set above 5 to make up the open-loop gain of about 40
+* 240 k back for outp - outn = +5 (inp - inn), a ratio of 6 to make up the open-loop gain of about 40
 xrf1 on sn vss sky130_fd_pr__res_high_po_0p35 l=241.5
 xrf2 op sp vss sky130_fd_pr__res_high_po_0p35 l=241.5
 * 21 ff across 240 k, a pole near 30 mhz that the amplifier's own roll-off brings to 17 mhz

@@ -1,7 +1,4 @@
 .subckt mixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd vss
-* mixp and mixn sit at 0.91 V common mode (0.81 V slow, 1.01 V fast). Each output is a square wave
-* of 0.33 V peak to peak (0.27 V fast, 0.39 V slow), so in lock the differential output swings about
-* +-0.33 V at 100 MHz with a zero average. Kpd is 0.20 V/rad (0.17 fast, 0.24 slow).
 
 * input buffers
 xmbn mute_b mute vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -12,8 +9,8 @@ xtmn trim_m_b trim_m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xtmp trim_m_b trim_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * quad gate drive
-* nand2 with mute_b: mute forces both quad gates high, so each load takes half the tail current
-* whatever the reference does. 2 um devices drive two quad gates with edges near 100 ps
+* nand2 with mute_b, so mute forces both quad gates high and each load takes half the tail
+* current whatever the reference does. 2 um devices drive two quad gates with edges near 100 ps
 xqa1 qa div_b na vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqa2 na mute_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqa3 qa div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,8 +23,8 @@ cwqa qa vss 2f
 cwqb qb vss 2f
 
 * reference gate drive
-* same nand2 and sizing as the quad drive, with the second input tied high. Both pairs must see
-* equal gate delay, because a skew of one gate moves the detector zero by 65 to 90 ps
+* same nand2 and sizing as the quad drive with the second input tied high, because a gate delay
+* in one pair alone moves the detector zero off quadrature
 xra1 ra refo_b nra vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xra2 nra vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xra3 ra refo_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,8 +60,8 @@ cwlp lp vss 3f
 cwln ln vss 3f
 
 * trim cells
-* 3 units each. Off, the cell current joins the tail. On, a pmos bypasses the quad into one load,
-* which holds the trim step at 0.21 rad of Kpd at every corner because both scale with the unit current
+* 3 units each. off, the cell current joins the tail. on, a pmos bypasses the quad into one load,
+* so the trim step tracks Kpd over corners, since both scale with the unit current
 xtps tp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtpt tp trim_p_b tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtpl tp trim_p_b ln vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,8 +1,4 @@
 .subckt v2i inp inn g0 g1 g2 g3 g4 iout vbn vbp vdd vss
-* gm rises about 7.5 % a code as a floating-point number: g3 and g4 pick one of four degeneration
-* values a factor 37/21 apart, and g0 to g2 add 0 to 14 units to an output mirror of 21 units.
-* v2i bench, schematic: 8.3 to 79 uA/V at tt, 7.1 to 66 slow, 9.6 to 93 fast, steps 5.3 to 9.6 %
-* over the corners and their temperature extremes, offset under 0.36 uA at every code
 
 * mantissa buffers
 * the first inverter drives the pmos source switches, the second the nmos ones
@@ -39,7 +35,7 @@ xa5 e3 a34 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xa6 e3 a34 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails
-* 20 uA a side from stacks of three bias units, six stacks a side. The stack raises the output
+* 20 uA a side from stacks of three bias units, six stacks a side. the stack raises the output
 * resistance that shunts the degeneration, and unit devices keep the ratio to vbn
 xta1 sa vbn ta1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xta2 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -21,6 +21,26 @@ triangle scaled to meet the table at each end, so the model also runs far from
 lock. V0 is the table's slope near zero times T/4. With mute the output is
 ``mute_v``, and trim plus or minus adds or subtracts ``trim_v``.
 
+The mixer bench (``mixer``) measures the same characteristic on the circuit,
+with the reference through refbuf, the divided clock through kit inverters
+and the amplifier and intdump as loads. Its figures below are schematic, from
+runs at tt, slow and fast on commit 9eacf11. The phase gain Kpd is the slope
+of the mean differential output over five delays 0.2 ns apart around
+quadrature, and the zero is the delay of ``div`` after ``refo`` at which that
+mean crosses zero, less a quarter period. The trim step is the muted output
+step with ``trim_p`` set, as a phase at that Kpd, and ``trim_m`` gives the
+same step, negative, to within 0.001 rad.
+
+======== ========= ========== =========== =========== ========= ======== ========
+Corner   Kpd       Zero from  Common mode Swing, each Trim step Muted    Supply
+         (V/rad)   quadrature (V)         output      (rad)     offset   (uA)
+                   (ps)                   (V p-p)               (mV)
+======== ========= ========== =========== =========== ========= ======== ========
+tt       0.214     13         0.908       0.333       0.203     0.98     294
+slow     0.258     31         0.811       0.397       0.209     1.24     298
+fast     0.183     3          1.003       0.287       0.194     0.83     297
+======== ========= ========== =========== =========== ========= ======== ========
+
 The amplifier is a cascade of real poles with DC gain A, integrated exactly for
 a held input. The v2i gives
 
