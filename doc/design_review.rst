@@ -10,7 +10,13 @@ the row says so and the item stands in ``signoff/pending``.
 The first thirteen findings come from the first review. DR-14 to DR-16 come
 from a second reading of the plan against the specification, and DR-17 to
 DR-25 from the review of the first transistor loop, its logs and four short
-runs.
+runs. DR-26 to DR-32 and DR-38 come from the review of the drawn ring and the
+first complete model, which ran CI on a fresh clone, read the ring's and the
+bias's netlists and the loop bench's logs, and ran the loop bench at the
+crossings and at other ratios. DR-33 to DR-37 come from a reading of the
+changed plan, worked by hand and with three short models of the loop, with
+no circuit simulated. Where the fix of one of these is still to be made, its
+row says so.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +260,168 @@ runs.
      - The project rows ``spur_50_corners`` and ``spur_100_corners`` on the
        loop bench at every corner, and ``prop_ripple`` and ``prop_lag`` on
        the chain bench.
+   * - DR-26
+     - The ring's own configuration listed the neighbours on its bench (bias,
+       DAC, v2i, output buffer, corrector and divider) as cells. None of them
+       is drawn, so signoff counted ``ring_range_high`` as met on the
+       schematic at every corner, although the extracted ring reads 1.369 GHz
+       at slow (ring bench, ``.ci/run`` rehearsal on commit b8df8eb,
+       extracted), and the drawn block's only row could never be signed off.
+     - high
+     - The ring's configuration lists the ring alone, and the ring's own bench
+       drives it as the IP does (DR-37).
+     - ``signoff run signoff/ring.toml`` on the ring's own bench
+       (``benches/ring_alone.sp``), which judges ``ring_range_high`` on the
+       extracted ring.
+   * - DR-27
+     - The integrated jitter misses by 37 to 59 %, with 16.4, 14.3 and
+       19.0 ps at tt, slow and fast against 12 ps (model bench of the
+       ``.ci/run`` rehearsal on commit 32c2d1f, model on the extracted ring).
+       The control node alone gives 14.3 ps at tt, where the plan gave the
+       whole ring 4 ps, while the ring draws 1.39 mW of the 2.7 mW it was
+       given and the loop 5.9 mW of 16 mW (transistor run of the same
+       rehearsal). None of the three recorded attempts spent power or kept
+       the control mirror's lengths matched, so analysis does not show the
+       row out of reach.
+     - high
+     - To be made: a noise budget for the oscillator per source, with power
+       and area as the levers and the control node's pole kept at 30 MHz or
+       above.
+     - Open. No run covers it yet. It is taken up by the jitter work, and
+       the model bench's ``jitter`` row stays on the pending list.
+   * - DR-28
+     - The spur rows name the locked transistor loop on the extracted ring,
+       but both spurs were read from the settling run, whose oscillator and
+       dividers are behavioural and have no supply, substrate or divider path
+       from the reference to the output. The transistor run, which has those
+       paths, lasted ten cycles and read no spur.
+     - high
+     - The transistor run goes on for 16 reference cycles after its
+       correction check, and both spurs are read there through a Hann window.
+       The settling run's spurs are printed beside them.
+     - The loop bench's transistor run, with ``spur_50_dbc`` and
+       ``spur_100_dbc`` at every corner.
+   * - DR-29
+     - At the fast, hot, low-supply crossing (ff, 1.71 V, 125 °C) the v2i fit
+       stops with "Gm never halves inside the sweep". The loop model cannot
+       be fitted there, so neither the model bench nor the loop bench runs at
+       that crossing, although the v2i's own rows pass at it.
+     - medium
+     - To be made: a fit sweep that reaches the halving point at every corner
+       and crossing, and a make target that runs the model bench once at each
+       of the four crossings, with its results recorded, failures included.
+     - Not covered yet. It is left to the work on the crossings.
+   * - DR-30
+     - On a fresh clone ``make ring`` stopped because
+       ``build/layout/ring.gds`` did not exist, as did every other target
+       that simulates the ring except ``make signoff``. The README's main
+       command was a bare ``signoff sim`` that needs the layout and the
+       co-simulation library built first.
+     - medium
+     - Every make target has the co-simulation library, the ring's GDS and
+       the pinned Python packages (``requirements.txt``) that it needs as
+       prerequisites. The README's set-up is ``make loop`` for the main job
+       and ``make test`` for the tests.
+     - A fresh clone of commit 0dd800c with nothing built ran ``make ring``
+       (the layout drawn, then the ring bench at tt and at both temperature
+       extremes on the extracted ring, every row met, 217 s) and
+       ``make test`` (pip installed the one pinned package that was missing,
+       then lint, synthesis and 199 passing tests, 80 s). The targets that
+       run for 30 minutes or more were checked with ``make -n`` only.
+   * - DR-31
+     - Time-outs in seconds inside the benches failed on a busy machine. The
+       whole transistor loop at tt and fast stopped after 900 s in a count run
+       while CI ran beside it, and the ring bench and a fit were starved past
+       their time-outs in two CI rehearsals. A simulation's length is fixed by
+       its stop time, so a clock limit adds only failures that depend on the
+       load.
+     - medium
+     - No bench sets a clock limit of its own. The configuration's
+       ``minutes`` is the one limit.
+     - Read: the benches hold no time-out in seconds.
+   * - DR-32
+     - The ratio N was a constant in two modules, and the loop bench's
+       comparison with the model read the whole-loop module's. With the loop
+       bench set to N = 20 the transistor runs finished, and the model, run at
+       N = 24 from the N = 20 codes, stopped because a divided edge was
+       missing.
+     - low
+     - One N for a run, passed to the comparison.
+     - The loop bench and the whole-loop bench share one module that takes N
+       as an argument. The loop at N = 16 and 20 has not been run (pending
+       ``loop_other_ratios``).
+   * - DR-33
+     - Power alone does not reach the jitter budget. Jitter goes as the square
+       root of noise power, so scaling the ring by k = 4 halves it, and the
+       control node still reads 8.4 ps at fast against 7 ps. Power alone needs
+       k = 5.8 and 16.0 mW for 7 ps. A mirror whose ratio grows k-fold passes
+       the relative noise of the bias's ``vbt`` diode through unchanged, and
+       loads left unscaled raise the lowest band at fast by 1.5 to 3 %, to
+       0.73 to 0.74 GHz against the 0.727 GHz that 10 % of spare range
+       allows.
+     - high
+     - To be made: the bias's ring leg and the output buffer's input and dummy
+       loads scale with the ring, the budget is written per source as the
+       square root of k, and power and area are combined.
+     - Open. No run covers it yet. It is taken up by the jitter work, which
+       will read the model's jitter per source and the ring bench's lowest
+       band at fast.
+   * - DR-34
+     - The area lever lowers the control node's pole by m². At m² = 5.8 the
+       pole falls near 10 MHz and the trimmed bandwidth rises to about
+       3.97 MHz against 3.75 MHz, which the trim cannot see because it counts
+       the low-frequency gain.
+     - medium
+     - To be made: the control node's pole stays at 30 MHz or above (m up to
+       about 1.4), and bandwidth and peaking are checked with every change.
+     - Open. No run covers it yet. It is taken up by the jitter work, with the
+       model bench's bandwidth and peaking rows.
+   * - DR-35
+     - An RC low-pass between the control diode and the starving devices
+       filters too little. Its corner must lie above the integral zero
+       (0.14 MHz, about 0.3 MHz once the jitter halves), and the flicker noise
+       that reaches the output spreads evenly in log frequency up to the
+       bandwidth, so corners of 0.3 to 0.8 MHz leave 0.71 to 0.83 of the
+       jitter. The ``vpg`` leg was left out as well.
+     - medium
+     - The low-pass is dropped from the plan.
+     - Open. No run covers it yet. It is taken up by the jitter work.
+   * - DR-36
+     - The CPU time was counted short. The model bench repeats the loop
+       bench's fit of 12 to 23 minutes, the 16 spur cycles add 5 to 8 minutes
+       to the transistor run, and CI needs about 250 to 340 CPU minutes, not
+       160.
+     - medium
+     - The fit's decks run side by side within the fit, and each fit runs
+       only what its bench reads. CI must stay under 60 minutes and aims at
+       30.
+     - CI prints each bench's wall time.
+   * - DR-37
+     - The ring-alone bench as first planned, with nominal bench currents, no
+       v2i current and a bench source in place of the DAC, reads the ring
+       about 150 MHz fast at slow, where the resistors are 12.5 % high and
+       the real control current about 11 % lower. That is three times the
+       margin of 1.369 GHz over 1.32 GHz, and a source standing in for a
+       block is what the specification forbids.
+     - medium
+     - ``vbt`` and the extra control current come from a ``res_high_po``
+       reference through kit-device mirrors written in the bench, with the
+       v2i's midpoint current included.
+     - ``signoff run signoff/ring.toml`` on the ring's own bench
+       (``benches/ring_alone.sp``), which judges ``ring_range_high`` on the
+       extracted ring.
+   * - DR-38
+     - The transistor run measured its correction from quadrature. A
+       reference whose duty is not 50 % moves the mixer's lock point by about
+       the duty error times half the reference period and raises the 50 MHz
+       spur, so on a loop locked at its shifted point the run reports that
+       the error did not fall and the loop bench fails. The reference input's
+       duty and edge range were stated nowhere.
+     - medium
+     - The transistor run starts from, and measures its correction against,
+       the lock point that the settling run found. To be made: the reference
+       input's tolerated duty and edge range, measured on the loop bench and
+       stated with the spur they cost.
+     - The loop bench's transistor run for the lock point. The duty and edge
+       range is not covered yet, and is left to the work on the reference
+       input.
