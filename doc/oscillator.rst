@@ -88,6 +88,9 @@ Testbenches
    * - ``dac`` (``benches/blocks/dac.sp``)
      - DC sweep of all 2048 codes into 0.8 V
      - ``lsb_na``, ``fs_ua``, ``monotonic``, ``dnl_lsb_max``
+   * - ``ring`` of ``signoff/ring.toml`` (``benches/ring_alone.sp``)
+     - the drawn ring alone on a resistor-referenced ``vbt`` and a full-scale DAC leg, band 0 at code 2047 and band 15 at code 0 (Ring sign-off bench)
+     - ``f_high_ghz``, ``f_low_ghz``, ``ctl_v``, ``vbt_v``, ``ref_ua``, ``dac_fs_ua``
 
 The temperature bench sets the temperature with ``option temp`` after every
 ``reset``, because ``reset`` restores the deck's own ``.temp``. Its log prints
@@ -143,6 +146,84 @@ This spread sets how far the range reaches at the corners. At slow, 1.2 GHz
 falls in band 0, 0.50 of the way up its DAC span at 125 °C. The largest band
 step, 32.9 % of the narrower band's span at slow and 125 °C, lies between
 bands 0 and 1.
+
+The band table at tt below comes from ``signoff sim signoff/mixlock.toml ring
+--corner tt`` on commit 99aa94b (extracted ring, the other blocks as
+schematics), which repeats the rehearsal's tt figures above. The DAC span
+runs from 0.26 GHz in band 15 to 0.46 GHz in band 0, and in band 3 the
+control node sits at 0.80 V (mean of both codes).
+
+.. list-table:: Ring bench at tt by band (extracted ring)
+   :header-rows: 1
+
+   * - Band
+     - Code 0 (GHz)
+     - Code 2047 (GHz)
+     - Mean of both codes (GHz)
+   * - 0
+     - 1.221
+     - 1.678
+     - 1.45
+   * - 1
+     - 1.139
+     - 1.586
+     - 1.36
+   * - 2
+     - 1.045
+     - 1.471
+     - 1.26
+   * - 3
+     - 0.987
+     - 1.401
+     - 1.19
+   * - 4
+     - 0.910
+     - 1.302
+     - 1.11
+   * - 5
+     - 0.864
+     - 1.244
+     - 1.05
+   * - 6
+     - 0.811
+     - 1.175
+     - 0.99
+   * - 7
+     - 0.776
+     - 1.128
+     - 0.95
+   * - 8
+     - 0.726
+     - 1.059
+     - 0.89
+   * - 9
+     - 0.696
+     - 1.020
+     - 0.86
+   * - 10
+     - 0.660
+     - 0.971
+     - 0.82
+   * - 11
+     - 0.636
+     - 0.939
+     - 0.79
+   * - 12
+     - 0.606
+     - 0.895
+     - 0.75
+   * - 13
+     - 0.585
+     - 0.866
+     - 0.73
+   * - 14
+     - 0.561
+     - 0.832
+     - 0.70
+   * - 15
+     - 0.544
+     - 0.808
+     - 0.68
 
 .. list-table:: Temperature bench (extracted ring)
    :header-rows: 1
@@ -230,11 +311,100 @@ band steps, which reached 47.6 % of the span at slow on the bare schematic.
 ``signoff/ring.toml`` signs the cell off as a drawn analog block: no error in
 the kit's KLayout deck or in Magic's full rules, an LVS match of its 68
 devices and 11 ports, and the extracted netlist that every bench holding the
-ring simulates, the loop benches and the model's fits included.
-``ring_range_high`` is met on the extracted ring at every corner, but signoff
-counts it as met on the schematic because the bench's other blocks are not
-drawn, so it stays on the pending list. Two planted faults are caught by LVS:
+ring simulates, the loop benches and the model's fits included. Its one
+row, ``ring_range_high``, is judged on the ring's sign-off bench (Ring
+sign-off bench below). Two planted faults are caught by LVS:
 a missing via between a hold pair's island and its stage node
 (``tests/faults/layout_hold_via_missing.patch``, rebuilt with ``make
 layout``), and a hold device tied to the wrong stage in the schematic alone
 (``tests/faults/ring_hold_wrong_stage.patch``).
+
+Ring sign-off bench
+-------------------
+
+``signoff/ring.toml`` lists the drawn ring as its one cell, so
+``ring_range_high`` is judged on the extracted ring with no schematic block
+beside it. Its bench (``benches/ring_alone.sp``) drives the ring from kit
+devices alone, as the IP does, and its currents follow the corner's resistor
+and device spread. A bench source at a nominal current would read the ring
+too fast at slow, where the resistors are high and the bias's current is
+0.79 of its tt value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring port
+     - Driven by
+   * - ``vbt``
+     - two unit PMOS diodes, as in the bias, fed through a 1:1 NMOS mirror
+       from a reference of (vdd - Vgs)/R on a 48 um ``res_high_po_0p35``, with
+       the bias's 7.2 pF reservoir to vdd
+   * - ``ctl``
+     - the ring's 26 base units, plus 64 coarse DAC units (2048 LSB) on
+       ``vbt``, each behind a DAC switch that a minimum inverter turns on for
+       code 2047 and off for code 0
+   * - ``band0`` to ``band3``
+     - one minimum kit inverter each
+   * - ``p1``
+     - the output buffer's tap and its two drivers, with the buffer's sizes,
+       junction areas and wire estimates
+   * - ``p2``, ``p3``
+     - the output buffer's dummy taps
+
+Unlike the bias's current, the reference current follows the supply. Its
+resistor is sized so that ``vbt`` at slow equals the bias's, because the top of
+the range is closest to its limit there, and the NMOS diode's size sets how the
+current moves between corners. At w = 3 um the bench's ``vbt`` lies 4.1 mV
+above the bias's at tt and 1.2 mV above it at fast, so the bench's control
+current is 2.4 % and 0.7 % below the IP's there and the bench reads the ring
+slightly slow. The v2i at gain code 16 with both inputs at the same voltage
+sinks only its offset, 0.17 to 0.30 uA, and gets no separate leg. At the same
+``vbt`` the 2048 LSB leg is within 0.2 % of the DAC's full scale less that sink.
+The bias's ``vbt`` and the v2i's current come from development runs of the ring
+deck cut to band 0 at code 2047 (commit 9eacf11, extracted ring, the other
+blocks as schematics). The corrector and the divider are left out, because
+they reach the ring only through the tap's drivers.
+
+The bench figures below come from ``signoff sim signoff/ring.toml ring
+--corner CORNER`` on commit 99aa94b (extracted ring). The ring deck's
+``f_high_ghz`` is from the ring bench of the ``.ci/run`` rehearsal on commit
+b8df8eb (extracted ring, the other blocks as schematics), and its DAC full
+scale from ``signoff sim signoff/mixlock.toml ring --corner CORNER`` on commit
+99aa94b, which gave the same ``f_high_ghz``.
+
+.. list-table:: Highest band at code 2047, ring sign-off bench against ring deck (extracted ring)
+   :header-rows: 1
+
+   * - Corner
+     - Sign-off bench ``f_high_ghz`` (GHz)
+     - Ring deck ``f_high_ghz`` (GHz)
+     - Sign-off bench DAC leg (uA)
+     - Ring deck ``dac_fs_ua`` (uA)
+   * - tt
+     - 1.659
+     - 1.678
+     - 197.2
+     - 202.0
+   * - slow
+     - 1.372
+     - 1.369
+     - 159.7
+     - 159.7
+   * - fast
+     - 2.082
+     - 2.089
+     - 247.8
+     - 249.6
+
+At slow, where the currents agree, the bench reads 0.2 % above the ring deck.
+Most of that is the ring deck's coarser time step in band 0 at code 2047: the
+ring deck's circuit at the bench's 10 ps step gave 1.371 GHz (development run
+on commit 9eacf11, extracted ring).
+
+The bench's lowest band at code 0 (``f_low_ghz``) reads 0.532, 0.415 and
+0.714 GHz at tt, slow and fast in the same runs, against 0.544, 0.414 and
+0.719 GHz in the ring deck. ``signoff run signoff/ring.toml`` on commit
+99aa94b ends ``SIGNOFF PASS``, with ``ring_range_high`` met at every corner
+(worst 1.372 GHz at slow). The bench runs at the corners' temperatures
+only. The slow corner at -40 °C, where the ring deck reads 1.350 GHz, is
+covered by the ring deck's crossing rows alone.
