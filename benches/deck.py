@@ -177,11 +177,11 @@ def reference_pwl(rising, stop, vdd):
 # right state at tt and slow.
 OP_OPTIONS = "gminsteps=0"
 
-# At the fast corner source stepping fails and ngspice's pseudo-transient
-# fallback either runs for more than ten minutes on the muted top or ends with
-# the vbt filter unsettled, so either gives way to a power-up run, whose end
-# state serves instead.
-OP_TIMEOUT = 180
+# At the fast corner source stepping fails, and ngspice's pseudo-transient
+# fallback, 10 us long by default, ran for more than ten minutes on the muted top
+# or ended with the vbt filter unsettled. The fallback is cut to 10 ns, and its
+# result is refused, so that a power-up run serves instead.
+OP_TRANSIENT = "optran 1 0 1 1n 10n 0"
 PSEUDO_TRANSIENT = "operating point from ngspice's transient fallback"
 POWER_UP = 0.6e-6
 
@@ -210,9 +210,9 @@ def write_deck(corner, name, title, body, control, options=""):
     return name
 
 
-def simulate(corner, name, title, body, control, timeout, options=""):
+def simulate(corner, name, title, body, control, options=""):
     deck = write_deck(corner, name, title, body, control, options)
-    return run_deck(deck, corner.folder, timeout)
+    return run_deck(deck, corner.folder)
 
 
 def require(figures, *names):
@@ -222,7 +222,7 @@ def require(figures, *names):
     return [figures[name] for name in names]
 
 
-def operating_point(corner, name, body, timeout):
+def operating_point(corner, name, body):
     """Node voltages of a deck's operating point.
 
     When Newton's method fails, ngspice falls back to a short transient of its
@@ -231,9 +231,9 @@ def operating_point(corner, name, body, timeout):
     refused, with PSEUDO_TRANSIENT in the message.
     """
     deck = write_deck(corner, name, f"mixlock operating point {name}", body,
-                      ["op", "print all"], OP_OPTIONS)
+                      [OP_TRANSIENT, "op", "print all"], OP_OPTIONS)
     text = (corner.folder / deck).with_suffix(".log")
-    run_deck(deck, corner.folder, timeout)
+    run_deck(deck, corner.folder)
     log = text.read_text()
     if "Transient op started" in log:
         raise MeasureError(f"{text}: {PSEUDO_TRANSIENT}")
@@ -248,7 +248,7 @@ def operating_point(corner, name, body, timeout):
     return voltages
 
 
-def powered_state(corner, name, body, timeout):
+def powered_state(corner, name, body):
     """Node voltages at the end of a power-up run: the supply ramps from 0 V in 20 ns.
 
     Node names are the ones ``print all`` gives after an operating point.
@@ -259,7 +259,7 @@ def powered_state(corner, name, body, timeout):
     control = ["set filetype=ascii", f"tran 20p {POWER_UP:.4e} {POWER_UP - 1e-9:.4e} 16p uic",
                f"write {name}.raw"]
     write_deck(corner, f"{name}.sp", f"mixlock power-up {name}", ramped, control)
-    run_deck(f"{name}.sp", corner.folder, timeout)
+    run_deck(f"{name}.sp", corner.folder)
     lines = (corner.folder / f"{name}.raw").read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -282,7 +282,7 @@ def powered_state(corner, name, body, timeout):
     return voltages
 
 
-def top_guess(corner, name, codes, timeout):
+def top_guess(corner, name, codes):
     """Node voltages of the muted top at the given codes, as .ic lines for a run with uic.
 
     The nets driven by the run's own sources (codes, trims, reference) are left
@@ -298,12 +298,12 @@ def top_guess(corner, name, codes, timeout):
         "vtrim_m trim_m 0 0",
     ]
     try:
-        voltages = operating_point(corner, f"{name}.sp", body, OP_TIMEOUT)
+        voltages = operating_point(corner, f"{name}.sp", body)
         voltages["xtop.p1"] = 0.0
     except MeasureError as error:
-        if "no result within" not in str(error) and PSEUDO_TRANSIENT not in str(error):
+        if PSEUDO_TRANSIENT not in str(error):
             raise
-        voltages = powered_state(corner, f"{name}_power_up", body, timeout)
+        voltages = powered_state(corner, f"{name}_power_up", body)
     driven = re.compile("ref|refpin|trim_p|trim_m|(" + "|".join(CODES) + r")\d+")
     return [f".ic v({net})={value:.6g}" for net, value in sorted(voltages.items())
             if not driven.fullmatch(net)]

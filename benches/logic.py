@@ -14,7 +14,6 @@ from .cocotb_logic.runner import ROOT, SimulationError, rtl_sources, run_jobs
 
 __all__ = ["ColdStart", "cold_start", "main"]
 
-RESET_TIMEOUT = 300
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
 
@@ -29,12 +28,11 @@ def reset_test(folder):
     if not bench.exists():
         raise BenchError("tests/rtl/reset_tb.sv is missing")
     command = ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, rtl_sources()), str(bench)]
-    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RESET_TIMEOUT)
+    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
-                         timeout=RESET_TIMEOUT)
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     (folder / "reset_run.log").write_text(run.stdout + run.stderr)
     figures = UNKNOWN.findall(run.stdout)
     if run.returncode != 0 or len(figures) != 1:

@@ -14,7 +14,6 @@ COUNT_REFERENCE = 5e-9
 COUNT_PERIODS = 24
 BAND_PERIODS = 6
 LAST_PERIODS = 48
-RUN_TIMEOUT = 900
 WORKERS = 2
 
 
@@ -70,7 +69,7 @@ def count_frequency(corner, guess, label, band, dac, gain, nsel, trim=0, start=C
         control += [f"let f_vco = {4 * periods} / (t_{window + 1} - t_{window})",
                     f'echo "f_vco_{window}_hz = $&f_vco"']
     figures = simulate(corner, f"count_{label}.sp", f"mixlock frequency count {label}",
-                       body, control, RUN_TIMEOUT)
+                       body, control)
     return require(figures, *[f"f_vco_{window}_hz" for window in range(windows)])
 
 
@@ -117,7 +116,7 @@ def mixer_average(corner, label, phase_rad, trim=0):
         'echo "mix_average_v = $&mix_average"',
     ]
     figures = simulate(corner, f"mixer_{label}.sp", f"mixlock mixer characteristic {label}",
-                       body, control, RUN_TIMEOUT, OP_OPTIONS)
+                       body, control, OP_OPTIONS)
     return require(figures, "mix_average_v")[0]
 
 
@@ -137,7 +136,7 @@ def find_presets(corner, ndiv, nsel, log):
     last_band = (1 << code_width("band")) - 1
     far = (last_band + 1) // 2
     guess = top_guess(corner, "count_start",
-                      {"band": far, "dac": middle_code, "gain": 16, "nsel": nsel}, RUN_TIMEOUT)
+                      {"band": far, "dac": middle_code, "gain": 16, "nsel": nsel})
 
     # band: the ring's period is nearly linear in the band code, so two
     # counts far apart predict the band, and counts of a pair of neighbours

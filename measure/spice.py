@@ -35,11 +35,11 @@ def parse_figures(text, source="log"):
     return figures
 
 
-def run_deck(deck, folder, timeout):
+def run_deck(deck, folder):
     """Run `ngspice -b deck` in folder and return its figures.
 
     The log is written beside the deck as <deck>.log. The run fails on a
-    time-out (s), a non-zero exit or any error in the log.
+    non-zero exit or any error in the log. Its length is set by the deck alone.
     """
     folder = Path(folder)
     if not (folder / deck).is_file():
@@ -52,14 +52,10 @@ def run_deck(deck, folder, timeout):
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
-            timeout=timeout,
             check=False,
         )
     except FileNotFoundError:
         raise MeasureError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired as exc:
-        log_path.write_bytes(exc.stdout or b"")
-        raise MeasureError(f"{deck}: no result within {timeout} s, log in {log_path}") from None
 
     log = done.stdout.decode(errors="replace")
     log_path.write_text(log)

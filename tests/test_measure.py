@@ -195,6 +195,18 @@ def test_spur_pure_clock():
     assert spur_dbc(modulated_edges(0, 50e6), 50e6, 100e-9, 500e-9) < -100
 
 
+def test_spur_decaying_start_error_kept_out():
+    # a -60 dBc tone under a 170 ps start error decaying over 40 ns, as a loop's
+    # correction leaves it; without the Hann weights this read -43.8 dBc
+    index = np.arange(1, 1300)
+    times = index / 1.2e9
+    for _ in range(8):
+        error = (0.002 / (2 * np.pi) * np.sin(2 * np.pi * 50e6 * times + 0.7) / 1.2e9
+                 + 170e-12 * np.exp(-(times - 100e-9) / 40e-9))
+        times = index / 1.2e9 - error
+    assert spur_dbc(times, 50e6, 100e-9, 420e-9) == pytest.approx(-60.0, abs=0.5)
+
+
 def test_spur_window_checks():
     edges = modulated_edges(0.02, 50e6)
     with pytest.raises(MeasureError, match="not a whole number"):
@@ -332,7 +344,7 @@ wrdata rc.txt v(in) v(out)
 
 def test_rc_deck(tmp_path):
     (tmp_path / "rc.sp").write_text(RC_DECK.format(tail=""))
-    figures = run_deck("rc.sp", tmp_path, timeout=60)
+    figures = run_deck("rc.sp", tmp_path)
     assert figures["delay_ns"] == pytest.approx(math.log(2), rel=0.01)
     assert (tmp_path / "rc.log").is_file()
 
@@ -344,7 +356,7 @@ def test_rc_deck(tmp_path):
 def test_deck_exit_code(tmp_path):
     (tmp_path / "rc.sp").write_text(RC_DECK.format(tail="quit 1"))
     with pytest.raises(MeasureError, match="exited with 1"):
-        run_deck("rc.sp", tmp_path, timeout=60)
+        run_deck("rc.sp", tmp_path)
 
 
 FAILED_LOG = """

@@ -9,7 +9,6 @@ from measure import MeasureError, read_wrdata, run_deck
 from ..deck import SPICEINIT
 
 WORKERS = 3
-TIMEOUT = 900
 
 
 def write_deck(corner, name, title, body, control, options="", preamble=()):
@@ -36,11 +35,11 @@ def write_deck(corner, name, title, body, control, options="", preamble=()):
     return name
 
 
-def simulate(corner, name, title, body, control, options="", timeout=TIMEOUT, preamble=()):
+def simulate(corner, name, title, body, control, options="", preamble=()):
     """Write and run one deck; its figures as {name: value} and its wall time."""
     deck = write_deck(corner, name, title, body, control, options, preamble)
     start = time.monotonic()
-    figures = run_deck(deck, corner.folder, timeout)
+    figures = run_deck(deck, corner.folder)
     return figures, time.monotonic() - start
 
 
