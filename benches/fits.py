@@ -34,12 +34,15 @@ def dac_current(dac, code):
 
 # bands near 1.2 GHz at every corner go first, so the noise runs can start early
 BAND_ORDER = [2, 3, 4, 5, 1, 6, 7, 0, 8, 9, 10, 11, 12, 13, 14, 15]
+V2I_PARTS = 4
 
 
 def fit_corner(corner, with_noise=True, workers=None):
     """Every parameter of the loop model from block benches at one corner, as the fit file's dict.
 
-    workers limits the simulations run side by side (three by default).
+    workers limits the simulations run side by side (three by default). Without
+    noise the impulse-sensitivity and noise runs are left out, and the fit has no
+    noise section.
     """
     start = time.monotonic()
     times = {}
@@ -53,9 +56,10 @@ def fit_corner(corner, with_noise=True, workers=None):
 
     with (Scheduler(workers) if workers else Scheduler()) as pool:
         # longest first, the comparator runs wait for the intdump's common mode
-        half = 1 << (GAIN_BITS - 1)
-        v2i_parts = [pool.submit(1, timed(f"v2i_{codes[0]}", proportional.v2i_run, corner, codes))
-                     for codes in (list(range(half)), list(range(half, 2 * half)))]
+        size = (1 << GAIN_BITS) // V2I_PARTS
+        v2i_parts = [pool.submit(1, timed(f"v2i_{first}", proportional.v2i_run, corner,
+                                          list(range(first, first + size))))
+                     for first in range(0, 1 << GAIN_BITS, size)]
         intdump = pool.submit(1, timed("intdump", integral.intdump_run, corner))
         bands = {band: pool.submit(2, timed(f"band{band}", ring.band_run, corner, band))
                  for band in BAND_ORDER}
@@ -90,7 +94,8 @@ def fit_corner(corner, with_noise=True, workers=None):
         supply = pool.submit(2, timed("supply", ring.supply_run, corner, band, code))
         pole = pool.submit(2, timed("pole", ring.pole_run, corner, band, code))
         if with_noise:
-            held = dac_current(dac.result(), code) + v2i_parts[1].result()["offset_a"][ring.GAIN_MID]
+            held = dac_current(dac.result(), code) + v2i_parts[ring.GAIN_MID // size].result()[
+                "offset_a"][ring.GAIN_MID]
             node_gain = pool.submit(2, timed("node_gain", ring.node_gain_run, corner, band, code))
             control = pool.submit(2, timed("control_noise", noise.control_noise_run, corner, band, held))
             sensitivity = isf.result()

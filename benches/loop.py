@@ -9,9 +9,10 @@ it prints names the run that made it:
   dividers behavioural and fitted at this corner (benches/behavioural.py) and
   the logic in co-simulation, from the presets and a 1 ns phase error, through
   settling, the 20-cycle lock window and a 1 ns reference step;
-- the transistor run: the whole top on transistors, started in lock with a
-  0.5 ns phase error, for ten reference cycles after the loop closes, which
-  show the divider's count, a correction of the right sign and the supply power.
+- the transistor run: the whole top on transistors, started in lock 0.5 ns
+  from the lock point that the settling run found, which shows the divider's
+  count and a correction of the right sign over the five cycles after the loop
+  closes, and then the reference spurs and the supply power over 16 cycles.
 
 The presets are the codes that the calibration logic sets when it runs from
 reset around the model fitted at this corner (the logic bench's cold start).
@@ -29,30 +30,27 @@ from measure import (MeasureError, counts_per_period, edges_from_phase, phase_er
                      spur_dbc)
 
 from .behavioural import SUBCKT, control_current_ua, frequency_poly, settling_top
+from .closed_loop import (CLOSING_EDGE, LOCK_CYCLES, NSEL, SETTLE_TIME, START_ERROR, STEP_CYCLES,
+                          closing_time, edges_of, lock_window, loop_run, model_step_error, phase_run,
+                          ratio_from_arguments, reference_shift, require_cosim, sample_at, start_error,
+                          write_step_response)
 from .deck import (FREF, TREF, Corner, code_sources, code_width, reference_pwl, require, simulate,
                    supplies, top_guess, top_instance)
-from .whole_loop import (CLOSING_EDGE, COSIM, LOCK_CYCLES, SETTLE_TIME, START_ERROR, STEP_CYCLES,
-                         closing_time, edges_of, lock_window, loop_run, model_step_error, phase_run,
-                         reference_shift, sample_at, start_error, write_step_response)
 
-NDIV = 24
-NSEL = 2
 COLD_START_SEED = 1
+FIT_WORKERS = 6
 SETTLING_MAX_STEP = "50p"
-SETTLING_TIMEOUT = 3600
 TRANSISTOR_START_ERROR = -0.5e-9
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_TIMEOUT = 3600
-GUESS_TIMEOUT = 1800
 CORRECTION_CYCLES = 5
 CORRECTION_SHARE = 0.75
-GUESS_CODES = {"band": 8, "dac": 1024, "gain": 16, "nsel": NSEL}
+SPUR_CYCLES = 16
+GUESS_CODES = {"band": 8, "dac": 1024, "gain": 16}
 LAST_COUNT_START = 120e-9
 LAST_COUNT_STOP = 280e-9
 STARTED = time.monotonic()
 
 SETTLING = "settling run (behavioural oscillator and dividers)"
-TRANSISTORS = "transistor run (ten cycles in lock)"
+TRANSISTORS = "transistor run (whole top, started in lock from the settling run's lock point)"
 
 
 def log(text):
@@ -74,30 +72,34 @@ class Codes:
 
 
 def corner_fit(corner):
-    """The loop model's parameters from this corner's block benches, three simulations at a time."""
+    """The loop model's parameters from this corner's block benches, FIT_WORKERS simulations at a time.
+
+    The noise runs are left out, because this bench reads no noise: its cold
+    start runs the model without noise.
+    """
     from benches.fits import fit_corner
 
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)
     started = time.monotonic()
-    result = fit_corner(replace(corner, folder=folder))
+    result = fit_corner(replace(corner, folder=folder), with_noise=False, workers=FIT_WORKERS)
     path = folder / "fit.json"
     path.write_text(json.dumps(result, indent=1) + "\n")
     log(f"fit at {corner.name} in {time.monotonic() - started:.0f} s")
     return path
 
 
-def presets_from_logic(fit_path, folder):
+def presets_from_logic(fit_path, ndiv, folder):
     """The band, DAC and gain codes that the logic closes the loop at, calibrating around the model."""
     from benches.cocotb_logic.cold_start import cold_start
 
-    result = cold_start(fit_path, NDIV, COLD_START_SEED, folder / "cold_start")
+    result = cold_start(fit_path, ndiv, COLD_START_SEED, folder / "cold_start", noise=False)
     if result.cal_fail or not result.locked:
-        raise MeasureError(f"the logic's calibration around the fitted model did not lock at N = {NDIV}"
+        raise MeasureError(f"the logic's calibration around the fitted model did not lock at N = {ndiv}"
                            f" (cal_fail {int(result.cal_fail)}, locked {int(result.locked)})")
     log(f"logic's calibration around the model: band {result.band}, dac {result.dac}, "
         f"gain {result.gain}, {result.cold_start_us:.1f} us")
-    return Codes(result.band, result.dac, result.gain, NSEL)
+    return Codes(result.band, result.dac, result.gain, NSEL[ndiv])
 
 
 def control_voltage(guess):
@@ -114,8 +116,8 @@ def dac_lsb_hz(fit, codes):
     return float(slope_ghz_per_ua * 1e9 * fit.dac.lsb_a * 1e6)
 
 
-def settling_lines(corner, fit, codes, ctl_v):
-    return [*settling_top(fit, codes.band, NDIV, corner.vdd, ctl_v),
+def settling_lines(corner, ndiv, fit, codes, ctl_v):
+    return [*settling_top(fit, codes.band, ndiv, corner.vdd, ctl_v),
             *[line.replace(" mixlock", f" {SUBCKT}") if line.startswith("xtop ") else line
               for line in top_instance(corner)]]
 
@@ -124,7 +126,7 @@ def settling_tran(stop):
     return f"tran 20p {stop:.5e} 0 {SETTLING_MAX_STEP}"
 
 
-def last_count(corner, fit, codes, ctl_v):
+def last_count(corner, ndiv, fit, codes, ctl_v):
     """The DAC preset corrected by the last count, on the muted top of the settling run.
 
     The logic's own last count, after the gain trim (DR-16), counts the
@@ -136,9 +138,10 @@ def last_count(corner, fit, codes, ctl_v):
     """
     stop = LAST_COUNT_STOP
     vdd = corner.vdd
+    target = ndiv * FREF
     reference = [5e-9 + index * TREF for index in range(int(stop / TREF) + 2)]
     body = [
-        *settling_lines(corner, fit, codes, ctl_v),
+        *settling_lines(corner, ndiv, fit, codes, ctl_v),
         *reference_pwl(reference, stop, vdd),
         *code_sources(corner, "band", codes.band),
         *code_sources(corner, "dac", codes.dac),
@@ -151,26 +154,26 @@ def last_count(corner, fit, codes, ctl_v):
     control = [settling_tran(stop),
                f"meas tran ex_start find v(xtop.excess) at={LAST_COUNT_START:.4e}",
                f"meas tran ex_stop find v(xtop.excess) at={LAST_COUNT_STOP - 1e-12:.4e}",
-               f"let f_count = {NDIV * FREF:.10g} + (ex_stop - ex_start) / "
+               f"let f_count = {target:.10g} + (ex_stop - ex_start) / "
                f"{LAST_COUNT_STOP - 1e-12 - LAST_COUNT_START:.6e}",
                'echo "f_count_hz = $&f_count"']
-    figures = simulate(corner, "settling_count.sp", "mixlock settling top, last count", body, control,
-                       SETTLING_TIMEOUT)
+    figures = simulate(corner, "settling_count.sp", "mixlock settling top, last count", body, control)
     counted = require(figures, "f_count_hz")[0]
     lsb_hz = dac_lsb_hz(fit, codes)
     full = (1 << code_width("dac")) - 1
-    code = min(full, max(0, round(codes.dac + (NDIV * FREF - counted) / lsb_hz)))
+    code = min(full, max(0, round(codes.dac + (target - counted) / lsb_hz)))
     log(f"last count on the muted settling top: {counted / 1e9:.6f} GHz at dac {codes.dac}, "
         f"{lsb_hz / 1e3:.1f} kHz/LSB, dac set to {code}")
     return replace(codes, dac=code), counted
 
 
-def settling(corner, fit, codes, ctl_v):
-    """The settling run, from its own closing-phase run: its figures, all named after it."""
-    top = settling_lines(corner, fit, codes, ctl_v)
+def settling(corner, ndiv, fit, codes, ctl_v):
+    """The settling run, from its own closing-phase run: its figures, its lock point and any
+    failure to settle."""
+    top = settling_lines(corner, ndiv, fit, codes, ctl_v)
     tran = settling_tran
 
-    error, _ = phase_run(corner, codes, top, tran, "settling_phase")
+    error, _ = phase_run(corner, codes, log, top, tran, "settling_phase")
     first = reference_shift(error, START_ERROR)
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
     lock_start = closing_nominal + SETTLE_TIME
@@ -178,14 +181,13 @@ def settling(corner, fit, codes, ctl_v):
     stop = step_at + (STEP_CYCLES + 1) * TREF
     saves = ["v(refo)", "v(xtop.div)", "v(cmp)", "v(tracking)", "code", "v(xtop.excess)"]
     started = time.monotonic()
-    _, wave = loop_run(corner, codes, [], "settling", first, step_at, stop, SETTLING_TIMEOUT, saves,
-                       None, top, tran)
+    _, wave = loop_run(corner, codes, [], "settling", first, step_at, stop, saves, None, top, tran)
     log(f"settling run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
 
     window = lock_window(wave, corner.vdd, lock_start, step_at)
 
     # the oscillator's edges from its phase, for the spurs
-    phase = NDIV * FREF * wave["time"] + wave["v(xtop.excess)"]
+    phase = ndiv * FREF * wave["time"] + wave["v(xtop.excess)"]
     out = edges_from_phase(wave["time"], phase)
     spur_50 = spur_dbc(out, 50e6, window.start, window.stop)
     spur_100 = spur_dbc(out, 100e6, window.start, window.stop)
@@ -193,7 +195,7 @@ def settling(corner, fit, codes, ctl_v):
     settled_codes = window.codes
     lsb_hz = dac_lsb_hz(fit, codes)
     step_relative = window.step_relative
-    step_error, model_errors = model_step_error(fit, codes, int(round(settled_codes.mean())),
+    step_error, model_errors = model_step_error(fit, ndiv, codes, int(round(settled_codes.mean())),
                                                 step_relative)
     write_step_response(corner.folder, window, model_errors)
 
@@ -201,8 +203,8 @@ def settling(corner, fit, codes, ctl_v):
         "start_error_ps": window.initial * 1e12,
         "lock_error_ps": window.lock_ps,
         "quadrature_offset_ps": window.offset_ps,
-        "spur_50_dbc": spur_50,
-        "spur_100_dbc": spur_100,
+        "settling_spur_50_dbc": spur_50,
+        "settling_spur_100_dbc": spur_100,
         "up_share_pct": 100.0 * window.decisions.mean(),
         "dac_mean": settled_codes.mean(),
         "dac_pp_lsb": settled_codes.max() - settled_codes.min(),
@@ -215,86 +217,102 @@ def settling(corner, fit, codes, ctl_v):
     figures["preset_error_abs_mhz"] = abs(figures["preset_error_mhz"])
     if window.settle_ns is not None:
         figures["settle_ns"] = window.settle_ns
-    return figures, window.unsettled
+    return figures, window.offset_ps * 1e-12, window.unsettled
 
 
-def transistors(corner, codes):
-    """The transistor run, from its own closing-phase run: its figures and any failed check."""
-    error, _ = phase_run(corner, codes, name="transistor_phase")
-    first = reference_shift(error, TRANSISTOR_START_ERROR)
+def transistors(corner, ndiv, codes, error, lock_point):
+    """The transistor run, closing 0.5 ns from the lock point: its figures and any failed check.
+
+    error is the closing edge's error from quadrature in the transistor phase
+    run, and every error of the run is taken from the lock point.
+    """
+    first = reference_shift(error, lock_point + TRANSISTOR_START_ERROR)
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
-    window = (closing_nominal + 0.5 * TREF, closing_nominal + (TRANSISTOR_CYCLES + 0.5) * TREF)
-    stop = closing_nominal + (TRANSISTOR_CYCLES + 1.5) * TREF
-    saves = ["v(refo)", "v(xtop.div)", "v(xtop.clk_div)", "v(cmp)", "v(tracking)", "code"]
+
+    # spur window: 16 whole reference cycles after the correction check
+    spur_start = closing_nominal + (CORRECTION_CYCLES + 0.25) * TREF
+    spur_stop = spur_start + SPUR_CYCLES * TREF
+    stop = spur_stop + 0.5 * TREF
+    saves = ["v(refo)", "v(xtop.div)", "v(xtop.clk_div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     started = time.monotonic()
-    figures, wave = loop_run(corner, codes, codes.guess, "transistors", first, 1.0, stop,
-                             TRANSISTOR_TIMEOUT, saves, window)
+    figures, wave = loop_run(corner, codes, codes.guess, "transistors", first, 1.0, stop, saves,
+                             (spur_start, spur_stop))
     log(f"transistor run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
 
     vdd = corner.vdd
-    closed = closing_time(wave, vdd)
-    closing, initial = start_error(wave, vdd, closed)
+    closing, initial = start_error(wave, vdd, closing_time(wave, vdd))
+    if abs(closing - closing_nominal) > TREF / 4:
+        raise MeasureError(f"the loop closed at {closing * 1e9:.3f} ns, "
+                           f"{closing_nominal * 1e9:.3f} ns expected")
     ref = edges_of(wave, "refo", vdd)
     div = edges_of(wave, "xtop.div", vdd)
     fast = edges_of(wave, "xtop.clk_div", vdd)
-    edges, errors = phase_errors(ref, div, TREF, closing - 1e-12, closing + (TRANSISTOR_CYCLES + 1) * TREF)
-    if edges.size < TRANSISTOR_CYCLES:
-        raise MeasureError(f"{edges.size} cycles after the loop closed, {TRANSISTOR_CYCLES} expected")
-    divided = div[(div >= closing) & (div <= closing + (TRANSISTOR_CYCLES + 1) * TREF)]
+    out = edges_of(wave, "clk_out", vdd)
+    cycles = CORRECTION_CYCLES + SPUR_CYCLES
+    edges, errors = phase_errors(ref, div, TREF, closing - 1e-12, spur_stop + 0.25 * TREF)
+    if edges.size < cycles:
+        raise MeasureError(f"{edges.size} cycles after the loop closed, {cycles} expected")
+    errors = errors - lock_point
+    divided = div[(div >= closing) & (div <= stop)]
     counts = counts_per_period(fast, divided)
     code_start, code_after = sample_at(wave, "code", [closing + TREF / 4,
                                                       closing + (CORRECTION_CYCLES + 0.25) * TREF])
     ratio = errors[CORRECTION_CYCLES] / errors[0]
     currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
     result = {
-        "transistor_start_error_ps": initial * 1e12,
+        "lock_point_ps": lock_point * 1e12,
+        "transistor_start_error_ps": (initial - lock_point) * 1e12,
         "transistor_count_min": int(counts.min()),
         "transistor_count_max": int(counts.max()),
         "transistor_error_ratio": float(ratio),
         "transistor_code_move_lsb": float(round(code_after - code_start)),
+        "spur_50_dbc": spur_dbc(out, 50e6, spur_start, spur_stop),
+        "spur_100_dbc": spur_dbc(out, 100e6, spur_start, spur_stop),
         "transistor_run_us": stop * 1e6,
         **{f"i_{supply}_ua": current for supply, current in currents.items()},
         "power_mw": vdd * sum(currents.values()) * 1e-3,
     }
     failures = []
-    if counts.min() != NDIV or counts.max() != NDIV:
+    if counts.min() != ndiv or counts.max() != ndiv:
         failures.append(f"the divider counted {counts.min()} to {counts.max()} oscillator cycles a "
-                        f"divided cycle, {NDIV} wanted")
+                        f"divided cycle, {ndiv} wanted")
     if not abs(ratio) < CORRECTION_SHARE:
-        failures.append(f"the phase error went from {errors[0] * 1e12:.1f} ps to "
+        failures.append(f"the phase error from the lock point went from {errors[0] * 1e12:.1f} ps to "
                         f"{errors[CORRECTION_CYCLES] * 1e12:.1f} ps in {CORRECTION_CYCLES} cycles")
-    # a divided edge early of quadrature (a negative error) means the oscillator runs
-    # fast, so the code must fall: the code moves with the error's sign
+    # a divided edge early of the lock point (a negative error) means the oscillator
+    # runs fast, so the code must fall: the code moves with the error's sign
     if not np.sign(code_after - code_start) == np.sign(errors[0]):
         failures.append(f"the DAC code moved {code_after - code_start:+.0f} LSB after a "
                         f"{errors[0] * 1e12:+.1f} ps error, the wrong way or not at all")
     return result, failures
 
 
-def main():
+def main(ndiv):
     corner = Corner.from_environment()
-    if not COSIM.is_file():
-        raise MeasureError(f"{COSIM.name} missing: run make cosim")
+    require_cosim()
     from model import load_fit
 
     # the starting state of the transistor runs, found beside the fit at mid-codes:
     # at fast the operating point gives way to a power-up run of several minutes
     with ThreadPoolExecutor(max_workers=1) as pool:
-        guessing = pool.submit(top_guess, corner, "guess", GUESS_CODES, GUESS_TIMEOUT)
+        guessing = pool.submit(top_guess, corner, "guess", {**GUESS_CODES, "nsel": NSEL[ndiv]})
         fit_path = corner_fit(corner)
         fit = load_fit(fit_path)
-        codes = presets_from_logic(fit_path, corner.folder)
+        codes = presets_from_logic(fit_path, ndiv, corner.folder)
         codes.guess = guessing.result()
     ctl_v = control_voltage(codes.guess)
     log(f"operating point of the top at mid-codes: ctl at {ctl_v:.4f} V")
     logic_dac = codes.dac
-    codes, counted = last_count(corner, fit, codes, ctl_v)
+    codes, counted = last_count(corner, ndiv, fit, codes, ctl_v)
 
+    # the transistor run closes from the settling run's lock point, so it follows that
+    # run; its short closing-phase run goes beside it
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling_job = pool.submit(settling, corner, fit, codes, ctl_v)
-        transistor_job = pool.submit(transistors, corner, codes)
-        settled, unsettled = settling_job.result()
-        checked, failures = transistor_job.result()
+        settling_job = pool.submit(settling, corner, ndiv, fit, codes, ctl_v)
+        phase_job = pool.submit(phase_run, corner, codes, log, name="transistor_phase")
+        settled, lock_point, unsettled = settling_job.result()
+        error, _ = phase_job.result()
+    checked, failures = transistors(corner, ndiv, codes, error, lock_point)
 
     for name, value in [("preset_band", codes.band), ("logic_dac", logic_dac),
                         ("preset_gain", codes.gain)]:
@@ -306,6 +324,7 @@ def main():
         say(name, value, SETTLING)
     for name, value in checked.items():
         say(name, value, TRANSISTORS)
+    print(f"ndiv = {ndiv}")
     print(f"dac_bits = {code_width('dac')}")
     print(f"wall_s = {time.monotonic() - STARTED:.0f}")
 
@@ -318,7 +337,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(ratio_from_arguments("the loop bench's two runs at one corner"))
     except MeasureError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,38 +5,22 @@ results are recorded in doc/loop_bench.rst; the loop bench of the sign-off
 (benches/loop.py) runs the specification's two runs in its place.
 """
 
-import csv
 import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
-from pathlib import Path
+from dataclasses import replace
 
 import numpy as np
 
-from measure import (MeasureError, crossings, lock_error_ps, phase_errors, preset_error_mhz,
-                     quadrature_offset_ps, read_wrdata, settled_lock_window_ns, spur_dbc,
-                     step_error_pct)
+from measure import MeasureError, preset_error_mhz, spur_dbc
 
-from .deck import (CODES, ROOT, TREF, Corner, code_nets, code_sources, code_width, cosim_widths,
-                   reference_pwl, require, simulate, supplies, top_instance)
+from .closed_loop import (CLOSING_EDGE, FIRST_EDGE, LOCK_CYCLES, NSEL, SETTLE_TIME, START_ERROR,
+                          STEP_CYCLES, edges_of, lock_window, loop_run, model_step_error, phase_run,
+                          ratio_from_arguments, reference_shift, require_cosim, write_step_response)
+from .deck import TREF, Corner, code_width, require, supplies
 from .presets import find_presets, last_count
 
-NDIV = 24
-NSEL = 2
-START_ERROR = -1e-9
-STEP = 1e-9
-SETTLE_TIME = 1.2e-6
-LOCK_CYCLES = 20
-STEP_CYCLES = 30
-SETTLE_BAND = 50e-12
-RESET_RELEASE = 5e-9
-FIRST_EDGE = 20e-9
-CLOSING_EDGE = 12
-PRE_RUN_TIMEOUT = 1800
-LOOP_TIMEOUT = 5400
-COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
 STARTED = time.monotonic()
 
 
@@ -44,141 +28,11 @@ def log(text):
     print(f"# {time.monotonic() - STARTED:6.0f} s  {text}", flush=True)
 
 
-def logic_lines(corner, presets):
-    """The logic in co-simulation, with bridges of 10 ps or less."""
-    half = corner.vdd / 2
-    values = {"band": presets.band, "dac": presets.dac, "gain": presets.gain, "nsel": presets.nsel}
-    constants = [line for code in CODES
-                 for line in code_sources(corner, code, values[code], f"p{code}")]
-
-    # vector order of the wrapper, top bit first
-    preset_nets = [f"p{net}" for code in CODES for net in code_nets(code, msb_first=True)]
-    analog_in = ["refo", "rst_n", "cmp", *preset_nets]
-    analog_out = [*[net for code in CODES for net in code_nets(code, msb_first=True)],
-                  "mute", "trim_m", "trim_p", "tracking", "decision"]
-    widths = cosim_widths()
-    if (widths["stimulus"], widths["response"]) != (len(analog_in), len(analog_out)):
-        raise MeasureError(f"co-simulation wrapper has {widths['stimulus']} inputs and "
-                           f"{widths['response']} outputs, the analog top wants "
-                           f"{len(analog_in)} and {len(analog_out)}")
-
-    digital_in = [f"d_{net}" for net in analog_in]
-    digital_out = [f"q_{net}" for net in analog_out]
-    return [
-        *constants,
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {corner.vdd})",
-        f"alogic_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
-        f".model logic_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
-        f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] mixlock_logic",
-        f'.model mixlock_logic d_cosim simulation="{COSIM}" delay=10p',
-        f"alogic_out [{' '.join(digital_out)}] [{' '.join(analog_out)}] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={corner.vdd} t_rise=50p t_fall=50p",
-    ]
-
-
-def reference_edges(first, step_at, stop):
-    edges = []
-    time_now = first
-    while time_now < stop - TREF:
-        edges.append(time_now + (STEP if time_now >= step_at else 0.0))
-        time_now += TREF
-    return edges
-
-
-def phase_run(corner, presets, top=None, tran=None, name="phase"):
-    """Divided-edge error at the closing edge, and the divided edge's time, from a short run."""
-    saves = ["v(refo)", "v(xtop.div)", "v(tracking)"]
-    stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
-    guess = [] if top else presets.guess
-    _, wave = loop_run(corner, presets, guess, name, FIRST_EDGE, 1.0, stop, PRE_RUN_TIMEOUT,
-                       saves, None, top, tran)
-    closed = closing_time(wave, corner.vdd)
-    closing, error = start_error(wave, corner.vdd, closed)
-    log(f"phase run of {stop * 1e6:.3f} us: closing edge {error * 1e12:.1f} ps from quadrature")
-    return error, closing + TREF / 4 + error
-
-
-def reference_shift(error, wanted):
-    """First reference edge that puts the closing edge's error at the wanted value."""
-    shift = error - wanted
-    if shift > TREF / 2:
-        shift -= TREF
-    first = FIRST_EDGE + shift
-    if first <= RESET_RELEASE + 1e-9:
-        first += TREF
-    return first
-
-
-def loop_run(corner, presets, guess, name, first, step_at, stop, timeout, saves, window,
-             top=None, tran=None):
-    """One run of the loop; top replaces the transistor top's lines and tran the transient line."""
-    body = [
-        *(top or top_instance(corner)),
-        *reference_pwl(reference_edges(first, step_at, stop), stop, corner.vdd),
-        *logic_lines(corner, presets),
-        *guess,
-    ]
-    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
-    control = [
-        tran(stop) if tran else f"tran 20p {stop:.5e} 0 16p uic",
-        f"let code = ({dac_code}) / {corner.vdd}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat {' '.join(saves)}",
-    ]
-    if window:
-        start, end = window
-        for supply in [*supplies(), "fine"]:
-            control += [f"meas tran i_{supply} avg i(vs_{supply}) from={start:.5e} to={end:.5e}",
-                        f"let i_{supply}_ua = i_{supply} * 1e6",
-                        f'echo "i_{supply}_ua = $&i_{supply}_ua"']
-    figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, timeout)
-    wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
-    return figures, wave
-
-
-def edges_of(wave, net, vdd, edge="rise"):
-    key = f"v({net})" if f"v({net})" in wave else net
-    if key not in wave:
-        raise MeasureError(f"waveform {net} not saved")
-    return crossings(wave["time"], wave[key], vdd / 2, edge, hysteresis=0.1 * vdd)
-
-
-def closing_time(wave, vdd):
-    rising = edges_of(wave, "tracking", vdd)
-    if rising.size == 0:
-        raise MeasureError("the logic never entered the track state")
-    return rising[0]
-
-
-def start_error(wave, vdd, closed):
-    """Quadrature error at the reference edge that closed the loop.
-
-    The divided edge taken is the one nearest quadrature, within half a period
-    either side, so that an edge just ahead of the reference edge counts.
-    """
-    ref = edges_of(wave, "refo", vdd)
-    div = edges_of(wave, "xtop.div", vdd)
-    closing = ref[ref <= closed + 1e-9][-1]
-    quadrature = closing + TREF / 4
-    near = div[np.abs(div - quadrature) <= TREF / 2]
-    if near.size == 0:
-        raise MeasureError(f"no divided edge within half a period of quadrature at {quadrature * 1e9:.3f} ns")
-    return closing, near[np.argmin(np.abs(near - quadrature))] - quadrature
-
-
-def sample_at(wave, key, times):
-    return np.interp(times, wave["time"], wave[key])
-
-
-def model_available():
-    return (ROOT / "benches" / "fits.py").is_file() and (ROOT / "model" / "__init__.py").is_file()
-
-
 def corner_fit(corner):
     """The loop model fitted to this corner's block benches, run in a folder of its own.
 
-    It runs beside the loop run, so its block benches go one at a time.
+    It runs beside the loop run, so its block benches go one at a time, and it
+    leaves out the noise, which the step comparison does not read.
     """
     from benches.fits import fit_corner
     from model import load_fit
@@ -186,108 +40,24 @@ def corner_fit(corner):
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)
     started = time.monotonic()
-    fit = fit_corner(replace(corner, folder=folder), workers=1)
+    fit = fit_corner(replace(corner, folder=folder), with_noise=False, workers=1)
     path = folder / "fit.json"
-    if isinstance(fit, (str, Path)):
-        path = Path(fit)
-    else:
-        path.write_text(json.dumps(fit, indent=1) + "\n")
+    path.write_text(json.dumps(fit, indent=1) + "\n")
     log(f"fit at {corner.name} in {time.monotonic() - started:.0f} s")
     return load_fit(path)
 
 
-def model_step_error(fit, presets, settled_code, step_relative):
-    """Step response of the model fitted at this corner against the transistor loop's.
-
-    The model starts at the code the transistor loop settled at, so both take
-    the step from the same operating point.
-    """
-    from model import step_response
-
-    errors = np.asarray(step_response(fit, NDIV, presets.band, settled_code, presets.gain,
-                                      step_s=STEP, cycles=STEP_CYCLES))
-    return step_error_pct(errors, step_relative, STEP), errors
-
-
-@dataclass
-class LockWindow:
-    """The phase error of a loop run around its lock window and after its step."""
-    closing: float
-    initial: float
-    start: float
-    stop: float
-    lock_ps: float
-    offset_ps: float
-    settle_ns: float
-    unsettled: Exception
-    decisions: np.ndarray
-    codes: np.ndarray
-    step_edges: np.ndarray
-    step_relative: np.ndarray
-
-
-def lock_window(wave, vdd, lock_start, step_at):
-    """Lock error, settling, decisions and codes over the 20 cycles before the step, and the step.
-
-    A phase error that has not settled before the window is kept in unsettled
-    rather than raised, so that the run's figures can still be printed.
-    """
-    closed = closing_time(wave, vdd)
-    closing, initial = start_error(wave, vdd, closed)
-    ref = edges_of(wave, "refo", vdd)
-    div = edges_of(wave, "xtop.div", vdd)
-
-    # lock window: the 20 cycles before the step, which must start after settling
-    start = ref[ref >= lock_start - 0.25 * TREF][0]
-    stop = start + LOCK_CYCLES * TREF
-    lock = lock_error_ps(ref, div, TREF, stop + 0.25 * TREF, LOCK_CYCLES)
-    offset = quadrature_offset_ps(ref, div, TREF, stop + 0.25 * TREF, LOCK_CYCLES)
-    try:
-        settle = settled_lock_window_ns(ref, div, TREF, closing, start, LOCK_CYCLES, SETTLE_BAND)
-        unsettled = None
-    except MeasureError as error:
-        settle, unsettled = None, error
-
-    # integral path over the lock window
-    falling = edges_of(wave, "refo", vdd, "fall")
-    falling = falling[(falling >= start) & (falling < stop)]
-    decisions = sample_at(wave, "v(cmp)", falling) > vdd / 2
-    if decisions.size != LOCK_CYCLES:
-        raise MeasureError(f"{decisions.size} decisions in the lock window, {LOCK_CYCLES} expected")
-    rising = ref[(ref >= start) & (ref < stop)]
-    codes = np.round(sample_at(wave, "code", rising + TREF / 4))
-
-    # step response: the phase error of the 30 cycles after the step, from the window's mean
-    step_edges, step_errors = phase_errors(ref, div, TREF, step_at - 0.25 * TREF,
-                                           step_at + (STEP_CYCLES + 0.75) * TREF)
-    if step_edges.size != STEP_CYCLES:
-        raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
-    return LockWindow(closing, initial, start, stop, lock, offset, settle, unsettled, decisions, codes,
-                      step_edges, step_errors - offset * 1e-12)
-
-
-def write_step_response(folder, window, model_errors):
-    with open(folder / "step_response.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
-        for edge, relative, model in zip(window.step_edges, window.step_relative, model_errors):
-            error = relative + window.offset_ps * 1e-12
-            writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
-                             f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])
-
-
-def main():
+def main(ndiv):
     corner = Corner.from_environment()
-    if not COSIM.is_file():
-        raise MeasureError(f"{COSIM.relative_to(ROOT)} missing: run make cosim")
+    require_cosim()
     vdd = corner.vdd
 
     # The phase run starts on the first DAC code, side by side with the last
     # count, and its divided edge is then moved to the corrected code's frequency.
-    draft = find_presets(corner, NDIV, NSEL, log)
+    draft = find_presets(corner, ndiv, NSEL[ndiv], log)
     with ThreadPoolExecutor(max_workers=2) as pool:
         counting = pool.submit(last_count, corner, draft, log)
-        phasing = pool.submit(phase_run, corner, draft)
+        phasing = pool.submit(phase_run, corner, draft, log)
         presets = counting.result()
         error, divided = phasing.result()
     preset_s = time.monotonic() - STARTED
@@ -317,16 +87,15 @@ def main():
     stop = step_at + (STEP_CYCLES + 1) * TREF
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     with ThreadPoolExecutor(max_workers=1) as pool:
-        fitting = pool.submit(corner_fit, corner) if model_available() else None
+        fitting = pool.submit(corner_fit, corner)
         figures, wave = loop_run(corner, presets, presets.guess, "loop", first, step_at, stop,
-                                 LOOP_TIMEOUT, saves, (lock_start, lock_end))
+                                 saves, (lock_start, lock_end))
         loop_s = time.monotonic() - STARTED - preset_s
         fit, fit_failure = None, None
-        if fitting:
-            try:
-                fit = fitting.result()
-            except Exception as error:
-                fit_failure = error
+        try:
+            fit = fitting.result()
+        except Exception as error:
+            fit_failure = error
     log(f"loop run of {stop * 1e6:.3f} us")
 
     window = lock_window(wave, vdd, lock_start, step_at)
@@ -339,7 +108,7 @@ def main():
     step_error, model_errors = None, np.full(STEP_CYCLES, np.nan)
     if fit is not None:
         try:
-            step_error, model_errors = model_step_error(fit, presets, int(round(codes.mean())),
+            step_error, model_errors = model_step_error(fit, ndiv, presets, int(round(codes.mean())),
                                                         step_relative)
         except Exception as error:
             fit_failure = error
@@ -366,15 +135,14 @@ def main():
     print(f"v2i_mean_ua = {fine:.3f}")
     print(f"step_peak_ps = {np.max(np.abs(step_relative)) * 1e12:.2f}")
     print(f"step_last_ps = {step_relative[-1] * 1e12:.2f}")
-    if not model_available():
-        log("step_error_pct not measured: the fits and the model are not in this tree")
-    elif step_error is None:
+    if step_error is None:
         log(f"step_error_pct not measured: {fit_failure}")
     else:
         print(f"step_error_pct = {step_error:.2f}")
     for supply, current in currents.items():
         print(f"i_{supply}_ua = {current:.2f}")
     print(f"power_mw = {power:.4f}")
+    print(f"ndiv = {ndiv}")
     print(f"dac_bits = {code_width('dac')}")
     print(f"preset_s = {preset_s:.0f}")
     print(f"loop_run_s = {loop_s:.0f}")
@@ -390,7 +158,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(ratio_from_arguments("the whole transistor loop at one corner"))
     except MeasureError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"whole-loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@ Block-bench fits
 
 The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits``, writes ``fit.json`` in the run folder and prints a few key figures. The bench is kept out of ``signoff/mixlock.toml``, because the model and loop benches run the same fits at every corner; ``benches/fits.toml`` holds its entry, and ``make fits`` appends it to a copy of the configuration under ``build/fits``. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
 
-Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. At most three single-threaded ngspice runs go side by side in the corner's own folder, and a failed run, a failed measure or a missing output fails the whole fit.
+Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for the model bench and ``make fits``, six for the loop bench and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
 
 ``make fits`` runs the bench at tt, slow and fast in turn and copies the three files to ``tests/cases/fit_tt.json``, ``fit_slow.json`` and ``fit_fast.json``. The files are generated, and carry a ``generated_by`` field that says so.
 
@@ -23,7 +23,7 @@ Benches
      - muted mixer, amplifier with its input notch and output RC, v2i at gain 16 on the ring's control input, AC
      - DC gain and two real poles from (outp - outn) / (inp - inn), fitted down to -10 dB, where the notch is still far off
    * - ``v2i``
-     - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC at mid-code, two transients that step the gain code and the input
+     - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC at mid-code, four transients of eight gain codes each that step the gain code and the input
      - Gm and output current at equal inputs for each of the 32 codes, every code measured from five input steps of 5 mV held 40 ns, and the current from the zero-input value at which Gm has halved (gain 16, 2 us ramp over ±1.4 V, mean of both sides)
    * - ``ring``
      - ring with its DAC, the v2i at its gain-16 offset, output buffer, corrector into 500 fF, both divide-by-2 stages, one transient per band with the DAC code stepped by sources

@@ -15,16 +15,26 @@ make target whose results are recorded below (Whole transistor loop).
 Every figure the loop bench prints is followed by a comment line that names
 the run that made it.
 
+Both loop benches hold one ratio for the run, given by ``--ndiv`` (16, 20 or
+24, and 24 when it is not given) and printed as ``ndiv``. It is passed to the
+presets, the behavioural oscillator, the count check and the model
+comparison, and selects the divider's nsel code. The runs of the closed loop
+that both benches make (the closing-phase run, the loop run with the logic in
+co-simulation, the lock window and the model comparison) are one module,
+``benches/closed_loop.py``.
+
 Presets
 -------
 
 1. The loop model is fitted to the corner's block benches
-   (``benches.fits.fit_corner``, three simulations at a time) in the run
-   folder's ``fit`` folder.
+   (``benches.fits.fit_corner``, six simulations at a time) in the run
+   folder's ``fit`` folder. The impulse-sensitivity and noise runs are left
+   out, because nothing in this bench reads noise, so the fit file has no
+   noise section.
 2. The calibration logic runs from reset around that model in Icarus (the
-   logic bench's cold start, seed 1) at N = 24, and the band, DAC and gain
-   codes at which it closes the loop are taken. A calibration that fails or
-   does not lock fails the bench.
+   logic bench's cold start, seed 1, with the plant noiseless) at the bench's
+   N, and the band, DAC and gain codes at which it closes the loop are taken.
+   A calibration that fails or does not lock fails the bench.
 3. One operating point of the muted transistor top at band 8 and mid-codes,
    found beside the fit, gives the control node's voltage and the transistor
    run's starting state (at fast the operating point takes over 3 minutes and
@@ -61,22 +71,36 @@ from the oscillator's edges, found where its phase passes whole cycles.
 Transistor run
 --------------
 
-The whole top on transistors, started in lock: from the operating point of
-step 3 (uic), a short run finds the divided edge at the closing edge, and the
-reference is moved so that the loop closes 0.5 ns from quadrature. The run
-stops 10.5 reference cycles after the loop closes. It shows
+The whole top on transistors, started in lock. Its errors are taken from the
+lock point that the settling run found (``quadrature_offset_ps``, the mean
+divided-edge offset from quadrature over its lock window), not from
+quadrature, because the lock point moves with the reference's duty and the
+detector's offsets. From the operating point of step 3 (uic), a short run,
+side by side with the settling run, finds the divided edge at the closing
+edge. Once the settling run has ended, the reference is moved so that the
+loop closes 0.5 ns early of the lock point. The run stops 21.75 reference
+cycles after the loop closes. It shows
 
-* the count: every divided period holds 24 rising edges of the divider's
+* the count: every divided period holds N rising edges of the divider's
   input clock;
 * a correction of the right sign: five cycles after closing the phase error
-  is under three quarters of its value at closing (the proportional path),
-  and the DAC code has moved with the error's sign (the divided clock early
-  of quadrature, so the oscillator fast, and the code falls: the integral
-  path);
-* the supply current of every block over the ten cycles, and the power.
+  from the lock point is under three quarters of its value at closing (the
+  proportional path), and the DAC code has moved with the error's sign (the
+  divided clock early of the lock point, so the oscillator fast, and the code
+  falls: the integral path);
+* the reference spurs at 50 and 100 MHz, from the rising edges of the spine
+  clock (``clk_out`` with its 500 fF load) over the 16 reference cycles that
+  start a quarter cycle after the correction check, read with Hann weights
+  (Measurement code, Reference spur), so that what is left of the 0.5 ns
+  start error stays out of the tones;
+* the supply current of every block over the same 16 cycles, and the power.
 
 A wrong count or a wrong correction fails the bench after the figures are
-printed.
+printed. The transistor run is the one run with the real oscillator, dividers
+and their supply and substrate paths, so its spurs are the figures of the
+spur rows. The settling run's spurs, from its behavioural oscillator, are
+printed beside them as ``settling_spur_50_dbc`` and
+``settling_spur_100_dbc``.
 
 =============================== ==========================================
 Figure                          Run
@@ -88,11 +112,14 @@ lock_error_ps,                  settling run
 quadrature_offset_ps,
 settle_ns, up_share_pct,
 dac_mean, preset_error_mhz,
-step_error_pct, spur_50_dbc,
-spur_100_dbc
-transistor_count_min/max,       transistor run
+step_error_pct,
+settling_spur_50_dbc,
+settling_spur_100_dbc
+lock_point_ps,                  transistor run
+transistor_count_min/max,
 transistor_error_ratio,
 transistor_code_move_lsb,
+spur_50_dbc, spur_100_dbc,
 i_BLOCK_ua, power_mw
 =============================== ==========================================
 
@@ -272,9 +299,9 @@ Model agreement
 ---------------
 
 The loop model is fitted to the same corner's block benches
-(``benches.fits.fit_corner``) in the run folder's ``fit`` folder, beside the
-loop run and one block bench at a time, so the bench keeps two ngspice runs at
-once. ``model.step_response`` then starts the model locked at the band and
+(``benches.fits.fit_corner``, without its noise runs) in the run folder's
+``fit`` folder, beside the loop run and one block bench at a time, so the
+bench keeps two ngspice runs at once. ``model.step_response`` then starts the model locked at the band and
 gain presets and at the code the transistor loop settled at, and applies the
 same 1 ns step. ``step_error_pct`` is the largest difference of the two
 responses over the 30 cycles, each taken from its own offset before the

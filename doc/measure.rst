@@ -84,7 +84,7 @@ Codes and model agreement
 Reference spur
 --------------
 
-The spur is read from the rising edges of the output clock in ``[start, stop)``, which must span a whole number of offset periods (within ``tolerance`` periods) and at least two. The edge times are fitted by least squares to a uniform period plus one sinusoid at the offset frequency fm. The line and the sinusoid are fitted together because a line fitted alone over a short window takes up part of the tone and reads the spur low. The amplitude a of the sinusoid (s) is converted to the phase modulation index beta = 2 pi a / T_vco, where T_vco is the fitted period, and
+The spur is read from the rising edges of the output clock in ``[start, stop)``, which must span a whole number of offset periods (within ``tolerance`` periods) and at least two. The edge times are fitted by least squares to a uniform period plus one sinusoid at the offset frequency fm. The line and the sinusoid are fitted together because a line fitted alone over a short window takes up part of the tone and reads the spur low. Each edge is weighted by a Hann window over ``[start, stop)``, so that an error left from the loop's correction, decaying through the start of the window, stays out of the tone: a 170 ps error decaying over 40 ns under a -60 dBc tone reads -60.3 dBc with the weights and -43.8 dBc without them (``tests/test_measure.py``). The amplitude a of the sinusoid (s) is converted to the phase modulation index beta = 2 pi a / T_vco, where T_vco is the fitted period, and
 
    spur_dbc = 20 log10(beta / 2)
 

@@ -5,12 +5,18 @@ from .base import MeasureError, ascending
 SPUR_FLOOR_DBC = -200.0
 
 
+def hann_weights(times, start, stop):
+    """Hann window over [start, stop) at each time."""
+    return np.sin(np.pi * (times - start) / (stop - start)) ** 2
+
+
 def spur_dbc(edges, offset, start, stop, tolerance=0.01):
     """Phase-modulation sideband (dBc) at offset (Hz) from the output clock's rising edges (s).
 
     The edges in [start, stop) are fitted by a uniform period plus a tone at
-    the offset. The tone's amplitude, as phase of the output clock, is beta
-    (rad), and the result is 20 log10(beta / 2), never below SPUR_FLOOR_DBC.
+    the offset, by least squares with Hann weights. The tone's amplitude, as
+    phase of the output clock, is beta (rad), and the result is
+    20 log10(beta / 2), never below SPUR_FLOOR_DBC.
     """
     if not offset > 0 or not stop > start:
         raise MeasureError(f"bad offset {offset} Hz or window {start}..{stop} s")
@@ -27,11 +33,13 @@ def spur_dbc(edges, offset, start, stop, tolerance=0.01):
         raise MeasureError(f"{times.size} clock edges for {whole} periods of {offset / 1e6:g} MHz, too few")
 
     # line and tone fitted together, because over a finite window a line fitted
-    # alone absorbs part of the tone's sine and reads the spur low
+    # alone absorbs part of the tone's sine and reads the spur low; the Hann
+    # weights keep a decaying start error out of the tone
     count = np.arange(times.size)
     angle = 2 * np.pi * offset * times
     basis = np.column_stack([np.ones(times.size), count, np.cos(angle), np.sin(angle)])
-    coefficients, *_ = np.linalg.lstsq(basis, times - times[0], rcond=None)
+    root = np.sqrt(hann_weights(times, start, stop))
+    coefficients, *_ = np.linalg.lstsq(basis * root[:, None], (times - times[0]) * root, rcond=None)
     period = coefficients[1]
     if not period > 0:
         raise MeasureError("clock edges give no positive period")

@@ -104,8 +104,15 @@ class Fit:
     dac: Dac
     comparator: Comparator
     intdump: Intdump
-    noise: Noise
+    noise_tables: Noise | None
     extra: dict = field(default_factory=dict)
+
+    @property
+    def noise(self):
+        """The noise section; a fit made without the noise runs has none."""
+        if self.noise_tables is None:
+            raise FitError("the fit has no noise section: it was made without the noise runs")
+        return self.noise_tables
 
     def worst_offset(self):
         """Index of the mismatch run whose comparator offset is largest in magnitude."""
@@ -337,7 +344,8 @@ def parse_fit(text, source="fit"):
         fit = Fit(_text(data, "", "generated_by"), _corner(data), _text(data, "", "view"),
                   _number(data, "", "fref_hz", positive=True), _mixer(data), _amp(data),
                   _v2i(data), _ring(data, dac.bits), dac, _comparator(data),
-                  Intdump(_nonzero(intdump, where, "gain")), _noise(data),
+                  Intdump(_nonzero(intdump, where, "gain")),
+                  _noise(data) if "noise" in data else None,
                   {key: value for key, value in data.items() if key not in KNOWN})
     except FitError as error:
         raise FitError(f"{source}: {error}") from None

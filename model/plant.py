@@ -160,18 +160,19 @@ class Engine:
         rate = 1 / self.period
         zeros = np.zeros((int(self.noise_rows.max()) + 1, count))
         f0 = self.ndiv * self.fit.fref_hz
-        density = self.fit.noise
         table = {}
         if "ring" in self.sources:
             table["ring"] = shaped(self.rng, zeros.shape, rate,
                                    lambda f: ring_frequency_density(self.fit, f, f0))
         if "detector" in self.sources:
+            detector = self.fit.noise.detector_v2_per_hz
             table["detector"] = shaped(self.rng, zeros.shape, rate, lambda f: loglog(
-                f, density.detector_v2_per_hz.freq_hz, density.detector_v2_per_hz.value))
+                f, detector.freq_hz, detector.value))
         current = zeros.copy()
-        for name, entry in (("v2i", density.v2i_a2_per_hz), ("dac", density.dac_a2_per_hz),
-                            ("control", density.control_a2_per_hz)):
+        for name, key in (("v2i", "v2i_a2_per_hz"), ("dac", "dac_a2_per_hz"),
+                          ("control", "control_a2_per_hz")):
             if name in self.sources:
+                entry = getattr(self.fit.noise, key)
                 current += shaped(self.rng, zeros.shape, rate,
                                   lambda f, entry=entry: loglog(f, entry.freq_hz, entry.value))
         table["current"] = current

@@ -394,3 +394,21 @@ def test_v2i_schedule_reads_every_step_of_every_code():
     assert max(times) <= stop
     levels = [np.interp(time, times, [value for _, value in points]) for time in reads[17]]
     assert levels == pytest.approx([-0.01, -0.005, 0.0, 0.005, 0.01])
+
+
+def test_v2i_parts_merge_in_any_split():
+    def part(codes, limit=None):
+        result = {"gm_a_per_v": {code: 1e-5 * (code + 1) for code in codes},
+                  "offset_a": {code: 1e-8 * code for code in codes}, "seconds": 1.0}
+        if limit is not None:
+            result["limit_a"] = limit
+        return result
+
+    for size in (16, 8):
+        parts = [part(range(first, first + size), 1.5e-5 if first <= 16 < first + size else None)
+                 for first in range(0, 32, size)]
+        merged = proportional.v2i_figures(parts)
+        assert merged["gm_a_per_v"] == pytest.approx([1e-5 * (code + 1) for code in range(32)])
+        assert merged["limit_a"] == 1.5e-5
+    with pytest.raises(MeasureError, match="codes"):
+        proportional.v2i_figures([part(range(0, 16), 1.5e-5)])

@@ -74,6 +74,19 @@ def test_loader_fails_on_a_wrong_type_or_shape(tmp_path, change):
         load_fit(write(tmp_path, data))
 
 
+def test_fit_without_noise_runs_noiseless_only(tmp_path):
+    data = hand_fit()
+    del data["noise"]
+    fit = load_fit(write(tmp_path, data))
+    quiet = Plant(fit, 24, noise=False)
+    for _ in range(3):
+        quiet.cycle(3, 965, 16, False, 0)
+    with pytest.raises(FitError, match="no noise section"):
+        Plant(fit, 24).cycle(3, 965, 16, False, 0)
+    with pytest.raises(FitError, match="no noise section"):
+        LinearLoop(fit, 24, 3, 965, 16, 1 / 32, 5e-3).densities([1e6])
+
+
 def test_loader_fails_on_nan(tmp_path):
     text = json.dumps(hand_fit()).replace('"limit_a": 1.5e-05', '"limit_a": NaN')
     assert "NaN" in text

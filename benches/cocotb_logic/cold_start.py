@@ -27,11 +27,12 @@ class ColdStart:
     locked: bool
 
 
-def cold_start_job(name, fit_path, ndiv, seed):
+def cold_start_job(name, fit_path, ndiv, seed, noise=True):
     """A calibration from reset that runs until lock has held, with a gate phase drawn from seed."""
     gate_shift = random.Random(seed).uniform(0, TREF_PS) * 1e-12
     return {"name": name, "kind": "calibrate", "fit": str(Path(fit_path).resolve()), "ndiv": ndiv,
-            "seed": seed, "gate_shift_s": gate_shift, "max_cycles": MAX_CYCLES, "hold": HOLD_CYCLES}
+            "seed": seed, "gate_shift_s": gate_shift, "max_cycles": MAX_CYCLES, "hold": HOLD_CYCLES,
+            "noise": noise}
 
 
 def cold_start_result(result):
@@ -56,11 +57,12 @@ def cold_start_result(result):
                      gain=trace["gain"][row], cal_fail=cal_fail, locked=locked)
 
 
-def cold_start(fit_path, ndiv, seed, folder=None):
+def cold_start(fit_path, ndiv, seed, folder=None, noise=True):
     """Calibrate the logic from reset around the plant of one fit file; runs Icarus in folder.
 
     Without a folder a temporary one is used and removed afterwards. The DAC
-    code returned is the one the loop closes at.
+    code returned is the one the loop closes at. Without noise the plant runs
+    noiseless, and the fit may then hold no noise section.
     """
     from model import load_fit
 
@@ -69,7 +71,7 @@ def cold_start(fit_path, ndiv, seed, folder=None):
     scratch = folder is None
     folder = Path(tempfile.mkdtemp(prefix="cold_start_")) if scratch else Path(folder)
     try:
-        (result,) = run_jobs(folder, [cold_start_job("cold_start", fit_path, ndiv, seed)])
+        (result,) = run_jobs(folder, [cold_start_job("cold_start", fit_path, ndiv, seed, noise)])
         return cold_start_result(result)
     finally:
         if scratch:

@@ -197,7 +197,7 @@ def v2i_run(corner, codes):
 def v2i_figures(parts):
     merged = {"gm_a_per_v": {}, "offset_a": {}}
     for part in parts:
-        for key in merged:
+        for key in ("gm_a_per_v", "offset_a"):
             merged[key].update(part[key])
         if "limit_a" in part:
             merged["limit_a"] = part["limit_a"]
