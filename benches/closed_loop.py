@@ -85,7 +85,7 @@ def reference_edges(first, step_at, stop):
 def phase_run(corner, presets, log, top=None, tran=None, name="phase"):
     """Divided-edge error at the closing edge, and the divided edge's time, from a short run."""
     saves = ["v(refo)", "v(xtop.div)", "v(tracking)"]
-    stop = FIRST_EDGE + (CLOSING_EDGE + 2) * TREF
+    stop = FIRST_EDGE + (CLOSING_EDGE + 1) * TREF
     guess = [] if top else presets.guess
     _, wave = loop_run(corner, presets, guess, name, FIRST_EDGE, 1.0, stop, saves, None, top, tran)
     closed = closing_time(wave, corner.vdd)
