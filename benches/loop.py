@@ -39,6 +39,7 @@ from .deck import (FREF, TREF, Corner, code_sources, code_width, reference_pwl, 
 
 COLD_START_SEED = 1
 FIT_WORKERS = 6
+FIT_NICENESS = 5
 SETTLING_MAX_STEP = "50p"
 TRANSISTOR_START_ERROR = -0.5e-9
 CORRECTION_CYCLES = 5
@@ -75,9 +76,14 @@ def corner_fit(corner):
     """The loop model's parameters from this corner's block benches, FIT_WORKERS simulations at a time.
 
     The noise runs are left out, because this bench reads no noise: its cold
-    start runs the model without noise.
+    start runs the model without noise. The fit's runs give way to the starting
+    state's run beside them and to the transistor runs of the other corners,
+    which set the sign-off's longest path.
     """
+    from benches.fit import run
     from benches.fits import fit_corner
+
+    run.niceness = FIT_NICENESS
 
     folder = corner.folder / "fit"
     folder.mkdir(exist_ok=True)

@@ -2,6 +2,7 @@ import argparse
 import csv
 import json
 import math
+import os
 import shutil
 import sys
 import time
@@ -180,6 +181,10 @@ def main(argv):
     else:
         from .deck import Corner
 
+        # The loop bench at the same corner sets the sign-off's longest path, so the
+        # model bench's simulations give way to it on a loaded machine. Only the
+        # configuration's minutes limit a bench, so giving way slows it, never fails it.
+        os.nice(10)
         corner = Corner.from_environment()
         folder = corner.folder
         fit_path = fit_from_block_benches(corner)

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -35,11 +36,12 @@ def parse_figures(text, source="log"):
     return figures
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, niceness=0):
     """Run `ngspice -b deck` in folder and return its figures.
 
     The log is written beside the deck as <deck>.log. The run fails on a
-    non-zero exit or any error in the log. Its length is set by the deck alone.
+    non-zero exit or any error in the log. Its length is set by the deck alone,
+    and a positive niceness lets it give way to other runs on a loaded machine.
     """
     folder = Path(folder)
     if not (folder / deck).is_file():
@@ -52,6 +54,7 @@ def run_deck(deck, folder):
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
+            preexec_fn=(lambda: os.nice(niceness)) if niceness else None,
             check=False,
         )
     except FileNotFoundError:

@@ -379,3 +379,9 @@ def test_log_failures():
 def test_log_figures():
     figures = parse_figures("Doing analysis at TEMP = 27.000000\nf_ghz = 1.2\nduty_pct =  49.94 from= 1e-9\n")
     assert figures == {"f_ghz": 1.2, "duty_pct": 49.94}
+
+
+def test_rc_deck_given_way(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(tail=""))
+    figures = run_deck("rc.sp", tmp_path, niceness=5)
+    assert figures["delay_ns"] == pytest.approx(math.log(2), rel=0.01)

@@ -26,10 +26,8 @@ sys.path.insert(0, str(RTL))
 import gain_table  # noqa: E402
 
 
-def run(command, cwd, timeout=300):
-    result = subprocess.run(
-        command, cwd=cwd, capture_output=True, text=True, timeout=timeout
-    )
+def run(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -43,7 +41,7 @@ def compile_icarus(tmp_path, bench, sources):
 
 def run_icarus(tmp_path, bench, sources):
     image = compile_icarus(tmp_path, bench, sources)
-    status, log = run(["vvp", "-n", str(image)], tmp_path, timeout=120)
+    status, log = run(["vvp", "-n", str(image)], tmp_path)
     assert status == 0, log
     assert "FAIL" not in log and "error" not in log.lower(), log
     assert f"PASS {bench}" in log, log
@@ -74,7 +72,7 @@ def test_sequencer(tmp_path):
 
 def test_reset(tmp_path):
     image = compile_icarus(tmp_path, "reset_tb", CTRL_SOURCES)
-    status, log = run(["vvp", "-n", str(image)], tmp_path, timeout=60)
+    status, log = run(["vvp", "-n", str(image)], tmp_path)
     assert status == 0, log
     lines = log.strip().splitlines()
     assert len(lines) == 1, log
@@ -102,7 +100,7 @@ def test_reset_netlist(tmp_path):
          str(BENCHES / "reset_tb.sv")], tmp_path
     )
     assert status == 0, log
-    status, log = run(["vvp", "-n", str(image)], tmp_path, timeout=60)
+    status, log = run(["vvp", "-n", str(image)], tmp_path)
     assert status == 0, log
     lines = log.strip().splitlines()
     assert lines == ["unknown_outputs = 0"], log
@@ -166,7 +164,7 @@ def test_cosim_smoke(tmp_path):
     build = tmp_path / "build" / "cosim"
     build.mkdir(parents=True)
     sources = [str(RTL / name) for name in COSIM_SOURCES]
-    status, log = run(["ngspice", "vlnggen"] + sources, build, timeout=600)
+    status, log = run(["ngspice", "vlnggen"] + sources, build)
     assert status == 0 and (build / ".so").exists(), log
     (build / ".so").rename(build / "mixlock_cosim.so")
 

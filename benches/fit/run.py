@@ -10,6 +10,9 @@ from ..deck import SPICEINIT
 
 WORKERS = 3
 
+# raised by a bench whose fit should give way to its other runs
+niceness = 0
+
 
 def write_deck(corner, name, title, body, control, options="", preamble=()):
     """A deck on the corner's models and cells, with its control block."""
@@ -39,7 +42,7 @@ def simulate(corner, name, title, body, control, options="", preamble=()):
     """Write and run one deck; its figures as {name: value} and its wall time."""
     deck = write_deck(corner, name, title, body, control, options, preamble)
     start = time.monotonic()
-    figures = run_deck(deck, corner.folder)
+    figures = run_deck(deck, corner.folder, niceness)
     return figures, time.monotonic() - start
 
 
