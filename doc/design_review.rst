@@ -404,9 +404,11 @@ row says so.
        margin of 1.369 GHz over 1.32 GHz, and a source standing in for a
        block is what the specification forbids.
      - medium
-     - ``vbt`` and the extra control current come from a ``res_high_po``
-       reference through kit-device mirrors written in the bench, with the
-       v2i's midpoint current included.
+     - ``vbt`` comes from a ``res_high_po`` reference through kit-device
+       mirrors written in the bench, and the DAC's full-scale current from 64
+       of the DAC's own coarse units on that ``vbt``. At its midpoint the v2i
+       only sinks its offset (0.17 to 0.30 uA), so the one leg carries the
+       full scale less that sink, within 0.2 %.
      - ``signoff run signoff/ring.toml`` on the ring's own bench
        (``benches/ring_alone.sp``), which judges ``ring_range_high`` on the
        extracted ring.
