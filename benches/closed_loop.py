@@ -6,6 +6,7 @@ function that needs it, the model comparison included.
 
 import argparse
 import csv
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -27,6 +28,12 @@ RESET_RELEASE = 5e-9
 FIRST_EDGE = 20e-9
 CLOSING_EDGE = 12
 COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
+
+# A run that places its closing edge pauses just after the edge before it falls, and
+# moves the closing edge by -0.4 to 0.6 of a period, so that it always comes after the pause.
+CLOSING_PAUSE = 0.1e-9
+CLOSING_SHIFT = (-0.4, 0.6)
+REFERENCE_EDGE = 100e-12
 
 
 def ratio_from_arguments(description):
@@ -105,6 +112,13 @@ def reference_shift(error, wanted):
     return first
 
 
+def code_lines(corner, name, saves):
+    """The DAC code as a vector, and the saved waveforms."""
+    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
+    return [f"let code = ({dac_code}) / {corner.vdd}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.dat {' '.join(saves)}"]
+
+
 def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, top=None, tran=None):
     """One run of the loop; top replaces the transistor top's lines and tran the transient line.
 
@@ -117,13 +131,9 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, 
         *logic_lines(corner, presets),
         *guess,
     ]
-    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
     control = [
         tran(stop) if tran else f"tran 20p {stop:.5e} 0 16p uic",
-        f"let code = ({dac_code}) / {corner.vdd}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat {' '.join(saves)}",
+        *code_lines(corner, name, saves),
     ]
     if window:
         start, end = window
@@ -134,6 +144,64 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, 
     figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control)
     wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
     return figures, wave
+
+
+def closing_window():
+    """Earliest and latest closing edge of a run that places it, from the first reference edge."""
+    low, high = CLOSING_SHIFT
+    return (CLOSING_EDGE - 1 + low) * TREF, (CLOSING_EDGE - 1 + high) * TREF
+
+
+def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
+    """A transistor run that places its closing edge while it runs.
+
+    The reference's edges before the closing edge come from a PWL source, and a
+    pulse source in series, held low, carries the closing edge and those after
+    it. The run pauses after the last PWL edge has fallen, writes the divided
+    clock's edges so far, and a helper (benches/closing.py) waits for the lock
+    point in lock_file and returns the pulse source's delay that puts the
+    divided edge at the closing edge wanted from that lock point. The ring runs
+    at its preset codes from the start, so the reference's timing before the
+    closing edge does not move it.
+    """
+    vdd = corner.vdd
+    held = [FIRST_EDGE + index * TREF for index in range(CLOSING_EDGE - 1)]
+    pre, series = reference_pwl(held, stop, vdd)
+    width = TREF / 2 - REFERENCE_EDGE
+    body = [
+        *top_instance(corner),
+        pre.replace("vrefpin refpin 0 ", "vrefpin refpin refpost "),
+        f"vrefpost refpost 0 pulse(0 {vdd} {10 * stop:.5e} {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} "
+        f"{width:.5e} {TREF:.5e})",
+        series,
+        *logic_lines(corner, presets),
+        *presets.guess,
+    ]
+    pause = held[-1] + TREF / 2 + REFERENCE_EDGE / 2 + CLOSING_PAUSE
+    helper = [sys.executable, "-m", "benches.closing", f"{name}_edges.dat", f"{name}_closing.raw",
+              str(lock_file), f"{FIRST_EDGE:.6e}", f"{wanted:.6e}", f"{vdd}"]
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"stop when time > {pause:.5e}",
+        f"tran 20p {stop:.5e} 0 16p uic",
+        f"wrdata {name}_edges.dat v(refo) v(xtop.div)",
+        f"shell env PYTHONPATH={ROOT} {' '.join(helper)}",
+        f"load {name}_closing.raw",
+        "if delay < 0",
+        '  echo "Error: the closing edge could not be placed"',
+        "  quit 1",
+        "end",
+        'set closing_delay = "$&delay"',
+        "setplot tran1",
+        f"alter @vrefpost[pulse] = [ 0 {vdd} $closing_delay {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} "
+        f"{width:.5e} {TREF:.5e} ]",
+        "delete all",
+        "resume",
+        *code_lines(corner, name, saves),
+    ]
+    simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control)
+    return read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
 
 
 def edges_of(wave, net, vdd, edge="rise"):

@@ -21,19 +21,20 @@ reset around the model fitted at this corner (the logic bench's cold start).
 import json
 import sys
 import time
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from measure import (MeasureError, counts_per_period, edges_from_phase, phase_errors, preset_error_mhz,
-                     spur_dbc)
+from measure import (MeasureError, average_current, counts_per_period, edges_from_phase, phase_errors,
+                     preset_error_mhz, spur_dbc)
 
 from .behavioural import SUBCKT, control_current_ua, frequency_poly, settling_top
-from .closed_loop import (CLOSING_EDGE, LOCK_CYCLES, NSEL, SETTLE_TIME, START_ERROR, STEP_CYCLES,
-                          closing_time, edges_of, lock_window, loop_run, model_step_error, phase_run,
-                          ratio_from_arguments, reference_shift, require_cosim, sample_at, start_error,
-                          write_step_response)
+from .closed_loop import (CLOSING_EDGE, FIRST_EDGE, LOCK_CYCLES, NSEL, SETTLE_TIME, START_ERROR,
+                          STEP_CYCLES, closing_run, closing_time, closing_window, edges_of, lock_window,
+                          loop_run, model_step_error, phase_run, ratio_from_arguments, reference_shift,
+                          require_cosim, sample_at, start_error, write_step_response)
 from .deck import (FREF, TREF, Corner, code_sources, code_width, reference_pwl, require, simulate,
                    supplies, top_guess, top_instance)
 
@@ -226,30 +227,32 @@ def settling(corner, ndiv, fit, codes, ctl_v):
     return figures, window.offset_ps * 1e-12, window.unsettled
 
 
-def transistors(corner, ndiv, codes, error, lock_point):
-    """The transistor run, closing 0.5 ns from the lock point: its figures and any failed check.
+def transistors(corner, ndiv, codes, lock_file):
+    """The transistor run, closing 0.5 ns early of the settling run's lock point: its figures and
+    any failed check.
 
-    error is the closing edge's error from quadrature in the transistor phase
-    run, and every error of the run is taken from the lock point.
+    It starts beside the settling run and places its closing edge once that
+    run has written the lock point to lock_file (closing_run), and every error
+    of the run is taken from the lock point.
     """
-    first = reference_shift(error, lock_point + TRANSISTOR_START_ERROR)
-    closing_nominal = first + (CLOSING_EDGE - 1) * TREF
+    vdd = corner.vdd
+    latest = FIRST_EDGE + closing_window()[1]
+    stop = latest + (CORRECTION_CYCLES + SPUR_CYCLES + 0.75) * TREF
+    currents = [f"i(vs_{supply})" for supply in supplies()]
+    saves = ["v(refo)", "v(xtop.div)", "v(xtop.clk_div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code",
+             *currents]
+    started = time.monotonic()
+    wave = closing_run(corner, codes, "transistors", stop, saves, lock_file, TRANSISTOR_START_ERROR)
+    log(f"transistor run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
+    lock_point = float(Path(lock_file).read_text())
+
+    closing, initial = start_error(wave, vdd, closing_time(wave, vdd))
+    if not FIRST_EDGE + closing_window()[0] < closing < latest + TREF / 4:
+        raise MeasureError(f"the loop closed at {closing * 1e9:.3f} ns, outside the closing window")
 
     # spur window: 16 whole reference cycles after the correction check
-    spur_start = closing_nominal + (CORRECTION_CYCLES + 0.25) * TREF
+    spur_start = closing + (CORRECTION_CYCLES + 0.25) * TREF
     spur_stop = spur_start + SPUR_CYCLES * TREF
-    stop = spur_stop + 0.5 * TREF
-    saves = ["v(refo)", "v(xtop.div)", "v(xtop.clk_div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
-    started = time.monotonic()
-    figures, wave = loop_run(corner, codes, codes.guess, "transistors", first, 1.0, stop, saves,
-                             (spur_start, spur_stop))
-    log(f"transistor run of {stop * 1e6:.3f} us in {time.monotonic() - started:.0f} s")
-
-    vdd = corner.vdd
-    closing, initial = start_error(wave, vdd, closing_time(wave, vdd))
-    if abs(closing - closing_nominal) > TREF / 4:
-        raise MeasureError(f"the loop closed at {closing * 1e9:.3f} ns, "
-                           f"{closing_nominal * 1e9:.3f} ns expected")
     ref = edges_of(wave, "refo", vdd)
     div = edges_of(wave, "xtop.div", vdd)
     fast = edges_of(wave, "xtop.clk_div", vdd)
@@ -264,7 +267,8 @@ def transistors(corner, ndiv, codes, error, lock_point):
     code_start, code_after = sample_at(wave, "code", [closing + TREF / 4,
                                                       closing + (CORRECTION_CYCLES + 0.25) * TREF])
     ratio = errors[CORRECTION_CYCLES] / errors[0]
-    currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
+    supply_ua = {supply: average_current(wave["time"], wave[current], spur_start, spur_stop) * 1e6
+                 for supply, current in zip(supplies(), currents)}
     result = {
         "lock_point_ps": lock_point * 1e12,
         "transistor_start_error_ps": (initial - lock_point) * 1e12,
@@ -275,8 +279,8 @@ def transistors(corner, ndiv, codes, error, lock_point):
         "spur_50_dbc": spur_dbc(out, 50e6, spur_start, spur_stop),
         "spur_100_dbc": spur_dbc(out, 100e6, spur_start, spur_stop),
         "transistor_run_us": stop * 1e6,
-        **{f"i_{supply}_ua": current for supply, current in currents.items()},
-        "power_mw": vdd * sum(currents.values()) * 1e-3,
+        **{f"i_{supply}_ua": current for supply, current in supply_ua.items()},
+        "power_mw": vdd * sum(supply_ua.values()) * 1e-3,
     }
     failures = []
     if counts.min() != ndiv or counts.max() != ndiv:
@@ -311,14 +315,20 @@ def main(ndiv):
     logic_dac = codes.dac
     codes, counted = last_count(corner, ndiv, fit, codes, ctl_v)
 
-    # the transistor run closes from the settling run's lock point, so it follows that
-    # run; its short closing-phase run goes beside it
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling_job = pool.submit(settling, corner, ndiv, fit, codes, ctl_v)
-        phase_job = pool.submit(phase_run, corner, codes, log, name="transistor_phase")
-        settled, lock_point, unsettled = settling_job.result()
-        error, _ = phase_job.result()
-    checked, failures = transistors(corner, ndiv, codes, error, lock_point)
+    # the transistor run starts beside the settling run and waits, paused before its
+    # closing edge, for the lock point that the settling run finds
+    lock_file = corner.folder / "lock_point.txt"
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_job = pool.submit(transistors, corner, ndiv, codes, lock_file)
+        try:
+            settled, lock_point, unsettled = settling(corner, ndiv, fit, codes, ctl_v)
+        except BaseException as error:
+            lock_file.with_suffix(".failed").write_text(f"{type(error).__name__}: {error}\n")
+            raise
+        written = lock_file.with_suffix(".part")
+        written.write_text(f"{lock_point:.6e}\n")
+        written.replace(lock_file)
+        checked, failures = transistor_job.result()
 
     for name, value in [("preset_band", codes.band), ("logic_dac", logic_dac),
                         ("preset_gain", codes.gain)]:

@@ -6,6 +6,7 @@ import os
 import shutil
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,9 +46,13 @@ def cold_starts(fit_path, folder):
     """The logic calibrated from reset around the plant at each N, and the N that failed."""
     from .cocotb_logic.cold_start import cold_start
 
+    # each cold start runs its own Icarus, so the three go side by side
+    with ThreadPoolExecutor(max_workers=len(NDIVS)) as pool:
+        runs = [pool.submit(cold_start, fit_path, ndiv, COLD_START_SEED, folder / f"cold_start_{ndiv}")
+                for ndiv in NDIVS]
+        done = [run.result() for run in runs]
     results, failures = {}, []
-    for ndiv in NDIVS:
-        result = cold_start(fit_path, ndiv, COLD_START_SEED, folder / f"cold_start_{ndiv}")
+    for ndiv, result in zip(NDIVS, done):
         if result.cal_fail or not result.locked or not math.isfinite(result.cold_start_us):
             failures.append(f"N = {ndiv}: the cold start did not lock"
                             f" (cal_fail {int(result.cal_fail)}, locked {int(result.locked)})")
@@ -85,6 +90,12 @@ def write_noise(folder, linear, limit_cycle_s):
         "step_lsb": linear.step_lsb}, indent=1))
 
 
+def outcome(value):
+    if isinstance(value, Exception):
+        raise value
+    return value
+
+
 def run(fit, folder, codes, failures):
     """Prints the figures of every N that locks; the summary figures need all three.
 
@@ -99,6 +110,17 @@ def run(fit, folder, codes, failures):
     print(f"comparator_run = {engine_run}")
     say("comparator_offset_mv", fit.comparator.offset_v[engine_run] * 1e3)
 
+    # the model runs of every N, at both last steps, in processes side by side
+    with ProcessPoolExecutor(max_workers=2 * len(codes) or 1) as pool:
+        runs = {(ndiv, fine): pool.submit(loop_figures, fit, ndiv, *codes[ndiv][:3], fine_step=fine)
+                for ndiv in NDIVS if ndiv in codes for fine in (True, False)}
+        outcomes = {}
+        for key, future in runs.items():
+            try:
+                outcomes[key] = future.result()
+            except LockError as error:
+                outcomes[key] = error
+
     trimmed, untrimmed, peaking, figures = {}, {}, {}, {}
     for ndiv in NDIVS:
         if ndiv not in codes:
@@ -110,7 +132,7 @@ def run(fit, folder, codes, failures):
         if math.isfinite(cold_us):
             say(f"cold_start_{ndiv}_us", cold_us)
         try:
-            result = loop_figures(fit, ndiv, band, dac, gain)
+            result = outcome(outcomes[ndiv, True])
         except LockError as error:
             failures.append(f"N = {ndiv}: the model did not lock ({error})")
             continue
@@ -136,8 +158,7 @@ def run(fit, folder, codes, failures):
     # the 1/8 last step, for comparison with the reset value of 1/32
     coarse = []
     for ndiv in NDIVS:
-        band, dac, gain, _ = codes[ndiv]
-        result = loop_figures(fit, ndiv, band, dac, gain, fine_step=False)
+        result = outcome(outcomes[ndiv, False])
         coarse.append(peaking_db(result.trimmed))
         say(f"peaking_coarse_{ndiv}_db", coarse[-1])
     say("peaking_coarse_db", max(coarse))
@@ -181,10 +202,10 @@ def main(argv):
     else:
         from .deck import Corner
 
-        # The loop bench at the same corner sets the sign-off's longest path, so the
-        # model bench's simulations give way to it on a loaded machine. Only the
-        # configuration's minutes limit a bench, so giving way slows it, never fails it.
-        os.nice(10)
+        # The loop bench's transistor runs set the sign-off's longest path, so the model
+        # bench gives way to them as the loop fits do. Only the configuration's minutes
+        # limit a bench, so giving way slows it, never fails it.
+        os.nice(5)
         corner = Corner.from_environment()
         folder = corner.folder
         fit_path = fit_from_block_benches(corner)

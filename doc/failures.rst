@@ -664,3 +664,20 @@ With the model bench at a lower priority than the loop bench (commit
 v2i fit run, about 3.5 minutes on a loaded machine before, had no result within
 the fit's 900 s time-out. The model bench runs at normal priority again, as in
 the rehearsal on commit b8df8eb, where it passed at every corner.
+
+Transistor chain of the loop bench starved in the sign-off
+----------------------------------------------------------
+
+Once the transistor run started from the settling run's lock point and ran 16
+more cycles for the spurs, the loop bench's longest path became the fit, the
+transistor closing-phase run and the transistor run, one after the other. In
+the first ``.ci/run`` rehearsal of that bench (fresh clone of commit 7fb46b0,
+stopped by hand after 36 minutes of sign-off) the loop fits with six runs each
+took 16 to 17.5 minutes, the closing-phase run of 0.28 us took 15.5 minutes
+at tt, where it takes about 6 minutes alone, and the power-up run that gives
+the fast corner its starting state took 27 minutes beside the fits. The whole
+run was on course for over 60 minutes. The machine was loaded with about 30
+single-threaded runs at once, so every run of the chain got a fraction of a
+core. The loop fit's runs now give way (niceness 5) and the model bench gives
+way further (niceness 10), so that the starting state's run and the
+transistor runs go first.

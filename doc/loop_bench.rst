@@ -20,8 +20,8 @@ Both loop benches hold one ratio for the run, given by ``--ndiv`` (16, 20 or
 presets, the behavioural oscillator, the count check and the model
 comparison, and selects the divider's nsel code. The runs of the closed loop
 that both benches make (the closing-phase run, the loop run with the logic in
-co-simulation, the lock window and the model comparison) are one module,
-``benches/closed_loop.py``.
+co-simulation, the transistor run that places its own closing edge, the lock
+window and the model comparison) are one module, ``benches/closed_loop.py``.
 
 Presets
 -------
@@ -30,15 +30,18 @@ Presets
    (``benches.fits.fit_corner``, six simulations at a time) in the run
    folder's ``fit`` folder. The impulse-sensitivity and noise runs are left
    out, because nothing in this bench reads noise, so the fit file has no
-   noise section.
+   noise section. The fit's runs give way (niceness 5) to the starting state's
+   run beside them and to the transistor runs, which set the sign-off's
+   longest path, and the model bench gives way in the same manner.
 2. The calibration logic runs from reset around that model in Icarus (the
    logic bench's cold start, seed 1, with the plant noiseless) at the bench's
    N, and the band, DAC and gain codes at which it closes the loop are taken.
    A calibration that fails or does not lock fails the bench.
 3. One operating point of the muted transistor top at band 8 and mid-codes,
    found beside the fit, gives the control node's voltage and the transistor
-   run's starting state (at fast the operating point takes over 3 minutes and
-   a power-up run of 0.6 us stands in for it, as in the whole-loop bench).
+   run's starting state. At fast, source stepping fails and ngspice's own
+   transient fallback, cut to 10 ns, gives a state that is refused, so a
+   power-up run of 0.6 us stands in for it, as in the whole-loop bench.
    The control node's voltage is therefore the one at mid-code, not at the
    presets; the settling run holds it there for its last count and its run
    alike.
@@ -75,11 +78,23 @@ The whole top on transistors, started in lock. Its errors are taken from the
 lock point that the settling run found (``quadrature_offset_ps``, the mean
 divided-edge offset from quadrature over its lock window), not from
 quadrature, because the lock point moves with the reference's duty and the
-detector's offsets. From the operating point of step 3 (uic), a short run,
-side by side with the settling run, finds the divided edge at the closing
-edge. Once the settling run has ended, the reference is moved so that the
-loop closes 0.5 ns early of the lock point. The run stops 21.75 reference
-cycles after the loop closes. It shows
+detector's offsets. The run starts from the operating point of step 3 (uic)
+beside the settling run and places its own closing edge. The reference's
+edges before the closing edge come from a PWL source, and a pulse source in
+series, held low, carries the closing edge and every edge after it. The
+cosimulated logic drives the preset codes from time zero, so the ring's
+phase before the closing edge does not depend on the reference's timing.
+ngspice pauses the run just after the last PWL edge has fallen and writes the
+divided clock's edges so far. A helper (``benches/closing.py``), run by
+ngspice's ``shell`` command, waits until the settling run has written its
+lock point, extrapolates the divided clock's next edges from its last four
+periods, and writes the pulse source's delay that puts the divided edge 0.5 ns
+early of the lock point at the closing edge. The closing edge moves by -0.4
+to 0.6 of a period from its nominal time, so it always comes after the pause.
+ngspice loads the delay, alters the pulse source and resumes. A settling run
+that fails leaves a marker that the helper reads, and the paused run then
+stops with an error. The run stops 21.75 reference cycles after the latest
+closing edge. It shows
 
 * the count: every divided period holds N rising edges of the divider's
   input clock;
@@ -93,7 +108,8 @@ cycles after the loop closes. It shows
   start a quarter cycle after the correction check, read with Hann weights
   (Measurement code, Reference spur), so that what is left of the 0.5 ns
   start error stays out of the tones;
-* the supply current of every block over the same 16 cycles, and the power.
+* the supply current of every block over the same 16 cycles, from the saved
+  supply currents, and the power.
 
 A wrong count or a wrong correction fails the bench after the figures are
 printed. The transistor run is the one run with the real oscillator, dividers
