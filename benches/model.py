@@ -2,7 +2,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import shutil
 import sys
 import time
@@ -202,10 +201,6 @@ def main(argv):
     else:
         from .deck import Corner
 
-        # The loop bench's transistor runs set the sign-off's longest path, so the model
-        # bench gives way to them as the loop fits do. Only the configuration's minutes
-        # limit a bench, so giving way slows it, never fails it.
-        os.nice(5)
         corner = Corner.from_environment()
         folder = corner.folder
         fit_path = fit_from_block_benches(corner)

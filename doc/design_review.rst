@@ -392,10 +392,12 @@ row says so.
        to the transistor run, and CI needs about 250 to 340 CPU minutes, not
        160.
      - medium
-     - The fit's decks run side by side within the fit, and each fit runs
-       only what its bench reads. CI must stay under 60 minutes and aims at
-       30.
-     - CI prints each bench's wall time.
+     - The fit's decks run side by side within the fit, six at a time in the
+       loop bench, and the loop bench's fit leaves out the noise runs, which it
+       does not read. The transistor run has no closing-phase run of its own.
+       CI must stay under 60 minutes and aims at 30.
+     - CI prints each bench's wall time. The last rehearsal took 96
+       minutes, over the 60, and stands in the pending list as ``ci_time``.
    * - DR-37
      - The ring-alone bench as first planned, with nominal bench currents, no
        v2i current and a bench source in place of the DAC, reads the ring

@@ -678,6 +678,25 @@ at tt, where it takes about 6 minutes alone, and the power-up run that gives
 the fast corner its starting state took 27 minutes beside the fits. The whole
 run was on course for over 60 minutes. The machine was loaded with about 30
 single-threaded runs at once, so every run of the chain got a fraction of a
-core. The loop fit's runs now give way (niceness 5) and the model bench gives
-way further (niceness 10), so that the starting state's run and the
-transistor runs go first.
+core. A second rehearsal (commit 9769bba, stopped after 40 minutes of
+sign-off) let the loop fits give way (niceness 5) and the model bench give way
+further (niceness 10). The fast corner's power-up run then took 13.5 minutes,
+but the fits took 20 minutes, the closing-phase runs 10 to 13 minutes, and
+the model benches were still in their fits at 40 minutes, so that run was on
+course for over 60 minutes too. The transistor run now has no closing-phase
+run of its own. It starts beside the settling run, pauses before its closing
+edge until the lock point is known, and places the closing edge itself
+(Loop bench, Transistor run), which takes 0.28 us of transistor simulation
+off the longest path.
+
+The third rehearsal (fresh clone of commit 5be5e46, with the loop fits and the
+model bench both at niceness 5, and with development runs of this session
+beside it for part of the time) ended green in 96 minutes and passed every loop and model figure, but the
+loop benches took 48 to 61 minutes and the model benches were still running
+after 58 minutes. signoff runs at most eight bench runs at once, and the six
+command benches held six of them for most of the run, so the block decks went
+through the other two: the count-settling deck and the v2i's temperature runs
+started only after an hour. A bench that gives way holds its place longer, so
+the model bench runs at normal priority again, and only the loop fits give
+way, for the power-up run beside them. The sign-off still takes over an hour
+(signoff/pending, ci_time).

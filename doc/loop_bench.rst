@@ -31,8 +31,8 @@ Presets
    folder's ``fit`` folder. The impulse-sensitivity and noise runs are left
    out, because nothing in this bench reads noise, so the fit file has no
    noise section. The fit's runs give way (niceness 5) to the starting state's
-   run beside them and to the transistor runs, which set the sign-off's
-   longest path, and the model bench gives way in the same manner.
+   run beside them and to the transistor runs, which set the loop bench's
+   longest path.
 2. The calibration logic runs from reset around that model in Icarus (the
    logic bench's cold start, seed 1, with the plant noiseless) at the bench's
    N, and the band, DAC and gain codes at which it closes the loop are taken.

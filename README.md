@@ -24,30 +24,33 @@ The ring with its band is drawn (`layout/ring.tcl`) and every bench that holds i
 The specification lets two runs stand in for the whole transistor loop where that takes over 30 minutes a corner, and it does: the `loop` bench runs them (`doc/loop_bench.rst`), and every figure it prints names its run.
 
 - Settling run: the analog top on transistors with the oscillator and dividers behavioural and fitted at the corner, the logic in Verilator co-simulation, from the presets and a 1 ns start error through 1.2 us of settling, a 20-cycle lock window, a 1 ns reference phase step and 30 cycles after it.
-- Transistor run: the whole top on transistors, started in lock with a 0.5 ns error, for ten reference cycles after the loop closes, which must show 24 oscillator cycles in every divided cycle and a correction of the right sign; the power comes from it.
+- Transistor run: the whole top on transistors, closed 0.5 ns early of the lock point that the settling run found, for 21.75 reference cycles after the loop closes. The first five cycles must show 24 oscillator cycles in every divided cycle and a correction of the right sign against the lock point, and the 16 after them give both reference spurs (edges of the spine clock with Hann weights) and the power. It is the one run with the real oscillator and dividers, so the spur rows are read from it.
 - Presets: the codes at which the calibration logic closes the loop around the model fitted at the corner, with the DAC code corrected by a last count on the muted top of the settling run.
 
-Run: the `loop` bench of `.ci/run` on a fresh clone of this release (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
+Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 5be5e46 (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
 
 | figure | run | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| presets: band, DAC, gain | logic around the model, last count | 3, 946, 13 | 0, 889, 12 | 8, 1134, 14 | |
-| settled within 50 ps after closing | settling | 360 ns | 340 ns | 460 ns | before the lock window (1.2 us) |
-| lock error (largest deviation over the lock window) | settling | 3.5 ps | 3.0 ps | 3.8 ps | 100 ps |
-| share of up decisions over the lock window | settling | 40 % | 50 % | 45 % | 25 to 75 % |
-| preset error against the settled code | settling | 0.34 MHz | 0.32 MHz | 0.42 MHz | 1.5 MHz |
-| model against the settling run after the 1 ns step | settling | 3.0 % | 4.0 % | 3.0 % | 20 % |
-| spur at 50 / 100 MHz | settling | -64.5 / -61.9 dBc | -76.2 / -53.8 dBc | -62.5 / -43.7 dBc | -30 dBc |
-| oscillator cycles a divided cycle, all ten | transistor | 24 | 24 | 24 | 24 |
-| phase error five cycles after closing, share of the closing error | transistor | 0.34 | 0.42 | 0.34 | under 0.75 |
+| presets: band, DAC, gain | logic around the model, last count | 3, 946, 13 | 0, 889, 13 | 8, 1134, 15 | |
+| settled within 50 ps after closing | settling | 360 ns | 280 ns | 380 ns | before the lock window (1.2 us) |
+| lock error (largest deviation over the lock window) | settling | 3.5 ps | 2.4 ps | 2.2 ps | 100 ps |
+| share of up decisions over the lock window | settling | 40 % | 50 % | 50 % | 25 to 75 % |
+| preset error against the settled code | settling | 0.34 MHz | 0.30 MHz | 0.36 MHz | 1.5 MHz |
+| model against the settling run after the 1 ns step | settling | 3.0 % | 4.5 % | 3.6 % | 20 % |
+| lock point (mean offset from quadrature over the lock window) | settling | -1.8 ps | 5.0 ps | -7.4 ps | |
+| spur at 50 / 100 MHz, behavioural oscillator | settling | -68.3 / -63.1 dBc | -78.8 / -53.3 dBc | -62.2 / -43.3 dBc | printed |
+| closing error from the lock point | transistor | -501 ps | -500 ps | -503 ps | |
+| oscillator cycles a divided cycle, all 21 | transistor | 24 | 24 | 24 | 24 |
+| phase error five cycles after closing, share of the closing error | transistor | 0.35 | 0.41 | 0.31 | under 0.75 |
 | DAC code five cycles after a negative closing error | transistor | -6 LSB | -6 LSB | -6 LSB | falls |
-| power, whole loop with corrector and 500 fF spine load | transistor | 5.91 mW | 4.81 mW | 6.95 mW | 16 mW at tt |
+| spur at 50 / 100 MHz, 16 cycles after the correction check | transistor | -59.7 / -61.1 dBc | -67.8 / -52.7 dBc | -59.5 / -42.9 dBc | -30 dBc |
+| power, whole loop with corrector and 500 fF spine load | transistor | 5.97 mW | 5.13 mW | 6.97 mW | 16 mW at tt |
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-These loop figures come from the `.ci/run` rehearsal on a fresh clone of commit 32c2d1f, whose loop benches took 24, 23 and 27 minutes at tt, slow and fast. The rehearsal before it, on commit b8df8eb, gave the same figures at tt and slow and failed the transistor run at fast, which started from a state with the `vbt` filter unsettled (Design failures, "Transistor run 9 % slow at fast on the extracted ring"). The plot is the settling run at tt of the rehearsal on commit 32c2d1f, and the phase-noise plot below its model bench at tt (`make noise_plot` on that run's folder).
+The plot is the settling run at tt of the `.ci/run` rehearsal on commit 32c2d1f, whose settling run is the same as this release's, and the phase-noise plot below is its model bench at tt (`make noise_plot` on that run's folder).
 
-Supply current by block at tt over the transistor run's ten cycles (uA): dcc 1383, ring 771, mixer 293, outbuf 227, dac 209, amp 118, bias 90, v2i 79, div2 pair 49, intdump 21, comparator 19, div456 13, refbuf 8.
+Supply current by block at tt over the transistor run's 16 spur cycles (uA): dcc 1415, ring 773, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
 
 The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 40 to 50 % up decisions.
 
@@ -55,16 +58,16 @@ The whole transistor loop (`make whole-loop`, over an hour a corner here) is rec
 
 ### Model
 
-Run: the `model` bench of the same `.ci/run` at each corner (block benches fitted at that corner, then the model). The trimmed gain codes come from the logic's own trim in the cold start, the RTL in Icarus under cocotb around the model.
+Run: the `model` bench of the same `.ci/run` rehearsal at each corner (block benches fitted at that corner, then the model). The trimmed gain codes come from the logic's own trim in the cold start, the RTL in Icarus under cocotb around the model.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | band, N = 16 / 20 / 24 | 11 / 6 / 3 | 6 / 3 / 0 | 15 / 12 / 8 | |
 | trimmed gain code, N = 16 / 20 / 24 | 12 / 12 / 13 | 10 / 11 / 12 | 11 / 14 / 14 | |
-| bandwidth after trim, N = 16 / 20 / 24 | 3.06 / 2.91 / 3.00 MHz | 3.28 / 3.23 / 3.15 MHz | 2.79 / 2.85 / 2.66 MHz | 2.25 to 3.75 MHz |
+| bandwidth after trim, N = 16 / 20 / 24 | 3.06 / 2.90 / 3.00 MHz | 3.27 / 3.23 / 3.16 MHz | 2.79 / 2.85 / 2.66 MHz | 2.25 to 3.75 MHz |
 | bandwidth at gain code 16 (untrimmed) | 3.82 to 4.30 MHz | 4.25 to 5.29 MHz | 3.06 to 4.01 MHz | printed |
-| jitter peaking, 1/32 LSB last step (reset value) | 0.51 dB | 0.48 dB | 0.44 dB | 1.5 dB |
-| jitter peaking, 1/8 LSB last step | 1.81 dB | 1.85 dB | 1.88 dB | printed |
+| jitter peaking, 1/32 LSB last step (reset value) | 0.50 dB | 0.48 dB | 0.45 dB | 1.5 dB |
+| jitter peaking, 1/8 LSB last step | 1.73 dB | 1.86 dB | 1.88 dB | printed |
 | cold start to within 100 ps, N = 16 / 20 / 24 | 34.8 / 35.4 / 35.5 us | 35.8 / 35.4 / 35.5 us | 33.9 / 34.8 / 35.6 us | 40 us |
 | integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 16.4 ps | 14.3 ps | 19.0 ps | 12 ps (stretch 9) |
 | share: control node / ring stages / detector / v2i / DAC / limit cycle / reference | 14.3 / 6.8 / 3.7 / 1.6 / 1.3 / 1.0 / 0.3 ps | 12.0 / 6.9 / 2.5 / 1.7 / 1.2 / 0.8 / 0.3 ps | 16.8 / 6.6 / 5.5 / 1.4 / 1.5 / 1.1 / 0.3 ps | |
@@ -86,7 +89,7 @@ The ring bench with its real loads, on the drawn ring extracted with capacitance
 | fast (-40 °C) | 0.719 GHz | 2.089 GHz | 81.0 % | 24.6 % |
 | fast at 125 °C | 0.701 GHz | 2.022 GHz | 76.0 % | 27.2 % |
 
-The drawn ring is 35.15 by 43.15 um, and each stage node carries about 12.4 fF of wiring (Oscillator document, section Layout). Against the bare schematic of the same sizes it runs at 0.75 to 0.77 of the schematic's frequency at the top of the range and 0.87 to 0.91 at the bottom, so its stage devices run at 6/5 of the control current to keep band 0 above 1.2 GHz at slow. The ring's own sign-off (`signoff/ring.toml`) finds no DRC error in the kit's KLayout deck or Magic's full rules, matches the schematic in LVS and meets `ring_range_high` on the extracted ring at every corner; signoff still counts that row as met on the schematic only, because the bench's other blocks are not drawn.
+The drawn ring is 35.15 by 43.15 um, and each stage node carries about 12.4 fF of wiring (Oscillator document, section Layout). Against the bare schematic of the same sizes it runs at 0.75 to 0.77 of the schematic's frequency at the top of the range and 0.87 to 0.91 at the bottom, so its stage devices run at 6/5 of the control current to keep band 0 above 1.2 GHz at slow. The ring's own sign-off (`signoff/ring.toml`) lists the drawn ring as its one cell. Its bench (`benches/ring_alone.sp`) drives the ring as the IP does, with `vbt` and the DAC's full-scale current from a `res_high_po` reference through kit mirrors, kit inverters on the band pins and the output buffer's input and dummy devices as loads. It finds no DRC error in the kit's KLayout deck or Magic's full rules, matches the schematic in LVS, and meets `ring_range_high` on the extracted ring with 1.659, 1.372 and 2.082 GHz at tt, slow and fast against 1.2 GHz (`signoff run signoff/ring.toml` on commit 99aa94b), ending `SIGNOFF PASS` (Oscillator document, section Ring sign-off bench).
 
 ![drawn ring](doc/plots/ring_layout.png)
 
@@ -94,11 +97,11 @@ The temperature bench of the same run calibrates at one temperature extreme and 
 
 ### Logic
 
-The `logic` bench of the same run (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (36.6 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.86 MHz at slow, 0.97 MHz at tt, 0.84 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same run, and the ring's configuration catches its two by LVS (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
+The `logic` bench of the `.ci/run` rehearsal on commit 5be5e46 (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.4, 14.3 and 19.0 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), `ring_range_high` in the ring's own configuration (met on the extracted ring, counted as schematic because the bench's other blocks are not drawn), `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each), the loop bench's time, the logic's OpenROAD flow, the divider deck and the loop at N = 16 and 20. `make whole-loop` has not been run on the drawn ring.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.4, 14.3 and 19.0 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the sign-off's time (`.ci/run` took 96 minutes in the last rehearsal against 60, and the loop bench 48 to 61 minutes a corner against 30), `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each), the model and the loop at the four crossings, the reference input's duty and edge range, the logic's OpenROAD flow, the divider deck and the loop at N = 16 and 20. `make whole-loop` has not been run on the drawn ring.
 
 ## Running it
 
