@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, crossings, read_wrdata
+from measure import MeasureError, read_wrdata
 
-from .closed_loop import CLOSING_EDGE, CLOSING_SHIFT, REFERENCE_EDGE
+from .closed_loop import CLOSING_EDGE, CLOSING_SHIFT, REFERENCE_EDGE, edges_of
 from .deck import TREF
 
 PERIODS = 4
@@ -73,14 +73,8 @@ def main(argv):
     # a negative delay tells the paused run to stop with an error
     try:
         wave = read_wrdata(edges, single_scale=True)
-        rising = {}
-        for net in ("v(refo)", "v(xtop.div)"):
-            if net not in wave:
-                raise MeasureError(f"{edges}: no {net}")
-            rising[net] = crossings(wave["time"], wave[net], float(vdd) / 2, "rise",
-                                    hysteresis=0.1 * float(vdd))
-        delay = closing_delay(rising["v(xtop.div)"], rising["v(refo)"], float(first),
-                              lock_point(lock_file) + float(wanted))
+        delay = closing_delay(edges_of(wave, "xtop.div", float(vdd)), edges_of(wave, "refo", float(vdd)),
+                              float(first), lock_point(lock_file) + float(wanted))
     except (MeasureError, ValueError) as error:
         write_raw(raw, "delay", -1.0)
         print(f"closing: {error}")
