@@ -20,7 +20,7 @@ from .deck import (CODES, ROOT, TREF, code_nets, code_sources, cosim_widths, ref
 NSEL = {16: 0, 20: 1, 24: 2}
 START_ERROR = -1e-9
 STEP = 1e-9
-SETTLE_TIME = 1.2e-6
+SETTLE_TIME = 0.8e-6
 LOCK_CYCLES = 20
 STEP_CYCLES = 30
 SETTLE_BAND = 50e-12
@@ -200,7 +200,8 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
         "resume",
         *code_lines(corner, name, saves),
     ]
-    simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control)
+    # not counted among the machine's places: paused, it waits for the settling run, which needs one
+    simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, counted=False)
     return read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
 
 

@@ -210,9 +210,9 @@ def write_deck(corner, name, title, body, control, options=""):
     return name
 
 
-def simulate(corner, name, title, body, control, options=""):
+def simulate(corner, name, title, body, control, options="", counted=True):
     deck = write_deck(corner, name, title, body, control, options)
-    return run_deck(deck, corner.folder)
+    return run_deck(deck, corner.folder, counted=counted)
 
 
 def require(figures, *names):

@@ -90,7 +90,9 @@ def fit_corner(corner, with_noise=True, workers=None):
         f_near = float(np.interp(code, ring.dac_codes(), bands[band].result()["f_hz"]))
         log(f"band {band}, code {code} nearest {ring.TARGET_HZ / 1e9:.2f} GHz")
         if with_noise:
-            isf = pool.submit(0, timed("isf", noise.isf_run, corner, band, code, f_near))
+            isf_parts = [pool.submit(0, timed(f"isf{part}", noise.isf_run, corner, band, code, f_near, part,
+                                              noise.ISF_PARTS))
+                         for part in range(noise.ISF_PARTS)]
         supply = pool.submit(2, timed("supply", ring.supply_run, corner, band, code))
         pole = pool.submit(2, timed("pole", ring.pole_run, corner, band, code))
         if with_noise:
@@ -98,7 +100,7 @@ def fit_corner(corner, with_noise=True, workers=None):
                 "offset_a"][ring.GAIN_MID]
             node_gain = pool.submit(2, timed("node_gain", ring.node_gain_run, corner, band, code))
             control = pool.submit(2, timed("control_noise", noise.control_noise_run, corner, band, held))
-            sensitivity = isf.result()
+            sensitivity = noise.merged_sensitivity([part.result() for part in isf_parts])
             spectra, _ = pool.submit(0, timed("ring_noise", noise.stage_noise_run, corner, band, held,
                                               sensitivity, "")).result()
 

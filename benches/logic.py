@@ -6,7 +6,10 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+from measure.places import place
 
 from .cocotb_logic.cases import Cases
 from .cocotb_logic.cold_start import ColdStart, cold_start
@@ -15,6 +18,8 @@ from .cocotb_logic.runner import ROOT, SimulationError, rtl_sources, run_jobs
 __all__ = ["ColdStart", "cold_start", "main"]
 
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+# Icarus processes side by side, each running a share of the jobs
+PARTS = 4
 
 
 class BenchError(RuntimeError):
@@ -38,6 +43,33 @@ def reset_test(folder):
     if run.returncode != 0 or len(figures) != 1:
         raise BenchError(f"reset test exited {run.returncode} with {len(figures)} unknown_outputs lines")
     return int(figures[0])
+
+
+def counted_jobs(folder, jobs):
+    """run_jobs holding one of the machine's places (measure/places.py)."""
+    with place():
+        return run_jobs(folder, jobs)
+
+
+def run_parts(folder, jobs, parts=PARTS):
+    """The jobs in up to `parts` Icarus processes side by side; results in job order, and the cycles
+    with an unknown output summed over the processes.
+
+    Every job resets the logic and builds its own plant, so a job's result does
+    not depend on the jobs run before it in the same process. The shares are
+    interleaved, so that the long cold starts of each corner spread over the
+    processes.
+    """
+    groups = [jobs[index::parts] for index in range(parts)]
+    groups = [group for group in groups if group]
+    with ProcessPoolExecutor(max_workers=len(groups)) as pool:
+        futures = [pool.submit(counted_jobs, folder / f"cocotb_{index}", group)
+                   for index, group in enumerate(groups)]
+        outputs = [future.result() for future in futures]
+    by_name = {result["name"]: result for output in outputs for result in output}
+    if len(by_name) != len(jobs):
+        raise SimulationError(f"{len(by_name)} distinct results for {len(jobs)} jobs")
+    return [by_name[job["name"]] for job in jobs], sum(output[-1]["unknown_cycles"] for output in outputs)
 
 
 def plant_factory(fit_path, ndiv):
@@ -76,11 +108,11 @@ def main(argv=None):
     cases = Cases({corner: path.resolve() for corner, path in fits.items()}, folder, plant_factory)
     jobs = cases.build()
     try:
-        results = run_jobs(folder / "cocotb", jobs)
+        results, unknown_cycles = run_parts(folder, jobs)
     except SimulationError as error:
         print(f"cocotb run failed: {error}", file=sys.stderr)
         return 1
-    outcomes = cases.judge(results)
+    outcomes = cases.judge(results, unknown_cycles)
 
     for outcome in outcomes:
         print(f"case {outcome.name} {'pass' if outcome.passed else 'FAIL'}: {outcome.detail}")

@@ -18,6 +18,8 @@ from model.linear import JITTER_HIGH_HZ, JITTER_LOW_HZ, JITTER_SOURCES, LinearLo
 NDIVS = (16, 20, 24)
 JITTER_NDIV = 24
 COLD_START_SEED = 1
+# as the loop bench's fit: the fit is the bench's longest path, and its runs are independent
+FIT_WORKERS = 6
 
 
 def say(name, value, digits=5):
@@ -29,10 +31,10 @@ def log(text):
 
 
 def fit_from_block_benches(corner):
-    """Runs the block benches and writes the corner's fit file into the run folder."""
+    """Runs the block benches, FIT_WORKERS at a time, and writes the corner's fit file into the run folder."""
     from .fits import fit_corner
 
-    result = fit_corner(corner)
+    result = fit_corner(corner, workers=FIT_WORKERS)
     path = corner.folder / "fit.json"
     if isinstance(result, (str, Path)):
         path = Path(result)

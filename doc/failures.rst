@@ -700,3 +700,58 @@ started only after an hour. A bench that gives way holds its place longer, so
 the model bench runs at normal priority again, and only the loop fits give
 way, for the power-up run beside them. The sign-off still takes over an hour
 (signoff/pending, ci_time).
+
+Sign-off over an hour: where the CPU time goes
+----------------------------------------------
+
+The landed sign-off of the last release took 107 minutes on the CI machine,
+96 in the rehearsal here. Each bench was then run alone at tt with
+``signoff sim`` and its processor time read with ``/usr/bin/time``: the loop
+bench 43 minutes (its fit 21, the transistor run 16, the settling run 5), the
+model bench 37 (its fit 35), the duty-cycle corrector's 20 runs 24, the ring
+bench's three runs 15, the count-settling deck 17 and the v2i's three runs 9.
+Over the three corners, with the planted fault that reruns the model bench at
+every corner, that is about 450 to 550 processor minutes. The fits, twice a
+corner and a third time for the fault, are half of it, and the sixteen band
+runs are about 60 % of a fit.
+
+The processor time of a run also grows with the number of runs beside it. A
+fit's band run took 28 s of processor time alone, 38 s with seven others and
+49 s with fifteen others on the eight cores. signoff runs up to eight bench
+runs at once, and each command bench started six simulations of its own, so
+the sign-off carried four to five runs a core for most of its first hour.
+Every simulation that a bench starts now holds one of eight machine-wide
+places while it runs (``measure/places.py``); the fits leave the last place
+to the other runs, and the transistor run, which waits paused for the
+settling run, holds none.
+
+The band runs were cut from 78 to 55 ns of transient. A band's ring settles to
+1e-4 of its frequency within 3 ns of its start and of each code step (band 3
+at tt), so each code now holds 5 to 6 ns before its window; the windows are 7
+ns, 9 ns at code zero (three periods at 0.33 GHz), and 10 ns for the 4 uA gain
+step, which is read as the difference of two windows. The second divide-by-2,
+the corrector and the spine, which load the ring only through the output
+buffer and the first divider, now stand as their clock-input gate capacitance.
+On bands 0, 3, 8 and 15 at the three corners the frequencies moved by at most
+33 ppm, except 306 ppm at fast's band 0 and full code (2.09 GHz), where the
+frequency itself wobbles by 0.05 % at about 80 MHz in either run, and the gain
+by at most 0.9 % (0.87 % at band 0 and tt with a 7 ns gain window, which is why
+that window stays at 10 ns). The impulse-sensitivity run, the noise fit's
+longest path, runs its 20 kicks in two decks side by side. Its kicks land
+where the band run's frequency, 0.2 % off the ring's own, puts them, and the
+phase error grows with a kick's order, so 40 cycles a deck in place of 80
+sample the cycle more evenly; the ring's share of the jitter estimate at tt
+moved from 6.85 to 6.49 ps and the whole estimate from 16.42 to 16.25 ps. The
+model bench at tt before and after these changes (``signoff sim`` runs of
+this session, extracted ring, other blocks schematic): the same codes at N =
+16, 20 and 24, trimmed bandwidth 2.898 to 3.059 MHz before and 2.928 to 3.058
+after, peaking 0.50 and 0.56 dB, processor time 37 and 22 minutes. The loop
+bench at tt with the shorter band runs: the same presets and transistor
+figures, lock error 3.10 and 3.23 ps, lock point -1.01 and -0.82 ps, model
+step error 3.1 and 3.0 %. The model bench's fit runs six decks at a time as the loop
+bench's does. The logic bench's 110 jobs run in four Icarus processes (each
+job resets the logic and builds its own plant), with output identical to the
+single process, in 4 minutes beside the model bench where one process took 15
+in the sign-off. The settling run's time to settle before the lock window is
+back to the plan's 0.8 us: the loop settled in 280 to 380 ns in the last
+rehearsal, and the run fails if it has not.

@@ -67,7 +67,7 @@ integrated into an excess phase against 24 times the reference; the divided
 clock and its complement are tanh-edged square waves of that phase. The run
 is the whole loop's: a short run finds the divided edge at the closing edge,
 the reference is moved so that the loop closes 1 ns from quadrature, and the
-run gives 1.2 us to settle, the 20-cycle lock window, a 1 ns reference step
+run gives 0.8 us to settle, the 20-cycle lock window, a 1 ns reference step
 and 30 cycles after it, with time steps of at most 50 ps. The spurs come
 from the oscillator's edges, found where its phase passes whole cycles.
 
@@ -228,15 +228,17 @@ side by side with the last count, at the first DAC code, and its divided edge
 is then moved by the ratio of the two codes' frequencies. The reference is
 then shifted so that the closing edge lies 1 ns late of
 quadrature, that is the divided clock leads by 1 ns. The loop run then gives
-1.2 us to settle, a 20-cycle lock window, a 1 ns reference phase step and 30
-cycles of step response, about 2.5 us of transient in all. Time steps are at
+0.8 us to settle, a 20-cycle lock window, a 1 ns reference phase step and 30
+cycles of step response, about 2.1 us of transient in all. Time steps are at
 most 16 ps, 50 a cycle at 1.2 GHz.
 
 The lock window must start after the loop has settled. The phase error must
 stay within 50 ps of its lock-window mean from ``settle_ns`` after the closing
-edge up to the end of the window, and ``settle_ns`` must not exceed the 1.2 us
+edge up to the end of the window, and ``settle_ns`` must not exceed the 0.8 us
 before the window. The window was 0.8 us at first, which the runs with the
-oscillating ``vbt`` line (see the design failures) could not meet. Otherwise the bench prints its figures and fails.
+oscillating ``vbt`` line (see the design failures) could not meet; it was 1.2
+us until the loop settled in 280 to 380 ns at the three corners (rehearsal on
+commit 5be5e46), and is the plan's 0.8 us again. Otherwise the bench prints its figures and fails.
 
 Figures
 -------

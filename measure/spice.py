@@ -1,9 +1,11 @@
+import contextlib
 import os
 import re
 import subprocess
 from pathlib import Path
 
 from .base import MeasureError
+from .places import place
 
 ERROR_MARKS = ("Error", "error:", "simulation(s) aborted")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#()\[\]]*)\s*=\s*(.*?)\s*$")
@@ -36,12 +38,15 @@ def parse_figures(text, source="log"):
     return figures
 
 
-def run_deck(deck, folder, niceness=0):
+def run_deck(deck, folder, niceness=0, counted=True, background=False):
     """Run `ngspice -b deck` in folder and return its figures.
 
     The log is written beside the deck as <deck>.log. The run fails on a
     non-zero exit or any error in the log. Its length is set by the deck alone,
     and a positive niceness lets it give way to other runs on a loaded machine.
+    A counted run holds one of the machine's places while it runs (places.py),
+    a background one among all but the last place; a run that waits on
+    another run while it is paused must not be counted.
     """
     folder = Path(folder)
     if not (folder / deck).is_file():
@@ -49,14 +54,15 @@ def run_deck(deck, folder, niceness=0):
     log_path = folder / (Path(deck).stem + ".log")
 
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", str(deck)],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            preexec_fn=(lambda: os.nice(niceness)) if niceness else None,
-            check=False,
-        )
+        with place(background=background) if counted else contextlib.nullcontext():
+            done = subprocess.run(
+                ["ngspice", "-b", str(deck)],
+                cwd=folder,
+                stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT,
+                preexec_fn=(lambda: os.nice(niceness)) if niceness else None,
+                check=False,
+            )
     except FileNotFoundError:
         raise MeasureError("ngspice is not on PATH") from None
 

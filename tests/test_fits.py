@@ -188,6 +188,36 @@ def test_impulse_sensitivity_recovers_a_known_shape():
     assert phase == pytest.approx(sorted(phase))
 
 
+def test_kick_parts_cover_every_phase_once():
+    period = 1e-9
+    whole = noise.kick_times(period)
+    parts = [noise.kick_times(period, part, 2) for part in range(2)]
+    phase = lambda times: sorted(round(((time - noise.SETTLE) % period) / period, 9) for time in times)
+    assert phase(parts[0] + parts[1]) == phase(whole)
+    assert len(parts[0]) == len(parts[1]) == noise.KICKS // 2
+    # each part keeps the kicks KICK_CYCLES apart from its own start
+    assert np.diff(parts[1]) == pytest.approx(noise.KICK_CYCLES * period + 2 * period / noise.KICKS)
+    assert parts[1][0] == pytest.approx(noise.SETTLE + 1.5 / noise.KICKS * period)
+
+
+def test_sensitivity_parts_merge_in_phase_order():
+    first = {"phase": np.array([0.1, 0.5]), "isf_s_per_c": np.array([1.0, 5.0]), "instants": [0.0],
+             "voltages": [[0.9]], "delays": [0.0], "f_hz": 1.2e9, "seconds": 3.0}
+    second = {**first, "phase": np.array([0.3, 0.7]), "isf_s_per_c": np.array([3.0, 7.0]), "f_hz": 9e9,
+              "seconds": 4.0}
+    for parts in ([first, second], [second, first]):
+        merged = noise.merged_sensitivity(parts)
+        assert list(merged["phase"]) == [0.1, 0.3, 0.5, 0.7]
+        assert list(merged["isf_s_per_c"]) == [1.0, 3.0, 5.0, 7.0]
+        assert merged["seconds"] == 7.0
+    assert noise.merged_sensitivity([first, second])["f_hz"] == 1.2e9
+
+
+def test_sensitivity_parts_refuse_a_repeated_phase():
+    with pytest.raises(MeasureError):
+        noise.merged_sensitivity([{"phase": np.array([0.1]), "isf_s_per_c": np.array([1.0]), "seconds": 1.0}] * 2)
+
+
 def test_impulse_sensitivity_refuses_a_big_jump():
     still = np.arange(0, 20e-9, 1e-9)
     kicked = still + np.where(still > 5e-9, 0.4e-9, 0)

@@ -169,3 +169,30 @@ def test_bench_refuses_a_garbled_fit(tmp_path):
     for corner in ("slow", "tt", "fast"):
         (fits / f"fit_{corner}.json").write_text("{\"fref_hz\": ")
     assert logic_bench.main(["--fits", str(fits), "--out", str(tmp_path / "run")]) == 1
+
+
+def fake_run_jobs(folder, jobs):
+    """Stands in for the Icarus run: each job's result names it, and the last one carries the
+    process's running count of unknown cycles (two per job here)."""
+    return [{"name": job["name"], "unknown_cycles": 2 * (index + 1)} for index, job in enumerate(jobs)]
+
+
+def failing_run_jobs(folder, jobs):
+    raise SimulationError("no results")
+
+
+def test_run_parts_keeps_the_job_order_and_sums_unknown_cycles(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "run_jobs", fake_run_jobs)
+    jobs = [{"name": f"job{index}"} for index in range(7)]
+    results, unknown = logic_bench.run_parts(tmp_path, jobs, parts=3)
+    assert [result["name"] for result in results] == [job["name"] for job in jobs]
+    # shares of 3, 2 and 2 jobs: running counts end at 6, 4 and 4
+    assert unknown == 14
+    results, unknown = logic_bench.run_parts(tmp_path, jobs[:2], parts=4)
+    assert [result["name"] for result in results] == ["job0", "job1"] and unknown == 4
+
+
+def test_run_parts_passes_a_failed_process_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "run_jobs", failing_run_jobs)
+    with pytest.raises(SimulationError):
+        logic_bench.run_parts(tmp_path, [{"name": "job0"}, {"name": "job1"}], parts=2)

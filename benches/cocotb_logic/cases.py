@@ -421,7 +421,9 @@ class Cases:
                 return item
         raise KeyError(name)
 
-    def judge(self, results):
+    def judge(self, results, unknown_cycles=None):
+        """Outcomes of every check; unknown_cycles, when the jobs ran in several processes, is their
+        total of cycles with an output at x or z, else the last result's running count."""
         by_name = {result["name"]: result for result in results}
         missing = [item["name"] for item in self.jobs if item["name"] not in by_name]
         if missing:
@@ -433,6 +435,6 @@ class Cases:
                 outcomes += check(*(by_name[name] for name in names))
             except (ValueError, IndexError, KeyError, TypeError) as error:
                 outcomes.append(Outcome(names[0], False, f"check could not run: {error}"))
-        unknown = results[-1]["unknown_cycles"]
+        unknown = results[-1]["unknown_cycles"] if unknown_cycles is None else unknown_cycles
         outcomes.append(Outcome("outputs_known", unknown == 0, f"{unknown} cycles with an output at x or z"))
         return outcomes

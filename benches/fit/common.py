@@ -33,10 +33,16 @@ def v2i_at_code(vdd, gain, output, prefix=""):
 
 
 def ring_loads(prefix=""):
-    """Output buffer, the corrector into the spine and both divide-by-2 stages.
+    """Output buffer and the first divide-by-2, with the gates behind them as capacitors.
 
-    The divide-by-4/5/6 is left off: it loads the ring only through three
-    buffered stages and costs a fifth of the run.
+    The ring sees its loads through the output buffer's input stage. Behind the
+    buffer, the second divide-by-2 and the corrector load only the buffer's and
+    the first divider's outputs, so they stand here as their clock-input gate
+    capacitance: with them drawn in full (and the 500 fF spine behind the
+    corrector) the fitted frequencies moved by at most 33 ppm and a band's run
+    took 1.1 to 1.25 times as long (bands 0, 3, 8 and 15 at tt; Design failures,
+    "Sign-off over an hour: where the CPU time goes").
+    The divide-by-4/5/6 is left off for the same reason.
     """
     return [
         instance("outbuf", f"{prefix}outbuf", {
@@ -44,12 +50,10 @@ def ring_loads(prefix=""):
             "clk_dcc": f"{prefix}clk_dcc", "clk_div": f"{prefix}clk_div"}, prefix),
         instance("div2", f"{prefix}div2a", {"clk": f"{prefix}clk_div", "q": f"{prefix}half",
                                             "qb": f"{prefix}half_b"}, prefix),
-        instance("div2", f"{prefix}div2b", {"clk": f"{prefix}half", "q": f"{prefix}cnt_clk",
-                                            "qb": f"{prefix}quarter_b"}, prefix),
-        f"c{prefix}cnt_clk {prefix}cnt_clk 0 5f",
-        instance("dcc", f"{prefix}dcc", {"clk_in": f"{prefix}clk_dcc", "out": f"{prefix}clk_out"},
-                 prefix),
-        f"c{prefix}spine {prefix}clk_out 0 500f",
+        "* second divide-by-2's clock input: four 1 um by 0.15 um gates",
+        f"c{prefix}half {prefix}half 0 6f",
+        "* corrector's input: its first stage's three gates",
+        f"c{prefix}clk_dcc {prefix}clk_dcc 0 5f",
     ]
 
 

@@ -24,10 +24,14 @@ HOLD_LINK = 1e-3
 QUIET_A2_PER_HZ = 1e-30
 
 
-def kick_times(period):
-    """Kick instants, each a further 1/KICKS of a period into the cycle, KICK_CYCLES apart."""
-    return [SETTLE + index * KICK_CYCLES * period + (index + 0.5) / KICKS * period
-            for index in range(KICKS)]
+def kick_times(period, part=0, parts=1):
+    """Kick instants of one part of the run, KICK_CYCLES apart.
+
+    Kick number k of all KICKS lands (k + 0.5) / KICKS of a period into its
+    cycle; part p of the parts takes kicks p, p + parts, ... in turn.
+    """
+    return [SETTLE + order * KICK_CYCLES * period + (index + 0.5) / KICKS * period
+            for order, index in enumerate(range(part, KICKS, parts))]
 
 
 def kick_pwl(times):
@@ -38,21 +42,26 @@ def kick_pwl(times):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def isf_run(corner, band, code, f_estimate):
-    """Kicked and unkicked copies of the oscillator side by side, both written out."""
+# the kicks run in this many decks side by side: the run is the noise fit's longest path
+ISF_PARTS = 2
+
+
+def isf_run(corner, band, code, f_estimate, part=0, parts=1):
+    """Kicked and unkicked copies of the oscillator side by side, both written out; one part of the kicks."""
     period = 1 / f_estimate
-    times = kick_times(period)
+    times = kick_times(period, part, parts)
     stop = times[-1] + KICK_CYCLES * period
     body = []
     for prefix in ("a_", "b_"):
         body += oscillator(corner, band, code_sources(corner.vdd, f"{prefix}dac", code, DAC_BITS),
                            f"v{prefix}vdd {prefix}vdd 0 {corner.vdd}", prefix=prefix)
     body += ["* charge kicks into the first stage of copy a", f"iisf 0 a_p1 pwl({kick_pwl(times)})"]
+    label = f"_{part}" if parts > 1 else ""
     control = [f"tran 20p {stop:.4e} 0 10p",
-               "wrdata ring_isf.txt v(a_p1) v(b_p1) v(b_p2) v(b_p3)"]
-    _, seconds = simulate(corner, "fit_ring_isf.sp", "mixlock fit ring impulse sensitivity",
+               f"wrdata ring_isf{label}.txt v(a_p1) v(b_p1) v(b_p2) v(b_p3)"]
+    _, seconds = simulate(corner, f"fit_ring_isf{label}.sp", "mixlock fit ring impulse sensitivity",
                           body, control, "method=trap gminsteps=0")
-    wave = data(corner, "ring_isf.txt")
+    wave = data(corner, f"ring_isf{label}.txt")
     half = corner.vdd / 2
     kicked = crossings(wave["time"], wave["v(a_p1)"], half, "rise", 0.1 * half)
     still = crossings(wave["time"], wave["v(b_p1)"], half, "rise", 0.1 * half)
@@ -61,6 +70,21 @@ def isf_run(corner, band, code, f_estimate):
     return {"phase": phase, "isf_s_per_c": sensitivity, "instants": instants,
             "voltages": voltages, "delays": delays, "f_hz": 1 / np.mean(np.diff(still[-8:])),
             "seconds": seconds}
+
+
+def merged_sensitivity(parts):
+    """The parts' impulse sensitivities as one, in phase order; bias points and frequency from the first.
+
+    Every part starts the same oscillator from the same state, so their bias
+    points before the first kick agree; the parts differ only in their kicks.
+    """
+    phase = np.concatenate([part["phase"] for part in parts])
+    value = np.concatenate([part["isf_s_per_c"] for part in parts])
+    if np.unique(phase).size != phase.size:
+        raise MeasureError("impulse sensitivity: two parts kicked at the same phase")
+    order = np.argsort(phase)
+    return {**parts[0], "phase": phase[order], "isf_s_per_c": value[order],
+            "seconds": sum(part["seconds"] for part in parts)}
 
 
 def impulse_sensitivity(kicked, still, times, charge):

@@ -18,12 +18,17 @@ def dac_codes():
     return [0, 1 << (DAC_BITS - 1), full]
 
 
-# (DAC code, extra control current, length, counting window) of each segment. The
-# first one also starts the ring, and a step down in code settles slowest.
+# (DAC code, extra control current, length, counting window) of each segment.
+# The ring settles to 1e-4 within 3 ns of its start and of each code step (band 3
+# at tt; Design failures, "Sign-off over an hour: where the CPU time goes"); a
+# step down in code settles slowest. The gain step
+# keeps its longer segment and window, because its 8 MHz difference is read
+# between two windows, and code zero's window holds three periods at 0.33 GHz,
+# below the lowest band's 0.41 GHz at slow.
 def segments():
     zero, mid, full = dac_codes()
-    return [(mid, 0.0, 25e-9, 10e-9), (mid, KF_STEP_A, 16e-9, 10e-9),
-            (full, 0.0, 17e-9, 10e-9), (zero, 0.0, 20e-9, 10e-9)]
+    return [(mid, 0.0, 12e-9, 7e-9), (mid, KF_STEP_A, 16e-9, 10e-9),
+            (full, 0.0, 12e-9, 7e-9), (zero, 0.0, 15e-9, 9e-9)]
 
 
 def stepped_pwl(values, ends):

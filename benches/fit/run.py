@@ -42,7 +42,7 @@ def simulate(corner, name, title, body, control, options="", preamble=()):
     """Write and run one deck; its figures as {name: value} and its wall time."""
     deck = write_deck(corner, name, title, body, control, options, preamble)
     start = time.monotonic()
-    figures = run_deck(deck, corner.folder, niceness)
+    figures = run_deck(deck, corner.folder, niceness, background=True)
     return figures, time.monotonic() - start
 
 

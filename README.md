@@ -23,7 +23,7 @@ The ring with its band is drawn (`layout/ring.tcl`) and every bench that holds i
 
 The specification lets two runs stand in for the whole transistor loop where that takes over 30 minutes a corner, and it does: the `loop` bench runs them (`doc/loop_bench.rst`), and every figure it prints names its run.
 
-- Settling run: the analog top on transistors with the oscillator and dividers behavioural and fitted at the corner, the logic in Verilator co-simulation, from the presets and a 1 ns start error through 1.2 us of settling, a 20-cycle lock window, a 1 ns reference phase step and 30 cycles after it.
+- Settling run: the analog top on transistors with the oscillator and dividers behavioural and fitted at the corner, the logic in Verilator co-simulation, from the presets and a 1 ns start error through 0.8 us of settling, a 20-cycle lock window, a 1 ns reference phase step and 30 cycles after it.
 - Transistor run: the whole top on transistors, closed 0.5 ns early of the lock point that the settling run found, for 21.75 reference cycles after the loop closes. The first five cycles must show 24 oscillator cycles in every divided cycle and a correction of the right sign against the lock point, and the 16 after them give both reference spurs (edges of the spine clock with Hann weights) and the power. It is the one run with the real oscillator and dividers, so the spur rows are read from it.
 - Presets: the codes at which the calibration logic closes the loop around the model fitted at the corner, with the DAC code corrected by a last count on the muted top of the settling run.
 
@@ -32,7 +32,7 @@ Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 5be5
 | figure | run | tt | slow | fast | limit |
 |---|---|---|---|---|---|
 | presets: band, DAC, gain | logic around the model, last count | 3, 946, 13 | 0, 889, 13 | 8, 1134, 15 | |
-| settled within 50 ps after closing | settling | 360 ns | 280 ns | 380 ns | before the lock window (1.2 us) |
+| settled within 50 ps after closing | settling | 360 ns | 280 ns | 380 ns | before the lock window (0.8 us) |
 | lock error (largest deviation over the lock window) | settling | 3.5 ps | 2.4 ps | 2.2 ps | 100 ps |
 | share of up decisions over the lock window | settling | 40 % | 50 % | 50 % | 25 to 75 % |
 | preset error against the settled code | settling | 0.34 MHz | 0.30 MHz | 0.36 MHz | 1.5 MHz |
