@@ -396,8 +396,17 @@ row says so.
        loop bench, and the loop bench's fit leaves out the noise runs, which it
        does not read. The transistor run has no closing-phase run of its own.
        CI must stay under 60 minutes and aims at 30.
-     - CI prints each bench's wall time. The last rehearsal took 96
-       minutes, over the 60, and stands in the pending list as ``ci_time``.
+     - CI prints each bench's wall time. The rehearsal on commit 5be5e46
+       took 96 minutes. Measured alone, the fits were half of the sign-off's
+       processor time, and on a machine carrying four to five runs a core
+       every run took up to 1.8 times its processor time alone. The band runs
+       are shorter, the loads behind the output buffer stand as gate
+       capacitance, the impulse-sensitivity run and the logic bench's jobs
+       run in parts side by side, and every simulation a bench starts holds
+       one of eight machine-wide places (Design failures, "Sign-off over an
+       hour: where the CPU time goes"). The rehearsal on commit 351260f took
+       59.4 minutes (spec 46, faults 12), within the 60 and twice the aim of
+       30. ``ci_time`` and ``loop_time`` stay in the pending list.
    * - DR-37
      - The ring-alone bench as first planned, with nominal bench currents, no
        v2i current and a bench source in place of the DAC, reads the ring

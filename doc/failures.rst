@@ -755,3 +755,16 @@ single process, in 4 minutes beside the model bench where one process took 15
 in the sign-off. The settling run's time to settle before the lock window is
 back to the plan's 0.8 us: the loop settled in 280 to 380 ns in the last
 rehearsal, and the run fails if it has not.
+
+The rehearsal on a fresh clone of commit 351260f, with these changes and the
+machine otherwise idle, ended green in 59.4 minutes: 46 minutes of sign-off
+and 12 of planted faults, within the 60 by 36 s. The loop benches set its end:
+their fits finished after 18 to 23 minutes, behind the model benches' fits
+for the places, and their transistor runs took 18 to 25 minutes after that.
+Letting the loop fits take places before the model fits was tried in a run of
+the loop bench at tt beside the model bench at tt and at slow (the loop fit
+held six of the seven places a fit may take within three minutes while the
+model fits waited) and not kept: the count-settling deck ended with the loop
+benches, and its start waits for the model benches' sign-off places, so model
+benches that end later would likely move the sign-off's end later, not sooner.
+No whole rehearsal was run with it.

@@ -27,23 +27,23 @@ The specification lets two runs stand in for the whole transistor loop where tha
 - Transistor run: the whole top on transistors, closed 0.5 ns early of the lock point that the settling run found, for 21.75 reference cycles after the loop closes. The first five cycles must show 24 oscillator cycles in every divided cycle and a correction of the right sign against the lock point, and the 16 after them give both reference spurs (edges of the spine clock with Hann weights) and the power. It is the one run with the real oscillator and dividers, so the spur rows are read from it.
 - Presets: the codes at which the calibration logic closes the loop around the model fitted at the corner, with the DAC code corrected by a last count on the muted top of the settling run.
 
-Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 5be5e46 (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
+Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 351260f (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
 
 | figure | run | tt | slow | fast | limit |
 |---|---|---|---|---|---|
 | presets: band, DAC, gain | logic around the model, last count | 3, 946, 13 | 0, 889, 13 | 8, 1134, 15 | |
 | settled within 50 ps after closing | settling | 360 ns | 280 ns | 380 ns | before the lock window (0.8 us) |
-| lock error (largest deviation over the lock window) | settling | 3.5 ps | 2.4 ps | 2.2 ps | 100 ps |
-| share of up decisions over the lock window | settling | 40 % | 50 % | 50 % | 25 to 75 % |
-| preset error against the settled code | settling | 0.34 MHz | 0.30 MHz | 0.36 MHz | 1.5 MHz |
-| model against the settling run after the 1 ns step | settling | 3.0 % | 4.5 % | 3.6 % | 20 % |
-| lock point (mean offset from quadrature over the lock window) | settling | -1.8 ps | 5.0 ps | -7.4 ps | |
-| spur at 50 / 100 MHz, behavioural oscillator | settling | -68.3 / -63.1 dBc | -78.8 / -53.3 dBc | -62.2 / -43.3 dBc | printed |
+| lock error (largest deviation over the lock window) | settling | 4.6 ps | 3.0 ps | 6.4 ps | 100 ps |
+| share of up decisions over the lock window | settling | 45 % | 50 % | 45 % | 25 to 75 % |
+| preset error against the settled code | settling | 0.34 MHz | 0.28 MHz | 0.36 MHz | 1.5 MHz |
+| model against the settling run after the 1 ns step | settling | 3.1 % | 4.5 % | 3.1 % | 20 % |
+| lock point (mean offset from quadrature over the lock window) | settling | -1.6 ps | 5.0 ps | -6.4 ps | |
+| spur at 50 / 100 MHz, behavioural oscillator | settling | -68.2 / -63.1 dBc | -81.6 / -53.2 dBc | -62.1 / -43.1 dBc | printed |
 | closing error from the lock point | transistor | -501 ps | -500 ps | -503 ps | |
 | oscillator cycles a divided cycle, all 21 | transistor | 24 | 24 | 24 | 24 |
 | phase error five cycles after closing, share of the closing error | transistor | 0.35 | 0.41 | 0.31 | under 0.75 |
 | DAC code five cycles after a negative closing error | transistor | -6 LSB | -6 LSB | -6 LSB | falls |
-| spur at 50 / 100 MHz, 16 cycles after the correction check | transistor | -59.7 / -61.1 dBc | -67.8 / -52.7 dBc | -59.5 / -42.9 dBc | -30 dBc |
+| spur at 50 / 100 MHz, 16 cycles after the correction check | transistor | -59.7 / -61.1 dBc | -67.8 / -52.7 dBc | -61.2 / -42.7 dBc | -30 dBc |
 | power, whole loop with corrector and 500 fF spine load | transistor | 5.97 mW | 5.13 mW | 6.97 mW | 16 mW at tt |
 
 ![lock transient](doc/plots/lock_transient_tt.png)
@@ -52,7 +52,7 @@ The plot is the settling run at tt of the `.ci/run` rehearsal on commit 32c2d1f,
 
 Supply current by block at tt over the transistor run's 16 spur cycles (uA): dcc 1415, ring 773, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
 
-The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 40 to 50 % up decisions.
+The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 45 to 50 % up decisions.
 
 The whole transistor loop (`make whole-loop`, over an hour a corner here) is recorded in `doc/loop_bench.rst`. On the circuits and logic of the release before this one it settled within 140 ns at every corner, with 2.0 to 2.4 ps of lock error, 50 to 55 % up decisions, preset errors of 0.27 to 0.99 MHz, model step errors of 4.6 to 6.9 % and 5.20 to 7.00 mW (schematic). It has not been rerun on this release's ring, bias and logic.
 
@@ -63,19 +63,19 @@ Run: the `model` bench of the same `.ci/run` rehearsal at each corner (block ben
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | band, N = 16 / 20 / 24 | 11 / 6 / 3 | 6 / 3 / 0 | 15 / 12 / 8 | |
-| trimmed gain code, N = 16 / 20 / 24 | 12 / 12 / 13 | 10 / 11 / 12 | 11 / 14 / 14 | |
-| bandwidth after trim, N = 16 / 20 / 24 | 3.06 / 2.90 / 3.00 MHz | 3.27 / 3.23 / 3.16 MHz | 2.79 / 2.85 / 2.66 MHz | 2.25 to 3.75 MHz |
-| bandwidth at gain code 16 (untrimmed) | 3.82 to 4.30 MHz | 4.25 to 5.29 MHz | 3.06 to 4.01 MHz | printed |
-| jitter peaking, 1/32 LSB last step (reset value) | 0.50 dB | 0.48 dB | 0.45 dB | 1.5 dB |
-| jitter peaking, 1/8 LSB last step | 1.73 dB | 1.86 dB | 1.88 dB | printed |
-| cold start to within 100 ps, N = 16 / 20 / 24 | 34.8 / 35.4 / 35.5 us | 35.8 / 35.4 / 35.5 us | 33.9 / 34.8 / 35.6 us | 40 us |
-| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 16.4 ps | 14.3 ps | 19.0 ps | 12 ps (stretch 9) |
-| share: control node / ring stages / detector / v2i / DAC / limit cycle / reference | 14.3 / 6.8 / 3.7 / 1.6 / 1.3 / 1.0 / 0.3 ps | 12.0 / 6.9 / 2.5 / 1.7 / 1.2 / 0.8 / 0.3 ps | 16.8 / 6.6 / 5.5 / 1.4 / 1.5 / 1.1 / 0.3 ps | |
-| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1507 ps | 1958 ps | 1118 ps | 60 ps (stretch) |
+| trimmed gain code, N = 16 / 20 / 24 | 12 / 12 / 13 | 10 / 11 / 12 | 12 / 14 / 14 | |
+| bandwidth after trim, N = 16 / 20 / 24 | 3.06 / 2.93 / 3.01 MHz | 3.30 / 3.20 / 3.19 MHz | 2.94 / 2.82 / 2.65 MHz | 2.25 to 3.75 MHz |
+| bandwidth at gain code 16 (untrimmed) | 3.79 to 4.31 MHz | 4.27 to 5.28 MHz | 3.04 to 4.02 MHz | printed |
+| jitter peaking, 1/32 LSB last step (reset value) | 0.56 dB | 0.53 dB | 0.66 dB | 1.5 dB |
+| jitter peaking, 1/8 LSB last step | 1.78 dB | 1.71 dB | 1.93 dB | printed |
+| cold start to within 100 ps, N = 16 / 20 / 24 | 34.8 / 35.4 / 35.5 us | 35.8 / 35.4 / 35.5 us | 34.0 / 34.8 / 35.5 us | 40 us |
+| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 16.2 ps | 14.0 ps | 18.9 ps | 12 ps (stretch 9) |
+| share: control node / ring stages / detector / v2i / DAC / limit cycle / reference | 14.2 / 6.5 / 3.7 / 1.6 / 1.3 / 1.0 / 0.3 ps | 12.0 / 6.4 / 2.5 / 1.7 / 1.2 / 0.9 / 0.3 ps | 16.8 / 6.4 / 5.5 / 1.4 / 1.5 / 1.1 / 0.3 ps | |
+| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1512 ps | 1957 ps | 1129 ps | 60 ps (stretch) |
 
 ![phase noise by source](doc/plots/noise_by_source_tt.png)
 
-The jitter misses its 12 ps at every corner. The noise that all three ring stages share (the control diode, the base current, the `vbt` line and the pmos-side mirror) is fitted as one current into the control node; that current, mostly the control diode's flicker noise, leads, and the stages' own devices follow. On the drawn ring, whose stages run at 6/5 of the control current, the stages' own share is 6.8 ps at tt (8.1 ps on the schematic ring of the release before). The ring has no supply regulator yet, hence the ripple figure.
+The jitter misses its 12 ps at every corner. The noise that all three ring stages share (the control diode, the base current, the `vbt` line and the pmos-side mirror) is fitted as one current into the control node; that current, mostly the control diode's flicker noise, leads, and the stages' own devices follow. On the drawn ring, whose stages run at 6/5 of the control current, the stages' own share is 6.5 ps at tt (6.8 ps in the release before, whose impulse-sensitivity run sampled the cycle less evenly: Design failures, "Sign-off over an hour: where the CPU time goes"; 8.1 ps on the schematic ring of the release before that). The ring has no supply regulator yet, hence the ripple figure.
 
 ### Oscillator (extracted) and blocks (schematic)
 
@@ -97,11 +97,11 @@ The temperature bench of the same run calibrates at one temperature extreme and 
 
 ### Logic
 
-The `logic` bench of the `.ci/run` rehearsal on commit 5be5e46 (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
+The `logic` bench of the `.ci/run` rehearsal on commit 351260f (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.4, 14.3 and 19.0 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the sign-off's time (`.ci/run` took 96 minutes in the last rehearsal against 60, and the loop bench 48 to 61 minutes a corner against 30), `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each), the model and the loop at the four crossings, the reference input's duty and edge range, the logic's OpenROAD flow, the divider deck and the loop at N = 16 and 20. `make whole-loop` has not been run on the drawn ring.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.2, 14.0 and 18.9 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the sign-off's time (`.ci/run` took 59.4 minutes in the last rehearsal, within the 60 by 36 s and twice the aim of 30, and the loop bench 38 to 46 minutes a corner against 30), `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each), the model and the loop at the four crossings, the reference input's duty and edge range, the logic's OpenROAD flow, the divider deck and the loop at N = 16 and 20. `make whole-loop` has not been run on the drawn ring.
 
 ## Running it
 
@@ -110,13 +110,13 @@ make loop
 make test
 ```
 
-The first runs the main job, the loop bench's two runs at tt (about 30 minutes with its fit), and the second passes the tests. Each first builds what it needs: the Python packages pinned in `requirements.txt`, installed by pip only where one is missing or at another version, the co-simulation library `build/cosim/mixlock_cosim.so` from the RTL, and, for the loop, the drawn ring's GDS `build/layout/ring.gds` from `layout/ring.tcl` in Magic. Every other target below builds its own prerequisites in the same way, and a file already built is not built again.
+The first runs the main job, the loop bench's two runs at tt (about 20 to 25 minutes with its fit), and the second passes the tests. Each first builds what it needs: the Python packages pinned in `requirements.txt`, installed by pip only where one is missing or at another version, the co-simulation library `build/cosim/mixlock_cosim.so` from the RTL, and, for the loop, the drawn ring's GDS `build/layout/ring.gds` from `layout/ring.tcl` in Magic. Every other target below builds its own prerequisites in the same way, and a file already built is not built again.
 
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic, Python 3.11 with pip, and the SKY130 kit under `$PDK_ROOT`. The Python packages are numpy, pytest and cocotb, matplotlib for the plots and the `klayout` module for the layout picture. Sign-off uses the `signoff` command, a tool the project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and every figure not yet met stands in `signoff/pending` with its reason.
 
 | command | what it does |
 |---|---|
-| `make loop` | the loop bench's two runs at tt (about 30 minutes with its fit) |
+| `make loop` | the loop bench's two runs at tt (about 20 to 25 minutes with its fit) |
 | `make test` | lints and synthesises the logic, runs the pytest tests and the Icarus testbenches |
 | `make deps` | installs the pinned Python packages where one is missing or at another version |
 | `make signoff` | `signoff run signoff/mixlock.toml`, the whole IP's sign-off |
