@@ -50,20 +50,27 @@ def place(count=None, folder=None, background=False):
         count -= 1
     folder = Path(folder) if folder is not None else default_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        first = random.randrange(count)
-        for offset in range(count):
-            number = (first + offset) % count
-            handle = open(folder / f"place{number}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield number
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+    handle, number = take(folder, count)
+    while handle is None:
         time.sleep(LOOK_INTERVAL)
+        handle, number = take(folder, count)
+    try:
+        yield number
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def take(folder, count):
+    """A free place's locked file and its number, or (None, None) while every place is taken."""
+    first = random.randrange(count)
+    for offset in range(count):
+        number = (first + offset) % count
+        handle = open(folder / f"place{number}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle, number
+    return None, None

@@ -53,8 +53,8 @@ def run_deck(deck, folder, niceness=0, counted=True, background=False):
         raise MeasureError(f"{folder / deck}: no such deck")
     log_path = folder / (Path(deck).stem + ".log")
 
-    try:
-        with place(background=background) if counted else contextlib.nullcontext():
+    with place(background=background) if counted else contextlib.nullcontext():
+        try:
             done = subprocess.run(
                 ["ngspice", "-b", str(deck)],
                 cwd=folder,
@@ -63,8 +63,8 @@ def run_deck(deck, folder, niceness=0, counted=True, background=False):
                 preexec_fn=(lambda: os.nice(niceness)) if niceness else None,
                 check=False,
             )
-    except FileNotFoundError:
-        raise MeasureError("ngspice is not on PATH") from None
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on PATH") from None
 
     log = done.stdout.decode(errors="replace")
     log_path.write_text(log)
