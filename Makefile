@@ -6,7 +6,7 @@ GDS := build/layout/ring.gds
 MODEL_RUN := build/signoff/model_tt/spec/model/tt
 PYTHON ?= python3
 
-.PHONY: all deps cosim lint test signoff loop whole-loop ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout layout-plot clean
+.PHONY: all deps cosim lint test signoff loop whole-loop whole-loop-ratios ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout layout-plot clean
 
 all: cosim layout
 
@@ -52,9 +52,19 @@ whole-loop: deps $(COSIM) $(GDS)
 	cat signoff/mixlock.toml benches/whole_loop.toml > build/whole_loop/whole_loop.toml
 	for corner in tt slow fast; do \
 		signoff sim build/whole_loop/whole_loop.toml whole_loop --corner $$corner \
-			--out build/signoff/whole_loop_$$corner > build/whole_loop/$$corner.log 2>&1 & \
-	done; wait
-	tail -n 40 build/whole_loop/*.log
+			--out build/signoff/whole_loop_$$corner > build/whole_loop/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 40 build/whole_loop/tt.log build/whole_loop/slow.log build/whole_loop/fast.log; exit $$status
+
+# the whole transistor loop at N = 16 and 20 (0.8 and 1.0 GHz) at tt, side by side
+whole-loop-ratios: deps $(COSIM) $(GDS)
+	mkdir -p build/whole_loop
+	cat signoff/mixlock.toml benches/whole_loop.toml > build/whole_loop/whole_loop.toml
+	for ndiv in 16 20; do \
+		signoff sim build/whole_loop/whole_loop.toml whole_loop_$$ndiv --corner tt \
+			--out build/signoff/whole_loop_$${ndiv}_tt > build/whole_loop/tt_$$ndiv.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	tail -n 40 build/whole_loop/tt_16.log build/whole_loop/tt_20.log; exit $$status
 
 # the fits bench is kept out of the sign-off configuration, because the model and
 # loop benches run the same fits, and is appended to a copy under build/ instead.
