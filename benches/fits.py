@@ -4,6 +4,7 @@ import os
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, wait
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +12,7 @@ from measure import MeasureError
 
 from .deck import FREF, Corner, netlist_view
 from .fit import detector, integral, noise, proportional, ring
+from .fit import shared as fit_runs
 from .fit.blocks import BAND_BITS, GAIN_BITS
 from .fit.run import Scheduler
 
@@ -46,11 +48,16 @@ def fit_corner(corner, with_noise=True, workers=None):
     """
     start = time.monotonic()
     times = {}
+    borrowed = {}
 
-    def timed(label, function, *arguments):
+    def timed(label, function, corner, *arguments):
         def job():
-            result = function(*arguments)
+            shared = fit_runs.run(function, corner, *arguments)
+            result = shared.value
             times[label] = result[1] if isinstance(result, tuple) else result["seconds"]
+            if Path(shared.folder) != Path(corner.folder):
+                borrowed[label] = shared.folder
+                log(f"{label} taken from the same run in {shared.folder}")
             return result
         return job
 
@@ -158,6 +165,7 @@ def fit_corner(corner, with_noise=True, workers=None):
             }
     fit["wall_s"] = time.monotonic() - start
     fit["run_s"] = times
+    fit["shared_runs"] = borrowed
     return plain(fit)
 
 

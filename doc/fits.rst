@@ -5,6 +5,8 @@ The loop model takes its parameters from transistor runs of the blocks at the sa
 
 Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for the model bench and ``make fits``, six for the loop bench and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
 
+Within one sign-off run the model and loop benches at a corner share their fit runs. Each run is keyed by its function and arguments, the corner's name, supply and temperature, the text of its model header, the netlist without its comment lines (which name the bench) and the source of ``benches/``, ``measure/`` and ``circuits/`` (``benches/fit/shared.py``). The first bench to start a run holds its lock and keeps the result in the run tree's ``.fit_runs`` folder, which signoff empties with the rest of the tree at the next run. The other bench waits for the lock and reads the result, and its fit file lists each borrowed run and the folder that made it under ``shared_runs``. A run that fails leaves nothing, so the waiting bench runs it again itself. A planted fault's run has its own tree and its own netlist, so it borrows nothing from the main run. Outside a sign-off run, or with another ``--out``, every run is made.
+
 ``make fits`` runs the bench at tt, slow and fast in turn and copies the three files to ``tests/cases/fit_tt.json``, ``fit_slow.json`` and ``fit_fast.json``. The files are generated, and carry a ``generated_by`` field that says so.
 
 Benches

@@ -31,7 +31,7 @@ cspine out 0 500f
 .ic v(xdut.vc)=0.8 v(xdut.vs)={vdd/2}
 
 .options method=trap
-.tran 5p {tstop} 0 {tper/80}
+.tran 5p {tstop} 0 {tper/50}
 
 .control
 set num_threads=1
