@@ -31,6 +31,17 @@ mean crosses zero, less a quarter period. The trim step is the muted output
 step with ``trim_p`` set, as a phase at that Kpd, and ``trim_m`` gives the
 same step, negative, to within 0.001 rad.
 
+The fit's delay axis and the model's phase error count from the reference pin,
+while the mixer bench and the transistor loop runs count from ``refo``, after
+the reference buffer. The model therefore settles later of quadrature than
+the transistor loop by about the buffer's delay: its cold starts settle 126
+to 175 ps late over the last 100 cycles, where the settling runs' lock point
+is -6.4 to 5.0 ps (model and loop benches of the ``.ci/run`` rehearsal on
+commit 351260f). The buffer's delay from ``ref`` to ``refo`` is 256, 323 and
+210 ps at tt, slow and fast (``refbuf`` bench, schematic, 40 fF on each
+output). The model's comparison with the settling run reads each response from its
+own offset before the step, so the offset does not enter it.
+
 ======== ========= ========== =========== =========== ========= ======== ========
 Corner   Kpd       Zero from  Common mode Swing, each Trim step Muted    Supply
          (V/rad)   quadrature (V)         output      (rad)     offset   (uA)
