@@ -133,8 +133,10 @@ row says so.
        stage sees VCO/2, below the divider's floor.
      - medium
      - div2 works from 0.3 GHz. A divider deck runs every ratio.
-     - The div2 and div456 block benches. The divider deck over the ring's
-       whole range and the loop at N of 16 and 20 are still to be run.
+     - The div2 and div456 block benches, and the divider deck (``dividers``,
+       every corner), whose three chains divide correctly from 0.35 to
+       2.6 GHz. The whole transistor loop at N of 16 and 20 at tt
+       (``make whole-loop-ratios``, Loop benches document).
    * - DR-13
      - The polarity and the decision and capture edges of the integral path
        were not fixed, and the count overflowed 10 bits.

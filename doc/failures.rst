@@ -768,3 +768,18 @@ model fits waited) and not kept: the count-settling deck ended with the loop
 benches, and its start waits for the model benches' sign-off places, so model
 benches that end later would likely move the sign-off's end later, not sooner.
 No whole rehearsal was run with it.
+
+Divider deck: a time step too long for the divide-by-4/5/6
+-----------------------------------------------------------
+
+An early divider deck held the time step to a 25th of the input period, 114 ps
+at 0.35 GHz. At ff, 1.89 V and 27 °C it read one divide-by-5 period in five
+as 16 input periods in place of 20. The first two flip-flops of div456 form a
+plain shift register, so the second one's input changes while it is still
+evaluating the same clock edge, and the long step resolved that race the
+wrong way. With a 14 ps step the chain divides exactly, and steps of 57 ps and
+under gave the right count. The deck now caps the step at 40 ps, which gives
+the held output's dip at each such edge within 0.16 V of the 14 ps run. The
+divider itself was not changed. The div456 block bench steps 44 to 67 ps,
+near that point, and has not been rerun with a shorter step.
+
