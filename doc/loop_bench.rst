@@ -306,6 +306,34 @@ power                          6.01 mW      5.20 mW      7.00 mW
 wall time                      68 min       61 min       78 min
 ============================== ============ ============ ============
 
+At N = 16 and 20 (0.8 and 1.0 GHz) the same bench ran at tt on the drawn
+ring (``make whole-loop-ratios`` on commit c15ab7d, ring extracted with
+capacitance only, other blocks schematic, both runs side by side on a machine
+shared with other simulations). Both settled and locked:
+
+============================== ================= =================
+figure                         N = 16, 0.8 GHz   N = 20, 1.0 GHz
+============================== ================= =================
+presets: band, DAC, gain       11, 1002, 15      6, 952, 15
+count drift of the last count  -0.005 MHz        -0.09 MHz
+start error                    -1013 ps          -1084 ps
+settled within 50 ps           320 ns            320 ns
+lock error                     3.7 ps            4.9 ps
+lock point from quadrature     -19.0 ps          -15.3 ps
+share of up decisions          50 %              40 %
+DAC code over the lock window  1 LSB p-p, net 0  2 LSB p-p, net -1
+preset error                   0.07 MHz          0.19 MHz
+model step error               4.9 %             4.1 %
+spur at 50 / 100 MHz           -67.2 / -63.8 dBc -68.6 / -62.2 dBc
+power                          5.00 mW           5.50 mW
+wall time                      65 min            66 min
+============================== ================= =================
+
+The transistor counts choose gain code 15 at both ratios. The corrector's and
+the output buffer's currents fall with the output frequency (966 and 154 uA at
+0.8 GHz, 1197 and 191 uA at 1.0 GHz), and the rest of the loop draws the same
+current at both.
+
 With bypass, in the last release's sign-off run, the same bench read a count
 drift of 2.24 MHz and a phase error ringing by about 80 ps at slow, and did
 not settle there. The transistor counts choose gain codes 16 to 18, where the
