@@ -54,7 +54,7 @@ Supply current by block at tt over the transistor run's 16 spur cycles (uA): dcc
 
 The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 45 to 50 % up decisions.
 
-The whole transistor loop (`make whole-loop`, over an hour a corner here) is recorded in `doc/loop_bench.rst`. On the circuits and logic of the release before this one it settled within 140 ns at every corner, with 2.0 to 2.4 ps of lock error, 50 to 55 % up decisions, preset errors of 0.27 to 0.99 MHz, model step errors of 4.6 to 6.9 % and 5.20 to 7.00 mW (schematic). It has not been rerun on this release's ring, bias and logic.
+The whole transistor loop (`make whole-loop`, over an hour a corner here) is recorded in `doc/loop_bench.rst`. On the circuits and logic of the release before this one it settled within 140 ns at every corner, with 2.0 to 2.4 ps of lock error, 50 to 55 % up decisions, preset errors of 0.27 to 0.99 MHz, model step errors of 4.6 to 6.9 % and 5.20 to 7.00 mW (schematic). It has not been rerun at the three corners on this release's ring, bias and logic. At N = 16 and 20 (0.8 and 1.0 GHz) at tt it ran on the drawn ring (`make whole-loop-ratios` on commit c15ab7d, ring extracted, other blocks schematic): both settled within 320 ns, with 3.7 and 4.9 ps of lock error, 50 and 40 % up decisions, preset errors of 0.07 and 0.19 MHz, model step errors of 4.9 and 4.1 %, spurs of -67.2 / -63.8 and -68.6 / -62.2 dBc at 50 / 100 MHz and 5.00 and 5.50 mW, in 65 minutes each.
 
 ### Model
 
@@ -93,7 +93,7 @@ The drawn ring is 35.15 by 43.15 um, and each stage node carries about 12.4 fF o
 
 ![drawn ring](doc/plots/ring_layout.png)
 
-The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 46.3 % of the DAC span inside its range at tt, 43.1 % at slow and 36.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.5 % at tt, 3.9 % at slow and 2.1 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.008 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). These are extracted-ring figures. The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us (bias bench). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.1, 46.4 and 35.8 dB down at the v2i at tt, slow and fast (schematic).
+The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 46.3 % of the DAC span inside its range at tt, 43.1 % at slow and 36.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.5 % at tt, 3.9 % at slow and 2.1 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.008 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). These are extracted-ring figures. The divider deck runs the three whole chains (output buffer, div2, div2 and div456 at N = 16, 20 and 24) from three 120° sines at 22 frequencies from 0.35 to 2.6 GHz, and every chain divides correctly at every frequency at tt, slow and fast and at the temperature extremes of slow and fast, against each corner's span from the ring's lowest frequency to its highest plus 20 % (`dividers` deck, `signoff sim` runs on commit bacf7d6, schematic; Dividers document). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us (bias bench). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.1, 46.4 and 35.8 dB down at the v2i at tt, slow and fast (schematic).
 
 ### Logic
 
