@@ -6,7 +6,7 @@ GDS := build/layout/ring.gds
 MODEL_RUN := build/signoff/model_tt/spec/model/tt
 PYTHON ?= python3
 
-.PHONY: all deps cosim lint test signoff loop whole-loop whole-loop-ratios ring ring-crossings temperature ring-settle model noise_plot logic fits corners bringup layout layout-plot clean
+.PHONY: all deps cosim lint test signoff loop whole-loop whole-loop-ratios ring ring-crossings temperature ring-settle model noise_plot logic flow fits corners bringup layout layout-plot clean
 
 all: cosim layout
 
@@ -89,6 +89,9 @@ noise_plot: deps $(MODEL_RUN)/noise_by_source.csv
 
 logic: deps
 	signoff sim signoff/mixlock.toml logic --corner tt --out build/signoff/logic
+
+flow: deps
+	signoff sim signoff/mixlock.toml flow --corner tt --out build/signoff/flow
 
 # block, ring and detector benches once at each crossing, two ngspice runs at a time;
 # the configuration and the log are left in build/corners

@@ -1,0 +1,139 @@
+"""Readers of the OpenROAD flow's reports and of the project's STA results."""
+
+import math
+import re
+
+ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+ROUTER_DONE = "[INFO DRT-0198] Complete detail routing."
+VIOLATION = re.compile(r"^violation type:", re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+STA_KEYS = ("setup_slack_ns", "hold_slack_ns", "unclocked_register_pins", "check_setup_clean")
+# OpenSTA reports a slack of about 1e30 when no path is constrained
+NO_PATH_NS = 1e6
+CELL_ROW = re.compile(r"^\s{2}(\S.*?)\s+(\d+)\s+([0-9.]+)\s*$")
+PHYSICAL_CELLS = ("Fill cell", "Tap cell")
+POWER_SECTION = "finish report_power"
+POWER_CORNER = re.compile(r"^Corner: (\w+)\s*$")
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+[0-9.]+%\s*$")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def route_violations(log_text, report_text):
+    """Violations left by the detailed router: its last count in the log, which must agree
+    with the entries of its final DRC report."""
+    if ROUTER_DONE not in log_text:
+        raise ReportError("detailed routing did not complete")
+    counts = ROUTER_COUNT.findall(log_text)
+    if not counts:
+        raise ReportError("the router's log has no violation count")
+    last = int(counts[-1])
+    listed = len(VIOLATION.findall(report_text))
+    if listed != last:
+        raise ReportError(f"router log ends with {last} violations, its DRC report lists {listed}")
+    return last
+
+
+def sta_figures(text, name="STA result"):
+    """The figures of one corner's STA result file, each exactly once."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise ReportError(f"{name}: unreadable line {line!r}")
+        key, value = match.groups()
+        if key in figures:
+            raise ReportError(f"{name}: {key} given twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ReportError(f"{name}: {key} is not a number ({value!r})") from None
+        if not math.isfinite(number):
+            raise ReportError(f"{name}: {key} is {value}")
+        figures[key] = number
+    missing = [key for key in STA_KEYS if key not in figures]
+    if missing:
+        raise ReportError(f"{name}: missing {', '.join(missing)}")
+    for key in ("setup_slack_ns", "hold_slack_ns"):
+        if abs(figures[key]) >= NO_PATH_NS:
+            raise ReportError(f"{name}: {key} = {figures[key]:g}, so no path was timed")
+    if figures["unclocked_register_pins"] != 0:
+        raise ReportError(f"{name}: {figures['unclocked_register_pins']:g} register clock pins have no clock")
+    if figures["check_setup_clean"] != 1:
+        raise ReportError(f"{name}: check_setup found unclocked, unconstrained or looped paths")
+    return figures
+
+
+def worst(by_corner, key):
+    """The smallest value of `key` over the corners, and the corner that gives it."""
+    if not by_corner:
+        raise ReportError("no corner to compare")
+    corner = min(by_corner, key=lambda name: by_corner[name][key])
+    return by_corner[corner][key], corner
+
+
+def cell_usage(log_text):
+    """Count and area (um2) of the logic's cells in the final report's cell type table,
+    fill and tap cells left out."""
+    lines = log_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("Cell type report:")]
+    if len(starts) != 1:
+        raise ReportError(f"{len(starts)} cell type reports in the final log, one expected")
+    rows = {}
+    total = None
+    for line in lines[starts[0] + 1:]:
+        match = CELL_ROW.match(line)
+        if not match:
+            break
+        kind, count, area = match.group(1), int(match.group(2)), float(match.group(3))
+        if kind == "Total":
+            total = (count, area)
+            break
+        rows[kind] = (count, area)
+    if total is None or not rows:
+        raise ReportError("the cell type report has no rows or no total")
+    if sum(count for count, _ in rows.values()) != total[0] or \
+            not math.isclose(sum(area for _, area in rows.values()), total[1], abs_tol=0.05 * len(rows)):
+        raise ReportError("the cell type report's rows do not add up to its total")
+    logic = [value for kind, value in rows.items() if kind not in PHYSICAL_CELLS]
+    return sum(count for count, _ in logic), sum(area for _, area in logic)
+
+
+def power(report_text):
+    """Total power (W) of each corner in the power section of the flow's final report."""
+    lines = report_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == POWER_SECTION]
+    if len(starts) != 1:
+        raise ReportError(f"{len(starts)} power sections in the final report, one expected")
+    totals = {}
+    corner = None
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("====="):
+            break
+        match = POWER_CORNER.match(line)
+        if match:
+            corner = match.group(1)
+            continue
+        if not line.startswith("Total"):
+            continue
+        match = POWER_TOTAL.match(line)
+        if not match or corner is None:
+            raise ReportError(f"unreadable power total: {line!r}")
+        if corner in totals:
+            raise ReportError(f"two power totals for corner {corner}")
+        try:
+            internal, switching, leakage, total = (float(value) for value in match.groups())
+        except ValueError:
+            raise ReportError(f"unreadable power total: {line!r}") from None
+        # the report rounds each column to three digits
+        if not math.isclose(internal + switching + leakage, total, rel_tol=0.02):
+            raise ReportError(f"power total of corner {corner} is not the sum of its parts")
+        totals[corner] = total
+        corner = None
+    if not totals:
+        raise ReportError("the final report's power section has no total")
+    return totals

@@ -1,0 +1,41 @@
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export DESIGN_NAME = mixlock_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,mixlock_ctrl.sv regs.sv sequencer.sv \
+	freq_counter.sv accumulator.sv gain_trim.sv divider.sv lock_detect.sv)
+export SDC_FILE = $(FLOW_DIR)/mixlock_ctrl.sdc
+# the flow unsets SDC_FILE before the clock tree hook runs
+export MIXLOCK_SDC = $(SDC_FILE)
+
+# synthesis
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS = -noabc
+
+# Three free sites either side of every cell halve the router's pin access and
+# shorten its passes, at a lower density than the logic needs.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 3
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 3
+
+# both Liberty corners repaired
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# the ripple clocks exist only after the tree, so timing is repaired in the hook
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# The detailed router reuses the access points that global routing stored in the
+# database. A cell added after them would be left without one, which fails the
+# flow's routed-design check or shows as violations.
+export OR_SEED = 1
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+	-drc_report_iter_step 5 -no_pin_access
