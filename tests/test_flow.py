@@ -16,25 +16,25 @@ def text(folder, name):
 # detailed routing
 
 def test_route_clean_run_reads_zero():
-    assert route_violations(text(FIXTURES, "route.log"), "") == 0
+    assert route_violations(text(FIXTURES, "route_log.txt"), "") == 0
 
 
 def test_route_violations_are_counted_in_the_report():
     report = text(FIXTURES, "route_drc_three.rpt")
-    assert route_violations(text(CASES, "route_three.log"), report) == 3
+    assert route_violations(text(CASES, "route_three.txt"), report) == 3
 
 
 def test_route_count_must_agree_with_the_report():
     report = text(FIXTURES, "route_drc_three.rpt")
     with pytest.raises(ReportError, match="lists 3"):
-        route_violations(text(FIXTURES, "route.log"), report)
+        route_violations(text(FIXTURES, "route_log.txt"), report)
     with pytest.raises(ReportError, match="lists 0"):
-        route_violations(text(CASES, "route_three.log"), "")
+        route_violations(text(CASES, "route_three.txt"), "")
 
 
 def test_route_unfinished_or_empty_log_fails():
     with pytest.raises(ReportError, match="did not complete"):
-        route_violations(text(CASES, "route_unfinished.log"), "")
+        route_violations(text(CASES, "route_unfinished.txt"), "")
     with pytest.raises(ReportError, match="did not complete"):
         route_violations("", "")
     with pytest.raises(ReportError, match="no violation count"):
@@ -104,7 +104,7 @@ def test_worst_of_a_real_run_takes_each_figure_from_its_own_corner():
 # cells and power
 
 def test_cell_usage_leaves_out_fill_and_tap_cells():
-    count, area = cell_usage(text(FIXTURES, "cell_types.log"))
+    count, area = cell_usage(text(FIXTURES, "cell_types.txt"))
     assert count == 59 + 239 + 221 + 32 + 359 + 2908
     assert area == pytest.approx(1286.23 + 1769.20 + 829.55 + 252.74 + 9017.40 + 20809.96)
 
@@ -113,8 +113,8 @@ def test_cell_usage_missing_or_garbled_fails():
     with pytest.raises(ReportError, match="0 cell type reports"):
         cell_usage("")
     with pytest.raises(ReportError, match="do not add up"):
-        cell_usage(text(CASES, "cell_types_garbled.log"))
-    cut = "\n".join(text(FIXTURES, "cell_types.log").splitlines()[:-1])
+        cell_usage(text(CASES, "cell_types_garbled.txt"))
+    cut = "\n".join(text(FIXTURES, "cell_types.txt").splitlines()[:-1])
     with pytest.raises(ReportError, match="no total"):
         cell_usage(cut)
 
