@@ -6,7 +6,7 @@ GDS := build/layout/ring.gds
 MODEL_RUN := build/signoff/model_tt/spec/model/tt
 PYTHON ?= python3
 
-.PHONY: all deps cosim lint test signoff loop whole-loop whole-loop-ratios ring ring-crossings temperature ring-settle model noise_plot logic flow fits corners bringup layout layout-plot clean
+.PHONY: all deps cosim lint test signoff loop whole-loop whole-loop-ratios ring ring-crossings temperature ring-settle model noise_plot logic flow datasheet tuning_plot cold_start_plot fits corners bringup layout layout-plot clean
 
 all: cosim layout
 
@@ -92,6 +92,25 @@ logic: deps
 
 flow: deps
 	signoff sim signoff/mixlock.toml flow --corner tt --out build/signoff/flow
+
+# the run tree of a whole sign-off, mixlock/ and ring/ each with report.json
+RUN ?= build/signoff
+RUN_NAME ?=
+
+datasheet:
+	@test -f $(RUN)/mixlock/report.json && test -f $(RUN)/ring/report.json \
+		|| { echo "datasheet: $(RUN) holds no whole sign-off run (mixlock/ and ring/ with report.json); give RUN=FOLDER"; exit 1; }
+	$(PYTHON) scripts/datasheet_rows.py $(RUN) doc/datasheet_rows.rst $(if $(RUN_NAME),--run "$(RUN_NAME)")
+
+tuning_plot: deps
+	@test -f $(RUN)/mixlock/spec/model/tt/fit.json \
+		|| { echo "tuning_plot: no model bench run in $(RUN)/mixlock/spec/model; give RUN=FOLDER"; exit 1; }
+	$(PYTHON) -m scripts.plot_tuning $(RUN)/mixlock/spec/model doc/plots/ring_tuning.png
+
+cold_start_plot: deps
+	@test -f $(RUN)/mixlock/spec/model/tt/cold_start_24/results.json \
+		|| { echo "cold_start_plot: no cold start in $(RUN)/mixlock/spec/model/tt; give RUN=FOLDER"; exit 1; }
+	$(PYTHON) -m scripts.plot_cold_start $(RUN)/mixlock/spec/model/tt doc/plots/cold_start_tt.png
 
 # block, ring and detector benches once at each crossing, two ngspice runs at a time;
 # the configuration and the log are left in build/corners
