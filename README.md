@@ -17,7 +17,7 @@ suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference b
 
 ## Results
 
-The ring with its band is drawn (`layout/ring.tcl`) and every bench that holds it simulates its extracted netlist (capacitance only); every other block is simulated from its schematic. Figures marked extracted come from such runs, and each names the run that made it. Model figures come from the edge-by-edge loop model fitted to block benches at the same corner (`doc/model.rst`), and jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
+The datasheet (`doc/datasheet.rst`) gives the pins, the register map, the operating conditions and every row of the specification with its figure at each corner, its margin and its source, generated from a whole sign-off run by `make datasheet`. The ring with its band is drawn (`layout/ring.tcl`) and every bench that holds it simulates its extracted netlist (capacitance only); every other block is simulated from its schematic. Figures marked extracted come from such runs, and each names the run that made it. Model figures come from the edge-by-edge loop model fitted to block benches at the same corner (`doc/model.rst`), and jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 
 ### Loop (extracted ring, other blocks schematic)
 
@@ -121,6 +121,9 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilo
 | `make deps` | installs the pinned Python packages where one is missing or at another version |
 | `make signoff` | `signoff run signoff/mixlock.toml`, the whole IP's sign-off |
 | `make whole-loop` | the whole transistor loop at the three corners side by side (over an hour) |
+| `make whole-loop-ratios` | the whole transistor loop at N = 16 and 20 at tt, side by side (over an hour) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at both Liberty corners |
+| `make datasheet RUN=FOLDER` | the datasheet's row table from a whole sign-off run tree (`mixlock/` and `ring/`), and `make tuning_plot`, `make cold_start_plot` its two plots from the same run |
 | `make model`, `make logic` | the model bench at tt, the logic bench |
 | `make fits` | regenerates `tests/cases/fit_*.json` from the block benches at tt, slow and fast |
 | `make corners` | each block's bench once at the four crossings (`doc/corners.rst`) |
@@ -137,9 +140,11 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilo
 | `circuits/` | one subcircuit per block on kit devices, and the analog top `mixlock.spice` |
 | `layout/` | the Magic script that draws the ring from the kit's device generators |
 | `rtl/` | the logic in SystemVerilog and its co-simulation wrapper |
+| `flow/` | the logic's OpenROAD flow configuration, constraints and corner timing script |
 | `model/` | the edge-by-edge loop model and its noise estimate |
-| `benches/` | the loop (two runs), whole-loop, model, fits and logic command benches, the settling run's behavioural oscillator, the ring, temperature, detector and chain decks, block benches under `blocks/` |
+| `benches/` | the loop (two runs), whole-loop, model, fits, logic and flow command benches, the settling run's behavioural oscillator, the ring, temperature, detector, chain and divider decks, block benches under `blocks/` |
 | `measure/` | measurement code for the loop benches (edges, lock error, settling, spur, preset and step error, edges from a phase, counts per period, power) |
 | `tests/` | pytest tests, Icarus testbenches, the fit files and the planted faults |
 | `signoff/` | the sign-off configurations (the whole IP, and the drawn ring on its own), the locked limits and the pending list |
-| `doc/` | reference pages for each part, the design review, the crossings and the design failures |
+| `doc/` | the datasheet, reference pages for each part, the design review, the crossings and the design failures |
+| `scripts/` | the plots, the datasheet's row table, the crossings runner and the bench wall times |
