@@ -14,8 +14,8 @@ export MIXLOCK_SDC = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 
-# Three free sites either side of every cell halve the router's pin access and
-# shorten its passes, at a lower density than the logic needs.
+# three free sites either side of every cell halve the router's pin access and
+# shorten its passes, at a lower density than the logic needs
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 3
@@ -33,9 +33,5 @@ export TNS_END_PERCENT = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# The detailed router reuses the access points that global routing stored in the
-# database. A cell added after them would be left without one, which fails the
-# flow's routed-design check or shows as violations.
+# detailed routing
 export OR_SEED = 1
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
-	-drc_report_iter_step 5 -no_pin_access

@@ -5,8 +5,8 @@ set port_delay [expr {0.3 * $reference_period}]
 create_clock -name clk -period $reference_period [get_ports clk]
 create_clock -name cnt_clk -period $count_period [get_ports cnt_clk]
 
-# Ripple clocks of the counter front end. The tree builder crashes on a generated
-# clock at a register's output, so they are created once the tree is built.
+# ripple clocks of the counter front end, created once the tree is built
+# because the tree builder crashes on a generated clock at a register's output
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     create_generated_clock -name toggle_clk -source [get_ports cnt_clk] -divide_by 2 \
         [get_pins {counter.toggle$*/Q}]
@@ -28,8 +28,8 @@ set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max $port_delay $outputs
 set_output_delay -clock clk -min 0 $outputs
 
-# Exceptions name register pins, because the flow names tie cells after the
-# register they feed and a cell pattern would take those in.
+# exceptions name register pins, because the flow names tie cells after the
+# register they feed and a cell pattern would take those in
 set gate [get_pins {counter.gate$*/CLK}]
 set gate_first [get_pins {counter.gate_sync[0]$*/D}]
 set gate_last [get_pins {counter.gate_sync[1]$*/CLK}]

@@ -1,4 +1,4 @@
-# One Liberty corner a session, so that no generated clock mixes the latencies of two corners.
+# one Liberty corner a session, so that no generated clock mixes the latencies of two corners
 foreach name {MIXLOCK_LIB MIXLOCK_ODB MIXLOCK_SPEF MIXLOCK_SDC MIXLOCK_OUT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "sta.tcl: $name is not set"
