@@ -456,3 +456,165 @@ the code is one below the ideal. Every frequency error at closing must lie
 within 1.5 MHz and every closing within 40 us. At N = 16 band 15 still counts
 above the target at mid-code, so no neighbour is counted. The start is the
 release of ``rst_n`` for N = 24 and the calibrate write for the others.
+
+Implementation
+--------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in ``$FLOW_HOME``) on the sky130hd platform, from the
+sources of ``mixlock_ctrl`` down. The design configuration, the constraints,
+the hook run after clock tree synthesis and the sign-off timing script are in
+``flow/``. The flow bench (``python3 -m benches.flow``, ``make flow``) runs the
+flow in its run folder under ``orfs/``, times the routed block again at each
+Liberty corner in a session of its own, and prints the figures of the rows
+flow_routed, flow_setup and flow_hold. A flow that stops, a report that is
+missing or a line that cannot be read fails the bench.
+
+============================== ================================================
+Flow setting                   Value
+============================== ================================================
+front end                      slang (``SYNTH_HDL_FRONTEND``), ``SYNTH_ARGS`` =
+                               ``-noabc``
+floorplan                      35 % core utilisation, placement density 0.50,
+                               3 free sites either side of every cell
+corners repaired               ``CORNERS`` = slow fast, ss_100C_1v60 and
+                               ff_n40C_1v95 of sky130_fd_sc_hd
+hold margin                    0.1 ns
+timing repair after the tree   in ``flow/post_cts.tcl``
+                               (``SKIP_CTS_REPAIR_TIMING`` = 1)
+detailed routing               seed 1, at most 64 iterations
+threads                        2 (``NUM_CORES``), each holding one of the
+                               machine's places
+============================== ================================================
+
+The floorplan is set for the router's time, not for area. The detailed
+router's first three passes cover the whole block whatever the violations,
+and its pin access, which runs once in global routing and again in detailed
+routing, took as long as one of them on cells that abut. The padding halves
+the pin access and shortens the passes.
+
+Clocks
+~~~~~~
+
+============ ========================= ======= ===========================================
+Clock        Source                    Period  Definition
+============ ========================= ======= ===========================================
+clk          port ``clk``              20 ns   the reference
+cnt_clk      port ``cnt_clk``          1.6 ns  VCO/4, with margin over the ring's range
+toggle_clk   ``counter.toggle`` output 3.2 ns  cnt_clk divided by 2
+johnson_clk  ``counter.johnson[1]``    12.8 ns toggle_clk divided by 4, rising on a
+             output                            falling edge of toggle
+============ ========================= ======= ===========================================
+
+The two ripple clocks are created only once the clock tree is built, because
+the tree builder crashes on a generated clock at a register's output
+(Design failures). The hook then reads the constraints again, propagates the
+clocks and repairs setup and hold with them. Before the tree their registers
+are unclocked, so placement does not see their paths, which are short.
+
+Ports
+~~~~~
+
+Every input is driven by a ``sky130_fd_sc_hd__buf_2`` and every output loaded
+with 10 fF. The register port, ``cmp`` and every output are timed against the
+rising edge of ``clk`` with an external delay of 6 ns (30 % of the period) for
+setup and 0 for hold. ``cmp`` is captured on the falling edge, so its 6 ns
+leaves 4 ns inside the logic. ``cnt_clk`` is a clock, and ``rst_n`` is
+asynchronous.
+
+Exceptions
+~~~~~~~~~~
+
+The two sides of the counter are not declared asynchronous. Each crossing has
+a bound of its own (``set_max_delay -ignore_clock_latency`` with its hold
+check removed), so a new path between ``clk`` and the ``cnt_clk`` side is
+timed as a synchronous path and fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Bound
+     - Reason
+   * - ``counter.gate``
+     - ``counter.gate_sync[0]``
+     - 1.6 ns
+     - synchroniser input on ``cnt_clk``
+   * - ``counter.gate_sync[1]``
+     - ``counter.running_sync[0]``
+     - 1.6 ns
+     - synchroniser input on ``clk``
+   * - ``counter.toggle``, ``counter.johnson``, ``counter.upper``, toggle_clk, johnson_clk
+     - ``counter.start_value``, ``counter.count``
+     - 20 ns
+     - the count is read 4 cycles after the gate closes, or as it opens after at
+       least 4 cycles closed, so it is static when read
+   * - ``reset_sync[1]``
+     - resets of ``counter.gate_sync``, ``counter.toggle``, ``counter.johnson``,
+       ``counter.upper``
+     - 20 ns
+     - released with the gate closed, when their next state is their reset state
+   * - ``rst_n``
+     - resets of ``reset_sync``
+     - 20 ns
+     - asserts at any time, and ``reset_sync`` retimes its release
+
+The count read also starts at the two ripple clocks, because the outputs of
+``counter.toggle`` and ``counter.johnson[1]`` are clock sources and reach the
+readers as data. The exceptions name register pins, since the flow names a
+tie cell after the register it feeds and a cell pattern would take it in.
+Every other path, the release of ``reset_n`` to the ``clk`` registers
+included, is timed.
+
+Timing at the corners
+~~~~~~~~~~~~~~~~~~~~~
+
+``flow/sta.tcl`` reads the routed database (``6_final.odb``) and the flow's
+OpenRCX parasitics (``6_final.spef``) with one Liberty file, ss_100C_1v60 or
+ff_n40C_1v95, because a generated clock's latency mixes corners in a session
+that holds both. The constraints are read with the ripple clocks, clocks are
+propagated, and a derate of 1.05 late and 0.95 early applies to cell and net
+delays. The script prints the worst setup and hold slack, recovery and
+removal included, and fails the bench when any register has no clock or
+``check_setup`` reports an unconstrained endpoint, a loop or a clock without a
+source. The bench reports the worse corner of each.
+
+Results
+~~~~~~~
+
+The figures below come from one run of the flow bench by ``signoff sim`` on
+commit 52e4d45, with the machine otherwise idle. Timing and power are of the
+routed layout with the flow's extracted parasitics.
+
+============================================= =============== ===============
+Figure                                        ss_100C_1v60    ff_n40C_1v95
+============================================= =============== ===============
+worst setup slack, recovery included          0.138 ns        1.158 ns
+worst hold slack, removal included            0.351 ns        0.150 ns
+power, default activity                       4.80 mW         6.95 mW
+============================================= =============== ===============
+
+================================================ ==============================
+Figure                                           Value
+================================================ ==============================
+violations after detailed routing                0
+cells, fill and tap cells left out               3827
+their area                                       34,118 um²
+flip-flops                                       359
+block                                            300 um × 300 um
+wall time of the bench                           8 min 15 s
+================================================ ==============================
+
+The worst setup path is the toggle stage's own loop on ``cnt_clk`` at the slow
+corner: 0.83 ns from clock to output, 0.34 ns through the exclusive-or and
+0.30 ns of setup in the 1.6 ns period. The worst hold check is the removal of
+the synchronised reset at ``counter.start_value`` at the fast corner. The
+power is the flow's own figure for each corner, with the default activity of
+OpenSTA (0.1 on every input, every clock at its constrained rate, so
+``cnt_clk`` at 625 MHz), and is an upper estimate rather than the locked
+loop's. Of the wall time, detailed routing took 265 s and global routing
+86 s, each with a pin access of about 70 s. When the antenna check after
+detailed routing adds diodes, the router runs again with a third pin access.
+That added 90 s and 130 s in two trial floorplans run by hand with less met1
+and met2 capacity for global routing, which is why that setting was not kept.
