@@ -783,3 +783,43 @@ the held output's dip at each such edge within 0.16 V of the 14 ps run. The
 divider itself was not changed. The div456 block bench steps 44 to 67 ps,
 near that point, and has not been rerun with a shorter step.
 
+
+Flow: the clock tree builder and the ripple clocks
+--------------------------------------------------
+
+Generated clocks on the outputs of ``counter.toggle`` and
+``counter.johnson[1]`` made ``clock_tree_synthesis`` die with signal 11. The
+constraints now create them only once ``::clock_tree_built`` is set. The flow
+skips its own repair after the tree, and the hook after the tree sets the
+flag, reads the constraints again, propagates the clocks, repairs timing and
+legalises.
+
+Flow: the count-read exception missed the ripple clocks
+-------------------------------------------------------
+
+The exception for the count read was first written from the count
+registers' clock pins. It left out the paths that start at the outputs of
+``counter.toggle`` and ``counter.johnson[1]``, which are clock sources and also
+feed the count as data, and a trial routed block showed -7.65 ns of setup at
+ss into ``counter.count``. The exception now also starts at the two ripple
+clocks, and names register pins, because the flow names tie cells after the
+register they feed and a cell pattern took one of them in.
+
+Flow: pin access reused from global routing
+-------------------------------------------
+
+Detailed routing with ``-no_pin_access``, to reuse the access points of global
+routing, stopped with DRT-0218 ("Guide is not connected to design") once the
+antenna repair after routing had added two diodes, which have no access
+points of their own. The router keeps its own pin access.
+
+Flow: over the plan's 6 minutes
+-------------------------------
+
+The first flow runs took 13.7 to 14.6 minutes against the 6 of the plan. Pin
+access ran twice at about 100 s each, and the router's first three passes
+cover the whole block whatever the violations. Three free sites either side
+of every cell and 35 % utilisation brought the bench to 8 min 15 s alone
+(commit 52e4d45). Less met1 and met2 capacity in global routing set off the
+antenna re-route after routing, which added 90 to 130 s, and was dropped.
+The bench stays over the plan's time; the sign-off's time row carries it.

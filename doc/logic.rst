@@ -241,10 +241,10 @@ an aborted window starts over.
 
 The prescaler's two stages are clocked by flip-flop outputs. Static timing
 needs them as generated clocks of ``cnt_clk`` divided by 2 (the toggle stage
-output, ``counter.toggle``) and by 8 (``counter.johnson[1]``), in the same
-asynchronous group as ``cnt_clk``. Every path between ``clk`` and the
-``cnt_clk`` side is a synchroniser or a read of a value that is still, so the
-two groups are asynchronous.
+output, ``counter.toggle``) and by 8 (``counter.johnson[1]``). Every path
+between ``clk`` and the ``cnt_clk`` side is a synchroniser or a read of a
+value that is still, and each has a bound of its own in the flow's
+constraints (section Implementation, Exceptions).
 
 Integral path
 -------------
@@ -613,7 +613,11 @@ the synchronised reset at ``counter.start_value`` at the fast corner. The
 power is the flow's own figure for each corner, with the default activity of
 OpenSTA (0.1 on every input, every clock at its constrained rate, so
 ``cnt_clk`` at 625 MHz), and is an upper estimate rather than the locked
-loop's. Of the wall time, detailed routing took 265 s and global routing
+loop's. With the inputs held and both clocks running it was 1.72 mW at the
+slow corner on a denser trial floorplan. Both are above the 0.3 mW that the
+plan's power budget gives the logic. No figure from simulated activity has
+been made. Even the fast corner's 6.95 mW and the transistor loop's 5.97 mW
+at tt together stay below the 16 mW of the power row. Of the wall time, detailed routing took 265 s and global routing
 86 s, each with a pin access of about 70 s. When the antenna check after
 detailed routing adds diodes, the router runs again with a third pin access.
 That added 90 s and 130 s in two trial floorplans run by hand with less met1
