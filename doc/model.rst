@@ -217,50 +217,50 @@ For design work the bench also runs on a given fit and given codes:
 Results
 -------
 
-The figures below are model figures from the model bench of a ``.ci/run``
-of this release (fresh clone of commit c4592d5), which fits the block benches
-at each corner (schematic) and takes the codes from the logic's cold start
-around the plant. The last ``.ci/run``, on commit e0e50e5, gave the same
-figures. Jitter figures are estimates.
+The figures below are model figures from the model bench of the ``.ci/run``
+rehearsal on commit 351260f, which fits the block benches at each corner
+(ring extracted with capacitance only, other blocks schematic) and takes the
+codes from the logic's cold start around the plant. Jitter figures are
+estimates.
 
 ========================= ==================== ==================== ==================== =============
 Figure                    tt (N = 16/20/24)    slow (N = 16/20/24)  fast (N = 16/20/24)  limit
 ========================= ==================== ==================== ==================== =============
-band                      10, 6, 4             6, 3, 1              15, 12, 8
-DAC code at closing       915, 916, 1182       1107, 1062, 953      521, 1017, 1014
-gain code                 11, 12, 13           9, 10, 12            11, 14, 14
-cold start (us)           34.8, 35.2, 34.8     35.4, 35.4, 34.8     33.9, 35.6, 34.9     40
-crossover K/2pi (MHz)     2.02, 2.04, 2.03     1.97, 1.99, 2.08     1.93, 2.07, 2.00
-bandwidth, trimmed (MHz)  3.04, 3.08, 3.03     3.15, 3.19, 3.38     2.75, 2.93, 2.78     2.25 to 3.75
-bandwidth, code 16 (MHz)  4.57, 4.32, 3.86     5.56, 5.19, 4.54     3.92, 3.38, 3.20     printed
-peaking, 1/32 LSB (dB)    0.45, 0.41, 0.44     0.55, 0.48, 0.43     0.51, 0.39, 0.54     1.5
-peaking, 1/8 LSB (dB)     1.62, 1.53, 1.60     1.57, 1.55, 1.66     1.85, 1.53, 1.59     printed
+band                      11, 6, 3             6, 3, 0              15, 12, 8
+DAC code at closing       987, 940, 928        1042, 1191, 871      375, 976, 1118
+gain code                 12, 12, 13           10, 11, 12           12, 14, 14
+cold start (us)           34.8, 35.4, 35.5     35.8, 35.4, 35.5     34.0, 34.8, 35.5     40
+crossover K/2pi (MHz)     2.02, 1.93, 1.99     2.02, 1.99, 1.94     2.06, 2.02, 1.91
+bandwidth, trimmed (MHz)  3.06, 2.93, 3.01     3.30, 3.20, 3.19     2.94, 2.82, 2.65     2.25 to 3.75
+bandwidth, code 16 (MHz)  4.31, 4.08, 3.79     5.28, 4.76, 4.27     4.02, 3.27, 3.04     printed
+peaking, 1/32 LSB (dB)    0.55, 0.56, 0.46     0.42, 0.46, 0.53     0.66, 0.39, 0.42     1.5
+peaking, 1/8 LSB (dB)     1.74, 1.78, 1.71     1.71, 1.67, 1.71     1.93, 1.67, 1.81     printed
 ========================= ==================== ==================== ==================== =============
 
 ========================= ========= ========= ========= ======
 Jitter at 1.2 GHz (ps)    tt        slow      fast      limit
 ========================= ========= ========= ========= ======
-control node              14.8      12.0      16.4
-ring stages               8.1       9.2       7.8
-detector                  3.8       2.5       5.5
-v2i                       1.6       1.8       1.5
+control node              14.2      12.0      16.8
+ring stages               6.5       6.4       6.4
+detector                  3.7       2.5       5.5
+v2i                       1.6       1.7       1.4
 DAC                       1.3       1.2       1.5
 reference floor           0.3       0.3       0.3
-integral limit cycle      1.0       0.9       1.2       3
-total, root sum squared   17.4      15.6      19.2      12
-noisy copy's own edge     17.9      15.9      19.9
+integral limit cycle      1.0       0.9       1.1       3
+total, root sum squared   16.2      14.0      18.9      12
+noisy copy's own edge     16.8      14.4      19.8
 ========================= ========= ========= ========= ======
 
 The comparator runs with mismatch run 5 at every corner, whose offset is the
 largest of the eight (-3.70 mV at tt, -10.7 mV at slow, -4.48 mV at fast).
-With 20 mV of supply ripple at 1 MHz the divided edge moves 1313 ps peak to
-peak at tt, 1877 ps at slow and 903 ps at fast, because the ring has no
+With 20 mV of supply ripple at 1 MHz the divided edge moves 1512 ps peak to
+peak at tt, 1957 ps at slow and 1129 ps at fast, because the ring has no
 regulator.
 
 The trimmed bandwidth stays inside its window at every corner, while gain
-code 16 would put it at up to 5.6 MHz. The 1/8 LSB step peaks by up to
+code 16 would put it at up to 5.3 MHz. The 1/8 LSB step peaks by up to
 1.9 dB, as DR-15 expects, and the 1/32 LSB step (``fine_step``) keeps the
-peaking under 0.6 dB. The control node's current noise sets most of the
+peaking under 0.7 dB. The control node's current noise sets most of the
 jitter. On the ring before its inverters and DAC span changed, 14.4 ps of the
 control node's 15.9 ps at tt was the flicker noise of the control diode
 ``xnd`` and 5.5 ps that of the mirror ``xnm`` through ``vpg``, from a
@@ -271,9 +271,9 @@ tt and 13.2 ps at fast but moved the ring with temperature, and was not kept
 
 .. image:: plots/noise_by_source_tt.png
 
-The plot (``python3 -m scripts.plot_noise build/model/fits_tt
-doc/plots/noise_by_source_tt.png``) shows each source's output phase noise in
-the typical corner's run.
+The plot (``python3 -m scripts.plot_noise RUN/mixlock/spec/model/tt
+doc/plots/noise_by_source_tt.png``, or ``make noise_plot`` on the model bench's
+own run) shows each source's output phase noise in the typical corner's run.
 
 Fit file
 --------
