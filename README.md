@@ -97,7 +97,7 @@ The temperature bench of the same run calibrates at one temperature extreme and 
 
 ### Logic
 
-The `logic` bench of the `.ci/run` rehearsal on commit 351260f (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
+The `logic` bench of the `.ci/run` rehearsal on commit 351260f (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The flow bench (`make flow`) takes the logic through the stock OpenROAD flow on sky130hd with both Liberty corners repaired, and times the routed block once per corner (ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate: 0 violations after detailed routing, worst setup slack 0.138 ns at the slow corner (the toggle stage at 1.6 ns) and worst hold slack 0.150 ns at the fast corner, 3827 cells in 34,118 um² (`signoff sim` on commit 52e4d45; Logic document, section Implementation). Its power at OpenSTA's default activity, 4.80 and 6.95 mW at the two corners, is an upper estimate and above the plan's 0.3 mW for the logic; no figure from simulated activity has been made. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
 
 ### Open items
 
