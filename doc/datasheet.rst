@@ -420,6 +420,25 @@ transistor run has the whole top on transistors with the extracted ring,
 started 0.5 ns from the settling run's lock point, and gives the spur and
 power rows.
 
+At 0.8 and 1.0 GHz the whole loop on transistors, with the drawn ring, ran at
+tt from presets found by counts on the same corner's blocks (``make
+whole-loop-ratios`` on commit c15ab7d, ring extracted, other blocks
+schematic; Loop benches document, section Results of the whole loop):
+
+========================== ================= =================
+Figure                     N = 16, 0.8 GHz   N = 20, 1.0 GHz
+========================== ================= =================
+settled within 50 ps       320 ns            320 ns
+lock error                 3.7 ps            4.9 ps
+share of up decisions      50 %              40 %
+spur at 50 / 100 MHz       -67.2 / -63.8 dBc -68.6 / -62.2 dBc
+power                      5.00 mW           5.50 mW
+========================== ================= =================
+
+The loop's phase reads from the reference buffer's output ``refo``. The model
+counts its phase from the ``ref`` pin, so its cold start settles later of
+quadrature by about the buffer's delay (Loop model document, section Plant).
+
 .. figure:: plots/lock_transient_tt.png
 
    Lock transient of the settling run at tt, from the .ci/run rehearsal on
@@ -470,11 +489,9 @@ the run tabled above the integrated jitter misses its 12 ps limit at every
 corner. The estimate is led by the flicker noise of the control mirror, and
 the three attempts to meet it are recorded in the Design failures document.
 The supply-ripple stretch row misses by far, because the ring has no supply
-regulator yet. The logic's OpenROAD flow, with its routing and slack rows, has
-not run. The divider deck over the ring's whole range and the loop on
-transistors at N = 16 and 20 have not run, so 0.8 and 1.0 GHz rest on the
-ring bench, the model and the logic bench. The model and the loop have not
-run at the crossing corners, the reference input's duty and edge range is
-not measured, and the block benches have not been rerun at the crossings
-since the ring was drawn. The whole transistor loop has not been run on the
-drawn ring, and the sign-off takes longer than its aim of 30 minutes.
+regulator yet. The model and the loop have not run at the crossing corners,
+the reference input's duty and edge range is not measured, and the block
+benches have not been rerun at the crossings since the ring was drawn. The
+whole transistor loop has run on the drawn ring at N = 16 and 20 at tt, and
+not yet at the three corners at N = 24. The sign-off takes longer than its
+aim of 30 minutes, and the loop bench longer than 30 minutes a corner.
