@@ -1,5 +1,6 @@
 import os
 import re
+import threading
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -21,6 +22,21 @@ set ngbehavior=hsa
 TOP_NETLIST = ROOT / "circuits" / "mixlock.spice"
 COSIM_SOURCE = ROOT / "rtl" / "mixlock_cosim.sv"
 CODES = ("band", "dac", "gain", "nsel")
+
+
+def write_spiceinit(folder):
+    """The run settings beside a folder's decks, replaced whole.
+
+    Many decks of one folder run side by side, and a rewrite in place was once
+    read empty by a run that started during it (Design failures, "A run
+    started while its settings were rewritten").
+    """
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(SPICEINIT)
+    os.replace(partial, path)
 
 
 @dataclass
@@ -191,7 +207,7 @@ POWER_UP = 0.6e-6
 # 2 MHz and the locked loop's phase by about 80 ps (doc/failures.rst).
 def write_deck(corner, name, title, body, control, options=""):
     folder = corner.folder
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     text = "\n".join([
         title,
         f".include {corner.header}",

@@ -823,3 +823,25 @@ of every cell and 35 % utilisation brought the bench to 8 min 15 s alone
 (commit 52e4d45). Less met1 and met2 capacity in global routing set off the
 antenna re-route after routing, which added 90 to 130 s, and was dropped.
 The bench stays over the plan's time; the sign-off's time row carries it.
+
+A run started while its settings were rewritten
+-----------------------------------------------
+
+In the ``.ci/run`` rehearsal on commit 15f2e99 the model bench at fast read an
+intdump gain of 2.04678 where the rehearsal on commit 351260f had read 2.05102
+from the same deck, netlist and models, and its comparator offsets, bandwidth
+and peaking moved with it (bandwidth after trim 2.64 to 2.90 MHz against 2.65
+to 2.94, peaking 0.66 dB against 0.66 dB at N = 16 and 0.53 against 0.42 at
+N = 24). The run's log held 147 model warnings that ngspice prints only
+without ``ng_nomodcheck``, so it had run without the folder's ``.spiceinit``.
+Every deck of a fit folder rewrote that file in place before its run, and a
+run that started during another deck's rewrite read it empty, and so also ran
+without ``ngbehavior=hsa``. The rehearsal on commit 351260f shows the same
+warnings in one run (the v2i codes 8 to 15 of the model bench at fast). The
+file is now written only when missing or different, to a temporary name and
+then renamed over the old one, so a run reads either the whole file or the
+previous whole file. The fast corner's model figures of both rehearsals
+carry one such run (v2i codes 8 to 15 on commit 351260f, the intdump on commit
+15f2e99, whose loop bench at fast used the same fit run), and no rehearsal
+has been run with the fix. At tt and slow the two rehearsals gave the same
+model and loop figures.

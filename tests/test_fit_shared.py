@@ -135,3 +135,12 @@ def test_code_digest_follows_sources(tmp_path):
     before = shared.code_digest.__wrapped__(tmp_path)
     source.write_text("a = 2\n")
     assert shared.code_digest.__wrapped__(tmp_path) != before
+
+
+def test_spiceinit_replaces_a_partial_file(tmp_path):
+    from benches.deck import SPICEINIT, write_spiceinit
+    (tmp_path / ".spiceinit").write_text("set num_")
+    write_spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+    write_spiceinit(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]

@@ -6,7 +6,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 
 from measure import MeasureError, read_wrdata, run_deck
 
-from ..deck import SPICEINIT
+from ..deck import write_spiceinit
 
 WORKERS = 3
 
@@ -16,7 +16,7 @@ niceness = 0
 
 def write_deck(corner, name, title, body, control, options="", preamble=()):
     """A deck on the corner's models and cells, with its control block."""
-    (corner.folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(corner.folder)
     text = "\n".join([
         title,
         *preamble,
