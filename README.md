@@ -93,15 +93,17 @@ The drawn ring is 35.15 by 43.15 um, and each stage node carries about 12.4 fF o
 
 ![drawn ring](doc/plots/ring_layout.png)
 
-The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 46.3 % of the DAC span inside its range at tt, 43.1 % at slow and 36.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.5 % at tt, 3.9 % at slow and 2.1 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.008 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). These are extracted-ring figures. The divider deck runs the three whole chains (output buffer, div2, div2 and div456 at N = 16, 20 and 24) from three 120° sines at 22 frequencies from 0.35 to 2.6 GHz, and every chain divides correctly at every frequency at tt, slow and fast and at the temperature extremes of slow and fast, against each corner's span from the ring's lowest frequency to its highest plus 20 % (`dividers` deck, `signoff sim` runs on commit bacf7d6, schematic; Dividers document). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us (bias bench). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.1, 46.4 and 35.8 dB down at the v2i at tt, slow and fast (schematic).
+The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 46.3 % of the DAC span inside its range at tt, 43.1 % at slow and 36.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.5 % at tt, 3.9 % at slow and 2.1 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.008 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). These are extracted-ring figures. The divider deck runs the three whole chains (output buffer, div2, div2 and div456 at N = 16, 20 and 24) from three 120° sines at 22 frequencies from 0.35 to 2.6 GHz, and every chain divides correctly at every frequency at tt, slow and fast and at the temperature extremes of slow and fast, against each corner's span from the ring's lowest frequency to its highest plus 20 % (`dividers` deck, `signoff sim` runs on commit bacf7d6, and the same at tt, slow and fast in the rehearsal on commit 15f2e99, schematic; Dividers document). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us (bias bench). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.1, 46.4 and 35.8 dB down at the v2i at tt, slow and fast (schematic).
 
 ### Logic
 
-The `logic` bench of the `.ci/run` rehearsal on commit 351260f (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The flow bench (`make flow`) takes the logic through the stock OpenROAD flow on sky130hd with both Liberty corners repaired, and times the routed block once per corner (ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate: 0 violations after detailed routing, worst setup slack 0.138 ns at the slow corner (the toggle stage at 1.6 ns) and worst hold slack 0.150 ns at the fast corner, 3827 cells in 34,118 um² (`signoff sim` on commit 52e4d45; Logic document, section Implementation). Its power at OpenSTA's default activity, 4.80 and 6.95 mW at the two corners, is an upper estimate and above the plan's 0.3 mW for the logic; no figure from simulated activity has been made. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
+The `logic` bench of the `.ci/run` rehearsal on commit 351260f (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The flow bench (`make flow`) takes the logic through the stock OpenROAD flow on sky130hd with both Liberty corners repaired, and times the routed block once per corner (ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate: 0 violations after detailed routing, worst setup slack 0.138 ns at the slow corner (the toggle stage at 1.6 ns) and worst hold slack 0.150 ns at the fast corner, 3827 cells in 34,118 um² (`signoff sim` on commit 52e4d45, and the same figures in the rehearsal on commit 15f2e99; Logic document, section Implementation). Its power at OpenSTA's default activity, 4.80 and 6.95 mW at the two corners, is an upper estimate and above the plan's 0.3 mW for the logic; no figure from simulated activity has been made. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.2, 14.0 and 18.9 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts), the sign-off's time (`.ci/run` took 59.4 minutes in the last rehearsal, within the 60 by 36 s and twice the aim of 30, and the loop bench 38 to 46 minutes a corner against 30), `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each), the model and the loop at the four crossings, the reference input's duty and edge range, the logic's OpenROAD flow, the divider deck and the loop at N = 16 and 20. `make whole-loop` has not been run on the drawn ring.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.2, 14.0 and 18.9 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts); the sign-off's time (`.ci/run` took 64.1 minutes in the rehearsal on a fresh clone of commit 15f2e99, over the 60 by 4.1 minutes and twice the aim of 30, and the loop bench 37 to 42 minutes a corner against 30); `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each); the model and the loop at the four crossings; the reference input's duty and edge range. `make whole-loop` has not been run at the three corners on the drawn ring. The logic's power has only the flow's estimate at OpenSTA's default activity.
+
+The rehearsal on commit 15f2e99 (`.ci/run` on a fresh clone, empty HOME, machine otherwise idle) ended green: 289 tests passed, `SIGNOFF OPEN mixlock` with 51 of 52 spec rows met (jitter open) and the three planted faults caught, `SIGNOFF PASS ring` with its two faults caught. At tt and slow its model and loop figures equal those of the rehearsal on commit 351260f tabled above. At fast one fit run of each rehearsal ran without its folder's ngspice settings (Design failures, "A run started while its settings were rewritten"), so their fast figures differ slightly (trimmed bandwidth 2.64 to 2.90 MHz against 2.65 to 2.94, model step error 3.3 against 3.1 %). The fix has not had a whole rehearsal.
 
 ## Running it
 
