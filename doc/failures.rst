@@ -769,6 +769,20 @@ benches, and its start waits for the model benches' sign-off places, so model
 benches that end later would likely move the sign-off's end later, not sooner.
 No whole rehearsal was run with it.
 
+The model and loop benches at a corner then shared their fit runs
+(Block-bench fits document), and the corrector's deck went from 80 to 50
+steps a cycle (duty within 0.04 % at tt with two mismatch samples). Run side
+by side at tt by ``signoff sim`` (with other runs on the machine), the two
+benches made their fits in 8.4 and 6.9 minutes, and every figure matched the
+rehearsal on commit 351260f. The same release added the flow bench (12
+minutes on two places) and the divider deck (7 to 15 minutes a corner). The
+rehearsal on a fresh clone of commit 15f2e99 ended green in 64.1 minutes, 50.3
+of sign-off and 12.4 of planted faults, over the 60. The loop benches' fits
+ended after 13 to 17 minutes and the benches after 37 to 42. The count-settling
+deck set the end instead: signoff starts the runs of the locked rows first, so
+it started 28 minutes in, behind the corrector's 60 runs, the logic and the
+flow, and ran 22 minutes beside the loop benches' transistor runs.
+
 Divider deck: a time step too long for the divide-by-4/5/6
 -----------------------------------------------------------
 
