@@ -364,7 +364,7 @@ model fitted at each corner. Its figures are in the table of Results below.
 .. figure:: plots/cold_start_tt.png
 
    Cold start at N = 24 around the model fitted at tt, from the model bench of
-   the .ci/run rehearsal on commit 351260f (model fitted to block benches with
+   the .ci/run rehearsal on commit 15f2e99 (model fitted to block benches with
    the ring extracted and the other blocks as schematics). The steps are read
    from the status register's state field. The final phase is the mean
    divided-edge error over the last 100 cycles of the run, as the cold-start
@@ -396,7 +396,7 @@ temperature drift after calibration (row ``temperature_hold``).
 
    Ring frequency against integral DAC code for every band at tt, slow and
    fast, from the ring fits of the model bench in the .ci/run rehearsal on
-   commit 351260f (extracted ring, other blocks schematic). Dots are the three
+   commit 15f2e99 (extracted ring, other blocks schematic). Dots are the three
    fitted codes of each band and lines the model's parabola through them.
    Crosses mark the codes at which the logic's cold start around the model
    closed the loop at N = 16, 20 and 24.
@@ -442,11 +442,8 @@ quadrature by about the buffer's delay (Loop model document, section Plant).
 .. figure:: plots/lock_transient_tt.png
 
    Lock transient of the settling run at tt, from the .ci/run rehearsal on
-   commit 32c2d1f (analog top on transistors from schematics, oscillator and
-   dividers behavioural).
-   That run gave the loop 1.2 us to settle before its lock window, where the
-   release tabled below gives it 0.8 us, so the phase step comes later than
-   in the run of the table.
+   commit 15f2e99 (analog top on transistors with the ring extracted, other
+   blocks schematic, oscillator and dividers behavioural).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model combines the ring's simulated
@@ -458,14 +455,14 @@ bench). The shared noise of the ring's control mirror leads the estimate.
 .. figure:: plots/noise_by_source_tt.png
 
    Output phase noise by source at 1.2 GHz, estimate of the model bench at
-   tt in the .ci/run rehearsal on commit 32c2d1f (model fitted to block
+   tt in the .ci/run rehearsal on commit 15f2e99 (model fitted to block
    benches with the ring extracted).
 
 Results
 -------
 
 The tables below hold every row of the sign-off, the specification's locked
-limits first, from the .ci/run rehearsal on commit 351260f. Each figure is the
+limits first, from the .ci/run rehearsal on commit 15f2e99. Each figure is the
 one signoff recorded for that corner. Where a row runs at several points of a
 corner (temperature extremes, input duty and frequency, mismatch samples) the
 cell lists them or gives their range. The margin is the distance from the
@@ -476,7 +473,11 @@ ring's netlist extracted with capacitance only, model means the loop model
 fitted at that corner to block benches that hold the extracted ring, and the
 settling run's oscillator and dividers are behavioural. Stretch rows are
 printed and gate nothing. A row that did not run says so, with its reason from
-the sign-off's pending list.
+the sign-off's pending list. At fast one fit run of this rehearsal, the
+intdump's, ran without its folder's ngspice settings, and the model and loop
+figures at fast carry it (Design failures, "A run started while its settings
+were rewritten"). The rehearsal on commit 351260f gave a trimmed bandwidth of
+2.65 to 2.94 MHz there against 2.64 to 2.90 MHz here.
 
 .. include:: datasheet_rows.rst
 

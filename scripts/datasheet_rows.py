@@ -34,6 +34,9 @@ ESTIMATES = {
 NO_NETLIST = {
     "logic.failures": "RTL in Icarus under cocotb, closed around the model fitted at each corner",
     "logic.unknown_outputs": "RTL in Icarus, reset test",
+    "flow.route_violations": "logic routed by the OpenROAD flow on sky130hd",
+    "flow.setup_slack_ns": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
+    "flow.hold_slack_ns": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
 }
 CELL_LINE = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
 ANNOTATION = re.compile(r"^#\s+(\w+): (.+)$")

@@ -48,7 +48,7 @@ Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 3512
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The plot is the settling run at tt of the `.ci/run` rehearsal on commit 32c2d1f, whose settling run is the same as this release's, and the phase-noise plot below is its model bench at tt (`make noise_plot` on that run's folder).
+The plot is the settling run at tt of the `.ci/run` rehearsal on commit 15f2e99 (`python3 -m scripts.plot_loop` on its run folder), whose settling run at tt equals that of the run tabled above, and the phase-noise plot below is its model bench at tt (`python3 -m scripts.plot_noise` on that run's folder).
 
 Supply current by block at tt over the transistor run's 16 spur cycles (uA): dcc 1415, ring 773, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
 
