@@ -782,6 +782,10 @@ ended after 13 to 17 minutes and the benches after 37 to 42. The count-settling
 deck set the end instead: signoff starts the runs of the locked rows first, so
 it started 28 minutes in, behind the corrector's 60 runs, the logic and the
 flow, and ran 22 minutes beside the loop benches' transistor runs.
+A 25 ps time step for that deck in place of 16 ps was then tried alone at tt
+(``signoff sim``) and not kept: it took 15.1 minutes, no less than before,
+and moved the ring by 0.13 % and the count difference from 0.008 to 0.032
+MHz.
 
 Divider deck: a time step too long for the divide-by-4/5/6
 -----------------------------------------------------------
