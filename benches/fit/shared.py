@@ -4,7 +4,6 @@ The model and loop benches fit the same corner's blocks with the same decks.
 The key and the lock are described in the Block-bench fits document.
 """
 
-import contextlib
 import fcntl
 import hashlib
 import os
@@ -79,19 +78,16 @@ def run(function, corner, *arguments, folder=None, root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
     key = run_key(function, corner, arguments, root)
     result = folder / f"{key}.pickle"
+    # closing the lock file releases the lock, also when the run fails
     with open(folder / f"{key}.lock", "a") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
-        try:
-            if result.is_file():
-                try:
-                    return pickle.loads(result.read_bytes())
-                except (pickle.UnpicklingError, EOFError, AttributeError) as error:
-                    raise MeasureError(f"{result}: unreadable shared fit run ({error})") from None
-            shared = Shared(function(corner, *arguments), str(corner.folder))
-            partial = result.with_suffix(".partial")
-            partial.write_bytes(pickle.dumps(shared, protocol=4))
-            partial.replace(result)
-            return shared
-        finally:
-            with contextlib.suppress(OSError):
-                fcntl.flock(handle, fcntl.LOCK_UN)
+        if result.is_file():
+            try:
+                return pickle.loads(result.read_bytes())
+            except (pickle.UnpicklingError, EOFError, AttributeError) as error:
+                raise MeasureError(f"{result}: unreadable shared fit run ({error})") from None
+        shared = Shared(function(corner, *arguments), str(corner.folder))
+        partial = result.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(shared, protocol=4))
+        partial.replace(result)
+        return shared
