@@ -435,6 +435,19 @@ spur at 50 / 100 MHz       -67.2 / -63.8 dBc -68.6 / -62.2 dBc
 power                      5.00 mW           5.50 mW
 ========================== ================= =================
 
+Every loop and spur figure is read on an ideal supply. The top runs from one
+ideal source through zero-volt ammeters with ground at node 0, so no current
+drawn in step with the reference (the integrate-and-dump's reset, the
+reference buffer's edges and the logic's flip-flops, which are not in the
+simulation) reaches the ring through a shared supply or ground. The ring
+tunes at about 1.1 GHz per volt of its supply, so 2.9 mV of 50 MHz ripple on
+it alone would give a 50 MHz spur of -30 dBc. The spur rows therefore hold for
+a ring supply that is clean at the reference frequency and its harmonics. The
+ring, its control mirror and the DAC are planned on a regulated rail of their
+own, and the spur rows will be read again with a package and grid model,
+on-chip decoupling and the logic's clock current in the loop bench once that
+regulator is built (Design review, DR-43).
+
 The loop's phase reads from the reference buffer's output ``refo``. The model
 counts its phase from the ``ref`` pin, so its cold start settles later of
 quadrature by about the buffer's delay (Loop model document, section Plant).

@@ -50,6 +50,8 @@ Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 3512
 
 The plot is the settling run at tt of the `.ci/run` rehearsal on commit 15f2e99 (`python3 -m scripts.plot_loop` on its run folder), whose settling run at tt equals that of the run tabled above, and the phase-noise plot below is its model bench at tt (`python3 -m scripts.plot_noise` on that run's folder).
 
+Every loop and spur figure here is read on an ideal supply: the top runs from one ideal source through zero-volt ammeters with ground at node 0, so no current drawn in step with the reference (the integrate-and-dump's reset, the reference buffer's edges, the logic's flip-flops, which are not simulated) reaches the ring through its supply or ground. At the ring's 1.1 GHz per volt of supply, 2.9 mV of 50 MHz ripple would alone give -30 dBc, so the spur figures hold for a ring supply that is clean at the reference and its harmonics. The supply network (a regulated rail for the ring, its control mirror and the DAC, a package and grid model, decoupling and the logic's clock current) comes with the ring's regulator, and the spur rows are read again then (Design review, DR-43).
+
 Supply current by block at tt over the transistor run's 16 spur cycles (uA): dcc 1415, ring 773, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
 
 The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 45 to 50 % up decisions.
