@@ -5,13 +5,14 @@ export DESIGN_NAME = mixlock_ctrl
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,mixlock_ctrl.sv regs.sv sequencer.sv \
-	freq_counter.sv accumulator.sv gain_trim.sv divider.sv lock_detect.sv)
+	freq_counter.sv clock_gate.sv accumulator.sv gain_trim.sv divider.sv lock_detect.sv)
 export SDC_FILE = $(FLOW_DIR)/mixlock_ctrl.sdc
 # the flow unsets SDC_FILE before the clock tree hook runs
 export MIXLOCK_SDC = $(SDC_FILE)
 
-# synthesis
+# synthesis, with clock_gate mapped to the kit's integrated clock gate
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SYNTH_ARGS = -noabc
 
 # three free sites either side of every cell halve the router's pin access and

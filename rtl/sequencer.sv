@@ -106,6 +106,9 @@ module sequencer (
     logic [4:0]  result_gain_next;
     logic [10:0] corrected;
 
+    logic        datapath_enable;
+    logic        datapath_clk;
+
     // count windows and targets, N * W / 4 = (4 + nsel) * W
     always_comb begin
         case (state)
@@ -160,7 +163,7 @@ module sequencer (
     assign rounded_code = rounded[10:0];
 
     divider division (
-        .clk      (clk),
+        .clk      (datapath_clk),
         .rst_n    (rst_n),
         .start    (divide_start),
         .dividend (dividend),
@@ -173,7 +176,7 @@ module sequencer (
     assign trim_start = count_done && (state == TRIM_MINUS) && (state_next == TRIM_CODE);
 
     gain_trim trim (
-        .clk        (clk),
+        .clk        (datapath_clk),
         .rst_n      (rst_n),
         .start      (trim_start),
         .nsel       (nsel),
@@ -348,11 +351,37 @@ module sequencer (
     assign count_abort = (state_next != state)
                       && (state_next == TRACK || state_next == IDLE || state_next == STARTUP);
 
+    // Calibration registers stop outside states 1 to 12 unless a write or the
+    // start after reset is about to load them. A division or gain search cut
+    // short by a track write resumes with the next calibration and ends within
+    // its 64-cycle start-up, before any state reads it.
+    assign datapath_enable = ((state != IDLE) && (state < LOCK)) || calibrate || start_pending
+                          || (track_next && (trim_test != TEST_OFF));
+
+    clock_gate datapath_gate (
+        .clk       (clk),
+        .enable    (datapath_enable),
+        .gated_clk (datapath_clk)
+    );
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_pending   <= 1'b1;
-            state           <= IDLE;
-            requested       <= 1'b0;
+            start_pending <= 1'b1;
+            state         <= IDLE;
+            requested     <= 1'b0;
+        end else begin
+            start_pending <= 1'b0;
+            state         <= state_next;
+
+            if (state_next != state || count_done)
+                requested <= 1'b0;
+            else if (count_start)
+                requested <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge datapath_clk or negedge rst_n) begin
+        if (!rst_n) begin
             band            <= 4'd8;
             dac             <= 11'd1024;
             gain            <= 5'd16;
@@ -371,8 +400,6 @@ module sequencer (
             result_band     <= '0;
             result_gain     <= '0;
         end else begin
-            start_pending   <= 1'b0;
-            state           <= state_next;
             band            <= band_next;
             dac             <= dac_next;
             gain            <= gain_next;
@@ -390,11 +417,6 @@ module sequencer (
             second_count    <= second_count_next;
             result_band     <= result_band_next;
             result_gain     <= result_gain_next;
-
-            if (state_next != state || count_done)
-                requested <= 1'b0;
-            else if (count_start)
-                requested <= 1'b1;
         end
     end
 

@@ -15,6 +15,7 @@ CTRL_SOURCES = [
     "regs.sv",
     "sequencer.sv",
     "freq_counter.sv",
+    "clock_gate.sv",
     "accumulator.sv",
     "gain_trim.sv",
     "divider.sv",
