@@ -1,16 +1,19 @@
 """Flow bench: the logic through the kit's stock OpenROAD flow on sky130hd, then timing at the
-slow and fast Liberty corners one at a time."""
+slow and fast Liberty corners one at a time, and power from the routed netlist's simulated activity."""
 
 import argparse
 import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure.places import place
 
 from . import flow_reports
+from .cocotb_logic import activity
+from .cocotb_logic.runner import SimulationError
 from .flow_reports import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +21,10 @@ FLOW = ROOT / "flow"
 DESIGN = "mixlock_ctrl"
 PLATFORM = "sky130hd"
 LIBERTY = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+SUPPLY = {"slow": 1.60, "fast": 1.95}
+IP_SUPPLY = 1.8
+ACTIVITIES = ("calibration", "lock")
+POWER_KEYS = ("register_clock_pins", "register_clock_pins_vcd")
 # the flow's threads, each counted as one of the machine's places
 CORES = 2
 
@@ -74,8 +81,7 @@ class Run:
     def timing(self, paths, corner):
         out = self.work / f"sta_{corner}.txt"
         out.unlink(missing_ok=True)
-        library = paths["PDK_ROOT"] / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / LIBERTY[corner]
-        inputs = {"MIXLOCK_LIB": library, "MIXLOCK_ODB": self.results / "6_final.odb",
+        inputs = {"MIXLOCK_LIB": self.library(paths, corner), "MIXLOCK_ODB": self.results / "6_final.odb",
                   "MIXLOCK_SPEF": self.results / "6_final.spef", "MIXLOCK_SDC": FLOW / "mixlock_ctrl.sdc"}
         for path in inputs.values():
             if not path.exists():
@@ -88,6 +94,41 @@ class Run:
         if done.returncode != 0:
             raise FlowError(f"timing at {corner} exited {done.returncode} (log {log})")
         return flow_reports.sta_figures(read(out), f"timing at {corner}")
+
+    def library(self, paths, corner):
+        return paths["PDK_ROOT"] / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / LIBERTY[corner]
+
+    def power(self, paths, corner, name, dump):
+        """Power (W) of the routed block at one corner with the activity of one dump, and the
+        share of pins that the dump annotated."""
+        out = self.work / f"power_{name}_{corner}.txt"
+        for suffix in ("", ".annotation.rpt", ".power.rpt"):
+            Path(f"{out}{suffix}").unlink(missing_ok=True)
+        inputs = {"MIXLOCK_LIB": self.library(paths, corner), "MIXLOCK_ODB": self.results / "6_final.odb",
+                  "MIXLOCK_SPEF": self.results / "6_final.spef", "MIXLOCK_VCD": dump}
+        for path in inputs.values():
+            if not path.exists():
+                raise FlowError(f"power at {corner}: no {path}")
+        environment = dict(os.environ, MIXLOCK_OUT=str(out), **{key: str(path) for key, path in inputs.items()})
+        log = self.work / f"power_{name}_{corner}.log"
+        with place(), open(log, "w") as output:
+            done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "power.tcl")], cwd=self.work,
+                                  env=environment, stdout=output, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise FlowError(f"power at {corner} with the {name} activity exited {done.returncode} (log {log})")
+        label = f"power at {corner} with the {name} activity"
+        counts = flow_reports.annotation(read(Path(f"{out}.annotation.rpt")), label)
+        pins = flow_reports.read_figures(read(out), POWER_KEYS, label)
+        share = flow_reports.check_annotation(counts, pins, label)
+        return flow_reports.power_total(read(Path(f"{out}.power.rpt")), label), share
+
+    def powers(self, paths, dumps):
+        """Every activity at every corner, two sessions at a time."""
+        sessions = [(name, corner) for name in ACTIVITIES for corner in LIBERTY]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            futures = {session: pool.submit(self.power, paths, session[1], session[0], dumps[session[0]])
+                       for session in sessions}
+            return {session: future.result() for session, future in futures.items()}
 
 
 def main(argv=None):
@@ -109,7 +150,11 @@ def main(argv=None):
         if missing:
             raise ReportError(f"the final report has no power at {', '.join(missing)}")
         timing = {corner: run.timing(paths, corner) for corner in LIBERTY}
-    except (FlowError, ReportError, OSError) as error:
+        dumps = activity.record(run.work / "activity", run.results / "6_final.v", paths["PDK_ROOT"])
+        powers = run.powers(paths, dumps)
+        scaled = {name: flow_reports.at_supply({corner: powers[name, corner][0] for corner in LIBERTY}, SUPPLY,
+                                               IP_SUPPLY) for name in ACTIVITIES}
+    except (FlowError, ReportError, SimulationError, OSError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
@@ -127,6 +172,15 @@ def main(argv=None):
     # the flow's default activity: 0.1 on every input, clocks at their constrained rate
     for corner in LIBERTY:
         print(f"power_{corner}_mw = {power[corner] * 1e3:.2f}")
+    # the routed netlist's simulated activity at N = 24 on the typical fit
+    for name in ACTIVITIES:
+        for corner in LIBERTY:
+            total, share = powers[name, corner]
+            print(f"power_{name}_{corner}_mw = {total * 1e3:.3f}")
+            print(f"annotated_{name}_{corner}_pct = {share * 100:.2f}")
+        value, corner = scaled[name]
+        print(f"power_{name}_1v8_mw = {value * 1e3:.3f}")
+        print(f"{name} at 1.8 V from the {corner} corner, scaled as the square of the supply")
     return 0
 
 

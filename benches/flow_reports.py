@@ -15,6 +15,9 @@ PHYSICAL_CELLS = ("Fill cell", "Tap cell")
 POWER_SECTION = "finish report_power"
 POWER_CORNER = re.compile(r"^Corner: (\w+)\s*$")
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+[0-9.]+%\s*$")
+ANNOTATION_ROW = re.compile(r"^\s*([a-z_]+)\s+(\d+)\s*$")
+# a share of pins left at default activity that a renamed net or two could explain, and no more
+ANNOTATED_SHARE = 0.99
 
 
 class ReportError(ValueError):
@@ -38,26 +41,7 @@ def route_violations(log_text, report_text):
 
 def sta_figures(text, name="STA result"):
     """The figures of one corner's STA result file, each exactly once."""
-    figures = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise ReportError(f"{name}: unreadable line {line!r}")
-        key, value = match.groups()
-        if key in figures:
-            raise ReportError(f"{name}: {key} given twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise ReportError(f"{name}: {key} is not a number ({value!r})") from None
-        if not math.isfinite(number):
-            raise ReportError(f"{name}: {key} is {value}")
-        figures[key] = number
-    missing = [key for key in STA_KEYS if key not in figures]
-    if missing:
-        raise ReportError(f"{name}: missing {', '.join(missing)}")
+    figures = read_figures(text, STA_KEYS, name)
     for key in ("setup_slack_ns", "hold_slack_ns"):
         if abs(figures[key]) >= NO_PATH_NS:
             raise ReportError(f"{name}: {key} = {figures[key]:g}, so no path was timed")
@@ -137,3 +121,88 @@ def power(report_text):
     if not totals:
         raise ReportError("the final report's power section has no total")
     return totals
+
+
+def power_total(report_text, name="power report"):
+    """Total power (W) of a report_power output that covers one corner."""
+    totals = [line for line in report_text.splitlines() if line.startswith("Total")]
+    if len(totals) != 1:
+        raise ReportError(f"{name}: {len(totals)} total lines, one expected")
+    match = POWER_TOTAL.match(totals[0])
+    if not match:
+        raise ReportError(f"{name}: unreadable total {totals[0]!r}")
+    try:
+        internal, switching, leakage, total = (float(value) for value in match.groups())
+    except ValueError:
+        raise ReportError(f"{name}: unreadable total {totals[0]!r}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in (internal, switching, leakage, total)):
+        raise ReportError(f"{name}: total {totals[0]!r} is not a power")
+    if not math.isclose(internal + switching + leakage, total, rel_tol=0.02):
+        raise ReportError(f"{name}: the total is not the sum of its parts")
+    return total
+
+
+def annotation(report_text, name="activity annotation"):
+    """Pins by the origin of their activity, from report_activity_annotation."""
+    counts = {}
+    for line in report_text.splitlines():
+        if not line.strip():
+            continue
+        match = ANNOTATION_ROW.match(line)
+        if not match:
+            raise ReportError(f"{name}: unreadable line {line!r}")
+        origin, count = match.group(1), int(match.group(2))
+        if origin in counts:
+            raise ReportError(f"{name}: {origin} given twice")
+        counts[origin] = count
+    if "vcd" not in counts:
+        raise ReportError(f"{name}: no pin took its activity from the dump")
+    return counts
+
+
+def check_annotation(counts, figures, name="activity"):
+    """The dump must reach every register's clock pin and nearly every pin, so that a name
+    mismatch cannot leave a figure at default activity; returns the share of pins annotated."""
+    pins = sum(counts.values())
+    share = counts.get("vcd", 0) / pins if pins else 0.0
+    if share < ANNOTATED_SHARE:
+        raise ReportError(f"{name}: {counts.get('vcd', 0)} of {pins} pins annotated from the dump")
+    clock_pins, clock_pins_vcd = figures["register_clock_pins"], figures["register_clock_pins_vcd"]
+    if clock_pins < 1 or clock_pins_vcd != clock_pins:
+        raise ReportError(f"{name}: {clock_pins_vcd:g} of {clock_pins:g} register clock pins annotated from the dump")
+    return share
+
+
+def read_figures(text, keys, name="result"):
+    """The figures `name = number` of a result file, each exactly once and all of `keys` present."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise ReportError(f"{name}: unreadable line {line!r}")
+        key, value = match.groups()
+        if key in found:
+            raise ReportError(f"{name}: {key} given twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ReportError(f"{name}: {key} is not a number ({value!r})") from None
+        if not math.isfinite(number):
+            raise ReportError(f"{name}: {key} is {value}")
+        found[key] = number
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise ReportError(f"{name}: missing {', '.join(missing)}")
+    return found
+
+
+def at_supply(power_by_corner, supply_by_corner, supply):
+    """The larger of the corners' powers scaled to `supply` as the square of the voltage,
+    and the corner that gives it."""
+    if not power_by_corner or set(power_by_corner) != set(supply_by_corner):
+        raise ReportError("power and supply are not given for the same corners")
+    scaled = {corner: power * (supply / supply_by_corner[corner]) ** 2 for corner, power in power_by_corner.items()}
+    corner = max(scaled, key=scaled.get)
+    return scaled[corner], corner

@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from benches import flow as flow_bench
-from benches.flow_reports import ReportError, cell_usage, power, route_violations, sta_figures, worst
+from benches.flow_reports import (ReportError, annotation, at_supply, cell_usage, check_annotation, power,
+                                  power_total, read_figures, route_violations, sta_figures, worst)
 
 FIXTURES = Path(__file__).parent / "fixtures" / "flow"
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -142,3 +143,80 @@ def test_bench_fails_without_the_flow(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
     assert flow_bench.main(["--out", str(tmp_path)]) == 1
     assert "FLOW_HOME" in capsys.readouterr().err
+
+
+# power from simulated activity
+
+def test_power_total_of_a_real_session():
+    assert power_total(text(FIXTURES, "power_lock_slow.rpt")) == pytest.approx(1.0521e-3)
+
+
+def test_power_total_missing_or_garbled_fails():
+    report = text(FIXTURES, "power_lock_slow.rpt")
+    with pytest.raises(ReportError, match="0 total lines"):
+        power_total("")
+    with pytest.raises(ReportError, match="2 total lines"):
+        power_total(report + report)
+    with pytest.raises(ReportError, match="unreadable total"):
+        power_total(report.replace("1.0521e-03 100.0%", "nan"))
+    with pytest.raises(ReportError, match="not a power"):
+        power_total(report.replace("1.0521e-03 100.0%", "inf 100.0%"))
+    with pytest.raises(ReportError, match="not the sum"):
+        power_total(report.replace("1.0521e-03 100.0%", "2.1042e-03 100.0%"))
+
+
+def test_annotation_of_a_real_session():
+    counts = annotation(text(FIXTURES, "annotation_lock_slow.rpt"))
+    assert counts == {"vcd": 14333, "unannotated": 0}
+    pins = read_figures(text(CASES, "power_pins.txt"), flow_bench.POWER_KEYS)
+    assert check_annotation(counts, pins) == pytest.approx(1.0)
+
+
+def test_annotation_missing_or_garbled_fails():
+    report = text(FIXTURES, "annotation_lock_slow.rpt")
+    with pytest.raises(ReportError, match="no pin took its activity"):
+        annotation("")
+    with pytest.raises(ReportError, match="no pin took its activity"):
+        annotation(text(CASES, "annotation_none.rpt"))
+    with pytest.raises(ReportError, match="unreadable line"):
+        annotation(report + "Error: power.tcl, 20 no clocks defined\n")
+    with pytest.raises(ReportError, match="twice"):
+        annotation(report + "vcd 12\n")
+
+
+def test_too_few_pins_annotated_fails():
+    pins = read_figures(text(CASES, "power_pins.txt"), flow_bench.POWER_KEYS)
+    with pytest.raises(ReportError, match="120 of 13665 pins"):
+        check_annotation(annotation(text(CASES, "annotation_few.rpt")), pins)
+
+
+def test_register_clock_pins_left_at_default_fail():
+    counts = annotation(text(FIXTURES, "annotation_lock_slow.rpt"))
+    with pytest.raises(ReportError, match="341 of 342 register clock pins"):
+        check_annotation(counts, {"register_clock_pins": 342, "register_clock_pins_vcd": 341})
+    with pytest.raises(ReportError, match="0 of 0 register clock pins"):
+        check_annotation(counts, {"register_clock_pins": 0, "register_clock_pins_vcd": 0})
+
+
+def test_power_figures_missing_fails():
+    with pytest.raises(ReportError, match="missing register_clock_pins_vcd"):
+        read_figures("register_clock_pins = 342\n", flow_bench.POWER_KEYS)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_power_at_supply_takes_the_larger_scaled_corner(order):
+    supply = {"slow": 1.6, "fast": 2.0}
+    power = {"slow": 1.0e-3, "fast": 1.5e-3}
+    # 1.0 mW at 1.6 V is 1.266 mW at 1.8 V, 1.5 mW at 2.0 V is 1.215 mW
+    assert at_supply({corner: power[corner] for corner in order}, supply, 1.8) == \
+        (pytest.approx(1.265625e-3), "slow")
+    power = {"slow": 1.0e-3, "fast": 1.7e-3}
+    assert at_supply({corner: power[corner] for corner in order}, supply, 1.8) == \
+        (pytest.approx(1.377e-3), "fast")
+
+
+def test_power_at_supply_needs_every_corner():
+    with pytest.raises(ReportError):
+        at_supply({"slow": 1e-3}, {"slow": 1.6, "fast": 1.95}, 1.8)
+    with pytest.raises(ReportError):
+        at_supply({}, {}, 1.8)

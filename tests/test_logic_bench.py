@@ -9,7 +9,8 @@ from benches.cocotb_logic.analysis import (TraceError, band_frequency, code_for,
                                            scaled_fit, settle_time, single_band_fit)
 from benches.cocotb_logic.cases import wanted_trim_counts
 from benches.cocotb_logic.cold_start import cold_start_result
-from benches.cocotb_logic.harness import Bench
+from benches.cocotb_logic.activity import check as activity_check
+from benches.cocotb_logic.harness import OUTPUTS, Bench
 from benches.cocotb_logic.runner import SimulationError, run_jobs
 from benches import logic as logic_bench
 from benches.logic import reset_test
@@ -196,3 +197,38 @@ def test_run_parts_passes_a_failed_process_on(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench, "run_jobs", failing_run_jobs)
     with pytest.raises(SimulationError):
         logic_bench.run_parts(tmp_path, [{"name": "job0"}, {"name": "job1"}], parts=2)
+
+
+# netlist activity against the RTL
+
+def activity_result(locked, **changes):
+    rows = len(locked)
+    trace = {name: [0] * rows for name in OUTPUTS}
+    trace["locked"] = list(locked)
+    for name, (row, value) in changes.items():
+        trace[name][row] = value
+    return {"trace": trace}
+
+
+def test_activity_check_passes_a_matching_netlist():
+    locked = [0] * 20 + [1] * 30
+    activity_check("lock", activity_result(locked), activity_result(locked), 30)
+
+
+def test_activity_check_fails_on_the_first_differing_cycle():
+    locked = [0] * 20 + [1] * 30
+    with pytest.raises(SimulationError, match="dac differs from the RTL from cycle 7"):
+        activity_check("lock", activity_result(locked, dac=(7, 1024)), activity_result(locked), 30)
+    with pytest.raises(SimulationError, match="49 netlist cycles against 50"):
+        activity_check("lock", activity_result(locked[:-1]), activity_result(locked), 29)
+
+
+def test_activity_check_fails_without_lock_held():
+    with pytest.raises(SimulationError, match="never locked"):
+        activity_check("calibration", activity_result([0] * 50), activity_result([0] * 50), 0)
+    dropped = [0] * 20 + [1] * 10 + [0] + [1] * 19
+    with pytest.raises(SimulationError, match="did not hold"):
+        activity_check("lock", activity_result(dropped), activity_result(dropped), 30)
+    short = [0] * 40 + [1] * 10
+    with pytest.raises(SimulationError, match="did not hold"):
+        activity_check("lock", activity_result(short), activity_result(short), 30)

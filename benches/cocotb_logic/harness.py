@@ -67,6 +67,8 @@ class Bench:
         self.polling = False
         self.marks = {}
         self.idle_since = None
+        # a netlist whose flip-flops switch a picosecond after their clock is read a little later
+        self.read_delay_ps = 0
 
     # clocks and plant
 
@@ -96,6 +98,9 @@ class Bench:
         decision = 0
         while True:
             dut.clk.value = 1
+            delay = self.read_delay_ps
+            if delay:
+                await Timer(delay, "ps")
             await ReadOnly()
             codes = {name: read(getattr(dut, name)) for name in OUTPUTS}
             if any(value is None for value in codes.values()):
@@ -122,7 +127,7 @@ class Bench:
                            edges=len(out.cnt_edges) if out else 0)
 
             await Timer(1, "ps")
-            elapsed = now + 1
+            elapsed = now + delay + 1
             events.sort(key=lambda event: event[0])
             for time_ps, signal, value in events:
                 if time_ps > elapsed:

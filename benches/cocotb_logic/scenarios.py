@@ -92,7 +92,16 @@ async def loss(bench, job):
     await poller
 
 
-SCENARIOS = {"calibrate": calibrate, "track": track, "loss": loss}
+async def activity(bench, job):
+    """Calibrate with the port polled as in the calibration cases, then hold lock with the port idle."""
+    poller = cocotb.start_soon(bench.poll(POLLED))
+    await until(bench, lambda: len(bench.trace) > 0 and bench.trace.last("locked") == 1, job["max_cycles"])
+    bench.polling = False
+    await poller
+    await bench.cycles(job["lock_cycles"])
+
+
+SCENARIOS = {"calibrate": calibrate, "track": track, "loss": loss, "activity": activity}
 
 
 async def run_job(bench, job):
@@ -100,6 +109,7 @@ async def run_job(bench, job):
     plant = Plant(fit, job["ndiv"], seed=job["seed"], noise=job.get("noise", True))
     bench.attach(plant)
     bench.offset_ps = 0
+    bench.read_delay_ps = job.get("read_delay_ps", 0)
     bench.marks = {}
     if job.get("gate_shift_s"):
         plant.shift_reference(job["gate_shift_s"])
