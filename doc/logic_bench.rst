@@ -69,6 +69,21 @@ The run ends when ``locked`` has held for 200 cycles, when ``cal_fail`` has
 held for 100 cycles, or after 3000 cycles (60 us). A run that ends unlocked
 gives an infinite ``cold_start_us``. The gate phase is drawn from the seed.
 
+Activity for the flow bench
+---------------------------
+
+``benches.cocotb_logic.activity.record(folder, netlist, pdk_root)`` serves the
+flow bench. It compiles the routed netlist with the kit's functional cell
+models and runs two jobs of the scenario ``activity`` on the typical fit at
+N = 24, which calibrates with the port polled and then holds lock with the
+port idle. One job ends on the first locked cycle and dumps from reset, the
+other dumps 1000 cycles that start 200 cycles after lock. The same jobs run
+on the RTL, and the netlist's outputs must equal the RTL's on every cycle.
+Because the kit's flip-flop models switch 1 ps after their clock there, the
+harness reads the codes 5 ps after the rising edge (``read_delay_ps`` in the
+job, 0 in every other run). The power read from these dumps is described in
+Logic, section Power from activity.
+
 Cases
 -----
 
