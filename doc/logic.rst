@@ -441,7 +441,9 @@ tests/rtl/sequencer_tb.sv           calibration from reset at N = 24, then at
                                     status registers), loss of lock with no
                                     recalibration, ``cal_fail`` with a ring too
                                     slow and too fast for every band, track
-                                    written in the trim
+                                    written in the trim, no edge of the gated
+                                    calibration clock over 200 cycles of lock
+                                    and of the track state
 tests/rtl/reset_tb.sv               every output bit of ``mixlock_ctrl`` for
                                     x or z over 200 cycles after the release
                                     synchroniser, with ``paddr`` stepping

@@ -42,6 +42,7 @@ module sequencer_tb;
     logic        locked;
     logic        cal_fail;
     int          errors = 0;
+    int          gated_edges = 0;
     logic [15:0] read_value;
 
     mixlock_ctrl dut (
@@ -103,6 +104,16 @@ module sequencer_tb;
         if (comparator_on)
             cmp = (vco_mhz < target_mhz);
     end
+
+    always @(posedge dut.calibration.datapath_clk)
+        gated_edges++;
+
+    // the calibration registers' clock must stay still
+    task automatic expect_gate_still(input string message);
+        gated_edges = 0;
+        repeat (200) @(posedge clk);
+        check(gated_edges == 0, $sformatf("%0d calibration clock edges in %s", gated_edges, message));
+    endtask
 
     task automatic check(input bit condition, input string message);
         if (!condition) begin
@@ -234,6 +245,7 @@ module sequencer_tb;
         check(read_value == {7'd0, gain, band}, "result register");
         read_register(ADDR_STATUS, read_value);
         check(read_value == 16'h00d1, $sformatf("status 0x%04h when locked", read_value));
+        expect_gate_still($sformatf("lock at N = %0d", ratio));
     endtask
 
     initial begin
@@ -294,6 +306,7 @@ module sequencer_tb;
         check(trim_test == 2'b00 && !mute && !dut.counter.gate
               && dut.calibration.state == TRACK, "track stops the trim");
         expect_steps(" 1 2 3 4 5 6 7 8 15", "track in the trim");
+        expect_gate_still("the track state");
 
         // N = 20, and N = 16, where band 15 still runs fast at mid-code and
         // no neighbour is counted
