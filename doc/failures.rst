@@ -863,3 +863,22 @@ carry one such run (v2i codes 8 to 15 on commit 351260f, the intdump on commit
 15f2e99, whose loop bench at fast used the same fit run), and no rehearsal
 has been run with the fix. At tt and slow the two rehearsals gave the same
 model and loop figures.
+
+Logic power from a dump that set nothing
+----------------------------------------
+
+The first power runs of the routed logic read the same figure with and
+without the activity dump. OpenSTA takes a clock network pin's activity from
+the SDC clock's period, not from the dump, so with the flow's constraints
+loaded ``cnt_clk`` counted at 625 MHz and the ripple clocks as always running.
+A dump of the top level alone annotated only the ports, because OpenSTA
+matches dump variables to cell pins. The power session now defines one
+virtual clock, so every pin takes its activity from the dump, the dump covers
+the top's nets and every cell's ports, and the flow bench fails unless every
+register clock pin and 99 % of all pins were annotated. Under cocotb's stock
+Icarus runner ``$dumpfile`` wrote nothing, because the runner passes
+``-none`` to vvp; the bench's runner passes ``-vcd`` instead. A gated clock
+tree is deeper than the tree it branches from and can race in a netlist with
+no delays, so the kit's flip-flop and latch models get 1 ps of delay in that
+simulation and its outputs are compared with the RTL's on every cycle (Logic
+document, section Power from activity).
