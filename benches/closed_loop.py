@@ -14,6 +14,7 @@ import numpy as np
 from measure import (MeasureError, crossings, lock_error_ps, phase_errors, quadrature_offset_ps,
                      read_wrdata, settled_lock_window_ns, step_error_pct)
 
+from . import deck
 from .deck import (CODES, ROOT, TREF, code_nets, code_sources, cosim_widths, reference_pwl,
                    simulate, supplies, top_instance)
 
@@ -33,7 +34,6 @@ COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
 # moves the closing edge by -0.4 to 0.6 of a period, so that it always comes after the pause.
 CLOSING_PAUSE = 0.1e-9
 CLOSING_SHIFT = (-0.4, 0.6)
-REFERENCE_EDGE = 100e-12
 
 
 def ratio_from_arguments(description):
@@ -156,28 +156,31 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
     """A transistor run that places its closing edge while it runs.
 
     The reference's edges before the closing edge come from a PWL source, and a
-    pulse source in series, held low, carries the closing edge and those after
-    it. The run pauses after the last PWL edge has fallen, writes the divided
-    clock's edges so far, and a helper (benches/closing.py) waits for the lock
-    point in lock_file and returns the pulse source's delay that puts the
-    divided edge at the closing edge wanted from that lock point. The ring runs
-    at its preset codes from the start, so the reference's timing before the
-    closing edge does not move it.
+    pulse source of the same shape in series, held low, carries the closing
+    edge and those after it. The run pauses after the last PWL edge has fallen,
+    writes the divided clock's edges so far, and a helper (benches/closing.py)
+    waits for the lock point in lock_file and returns the time of the closing
+    edge that puts the divided edge at the error wanted from that lock point.
+    The ring runs at its preset codes from the start, so the reference's timing
+    before the closing edge does not move it.
     """
     vdd = corner.vdd
+    reference = deck.REFERENCE
     held = [FIRST_EDGE + index * TREF for index in range(CLOSING_EDGE - 1)]
-    pre, series = reference_pwl(held, stop, vdd)
-    width = TREF / 2 - REFERENCE_EDGE
+    pre, series = reference.pwl(held, stop, vdd)
+    pause = held[-1] + reference.high + reference.lead + CLOSING_PAUSE
+    earliest = FIRST_EDGE + closing_window()[0] - reference.lead
+    if not pause < earliest:
+        raise MeasureError(f"the run would pause at {pause * 1e9:.3f} ns, after the earliest closing edge "
+                           f"starts at {earliest * 1e9:.3f} ns")
     body = [
         *top_instance(corner),
         pre.replace("vrefpin refpin 0 ", "vrefpin refpin refpost "),
-        f"vrefpost refpost 0 pulse(0 {vdd} {10 * stop:.5e} {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} "
-        f"{width:.5e} {TREF:.5e})",
+        f"vrefpost refpost 0 pulse({reference.pulse(vdd, 10 * stop)})",
         series,
         *logic_lines(corner, presets),
         *presets.guess,
     ]
-    pause = held[-1] + TREF / 2 + REFERENCE_EDGE / 2 + CLOSING_PAUSE
     helper = [sys.executable, "-m", "benches.closing", f"{name}_edges.dat", f"{name}_closing.raw",
               str(lock_file), f"{FIRST_EDGE:.6e}", f"{wanted:.6e}", f"{vdd}"]
     control = [
@@ -188,14 +191,14 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
         f"wrdata {name}_edges.dat v(refo) v(xtop.div)",
         f"shell env PYTHONPATH={ROOT} {' '.join(helper)}",
         f"load {name}_closing.raw",
-        "if delay < 0",
+        "if closing < 0",
         '  echo "Error: the closing edge could not be placed"',
         "  quit 1",
         "end",
-        'set closing_delay = "$&delay"',
+        f"let pulse_start = closing - {reference.lead:.6e}",
+        'set closing_start = "$&pulse_start"',
         "setplot tran1",
-        f"alter @vrefpost[pulse] = [ 0 {vdd} $closing_delay {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} "
-        f"{width:.5e} {TREF:.5e} ]",
+        f"alter @vrefpost[pulse] = [ {reference.pulse(vdd, '$closing_start')} ]",
         "delete all",
         "resume",
         *code_lines(corner, name, saves),

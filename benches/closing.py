@@ -1,4 +1,4 @@
-"""Delay of the closing edge of a transistor run, called by ngspice while the run is paused."""
+"""Time of the closing edge of a transistor run, called by ngspice while the run is paused."""
 
 import sys
 import time
@@ -8,23 +8,24 @@ import numpy as np
 
 from measure import MeasureError, read_wrdata
 
-from .closed_loop import CLOSING_EDGE, CLOSING_SHIFT, REFERENCE_EDGE, edges_of
+from .closed_loop import CLOSING_EDGE, CLOSING_SHIFT, edges_of
 from .deck import TREF
 
 PERIODS = 4
 POLL_S = 1.0
 
 
-def closing_delay(divided, reference, first, wanted):
-    """The pulse delay that puts the divided edge nearest quadrature of the closing edge at wanted (s).
+def closing_edge(divided, reference, first, wanted):
+    """The closing edge's time that puts the divided edge nearest quadrature of it at wanted (s).
 
     Quadrature and the error are taken at the reference buffer's output, as in
     every other run, so the buffer's delay is measured on the edges before
     the pause, whose pin edges lie whole periods after first. The divided
     clock's next edges are extrapolated from the mean of its last periods. The
     closing edge moves from its nominal time, CLOSING_EDGE - 1 periods after
-    first, by a shift inside CLOSING_SHIFT periods, and the pulse source's edge
-    is centred on it.
+    first, by a shift inside CLOSING_SHIFT periods. The time is the middle of
+    the pin's rising edge, and the run shapes the edge around it from the
+    reference's one definition.
     """
     divided = np.asarray(divided, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -46,7 +47,7 @@ def closing_delay(divided, reference, first, wanted):
     for step in range(1, 4):
         shift = divided[-1] + step * period - TREF / 4 - wanted - delay - nominal
         if low * TREF < shift <= high * TREF:
-            return nominal + shift - REFERENCE_EDGE / 2
+            return nominal + shift
     raise MeasureError("no divided edge within reach of the closing edge")
 
 
@@ -70,17 +71,17 @@ def write_raw(path, name, value):
 def main(argv):
     edges, raw, lock_file, first, wanted, vdd = argv
 
-    # a negative delay tells the paused run to stop with an error
+    # a negative time tells the paused run to stop with an error
     try:
         wave = read_wrdata(edges, single_scale=True)
-        delay = closing_delay(edges_of(wave, "xtop.div", float(vdd)), edges_of(wave, "refo", float(vdd)),
-                              float(first), lock_point(lock_file) + float(wanted))
+        closing = closing_edge(edges_of(wave, "xtop.div", float(vdd)), edges_of(wave, "refo", float(vdd)),
+                               float(first), lock_point(lock_file) + float(wanted))
     except (MeasureError, ValueError) as error:
-        write_raw(raw, "delay", -1.0)
+        write_raw(raw, "closing", -1.0)
         print(f"closing: {error}")
         return 1
-    write_raw(raw, "delay", delay)
-    print(f"closing: pulse delay {delay * 1e9:.6f} ns")
+    write_raw(raw, "closing", closing)
+    print(f"closing: edge at {closing * 1e9:.6f} ns")
     return 0
 
 

@@ -170,21 +170,62 @@ def top_instance(corner):
     return lines
 
 
+@dataclass(frozen=True)
+class Reference:
+    """The reference pin's drive, shared by every run of the loop.
+
+    Edge times are taken at the middle of each ramp, and edge is the full
+    ramp from 0 V to the supply.
+    """
+    duty: float = 0.5
+    edge: float = 100e-12
+    impedance: float = 50.0
+    period: float = TREF
+
+    def __post_init__(self):
+        if not 0 < self.edge < self.duty * self.period < self.period - self.edge:
+            raise MeasureError(f"reference of {self.duty:.0%} duty and {self.edge * 1e12:.0f} ps edges "
+                               f"does not fit its period")
+        if not self.impedance > 0:
+            raise MeasureError(f"reference source impedance {self.impedance} ohm")
+
+    @property
+    def high(self):
+        """Time from the middle of a rising edge to the middle of the next falling edge."""
+        return self.duty * self.period
+
+    @property
+    def lead(self):
+        """Time from the start of a ramp to its middle."""
+        return self.edge / 2
+
+    def pwl(self, rising, stop, vdd):
+        """The pin's source with a rising edge at each of the given times, and its impedance."""
+        points = [(0.0, 0.0)]
+        for time in rising:
+            if time + self.high + self.edge >= stop:
+                break
+            if time - self.lead <= points[-1][0]:
+                raise MeasureError(f"reference edge at {time * 1e9:.3f} ns overlaps the one before")
+            fall = time + self.high
+            points += [(time - self.lead, 0.0), (time + self.lead, vdd),
+                       (fall - self.lead, vdd), (fall + self.lead, 0.0)]
+        points.append((stop, 0.0))
+        text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+        return [f"vrefpin refpin 0 pwl({text})", f"rrefpin refpin ref {self.impedance:g}"]
+
+    def pulse(self, vdd, start):
+        """Values of a pulse source of the same shape whose first ramp starts at start (s or text)."""
+        start = start if isinstance(start, str) else f"{start:.6e}"
+        return (f"0 {vdd} {start} {self.edge:.4e} {self.edge:.4e} {self.high - self.edge:.6e} "
+                f"{self.period:.6e}")
+
+
+REFERENCE = Reference()
+
+
 def reference_pwl(rising, stop, vdd):
-    """The reference pin's source: 50 % duty, 100 ps edges, behind 50 ohm."""
-    edge = 100e-12
-    points = [(0.0, 0.0)]
-    for time in rising:
-        if time + TREF / 2 + edge >= stop:
-            break
-        if time - edge / 2 <= points[-1][0]:
-            raise MeasureError(f"reference edge at {time * 1e9:.3f} ns overlaps the one before")
-        fall = time + TREF / 2
-        points += [(time - edge / 2, 0.0), (time + edge / 2, vdd),
-                   (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
-    points.append((stop, 0.0))
-    text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
-    return [f"vrefpin refpin 0 pwl({text})", "rrefpin refpin ref 50"]
+    return REFERENCE.pwl(rising, stop, vdd)
 
 
 # At the fast corner gmin stepping on the whole analog top hands back a state

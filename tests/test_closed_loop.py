@@ -46,18 +46,18 @@ def test_reference_edges_take_the_step_once():
 
 # closing edge placed during the run
 
-from benches.closed_loop import CLOSING_EDGE, CLOSING_SHIFT, REFERENCE_EDGE  # noqa: E402
-from benches.closing import closing_delay, lock_point, write_raw  # noqa: E402
+from benches.closed_loop import CLOSING_EDGE, CLOSING_SHIFT  # noqa: E402
+from benches.closing import closing_edge, lock_point, write_raw  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
 BUFFER = 0.263e-9
 
 
-def placed_error(divided, delay, period):
+def placed_error(divided, edge, period):
     """Error from quadrature of the divided edge nearest quadrature of the placed closing edge,
     both at the reference buffer's output."""
-    closing = delay + REFERENCE_EDGE / 2 + BUFFER
+    closing = edge + BUFFER
     upcoming = divided[-1] + period * np.arange(1, 4)
     nearest = upcoming[np.argmin(np.abs(upcoming - closing - TREF / 4))]
     return nearest - closing - TREF / 4
@@ -73,23 +73,23 @@ def seen_edges(offset, period):
 
 @pytest.mark.parametrize("offset", [0.0, 3e-9, 9.5e-9, 17e-9])
 @pytest.mark.parametrize("wanted", [-0.5e-9, 0.4e-9, -0.7e-9])
-def test_closing_delay_puts_the_divided_edge_where_wanted(offset, wanted):
+def test_closing_edge_puts_the_divided_edge_where_wanted(offset, wanted):
     period = TREF * 1.0004
     divided, reference = seen_edges(offset, period)
-    delay = closing_delay(divided, reference, 20e-9, wanted)
-    assert placed_error(divided, delay, period) == pytest.approx(wanted, abs=1e-15)
-    shift = delay + REFERENCE_EDGE / 2 - (20e-9 + (CLOSING_EDGE - 1) * TREF)
+    edge = closing_edge(divided, reference, 20e-9, wanted)
+    assert placed_error(divided, edge, period) == pytest.approx(wanted, abs=1e-15)
+    shift = edge - (20e-9 + (CLOSING_EDGE - 1) * TREF)
     assert CLOSING_SHIFT[0] * TREF < shift <= CLOSING_SHIFT[1] * TREF
 
 
-def test_closing_delay_refuses_few_or_wrong_edges():
+def test_closing_edge_refuses_few_or_wrong_edges():
     divided, reference = seen_edges(3e-9, TREF)
     with pytest.raises(MeasureError, match="needed"):
-        closing_delay(divided[:3], reference, 20e-9, -0.5e-9)
+        closing_edge(divided[:3], reference, 20e-9, -0.5e-9)
     with pytest.raises(MeasureError, match="period"):
-        closing_delay(20e-9 + 0.25 * TREF * np.arange(11), reference, 20e-9, -0.5e-9)
+        closing_edge(20e-9 + 0.25 * TREF * np.arange(11), reference, 20e-9, -0.5e-9)
     with pytest.raises(MeasureError, match="buffer"):
-        closing_delay(divided, reference + np.linspace(0, 3e-9, reference.size), 20e-9, -0.5e-9)
+        closing_edge(divided, reference + np.linspace(0, 3e-9, reference.size), 20e-9, -0.5e-9)
 
 
 def test_lock_point_read_or_failed(tmp_path):
@@ -108,3 +108,105 @@ def test_raw_value_loads_in_ngspice(tmp_path):
                                       'let shown = delay * 1e9\necho "delay_ns = $&shown"\nquit 0\n.endc\n.end\n')
     from measure import run_deck
     assert run_deck("load.sp", tmp_path)["delay_ns"] == pytest.approx(234.5)
+
+
+# one reference for every run
+
+from pathlib import Path  # noqa: E402
+from types import SimpleNamespace  # noqa: E402
+
+from benches import closed_loop, deck  # noqa: E402
+from benches.deck import Corner, Reference  # noqa: E402
+from measure import crossings, read_wrdata, run_deck  # noqa: E402
+
+VDD = 1.8
+CHANGED = Reference(duty=0.4, edge=200e-12)
+
+
+def test_reference_pwl_known_points():
+    source, impedance = Reference().pwl([20e-9, 40e-9], 100e-9, VDD)
+    assert impedance == "rrefpin refpin ref 50"
+    values = [float(field) for field in source[source.index("(") + 1:-1].split()]
+    times = values[0::2]
+    assert times == pytest.approx([0, 19.95e-9, 20.05e-9, 29.95e-9, 30.05e-9,
+                                   39.95e-9, 40.05e-9, 49.95e-9, 50.05e-9, 100e-9], abs=1e-15)
+    assert values[1::2] == [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0]
+
+
+def test_reference_pulse_known_values():
+    assert Reference().pulse(VDD, 1e-9).split() == ["0", "1.8", "1.000000e-09", "1.0000e-10", "1.0000e-10",
+                                                     "9.900000e-09", "2.000000e-08"]
+    fields = CHANGED.pulse(VDD, "$start").split()
+    assert fields[2] == "$start"
+    assert [float(field) for field in fields[3:]] == pytest.approx([200e-12, 200e-12, 7.8e-9, 20e-9])
+
+
+@pytest.mark.parametrize("values", [{"duty": 1.0}, {"duty": 0.0}, {"edge": 0.0}, {"edge": 11e-9, "duty": 0.5},
+                                    {"impedance": 0.0}])
+def test_reference_refuses_shapes_that_do_not_fit(values):
+    with pytest.raises(MeasureError):
+        Reference(**values)
+
+
+def captured_decks(monkeypatch, tmp_path):
+    """The body and control of every deck that the closed-loop runs would simulate."""
+    decks = {}
+
+    def simulate(corner, name, title, body, control, options="", counted=True):
+        decks[Path(name).stem] = (body, control)
+        return {}
+
+    monkeypatch.setattr(closed_loop, "simulate", simulate)
+    monkeypatch.setattr(closed_loop, "read_wrdata", lambda *args, **kwargs: {})
+    return decks
+
+
+def reference_waveform(tmp_path, name, body, control, closing):
+    """The reference node of a captured deck, run alone in ngspice up to its end.
+
+    For a run that places its closing edge, the helper's answer is written
+    beforehand and the lines that need the analog top are left out.
+    """
+    sources = [line for line in body if line.split()[0] in ("vrefpin", "rrefpin", "vrefpost")]
+    if closing is not None:
+        write_raw(tmp_path / f"{name}_closing.raw", "closing", closing)
+        control = control[:control.index("resume") + 1]
+    control = [line for line in control if not line.startswith(("shell", "wrdata", "let code", "set wr_"))]
+    control = [line if not line.startswith("tran") else line.replace(" uic", "") for line in control]
+    (tmp_path / f"{name}_alone.sp").write_text("\n".join([
+        "reference alone", *sources, "rload ref 0 1e6", ".control", "set num_threads=1", *control,
+        "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_alone.dat v(ref)", ".endc", ".end", ""]))
+    run_deck(f"{name}_alone.sp", tmp_path)
+    return read_wrdata(tmp_path / f"{name}_alone.dat", single_scale=True)
+
+
+def edge_times(wave, level):
+    return (crossings(wave["time"], wave["v(ref)"], level * VDD * 1e6 / (1e6 + 50), "rise"),
+            crossings(wave["time"], wave["v(ref)"], level * VDD * 1e6 / (1e6 + 50), "fall"))
+
+
+@pytest.mark.parametrize("reference", [Reference(), CHANGED])
+def test_both_runs_take_the_one_reference(monkeypatch, tmp_path, reference):
+    monkeypatch.setattr(deck, "REFERENCE", reference)
+    decks = captured_decks(monkeypatch, tmp_path)
+    corner = Corner("tt", VDD, 27.0, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    presets = SimpleNamespace(band=3, dac=1000, gain=16, nsel=2, guess=[])
+    stop = 380e-9
+    first = FIRST_EDGE + 3e-9
+    closed_loop.loop_run(corner, presets, [], "settling", first, 1.0, stop, [], None, [])
+    closing = FIRST_EDGE + (CLOSING_EDGE - 1) * TREF + 0.3 * TREF
+    closed_loop.closing_run(corner, presets, "transistors", stop, [], tmp_path / "lock", -0.5e-9)
+
+    expected = {"settling": first + TREF * np.arange(17),
+                "transistors": np.concatenate([FIRST_EDGE + TREF * np.arange(CLOSING_EDGE - 1),
+                                               closing + TREF * np.arange(7)])}
+    for name, wanted in expected.items():
+        wave = reference_waveform(tmp_path, name, *decks[name], closing if name == "transistors" else None)
+        rising, falling = edge_times(wave, 0.5)
+        assert rising == pytest.approx(wanted, abs=0.5e-12)
+        assert falling == pytest.approx(wanted + reference.duty * TREF, abs=0.5e-12)
+
+        # 10 to 90 % of a linear ramp is 0.8 of its full length
+        low, _ = edge_times(wave, 0.1)
+        high, _ = edge_times(wave, 0.9)
+        assert high - low == pytest.approx(np.full(wanted.size, 0.8 * reference.edge), abs=0.5e-12)
