@@ -12,7 +12,7 @@ it prints names the run that made it:
 - the transistor run: the whole top on transistors, started in lock 0.5 ns
   from the lock point that the settling run found, which shows the divider's
   count and a correction of the right sign over the five cycles after the loop
-  closes, and then the reference spurs and the supply power over 16 cycles.
+  closes, and then the reference spurs and the supply power over 13 cycles.
 
 The presets are the codes that the calibration logic sets when it runs from
 reset around the model fitted at this corner (the logic bench's cold start).
@@ -45,7 +45,9 @@ SETTLING_MAX_STEP = "50p"
 TRANSISTOR_START_ERROR = -0.5e-9
 CORRECTION_CYCLES = 5
 CORRECTION_SHARE = 0.75
-SPUR_CYCLES = 16
+# the shortest window whose spurs read within 1 dB of a 16-cycle window on the
+# transistor run at tt, where the loop is still settling from its closing error
+SPUR_CYCLES = 13
 GUESS_CODES = {"band": 8, "dac": 1024, "gain": 16}
 LAST_COUNT_START = 120e-9
 LAST_COUNT_STOP = 280e-9
@@ -250,7 +252,7 @@ def transistors(corner, ndiv, codes, lock_file):
     if not FIRST_EDGE + closing_window()[0] < closing < latest + TREF / 4:
         raise MeasureError(f"the loop closed at {closing * 1e9:.3f} ns, outside the closing window")
 
-    # spur window: 16 whole reference cycles after the correction check
+    # spur window after the correction check
     spur_start = closing + (CORRECTION_CYCLES + 0.25) * TREF
     spur_stop = spur_start + SPUR_CYCLES * TREF
     ref = edges_of(wave, "refo", vdd)

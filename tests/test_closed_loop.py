@@ -153,7 +153,7 @@ def captured_decks(monkeypatch, tmp_path):
     decks = {}
 
     def simulate(corner, name, title, body, control, options="", counted=True):
-        decks[Path(name).stem] = (body, control)
+        decks[Path(name).stem] = (body, control, options)
         return {}
 
     monkeypatch.setattr(closed_loop, "simulate", simulate)
@@ -161,8 +161,8 @@ def captured_decks(monkeypatch, tmp_path):
     return decks
 
 
-def reference_waveform(tmp_path, name, body, control, closing):
-    """The reference node of a captured deck, run alone in ngspice up to its end.
+def reference_waveform(tmp_path, name, body, control, options, closing):
+    """The reference node of a captured deck, run alone in ngspice with its own options.
 
     For a run that places its closing edge, the helper's answer is written
     beforehand and the lines that need the analog top are left out.
@@ -174,7 +174,7 @@ def reference_waveform(tmp_path, name, body, control, closing):
     control = [line for line in control if not line.startswith(("shell", "wrdata", "let code", "set wr_"))]
     control = [line if not line.startswith("tran") else line.replace(" uic", "") for line in control]
     (tmp_path / f"{name}_alone.sp").write_text("\n".join([
-        "reference alone", *sources, "rload ref 0 1e6", ".control", "set num_threads=1", *control,
+        "reference alone", *sources, "rload ref 0 1e6", f".options method=trap {options}", ".control", "set num_threads=1", *control,
         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_alone.dat v(ref)", ".endc", ".end", ""]))
     run_deck(f"{name}_alone.sp", tmp_path)
     return read_wrdata(tmp_path / f"{name}_alone.dat", single_scale=True)
@@ -190,12 +190,15 @@ def test_both_runs_take_the_one_reference(monkeypatch, tmp_path, reference):
     monkeypatch.setattr(deck, "REFERENCE", reference)
     decks = captured_decks(monkeypatch, tmp_path)
     corner = Corner("tt", VDD, 27.0, tmp_path / "header", tmp_path / "netlist", tmp_path)
-    presets = SimpleNamespace(band=3, dac=1000, gain=16, nsel=2, guess=[])
+    presets = SimpleNamespace(band=3, dac=1000, gain=16, nsel=2, guess=[".ic v(vdd)=1.8", ".ic v(ctl)=0.8"])
     stop = 380e-9
     first = FIRST_EDGE + 3e-9
     closed_loop.loop_run(corner, presets, [], "settling", first, 1.0, stop, [], None, [])
     closing = FIRST_EDGE + (CLOSING_EDGE - 1) * TREF + 0.3 * TREF
     closed_loop.closing_run(corner, presets, "transistors", stop, [], tmp_path / "lock", -0.5e-9)
+
+    body = decks["transistors"][0]
+    assert ".ic v(ctl)=0.8" in body and ".ic v(vdd)=1.8" not in body
 
     expected = {"settling": first + TREF * np.arange(17),
                 "transistors": np.concatenate([FIRST_EDGE + TREF * np.arange(CLOSING_EDGE - 1),
