@@ -35,11 +35,6 @@ COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
 CLOSING_PAUSE = 0.1e-9
 CLOSING_SHIFT = (-0.4, 0.6)
 
-# KLU takes about a fifth off the transistor run and moved its edges by under 0.1 fs
-# against ngspice's default Sparse solver. It cannot add the matrix element that an
-# .ic needs on a net held only by voltage sources, so the supply's .ic is left out.
-CLOSING_SOLVER = "klu"
-
 
 def ratio_from_arguments(description):
     """The bench's N from its command line, 24 unless given."""
@@ -184,7 +179,7 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
         f"vrefpost refpost 0 pulse({reference.pulse(vdd, 10 * stop)})",
         series,
         *logic_lines(corner, presets),
-        *[line for line in presets.guess if not line.startswith(".ic v(vdd)=")],
+        *presets.guess,
     ]
     helper = [sys.executable, "-m", "benches.closing", f"{name}_edges.dat", f"{name}_closing.raw",
               str(lock_file), f"{FIRST_EDGE:.6e}", f"{wanted:.6e}", f"{vdd}"]
@@ -209,7 +204,7 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
         *code_lines(corner, name, saves),
     ]
     # not counted among the machine's places: paused, it waits for the settling run, which needs one
-    simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, CLOSING_SOLVER, counted=False)
+    simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, counted=False)
     return read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
 
 

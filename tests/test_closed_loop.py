@@ -174,7 +174,8 @@ def reference_waveform(tmp_path, name, body, control, options, closing):
     control = [line for line in control if not line.startswith(("shell", "wrdata", "let code", "set wr_"))]
     control = [line if not line.startswith("tran") else line.replace(" uic", "") for line in control]
     (tmp_path / f"{name}_alone.sp").write_text("\n".join([
-        "reference alone", *sources, "rload ref 0 1e6", f".options method=trap {options}", ".control", "set num_threads=1", *control,
+        "reference alone", *sources, "rload ref 0 1e6", f".options method=trap {options}",
+        ".control", "set num_threads=1", *control,
         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_alone.dat v(ref)", ".endc", ".end", ""]))
     run_deck(f"{name}_alone.sp", tmp_path)
     return read_wrdata(tmp_path / f"{name}_alone.dat", single_scale=True)
@@ -190,15 +191,12 @@ def test_both_runs_take_the_one_reference(monkeypatch, tmp_path, reference):
     monkeypatch.setattr(deck, "REFERENCE", reference)
     decks = captured_decks(monkeypatch, tmp_path)
     corner = Corner("tt", VDD, 27.0, tmp_path / "header", tmp_path / "netlist", tmp_path)
-    presets = SimpleNamespace(band=3, dac=1000, gain=16, nsel=2, guess=[".ic v(vdd)=1.8", ".ic v(ctl)=0.8"])
+    presets = SimpleNamespace(band=3, dac=1000, gain=16, nsel=2, guess=[])
     stop = 380e-9
     first = FIRST_EDGE + 3e-9
     closed_loop.loop_run(corner, presets, [], "settling", first, 1.0, stop, [], None, [])
     closing = FIRST_EDGE + (CLOSING_EDGE - 1) * TREF + 0.3 * TREF
     closed_loop.closing_run(corner, presets, "transistors", stop, [], tmp_path / "lock", -0.5e-9)
-
-    body = decks["transistors"][0]
-    assert ".ic v(ctl)=0.8" in body and ".ic v(vdd)=1.8" not in body
 
     expected = {"settling": first + TREF * np.arange(17),
                 "transistors": np.concatenate([FIRST_EDGE + TREF * np.arange(CLOSING_EDGE - 1),
@@ -213,3 +211,33 @@ def test_both_runs_take_the_one_reference(monkeypatch, tmp_path, reference):
         low, _ = edge_times(wave, 0.1)
         high, _ = edge_times(wave, 0.9)
         assert high - low == pytest.approx(np.full(wanted.size, 0.8 * reference.edge), abs=0.5e-12)
+
+
+# spur window of the transistor run
+
+from benches.loop import SPUR_CYCLES  # noqa: E402
+from measure import spur_dbc  # noqa: E402
+
+
+def settling_edges(beta_50, beta_100, error, decay, start, carrier=1.2e9):
+    """Clock edges with tones at 50 and 100 MHz under an error that decays from start."""
+    index = np.arange(1, 1300)
+    times = index / carrier
+    for _ in range(8):
+        tones = beta_50 * np.sin(2 * np.pi * 50e6 * times + 0.7) + beta_100 * np.sin(2 * np.pi * 100e6 * times + 1.9)
+        shift = tones / (2 * np.pi * carrier) + error * np.exp(-(times - start) / decay)
+        times = index / carrier - shift
+    return times
+
+
+def test_spur_window_resolves_both_tones():
+    # what is left of the 0.5 ns closing error at the window's start, about 175 ps falling with 95 ns
+    start, stop = 100e-9, 100e-9 + SPUR_CYCLES * TREF
+    edges = settling_edges(2e-2, 2e-3, 175e-12, 95e-9, start)
+    assert spur_dbc(edges, 50e6, start, stop) == pytest.approx(-40, abs=0.2)
+    assert spur_dbc(edges, 100e6, start, stop) == pytest.approx(-60, abs=0.3)
+
+    alone = settling_edges(0, 2e-2, 175e-12, 95e-9, start)
+    assert spur_dbc(alone, 100e6, start, stop) == pytest.approx(-40, abs=0.2)
+    assert spur_dbc(alone, 50e6, start, stop) < -70
+
