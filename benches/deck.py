@@ -180,10 +180,9 @@ class Reference:
     duty: float = 0.5
     edge: float = 100e-12
     impedance: float = 50.0
-    period: float = TREF
 
     def __post_init__(self):
-        if not 0 < self.edge < self.duty * self.period < self.period - self.edge:
+        if not 0 < self.edge < self.duty * TREF < TREF - self.edge:
             raise MeasureError(f"reference of {self.duty:.0%} duty and {self.edge * 1e12:.0f} ps edges "
                                f"does not fit its period")
         if not self.impedance > 0:
@@ -192,7 +191,7 @@ class Reference:
     @property
     def high(self):
         """Time from the middle of a rising edge to the middle of the next falling edge."""
-        return self.duty * self.period
+        return self.duty * TREF
 
     @property
     def lead(self):
@@ -218,7 +217,7 @@ class Reference:
         """Values of a pulse source of the same shape whose first ramp starts at start (s or text)."""
         start = start if isinstance(start, str) else f"{start:.6e}"
         return (f"0 {vdd} {start} {self.edge:.4e} {self.edge:.4e} {self.high - self.edge:.6e} "
-                f"{self.period:.6e}")
+                f"{TREF:.6e}")
 
 
 REFERENCE = Reference()

@@ -23,6 +23,36 @@ that both benches make (the closing-phase run, the loop run with the logic in
 co-simulation, the transistor run that places its own closing edge, the lock
 window and the model comparison) are one module, ``benches/closed_loop.py``.
 
+Reference input
+---------------
+
+Every run of the loop drives the reference pin from one definition, the
+``Reference`` dataclass in ``benches/deck.py``: the settling run, the
+transistor run, the whole-loop bench, the last counts and the fit decks that
+run the reference. The PWL source of a run and the transistor run's closing
+pulse are both written from it, and the closing helper supplies only the time
+of the closing edge, so a change of duty or edge time reaches every run. Edge
+times are the middle of each ramp.
+
+=================== ============ ===========================================
+Parameter           Value        Meaning
+=================== ============ ===========================================
+``duty``            50 %         high time from the middle of a rising ramp
+                                 to the middle of the next falling ramp, as a
+                                 share of the period
+``edge``            100 ps       whole ramp from 0 V to the supply
+``impedance``       50 ohm       series resistor between the source and the
+                                 ``ref`` pin
+=================== ============ ===========================================
+
+The period is the reference's 20 ns (``TREF``), which every run shares.
+
+A definition whose high time does not leave room for both ramps in the
+period, or whose impedance is not positive, is refused. The tests run both
+runs' reference lines alone in ngspice, with this definition and with 40 %
+duty and 200 ps edges, and find every rising and falling edge within 0.5 ps
+of its time and the 10 to 90 % ramp at 0.8 of the edge time.
+
 Presets
 -------
 
@@ -81,20 +111,22 @@ quadrature, because the lock point moves with the reference's duty and the
 detector's offsets. The run starts from the operating point of step 3 (uic)
 beside the settling run and places its own closing edge. The reference's
 edges before the closing edge come from a PWL source, and a pulse source in
-series, held low, carries the closing edge and every edge after it. The
-cosimulated logic drives the preset codes from time zero, so the ring's
-phase before the closing edge does not depend on the reference's timing.
-ngspice pauses the run just after the last PWL edge has fallen and writes the
-divided clock's edges so far. A helper (``benches/closing.py``), run by
-ngspice's ``shell`` command, waits until the settling run has written its
-lock point, extrapolates the divided clock's next edges from its last four
-periods, and writes the pulse source's delay that puts the divided edge 0.5 ns
-early of the lock point at the closing edge. The closing edge moves by -0.4
-to 0.6 of a period from its nominal time, so it always comes after the pause.
-ngspice loads the delay, alters the pulse source and resumes. A settling run
-that fails leaves a marker that the helper reads, and the paused run then
-stops with an error. The run stops 21.75 reference cycles after the latest
-closing edge. It shows
+series, held low, carries the closing edge and every edge after it. Both
+sources take their shape from the reference definition (Reference input
+below). The cosimulated logic drives the preset codes from time zero, so the
+ring's phase before the closing edge does not depend on the reference's
+timing. ngspice pauses the run just after the last PWL edge has fallen and
+writes the divided clock's edges so far. A helper (``benches/closing.py``),
+run by ngspice's ``shell`` command, waits until the settling run has written
+its lock point, extrapolates the divided clock's next edges from its last four
+periods, and writes the time of the closing edge (the middle of its ramp) that
+puts the divided edge 0.5 ns early of the lock point. The closing edge moves
+by -0.4 to 0.6 of a period from its nominal time, so it always comes after the
+pause, and the deck refuses a reference whose last PWL edge would fall after
+the earliest closing edge. ngspice loads the time, starts the pulse source's
+ramp half an edge time before it and resumes. A settling run that fails leaves
+a marker that the helper reads, and the paused run then stops with an error.
+The run stops 18.75 reference cycles after the latest closing edge. It shows
 
 * the count: every divided period holds N rising edges of the divider's
   input clock;
@@ -104,11 +136,11 @@ closing edge. It shows
   divided clock early of the lock point, so the oscillator fast, and the code
   falls: the integral path);
 * the reference spurs at 50 and 100 MHz, from the rising edges of the spine
-  clock (``clk_out`` with its 500 fF load) over the 16 reference cycles that
+  clock (``clk_out`` with its 500 fF load) over the 13 reference cycles that
   start a quarter cycle after the correction check, read with Hann weights
   (Measurement code, Reference spur), so that what is left of the 0.5 ns
   start error stays out of the tones;
-* the supply current of every block over the same 16 cycles, from the saved
+* the supply current of every block over the same 13 cycles, from the saved
   supply currents, and the power.
 
 A wrong count or a wrong correction fails the bench after the figures are
@@ -143,6 +175,98 @@ i_BLOCK_ua, power_mw
 settling run's response to the 1 ns step (Model agreement below); its ring
 and dividers are the fitted ones, so the figure tests the detector, the
 proportional and the integral paths on transistors against the model.
+
+Length of the transistor run
+----------------------------
+
+The transistor run is the loop bench's longest simulation, and its span is
+set by its rows. The loop closes on the twelfth reference edge, once the
+logic has written its presets through the register port, and the closing
+helper needs four divided periods before the pause, so the run pauses about
+0.23 us in. That part runs beside the settling run, which ended 16 and 12 s
+after the pause in the two runs below, so a shorter start would not move the
+bench's end. After the closing edge the run holds the five correction cycles
+and then the spur window, which sets its length. The time step (at most
+16 ps, 50 points a cycle at 1.2 GHz) stays, because a 25 ps step moved the
+ring by 0.13 % in the count-settling deck, and device bypass stays off,
+because it made the bias wander (see the design failures).
+
+The spur window was 16 reference cycles and is now 13. The loop is still
+settling from its 0.5 ns closing error during the window: on the run at tt
+below, the phase error from the lock point goes from -177 ps five cycles
+after closing through +38 ps and back to +13 ps, while the DAC code walks
+11 LSB down after closing and then 7 up. The tones ride on that settling, so a shorter window reads a
+different part of it rather than a coarser spectrum. Windows that start at
+the same place read, on the waveform of the run before the change:
+
+====== ============== =============== ==========
+Cycles 50 MHz (dBc)   100 MHz (dBc)   Power (mW)
+====== ============== =============== ==========
+16     -59.71         -61.11          5.9683
+14     -59.47         -61.50          5.9668
+13     -59.53         -61.93          5.9661
+12     -59.77         -62.59          5.9651
+10     -60.87         -64.64          5.9629
+8      -65.86         -65.83          5.9596
+====== ============== =============== ==========
+
+Thirteen cycles is the shortest window that reads both spurs within 1 dB of
+the 16-cycle window. At this level the figure is good to about 1.5 dB in any
+case, because windows of 12 cycles at the five starts inside the 16 read
+-58.4 to -59.9 dBc at 50 MHz and -59.6 to -62.6 dBc at 100 MHz, 30 dB below
+the specification's limit. On a test signal with tones of known size under a
+175 ps error that decays with a 95 ns time constant, as at the window's start,
+the 13-cycle window reads tones of -40 and -60 dBc within 0.2 and 0.3 dB, and
+a 100 MHz tone alone leaves the 50 MHz reading below -70 dBc. The power is
+read over the same window.
+
+KLU, ngspice's other linear solver, ran a 100 ns piece of the transistor deck
+about a fifth faster than the default Sparse solver, once the supply's
+``.ic`` line was left out (KLU cannot add the matrix element that it needs).
+In the loop bench at tt, however, the divided edges had drifted by up to
+0.25 ps by the pause, which moved the closing error by 1.1 ps and the 50 MHz
+spur from -59.53 to -61.28 dBc, and the bench was no faster on the shared
+machine, so the run keeps the Sparse solver.
+
+Both runs below are ``signoff sim signoff/mixlock.toml loop --corner tt`` on
+this branch, with the ring extracted (capacitance only) and the other blocks
+schematic, on commit e623dfc before the change and commit a3f2c76 after it.
+The machine was shared with other simulations, and the part of the
+transistor run before the pause, which is the same computation in both,
+took 109 s in the first and 145 s in the second. The number of time points
+is the measure that does not depend on the load.
+
+================================ ============== ==============
+Figure                           Before         After
+================================ ============== ==============
+transistor run, simulated        0.687 us       0.627 us
+transistor run, time points      54,260         49,446
+time points after the pause      36,474         31,660
+transistor run, before the pause 109 s          145 s
+transistor run, waiting          16 s           12 s
+transistor run, after the pause  222 s          220 s
+fit                              241 s          171 s
+loop bench (``wall_s``)          607 s          568 s
+``signoff sim``, whole           10.1 min       9.5 min
+transistor_start_error_ps        -501.39        -501.39
+transistor_count_min/max         24 / 24        24 / 24
+transistor_error_ratio           0.3501         0.3501
+transistor_code_move_lsb         -6             -6
+spur_50_dbc                      -59.71         -59.53
+spur_100_dbc                     -61.11         -61.93
+power_mw                         5.9683         5.9661
+================================ ============== ==============
+
+Every figure of the presets and the settling run was the same in both runs:
+band 3, logic DAC 931, gain 13, counted 1.196880 GHz, preset DAC 946, lock
+error 4.64 ps, lock point -1.63 ps, settled in 360 ns, 45 % up decisions,
+preset error 0.34 MHz, model step error 3.10 %, and settling-run spurs of
+-68.21 and -63.06 dBc. The transistor run's edges before the pause were
+identical to the last digit, and its spur and power figures after the change
+equal the 13-cycle row above, read on the waveform of the run before it.
+The block currents over the shorter window moved by at most 0.21 %
+(``i_div456_ua``, 12.79 and 12.76 uA), the corrector's by 0.07 % (1415.5 and
+1414.5 uA).
 
 Whole transistor loop
 =====================
