@@ -882,3 +882,15 @@ tree is deeper than the tree it branches from and can race in a netlist with
 no delays, so the kit's flip-flop and latch models get 1 ps of delay in that
 simulation and its outputs are compared with the RTL's on every cycle (Logic
 document, section Power from activity).
+
+KLU on the transistor run, not kept
+-----------------------------------
+
+On a 100 ns piece of the transistor deck the KLU solver ran about a fifth
+faster than ngspice's default Sparse solver, once the ``.ic v(vdd)`` line was
+left out (KLU cannot add the matrix element of a net held only by voltage
+sources). In the loop bench at tt its divided edges had drifted by up to
+0.25 ps by the pause, which moved the closing error by 1.1 ps and the 50 MHz
+spur from -59.53 to -61.28 dBc, and the bench was no faster on a shared
+machine. The transistor run keeps the default solver (Loop benches document,
+section Length of the transistor run).
