@@ -56,7 +56,7 @@ xpt vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 
 xtf vtd vbt vss sky130_fd_pr__res_high_po_0p35 l=1000
 * fast start
 * The switch bypasses the filter until the weak vbp source has charged ft past the
-* inverter, about 2.5 us after the beta multiplier starts, so vbt settles at power-up and
+* inverter, about 2.5 us after the vbt leg comes up, so vbt settles at power-up and
 * not over the filter's 7 us time constant. The nmos switch gets the full supply on its
 * gate because vbt sits near 0.55 V at tt.
 xfc ft vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
@@ -64,6 +64,21 @@ xfk ft vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 xfp fs ft vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfn fs ft vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfs vtd fs vbt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* timer reset
+* The timer is held at 0 V while the vbt diode carries less than about 80 % of its sink's
+* current, so every start, and every dip that takes the vbt leg out, gets the full bypass.
+* The beta multiplier's start-up node would miss a dip to 1.0 V, because the lvt mirror
+* keeps running there and the node stays low.
+* copy of the vbt diode at a quarter, 5 uA at tt
+xfu leg_up vtd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink at a fifth of the summing diode, 4 uA at tt
+xfm leg_up ts vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* minimum inverter
+xfip leg_down leg_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfin leg_down leg_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clears the 1.5 pF in tens of ns, long to keep its leakage far below the timer's charge current
+xfr ft leg_down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up of the beta multiplier
 * weak pull-up of about 1 uA
