@@ -190,6 +190,12 @@ corners, from ``signoff sim`` on the configuration that ``scripts/corners.py
 --write-only`` writes, on the same commit, read at most 0.10 MHz when band
 search would start and 0.77 MHz at worst.
 
+The deck of the same commit, run by hand with the kit's mismatch switch on
+(``MC_MM_SWITCH=1``, seeds 1 to 8) at tt, at slow and -40 °C and at fast and
+125 °C, kept ``leg_up`` above 1.57 V in operation and below 0.09 V in the
+dip, and read at most 0.11 MHz when band search would start. These are eight
+samples and no statistical bound.
+
 Dips that end above the reset's trip level, from the same bench with the dip
 level changed, on the same commit (error when band search would start, MHz):
 
