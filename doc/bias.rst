@@ -130,8 +130,8 @@ error from that instant to the end of the DAC preset, 11.54 us later. Both
 are converted at 2.15 MHz/uA, the largest ring gain (``kf_mhz_per_ua``) of
 the ring bench at tt, slow and fast and their temperature extremes, which is
 found at tt and 125 °C. The smallest is 1.83 MHz/uA at fast and -40 °C. The
-ring bench ran on this branch with the extracted ring, before and after the
-timer reset, with the same gains.
+ring bench ran twice on this branch with the extracted ring, the second time
+on commit 75f6f9b, with the same gains.
 
 The ``ring_drift`` bench runs the ring with its loads
 (DAC at mid-code and ring base both on ``vbt``, v2i at midpoint, outbuf,
@@ -196,8 +196,9 @@ The deck of the same commit, run by hand with the kit's mismatch switch on
 dip, and read at most 0.11 MHz when band search would start. These are eight
 samples and no statistical bound.
 
-Dips that end above the reset's trip level, from the same bench with the dip
-level changed, on the same commit (error when band search would start, MHz):
+Dips that end above the reset's trip level, from the deck of the same commit
+run by hand with its dip level changed (error when band search would start,
+MHz):
 
 ========= ====== ====== ====== ====== ====== ======
 Dip to    1.2 V  1.3 V  1.4 V  1.5 V  1.6 V  1.71 V
