@@ -894,3 +894,20 @@ sources). In the loop bench at tt its divided edges had drifted by up to
 spur from -59.53 to -61.28 dBc, and the bench was no faster on a shared
 machine. The transistor run keeps the default solver (Loop benches document,
 section Length of the transistor run).
+
+Fast-start timer never reset
+----------------------------
+
+The bias's 1.5 pF timer capacitor was only ever charged. In a supply dip to
+1.0 V it was held near 1.05 V, above its inverter's threshold, so the filter
+bypass did not fire, and ``vbt``, pulled up with the supply by its reservoir,
+relaxed through 1 Mohm across band search and the DAC preset: 89 to 441 MHz
+of ring frequency off when band search would start (bias bench on commit
+e623dfc with the restart cases, schematic, every corner and the temperature
+extremes of slow and fast). After 10 us at 0 V the capacitor kept about
+0.5 V and the bypass was cut short, 20 MHz off at slow and -40 °C. The
+start-up node of the beta multiplier cannot see the dip, because its lvt
+mirror keeps running at 1.0 V; the ``vbt`` leg is what drops out. A
+quarter-size copy of the ``vbt`` diode against a fifth of the summing current
+now holds the timer at 0 V while the leg is down, and the restart cases read
+at most 0.14 MHz (Bias document).
