@@ -13,6 +13,9 @@ WORKERS = 3
 # raised by a bench whose fit should give way to its other runs
 niceness = 0
 
+# decks written by this thread's shared fit run, which keys its result on their blocks
+recording = threading.local()
+
 
 def write_deck(corner, name, title, body, control, options="", preamble=()):
     """A deck on the corner's models and cells, with its control block."""
@@ -35,6 +38,9 @@ def write_deck(corner, name, title, body, control, options="", preamble=()):
         "",
     ])
     (corner.folder / name).write_text(text)
+    decks = getattr(recording, "decks", None)
+    if decks is not None:
+        decks.append(text)
     return name
 
 
