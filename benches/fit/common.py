@@ -32,6 +32,48 @@ def v2i_at_code(vdd, gain, output, prefix=""):
     ]
 
 
+def held_v2i(output, prefix=""):
+    """The v2i's output at gain 16 and equal inputs, as kit-device mirrors from the bias.
+
+    Each tail feeds a copy of the v2i's pmos load, one mirrored straight to
+    the output and one through the nmos row, so the output keeps the v2i's
+    own devices at the v2i's own currents. Its current then follows the
+    control voltage as the v2i's does, within 0.03 uA from 0.3 to 1.1 V at
+    tt, slow and fast, which matters because ctl moves with band and code.
+    """
+    unit = "w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    load = "w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+    off_load = "w=0.5 l=2 m=14 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+    off_switch_p = "w=4 l=0.15 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    off_switch_n = "w=2 l=0.15 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
+    vbn, vdd, held = f"{prefix}vbn", f"{prefix}vdd", f"{prefix}held"
+
+    # the v2i's tails, 20 uA each from a stack of three bias units
+    tails = []
+    for side in "ab":
+        top = f"{held}_{side}"
+        tails += [f"x{held}_t{side}1 {top} {vbn} {top}1 0 {nfet} {unit}",
+                  f"x{held}_t{side}2 {top}1 {vbn} {top}2 0 {nfet} {unit}",
+                  f"x{held}_t{side}3 {top}2 {vbn} 0 0 {nfet} {unit}"]
+
+    return [
+        *tails,
+        # the v2i's loads, its pmos mirror and its output rows at gain 16
+        f"x{held}_pa {held}_a {held}_a {vdd} {vdd} {pfet} {load}",
+        f"x{held}_pb {held}_b {held}_b {vdd} {vdd} {pfet} {load}",
+        f"x{held}_pm {held}_n {held}_b {vdd} {vdd} {pfet} {load}",
+        f"x{held}_nd {held}_n {held}_n 0 0 {nfet} {load}",
+        f"x{held}_po {output} {held}_a {vdd} {vdd} {pfet} {load}",
+        f"x{held}_no {output} {held}_n 0 0 {nfet} {load}",
+        # the switched rows at gain 16, off at their sources, for their capacitance on the output
+        f"x{held}_pos {output} {held}_a {held}_ps {vdd} {pfet} {off_load}",
+        f"x{held}_ps {held}_ps {vdd} {vdd} {vdd} sky130_fd_pr__pfet_01v8 {off_switch_p}",
+        f"x{held}_nos {output} {held}_n {held}_ns 0 {nfet} {off_load}",
+        f"x{held}_ns {held}_ns 0 0 0 {nfet} {off_switch_n}",
+    ]
+
+
 def ring_loads(prefix=""):
     """Output buffer and the first divide-by-2, with the gates behind them as capacitors.
 

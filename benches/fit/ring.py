@@ -3,7 +3,7 @@ import numpy as np
 from measure import MeasureError, crossings
 
 from .blocks import BAND_BITS, DAC_BITS, bus, code_bits, code_sources, instance
-from .common import muted_front, ring_loads, v2i_at_code
+from .common import held_v2i, muted_front, ring_loads, v2i_at_code
 from .run import data, simulate
 
 GAIN_MID = 16
@@ -40,8 +40,16 @@ def stepped_pwl(values, ends):
     return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
 
 
-def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", loads=True):
-    """Ring with its DAC, the v2i at its gain-16 offset and its real loads, started by a kick."""
+def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", loads=True, front=False):
+    """Ring with its DAC, the v2i at its gain-16 offset and its real loads, started by a kick.
+
+    The v2i's output stands as its mirrors from the bias (common.held_v2i),
+    or with front set as the v2i itself behind the muted mixer and amplifier.
+    """
+    if front:
+        v2i = [*muted_front(corner.vdd, prefix), *v2i_at_code(corner.vdd, GAIN_MID, f"{prefix}ctl", prefix)]
+    else:
+        v2i = held_v2i(f"{prefix}ctl", prefix)
     dac_nets = bus(f"{prefix}dac", DAC_BITS)
     band_nets = bus(f"{prefix}band", BAND_BITS)
     ring_nets = {"ctl": f"{prefix}ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
@@ -51,8 +59,7 @@ def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", 
         *dac_lines,
         *code_sources(corner.vdd, f"{prefix}band", band, BAND_BITS),
         instance("bias", f"{prefix}bias", prefix=prefix),
-        *muted_front(corner.vdd, prefix),
-        *v2i_at_code(corner.vdd, GAIN_MID, f"{prefix}ctl", prefix),
+        *v2i,
         instance("dac", f"{prefix}dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
                                          "iout": f"{prefix}ctl"}, prefix),
         instance("ring", f"{prefix}ring", ring_nets, prefix),
@@ -131,7 +138,8 @@ def supply_run(corner, band, code):
     ends = [settle, 2 * settle]
     dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
     supply = f"vdd vdd 0 pwl({stepped_pwl([corner.vdd, corner.vdd + SUPPLY_STEP_V], ends)})"
-    body = oscillator(corner, band, dac_lines, supply)
+    # the v2i's own supply rejection is part of this figure
+    body = oscillator(corner, band, dac_lines, supply, front=True)
     control = [f"tran 20p {ends[-1]:.4e} 0 16p", "wrdata ring_supply.txt v(p1)"]
     _, seconds = simulate(corner, "fit_ring_supply.sp", "mixlock fit ring supply step",
                           body, control, "method=trap gminsteps=0")
@@ -169,10 +177,11 @@ def node_gain_run(corner, band, code):
 def pole_run(corner, band, code):
     """Pole of the control node from its impedance, with p1 held at mid-rail to break the ring."""
     dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    # the v2i's output capacitance sets part of this pole
     body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
         "iprobe 0 ctl dc 0 ac 1",
         f"vhold p1 0 {corner.vdd / 2}",
-    ])
+    ], front=True)
     body = [line for line in body if not line.startswith("ikick")]
     # the pmos side is driven through the mirror node vpg, which adds its own pole
     control = ["ac dec 40 1e5 1e10", "let zctl = mag(v(ctl))", "let zvpg = mag(v(xring.vpg))",
