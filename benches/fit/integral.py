@@ -4,7 +4,7 @@ from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
 from .blocks import DAC_BITS, bias, bit_pwl, dac, instance
-from .common import control_input, muted_front, v2i_at_code
+from .common import control_input, held_v2i, muted_front
 from .run import require, simulate
 
 SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
@@ -35,9 +35,8 @@ def dac_run(corner):
         *sources,
         dac("iout"),
         "viout iout ctl 0",
-        "* real load: the ring's control input, with the v2i at its gain-16 offset",
-        *muted_front(corner.vdd),
-        *v2i_at_code(corner.vdd, 16, "ctl"),
+        "* real load: the ring's control input, with the v2i's output at gain 16",
+        *held_v2i("ctl"),
         *control_input(corner.vdd),
     ]
     control = [f"tran 1n {stop:.4e} 0 1n"]
