@@ -5,7 +5,27 @@ The loop model takes its parameters from transistor runs of the blocks at the sa
 
 Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for the model bench and ``make fits``, six for the loop bench and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
 
-Within one sign-off run the model and loop benches at a corner share their fit runs. Each run is keyed by its function and arguments, the corner's name, supply and temperature, the text of its model header, the netlist without its comment lines (which name the bench) and the source of ``benches/``, ``measure/`` and ``circuits/`` (``benches/fit/shared.py``). The first bench to start a run holds its lock and keeps the result in the run tree's ``.fit_runs`` folder, which signoff empties with the rest of the tree at the next run. The other bench waits for the lock and reads the result, and its fit file lists each borrowed run and the folder that made it under ``shared_runs``. A run that fails leaves nothing, so the waiting bench runs it again itself. A planted fault's run has its own tree and its own netlist, so it borrows nothing from the main run. Outside a sign-off run, or with another ``--out``, every run is made.
+Within one sign-off run the model and loop benches at a corner share their fit runs (``benches/fit/shared.py``). The first bench to start a run holds its lock and keeps the result in the store, the ``.fit_runs`` folder of the run tree. The other bench waits for the lock and reads the result, and its fit file lists each borrowed run and the folder that made it under ``shared_runs``. A run that fails leaves nothing, so the waiting bench runs it again itself, and a result or block list that cannot be read fails the fit. Outside a sign-off run, or with another ``--out``, every run is made.
+
+A run is keyed on what its decks simulate, and on nothing else:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the key
+     - Taken from
+   * - function and arguments
+     - the fit function's module and name, and its pickled arguments
+   * - corner
+     - name, supply, temperature, the text of the model header, and the process, resistor and capacitor corners
+   * - code
+     - every Python source under ``benches/`` and ``measure/``
+   * - blocks
+     - the netlist text, comment lines dropped, of each subcircuit that the run's decks instantiate, with the subcircuits that those instantiate in turn
+
+The blocks are read from the decks that the run writes. The store keeps, beside each result, the list of blocks that the run's decks instantiated, and a later run with the same function, arguments, corner and code looks for a result under the key that this list gives with its own netlist. Kit devices are covered by the model header. A deck that instantiates a subcircuit that the netlist does not hold fails, and so does a stored list that names a block missing from the netlist. Source files under ``circuits/`` are not part of the key, since the netlist carries each block's text.
+
+A planted fault in one block therefore refits only the decks that hold it. signoff runs each fault as a sign-off run of its own, with its output in ``faults/NAME/run`` under the main run's output folder, so the bench's run folder is ``OUT/faults/NAME/run/spec/BENCH/CORNER``. Such a run takes the store of the enclosing run, ``OUT/spec/.fit_runs``, when that run's ``spec`` folder exists, and its own otherwise. Every result there was made from the same decks on the same block text, so it holds exactly for the fault's run. signoff empties the whole output folder, store included, at the next run. Under the sign-off's planted mixer fault (trim cells of 6 units in place of 3), the decks that hold the mixer run again: the three mixer decks, the amplifier, the four v2i decks, the intdump, the comparator seeds (their input common mode comes from the intdump), the detector and v2i noise, and the two noise runs whose held current includes the v2i's offset, besides the supply-step and pole runs, which keep the v2i.
 
 ``make fits`` runs the bench at tt, slow and fast in turn and copies the three files to ``tests/cases/fit_tt.json``, ``fit_slow.json`` and ``fit_fast.json``. The files are generated, and carry a ``generated_by`` field that says so.
 
@@ -28,16 +48,16 @@ Benches
      - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC at mid-code, four transients of eight gain codes each that step the gain code and the input
      - Gm and output current at equal inputs for each of the 32 codes, every code measured from five input steps of 5 mV held 40 ns, and the current from the zero-input value at which Gm has halved (gain 16, 2 us ramp over ±1.4 V, mean of both sides)
    * - ``ring``
-     - ring with its DAC, the v2i at its gain-16 offset, output buffer, corrector into 500 fF, both divide-by-2 stages, one transient per band with the DAC code stepped by sources
+     - ring with its DAC, the v2i's output at gain 16 from bias mirrors, output buffer and first divide-by-2 with the gates behind them as capacitors, one transient per band with the DAC code stepped by sources
      - frequency at codes 0, mid and full scale, and the gain for a 4 uA step of control current at mid-code
    * - ``ring.supply_hz_per_v``
-     - the same oscillator at the band and code nearest 1.2 GHz, with a 50 mV supply step
+     - the same oscillator with the muted mixer, amplifier and v2i in place of the mirrors, at the band and code nearest 1.2 GHz, with a 50 mV supply step
      - change of frequency per volt
    * - ``ring.pole_hz``
-     - the same oscillator with p1 held at mid-rail, AC current into ctl
+     - the oscillator of the supply run with p1 held at mid-rail, AC current into ctl
      - the lower -3 dB frequency of ctl and of the pmos mirror node
    * - ``dac``
-     - DAC into the ring's control input, operating point at code 0, each bit alone and full scale
+     - DAC into the ring's control input with the v2i's output from bias mirrors, operating point at code 0, each bit alone and full scale
      - each bit's current above code 0, and the full-scale span over 2^bits - 1
    * - ``intdump``
      - muted mixer with a held differential source in series, intdump, comparator load
@@ -47,6 +67,8 @@ Benches
      - input offset by 12 bisection steps over ±40 mV, each one decision at a clock edge
 
 Each ring segment is counted over its last 10 ns, which holds at least four periods in the slowest band at the slow corner. The mixer's delay is that of the divided clock at the mixer's input, from a quarter period after the reference edge at the reference pin, so the reference buffer's delay is part of the characteristic. The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The v2i is measured in a transient, because every step of a DC sweep with the bias falls back to source stepping, and at the fast corner that put eight of the 32 codes on another operating point (Gm up to 680 uA/V). Each code is held 3 us before its steps, since a code change disturbs the bias lines for microseconds. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
+
+The band, gain, impulse-sensitivity and DAC runs need the v2i only for its current into ``ctl`` at gain 16 with equal inputs, so they take it from kit-device mirrors of the bias (``held_v2i`` in ``benches/fit/common.py``) and hold no mixer, amplifier or v2i. That current is not constant. At tt it falls by about 2.6 uA per volt of control voltage and crosses zero near 0.73 V, and the control voltage moves with band and code. The mirrors are therefore the v2i's own tail stacks, pmos loads and output rows at gain 16, with the switched rows off at their sources, and they give the v2i's output current within 0.03 uA from 0.3 to 1.1 V at tt, slow and fast. Against the same decks with the muted mixer, amplifier and v2i, on bands 0, 3, 8 and 15 at tt, slow and fast, the frequencies at codes 0, mid and full moved by at most 20 ppm and the gain for the 4 uA step by at most 0.013 %, and a band run took 0.77 to 0.92 times as long. The DAC run's LSB and bit currents moved by at most 3.5e-5 of their value, at fast (``ring.band_run`` and ``integral.dac_run`` on both decks from a script, two runs side by side, netlist of a ``signoff sim`` model run at tt on this branch, ring extracted, other blocks schematic, with the tt run's model header edited to each corner's model files, supply and temperature). Without the switched rows, whose drains load ``ctl``, the frequencies came out up to 190 ppm high, and with single-device tails as well up to 300 ppm. The supply-step and pole runs keep the v2i behind the muted mixer and amplifier, because the v2i's response to the supply and its output impedance are part of their figures. The device-noise runs hold the DAC and v2i as their bias-point current.
 
 The two-pole fit solves 1/H = (1 + a s + b s^2)/G by least squares. Where the pair comes out slightly complex, the file gives the double real pole that fits best, and the extra field ``amp.quality`` (sqrt(b)/a, 0.5 for a double pole) says how far the pair was from real. ``amp.ripple_100mhz_db`` is the response at 100 MHz against DC.
 
@@ -103,3 +125,36 @@ Time
 ----
 
 A fit took 259 s of wall time at tt, 287 s at slow and 302 s at fast (``make fits``, schematic, three runs side by side on a shared machine). The ring decks take about two thirds of the simulator time, and the two-copy sensitivity run is the longest single run. The file records the wall time (``wall_s``) and each run's time (``run_s``).
+
+The model bench at tt was run with ``signoff sim`` on commit e623dfc, before the fits were keyed on their blocks and the v2i was held by mirrors, and on this branch after, ring extracted and other blocks schematic, on a machine shared with other runs. Each was also run under the mixer fault in a patched copy of the project, with its output in the clean run's ``faults/mixer_trim_cells/run`` as signoff places a fault's run, so that on this branch it found the clean run's store. Processor time is the user and system time of the whole bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Processor time
+     - Fit wall time
+     - Fit runs made
+   * - before, clean
+     - 2 min 45 s
+     - 558 s
+     - 104 s
+     - 44 of 44
+   * - before, mixer fault
+     - 3 min 3 s
+     - 614 s
+     - 152 s
+     - 44 of 44
+   * - after, clean
+     - 4 min 53 s
+     - 613 s
+     - 228 s
+     - 44 of 44
+   * - after, mixer fault, store of the clean run
+     - 1 min 3 s
+     - 272 s
+     - 40 s
+     - 23 of 44
+
+The clean run after the change was made with the machine's load average at 13 to 16, against about 9 before, which is why it took longer. An earlier clean run on this branch, before the DAC deck took the mirrors too and at a load of about 8, took 2 min 40 s and 482 s of processor time with the same figures. Under the fault the band runs, the impulse-sensitivity and gain runs, and the DAC and its noise were read from the clean run's store, and the fault was caught (trimmed bandwidth 1.78 MHz at N = 16, 1.79 MHz before the change, against the specification's 2.25). The clean run after the change chose the same codes at N = 16 and 20 and a DAC code of 931 in place of 928 at N = 24, and gave trimmed bandwidth 2.912 to 3.063 MHz against 2.928 to 3.058, peaking 0.69 dB against 0.56 and jitter 16.24 ps against 16.25. The fitted frequencies moved by at most 10 ppm and the gains by at most 0.013 %. The model's bandwidth and peaking are that sensitive to the fit: a 10 ppm change of every fitted frequency alone, with the fit and codes otherwise those before, moved the peaking at N = 16 from 0.55 to 0.46 dB and the trimmed bandwidth at N = 16 by 0.5 % (``python3 -m benches.model --fit`` with given codes).
