@@ -55,7 +55,8 @@ ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)
 * keep only what is measured: the run is long
 .save v(cnt_clk) v(xring.cb12)
 
-.options method=trap gminsteps=0
+* the klu solver gives the same counts as the default one in less time
+.options method=trap gminsteps=0 klu
 .control
 set num_threads=1
 let vh = vsup / 2
