@@ -6,7 +6,7 @@ from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bias, bus, code_sources, dac
 from .common import control_input, muted_front, v2i_at_code
 from .proportional import ring_load
 from .ring import GAIN_MID, oscillator
-from .run import data, simulate
+from .run import TRANSIENT_OPTIONS, data, simulate
 
 KICKS = 20
 KICK_CYCLES = 4
@@ -60,7 +60,7 @@ def isf_run(corner, band, code, f_estimate, part=0, parts=1):
     control = [f"tran 20p {stop:.4e} 0 10p",
                f"wrdata ring_isf{label}.txt v(a_p1) v(b_p1) v(b_p2) v(b_p3)"]
     _, seconds = simulate(corner, f"fit_ring_isf{label}.sp", "mixlock fit ring impulse sensitivity",
-                          body, control, "method=trap gminsteps=0")
+                          body, control, TRANSIENT_OPTIONS)
     wave = data(corner, f"ring_isf{label}.txt")
     half = corner.vdd / 2
     kicked = crossings(wave["time"], wave["v(a_p1)"], half, "rise", 0.1 * half)

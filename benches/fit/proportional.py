@@ -4,7 +4,7 @@ from measure import MeasureError
 
 from .blocks import DAC_BITS, GAIN_BITS, bias, bit_pwl, bus, code_sources, dac, instance
 from .common import control_input, muted_front
-from .run import data, simulate
+from .run import TRANSIENT_OPTIONS, data, simulate
 
 GAIN_MID = 16
 SMALL_SWEEP_V = 0.01
@@ -181,7 +181,7 @@ def v2i_run(corner, codes):
                f"wrdata v2i_{codes[0]}_{codes[-1]}.txt vin iout"]
     label = f"{codes[0]}_{codes[-1]}"
     _, seconds = simulate(corner, f"fit_v2i_{label}.sp", f"mixlock fit v2i transfer codes {label}",
-                          body, control, "method=trap gminsteps=0")
+                          body, control, TRANSIENT_OPTIONS)
     table = data(corner, f"v2i_{label}.txt")
     result = {"gm_a_per_v": {}, "offset_a": {}, "seconds": seconds}
     for code in codes:

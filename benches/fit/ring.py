@@ -4,7 +4,7 @@ from measure import MeasureError, crossings
 
 from .blocks import BAND_BITS, DAC_BITS, bus, code_bits, code_sources, instance
 from .common import held_v2i, muted_front, ring_loads, v2i_at_code
-from .run import data, simulate
+from .run import TRANSIENT_OPTIONS, data, simulate
 
 GAIN_MID = 16
 KF_STEP_A = 4e-6
@@ -83,7 +83,7 @@ def band_run(corner, band):
     ])
     control = [f"tran 20p {ends[-1]:.4e} 0 16p", f"wrdata ring_band{band}.txt v(p1)"]
     _, seconds = simulate(corner, f"fit_ring_band{band}.sp", f"mixlock fit ring band {band}",
-                          body, control, "method=trap gminsteps=0")
+                          body, control, TRANSIENT_OPTIONS)
     wave = data(corner, f"ring_band{band}.txt")
     frequencies = [window_frequency(wave["time"], wave["v(p1)"], corner.vdd / 2, end - window, end)
                    for (*_, window), end in zip(plan, ends)]
@@ -142,7 +142,7 @@ def supply_run(corner, band, code):
     body = oscillator(corner, band, dac_lines, supply, front=True)
     control = [f"tran 20p {ends[-1]:.4e} 0 16p", "wrdata ring_supply.txt v(p1)"]
     _, seconds = simulate(corner, "fit_ring_supply.sp", "mixlock fit ring supply step",
-                          body, control, "method=trap gminsteps=0")
+                          body, control, TRANSIENT_OPTIONS)
     wave = data(corner, "ring_supply.txt")
     before, after = [window_frequency(wave["time"], wave["v(p1)"], corner.vdd / 2, end - window, end)
                      for end in ends]
@@ -166,7 +166,7 @@ def node_gain_run(corner, band, code):
     ])
     control = [f"tran 20p {ends[-1]:.4e} 0 16p", "wrdata ring_node_gain.txt v(p1)"]
     _, seconds = simulate(corner, "fit_ring_node_gain.sp", "mixlock fit ring gain from ctl and vpg",
-                          body, control, "method=trap gminsteps=0")
+                          body, control, TRANSIENT_OPTIONS)
     wave = data(corner, "ring_node_gain.txt")
     still, ctl, vpg = [window_frequency(wave["time"], wave["v(p1)"], corner.vdd / 2, end - window, end)
                        for end in ends]
