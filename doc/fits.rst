@@ -3,7 +3,7 @@ Block-bench fits
 
 The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits``, writes ``fit.json`` in the run folder and prints a few key figures. The bench is kept out of ``signoff/mixlock.toml``, because the model and loop benches run the same fits at every corner; ``benches/fits.toml`` holds its entry, and ``make fits`` appends it to a copy of the configuration under ``build/fits``. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
 
-Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for the model bench and ``make fits``, six for the loop bench and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
+Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. The transient decks use the KLU solver, which runs them about a tenth faster with the same waveforms, while the noise and AC decks keep the default one because KLU breaks ``.noise``. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for the model bench and ``make fits``, six for the loop bench and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
 
 Within one sign-off run the model and loop benches at a corner share their fit runs (``benches/fit/shared.py``). The first bench to start a run holds its lock and keeps the result in the store, the ``.fit_runs`` folder of the run tree. The other bench waits for the lock and reads the result, and its fit file lists each borrowed run and the folder that made it under ``shared_runs``. A run that fails leaves nothing, so the waiting bench runs it again itself, and a result or block list that cannot be read fails the fit. Outside a sign-off run, or with another ``--out``, every run is made.
 
@@ -147,14 +147,14 @@ The model bench at tt was run with ``signoff sim`` on commit e623dfc, before the
      - 152 s
      - 44 of 44
    * - after, clean
-     - 4 min 53 s
-     - 613 s
-     - 228 s
+     - 1 min 57 s
+     - 454 s
+     - 88 s
      - 44 of 44
    * - after, mixer fault, store of the clean run
-     - 1 min 3 s
-     - 272 s
-     - 40 s
+     - 1 min 23 s
+     - 273 s
+     - 55 s
      - 23 of 44
 
-The clean run after the change was made with the machine's load average at 13 to 16, against about 9 before, which is why it took longer. An earlier clean run on this branch, before the DAC deck took the mirrors too and at a load of about 8, took 2 min 40 s and 482 s of processor time with the same figures. Under the fault the band runs, the impulse-sensitivity and gain runs, and the DAC and its noise were read from the clean run's store, and the fault was caught (trimmed bandwidth 1.78 MHz at N = 16, 1.79 MHz before the change, against the specification's 2.25). The clean run after the change chose the same codes at N = 16 and 20 and a DAC code of 931 in place of 928 at N = 24, and gave trimmed bandwidth 2.912 to 3.063 MHz against 2.928 to 3.058, peaking 0.69 dB against 0.56 and jitter 16.24 ps against 16.25. The fitted frequencies moved by at most 10 ppm and the gains by at most 0.013 %. The model's bandwidth and peaking are that sensitive to the fit: a 10 ppm change of every fitted frequency alone, with the fit and codes otherwise those before, moved the peaking at N = 16 from 0.55 to 0.46 dB and the trimmed bandwidth at N = 16 by 0.5 % (``python3 -m benches.model --fit`` with given codes).
+The load average was about 9 before and 6 to 8 after. Two earlier runs on this branch, before the transient decks took the KLU solver, gave the same figures within one unit of the fifth digit, the clean one in 2 min 40 s and 482 s at a load of about 8, and the fault's in 1 min 3 s and 272 s. Under the fault the band runs, the impulse-sensitivity and gain runs, and the DAC and its noise were read from the clean run's store, and the fault was caught (trimmed bandwidth 1.78 MHz at N = 16, 1.79 MHz before the change, against the specification's 2.25). The clean run after the change chose the same codes at N = 16 and 20 and a DAC code of 931 in place of 928 at N = 24, and gave trimmed bandwidth 2.912 to 3.063 MHz against 2.928 to 3.058, peaking 0.69 dB against 0.56 and jitter 16.24 ps against 16.25. The fitted frequencies moved by at most 10 ppm and the gains by at most 0.013 %. The model's bandwidth and peaking are that sensitive to the fit: a 10 ppm change of every fitted frequency alone, with the fit and codes otherwise those before, moved the peaking at N = 16 from 0.55 to 0.46 dB and the trimmed bandwidth at N = 16 by 0.5 % (``python3 -m benches.model --fit`` with given codes).
