@@ -911,3 +911,31 @@ mirror keeps running at 1.0 V; the ``vbt`` leg is what drops out. A
 quarter-size copy of the ``vbt`` diode against a fifth of the summing current
 now holds the timer at 0 V while the leg is down, and the restart cases read
 at most 0.14 MHz (Bias document).
+
+A planted fault refitted every deck
+-----------------------------------
+
+Fit runs were keyed on the whole netlist and every circuit source, and a
+fault's bench runs kept a store of their own, so the planted mixer fault
+refitted all 44 fit runs of the model bench at each corner (614 s of
+processor time at tt, ``signoff sim`` on commit e623dfc with the patch
+applied). Fits are now keyed on the subcircuits that each run's decks
+instantiate, with their children, and a fault's run reads the store of the
+sign-off run that encloses it. Under the same fault the model bench at tt made
+23 of its 44 fit runs, in 273 s of processor time (Block-bench fits document).
+
+The v2i is not a constant current
+---------------------------------
+
+The ring and DAC fit decks held the muted mixer, the amplifier and the v2i
+only for the v2i's output current at gain 16. A held current standing in for
+it must follow the control voltage, because at tt that output falls about
+2.6 uA per volt and crosses zero near 0.73 V. Single-device tails left the
+band frequencies up to 300 ppm high, and without the switched rows' drains
+on ``ctl`` they were still up to 190 ppm high. Mirrors from the bias with the
+v2i's own tail stacks, loads and output rows, switched rows included, give
+the band frequencies within 20 ppm and the gains within 0.013 % at tt, slow
+and fast (bands 0, 3, 8 and 15). The model's bandwidth and peaking react to
+such changes: raising the fitted band frequencies by 10 ppm alone moved the
+peaking at N = 16 from 0.55 to 0.46 dB and the bandwidth by 0.5 %, so model
+figures compared across fit changes carry that spread.
