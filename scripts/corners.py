@@ -2,7 +2,7 @@
 
 The locked corners cannot change, so a configuration of its own is written under build/
 with the crossings, the project's cells and benches, and every row that those benches
-feed, then handed to signoff sim.
+feed, then handed to signoff sim. The dividers also run at the kit's skewed process corners.
 """
 
 import argparse
@@ -18,7 +18,18 @@ CROSSINGS = [
     {"name": "fast_passive_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]
 
+# the dividers' races and dynamic nodes depend on the balance of n and p devices
+PROCESS_CROSSINGS = [
+    {"name": "sf_cold", "process": "sf", "vdd": 1.71, "temp": -40},
+    {"name": "sf_hot", "process": "sf", "vdd": 1.71, "temp": 125},
+    {"name": "fs_cold", "process": "fs", "vdd": 1.71, "temp": -40},
+    {"name": "fs_hot", "process": "fs", "vdd": 1.71, "temp": 125},
+]
+
 WHOLE_BENCHES = ["ring", "detector"]
+PROCESS_BENCHES = ["div456", "dividers"]
+# the divider deck's rows hold each locked corner's own ring range, so it is only printed here
+PRINTED_BENCHES = ["dividers"]
 ROW_KEYS = ["name", "figure", "min", "max", "unit", "stretch", "about"]
 
 
@@ -53,10 +64,11 @@ def crossing_benches(config):
     benches = []
     for bench in config.get("bench", []):
         deck = bench.get("deck", "")
-        if deck.startswith("benches/blocks/") or bench["name"] in WHOLE_BENCHES:
+        if (deck.startswith("benches/blocks/") or bench["name"] in WHOLE_BENCHES
+                or bench["name"] in PROCESS_BENCHES):
             benches.append(bench)
     names = {bench["name"] for bench in benches}
-    missing = [name for name in WHOLE_BENCHES if name not in names]
+    missing = [name for name in WHOLE_BENCHES + PROCESS_BENCHES if name not in names]
     if missing:
         raise CornersError(f"no bench {', '.join(missing)} in the configuration")
     return benches
@@ -80,7 +92,7 @@ def crossing_config(config):
         if key not in config:
             raise CornersError(f"the configuration has no {key}")
     benches = crossing_benches(config)
-    names = {bench["name"] for bench in benches}
+    names = {bench["name"] for bench in benches} - set(PRINTED_BENCHES)
     rows = [crossing_row(row) for row in config.get("spec", [])
             if row["figure"].split(".")[0] in names]
     out = {"kind": config["kind"], "kit": config["kit"]}
@@ -89,7 +101,7 @@ def crossing_config(config):
     out["library"] = config["library"]
     if "spice" in config:
         out["spice"] = config["spice"]
-    out["corner"] = CROSSINGS
+    out["corner"] = CROSSINGS + PROCESS_CROSSINGS
     out["bench"] = benches
     out["spec"] = rows
     return out
@@ -147,15 +159,23 @@ def main(argv=None):
     if args.write_only:
         return 0
 
-    command = ["signoff", "sim", str(path), *[bench["name"] for bench in crossing["bench"]],
-               "--corner", ",".join(corner["name"] for corner in CROSSINGS),
-               "-j", args.jobs, "--out", str(out / "signoff")]
+    runs = [
+        ([bench["name"] for bench in crossing["bench"] if bench["name"] not in PRINTED_BENCHES],
+         CROSSINGS, out / "signoff"),
+        (PROCESS_BENCHES, PROCESS_CROSSINGS, out / "signoff_process"),
+    ]
+    status = 0
     with open(out / "crossings.log", "w") as log:
-        log.write(" ".join(command) + "\n")
-        log.flush()
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        for benches, corners, folder in runs:
+            command = ["signoff", "sim", str(path), *benches,
+                       "--corner", ",".join(corner["name"] for corner in corners),
+                       "-j", args.jobs, "--out", str(folder)]
+            log.write(" ".join(command) + "\n")
+            log.flush()
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+            status = status or result.returncode
     print((out / "crossings.log").read_text(), end="")
-    return result.returncode
+    return status
 
 
 if __name__ == "__main__":

@@ -25,6 +25,30 @@ deck = "benches/blocks/dcc.sp"
 name = "detector"
 deck = "benches/detector.sp"
 
+[[bench]]
+name = "div456"
+deck = "benches/blocks/div456.sp"
+
+[[bench]]
+name = "dividers"
+deck = "benches/dividers.sp"
+
+[[spec]]
+name = "divider_low_tt"
+figure = "dividers.f_low_ghz"
+max = 0.544
+unit = "GHz"
+corners = ["tt"]
+reason = "span"
+about = "lowest"
+
+[[spec]]
+name = "race"
+figure = "div456.race_margin_ps"
+min = 10
+unit = "ps"
+about = "race"
+
 [[spec]]
 name = "bias_start_temp"
 figure = "bias.start_ok"
