@@ -92,8 +92,7 @@ while k < nf
   let tper = 1 / fin_hz
   let tstop = (settle + window) * tper
   * The step is held to 40 ps at low frequency, because the edges there are as sharp as at
-  * 1.2 GHz. At 114 ps (a 25th of 0.35 GHz) the race between the first two flip-flops of div456
-  * came out wrong in one divide-by-5 period of five at ff, 1.89 V, 27 C, and right at 57 ps or less.
+  * 1.2 GHz. The race margins are read at 5 ps in the block benches, not here.
   let tmax = min(tper / 25, 40e-12)
   tran $&tmax $&tstop 0 $&tmax
 

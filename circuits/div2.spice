@@ -1,6 +1,7 @@
 .subckt div2 clk q qb vdd vss
 
-* tspc toggle, y fed back to its own input
+* tspc toggle fed back from qb
+* y itself starts to rise before n2 has settled, so the input is taken two inverters later
 * minimum length throughout, divides past 3.5 GHz at ss
 * stage 1, transparent while clk is low
 xp1 s1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-div2: two dividers in cascade, frequency range and current
+div2: two dividers in cascade, frequency range, current and race margin
 
 .param fin=1.2e9
 vdd vdd 0 {vdd}
