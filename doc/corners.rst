@@ -29,7 +29,9 @@ and each run's deck and log under ``build/corners/signoff/spec``. The locked
 configuration is not changed.
 
 The benches are each block's own bench in ``benches/blocks``, the ring bench
-and the detector bench, each run once at each crossing. A row keeps its
+and the detector bench, each run once at each crossing. A second ``signoff
+sim`` runs the divide-by-4/5/6 bench and the divider deck at the kit's
+skewed process corners (Dividers at sf and fs, below). A row keeps its
 limits but loses its ``corners`` and ``samples`` keys, and a swept parameter
 other than temperature or supply is run at its last value only, so the
 corrector runs at 1.2 GHz with an input duty of 58 %. Rows are judged by
@@ -112,6 +114,31 @@ outbuf     delay_dcc_ps            157       127          161              106
 ========== ======================= ========= ============ ================ =================
 
 Every block bench ran to its end at every crossing.
+
+Dividers at sf and fs
+---------------------
+
+The dividers' races and dynamic nodes depend on the balance between n and
+p devices, which the ss and ff corners keep. ``make corners`` therefore
+also runs the div456 bench and the divider deck at the kit's sf and fs
+process corners, at both temperature ends and 1.71 V, with typical
+resistors and capacitors. ``signoff sim`` accepts ``sf`` and ``fs`` as a
+corner's process.
+
+=========== ======= ====== ======
+Crossing    Process Supply Temp
+=========== ======= ====== ======
+sf_cold     sf      1.71 V -40 °C
+sf_hot      sf      1.71 V 125 °C
+fs_cold     fs      1.71 V -40 °C
+fs_hot      fs      1.71 V 125 °C
+=========== ======= ====== ======
+
+The row ``div456_race_margin`` is judged there and at the four crossings
+above. The divider deck's rows hold each locked corner's own ring range, so
+at these corners its figures are printed and compared by hand.
+
+RESULTS_PLACEHOLDER
 
 Failures
 --------

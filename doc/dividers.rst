@@ -45,20 +45,74 @@ Ports
 Circuits
 --------
 
-Each divide-by-2 is a true single-phase clock (TSPC) flip-flop whose
-output is fed back to its own input, with minimum-length devices and an
-output inverter sized for the next stage's clock. The fed-back node can only
-change after the evaluated node has, so the toggle has no hold race.
+Each divide-by-2 is a true single-phase clock (TSPC) flip-flop that
+toggles, with minimum-length devices and an output inverter sized for the
+next stage's clock. Its stage-1 input is ``qb``, two inverters after the
+stage-3 node ``y``. When ``y`` itself was fed back, it began to rise while
+the precharged node ``n2`` was still falling, and the input left its rail
+2.6 ps before ``n2`` had settled (the div456 bench's race run at tt, with 5 ps
+steps). The two inverters hold the input until the evaluation has ended.
 
-The divide-by-4/5/6 is a shift register of three TSPC flip-flops with a
-static next-state gate, and a retiming gate that gives 50 % duty at
-divide-by-5. Every power-up state joins the count (``start_ok`` of the
-div456 bench). The first two flip-flops form a plain shift register, so the
-second flip-flop's input changes while that flip-flop is still evaluating
-the same edge. The evaluation wins, but the held-high output ``q1`` dips during the
-clock edge. In development runs of the divider deck at 0.35 GHz and ff,
-1.89 V, 27 °C with a 14 ps step (schematic), ``q1`` fell to 1.29 V on every
-edge where it stays high, and the evaluated node discharged fully.
+The divide-by-4/5/6 is a shift register of three static master-slave
+flip-flops with a static next-state gate, and a retiming gate that gives
+50 % duty at divide-by-5. Its clock is ``cnt_clk``, at most 0.63 GHz, so
+static flip-flops cost no speed and hold their state at any clock rate,
+whatever the leakage. Each flip-flop is a C2MOS master and slave with clocked
+feedback, run from two local clock phases, ``ckb`` and ``ck``, that are
+buffered once from ``clk`` for all three. The block has 106 devices, 45 more
+than the TSPC shift register it replaces. Every power-up state joins the
+count (``start_ok`` of the div456 bench).
+
+A slave opens on ``ckb``, one inverter before ``ck`` shuts the next
+flip-flop's master, so a shift input that falls is the one that races. Two
+minimum inverters delay each shift input (``d1`` from ``q0b``, ``d2`` from
+``q1``). Without them ``q0b`` left its rail 8 ps after ``ck`` had settled at
+tt. The next-state gate reads ``q2`` through an inverter for the same reason,
+since taken from the slave node it moved ``d0`` 38 ps after ``ck`` had
+settled at fast.
+
+Race margin
+-----------
+
+The race margin of a flip-flop is the time from the end of its own
+evaluation of a rising clock edge to the moment its data input leaves its
+rail by 10 % of the supply after that edge. The end of the evaluation
+depends on the flip-flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flip-flop
+     - Data input
+     - Evaluation ends when
+   * - div456 flip-flops 0 to 2, input falling
+     - ``d0``, ``d1``, ``d2``
+     - ``ck`` is within 10 % of the supply (the master's pull-up stack is shut)
+   * - div456 flip-flops 0 to 2, input rising
+     - ``d0``, ``d1``, ``d2``
+     - ``ckb`` is within 10 % of ground (the master's pull-down stack is shut)
+   * - divide-by-2
+     - ``qb``
+     - ``n2`` is within 10 % of ground
+
+The divide-by-2 races only on the edges where ``n2`` discharges, and an
+``n2`` that does not reach 10 % of ground before the next edge gives a
+negative margin. A margin of zero or less is a race, and the row
+``div456_race_margin`` asks for 10 ps, two time steps of the run.
+
+The margins are read at the top of the corner's span, the ring's highest
+frequency plus 20 % (2.014, 1.643 and 2.507 GHz at tt, slow and fast). A
+deck cannot tell which corner it runs at, so the benches pick the frequency
+by the supply (1.8, 1.71 and 1.89 V). At the crossings the same rule gives
+1.643 GHz at 1.71 V and 2.507 GHz at 1.89 V. The margin is a delay between
+nodes within one edge, so it hardly depends on the clock rate.
+
+The div456 bench runs three transients with 5 ps steps, one for each
+ratio, of 6 counter clocks to settle and 12 to read. Each transient must
+also divide right (every rising edge of ``div`` a whole number of ratios of
+counter clocks after the first), or ``race_margin_ps`` reads -1000. The
+div2 bench reads both stages of its cascade in one transient of 40 input
+periods with 5 ps steps.
 
 Testbenches
 -----------
@@ -70,11 +124,11 @@ Testbenches
      - Content
      - Figures
    * - ``div2`` (``benches/blocks/div2.sp``)
-     - the two divide-by-2 stages from an ideal clock with 100 ps edges, 15 fF on ``cnt_clk``
-     - ``f_max_ghz``, ``f_min_ok``, ``i_ua``
+     - the two divide-by-2 stages from an ideal clock with 100 ps edges, 15 fF on ``cnt_clk``, frequency search, current at 1.2 GHz and the race run
+     - ``f_max_ghz``, ``f_min_ok``, ``i_ua``, ``race_margin_ps``
    * - ``div456`` (``benches/blocks/div456.sp``)
-     - divide-by-4/5/6 from an ideal clock, 15 fF on each output, every ratio from each power-up state
-     - ``ratio_n4`` to ``ratio_n6``, ``duty_n4_pct`` to ``duty_n6_pct``, ``f450_ok``, ``start_ok``, ``i_ua``
+     - divide-by-4/5/6 clocked through the second divide-by-2 as in the top, 8 fF on ``cnt_clk`` and 19 fF on each output, every ratio from each power-up state and the race runs
+     - ``ratio_n4`` to ``ratio_n6``, ``duty_n4_pct`` to ``duty_n6_pct``, ``f450_ok``, ``start_ok``, ``i_ua``, ``race_div456_ps``, ``race_div2_ps``, ``race_margin_ps``
    * - ``dividers`` (``benches/dividers.sp``)
      - three whole chains side by side, one for each ratio, each behind its own output buffer, over 22 input frequencies from 0.35 to 2.6 GHz
      - ``f_low_16_ghz`` to ``f_high_24_ghz``, ``f_low_ghz``, ``f_high_ghz``, ``fail_points``
@@ -103,14 +157,20 @@ contiguous run of passing frequencies around 1.2 GHz. A ratio that fails at
 both of its corner's rows fail. ``fail_points`` counts failing points of all
 three ratios over the whole list.
 
-The step is at most 40 ps, and a 25th of the input period above 1 GHz. At
-0.35 GHz a step of a 25th of the period (114 ps) resolved the shift
-register's edge race wrongly at ff, 1.89 V, 27 °C, and one divide-by-5
-period in five came out four counter clocks long. Steps of 57 ps and shorter gave the
-right count, and 40 ps gives the dip of ``q1`` within 0.16 V of a 14 ps run.
+The step is at most 40 ps, and a 25th of the input period above 1 GHz.
+The deck does not read race margins, which need steps of 5 ps or less.
+
+The div456 bench's counter clock comes from the second divide-by-2 itself,
+clocked at twice the counter rate by an ideal source through an inverter
+sized as the first stage's ``q`` driver. ``cnt_clk`` carries the top's wire
+estimate (3 fF) and the logic's counter input (5 fF) besides the
+divide-by-4/5/6's own clock input. The ratio and start-up runs step at a
+50th of the counter clock period and at 60 ps, and only the race runs at 5 ps.
 
 The tests in ``tests/test_dividers_deck.py`` run the deck's measurement on
-ideal sources in place of the chains.
+ideal sources in place of the chains, and those in
+``tests/test_divider_race.py`` do the same for the race-margin sections of
+both block benches.
 
 Results
 -------

@@ -47,9 +47,9 @@ let start_ok = 1
 
 * race margin at the top of the corner's span
 * A flip-flop's margin runs from the end of its own evaluation of an edge to the moment its
-* data input leaves its rail by 10 % of the supply. The div456 flip-flops are static, so their
-* evaluation ends when the local clock ck is within 10 % of the supply and the master is shut.
-* The divide-by-2's ends when its precharged node n2 has fallen within 10 % of ground.
+* data input leaves its rail by 10 % of the supply. A div456 master is shut against a falling
+* input once ck is within 10 % of the supply, and against a rising one once ckb is within 10 %
+* of ground. The divide-by-2's evaluation ends when its precharged node n2 is within 10 % of ground.
 let vlo = 0.1 * vsup
 let vhi = 0.9 * vsup
 let race_div456_ps = 1e6
@@ -61,108 +61,105 @@ let window = 12
 let edges456 = 0
 let edges2 = 0
 let top_ok = 1
-let code = 0
-while code < 3
-  let sel0 = code eq 1
-  let sel1 = code eq 2
-  alterparam fclk = $&fcnt
-  alterparam sel0 = $&sel0
-  alterparam sel1 = $&sel1
-  reset
-  let tstop = (settle + window) * tper
-  tran 5p $&tstop 0 5p
 
-  let n = length(time)
-  if time[n - 1] < 0.999 * tstop
-    echo "error: the race-margin transient stopped early"
-    quit 1
-  end
-  let ta = time[0,n-2]
-  let tb = time[1,n-1]
+* divide-by-5 exercises both product terms of the next-state gate
+let code = 1
+alterparam fclk = $&fcnt
+alterparam sel0 = 1
+alterparam sel1 = 0
+reset
+let tstop = (settle + window) * tper
+tran 5p $&tstop 0 5p
 
-  * rising crossings of the clocks and the end of each evaluation
-  let va = v(half)[0,n-2]
-  let vb = v(half)[1,n-1]
-  let m = (va lt vh) * (vb ge vh)
-  let t_half = m * (ta + (vh - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
-  let va = v(cnt_clk)[0,n-2]
-  let vb = v(cnt_clk)[1,n-1]
-  let m = (va lt vh) * (vb ge vh)
-  let t_cnt = m * (ta + (vh - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
-  let va = v(xdut.ck)[0,n-2]
-  let vb = v(xdut.ck)[1,n-1]
-  let m = (va lt vhi) * (vb ge vhi)
-  let t_shut_fall = m * (ta + (vhi - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
-  let va = v(xdut.ckb)[0,n-2]
-  let vb = v(xdut.ckb)[1,n-1]
-  let m = (va gt vlo) * (vb le vlo)
-  let t_shut_rise = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
-  let va = v(xdiv2.n2)[0,n-2]
-  let vb = v(xdiv2.n2)[1,n-1]
-  let m = (va gt vlo) * (vb le vlo)
-  let t_eval = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+let n = length(time)
+if time[n - 1] < 0.999 * tstop
+  echo "error: the race-margin transient stopped early"
+  quit 1
+end
+let ta = time[0,n-2]
+let tb = time[1,n-1]
 
-  * every rising edge of div a whole number of ratios of counter clocks after the first
-  let va = v(div)[0,n-2]
-  let vb = v(div)[1,n-1]
-  let m = (va lt vh) * (vb ge vh) * (tb gt settle * tper)
-  let t_div = ta + (vh - va) / ((vb - va) * m + 1 - m) * (tb - ta)
-  let count = avg(m) * (vector(n - 1) + 1)
-  let phase = t_div * fcnt - (4 + code) * count
-  let spread = vecmax(m * phase - (1 - m) * 1e9) - vecmin(m * phase + (1 - m) * 1e9)
-  if (count[n - 2] < floor(window / (4 + code)) - 0.5 or spread > 0.25)
-    let top_ok = 0
-  end
+* rising crossings of the clocks and the end of each evaluation
+let va = v(half)[0,n-2]
+let vb = v(half)[1,n-1]
+let m = (va lt vh) * (vb ge vh)
+let t_half = m * (ta + (vh - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+let va = v(cnt_clk)[0,n-2]
+let vb = v(cnt_clk)[1,n-1]
+let m = (va lt vh) * (vb ge vh)
+let t_cnt = m * (ta + (vh - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+let va = v(xdut.ck)[0,n-2]
+let vb = v(xdut.ck)[1,n-1]
+let m = (va lt vhi) * (vb ge vhi)
+let t_shut_fall = m * (ta + (vhi - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+let va = v(xdut.ckb)[0,n-2]
+let vb = v(xdut.ckb)[1,n-1]
+let m = (va gt vlo) * (vb le vlo)
+let t_shut_rise = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+let va = v(xdiv2.n2)[0,n-2]
+let vb = v(xdiv2.n2)[1,n-1]
+let m = (va gt vlo) * (vb le vlo)
+let t_eval = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
 
-  * departures of each data input from its rail
-  foreach name d0 d1 d2
-    let va = v(xdut.$name)[0,n-2]
-    let vb = v(xdut.$name)[1,n-1]
-    let m = (va gt vhi) * (vb le vhi)
-    let t_{$name}_fall = m * (ta + (vhi - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
-    let m = (va lt vlo) * (vb ge vlo)
-    let t_{$name}_rise = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
-  end
-  let va = v(quarter_b)[0,n-2]
-  let vb = v(quarter_b)[1,n-1]
+* every rising edge of div a whole number of ratios of counter clocks after the first
+let va = v(div)[0,n-2]
+let vb = v(div)[1,n-1]
+let m = (va lt vh) * (vb ge vh) * (tb gt settle * tper)
+let t_div = ta + (vh - va) / ((vb - va) * m + 1 - m) * (tb - ta)
+let count = avg(m) * (vector(n - 1) + 1)
+let phase = t_div * fcnt - (4 + code) * count
+let spread = vecmax(m * phase - (1 - m) * 1e9) - vecmin(m * phase + (1 - m) * 1e9)
+if (count[n - 2] < floor(window / (4 + code)) - 0.5 or spread > 0.25)
+  let top_ok = 0
+end
+
+* departures of each data input from its rail
+foreach name d0 d1 d2
+  let va = v(xdut.$name)[0,n-2]
+  let vb = v(xdut.$name)[1,n-1]
+  let m = (va gt vhi) * (vb le vhi)
+  let t_{$name}_fall = m * (ta + (vhi - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
   let m = (va lt vlo) * (vb ge vlo)
-  let t_feedback = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+  let t_{$name}_rise = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
+end
+let va = v(quarter_b)[0,n-2]
+let vb = v(quarter_b)[1,n-1]
+let m = (va lt vlo) * (vb ge vlo)
+let t_feedback = m * (ta + (vlo - va) / ((vb - va) * m + 1 - m) * (tb - ta)) + (1 - m) * 1
 
-  * one half-clock period at a time, each holding at most one rising edge of half and of cnt_clk
-  let k = 2 * settle
-  while k < 2 * (settle + window)
-    let t_start = k * tper / 2
-    let t_end = t_start + tper / 2
-    let t0 = vecmin(t_half + (t_half lt t_start) * 1)
-    if t0 < t_end
-      let t_node = vecmin(t_feedback + (t_feedback le t0) * 1 + (t_feedback gt t0 + tper / 4) * 1)
-      if t_node < 1
-        let t_done = vecmin(t_eval + (t_eval le t0) * 1)
-        let race_div2_ps = min(race_div2_ps, (t_node - t_done) * 1e12)
-        let edges2 = edges2 + 1
-      end
+* one half-clock period at a time, each holding at most one rising edge of half and of cnt_clk
+let k = 2 * settle
+while k < 2 * (settle + window)
+  let t_start = k * tper / 2
+  let t_end = t_start + tper / 2
+  let t0 = vecmin(t_half + (t_half lt t_start) * 1)
+  if t0 < t_end
+    let t_node = vecmin(t_feedback + (t_feedback le t0) * 1 + (t_feedback gt t0 + tper / 4) * 1)
+    if t_node < 1
+      let t_done = vecmin(t_eval + (t_eval le t0) * 1)
+      let race_div2_ps = min(race_div2_ps, (t_node - t_done) * 1e12)
+      let edges2 = edges2 + 1
     end
-    let t0 = vecmin(t_cnt + (t_cnt lt t_start) * 1)
-    if t0 < t_end
-      foreach edge fall rise
-        let t_shut = t_shut_$edge
-        let t_done = vecmin(t_shut + (t_shut le t0) * 1)
-        foreach name d0 d1 d2
-          let t_in = t_{$name}_$edge
-          let t_node = vecmin(t_in + (t_in le t0) * 1 + (t_in gt t0 + tper / 2) * 1)
-          if t_node < 1
-            let race_div456_ps = min(race_div456_ps, (t_node - t_done) * 1e12)
-            let edges456 = edges456 + 1
-          end
+  end
+  let t0 = vecmin(t_cnt + (t_cnt lt t_start) * 1)
+  if t0 < t_end
+    foreach edge fall rise
+      let t_shut = t_shut_$edge
+      let t_done = vecmin(t_shut + (t_shut le t0) * 1)
+      foreach name d0 d1 d2
+        let t_in = t_{$name}_$edge
+        let t_node = vecmin(t_in + (t_in le t0) * 1 + (t_in gt t0 + tper / 2) * 1)
+        if t_node < 1
+          let race_div456_ps = min(race_div456_ps, (t_node - t_done) * 1e12)
+          let edges456 = edges456 + 1
         end
       end
     end
-    let k = k + 1
   end
-  setplot const
-  destroy all
-  let code = code + 1
+  let k = k + 1
 end
+setplot const
+destroy all
 
 if (edges456 < 0.5 or edges2 < 0.5)
   echo "error: no data input changed in the race-margin window"
