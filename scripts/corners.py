@@ -27,7 +27,7 @@ PROCESS_CROSSINGS = [
 ]
 
 WHOLE_BENCHES = ["ring", "detector"]
-PROCESS_BENCHES = ["div456", "dividers"]
+PROCESS_BENCHES = ["div2", "div456", "dividers"]
 # the divider deck's rows hold each locked corner's own ring range, so it is only printed here
 PRINTED_BENCHES = ["dividers"]
 ROW_KEYS = ["name", "figure", "min", "max", "unit", "stretch", "about"]

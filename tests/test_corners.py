@@ -36,7 +36,7 @@ def test_skewed_process_corners_at_both_temperature_ends():
 
 def test_block_ring_detector_and_divider_benches_only():
     names = [bench["name"] for bench in crossing()["bench"]]
-    assert names == ["ring", "bias", "dcc", "detector", "div456", "dividers"]
+    assert names == ["ring", "bias", "dcc", "detector", "div2", "div456", "dividers"]
     assert crossing()["corner"] == CROSSINGS + PROCESS_CROSSINGS
 
 
@@ -83,9 +83,9 @@ def test_dividers_run_at_the_skewed_corners_alone(tmp_path, monkeypatch):
     status, commands = run_main(tmp_path, monkeypatch, [0, 0])
     assert status == 0
     crossings, skewed = commands
-    assert crossings[3:crossings.index("--corner")] == ["ring", "bias", "dcc", "detector", "div456"]
+    assert crossings[3:crossings.index("--corner")] == ["ring", "bias", "dcc", "detector", "div2", "div456"]
     assert crossings[crossings.index("--corner") + 1] == "slow_cold,fast_hot_low,slow_passive_low,fast_passive_high"
-    assert skewed[3:skewed.index("--corner")] == ["div456", "dividers"]
+    assert skewed[3:skewed.index("--corner")] == ["div2", "div456", "dividers"]
     assert skewed[skewed.index("--corner") + 1] == "sf_cold,sf_hot,fs_cold,fs_hot"
     assert crossings[crossings.index("--out") + 1] != skewed[skewed.index("--out") + 1]
 

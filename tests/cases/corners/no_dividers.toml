@@ -26,6 +26,10 @@ name = "detector"
 deck = "benches/detector.sp"
 
 [[bench]]
+name = "div2"
+deck = "benches/blocks/div2.sp"
+
+[[bench]]
 name = "div456"
 deck = "benches/blocks/div456.sp"
 
