@@ -30,7 +30,7 @@ configuration is not changed.
 
 The benches are each block's own bench in ``benches/blocks``, the ring bench
 and the detector bench, each run once at each crossing. A second ``signoff
-sim`` runs the divide-by-4/5/6 bench and the divider deck at the kit's
+sim`` runs the two divider benches and the divider deck at the kit's
 skewed process corners (Dividers at sf and fs, below). A row keeps its
 limits but loses its ``corners`` and ``samples`` keys, and a swept parameter
 other than temperature or supply is run at its last value only, so the
@@ -120,7 +120,7 @@ Dividers at sf and fs
 
 The dividers' races and dynamic nodes depend on the balance between n and
 p devices, which the ss and ff corners keep. ``make corners`` therefore
-also runs the div456 bench and the divider deck at the kit's sf and fs
+also runs the div2 and div456 benches and the divider deck at the kit's sf and fs
 process corners, at both temperature ends and 1.71 V, with typical
 resistors and capacitors. ``signoff sim`` accepts ``sf`` and ``fs`` as a
 corner's process.
@@ -138,7 +138,57 @@ The row ``div456_race_margin`` is judged there and at the four crossings
 above. The divider deck's rows hold each locked corner's own ring range, so
 at these corners its figures are printed and compared by hand.
 
-RESULTS_PLACEHOLDER
+The figures below are from ``signoff sim`` runs on this branch, one bench
+and one corner at a time, of the configuration that ``scripts/corners.py
+--write-only`` writes (circuits of commit 08ad4fd, every block a
+schematic). The whole ``make corners`` was not run, and the other blocks'
+figures above are still those of commit c4592d5.
+
+``div456_race_margin`` is met at every crossing, with 59.9 ps at
+fast_passive_high the smallest (Dividers, Race margin, for the definition).
+The divider deck divides at every ratio over its whole list, 0.35 to
+2.6 GHz, at all four sf and fs crossings and at fast_hot_low, with
+``fail_points`` 0. It took 4.3 to 6.5 minutes a run.
+
+.. list-table:: Divider race margins at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - ``race_margin_ps`` (div456 bench)
+     - ``race_margin_ps`` (div2 bench)
+     - div2 ``f_min_ok``
+   * - slow_cold
+     - 140.8 ps
+     - 109.7 ps
+     - 1
+   * - fast_hot_low
+     - 70.9 ps
+     - 66.8 ps
+     - 1
+   * - slow_passive_low
+     - 128.5 ps
+     - 99.0 ps
+     - 1
+   * - fast_passive_high
+     - 59.9 ps
+     - 61.4 ps
+     - 1
+   * - sf_cold
+     - 104.6 ps
+     - 93.5 ps
+     - 1
+   * - sf_hot
+     - 90.2 ps
+     - 82.4 ps
+     - 1
+   * - fs_cold
+     - 108.7 ps
+     - 87.3 ps
+     - 1
+   * - fs_hot
+     - 103.2 ps
+     - 80.4 ps
+     - 1
 
 Failures
 --------

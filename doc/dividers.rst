@@ -50,8 +50,8 @@ toggles, with minimum-length devices and an output inverter sized for the
 next stage's clock. Its stage-1 input is ``qb``, two inverters after the
 stage-3 node ``y``. When ``y`` itself was fed back, it began to rise while
 the precharged node ``n2`` was still falling, and the input left its rail
-2.6 ps before ``n2`` had settled (the div456 bench's race run at tt, with 5 ps
-steps). The two inverters hold the input until the evaluation has ended.
+2.6 ps before ``n2`` had settled (a development run of the div456 bench's
+race run at tt, with 5 ps steps). The two inverters hold the input until the evaluation has ended.
 
 The divide-by-4/5/6 is a shift register of three static master-slave
 flip-flops with a static next-state gate, and a retiming gate that gives
@@ -107,12 +107,14 @@ by the supply (1.8, 1.71 and 1.89 V). At the crossings the same rule gives
 1.643 GHz at 1.71 V and 2.507 GHz at 1.89 V. The margin is a delay between
 nodes within one edge, so it hardly depends on the clock rate.
 
-The div456 bench runs three transients with 5 ps steps, one for each
-ratio, of 6 counter clocks to settle and 12 to read. Each transient must
-also divide right (every rising edge of ``div`` a whole number of ratios of
-counter clocks after the first), or ``race_margin_ps`` reads -1000. The
-div2 bench reads both stages of its cascade in one transient of 40 input
-periods with 5 ps steps.
+The div456 bench reads its three flip-flops (``race_div456_ps``) and the
+divide-by-2 that drives ``cnt_clk`` (``race_div2_ps``) in one transient at
+divide-by-5, which uses both product terms of the next-state gate, with
+5 ps steps, 6 counter clocks to settle and 12 to read. ``race_margin_ps`` is
+the worse of the two. The transient must also divide right (every rising
+edge of ``div`` a whole number of ratios of counter clocks after the first),
+or ``race_margin_ps`` reads -1000. The div2 bench reads both stages of its
+cascade in one transient of 40 input periods with 5 ps steps.
 
 Testbenches
 -----------
@@ -175,14 +177,107 @@ both block benches.
 Results
 -------
 
-Every figure below is from ``signoff sim`` runs of the divider deck on
-commit bacf7d6, one corner at a time (schematic dividers and output
-buffers, ideal ring phases). The temperature extremes are ``--at temp`` runs
-of the same deck at the slow and fast corners. The span is the ring's range
-on the drawn ring at the corner and both its temperature extremes
-(Oscillator, Results), with 20 % added at the top. Every ratio passed at
-every point of the list, so the ranges are the list's ends and the margins
-are lower bounds.
+Every figure below is from ``signoff sim`` runs on this branch, one bench
+and one corner at a time, on the circuits of commit 08ad4fd (schematic
+dividers and output buffers). The crossings are those of the crossing
+corners document, run from the configuration that ``scripts/corners.py``
+writes.
+
+Race margins
+~~~~~~~~~~~~
+
+The race margins are from the div456 bench and the div2 bench at every
+corner and crossing. The ring frequency is the one the benches pick by the
+supply, and the div456 bench's counter clock runs at a quarter of it.
+
+.. list-table:: Race margins (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Ring frequency (GHz)
+     - div456 flip-flops (ps)
+     - cnt_clk divide-by-2, div456 bench (ps)
+     - both divide-by-2 stages, div2 bench (ps)
+     - div2 ``f_min_ok``
+   * - tt
+     - 2.014
+     - 90.7
+     - 101.9
+     - 78.6
+     - 1
+   * - slow
+     - 1.643
+     - 128.5
+     - 128.5
+     - 99.0
+     - 1
+   * - fast
+     - 2.507
+     - 59.9
+     - 78.6
+     - 61.4
+     - 1
+   * - slow_cold (ss, 1.71 V, -40 °C)
+     - 1.643
+     - 140.8
+     - 143.6
+     - 109.7
+     - 1
+   * - fast_hot_low (ff, 1.71 V, 125 °C)
+     - 1.643
+     - 70.9
+     - 85.1
+     - 66.8
+     - 1
+   * - slow_passive_low (ss, 1.71 V, 125 °C)
+     - 1.643
+     - 128.5
+     - 128.5
+     - 99.0
+     - 1
+   * - fast_passive_high (ff, 1.89 V, -40 °C)
+     - 2.507
+     - 59.9
+     - 78.6
+     - 61.4
+     - 1
+   * - sf_cold (sf, 1.71 V, -40 °C)
+     - 1.643
+     - 104.6
+     - 119.0
+     - 93.5
+     - 1
+   * - sf_hot (sf, 1.71 V, 125 °C)
+     - 1.643
+     - 90.2
+     - 106.0
+     - 82.4
+     - 1
+   * - fs_cold (fs, 1.71 V, -40 °C)
+     - 1.643
+     - 108.7
+     - 114.7
+     - 87.3
+     - 1
+   * - fs_hot (fs, 1.71 V, 125 °C)
+     - 1.643
+     - 107.0
+     - 103.2
+     - 80.4
+     - 1
+
+The worst margin is 59.9 ps, in the div456 flip-flops at fast, against the
+row's 10 ps. The passive corner does not reach these blocks, so
+slow_passive_low reads as slow and fast_passive_high as fast. Every
+race run divided right at the top of its span.
+
+Divider deck
+~~~~~~~~~~~~
+
+The deck's ring phases are ideal. The span is the ring's range on the drawn
+ring at the corner and both its temperature extremes (Oscillator, Results),
+with 20 % added at the top. Every ratio passed at every point of the list in
+every run, so the ranges are the list's ends and ``fail_points`` was 0.
 
 .. list-table:: Divider deck (schematic)
    :header-rows: 1
@@ -190,42 +285,111 @@ are lower bounds.
    * - Corner
      - Passing range, N = 16, 20 and 24 (GHz)
      - Span required (GHz)
-     - Margin below (GHz)
-     - Margin above
      - Wall time
    * - tt
      - 0.35 to 2.6
      - 0.544 to 2.014
-     - 0.194
-     - 29 %
-     - 6.0 min
-   * - slow (125 °C)
-     - 0.35 to 2.6
-     - 0.398 to 1.643
-     - 0.048
-     - 58 %
-     - 5.0 min
-   * - slow at -40 °C
-     - 0.35 to 2.6
-     - 0.398 to 1.643
-     - 0.048
-     - 58 %
      - 5.6 min
-   * - fast (-40 °C)
+   * - slow
+     - 0.35 to 2.6
+     - 0.398 to 1.643
+     - 4.2 min
+   * - fast
      - 0.35 to 2.6
      - 0.701 to 2.507
-     - 0.351
-     - 3.7 %
-     - 11.2 min
-   * - fast at 125 °C
+     - 8.9 min
+   * - fast_hot_low (ff, 1.71 V, 125 °C)
      - 0.35 to 2.6
-     - 0.701 to 2.507
-     - 0.351
-     - 3.7 %
-     - 5.5 min
+     - not run
+     - 4.4 min
+   * - sf_cold (sf, 1.71 V, -40 °C)
+     - 0.35 to 2.6
+     - not run
+     - 6.5 min
+   * - sf_hot (sf, 1.71 V, 125 °C)
+     - 0.35 to 2.6
+     - not run
+     - 4.8 min
+   * - fs_cold (fs, 1.71 V, -40 °C)
+     - 0.35 to 2.6
+     - not run
+     - 5.7 min
+   * - fs_hot (fs, 1.71 V, 125 °C)
+     - 0.35 to 2.6
+     - not run
+     - 4.3 min
 
-``fail_points`` was 0 in every run. The wall times were taken on one core of
-a machine shared with other simulations, and exceed the 2 minutes a corner
-of the plan. The fast corner at -40 °C takes twice as long as the others,
-because its transients need about twice as many Newton iterations a time
-point (11.8 against 5.4 at tt in development runs at 0.35 GHz).
+The ring's range has not been run on the drawn ring at the crossings or at
+sf and fs. At fs, 1.71 V and 125 °C the TSPC divide-by-4/5/6 counted 3 clocks
+at every ratio below about 0.5 GHz input, and at ff, 1.71 V and 125 °C a
+TSPC divide-by-2 stopped dividing at 0.35 GHz (Design review, DR-40). Both
+chains now divide at 0.35 GHz there, the list's lowest point and below the
+ring's lowest frequency at every locked corner (0.398 GHz, slow). The
+divide-by-2 keeps its dynamic nodes. Its own bench divides at 0.3 GHz
+(``f_min_ok``) at every corner and crossing of the race-margin table, so no
+keeper was added. The wall times were taken on a machine shared with other
+simulations.
+
+Block benches
+~~~~~~~~~~~~~
+
+.. list-table:: Block benches at the locked corners (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - div456 ``ratio_n4``
+     - 4
+     - 4
+     - 4
+   * - div456 ``ratio_n5``
+     - 5
+     - 5
+     - 5
+   * - div456 ``ratio_n6``
+     - 6
+     - 6
+     - 6
+   * - div456 ``duty_n4_pct``
+     - 50.3 %
+     - 50.3 %
+     - 50.1 %
+   * - div456 ``duty_n5_pct``
+     - 50.0 %
+     - 49.9 %
+     - 49.7 %
+   * - div456 ``duty_n6_pct``
+     - 50.2 %
+     - 50.2 %
+     - 50.0 %
+   * - div456 ``f450_ok``
+     - 1
+     - 1
+     - 1
+   * - div456 ``start_ok``
+     - 1
+     - 1
+     - 1
+   * - div456 ``i_ua``
+     - 25.6 uA
+     - 25.4 uA
+     - 26.5 uA
+   * - div2 ``f_max_ghz``
+     - 3.5 GHz
+     - 3.5 GHz
+     - 3.5 GHz
+   * - div2 ``f_min_ok``
+     - 1
+     - 1
+     - 1
+   * - div2 ``i_ua``
+     - 50.6 uA
+     - 50.0 uA
+     - 51.5 uA
+
+The div456 bench reads its current at 300 MHz and divide-by-5. The div2
+bench's frequency search ends at 3.5 GHz, so ``f_max_ghz`` is a lower bound.
+The div456 bench took 79 to 95 s a corner and the div2 bench 31 to 39 s,
+on the same shared machine.
