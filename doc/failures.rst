@@ -939,3 +939,21 @@ and fast (bands 0, 3, 8 and 15). The model's bandwidth and peaking react to
 such changes: raising the fitted band frequencies by 10 ppm alone moved the
 peaking at N = 16 from 0.55 to 0.46 dB and the bandwidth by 0.5 %, so model
 figures compared across fit changes carry that spread.
+
+Divider flip-flops raced
+------------------------
+
+In the TSPC divide-by-4/5/6 the second flip-flop's input ``q0b`` changed while
+that flip-flop was still evaluating the same edge, and in each divide-by-2
+the fed-back ``y`` started rising before ``n2`` had settled (-2.6 ps of race
+margin at tt, div2 bench with its race run). The simulator's step decided the
+outcome. At fs, 1.71 V, 125 °C the divide-by-4/5/6's dynamic nodes also leaked
+within half a counter period below about 0.5 GHz input and it divided by 3.
+The divide-by-4/5/6 is now made of static C2MOS flip-flops and each
+divide-by-2 is fed back from ``qb``, two inverters later. In the first static
+version a slave opened on ``ckb`` one inverter before ``ck`` shut the next
+master, so ``q0b`` left its rail only 8 ps after ``ck`` settled at tt, and
+``q2`` taken from the slave node moved ``d0`` only 38 ps after ``ck`` at fast.
+Two-inverter hold delays on ``d1`` and ``d2`` and ``q2`` through an inverter
+give at least 59.9 ps of margin at every corner and crossing (Dividers
+document, section Results).
