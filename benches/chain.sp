@@ -19,7 +19,7 @@ xbias vbn vbp vbt vdd vss bias
 * reference through the real receiver, rising at 5 ns + k x 20 ns at the source
 vsrc src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rsrc src ref 50
-xrefbuf ref refo refo_b vdd vss refbuf
+xrefbuf ref refo refo_b refc vdd vss refbuf
 
 * divided clock through kit inverters, as div456 would deliver it
 vdsrc dsrc 0 pulse(0 {vdd} {tdiv} 100p 100p 9.9n 20n)
@@ -39,8 +39,8 @@ vtrimp trim_p 0 0
 vtrimm trim_m 0 0
 
 xmixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd vss mixer
-xintdump mixp mixn refo refo_b vbn intp intn vdd vss intdump
-xcomparator intp intn refo cmp vdd vss comparator
+xintdump mixp mixn refc vss vbn intp intn vdd vss intdump
+xcomparator intp intn refc cmp vdd vss comparator
 
 * ac test signal in series with the mixer outputs, zero in the transient
 vsp inp mixp dc 0 ac 0.5
@@ -68,8 +68,9 @@ xns2 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24
 xns3 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire loads of the analog top
-cw_refo refo vss 8f
+cw_refo refo vss 6f
 cw_refo_b refo_b vss 6f
+cw_refc refc vss 8f
 cw_mixp mixp vss 4f
 cw_mixn mixn vss 4f
 cw_div div vss 4f
@@ -80,7 +81,7 @@ cw_ifine ifine vss 2f
 cw_ctl ctl vss 4f
 cw_intp intp vss 2f
 cw_intn intn vss 2f
-clogic_refo refo vss 10f
+clogic_refc refc vss 10f
 clogic_cmp cmp vss 10f
 
 .control

@@ -57,7 +57,7 @@ def logic_lines(corner, presets):
 
     # vector order of the wrapper, top bit first
     preset_nets = [f"p{net}" for code in CODES for net in code_nets(code, msb_first=True)]
-    analog_in = ["refo", "rst_n", "cmp", *preset_nets]
+    analog_in = ["refc", "rst_n", "cmp", *preset_nets]
     analog_out = [*[net for code in CODES for net in code_nets(code, msb_first=True)],
                   "mute", "trim_m", "trim_p", "tracking", "decision"]
     widths = cosim_widths()

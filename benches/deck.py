@@ -165,7 +165,7 @@ def top_instance(corner):
         "* counter and logic inputs",
         "ccnt cnt_clk 0 5f",
         "ccmp cmp 0 5f",
-        "crefo refo 0 5f",
+        "crefc refc 0 5f",
     ]
     return lines
 

@@ -14,7 +14,7 @@ xbias vbn vbp vbt vdd vss bias
 * reference through the real receiver, rising at 5 ns + k x 20 ns at the source
 vsrc src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rsrc src ref 50
-xrefbuf ref refo refo_b vdd vss refbuf
+xrefbuf ref refo refo_b refc vdd vss refbuf
 
 * divided clock through kit inverters, as div456 would deliver it
 vdsrc dsrc 0 pulse(0 {vdd} {tdiv} 100p 100p 9.9n 20n)
@@ -34,12 +34,13 @@ vtrimm trim_m 0 0
 
 * detector and integral path, wired as in the analog top
 xmixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd vss mixer
-xintdump mixp mixn refo refo_b vbn intp intn vdd vss intdump
-xcomparator intp intn refo cmp vdd vss comparator
+xintdump mixp mixn refc vss vbn intp intn vdd vss intdump
+xcomparator intp intn refc cmp vdd vss comparator
 
 * loads of the analog top: wires, amplifier input, logic bridges
-cw_refo refo vss 8f
+cw_refo refo vss 6f
 cw_refo_b refo_b vss 6f
+cw_refc refc vss 8f
 cw_mixp mixp vss 4f
 cw_mixn mixn vss 4f
 cw_div div vss 4f
@@ -49,7 +50,7 @@ cw_intn intn vss 2f
 cw_cmp cmp vss 4f
 camp_p mixp vss 20f
 camp_n mixn vss 20f
-clogic_refo refo vss 10f
+clogic_refc refc vss 10f
 clogic_cmp cmp vss 10f
 
 .control

@@ -103,8 +103,8 @@ def mixer_average(corner, label, phase_rad, trim=0):
         block_instance("mixer", "mixer", {"div": "divq", "div_b": "divq_b"}),
         "* real loads: amplifier and integrator inputs",
         block_instance("amp", "amp", {"inp": "mixp", "inn": "mixn", "outp": "ampp", "outn": "ampn"}),
-        block_instance("intdump", "intdump", {"inp": "mixp", "inn": "mixn", "clk": "refo",
-                                              "clk_b": "refo_b", "outp": "intp", "outn": "intn"}),
+        block_instance("intdump", "intdump", {"inp": "mixp", "inn": "mixn", "clk": "refc",
+                                              "clk_b": "0", "outp": "intp", "outn": "intn"}),
     ]
     start = (2 + 0.5) * TREF
     end = start + (periods - 1) * TREF

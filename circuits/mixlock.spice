@@ -1,8 +1,9 @@
 * mixlock analog top
 * every block has its own supply pin so that the loop bench can read each block's current;
-* the v2i output (ifine) and the ring control node (ctl) are joined by the level above for the same reason
+* the v2i output (ifine) and the ring control node (ctl) are joined by the level above for the same reason;
+* refo is a port only for the benches' phase reads and must stay unloaded above; the logic is clocked from refc
 
-.subckt mixlock ref refo cmp cnt_clk clk_out
+.subckt mixlock ref refo refc cmp cnt_clk clk_out
 + band0 band1 band2 band3
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10
 + gain0 gain1 gain2 gain3 gain4 nsel0 nsel1 mute trim_p trim_m
@@ -12,7 +13,7 @@
 
 * bias and reference
 xbias vbn vbp vbt vdd_bias vss bias
-xrefbuf ref refo refo_b vdd_refbuf vss refbuf
+xrefbuf ref refo refo_b refc vdd_refbuf vss refbuf
 
 * detector
 xmixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd_mixer vss mixer
@@ -22,8 +23,9 @@ xamp mixp mixn ampp ampn vbn vbp vdd_amp vss amp
 xv2i ampp ampn gain0 gain1 gain2 gain3 gain4 ifine vbn vbp vdd_v2i vss v2i
 
 * integral path front end
-xintdump mixp mixn refo refo_b vbn intp intn vdd_intdump vss intdump
-xcomparator intp intn refo cmp vdd_comparator vss comparator
+* the intdump leaves clk_b unused, so it is tied off rather than put on refo_b
+xintdump mixp mixn refc vss vbn intp intn vdd_intdump vss intdump
+xcomparator intp intn refc cmp vdd_comparator vss comparator
 
 * oscillator
 xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 ctl vbt vdd_dac vss dac
@@ -39,8 +41,9 @@ xdiv456 cnt_clk nsel0 nsel1 div div_b vdd_div456 vss div456
 xdcc clk_dcc clk_out vbn vbp vdd_dcc vss dcc
 
 * wire loads, estimated from a 150 um x 100 um floorplan
-cw_refo refo vss 8f
+cw_refo refo vss 6f
 cw_refo_b refo_b vss 6f
+cw_refc refc vss 8f
 cw_mixp mixp vss 4f
 cw_mixn mixn vss 4f
 cw_ampp ampp vss 2f

@@ -9,9 +9,11 @@ xbias vbn vbp vbt vdd 0 bias
 * reference through the real receiver
 vsrc src 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
 rsrc src ref 50
-xrefbuf ref refo refo_b vdd 0 refbuf
-cref refo 0 20f
-crefb refo_b 0 20f
+xrefbuf ref refo refo_b refc vdd 0 refbuf
+cref refo 0 6f
+crefb refo_b 0 6f
+* comparator clock, logic input and wire
+crefc refc 0 40f
 
 * divided clock through kit inverters, skew = 0 puts its rising edge 5 ns after refo
 vdsrc dsrc 0 pulse(0 {vdd} {1.15n + 5n + skew} 100p 100p 9.9n 20n)
@@ -34,7 +36,7 @@ xdut refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vddb 0 mixer
 
 * real loads: amplifier, intdump and the wires of the analog top
 xamp mixp mixn ampp ampn vbn vbp vdd 0 amp
-xintdump mixp mixn refo refo_b vbn intp intn vdd 0 intdump
+xintdump mixp mixn refc 0 vbn intp intn vdd 0 intdump
 cwp mixp 0 4f
 cwn mixn 0 4f
 

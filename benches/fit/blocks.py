@@ -7,7 +7,7 @@ BAND_BITS = 4
 # subcircuit ports, in instance order
 PORTS = {
     "bias": ["vbn", "vbp", "vbt", "vdd", "vss"],
-    "refbuf": ["ref", "refo", "refo_b", "vdd", "vss"],
+    "refbuf": ["ref", "refo", "refo_b", "refc", "vdd", "vss"],
     "mixer": ["refo", "refo_b", "div", "div_b", "mute", "trim_p", "trim_m", "vbn",
               "mixp", "mixn", "vdd", "vss"],
     "amp": ["inp", "inn", "outp", "outn", "vbn", "vbp", "vdd", "vss"],

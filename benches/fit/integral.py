@@ -66,7 +66,8 @@ def clock_lines(corner, periods):
     stop = (periods + 1.1) * TREF
     rising = [TREF * (period + 0.5) for period in range(periods + 1)]
     return stop, [*reference_pwl(rising, stop, corner.vdd),
-                  instance("refbuf", "refbuf", {"ref": "ref", "refo": "refo", "refo_b": "refo_b"})]
+                  instance("refbuf", "refbuf", {"ref": "ref", "refo": "refo", "refo_b": "refo_b",
+                                                "refc": "refc"})]
 
 
 def intdump_run(corner):
@@ -85,10 +86,10 @@ def intdump_run(corner):
         held,
         "esp inp mixp held 0 0.5",
         "esn inn mixn held 0 -0.5",
-        instance("intdump", "intdump", {"inp": "inp", "inn": "inn", "clk": "refo", "clk_b": "refo_b",
+        instance("intdump", "intdump", {"inp": "inp", "inn": "inn", "clk": "refc", "clk_b": "0",
                                         "outp": "intp", "outn": "intn"}),
         "* real load",
-        instance("comparator", "comparator", {"inp": "intp", "inn": "intn", "clk": "refo",
+        instance("comparator", "comparator", {"inp": "intp", "inn": "intn", "clk": "refc",
                                               "cmp": "cmp"}),
         "ccmp cmp 0 5f",
     ]
@@ -128,7 +129,7 @@ def comparator_run(corner, seed, common):
         *clock,
         f"vinn inn 0 {common:.5f}",
         f"vinp inp 0 {common:.5f}",
-        instance("comparator", "comparator", {"inp": "inp", "inn": "inn", "clk": "refo",
+        instance("comparator", "comparator", {"inp": "inp", "inn": "inn", "clk": "refc",
                                               "cmp": "cmp"}),
         "ccmp cmp 0 5f",
     ]
