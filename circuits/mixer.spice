@@ -22,6 +22,12 @@ xqb4 qb mute_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 cwqa qa vss 2f
 cwqb qb vss 2f
 
+* quad delay
+* a 2 x 2 um mim on each quad gate delays the quad by as much as the reference pair lags, because the
+* pair's current must first settle the quad's common-source node; without it the detector zero sits 16 to 33 ps late
+cdqa qa vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+cdqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * reference gate drive
 * same nand2 and sizing as the quad drive with the second input tied high, because a gate delay
 * in one pair alone moves the detector zero off quadrature
