@@ -113,6 +113,32 @@ outbuf     delay_dcc_ps            157       127          161              106
 
 Every block bench ran to its end at every crossing.
 
+Reference buffer and detector zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference buffer now drives the intdump, the comparator and the logic
+from a clock output of its own, so that the mixer's two reference gates
+carry equal loads, and the mixer's quad gates carry a small MIM capacitor
+each (Reference buffer document). The refbuf and detector benches were rerun
+alone at the four crossings with ``signoff sim`` on the configuration that
+``python3 -m scripts.corners --write-only`` writes, schematic. The refbuf
+figure is the worse edge pair's skew between ``refo`` and ``refo_b`` with
+the loads of the analog top. The earlier buffer's skew comes from the same
+bench with the integral path's and the logic's loads joined to ``refo``.
+
+================== ============= ========= ============ ================ =================
+Figure             Commit        slow_cold fast_hot_low slow_passive_low fast_passive_high
+================== ============= ========= ============ ================ =================
+refbuf skew_ps     e623dfc       100.5 ps  84.2 ps      102.9 ps         74.4 ps
+refbuf skew_ps     b62d622       8.95 ps   3.89 ps      2.36 ps          2.21 ps
+detector_zero      e623dfc       -21.9 ps  -9.4 ps      -7.8 ps          -15.6 ps
+detector_zero      b62d622       +28.1 ps  +18.8 ps     +28.1 ps         +25.0 ps
+detector_zero      8b3b0b3       -3.1 ps   +3.1 ps      +4.7 ps          +7.8 ps
+================== ============= ========= ============ ================ =================
+
+``detector_zero`` is met at every crossing on commit 8b3b0b3. The other
+benches of ``make corners`` were not rerun.
+
 Failures
 --------
 

@@ -30,7 +30,7 @@ Block diagram
                    │              │ div, div_b                cmp  │     ▼ ctl
                    │   div456 ◄── div2 ◄── div2 ◄── outbuf ◄── ring ◄── control current sum
                    │     ▲ nsel     │ cnt_clk         │          ▲ band[3:0]  ▲
-                   ▼ refo│          ▼                 │          │            │
+                   ▼ refc│          ▼                 │          │            │
      logic: sequencer, counter, gain trim, accumulator, lock detect, registers ─── dac ◄── dac[10:0]
                                                       ▼
                                           dcc ─► clk_out (500 fF spine input)
@@ -94,9 +94,12 @@ the same reason as the supplies, and must be joined outside it.
    * - Analog top
      - Logic
      - Function
-   * - ``refo`` (out)
+   * - ``refc`` (out)
      - ``clk``
      - buffered reference, the logic's clock
+   * - ``refo`` (out)
+     -
+     - the mixer's reference, for the testbenches' phase reads, left unloaded
    * - ``cmp`` (out)
      - ``cmp``
      - comparator decision, 1 when the divided clock lags quadrature
