@@ -8,8 +8,8 @@ xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 p
 
 * true branch
 * a little wider than the pass gate, so that c and d move together and refo and refo_b
-* cross within 3 ps at the locked corners with the top's loads
-xn3 c b vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* cross within 5 ps at every corner and crossing with the top's loads
+xn3 c b vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 xp3 c b vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * complement branch: an always-on pass gate stands in for the inverter delay of the true branch
