@@ -130,13 +130,13 @@ bench with the integral path's and the logic's loads joined to ``refo``.
 Figure             Commit        slow_cold fast_hot_low slow_passive_low fast_passive_high
 ================== ============= ========= ============ ================ =================
 refbuf skew_ps     e623dfc       100.5 ps  84.2 ps      102.9 ps         74.4 ps
-refbuf skew_ps     b62d622       8.95 ps   3.89 ps      2.36 ps          2.21 ps
+refbuf skew_ps     4781b61       4.91 ps   3.62 ps      2.16 ps          0.89 ps
 detector_zero      e623dfc       -21.9 ps  -9.4 ps      -7.8 ps          -15.6 ps
 detector_zero      b62d622       +28.1 ps  +18.8 ps     +28.1 ps         +25.0 ps
-detector_zero      8b3b0b3       -3.1 ps   +3.1 ps      +4.7 ps          +7.8 ps
+detector_zero      4781b61       -4.7 ps   +1.6 ps      +1.6 ps          +6.3 ps
 ================== ============= ========= ============ ================ =================
 
-``detector_zero`` is met at every crossing on commit 8b3b0b3. The other
+``detector_zero`` is met at every crossing on commit 4781b61. The other
 benches of ``make corners`` were not rerun.
 
 Failures

@@ -54,11 +54,11 @@ refc         intdump toggle and reset switches, comparator clock delay    60 fF
              wire
 ============ ============================================================ =========
 
-The true branch's inverter (0.55 um nmos, 1.6 um pmos) is slightly wider than
+The true branch's inverter (0.52 um nmos, 1.6 um pmos) is slightly wider than
 the pass gate, so that nodes ``c`` and ``d`` move together with these loads.
 The mixer drivers keep 1 and 2.4 um, which gives ``refo`` edges of 67 to
-89 ps (10 to 90 %) at the corners. The ``refc`` driver (1.5 and 3.6 um)
-carries about four times their load, with edges of 131 to 186 ps. Its input
+91 ps (10 to 90 %) at the corners and crossings. The ``refc`` driver (1.5 and 3.6 um)
+carries about four times their load, with edges of 130 to 186 ps. Its input
 sits on ``b``, which both mixer branches share, so it delays both branches
 alike.
 
@@ -90,7 +90,7 @@ Results
 -------
 
 The figures below are from ``signoff sim`` of the refbuf bench on commit
-b62d622, schematic, at the locked corners and at the crossings of the
+4781b61, schematic, at the locked corners and at the crossings of the
 configuration that ``scripts/corners.py`` writes (Crossing corners
 document).
 
@@ -98,13 +98,13 @@ document).
 Corner            skew (ps) rise (ps) fall (ps) duty (%) delay (ps) refc lag   supply (uA)
                                                                     (ps)
 ================= ========= ========= ========= ======== ========== ========== ===========
-tt                1.29      1.29      0.24      49.96    206        57         9.6
-slow              2.36      2.36      1.68      49.98    263        74         9.4
-fast              2.21      2.21      1.03      49.96    164        47         9.9
-slow_cold         8.95      8.95      2.98      49.93    261        74         8.7
-fast_hot_low      3.89      3.07      3.89      49.96    194        54         10.4
-slow_passive_low  2.36      2.36      1.68      49.98    263        74         9.4
-fast_passive_high 2.21      2.21      1.03      49.96    164        47         9.9
+tt                0.95      0.95      0.46      49.94    207        55         9.6
+slow              2.16      2.16      1.99      49.96    267        69         9.4
+fast              0.89      0.18      0.89      49.94    166        45         9.9
+slow_cold         4.91      4.91      3.31      49.91    265        70         8.7
+fast_hot_low      3.62      0.25      3.62      49.94    197        51         10.4
+slow_passive_low  2.16      2.16      1.99      49.96    267        69         9.4
+fast_passive_high 0.89      0.18      0.89      49.94    166        45         9.9
 ================= ========= ========= ========= ======== ========== ========== ===========
 
 Before the clock driver was split off, ``refo`` also clocked the intdump,
@@ -128,9 +128,10 @@ fast_passive_high 74.4      74.4      58.6
 The chain bench at tt shows what the equal edges remove. The 50 MHz part of
 the v2i's output current fell from 22.4 to 11.7 nA and the 100 MHz ripple on
 ``vbn`` from 77.1 to 5.0 uV (commits e623dfc and b62d622, schematic). The
-slower quad edges of commit 8b3b0b3 (below) raise that ripple again to
-51.7 uV and leave the 50 MHz current at 11.7 nA. The row ``prop_ripple`` reads
--55.1 dB there, against -56.1 dB on commit e623dfc and its limit of -34 dB.
+slower quad edges that the mixer has since gained (below) raise that ripple
+again to 52.9 uV on commit 4781b61, with the 50 MHz current at 12.6 nA. The
+row ``prop_ripple`` reads -55.1 dB there, against -56.1 dB on commit e623dfc
+and its limit of -34 dB.
 
 Detector zero
 -------------
@@ -148,25 +149,26 @@ reference pair switches later than its quad, because the pair's current must
 first settle the quad's common-source node, so the zero moved to +15.6 to
 +32.8 ps. A 2 x 2 um MIM capacitor on each quad gate now delays the quad by
 about as much (``circuits/mixer.spice``). The mixer bench at tt reads the same Kpd
-of 0.214 V/rad on commits e623dfc and 8b3b0b3, its zero moved from 13.3 to
-4.3 ps, and its supply current rose from 293.8 to 295.6 uA.
+of 0.214 V/rad on commits e623dfc and 4781b61, its zero moved from 13.3 to
+2.8 ps, and its supply current rose from 293.8 to 295.6 uA.
 
 All figures are ``signoff sim`` of the detector bench, schematic, at the
 locked corners and at the crossings of ``scripts/corners.py``.
 
 ================= ============ ============ ============
-Corner            e623dfc      b62d622      8b3b0b3
+Corner            e623dfc      b62d622      4781b61
 ================= ============ ============ ============
 tt                -7.8 ps      +15.6 ps     0.0 ps
-slow              -4.7 ps      +32.8 ps     +3.1 ps
-fast              -10.9 ps     +27.5 ps     +14.1 ps
-slow_cold         -21.9 ps     +28.1 ps     -3.1 ps
-fast_hot_low      -9.4 ps      +18.8 ps     +3.1 ps
-slow_passive_low  -7.8 ps      +28.1 ps     +4.7 ps
-fast_passive_high -15.6 ps     +25.0 ps     +7.8 ps
+slow              -4.7 ps      +32.8 ps     0.0 ps
+fast              -10.9 ps     +27.5 ps     +12.5 ps
+slow_cold         -21.9 ps     +28.1 ps     -4.7 ps
+fast_hot_low      -9.4 ps      +18.8 ps     +1.6 ps
+slow_passive_low  -7.8 ps      +28.1 ps     +1.6 ps
+fast_passive_high -15.6 ps     +25.0 ps     +6.3 ps
 ================= ============ ============ ============
 
 Commit e623dfc is the earlier buffer with ``refo`` loaded by the integral
-path and the logic, b62d622 adds the separate clock driver, and 8b3b0b3 adds
-the capacitors on the quad gates. The bench sweeps in steps that halve to
+path and the logic, b62d622 adds the separate clock driver, and 4781b61 has
+the capacitors on the quad gates (added in 8b3b0b3) and the final sizes of
+the buffer's true branch. The bench sweeps in steps that halve to
 1.6 ps, which sets the resolution of each figure.
