@@ -138,7 +138,7 @@ The row ``div456_race_margin`` is judged there and at the four crossings
 above. The divider deck's rows hold each locked corner's own ring range, so
 at these corners its figures are printed and compared by hand.
 
-The figures below are from ``signoff sim`` runs on this branch, one bench
+The figures below are from ``signoff sim`` runs, one bench
 and one corner at a time, of the configuration that ``scripts/corners.py
 --write-only`` writes (circuits of commit 08ad4fd, every block a
 schematic). The whole ``make corners`` was not run, and the other blocks'
@@ -189,6 +189,32 @@ The divider deck divides at every ratio over its whole list, 0.35 to
      - 103.2 ps
      - 80.4 ps
      - 1
+
+Reference buffer and detector zero
+----------------------------------
+
+The reference buffer now drives the intdump, the comparator and the logic
+from a clock output of its own, so that the mixer's two reference gates
+carry equal loads, and the mixer's quad gates carry a small MIM capacitor
+each (Reference buffer document). The refbuf and detector benches were rerun
+alone at the four crossings with ``signoff sim`` on the configuration that
+``python3 -m scripts.corners --write-only`` writes, schematic. The refbuf
+figure is the worse edge pair's skew between ``refo`` and ``refo_b`` with
+the loads of the analog top. The earlier buffer's skew comes from the same
+bench with the integral path's and the logic's loads joined to ``refo``.
+
+================== ============= ========= ============ ================ =================
+Figure             Commit        slow_cold fast_hot_low slow_passive_low fast_passive_high
+================== ============= ========= ============ ================ =================
+refbuf skew_ps     e623dfc       100.5 ps  84.2 ps      102.9 ps         74.4 ps
+refbuf skew_ps     4781b61       4.91 ps   3.62 ps      2.16 ps          0.89 ps
+detector_zero      e623dfc       -21.9 ps  -9.4 ps      -7.8 ps          -15.6 ps
+detector_zero      b62d622       +28.1 ps  +18.8 ps     +28.1 ps         +25.0 ps
+detector_zero      4781b61       -4.7 ps   +1.6 ps      +1.6 ps          +6.3 ps
+================== ============= ========= ============ ================ =================
+
+``detector_zero`` is met at every crossing on commit 4781b61. The other
+benches of ``make corners`` were not rerun.
 
 Failures
 --------
