@@ -130,7 +130,7 @@ error from that instant to the end of the DAC preset, 11.54 us later. Both
 are converted at 2.15 MHz/uA, the largest ring gain (``kf_mhz_per_ua``) of
 the ring bench at tt, slow and fast and their temperature extremes, which is
 found at tt and 125 °C. The smallest is 1.83 MHz/uA at fast and -40 °C. The
-ring bench ran twice on this branch with the extracted ring, the second time
+ring bench ran twice with the extracted ring, once before and once
 on commit 75f6f9b, with the same gains.
 
 The ``ring_drift`` bench runs the ring with its loads

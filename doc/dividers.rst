@@ -177,7 +177,7 @@ both block benches.
 Results
 -------
 
-Every figure below is from ``signoff sim`` runs on this branch, one bench
+Every figure below is from ``signoff sim`` runs, one bench
 and one corner at a time, on the circuits of commit 08ad4fd (schematic
 dividers and output buffers). The crossings are those of the crossing
 corners document, run from the configuration that ``scripts/corners.py``

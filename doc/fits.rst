@@ -68,7 +68,7 @@ Benches
 
 Each ring segment is counted over its last 10 ns, which holds at least four periods in the slowest band at the slow corner. The mixer's delay is that of the divided clock at the mixer's input, from a quarter period after the reference edge at the reference pin, so the reference buffer's delay is part of the characteristic. The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The v2i is measured in a transient, because every step of a DC sweep with the bias falls back to source stepping, and at the fast corner that put eight of the 32 codes on another operating point (Gm up to 680 uA/V). Each code is held 3 us before its steps, since a code change disturbs the bias lines for microseconds. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
 
-The band, gain, impulse-sensitivity and DAC runs need the v2i only for its current into ``ctl`` at gain 16 with equal inputs, so they take it from kit-device mirrors of the bias (``held_v2i`` in ``benches/fit/common.py``) and hold no mixer, amplifier or v2i. That current is not constant. At tt it falls by about 2.6 uA per volt of control voltage and crosses zero near 0.73 V, and the control voltage moves with band and code. The mirrors are therefore the v2i's own tail stacks, pmos loads and output rows at gain 16, with the switched rows off at their sources, and they give the v2i's output current within 0.03 uA from 0.3 to 1.1 V at tt, slow and fast. Against the same decks with the muted mixer, amplifier and v2i, on bands 0, 3, 8 and 15 at tt, slow and fast, the frequencies at codes 0, mid and full moved by at most 20 ppm and the gain for the 4 uA step by at most 0.013 %, and a band run took 0.77 to 0.92 times as long. The DAC run's LSB and bit currents moved by at most 3.5e-5 of their value, at fast (``ring.band_run`` and ``integral.dac_run`` on both decks from a script, two runs side by side, netlist of a ``signoff sim`` model run at tt on this branch, ring extracted, other blocks schematic, with the tt run's model header edited to each corner's model files, supply and temperature). Without the switched rows, whose drains load ``ctl``, the frequencies came out up to 190 ppm high, and with single-device tails as well up to 300 ppm. The supply-step and pole runs keep the v2i behind the muted mixer and amplifier, because the v2i's response to the supply and its output impedance are part of their figures. The device-noise runs hold the DAC and v2i as their bias-point current.
+The band, gain, impulse-sensitivity and DAC runs need the v2i only for its current into ``ctl`` at gain 16 with equal inputs, so they take it from kit-device mirrors of the bias (``held_v2i`` in ``benches/fit/common.py``) and hold no mixer, amplifier or v2i. That current is not constant. At tt it falls by about 2.6 uA per volt of control voltage and crosses zero near 0.73 V, and the control voltage moves with band and code. The mirrors are therefore the v2i's own tail stacks, pmos loads and output rows at gain 16, with the switched rows off at their sources, and they give the v2i's output current within 0.03 uA from 0.3 to 1.1 V at tt, slow and fast. Against the same decks with the muted mixer, amplifier and v2i, on bands 0, 3, 8 and 15 at tt, slow and fast, the frequencies at codes 0, mid and full moved by at most 20 ppm and the gain for the 4 uA step by at most 0.013 %, and a band run took 0.77 to 0.92 times as long. The DAC run's LSB and bit currents moved by at most 3.5e-5 of their value, at fast (``ring.band_run`` and ``integral.dac_run`` on both decks from a script, two runs side by side, netlist of a ``signoff sim`` model run at tt on commit 1208359, ring extracted, other blocks schematic, with the tt run's model header edited to each corner's model files, supply and temperature). Without the switched rows, whose drains load ``ctl``, the frequencies came out up to 190 ppm high, and with single-device tails as well up to 300 ppm. The supply-step and pole runs keep the v2i behind the muted mixer and amplifier, because the v2i's response to the supply and its output impedance are part of their figures. The device-noise runs hold the DAC and v2i as their bias-point current.
 
 The two-pole fit solves 1/H = (1 + a s + b s^2)/G by least squares. Where the pair comes out slightly complex, the file gives the double real pole that fits best, and the extra field ``amp.quality`` (sqrt(b)/a, 0.5 for a double pole) says how far the pair was from real. ``amp.ripple_100mhz_db`` is the response at 100 MHz against DC.
 
@@ -126,7 +126,7 @@ Time
 
 A fit took 259 s of wall time at tt, 287 s at slow and 302 s at fast (``make fits``, schematic, three runs side by side on a shared machine). The ring decks take about two thirds of the simulator time, and the two-copy sensitivity run is the longest single run. The file records the wall time (``wall_s``) and each run's time (``run_s``).
 
-The model bench at tt was run with ``signoff sim`` on commit e623dfc, before the fits were keyed on their blocks and the v2i was held by mirrors, and on this branch after, ring extracted and other blocks schematic, on a machine shared with other runs. Each was also run under the mixer fault in a patched copy of the project, with its output in the clean run's ``faults/mixer_trim_cells/run`` as signoff places a fault's run, so that on this branch it found the clean run's store. Processor time is the user and system time of the whole bench.
+The model bench at tt was run with ``signoff sim`` on commit e623dfc, before the fits were keyed on their blocks and the v2i was held by mirrors, and on commit 6e46252 after, ring extracted and other blocks schematic, on a machine shared with other runs. Each was also run under the mixer fault in a patched copy of the project, with its output in the clean run's ``faults/mixer_trim_cells/run`` as signoff places a fault's run, so that after the change it found the clean run's store. Processor time is the user and system time of the whole bench.
 
 .. list-table::
    :header-rows: 1
@@ -157,4 +157,4 @@ The model bench at tt was run with ``signoff sim`` on commit e623dfc, before the
      - 55 s
      - 23 of 44
 
-The load average was about 9 before and 6 to 8 after. Two earlier runs on this branch, before the transient decks took the KLU solver, gave the same figures within one unit of the fifth digit, the clean one in 2 min 40 s and 482 s at a load of about 8, and the fault's in 1 min 3 s and 272 s. Under the fault the band runs, the impulse-sensitivity and gain runs, and the DAC and its noise were read from the clean run's store, and the fault was caught (trimmed bandwidth 1.78 MHz at N = 16, 1.79 MHz before the change, against the specification's 2.25). The clean run after the change chose the same codes at N = 16 and 20 and a DAC code of 931 in place of 928 at N = 24, and gave trimmed bandwidth 2.912 to 3.063 MHz against 2.928 to 3.058, peaking 0.69 dB against 0.56 and jitter 16.24 ps against 16.25. The fitted frequencies moved by at most 10 ppm and the gains by at most 0.013 %. The model's bandwidth and peaking are that sensitive to the fit: a 10 ppm change of every fitted frequency alone, with the fit and codes otherwise those before, moved the peaking at N = 16 from 0.55 to 0.46 dB and the trimmed bandwidth at N = 16 by 0.5 % (``python3 -m benches.model --fit`` with given codes).
+The load average was about 9 before and 6 to 8 after. Two earlier runs after the change, before the transient decks took the KLU solver, gave the same figures within one unit of the fifth digit, the clean one in 2 min 40 s and 482 s at a load of about 8, and the fault's in 1 min 3 s and 272 s. Under the fault the band runs, the impulse-sensitivity and gain runs, and the DAC and its noise were read from the clean run's store, and the fault was caught (trimmed bandwidth 1.78 MHz at N = 16, 1.79 MHz before the change, against the specification's 2.25). The clean run after the change chose the same codes at N = 16 and 20 and a DAC code of 931 in place of 928 at N = 24, and gave trimmed bandwidth 2.912 to 3.063 MHz against 2.928 to 3.058, peaking 0.69 dB against 0.56 and jitter 16.24 ps against 16.25. The fitted frequencies moved by at most 10 ppm and the gains by at most 0.013 %. The model's bandwidth and peaking are that sensitive to the fit: a 10 ppm change of every fitted frequency alone, with the fit and codes otherwise those before, moved the peaking at N = 16 from 0.55 to 0.46 dB and the trimmed bandwidth at N = 16 by 0.5 % (``python3 -m benches.model --fit`` with given codes).

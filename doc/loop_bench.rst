@@ -228,8 +228,8 @@ In the loop bench at tt, however, the divided edges had drifted by up to
 spur from -59.53 to -61.28 dBc, and the bench was no faster on the shared
 machine, so the run keeps the Sparse solver.
 
-Both runs below are ``signoff sim signoff/mixlock.toml loop --corner tt`` on
-this branch, with the ring extracted (capacitance only) and the other blocks
+Both runs below are ``signoff sim signoff/mixlock.toml loop --corner tt``,
+with the ring extracted (capacitance only) and the other blocks
 schematic, on commit e623dfc before the change and commit a3f2c76 after it.
 The machine was shared with other simulations, and the part of the
 transistor run before the pause, which is the same computation in both,
