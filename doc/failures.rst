@@ -957,3 +957,21 @@ master, so ``q0b`` left its rail only 8 ps after ``ck`` settled at tt, and
 Two-inverter hold delays on ``d1`` and ``d2`` and ``q2`` through an inverter
 give at least 59.9 ps of margin at every corner and crossing (Dividers
 document, section Results).
+
+Unequal reference loads, and the detector zero they hid
+-------------------------------------------------------
+
+``refo`` clocked the intdump, the comparator and the logic on top of one
+mixer gate, while ``refo_b`` drove only the other gate, so ``refo_b`` led by
+74 to 103 ps (refbuf bench with the top's loads, schematic, commit e623dfc,
+corners and crossings). A clock output of its own, ``refc``, now drives the
+integral path and the logic, and ``refo`` and ``refo_b`` each drive one mixer
+gate and equal wire. With equal edges ``detector_zero`` read +15.6 to +32.8 ps
+(commit b62d622): the old skew had been cancelling the mixer's own lag, in
+which the reference pair switches after the quad because its current must
+first settle the quad's common-source node. A 2 by 2 um MIM capacitor on each
+quad gate brings the zero to -4.7 to +12.5 ps at the corners and crossings.
+With the lighter loads the true branch's 0.5/1.2 um inverter left the falling
+edges 11 to 13 ps apart, and it is now 0.52/1.6 um. Weak cross-coupled
+inverters on the internal node pair or on the outputs gave 20 to 27 ps and 8
+to 14 ps and were not kept (Reference buffer document).
