@@ -15,7 +15,12 @@ first complete model, which ran CI on a fresh clone, read the ring's and the
 bias's netlists and the loop bench's logs, and ran the loop bench at the
 crossings and at other ratios. DR-33 to DR-37 come from a reading of the
 changed plan, worked by hand and with three short models of the loop, with
-no circuit simulated. Where the fix of one of these is still to be made, its
+no circuit simulated. DR-39 to DR-45 come from the review of the flow, the
+datasheet and the signed-off ring, which ran CI on a fresh clone, read every
+block's netlist against the plan and ran the loop bench at other ratios,
+crossings, reference inputs and supplies. DR-46 to DR-50 come from a reading
+of the changed plan worked by hand, and DR-51 from a run of the whole
+transistor loop on the drawn ring. Where the fix of one of these is still to be made, its
 row says so.
 
 .. list-table::
@@ -440,3 +445,189 @@ row says so.
      - The loop bench's transistor run for the lock point. The duty and edge
        range is not covered yet, and is left to the work on the reference
        input.
+   * - DR-39
+     - The integral DAC is monotonic only on nominal devices. Its six upper
+       bits are binary groups of 1.1 um² pfet units on ``vbt``, whose
+       threshold mismatch gives about 1.4 LSB a unit. Five fixed-seed
+       mismatch samples of the DAC bench at tt read a largest DNL of 24 to
+       69 LSB, four of them not monotonic, and the model gave an 11.4 ps
+       limit cycle and 5.4 dB of peaking for a 3 LSB step.
+     - high
+     - A coarse part in 32-LSB steps and a unary tracking part of 64 one-LSB
+       cells that the logic keeps in its middle half (Architecture, section
+       Integral DAC), so that every step of the locked loop switches one
+       cell.
+     - Open. To be covered by the work on the integral DAC: a DAC row with
+       fixed-seed mismatch samples on the largest tracking step, and the
+       model's limit cycle, peaking and re-centring transient at the worst
+       seed's table.
+   * - DR-40
+     - The dividers' flip-flops race. In the divide-by-4/5/6 the second
+       flip-flop's input changed while it still evaluated the same edge, and
+       the outcome depended on the simulator's step (one divide-by-5 period in
+       five came out four counter clocks long at a 114 ps step). At fs,
+       1.71 V, 125 °C the divide-by-4/5/6 divided by 3 below about 0.5 GHz
+       input, and at ff, 1.71 V, 125 °C a divide-by-2 stopped at 0.35 GHz.
+     - medium
+     - The divide-by-4/5/6 is made of static C2MOS flip-flops with
+       two-inverter hold delays on the shift inputs, and each divide-by-2 is
+       fed back from ``qb``, two inverters after the evaluated node.
+     - ``race_margin_ps`` of the div456 bench, in one run at the top of the
+       corner's span at a 5 ps step, with the second divide-by-2 driving
+       ``cnt_clk`` and the top's load, worst over the three flip-flops and
+       that divide-by-2, judged by the project row ``div456_race_margin``
+       (at least 10 ps) at every corner; ``race_margin_ps`` of the div2 bench
+       for both stages. ``make corners`` runs both benches and the divider
+       deck at the crossings and at sf and fs, hot and cold. The margin was
+       59.9 ps or more everywhere, and the deck divided from 0.35 to 2.6 GHz
+       at sf, fs and fast_hot_low (Dividers document, section Results;
+       Crossing corners document, section Dividers at sf and fs).
+   * - DR-41
+     - The reference buffer's outputs carried unequal loads: ``refo`` about
+       55 to 60 fF (mixer gate, integrate-and-dump, comparator, logic, wire)
+       and ``refo_b`` about 12 fF, so their edges differed by about 100 ps,
+       the mixer's tail collapsed at each reference edge and
+       ``detector_zero`` read -21.9 ps at slow and cold.
+     - medium
+     - A clock output of its own, ``refc``, drives the integrate-and-dump,
+       the comparator and the logic, so ``refo`` and ``refo_b`` each drive
+       one mixer gate and 6 fF of wire. The equal edges uncovered the
+       mixer's own lag of its reference pair behind its quad, which a MIM
+       capacitor on each quad gate cancels.
+     - The refbuf bench, with the top's loads on each output, prints
+       ``skew_ps`` (0.89 to 4.91 ps at the corners and crossings on commit
+       4781b61, against 74 to 103 ps before). ``detector_zero`` read -4.7
+       to +6.3 ps at the four crossings (Reference buffer document; Crossing
+       corners document).
+   * - DR-42
+     - The bias's fast-start timer was never reset, so after a supply dip the
+       filter bypass did not fire and ``vbt`` relaxed through band search and
+       the DAC preset (42 mV off 1.3 us after a dip to 1.0 V), and after a
+       short power cycle the bypass was shorter than the bias's settling.
+     - medium
+     - The timer is held at 0 V while the ``vbt`` leg is down, sensed by a
+       quarter-size copy of its diode against a fifth of the summing
+       current, so it counts from the moment the leg is up after any start.
+       The beta multiplier's start-up node cannot serve, because its lvt
+       mirror keeps running at 1.0 V.
+     - The bias bench's dip to 1.0 V and 10 us power-cycle cases, read as
+       ring frequency 1.32 us after the supply returns, when band search
+       would start: project rows ``bias_restart_dip`` and
+       ``bias_restart_cycle`` (at most 1.5 MHz) at every corner and at the
+       temperature extremes of slow and fast, 0.14 MHz at worst on commit
+       75f6f9b (Bias document). Open: a dip that ends above the trip level,
+       about 1.25 to 1.4 V, leaves the ring tens of MHz off when a
+       calibration starts; a timer reset driven by the logic's reset is to
+       be built (``bias_shallow_dip`` in the pending list).
+   * - DR-43
+     - Every loop and spur figure is read on an ideal supply, so no current
+       drawn in step with the reference reaches the ring. At 1.1 GHz per volt,
+       2.9 mV of 50 MHz ripple on the ring's supply alone gives -30 dBc.
+     - medium
+     - The README and the datasheet say that the spur and loop figures are
+       read on an ideal supply and what that leaves out. The regulator work
+       puts the ring, its control mirror and the DAC on a regulated rail and a
+       package and grid model, decoupling and the logic's clock current into
+       the loop bench.
+     - The statement in the README and the datasheet (section Loop response
+       and noise). No run covers the supply network yet; it comes with the
+       ring's regulator.
+   * - DR-44
+     - The logic's power was known only at the flow's default activity (4.80
+       and 6.95 mW at the two Liberty corners), with ``cnt_clk`` counted at
+       625 MHz although the counter's gate stops it outside counts.
+     - medium
+     - The logic's power is read from simulated activity, and the
+       sequencer's calibration registers, divider and gain search run on a
+       gated clock that stops in lock. ``cnt_clk`` is left running, because
+       the counter's gate is open 64 of every 74 cycles in lock.
+     - The flow bench simulates its own routed netlist under the logic
+       bench's harness, compares it with the RTL on every cycle, and reads
+       its power with the dumps of calibration and lock at both Liberty
+       corners, failing when the dump leaves register clock pins
+       unannotated: 1.052 and 1.523 mW in lock and 1.488 and 2.174 mW in
+       calibration at ss_100C_1v60 and ff_n40C_1v95 on commit 8dfbbd1, 1.33
+       mW in lock at 1.8 V (Logic document, section Power from activity).
+   * - DR-45
+     - CI took 64 minutes in a rehearsal on an idle 8-core machine and 107 in
+       an earlier landing. Every fit was keyed on the whole netlist, so a
+       planted fault in one block refitted every deck, and the transistor run
+       and the count-settling deck set the end.
+     - medium
+     - Fits are keyed on the subcircuits each deck holds, with their
+       children, and a fault's run reads the enclosing sign-off run's store,
+       so a planted fault refits only the decks that hold its block. The
+       ring and DAC fit decks take the v2i's output current from kit-device
+       mirrors of the bias. The fit transients and the count-settling deck
+       run on the KLU solver, and the transistor run's spur and power window
+       is 13 reference cycles. ``.ci/run`` prints the core count and the
+       load average at its start and end.
+     - ``.ci/run`` prints each bench's wall time and its own (README,
+       section Results; Block-bench fits document for the fits under the
+       mixer fault: 23 of 44 runs made, 273 s of processor time against
+       614 s).
+   * - DR-46
+     - A thermometer DAC decoded in transistors would grow the top 1.6 to 2.6
+       times and the loop bench to 60 to 110 minutes a corner, and a race
+       margin read on the 22-frequency divider deck at a 5 ps step would take
+       50 to 100 minutes a corner.
+     - high
+     - Decoding in the logic, about 150 devices more at most, fits that need
+       the DAC's current at a held code take it from kit-device mirrors, and
+       the race margin read in one short run at the top of each corner's
+       span.
+     - The race margin is read in the divide-by-4/5/6 bench's one short run
+       (DR-40). The DAC part is open and is covered by the work on the
+       integral DAC, through CI's wall time and each bench's.
+   * - DR-47
+     - Bit lines that change on one edge glitch at a major carry. 100 ps of
+       skew at 1023 to 1024 makes a transient code of 0 or 2047, about 15 ps
+       of output phase a crossing, and the presets and drift put the locked
+       code across 1024 at some corner.
+     - high
+     - Every step in lock switches one tracking cell, and the DAC lines are
+       registered together on one reference clock edge, with their skew
+       bounded in the flow.
+     - Open. To be covered by the work on the integral DAC: a DAC-and-ring
+       deck that steps the code across the largest coarse carry and a
+       re-centring and prints the phase step of each.
+   * - DR-48
+     - Matching a binary carry to the limit cycle's budget needs 150 to
+       900 um² a unit and 50 to 300 pF on its gate line, which ``vbt``
+       cannot settle before band search.
+     - high
+     - The unary tracking part, whose step error is one cell's own
+       mismatch, with the largest tracking step within 1.2 LSB over the
+       seeds.
+     - Open. To be covered by the work on the integral DAC: the DAC row with
+       samples and the model at the worst seed's steps.
+   * - DR-49
+     - The power budget had no margin once the logic is counted: the flow
+       read 1.72 mW for the logic with inputs held at the slow Liberty
+       corner, and the noise changes would bring the IP to 15.5 to 15.9 mW
+       against 16.
+     - medium
+     - The logic's power from activity enters the budget, the calibration
+       registers are clock-gated, and the budget keeps 1 mW to spare.
+     - The flow bench's power from activity and the transistor run's power
+       (Logic document, section Power budget; Datasheet, section Power).
+   * - DR-50
+     - The fit reads each DAC bit's current as I(2^b) - I(0) and the model
+       sums the bits, which is exact only for a binary DAC on nominal
+       devices.
+     - medium
+     - The fit reads the DAC's current per code, or per cell and coarse
+       step, and the model reads that table.
+     - Open. To be covered by the work on the integral DAC: the model bench
+       at the worst seed's table.
+   * - DR-51
+     - At fast the whole transistor loop on the drawn ring read 25 % up
+       decisions over the lock window, 10.9 ps of lock error and a 0.63 MHz
+       preset error, where the loop bench's settling run read 45 % and
+       6.4 ps: the integral path was still walking when the window opened.
+     - medium
+     - The preset comes within the loop bench's 0.3 MHz at fast on
+       transistors too, or the window opens once the integral path has
+       settled, judged by its decisions.
+     - Open. To be covered by the whole loop at the three corners in the
+       jitter work, recorded with its balance.
