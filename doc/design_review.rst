@@ -304,8 +304,10 @@ row says so.
        paths, lasted ten cycles and read no spur.
      - high
      - The transistor run goes on for 16 reference cycles after its
-       correction check, and both spurs are read there through a Hann window.
-       The settling run's spurs are printed beside them.
+       correction check, and both spurs are read there through a Hann window
+       (13 cycles since DR-45, the shortest window within 1 dB of the 16-cycle
+       reading on the transistor run at tt). The settling run's spurs are
+       printed beside them.
      - The loop bench's transistor run, with ``spur_50_dbc`` and
        ``spur_100_dbc`` at every corner.
    * - DR-29

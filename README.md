@@ -24,7 +24,7 @@ The datasheet (`doc/datasheet.rst`) gives the pins, the register map, the operat
 The specification lets two runs stand in for the whole transistor loop where that takes over 30 minutes a corner, and it does: the `loop` bench runs them (`doc/loop_bench.rst`), and every figure it prints names its run.
 
 - Settling run: the analog top on transistors with the oscillator and dividers behavioural and fitted at the corner, the logic in Verilator co-simulation, from the presets and a 1 ns start error through 0.8 us of settling, a 20-cycle lock window, a 1 ns reference phase step and 30 cycles after it.
-- Transistor run: the whole top on transistors, closed 0.5 ns early of the lock point that the settling run found, for 21.75 reference cycles after the loop closes. The first five cycles must show 24 oscillator cycles in every divided cycle and a correction of the right sign against the lock point, and the 16 after them give both reference spurs (edges of the spine clock with Hann weights) and the power. It is the one run with the real oscillator and dividers, so the spur rows are read from it.
+- Transistor run: the whole top on transistors, closed 0.5 ns early of the lock point that the settling run found, for 18.75 reference cycles after the latest closing edge. The first five cycles must show 24 oscillator cycles in every divided cycle and a correction of the right sign against the lock point, and the 13 after them give both reference spurs (edges of the spine clock with Hann weights) and the power. It is the one run with the real oscillator and dividers, so the spur rows are read from it.
 - Presets: the codes at which the calibration logic closes the loop around the model fitted at the corner, with the DAC code corrected by a last count on the muted top of the settling run.
 
 Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 351260f (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
