@@ -37,9 +37,10 @@ the reference buffer. The model therefore settles later of quadrature than
 the transistor loop by about the buffer's delay: its cold starts settle 126
 to 175 ps late over the last 100 cycles, where the settling runs' lock point
 is -6.4 to 5.0 ps (model and loop benches of the ``.ci/run`` rehearsal on
-commit 351260f). The buffer's delay from ``ref`` to ``refo`` is 256, 323 and
-210 ps at tt, slow and fast (``refbuf`` bench, schematic, 40 fF on each
-output). The model's comparison with the settling run reads each response from its
+commit 351260f). The buffer's delay from ``ref`` to ``refo`` was 256, 323 and
+210 ps at tt, slow and fast with 40 fF on each output, and is 207, 267 and
+166 ps since ``refo`` drives one mixer gate (``refbuf`` bench with the top's
+loads, schematic, commit 4781b61; Reference buffer document). The model's comparison with the settling run reads each response from its
 own offset before the step, so the offset does not enter it.
 
 ======== ========= ========== =========== =========== ========= ======== ========
