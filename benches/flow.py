@@ -78,21 +78,24 @@ class Run:
             tail = "".join(read(log).splitlines(keepends=True)[-20:])
             raise FlowError(f"the flow exited {done.returncode} (log {log}):\n{tail}")
 
+    def session(self, script, inputs, out, log, label):
+        """One openroad session of a script in flow/, its inputs and output passed through the environment."""
+        for path in inputs.values():
+            if not path.exists():
+                raise FlowError(f"{label}: no {path}")
+        environment = dict(os.environ, MIXLOCK_OUT=str(out), **{key: str(path) for key, path in inputs.items()})
+        with place(), open(log, "w") as output:
+            done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / script)], cwd=self.work,
+                                  env=environment, stdout=output, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise FlowError(f"{label} exited {done.returncode} (log {log})")
+
     def timing(self, paths, corner):
         out = self.work / f"sta_{corner}.txt"
         out.unlink(missing_ok=True)
         inputs = {"MIXLOCK_LIB": self.library(paths, corner), "MIXLOCK_ODB": self.results / "6_final.odb",
                   "MIXLOCK_SPEF": self.results / "6_final.spef", "MIXLOCK_SDC": FLOW / "mixlock_ctrl.sdc"}
-        for path in inputs.values():
-            if not path.exists():
-                raise FlowError(f"timing at {corner}: no {path}")
-        environment = dict(os.environ, MIXLOCK_OUT=str(out), **{key: str(path) for key, path in inputs.items()})
-        log = self.work / f"sta_{corner}.log"
-        with place(), open(log, "w") as output:
-            done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "sta.tcl")], cwd=self.work,
-                                  env=environment, stdout=output, stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise FlowError(f"timing at {corner} exited {done.returncode} (log {log})")
+        self.session("sta.tcl", inputs, out, self.work / f"sta_{corner}.log", f"timing at {corner}")
         return flow_reports.sta_figures(read(out), f"timing at {corner}")
 
     def library(self, paths, corner):
@@ -106,17 +109,8 @@ class Run:
             Path(f"{out}{suffix}").unlink(missing_ok=True)
         inputs = {"MIXLOCK_LIB": self.library(paths, corner), "MIXLOCK_ODB": self.results / "6_final.odb",
                   "MIXLOCK_SPEF": self.results / "6_final.spef", "MIXLOCK_VCD": dump}
-        for path in inputs.values():
-            if not path.exists():
-                raise FlowError(f"power at {corner}: no {path}")
-        environment = dict(os.environ, MIXLOCK_OUT=str(out), **{key: str(path) for key, path in inputs.items()})
-        log = self.work / f"power_{name}_{corner}.log"
-        with place(), open(log, "w") as output:
-            done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "power.tcl")], cwd=self.work,
-                                  env=environment, stdout=output, stderr=subprocess.STDOUT)
-        if done.returncode != 0:
-            raise FlowError(f"power at {corner} with the {name} activity exited {done.returncode} (log {log})")
         label = f"power at {corner} with the {name} activity"
+        self.session("power.tcl", inputs, out, self.work / f"power_{name}_{corner}.log", label)
         counts = flow_reports.annotation(read(Path(f"{out}.annotation.rpt")), label)
         pins = flow_reports.read_figures(read(out), POWER_KEYS, label)
         share = flow_reports.check_annotation(counts, pins, label)
