@@ -37,6 +37,7 @@ NO_NETLIST = {
     "flow.route_violations": "logic routed by the OpenROAD flow on sky130hd",
     "flow.setup_slack_ns": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
     "flow.hold_slack_ns": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
+    "flow.power_lock_1v8_mw": "routed logic with the flow's extracted parasitics and its simulated activity in lock",
 }
 CELL_LINE = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
 ANNOTATION = re.compile(r"^#\s+(\w+): (.+)$")
