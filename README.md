@@ -27,32 +27,32 @@ The specification lets two runs stand in for the whole transistor loop where tha
 - Transistor run: the whole top on transistors, closed 0.5 ns early of the lock point that the settling run found, for 18.75 reference cycles after the latest closing edge. The first five cycles must show 24 oscillator cycles in every divided cycle and a correction of the right sign against the lock point, and the 13 after them give both reference spurs (edges of the spine clock with Hann weights) and the power. It is the one run with the real oscillator and dividers, so the spur rows are read from it.
 - Presets: the codes at which the calibration logic closes the loop around the model fitted at the corner, with the DAC code corrected by a last count on the muted top of the settling run.
 
-Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit 351260f (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
+Run: the `loop` bench of the `.ci/run` rehearsal on a fresh clone of commit bc9da2d (`signoff run signoff/mixlock.toml`), at 1.2 GHz.
 
 | figure | run | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| presets: band, DAC, gain | logic around the model, last count | 3, 946, 13 | 0, 889, 13 | 8, 1134, 15 | |
-| settled within 50 ps after closing | settling | 360 ns | 280 ns | 380 ns | before the lock window (0.8 us) |
-| lock error (largest deviation over the lock window) | settling | 4.6 ps | 3.0 ps | 6.4 ps | 100 ps |
-| share of up decisions over the lock window | settling | 45 % | 50 % | 45 % | 25 to 75 % |
-| preset error against the settled code | settling | 0.34 MHz | 0.28 MHz | 0.36 MHz | 1.5 MHz |
-| model against the settling run after the 1 ns step | settling | 3.1 % | 4.5 % | 3.1 % | 20 % |
-| lock point (mean offset from quadrature over the lock window) | settling | -1.6 ps | 5.0 ps | -6.4 ps | |
-| spur at 50 / 100 MHz, behavioural oscillator | settling | -68.2 / -63.1 dBc | -81.6 / -53.2 dBc | -62.1 / -43.1 dBc | printed |
-| closing error from the lock point | transistor | -501 ps | -500 ps | -503 ps | |
-| oscillator cycles a divided cycle, all 21 | transistor | 24 | 24 | 24 | 24 |
-| phase error five cycles after closing, share of the closing error | transistor | 0.35 | 0.41 | 0.31 | under 0.75 |
+| presets: band, DAC, gain | logic around the model, last count | 3, 946, 13 | 0, 889, 12 | 8, 1134, 15 | |
+| settled within 50 ps after closing | settling | 380 ns | 340 ns | 380 ns | before the lock window (0.8 us) |
+| lock error (largest deviation over the lock window) | settling | 3.7 ps | 3.5 ps | 4.9 ps | 100 ps |
+| share of up decisions over the lock window | settling | 45 % | 50 % | 40 % | 25 to 75 % |
+| preset error against the settled code | settling | 0.34 MHz | 0.33 MHz | 0.37 MHz | 1.5 MHz |
+| model against the settling run after the 1 ns step | settling | 3.2 % | 3.7 % | 3.5 % | 20 % |
+| lock point (mean offset from quadrature over the lock window) | settling | 9.6 ps | 6.6 ps | 10.8 ps | |
+| spur at 50 / 100 MHz, behavioural oscillator | settling | -73.9 / -62.3 dBc | -85.5 / -54.4 dBc | -65.6 / -43.0 dBc | printed |
+| closing error from the lock point | transistor | -500 ps | -499 ps | -499 ps | |
+| oscillator cycles in every divided cycle | transistor | 24 | 24 | 24 | 24 |
+| phase error five cycles after closing, share of the closing error | transistor | 0.37 | 0.46 | 0.40 | under 0.75 |
 | DAC code five cycles after a negative closing error | transistor | -6 LSB | -6 LSB | -6 LSB | falls |
-| spur at 50 / 100 MHz, 16 cycles after the correction check | transistor | -59.7 / -61.1 dBc | -67.8 / -52.7 dBc | -61.2 / -42.7 dBc | -30 dBc |
-| power, whole loop with corrector and 500 fF spine load | transistor | 5.97 mW | 5.13 mW | 6.97 mW | 16 mW at tt |
+| spur at 50 / 100 MHz, 13 cycles after the correction check | transistor | -61.1 / -61.7 dBc | -74.1 / -53.3 dBc | -57.1 / -42.6 dBc | -30 dBc |
+| power, whole loop with corrector and 500 fF spine load | transistor | 5.99 mW | 5.15 mW | 6.99 mW | 16 mW at tt |
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The plot is the settling run at tt of the `.ci/run` rehearsal on commit 15f2e99 (`python3 -m scripts.plot_loop` on its run folder), whose settling run at tt equals that of the run tabled above, and the phase-noise plot below is its model bench at tt (`python3 -m scripts.plot_noise` on that run's folder).
+The plot is the settling run at tt of the run tabled above (`python3 -m scripts.plot_loop` on its run folder), and the phase-noise plot below is the model bench at tt of the same run (`python3 -m scripts.plot_noise` on its folder).
 
 Every loop and spur figure here is read on an ideal supply: the top runs from one ideal source through zero-volt ammeters with ground at node 0, so no current drawn in step with the reference (the integrate-and-dump's reset, the reference buffer's edges, the logic's flip-flops, which are not simulated) reaches the ring through its supply or ground. At the ring's 1.1 GHz per volt of supply, 2.9 mV of 50 MHz ripple would alone give -30 dBc, so the spur figures hold for a ring supply that is clean at the reference and its harmonics. The supply network (a regulated rail for the ring, its control mirror and the DAC, a package and grid model, decoupling and the logic's clock current) comes with the ring's regulator, and the spur rows are read again then (Design review, DR-43).
 
-Supply current by block at tt over the transistor run's 16 spur cycles (uA): dcc 1415, ring 773, mixer 293, outbuf 228, dac 209, amp 118, bias 90, v2i 79, div2 pair 50, intdump 21, comparator 19, div456 13, refbuf 8.
+Supply current by block at tt over the transistor run's 13 spur cycles (uA): dcc 1416, ring 773, mixer 295, outbuf 228, dac 209, amp 118, bias 94, v2i 79, div2 pair 45, div456 22, intdump 21, comparator 19, refbuf 9. The divide-by-4/5/6's static flip-flops draw 22 uA where the dynamic ones drew 13, and the bias's restart sense adds 4 uA.
 
 The accumulator's code leads its value by two steps in the direction of each decision, so after each halving of the step the integral path's runs stay short, and the 20-cycle lock window reads 45 to 50 % up decisions.
 
@@ -65,15 +65,15 @@ Run: the `model` bench of the same `.ci/run` rehearsal at each corner (block ben
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | band, N = 16 / 20 / 24 | 11 / 6 / 3 | 6 / 3 / 0 | 15 / 12 / 8 | |
-| trimmed gain code, N = 16 / 20 / 24 | 12 / 12 / 13 | 10 / 11 / 12 | 12 / 14 / 14 | |
-| bandwidth after trim, N = 16 / 20 / 24 | 3.06 / 2.93 / 3.01 MHz | 3.30 / 3.20 / 3.19 MHz | 2.94 / 2.82 / 2.65 MHz | 2.25 to 3.75 MHz |
-| bandwidth at gain code 16 (untrimmed) | 3.79 to 4.31 MHz | 4.27 to 5.28 MHz | 3.04 to 4.02 MHz | printed |
-| jitter peaking, 1/32 LSB last step (reset value) | 0.56 dB | 0.53 dB | 0.66 dB | 1.5 dB |
-| jitter peaking, 1/8 LSB last step | 1.78 dB | 1.71 dB | 1.93 dB | printed |
-| cold start to within 100 ps, N = 16 / 20 / 24 | 34.8 / 35.4 / 35.5 us | 35.8 / 35.4 / 35.5 us | 34.0 / 34.8 / 35.5 us | 40 us |
-| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 16.2 ps | 14.0 ps | 18.9 ps | 12 ps (stretch 9) |
-| share: control node / ring stages / detector / v2i / DAC / limit cycle / reference | 14.2 / 6.5 / 3.7 / 1.6 / 1.3 / 1.0 / 0.3 ps | 12.0 / 6.4 / 2.5 / 1.7 / 1.2 / 0.9 / 0.3 ps | 16.8 / 6.4 / 5.5 / 1.4 / 1.5 / 1.1 / 0.3 ps | |
-| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1512 ps | 1957 ps | 1129 ps | 60 ps (stretch) |
+| trimmed gain code, N = 16 / 20 / 24 | 12 / 13 / 13 | 10 / 11 / 13 | 11 / 14 / 15 | |
+| bandwidth after trim, N = 16 / 20 / 24 | 3.05 / 3.19 / 3.02 MHz | 3.18 / 3.16 / 3.32 MHz | 2.73 / 2.79 / 2.77 MHz | 2.25 to 3.75 MHz |
+| bandwidth at gain code 16 (untrimmed) | 3.80 to 4.33 MHz | 4.09 to 5.13 MHz | 3.03 to 3.99 MHz | printed |
+| jitter peaking, 1/32 LSB last step (reset value) | 0.52 dB | 0.53 dB | 0.60 dB | 1.5 dB |
+| jitter peaking, 1/8 LSB last step | 1.65 dB | 1.75 dB | 1.98 dB | printed |
+| cold start to within 100 ps, N = 16 / 20 / 24 | 35.2 / 35.4 / 35.1 us | 35.0 / 35.1 / 34.9 us | 33.8 / 34.7 / 35.4 us | 40 us |
+| integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 16.2 ps | 13.5 ps | 18.2 ps | 12 ps (stretch 9) |
+| share: control node / ring stages / detector / v2i / DAC / limit cycle / reference | 14.2 / 6.5 / 3.7 / 1.6 / 1.3 / 1.0 / 0.3 ps | 11.5 / 6.2 / 2.6 / 1.7 / 1.1 / 0.9 / 0.3 ps | 16.0 / 6.2 / 5.6 / 1.4 / 1.4 / 1.0 / 0.3 ps | |
+| peak-to-peak jitter for 20 mV of supply ripple at 1 MHz | 1476 ps | 1744 ps | 1051 ps | 60 ps (stretch) |
 
 ![phase noise by source](doc/plots/noise_by_source_tt.png)
 
@@ -95,17 +95,17 @@ The drawn ring is 35.15 by 43.15 um, and each stage node carries about 12.4 fF o
 
 ![drawn ring](doc/plots/ring_layout.png)
 
-The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 46.3 % of the DAC span inside its range at tt, 43.1 % at slow and 36.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.5 % at tt, 3.9 % at slow and 2.1 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.008 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). These are extracted-ring figures. The divider deck runs the three whole chains (output buffer, div2, div2 and div456 at N = 16, 20 and 24) from three 120° sines at 22 frequencies from 0.35 to 2.6 GHz, and every chain divides correctly at every frequency at tt, slow and fast and at the temperature extremes of slow and fast, against each corner's span from the ring's lowest frequency to its highest plus 20 % (`dividers` deck, `signoff sim` runs on commit bacf7d6, and the same at tt, slow and fast in the rehearsal on commit 15f2e99, schematic; Dividers document). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us (bias bench). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 56.1, 46.4 and 35.8 dB down at the v2i at tt, slow and fast (schematic).
+The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 46.3 % of the DAC span inside its range at tt, 43.1 % at slow and 36.5 % at fast, against 10 %. At a fixed band and code the ring moves by 1.5 % at tt, 3.9 % at slow and 2.1 % at fast from -40 to 125 °C (`ring_drift` bench). The count deck reads 0.012 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt, rehearsal on commit bc9da2d). These are extracted-ring figures. The divider deck runs the three whole chains (output buffer, div2, div2 and div456 at N = 16, 20 and 24) from three 120° sines at 22 frequencies from 0.35 to 2.6 GHz, and every chain divides correctly at every frequency at tt, slow and fast and at the temperature extremes of slow and fast, against each corner's span from the ring's lowest frequency to its highest plus 20 % (`dividers` deck, `signoff sim` runs on commit bacf7d6, and the same at tt, slow and fast in the rehearsal on commit 15f2e99, schematic; Dividers document). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us. After a supply dip to 1.0 V and after 10 us at 0 V it restarts with the full filter bypass, and the ring is at most 0.14 MHz off its final frequency when band search would start (bias bench, rehearsal on commit bc9da2d; Bias document). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 8.3 to 79 uA/V at tt, and the chain bench reads the mixer's 100 MHz ripple 55.1, 47.1 and 35.8 dB down at the v2i at tt, slow and fast (schematic). The divide-by-4/5/6 is made of static flip-flops with hold delays and each divide-by-2 is fed back from its output inverter, so no flip-flop's input changes before its own evaluation of the same edge has finished: the div456 bench's race margin, read at a 5 ps step at the top of each corner's span with the top's own `cnt_clk` driver, is 90.7, 128.5 and 59.9 ps at tt, slow and fast (Dividers document). The reference buffer drives the integrate-and-dump, the comparator and the logic from a clock output of its own (`refc`), so the mixer's two reference gates carry equal loads, with 0.9 to 4.9 ps of skew between `refo` and `refo_b` at the corners and crossings (Reference buffer document), and `detector_zero` reads 0.0, 0.0 and 12.5 ps at tt, slow and fast (detector bench, rehearsal on commit bc9da2d).
 
 ### Logic
 
-The `logic` bench of the `.ci/run` rehearsal on commit 351260f (RTL in Icarus under cocotb around the model on the committed fits) runs 21 cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24 (35.9 us the longest), unreachable targets, the track state, DAC presets through every bit boundary (largest preset error 0.88 MHz at slow, 1.26 MHz at tt, 1.00 MHz at fast), band boundaries, polarity and count width, and loss of lock with recovery. Every case passes. The Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The flow bench (`make flow`) takes the logic through the stock OpenROAD flow on sky130hd with both Liberty corners repaired, and times the routed block once per corner (ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate: 0 violations after detailed routing, worst setup slack 0.138 ns at the slow corner (the toggle stage at 1.6 ns) and worst hold slack 0.150 ns at the fast corner, 3827 cells in 34,118 um² (`signoff sim` on commit 52e4d45, and the same figures in the rehearsal on commit 15f2e99; Logic document, section Implementation). Its power at OpenSTA's default activity, 4.80 and 6.95 mW at the two corners, is an upper estimate and above the plan's 0.3 mW for the logic; no figure from simulated activity has been made. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
+The `logic` bench of the `.ci/run` rehearsal on commit bc9da2d (RTL in Icarus under cocotb around the model on the committed fits) runs its cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24, unreachable targets, the track state, DAC presets through every bit boundary, band boundaries, polarity and count width, and loss of lock with recovery. Every case passes, and the Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The sequencer's calibration registers, divider and gain search run on a clock gated by a `sky130_fd_sc_hd__dlclkp` cell, which stops in lock. The flow bench (`make flow`) takes the logic through the stock OpenROAD flow on sky130hd with both Liberty corners repaired, and times the routed block once per corner (ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate: 0 violations after detailed routing, worst setup slack 0.085 ns at the slow corner and worst hold slack 0.135 ns at the fast corner, 3995 cells in 34,725 um². It then simulates its own routed netlist in Icarus under the logic bench's harness through a calibration and 1000 cycles of lock, checks it against the RTL on every cycle, and reads its power with that activity: 1.05 and 1.52 mW in lock and 1.49 and 2.17 mW in calibration at the slow and fast Liberty corners, 1.33 mW in lock at 1.8 V (same rehearsal; Logic document, section Power from activity). With the loop run's 5.99 mW at tt the IP draws about 7.3 mW in lock. The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal, and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
 
 ### Open items
 
-Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.2, 14.0 and 18.9 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts); the sign-off's time (`.ci/run` took 64.1 minutes in the rehearsal on a fresh clone of commit 15f2e99, over the 60 by 4.1 minutes and twice the aim of 30, and the loop bench 37 to 42 minutes a corner against 30); `make corners` not yet rerun on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each); the model and the loop at the four crossings; the reference input's duty and edge range. `make whole-loop` has not been run at the three corners on the drawn ring. The logic's power has only the flow's estimate at OpenSTA's default activity.
+Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.2, 13.5 and 18.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts); `make corners` not yet rerun whole on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each, and `detector_zero` now holds at every crossing); the model and the loop at the four crossings; the reference input's duty and edge range; a supply dip that ends above the bias's trip level, which still leaves the ring tens of MHz off if calibration restarts then. `make whole-loop` has not been run at the three corners on the drawn ring.
 
-The rehearsal on commit 15f2e99 (`.ci/run` on a fresh clone, empty HOME, machine otherwise idle) ended green: 289 tests passed, `SIGNOFF OPEN mixlock` with 51 of 52 spec rows met (jitter open) and the three planted faults caught, `SIGNOFF PASS ring` with its two faults caught. At tt and slow its model and loop figures equal those of the rehearsal on commit 351260f tabled above. At fast one fit run of each rehearsal ran without its folder's ngspice settings (Design failures, "A run started while its settings were rewritten"), so their fast figures differ slightly (trimmed bandwidth 2.64 to 2.90 MHz against 2.65 to 2.94, model step error 3.3 against 3.1 %). The fix has not had a whole rehearsal.
+The rehearsal on commit bc9da2d (`.ci/run` on a fresh clone beside a copy of the shared documents, empty HOME, on this 8-core machine with nothing else running; load average 1.08 at its start, left from the runs before it, and 6.22 at its end) ended green in 1660 s (27.7 minutes): 343 tests passed, `SIGNOFF OPEN mixlock` with 56 of 57 spec rows met (jitter open) in 1413 s and the three planted faults caught in 196 s, and `SIGNOFF PASS ring` with its two faults caught. The loop benches took 13 to 16 minutes a corner. The rehearsal on commit 15f2e99 had taken 64.1 minutes on this 8-core machine with nothing else running, and a review of that release on a fresh clone 36 minutes (2166 s, on a machine whose core count and load were not recorded); its fits were keyed on the whole netlist, so the planted mixer fault refitted every deck (Block-bench fits document).
 
 ## Running it
 
