@@ -367,7 +367,7 @@ model fitted at each corner. Its figures are in the table of Results below.
 .. figure:: plots/cold_start_tt.png
 
    Cold start at N = 24 around the model fitted at tt, from the model bench of
-   the .ci/run rehearsal on commit 15f2e99 (model fitted to block benches with
+   the .ci/run rehearsal on commit bc9da2d (model fitted to block benches with
    the ring extracted and the other blocks as schematics). The steps are read
    from the status register's state field. The final phase is the mean
    divided-edge error over the last 100 cycles of the run, as the cold-start
@@ -399,7 +399,7 @@ temperature drift after calibration (row ``temperature_hold``).
 
    Ring frequency against integral DAC code for every band at tt, slow and
    fast, from the ring fits of the model bench in the .ci/run rehearsal on
-   commit 15f2e99 (extracted ring, other blocks schematic). Dots are the three
+   commit bc9da2d (extracted ring, other blocks schematic). Dots are the three
    fitted codes of each band and lines the model's parabola through them.
    Crosses mark the codes at which the logic's cold start around the model
    closed the loop at N = 16, 20 and 24.
@@ -458,7 +458,7 @@ quadrature by about the buffer's delay (Loop model document, section Plant).
 .. figure:: plots/lock_transient_tt.png
 
    Lock transient of the settling run at tt, from the .ci/run rehearsal on
-   commit 15f2e99 (analog top on transistors with the ring extracted, other
+   commit bc9da2d (analog top on transistors with the ring extracted, other
    blocks schematic, oscillator and dividers behavioural).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its
@@ -471,14 +471,50 @@ bench). The shared noise of the ring's control mirror leads the estimate.
 .. figure:: plots/noise_by_source_tt.png
 
    Output phase noise by source at 1.2 GHz, estimate of the model bench at
-   tt in the .ci/run rehearsal on commit 15f2e99 (model fitted to block
+   tt in the .ci/run rehearsal on commit bc9da2d (model fitted to block
    benches with the ring extracted).
+
+Power
+-----
+
+The power row of the specification counts the loop run, which holds the
+analog top and the corrector with its 500 fF spine load but not the logic.
+The IP's power in lock at 1.2 GHz and tt is that run plus the logic.
+
+.. list-table:: Power in lock at 1.2 GHz, tt, 1.8 V
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Part
+     - Power
+     - Run
+   * - analog loop, without the corrector
+     - 3.44 mW
+     - loop bench, transistor run, ring extracted and other blocks
+       schematic: 5.99 mW less the corrector's share
+   * - duty-cycle corrector driving 500 fF
+     - 2.55 mW
+     - the same run, 1416 uA on the corrector's supply pin at 1.8 V
+   * - logic
+     - 1.33 mW
+     - flow bench, routed netlist with its extracted parasitics and its
+       simulated activity over 1000 cycles of lock, the larger of the two
+       Liberty corners scaled to 1.8 V
+   * - IP
+     - 7.32 mW
+     - the sum, against the specification's 16 mW for the loop run
+
+All three runs are from the .ci/run rehearsal on commit bc9da2d. The logic's
+calibration registers run on a gated clock that stops in lock. During the
+36 us of calibration after a reset or a calibrate write the logic draws
+1.88 mW (Logic document, section Power from activity). The loop run read
+5.15 and 6.99 mW at slow and fast.
 
 Results
 -------
 
 The tables below hold every row of the sign-off, the specification's locked
-limits first, from the .ci/run rehearsal on commit 15f2e99. Each figure is the
+limits first, from the .ci/run rehearsal on commit bc9da2d. Each figure is the
 one signoff recorded for that corner. Where a row runs at several points of a
 corner (temperature extremes, input duty and frequency, mismatch samples) the
 cell lists them or gives their range. The margin is the distance from the
@@ -489,11 +525,7 @@ ring's netlist extracted with capacitance only, model means the loop model
 fitted at that corner to block benches that hold the extracted ring, and the
 settling run's oscillator and dividers are behavioural. Stretch rows are
 printed and gate nothing. A row that did not run says so, with its reason from
-the sign-off's pending list. At fast one fit run of this rehearsal, the
-intdump's, ran without its folder's ngspice settings, and the model and loop
-figures at fast carry it (Design failures, "A run started while its settings
-were rewritten"). The rehearsal on commit 351260f gave a trimmed bandwidth of
-2.65 to 2.94 MHz there against 2.64 to 2.90 MHz here.
+the sign-off's pending list.
 
 .. include:: datasheet_rows.rst
 
@@ -507,8 +539,11 @@ corner. The estimate is led by the flicker noise of the control mirror, and
 the three attempts to meet it are recorded in the Design failures document.
 The supply-ripple stretch row misses by far, because the ring has no supply
 regulator yet. The model and the loop have not run at the crossing corners,
-the reference input's duty and edge range is not measured, and the block
-benches have not been rerun at the crossings since the ring was drawn. The
-whole transistor loop has run on the drawn ring at N = 16 and 20 at tt, and
-not yet at the three corners at N = 24. The sign-off takes longer than its
-aim of 30 minutes, and the loop bench longer than 30 minutes a corner.
+the reference input's duty and edge range is not measured, and of the block
+benches only the bias, divider, reference buffer and detector benches have
+been rerun at the crossings since the ring was drawn. A supply dip that ends
+above the bias's trip level, about 1.25 to 1.4 V, leaves the ring tens of MHz
+off if calibration starts again then, and the timer reset from the logic
+that would cover it is not built. The whole transistor loop has run on the
+drawn ring at N = 16 and 20 at tt, and not yet at the three corners at
+N = 24.
