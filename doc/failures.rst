@@ -975,3 +975,20 @@ With the lighter loads the true branch's 0.5/1.2 um inverter left the falling
 edges 11 to 13 ps apart, and it is now 0.52/1.6 um. Weak cross-coupled
 inverters on the internal node pair or on the outputs gave 20 to 27 ps and 8
 to 14 ps and were not kept (Reference buffer document).
+
+The sign-off's time, brought under 30 minutes
+---------------------------------------------
+
+The rehearsals on commits 351260f and 15f2e99 took 59.4 and 64.1 minutes on
+this 8-core machine with nothing else running, and the landed run of an
+earlier release 107 minutes. The planted mixer fault refitted every deck of
+the model bench at three corners, and the loop benches' transistor runs and
+the count-settling deck ran against many other simulations. The fits are now
+keyed on the blocks that each deck holds and a fault's run reads the
+enclosing run's store, the ring and DAC fit decks take the v2i's current from
+bias mirrors, the fit transients and the count-settling deck run on KLU, and
+the transistor run's spur window is 13 cycles. The rehearsal on commit
+bc9da2d took 1660 s (27.7 minutes): spec 1413 s, faults 196 s, loop benches
+13 to 16 minutes a corner, load average 1.08 at its start and 6.22 at its end.
+How much of the gain is the fits' keys and how much a machine under less load
+than in the earlier rehearsals was not measured apart.
