@@ -105,7 +105,7 @@ The `logic` bench of the `.ci/run` rehearsal on commit bc9da2d (RTL in Icarus un
 
 Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: integrated jitter (16.2, 13.5 and 18.2 ps at tt, slow and fast against 12 ps, led by the control mirror's flicker noise, after three recorded attempts); `make corners` not yet rerun whole on the drawn ring (on the schematic ring it missed `detector_zero`, `v2i_step_low` and `band_step` at one crossing each, and `detector_zero` now holds at every crossing); the model and the loop at the four crossings; the reference input's duty and edge range; a supply dip that ends above the bias's trip level, which still leaves the ring tens of MHz off if calibration restarts then. `make whole-loop` has not been run at the three corners on the drawn ring.
 
-The rehearsal on commit bc9da2d (`.ci/run` on a fresh clone beside a copy of the shared documents, empty HOME, on this 8-core machine with nothing else running; load average 1.08 at its start, left from the runs before it, and 6.22 at its end) ended green in 1660 s (27.7 minutes): 343 tests passed, `SIGNOFF OPEN mixlock` with 56 of 57 spec rows met (jitter open) in 1413 s and the three planted faults caught in 196 s, and `SIGNOFF PASS ring` with its two faults caught. The loop benches took 13 to 16 minutes a corner. The rehearsal on commit 15f2e99 had taken 64.1 minutes on this 8-core machine with nothing else running, and a review of that release on a fresh clone 36 minutes (2166 s, on a machine whose core count and load were not recorded); its fits were keyed on the whole netlist, so the planted mixer fault refitted every deck (Block-bench fits document).
+The rehearsal on commit bc9da2d (`.ci/run` on a fresh clone beside a copy of the shared documents, empty HOME, on this 8-core machine with nothing else running; load average 1.08 at its start, left from the runs before it, and 6.22 at its end) ended green in 1660 s (27.7 minutes): 343 tests passed, `SIGNOFF OPEN mixlock` with 56 of 57 spec rows met (jitter open) in 1413 s and the three planted faults caught in 196 s, and `SIGNOFF PASS ring` with its two faults caught. The loop benches took 13 to 16 minutes a corner. A second rehearsal on commit 91f802b, which adds documents, one method shared by the flow bench's two openroad sessions and a source line in the datasheet generator, gave every sign-off figure the same and took 1718 s (load average 1.26 at its start and 6.67 at its end). The rehearsal on commit 15f2e99 had taken 64.1 minutes on this 8-core machine with nothing else running, and a review of that release on a fresh clone 36 minutes (2166 s, on a machine whose core count and load were not recorded); its fits were keyed on the whole netlist, so the planted mixer fault refitted every deck (Block-bench fits document).
 
 ## Running it
 
