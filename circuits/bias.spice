@@ -40,14 +40,14 @@ xtcap tb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * faster when hot, more at ss than at ff, and the shares were set on the ring so that its
 * drift at the slow and fast corners is about equal and opposite.
 * threshold share, 1.8x the loop
-xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 ad=4.18 as=4.18 pd=29.58 ps=29.58
+xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 m=2 ad=4.18 as=4.18 pd=29.58 ps=29.58
 * beta share, about 5 uA at tt
-xsb ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * summing diode and sink, two units each
-xsn ts ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt vtd ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn ts ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt vtd ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two unit pmos diodes: vbt gives 10 uA in every unit mirror at tt, 27 C
-xpt vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbt filter
 * The ring's control current is mirrored about 19 times from this branch, so the flicker

@@ -50,12 +50,12 @@ xbn10 dt10 db10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * coarse units of 32 lsb (3.2 uA at tt), length trimmed from the vbt unit ratio for a full
 * scale of about 200 uA, three quarters of the ring's base current
-xsc5 s5 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc6 s6 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc7 s7 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc8 s8 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc9 s9 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsc10 s10 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc5 s5 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc6 s6 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc7 s7 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc8 s8 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc9 s9 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc10 s10 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fine reference
 * One coarse unit is mirrored into a diode of 32 fine units, so the carry from d4 to d5
@@ -66,41 +66,41 @@ xnf vbf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 xpf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fine units of 1 lsb (99 nA at tt), long for matching at low current
-xsf0 s0 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsf1 s1 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsf2 s2 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsf3 s3 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsf4 s4 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsf0 s0 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsf1 s1 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsf2 s2 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsf3 s3 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsf4 s4 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * steering switches at twice minimum length, since minimum-length switches leak about one lsb at 125 C
 * Every source conducts all the time, into iout or into the dump diode, so its drain node
 * stays put and dumps no stored charge into the ring's control node on a carry. Coarse
 * switches scale with their unit count to give every coarse source the same drain voltage.
-xsw0 iout db0 s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw0 dump dt0 s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1 iout db1 s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw1 dump dt1 s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2 iout db2 s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw2 dump dt2 s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3 iout db3 s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw3 dump dt3 s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw4 iout db4 s4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw4 dump dt4 s4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw5 iout db5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw5 dump dt5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw6 iout db6 s6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw6 dump dt6 s6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw7 iout db7 s7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw7 dump dt7 s7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw8 iout db8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw8 dump dt8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw9 iout db9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw9 dump dt9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw10 iout db10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdw10 dump dt10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw0 iout db0 s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw0 dump dt0 s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 iout db1 s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw1 dump dt1 s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2 iout db2 s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw2 dump dt2 s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3 iout db3 s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw3 dump dt3 s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw4 iout db4 s4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw4 dump dt4 s4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw5 iout db5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw5 dump dt5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw6 iout db6 s6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw6 dump dt6 s6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw7 iout db7 s7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw7 dump dt7 s7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw8 iout db8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw8 dump dt8 s8 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw9 iout db9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw9 dump dt9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw10 iout db10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw10 dump dt10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dump diode, sized like the ring's control diode per unit current so the dump sits near ctl
-xdd dump dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdd dump dump vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 m=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * wire load of the output bus
 cw iout vss 5f

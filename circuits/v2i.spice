@@ -37,54 +37,54 @@ xa6 e3 a34 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * tails
 * 20 uA a side from stacks of three bias units, six stacks a side. the stack raises the output
 * resistance that shunts the degeneration, and unit devices keep the ratio to vbn
-xta1 sa vbn ta1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xta2 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xta3 ta2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb1 sb vbn tb1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb2 tb1 vbn tb2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb3 tb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta1 sa vbn ta1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta2 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xta3 ta2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb1 sb vbn tb1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb2 tb1 vbn tb2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb3 tb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * wide lvt for gm well above the degeneration conductance
-xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1 da inp sa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * degeneration
 * fixed halves at the ends, three segments shorted in turn by the exponent; each step divides the
 * whole, pair and tails included, by 37/21
-xrfa sa c1 vss sky130_fd_pr__res_high_po_0p35 l=14.45
-xr1 c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=29.3
-xw1 c1 e3 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2 c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=54.25
-xw2 c2 e2 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr3 c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=107.5
-xw3 c3 e1 c4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrfb c4 sb vss sky130_fd_pr__res_high_po_0p35 l=14.45
+xrfa sa c1 vss sky130_fd_pr__res_high_po_0p35 l=7.225
+xr1 c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=14.65
+xw1 c1 e3 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2 c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=27.125
+xw2 c2 e2 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3 c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=53.75
+xw3 c3 e1 c4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrfb c4 sb vss sky130_fd_pr__res_high_po_0p35 l=7.225
 
 * loads
 * 21 units of w 0.5, 2 um long for an output offset under 1 uA over the ring's ctl range
-xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpm nd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpm nd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output mirrors
 * 21 fixed units a side and 2, 4 and 8 switched units; the switches sit at the sources, where
 * they see the full gate drive
-xpo iout da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpo0 iout da ps0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpo1 iout da ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpo2 iout da ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xps0 ps0 g0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xps1 ps1 g1_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xps2 ps2 g2_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno iout nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xno0 iout nd ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xno1 iout nd ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xno2 iout nd ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns0 ns0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns1 ns1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns2 ns2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo iout da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo0 iout da ps0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo1 iout da ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpo2 iout da ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xps0 ps0 g0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps1 ps1 g1_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps2 ps2 g2_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno iout nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno0 iout nd ns0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno1 iout nd ns1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xno2 iout nd ns2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns0 ns0 s0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns1 ns1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xns2 ns2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads of the degeneration chain and the output mirror rows
 cwsa sa vss 2f

@@ -22,9 +22,9 @@ xut dt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * ring control node near 0.8 V, falling with the supply
 ectl ctl 0 vdd 0 {0.8 / vdd}
 
-* ring base mirror, 26 units as in the ring
+* ring base mirror, 52 units as in the ring
 vr dr ctl 0
-xur dr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=26 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xur dr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=52 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dac at mid-code
 vd dd ctl 0

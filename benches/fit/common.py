@@ -41,15 +41,15 @@ def held_v2i(output, prefix=""):
     control voltage as the v2i's does, within 0.03 uA from 0.3 to 1.1 V at
     tt, slow and fast, which matters because ctl moves with band and code.
     """
-    unit = "w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-    load = "w=0.5 l=2 m=21 ad=0.145 as=0.145 pd=1.58 ps=1.58"
-    off_load = "w=0.5 l=2 m=14 ad=0.145 as=0.145 pd=1.58 ps=1.58"
-    off_switch_p = "w=4 l=0.15 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-    off_switch_n = "w=2 l=0.15 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    unit = "w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    load = "w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+    off_load = "w=0.5 l=2 m=28 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+    off_switch_p = "w=4 l=0.15 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    off_switch_n = "w=2 l=0.15 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58"
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
     vbn, vdd, held = f"{prefix}vbn", f"{prefix}vdd", f"{prefix}held"
 
-    # the v2i's tails, 20 uA each from a stack of three bias units
+    # the v2i's tails, 40 uA each from a stack of three bias units
     tails = []
     for side in "ab":
         top = f"{held}_{side}"
