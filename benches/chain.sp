@@ -59,13 +59,19 @@ viout ifine ctl 0
 * ring control node, copied from the ring: base mirror, a mid-code dac share, the diode,
 * the pmos leg and the three starving gates with their drains near the stage sources
 xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=72 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 m=12 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 m=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8.34 l=0.75 m=4 ad=2.419 as=2.419 pd=17.26 ps=17.26
+xnd1 ctl ctl nd1 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=18 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnd2 nd1 ctl nd2 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=18 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnd3 nd2 ctl vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=18 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnm1 vpg ctl nm1 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnm2 nm1 ctl nm2 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnm3 nm2 ctl vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xpd1 vpg vpg pd1 vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.3 m=6 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpd2 pd1 vpg pd2 vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.3 m=6 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpd3 pd2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.3 m=6 ad=2.436 as=2.436 pd=17.38 ps=17.38
 vsn_stage sn 0 0.3
-xns1 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xns2 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xns3 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xns1 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xns2 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xns3 sn ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire loads of the analog top
 cw_refo refo vss 6f

@@ -99,8 +99,10 @@ xdw9 dump dt9 s9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=32 ad=0.29 as=0.29 pd=2
 xsw10 iout db10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdw10 dump dt10 s10 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dump diode, sized like the ring's control diode per unit current so the dump sits near ctl
-xdd dump dump vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 m=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* dump diode, the ring's control diode stack per unit current so the dump sits near ctl
+xdd1 dump dump dd1 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xdd2 dd1 dump dd2 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xdd3 dd2 dump vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
 
 * wire load of the output bus
 cw iout vss 5f

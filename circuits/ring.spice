@@ -1,19 +1,28 @@
 .subckt ring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss
 
 * control mirror
-* base current, 26 vbt units (260 uA), so the dac's 2047 codes add about three quarters
-* again: with 30 units and half again, band 15 at code 0 ran at 0.80 GHz at ff, -40 C
+* base current, 52 vbt units (520 uA), so the dac's 2047 codes add about three quarters
+* again: with 60 units and half again, band 15 at code 0 ran at 0.80 GHz at ff, -40 C
 xbase ctl vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=52 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ctl diode, stage nmos at 6/5 of it
-* The stage nmos is a fifth wider than its diode because each drawn stage node carries
-* about 12 fF of wiring. The extra current puts band 0 back above 1.2 GHz at slow; at 4/3
-* band 15 at code 0 ran at 0.79 GHz at fast, too close to 0.8.
-xnd ctl ctl vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 m=12 ad=3.625 as=3.625 pd=25.58 ps=25.58
-* pmos leg at 1/3 and stage pmos at 4.8 times its diode, so 8/5 of the ctl current
+* ctl diode, three 0.3 um units in series
+* The diode and the vpg leg carry the flicker noise that all stages share, so they are stacks
+* with nine times a single device's gate area. Stacked 0.3 um units keep the stages' threshold
+* over temperature, where one 0.75 um device drifts a third against them. The stage devices stay
+* single, because a larger starving device hangs its channel on the stage's supply node and that
+* reservoir doubled the frequency at band 0. Units 3.66 times wider than one device give the
+* stage nmos 6/5 of the ctl current.
+xnd1 ctl ctl nd1 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=18 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnd2 nd1 ctl nd2 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=18 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnd3 nd2 ctl vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=18 ad=3.538 as=3.538 pd=25.0 ps=25.0
+* pmos leg at 1/3, the same stack, and stage pmos at 8/5 of the ctl current
 * The pmos side is set a third stronger than the nmos side because its starving device
 * runs close to triode on the rising edge.
-xnm vpg ctl vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 m=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
-xpd vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8.34 l=0.75 m=4 ad=2.419 as=2.419 pd=17.26 ps=17.26
+xnm1 vpg ctl nm1 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnm2 nm1 ctl nm2 vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xnm3 nm2 ctl vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.3 m=6 ad=3.538 as=3.538 pd=25.0 ps=25.0
+xpd1 vpg vpg pd1 vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.3 m=6 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpd2 pd1 vpg pd2 vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.3 m=6 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xpd3 pd2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.3 m=6 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * band buffers, minimum size, two inverters so a set bit turns its switch on
 xbp0 bb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -38,10 +47,10 @@ xgn3 bg3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * Inverters at 0.18 um and not minimum length. At minimum length their gain fell short at
 * ff, 1.89 V, 125 C and the lowest current, and band 0 stopped after a few cycles; at 0.18 um
 * it still runs with the base current cut to 19 units.
-xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.75 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * binary band, 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
 * The drawn ratio falls short of binary towards the msb because the off plate's own
 * capacitance takes a larger share of the small caps. Each off plate is held to its
@@ -60,10 +69,10 @@ xs13 cb13 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=2 ad=1.16 as=1.16 p
 xh13 cb13 bb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2
-xps2 sp2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.75 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xps2 sp2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi2 p2 p1 sp2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni2 p2 p1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xns2 sn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc20 p2 cb20 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m=2
 xs20 cb20 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh20 cb20 bb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -78,10 +87,10 @@ xs23 cb23 bg3 vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 m=2 ad=1.16 as=1.16 p
 xh23 cb23 bb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 3
-xps3 sp3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.75 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xps3 sp3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi3 p3 p2 sp3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni3 p3 p2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 m=12 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xns3 sn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc30 p3 cb30 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m=2
 xs30 cb30 bg0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xh30 cb30 bb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
