@@ -25,6 +25,9 @@ SETTLE_TIME = 0.8e-6
 LOCK_CYCLES = 20
 STEP_CYCLES = 30
 SETTLE_BAND = 50e-12
+BALANCE = (0.4, 0.6)
+BALANCE_SPAN = 20
+FINE_REVERSALS = 5
 RESET_RELEASE = 5e-9
 FIRST_EDGE = 20e-9
 CLOSING_EDGE = 12
@@ -264,6 +267,7 @@ class LockWindow:
     stop: float
     lock_ps: float
     offset_ps: float
+    step_offset_ps: float
     settle_ns: float
     unsettled: Exception
     decisions: np.ndarray
@@ -272,20 +276,25 @@ class LockWindow:
     step_relative: np.ndarray
 
 
-def lock_window(wave, vdd, lock_start, step_at):
-    """Lock error, settling, decisions and codes over the 20 cycles before the step, and the step.
+def lock_window(wave, vdd, lock_start, step_at, before_step=False):
+    """Lock error, settling, decisions and codes over the 20 cycles from lock_start, and the step.
 
-    A phase error that has not settled before the window is kept in unsettled
-    rather than raised, so that the run's figures can still be printed.
+    The step's errors are taken from the window's mean, or with before_step
+    from the mean over the 20 cycles before the step, for a window that does
+    not end at the step. A phase error that has not settled before the window
+    is kept in unsettled rather than raised, so that the run's figures can
+    still be printed.
     """
     closed = closing_time(wave, vdd)
     closing, initial = start_error(wave, vdd, closed)
     ref = edges_of(wave, "refo", vdd)
     div = edges_of(wave, "xtop.div", vdd)
 
-    # lock window: the 20 cycles before the step, which must start after settling
+    # lock window of 20 cycles, which must start after settling and end before the step
     start = ref[ref >= lock_start - 0.25 * TREF][0]
     stop = start + LOCK_CYCLES * TREF
+    if stop > step_at:
+        raise MeasureError(f"lock window ends at {stop * 1e9:.3f} ns, after the step at {step_at * 1e9:.3f} ns")
     lock = lock_error_ps(ref, div, TREF, stop + 0.25 * TREF, LOCK_CYCLES)
     offset = quadrature_offset_ps(ref, div, TREF, stop + 0.25 * TREF, LOCK_CYCLES)
     try:
@@ -308,8 +317,93 @@ def lock_window(wave, vdd, lock_start, step_at):
                                            step_at + (STEP_CYCLES + 0.75) * TREF)
     if step_edges.size != STEP_CYCLES:
         raise MeasureError(f"{step_edges.size} cycles after the step, {STEP_CYCLES} expected")
-    return LockWindow(closing, initial, start, stop, lock, offset, settle, unsettled, decisions, codes,
-                      step_edges, step_errors - offset * 1e-12)
+    step_offset = offset
+    if before_step:
+        step_offset = quadrature_offset_ps(ref, div, TREF, step_at - 0.25 * TREF, LOCK_CYCLES)
+    return LockWindow(closing, initial, start, stop, lock, offset, step_offset, settle, unsettled,
+                      decisions, codes, step_edges, step_errors - step_offset * 1e-12)
+
+
+def balanced_from(decisions, earliest, cycles=LOCK_CYCLES, span=BALANCE_SPAN, bounds=BALANCE):
+    """First cycle, at or after earliest, from which the integral path reads settled.
+
+    Each decision is the comparator's sign at one falling reference edge,
+    counted from the closing edge. The path counts as settled at cycle c when
+    the window of cycles decisions from c, and each window up to span cycles
+    later, holds an up share within bounds: a walking path runs one sign for
+    far longer than that.
+    """
+    values = np.asarray(decisions, dtype=float)
+    if values.ndim != 1 or not np.all(np.isin(values, (0.0, 1.0))):
+        raise MeasureError("decisions must be a sequence of 0 and 1")
+    if int(earliest) != earliest or earliest < 0:
+        raise MeasureError(f"earliest cycle must be a whole number from 0, not {earliest}")
+    low, high = bounds
+    if not 0 <= low < high <= 1:
+        raise MeasureError(f"balance bounds {bounds} are not a range within 0 to 1")
+    if values.size < earliest + span + cycles:
+        raise MeasureError(f"{values.size} decisions, at least {int(earliest) + span + cycles} needed")
+    share = np.convolve(values, np.ones(cycles), "valid") / cycles
+    inside = (share >= low - 1e-9) & (share <= high + 1e-9)
+    for start in range(int(earliest), share.size - span):
+        if np.all(inside[start:start + span + 1]):
+            return start
+    raise MeasureError(f"no {cycles}-cycle window from cycle {int(earliest)} on holds {low:.0%} to "
+                       f"{high:.0%} up decisions for {span} cycles after it; the last read "
+                       f"{share[-1]:.0%}")
+
+
+def fine_step_cycle(decisions, reversals=FINE_REVERSALS):
+    """Cycle of the decision that changes sign for the given time, or None.
+
+    The accumulator halves its step at each change of sign, so the fifth
+    brings it to 1/32 LSB. The first decision after closing covers a muted
+    period and is left out, as the logic leaves it out.
+    """
+    values = np.asarray(decisions, dtype=float)
+    if values.ndim != 1 or not np.all(np.isin(values, (0.0, 1.0))):
+        raise MeasureError("decisions must be a sequence of 0 and 1")
+    changes = np.flatnonzero(np.diff(values[1:]) != 0) + 2
+    return int(changes[reversals - 1]) if changes.size >= reversals else None
+
+
+def closed_decisions(wave, vdd, closing, stop):
+    """The comparator's sign at each falling reference edge from the closing edge up to stop."""
+    if "v(cmp)" not in wave:
+        raise MeasureError("waveform cmp not saved")
+    falling = edges_of(wave, "refo", vdd, "fall")
+    falling = falling[(falling > closing) & (falling < stop)]
+    if falling.size == 0:
+        raise MeasureError("no falling reference edge after the closing edge")
+    if np.any(np.abs(np.diff(falling) - TREF) > 0.1 * TREF):
+        raise MeasureError("falling reference edges are not one period apart")
+    return sample_at(wave, "v(cmp)", falling) > vdd / 2
+
+
+@dataclass
+class Opening:
+    """Where a run's lock window opens, judged by its decisions."""
+    closing: float
+    decisions: np.ndarray
+    cycle: int
+    start: float
+    unbalanced: Exception
+
+
+def opening(wave, vdd, step_at, earliest, latest):
+    """The lock window's start: the closing edge plus the first cycle, from earliest to latest,
+    from which the decisions read balanced (balanced_from).
+
+    A run still unbalanced at latest keeps the error in unbalanced and opens
+    the window there, so that its figures can still be printed.
+    """
+    closing, _ = start_error(wave, vdd, closing_time(wave, vdd))
+    decisions = closed_decisions(wave, vdd, closing, step_at)
+    try:
+        cycle, unbalanced = balanced_from(decisions[:latest + LOCK_CYCLES + BALANCE_SPAN], earliest), None
+    except MeasureError as error:
+        cycle, unbalanced = latest, error
+    return Opening(closing, decisions, cycle, closing + cycle * TREF, unbalanced)
 
 
 def write_step_response(folder, window, model_errors):
@@ -317,6 +411,6 @@ def write_step_response(folder, window, model_errors):
         writer = csv.writer(handle)
         writer.writerow(["time_ns", "error_ps", "relative_ps", "model_ps"])
         for edge, relative, model in zip(window.step_edges, window.step_relative, model_errors):
-            error = relative + window.offset_ps * 1e-12
+            error = relative + window.step_offset_ps * 1e-12
             writer.writerow([f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}",
                              f"{relative * 1e12:.3f}", f"{model * 1e12:.3f}"])

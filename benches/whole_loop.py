@@ -15,13 +15,20 @@ import numpy as np
 
 from measure import MeasureError, preset_error_mhz, spur_dbc
 
-from .closed_loop import (CLOSING_EDGE, FIRST_EDGE, LOCK_CYCLES, NSEL, SETTLE_TIME, START_ERROR,
-                          STEP_CYCLES, edges_of, lock_window, loop_run, model_step_error, phase_run,
-                          ratio_from_arguments, reference_shift, require_cosim, write_step_response)
+from .closed_loop import (BALANCE_SPAN, CLOSING_EDGE, FIRST_EDGE, LOCK_CYCLES, NSEL, SETTLE_TIME,
+                          START_ERROR, STEP_CYCLES, edges_of, fine_step_cycle, lock_window, loop_run,
+                          model_step_error, opening, phase_run, ratio_from_arguments,
+                          reference_shift, require_cosim, write_step_response)
 from .deck import TREF, Corner, code_width, require, supplies
 from .presets import find_presets, last_count
 
 STARTED = time.monotonic()
+
+# The lock window opens once the decisions read balanced, no earlier than the
+# settling time and no later than this many cycles after the closing edge. 160
+# cycles let the accumulator walk about 4 LSB at its last step of 1/32 LSB.
+EARLIEST_WINDOW = round(SETTLE_TIME / TREF)
+LATEST_WINDOW = 160
 
 
 def log(text):
@@ -79,17 +86,16 @@ def main(ndiv):
     log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
         f"reference moved {(first - FIRST_EDGE) * 1e9:.3f} ns")
 
-    # the loop run: settling, lock window, step
+    # the loop run: settling, the latest lock window and the cycles that judge it, step
     closing_nominal = first + (CLOSING_EDGE - 1) * TREF
-    lock_start = closing_nominal + SETTLE_TIME
-    step_at = lock_start + (LOCK_CYCLES + 0.5) * TREF
-    lock_end = step_at - 0.5 * TREF
+    step_at = closing_nominal + (LATEST_WINDOW + LOCK_CYCLES + BALANCE_SPAN + 0.5) * TREF
+    power_window = (step_at - (LOCK_CYCLES + 0.5) * TREF, step_at - 0.5 * TREF)
     stop = step_at + (STEP_CYCLES + 1) * TREF
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(corner_fit, corner)
         figures, wave = loop_run(corner, presets, presets.guess, "loop", first, step_at, stop,
-                                 saves, (lock_start, lock_end))
+                                 saves, power_window)
         loop_s = time.monotonic() - STARTED - preset_s
         fit, fit_failure = None, None
         try:
@@ -98,7 +104,12 @@ def main(ndiv):
             fit_failure = error
     log(f"loop run of {stop * 1e6:.3f} us")
 
-    window = lock_window(wave, vdd, lock_start, step_at)
+    # lock window from the decisions
+    opened = opening(wave, vdd, step_at, EARLIEST_WINDOW, LATEST_WINDOW)
+    decisions = opened.decisions
+    fine_cycle = fine_step_cycle(decisions)
+    fixed_share = 100.0 * decisions[EARLIEST_WINDOW:EARLIEST_WINDOW + LOCK_CYCLES].mean()
+    window = lock_window(wave, vdd, opened.start, step_at, before_step=True)
     out = edges_of(wave, "clk_out", vdd)
     spur_50 = spur_dbc(out, 50e6, window.start, window.stop)
     spur_100 = spur_dbc(out, 100e6, window.start, window.stop)
@@ -114,7 +125,7 @@ def main(ndiv):
             fit_failure = error
     write_step_response(corner.folder, window, model_errors)
 
-    # power over the lock window
+    # power over the 20 cycles before the step
     currents = {supply: require(figures, f"i_{supply}_ua")[0] for supply in supplies()}
     power = vdd * sum(currents.values()) * 1e-3
     fine = require(figures, "i_fine_ua")[0]
@@ -127,6 +138,10 @@ def main(ndiv):
     print(f"spur_50_dbc = {spur_50:.2f}")
     print(f"spur_100_dbc = {spur_100:.2f}")
     print(f"up_share_pct = {100.0 * window.decisions.mean():.1f}")
+    print(f"window_cycle = {opened.cycle}")
+    print(f"up_share_fixed_pct = {fixed_share:.1f}")
+    if fine_cycle is not None:
+        print(f"fine_step_cycle = {fine_cycle}")
     print(f"dac_mean = {codes.mean():.2f}")
     print(f"dac_pp_lsb = {codes.max() - codes.min():.0f}")
     print(f"dac_net_lsb = {codes[-1] - codes[0]:.0f}")
@@ -150,6 +165,8 @@ def main(ndiv):
     print(f"wall_s = {time.monotonic() - STARTED:.0f}")
 
     # figures first, so that a loop still settling in the lock window shows them
+    if opened.unbalanced is not None:
+        raise MeasureError(f"integral path not settled by cycle {LATEST_WINDOW}: {opened.unbalanced}")
     if window.unsettled is not None:
         raise MeasureError(f"lock window taken before the loop settled: {window.unsettled}")
     if fit_failure is not None:

@@ -352,17 +352,72 @@ side by side with the last count, at the first DAC code, and its divided edge
 is then moved by the ratio of the two codes' frequencies. The reference is
 then shifted so that the closing edge lies 1 ns late of
 quadrature, that is the divided clock leads by 1 ns. The loop run then gives
-0.8 us to settle, a 20-cycle lock window, a 1 ns reference phase step and 30
-cycles of step response, about 2.1 us of transient in all. Time steps are at
-most 16 ps, 50 a cycle at 1.2 GHz.
+the loop up to 160 cycles to settle, room for a 20-cycle lock window and 20
+cycles more to judge it, a 1 ns reference phase step 200.5 cycles after the
+closing edge and 30 cycles of step response, about 4.9 us of transient in all.
+Time steps are at most 16 ps, 50 a cycle at 1.2 GHz.
 
-The lock window must start after the loop has settled. The phase error must
-stay within 50 ps of its lock-window mean from ``settle_ns`` after the closing
-edge up to the end of the window, and ``settle_ns`` must not exceed the 0.8 us
-before the window. The window was 0.8 us at first, which the runs with the
-oscillating ``vbt`` line (see the design failures) could not meet; it was 1.2
-us until the loop settled in 280 to 380 ns at the three corners (rehearsal on
-commit 5be5e46), and is the plan's 0.8 us again. Otherwise the bench prints its figures and fails.
+Lock window
+-----------
+
+The lock window opens once the integral path has settled, as judged by the
+comparator's decisions, which the run saves at every falling reference edge
+from the closing edge on. It opens at the first cycle, 40 cycles (0.8 us)
+after the closing edge or later, at which the 20-cycle window that starts
+there and each window that starts up to 20 cycles later hold 40 to 60 % up
+decisions. The settled limit cycle at the last step of 1/32 LSB runs four
+decisions of each sign and reads 40 to 60 % in every 20-cycle window, while an
+accumulator still walking runs one sign for far longer. A window that has not
+opened by cycle 160 is taken there, and the bench prints its figures and
+fails. The 160 cycles let the accumulator walk about 4 LSB at 1/32 LSB a
+decision, about 0.7 to 1.3 MHz at the corners' LSB.
+
+The phase error must also stay within 50 ps of its lock-window mean from
+``settle_ns`` after the closing edge up to the end of the window, and
+``settle_ns`` must not exceed the window's start. The earliest start was 1.2
+us while the ``vbt`` line oscillated (see the design failures), and has been
+0.8 us since the loop settled in 280 to 380 ns at the three corners (rehearsal
+on commit 5be5e46). The step's errors are taken
+from the mean over the 20 cycles before the step, which is the same
+reference as the model's step response, and the power is read over those 20
+cycles too.
+
+The window opened at a fixed 0.8 us before (Design review, DR-51). At fast
+the whole loop on the drawn ring then read 25 % up decisions, 10.9 ps of lock
+error and a 0.63 MHz preset error, where the settling run read 45 %. The loop
+model closed as that run closes (``python3 -m model.closing FIT B,D,G`` on the
+fit of each corner's model bench, ``signoff sim`` on this branch at commit
+23b53f4 with the ring extracted with capacitance only and the other blocks
+schematic, codes from that bench's cold start at N = 24) does not show that
+walk. Closed 1 ns
+early and 1 ns late of quadrature from DAC codes 1.5 to 5.5 LSB either side of
+the settled code, every run reached 1/32 LSB only after the walk, and its
+window opened soon after the fixed time. Started at 1/32 LSB instead, as if
+the first decisions had changed sign five times, the model walks through the
+fixed window with one sign. These are model figures:
+
+=============================== ============ ============ ============
+figure                          tt           slow         fast
+=============================== ============ ============ ============
+codes at N = 24: band, DAC,     5, 1104, 9   1, 1046, 8   11, 1040, 10
+gain
+LSB                             0.28 MHz     0.24 MHz     0.33 MHz
+step at 1/32 LSB from cycle     39 to 52     38 to 54     41 to 54
+up share at cycle 40            30 to 65 %   40 to 65 %   45 to 65 %
+window opens at cycle           40 to 54     40 to 54     40 to 59
+started at 1/32 LSB: up share   0 or 70 to   0 or 90 to   0 to 30 or
+at cycle 40                     100 %        100 %        100 %
+started at 1/32 LSB: window     72 to 140    50 to 131    42 to 127
+opens at cycle, within 3.7 LSB
+=============================== ============ ============ ============
+
+Started at 1/32 LSB from 4.5 to 5.5 LSB off the settled code, nine of the
+twelve runs had not opened a window by cycle 160. The bench prints the cycle of the fifth change of sign
+of the decisions (``fine_step_cycle``), at which the accumulator reaches
+1/32 LSB, so that a whole-loop run shows whether its step came down before
+the walk was over. The longer run costs about 2.8 us of transient, about 34
+minutes a corner at the measured 12 minutes a simulated microsecond. The
+whole-loop bench has not been run with the new window.
 
 Figures
 -------
@@ -377,6 +432,12 @@ count_drift_mhz              second minus first window of the last count
 start_error_ps               divided-edge error at the closing edge
 settle_ns                    from the closing edge until the phase error stays
                              within 50 ps of its lock-window mean
+window_cycle                 cycle after the closing edge at which the lock
+                             window opens
+up_share_fixed_pct           share of up decisions over the 20 cycles from
+                             cycle 40, where the window opened before
+fine_step_cycle              cycle of the fifth change of sign of the
+                             decisions, when the step reaches 1/32 LSB
 lock_error_ps                largest deviation of the divided edge from its
                              mean over the lock window
 quadrature_offset_ps         mean divided-edge offset from quadrature over the
@@ -392,13 +453,14 @@ preset_error_mhz             preset DAC code minus the settled code, times the
                              measured LSB
 preset_error_abs_mhz         its magnitude
 v2i_mean_ua                  mean v2i output current into the ring control node
-step_peak_ps, step_last_ps   phase error after the step, from the lock-window
-                             mean, at its largest and at the last cycle
+step_peak_ps, step_last_ps   phase error after the step, from its mean over the
+                             20 cycles before the step, at its largest and at
+                             the last cycle
 step_error_pct               largest model-minus-transistor difference of the
                              step response over the 30 cycles, as a share of
                              the step
 i_BLOCK_ua, power_mw         each block's mean supply current and the total
-                             power over the lock window
+                             power over the 20 cycles before the step
 preset_s, phase_run_s,       wall time of the presets, the phase run, the loop
 loop_run_s, wall_s           run and the whole bench
 loop_run_us                  simulated time of the loop run
