@@ -134,6 +134,15 @@ e = t_div - t_ref - T/4 of each following period, from the first delayed
 reference edge on, less the mean error over the 20 periods before the step.
 A step of +1 ns therefore starts near -1 ns.
 
+``closing_decisions(fit, ndiv, band, dacs, gain, start_errors)`` closes the
+loop without noise as the whole-loop bench does, one copy for each DAC code
+with its divided edge the given time from quadrature (negative when early),
+and returns each copy's decisions. With ``fine=True`` the accumulator starts
+at its last step. ``python3 -m model.closing FIT B,D,G`` prints, for codes 2
+to 5 LSB either side of the settled code and both start errors, the up share
+at cycle 40 and the cycle at which the whole-loop bench's lock window would
+open (Loop benches document, section Lock window).
+
 A run counts as locked when every copy has a divided edge in every period of
 its last 64, all within a quarter period of quadrature, and each edge moves by
 less than 200 ps over that window. The bench also fails when the DAC code comes
