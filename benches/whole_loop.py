@@ -54,6 +54,18 @@ def corner_fit(corner):
     return load_fit(path)
 
 
+def run_times(first):
+    """Step time, power window and end of the loop run from its first reference edge.
+
+    The run holds the latest lock window and the cycles that judge it before
+    the step, which falls half a cycle after a reference edge.
+    """
+    closing = first + (CLOSING_EDGE - 1) * TREF
+    step_at = closing + (LATEST_WINDOW + LOCK_CYCLES + BALANCE_SPAN + 0.5) * TREF
+    power_window = (step_at - (LOCK_CYCLES + 0.5) * TREF, step_at - 0.5 * TREF)
+    return step_at, power_window, step_at + (STEP_CYCLES + 1) * TREF
+
+
 def main(ndiv):
     corner = Corner.from_environment()
     require_cosim()
@@ -86,11 +98,7 @@ def main(ndiv):
     log(f"closing edge {error * 1e12:.1f} ps from quadrature at the corrected code, "
         f"reference moved {(first - FIRST_EDGE) * 1e9:.3f} ns")
 
-    # the loop run: settling, the latest lock window and the cycles that judge it, step
-    closing_nominal = first + (CLOSING_EDGE - 1) * TREF
-    step_at = closing_nominal + (LATEST_WINDOW + LOCK_CYCLES + BALANCE_SPAN + 0.5) * TREF
-    power_window = (step_at - (LOCK_CYCLES + 0.5) * TREF, step_at - 0.5 * TREF)
-    stop = step_at + (STEP_CYCLES + 1) * TREF
+    step_at, power_window, stop = run_times(first)
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(corner_fit, corner)

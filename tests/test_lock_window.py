@@ -185,3 +185,25 @@ def test_window_that_runs_into_the_step_fails():
     wave, closing, ref = loop_wave(np.zeros(140), np.zeros(140), step_cycle=3 + 110)
     with pytest.raises(MeasureError, match="after the step"):
         lock_window(wave, VDD, closing + 95 * TREF, ref[3 + 110] - STEP - 0.5 * TREF, True)
+
+
+# the whole-loop run's timeline
+
+def test_whole_loop_run_holds_the_latest_window_before_the_step():
+    from benches.closed_loop import BALANCE_SPAN, CLOSING_EDGE, reference_edges
+    from benches.whole_loop import EARLIEST_WINDOW, LATEST_WINDOW, run_times
+
+    first = 21.3e-9
+    closing = first + (CLOSING_EDGE - 1) * TREF
+    step_at, power, stop = run_times(first)
+    assert (EARLIEST_WINDOW, LATEST_WINDOW) == (40, 160)
+    assert step_at - closing == pytest.approx(200.5 * TREF)
+    assert closing + (LATEST_WINDOW + LOCK_CYCLES + BALANCE_SPAN) * TREF < step_at
+    assert power == pytest.approx((closing + 180 * TREF, closing + 200 * TREF))
+    assert stop - first == pytest.approx(4.85e-6, abs=1e-9)
+
+    # every edge after the step, and none before it, is late by the step
+    edges = np.array(reference_edges(first, step_at, stop))
+    late = np.abs(edges - first - TREF * np.round((edges - first) / TREF)) > 1e-12
+    assert np.array_equal(late, edges > step_at)
+    assert np.sum(edges > step_at) == STEP_CYCLES
