@@ -474,7 +474,8 @@ with development runs and part of a sign-off run beside them (schematic). It
 ran on the circuits and logic of the release before this one. It has not been
 rerun since the ring's inverters, DAC span and base current, the ``vbt``
 filter, the accumulator's lead and the second preset count changed, nor on
-the drawn ring, because a corner takes over an hour here:
+the drawn ring, because a corner takes over an hour here. Its lock window
+opened at the fixed 0.8 us after the closing edge:
 
 ============================== ============ ============ ============
 figure                         tt           slow         fast
