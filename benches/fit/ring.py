@@ -11,6 +11,7 @@ KF_STEP_A = 4e-6
 SUPPLY_STEP_V = 0.05
 EDGE = 50e-12
 TARGET_HZ = 1.2e9
+RUN_TAIL = 0.5e-9
 
 
 def dac_codes():
@@ -81,7 +82,8 @@ def band_run(corner, band):
         "* fine current step for the oscillator gain",
         f"ikf 0 ctl pwl({stepped_pwl([extra for _, extra, _, _ in plan], ends)})",
     ])
-    control = [f"tran 20p {ends[-1]:.4e} 0 16p", f"wrdata ring_band{band}.txt v(p1)"]
+    # the run goes on past the sources' last breakpoint, where a step of 2e-23 s once stopped it
+    control = [f"tran 20p {ends[-1] + RUN_TAIL:.4e} 0 16p", f"wrdata ring_band{band}.txt v(p1)"]
     _, seconds = simulate(corner, f"fit_ring_band{band}.sp", f"mixlock fit ring band {band}",
                           body, control, TRANSIENT_OPTIONS)
     wave = data(corner, f"ring_band{band}.txt")
