@@ -262,54 +262,65 @@ Layout
 The ring is the IP's one drawn block. ``layout/ring.tcl`` places the kit's
 own generated devices in Magic at fixed coordinates and draws the wiring by
 hand; ``make layout`` writes ``build/layout/ring.gds`` and ``make
-layout-plot`` the picture below from it. The cell is 35.15 by 43.15 um
-(1516.5 um²).
+layout-plot`` the picture below from it. The base mirror's unit count and the
+band capacitor sizes are set at the top of the script. The cell is 45.67 by
+61.03 um (2787.2 um²).
 
 .. image:: plots/ring_layout.png
    :width: 60 %
 
-The base current source runs along the top above the ``vdd`` rail, the band
-buffers and the control mirror sit at the left of the device rows, and the
-three stages stand side by side with their starving devices and inverter in
-the PMOS and NMOS rows. Each stage's four band capacitors hang in a column
-below it, with their switches and hold devices in the gaps beside the plates,
-since no other metal3 may come within 1.34 um of a plate. The third stage is
-the mirror image of the first two, so the track that closes the ring is no
-longer than the others. The stage nodes run in metal4, each 8.4 um long (the
-two shorter ones carry a spur to that length), and every stage node sees the
-same wiring. The substrate is tapped to ``vss`` alone, and one n-well holds
-every PMOS device.
+The base current source runs along the top above the ``vdd`` rail, with the
+stacked ``vpg`` diode beside it at the left. Below the rail the band buffers
+sit at the left of the device rows, and the three stages stand side by side
+with their starving devices and inverter in the PMOS and NMOS rows. Each
+stage's four bands hang in a column below it, every band as two MIM units side
+by side on one bottom plate, with the switches and hold devices in the strip
+beside the plates, since no other metal3 may come within 1.34 um of a plate.
+The control diode and the ``vpg`` leg fill one row under the capacitors. Each
+stack of three 0.3 um units is drawn as one multi-finger device whose strips
+run source, the two internal nodes and drain and back, so neighbouring units
+share their diffusion. ``ctl`` and ``vpg`` climb the left edge to the rows that
+feed the stages. The third stage is the mirror image of the first two, so the
+track that closes the ring is no longer than the others. The stage nodes run
+in metal4, each 13.1 um long (the two shorter ones carry a spur to that
+length), and every stage node sees the same wiring. The substrate is tapped to
+``vss`` alone, and one n-well holds every PMOS device.
 
-.. list-table:: Wiring capacitance (extracted, capacitance only)
+.. list-table:: Wiring capacitance (extracted, capacitance only, ``signoff run signoff/ring.toml`` on commit 69c5a10)
    :header-rows: 1
 
    * - Net
      - Wiring (fF)
      - Note
    * - ``p1``, ``p2``, ``p3``
-     - 12.45, 12.33, 12.34
-     - 4.7 fF of each lies across its own band capacitors
+     - 21.07, 20.96, 20.95
+     - 9.3 fF of each lies across its own band capacitors
    * - ``sp1``, ``sn1`` (each stage alike)
-     - 7.8, 7.2
+     - 14.5, 13.8
      - stage sources
    * - ``ctl``
-     - 37.8
-     - control node
+     - 142.6
+     - control node, with the stacks' gate line
+   * - ``vpg``
+     - 59.2
+     - PMOS bias node
    * - whole cell
-     - 253.6
+     - 605.8
      - signoff's ``ring.wiring_fF``
 
-The drawn ring runs like the bare schematic with about 11 fF more on every
+Before the ring was scaled for noise, at half its present device sizes, each
+stage node carried 12.4 fF of wiring, 4.7 fF of it across the band capacitors.
+At that size the drawn ring ran like the bare schematic with about 11 fF more on every
 stage node. Against the bare schematic of the same sizes (development runs of
 the ring bench's deck at each corner, no wire loads) the lowest band at code
-0 runs at 0.89 of the schematic at tt, 0.91 at slow and 0.87 at fast, and the
+0 ran at 0.89 of the schematic at tt, 0.91 at slow and 0.87 at fast, and the
 highest band at full code at 0.76, 0.77 and 0.75. The stage starving devices
 run at 6/5 of the control current to bring the top back above 1.2 GHz at slow
 (Design failures, "Extracted ring below 1.2 GHz at slow and -40 °C"). The drawn ring's fixed capacitance also narrows the
 band steps, which reached 47.6 % of the span at slow on the bare schematic.
 
 ``signoff/ring.toml`` signs the cell off as a drawn analog block: no error in
-the kit's KLayout deck or in Magic's full rules, an LVS match of its 68
+the kit's KLayout deck or in Magic's full rules, an LVS match of its 74
 devices and 11 ports, and the extracted netlist that every bench holding the
 ring simulates, the loop benches and the model's fits included. Its one
 row, ``ring_range_high``, is judged on the ring's sign-off bench (Ring
