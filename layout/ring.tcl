@@ -226,11 +226,14 @@ set gaps [list [list [expr {$b3 - $gap_hold / 2.0}] 3 2] [list [expr {$b1 - $gap
 set ctl_x -1.2
 set vpg_x -0.4
 
-# rails and taps; the right edge follows the stacks, which are wider than the stages
+# control stacks of 12.2 um fingers, six for each unit of the leg and eighteen
+# for each unit of the diode
 set stack_left 0.3
 set stack_nf 72
 set stack_width 12.2
 set stack_right [expr {$stack_left + 0.29 + $stack_nf * 0.59}]
+
+# rails and taps; the right edge follows the stacks, which are wider than the stages
 set right [expr {max([lindex $stage_x 2] + $d + 0.9, $stack_right + 0.4)}]
 
 rect m1 $left 6.6 $right 7.6
@@ -526,6 +529,7 @@ via2 $vpg_x $row_vpg
 # vpg diode stack above the vdd rail at the left, gates contacted on top; its
 # drains join the gate line and its sources reach down to the rail
 set top_bottom 7.9
+# 8.4 um fingers, six for each unit
 set pd_width 8.4
 set pd_nf 18
 set pd_x [expr {0.3 + 0.145 + $pd_nf * 0.59 / 2.0}]
@@ -559,6 +563,7 @@ via1 $vpg_x $pd_gate h
 rect m2 [expr {$vpg_x - 0.13}] [expr {$row_vpg - 0.19}] [expr {$vpg_x + 0.13}] [expr {$pd_gate + 0.13}]
 
 # base current source above the vdd rail beside the vpg diode, its drains to ctl
+# 24 fingers share the units' width
 set base_nf 24
 set base_width [expr {round(4.0 * $base_units / $base_nf / 0.005) * 0.005}]
 set xb [expr {$right - 0.3 - 0.145 - $base_nf * 1.29 / 2.0}]
