@@ -3,7 +3,7 @@ Block-bench fits
 
 The loop model takes its parameters from transistor runs of the blocks at the same corner. ``benches/fits.py`` runs those benches and writes them into one JSON fit file per corner, which ``model.load_fit`` reads. It runs as the command bench ``fits``, writes ``fit.json`` in the run folder and prints a few key figures. The bench is kept out of ``signoff/mixlock.toml``, because the model and loop benches run the same fits at every corner; ``benches/fits.toml`` holds its entry, and ``make fits`` appends it to a copy of the configuration under ``build/fits``. The model and loop benches call ``fit_corner(corner)`` inside their own runs.
 
-Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. The transient decks use the KLU solver, which runs them about a tenth faster with the same waveforms, while the noise and AC decks keep the default one because KLU breaks ``.noise``. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for ``make fits``, six for the model and loop benches and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
+Every deck includes the corner's model header and cell netlist from signoff, so the ring runs as its extracted layout (capacitance only) and the other blocks as schematics with their junction areas and estimated wire loads. The fit file records this in its ``view``. Each block is loaded by its next stage. Every deck uses ngspice's default solver. KLU ran the transient decks about a tenth faster with the same waveforms, but on the circuits scaled for noise it stopped the v2i's gain run at fast on a time step of 2.5e-21 s at 14.2 us, where the default solver runs the same deck through, and it breaks ``.noise``. Single-threaded ngspice runs go side by side in the corner's own folder, three at a time for ``make fits``, six for the model and loop benches and one beside the whole-loop run, and a failed run, a failed measure or a missing output fails the whole fit. The loop benches' fits leave out the impulse-sensitivity and noise runs and the noise section, because they read no noise.
 
 Within one sign-off run the model and loop benches at a corner share their fit runs (``benches/fit/shared.py``). The first bench to start a run holds its lock and keeps the result in the store, the ``.fit_runs`` folder of the run tree. The other bench waits for the lock and reads the result, and its fit file lists each borrowed run and the folder that made it under ``shared_runs``. A run that fails leaves nothing, so the waiting bench runs it again itself, and a result or block list that cannot be read fails the fit. Outside a sign-off run, or with another ``--out``, every run is made.
 

@@ -13,8 +13,9 @@ WORKERS = 3
 # raised by a bench whose fit should give way to its other runs
 niceness = 0
 
-# klu runs the transient decks about a tenth faster with the same waveforms; it breaks .noise, so noise decks keep the default solver
-TRANSIENT_OPTIONS = "method=trap gminsteps=0 klu"
+# the default solver: klu stopped the v2i gain run at fast on a time step of 2.5e-21 s,
+# where the default one runs through
+TRANSIENT_OPTIONS = "method=trap gminsteps=0"
 
 # decks written by this thread's shared fit run, which keys its result on their blocks
 recording = threading.local()
