@@ -27,7 +27,7 @@ STEP_CYCLES = 30
 SETTLE_BAND = 50e-12
 BALANCE = (0.4, 0.6)
 BALANCE_SPAN = 20
-FINE_REVERSALS = 5
+FINE_REVERSALS = 6
 RESET_RELEASE = 5e-9
 FIRST_EDGE = 20e-9
 CLOSING_EDGE = 12
@@ -356,8 +356,8 @@ def balanced_from(decisions, earliest, cycles=LOCK_CYCLES, span=BALANCE_SPAN, bo
 def fine_step_cycle(decisions, reversals=FINE_REVERSALS):
     """Cycle of the decision that changes sign for the given time, or None.
 
-    The accumulator halves its step at each change of sign, so the fifth
-    brings it to 1/32 LSB. The first decision after closing covers a muted
+    The accumulator halves its step at each change of sign, so the sixth
+    brings it to 1/64 LSB. The first decision after closing covers a muted
     period and is left out, as the logic leaves it out.
     """
     values = np.asarray(decisions, dtype=float)

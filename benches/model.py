@@ -156,7 +156,7 @@ def run(fit, folder, codes, failures):
     say("bw_untrimmed_max_mhz", max(untrimmed.values()))
     say("peaking_db", max(peaking.values()))
 
-    # the 1/8 last step, for comparison with the reset value of 1/32
+    # the 1/8 last step, for comparison with the reset value of 1/64
     coarse = []
     for ndiv in NDIVS:
         result = outcome(outcomes[ndiv, False])

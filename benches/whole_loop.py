@@ -26,7 +26,7 @@ STARTED = time.monotonic()
 
 # The lock window opens once the decisions read balanced, no earlier than the
 # settling time and no later than this many cycles after the closing edge. 160
-# cycles let the accumulator walk about 4 LSB at its last step of 1/32 LSB.
+# cycles let the accumulator walk about 2 LSB at its last step of 1/64 LSB.
 EARLIEST_WINDOW = round(SETTLE_TIME / TREF)
 LATEST_WINDOW = 160
 

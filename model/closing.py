@@ -73,7 +73,7 @@ def main(argv=None):
                 f"{100 * row[EARLIEST_WINDOW:EARLIEST_WINDOW + LOCK_CYCLES].mean():.0f} % at cycle "
                 f"{EARLIEST_WINDOW}, window opens at {opened}")
         if not args.fine:
-            line += f", step at 1/32 LSB from {fine_step_cycle(row)}"
+            line += f", step at 1/64 LSB from {fine_step_cycle(row)}"
         print(line)
 
 

@@ -1,9 +1,9 @@
 import numpy as np
 
-FRACTION_BITS = 6
+FRACTION_BITS = 7
 UNIT = 1 << FRACTION_BITS
 COARSE_SHIFT = 3
-FINE_SHIFT = 5
+FINE_SHIFT = 6
 LEAD_STEPS = 2
 
 # the control register's fine_step is set at reset
@@ -14,8 +14,8 @@ class Accumulator:
     """The integral accumulator and its sigma-delta, one copy a batch element.
 
     It follows the logic's accumulator clock for clock: a step of one LSB that
-    halves at each reversal down to 1/8 LSB (1/32 with fine_step), a value of
-    11 integer and 6 fraction bits saturating at both ends, and a first-order
+    halves at each reversal down to 1/8 LSB (1/64 with fine_step), a value of
+    11 integer and 7 fraction bits saturating at both ends, and a first-order
     sigma-delta whose carry is added to the integer part. After a decision the
     sigma-delta takes the value two steps further in the decision's direction,
     clipped at both ends, and after a cycle without a decision the value alone.

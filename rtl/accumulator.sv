@@ -17,10 +17,10 @@ module accumulator (
     // edge beside the decision, which selects between them, so no logic lies
     // between the falling-edge flip-flop and the rising edge.
     logic        decision;
-    logic [16:0] if_up_value;
-    logic [16:0] if_down_value;
-    logic [5:0]  if_up_residue;
-    logic [5:0]  if_down_residue;
+    logic [17:0] if_up_value;
+    logic [17:0] if_down_value;
+    logic [6:0]  if_up_residue;
+    logic [6:0]  if_down_residue;
     logic [10:0] if_up_code;
     logic [10:0] if_down_code;
     logic [2:0]  if_up_shift;
@@ -29,29 +29,29 @@ module accumulator (
     logic        if_down_last;
     logic        stepped;
 
-    logic [16:0] value;
-    logic [5:0]  residue;
+    logic [17:0] value;
+    logic [6:0]  residue;
     logic [2:0]  shift;
     logic        last_up;
 
     logic [2:0]  last_shift;
     logic [2:0]  shift_up;
     logic [2:0]  shift_down;
-    logic [16:0] size_up;
-    logic [16:0] size_down;
-    logic [16:0] reach_up;
-    logic [16:0] reach_down;
-    logic [17:0] raised;
+    logic [17:0] size_up;
+    logic [17:0] size_down;
+    logic [17:0] reach_up;
+    logic [17:0] reach_down;
+    logic [18:0] raised;
     logic        below_zero;
     logic        code_at_zero;
-    logic [18:0] sum_up;
-    logic [18:0] sum_down;
-    logic [18:0] sum_hold;
-    logic [16:0] value_up;
-    logic [16:0] value_down;
-    logic [5:0]  residue_up;
-    logic [5:0]  residue_down;
-    logic [5:0]  residue_hold;
+    logic [19:0] sum_up;
+    logic [19:0] sum_down;
+    logic [19:0] sum_hold;
+    logic [17:0] value_up;
+    logic [17:0] value_down;
+    logic [6:0]  residue_up;
+    logic [6:0]  residue_down;
+    logic [6:0]  residue_hold;
     logic [10:0] code_up;
     logic [10:0] code_down;
     logic [10:0] code_hold;
@@ -63,7 +63,7 @@ module accumulator (
     assign shift   = decision ? if_up_shift : if_down_shift;
     assign last_up = decision ? if_up_last : if_down_last;
 
-    // the step halves at each sign change, down to 1/8 or 1/32 LSB
+    // the step halves at each sign change, down to 1/8 or 1/64 LSB
     function automatic logic [2:0] next_shift(input logic [2:0] current, input logic [2:0] last,
                                               input logic reversal);
         if (current > last)
@@ -77,27 +77,27 @@ module accumulator (
     // First-order sigma-delta: the residue is added to the whole value, so the
     // code is the integer part of the sum and the residue its fraction. At the
     // ends of the range the code saturates and the residue is only dither.
-    function automatic logic [16:0] sigma_delta(input logic [18:0] sum);
-        return {(sum[18:17] != 2'b00) ? 11'd2047 : sum[16:6], sum[5:0]};
+    function automatic logic [17:0] sigma_delta(input logic [19:0] sum);
+        return {(sum[19:18] != 2'b00) ? 11'd2047 : sum[17:7], sum[6:0]};
     endfunction
 
-    assign last_shift = fine_step ? 3'd5 : 3'd3;
+    assign last_shift = fine_step ? 3'd6 : 3'd3;
     assign shift_up   = next_shift(shift, last_shift, stepped && !last_up);
     assign shift_down = next_shift(shift, last_shift, stepped && last_up);
 
     // next value either way, saturating at both ends
-    assign size_up    = 17'd64 >> shift_up;
-    assign size_down  = 17'd64 >> shift_down;
+    assign size_up    = 18'd128 >> shift_up;
+    assign size_down  = 18'd128 >> shift_down;
     assign raised     = {1'b0, value} + {1'b0, size_up};
-    assign value_up   = raised[17] ? 17'h1ffff : raised[16:0];
+    assign value_up   = raised[18] ? 18'h3ffff : raised[17:0];
     assign below_zero = value < size_down;
-    assign value_down = below_zero ? 17'd0 : value - size_down;
+    assign value_down = below_zero ? 18'd0 : value - size_down;
 
     // After a decision the code leads the value by two steps in its direction,
     // a proportional term that ends the long runs after each halving. A cycle
     // without a decision drops the lead.
-    assign reach_up     = 17'd192 >> shift_up;
-    assign reach_down   = 17'd192 >> shift_down;
+    assign reach_up     = 18'd384 >> shift_up;
+    assign reach_down   = 18'd384 >> shift_down;
     assign code_at_zero = value < reach_down;
 
     assign sum_up   = {2'b00, value} + {2'b00, reach_up} + {13'd0, residue};
@@ -111,8 +111,8 @@ module accumulator (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             decision        <= 1'b0;
-            if_up_value     <= {11'd1024, 6'd0};
-            if_down_value   <= {11'd1024, 6'd0};
+            if_up_value     <= {11'd1024, 7'd0};
+            if_down_value   <= {11'd1024, 7'd0};
             if_up_residue   <= '0;
             if_down_residue <= '0;
             if_up_code      <= 11'd1024;
@@ -125,8 +125,8 @@ module accumulator (
         end else begin
             decision <= up;
             if (load) begin
-                if_up_value     <= {preset, 6'd0};
-                if_down_value   <= {preset, 6'd0};
+                if_up_value     <= {preset, 7'd0};
+                if_down_value   <= {preset, 7'd0};
                 if_up_residue   <= '0;
                 if_down_residue <= '0;
                 if_up_code      <= preset;
@@ -163,6 +163,6 @@ module accumulator (
         end
     end
 
-    assign at_end = (value[16:6] == 11'd0) || (value[16:6] == 11'd2047);
+    assign at_end = (value[17:7] == 11'd0) || (value[17:7] == 11'd2047);
 
 endmodule

@@ -69,13 +69,14 @@ def test_earliest_cycle_must_be_whole(earliest):
         balanced_from(walk_then_cycle(0), earliest)
 
 
-def test_fifth_change_of_sign_sets_the_fine_step():
-    # the first decision is left out; changes of sign at cycles 4, 6, 7, 10 and 11
-    decisions = [1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 1, 1]
-    assert fine_step_cycle(decisions) == 11
+def test_sixth_change_of_sign_sets_the_fine_step():
+    # the first decision is left out; changes of sign at cycles 4, 6, 7, 10, 11 and 13
+    decisions = [1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 1, 1, 0]
+    assert fine_step_cycle(decisions) == 13
+    assert fine_step_cycle(decisions, reversals=5) == 11
     assert fine_step_cycle(decisions, reversals=1) == 4
-    assert fine_step_cycle(decisions[:11]) is None
-    assert fine_step_cycle([0] + decisions[1:]) == 11
+    assert fine_step_cycle(decisions[:13]) is None
+    assert fine_step_cycle([0] + decisions[1:]) == 13
 
 
 def test_fine_step_refuses_garbled_decisions():

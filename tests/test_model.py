@@ -194,11 +194,15 @@ def test_accumulator_halves_at_each_reversal_to_an_eighth():
     assert steps == [1, 1, 0.5, 0.25, 0.125, 0.125, 0.125, 0.125, 0.125]
 
 
-def test_accumulator_fine_step_goes_to_a_thirty_second():
+def test_accumulator_fine_step_goes_to_a_sixty_fourth():
     accumulator = Accumulator(1000, fine_step=True)
-    for up in [1, 0] * 6:
+    steps = []
+    for up in [1, 1, 0, 1, 0, 1, 0, 1, 0, 1]:
+        before = accumulator.lsb[0]
         accumulator.clock(np.array([bool(up)]))
-    assert accumulator.step_lsb[0] == 1 / 32
+        steps.append(abs(accumulator.lsb[0] - before))
+    assert steps == [1, 1, 1 / 2, 1 / 4, 1 / 8, 1 / 16, 1 / 32, 1 / 64, 1 / 64, 1 / 64]
+    assert accumulator.step_lsb[0] == 1 / 64
 
 
 def test_code_leads_the_value_by_two_steps():

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +26,7 @@ COSIM_SOURCES = ["mixlock_cosim.sv"] + CTRL_SOURCES
 
 sys.path.insert(0, str(RTL))
 import gain_table  # noqa: E402
+from model import Accumulator  # noqa: E402
 
 
 def run(command, cwd):
@@ -40,12 +42,12 @@ def compile_icarus(tmp_path, bench, sources):
     return image
 
 
-def run_icarus(tmp_path, bench, sources):
+def run_icarus(tmp_path, bench, sources, passed=None):
     image = compile_icarus(tmp_path, bench, sources)
     status, log = run(["vvp", "-n", str(image)], tmp_path)
     assert status == 0, log
     assert "FAIL" not in log and "error" not in log.lower(), log
-    assert f"PASS {bench}" in log, log
+    assert (passed or f"PASS {bench}") in log, log
     return log
 
 
@@ -174,3 +176,48 @@ def test_cosim_smoke(tmp_path):
     status, log = run(["ngspice", "-b", str(deck)], tmp_path)
     assert status == 0, log
     assert "cosim_smoke PASS" in log, log
+
+
+def accumulator_stimulus(seed):
+    """Seeded segments, each a preset load then decisions with some idle cycles.
+
+    The first walks about the middle on the fine step, the others run into
+    the lower and upper ends and back, one on each step size.
+    """
+    generator = np.random.default_rng(seed)
+    segments = [(1000, True, 0.5), (3, True, 0.3), (2044, False, 0.7), (700, False, 0.5),
+                (2045, True, 0.8), (1, False, 0.2)]
+    lines = []
+    for preset, fine, up_share in segments:
+        lines.append((1, preset, int(fine), 0, 0))
+        for _ in range(300):
+            step = int(generator.random() < 0.8)
+            up = int(generator.random() < up_share)
+            lines.append((0, preset, int(fine), step, up))
+    return lines
+
+
+def model_codes(lines):
+    codes = []
+    accumulator = None
+    for load, preset, fine, step, up in lines:
+        if load:
+            accumulator = Accumulator(preset, fine_step=bool(fine))
+            codes.append(int(accumulator.code[0]))
+        else:
+            decision = np.array([bool(up)]) if step else None
+            codes.append(int(accumulator.clock(decision)[0]))
+    return codes
+
+
+def test_accumulator_follows_the_model(tmp_path):
+    lines = accumulator_stimulus(20261222)
+    (tmp_path / "stimulus.txt").write_text("".join(" ".join(map(str, line)) + "\n" for line in lines))
+    log = run_icarus(tmp_path, "accumulator_trace_tb", ["accumulator.sv"],
+                     passed=f"DONE accumulator_trace_tb {len(lines)} cycles")
+    rtl = [int(match) for match in re.findall(r"^code \d+ (\d+)$", log, re.MULTILINE)]
+    expected = model_codes(lines)
+    assert len(rtl) == len(expected)
+    first = next((index for index, (a, b) in enumerate(zip(rtl, expected)) if a != b), None)
+    assert first is None, f"cycle {first}: logic {rtl[first]}, model {expected[first]}"
+    assert min(rtl) == 0 and max(rtl) == 2047

@@ -175,7 +175,7 @@ module regs_tb;
         check(dac == 11'd1405, "late change not taken");
         @(posedge clk);
         #1;
-        check(dac == 11'd1401 && dut.integral.value == 17'(1402 * 64 + 32),
+        check(dac == 11'd1401 && dut.integral.value == 18'(1402 * 128 + 64),
               "reversal takes a half step");
         read_register(ADDR_CODE, read_value);
         check(read_value == {5'd0, dac_at_read}, "code read-back");
