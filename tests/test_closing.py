@@ -44,7 +44,7 @@ def test_a_start_error_early_brings_down_decisions_first(fit, settled):
 
 @pytest.mark.parametrize("offset, sign", [(-3, 1), (3, 0)])
 def test_the_last_step_from_closing_walks_through_the_window(fit, settled, offset, sign):
-    # three LSB at 1/32 LSB a decision take about 100 cycles of one sign
+    # three LSB at 1/64 LSB a decision take about 200 cycles of one sign
     row = closing_decisions(fit, 24, BAND, [round(settled) + offset], GAIN, [-1e-9], fine=True)[0]
     assert np.all(row[40:60] == sign)
-    assert 80 < balanced_from(row, 40) < 160
+    assert 160 < balanced_from(row, 40) < 320

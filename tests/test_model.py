@@ -334,7 +334,7 @@ def test_modulated_transfer_agrees_with_the_linear_loop(fit):
     linear = LinearLoop(fit, 24, 3, 965, 16, result.step_lsb, result.sigma_v)
     expected = np.abs(linear.transfer(result.freq))
     assert np.abs(result.trimmed) == pytest.approx(expected, rel=0.08)
-    assert result.step_lsb == 1 / 32
+    assert result.step_lsb == 1 / 64
     assert result.limit_cycle_s < 3e-12
 
 

@@ -184,7 +184,7 @@ module sequencer_tb;
     endtask
 
     initial begin
-        #1ms;
+        #2ms;
         $display("FAIL sequencer_tb: time-out in state %0d", dut.calibration.state);
         $finish;
     end
