@@ -165,7 +165,7 @@ writes. The Logic document, section Registers, gives the timing in full.
      - 2
      - RW
      - 1
-     - fine_step: last accumulator step, 0 for 1/8 LSB and 1 for 1/32 LSB
+     - fine_step: last accumulator step, 0 for 1/8 LSB and 1 for 1/64 LSB
    * - 0x1
      - band
      - 3:0
@@ -241,7 +241,7 @@ writes. The Logic document, section Registers, gives the timing in full.
      - last finished frequency count
 
 A write to control always sets fine_step from its bit 2. To restart
-calibration and keep the 1/32 LSB step, write 0x0006, and to enter the track
+calibration and keep the 1/64 LSB step, write 0x0006, and to enter the track
 state write 0x0005. Every row is judged with fine_step set, because the
 model's jitter peaking with the 1/8 LSB step exceeds the specification's
 1.5 dB (Loop model document, section Model bench).

@@ -96,7 +96,7 @@ Address Register Bits      Access Reset  Function
 0x0     control  1         W      0      calibrate: 1 restarts calibration from start-up
                                          when bit 0 is written 0 in the same write, reads 0
 0x0     control  2         RW     1      fine_step: last accumulator step 0 = 1/8 LSB,
-                                         1 = 1/32 LSB
+                                         1 = 1/64 LSB
 0x1     band     3:0       RW     0      band code for the track state
 0x2     dac      10:0      RW     1024   DAC code for the track state (accumulator preset)
 0x3     gain     4:0       RW     16     gain code for the track state
@@ -264,23 +264,34 @@ both outcomes on every rising edge, together with the decision, and the
 decision only selects between the two registered states. The DAC code is
 therefore a multiplexer output of flip-flops, not a flip-flop output.
 
-The accumulator holds 11 integer and 6 fraction bits. It is loaded with the
+The accumulator holds 11 integer and 7 fraction bits. It is loaded with the
 preset code and a step of 1 LSB. Every decision adds or subtracts the step,
 and the step halves at every change of sign of the decisions, down to 1/8 LSB
-(1/32 LSB with fine_step, which is set at reset). Clearing fine_step returns
-the step to 1/8 LSB at once. The loop model shows 1.4 to 2.0 dB of jitter
-peaking with a last step of 1/8 LSB and 0.4 to 0.6 dB with 1/32 (model bench,
-tt and slow fits), so 1/32 is the reset value. A write to the control register
-sets fine_step from its bit 2, so a write that enters the track state must
-carry bit 2 to keep the 1/32 step. The value saturates at 0 and at 2047 + 63/64. A first-order sigma-delta
-adds a 6-bit residue to the value every cycle. The DAC code is the integer
-part of that sum, saturated at 2047 and held at 0 where the sum would fall
-below it, and the residue its fraction. With the fraction held, the sum of the
-DAC codes over any 64 cycles equals the accumulator value in units of 1/64 LSB.
+(1/64 LSB with fine_step, which is set at reset). Clearing fine_step returns
+the step to 1/8 LSB at once. On the earlier ring the loop model showed 1.4 to
+2.0 dB of jitter peaking with a last step of 1/8 LSB and 0.4 to 0.6 dB with
+1/32 (model bench, tt and slow fits), so the fine step is the reset value.
+
+The fine step was halved from 1/32 to 1/64 LSB when the ring was scaled for
+noise. The comparator acts as a gain of sqrt(2/pi)/sigma, so the lower jitter
+raised the integral path's gain about 2.5 times, and with 1/32 the loop model
+read 1.20 dB of peaking and a trimmed bandwidth of 3.82 MHz against the
+specification's 3.75 MHz. With 1/64 it read 3.43 MHz, 0.64 dB, a 0.90 ps
+limit cycle and 6.93 ps of jitter (6.72 ps at 1/32). These are model figures
+at slow and N = 20, from the fit of the model bench on this branch's
+schematic ring.
+
+A write to the control register sets fine_step from its bit 2, so a write
+that enters the track state must carry bit 2 to keep the 1/64 step. The value
+saturates at 0 and at 2047 + 127/128. A first-order sigma-delta adds a 7-bit
+residue to the value every cycle. The DAC code is the integer part of that
+sum, saturated at 2047 and held at 0 where the sum would fall below it, and
+the residue its fraction. With the fraction held, the sum of the DAC codes
+over any 128 cycles equals the accumulator value in units of 1/128 LSB.
 
 In a cycle that takes a decision the sigma-delta is given the value plus two
 steps in the decision's direction, so the code leads the value by twice the
-current step (2 LSB at first, 1/16 LSB at the 1/32 step). A cycle without a
+current step (2 LSB at first, 1/32 LSB at the 1/64 step). A cycle without a
 decision gives it the value alone. The lead is a proportional term in the
 integral path. Without it, each halving of the step leaves the overshoot of
 the larger step to be walked back at half the rate, and the runs of one sign
@@ -411,11 +422,16 @@ deck.
 Testbench                           Checks
 =================================== ============================================
 tests/rtl/accumulator_tb.sv         preset load, whole steps until the first
-                                    reversal, halving to 1/8 and to 1/32 LSB,
-                                    return from 1/32 to 1/8, sigma-delta sum
-                                    over 64 cycles after 24 random decision
+                                    reversal, halving to 1/8 and to 1/64 LSB,
+                                    return from 1/64 to 1/8, sigma-delta sum
+                                    over 128 cycles after 24 random decision
                                     runs, saturation and end flag at both
                                     ends, polarity
+tests/rtl/accumulator_trace_tb.sv   DAC code every cycle for a seeded list of
+                                    loads and decisions, compared with the
+                                    loop model's ``Accumulator`` clock for
+                                    clock in both step sizes and at both
+                                    ends (tests/test_rtl.py)
 tests/rtl/freq_counter_tb.sv        N·W/4 within one for N = 16, 20, 24,
                                     24.37, 33.3 and every window, 6 random
                                     ``cnt_clk`` phases each; 2560 within one

@@ -365,12 +365,15 @@ comparator's decisions, which the run saves at every falling reference edge
 from the closing edge on. It opens at the first cycle, 40 cycles (0.8 us)
 after the closing edge or later, at which the 20-cycle window that starts
 there and each window that starts up to 20 cycles later hold 40 to 60 % up
-decisions. The settled limit cycle at the last step of 1/32 LSB runs four
-decisions of each sign and reads 40 to 60 % in every 20-cycle window, while an
+decisions. The settled limit cycle at a last step of 1/32 LSB ran four
+decisions of each sign and read 40 to 60 % in every 20-cycle window, while an
 accumulator still walking runs one sign for far longer. A window that has not
 opened by cycle 160 is taken there, and the bench prints its figures and
-fails. The 160 cycles let the accumulator walk about 4 LSB at 1/32 LSB a
-decision, about 0.7 to 1.3 MHz at the corners' LSB.
+fails. The 160 cycles let the accumulator walk about 2 LSB at the last step
+of 1/64 LSB a decision, about 0.35 to 0.65 MHz at the corners' LSB. The last
+step became 1/64 LSB because the ring scaled for noise raised the
+comparator's gain (Logic, accumulator), and the figures of this section
+were taken at 1/32 LSB.
 
 The phase error must also stay within 50 ps of its lock-window mean from
 ``settle_ns`` after the closing edge up to the end of the window, and
@@ -412,9 +415,9 @@ opens at cycle, within 3.7 LSB
 =============================== ============ ============ ============
 
 Started at 1/32 LSB from 4.5 to 5.5 LSB off the settled code, nine of the
-twelve runs had not opened a window by cycle 160. The bench prints the cycle of the fifth change of sign
+twelve runs had not opened a window by cycle 160. The bench prints the cycle of the sixth change of sign
 of the decisions (``fine_step_cycle``), at which the accumulator reaches
-1/32 LSB, so that a whole-loop run shows whether its step came down before
+1/64 LSB, so that a whole-loop run shows whether its step came down before
 the walk was over. The longer run costs about 2.8 us of transient, about 34
 minutes a corner at the measured 12 minutes a simulated microsecond. The
 whole-loop bench has not been run with the new window.
@@ -436,8 +439,8 @@ window_cycle                 cycle after the closing edge at which the lock
                              window opens
 up_share_fixed_pct           share of up decisions over the 20 cycles from
                              cycle 40, where the window opened before
-fine_step_cycle              cycle of the fifth change of sign of the
-                             decisions, when the step reaches 1/32 LSB
+fine_step_cycle              cycle of the sixth change of sign of the
+                             decisions, when the step reaches 1/64 LSB
 lock_error_ps                largest deviation of the divided edge from its
                              mean over the lock window
 quadrature_offset_ps         mean divided-edge offset from quadrature over the

@@ -120,8 +120,8 @@ Closed loop
 accumulator clock for clock. The comparator decides on the rising edge that
 ends a period, the decision is captured on the next falling edge, and the DAC
 code moves on the rising edge after that. The step is one LSB and halves at
-each reversal down to 1/8 LSB (1/32 with ``fine_step``). The value has 11
-integer and 6 fraction bits, and a first-order sigma-delta adds the carry of
+each reversal down to 1/8 LSB (1/64 with ``fine_step``). The value has 11
+integer and 7 fraction bits, and a first-order sigma-delta adds the carry of
 its fraction to the DAC code. After a decision the sigma-delta takes the value
 plus two steps in the decision's direction, as the logic does. ``ClosedLoop``
 runs any number of independent copies side by side, each with its own codes,
@@ -202,11 +202,11 @@ bw_untrimmed_min_mhz           smallest bw_untrimmed_N_mhz over N
 bw_untrimmed_max_mhz           largest bw_untrimmed_N_mhz over N
 peaking_N_db                   peaking at the trimmed code
 peaking_db                     largest peaking_N_db over N
-peaking_fine_N_db              peaking with the 1/32 LSB last step, printed only
+peaking_fine_N_db              peaking with the 1/64 LSB last step, printed only
                                when the 1/8 LSB step peaks by more than 1.5 dB
 peaking_fine_db                largest peaking_fine_N_db over N
-bw_fine_min_mhz                smallest bandwidth with the 1/32 LSB last step
-bw_fine_max_mhz                largest bandwidth with the 1/32 LSB last step
+bw_fine_min_mhz                smallest bandwidth with the 1/64 LSB last step
+bw_fine_max_mhz                largest bandwidth with the 1/64 LSB last step
 comparator_run                 index of the mismatch run in use
 comparator_offset_mv           its input-referred offset
 comparator_sigma_mv            rms comparator input in the noisy locked copy at N = 24
@@ -269,8 +269,15 @@ regulator.
 
 The trimmed bandwidth stays inside its window at every corner, while gain
 code 16 would put it at up to 5.3 MHz. The 1/8 LSB step peaks by up to
-1.9 dB, as DR-15 expects, and the 1/32 LSB step (``fine_step``) keeps the
-peaking under 0.7 dB. The control node's current noise sets most of the
+1.9 dB, as DR-15 expects, and the 1/32 LSB step (``fine_step`` in these
+runs) kept the peaking under 0.7 dB. The table was taken with a last step
+of 1/32 LSB, before the ring was scaled for noise. The comparator acts as a
+gain of sqrt(2/pi)/sigma, so the scaled ring's lower jitter raised the
+integral path's gain about 2.5 times, and the fine step was halved to 1/64
+LSB. On this branch's schematic ring at slow and N = 20 the model read 3.82
+MHz, 1.20 dB, a 1.09 ps limit cycle and 6.72 ps of jitter with 1/32, and
+3.43 MHz, 0.64 dB, 0.90 ps and 6.93 ps with 1/64 (model figures, fit of the
+model bench at slow). The table has not been rerun with the 1/64 step. The control node's current noise sets most of the
 jitter. On the ring before its inverters and DAC span changed, 14.4 ps of the
 control node's 15.9 ps at tt was the flicker noise of the control diode
 ``xnd`` and 5.5 ps that of the mirror ``xnm`` through ``vpg``, from a

@@ -68,7 +68,7 @@ Run: the `model` bench of the same `.ci/run` rehearsal at each corner (block ben
 | trimmed gain code, N = 16 / 20 / 24 | 12 / 13 / 13 | 10 / 11 / 13 | 11 / 14 / 15 | |
 | bandwidth after trim, N = 16 / 20 / 24 | 3.05 / 3.19 / 3.02 MHz | 3.18 / 3.16 / 3.32 MHz | 2.73 / 2.79 / 2.77 MHz | 2.25 to 3.75 MHz |
 | bandwidth at gain code 16 (untrimmed) | 3.80 to 4.33 MHz | 4.09 to 5.13 MHz | 3.03 to 3.99 MHz | printed |
-| jitter peaking, 1/32 LSB last step (reset value) | 0.52 dB | 0.53 dB | 0.60 dB | 1.5 dB |
+| jitter peaking, 1/32 LSB last step (the reset value in this rehearsal, now 1/64) | 0.52 dB | 0.53 dB | 0.60 dB | 1.5 dB |
 | jitter peaking, 1/8 LSB last step | 1.65 dB | 1.75 dB | 1.98 dB | printed |
 | cold start to within 100 ps, N = 16 / 20 / 24 | 35.2 / 35.4 / 35.1 us | 35.0 / 35.1 / 34.9 us | 33.8 / 34.7 / 35.4 us | 40 us |
 | integrated jitter, 10 kHz to 25 MHz at 1.2 GHz (estimate) | 16.2 ps | 13.5 ps | 18.2 ps | 12 ps (stretch 9) |
