@@ -372,7 +372,7 @@ opened by cycle 160 is taken there, and the bench prints its figures and
 fails. The 160 cycles let the accumulator walk about 2 LSB at the last step
 of 1/64 LSB a decision, about 0.35 to 0.65 MHz at the corners' LSB. The last
 step became 1/64 LSB because the ring scaled for noise raised the
-comparator's gain (Logic, accumulator), and the figures of this section
+comparator's gain (Logic, Integral path), and the figures of this section
 were taken at 1/32 LSB.
 
 The phase error must also stay within 50 ps of its lock-window mean from
