@@ -127,11 +127,12 @@ bench takes ``rst_n`` as released when the supply is back and reads the
 ring's control current (base mirror and DAC) 1.32 us after each return,
 against its final value from the operating point. It also reads the worst
 error from that instant to the end of the DAC preset, 11.54 us later. Both
-are converted at 2.15 MHz/uA, the largest ring gain (``kf_mhz_per_ua``) of
+are converted at 1.21 MHz/uA, the largest ring gain (``kf_mhz_per_ua``) of
 the ring bench at tt, slow and fast and their temperature extremes, which is
-found at tt and 125 °C. The smallest is 1.83 MHz/uA at fast and -40 °C. The
-ring bench ran twice with the extracted ring, once before and once
-on commit 75f6f9b, with the same gains.
+found at tt and 125 °C. The smallest is 1.01 MHz/uA at fast and -40 °C. These
+are the gains of the ring scaled for noise, drawn and extracted (ring bench on
+commit 9703dca), about half the 2.15 MHz/uA of the ring before, which drew
+half the current.
 
 The ``ring_drift`` bench runs the ring with its loads
 (DAC at mid-code and ring base both on ``vbt``, v2i at midpoint, outbuf,

@@ -169,7 +169,7 @@ if (dip_worst lt 0 or cycle_worst lt 0)
 end
 
 * the ring bench's largest gain over the three corners and their temperature extremes
-let kf_mhz_per_ua = 2.15
+let kf_mhz_per_ua = 1.21
 let restart_dip_ua = ($i_dip - $i_final) * 1e6
 let restart_cycle_ua = ($i_cycle - $i_final) * 1e6
 let restart_dip_mhz = abs(restart_dip_ua) * kf_mhz_per_ua
