@@ -992,3 +992,77 @@ bc9da2d took 1660 s (27.7 minutes): spec 1413 s, faults 196 s, loop benches
 13 to 16 minutes a corner, load average 1.08 at its start and 6.22 at its end.
 How much of the gain is the fits' keys and how much a machine under less load
 than in the earlier rehearsals was not measured apart.
+
+Jitter, the fourth attempt: area and power on the ring
+------------------------------------------------------
+
+The plan's sizes came first (commit 2cad0be): every device of the ring, its
+control mirror, the bias's ring leg, the DAC, the v2i and the output buffer's
+taps twice as wide with twice the current and band capacitance, and the
+control diode, the ``vpg`` leg and the stage starving devices 2.5 times wider
+and longer, all at 0.75 um. The ring stopped being starved. On the schematic
+at tt band 0 ran at 3.3 to 3.5 GHz and band 15 at code 0 at 1.14 GHz, and the
+whole DAC moved band 0 by 7 % where it had moved it by 30 % (ring bench). A
+deck of the ring alone with a held control current gave the same with the
+starving devices' junctions removed (3.17 GHz at band 0) and with 20 pF on
+``ctl`` and ``vpg`` (3.29 GHz), so it is the channel of the long starving
+device that hangs on the stage's supply node, a reservoir that feeds each
+edge. At 0.45 um the ring still ran a third fast (2.36 GHz). Not kept.
+
+A long diode against short stages was the other way, and it was not built.
+With the diode and the ``vpg`` leg at 0.75 um and the stages at 0.3 um, the
+stage nmos took 0.54, 0.63 and 0.72 of its copy's current at -40, 27 and
+125 °C at tt (operating point of the mirror alone), a third of drift where
+the DAC span holds about a third of the ring's current.
+
+The built version keeps the stages' starving devices single and 0.3 um long
+at twice their width, and makes the control diode, the ``vpg`` leg's nmos and
+its pmos diode stacks of three 0.3 um units in series, each unit 3.66 times
+wider than one device, nine times the gate area. The stack keeps the short
+device's threshold, so the stage nmos's share moved only from 1.30 to 1.35 of
+the stack's current from -40 to 125 °C, and within 1 % from ss to ff. The
+diode's noise voltage fell 12 dB at 10 kHz against the single device. The
+ring alone ran within 0.5 % of the plain twice-scaled ring at bands 0 and 15.
+The model bench on the schematic ring read 6.56 ps at tt and 6.29 ps at slow
+(ring stages 3.9, control node 3.3, detector 3.8, v2i 1.0 and DAC 0.7 ps at
+tt), but the peaking rose to 1.15 and 1.20 dB and the trimmed bandwidth to
+3.75 and 3.82 MHz against 3.75 (next note).
+
+Peaking and bandwidth from the lower jitter
+-------------------------------------------
+
+The comparator acts as a gain of sqrt(2/pi) over the rms of its input, so when
+the jitter fell from 16 to 6.5 ps the integral path's gain rose about 2.5
+times. With the last accumulator step at 1/32 LSB the model read 1.20 dB of
+peaking and 3.82 MHz of trimmed bandwidth at slow and N = 20. At 1/64 LSB it
+read 0.64 dB and 3.43 MHz, with a limit cycle of 0.90 ps and 6.93 ps of jitter
+(model runs on the slow fit of the schematic ring). A code lead of one step
+instead of two gave 1.26 dB and 3.57 MHz. The logic's last step is now
+1/64 LSB, with 11 integer and 7 fraction bits.
+
+The doubled mixer tail, not kept
+--------------------------------
+
+The mixer's tail was doubled and its loads halved to lower the detector's
+noise (tail 32 units, trim cells 6, 0.86 kohm loads, pairs and drivers twice
+as wide). Kpd held within 0.5 % and the trim step within 2.7 %, but the
+detector's share of the jitter fell only from 5.55 to 5.46 ps at fast and from
+3.68 to 3.62 ps at tt (model bench). The fit's detector noise run holds the
+mixer in one switch state, so the whole tail current, with the bias's noise
+on ``vbn``, lands in one load: the bias gives 94 % of that noise at fast, and
+units times gm times load is unchanged by the doubling. The change cost
+0.42 mW and moved ``detector_zero`` to -14.1 and +14.1 ps at slow and fast
+with the quad MIM at 2 by 6 um. It was not kept. In lock the switching mixer
+should cancel most of the tail's low-frequency noise, so the fit probably
+overstates the detector's share.
+
+Fit runs stopped by a time step too small
+-----------------------------------------
+
+On the scaled circuits two fit transients stopped with "timestep too small":
+a ring band run at fast at its very last time point, on a step of 2e-23 s at
+a breakpoint of its sources, and the v2i's gain run at fast at 14.2 us. Both
+ran through when the same deck was run by hand with the KLU solver left out,
+and the band run also with KLU when the run went half a nanosecond past its
+sources' last breakpoint. The band runs now end 0.5 ns after their last
+window, and every fit transient uses the default solver again.
