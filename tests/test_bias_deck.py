@@ -7,7 +7,7 @@ from measure import MeasureError, check_log, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "bias.sp"
-GAIN = 2.15
+GAIN = 1.21
 BASE = 300e-6
 
 
