@@ -59,12 +59,14 @@ row says so.
      - Whole-LSB bang-bang steps with one cycle of latency limit-cycle at
        3.5 LSB, over 10 ps rms, with 3 to 7 dB of jitter peaking.
      - high
-     - The accumulator has 11 integer and 6 fraction bits. Its step starts at
-       one LSB and halves at each change of sign down to 1/32 LSB (1/8 with
+     - The accumulator has 11 integer and 7 fraction bits. Its step starts at
+       one LSB and halves at each change of sign down to 1/64 LSB (1/8 with
        fine_step cleared), with a first-order sigma-delta into the DAC code.
        After each decision the code leads the value by two steps.
      - The Icarus accumulator testbench checks the schedule and the
-       sigma-delta mean. The model bench prints the limit cycle alone
+       sigma-delta mean, and a trace testbench compares the DAC code with the
+       loop model's accumulator on every cycle over seeded loads and
+       decisions in both step sizes (``test_accumulator_follows_the_model``). The model bench prints the limit cycle alone
        (``model.limit_cycle_ps``). The loop bench prints the DAC code's
        peak-to-peak and net movement over the lock window.
    * - DR-4
@@ -170,8 +172,13 @@ row says so.
      - medium
      - Peaking and bandwidth are measured with 5 ps of modulation and every
        noise source on. The model showed 1.4 to 2.0 dB of peaking with a last
-       step of 1/8 LSB and 0.4 to 0.6 dB with 1/32, so fine_step (1/32) is
-       set at reset.
+       step of 1/8 LSB and 0.4 to 0.6 dB with 1/32, so fine_step was set at
+       reset. When the ring scaled for noise lowered the jitter, the
+       comparator's gain raised the integral path's about 2.5 times, and
+       1/32 read 1.20 dB and 3.82 MHz at slow and N = 20, so the fine step is
+       now 1/64 LSB, which read 0.64 dB and 3.43 MHz (model runs on the slow
+       fit of the schematic ring; Design failures, "Peaking and bandwidth from
+       the lower jitter").
      - The model bench's ``peaking`` row, with the 1/8 step printed beside it
        (``model.peaking_coarse_db``).
    * - DR-16
@@ -291,11 +298,18 @@ row says so.
        the control mirror's lengths matched, so analysis does not show the
        row out of reach.
      - high
-     - To be made: a noise budget for the oscillator per source, with power
-       and area as the levers and the control node's pole kept at 30 MHz or
-       above.
-     - Open. No run covers it yet. It is taken up by the jitter work, and
-       the model bench's ``jitter`` row stays on the pending list.
+     - The ring, its control mirror, the bias's ring leg, the DAC, the v2i
+       and the output buffer's taps are scaled by k = 2. The control diode and
+       the ``vpg`` leg are stacks of three 0.3 um units with nine times a
+       single device's gate area, which keep the stages' threshold over
+       temperature. The stage starving devices stay single, because a long
+       starving device's channel on the stage's supply node doubled the
+       ring's frequency (Design failures, "Jitter, the fourth attempt").
+     - The model bench's ``jitter`` row at every corner, with the jitter per
+       source printed: 7.3, 6.4 and 8.5 ps at tt, slow and fast on the drawn
+       ring extracted (``signoff sim`` runs on commit c78b2cc, model), the
+       stretch row of 9 ps met as well. The figures of the sign-off run are
+       in the datasheet.
    * - DR-28
      - The spur rows name the locked transistor loop on the extracted ring,
        but both spurs were read from the settling run, whose oscillator and
@@ -369,22 +383,26 @@ row says so.
        0.73 to 0.74 GHz against the 0.727 GHz that 10 % of spare range
        allows.
      - high
-     - To be made: the bias's ring leg and the output buffer's input and dummy
-       loads scale with the ring, the budget is written per source as the
-       square root of k, and power and area are combined.
-     - Open. No run covers it yet. It is taken up by the jitter work, which
-       will read the model's jitter per source and the ring bench's lowest
-       band at fast.
+     - The bias's ring leg (``vbt`` diode, summing mirror and both shares)
+       and the output buffer's taps and dummy taps scale with the ring, and
+       the area lever is spent on the control diode and the ``vpg`` leg.
+     - The model's jitter per source (Datasheet, section Jitter budget) and
+       the ring bench on the drawn ring: the lowest band at fast is 0.684 GHz
+       at -40 °C and 0.651 GHz at 125 °C, the highest at slow 1.413 GHz at
+       -40 °C (commit 9703dca, extracted).
    * - DR-34
      - The area lever lowers the control node's pole by m². At m² = 5.8 the
        pole falls near 10 MHz and the trimmed bandwidth rises to about
        3.97 MHz against 3.75 MHz, which the trim cannot see because it counts
        the low-frequency gain.
      - medium
-     - To be made: the control node's pole stays at 30 MHz or above (m up to
-       about 1.4), and bandwidth and peaking are checked with every change.
-     - Open. No run covers it yet. It is taken up by the jitter work, with the
-       model bench's bandwidth and peaking rows.
+     - The control node's pole stays at 30 MHz or above, and bandwidth and
+       peaking are checked with every change. The fits place the control
+       node's pole at 611 MHz and the ``vpg`` node's at 233 MHz at tt on the
+       schematic of the stacks.
+     - The model bench's ``bandwidth_low``, ``bandwidth_high`` and
+       ``peaking`` rows at every corner. The bandwidth rise that followed came
+       from the integral path and not from the poles (DR-15).
    * - DR-35
      - An RC low-pass between the control diode and the starving devices
        filters too little. Its corner must lie above the integral zero
@@ -394,7 +412,8 @@ row says so.
        jitter. The ``vpg`` leg was left out as well.
      - medium
      - The low-pass is dropped from the plan.
-     - Open. No run covers it yet. It is taken up by the jitter work.
+     - None needed. No low-pass was built; the stacks and the scaling bring
+       the control node's share to 3.6 to 4.4 ps (model, DR-27).
    * - DR-36
      - The CPU time was counted short. The model bench repeats the loop
        bench's fit of 12 to 23 minutes, the 16 spur cycles add 5 to 8 minutes
@@ -628,8 +647,9 @@ row says so.
        preset error, where the loop bench's settling run read 45 % and
        6.4 ps: the integral path was still walking when the window opened.
      - medium
-     - The preset comes within the loop bench's 0.3 MHz at fast on
-       transistors too, or the window opens once the integral path has
-       settled, judged by its decisions.
-     - Open. To be covered by the whole loop at the three corners in the
-       jitter work, recorded with its balance.
+     - The whole-loop bench opens its lock window once the decisions read
+       40 to 60 % up for 40 cycles, from cycle 40 after closing and at the
+       latest at cycle 160, and fails if they never do.
+     - ``tests/test_lock_window.py`` and ``tests/test_closing.py``, and
+       ``make whole-loop`` at the three corners (Loop benches document,
+       section Results of the whole loop).
