@@ -29,17 +29,32 @@ raises the current into ``ctl`` and the frequency.
 Ring
 ----
 
-The control diode carries 26 ``vbt`` units (260 uA at tt) plus the DAC and
+The control diode carries 52 ``vbt`` units (520 uA at tt) plus the DAC and
 v2i currents. It mirrors them at 6/5 into the NMOS starving devices of every
 stage, and through a one-third leg into a PMOS diode whose stage devices run
 at 4.8 times that leg, so the PMOS side carries 8/5 of the control current and
 stays a third stronger than the NMOS side. The 6/5 ratio is set by the drawn
 ring (see Layout below). The DAC's full scale is about three quarters of the base current, so
-one band covers about 1.6 times in frequency. Every stage node carries four
-switched MIM capacitors of 4.5, 8.5, 16 and 31 fF and no fixed capacitor, so
+one band covers about 1.4 to 1.6 times in frequency. Every stage node carries four
+switched pairs of MIM capacitors of 9, 17, 32 and 62 fF and no fixed capacitor, so
 band 0 is loaded by the next stage's gates and the switches alone. The small
 capacitors are drawn above binary because the off plate's own capacitance
 takes a larger share of them.
+
+The ring is sized for noise. Every device and capacitor is twice the size
+that the range alone would need, which halves the relative noise power of
+the stages and of the currents behind them. The control diode, the ``vpg``
+leg's NMOS and its PMOS diode carry the flicker noise that all three stages
+share, so each is a stack of three 0.3 um units in series, each unit 3.66 times
+wider than a single device, with nine times its gate area. A stack keeps the
+threshold of the stages' own 0.3 um devices, so the NMOS ratio moves only
+from 1.30 to 1.35 between -40 and 125 °C, where a single 0.75 um diode
+drifted a third against 0.3 um stages. The starving devices themselves stay
+single and short. A longer starving device hangs its channel capacitance on
+the stage's supply node, which then feeds each edge like a reservoir: with
+all of them at 0.75 um the ring ran at twice its frequency at band 0 and the
+DAC moved it by 7 % instead of 30 % (Design failures, "Jitter, the fourth
+attempt").
 
 The inverting devices are 0.18 um long. At minimum length a stage's gain at
 its balanced point fell below what a three-stage ring needs at ff, 1.89 V,
@@ -60,12 +75,13 @@ without adding more capacitance than the unit itself.
 DAC
 ---
 
-Bits 0 to 4 are fine units of one LSB (about 99 nA), mirrored from one coarse
+Bits 0 to 4 are fine units of one LSB (about 198 nA), mirrored from one coarse
 unit into a 32-unit diode so that the carry from bit 4 to bit 5 rests on
 matching. Bits 5 to 10 are binary groups of 32-LSB coarse units taken straight
 from ``vbt``. Every source conducts all the time, into ``iout`` or into a dump
-diode sized to sit near the control voltage, so a code change moves no stored
-charge into ``ctl``.
+diode, a stack like the ring's control diode at a third of its size, sized to
+sit near the control voltage, so a code change moves no stored charge into
+``ctl``.
 
 Testbenches
 -----------
@@ -100,9 +116,8 @@ Results
 -------
 
 Every figure below is from the drawn ring, extracted with capacitance only,
-with the bench's other blocks as schematics, from the ``.ci/run`` rehearsal on
-commit b8df8eb (``signoff sim signoff/mixlock.toml BENCH --corner CORNER`` on
-the same circuits gave the same figures). The temperature extremes of the ring
+with the bench's other blocks as schematics, from ``signoff sim
+signoff/mixlock.toml BENCH --corner CORNER`` runs on commit 9703dca. The temperature extremes of the ring
 bench come from its crossing rows (``--at temp=-40,125`` with ``signoff sim``).
 
 .. list-table:: Ring bench (extracted ring)
@@ -114,44 +129,42 @@ bench come from its crossing rows (``--at temp=-40,125`` with ``signoff sim``).
      - Smallest overlap (%)
      - Largest band step (% of span)
    * - tt
-     - 0.544
-     - 1.678
-     - 77.8
-     - 27.1
+     - 0.507
+     - 1.781
+     - 76.5
+     - 28.2
    * - slow (125 °C)
-     - 0.414
-     - 1.369
-     - 71.7
-     - 32.9
+     - 0.378
+     - 1.456
+     - 68.4
+     - 33.1
    * - slow at -40 °C
-     - 0.398
-     - 1.350
-     - 78.0
-     - 29.3
+     - 0.369
+     - 1.413
+     - 75.8
+     - 31.1
    * - fast (-40 °C)
-     - 0.719
-     - 2.089
-     - 81.0
-     - 24.6
+     - 0.684
+     - 2.218
+     - 79.8
+     - 24.7
    * - fast at 125 °C
-     - 0.701
-     - 2.022
-     - 76.0
-     - 27.2
+     - 0.651
+     - 2.170
+     - 74.2
+     - 26.2
 
-At tt the ring's gain is 2.05 MHz/uA near 1.19 GHz (band 3), so one DAC LSB
-moves the ring by about 0.20 MHz. The ``vbt`` current, read from the DAC's full
+At tt the ring's gain is 1.12 MHz/uA near 1.20 GHz (band 3), half the ring's
+before it was scaled, so one DAC LSB of about 198 nA moves the ring by about
+0.22 MHz. The ``vbt`` current, read from the DAC's full
 scale, is 0.79 of its tt value at the slow corner and 1.24 at the fast corner.
-This spread sets how far the range reaches at the corners. At slow, 1.2 GHz
-falls in band 0, 0.50 of the way up its DAC span at 125 °C. The largest band
-step, 32.9 % of the narrower band's span at slow and 125 °C, lies between
+This spread sets how far the range reaches at the corners. The largest band
+step, 33.1 % of the narrower band's span at slow and 125 °C, lies between
 bands 0 and 1.
 
-The band table at tt below comes from ``signoff sim signoff/mixlock.toml ring
---corner tt`` on commit 99aa94b (extracted ring, the other blocks as
-schematics), which repeats the rehearsal's tt figures above. The DAC span
-runs from 0.26 GHz in band 15 to 0.46 GHz in band 0, and in band 3 the
-control node sits at 0.80 V (mean of both codes).
+The band table at tt below comes from the same ring bench run at tt. The DAC span
+runs from 0.28 GHz in band 15 to 0.51 GHz in band 0, and the control node sits
+at 0.76 V at code 0 and 0.82 V at code 2047.
 
 .. list-table:: Ring bench at tt by band (extracted ring)
    :header-rows: 1
@@ -161,69 +174,69 @@ control node sits at 0.80 V (mean of both codes).
      - Code 2047 (GHz)
      - Mean of both codes (GHz)
    * - 0
-     - 1.221
-     - 1.678
-     - 1.45
+     - 1.274
+     - 1.781
+     - 1.53
    * - 1
-     - 1.139
-     - 1.586
-     - 1.36
+     - 1.158
+     - 1.650
+     - 1.40
    * - 2
-     - 1.045
-     - 1.471
-     - 1.26
+     - 1.048
+     - 1.518
+     - 1.28
    * - 3
-     - 0.987
-     - 1.401
-     - 1.19
+     - 0.971
+     - 1.423
+     - 1.20
    * - 4
-     - 0.910
-     - 1.302
-     - 1.11
+     - 0.902
+     - 1.333
+     - 1.12
    * - 5
-     - 0.864
-     - 1.244
+     - 0.843
+     - 1.255
      - 1.05
    * - 6
-     - 0.811
-     - 1.175
-     - 0.99
+     - 0.786
+     - 1.179
+     - 0.98
    * - 7
-     - 0.776
-     - 1.128
-     - 0.95
+     - 0.742
+     - 1.120
+     - 0.93
    * - 8
-     - 0.726
-     - 1.059
-     - 0.89
+     - 0.704
+     - 1.065
+     - 0.88
    * - 9
-     - 0.696
-     - 1.020
-     - 0.86
+     - 0.667
+     - 1.015
+     - 0.84
    * - 10
-     - 0.660
-     - 0.971
-     - 0.82
+     - 0.630
+     - 0.962
+     - 0.80
    * - 11
-     - 0.636
-     - 0.939
-     - 0.79
+     - 0.601
+     - 0.922
+     - 0.76
    * - 12
-     - 0.606
-     - 0.895
-     - 0.75
-   * - 13
-     - 0.585
-     - 0.866
+     - 0.577
+     - 0.885
      - 0.73
-   * - 14
-     - 0.561
-     - 0.832
+   * - 13
+     - 0.552
+     - 0.850
      - 0.70
+   * - 14
+     - 0.527
+     - 0.814
+     - 0.67
    * - 15
-     - 0.544
-     - 0.808
-     - 0.68
+     - 0.507
+     - 0.785
+     - 0.65
 
 .. list-table:: Temperature bench (extracted ring)
    :header-rows: 1
