@@ -122,11 +122,13 @@ def code_lines(corner, name, saves):
             f"wrdata {name}.dat {' '.join(saves)}"]
 
 
-def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, top=None, tran=None):
+def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, top=None, tran=None,
+             saved_only=False):
     """One run of the loop; top replaces the transistor top's lines and tran the transient line.
 
     With a window (start, end), the mean current of every supply and of the
-    fine current over it is printed as i_NAME_ua.
+    fine current over it is printed as i_NAME_ua. With saved_only the run keeps
+    only the vectors it writes and measures.
     """
     body = [
         *(top or top_instance(corner)),
@@ -134,6 +136,12 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, 
         *logic_lines(corner, presets),
         *guess,
     ]
+    if saved_only:
+        kept = [vector for vector in saves if vector != "code"]
+        kept += [f"v({net})" for net in code_nets("dac")]
+        if window:
+            kept += [f"i(vs_{supply})" for supply in [*supplies(), "fine"]]
+        body.append(".save " + " ".join(kept))
     control = [
         tran(stop) if tran else f"tran 20p {stop:.5e} 0 16p uic",
         *code_lines(corner, name, saves),

@@ -102,8 +102,10 @@ def main(ndiv):
     saves = ["v(refo)", "v(xtop.div)", "v(clk_out)", "v(cmp)", "v(tracking)", "code"]
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(corner_fit, corner)
+        # every node of the top over 4.9 us took 7.9 GB a run, and three corners side
+        # by side ran the machine out of memory
         figures, wave = loop_run(corner, presets, presets.guess, "loop", first, step_at, stop,
-                                 saves, power_window)
+                                 saves, power_window, saved_only=True)
         loop_s = time.monotonic() - STARTED - preset_s
         fit, fit_failure = None, None
         try:
