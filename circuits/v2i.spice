@@ -51,15 +51,21 @@ xm2 db inn sb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 m=2 ad=5.8 as=5.8 pd=40
 
 * degeneration
 * fixed halves at the ends, three segments shorted in turn by the exponent; each step divides the
-* whole, pair and tails included, by 37/21
-xrfa sa c1 vss sky130_fd_pr__res_high_po_0p35 l=7.225
-xr1 c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=14.65
+* whole, pair and tails included, by 37/21. every resistor is a pair in parallel for twice the gm,
+* because the kit's resistor ignores m and a half-length one keeps its full contact resistance
+xrfaa sa c1 vss sky130_fd_pr__res_high_po_0p35 l=14.45
+xrfab sa c1 vss sky130_fd_pr__res_high_po_0p35 l=14.45
+xr1a c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=29.3
+xr1b c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=29.3
 xw1 c1 e3 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2 c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=27.125
+xr2a c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=54.25
+xr2b c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=54.25
 xw2 c2 e2 c3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr3 c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=53.75
+xr3a c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=107.5
+xr3b c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=107.5
 xw3 c3 e1 c4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrfb c4 sb vss sky130_fd_pr__res_high_po_0p35 l=7.225
+xrfba c4 sb vss sky130_fd_pr__res_high_po_0p35 l=14.45
+xrfbb c4 sb vss sky130_fd_pr__res_high_po_0p35 l=14.45
 
 * loads
 * 21 units of w 0.5, 2 um long for an output offset under 1 uA over the ring's ctl range

@@ -1066,3 +1066,16 @@ ran through when the same deck was run by hand with the KLU solver left out,
 and the band run also with KLU when the run went half a nanosecond past its
 sources' last breakpoint. The band runs now end 0.5 ns after their last
 window, and every fit transient uses the default solver again.
+
+The v2i's gain steps after its degeneration was halved
+------------------------------------------------------
+
+The v2i was first scaled by halving the length of each degeneration
+resistor. The kit's ``res_high_po`` keeps its contact resistance at any
+length, so a half-length resistor gave 8.15 kohm where 7.67 kohm was wanted,
+the ratio between the fixed ends and the switched segments moved, and
+``v2i_step_low`` read 4.05 % at slow and -40 °C against 5 % (.ci/run
+rehearsal on commit 7a8991f, schematic). The kit's resistor also ignores
+``m`` and ``mult`` on its instance (operating point of one resistor alone).
+Every degeneration resistor is now a pair of the original resistors in
+parallel.
