@@ -1079,3 +1079,13 @@ rehearsal on commit 7a8991f, schematic). The kit's resistor also ignores
 ``m`` and ``mult`` on its instance (operating point of one resistor alone).
 Every degeneration resistor is now a pair of the original resistors in
 parallel.
+
+The whole loop out of memory
+----------------------------
+
+With the lock window opened on balanced decisions, the whole-loop bench's
+loop run grew from 2.1 to 4.9 us. It kept every node of the top, which took
+7.9 GB a corner, and ``make whole-loop`` runs the three corners side by side
+on a machine with 23 GB: the kernel ended the slow and fast runs' ngspice.
+The loop run now saves only the vectors it writes and the supply currents it
+measures (``.save``). The whole loop has not been run again since.

@@ -472,6 +472,24 @@ loop_run_us                  simulated time of the loop run
 Results of the whole loop
 -------------------------
 
+On the ring scaled for noise, drawn and extracted, with the lock window that
+opens on balanced decisions and the accumulator's last step at 1/64 LSB,
+``make whole-loop`` did not finish at any corner (commit 822d842, the three
+corners side by side). Every corner found its presets (band 3, DAC 920,
+gain 15 at tt and band 8, DAC 1109, gain 18 at fast, 0.22 and 0.23 MHz per
+LSB, count drift 0.010 and -0.030 MHz), but its loop run of 4.88 us kept
+every node of the top and grew to 7.9 GB, and the three side by side ran the
+machine's 23 GB out: the kernel ended the slow run's ngspice after about an
+hour and the fast one's after about 80 minutes, while a sign-off rehearsal ran
+beside them, and the tt run was stopped to keep that rehearsal alive. The
+loop run now keeps only the vectors that the bench writes and measures. The
+reruns of tt and slow with that change were stopped before their loop runs,
+to leave the machine idle for the last rehearsal, so the whole loop has no
+figures on this release and the lock window's balance on transistors at fast
+(Design review, DR-51) is not yet shown.
+
+The table below is the release before the one before this one.
+
 ``make whole-loop`` without device bypass, the three corners side by side
 with development runs and part of a sign-off run beside them (schematic). It
 ran on the circuits and logic of the release before this one. It has not been
