@@ -407,7 +407,7 @@ temperature drift after calibration (row ``temperature_hold``).
 .. figure:: plots/ring_layout.png
    :width: 60 %
 
-   The drawn ring, 35.15 by 43.15 um, pictured from its GDS
+   The drawn ring, 45.67 by 61.03 um, pictured from its GDS
    (Oscillator document, section Layout).
 
 Loop response and noise
@@ -466,7 +466,64 @@ devices are silent in transient, so the model combines the ring's simulated
 impulse sensitivity and the ``.noise`` of the detector, v2i, DAC and control
 node at their bias points with the loop's transfer, and adds the integral
 limit cycle of a noiseless model run (Loop model document, section Model
-bench). The shared noise of the ring's control mirror leads the estimate.
+bench).
+
+.. list-table:: Jitter budget at 1.2 GHz, 10 kHz to 25 MHz (estimate)
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Source
+     - tt (ps)
+     - slow (ps)
+     - fast (ps)
+     - Lever
+   * - ring stages' own devices
+     - 4.60
+     - 4.37
+     - 4.53
+     - devices and band twice as wide
+   * - control node (control diode, ``vpg`` leg, base current, ``vbt`` line)
+     - 3.83
+     - 3.61
+     - 4.38
+     - stacks of nine times the gate area, twice the current
+   * - mixer, level shift and amplifier
+     - 3.65
+     - 2.43
+     - 5.44
+     - none in this release
+   * - v2i
+     - 1.19
+     - 1.33
+     - 1.02
+     - twice the current
+   * - integral DAC
+     - 0.94
+     - 0.91
+     - 1.03
+     - twice the current
+   * - integral limit cycle
+     - 1.12
+     - 0.70
+     - 0.89
+     - last step of 1/64 LSB
+   * - reference floor
+     - 0.29
+     - 0.29
+     - 0.28
+     -
+   * - total, root sum of squares
+     - 7.27
+     - 6.42
+     - 8.50
+     - limit 12, stretch 9
+
+The budget is the model bench's at each corner in the .ci/run rehearsal on
+commit 7a8991f (model fitted to block benches with the ring extracted). The
+detector's share is read with the mixer held in one switch state, so the
+whole tail current and the bias's noise on it land in one load, which
+probably overstates it in lock (Design failures, "The doubled mixer tail,
+not kept").
 
 .. figure:: plots/noise_by_source_tt.png
 
@@ -489,26 +546,28 @@ The IP's power in lock at 1.2 GHz and tt is that run plus the logic.
      - Power
      - Run
    * - analog loop, without the corrector
-     - 3.44 mW
+     - 5.26 mW
      - loop bench, transistor run, ring extracted and other blocks
-       schematic: 5.99 mW less the corrector's share
+       schematic: 7.80 mW less the corrector's share
    * - duty-cycle corrector driving 500 fF
      - 2.55 mW
      - the same run, 1416 uA on the corrector's supply pin at 1.8 V
    * - logic
-     - 1.33 mW
+     - 1.31 mW
      - flow bench, routed netlist with its extracted parasitics and its
        simulated activity over 1000 cycles of lock, the larger of the two
        Liberty corners scaled to 1.8 V
    * - IP
-     - 7.32 mW
-     - the sum, against the specification's 16 mW for the loop run
+     - 9.11 mW
+     - the sum, against the specification's 16 mW for the loop run and the
+       15 mW that leave 1 mW for the ring's regulator and the DAC's registers
 
-All three runs are from the .ci/run rehearsal on commit bc9da2d. The logic's
-calibration registers run on a gated clock that stops in lock. During the
-36 us of calibration after a reset or a calibrate write the logic draws
-1.88 mW (Logic document, section Power from activity). The loop run read
-5.15 and 6.99 mW at slow and fast.
+All three runs are from the .ci/run rehearsal on commit 7a8991f. The ring
+draws 1443 uA and the DAC 411 uA, twice their current before the noise work.
+The logic's calibration registers run on a gated clock that stops in lock.
+During the 36 us of calibration after a reset or a calibrate write the logic
+draws 1.90 mW (Logic document, section Power from activity). The loop run
+read 6.64 mW at slow and FASTPOWER mW at fast.
 
 Results
 -------
@@ -534,16 +593,13 @@ Open items
 
 The sign-off's pending list holds every row not yet met and every part not
 yet built, each with its reason, and no release is cut while one stands. In
-the run tabled above the integrated jitter misses its 12 ps limit at every
-corner. The estimate is led by the flicker noise of the control mirror, and
-the three attempts to meet it are recorded in the Design failures document.
-The supply-ripple stretch row misses by far, because the ring has no supply
-regulator yet. The model and the loop have not run at the crossing corners,
-the reference input's duty and edge range is not measured, and of the block
-benches only the bias, divider, reference buffer and detector benches have
-been rerun at the crossings since the ring was drawn. A supply dip that ends
-above the bias's trip level, about 1.25 to 1.4 V, leaves the ring tens of MHz
-off if calibration starts again then, and the timer reset from the logic
-that would cover it is not built. The whole transistor loop has run on the
-drawn ring at N = 16 and 20 at tt, and not yet at the three corners at
-N = 24.
+the run tabled above every binding row of the specification is met, the
+integrated jitter included (7.3, 6.4 and 8.5 ps at tt, slow and fast, model
+estimate). The supply-ripple stretch row misses by far, because the ring has
+no supply regulator yet. The model and the loop have not run at the crossing
+corners, the reference input's duty and edge range is not measured, and the
+block benches have not been rerun at the crossings since the ring and its
+neighbours were scaled for noise. A supply dip that ends above the bias's
+trip level, about 1.25 to 1.4 V, leaves the ring off frequency if calibration
+starts again then, and the timer reset from the logic that would cover it is
+not built. WHOLELOOP

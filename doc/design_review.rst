@@ -650,6 +650,7 @@ row says so.
      - The whole-loop bench opens its lock window once the decisions read
        40 to 60 % up for 40 cycles, from cycle 40 after closing and at the
        latest at cycle 160, and fails if they never do.
-     - ``tests/test_lock_window.py`` and ``tests/test_closing.py``, and
-       ``make whole-loop`` at the three corners (Loop benches document,
-       section Results of the whole loop).
+     - ``tests/test_lock_window.py`` and ``tests/test_closing.py``. Open on
+       transistors: ``make whole-loop`` ran out of memory on this release and
+       has no figures yet (Loop benches document, section Results of the
+       whole loop).
