@@ -367,7 +367,7 @@ model fitted at each corner. Its figures are in the table of Results below.
 .. figure:: plots/cold_start_tt.png
 
    Cold start at N = 24 around the model fitted at tt, from the model bench of
-   the .ci/run rehearsal on commit bc9da2d (model fitted to block benches with
+   the .ci/run rehearsal on commit 1cf6614 (model fitted to block benches with
    the ring extracted and the other blocks as schematics). The steps are read
    from the status register's state field. The final phase is the mean
    divided-edge error over the last 100 cycles of the run, as the cold-start
@@ -399,7 +399,7 @@ temperature drift after calibration (row ``temperature_hold``).
 
    Ring frequency against integral DAC code for every band at tt, slow and
    fast, from the ring fits of the model bench in the .ci/run rehearsal on
-   commit bc9da2d (extracted ring, other blocks schematic). Dots are the three
+   commit 1cf6614 (extracted ring, other blocks schematic). Dots are the three
    fitted codes of each band and lines the model's parabola through them.
    Crosses mark the codes at which the logic's cold start around the model
    closed the loop at N = 16, 20 and 24.
@@ -458,7 +458,7 @@ quadrature by about the buffer's delay (Loop model document, section Plant).
 .. figure:: plots/lock_transient_tt.png
 
    Lock transient of the settling run at tt, from the .ci/run rehearsal on
-   commit bc9da2d (analog top on transistors with the ring extracted, other
+   commit 1cf6614 (analog top on transistors with the ring extracted, other
    blocks schematic, oscillator and dividers behavioural).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its
@@ -478,34 +478,34 @@ bench).
      - fast (ps)
      - Lever
    * - ring stages' own devices
-     - 4.60
-     - 4.37
-     - 4.53
+     - 4.66
+     - 4.46
+     - 4.62
      - devices and band twice as wide
    * - control node (control diode, ``vpg`` leg, base current, ``vbt`` line)
-     - 3.83
-     - 3.61
-     - 4.38
+     - 3.89
+     - 3.69
+     - 4.46
      - stacks of nine times the gate area, twice the current
    * - mixer, level shift and amplifier
-     - 3.65
-     - 2.43
-     - 5.44
+     - 3.64
+     - 2.41
+     - 5.42
      - none in this release
    * - v2i
-     - 1.19
-     - 1.33
-     - 1.02
+     - 1.21
+     - 1.35
+     - 1.04
      - twice the current
    * - integral DAC
-     - 0.94
-     - 0.91
-     - 1.03
+     - 0.95
+     - 0.93
+     - 1.05
      - twice the current
    * - integral limit cycle
+     - 1.14
+     - 1.69
      - 1.12
-     - 0.70
-     - 0.89
      - last step of 1/64 LSB
    * - reference floor
      - 0.29
@@ -513,13 +513,13 @@ bench).
      - 0.28
      -
    * - total, root sum of squares
-     - 7.27
-     - 6.42
-     - 8.50
+     - 7.34
+     - 6.70
+     - 8.61
      - limit 12, stretch 9
 
 The budget is the model bench's at each corner in the .ci/run rehearsal on
-commit 7a8991f (model fitted to block benches with the ring extracted). The
+commit 1cf6614 (model fitted to block benches with the ring extracted). The
 detector's share is read with the mixer held in one switch state, so the
 whole tail current and the bias's noise on it land in one load, which
 probably overstates it in lock (Design failures, "The doubled mixer tail,
@@ -528,7 +528,7 @@ not kept").
 .. figure:: plots/noise_by_source_tt.png
 
    Output phase noise by source at 1.2 GHz, estimate of the model bench at
-   tt in the .ci/run rehearsal on commit bc9da2d (model fitted to block
+   tt in the .ci/run rehearsal on commit 1cf6614 (model fitted to block
    benches with the ring extracted).
 
 Power
@@ -546,7 +546,7 @@ The IP's power in lock at 1.2 GHz and tt is that run plus the logic.
      - Power
      - Run
    * - analog loop, without the corrector
-     - 5.26 mW
+     - 5.25 mW
      - loop bench, transistor run, ring extracted and other blocks
        schematic: 7.80 mW less the corrector's share
    * - duty-cycle corrector driving 500 fF
@@ -562,18 +562,18 @@ The IP's power in lock at 1.2 GHz and tt is that run plus the logic.
      - the sum, against the specification's 16 mW for the loop run and the
        15 mW that leave 1 mW for the ring's regulator and the DAC's registers
 
-All three runs are from the .ci/run rehearsal on commit 7a8991f. The ring
+All three runs are from the .ci/run rehearsal on commit 1cf6614. The ring
 draws 1443 uA and the DAC 411 uA, twice their current before the noise work.
 The logic's calibration registers run on a gated clock that stops in lock.
 During the 36 us of calibration after a reset or a calibrate write the logic
 draws 1.90 mW (Logic document, section Power from activity). The loop run
-read 6.64 mW at slow and FASTPOWER mW at fast.
+read 6.64 mW at slow and 9.34 mW at fast.
 
 Results
 -------
 
 The tables below hold every row of the sign-off, the specification's locked
-limits first, from the .ci/run rehearsal on commit bc9da2d. Each figure is the
+limits first, from the .ci/run rehearsal on commit 1cf6614. Each figure is the
 one signoff recorded for that corner. Where a row runs at several points of a
 corner (temperature extremes, input duty and frequency, mismatch samples) the
 cell lists them or gives their range. The margin is the distance from the
@@ -594,7 +594,7 @@ Open items
 The sign-off's pending list holds every row not yet met and every part not
 yet built, each with its reason, and no release is cut while one stands. In
 the run tabled above every binding row of the specification is met, the
-integrated jitter included (7.3, 6.4 and 8.5 ps at tt, slow and fast, model
+integrated jitter included (7.3, 6.7, 8.6 ps at tt, slow and fast, model
 estimate). The supply-ripple stretch row misses by far, because the ring has
 no supply regulator yet. The model and the loop have not run at the crossing
 corners, the reference input's duty and edge range is not measured, and the
@@ -602,4 +602,7 @@ block benches have not been rerun at the crossings since the ring and its
 neighbours were scaled for noise. A supply dip that ends above the bias's
 trip level, about 1.25 to 1.4 V, leaves the ring off frequency if calibration
 starts again then, and the timer reset from the logic that would cover it is
-not built. WHOLELOOP
+not built. The whole transistor loop found its presets at the three corners
+on this release but ran out of memory in its loop runs, so it has no figures
+yet (Loop benches document, section Results of the whole loop), and the
+bias's temperature shares were not set again for the stacked control diode.

@@ -306,10 +306,10 @@ row says so.
        starving device's channel on the stage's supply node doubled the
        ring's frequency (Design failures, "Jitter, the fourth attempt").
      - The model bench's ``jitter`` row at every corner, with the jitter per
-       source printed: 7.3, 6.4 and 8.5 ps at tt, slow and fast on the drawn
-       ring extracted (``signoff sim`` runs on commit c78b2cc, model), the
-       stretch row of 9 ps met as well. The figures of the sign-off run are
-       in the datasheet.
+       source printed: 7.3, 6.7 and 8.6 ps at tt, slow and fast on the drawn
+       ring extracted (model bench of the ``.ci/run`` rehearsal on commit
+       1cf6614), the stretch row of 9 ps met as well (Datasheet, section Loop
+       response and noise).
    * - DR-28
      - The spur rows name the locked transistor loop on the extracted ring,
        but both spurs were read from the settling run, whose oscillator and

@@ -246,28 +246,26 @@ at 0.76 V at code 0 and 0.82 V at code 2047.
      - Band, calibrated cold / hot
      - Drift to -40 °C / to 125 °C (% of span)
    * - tt
-     - 46.3
+     - 44.6
      - 3 / 3
-     - 4.7 / -4.2
+     - 6.8 / -6.4
    * - slow
-     - 43.1
-     - 0 / 0
-     - 14.0 / -11.9
+     - 23.7
+     - 0 / 1
+     - 18.7 / -16.3
    * - fast
-     - 36.5
+     - 39.5
      - 8 / 7
-     - -5.8 / 4.6
+     - -4.9 / 4.3
 
 The count deck (``ring_settle`` at tt, band 3, code 800, extracted ring)
-counted 1170.03 MHz 20 ns after start and 1170.02 MHz at 1.35 us, 0.008 MHz
-apart. The off plate of the first stage's 16 fF capacitor had a mean of
-0.749 V in both windows and swung between 0.03 and 1.52 V. At a fixed band
-and mid-code the ring moves by 1.5 % at tt, 3.9 % at slow and -2.1 % at fast
-from -40 to 125 °C (``ring_drift``). These come from the ``.ci/run``
-rehearsal on commit b8df8eb. In that run, with the machine fully loaded, the
-extracted ring bench took 520 to 660 s a corner (on the schematic it took 340
-to 410 s), the temperature bench about 200 s and the count deck about 9
-minutes.
+counted 0.025 MHz apart 20 ns after start and at 1.35 us. At a fixed
+band and mid-code the ring moves by 2.4 % at tt, 5.6 % at slow and 2.0 % at fast
+from -40 to 125 °C (``ring_drift``). The temperature, count and drift figures come from
+the ``.ci/run`` rehearsal on commit 1cf6614. The stacked control diode's share
+of the control current rises about 4 % more than a single device's from -40 to
+125 °C, and the bias's temperature shares were not set again for it, so the
+hold at slow fell from 43.1 to 23.7 % against the 10 % of the row.
 
 Layout
 ------
