@@ -39,14 +39,14 @@ xtcap tb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The threshold current and a beta share are summed. The ring at a fixed current runs
 * faster when hot, more at ss than at ff, and the shares were set on the ring so that its
 * drift at the slow and fast corners is about equal and opposite.
-* threshold share, 1.8x the loop
+* threshold share, twice 1.8x the loop, since the ring leg is scaled by two for noise
 xsc ts tc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 m=2 ad=4.18 as=4.18 pd=29.58 ps=29.58
-* beta share, about 5 uA at tt
+* beta share, about 10 uA at tt
 xsb ts pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* summing diode and sink, two units each
+* summing diode and sink, four units each
 xsn ts ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnt vtd ts vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two unit pmos diodes: vbt gives 10 uA in every unit mirror at tt, 27 C
+* four unit pmos diodes: vbt gives 10 uA in every unit mirror at tt, 27 C
 xpt vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbt filter
@@ -70,9 +70,9 @@ xfs vtd fs vbt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * current, so every start, and every dip that takes the vbt leg out, gets the full bypass.
 * The beta multiplier's start-up node would miss a dip to 1.0 V, because the lvt mirror
 * keeps running there and the node stays low.
-* copy of the vbt diode at a quarter, 5 uA at tt
+* copy of the vbt diode at an eighth, 5 uA at tt
 xfu leg_up vtd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink at a fifth of the summing diode, 4 uA at tt
+* sink at a tenth of the summing diode, 4 uA at tt
 xfm leg_up ts vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * minimum inverter
 xfip leg_down leg_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
