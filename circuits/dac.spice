@@ -48,8 +48,8 @@ xbn9 dt9 db9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xbp10 dt10 db10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbn10 dt10 db10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* coarse units of 32 lsb (3.2 uA at tt), length trimmed from the vbt unit ratio for a full
-* scale of about 200 uA, three quarters of the ring's base current
+* coarse units of 32 lsb (6.4 uA at tt, two devices a unit), length trimmed from the vbt unit
+* ratio for a full scale of about 400 uA, three quarters of the ring's base current
 xsc5 s5 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc6 s6 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc7 s7 vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,7 +65,7 @@ xnr nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xnf vbf nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* fine units of 1 lsb (99 nA at tt), long for matching at low current
+* fine units of 1 lsb (198 nA at tt, two devices a unit), long for matching at low current
 xsf0 s0 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsf1 s1 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsf2 s2 vbf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -46,12 +46,12 @@ xgn3 bg3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * starving devices at twice minimum length for flicker noise
 * Inverters at 0.18 um and not minimum length. At minimum length their gain fell short at
 * ff, 1.89 V, 125 C and the lowest current, and band 0 stopped after a few cycles; at 0.18 um
-* it still runs with the base current cut to 19 units.
+* it still ran with the base current cut to 19 of its then 26 units.
 xps1 sp1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi1 p1 p3 sp1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xni1 p1 p3 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns1 sn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* binary band, 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
+* binary band, pairs of 4.5, 8.5, 16 and 31 fF, switches scaled with their cap for a 10 ps rc
 * The drawn ratio falls short of binary towards the msb because the off plate's own
 * capacitance takes a larger share of the small caps. Each off plate is held to its
 * stage node by a minimum nmos, so it rests at the node's mean and swings with it.

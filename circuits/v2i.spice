@@ -35,7 +35,7 @@ xa5 e3 a34 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xa6 e3 a34 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tails
-* 20 uA a side from stacks of three bias units, six stacks a side. the stack raises the output
+* 40 uA a side from stacks of three bias units, twelve stacks a side. the stack raises the output
 * resistance that shunts the degeneration, and unit devices keep the ratio to vbn
 xta1 sa vbn ta1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xta2 ta1 vbn ta2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,14 +68,14 @@ xrfba c4 sb vss sky130_fd_pr__res_high_po_0p35 l=14.45
 xrfbb c4 sb vss sky130_fd_pr__res_high_po_0p35 l=14.45
 
 * loads
-* 21 units of w 0.5, 2 um long for an output offset under 1 uA over the ring's ctl range
+* 42 units of w 0.5, 2 um long for an output offset under 1 uA over the ring's ctl range
 xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpm nd db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output mirrors
-* 21 fixed units a side and 2, 4 and 8 switched units; the switches sit at the sources, where
+* 42 fixed units a side and 4, 8 and 16 switched units; the switches sit at the sources, where
 * they see the full gate drive
 xpo iout da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=42 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpo0 iout da ps0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -26,7 +26,7 @@ def closing_decisions(fit, ndiv, band, dacs, gain, start_errors, cycles=RUN_CYCL
     matching start error (s) from quadrature, negative when early, one row a copy.
 
     With fine the accumulator starts at its last step, as if the decisions had
-    already changed sign five times.
+    already changed sign six times.
     """
     dacs = np.asarray(dacs, dtype=np.int64)
     start_errors = np.broadcast_to(np.asarray(start_errors, dtype=float), dacs.shape)
