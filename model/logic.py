@@ -61,3 +61,52 @@ class Accumulator:
     @property
     def step_lsb(self):
         return (UNIT >> self.shift) / UNIT
+
+
+# The DAC's two parts: coarse steps of 32 LSB on six lines, and a tracking part
+# of 64 one-LSB cells switched as a thermometer code, kept in its middle half.
+COARSE_STEP = 32
+COARSE_TOP = 63
+TRACK_CELLS = 64
+TRACK_LOW = 16
+TRACK_HIGH = 48
+
+
+def load_split(code):
+    """Coarse and tracking codes of a loaded code: the tracking code lands in [16, 48) where it can."""
+    code = np.asarray(code, dtype=np.int64)
+    coarse = np.clip((code - TRACK_LOW) // COARSE_STEP, 0, COARSE_TOP)
+    return coarse, code - COARSE_STEP * coarse
+
+
+class DacLines:
+    """The logic's split of the integral code into the DAC's lines, one copy a batch element.
+
+    The code is always coarse * 32 + track. On each edge the tracking code
+    follows the code at the coarse code held; when it leaves the middle half
+    [16, 48] the coarse code moves one step towards it and the tracking code
+    moves back by 32, which leaves the sum unchanged. A code beyond the
+    tracking part's reach (a load) is split afresh.
+    """
+
+    def __init__(self, code, batch=1):
+        code = np.broadcast_to(np.asarray(code, dtype=np.int64), (batch,))
+        self.coarse, self.track = load_split(code)
+
+    def follow(self, code):
+        """One rising edge with the new code; returns (coarse, track)."""
+        code = np.broadcast_to(np.asarray(code, dtype=np.int64), self.coarse.shape)
+        track = code - COARSE_STEP * self.coarse
+        coarse = self.coarse + ((track > TRACK_HIGH) & (self.coarse < COARSE_TOP))
+        coarse = coarse - ((track < TRACK_LOW) & (self.coarse > 0))
+        track = code - COARSE_STEP * coarse
+        far = (track < 0) | (track > TRACK_CELLS)
+        split_coarse, split_track = load_split(code)
+        self.coarse = np.where(far, split_coarse, coarse)
+        self.track = np.where(far, split_track, track)
+        return self.coarse.copy(), self.track.copy()
+
+    def load(self, code):
+        code = np.broadcast_to(np.asarray(code, dtype=np.int64), self.coarse.shape)
+        self.coarse, self.track = load_split(code)
+        return self.coarse.copy(), self.track.copy()
