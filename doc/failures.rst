@@ -1089,3 +1089,22 @@ loop run grew from 2.1 to 4.9 us. It kept every node of the top, which took
 on a machine with 23 GB: the kernel ended the slow and fast runs' ngspice.
 The loop run now saves only the vectors it writes and the supply currents it
 measures (``.save``). The whole loop has not been run again since.
+
+DAC lines beyond a subcircuit's 99th port
+-----------------------------------------
+
+The first netlist of the split DAC gave it one subcircuit of 144 ports, 12
+coarse lines and their complements, 128 tracking lines and their
+complements, then ``iout``, ``vbt``, ``vdd`` and ``vss``. At tt with every
+tracking cell switched on it delivered 0.2 nA, and every source's supply node
+sat near 0.59 V. ngspice-45 leaves every port at position 100 or beyond of a
+subcircuit unconnected when that port reaches a kit device, and prints
+nothing: a subcircuit holding one kit nfet read its current with the
+supply on port 99 and none with the supply on port 100, while the same
+subcircuit with plain resistors or a level-1 MOSFET worked at 110 ports
+(hand decks, ngspice-45, kit models at tt). The 140 registered lines
+therefore cannot pass through the analog top either, which has 36 ports
+besides the DAC. The DAC is now its coarse part (18 ports) and two cells of
+32 tracking cells (68 ports each), instantiated beside the analog top, which
+gives the level above ``vbt`` as a port. No subcircuit of the design has more
+than 99 ports.
