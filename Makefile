@@ -1,5 +1,5 @@
 CTRL_RTL := rtl/mixlock_ctrl.sv rtl/regs.sv rtl/sequencer.sv rtl/freq_counter.sv rtl/clock_gate.sv \
-	rtl/accumulator.sv rtl/gain_trim.sv rtl/divider.sv rtl/lock_detect.sv
+	rtl/accumulator.sv rtl/dac_lines.sv rtl/gain_trim.sv rtl/divider.sv rtl/lock_detect.sv
 RTL := rtl/mixlock_cosim.sv $(CTRL_RTL)
 COSIM := build/cosim/mixlock_cosim.so
 GDS := build/layout/ring.gds

@@ -9,20 +9,22 @@ module accumulator (
     input  logic        step,
     input  logic        up,
     output logic [10:0] code,
+    output logic [10:0] code_if_up,
+    output logic [10:0] code_if_down,
     output logic        at_end
 );
 
     // The decision is captured on the falling edge, half a cycle before the
-    // code must move. Both outcomes are therefore registered on the rising
-    // edge beside the decision, which selects between them, so no logic lies
-    // between the falling-edge flip-flop and the rising edge.
+    // code must move. Both outcomes of the state are therefore registered on
+    // the rising edge beside the decision, which selects between them, and
+    // the code takes one of its two next values through a last multiplexer,
+    // so only that multiplexer lies between the falling-edge flip-flop and
+    // the rising edge.
     logic        decision;
     logic [17:0] if_up_value;
     logic [17:0] if_down_value;
     logic [6:0]  if_up_residue;
     logic [6:0]  if_down_residue;
-    logic [10:0] if_up_code;
-    logic [10:0] if_down_code;
     logic [2:0]  if_up_shift;
     logic [2:0]  if_down_shift;
     logic        if_up_last;
@@ -59,7 +61,6 @@ module accumulator (
     // state after the last decision
     assign value   = decision ? if_up_value : if_down_value;
     assign residue = decision ? if_up_residue : if_down_residue;
-    assign code    = decision ? if_up_code : if_down_code;
     assign shift   = decision ? if_up_shift : if_down_shift;
     assign last_up = decision ? if_up_last : if_down_last;
 
@@ -108,6 +109,10 @@ module accumulator (
     assign {code_down, residue_down} = code_at_zero ? {11'd0, residue} : sigma_delta(sum_down);
     assign {code_hold, residue_hold} = sigma_delta(sum_hold);
 
+    // next code either way, for the code itself and the DAC lines
+    assign code_if_up   = load ? preset : step ? code_up : code_hold;
+    assign code_if_down = load ? preset : step ? code_down : code_hold;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             decision        <= 1'b0;
@@ -115,8 +120,7 @@ module accumulator (
             if_down_value   <= {11'd1024, 7'd0};
             if_up_residue   <= '0;
             if_down_residue <= '0;
-            if_up_code      <= 11'd1024;
-            if_down_code    <= 11'd1024;
+            code            <= 11'd1024;
             if_up_shift     <= '0;
             if_down_shift   <= '0;
             if_up_last      <= 1'b0;
@@ -124,13 +128,12 @@ module accumulator (
             stepped         <= 1'b0;
         end else begin
             decision <= up;
+            code     <= up ? code_if_up : code_if_down;
             if (load) begin
                 if_up_value     <= {preset, 7'd0};
                 if_down_value   <= {preset, 7'd0};
                 if_up_residue   <= '0;
                 if_down_residue <= '0;
-                if_up_code      <= preset;
-                if_down_code    <= preset;
                 if_up_shift     <= '0;
                 if_down_shift   <= '0;
                 if_up_last      <= 1'b0;
@@ -141,8 +144,6 @@ module accumulator (
                 if_down_value   <= value;
                 if_up_residue   <= residue_hold;
                 if_down_residue <= residue_hold;
-                if_up_code      <= code_hold;
-                if_down_code    <= code_hold;
                 if_up_shift     <= shift;
                 if_down_shift   <= shift;
                 if_up_last      <= last_up;
@@ -152,8 +153,6 @@ module accumulator (
                 if_down_value   <= value_down;
                 if_up_residue   <= residue_up;
                 if_down_residue <= residue_down;
-                if_up_code      <= code_up;
-                if_down_code    <= code_down;
                 if_up_shift     <= shift_up;
                 if_down_shift   <= shift_down;
                 if_up_last      <= 1'b1;

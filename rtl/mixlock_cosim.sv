@@ -1,8 +1,13 @@
 `timescale 1ns/1ps
 
 module mixlock_cosim (
-    input  logic [24:0] stimulus,
-    output logic [26:0] response
+    input  logic [24:0]  stimulus,
+    output logic [25:0]  response_0,
+    output logic [25:0]  response_1,
+    output logic [25:0]  response_2,
+    output logic [25:0]  response_3,
+    output logic [25:0]  response_4,
+    output logic [25:0]  response_5
 );
 
     logic        ref_clk;
@@ -22,14 +27,20 @@ module mixlock_cosim (
     logic [15:0] pwdata;
 
     logic [3:0]  band;
-    logic [10:0] dac;
+    logic [5:0]  dac_coarse;
+    logic [5:0]  dac_coarse_b;
+    logic [63:0] dac_track;
+    logic [63:0] dac_track_b;
     logic [4:0]  gain;
     logic [1:0]  nsel;
     logic        mute;
     logic [1:0]  trim_test;
     logic        tracking;
     logic        decision;
-    logic [21:0] codes;
+    logic [5:0]  preset_coarse;
+    logic [6:0]  preset_track;
+    logic [63:0] preset_cells;
+    logic [150:0] codes;
 
     // input vector, d_cosim port 0 is the top bit
     assign {ref_clk, rst_n, cmp, preset_band, preset_dac, preset_gain, preset_nsel} = stimulus;
@@ -65,40 +76,55 @@ module mixlock_cosim (
 
     /* verilator lint_off PINCONNECTEMPTY */
     mixlock_ctrl control (
-        .clk       (ref_clk),
-        .rst_n     (rst_n),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (1'b1),
-        .paddr     (paddr),
-        .pwdata    (pwdata),
-        .prdata    (),
-        .cmp       (cmp),
-        .cnt_clk   (1'b0),
-        .band      (band),
-        .dac       (dac),
-        .gain      (gain),
-        .nsel      (nsel),
-        .mute      (mute),
-        .trim_test (trim_test),
-        .locked    (),
-        .cal_fail  ()
+        .clk          (ref_clk),
+        .rst_n        (rst_n),
+        .psel         (psel),
+        .penable      (penable),
+        .pwrite       (1'b1),
+        .paddr        (paddr),
+        .pwdata       (pwdata),
+        .prdata       (),
+        .cmp          (cmp),
+        .cnt_clk      (1'b0),
+        .band         (band),
+        .dac_coarse   (dac_coarse),
+        .dac_coarse_b (dac_coarse_b),
+        .dac_track    (dac_track),
+        .dac_track_b  (dac_track_b),
+        .gain         (gain),
+        .nsel         (nsel),
+        .mute         (mute),
+        .trim_test    (trim_test),
+        .locked       (),
+        .cal_fail     ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 
     assign tracking = control.track;
     assign decision = control.decision;
 
+    // preset lines, split as on a load
+    assign preset_coarse = (preset_dac < 11'd16) ? 6'd0 : 6'((preset_dac - 11'd16) >> 5);
+    assign preset_track  = 7'(preset_dac - {preset_coarse, 5'd0});
+
+    always_comb
+        for (int index = 0; index < 64; index++)
+            preset_cells[index] = preset_track > 7'(index);
+
     // the presets drive the codes until the writes are done, so the ring runs at
     // its preset frequency from time zero; the registers hold the same values after
     always_comb begin
         if (tracking)
-            codes = {band, dac, gain, nsel};
+            codes = {band, dac_coarse, dac_coarse_b, dac_track, dac_track_b, gain, nsel};
         else
-            codes = {preset_band, preset_dac, preset_gain, preset_nsel};
+            codes = {preset_band, preset_coarse, ~preset_coarse, preset_cells, ~preset_cells, preset_gain,
+                     preset_nsel};
     end
 
-    // output vector, d_cosim port 0 is the top bit
-    assign response = {codes, mute, trim_test, tracking, decision};
+    // Output vector, d_cosim port 0 is the top bit. The co-simulation shim
+    // reads each port's bits through a mask of type int, so the vector is cut
+    // into words of 26 bits, which vlnggen lists in the order declared.
+    assign {response_0, response_1, response_2, response_3, response_4, response_5} =
+        {codes, mute, trim_test, tracking, decision};
 
 endmodule

@@ -12,7 +12,10 @@ module mixlock_ctrl (
     input  logic        cmp,
     input  logic        cnt_clk,
     output logic [3:0]  band,
-    output logic [10:0] dac,
+    output logic [5:0]  dac_coarse,
+    output logic [5:0]  dac_coarse_b,
+    output logic [63:0] dac_track,
+    output logic [63:0] dac_track_b,
     output logic [4:0]  gain,
     output logic [1:0]  nsel,
     output logic        mute,
@@ -64,6 +67,10 @@ module mixlock_ctrl (
     logic        use_registers_next;
     logic        armed;
     logic        decision;
+    logic        load;
+    logic [10:0] code;
+    logic [10:0] code_if_up;
+    logic [10:0] code_if_down;
     logic        at_end;
     logic        loss;
     logic [12:0] lock_target;
@@ -92,7 +99,7 @@ module mixlock_ctrl (
         .busy        (busy),
         .loss        (loss),
         .state       (state),
-        .dac_code    (dac),
+        .dac_code    (code),
         .result_band (result_band),
         .result_gain (result_gain),
         .count       (count),
@@ -171,16 +178,32 @@ module mixlock_ctrl (
     end
 
     // integral path, loaded on the edge that closes or opens the loop
+    assign load = !(closed && closed_next);
+
     accumulator integral (
-        .clk       (clk),
-        .rst_n     (reset_n),
-        .load      (!(closed && closed_next)),
-        .preset    (use_registers_next ? dac_register : sequence_dac),
-        .fine_step (fine_step),
-        .step      (armed),
-        .up        (decision),
-        .code      (dac),
-        .at_end    (at_end)
+        .clk          (clk),
+        .rst_n        (reset_n),
+        .load         (load),
+        .preset       (use_registers_next ? dac_register : sequence_dac),
+        .fine_step    (fine_step),
+        .step         (armed),
+        .up           (decision),
+        .code         (code),
+        .code_if_up   (code_if_up),
+        .code_if_down (code_if_down),
+        .at_end       (at_end)
+    );
+
+    dac_lines lines (
+        .clk          (clk),
+        .load         (load),
+        .up           (decision),
+        .code_if_up   (code_if_up),
+        .code_if_down (code_if_down),
+        .coarse       (dac_coarse),
+        .coarse_b     (dac_coarse_b),
+        .track        (dac_track),
+        .track_b      (dac_track_b)
     );
 
     // lock windows of 64 cycles

@@ -24,6 +24,10 @@ module regs_tb;
     logic        cnt_clk = 1'b0;
     logic [3:0]  band;
     logic [10:0] dac;
+    logic [5:0]  dac_coarse;
+    logic [5:0]  dac_coarse_b;
+    logic [63:0] dac_track;
+    logic [63:0] dac_track_b;
     logic [4:0]  gain;
     logic [1:0]  nsel;
     logic        mute;
@@ -37,25 +41,31 @@ module regs_tb;
     bit          trimmed = 1'b0;
 
     mixlock_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (pwrite),
-        .paddr     (paddr),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .cmp       (cmp),
-        .cnt_clk   (cnt_clk),
-        .band      (band),
-        .dac       (dac),
-        .gain      (gain),
-        .nsel      (nsel),
-        .mute      (mute),
-        .trim_test (trim_test),
-        .locked    (locked),
-        .cal_fail  (cal_fail)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .psel         (psel),
+        .penable      (penable),
+        .pwrite       (pwrite),
+        .paddr        (paddr),
+        .pwdata       (pwdata),
+        .prdata       (prdata),
+        .cmp          (cmp),
+        .cnt_clk      (cnt_clk),
+        .band         (band),
+        .dac_coarse   (dac_coarse),
+        .dac_coarse_b (dac_coarse_b),
+        .dac_track    (dac_track),
+        .dac_track_b  (dac_track_b),
+        .gain         (gain),
+        .nsel         (nsel),
+        .mute         (mute),
+        .trim_test    (trim_test),
+        .locked       (locked),
+        .cal_fail     (cal_fail)
     );
+
+    // the code that the lines carry
+    assign dac = 11'({dac_coarse, 5'd0}) + 11'($countones(dac_track));
 
     always #10 clk = !clk;
     always #1.7 cnt_clk = !cnt_clk;

@@ -13,7 +13,10 @@ module reset_tb;
     logic        cmp = 1'b0;
     logic [15:0] prdata;
     logic [3:0]  band;
-    logic [10:0] dac;
+    logic [5:0]  dac_coarse;
+    logic [5:0]  dac_coarse_b;
+    logic [63:0] dac_track;
+    logic [63:0] dac_track_b;
     logic [4:0]  gain;
     logic [1:0]  nsel;
     logic        mute;
@@ -22,35 +25,39 @@ module reset_tb;
     logic        cal_fail;
 
     mixlock_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (pwrite),
-        .paddr     (paddr),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .cmp       (cmp),
-        .cnt_clk   (cnt_clk),
-        .band      (band),
-        .dac       (dac),
-        .gain      (gain),
-        .nsel      (nsel),
-        .mute      (mute),
-        .trim_test (trim_test),
-        .locked    (locked),
-        .cal_fail  (cal_fail)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .psel         (psel),
+        .penable      (penable),
+        .pwrite       (pwrite),
+        .paddr        (paddr),
+        .pwdata       (pwdata),
+        .prdata       (prdata),
+        .cmp          (cmp),
+        .cnt_clk      (cnt_clk),
+        .band         (band),
+        .dac_coarse   (dac_coarse),
+        .dac_coarse_b (dac_coarse_b),
+        .dac_track    (dac_track),
+        .dac_track_b  (dac_track_b),
+        .gain         (gain),
+        .nsel         (nsel),
+        .mute         (mute),
+        .trim_test    (trim_test),
+        .locked       (locked),
+        .cal_fail     (cal_fail)
     );
 
     always #10 clk = !clk;
     always #1.6 cnt_clk = !cnt_clk;
     always @(posedge clk) #1 cmp = !cmp;
 
-    logic [42:0] outputs;
-    logic [42:0] unknown = '0;
+    logic [171:0] outputs;
+    logic [171:0] unknown = '0;
     int          unknown_outputs = 0;
 
-    assign outputs = {prdata, band, dac, gain, nsel, mute, trim_test, locked, cal_fail};
+    assign outputs = {prdata, band, dac_coarse, dac_coarse_b, dac_track, dac_track_b, gain, nsel, mute,
+                      trim_test, locked, cal_fail};
 
     // every output bit, at every edge for 200 cycles and every register read
     initial begin
