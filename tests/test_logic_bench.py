@@ -4,9 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from benches.cocotb_logic.analysis import (TraceError, band_frequency, code_for, count_matches,
-                                           falling_index, middle_codes, nearest_band, reachable,
-                                           scaled_fit, settle_time, single_band_fit)
+from benches.cocotb_logic.analysis import (TraceError, band_frequency, code_for, count_matches, dac_state,
+                                           falling_index, middle_codes, nearest_band, reachable, recentrings,
+                                           scaled_fit, settle_time, single_band_fit, split_errors)
 from benches.cocotb_logic.cases import wanted_trim_counts
 from benches.cocotb_logic.cold_start import cold_start_result
 from benches.cocotb_logic.activity import check as activity_check
@@ -14,6 +14,7 @@ from benches.cocotb_logic.harness import OUTPUTS, Bench
 from benches.cocotb_logic.runner import SimulationError, run_jobs
 from benches import logic as logic_bench
 from benches.logic import reset_test
+from model.logic import DacLines, load_split
 
 TREF = 20e-9
 
@@ -217,8 +218,8 @@ def test_activity_check_passes_a_matching_netlist():
 
 def test_activity_check_fails_on_the_first_differing_cycle():
     locked = [0] * 20 + [1] * 30
-    with pytest.raises(SimulationError, match="dac differs from the RTL from cycle 7"):
-        activity_check("lock", activity_result(locked, dac=(7, 1024)), activity_result(locked), 30)
+    with pytest.raises(SimulationError, match="dac_track differs from the RTL from cycle 7"):
+        activity_check("lock", activity_result(locked, dac_track=(7, 1)), activity_result(locked), 30)
     with pytest.raises(SimulationError, match="49 netlist cycles against 50"):
         activity_check("lock", activity_result(locked[:-1]), activity_result(locked), 29)
 
@@ -232,3 +233,79 @@ def test_activity_check_fails_without_lock_held():
     short = [0] * 40 + [1] * 10
     with pytest.raises(SimulationError, match="did not hold"):
         activity_check("lock", activity_result(short), activity_result(short), 30)
+
+
+# the DAC's lines
+
+def lines_of(coarse, cells):
+    track = (1 << cells) - 1
+    return coarse, ~coarse & 63, track, ~track & (1 << 64) - 1
+
+
+def test_dac_state_reads_valid_lines():
+    assert dac_state(*lines_of(31, 32)) == (31, 32, True)
+    assert dac_state(*lines_of(0, 0)) == (0, 0, True)
+    assert dac_state(*lines_of(63, 64)) == (63, 64, True)
+
+
+def test_dac_state_refuses_a_lost_line():
+    coarse, coarse_b, track, track_b = lines_of(12, 20)
+    # a tracking cell missing inside the thermometer, counted as the DAC sums it
+    assert dac_state(coarse, coarse_b, track & ~(1 << 5), track_b) == (12, 19, False)
+    # a complement lost, and one that follows its line
+    assert dac_state(coarse, coarse_b, track, track_b & ~(1 << 40))[2] is False
+    assert dac_state(coarse, coarse_b, track, track_b | 1 << 5)[2] is False
+    assert dac_state(coarse, coarse_b ^ 4, track, track_b)[2] is False
+    # cells from the top instead of from cell 0
+    assert dac_state(coarse, coarse_b, track << 44, ~(track << 44) & (1 << 64) - 1)[2] is False
+    assert dac_state(None, coarse_b, track, track_b)[1:] == (None, False)
+
+
+def drift_trace(codes, open_rows=1):
+    """Rows of a loop open for open_rows cycles, then closed, whose lines follow codes as the model splits them."""
+    coarse, track, mute = [], [], []
+    lines = DacLines(codes[0])
+    for row, code in enumerate(codes):
+        # the edge that closes the loop loads the code too
+        if row <= open_rows:
+            state = lines.load(code)
+        else:
+            state = lines.follow(code)
+        coarse.append(int(state[0][0]))
+        track.append(int(state[1][0]))
+        mute.append(int(row < open_rows))
+    return {"coarse": coarse, "track": track, "mute": mute}
+
+
+def test_split_errors_pass_the_model_and_find_a_wrong_split():
+    codes = [1000, 1000, 1005, 1010, 1009, 1020, 1015, 1006, 1007, 975, 970, 1040, 1041, 1000]
+    trace = drift_trace(codes)
+    assert split_errors(trace) == []
+    # 1010 at coarse 30 leaves the middle half, so a row that keeps coarse 30 is wrong
+    row = codes.index(1010)
+    assert (trace["coarse"][row], trace["track"][row]) == (31, 18)
+    wrong = dict(trace, coarse=list(trace["coarse"]), track=list(trace["track"]))
+    wrong["coarse"][row], wrong["track"][row] = 30, 50
+    assert split_errors(wrong) == [row]
+    # 1008 at coarse 30 stays inside it, so a re-centring there is wrong
+    assert split_errors({"coarse": [30, 31], "track": [40, 16], "mute": [0, 0]}) == [1]
+    assert split_errors({"coarse": [30, 30], "track": [40, 48], "mute": [0, 0]}) == []
+
+
+def test_split_errors_split_a_load_afresh():
+    # a closed loop follows 1009 at coarse 30 as (30, 49) -> (31, 17); a load splits it as (31, 17) too,
+    # but 1008 differs: (30, 48) following, (31, 16) on a load
+    trace = {"coarse": [30, 30], "track": [40, 48], "mute": [0, 0]}
+    assert split_errors(trace) == []
+    assert split_errors(dict(trace, mute=[0, 1])) == [1]
+    assert split_errors(dict(trace, mute=[1, 0])) == [1]
+    assert split_errors({"coarse": [30, 31], "track": [40, 16], "mute": [1, 1]}) == []
+
+
+def test_recentrings_count_each_direction_and_skip_loads():
+    # 1010 and 1041 re-centre up, 1005 and 975 down
+    trace = drift_trace([1000, 1000, 1010, 1009, 1040, 1041, 1030, 1005, 1006, 975])
+    assert trace["coarse"] == [30, 30, 31, 31, 31, 32, 31, 30, 30, 29]
+    assert recentrings(trace) == (2, 3)
+    trace["mute"] = [1] * len(trace["mute"])
+    assert recentrings(trace) == (0, 0)

@@ -116,3 +116,60 @@ def code_for(fit, band, target):
 def middle_codes(share=0.8):
     margin = CODES * (1 - share) / 2
     return math.ceil(margin), math.floor(CODES - 1 - margin)
+
+
+TRACK_MASK = (1 << 64) - 1
+COARSE_MASK = (1 << 6) - 1
+
+
+def dac_state(coarse, coarse_b, track, track_b):
+    """Coarse code, tracking cells on, and whether the lines are a valid state.
+
+    Valid means every line known, the tracking lines a thermometer from cell 0
+    and every complement the inverse of its line. The cells on are counted
+    whatever their order, as the DAC sums them.
+    """
+    if None in (coarse, coarse_b, track, track_b):
+        return coarse, None, False
+    valid = (coarse_b == ~coarse & COARSE_MASK and track_b == ~track & TRACK_MASK
+             and track & (track + 1) == 0)
+    return coarse, bin(track).count("1"), valid
+
+
+def split_errors(trace, start=0):
+    """Rows from start on whose coarse and tracking codes differ from the logic's split of their code.
+
+    A row is a load, split afresh, when the loop was open before or after its
+    edge (mute high on this row or the last); any other row follows the code
+    from the last row's coarse code. Rows with an unknown line are counted
+    elsewhere and skipped here.
+    """
+    from model.logic import DacLines, load_split
+
+    coarse, track, mute = trace["coarse"], trace["track"], trace["mute"]
+    errors = []
+    for row in range(max(start, 1), len(coarse)):
+        if None in (coarse[row], track[row], coarse[row - 1], mute[row]):
+            continue
+        code = 32 * coarse[row] + track[row]
+        if mute[row] != 0 or mute[row - 1] != 0:
+            expected = load_split(code)
+        else:
+            lines = DacLines(0)
+            lines.coarse[:] = coarse[row - 1]
+            expected = lines.follow(code)
+        if (coarse[row], track[row]) != tuple(int(value) for value in np.ravel(expected)):
+            errors.append(row)
+    return errors
+
+
+def recentrings(trace, start=0):
+    """Coarse steps up and down on rows that follow the code (not loads), from start on."""
+    coarse, mute = trace["coarse"], trace["mute"]
+    up = down = 0
+    for row in range(max(start, 1), len(coarse)):
+        if mute[row] != 0 or mute[row - 1] != 0 or None in (coarse[row], coarse[row - 1]):
+            continue
+        up += coarse[row] == coarse[row - 1] + 1
+        down += coarse[row] == coarse[row - 1] - 1
+    return up, down

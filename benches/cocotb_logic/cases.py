@@ -5,11 +5,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.logic import LEAD_STEPS
+from model.logic import LEAD_STEPS, load_split
 
 from .analysis import (STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOST, band_frequency, code_for,
                        count_matches, falling_index, first_index, middle_codes, nearest_band,
-                       reachable, scaled_fit, single_band_fit)
+                       reachable, recentrings, scaled_fit, single_band_fit, split_errors)
 from .cold_start import cold_start_job, cold_start_result
 from .harness import ADDR_COUNT, ADDR_RESULT, ADDR_STATUS, TREF_PS, TRIM_ROWS
 
@@ -36,6 +36,15 @@ TRIM_BUDGET = 0.18
 POLARITY_CODES = 60
 POLARITY_LAG = 0.5e-9
 LOCK_COUNT_SLACK = 8
+# Drifts of the locked code: one picosecond of reference period every five cycles moves
+# it 0.05 to 0.08 LSB a cycle, which the accumulator's 1/8 LSB steps follow.
+DRIFT_CYCLES_PER_PS = 5
+DRIFT_LEG_CYCLES = 8000
+DRIFT_HOLD = 200
+DRIFT_LOCK_CYCLES = 1500
+DRIFT_GAIN = 16
+PHASE_TOLERANCE = 100e-12
+TRANSIENT_CYCLES = 32
 
 
 @dataclass
@@ -99,8 +108,9 @@ class Cases:
     def muted_frequency(self, fit_path, ndiv, band, code, gain, trim=0):
         """Oscillator frequency at the given codes with the quad held, from a noiseless plant."""
         plant = self.plant_factory(fit_path, ndiv)
+        lines = tuple(int(value) for value in load_split(code))
         for _ in range(SETTLE_CYCLES):
-            out = plant.cycle(band, code, gain, 1, trim)
+            out = plant.cycle(band, lines, gain, 1, trim)
         return out.f_vco_hz
 
     def nearest_at_mid_code(self, item, chosen):
@@ -131,6 +141,7 @@ class Cases:
                          max_cycles=CALIBRATION_CYCLES, hold=FINAL_CYCLES, scale=scale))
         self.add_track()
         self.add_polarity()
+        self.add_drifts()
         for corner in CORNERS:
             self.add_dac_sweep(corner)
         for corner in ("slow", "fast"):
@@ -165,6 +176,33 @@ class Cases:
                  job("polarity", "track", self.fit_paths["tt"], 24, self.seed(), band=band,
                      dac=code - POLARITY_CODES, gain=16, lag_s=POLARITY_LAG, cycles=200),
                  "cold_start_tt_n24")
+
+    def add_drifts(self):
+        """The locked code walked by the reference period across re-centrings, at both ends of the
+        code range and across several coarse steps in the middle.
+
+        At each end the fit is scaled so that the muted loop sits near the end,
+        the track state is entered from a preset across the nearest re-centring,
+        and the locked code is then walked to the end, back over the re-centring
+        and in again. The goals are codes that the walk must pass, so that they
+        hold wherever the loop locks.
+        """
+        band = len(self.fits["tt"]["ring"]["f_hz"]) // 2
+        target = 24 * FREF
+        for name, lock_code, preset, goals, ends, recentred in (
+                ("drift_low_end", 40, 60, [10, 58, 24], {"coarse": 0, "below": 16}, (1, 2)),
+                ("drift_high_end", 2010, 1990, [2038, 1994, 2024], {"coarse": 63}, (2, 2))):
+            scale = target / self.muted_frequency(self.fit_paths["tt"], 24, band, lock_code, DRIFT_GAIN)
+            path = self.derived(f"tt_{name}", scaled_fit(self.fits["tt"], scale))
+            self.add(self.check_drift, self.drift_job(name, path, band, preset, goals, ends, recentred))
+        band, code = self.ideal_presets("tt", 24)
+        self.add(self.check_drift, self.drift_job("drift_middle", self.fit_paths["tt"], band, code,
+                                                  [code + 100, code - 20], {}, (3, 3)))
+
+    def drift_job(self, name, fit_path, band, preset, goals, ends, recentred):
+        return job(name, "drift", fit_path, 24, self.seed(), band=band, dac=preset, gain=DRIFT_GAIN,
+                   hold=DRIFT_HOLD, max_cycles=DRIFT_LOCK_CYCLES, goals=goals, cycles_per_ps=DRIFT_CYCLES_PER_PS,
+                   leg_cycles=DRIFT_LEG_CYCLES, ends=ends, recentred=recentred)
 
     @staticmethod
     def dac_sweep_codes():
@@ -415,6 +453,78 @@ class Cases:
                                          + f", relocked {relock_us:.2f} us after calibrate")
         return [Outcome(name, not problems, detail)]
 
+    def check_drift(self, result):
+        trace = result["trace"]
+        name = result["name"]
+        item = self.job_named(name)
+        ramp = result["marks"]["ramp"]
+        problems = []
+        if trace["locked"][ramp - 1] != 1:
+            problems.append("not locked before the ramp")
+        dropped = first_index(trace["locked"], 0, ramp)
+        if dropped is not None:
+            problems.append(f"lock dropped {dropped - ramp} cycles into the ramp")
+        missed = [goal for goal, _, reached in result["marks"]["legs"] if not reached]
+        if missed:
+            problems.append(f"code {', '.join(map(str, missed))} never reached")
+        start = rows_after(result)
+        up, down = recentrings(trace, start)
+        if up < item["recentred"][0] or down < item["recentred"][1]:
+            problems.append(f"{up} re-centrings up and {down} down, at least {item['recentred'][0]} and "
+                            f"{item['recentred'][1]} expected")
+        wrong = split_errors(trace, start)
+        if wrong:
+            problems.append(f"{len(wrong)} cycles split otherwise than the model, first on cycle {wrong[0] - start}")
+        coarse, track = trace["coarse"][start:], trace["track"][start:]
+        ends = item["ends"]
+        if "below" in ends and not any(c == ends["coarse"] and t is not None and t < ends["below"]
+                                       for c, t in zip(coarse, track)):
+            problems.append(f"coarse {ends['coarse']} with fewer than {ends['below']} cells never reached")
+        elif "coarse" in ends and ends["coarse"] not in coarse:
+            problems.append(f"coarse {ends['coarse']} never reached")
+        # the phase after each re-centring in lock, against its mean over the cycles before it
+        errors = np.asarray(trace["error_s"], dtype=float)
+        swings = [float(np.max(np.abs(errors[row:row + TRANSIENT_CYCLES]
+                                      - errors[row - TRANSIENT_CYCLES:row].mean())))
+                  for row in range(max(ramp, TRANSIENT_CYCLES), len(errors))
+                  if trace["coarse"][row] != trace["coarse"][row - 1]]
+        swing = max(swings, default=math.inf)
+        self.figures["recentring_step_max_ps"] = max(self.figures.get("recentring_step_max_ps", 0.0), swing * 1e12)
+        if not swing <= PHASE_TOLERANCE:
+            problems.append(f"phase step {swing * 1e12:.0f} ps at a re-centring in lock" if swings
+                            else "no re-centring in lock")
+        codes = [value for value in trace["dac"][ramp:] if value is not None]
+        walked = [value for value in trace["coarse"][ramp:] if value is not None]
+        detail = "; ".join(problems) or (f"{up} re-centrings up, {down} down, {len(swings)} of them in lock, largest "
+                                         f"phase step {swing * 1e12:.0f} ps; code {min(codes)} to {max(codes)}, "
+                                         f"coarse {min(walked)} to {max(walked)}, lock held")
+        return [Outcome(name, not problems, detail)]
+
+    def check_lines(self, results):
+        """Every cycle of every job: the lines a valid state, split as the model splits their code,
+        and carrying the accumulator's code."""
+        invalid = wrong = differ = 0
+        first = None
+        for result in results:
+            start = rows_after(result)
+            trace = result["trace"]
+            bad = [row for row, valid in enumerate(trace["lines_ok"]) if not valid]
+            split = split_errors(trace, start)
+            other = [row for row in range(start, len(trace["code"]))
+                     if trace["code"][row] is not None and trace["dac"][row] != trace["code"][row]]
+            invalid += len(bad)
+            wrong += len(split)
+            differ += len(other)
+            if first is None and (bad or split or other):
+                first = f"{result['name']} cycle {min(bad + split + other) - start}"
+        rows = sum(len(result["trace"]["lines_ok"]) for result in results)
+        known = sum(code is not None for result in results for code in result["trace"]["code"][rows_after(result):])
+        passed = invalid == 0 and wrong == 0 and differ == 0 and known > 0
+        return [Outcome("dac_lines", passed,
+                        f"{rows} cycles, {invalid} with lines not a thermometer and its complements, "
+                        f"{wrong} split otherwise than the model, {differ} of {known} off the accumulator's code"
+                        + (f", first at {first}" if first else ""))]
+
     def job_named(self, name):
         for item in self.jobs:
             if item["name"] == name:
@@ -435,6 +545,10 @@ class Cases:
                 outcomes += check(*(by_name[name] for name in names))
             except (ValueError, IndexError, KeyError, TypeError) as error:
                 outcomes.append(Outcome(names[0], False, f"check could not run: {error}"))
+        try:
+            outcomes += self.check_lines(results)
+        except (ValueError, IndexError, KeyError, TypeError) as error:
+            outcomes.append(Outcome("dac_lines", False, f"check could not run: {error}"))
         unknown = results[-1]["unknown_cycles"] if unknown_cycles is None else unknown_cycles
         outcomes.append(Outcome("outputs_known", unknown == 0, f"{unknown} cycles with an output at x or z"))
         return outcomes

@@ -4,6 +4,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from .analysis import dac_state
+
 TREF_PS = 20000
 CMP_DELAY_PS = 2000
 RESET_CYCLES = 4
@@ -21,7 +23,8 @@ ADDR_RESULT = 0x7
 ADDR_COUNT = 0x8
 
 NSEL = {16: 0, 20: 1, 24: 2}
-OUTPUTS = ("band", "dac", "gain", "nsel", "mute", "trim_test", "locked", "cal_fail")
+OUTPUTS = ("band", "dac_coarse", "dac_coarse_b", "dac_track", "dac_track_b", "gain", "nsel", "mute", "trim_test",
+           "locked", "cal_fail")
 
 
 def read(handle):
@@ -37,9 +40,13 @@ class Trace:
 
     The codes are those driven for the period that the edge opens; cmp and
     error_s are the plant's decision and edge error at the edge that closes it.
+    coarse and track are the DAC state that the lines carry (track the cells
+    on), dac its code, and lines_ok whether the lines are a valid state; code
+    is the accumulator's own code where the simulation shows it.
     """
 
-    FIELDS = ("time_ps", *OUTPUTS, "cmp", "error_s", "f_vco_hz", "edges")
+    FIELDS = ("time_ps", *OUTPUTS, "coarse", "track", "dac", "lines_ok", "code", "cmp", "error_s", "f_vco_hz",
+              "edges")
 
     def __init__(self):
         self.rows = {name: [] for name in self.FIELDS}
@@ -83,6 +90,11 @@ class Bench:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
+        # the accumulator's code is read beside the lines in the RTL; a netlist has no such net
+        try:
+            self.code = dut.code
+        except AttributeError:
+            self.code = None
         cocotb.start_soon(self._clock_loop())
 
     def attach(self, plant):
@@ -105,6 +117,9 @@ class Bench:
             codes = {name: read(getattr(dut, name)) for name in OUTPUTS}
             if any(value is None for value in codes.values()):
                 self.unknown += 1
+            coarse, track, valid = dac_state(codes["dac_coarse"], codes["dac_coarse_b"], codes["dac_track"],
+                                             codes["dac_track_b"])
+            dac = 32 * coarse + track if track is not None else None
             plant = self.plant
             period = TREF_PS + self.offset_ps
             events = [(now + CMP_DELAY_PS, "cmp", decision), (now + period // 2, "clk", 0)]
@@ -114,14 +129,16 @@ class Bench:
             else:
                 if self.offset_ps:
                     plant.shift_reference(self.offset_ps * 1e-12)
-                out = plant.cycle(codes["band"] or 0, codes["dac"] or 0, codes["gain"] or 0,
+                out = plant.cycle(codes["band"] or 0, (coarse or 0, track or 0), codes["gain"] or 0,
                                   1 if codes["mute"] is None else codes["mute"],
                                   {1: 1, 2: -1}.get(codes["trim_test"], 0))
                 events += self._cnt_events(now, period, out.cnt_edges, carry)
                 carry = [event for event in events if event[0] >= now + period]
                 events = [event for event in events if event[0] < now + period]
                 decision = int(out.cmp)
-            self.trace.add(time_ps=now, **codes, cmp=decision if out else None,
+            self.trace.add(time_ps=now, **codes, coarse=coarse, track=track, dac=dac, lines_ok=int(valid),
+                           code=read(self.code) if self.code is not None else None,
+                           cmp=decision if out else None,
                            error_s=out.error_s if out else math.nan,
                            f_vco_hz=out.f_vco_hz if out else math.nan,
                            edges=len(out.cnt_edges) if out else 0)

@@ -55,12 +55,16 @@ async def calibrate(bench, job):
     await bench.read(ADDR_RESULT)
 
 
-async def track(bench, job):
+async def enter_track(bench, job):
     await bench.write(ADDR_BAND, job["band"])
     await bench.write(ADDR_DAC, job["dac"])
     await bench.write(ADDR_GAIN, job["gain"])
     await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
     await bench.write(ADDR_CONTROL, TRACK)
+
+
+async def track(bench, job):
+    await enter_track(bench, job)
     if "lag_s" in job:
         # leave the track state to hold the register codes muted, then set the phase and enter again;
         # a reference delayed by s moves the divided edge s earlier against it
@@ -92,6 +96,35 @@ async def loss(bench, job):
     await poller
 
 
+def recent_code(bench, rows=8):
+    codes = [code for code in bench.trace.rows["dac"][-rows:] if code is not None]
+    return sum(codes) / len(codes) if codes else None
+
+
+async def drift(bench, job):
+    """Enter the track state and hold until lock has held, then walk the locked code to each goal
+    in turn by the reference period, a picosecond every cycles_per_ps cycles, holding after each."""
+    await enter_track(bench, job)
+    await until(bench, lambda: held(bench, "locked", 1, job["hold"]), job["max_cycles"])
+    bench.marks["ramp"] = len(bench.trace)
+    bench.marks["legs"] = []
+    for goal in job["goals"]:
+        start = recent_code(bench)
+        rising = start is not None and goal > start
+        reached = False
+        for cycle in range(job["leg_cycles"]):
+            code = recent_code(bench)
+            reached = code is not None and (code >= goal if rising else code <= goal)
+            if reached:
+                break
+            # a shorter reference period asks for a faster ring and a higher code
+            if cycle % job["cycles_per_ps"] == 0:
+                bench.offset_ps += -1 if rising else 1
+            await RisingEdge(bench.dut.clk)
+        bench.marks["legs"].append([goal, len(bench.trace), int(reached)])
+        await bench.cycles(job["hold"])
+
+
 async def activity(bench, job):
     """Calibrate with the port polled as in the calibration cases, then hold lock with the port idle."""
     poller = cocotb.start_soon(bench.poll(POLLED))
@@ -101,7 +134,7 @@ async def activity(bench, job):
     await bench.cycles(job["lock_cycles"])
 
 
-SCENARIOS = {"calibrate": calibrate, "track": track, "loss": loss, "activity": activity}
+SCENARIOS = {"calibrate": calibrate, "track": track, "loss": loss, "drift": drift, "activity": activity}
 
 
 async def run_job(bench, job):
@@ -115,7 +148,7 @@ async def run_job(bench, job):
         plant.shift_reference(job["gate_shift_s"])
     release = await bench.reset()
     bench.marks["release"] = len(bench.trace)
-    if job["kind"] != "track":
+    if job["kind"] not in ("track", "drift"):
         await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
     await SCENARIOS[job["kind"]](bench, job)
     return {"name": job["name"], "release_ps": release, "trace": bench.trace.rows,
