@@ -36,10 +36,11 @@ TRIM_BUDGET = 0.18
 POLARITY_CODES = 60
 POLARITY_LAG = 0.5e-9
 LOCK_COUNT_SLACK = 8
-# Drifts of the locked code: one picosecond of reference period every five cycles moves
-# it 0.05 to 0.08 LSB a cycle, which the accumulator's 1/8 LSB steps follow.
-DRIFT_CYCLES_PER_PS = 5
-DRIFT_LEG_CYCLES = 8000
+# Drifts of the locked code on the step of 1/64 LSB that lock ends on: one picosecond of
+# reference period every 25 cycles moves it 0.007 to 0.011 LSB a cycle, which the
+# accumulator follows.
+DRIFT_CYCLES_PER_PS = 25
+DRIFT_LEG_CYCLES = 16000
 DRIFT_HOLD = 200
 DRIFT_LOCK_CYCLES = 1500
 DRIFT_GAIN = 16
@@ -201,8 +202,8 @@ class Cases:
 
     def drift_job(self, name, fit_path, band, preset, goals, ends, recentred):
         return job(name, "drift", fit_path, 24, self.seed(), band=band, dac=preset, gain=DRIFT_GAIN,
-                   hold=DRIFT_HOLD, max_cycles=DRIFT_LOCK_CYCLES, goals=goals, cycles_per_ps=DRIFT_CYCLES_PER_PS,
-                   leg_cycles=DRIFT_LEG_CYCLES, ends=ends, recentred=recentred)
+                   fine_step=True, hold=DRIFT_HOLD, max_cycles=DRIFT_LOCK_CYCLES, goals=goals,
+                   cycles_per_ps=DRIFT_CYCLES_PER_PS, leg_cycles=DRIFT_LEG_CYCLES, ends=ends, recentred=recentred)
 
     @staticmethod
     def dac_sweep_codes():

@@ -13,6 +13,7 @@ from .harness import (ADDR_BAND, ADDR_CODE, ADDR_CONTROL, ADDR_COUNT, ADDR_DAC, 
 POLLED = (ADDR_STATUS, ADDR_COUNT, ADDR_STATUS, ADDR_CODE)
 TRACK = 0x1
 CALIBRATE = 0x2
+FINE_STEP = 0x4
 
 
 async def until(bench, done, limit):
@@ -60,7 +61,7 @@ async def enter_track(bench, job):
     await bench.write(ADDR_DAC, job["dac"])
     await bench.write(ADDR_GAIN, job["gain"])
     await bench.write(ADDR_NSEL, NSEL[job["ndiv"]])
-    await bench.write(ADDR_CONTROL, TRACK)
+    await bench.write(ADDR_CONTROL, TRACK | (FINE_STEP if job.get("fine_step") else 0))
 
 
 async def track(bench, job):
