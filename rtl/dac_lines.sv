@@ -61,56 +61,23 @@ module dac_lines (
         return outcome;
     endfunction
 
-    localparam int GROUP = 8;
-
-    lines_t      if_up;
-    lines_t      if_down;
-    lines_t      next;
-    logic        coarse_clk;
+    lines_t if_up;
+    lines_t if_down;
 
     assign if_up   = split(code_if_up, coarse, load);
     assign if_down = split(code_if_down, coarse, load);
 
-    // The decision arrives from the falling edge, so this 2:1 multiplexer is
-    // all that lies in its half cycle before the lines' flip-flops.
-    assign next = up ? if_up : if_down;
-
     // Every line and its complement is a flip-flop of the same rising edge.
-    // In lock a step moves one tracking cell, so each group of eight cells and
-    // the coarse code has its clock gated and takes an edge only when one of
-    // its lines changes. The lines take no reset, so that they are one kind of
-    // flip-flop and switch together: while the logic is held in reset the code
-    // is loaded on every edge, and the lines take the split of the reset code
-    // on the first edge, which the load's enable lets through.
-    clock_gate coarse_gate (
-        .clk       (clk),
-        .enable    (load || next.coarse != coarse),
-        .gated_clk (coarse_clk)
-    );
-
-    always_ff @(posedge coarse_clk) begin
-        coarse   <= next.coarse;
-        coarse_b <= ~next.coarse;
-    end
-
-    for (genvar group = 0; group < 64 / GROUP; group++) begin : groups
-        logic             cells_clk;
-        logic [GROUP-1:0] cells_on;
-        logic [GROUP-1:0] cells_off;
-
-        clock_gate track_gate (
-            .clk       (clk),
-            .enable    (load || next.track[group * GROUP +: GROUP] != cells_on),
-            .gated_clk (cells_clk)
-        );
-
-        always_ff @(posedge cells_clk) begin
-            cells_on  <= next.track[group * GROUP +: GROUP];
-            cells_off <= ~next.track[group * GROUP +: GROUP];
-        end
-
-        assign track[group * GROUP +: GROUP]   = cells_on;
-        assign track_b[group * GROUP +: GROUP] = cells_off;
+    // The decision arrives from the falling edge, so a 2:1 multiplexer is
+    // all that lies in its half cycle. The lines take no reset, so that all
+    // of them are one kind of flip-flop and switch together: while the logic
+    // is held in reset the code is loaded on every edge, and the lines take
+    // the split of the reset code on the first edge.
+    always_ff @(posedge clk) begin
+        coarse   <= up ? if_up.coarse : if_down.coarse;
+        coarse_b <= up ? ~if_up.coarse : ~if_down.coarse;
+        track    <= up ? if_up.track : if_down.track;
+        track_b  <= up ? ~if_up.track : ~if_down.track;
     end
 
 endmodule

@@ -233,7 +233,7 @@ def lines_of(log, kind, fields):
 
 
 def test_dac_lines_split_every_code(tmp_path):
-    log = run_icarus(tmp_path, "dac_lines_tb", ["clock_gate.sv", "dac_lines.sv"])
+    log = run_icarus(tmp_path, "dac_lines_tb", ["dac_lines.sv"])
 
     follow = lines_of(log, "follow", 6)
     held, up, if_up, if_down, coarse, track = follow.T
@@ -303,7 +303,7 @@ def model_lines(lines):
 def test_dac_lines_follow_the_model(tmp_path):
     lines = dac_stimulus(20261223)
     (tmp_path / "stimulus.txt").write_text("".join(" ".join(map(str, line)) + "\n" for line in lines))
-    log = run_icarus(tmp_path, "dac_trace_tb", ["accumulator.sv", "clock_gate.sv", "dac_lines.sv"],
+    log = run_icarus(tmp_path, "dac_trace_tb", ["accumulator.sv", "dac_lines.sv"],
                      passed=f"DONE dac_trace_tb {len(lines)} cycles")
     assert lines_of(log, "reset", 2).tolist() == [list(load_split(1024))]
     rtl = lines_of(log, "lines", 5)
