@@ -161,6 +161,13 @@ def main(argv=None):
     for corner, figures in timing.items():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.3f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.3f}")
+    skew, skew_corner = flow_reports.largest(timing, "dac_skew_ps")
+    print(f"dac_skew_ps = {skew:.1f}")
+    print(f"largest DAC line spread at {skew_corner}")
+    for corner, figures in timing.items():
+        print(f"dac_skew_{corner}_ps = {figures['dac_skew_ps']:.1f}")
+        print(f"dac_earliest_{corner}_ns = {figures['dac_earliest_ns']:.3f}")
+        print(f"dac_latest_{corner}_ns = {figures['dac_latest_ns']:.3f}")
     print(f"cells = {cells}")
     print(f"cell_area_um2 = {area:.1f}")
     # the flow's default activity: 0.1 on every input, clocks at their constrained rate

@@ -7,7 +7,10 @@ ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTER_DONE = "[INFO DRT-0198] Complete detail routing."
 VIOLATION = re.compile(r"^violation type:", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-STA_KEYS = ("setup_slack_ns", "hold_slack_ns", "unclocked_register_pins", "check_setup_clean")
+STA_KEYS = ("setup_slack_ns", "hold_slack_ns", "unclocked_register_pins", "check_setup_clean", "dac_lines",
+            "dac_skew_ps", "dac_earliest_ns", "dac_latest_ns")
+# coarse and tracking lines of the DAC, each with its complement
+DAC_LINES = 2 * (6 + 64)
 # OpenSTA reports a slack of about 1e30 when no path is constrained
 NO_PATH_NS = 1e6
 CELL_ROW = re.compile(r"^\s{2}(\S.*?)\s+(\d+)\s+([0-9.]+)\s*$")
@@ -49,6 +52,11 @@ def sta_figures(text, name="STA result"):
         raise ReportError(f"{name}: {figures['unclocked_register_pins']:g} register clock pins have no clock")
     if figures["check_setup_clean"] != 1:
         raise ReportError(f"{name}: check_setup found unclocked, unconstrained or looped paths")
+    if figures["dac_lines"] != DAC_LINES:
+        raise ReportError(f"{name}: {figures['dac_lines']:g} DAC lines timed, {DAC_LINES} expected")
+    if not 0 <= figures["dac_skew_ps"] <= 1000 * (figures["dac_latest_ns"] - figures["dac_earliest_ns"]) + 0.1:
+        raise ReportError(f"{name}: a DAC line spread of {figures['dac_skew_ps']:g} ps does not fit its arrivals "
+                          f"from {figures['dac_earliest_ns']:g} to {figures['dac_latest_ns']:g} ns")
     return figures
 
 
@@ -57,6 +65,14 @@ def worst(by_corner, key):
     if not by_corner:
         raise ReportError("no corner to compare")
     corner = min(by_corner, key=lambda name: by_corner[name][key])
+    return by_corner[corner][key], corner
+
+
+def largest(by_corner, key):
+    """The largest value of `key` over the corners, and the corner that gives it."""
+    if not by_corner:
+        raise ReportError("no corner to compare")
+    corner = max(by_corner, key=lambda name: by_corner[name][key])
     return by_corner[corner][key], corner
 
 

@@ -5,7 +5,7 @@ export DESIGN_NAME = mixlock_ctrl
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,mixlock_ctrl.sv regs.sv sequencer.sv \
-	freq_counter.sv clock_gate.sv accumulator.sv gain_trim.sv divider.sv lock_detect.sv)
+	freq_counter.sv clock_gate.sv accumulator.sv dac_lines.sv gain_trim.sv divider.sv lock_detect.sv)
 export SDC_FILE = $(FLOW_DIR)/mixlock_ctrl.sdc
 # the flow unsets SDC_FILE before the clock tree hook runs
 export MIXLOCK_SDC = $(SDC_FILE)
@@ -16,11 +16,17 @@ export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SYNTH_ARGS = -noabc
 
 # three free sites either side of every cell halve the router's pin access and
-# shorten its passes, at a lower density than the logic needs
-export CORE_UTILIZATION = 35
+# shorten its passes, at a lower density than the logic needs; with the DAC's
+# 140 lines, 35 % left detailed placement after the clock tree without sites
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 3
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 3
+
+# One buffer cell on every port, so that the DAC's lines leave through equal
+# drivers. The default is a slow delay cell that timing repair then upsizes
+# on some lines only, which spreads their arrival times.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # both Liberty corners repaired
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -28,6 +28,17 @@ set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max $port_delay $outputs
 set_output_delay -clock clk -min 0 $outputs
 
+# The DAC's lines must switch together, so every one of them arrives within
+# one window after the clock edge. One window serves both Liberty corners, so
+# it spans the fast corner's earliest and the slow corner's latest arrival. Its
+# late end sits just above the slow corner's lines, so that repair upsizes the
+# slowest of them, and the spread that results is read in the STA script.
+set dac_lines [get_ports {dac_coarse* dac_track*}]
+set dac_earliest 0.5
+set dac_latest 3.5
+set_output_delay -clock clk -max [expr {$reference_period - $dac_latest}] $dac_lines
+set_output_delay -clock clk -min [expr {-$dac_earliest}] $dac_lines
+
 # exceptions name register pins, because the flow names tie cells after the
 # register they feed and a cell pattern would take those in
 set gate [get_pins {counter.gate$*/CLK}]

@@ -28,9 +28,41 @@ report_checks -path_delay min -format full_clock_expanded -fields {slew cap fano
 report_checks -path_delay min_max -format end -group_path_count 5 -digits 3 > $out.groups.rpt
 report_check_types -min_pulse_width -max_slew -max_capacitance -max_fanout -digits 3 > $out.checks.rpt
 
+# Arrival of every dac line at its port. The spread is taken among the late
+# arrivals and among the early ones rather than across them, because the lines
+# share the clock tree down to its last levels and a derate on that shared
+# path moves every line alike.
+set dac_lines 0
+foreach delay {max min} {
+    set latest($delay) -1e30
+    set earliest($delay) 1e30
+}
+foreach port [get_ports {dac_coarse* dac_track*}] {
+    incr dac_lines
+    foreach delay {max min} {
+        foreach edge {rise_to fall_to} {
+            set ends [find_timing_paths -path_delay $delay -$edge $port]
+            if {[llength $ends] != 1} {
+                puts stderr "sta.tcl: [llength $ends] $delay paths to [get_full_name $port]"
+                exit 1
+            }
+            set arrival [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+            set latest($delay) [expr {max($latest($delay), $arrival)}]
+            set earliest($delay) [expr {min($earliest($delay), $arrival)}]
+        }
+    }
+}
+set dac_skew [expr {max($latest(max) - $earliest(max), $latest(min) - $earliest(min))}]
+report_checks -path_delay min_max -to [get_ports {dac_coarse* dac_track*}] -format end -group_path_count 140 \
+    -digits 3 > $out.dac.rpt
+
 set figures [open $out w]
 puts $figures "setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts $figures "hold_slack_ns = [format %.4f [worst_slack -min]]"
 puts $figures "unclocked_register_pins = $unclocked"
 puts $figures "check_setup_clean = $clean"
+puts $figures "dac_lines = $dac_lines"
+puts $figures "dac_skew_ps = [format %.1f [expr {1000 * $dac_skew}]]"
+puts $figures "dac_earliest_ns = [format %.4f $earliest(min)]"
+puts $figures "dac_latest_ns = [format %.4f $latest(max)]"
 close $figures

@@ -3,11 +3,18 @@ from pathlib import Path
 import pytest
 
 from benches import flow as flow_bench
-from benches.flow_reports import (ReportError, annotation, at_supply, cell_usage, check_annotation, power,
+from benches.flow_reports import (ReportError, annotation, at_supply, cell_usage, check_annotation, largest, power,
                                   power_total, read_figures, route_violations, sta_figures, worst)
 
 FIXTURES = Path(__file__).parent / "fixtures" / "flow"
 CASES = Path(__file__).parent / "cases" / "flow"
+# figures of the run kept as fixtures
+SLOW_SETUP_NS = "0.1009"
+SLOW_HOLD_NS = "0.2223"
+FAST_SETUP_NS = "1.1726"
+FAST_HOLD_NS = "0.0932"
+SLOW_SKEW_PS = 197.7
+FAST_SKEW_PS = 65.9
 
 
 def text(folder, name):
@@ -47,10 +54,44 @@ def test_route_unfinished_or_empty_log_fails():
 def test_sta_figures_of_a_real_run():
     slow = sta_figures(text(FIXTURES, "sta_slow.txt"))
     fast = sta_figures(text(FIXTURES, "sta_fast.txt"))
-    assert slow["setup_slack_ns"] == pytest.approx(0.1221)
-    assert slow["hold_slack_ns"] == pytest.approx(0.2899)
-    assert fast["setup_slack_ns"] == pytest.approx(1.1533)
-    assert fast["hold_slack_ns"] == pytest.approx(0.1275)
+    assert slow["setup_slack_ns"] == pytest.approx(float(SLOW_SETUP_NS))
+    assert slow["hold_slack_ns"] == pytest.approx(float(SLOW_HOLD_NS))
+    assert fast["setup_slack_ns"] == pytest.approx(float(FAST_SETUP_NS))
+    assert fast["hold_slack_ns"] == pytest.approx(float(FAST_HOLD_NS))
+
+
+def test_sta_dac_spread_of_a_real_run():
+    slow = sta_figures(text(FIXTURES, "sta_slow.txt"))
+    fast = sta_figures(text(FIXTURES, "sta_fast.txt"))
+    assert slow["dac_lines"] == fast["dac_lines"] == 140
+    assert slow["dac_skew_ps"] == pytest.approx(SLOW_SKEW_PS)
+    assert fast["dac_skew_ps"] == pytest.approx(FAST_SKEW_PS)
+    assert 0 < fast["dac_earliest_ns"] < fast["dac_latest_ns"] < slow["dac_latest_ns"]
+
+
+def test_sta_dac_lines_missing_or_spread_beyond_their_arrivals_fail():
+    good = text(CASES, "sta_setup_negative.txt")
+    with pytest.raises(ReportError, match="139 DAC lines"):
+        sta_figures(good.replace("dac_lines = 140", "dac_lines = 139"))
+    with pytest.raises(ReportError, match="missing dac_skew_ps"):
+        sta_figures("\n".join(line for line in good.splitlines() if not line.startswith("dac_skew")))
+    # 180 ps between arrivals 250 ps apart is possible, 300 ps or a negative spread is not
+    assert sta_figures(good)["dac_skew_ps"] == pytest.approx(180.0)
+    with pytest.raises(ReportError, match="does not fit"):
+        sta_figures(good.replace("dac_skew_ps = 180.0", "dac_skew_ps = 300.0"))
+    with pytest.raises(ReportError, match="does not fit"):
+        sta_figures(good.replace("dac_skew_ps = 180.0", "dac_skew_ps = -5.0"))
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_largest_dac_spread_is_the_wider_corner(order):
+    wide = sta_figures(text(CASES, "sta_setup_negative.txt"))
+    narrow = sta_figures(text(CASES, "sta_setup_negative.txt").replace("dac_skew_ps = 180.0", "dac_skew_ps = 90.0"))
+    for bad in order:
+        by_corner = {corner: wide if corner == bad else narrow for corner in order}
+        assert largest(by_corner, "dac_skew_ps") == (pytest.approx(180.0), bad)
+    with pytest.raises(ReportError):
+        largest({}, "dac_skew_ps")
 
 
 def test_sta_negative_slack_keeps_its_sign():
@@ -74,9 +115,9 @@ def test_sta_missing_or_garbled_result_fails():
     with pytest.raises(ReportError, match="unreadable line"):
         sta_figures(good + "Error: sta.tcl, 12 invalid command name\n")
     with pytest.raises(ReportError, match="not a number"):
-        sta_figures(good.replace("0.1221", "0.12.21"))
+        sta_figures(good.replace(SLOW_SETUP_NS, SLOW_SETUP_NS + ".1"))
     with pytest.raises(ReportError, match="is INF"):
-        sta_figures(good.replace("0.1221", "INF"))
+        sta_figures(good.replace(SLOW_SETUP_NS, "INF"))
     with pytest.raises(ReportError, match="twice"):
         sta_figures(good + "setup_slack_ns = 2.0\n")
 
@@ -96,8 +137,8 @@ def test_worst_setup_is_the_violating_corner(order):
 def test_worst_of_a_real_run_takes_each_figure_from_its_own_corner():
     by_corner = {"slow": sta_figures(text(FIXTURES, "sta_slow.txt")),
                  "fast": sta_figures(text(FIXTURES, "sta_fast.txt"))}
-    assert worst(by_corner, "setup_slack_ns") == (pytest.approx(0.1221), "slow")
-    assert worst(by_corner, "hold_slack_ns") == (pytest.approx(0.1275), "fast")
+    assert worst(by_corner, "setup_slack_ns") == (pytest.approx(float(SLOW_SETUP_NS)), "slow")
+    assert worst(by_corner, "hold_slack_ns") == (pytest.approx(float(FAST_HOLD_NS)), "fast")
     with pytest.raises(ReportError):
         worst({}, "setup_slack_ns")
 
