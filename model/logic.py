@@ -64,12 +64,17 @@ class Accumulator:
 
 
 # The DAC's two parts: coarse steps of 32 LSB on six lines, and a tracking part
-# of 64 one-LSB cells switched as a thermometer code, kept in its middle half.
+# of 64 one-LSB cells switched as a thermometer code. A load puts the tracking
+# code in its middle half. A re-centring waits until the code is within 8 cells
+# of either end and then moves it back by 32, into the middle half, so the
+# code must walk 17 codes back before it re-centres again: more than the
+# largest coarse step error, which would otherwise re-centre it to and fro.
 COARSE_STEP = 32
 COARSE_TOP = 63
 TRACK_CELLS = 64
 TRACK_LOW = 16
-TRACK_HIGH = 48
+RECENTRE_LOW = 8
+RECENTRE_HIGH = 56
 
 
 def load_split(code):
@@ -83,10 +88,10 @@ class DacLines:
     """The logic's split of the integral code into the DAC's lines, one copy a batch element.
 
     The code is always coarse * 32 + track. On each edge the tracking code
-    follows the code at the coarse code held; when it leaves the middle half
-    [16, 48] the coarse code moves one step towards it and the tracking code
-    moves back by 32, which leaves the sum unchanged. A code beyond the
-    tracking part's reach (a load) is split afresh.
+    follows the code at the coarse code held; when it leaves [8, 56] the
+    coarse code moves one step towards it and the tracking code moves back by
+    32, which leaves the sum unchanged. A code beyond the tracking part's
+    reach (a load) is split afresh.
     """
 
     def __init__(self, code, batch=1):
@@ -97,8 +102,8 @@ class DacLines:
         """One rising edge with the new code; returns (coarse, track)."""
         code = np.broadcast_to(np.asarray(code, dtype=np.int64), self.coarse.shape)
         track = code - COARSE_STEP * self.coarse
-        coarse = self.coarse + ((track > TRACK_HIGH) & (self.coarse < COARSE_TOP))
-        coarse = coarse - ((track < TRACK_LOW) & (self.coarse > 0))
+        coarse = self.coarse + ((track > RECENTRE_HIGH) & (self.coarse < COARSE_TOP))
+        coarse = coarse - ((track < RECENTRE_LOW) & (self.coarse > 0))
         track = code - COARSE_STEP * coarse
         far = (track < 0) | (track > TRACK_CELLS)
         split_coarse, split_track = load_split(code)

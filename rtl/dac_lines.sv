@@ -15,8 +15,10 @@ module dac_lines (
     // The code is split into coarse steps of 32 and a tracking code of 0 to 64
     // cells. On a load the tracking code lands in [16, 48) where it can. On
     // every other edge it follows the code at the coarse code held, and when it
-    // leaves [16, 48] the coarse code moves one step towards it and the
-    // tracking code moves back by 32. Relative to the code's upper six bits
+    // leaves [8, 56] the coarse code moves one step towards it and the
+    // tracking code moves back by 32. The 17 codes between a re-centring and
+    // the one that would undo it exceed the largest coarse step error, which
+    // would otherwise re-centre the locked code to and fro. Relative to the code's upper six bits
     // (high) and lower five (low), every outcome is one of three:
     //   (high, low), (high - 1, low + 32) or (high - 2, 64),
     // the last only when the code is 96 above the coarse code held.
@@ -46,9 +48,9 @@ module dac_lines (
         else if (ahead == 7'h7f)
             below = 1'b1;
         else if (ahead == 7'd0)
-            below = low[4] || high == 6'd0;
+            below = low >= 5'd8 || high == 6'd0;
         else if (ahead == 7'd1)
-            below = low > 5'd16;
+            below = low > 5'd24;
         else
             below = 1'b0;
         full = !far && ahead == 7'd3;
