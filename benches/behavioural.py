@@ -36,10 +36,10 @@ EXCESS_FARAD = 1e-12
 
 
 def control_current_ua(fit, codes):
-    """Current into the control node (uA) at DAC codes, with the v2i at gain 16 and no input,
-    as in the ring's fit bench."""
+    """Current into the control node (uA) at DAC codes split as on a load, with the v2i at gain 16
+    and no input, as in the ring's fit bench."""
     codes = np.asarray(codes, dtype=np.int64)
-    return (np.asarray(fit.dac_current(codes), dtype=float) + fit.v2i.offset_a[16]) * 1e6
+    return (np.asarray(fit.held_current(codes), dtype=float) + fit.v2i.offset_a[16]) * 1e6
 
 
 def frequency_poly(fit, band):

@@ -62,11 +62,19 @@ at gain code g, where I_L is the fitted half-Gm current divided by sqrt(1/2),
 since a tanh law's slope halves at tanh(acosh(sqrt 2)) = sqrt(1/2) of I_L.
 The ring's frequency settles through the control-node pole towards
 
-   f = F_band(I_dac(code)) + Kf_band (i - I_os(16)) + i_n Kf_band
+   f = F_band(I_dac(coarse, track)) + Kf_band (i - I_os(16)) + i_n Kf_band
 
-where i_n is the current noise of the v2i, the DAC and the control node, F_band is interpolated in DAC current (a parabola through three fitted
-codes, linear between more) and I_dac sums the measured current of each set
-bit, so the DAC's own steps are kept. The ring table is taken with the v2i at
+where i_n is the current noise of the v2i, the DAC and the control node, and
+F_band is interpolated in DAC current (a parabola through three fitted codes,
+linear between more). The plant takes the DAC's state, the coarse and tracking
+codes that the logic drives, not the 11-bit code. I_dac is the fit's table,
+the current at code 0 plus the coarse part's current at the coarse code plus
+the tracking part's at the tracking code, so every cell's and every coarse
+step's own error is kept. The ring's fitted codes ran on mirrors of the
+nominal DAC, so they stand at the nominal table's currents of their load
+split, and a state is looked up at its own table's current. Any run can take
+a fixed-seed sample's table in place of the nominal one (``dac_seed``). The
+ring table is taken with the v2i at
 its code-16 standing current, which is why the standing current of any other
 code shifts the frequency (DR-16). The supply term ``supply_hz_per_v`` times the
 ripple and the ring's own frequency noise act on the ring directly.
@@ -84,14 +92,17 @@ table's slope near zero in V/rad.
 Interface
 ---------
 
-``Plant(fit, ndiv, seed=1, noise=True, offset_run=None)`` is the plant the
-logic bench closes its loops around.
+``Plant(fit, ndiv, seed=1, noise=True, offset_run=None, dac_seed=None)`` is
+the plant the logic bench closes its loops around. Its ``dac`` is the pair
+(coarse, track). An 11-bit code is still taken, and split as the logic's lines
+follow it.
 
 ================================================== ===========================================
 Call                                               Effect
 ================================================== ===========================================
 ``plant.cycle(band, dac, gain, mute, trim)``       advances one reference period with the codes
-                                                   the logic drives in it, trim -1, 0 or +1
+                                                   the logic drives in it, dac as (coarse,
+                                                   track), trim -1, 0 or +1
 ``plant.shift_reference(seconds)``                 delays every reference edge from the next
                                                    one on
 ``plant.set_supply_ripple(volts, hertz)``          sine on the supply
@@ -216,7 +227,44 @@ limit_cycle_ps                 integral limit cycle at 1.2 GHz, no noise
 jitter_ps                      root sum of squares of the seven
 jitter_run_ps                  divided-edge jitter of the noisy copy, as a check
 ripple_pp_ps                   peak-to-peak divided-edge time with 20 mV at 1 MHz
+dac_seed                       the fit's worst DAC sample (largest tracking step)
+seed_step_lsb, seed_step_cell  its largest tracking step in its mean cells, and
+                               the cell
+seed_cell, seed_cell_lsb       the cell with the largest step among those the
+                               locked loop switches (16 to 47), and its step
+seed_extra_N_ua                held extra control current that puts the lock
+                               across seed_cell at N
+seed_peaking_N_db              peaking at N on the sample's table, lock across
+                               seed_cell
+seed_peaking_db                largest seed_peaking_N_db over N
+seed_limit_cycle_ps            integral limit cycle at 1.2 GHz there, no noise
+seed_jitter_ps                 jitter_ps computed the same way there
+seed_recentre_coarse,          coarse code c whose re-centring to c + 1 has the
+seed_recentre_error_lsb        largest error, and that error, on the sample
+seed_recentre_band             band nearest 1.2 GHz at that coarse code
+seed_recentre_ps               largest excursion of the divided edge from its
+                               settled mean after that re-centring
+seed_lock_lost                 1 when that run would lose lock
 ============================== =====================================================
+
+The seed figures run the loop on the DAC table of the fixed-seed mismatch
+sample with the largest tracking step (Design review, DR-39, DR-48, DR-50).
+The logic keeps the tracking code within 16 to 48, so the locked loop switches
+only cells 16 to 47. A held extra current into the control node, from the band
+table and corrected once by a settled run without noise, puts the lock across
+the cell with the largest step among those, at each N's codes from the cold
+start, and the peaking, limit cycle and jitter are then computed as the
+nominal ones are. The re-centring run closes the loop without noise at N = 24
+in the band nearest 1.2 GHz at the coarse code c whose upward re-centring has
+the largest error (the coarse step less the 32 cells it stands in for). The
+lock is placed two codes below the re-centring, and the extra current then
+falls over 4000 cycles by four mean cells, as a drifting ring would, so the
+code walks up across the re-centring. The excursion is read from the
+re-centring to 1500 cycles after the ramp, against the mean over 200 settled
+cycles before it. Lock is lost when that excursion passes the lock window's
+100 ps, when the code reaches either end, or when two 64-cycle counts of the
+ring divided by four in a row miss N times 16 by more than two, as the lock
+detector counts.
 
 ``noise_by_source.csv`` in the run folder holds each source's output phase
 noise, which ``python3 -m scripts.plot_noise RUN_FOLDER OUTPUT.png`` plots.
@@ -320,7 +368,14 @@ ring.dac_code, ring.f_hz        frequency of each of 16 bands at the listed DAC
 ring.kf_hz_per_a                gain of each band to the fine current
 ring.supply_hz_per_v            supply sensitivity near 1.2 GHz
 ring.pole_hz                    control-node pole
-dac.bits, dac.lsb_a, dac.bit_a  width, mean LSB and each bit's current
+dac.zero_a, dac.lsb_a           current at code 0, and the mean tracking cell
+dac.coarse_a                    current at each of 64 coarse codes above code
+                                0, tracking code 0; ascending
+dac.track_a                     current at each of 65 tracking codes above
+                                tracking code 0, coarse code 31; ascending
+dac.seeds, dac.worst_seed       the same tables at each fixed-seed mismatch
+                                sample (optional), and the seed with the
+                                largest tracking step
 comparator.offset_v, .seeds     offsets of 8 fixed-seed mismatch runs
 intdump.gain                    comparator input per volt of mean mixer output
 noise.ring_dbc_per_hz           free-running ring at 1.2 GHz, stages' own devices

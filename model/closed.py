@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .logic import Accumulator, RESET_FINE_STEP
+from .logic import Accumulator, DacLines, RESET_FINE_STEP
 from .plant import Engine, SOURCES
 
 BEFORE = 20
@@ -21,41 +21,51 @@ class Record:
     comparator_input: np.ndarray
     f_vco: np.ndarray
     edge_offset: np.ndarray
+    coarse: np.ndarray
+    track: np.ndarray
+    advance: np.ndarray
 
 
 class ClosedLoop:
     """The engine closed through the logic's integral path, from given codes.
 
     The comparator decides at the rising edge that ends a period, the logic
-    captures the decision on the next falling edge, and the accumulator and the
-    DAC code move on the rising edge after that.
+    captures the decision on the next falling edge, and the accumulator's code
+    and the DAC lines split from it move on the rising edge after that. The
+    code starts as a load.
     """
 
     def __init__(self, fit, ndiv, band, dac, gain, batch=1, seed=1, noise=True,
                  sources=SOURCES, fine_step=RESET_FINE_STEP, offset_run=None, noise_cycles=4096,
-                 substeps=None, noise_rows=None):
+                 substeps=None, noise_rows=None, dac_seed=None):
         options = {} if substeps is None else {"substeps": substeps}
         self.engine = Engine(fit, ndiv, batch, seed, noise, sources, offset_run,
-                             noise_cycles=noise_cycles, noise_rows=noise_rows, **options)
-        self.accumulator = Accumulator(dac, batch, fine_step, fit.dac.bits)
+                             noise_cycles=noise_cycles, noise_rows=noise_rows, dac_seed=dac_seed,
+                             **options)
+        self.accumulator = Accumulator(dac, batch, fine_step)
+        self.lines = DacLines(self.accumulator.code, batch)
         self.band = band
         self.gain = gain
         self.code = self.accumulator.code.copy()
+        self.state = (self.lines.coarse.copy(), self.lines.track.copy())
         self.pending = None
 
     def run(self, cycles):
         batch = self.engine.batch
         names = ("edge_error", "error_end", "cmp", "code", "comparator_input", "f_vco",
-                 "edge_offset")
+                 "edge_offset", "coarse", "track", "advance")
         store = {name: np.empty((batch, cycles)) for name in names}
         for index in range(cycles):
-            out = self.engine.step(self.band, self.code, self.gain, False, 0)
+            out = self.engine.step(self.band, self.state, self.gain, False, 0)
             store["code"][:, index] = self.code
+            store["coarse"][:, index], store["track"][:, index] = self.state
             self.code = self.accumulator.clock(self.pending).copy()
+            self.state = self.lines.follow(self.code)
             self.pending = out["cmp"]
             for name in ("edge_error", "error_end", "cmp", "comparator_input", "edge_offset"):
                 store[name][:, index] = out[name]
             store["f_vco"][:, index] = out["f_vco"]
+            store["advance"][:, index] = out["f_vco"] * out["length"]
         return Record(**store)
 
 
@@ -84,7 +94,7 @@ def settle(loop, cycles, window=64, limit=100e-12, checked=None):
 
 
 def step_response(fit, ndiv, band, dac, gain, step_s=1e-9, cycles=30, settle_cycles=1500,
-                  fine_step=RESET_FINE_STEP, offset_run=None):
+                  fine_step=RESET_FINE_STEP, offset_run=None, dac_seed=None):
     """Divided-edge error of each cycle after a reference phase step (s).
 
     The loop starts at the given codes without noise, settles, and the step
@@ -93,7 +103,7 @@ def step_response(fit, ndiv, band, dac, gain, step_s=1e-9, cycles=30, settle_cyc
     of +1 ns starts near -1 ns.
     """
     loop = ClosedLoop(fit, ndiv, band, dac, gain, noise=False, fine_step=fine_step,
-                      offset_run=offset_run)
+                      offset_run=offset_run, dac_seed=dac_seed)
     before = np.mean(settle(loop, settle_cycles).edge_error[0, -BEFORE:])
 
     # the period now running started on the last edge before the step

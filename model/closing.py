@@ -5,7 +5,7 @@ import numpy as np
 
 from .closed import ClosedLoop
 from .fit import load_fit
-from .logic import FINE_SHIFT
+from .logic import FINE_SHIFT, load_split
 
 SETTLE_CYCLES = 3000
 RUN_CYCLES = 400
@@ -33,7 +33,7 @@ def closing_decisions(fit, ndiv, band, dacs, gain, start_errors, cycles=RUN_CYCL
     loop = ClosedLoop(fit, ndiv, band, dacs, gain, batch=dacs.size, noise=False,
                       offset_run=offset_run)
     engine = loop.engine
-    engine.phase = engine.phase - start_errors * engine.band_table[band, dacs]
+    engine.phase = engine.phase - start_errors * engine.frequency(band, load_split(dacs))
     if fine:
         loop.accumulator.shift[:] = FINE_SHIFT
         loop.accumulator.stepped[:] = True
@@ -54,8 +54,8 @@ def main(argv=None):
     fit = load_fit(args.fit)
     band, dac, gain = (int(value) for value in args.codes.split(","))
     settled = settled_value(fit, args.ndiv, band, dac, gain)
-    row = ClosedLoop(fit, args.ndiv, band, dac, gain, noise=False).engine.band_table[band]
-    lsb_hz = (row[dac + 8] - row[dac - 8]) / 16
+    engine = ClosedLoop(fit, args.ndiv, band, dac, gain, noise=False).engine
+    lsb_hz = float(np.diff(engine.frequency(band, load_split([dac - 8, dac + 8])))[0]) / 16
     print(f"settled_lsb = {settled:.3f}")
     print(f"lsb_mhz = {lsb_hz / 1e6:.4f}")
 

@@ -5,12 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
+from .logic import COARSE_STEP, COARSE_TOP, TRACK_CELLS, TRACK_HIGH, TRACK_LOW, load_split
+
 BANDS = 16
 GAIN_CODES = 32
 MISMATCH_RUNS = 8
 MIXER_POINTS = 9
 MIXER_SPAN = 1.5e-9
-BIT_TOLERANCE = 0.5
+STEP_TOLERANCE = 0.5
+CODE_TOP = 2047
 
 
 class FitError(Exception):
@@ -58,10 +61,63 @@ class Ring:
 
 
 @dataclass
-class Dac:
-    bits: int
+class DacTable:
+    """The DAC's current at every coarse code (tracking code held) and every tracking code
+    (coarse code held), each relative to its own code 0; lsb_a is the mean tracking cell."""
+    zero_a: float
     lsb_a: float
-    bit_a: np.ndarray
+    coarse_a: np.ndarray
+    track_a: np.ndarray
+
+    def current(self, coarse, track):
+        coarse = np.asarray(coarse, dtype=np.int64)
+        track = np.asarray(track, dtype=np.int64)
+        return self.zero_a + self.coarse_a[coarse] + self.track_a[track]
+
+    def track_steps_lsb(self):
+        """Each tracking cell's step in mean cells."""
+        return np.diff(self.track_a) / self.lsb_a
+
+    def largest_step_lsb(self):
+        return float(np.max(self.track_steps_lsb()))
+
+    def largest_step_at(self):
+        """Tracking code that the largest step ends on."""
+        return int(np.argmax(self.track_steps_lsb())) + 1
+
+    def recentring_error_lsb(self):
+        """Error (LSB) of each upward re-centring, coarse c to c + 1.
+
+        The logic re-centres upwards when the tracking code reaches TRACK_HIGH + 1,
+        which takes the state to (c + 1, TRACK_LOW + 1). The error is the coarse
+        step less the 32 cells that it stands in for, so the code's step of one
+        cell comes out as one cell plus the error.
+        """
+        move = self.track_a[TRACK_HIGH + 1] - self.track_a[TRACK_LOW + 1]
+        return (np.diff(self.coarse_a) - move) / self.lsb_a
+
+    def worst_recentring(self):
+        """Coarse code c whose re-centring to c + 1 steps the current furthest from one LSB."""
+        return worst_index(self.recentring_error_lsb())
+
+
+@dataclass
+class Dac:
+    nominal: DacTable
+    seeds: dict
+    worst_seed: int | None
+
+    @property
+    def lsb_a(self):
+        return self.nominal.lsb_a
+
+    def table(self, seed=None):
+        """The nominal table, or the table of one fixed-seed mismatch sample."""
+        if seed is None:
+            return self.nominal
+        if seed not in self.seeds:
+            raise FitError(f"the fit has no DAC table for seed {seed}")
+        return self.seeds[seed]
 
 
 @dataclass
@@ -118,13 +174,13 @@ class Fit:
         """Index of the mismatch run whose comparator offset is largest in magnitude."""
         return worst_index(self.comparator.offset_v)
 
-    def dac_current(self, code):
-        """DAC output current (A) at integer codes, from the measured current of each bit."""
-        code = np.asarray(code, dtype=np.int64)
-        current = np.zeros(code.shape)
-        for bit, amperes in enumerate(self.dac.bit_a):
-            current = current + ((code >> bit) & 1) * amperes
-        return current
+    def dac_current(self, coarse, track, seed=None):
+        """DAC output current (A) of a DAC state, from the nominal table or a seed's."""
+        return self.dac.table(seed).current(coarse, track)
+
+    def held_current(self, code):
+        """Nominal DAC current at 11-bit codes split as the logic loads them."""
+        return self.dac_current(*load_split(code))
 
 
 def worst_index(values):
@@ -132,6 +188,14 @@ def worst_index(values):
     if values.size == 0:
         raise FitError("worst of an empty list")
     return int(np.argmax(np.abs(values)))
+
+
+def worst_seed(tables):
+    """Seed whose largest tracking step, in its own mean cells, is largest."""
+    if not tables:
+        raise FitError("worst of no seeds")
+    seeds = sorted(tables)
+    return seeds[int(np.argmax([tables[seed].largest_step_lsb() for seed in seeds]))]
 
 
 # field readers
@@ -272,13 +336,14 @@ def _v2i(data):
                _number(section, where, "limit_a", positive=True))
 
 
-def _ring(data, bits):
+def _ring(data, dac):
     section, where = _section(data, "", "ring")
     codes = _integers(section, where, "dac_code")
-    if len(codes) < 2 or codes[0] != 0 or codes[-1] != (1 << bits) - 1:
-        raise FitError(f"{where}.dac_code: must run from 0 to {(1 << bits) - 1}, got {codes}")
-    codes = np.array(codes, dtype=float)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODE_TOP:
+        raise FitError(f"{where}.dac_code: must run from 0 to {CODE_TOP}, got {codes}")
+    codes = np.array(codes, dtype=np.int64)
     _ascending(codes, f"{where}.dac_code")
+    _ascending(dac.nominal.current(*load_split(codes)), f"{where}.dac_code's DAC current")
     rows, row_where = _get(section, where, "f_hz")
     if not isinstance(rows, list) or len(rows) != BANDS:
         raise FitError(f"{row_where}: expected {BANDS} lists, one a band")
@@ -291,20 +356,48 @@ def _ring(data, bits):
                 _number(section, where, "pole_hz", positive=True))
 
 
+def _dac_table(section, where):
+    zero = _number(section, where, "zero_a")
+    lsb = _number(section, where, "lsb_a", positive=True)
+    coarse = _numbers(section, where, "coarse_a", length=COARSE_TOP + 1)
+    track = _numbers(section, where, "track_a", length=TRACK_CELLS + 1)
+    for key, table in (("coarse_a", coarse), ("track_a", track)):
+        if table[0] != 0:
+            raise FitError(f"{where}.{key}[0]: {table[0]:.4g} A, a table starts at 0 A at its code 0")
+        _ascending(table, f"{where}.{key}")
+    mean = track[-1] / TRACK_CELLS
+    if abs(lsb / mean - 1) > 1e-6:
+        raise FitError(f"{where}.lsb_a: {lsb:.4g} A, the mean tracking cell is {mean:.4g} A")
+    share = np.diff(coarse) / (COARSE_STEP * lsb)
+    wrong = np.flatnonzero(np.abs(share - 1) > STEP_TOLERANCE)
+    if wrong.size:
+        code = int(wrong[0]) + 1
+        raise FitError(f"{where}.coarse_a[{code}]: a step of {share[code - 1]:.3g} times"
+                       f" {COARSE_STEP} LSB, a coarse step must lie within {STEP_TOLERANCE:.0%} of it")
+    return DacTable(zero, lsb, coarse, track)
+
+
 def _dac(data):
     section, where = _section(data, "", "dac")
-    bits = _integer(section, where, "bits")
-    if not 1 <= bits <= 16:
-        raise FitError(f"{where}.bits: {bits} is out of range")
-    lsb = _number(section, where, "lsb_a", positive=True)
-    bit_a = _numbers(section, where, "bit_a", length=bits, positive=True)
-    share = bit_a / (lsb * 2.0 ** np.arange(bits))
-    wrong = np.flatnonzero(np.abs(share - 1) > BIT_TOLERANCE)
-    if wrong.size:
-        bit = int(wrong[0])
-        raise FitError(f"{where}.bit_a[{bit}]: {share[bit]:.3g} times 2**{bit} LSB,"
-                       f" a bit must lie within {BIT_TOLERANCE:.0%} of its weight")
-    return Dac(bits, lsb, bit_a)
+    nominal = _dac_table(section, where)
+    seeds, worst = {}, None
+    if "seeds" in section:
+        rows, rows_where = _get(section, where, "seeds")
+        if not isinstance(rows, list) or not rows:
+            raise FitError(f"{rows_where}: expected a list of seed tables")
+        for index, row in enumerate(rows):
+            row_where = f"{rows_where}[{index}]"
+            if not isinstance(row, dict):
+                raise FitError(f"{row_where}: expected an object")
+            seed = _integer(row, row_where, "seed")
+            if seed in seeds:
+                raise FitError(f"{row_where}.seed: seed {seed} given twice")
+            seeds[seed] = _dac_table(row, row_where)
+        worst = worst_seed(seeds)
+        stated = _integer(section, where, "worst_seed")
+        if stated != worst:
+            raise FitError(f"{where}.worst_seed: {stated}, but seed {worst} has the largest step")
+    return Dac(nominal, seeds, worst)
 
 
 def _comparator(data):
@@ -343,7 +436,7 @@ def parse_fit(text, source="fit"):
         intdump, where = _section(data, "", "intdump")
         fit = Fit(_text(data, "", "generated_by"), _corner(data), _text(data, "", "view"),
                   _number(data, "", "fref_hz", positive=True), _mixer(data), _amp(data),
-                  _v2i(data), _ring(data, dac.bits), dac, _comparator(data),
+                  _v2i(data), _ring(data, dac), dac, _comparator(data),
                   Intdump(_nonzero(intdump, where, "gain")),
                   _noise(data) if "noise" in data else None,
                   {key: value for key, value in data.items() if key not in KNOWN})

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from .analysis import closed_loop, integrated_rms, log_grid
-from .logic import LEAD_STEPS
+from .logic import LEAD_STEPS, TRACK_CELLS, load_split
 from .noise import current_frequency_density, loglog, reference_time_density, ring_phase_density
 from .plant import Engine
 
@@ -22,10 +22,14 @@ class LinearLoop:
     deviation is sigma, the decision reaches the DAC one period later, and the
     accumulator with the held DAC current acts as an integrator. The code's
     lead of two steps adds a proportional term beside it.
+
+    The integral path's step is the tracking cell that the locked loop dithers
+    across: dac is the locked state (coarse, mean tracking code), or an 11-bit
+    code split as on a load.
     """
 
-    def __init__(self, fit, ndiv, band, dac, gain, step_lsb, sigma_v):
-        engine = Engine(fit, ndiv, noise=False)
+    def __init__(self, fit, ndiv, band, dac, gain, step_lsb, sigma_v, dac_seed=None):
+        engine = Engine(fit, ndiv, noise=False, dac_seed=dac_seed)
         self.fit = fit
         self.ndiv = ndiv
         self.f0 = ndiv * fit.fref_hz
@@ -33,9 +37,13 @@ class LinearLoop:
         self.kd = engine.kd
         self.gm = fit.v2i.gm_a_per_v[gain]
         self.kf = fit.ring.kf_hz_per_a[band]
-        lower, upper = max(dac - 8, 0), min(dac + 8, engine.dac_top)
-        row = engine.band_table[band]
-        self.f_lsb = (row[upper] - row[lower]) / (upper - lower)
+        if np.ndim(dac) == 0:
+            dac = load_split(dac)
+        coarse, track = dac
+        lower = int(np.clip(np.floor(track), 0, TRACK_CELLS - 1))
+        row = engine.band_table[band, int(coarse)]
+        self.state = (int(coarse), lower)
+        self.f_lsb = float(row[lower + 1] - row[lower])
         self.step_lsb = step_lsb
         self.sigma_v = sigma_v
         self.bang_bang = BANG_BANG_GAIN / sigma_v if sigma_v > 0 else 0.0

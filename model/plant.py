@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .fit import FitError
+from .logic import COARSE_TOP, TRACK_CELLS, DacLines
 from .noise import reference_time_density, ring_frequency_density, loglog, shaped
 
 NDIVS = (16, 20, 24)
@@ -36,7 +37,7 @@ class Engine:
 
     def __init__(self, fit, ndiv, batch=1, seed=1, noise=True, sources=SOURCES,
                  offset_run=None, substeps=SUBSTEPS, noise_cycles=NOISE_BLOCK, counter=False,
-                 noise_rows=None):
+                 noise_rows=None, dac_seed=None):
         if ndiv not in NDIVS:
             raise FitError(f"divider ratio {ndiv} is not one of {NDIVS}")
         unknown = set(sources) - set(SOURCES)
@@ -91,8 +92,11 @@ class Engine:
         self.v2i_limit = fit.v2i.limit_a / HALF_GM_SHARE
         self.kf = fit.ring.kf_hz_per_a
         self.control_pole = 2 * np.pi * fit.ring.pole_hz
+        self.dac_seed = dac_seed
+        self.dac_table = fit.dac.table(dac_seed)
         self.band_table = self._band_table(fit)
-        self.dac_top = (1 << fit.dac.bits) - 1
+        self.extra_current = np.zeros(batch)
+        self.extra_slope = np.zeros(batch)
 
         # comparator
         offsets = fit.comparator.offset_v
@@ -133,16 +137,37 @@ class Engine:
     # ring
 
     def _band_table(self, fit):
-        codes = np.arange(1 << fit.dac.bits)
-        current = fit.dac_current(codes)
-        points = fit.dac_current(fit.ring.dac_code.astype(np.int64))
-        table = np.empty((fit.ring.f_hz.shape[0], codes.size))
+        """Ring frequency of each band at each DAC state, [band, coarse, track].
+
+        The ring's points were run at held codes on the nominal DAC, so they
+        stand at the nominal table's currents; a state is looked up at its own
+        table's current.
+        """
+        coarse, track = np.meshgrid(np.arange(COARSE_TOP + 1), np.arange(TRACK_CELLS + 1),
+                                    indexing="ij")
+        self.state_current = self.dac_table.current(coarse, track)
+        points = fit.held_current(fit.ring.dac_code)
+        table = np.empty((fit.ring.f_hz.shape[0], *coarse.shape))
         for band, row in enumerate(fit.ring.f_hz):
             if points.size == 3:
-                table[band] = np.polyval(np.polyfit(points, row, 2), current)
+                table[band] = np.polyval(np.polyfit(points, row, 2), self.state_current)
             else:
-                table[band] = np.interp(current, points, row)
+                table[band] = np.interp(self.state_current, points, row)
         return table
+
+    def state(self, dac):
+        """(coarse, track) of a DAC state given as a pair, each clipped to its range."""
+        coarse, track = dac
+        coarse = np.clip(np.broadcast_to(np.asarray(coarse, dtype=np.int64), (self.batch,)),
+                         0, COARSE_TOP)
+        track = np.clip(np.broadcast_to(np.asarray(track, dtype=np.int64), (self.batch,)),
+                        0, TRACK_CELLS)
+        return coarse, track
+
+    def frequency(self, band, dac):
+        """Ring frequency (Hz) of bands at DAC states, with the v2i at its gain-16 offset."""
+        coarse, track = dac
+        return self.band_table[band, coarse, track]
 
     def v2i_current(self, gain, voltage):
         limit = self.v2i_limit
@@ -151,7 +176,7 @@ class Engine:
     def target(self, band, dac, gain, voltage, extra_current):
         """Ring frequency that the control node settles to (Hz)."""
         fine = self.v2i_current(gain, voltage) + extra_current - self.v2i_offset[16]
-        return self.band_table[band, dac] + self.kf[band] * fine
+        return self.frequency(band, dac) + self.kf[band] * fine
 
     # noise
 
@@ -210,9 +235,9 @@ class Engine:
     # one reference period
 
     def step(self, band, dac, gain, mute, trim):
+        """One reference period at band, DAC state dac = (coarse, track), gain, mute and trim."""
         band = np.broadcast_to(np.asarray(band, dtype=np.int64), (self.batch,))
-        dac = np.clip(np.broadcast_to(np.asarray(dac, dtype=np.int64), (self.batch,)),
-                      0, self.dac_top)
+        dac = self.state(dac)
         gain = np.broadcast_to(np.asarray(gain, dtype=np.int64), (self.batch,))
         mute = np.broadcast_to(np.asarray(mute, dtype=bool), (self.batch,))
         trim = np.broadcast_to(np.asarray(trim, dtype=float), (self.batch,))
@@ -233,9 +258,9 @@ class Engine:
         control_share = (1 - control_decay) / self.control_pole
         kf = self.kf[band]
         ring = noise["ring"]
-        current = noise["current"]
+        current = noise["current"] + self.extra_current + self.extra_slope * self.cycles
         detector_noise = noise["detector"]
-        base = self.band_table[band, dac]
+        base = self.frequency(band, dac)
         if self.control is None:
             self.control = self.target(band, dac, gain, self.modal @ self.mode_out, current)
 
@@ -327,11 +352,13 @@ class Engine:
 class Plant:
     """One copy of the analog loop, advanced one reference period at a time."""
 
-    def __init__(self, fit, ndiv, seed=1, noise=True, offset_run=None, substeps=SUBSTEPS):
+    def __init__(self, fit, ndiv, seed=1, noise=True, offset_run=None, substeps=SUBSTEPS,
+                 dac_seed=None):
         self.engine = Engine(fit, ndiv, 1, seed, noise, offset_run=offset_run,
-                             substeps=substeps, counter=True)
+                             substeps=substeps, counter=True, dac_seed=dac_seed)
         self.fit = fit
         self.ndiv = ndiv
+        self.lines = None
 
     @property
     def offset_run(self):
@@ -345,8 +372,18 @@ class Plant:
         self.engine.supply = (amplitude_v, freq_hz)
 
     def cycle(self, band, dac, gain, mute, trim):
+        """One reference period; dac is the DAC state (coarse, track).
+
+        An 11-bit code in place of the state is split as the logic's lines
+        follow it, for a logic that still gives the code.
+        """
         if trim not in (-1, 0, 1):
             raise ValueError(f"trim must be -1, 0 or +1, not {trim}")
-        result = self.engine.step(int(band), int(dac), int(gain), bool(mute), trim)
+        if np.ndim(dac) == 0:
+            if self.lines is None:
+                self.lines = DacLines(int(dac))
+            dac = [int(value[0]) for value in self.lines.follow(int(dac))]
+        coarse, track = dac
+        result = self.engine.step(int(band), (int(coarse), int(track)), int(gain), bool(mute), trim)
         return Cycle(result["counts"], int(result["cmp"][0]), float(result["error_end"][0]),
                      float(result["f_vco"][0]))

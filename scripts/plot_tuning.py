@@ -16,6 +16,8 @@ import numpy as np
 
 from benches.cocotb_logic.cold_start import TraceError, cold_start_result
 from model import FitError, load_fit
+from model.fit import CODE_TOP
+from model.logic import load_split
 from model.plant import Engine
 from scripts.plot_cold_start import read_result
 
@@ -42,8 +44,10 @@ def closing_codes(folder):
 
 
 def draw(axes, fit, codes):
-    table = Engine(fit, 24, 1, 1, False).band_table / 1e9
-    code = np.arange(table.shape[1])
+    engine = Engine(fit, 24, 1, 1, False)
+    code = np.arange(CODE_TOP + 1)
+    table = engine.frequency(np.arange(engine.band_table.shape[0])[:, None],
+                             tuple(value[None, :] for value in load_split(code))) / 1e9
     colours = plt.cm.viridis(np.linspace(0, 0.95, table.shape[0]))
     for band, row in enumerate(table):
         axes.plot(code, row, color=colours[band], linewidth=1)

@@ -14,9 +14,23 @@ KPD = 0.2
 AMP_GAIN = 5.0
 KF_1G2 = 2.27e12
 LSB = 74e-9
-BITS = 11
+COARSE_CODES = 64
+TRACK_CELLS = 64
 MID_GHZ = [1.52, 1.41, 1.30, 1.21, 1.13, 1.06, 1.00, 0.95, 0.90, 0.85, 0.81, 0.78, 0.75, 0.72,
            0.69, 0.66]
+
+
+def dac_table(lsb, cell_errors, coarse_errors, zero=0.1e-9):
+    """A DAC section from each tracking cell's error and each coarse step's error (in LSB).
+
+    A coarse step is 32 cells of the mean size plus its error; lsb_a is the mean cell.
+    """
+    cells = lsb * (1 + np.asarray(cell_errors, dtype=float))
+    track = np.concatenate([[0.0], np.cumsum(cells)])
+    mean = track[-1] / len(cells)
+    steps = mean * (32 + np.asarray(coarse_errors, dtype=float))
+    coarse = np.concatenate([[0.0], np.cumsum(steps)])
+    return {"zero_a": zero, "lsb_a": mean, "coarse_a": coarse.tolist(), "track_a": track.tolist()}
 
 
 def hand_fit():
@@ -38,7 +52,8 @@ def hand_fit():
         f_hz.append([ghz * 1e9 + slope * (code - 1024) * (1 - 0.05 * (code - 1024) / 1024)
                      for code in codes])
 
-    bit_a = [LSB * (2 ** bit + 0.05 * (-1) ** bit) for bit in range(BITS)]
+    dac = dac_table(LSB, [0.02 * math.sin(cell) for cell in range(TRACK_CELLS)],
+                    [0.3 * math.cos(code) for code in range(1, COARSE_CODES)])
     offsets = [0.8e-3, -1.4e-3, 0.3e-3, 2.1e-3, -0.6e-3, 1.1e-3, -1.9e-3, 0.2e-3]
 
     # trim step of 1.18 N counts over 256 cycles at the wanted gain
@@ -62,7 +77,7 @@ def hand_fit():
         "v2i": {"gm_a_per_v": gm.tolist(), "offset_a": offset.tolist(), "limit_a": 15e-6},
         "ring": {"dac_code": codes, "f_hz": f_hz, "kf_hz_per_a": kf, "supply_hz_per_v": 0.1e9,
                  "pole_hz": 60e6},
-        "dac": {"bits": BITS, "lsb_a": LSB, "bit_a": bit_a},
+        "dac": dac,
         "comparator": {"offset_v": offsets, "seeds": list(range(1, 9))},
         "intdump": {"gain": 1.0},
         "noise": {

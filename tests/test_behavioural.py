@@ -20,7 +20,7 @@ def fit():
 def test_frequency_poly_passes_through_the_fitted_points(fit):
     for band in (0, 7, 15):
         poly = frequency_poly(fit, band)
-        current = (fit.dac_current(fit.ring.dac_code.astype(np.int64)) + fit.v2i.offset_a[16]) * 1e6
+        current = (fit.held_current(fit.ring.dac_code) + fit.v2i.offset_a[16]) * 1e6
         assert np.polyval(poly, current) * 1e9 == pytest.approx(fit.ring.f_hz[band], rel=1e-9)
 
 
@@ -28,7 +28,7 @@ def test_frequency_poly_slope_is_the_fitted_gain(fit):
     # the quadratic's slope at mid-code against the ring's own 4 uA step, within 10 %
     for band in (0, 8):
         poly = frequency_poly(fit, band)
-        current = (fit.dac_current(np.array([1024]))[0] + fit.v2i.offset_a[16]) * 1e6
+        current = (fit.held_current(1024) + fit.v2i.offset_a[16]) * 1e6
         slope_hz_per_a = np.polyval(np.polyder(poly), current) * 1e9 / 1e-6
         assert slope_hz_per_a == pytest.approx(fit.ring.kf_hz_per_a[band], rel=0.1)
 

@@ -13,8 +13,10 @@ from model.linear import LinearLoop
 from model.noise import shaped
 from model.analysis import (AnalysisError, bandwidth_hz, closed_loop, integrated_rms, log_grid,
                             peaking_db, pole_loop, sequence_rms, tone_response)
-from model.runs import MEASURE_CYCLES, MODULATION_HZ, loop_figures, snapped
-from tests.hand_fit import hand_fit
+from model.fit import worst_seed
+from model.runs import (MEASURE_CYCLES, MODULATION_HZ, dithered_cell, lock_dropped, loop_figures,
+                        recentring_run, snapped)
+from tests.hand_fit import LSB, dac_table, hand_fit
 
 
 def write(tmp_path, data, name="fit.json"):
@@ -34,7 +36,9 @@ def test_loader_reads_the_hand_fit(tmp_path):
     loaded = load_fit(write(tmp_path, hand_fit()))
     assert loaded.v2i.gm_a_per_v.size == 32
     assert loaded.ring.f_hz.shape == (16, 3)
-    assert loaded.dac.bits == 11
+    assert loaded.dac.nominal.coarse_a.size == 64
+    assert loaded.dac.nominal.track_a.size == 65
+    assert loaded.dac.worst_seed is None
 
 
 def test_loader_keeps_extra_fields(tmp_path):
@@ -56,7 +60,11 @@ def test_loader_fails_on_a_missing_field(tmp_path, section, key):
 
 @pytest.mark.parametrize("change", [
     lambda data: data["amp"].__setitem__("gain", "5"),
-    lambda data: data["dac"].__setitem__("bits", 11.0),
+    lambda data: data["dac"]["track_a"].__setitem__(5, "1e-7"),
+    lambda data: data["dac"].__setitem__("track_a", data["dac"]["track_a"][:64]),
+    lambda data: data["dac"].__setitem__("coarse_a", data["dac"]["coarse_a"] + [1e-3]),
+    lambda data: data["dac"].__setitem__("coarse_a", {"0": 0.0}),
+    lambda data: data["dac"].__setitem__("zero_a", None),
     lambda data: data["v2i"]["gm_a_per_v"].__setitem__(3, None),
     lambda data: data["ring"].__setitem__("f_hz", data["ring"]["f_hz"][:15]),
     lambda data: data["comparator"].__setitem__("offset_v", [1e-3] * 7),
@@ -386,11 +394,131 @@ def test_fit_of_the_typical_corner_locks_and_settles():
     assert np.max(np.abs(errors[-10:])) < 60e-12
 
 
-def test_loader_fails_on_a_dac_bit_far_from_its_weight(tmp_path):
+def test_loader_fails_on_a_coarse_step_far_from_its_weight(tmp_path):
     data = hand_fit()
-    data["dac"]["bit_a"][2] = 1300 * data["dac"]["lsb_a"]
-    with pytest.raises(FitError, match=r"bit_a\[2\]"):
+    data["dac"]["coarse_a"][2] = data["dac"]["coarse_a"][1] + 60 * data["dac"]["lsb_a"]
+    with pytest.raises(FitError, match=r"coarse_a\[2\]"):
         load_fit(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("key, index", [("track_a", 30), ("coarse_a", 40)])
+def test_loader_fails_on_a_table_that_does_not_rise(tmp_path, key, index):
+    data = hand_fit()
+    table = data["dac"][key]
+    table[index], table[index + 1] = table[index + 1], table[index]
+    with pytest.raises(FitError, match=f"dac.{key}: not strictly ascending"):
+        load_fit(write(tmp_path, data))
+
+
+def test_loader_fails_on_a_table_that_does_not_start_at_zero(tmp_path):
+    data = hand_fit()
+    data["dac"]["track_a"][0] = 1e-9
+    with pytest.raises(FitError, match=r"track_a\[0\]"):
+        load_fit(write(tmp_path, data))
+
+
+def test_loader_fails_on_an_lsb_that_is_not_the_mean_cell(tmp_path):
+    data = hand_fit()
+    data["dac"]["lsb_a"] *= 1.01
+    with pytest.raises(FitError, match="mean tracking cell"):
+        load_fit(write(tmp_path, data))
+
+
+def seeded(steps_by_seed):
+    """The hand fit with one seed table for each seed, cell 20 of each the given step."""
+    data = hand_fit()
+    rows = []
+    for seed, step in steps_by_seed:
+        errors = [0.0] * 64
+        errors[20] = step - 1
+        rows.append({"seed": seed, **dac_table(LSB, errors, [0.0] * 63)})
+    data["dac"]["seeds"] = rows
+    data["dac"]["worst_seed"] = max(steps_by_seed, key=lambda pair: pair[1])[0]
+    return data
+
+
+@pytest.mark.parametrize("steps", [[(1, 1.1), (2, 1.6), (3, 1.3)], [(3, 1.3), (2, 1.6), (1, 1.1)]])
+def test_worst_seed_is_the_largest_tracking_step_in_either_order(tmp_path, steps):
+    fit = load_fit(write(tmp_path, seeded(steps)))
+    assert fit.dac.worst_seed == 2
+    assert worst_seed({seed: fit.dac.table(seed) for seed, _ in steps}) == 2
+    # in units of the seed's own mean cell
+    assert fit.dac.table(2).largest_step_lsb() == pytest.approx(1.6 / (1 + 0.6 / 64))
+
+
+def test_loader_fails_on_a_wrong_worst_seed_or_a_short_seed_table(tmp_path):
+    data = seeded([(1, 1.1), (2, 1.6)])
+    data["dac"]["worst_seed"] = 1
+    with pytest.raises(FitError, match="worst_seed"):
+        load_fit(write(tmp_path, data))
+    data = seeded([(1, 1.1), (2, 1.6)])
+    data["dac"]["seeds"][1]["track_a"].pop()
+    with pytest.raises(FitError, match=r"seeds\[1\].track_a"):
+        load_fit(write(tmp_path, data))
+    with pytest.raises(FitError, match="seed 4"):
+        load_fit(write(tmp_path, seeded([(1, 1.1)]))).dac.table(4)
+
+
+def test_dac_current_of_a_known_table(tmp_path):
+    data = hand_fit()
+    data["dac"] = {"zero_a": 1e-9, "lsb_a": 2e-7,
+                   "coarse_a": [c * 32 * 2e-7 + (1e-8 if c == 5 else 0.0) for c in range(64)],
+                   "track_a": [t * 2e-7 for t in range(65)]}
+    fit = load_fit(write(tmp_path, data))
+    assert fit.dac_current(5, 17) == pytest.approx(1e-9 + 5 * 32 * 2e-7 + 1e-8 + 17 * 2e-7)
+    assert fit.dac_current(np.array([0, 63]), np.array([64, 0])) == pytest.approx(
+        [1e-9 + 64 * 2e-7, 1e-9 + 63 * 32 * 2e-7])
+    # a held code goes through the load split: 1024 is coarse 31 and 32 cells
+    assert fit.held_current(1024) == pytest.approx(1e-9 + 1024 * 2e-7)
+
+
+def test_integral_step_reads_the_cell_the_lock_dithers_across(tmp_path):
+    data = hand_fit()
+    errors = [0.0] * 64
+    errors[30] = 2.0
+    data["dac"] = dac_table(LSB, errors, [0.0] * 63)
+    fit = load_fit(write(tmp_path, data))
+    wide = LinearLoop(fit, 24, 3, (29, 30.4), 16, 1 / 64, 5e-3).f_lsb
+    plain = LinearLoop(fit, 24, 3, (29, 31.4), 16, 1 / 64, 5e-3).f_lsb
+    assert wide / plain == pytest.approx(3.0, rel=0.02)
+    assert dithered_cell(fit.dac.nominal) == 30
+
+
+def test_engine_looks_a_seed_table_up_in_place_of_the_nominal(tmp_path):
+    fit = load_fit(write(tmp_path, seeded([(1, 3.0)])))
+    nominal = Engine(fit, 24, noise=False)
+    seed = Engine(fit, 24, noise=False, dac_seed=1)
+    step = [np.diff(engine.frequency(3, ([29, 29], [20, 21])))[0] for engine in (nominal, seed)]
+    assert step[1] / step[0] == pytest.approx(3.0 / (1 + 2.0 / 64), rel=0.02)
+
+
+def test_recentring_excursion_is_the_coarse_error_times_the_phase_per_lsb(tmp_path):
+    data = hand_fit()
+    errors = [0.0] * 63
+    errors[29] = 4.0
+    data["dac"] = dac_table(LSB, [0.0] * 64, errors)
+    fit = load_fit(write(tmp_path, data))
+    assert fit.dac.nominal.worst_recentring() == 29
+    result = recentring_run(fit, 24, 3, 16, 29, ramp_cycles=2500)
+    linear = LinearLoop(fit, 24, 3, (29, 40), 16, 1 / 64, 5e-3)
+    per_lsb = linear.f_lsb / (linear.f0 * 2 * math.pi * linear.crossover_hz())
+    assert result.excursion_s == pytest.approx(4.0 * per_lsb, rel=0.25)
+    # a step up in current runs the ring fast, so the divided edge comes early
+    edges = np.concatenate([result.record[1].edge_error[0], result.record[2].edge_error[0]])
+    assert np.min(edges[result.recentred_at:] - result.settled_s) == pytest.approx(-result.excursion_s)
+    assert not result.lock_lost
+
+
+def test_count_rule_drops_lock_after_two_missed_windows_only():
+    steady = np.full(64 * 6, 24.0)
+    assert not lock_dropped(steady, np.full(steady.size, 1000), 24)
+    once = steady.copy()
+    once[64:128] += 0.2
+    assert not lock_dropped(once, np.full(steady.size, 1000), 24)
+    twice = steady.copy()
+    twice[64:192] += 0.2
+    assert lock_dropped(twice, np.full(steady.size, 1000), 24)
+    assert lock_dropped(steady, np.r_[np.full(steady.size - 1, 1000), 2047], 24)
 
 
 def test_loader_fails_on_a_band_that_falls_with_the_dac_code(tmp_path):
