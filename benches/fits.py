@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from model.logic import load_split
 
 from .deck import FREF, Corner, netlist_view
 from .fit import detector, integral, noise, proportional, ring
@@ -31,7 +32,9 @@ def corner_record(corner):
 
 
 def dac_current(dac, code):
-    return sum(current for bit, current in enumerate(dac["bit_a"]) if (code >> bit) & 1)
+    """Current of the DAC table at a code split as the logic loads it."""
+    coarse, track = (int(value) for value in load_split(code))
+    return dac["zero_a"] + dac["coarse_a"][coarse] + dac["track_a"][track]
 
 
 # bands near 1.2 GHz at every corner go first, so the noise runs can start early
@@ -39,13 +42,16 @@ BAND_ORDER = [2, 3, 4, 5, 1, 6, 7, 0, 8, 9, 10, 11, 12, 13, 14, 15]
 V2I_PARTS = 4
 
 
-def fit_corner(corner, with_noise=True, workers=None):
+def fit_corner(corner, with_noise=True, workers=None, with_seeds=None):
     """Every parameter of the loop model from block benches at one corner, as the fit file's dict.
 
     workers limits the simulations run side by side (three by default). Without
     noise the impulse-sensitivity and noise runs are left out, and the fit has no
-    noise section.
+    noise section. The DAC's tables at the fixed-seed mismatch samples are run
+    with the noise unless with_seeds says otherwise.
     """
+    if with_seeds is None:
+        with_seeds = with_noise
     start = time.monotonic()
     times = {}
     borrowed = {}
@@ -73,7 +79,9 @@ def fit_corner(corner, with_noise=True, workers=None):
         mixers = [pool.submit(3, timed(f"mixer{index}", detector.mixer_run, corner, index, plan))
                   for index, plan in enumerate(detector.mixer_plan())]
         amp = pool.submit(3, timed("amp", proportional.amp_run, corner))
-        dac = pool.submit(3, timed("dac", integral.dac_run, corner))
+        dac = pool.submit(1, timed("dac", integral.dac_run, corner))
+        dac_seeds = [pool.submit(3, timed(f"dac_seed{seed}", integral.dac_run, corner, seed))
+                     for seed in (integral.DAC_SEEDS if with_seeds else [])]
         if with_noise:
             densities = {name: pool.submit(3, timed(name, function, corner)) for name, function in (
                 ("detector_v2_per_hz", noise.detector_noise_run), ("v2i_a2_per_hz", noise.v2i_noise_run),
@@ -133,7 +141,7 @@ def fit_corner(corner, with_noise=True, workers=None):
                 "pole_ctl_hz": pole.result()["pole_ctl_hz"],
                 "pole_vpg_hz": pole.result()["pole_vpg_hz"],
             },
-            "dac": {key: dac.result()[key] for key in ("bits", "lsb_a", "bit_a")},
+            "dac": integral.dac_section(dac.result(), [future.result() for future in dac_seeds]),
             "comparator": {"offset_v": [future.result()["offset_v"] for future in comparators],
                            "seeds": list(integral.SEEDS)},
             "intdump": {"gain": intdump.result()["gain"]},
@@ -209,10 +217,16 @@ def key_figures(fit):
         "f_lowest_hz": min(min(row) for row in ring_fit["f_hz"]),
         "f_highest_hz": max(max(row) for row in ring_fit["f_hz"]),
         "dac_lsb_a": fit["dac"]["lsb_a"],
+        "dac_largest_step_lsb": fit["dac"]["largest_step_lsb"],
         "comparator_worst_offset_v": max(offsets, key=abs),
         "intdump_gain": fit["intdump"]["gain"],
         "fit_wall_s": fit["wall_s"],
     }
+    if "worst_seed" in fit["dac"]:
+        worst = fit["dac"]["worst_seed"]
+        figures["dac_worst_seed"] = worst
+        figures["dac_worst_seed_step_lsb"] = next(
+            row["largest_step_lsb"] for row in fit["dac"]["seeds"] if row["seed"] == worst)
     if "noise" in fit:
         section = fit["noise"]
         ring_noise = section["ring_dbc_per_hz"]

@@ -45,10 +45,10 @@ Benches
      - muted mixer, amplifier with its input notch and output RC, v2i at gain 16 on the ring's control input, AC
      - DC gain and two real poles from (outp - outn) / (inp - inn), fitted down to -10 dB, where the notch is still far off
    * - ``v2i``
-     - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC at mid-code, four transients of eight gain codes each that step the gain code and the input
+     - muted mixer and amplifier, a differential source in series with the v2i inputs, output into the ring's control input with the DAC's mid-code current from mirrors, four transients of eight gain codes each that step the gain code and the input
      - Gm and output current at equal inputs for each of the 32 codes, every code measured from five input steps of 5 mV held 40 ns, and the current from the zero-input value at which Gm has halved (gain 16, 2 us ramp over ±1.4 V, mean of both sides)
    * - ``ring``
-     - ring with its DAC, the v2i's output at gain 16 from bias mirrors, output buffer and first divide-by-2 with the gates behind them as capacitors, one transient per band with the DAC code stepped by sources
+     - ring with the DAC's current at each held code from mirrors, the v2i's output at gain 16 from bias mirrors, output buffer and first divide-by-2 with the gates behind them as capacitors, one transient per band that steers one mirror per code into ``ctl`` in turn
      - frequency at codes 0, mid and full scale, and the gain for a 4 uA step of control current at mid-code
    * - ``ring.supply_hz_per_v``
      - the same oscillator with the muted mixer, amplifier and v2i in place of the mirrors, at the band and code nearest 1.2 GHz, with a 50 mV supply step
@@ -57,8 +57,8 @@ Benches
      - the oscillator of the supply run with p1 held at mid-rail, AC current into ctl
      - the lower -3 dB frequency of ctl and of the pmos mirror node
    * - ``dac``
-     - DAC into the ring's control input with the v2i's output from bias mirrors, operating point at code 0, each bit alone and full scale
-     - each bit's current above code 0, and the full-scale span over 2^bits - 1
+     - the DAC (coarse part and both tracking parts) into the ring's control input with the v2i's output from bias mirrors, one transient through the 64 coarse codes at tracking code 0 and then the 65 tracking codes at coarse code 31, each state held 200 ns (the first 600 ns) and read over its last 50 ns, nominal and at seeds 1 to 5
+     - the current at code 0, each coarse code's and each tracking code's current above its sweep's first state, and the mean tracking cell as the LSB
    * - ``intdump``
      - muted mixer with a held differential source in series, intdump, comparator load
      - (outp - outn) 1 ns after the closing edge per volt of held input
@@ -69,6 +69,8 @@ Benches
 Each ring segment is counted over its last 10 ns, which holds at least four periods in the slowest band at the slow corner. The mixer's delay is that of the divided clock at the mixer's input, from a quarter period after the reference edge at the reference pin, so the reference buffer's delay is part of the characteristic. The divided-by-4/5/6 is left off the ring decks, because it loads the ring only through three buffered stages. The DC decks hold p1 at mid-rail, because the balanced ring is a hard operating point. The v2i is measured in a transient, because every step of a DC sweep with the bias falls back to source stepping, and at the fast corner that put eight of the 32 codes on another operating point (Gm up to 680 uA/V). Each code is held 3 us before its steps, since a code change disturbs the bias lines for microseconds. The bands near 1.2 GHz run first, and the noise runs start as soon as the band nearest 1.2 GHz is settled.
 
 The band, gain, impulse-sensitivity and DAC runs need the v2i only for its current into ``ctl`` at gain 16 with equal inputs, so they take it from kit-device mirrors of the bias (``held_v2i`` in ``benches/fit/common.py``) and hold no mixer, amplifier or v2i. That current is not constant. At tt it falls by about 2.6 uA per volt of control voltage and crosses zero near 0.73 V, and the control voltage moves with band and code. The mirrors are therefore the v2i's own tail stacks, pmos loads and output rows at gain 16, with the switched rows off at their sources, and they give the v2i's output current within 0.03 uA from 0.3 to 1.1 V at tt, slow and fast. Against the same decks with the muted mixer, amplifier and v2i, on bands 0, 3, 8 and 15 at tt, slow and fast, the frequencies at codes 0, mid and full moved by at most 20 ppm and the gain for the 4 uA step by at most 0.013 %, and a band run took 0.77 to 0.92 times as long. The DAC run's LSB and bit currents moved by at most 3.5e-5 of their value, at fast (``ring.band_run`` and ``integral.dac_run`` on both decks from a script, two runs side by side, netlist of a ``signoff sim`` model run at tt on commit 1208359, ring extracted, other blocks schematic, with the tt run's model header edited to each corner's model files, supply and temperature). Without the switched rows, whose drains load ``ctl``, the frequencies came out up to 190 ppm high, and with single-device tails as well up to 300 ppm. The supply-step and pole runs keep the v2i behind the muted mixer and amplifier, because the v2i's response to the supply and its output impedance are part of their figures. The device-noise runs hold the DAC and v2i as their bias-point current.
+
+The DAC's 217 devices and 140 lines are held only in the DAC's own table and noise runs. Every other deck that needs the DAC's current at a held code takes it from kit-device mirrors of the DAC's sources (``benches/dac_mirror.py``) at the code's load split: the coarse units as one device on ``vbt``, and the tracking cells as one device on a copy of the tracking reference chain. The band run holds one mirror for mid-code and one for full scale, each steered by a pair of the coarse part's switches into ``ctl`` in its own segments and into a node held at 0.6 V otherwise, and code 0 is both steered away. A mirror left open at its drain would change its gate charge on the ``vbt`` line, whose filter settles in microseconds. The DAC's table is one transient with every state in turn, because the tracking cells' reference line settles slowly and a separate operating point per code put some codes of the fast corner on a wrong state in the binary DAC's run. The fit's ``dac.seeds`` holds the same tables at the sign-off's fixed-seed samples 1 to 5, and ``dac.worst_seed`` names the one with the largest tracking step in its own mean cells. The seed runs are made with the noise runs, so the loop bench's fits leave them out.
 
 The two-pole fit solves 1/H = (1 + a s + b s^2)/G by least squares. Where the pair comes out slightly complex, the file gives the double real pole that fits best, and the extra field ``amp.quality`` (sqrt(b)/a, 0.5 for a double pole) says how far the pair was from real. ``amp.ripple_100mhz_db`` is the response at 100 MHz against DC.
 
@@ -98,7 +100,7 @@ The file carries these optional fields beside the ones the model reads.
 Mismatch
 --------
 
-A command bench runs once for each corner, so the comparator decks draw their own mismatch. Each sets ``MC_MM_SWITCH=1`` after the model header, and puts ``.option seed=N`` ahead of the header, because ngspice takes the first seed option it reads and the header carries its own.
+A command bench runs once for each corner, so the comparator decks and the DAC's sample decks draw their own mismatch. Each sets ``MC_MM_SWITCH=1`` after the model header, and puts ``.option seed=N`` ahead of the header, because ngspice takes the first seed option it reads and the header carries its own.
 
 Noise
 -----

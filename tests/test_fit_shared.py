@@ -261,10 +261,10 @@ def test_spiceinit_replaces_a_partial_file(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
 
 
-def test_band_decks_hold_no_proportional_front():
+def test_band_decks_hold_no_proportional_front_and_no_dac():
     netlist = shared.parse_netlist("".join(f".subckt {name} a\n.ends {name}\n" for name in PORTS))
     corner = Corner("tt", 1.8, 27.0, None, None, None)
-    band = ring.oscillator(corner, 3, [], "vdd vdd 0 1.8")
+    band = ring.oscillator(corner, 3, ring.held_dac(1024), "vdd vdd 0 1.8")
     front = ring.oscillator(corner, 3, [], "vdd vdd 0 1.8", front=True)
-    assert shared.deck_blocks(netlist, ["\n".join(band)]) == ["bias", "dac", "div2", "outbuf", "ring"]
+    assert shared.deck_blocks(netlist, ["\n".join(band)]) == ["bias", "div2", "outbuf", "ring"]
     assert {"mixer", "amp", "v2i"} <= set(shared.deck_blocks(netlist, ["\n".join(front)]))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.fit import detector, integral, noise, proportional, ring
+from benches.fit import blocks, detector, integral, noise, proportional, ring
 from benches.fit.blocks import PORTS, instance
 from benches.fit.run import Scheduler
 from benches.deck import Corner
@@ -128,17 +128,88 @@ def test_half_gm_current_needs_the_fall():
 
 # dac
 
-def test_dac_figures_per_bit():
-    bit_a = [75e-9 * (1 << bit) for bit in range(10)]
-    result = integral.dac_figures(1e-10, [current + 1e-10 for current in bit_a], 1023 * 75e-9 + 1e-10)
-    assert result["bits"] == 10
-    assert result["lsb_a"] == pytest.approx(75e-9)
-    assert result["bit_a"] == pytest.approx(bit_a)
+def test_dac_figures_of_a_known_table():
+    # a 1.5 LSB cell at 20 and a coarse part of 32.5 cells a step, on 0.1 nA at code 0
+    cells = np.full(64, 75e-9)
+    cells[20] = 1.5 * 75e-9
+    track = 1e-10 + 40e-6 + np.concatenate([[0.0], np.cumsum(cells)])
+    coarse = 1e-10 + 32.5 * 75e-9 * np.arange(64)
+    result = integral.dac_figures(coarse, track)
+    mean = (64.5 / 64) * 75e-9
+    assert result["zero_a"] == pytest.approx(1e-10)
+    assert result["lsb_a"] == pytest.approx(mean)
+    assert result["coarse_a"][0] == 0 and result["track_a"][0] == 0
+    assert result["coarse_a"][1] == pytest.approx(32.5 * 75e-9)
+    assert result["track_a"][21] - result["track_a"][20] == pytest.approx(1.5 * 75e-9)
+    assert result["largest_step_lsb"] == pytest.approx(1.5 * 75e-9 / mean)
+    assert result["track_coarse"] == integral.TRACK_HELD
 
 
-def test_dac_figures_refuse_a_reversed_dac():
+def test_dac_figures_refuse_a_reversed_or_short_sweep():
     with pytest.raises(MeasureError):
-        integral.dac_figures(1e-6, [1e-7] * 10, 0.0)
+        integral.dac_figures(np.linspace(1e-5, 0, 64), np.linspace(0, 1e-5, 65))
+    with pytest.raises(MeasureError):
+        integral.dac_figures(np.linspace(0, 1e-5, 64), np.linspace(0, 1e-5, 64))
+
+
+@pytest.mark.parametrize("order", [[1, 2, 3], [3, 1, 2]])
+def test_dac_section_names_the_seed_with_the_largest_step_in_either_order(order):
+    steps = {1: 1.02, 2: 1.07, 3: 1.04}
+    runs = [{"seed": seed, "zero_a": 0.0, "lsb_a": 1.0, "coarse_a": [], "track_a": [],
+             "track_coarse": 31, "coarse_track": 0, "largest_step_lsb": steps[seed],
+             "smallest_step_lsb": 0.9} for seed in order]
+    section = integral.dac_section(runs[0], runs)
+    assert section["worst_seed"] == 2
+    assert [row["seed"] for row in section["seeds"]] == order
+
+
+def test_dac_states_sweep_each_part_once():
+    states = integral.dac_states()
+    assert states[:64] == [(coarse, 0) for coarse in range(64)]
+    assert states[64:] == [(integral.TRACK_HELD, track) for track in range(65)]
+
+
+def test_dac_lines_are_a_thermometer_with_complements():
+    levels = blocks.line_levels((5, 3))
+    assert levels["coarse"] == [1, 0, 1, 0, 0, 0]
+    assert levels["coarse_b"] == [0, 1, 0, 1, 1, 1]
+    assert levels["track"][:4] == [1, 1, 1, 0] and sum(levels["track"]) == 3
+    assert all(a + b == 1 for a, b in zip(levels["track"], levels["track_b"]))
+    with pytest.raises(MeasureError):
+        blocks.line_levels((64, 0))
+    with pytest.raises(MeasureError):
+        blocks.line_levels((0, 65))
+
+
+def test_dac_lines_change_only_where_the_state_does():
+    sources = blocks.dac_lines(1.8, [(0.0, (0, 0)), (1e-7, (1, 0)), (2e-7, (1, 1))], 3e-7, 1e-10)
+    by_net = {line.split()[1]: line for line in sources}
+    assert len(sources) == 140
+    assert by_net["dacc1"] == "vdacc1 dacc1 0 0"
+    assert "pwl(0.000000e+00 0 1.000000e-07 0 1.001000e-07 1.8 " in by_net["dacc0"]
+    assert "pwl(0.000000e+00 1.8 2.000000e-07 1.8 2.001000e-07 0 " in by_net["dactb0"]
+
+
+def test_dac_instances_split_the_cells_over_two_tracking_parts():
+    first, second, third = blocks.dac("ctl")
+    assert first.startswith("xdac dacc0 ") and first.endswith(" ctl dac_dump dac_vbf vbt vdd 0 dac")
+    assert second.split()[1] == "dact0" and second.split()[33] == "dactb0"
+    assert third.split()[1] == "dact32" and third.split()[32] == "dact63"
+    assert third.endswith(" ctl dac_dump dac_vbf vdd dactrack")
+
+
+def test_switched_mirrors_steer_each_held_code_in_its_own_segments():
+    plan = ring.segments()
+    ends = list(np.cumsum([length for _, _, length, _ in plan]))
+    lines = ring.switched_dacs(1.8, plan, ends)
+    codes = sorted({code for code, *_ in plan if code})
+    for code in codes:
+        on = next(line for line in lines if line.startswith(f"vhd{code}_on "))
+        off = next(line for line in lines if line.startswith(f"vhd{code}_off "))
+        levels = [0.0 if segment == code else 1.8 for segment, *_ in plan]
+        assert ring.stepped_pwl(levels, ends) in on
+        assert ring.stepped_pwl([1.8 - level for level in levels], ends) in off
+    assert not any(line.startswith("vhd0_") for line in lines)
 
 
 # mixer
@@ -302,7 +373,8 @@ def test_instance_refuses_unknown_or_unwired_ports():
         instance("div2", "d", {"clk": "a", "q": "b", "qb": "c", "nokit": "d"})
     with pytest.raises(MeasureError):
         instance("div2", "d", {"clk": "a"})
-    assert PORTS["dac"][-4] == "iout"
+    assert PORTS["dac"][-6] == "iout"
+    assert len(PORTS["dactrack"]) == 68
 
 
 def test_plain_refuses_non_finite_figures():
@@ -322,7 +394,7 @@ def fit_for_figures(offsets):
         "v2i": {"gm_a_per_v": [1e-6 * code for code in range(32)], "offset_a": [0.0] * 32, "limit_a": 1e-5},
         "ring": {"near_target": {"band": 2, "dac_code": 500}, "kf_hz_per_a": [float(b) for b in range(16)],
                  "supply_hz_per_v": 1e8, "pole_hz": 1e9, "f_hz": [[1e9, 1.1e9, 1.2e9]] * 16},
-        "dac": {"lsb_a": 7.5e-8},
+        "dac": {"lsb_a": 7.5e-8, "largest_step_lsb": 1.01},
         "comparator": {"offset_v": offsets},
         "intdump": {"gain": 1.2},
         "wall_s": 1.0,
@@ -402,7 +474,8 @@ def test_fit_file_loads(corner):
     fit = load_fit(CASES / f"fit_{corner}.json")
     assert fit.corner.name == corner
     assert fit.generated_by.startswith("benches/fits.py")
-    assert fit.dac.bits == len(fit.dac.bit_a)
+    assert fit.dac.nominal.track_a.size == 65 and fit.dac.nominal.coarse_a.size == 64
+    assert sorted(fit.dac.seeds) == integral.DAC_SEEDS
     assert detector.detector_gain(fit.mixer.delay_s, fit.mixer.mean_v) > 0
 
 

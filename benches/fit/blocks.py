@@ -1,6 +1,9 @@
 from measure import MeasureError
+from model.logic import COARSE_TOP, TRACK_CELLS, load_split
 
 DAC_BITS = 11
+COARSE_BITS = 6
+TRACK_PART = 32
 GAIN_BITS = 5
 BAND_BITS = 4
 
@@ -15,7 +18,10 @@ PORTS = {
             "vbn", "vbp", "vdd", "vss"],
     "intdump": ["inp", "inn", "clk", "clk_b", "vbn", "outp", "outn", "vdd", "vss"],
     "comparator": ["inp", "inn", "clk", "cmp", "vdd", "vss"],
-    "dac": [*[f"d{index}" for index in range(DAC_BITS)], "iout", "vbt", "vdd", "vss"],
+    "dac": [*[f"c{index}" for index in range(COARSE_BITS)], *[f"cb{index}" for index in range(COARSE_BITS)],
+            "iout", "dump", "vbf", "vbt", "vdd", "vss"],
+    "dactrack": [*[f"t{index}" for index in range(TRACK_PART)], *[f"tb{index}" for index in range(TRACK_PART)],
+                 "iout", "dump", "vbf", "vdd"],
     "ring": ["ctl", *[f"band{index}" for index in range(BAND_BITS)], "p1", "p2", "p3",
              "vbt", "vdd", "vss"],
     "outbuf": ["p1", "p2", "p3", "clk_dcc", "clk_div", "vdd", "vss"],
@@ -77,10 +83,65 @@ def code_sources(vdd, prefix, value, width):
             for index, bit in enumerate(code_bits(value, width))]
 
 
-def dac(output):
-    """The DAC with its code on the dac bus and its current into output."""
-    code = {f"d{index}": net for index, net in enumerate(bus("dac", DAC_BITS))}
-    return instance("dac", "dac", {**code, "iout": output})
+def dac(output, prefix=""):
+    """The DAC, its coarse part and two tracking parts, on the lines of dac_lines, current into output."""
+    lines = dac_line_names(prefix)
+    coarse = {**{f"c{index}": net for index, net in enumerate(lines["coarse"])},
+              **{f"cb{index}": net for index, net in enumerate(lines["coarse_b"])}}
+    inner = {"iout": output, "dump": f"{prefix}dac_dump", "vbf": f"{prefix}dac_vbf"}
+    parts = [instance("dac", f"{prefix}dac", {**coarse, **inner}, prefix)]
+    for part in range(TRACK_CELLS // TRACK_PART):
+        cells = range(part * TRACK_PART, (part + 1) * TRACK_PART)
+        track = {**{f"t{index}": lines["track"][cell] for index, cell in enumerate(cells)},
+                 **{f"tb{index}": lines["track_b"][cell] for index, cell in enumerate(cells)}}
+        parts.append(instance("dactrack", f"{prefix}track{part}", {**track, **inner}, prefix))
+    return parts
+
+
+def dac_line_names(prefix=""):
+    return {"coarse": bus(f"{prefix}dacc", COARSE_BITS), "coarse_b": bus(f"{prefix}daccb", COARSE_BITS),
+            "track": bus(f"{prefix}dact", TRACK_CELLS), "track_b": bus(f"{prefix}dactb", TRACK_CELLS)}
+
+
+def line_levels(state):
+    """Logic level of every DAC line at a state (coarse, track), by line group."""
+    coarse, track = state
+    if not 0 <= coarse <= COARSE_TOP or not 0 <= track <= TRACK_CELLS:
+        raise MeasureError(f"DAC state ({coarse}, {track}) is out of range")
+    bits = code_bits(coarse, COARSE_BITS)
+    cells = [int(cell < track) for cell in range(TRACK_CELLS)]
+    return {"coarse": bits, "coarse_b": [1 - bit for bit in bits],
+            "track": cells, "track_b": [1 - cell for cell in cells]}
+
+
+def dac_lines(vdd, schedule, stop, edge, prefix=""):
+    """Sources of the 140 DAC lines over a schedule of (time, (coarse, track)), each change an edge long.
+
+    A line that never changes is a constant source.
+    """
+    names = dac_line_names(prefix)
+    levels = [line_levels(state) for _, state in schedule]
+    sources = []
+    for group, nets in names.items():
+        for index, net in enumerate(nets):
+            values = [level[group][index] * vdd for level in levels]
+            if len(set(values)) == 1:
+                sources.append(f"v{net} {net} 0 {values[0]:.4g}")
+                continue
+            points = [(0.0, values[0])]
+            for (time, _), value in zip(schedule[1:], values[1:]):
+                if value != points[-1][1]:
+                    points += [(time, points[-1][1]), (time + edge, value)]
+            points.append((stop, points[-1][1]))
+            text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+            sources.append(f"v{net} {net} 0 pwl({text})")
+    return sources
+
+
+def held_dac(vdd, code, output, prefix=""):
+    """The DAC itself held at an 11-bit code split as the logic loads it."""
+    state = tuple(int(value) for value in load_split(code))
+    return [*dac_lines(vdd, [(0.0, state)], 1.0, 1e-12, prefix), *dac(output, prefix)]
 
 
 def bias(prefix=""):

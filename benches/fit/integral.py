@@ -3,62 +3,109 @@ import numpy as np
 from measure import MeasureError
 
 from ..deck import TREF, reference_pwl
-from .blocks import DAC_BITS, bias, bit_pwl, dac, instance
+from model.logic import COARSE_TOP, TRACK_CELLS
+
+from .blocks import bias, dac, dac_lines, instance
 from .common import control_input, held_v2i, muted_front
 from .run import require, simulate
 
 SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+# the sign-off's fixed-seed samples
+DAC_SEEDS = [1, 2, 3, 4, 5]
 HELD_V = 0.05
 OFFSET_SPAN_V = 0.04
 BISECTIONS = 12
 READ_DELAY = 1e-9
-DAC_HOLD = 300e-9
-DAC_READ = 100e-9
+DAC_FIRST_HOLD = 600e-9
+DAC_HOLD = 200e-9
+DAC_READ = 50e-9
+DAC_EDGE = 100e-12
+# the tracking sweep's coarse code, the one nearest mid-code
+TRACK_HELD = 31
 
 
-def dac_run(corner):
-    """DAC output current into the ring's control input at code 0, each bit alone and full scale.
+def dac_states():
+    """The coarse codes at tracking code 0, then the tracking codes at coarse code TRACK_HELD."""
+    return ([(coarse, 0) for coarse in range(COARSE_TOP + 1)]
+            + [(TRACK_HELD, track) for track in range(TRACK_CELLS + 1)])
 
-    The codes follow one another in one transient, each held DAC_HOLD and read
+
+def dac_run(corner, seed=None):
+    """DAC output current into the ring's control input at every coarse and every tracking code.
+
+    The states follow one another in one transient, each held DAC_HOLD and read
     as the mean over its last DAC_READ. A separate operating point per code
-    put some codes of the fast corner on a wrong state.
+    put some codes of the fast corner on a wrong state. The tracking cells'
+    reference line settles slowly, hence the first state's longer hold. With a
+    seed the kit's mismatch is on, drawn from that seed.
     """
-    full = (1 << DAC_BITS) - 1
-    codes = [0, *[1 << bit for bit in range(DAC_BITS)], full]
-    stop = len(codes) * DAC_HOLD
-    schedule = [(step * DAC_HOLD, code) for step, code in enumerate(codes)]
-    sources = [f"vdac{index} dac{index} 0 pwl({bit_pwl(corner.vdd, schedule, index, DAC_BITS, stop, 100e-12)})"
-               for index in range(DAC_BITS)]
+    states = dac_states()
+    starts = [DAC_FIRST_HOLD + step * DAC_HOLD for step in range(len(states))]
+    stop = starts[-1] + DAC_HOLD
+    schedule = list(zip([0.0, *starts[1:]], states))
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
-        *sources,
-        dac("iout"),
+        *dac_lines(corner.vdd, schedule, stop, DAC_EDGE),
+        *dac("iout"),
         "viout iout ctl 0",
         "* real load: the ring's control input, with the v2i's output at gain 16",
         *held_v2i("ctl"),
         *control_input(corner.vdd),
     ]
+    preamble = []
+    if seed is not None:
+        # as the comparator's runs: the seed ahead of the header, the switch after it
+        preamble = [f".option seed={seed}"]
+        body = ["* mismatch on", ".param MC_MM_SWITCH=1", *body]
     control = [f"tran 1n {stop:.4e} 0 1n"]
-    for step, code in enumerate(codes):
-        end = (step + 1) * DAC_HOLD
-        control += [f"meas tran dac_code{code}_a avg i(viout) from={end - DAC_READ:.5e} to={end:.5e}"]
-    figures, seconds = simulate(corner, "fit_dac.sp", "mixlock fit dac bits", body, control,
-                                "gminsteps=0")
-    currents = require(figures, *[f"dac_code{code}_a" for code in codes])
-    result = dac_figures(currents[0], currents[1:-1], currents[-1])
+    ends = [*starts[1:], stop]
+    for step, end in enumerate(ends):
+        control += [f"meas tran dac_state{step}_a avg i(viout) from={end - DAC_READ:.5e} to={end:.5e}"]
+    label = "" if seed is None else f"_seed{seed}"
+    title = "mixlock fit dac table" + ("" if seed is None else f" seed {seed}")
+    figures, seconds = simulate(corner, f"fit_dac{label}.sp", title, body, control, "gminsteps=0",
+                                preamble=preamble)
+    currents = require(figures, *[f"dac_state{step}_a" for step in range(len(states))])
+    result = dac_figures(currents[:COARSE_TOP + 1], currents[COARSE_TOP + 1:])
     result["seconds"] = seconds
+    if seed is not None:
+        result["seed"] = seed
     return result
 
 
-def dac_figures(zero, single, full):
-    """Mean LSB from the full-scale span and each bit's own current above code 0."""
-    bits = len(single)
-    bit_a = [float(current - zero) for current in single]
-    lsb = (full - zero) / ((1 << bits) - 1)
-    if not lsb > 0:
-        raise MeasureError(f"dac: full scale {full:.4e} A is not above code 0 {zero:.4e} A")
-    return {"bits": bits, "lsb_a": float(lsb), "bit_a": bit_a, "zero_a": float(zero)}
+def dac_figures(coarse, track):
+    """The DAC section from the currents of the coarse sweep and the tracking sweep.
+
+    Each table is taken relative to its own first state; the tracking sweep's
+    coarse code is recorded beside it. lsb_a is the mean tracking cell.
+    """
+    coarse = np.asarray(coarse, dtype=float)
+    track = np.asarray(track, dtype=float)
+    if coarse.size != COARSE_TOP + 1 or track.size != TRACK_CELLS + 1:
+        raise MeasureError(f"dac: {coarse.size} coarse and {track.size} tracking currents,"
+                           f" {COARSE_TOP + 1} and {TRACK_CELLS + 1} expected")
+    coarse_a = coarse - coarse[0]
+    track_a = track - track[0]
+    lsb = track_a[-1] / TRACK_CELLS
+    if not lsb > 0 or not coarse_a[-1] > 0:
+        raise MeasureError(f"dac: the current does not rise with the code (full tracking part"
+                           f" {track_a[-1]:.4e} A, full coarse part {coarse_a[-1]:.4e} A)")
+    steps = np.diff(track_a) / lsb
+    return {"zero_a": float(coarse[0]), "lsb_a": float(lsb), "coarse_a": coarse_a.tolist(),
+            "track_a": track_a.tolist(), "track_coarse": TRACK_HELD, "coarse_track": 0,
+            "largest_step_lsb": float(np.max(steps)), "smallest_step_lsb": float(np.min(steps))}
+
+
+def dac_section(nominal, seeds):
+    """The fit's dac section: the nominal table and each seed's, with the worst seed named."""
+    keys = ("zero_a", "lsb_a", "coarse_a", "track_a", "track_coarse", "coarse_track",
+            "largest_step_lsb", "smallest_step_lsb")
+    section = {key: nominal[key] for key in keys}
+    if seeds:
+        section["seeds"] = [{"seed": run["seed"], **{key: run[key] for key in keys}} for run in seeds]
+        section["worst_seed"] = max(seeds, key=lambda run: run["largest_step_lsb"])["seed"]
+    return section
 
 
 def clock_lines(corner, periods):

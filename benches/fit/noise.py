@@ -2,10 +2,11 @@ import numpy as np
 
 from measure import MeasureError, crossings
 
-from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bias, bus, code_sources, dac, instance
+from .blocks import BAND_BITS, DAC_BITS, GAIN_BITS, bias, bus, code_sources, held_dac, instance
 from .common import control_input, muted_front, v2i_at_code
 from .proportional import ring_load
 from .ring import GAIN_MID, oscillator
+from .ring import held_dac as held_dac_mirror
 from .run import TRANSIENT_OPTIONS, data, simulate
 
 KICKS = 20
@@ -53,7 +54,7 @@ def isf_run(corner, band, code, f_estimate, part=0, parts=1):
     stop = times[-1] + KICK_CYCLES * period
     body = []
     for prefix in ("a_", "b_"):
-        body += oscillator(corner, band, code_sources(corner.vdd, f"{prefix}dac", code, DAC_BITS),
+        body += oscillator(corner, band, held_dac_mirror(code, prefix),
                            f"v{prefix}vdd {prefix}vdd 0 {corner.vdd}", prefix=prefix)
     body += ["* charge kicks into the first stage of copy a", f"iisf 0 a_p1 pwl({kick_pwl(times)})"]
     label = f"_{part}" if parts > 1 else ""
@@ -302,13 +303,12 @@ def v2i_noise_run(corner):
 
 
 def dac_noise_run(corner):
-    """DAC output current noise at mid-code into the ring's control input."""
+    """DAC output current noise at mid-code into the ring's control input, the DAC itself held."""
     mid = 1 << (DAC_BITS - 1)
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
-        *code_sources(corner.vdd, "dac", mid, DAC_BITS),
-        dac("iout"),
+        *held_dac(corner.vdd, mid, "iout"),
         *current_probe("iout"),
         *control_input(corner.vdd),
     ]

@@ -2,7 +2,8 @@ import numpy as np
 
 from measure import MeasureError
 
-from .blocks import DAC_BITS, GAIN_BITS, bias, bit_pwl, bus, code_sources, dac, instance
+from ..dac_mirror import held_dac_lines
+from .blocks import DAC_BITS, GAIN_BITS, bias, bit_pwl, bus, code_sources, instance
 from .common import control_input, muted_front
 from .run import TRANSIENT_OPTIONS, data, simulate
 
@@ -16,11 +17,10 @@ RIPPLE_HZ = 100e6
 
 
 def ring_load(vdd):
-    """The ring's control input with the DAC at mid-code, as the v2i's load."""
+    """The ring's control input with the DAC's current at mid-code from mirrors, as the v2i's load."""
     mid = 1 << (DAC_BITS - 1)
     return [
-        *code_sources(vdd, "dac", mid, DAC_BITS),
-        dac("ctl"),
+        *held_dac_lines(mid, "ctl"),
         *control_input(vdd),
     ]
 

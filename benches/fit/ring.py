@@ -1,8 +1,10 @@
 import numpy as np
 
 from measure import MeasureError, crossings
+from model.logic import load_split
 
-from .blocks import BAND_BITS, DAC_BITS, bus, code_bits, code_sources, instance
+from ..dac_mirror import held_dac_lines
+from .blocks import BAND_BITS, DAC_BITS, bus, code_sources, instance
 from .common import held_v2i, muted_front, ring_loads, v2i_at_code
 from .run import TRANSIENT_OPTIONS, data, simulate
 
@@ -12,6 +14,7 @@ SUPPLY_STEP_V = 0.05
 EDGE = 50e-12
 TARGET_HZ = 1.2e9
 RUN_TAIL = 0.5e-9
+HELD_DUMP_V = 0.6
 
 
 def dac_codes():
@@ -41,8 +44,41 @@ def stepped_pwl(values, ends):
     return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
 
 
+def held_dac(code, prefix=""):
+    """The DAC's current at a held code into ctl, as kit-device mirrors of its sources."""
+    return held_dac_lines(code, f"{prefix}ctl", f"{prefix}vbt", f"{prefix}vdd", "0", f"{prefix}hd")
+
+
+def switched_dacs(vdd, plan, ends, prefix=""):
+    """One held-code mirror per nonzero code of a plan, steered into ctl in its own segments.
+
+    Each mirror conducts all the time, into ctl or into a held dump node, as the
+    DAC's sources do: a mirror left open would change its gate charge on the
+    vbt line, whose filter settles in microseconds. The switches are the
+    coarse part's, one device per coarse unit and one for the tracking cells.
+    """
+    dump = f"{prefix}hd_dump"
+    lines = ["* dump node of the idle mirrors, below ctl so they stay saturated",
+             f"v{dump} {dump} 0 {HELD_DUMP_V}"]
+    for code in sorted({code for code, *_ in plan if code}):
+        coarse, _ = (int(value) for value in load_split(code))
+        node, on, off = f"{prefix}hd{code}_out", f"{prefix}hd{code}_on", f"{prefix}hd{code}_off"
+        levels = [0.0 if segment_code == code else vdd for segment_code, *_ in plan]
+        switch = (f"{prefix}vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m={2 * coarse + 1}"
+                  " ad=0.29 as=0.29 pd=2.58 ps=2.58")
+        lines += [
+            *held_dac_lines(code, node, f"{prefix}vbt", f"{prefix}vdd", "0", f"{prefix}hd{code}_"),
+            f"x{prefix}hd{code}_sw {prefix}ctl {on} {node} {switch}",
+            f"x{prefix}hd{code}_dw {dump} {off} {node} {switch}",
+            f"v{prefix}hd{code}_on {on} 0 pwl({stepped_pwl(levels, ends)})",
+            f"v{prefix}hd{code}_off {off} 0 pwl({stepped_pwl([vdd - level for level in levels], ends)})",
+        ]
+    return lines
+
+
 def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", loads=True, front=False):
-    """Ring with its DAC, the v2i at its gain-16 offset and its real loads, started by a kick.
+    """Ring with the DAC's current from dac_lines, the v2i at its gain-16 offset and its real loads,
+    started by a kick.
 
     The v2i's output stands as its mirrors from the bias (common.held_v2i),
     or with front set as the v2i itself behind the muted mixer and amplifier.
@@ -51,7 +87,6 @@ def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", 
         v2i = [*muted_front(corner.vdd, prefix), *v2i_at_code(corner.vdd, GAIN_MID, f"{prefix}ctl", prefix)]
     else:
         v2i = held_v2i(f"{prefix}ctl", prefix)
-    dac_nets = bus(f"{prefix}dac", DAC_BITS)
     band_nets = bus(f"{prefix}band", BAND_BITS)
     ring_nets = {"ctl": f"{prefix}ctl", **{f"band{index}": net for index, net in enumerate(band_nets)},
                  "p1": f"{prefix}p1", "p2": f"{prefix}p2", "p3": f"{prefix}p3"}
@@ -61,8 +96,6 @@ def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", 
         *code_sources(corner.vdd, f"{prefix}band", band, BAND_BITS),
         instance("bias", f"{prefix}bias", prefix=prefix),
         *v2i,
-        instance("dac", f"{prefix}dac", {**{f"d{index}": net for index, net in enumerate(dac_nets)},
-                                         "iout": f"{prefix}ctl"}, prefix),
         instance("ring", f"{prefix}ring", ring_nets, prefix),
         *(ring_loads(prefix) if loads else []),
         *extra_lines,
@@ -74,10 +107,7 @@ def oscillator(corner, band, dac_lines, supply_line, extra_lines=(), prefix="", 
 def band_run(corner, band):
     plan = segments()
     ends = list(np.cumsum([length for _, _, length, _ in plan]))
-    dac_lines = [f"vdac{index} dac{index} 0 pwl("
-                 + stepped_pwl([code_bits(code, DAC_BITS)[index] * corner.vdd
-                                for code, *_ in plan], ends) + ")"
-                 for index in range(DAC_BITS)]
+    dac_lines = switched_dacs(corner.vdd, plan, ends)
     body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
         "* fine current step for the oscillator gain",
         f"ikf 0 ctl pwl({stepped_pwl([extra for _, extra, _, _ in plan], ends)})",
@@ -138,7 +168,7 @@ def supply_run(corner, band, code):
     """Frequency at one band and code before and after a supply step."""
     settle, window = 25e-9, 8e-9
     ends = [settle, 2 * settle]
-    dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    dac_lines = held_dac(code)
     supply = f"vdd vdd 0 pwl({stepped_pwl([corner.vdd, corner.vdd + SUPPLY_STEP_V], ends)})"
     # the v2i's own supply rejection is part of this figure
     body = oscillator(corner, band, dac_lines, supply, front=True)
@@ -160,7 +190,7 @@ def node_gain_run(corner, band, code):
     plan = [(0.0, 0.0, 25e-9), (KF_STEP_A, 0.0, 16e-9), (0.0, KF_STEP_A, 16e-9)]
     window = 10e-9
     ends = list(np.cumsum([length for *_, length in plan]))
-    dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    dac_lines = held_dac(code)
     body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
         "* current steps into the two control nodes in turn",
         f"ictl_step 0 ctl pwl({stepped_pwl([step for step, _, _ in plan], ends)})",
@@ -178,7 +208,7 @@ def node_gain_run(corner, band, code):
 
 def pole_run(corner, band, code):
     """Pole of the control node from its impedance, with p1 held at mid-rail to break the ring."""
-    dac_lines = code_sources(corner.vdd, "dac", code, DAC_BITS)
+    dac_lines = held_dac(code)
     # the v2i's output capacitance sets part of this pole
     body = oscillator(corner, band, dac_lines, f"vdd vdd 0 {corner.vdd}", [
         "iprobe 0 ctl dc 0 ac 1",
