@@ -97,6 +97,73 @@ def outcome(value):
     return value
 
 
+def seed_jobs(fit, codes, pool):
+    """The model runs on the worst seed's DAC table, submitted to the pool.
+
+    Each N runs with its lock across the largest step of the cells the locked
+    loop dithers across, and one noiseless run at N = 24 walks the lock across
+    the worst re-centring.
+    """
+    from model.logic import load_split
+    from model.runs import RECENTRE_START, dithered_cell, loop_figures_across, nearest_band, recentring_run
+    from model.plant import Engine
+
+    seed = fit.dac.worst_seed
+    if seed is None:
+        raise FitError("the fit has no DAC tables at the mismatch samples")
+    table = fit.dac.table(seed)
+    cell = dithered_cell(table)
+    runs = {}
+    for ndiv in NDIVS:
+        if ndiv in codes:
+            band, dac, gain = codes[ndiv][:3]
+            coarse = int(load_split(dac)[0])
+            runs[ndiv] = pool.submit(loop_figures_across, fit, ndiv, band, gain, (coarse, cell), seed)
+    worst = table.worst_recentring()
+    engine = Engine(fit, JITTER_NDIV, noise=False, dac_seed=seed)
+    band = nearest_band(engine, JITTER_NDIV, (worst, RECENTRE_START))
+    gain = codes[JITTER_NDIV][2] if JITTER_NDIV in codes else 16
+    runs["recentre"] = pool.submit(recentring_run, fit, JITTER_NDIV, band, gain, worst, seed)
+    return {"seed": seed, "table": table, "cell": cell, "recentre_coarse": worst,
+            "recentre_band": band, "runs": runs}
+
+
+def seed_report(fit, codes, jobs):
+    """Prints the figures at the worst seed's table."""
+    seed, table, cell = jobs["seed"], jobs["table"], jobs["cell"]
+    print(f"dac_seed = {seed}")
+    say("seed_step_lsb", table.largest_step_lsb())
+    print(f"seed_step_cell = {table.largest_step_at() - 1}")
+    print(f"seed_cell = {cell}")
+    say("seed_cell_lsb", table.track_steps_lsb()[cell])
+    peaking, figures = {}, {}
+    for ndiv in NDIVS:
+        if ndiv not in jobs["runs"]:
+            continue
+        result, extra = jobs["runs"][ndiv].result()
+        figures[ndiv] = result
+        peaking[ndiv] = peaking_db(result.trimmed)
+        say(f"seed_extra_{ndiv}_ua", extra * 1e6)
+        say(f"seed_peaking_{ndiv}_db", peaking[ndiv])
+    say("seed_peaking_db", max(peaking.values()))
+
+    result = figures[JITTER_NDIV]
+    band, _, gain = codes[JITTER_NDIV][:3]
+    linear = LinearLoop(fit, JITTER_NDIV, band, result.state, gain, result.step_lsb, result.sigma_v,
+                        dac_seed=seed)
+    shares = linear.jitter_s()
+    total = math.sqrt(sum(value ** 2 for value in shares.values()) + result.limit_cycle_s ** 2)
+    say("seed_limit_cycle_ps", result.limit_cycle_s * 1e12)
+    say("seed_jitter_ps", total * 1e12)
+
+    recentre = jobs["runs"]["recentre"].result()
+    print(f"seed_recentre_coarse = {jobs['recentre_coarse']}")
+    print(f"seed_recentre_band = {jobs['recentre_band']}")
+    say("seed_recentre_error_lsb", table.recentring_error_lsb()[jobs["recentre_coarse"]])
+    say("seed_recentre_ps", recentre.excursion_s * 1e12)
+    print(f"seed_lock_lost = {int(recentre.lock_lost)}")
+
+
 def run(fit, folder, codes, failures):
     """Prints the figures of every N that locks; the summary figures need all three.
 
@@ -111,10 +178,12 @@ def run(fit, folder, codes, failures):
     print(f"comparator_run = {engine_run}")
     say("comparator_offset_mv", fit.comparator.offset_v[engine_run] * 1e3)
 
-    # the model runs of every N, at both last steps, in processes side by side
+    # the model runs of every N, at both last steps and on the worst seed's table, in processes
+    # side by side
     with ProcessPoolExecutor(max_workers=2 * len(codes) or 1) as pool:
         runs = {(ndiv, fine): pool.submit(loop_figures, fit, ndiv, *codes[ndiv][:3], fine_step=fine)
                 for ndiv in NDIVS if ndiv in codes for fine in (True, False)}
+        seeded = seed_jobs(fit, codes, pool)
         outcomes = {}
         for key, future in runs.items():
             try:
@@ -141,7 +210,7 @@ def run(fit, folder, codes, failures):
         trimmed[ndiv] = bandwidth_hz(result.freq, result.trimmed) / 1e6
         untrimmed[ndiv] = bandwidth_hz(result.freq, result.untrimmed) / 1e6
         peaking[ndiv] = peaking_db(result.trimmed)
-        linear = LinearLoop(fit, ndiv, band, dac, gain, result.step_lsb, result.sigma_v)
+        linear = LinearLoop(fit, ndiv, band, result.state, gain, result.step_lsb, result.sigma_v)
         say(f"crossover_{ndiv}_mhz", linear.crossover_hz() / 1e6)
         say(f"bw_{ndiv}_mhz", trimmed[ndiv])
         say(f"bw_untrimmed_{ndiv}_mhz", untrimmed[ndiv])
@@ -167,7 +236,7 @@ def run(fit, folder, codes, failures):
     # jitter at 1.2 GHz: each source through the loop linearised about the run's own noise
     result = figures[JITTER_NDIV]
     band, dac, gain, cold_us = codes[JITTER_NDIV]
-    linear = LinearLoop(fit, JITTER_NDIV, band, dac, gain, result.step_lsb, result.sigma_v)
+    linear = LinearLoop(fit, JITTER_NDIV, band, result.state, gain, result.step_lsb, result.sigma_v)
     shares = linear.jitter_s()
     say("comparator_sigma_mv", result.sigma_v * 1e3)
     for name in JITTER_SOURCES:
@@ -180,6 +249,8 @@ def run(fit, folder, codes, failures):
     write_noise(folder, linear, result.limit_cycle_s)
     if math.isfinite(cold_us):
         say("cold_start_us", cold_us)
+
+    seed_report(fit, codes, seeded)
     say("model_wall_s", time.monotonic() - started, 4)
 
 
