@@ -104,7 +104,6 @@ def seed_jobs(fit, codes, pool):
     loop dithers across, and one noiseless run at N = 24 walks the lock across
     the worst re-centring.
     """
-    from model.logic import load_split
     from model.runs import RECENTRE_START, dithered_cell, loop_figures_across, nearest_band, recentring_run
     from model.plant import Engine
 
@@ -113,14 +112,16 @@ def seed_jobs(fit, codes, pool):
         raise FitError("the fit has no DAC tables at the mismatch samples")
     table = fit.dac.table(seed)
     cell = dithered_cell(table)
+    engine = Engine(fit, JITTER_NDIV, noise=False, dac_seed=seed)
     runs = {}
     for ndiv in NDIVS:
         if ndiv in codes:
-            band, dac, gain = codes[ndiv][:3]
-            coarse = int(load_split(dac)[0])
+            band, _, gain = codes[ndiv][:3]
+            # the coarse code at which the band passes N fref across the cell, for the least extra current
+            column = engine.band_table[band, :, cell]
+            coarse = int(np.argmin(np.abs(column - ndiv * fit.fref_hz)))
             runs[ndiv] = pool.submit(loop_figures_across, fit, ndiv, band, gain, (coarse, cell), seed)
     worst = table.worst_recentring()
-    engine = Engine(fit, JITTER_NDIV, noise=False, dac_seed=seed)
     band = nearest_band(engine, JITTER_NDIV, (worst, RECENTRE_START))
     gain = codes[JITTER_NDIV][2] if JITTER_NDIV in codes else 16
     runs["recentre"] = pool.submit(recentring_run, fit, JITTER_NDIV, band, gain, worst, seed)

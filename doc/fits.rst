@@ -57,7 +57,7 @@ Benches
      - the oscillator of the supply run with p1 held at mid-rail, AC current into ctl
      - the lower -3 dB frequency of ctl and of the pmos mirror node
    * - ``dac``
-     - the DAC (coarse part and both tracking parts) into the ring's control input with the v2i's output from bias mirrors, one transient through the 64 coarse codes at tracking code 0 and then the 65 tracking codes at coarse code 31, each state held 200 ns (the first 600 ns) and read over its last 50 ns, nominal and at seeds 1 to 5
+     - the DAC (coarse part and both tracking parts) into the ring's control input with the v2i's output from bias mirrors, one transient through the 64 coarse codes at tracking code 0 and then the 65 tracking codes at coarse code 31, each state held 200 ns (the first 800 ns) and read over its last 50 ns, nominal and at seeds 1 to 5
      - the current at code 0, each coarse code's and each tracking code's current above its sweep's first state, and the mean tracking cell as the LSB
    * - ``intdump``
      - muted mixer with a held differential source in series, intdump, comparator load
@@ -94,6 +94,10 @@ The file carries these optional fields beside the ones the model reads.
      - frequency of the sensitivity run, and the measured sensitivity against phase
    * - ``noise.control_parts``
      - short-circuit noise current into ``ctl`` and into ``vpg`` (A^2/Hz on the ``noise.control_a2_per_hz`` frequencies), and the ring's gain from each node (Hz/A)
+   * - ``dac.track_coarse``, ``dac.coarse_track``
+     - the coarse code held in the tracking sweep, and the tracking code held in the coarse sweep
+   * - ``dac.largest_step_lsb``, ``dac.smallest_step_lsb``
+     - the largest and smallest tracking step in mean cells, also in each ``dac.seeds`` entry
    * - ``wall_s``, ``run_s``
      - wall time of the fit, and each run's time (s)
 

@@ -252,9 +252,10 @@ sample with the largest tracking step (Design review, DR-39, DR-48, DR-50).
 The logic keeps the tracking code within 16 to 48, so the locked loop switches
 only cells 16 to 47. A held extra current into the control node, from the band
 table and corrected once by a settled run without noise, puts the lock across
-the cell with the largest step among those, at each N's codes from the cold
-start, and the peaking, limit cycle and jitter are then computed as the
-nominal ones are. The re-centring run closes the loop without noise at N = 24
+the cell with the largest step among those, at each N's band and gain from the
+cold start and the coarse code at which that band reaches N times 50 MHz
+across that cell, and the peaking, limit cycle and jitter are then computed as
+the nominal ones are. The re-centring run closes the loop without noise at N = 24
 in the band nearest 1.2 GHz at the coarse code c whose upward re-centring has
 the largest error (the coarse step less the 32 cells it stands in for). The
 lock is placed two codes below the re-centring, and the extra current then

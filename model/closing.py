@@ -13,15 +13,15 @@ OFFSETS_LSB = (-5.0, -3.5, -2.0, 2.0, 3.5, 5.0)
 START_ERRORS = (-1e-9, 1e-9)
 
 
-def settled_value(fit, ndiv, band, dac, gain):
+def settled_value(fit, ndiv, band, dac, gain, dac_seed=None):
     """Accumulator value (LSB) that the loop without noise settles at from the given codes."""
-    loop = ClosedLoop(fit, ndiv, band, dac, gain, noise=False)
+    loop = ClosedLoop(fit, ndiv, band, dac, gain, noise=False, dac_seed=dac_seed)
     loop.run(SETTLE_CYCLES)
     return float(loop.accumulator.lsb[0])
 
 
 def closing_decisions(fit, ndiv, band, dacs, gain, start_errors, cycles=RUN_CYCLES, fine=False,
-                      offset_run=None):
+                      offset_run=None, dac_seed=None):
     """Decisions of the loop without noise closed at each DAC code with its divided edge the
     matching start error (s) from quadrature, negative when early, one row a copy.
 
@@ -31,7 +31,7 @@ def closing_decisions(fit, ndiv, band, dacs, gain, start_errors, cycles=RUN_CYCL
     dacs = np.asarray(dacs, dtype=np.int64)
     start_errors = np.broadcast_to(np.asarray(start_errors, dtype=float), dacs.shape)
     loop = ClosedLoop(fit, ndiv, band, dacs, gain, batch=dacs.size, noise=False,
-                      offset_run=offset_run)
+                      offset_run=offset_run, dac_seed=dac_seed)
     engine = loop.engine
     engine.phase = engine.phase - start_errors * engine.frequency(band, load_split(dacs))
     if fine:

@@ -229,6 +229,9 @@ def recentring_run(fit, ndiv, band, gain, coarse, dac_seed=None, fine_step=RESET
     engine.extra_current[:] = extra
     settle(loop, SETTLE_CYCLES)
     before = loop.run(SETTLED_CYCLES)
+    if np.any(before.coarse[0] != coarse):
+        raise LockError(f"the lock placed below the re-centring from coarse code {coarse} settled"
+                        " at another coarse code")
     table = engine.dac_table
     cell = (table.track_a[-1] - table.track_a[0]) / (table.track_a.size - 1)
     engine.extra_current[:] = extra + engine.cycles * ramp_codes * cell / ramp_cycles
