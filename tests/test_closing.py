@@ -9,7 +9,8 @@ from model import load_fit
 from model.closing import closing_decisions, settled_value
 
 FIT = Path(__file__).parent / "cases" / "fit_fast.json"
-BAND, DAC, GAIN = 8, 1121, 15
+# the fast fit's code nearest 1.2 GHz, and the gain of the fast cold start at N = 24
+BAND, DAC, GAIN = 8, 1143, 14
 
 
 @pytest.fixture(scope="module")
@@ -23,14 +24,11 @@ def settled(fit):
 
 
 def test_the_loop_settles_between_codes(settled):
-    assert 1100 < settled < 1120
+    assert 1120 < settled < 1140
     assert settled % 1 != 0
 
 
-# a listed miss: on the fast fit of the ring scaled for noise, with the last
-# step at 1/64 LSB, the run from 3 LSB low balances at cycle 72
-@pytest.mark.parametrize("offset", [
-    pytest.param(-3, marks=pytest.mark.xfail(strict=True, reason="balances at cycle 72 of 70")), 3])
+@pytest.mark.parametrize("offset", [-3, 3])
 def test_closing_off_the_settled_code_balances_by_the_settling_time(fit, settled, offset):
     decisions = closing_decisions(fit, 24, BAND, [round(settled) + offset] * 2, GAIN, [-1e-9, 1e-9])
     for row in decisions:
