@@ -79,8 +79,10 @@ def fit_corner(corner, with_noise=True, workers=None, with_seeds=None):
         mixers = [pool.submit(3, timed(f"mixer{index}", detector.mixer_run, corner, index, plan))
                   for index, plan in enumerate(detector.mixer_plan())]
         amp = pool.submit(3, timed("amp", proportional.amp_run, corner))
-        dac = pool.submit(1, timed("dac", integral.dac_run, corner))
-        dac_seeds = [pool.submit(3, timed(f"dac_seed{seed}", integral.dac_run, corner, seed))
+        dac_parts = [pool.submit(1, timed(f"dac_{part}", integral.dac_run, corner, part))
+                     for part in ("coarse", "track")]
+        dac_seeds = [[pool.submit(3, timed(f"dac_{part}_seed{seed}", integral.dac_run, corner, part, seed))
+                      for part in ("coarse", "track")]
                      for seed in (integral.DAC_SEEDS if with_seeds else [])]
         if with_noise:
             densities = {name: pool.submit(3, timed(name, function, corner)) for name, function in (
@@ -110,8 +112,9 @@ def fit_corner(corner, with_noise=True, workers=None, with_seeds=None):
                          for part in range(noise.ISF_PARTS)]
         supply = pool.submit(2, timed("supply", ring.supply_run, corner, band, code))
         pole = pool.submit(2, timed("pole", ring.pole_run, corner, band, code))
+        dac = integral.dac_table(*[part.result() for part in dac_parts])
         if with_noise:
-            held = dac_current(dac.result(), code) + v2i_parts[ring.GAIN_MID // size].result()[
+            held = dac_current(dac, code) + v2i_parts[ring.GAIN_MID // size].result()[
                 "offset_a"][ring.GAIN_MID]
             node_gain = pool.submit(2, timed("node_gain", ring.node_gain_run, corner, band, code))
             control = pool.submit(2, timed("control_noise", noise.control_noise_run, corner, band, held))
@@ -141,7 +144,8 @@ def fit_corner(corner, with_noise=True, workers=None, with_seeds=None):
                 "pole_ctl_hz": pole.result()["pole_ctl_hz"],
                 "pole_vpg_hz": pole.result()["pole_vpg_hz"],
             },
-            "dac": integral.dac_section(dac.result(), [future.result() for future in dac_seeds]),
+            "dac": integral.dac_section(dac, [integral.dac_table(*[part.result() for part in parts])
+                                              for parts in dac_seeds]),
             "comparator": {"offset_v": [future.result()["offset_v"] for future in comparators],
                            "seeds": list(integral.SEEDS)},
             "intdump": {"gain": intdump.result()["gain"]},

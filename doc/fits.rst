@@ -57,7 +57,7 @@ Benches
      - the oscillator of the supply run with p1 held at mid-rail, AC current into ctl
      - the lower -3 dB frequency of ctl and of the pmos mirror node
    * - ``dac``
-     - the DAC (coarse part and both tracking parts) into the ring's control input with the v2i's output from bias mirrors, one transient through the 64 coarse codes at tracking code 0 and then the 65 tracking codes at coarse code 31, each state held 200 ns (the first 800 ns) and read over its last 50 ns, nominal and at seeds 1 to 5
+     - the DAC (coarse part and both tracking parts) into the ring's control input with the v2i's output from bias mirrors, one transient through the 64 coarse codes at tracking code 0 and one through the 65 tracking codes at coarse code 31, each state held 100 ns (the first 400 ns) and read over its last 30 ns, nominal and at seeds 1 to 5
      - the current at code 0, each coarse code's and each tracking code's current above its sweep's first state, and the mean tracking cell as the LSB
    * - ``intdump``
      - muted mixer with a held differential source in series, intdump, comparator load
@@ -70,7 +70,7 @@ Each ring segment is counted over its last 10 ns, which holds at least four peri
 
 The band, gain, impulse-sensitivity and DAC runs need the v2i only for its current into ``ctl`` at gain 16 with equal inputs, so they take it from kit-device mirrors of the bias (``held_v2i`` in ``benches/fit/common.py``) and hold no mixer, amplifier or v2i. That current is not constant. At tt it falls by about 2.6 uA per volt of control voltage and crosses zero near 0.73 V, and the control voltage moves with band and code. The mirrors are therefore the v2i's own tail stacks, pmos loads and output rows at gain 16, with the switched rows off at their sources, and they give the v2i's output current within 0.03 uA from 0.3 to 1.1 V at tt, slow and fast. Against the same decks with the muted mixer, amplifier and v2i, on bands 0, 3, 8 and 15 at tt, slow and fast, the frequencies at codes 0, mid and full moved by at most 20 ppm and the gain for the 4 uA step by at most 0.013 %, and a band run took 0.77 to 0.92 times as long. The DAC run's LSB and bit currents moved by at most 3.5e-5 of their value, at fast (``ring.band_run`` and ``integral.dac_run`` on both decks from a script, two runs side by side, netlist of a ``signoff sim`` model run at tt on commit 1208359, ring extracted, other blocks schematic, with the tt run's model header edited to each corner's model files, supply and temperature). Without the switched rows, whose drains load ``ctl``, the frequencies came out up to 190 ppm high, and with single-device tails as well up to 300 ppm. The supply-step and pole runs keep the v2i behind the muted mixer and amplifier, because the v2i's response to the supply and its output impedance are part of their figures. The device-noise runs hold the DAC and v2i as their bias-point current.
 
-The DAC's 217 devices and 140 lines are held only in the DAC's own table and noise runs. Every other deck that needs the DAC's current at a held code takes it from kit-device mirrors of the DAC's sources (``benches/dac_mirror.py``) at the code's load split: the coarse units as one device on ``vbt``, and the tracking cells as one device on a copy of the tracking reference chain. The band run holds one mirror for mid-code and one for full scale, each steered by a pair of the coarse part's switches into ``ctl`` in its own segments and into a node held at 0.6 V otherwise, and code 0 is both steered away. A mirror left open at its drain would change its gate charge on the ``vbt`` line, whose filter settles in microseconds. The DAC's table is one transient with every state in turn, because the tracking cells' reference line settles slowly and a separate operating point per code put some codes of the fast corner on a wrong state in the binary DAC's run. The fit's ``dac.seeds`` holds the same tables at the sign-off's fixed-seed samples 1 to 5, and ``dac.worst_seed`` names the one with the largest tracking step in its own mean cells. The seed runs are made with the noise runs, so the loop bench's fits leave them out.
+The DAC's 217 devices and 140 lines are held only in the DAC's own table and noise runs. Every other deck that needs the DAC's current at a held code takes it from kit-device mirrors of the DAC's sources (``benches/dac_mirror.py``) at the code's load split: the coarse units as one device on ``vbt``, and the tracking cells as one device on a copy of the tracking reference chain. The band run holds one mirror for mid-code and one for full scale, each steered by a pair of the coarse part's switches into ``ctl`` in its own segments and into a node held at 0.6 V otherwise, and at code 0 both are steered away. A mirror left open at its drain would change its gate charge on the ``vbt`` line, whose filter settles in microseconds. Against the same band run with the DAC itself stepped through the codes' load splits, band 3 at tt came out within 25 ppm at codes 0, mid and full scale and within 0.03 % in gain, in 13 s against 26 s (``ring.band_run`` and the same deck with the DAC from a script, one run each, ring extracted, other blocks schematic). Each of the DAC's two sweeps is one transient with its states in turn, because a separate operating point per code put some codes of the fast corner on a wrong state in the binary DAC's run, and the first state is held longest because the tracking cells' reference line settles slowly. Against holds of 200 ns and reads of 50 ns, no coarse or tracking step moved by more than 0.01 LSB (one run at tt, schematic DAC, ``integral.dac_run`` from a script on this branch). The two sweeps share the state at coarse code 31 and tracking code 0, and a fit whose sweeps read it more than 1 LSB apart fails, which also checks that a seed's two decks drew the same devices. The nominal sweeps read it 0.35 and 0.33 LSB apart at tt and slow, the coarse sweep low, where its steps agree within 0.01 LSB with the longer holds. The fit's ``dac.seeds`` holds the same tables at the sign-off's fixed-seed samples 1 to 5, and ``dac.worst_seed`` names the one with the largest tracking step in its own mean cells. The seed runs are made with the noise runs, so the loop bench's fits leave them out.
 
 The two-pole fit solves 1/H = (1 + a s + b s^2)/G by least squares. Where the pair comes out slightly complex, the file gives the double real pole that fits best, and the extra field ``amp.quality`` (sqrt(b)/a, 0.5 for a double pole) says how far the pair was from real. ``amp.ripple_100mhz_db`` is the response at 100 MHz against DC.
 

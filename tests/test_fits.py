@@ -164,9 +164,35 @@ def test_dac_section_names_the_seed_with_the_largest_step_in_either_order(order)
 
 
 def test_dac_states_sweep_each_part_once():
-    states = integral.dac_states()
-    assert states[:64] == [(coarse, 0) for coarse in range(64)]
-    assert states[64:] == [(integral.TRACK_HELD, track) for track in range(65)]
+    assert integral.dac_states("coarse") == [(coarse, 0) for coarse in range(64)]
+    assert integral.dac_states("track") == [(integral.TRACK_HELD, track) for track in range(65)]
+    with pytest.raises(MeasureError):
+        integral.dac_states("fine")
+
+
+def sweeps(seed=None, shift=0.0):
+    lsb = 0.2e-6
+    coarse = {"seed": seed, "seconds": 1.0, "currents": [1e-10 + 32 * lsb * code for code in range(64)]}
+    track = {"seed": seed, "seconds": 2.0,
+             "currents": [1e-10 + 32 * lsb * integral.TRACK_HELD + shift + lsb * cell for cell in range(65)]}
+    return coarse, track
+
+
+def test_dac_table_joins_the_two_sweeps_of_one_seed():
+    result = integral.dac_table(*sweeps(seed=3, shift=0.5 * 0.2e-6))
+    assert result["seed"] == 3 and result["seconds"] == 3.0
+    assert result["lsb_a"] == pytest.approx(0.2e-6)
+    assert result["zero_a"] == pytest.approx(1e-10)
+    coarse, track = sweeps(seed=3)
+    track["seed"] = 4
+    with pytest.raises(MeasureError, match="different seeds"):
+        integral.dac_table(coarse, track)
+
+
+@pytest.mark.parametrize("shift", [1.2, -1.2])
+def test_dac_table_refuses_sweeps_that_disagree_at_their_shared_state(shift):
+    with pytest.raises(MeasureError, match="sweeps differ"):
+        integral.dac_table(*sweeps(shift=shift * 0.2e-6))
 
 
 def test_dac_lines_are_a_thermometer_with_complements():

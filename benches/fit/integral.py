@@ -16,33 +16,40 @@ HELD_V = 0.05
 OFFSET_SPAN_V = 0.04
 BISECTIONS = 12
 READ_DELAY = 1e-9
-DAC_FIRST_HOLD = 600e-9
-DAC_HOLD = 200e-9
-DAC_READ = 50e-9
+DAC_FIRST_HOLD = 400e-9
+DAC_HOLD = 100e-9
+DAC_READ = 30e-9
 DAC_EDGE = 100e-12
+# the two sweeps read the state they share within this many LSB: they were 0.35 apart at tt and
+# slow, and another mismatch draw would put them several apart
+SWEEP_AGREEMENT = 1.0
 # the tracking sweep's coarse code, the one nearest mid-code
 TRACK_HELD = 31
 
 
-def dac_states():
-    """The coarse codes at tracking code 0, then the tracking codes at coarse code TRACK_HELD."""
-    return ([(coarse, 0) for coarse in range(COARSE_TOP + 1)]
-            + [(TRACK_HELD, track) for track in range(TRACK_CELLS + 1)])
+def dac_states(part):
+    """The coarse sweep's states at tracking code 0, or the tracking sweep's at coarse code TRACK_HELD."""
+    if part == "coarse":
+        return [(coarse, 0) for coarse in range(COARSE_TOP + 1)]
+    if part == "track":
+        return [(TRACK_HELD, track) for track in range(TRACK_CELLS + 1)]
+    raise MeasureError(f"dac: no sweep {part!r}")
 
 
-def dac_run(corner, seed=None):
-    """DAC output current into the ring's control input at every coarse and every tracking code.
+def dac_run(corner, part, seed=None):
+    """DAC output current into the ring's control input at every state of one sweep.
 
     The states follow one another in one transient, each held DAC_HOLD and read
     as the mean over its last DAC_READ. A separate operating point per code
     put some codes of the fast corner on a wrong state. The tracking cells'
     reference line settles slowly, hence the first state's longer hold. With a
-    seed the kit's mismatch is on, drawn from that seed.
+    seed the kit's mismatch is on, drawn from that seed; both sweeps of a seed
+    run the same netlist, so they draw the same devices.
     """
-    states = dac_states()
-    starts = [DAC_FIRST_HOLD + step * DAC_HOLD for step in range(len(states))]
+    states = dac_states(part)
+    starts = [DAC_FIRST_HOLD + step * DAC_HOLD for step in range(len(states) - 1)]
     stop = starts[-1] + DAC_HOLD
-    schedule = list(zip([0.0, *starts[1:]], states))
+    schedule = list(zip([0.0, *starts], states))
     body = [
         f"vdd vdd 0 {corner.vdd}",
         bias(),
@@ -59,18 +66,28 @@ def dac_run(corner, seed=None):
         preamble = [f".option seed={seed}"]
         body = ["* mismatch on", ".param MC_MM_SWITCH=1", *body]
     control = [f"tran 1n {stop:.4e} 0 1n"]
-    ends = [*starts[1:], stop]
-    for step, end in enumerate(ends):
+    for step, end in enumerate([*starts, stop]):
         control += [f"meas tran dac_state{step}_a avg i(viout) from={end - DAC_READ:.5e} to={end:.5e}"]
-    label = "" if seed is None else f"_seed{seed}"
-    title = "mixlock fit dac table" + ("" if seed is None else f" seed {seed}")
+    label = f"_{part}" + ("" if seed is None else f"_seed{seed}")
+    title = f"mixlock fit dac {part} sweep" + ("" if seed is None else f" seed {seed}")
     figures, seconds = simulate(corner, f"fit_dac{label}.sp", title, body, control, "gminsteps=0",
                                 preamble=preamble)
     currents = require(figures, *[f"dac_state{step}_a" for step in range(len(states))])
-    result = dac_figures(currents[:COARSE_TOP + 1], currents[COARSE_TOP + 1:])
-    result["seconds"] = seconds
-    if seed is not None:
-        result["seed"] = seed
+    return {"part": part, "seed": seed, "currents": currents, "seconds": seconds}
+
+
+def dac_table(coarse_run, track_run):
+    """The DAC's tables from its two sweeps, which must agree where they share a state."""
+    if coarse_run["seed"] != track_run["seed"]:
+        raise MeasureError("dac: the two sweeps come from different seeds")
+    result = dac_figures(coarse_run["currents"], track_run["currents"])
+    shared = coarse_run["currents"][TRACK_HELD] - track_run["currents"][0]
+    if abs(shared) > SWEEP_AGREEMENT * result["lsb_a"]:
+        raise MeasureError(f"dac: the sweeps differ by {shared / result['lsb_a']:.2f} LSB at coarse"
+                           f" code {TRACK_HELD}, tracking code 0")
+    result["seconds"] = coarse_run["seconds"] + track_run["seconds"]
+    if coarse_run["seed"] is not None:
+        result["seed"] = coarse_run["seed"]
     return result
 
 
