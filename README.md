@@ -137,8 +137,6 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilo
 
 `.ci/run` installs what it uses, builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall time and prints `signoff/pending`.
 
-One test case is a listed miss, marked as an expected failure so that it is kept without failing CI: on the fast fit of the ring scaled for noise, with the accumulator's last step at 1/64 LSB, the loop model closed 3 LSB below the settled code balances its decisions at cycle 72, two cycles after the bound of `test_closing_off_the_settled_code_balances_by_the_settling_time` (`tests/test_closing.py`).
-
 ## Layout of the repository
 
 | folder | contents |
