@@ -13,6 +13,7 @@ import numpy as np
 from measure import MeasureError
 from model import FitError, LockError, load_fit
 from model.analysis import AnalysisError, bandwidth_hz, log_grid, peaking_db
+from model.fit import worst_recentring_seed
 from model.linear import JITTER_HIGH_HZ, JITTER_LOW_HZ, JITTER_SOURCES, LinearLoop
 
 NDIVS = (16, 20, 24)
@@ -98,11 +99,12 @@ def outcome(value):
 
 
 def seed_jobs(fit, codes, pool):
-    """The model runs on the worst seed's DAC table, submitted to the pool.
+    """The model runs on the worst seeds' DAC tables, submitted to the pool.
 
-    Each N runs with its lock across the largest step of the cells the locked
-    loop dithers across, and one noiseless run at N = 24 walks the lock across
-    the worst re-centring.
+    Each N runs on the seed with the largest tracking step, with its lock
+    across the largest step of the cells the locked loop dithers across, and
+    one noiseless run at N = 24 walks the lock across the worst re-centring of
+    the seed whose re-centrings err most.
     """
     from model.runs import RECENTRE_START, dithered_cell, loop_figures_across, nearest_band, recentring_run
     from model.plant import Engine
@@ -121,12 +123,16 @@ def seed_jobs(fit, codes, pool):
             column = engine.band_table[band, :, cell]
             coarse = int(np.argmin(np.abs(column - ndiv * fit.fref_hz)))
             runs[ndiv] = pool.submit(loop_figures_across, fit, ndiv, band, gain, (coarse, cell), seed)
-    worst = table.worst_recentring()
-    band = nearest_band(engine, JITTER_NDIV, (worst, RECENTRE_START))
+    recentre_seed = worst_recentring_seed(fit.dac.seeds)
+    recentre_table = fit.dac.table(recentre_seed)
+    worst = recentre_table.worst_recentring()
+    recentre_engine = Engine(fit, JITTER_NDIV, noise=False, dac_seed=recentre_seed)
+    band = nearest_band(recentre_engine, JITTER_NDIV, (worst, RECENTRE_START))
     gain = codes[JITTER_NDIV][2] if JITTER_NDIV in codes else 16
-    runs["recentre"] = pool.submit(recentring_run, fit, JITTER_NDIV, band, gain, worst, seed)
-    return {"seed": seed, "table": table, "cell": cell, "recentre_coarse": worst,
-            "recentre_band": band, "runs": runs}
+    runs["recentre"] = pool.submit(recentring_run, fit, JITTER_NDIV, band, gain, worst, recentre_seed)
+    return {"seed": seed, "table": table, "cell": cell, "recentre_seed": recentre_seed,
+            "recentre_table": recentre_table, "recentre_coarse": worst, "recentre_band": band,
+            "runs": runs}
 
 
 def seed_report(fit, codes, jobs):
@@ -158,9 +164,10 @@ def seed_report(fit, codes, jobs):
     say("seed_jitter_ps", total * 1e12)
 
     recentre = jobs["runs"]["recentre"].result()
+    print(f"seed_recentre_seed = {jobs['recentre_seed']}")
     print(f"seed_recentre_coarse = {jobs['recentre_coarse']}")
     print(f"seed_recentre_band = {jobs['recentre_band']}")
-    say("seed_recentre_error_lsb", table.recentring_error_lsb()[jobs["recentre_coarse"]])
+    say("seed_recentre_error_lsb", jobs["recentre_table"].recentring_error_lsb()[jobs["recentre_coarse"]])
     say("seed_recentre_ps", recentre.excursion_s * 1e12)
     print(f"seed_lock_lost = {int(recentre.lock_lost)}")
 

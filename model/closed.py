@@ -37,13 +37,19 @@ class ClosedLoop:
 
     def __init__(self, fit, ndiv, band, dac, gain, batch=1, seed=1, noise=True,
                  sources=SOURCES, fine_step=RESET_FINE_STEP, offset_run=None, noise_cycles=4096,
-                 substeps=None, noise_rows=None, dac_seed=None):
+                 substeps=None, noise_rows=None, dac_seed=None, dac_state=None):
         options = {} if substeps is None else {"substeps": substeps}
         self.engine = Engine(fit, ndiv, batch, seed, noise, sources, offset_run,
                              noise_cycles=noise_cycles, noise_rows=noise_rows, dac_seed=dac_seed,
                              **options)
         self.accumulator = Accumulator(dac, batch, fine_step)
         self.lines = DacLines(self.accumulator.code, batch)
+        # a loop started at a given DAC state starts as if locked there, on the
+        # last step, so that acquisition does not carry it across a re-centring
+        if dac_state is not None:
+            self.lines.start(dac_state)
+            self.accumulator.shift[:] = self.accumulator.last_shift
+            self.accumulator.stepped[:] = True
         self.band = band
         self.gain = gain
         self.code = self.accumulator.code.copy()

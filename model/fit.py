@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .logic import COARSE_STEP, COARSE_TOP, TRACK_CELLS, TRACK_HIGH, TRACK_LOW, load_split
+from .logic import COARSE_STEP, COARSE_TOP, RECENTRE_HIGH, TRACK_CELLS, load_split
 
 BANDS = 16
 GAIN_CODES = 32
@@ -88,12 +88,12 @@ class DacTable:
     def recentring_error_lsb(self):
         """Error (LSB) of each upward re-centring, coarse c to c + 1.
 
-        The logic re-centres upwards when the tracking code reaches TRACK_HIGH + 1,
-        which takes the state to (c + 1, TRACK_LOW + 1). The error is the coarse
+        The logic re-centres upwards when the tracking code reaches RECENTRE_HIGH + 1,
+        which takes the state to (c + 1, RECENTRE_HIGH + 1 - 32). The error is the coarse
         step less the 32 cells that it stands in for, so the code's step of one
         cell comes out as one cell plus the error.
         """
-        move = self.track_a[TRACK_HIGH + 1] - self.track_a[TRACK_LOW + 1]
+        move = self.track_a[RECENTRE_HIGH + 1] - self.track_a[RECENTRE_HIGH + 1 - COARSE_STEP]
         return (np.diff(self.coarse_a) - move) / self.lsb_a
 
     def worst_recentring(self):
@@ -196,6 +196,15 @@ def worst_seed(tables):
         raise FitError("worst of no seeds")
     seeds = sorted(tables)
     return seeds[int(np.argmax([tables[seed].largest_step_lsb() for seed in seeds]))]
+
+
+def worst_recentring_seed(tables):
+    """Seed whose worst re-centring steps the current furthest from one LSB."""
+    if not tables:
+        raise FitError("worst of no seeds")
+    seeds = sorted(tables)
+    errors = [np.max(np.abs(tables[seed].recentring_error_lsb())) for seed in seeds]
+    return seeds[int(np.argmax(errors))]
 
 
 # field readers

@@ -111,6 +111,17 @@ class DacLines:
         self.track = np.where(far, split_track, track)
         return self.coarse.copy(), self.track.copy()
 
+    def start(self, state):
+        """Starts from a state the lines can reach by following, such as (29, 54), which no load gives."""
+        coarse, track = (np.broadcast_to(np.asarray(value, dtype=np.int64), self.coarse.shape)
+                         for value in state)
+        code = COARSE_STEP * self.coarse + self.track
+        if np.any(COARSE_STEP * coarse + track != code):
+            raise ValueError("a DAC state must split the code the lines hold")
+        if np.any((coarse < 0) | (coarse > COARSE_TOP) | (track < 0) | (track > TRACK_CELLS)):
+            raise ValueError("a DAC state outside the coarse and tracking ranges")
+        self.coarse, self.track = coarse.copy(), track.copy()
+
     def load(self, code):
         code = np.broadcast_to(np.asarray(code, dtype=np.int64), self.coarse.shape)
         self.coarse, self.track = load_split(code)

@@ -6,7 +6,7 @@ from .analysis import sequence_rms, tone_response
 from .closed import ClosedLoop, LockError, settle
 from .fit import CODE_TOP
 from .linear import JITTER_HIGH_HZ, JITTER_LOW_HZ
-from .logic import COARSE_STEP, TRACK_HIGH, TRACK_LOW, RESET_FINE_STEP
+from .logic import COARSE_STEP, RECENTRE_HIGH, RECENTRE_LOW, RESET_FINE_STEP
 
 MODULATION_S = 5e-12
 MODULATION_HZ = (0.2e6, 0.5e6, 0.8e6, 1.1e6, 1.4e6, 1.7e6, 2.0e6, 2.4e6, 2.8e6, 3.2e6, 3.6e6,
@@ -41,7 +41,7 @@ def snapped(freqs, cycles, rate):
 
 def loop_figures(fit, ndiv, band, dac, gain, fine_step=RESET_FINE_STEP, seed=1, freqs=MODULATION_HZ,
                  settle_cycles=SETTLE_CYCLES, measure_cycles=MEASURE_CYCLES, dac_seed=None,
-                 extra_current=0.0):
+                 extra_current=0.0, dac_state=None):
     """The locked loop's phase transfer, noise and limit cycle from one batch of model runs.
 
     The trimmed loop and the loop at gain code 16 each run as pairs of copies
@@ -53,7 +53,8 @@ def loop_figures(fit, ndiv, band, dac, gain, fine_step=RESET_FINE_STEP, seed=1, 
     without noise, alone and with 20 mV of supply ripple at 1 MHz.
 
     dac_seed runs the loop on a seed's DAC table, and extra_current (A) is held
-    into the control node of every copy, which moves the locked code.
+    into the control node of every copy, which moves the locked code;
+    dac_state starts the lines at a state that a load does not give.
     """
     rate = fit.fref_hz
     freqs = snapped(freqs, measure_cycles, rate)
@@ -70,7 +71,7 @@ def loop_figures(fit, ndiv, band, dac, gain, fine_step=RESET_FINE_STEP, seed=1, 
     rows = np.concatenate([tone, [count, count + 1, count + 1]])
     loop = ClosedLoop(fit, ndiv, band, dac, gains, batch=batch, seed=seed, noise=True,
                       fine_step=fine_step, noise_cycles=settle_cycles + measure_cycles,
-                      noise_rows=rows, dac_seed=dac_seed)
+                      noise_rows=rows, dac_seed=dac_seed, dac_state=dac_state)
     engine = loop.engine
     engine.extra_current[:] = extra_current
     amplitude = np.zeros(batch)
@@ -130,7 +131,7 @@ LOCK_WINDOW_S = 100e-12
 COUNT_CYCLES = 64
 COUNT_DIVIDE = 4
 COUNT_MISS = 2
-RECENTRE_START = TRACK_HIGH - 2
+RECENTRE_START = RECENTRE_HIGH - 2
 RAMP_CODES = 4
 RAMP_CYCLES = 4000
 RECOVER_CYCLES = 1500
@@ -166,13 +167,13 @@ def placed_lock(fit, ndiv, band, gain, state, dac_seed=None, fine_step=RESET_FIN
     """
     coarse, track = state
     loop = ClosedLoop(fit, ndiv, band, COARSE_STEP * coarse + track, gain, noise=False,
-                      fine_step=fine_step, dac_seed=dac_seed)
+                      fine_step=fine_step, dac_seed=dac_seed, dac_state=state)
     engine = loop.engine
     cell = engine.dac_table.track_a[track + 1] - engine.dac_table.track_a[track]
     extra = lock_current(engine, ndiv, band, gain, state)
     for _ in range(2):
         loop = ClosedLoop(fit, ndiv, band, COARSE_STEP * coarse + track, gain, noise=False,
-                          fine_step=fine_step, dac_seed=dac_seed)
+                          fine_step=fine_step, dac_seed=dac_seed, dac_state=state)
         loop.engine.extra_current[:] = extra
         record = loop.run(PLACE_CYCLES)
         tail = slice(-PLACE_WINDOW, None)
@@ -224,7 +225,7 @@ def recentring_run(fit, ndiv, band, gain, coarse, dac_seed=None, fine_step=RESET
     state = (coarse, RECENTRE_START)
     extra = placed_lock(fit, ndiv, band, gain, state, dac_seed, fine_step)
     loop = ClosedLoop(fit, ndiv, band, COARSE_STEP * coarse + RECENTRE_START, gain, noise=False,
-                      fine_step=fine_step, dac_seed=dac_seed)
+                      fine_step=fine_step, dac_seed=dac_seed, dac_state=state)
     engine = loop.engine
     engine.extra_current[:] = extra
     settle(loop, SETTLE_CYCLES)
@@ -259,11 +260,11 @@ def recentring_run(fit, ndiv, band, gain, coarse, dac_seed=None, fine_step=RESET
 def dithered_cell(table):
     """Tracking cell with the largest step among those the locked loop dithers across.
 
-    The logic keeps the tracking code within [TRACK_LOW, TRACK_HIGH], so the
-    cells it switches in lock are TRACK_LOW to TRACK_HIGH - 1.
+    The logic keeps the tracking code within [RECENTRE_LOW, RECENTRE_HIGH], so the
+    cells it switches in lock are RECENTRE_LOW to RECENTRE_HIGH - 1.
     """
-    steps = table.track_steps_lsb()[TRACK_LOW:TRACK_HIGH]
-    return TRACK_LOW + int(np.argmax(steps))
+    steps = table.track_steps_lsb()[RECENTRE_LOW:RECENTRE_HIGH]
+    return RECENTRE_LOW + int(np.argmax(steps))
 
 
 def loop_figures_across(fit, ndiv, band, gain, state, dac_seed=None, fine_step=RESET_FINE_STEP):
@@ -271,5 +272,5 @@ def loop_figures_across(fit, ndiv, band, gain, state, dac_seed=None, fine_step=R
     extra = placed_lock(fit, ndiv, band, gain, state, dac_seed, fine_step)
     coarse, track = state
     result = loop_figures(fit, ndiv, band, COARSE_STEP * coarse + track, gain, fine_step=fine_step,
-                          dac_seed=dac_seed, extra_current=extra)
+                          dac_seed=dac_seed, extra_current=extra, dac_state=state)
     return result, extra

@@ -531,3 +531,21 @@ def test_loader_fails_on_a_band_that_falls_with_the_dac_code(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_committed_fits_load(corner):
     load_fit(f"tests/cases/fit_{corner}.json")
+
+
+def test_recentring_seed_is_the_worst_either_way():
+    from model.fit import worst_recentring_seed
+
+    class Table:
+        def __init__(self, errors):
+            self.errors = np.asarray(errors, dtype=float)
+
+        def recentring_error_lsb(self):
+            return self.errors
+
+    first = {1: Table([0.5, -3.0]), 2: Table([2.0, 1.0])}
+    second = {1: Table([0.5, 1.0]), 2: Table([-2.0, 4.0])}
+    assert worst_recentring_seed(first) == 1
+    assert worst_recentring_seed(second) == 2
+    with pytest.raises(FitError):
+        worst_recentring_seed({})
