@@ -1108,3 +1108,89 @@ besides the DAC. The DAC is now its coarse part (18 ports) and two cells of
 32 tracking cells (68 ports each), instantiated beside the analog top, which
 gives the level above ``vbt`` as a port. No subcircuit of the design has more
 than 99 ports.
+
+Binary integral DAC at a mismatched carry
+-----------------------------------------
+
+The binary DAC compared, at every carry, a group of coarse units with the sum
+of all the bits below it, and its bench swept nominal devices only. Run with
+the kit's five fixed-seed mismatch samples at tt (DAC bench on commit
+b74e5d6, schematic, bias and DAC, output held at 0.8 V), it read a largest
+DNL of 5.4 to 44 LSB, and four of the five samples were not monotonic: sample
+5 stepped +29.4 LSB into code 512 and -43.2 LSB into code 1024. The model on
+the binary DAC's fit at tt, given sample 5's current at every code and its
+lock held across the 511 to 512 carry (N = 24), gave a limit cycle of 25.6 ps
+rms, 5.26 dB of peaking and 26.3 ps of jitter against 12 ps. A slow drift
+across the backward carry at 1024 made the code jump by 44 codes, with a
+321 ps excursion of the divided edge against the lock window's 100 ps. The
+DAC is now a coarse part of 32-LSB steps and 64 one-LSB tracking cells
+switched as a thermometer code and re-centred by the logic (Oscillator
+document, section DAC), and a row holds the largest and smallest tracking
+step over five mismatch samples at tt, slow and fast.
+
+Matched groups given m without mult
+-----------------------------------
+
+The kit's threshold mismatch term divides by the square root of l, w and the
+``mult`` parameter. The binary DAC gave its multi-unit sources ``m`` alone, so
+a group of 64 units drew one unit's threshold error for the whole group and
+its carries erred by far more than 64 separate units would. With ``mult`` set
+like ``m`` on the same DAC the largest DNL of the five samples fell from 5.4
+to 44 LSB to 4.3 to 6.9 LSB, still four of five not monotonic (the same
+bench, run by hand on a copy). Every matched device of the new DAC carries
+``mult`` equal to ``m``, and so do the held-code mirrors written in decks.
+
+DAC lines through the co-simulation shim
+----------------------------------------
+
+ngspice's Verilator shim (``vlnggen``) handles a port of at most 64 bits and
+reads each bit through a mask of type ``int``. A 156-bit response port did
+not compile, and a port of 33 to 64 bits would read wrong bits. The
+co-simulation wrapper returns its outputs as six 26-bit words, which the
+shim lists in the order they are declared.
+
+Spread of the DAC lines in the flow
+-----------------------------------
+
+The first routed logic with the 140 DAC lines put the lines whose reset value
+is 1 on set flip-flops and the others on reset flip-flops, whose
+clock-to-output delays differ by about 0.4 ns at the slow Liberty corner, and
+the ports took a slow delay cell that repair upsized on some lines only. The
+lines' arrival times spread over 538 ps at the slow corner. The lines now
+take no reset, so that all of them are one kind of flip-flop, every port has
+one ``buf_4``, and the flow holds every line 0.5 to 3.5 ns after the edge:
+198 ps at the slow corner and 66 ps at the fast one (flow bench, routed
+netlist). Clock-gating the lines by coarse code and by groups of eight cells
+took the gates' enables through the split in one cycle and missed setup by
+2.5 ns at the slow corner, so the lines run on the ungated clock. With the
+140 flip-flops added, detailed placement after the clock tree left six cells
+unplaced at 35 % utilization, and the flow now runs at 30 %.
+
+Re-centring at the middle half's edges
+--------------------------------------
+
+The plan re-centred the tracking code when it left its middle half, 16 to 48,
+and moved it back by 32, which lands it two codes inside the other edge. A
+coarse step whose error exceeds those two codes would then re-centre the
+locked code to and fro (worked by hand): after a re-centring up with a
+current e LSB too high, the loop walks the code down by about e, below 16,
+re-centres down, loses the error, walks up again and re-centres up, for as
+long as the drift holds the lock there. The kit's samples give coarse step
+errors up to 5.2 LSB (DAC bench, five samples, tt, slow and fast). The logic
+bench's drift cases on the first split re-centred three times a boundary on
+the 1/8 LSB step and once on the 1/64 LSB step. The logic now re-centres
+when the tracking code leaves 8 to 56, and the 32 codes of the move land it
+in the middle half, 17 codes from the edge that would undo it.
+
+A band-boundary case that placed its targets from the fitted table
+------------------------------------------------------------------
+
+The logic bench's band-boundary cases place each target a quarter of the
+band step (at most 1.5 %) either side of the frequency midway between two
+bands at mid-code, read from the fit's band table. With the quad held, the
+v2i's offset current moves the plant's frequency from that table, by 0.32 %
+at fast on the fits of this release, so the case beside bands 14 and 15 at
+fast sat 0.45 % from the boundary, within about 1.7 counts of a 32-cycle
+count, and band search kept band 15 where band 14 was nearer. The cases now
+place their targets from the plant's own frequencies at mid-code with the
+quad held.

@@ -236,9 +236,13 @@ class Cases:
         fit = self.fits[corner]
         target = 24 * FREF
         jobs = []
+        # the plant's own frequencies at mid-code with the quad held, which the
+        # muted v2i's offset current moves from the fitted band table
+        muted = [self.muted_frequency(self.fit_paths[corner], 24, band, 1024, 16)
+                 for band in range(len(fit["ring"]["f_hz"]))]
         for band in range(len(fit["ring"]["f_hz"]) - 1):
-            faster = band_frequency(fit, band, 1024)
-            slower = band_frequency(fit, band + 1, 1024)
+            faster = muted[band]
+            slower = muted[band + 1]
             boundary = (faster + slower) / 2
             # either side by a share small against the band step, large against a 32-cycle count
             margin = min(BAND_MARGIN, abs(faster / slower - 1) / 4)
