@@ -14,19 +14,20 @@ vb1 band1 0 {vdd * (floor(bandcode / 2) - 2 * floor(bandcode / 4))}
 vb2 band2 0 {vdd * (floor(bandcode / 4) - 2 * floor(bandcode / 8))}
 vb3 band3 0 {vdd * floor(bandcode / 8)}
 
-* integral code 0 or 2047
-vd0 d0 0 {vdd * dachigh}
-vd1 d1 0 {vdd * dachigh}
-vd2 d2 0 {vdd * dachigh}
-vd3 d3 0 {vdd * dachigh}
-vd4 d4 0 {vdd * dachigh}
-vd5 d5 0 {vdd * dachigh}
-vd6 d6 0 {vdd * dachigh}
-vd7 d7 0 {vdd * dachigh}
-vd8 d8 0 {vdd * dachigh}
-vd9 d9 0 {vdd * dachigh}
-vd10 d10 0 {vdd * dachigh}
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 idac vbt vdd 0 dac
+* integral code 0 or 2047, coarse 63 with cells 0 to 30 on; every line is driven with its complement
+vdon don 0 {vdd * dachigh}
+vdoff doff 0 {vdd * (1 - dachigh)}
+vdlo dlo 0 0
+vdhi dhi 0 {vdd}
+xdac don don don don don don doff doff doff doff doff doff idac dump vbf vbt vdd 0 dac
+xtrack0 don don don don don don don don don don don don don don don don don don don don don
++ don don don don don don don don don don dlo doff doff doff doff doff doff doff doff doff
++ doff doff doff doff doff doff doff doff doff doff doff doff doff doff doff doff doff doff
++ doff doff doff doff dhi idac dump vbf vdd dactrack
+xtrack1 dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi idac
++ dump vbf vdd dactrack
 vdm idac ctl 0
 
 * proportional path at its midpoint, gain code 16, inputs near the amplifier output common mode

@@ -10,19 +10,19 @@ vb1 band1 0 {vdd * (floor(bandcode / 2) - 2 * floor(bandcode / 4))}
 vb2 band2 0 {vdd * (floor(bandcode / 4) - 2 * floor(bandcode / 8))}
 vb3 band3 0 {vdd * floor(bandcode / 8)}
 
-* integral code at mid-range (1024), dac and ring base both on vbt
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-vd7 d7 0 0
-vd8 d8 0 0
-vd9 d9 0 0
-vd10 d10 0 {vdd}
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 idac vbt vdd 0 dac
+* integral code at mid-range (1024), coarse 31 and track 32 as the logic loads it,
+* dac and ring base both on vbt
+vdlo dlo 0 0
+vdhi dhi 0 {vdd}
+xdac dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dhi idac dump vbf vbt vdd 0 dac
+xtrack0 dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo idac
++ dump vbf vdd dactrack
+xtrack1 dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi idac
++ dump vbf vdd dactrack
 vdm idac ctl 0
 
 * proportional path at its midpoint, gain code 16

@@ -1,5 +1,5 @@
 ring settle: frequency count 20 ns after start and again at 1.4 us
-.param bandcode=3 daccode=800 gaincode=16
+.param bandcode=3 gaincode=16
 
 vdd vdd 0 {vdd}
 .csparam vsup = {vdd}
@@ -10,17 +10,6 @@ vb0 band0 0 {vdd * (floor(bandcode / 1) - 2 * floor(bandcode / 2))}
 vb1 band1 0 {vdd * (floor(bandcode / 2) - 2 * floor(bandcode / 4))}
 vb2 band2 0 {vdd * (floor(bandcode / 4) - 2 * floor(bandcode / 8))}
 vb3 band3 0 {vdd * floor(bandcode / 8)}
-vd0 d0 0 {vdd * (floor(daccode / 1) - 2 * floor(daccode / 2))}
-vd1 d1 0 {vdd * (floor(daccode / 2) - 2 * floor(daccode / 4))}
-vd2 d2 0 {vdd * (floor(daccode / 4) - 2 * floor(daccode / 8))}
-vd3 d3 0 {vdd * (floor(daccode / 8) - 2 * floor(daccode / 16))}
-vd4 d4 0 {vdd * (floor(daccode / 16) - 2 * floor(daccode / 32))}
-vd5 d5 0 {vdd * (floor(daccode / 32) - 2 * floor(daccode / 64))}
-vd6 d6 0 {vdd * (floor(daccode / 64) - 2 * floor(daccode / 128))}
-vd7 d7 0 {vdd * (floor(daccode / 128) - 2 * floor(daccode / 256))}
-vd8 d8 0 {vdd * (floor(daccode / 256) - 2 * floor(daccode / 512))}
-vd9 d9 0 {vdd * (floor(daccode / 512) - 2 * floor(daccode / 1024))}
-vd10 d10 0 {vdd * floor(daccode / 1024)}
 vg0 g0 0 {vdd * (floor(gaincode / 1) - 2 * floor(gaincode / 2))}
 vg1 g1 0 {vdd * (floor(gaincode / 2) - 2 * floor(gaincode / 4))}
 vg2 g2 0 {vdd * (floor(gaincode / 4) - 2 * floor(gaincode / 8))}
@@ -36,7 +25,18 @@ vtrim_m trim_m 0 0
 xmixer refo refo_b div div_b mute trim_p trim_m vbn mixp mixn vdd 0 mixer
 xamp mixp mixn ampp ampn vbn vbp vdd 0 amp
 xv2i ampp ampn g0 g1 g2 g3 g4 ctl vbn vbp vdd 0 v2i
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 ctl vbt vdd 0 dac
+* integral code 800, coarse 24 and track 32 as the logic loads it
+vdlo dlo 0 0
+vdhi dhi 0 {vdd}
+xdac dlo dlo dlo dhi dhi dlo dhi dhi dhi dlo dlo dhi ctl dump vbf vbt vdd 0 dac
+xtrack0 dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo ctl
++ dump vbf vdd dactrack
+xtrack1 dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi ctl
++ dump vbf vdd dactrack
 
 * oscillator, counter clock and the corrector with the spine input
 xring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd 0 ring

@@ -14,19 +14,158 @@ vb1 band1 0 {vdd * (floor(bandcode / 2) - 2 * floor(bandcode / 4))}
 vb2 band2 0 {vdd * (floor(bandcode / 4) - 2 * floor(bandcode / 8))}
 vb3 band3 0 {vdd * floor(bandcode / 8)}
 
-* integral code
-vd0 d0 0 {vdd * (floor(daccode / 1) - 2 * floor(daccode / 2))}
-vd1 d1 0 {vdd * (floor(daccode / 2) - 2 * floor(daccode / 4))}
-vd2 d2 0 {vdd * (floor(daccode / 4) - 2 * floor(daccode / 8))}
-vd3 d3 0 {vdd * (floor(daccode / 8) - 2 * floor(daccode / 16))}
-vd4 d4 0 {vdd * (floor(daccode / 16) - 2 * floor(daccode / 32))}
-vd5 d5 0 {vdd * (floor(daccode / 32) - 2 * floor(daccode / 64))}
-vd6 d6 0 {vdd * (floor(daccode / 64) - 2 * floor(daccode / 128))}
-vd7 d7 0 {vdd * (floor(daccode / 128) - 2 * floor(daccode / 256))}
-vd8 d8 0 {vdd * (floor(daccode / 256) - 2 * floor(daccode / 512))}
-vd9 d9 0 {vdd * (floor(daccode / 512) - 2 * floor(daccode / 1024))}
-vd10 d10 0 {vdd * floor(daccode / 1024)}
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 idac vbt vdd 0 dac
+* integral code, split into coarse and tracking codes as the logic loads it, every line with its complement
+.param dcoarse={min(max(floor((daccode - 16) / 32), 0), 63)}
+.param dtrack={daccode - 32 * dcoarse}
+vc0 c0 0 {vdd * (floor(dcoarse / 1) - 2 * floor(dcoarse / 2))}
+vcb0 cb0 0 {vdd * (1 - (floor(dcoarse / 1) - 2 * floor(dcoarse / 2)))}
+vc1 c1 0 {vdd * (floor(dcoarse / 2) - 2 * floor(dcoarse / 4))}
+vcb1 cb1 0 {vdd * (1 - (floor(dcoarse / 2) - 2 * floor(dcoarse / 4)))}
+vc2 c2 0 {vdd * (floor(dcoarse / 4) - 2 * floor(dcoarse / 8))}
+vcb2 cb2 0 {vdd * (1 - (floor(dcoarse / 4) - 2 * floor(dcoarse / 8)))}
+vc3 c3 0 {vdd * (floor(dcoarse / 8) - 2 * floor(dcoarse / 16))}
+vcb3 cb3 0 {vdd * (1 - (floor(dcoarse / 8) - 2 * floor(dcoarse / 16)))}
+vc4 c4 0 {vdd * (floor(dcoarse / 16) - 2 * floor(dcoarse / 32))}
+vcb4 cb4 0 {vdd * (1 - (floor(dcoarse / 16) - 2 * floor(dcoarse / 32)))}
+vc5 c5 0 {vdd * (floor(dcoarse / 32) - 2 * floor(dcoarse / 64))}
+vcb5 cb5 0 {vdd * (1 - (floor(dcoarse / 32) - 2 * floor(dcoarse / 64)))}
+vt0 t0 0 {vdd * (dtrack > 0)}
+vtb0 tb0 0 {vdd * (dtrack <= 0)}
+vt1 t1 0 {vdd * (dtrack > 1)}
+vtb1 tb1 0 {vdd * (dtrack <= 1)}
+vt2 t2 0 {vdd * (dtrack > 2)}
+vtb2 tb2 0 {vdd * (dtrack <= 2)}
+vt3 t3 0 {vdd * (dtrack > 3)}
+vtb3 tb3 0 {vdd * (dtrack <= 3)}
+vt4 t4 0 {vdd * (dtrack > 4)}
+vtb4 tb4 0 {vdd * (dtrack <= 4)}
+vt5 t5 0 {vdd * (dtrack > 5)}
+vtb5 tb5 0 {vdd * (dtrack <= 5)}
+vt6 t6 0 {vdd * (dtrack > 6)}
+vtb6 tb6 0 {vdd * (dtrack <= 6)}
+vt7 t7 0 {vdd * (dtrack > 7)}
+vtb7 tb7 0 {vdd * (dtrack <= 7)}
+vt8 t8 0 {vdd * (dtrack > 8)}
+vtb8 tb8 0 {vdd * (dtrack <= 8)}
+vt9 t9 0 {vdd * (dtrack > 9)}
+vtb9 tb9 0 {vdd * (dtrack <= 9)}
+vt10 t10 0 {vdd * (dtrack > 10)}
+vtb10 tb10 0 {vdd * (dtrack <= 10)}
+vt11 t11 0 {vdd * (dtrack > 11)}
+vtb11 tb11 0 {vdd * (dtrack <= 11)}
+vt12 t12 0 {vdd * (dtrack > 12)}
+vtb12 tb12 0 {vdd * (dtrack <= 12)}
+vt13 t13 0 {vdd * (dtrack > 13)}
+vtb13 tb13 0 {vdd * (dtrack <= 13)}
+vt14 t14 0 {vdd * (dtrack > 14)}
+vtb14 tb14 0 {vdd * (dtrack <= 14)}
+vt15 t15 0 {vdd * (dtrack > 15)}
+vtb15 tb15 0 {vdd * (dtrack <= 15)}
+vt16 t16 0 {vdd * (dtrack > 16)}
+vtb16 tb16 0 {vdd * (dtrack <= 16)}
+vt17 t17 0 {vdd * (dtrack > 17)}
+vtb17 tb17 0 {vdd * (dtrack <= 17)}
+vt18 t18 0 {vdd * (dtrack > 18)}
+vtb18 tb18 0 {vdd * (dtrack <= 18)}
+vt19 t19 0 {vdd * (dtrack > 19)}
+vtb19 tb19 0 {vdd * (dtrack <= 19)}
+vt20 t20 0 {vdd * (dtrack > 20)}
+vtb20 tb20 0 {vdd * (dtrack <= 20)}
+vt21 t21 0 {vdd * (dtrack > 21)}
+vtb21 tb21 0 {vdd * (dtrack <= 21)}
+vt22 t22 0 {vdd * (dtrack > 22)}
+vtb22 tb22 0 {vdd * (dtrack <= 22)}
+vt23 t23 0 {vdd * (dtrack > 23)}
+vtb23 tb23 0 {vdd * (dtrack <= 23)}
+vt24 t24 0 {vdd * (dtrack > 24)}
+vtb24 tb24 0 {vdd * (dtrack <= 24)}
+vt25 t25 0 {vdd * (dtrack > 25)}
+vtb25 tb25 0 {vdd * (dtrack <= 25)}
+vt26 t26 0 {vdd * (dtrack > 26)}
+vtb26 tb26 0 {vdd * (dtrack <= 26)}
+vt27 t27 0 {vdd * (dtrack > 27)}
+vtb27 tb27 0 {vdd * (dtrack <= 27)}
+vt28 t28 0 {vdd * (dtrack > 28)}
+vtb28 tb28 0 {vdd * (dtrack <= 28)}
+vt29 t29 0 {vdd * (dtrack > 29)}
+vtb29 tb29 0 {vdd * (dtrack <= 29)}
+vt30 t30 0 {vdd * (dtrack > 30)}
+vtb30 tb30 0 {vdd * (dtrack <= 30)}
+vt31 t31 0 {vdd * (dtrack > 31)}
+vtb31 tb31 0 {vdd * (dtrack <= 31)}
+vt32 t32 0 {vdd * (dtrack > 32)}
+vtb32 tb32 0 {vdd * (dtrack <= 32)}
+vt33 t33 0 {vdd * (dtrack > 33)}
+vtb33 tb33 0 {vdd * (dtrack <= 33)}
+vt34 t34 0 {vdd * (dtrack > 34)}
+vtb34 tb34 0 {vdd * (dtrack <= 34)}
+vt35 t35 0 {vdd * (dtrack > 35)}
+vtb35 tb35 0 {vdd * (dtrack <= 35)}
+vt36 t36 0 {vdd * (dtrack > 36)}
+vtb36 tb36 0 {vdd * (dtrack <= 36)}
+vt37 t37 0 {vdd * (dtrack > 37)}
+vtb37 tb37 0 {vdd * (dtrack <= 37)}
+vt38 t38 0 {vdd * (dtrack > 38)}
+vtb38 tb38 0 {vdd * (dtrack <= 38)}
+vt39 t39 0 {vdd * (dtrack > 39)}
+vtb39 tb39 0 {vdd * (dtrack <= 39)}
+vt40 t40 0 {vdd * (dtrack > 40)}
+vtb40 tb40 0 {vdd * (dtrack <= 40)}
+vt41 t41 0 {vdd * (dtrack > 41)}
+vtb41 tb41 0 {vdd * (dtrack <= 41)}
+vt42 t42 0 {vdd * (dtrack > 42)}
+vtb42 tb42 0 {vdd * (dtrack <= 42)}
+vt43 t43 0 {vdd * (dtrack > 43)}
+vtb43 tb43 0 {vdd * (dtrack <= 43)}
+vt44 t44 0 {vdd * (dtrack > 44)}
+vtb44 tb44 0 {vdd * (dtrack <= 44)}
+vt45 t45 0 {vdd * (dtrack > 45)}
+vtb45 tb45 0 {vdd * (dtrack <= 45)}
+vt46 t46 0 {vdd * (dtrack > 46)}
+vtb46 tb46 0 {vdd * (dtrack <= 46)}
+vt47 t47 0 {vdd * (dtrack > 47)}
+vtb47 tb47 0 {vdd * (dtrack <= 47)}
+vt48 t48 0 {vdd * (dtrack > 48)}
+vtb48 tb48 0 {vdd * (dtrack <= 48)}
+vt49 t49 0 {vdd * (dtrack > 49)}
+vtb49 tb49 0 {vdd * (dtrack <= 49)}
+vt50 t50 0 {vdd * (dtrack > 50)}
+vtb50 tb50 0 {vdd * (dtrack <= 50)}
+vt51 t51 0 {vdd * (dtrack > 51)}
+vtb51 tb51 0 {vdd * (dtrack <= 51)}
+vt52 t52 0 {vdd * (dtrack > 52)}
+vtb52 tb52 0 {vdd * (dtrack <= 52)}
+vt53 t53 0 {vdd * (dtrack > 53)}
+vtb53 tb53 0 {vdd * (dtrack <= 53)}
+vt54 t54 0 {vdd * (dtrack > 54)}
+vtb54 tb54 0 {vdd * (dtrack <= 54)}
+vt55 t55 0 {vdd * (dtrack > 55)}
+vtb55 tb55 0 {vdd * (dtrack <= 55)}
+vt56 t56 0 {vdd * (dtrack > 56)}
+vtb56 tb56 0 {vdd * (dtrack <= 56)}
+vt57 t57 0 {vdd * (dtrack > 57)}
+vtb57 tb57 0 {vdd * (dtrack <= 57)}
+vt58 t58 0 {vdd * (dtrack > 58)}
+vtb58 tb58 0 {vdd * (dtrack <= 58)}
+vt59 t59 0 {vdd * (dtrack > 59)}
+vtb59 tb59 0 {vdd * (dtrack <= 59)}
+vt60 t60 0 {vdd * (dtrack > 60)}
+vtb60 tb60 0 {vdd * (dtrack <= 60)}
+vt61 t61 0 {vdd * (dtrack > 61)}
+vtb61 tb61 0 {vdd * (dtrack <= 61)}
+vt62 t62 0 {vdd * (dtrack > 62)}
+vtb62 tb62 0 {vdd * (dtrack <= 62)}
+vt63 t63 0 {vdd * (dtrack > 63)}
+vtb63 tb63 0 {vdd * (dtrack <= 63)}
+xdac c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 idac dump vbf vbt vdd 0 dac
+xtrack0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12
++ tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30
++ tb31 idac dump vbf vdd dactrack
+xtrack1 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52
++ t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 tb32 tb33 tb34 tb35 tb36 tb37 tb38 tb39 tb40
++ tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49 tb50 tb51 tb52 tb53 tb54 tb55 tb56 tb57 tb58
++ tb59 tb60 tb61 tb62 tb63 idac dump vbf vdd dactrack
 vdm idac ctl 0
 
 * proportional path at its midpoint, gain code 16, inputs near the amplifier output common mode

@@ -26,9 +26,19 @@ ectl ctl 0 vdd 0 {0.8 / vdd}
 vr dr ctl 0
 xur dr vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=52 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* dac at mid-code
+* dac at mid-code (1024, coarse 31 and track 32), its coarse units and reference on vbt
 vd dd ctl 0
-xdac 0 0 0 0 0 0 0 0 0 0 vdd dd vbt vdd 0 dac
+vdlo dlo 0 0
+vdhi dhi 0 {vdd}
+xdac dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dhi dd dump vbf vbt vdd 0 dac
+xtrack0 dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dd
++ dump vbf vdd dactrack
+xtrack1 dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo
++ dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi
++ dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dhi dd
++ dump vbf vdd dactrack
 
 * gate load of the other consumer mirrors
 cln vbn 0 200f
