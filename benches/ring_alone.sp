@@ -20,16 +20,17 @@ xvd vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 
 xvc vdd vbt sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * integral dac at code 2047 or 0
-* 64 coarse dac units, 2048 lsb: at the same vbt within 0.2 % of the dac's full scale less the
-* v2i's sink at its midpoint (0.17 to 0.30 ua), and the dac's own unit, so its share follows the corner
-xfs sf vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.10 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one dac switch per unit, so the drain sits where the dac's does
-xfw fd code_b sf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 64 coarse units of the dac (128 devices), 2048 lsb: code 2047 (coarse 63 and 31 tracking
+* cells, whose reference is one coarse unit) plus one lsb, less the v2i's sink at its midpoint.
+* At the same vbt it gives 0.13 to 0.35 % more than the dac at 2047 with the v2i at its
+* midpoint, with ctl at 0.8 to 0.9 v at tt, slow and fast. The dac's own unit, so its share
+* follows the corner.
+xfs sf vbt vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=2.2 m=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the dac's output switch for each device, so the drain sits where the dac's does
+xfw fd code_b sf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmf fd ctl 0
-* minimum inverter, as the dac's input inverters
-vcode code 0 {vdd * fullscale}
-xcp code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcn code_b code 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the logic drives the complement line itself, the dac holds no inverter
+vcode code_b 0 {vdd * (1 - fullscale)}
 
 * band code
 * minimum inverters, a logic output no stronger than the ring's own band buffers
@@ -48,8 +49,8 @@ xring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd 0 ring
 * output buffer tap on p1 with its two drivers
 * The buffer's own sizes, junction areas and wire estimates. The drivers carry their wire
 * estimates alone, because the corrector and divider behind them reach p1 only through the tap.
-xtp tap p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtn tap p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp tap p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtn tap p1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdp clk_dcc tap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcdn clk_dcc tap 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdvp clk_div tap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,12 +61,12 @@ cwd clk_div 0 5f
 
 * dummy taps on p2 and p3
 * the buffer's dummies, each with its inverter as wide as both drivers
-xp2 d2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 d2 p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 d2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 d2 p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpl2 e2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnl2 e2 d2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp3 d3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn3 d3 p3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 d3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 d3 p3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpl3 e3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnl3 e3 d3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
