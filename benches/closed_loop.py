@@ -6,6 +6,7 @@ function that needs it, the model comparison included.
 
 import argparse
 import csv
+import re
 import sys
 from dataclasses import dataclass
 
@@ -14,9 +15,11 @@ import numpy as np
 from measure import (MeasureError, crossings, lock_error_ps, phase_errors, quadrature_offset_ps,
                      read_wrdata, settled_lock_window_ns, step_error_pct)
 
+from model.logic import COARSE_STEP
+
 from . import deck
-from .deck import (CODES, ROOT, TREF, code_nets, code_sources, cosim_widths, reference_pwl,
-                   simulate, supplies, top_instance)
+from .deck import (CODES, ROOT, TREF, code_nets, code_sources, cosim_widths, dac_nets, dac_shape,
+                   line_nets, reference_pwl, simulate, supplies, top_instance)
 
 NSEL = {16: 0, 20: 1, 24: 2}
 START_ERROR = -1e-9
@@ -32,6 +35,8 @@ RESET_RELEASE = 5e-9
 FIRST_EDGE = 20e-9
 CLOSING_EDGE = 12
 COSIM = ROOT / "build" / "cosim" / "mixlock_cosim.so"
+LOGIC_DELAY = 10e-12
+VCD_NETS = 93
 
 # A run that places its closing edge pauses just after the edge before it falls, and
 # moves the closing edge by -0.4 to 0.6 of a period, so that it always comes after the pause.
@@ -61,7 +66,7 @@ def logic_lines(corner, presets):
     # vector order of the wrapper, top bit first
     preset_nets = [f"p{net}" for code in CODES for net in code_nets(code, msb_first=True)]
     analog_in = ["refc", "rst_n", "cmp", *preset_nets]
-    analog_out = [*[net for code in CODES for net in code_nets(code, msb_first=True)],
+    analog_out = [*[net for code in CODES for net in line_nets(code, msb_first=True)],
                   "mute", "trim_m", "trim_p", "tracking", "decision"]
     widths = cosim_widths()
     if (widths["stimulus"], widths["response"]) != (len(analog_in), len(analog_out)):
@@ -77,7 +82,7 @@ def logic_lines(corner, presets):
         f"alogic_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in",
         f".model logic_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p",
         f"alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] mixlock_logic",
-        f'.model mixlock_logic d_cosim simulation="{COSIM}" delay=10p',
+        f'.model mixlock_logic d_cosim simulation="{COSIM}" delay={LOGIC_DELAY * 1e12:g}p',
         f"alogic_out [{' '.join(digital_out)}] [{' '.join(analog_out)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={corner.vdd} t_rise=50p t_fall=50p",
     ]
@@ -115,20 +120,132 @@ def reference_shift(error, wanted):
     return first
 
 
-def code_lines(corner, name, saves):
-    """The DAC code as a vector, and the saved waveforms."""
-    dac_code = " + ".join(f"{1 << index}*v({net})" for index, net in enumerate(code_nets("dac")))
-    return [f"let code = ({dac_code}) / {corner.vdd}", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {name}.dat {' '.join(saves)}"]
+def vcd_parts():
+    """The logic's DAC lines in parts of at most 93 nets, as many as eprvcd takes."""
+    nets = [f"q_{net}" for net in dac_nets()]
+    count = -(-len(nets) // VCD_NETS)
+    size = -(-len(nets) // count)
+    return [nets[start:start + size] for start in range(0, len(nets), size)]
 
 
-def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, top=None, tran=None,
-             saved_only=False):
+def write_lines(name, saves):
+    """Control lines that write a run's analog waveforms and the logic's DAC lines.
+
+    The DAC code is read from the logic's own outputs, which XSPICE keeps as
+    events, so none of its 140 analog lines is saved.
+    """
+    analog = [vector for vector in saves if vector != "code"]
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(analog)}",
+            *[f"eprvcd {' '.join(part)} > {name}_dac{number}.vcd"
+              for number, part in enumerate(vcd_parts())]]
+
+
+def read_vcd(path, nets):
+    """Times (s) and states (one row of 0 and 1 a time, one column a net) of an ngspice eprvcd file.
+
+    The first row is the state before the first change.
+    """
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale or "$enddefinitions" not in text:
+        raise MeasureError(f"{path}: not a VCD file")
+    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
+    codes = {}
+    for match in re.finditer(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", text):
+        codes[match[1]] = match[2]
+    column = {net: index for index, net in enumerate(nets)}
+    missing = set(nets) - set(codes.values())
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} nets missing, such as {sorted(missing)[0]}")
+
+    state = np.full(len(nets), -1)
+    times, states = [], []
+    body = text.split("$enddefinitions", 1)[1].split("$end", 1)[1]
+    time_now = 0.0
+    for token in body.split():
+        if token in ("$dumpvars", "$end"):
+            continue
+        if token.startswith("#"):
+            if not times or time_now != times[-1] or not np.array_equal(state, states[-1]):
+                times.append(time_now)
+                states.append(state.copy())
+            time_now = int(token[1:]) * unit
+            continue
+        value, code = token[0], token[1:]
+        if code not in codes:
+            raise MeasureError(f"{path}: unknown signal {code!r}")
+        if value not in "01":
+            raise MeasureError(f"{path}: {codes[code]} is {value} at {time_now * 1e9:.3f} ns")
+        if codes[code] in column:
+            state[column[codes[code]]] = int(value)
+    times.append(time_now)
+    states.append(state.copy())
+    states = np.array(states)
+    if np.any(states < 0):
+        raise MeasureError(f"{path}: some nets have no first value")
+    return np.array(times), states
+
+
+def dac_codes(times, states):
+    """The DAC code, 32 * coarse + track, at each state of its lines (columns in dac_nets order).
+
+    Every state after the logic first drives its outputs must hold tracking
+    lines that form a thermometer code (cells 0 to track - 1 on) and
+    complements that are each line's inverse.
+    """
+    coarse_lines, cells = dac_shape()
+    column = {net: index for index, net in enumerate(dac_nets())}
+    group = {name: states[:, [column[f"{name}{index}"] for index in
+                              range(coarse_lines if name.startswith("dacc") else cells)]]
+             for name in ("dacc", "daccb", "dact", "dactb")}
+    driven = np.ones(len(times), dtype=bool)
+    if len(times) > 1 and times[1] <= LOGIC_DELAY * 1.5:
+        driven[0] = False
+    for line, complement in (("dacc", "daccb"), ("dact", "dactb")):
+        wrong = np.flatnonzero(driven & np.any(group[line] + group[complement] != 1, axis=1))
+        if wrong.size:
+            raise MeasureError(f"DAC lines {complement} are not the inverse of {line} at "
+                               f"{times[wrong[0]] * 1e9:.3f} ns")
+    track = group["dact"].sum(axis=1)
+    thermometer = group["dact"] == (np.arange(cells) < track[:, None])
+    wrong = np.flatnonzero(driven & ~np.all(thermometer, axis=1))
+    if wrong.size:
+        raise MeasureError(f"tracking lines are not a thermometer code at {times[wrong[0]] * 1e9:.3f} ns: "
+                           f"{''.join(str(bit) for bit in group['dact'][wrong[0]])}")
+    coarse = group["dacc"] @ (1 << np.arange(coarse_lines))
+    return COARSE_STEP * coarse + track
+
+
+def read_dac_lines(folder, name):
+    """Times and states of every DAC line of a run, its parts merged on their common times."""
+    parts = [read_vcd(folder / f"{name}_dac{number}.vcd", nets) for number, nets in enumerate(vcd_parts())]
+    times = np.unique(np.concatenate([part_times for part_times, _ in parts]))
+    states = np.hstack([part_states[np.searchsorted(part_times, times, side="right") - 1]
+                        for part_times, part_states in parts])
+    return times, states
+
+
+def read_run(folder, name):
+    """A run's waveforms, with the DAC code on their time points from the logic's lines."""
+    wave = read_wrdata(folder / f"{name}.dat", single_scale=True)
+    times, states = read_dac_lines(folder, name)
+    codes = dac_codes(times, states)
+    at = np.searchsorted(times, wave["time"], side="right") - 1
+    if np.any(at < 0):
+        raise MeasureError(f"{name}: waveform starts before the DAC lines")
+    wave["code"] = codes[at].astype(float)
+    return wave
+
+
+def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, top=None, tran=None):
     """One run of the loop; top replaces the transistor top's lines and tran the transient line.
 
     With a window (start, end), the mean current of every supply and of the
-    fine current over it is printed as i_NAME_ua. With saved_only the run keeps
-    only the vectors it writes and measures.
+    fine current over it is printed as i_NAME_ua. The run keeps only the
+    vectors it writes and measures: every node of the top over 4.9 us took
+    7.9 GB a run.
     """
     body = [
         *(top or top_instance(corner)),
@@ -136,15 +253,13 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, 
         *logic_lines(corner, presets),
         *guess,
     ]
-    if saved_only:
-        kept = [vector for vector in saves if vector != "code"]
-        kept += [f"v({net})" for net in code_nets("dac")]
-        if window:
-            kept += [f"i(vs_{supply})" for supply in [*supplies(), "fine"]]
-        body.append(".save " + " ".join(kept))
+    kept = [vector for vector in saves if vector != "code"]
+    if window:
+        kept += [f"i(vs_{supply})" for supply in [*supplies(), "fine"]]
+    body.append(".save " + " ".join(dict.fromkeys(kept)))
     control = [
         tran(stop) if tran else f"tran 20p {stop:.5e} 0 16p uic",
-        *code_lines(corner, name, saves),
+        *write_lines(name, saves),
     ]
     if window:
         start, end = window
@@ -153,8 +268,7 @@ def loop_run(corner, presets, guess, name, first, step_at, stop, saves, window, 
                         f"let i_{supply}_ua = i_{supply} * 1e6",
                         f'echo "i_{supply}_ua = $&i_{supply}_ua"']
     figures = simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control)
-    wave = read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
-    return figures, wave
+    return figures, read_run(corner.folder, name)
 
 
 def closing_window():
@@ -191,6 +305,8 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
         series,
         *logic_lines(corner, presets),
         *presets.guess,
+        ".save " + " ".join(dict.fromkeys([vector for vector in saves if vector != "code"]
+                                          + ["v(refo)", "v(xtop.div)"])),
     ]
     helper = [sys.executable, "-m", "benches.closing", f"{name}_edges.dat", f"{name}_closing.raw",
               str(lock_file), f"{FIRST_EDGE:.6e}", f"{wanted:.6e}", f"{vdd}"]
@@ -212,11 +328,11 @@ def closing_run(corner, presets, name, stop, saves, lock_file, wanted):
         f"alter @vrefpost[pulse] = [ {reference.pulse(vdd, '$closing_start')} ]",
         "delete all",
         "resume",
-        *code_lines(corner, name, saves),
+        *write_lines(name, saves),
     ]
     # not counted among the machine's places: paused, it waits for the settling run, which needs one
     simulate(corner, f"{name}.sp", f"mixlock whole loop {name}", body, control, counted=False)
-    return read_wrdata(corner.folder / f"{name}.dat", single_scale=True)
+    return read_run(corner.folder, name)
 
 
 def edges_of(wave, net, vdd, edge="rise"):

@@ -6,6 +6,9 @@ from functools import cache
 from pathlib import Path
 
 from measure import MeasureError, run_deck
+from model.logic import COARSE_TOP, TRACK_CELLS, load_split
+
+from .dac_mirror import held_dac_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
@@ -22,6 +25,15 @@ set ngbehavior=hsa
 TOP_NETLIST = ROOT / "circuits" / "mixlock.spice"
 COSIM_SOURCE = ROOT / "rtl" / "mixlock_cosim.sv"
 CODES = ("band", "dac", "gain", "nsel")
+
+# The integral DAC is instantiated beside the analog top: a coarse part and two
+# tracking parts, each line driven with its complement. Its code stays 11 bits
+# in the logic's registers and presets.
+DAC_BITS = 11
+DAC_SUPPLY = "dac"
+DAC_TRACKING_PARTS = 2
+DAC_GROUPS = ("dacc", "daccb", "dact", "dactb")
+HELD_PREFIX = "hd"
 
 
 def write_spiceinit(folder):
@@ -113,53 +125,145 @@ def block_instance(block, label, nets=None):
 
 
 def supplies():
-    """Block names of the analog top's separate supply pins."""
-    return [port[len("vdd_"):] for port in top_ports() if port.startswith("vdd_")]
+    """Block names of the separate supplies: the analog top's pins, then the DAC's."""
+    return [*[port[len("vdd_"):] for port in top_ports() if port.startswith("vdd_")], DAC_SUPPLY]
+
+
+def _bus(ports, prefix, where):
+    indices = sorted(int(match[1]) for port in ports if (match := re.fullmatch(rf"{prefix}(\d+)", port)))
+    if not indices or indices != list(range(len(indices))):
+        raise MeasureError(f"{where} has no whole {prefix} bus: bits {indices}")
+    return len(indices)
 
 
 @cache
 def code_width(prefix):
-    """Width of a code bus on the analog top, from its ports prefix0, prefix1, ..."""
-    indices = sorted(int(match[1]) for port in top_ports()
-                     if (match := re.fullmatch(rf"{prefix}(\d+)", port)))
-    if not indices or indices != list(range(len(indices))):
-        raise MeasureError(f"analog top has no whole {prefix} bus: bits {indices}")
-    return len(indices)
+    """Width of a code: the DAC's register, or a bus on the analog top from its ports prefix0, prefix1, ..."""
+    if prefix == "dac":
+        return DAC_BITS
+    return _bus(top_ports(), prefix, "analog top")
 
 
 def code_nets(prefix, msb_first=False):
+    """Nets of a code's bits, as the logic's registers and presets hold it."""
     nets = [f"{prefix}{index}" for index in range(code_width(prefix))]
     return nets[::-1] if msb_first else nets
 
 
 @cache
+def dac_shape():
+    """Coarse lines of the DAC and cells of its whole tracking part, from the two subcircuits."""
+    coarse = _bus(subckt_ports(ROOT / "circuits" / "dac.spice", "dac"), "c", "dac")
+    cells = _bus(subckt_ports(ROOT / "circuits" / "dactrack.spice", "dactrack"), "t", "dactrack")
+    if (1 << coarse) - 1 != COARSE_TOP or DAC_TRACKING_PARTS * cells != TRACK_CELLS:
+        raise MeasureError(f"DAC of {coarse} coarse lines and {DAC_TRACKING_PARTS} x {cells} cells "
+                           f"does not match the logic's split")
+    return coarse, DAC_TRACKING_PARTS * cells
+
+
+def dac_nets(msb_first=False):
+    """The DAC's lines in the co-simulation's groups: coarse, its complement, tracking, its complement."""
+    coarse, cells = dac_shape()
+    nets = []
+    for group in DAC_GROUPS:
+        width = coarse if group.startswith("dacc") else cells
+        indices = range(width - 1, -1, -1) if msb_first else range(width)
+        nets += [f"{group}{index}" for index in indices]
+    return nets
+
+
+def line_nets(code, msb_first=False):
+    """Nets that carry a code to the analog side: the DAC's lines, or the code's bits."""
+    return dac_nets(msb_first) if code == "dac" else code_nets(code, msb_first)
+
+
+def dac_levels(code):
+    """Level (0 or 1) of every DAC line at a code, split as the logic loads it."""
+    bits(code, DAC_BITS)
+    coarse, track = (int(value) for value in load_split(code))
+    width, cells = dac_shape()
+    levels = {}
+    for index in range(width):
+        levels[f"dacc{index}"] = (coarse >> index) & 1
+        levels[f"daccb{index}"] = 1 - levels[f"dacc{index}"]
+    for index in range(cells):
+        levels[f"dact{index}"] = int(index < track)
+        levels[f"dactb{index}"] = 1 - levels[f"dact{index}"]
+    return levels
+
+
+# ngspice's Verilator shim reads and writes a port's bit i as (1 << i) on an int, so
+# bit 31 and above of a port come out wrong without a message
+COSIM_PORT_BITS = 31
+
+
+@cache
 def cosim_widths():
-    """Widths of the co-simulation wrapper's stimulus and response vectors."""
+    """Widths of the co-simulation wrapper's stimulus and response vectors.
+
+    Each vector may be split into ports of at most 31 bits (stimulus_1,
+    stimulus_0, ...), declared top part first, which vlnggen keeps in order.
+    """
     text = COSIM_SOURCE.read_text()
     widths = {}
     for name in ("stimulus", "response"):
-        match = re.search(rf"(?:input|output)\s+logic\s*\[(\d+):0\]\s*{name}\b", text)
-        if not match:
-            raise MeasureError(f"{COSIM_SOURCE.relative_to(ROOT)}: no {name} vector")
-        widths[name] = int(match[1]) + 1
+        ports = re.findall(rf"(?:input|output)\s+logic\s*\[(\d+):0\]\s*({name}(?:_\d+)?)\b", text)
+        if not ports:
+            raise MeasureError(f"{COSIM_SOURCE.name}: no {name} vector")
+        wide = [port for msb, port in ports if int(msb) + 1 > COSIM_PORT_BITS]
+        if wide:
+            raise MeasureError(f"{COSIM_SOURCE.name}: port {wide[0]} is wider than "
+                               f"{COSIM_PORT_BITS} bits, which ngspice's co-simulation misreads")
+        widths[name] = sum(int(msb) + 1 for msb, _ in ports)
     return widths
 
 
 def code_sources(corner, code, value, prefix=None):
-    """Constant digital inputs of a code's width as supply-level sources, LSB first."""
+    """Constant inputs of a code as supply-level sources.
+
+    Without a prefix these are the code's lines on the analog side, the
+    DAC's 140 split as the logic loads the code. With one they are the code's
+    bits on nets prefix0, prefix1, ..., LSB first, as the logic's presets take it.
+    """
+    if prefix is None and code == "dac":
+        return [f"v{net} {net} 0 {level * corner.vdd}" for net, level in dac_levels(value).items()]
     prefix = prefix or code
     return [f"v{prefix}{index} {prefix}{index} 0 {bit * corner.vdd}"
             for index, bit in enumerate(bits(value, code_width(code)))]
 
 
-def top_instance(corner):
-    """The analog top with ammeters on every block's supply and on the fine current."""
+def dac_instance():
+    """The DAC beside the analog top: its coarse part and two tracking parts on one output and dump."""
+    coarse, cells = dac_shape()
+    part = cells // DAC_TRACKING_PARTS
+    shared = {"iout": "ctl", "vdd": f"vdd_{DAC_SUPPLY}"}
+    lines = [block_instance("dac", "dac", {**shared, **{f"c{index}": f"dacc{index}" for index in range(coarse)},
+                                           **{f"cb{index}": f"daccb{index}" for index in range(coarse)}})]
+    for number in range(DAC_TRACKING_PARTS):
+        cells_of = {f"t{index}": f"dact{number * part + index}" for index in range(part)}
+        cells_of.update({f"tb{index}": f"dactb{number * part + index}" for index in range(part)})
+        lines.append(block_instance("dactrack", f"track{number}", {**shared, **cells_of}))
+    return lines
+
+
+def top_instance(corner, held_dac=None):
+    """The analog top and the DAC, with ammeters on every block's supply and on the fine current.
+
+    With held_dac a code, the DAC is replaced by kit-device mirrors of its
+    current at that code (benches/dac_mirror.py), and it has no lines to drive.
+    """
     pins = ["0" if port == "vss" else port for port in top_ports()]
+    if held_dac is None:
+        dac = dac_instance()
+    else:
+        dac = held_dac_lines(held_dac, "ctl", vbt="vbt", vdd=f"vdd_{DAC_SUPPLY}", vss="0",
+                             prefix=HELD_PREFIX)
     lines = [
         f"vdd vdd 0 {corner.vdd}",
         *[f"vs_{name} vdd vdd_{name} 0" for name in supplies()],
         "vs_fine ifine ctl 0",
         f"xtop {' '.join(pins)} mixlock",
+        *dac,
         "* spine input of the core clock tree",
         "cspine clk_out 0 500f",
         "* counter and logic inputs",
@@ -360,6 +464,24 @@ def top_guess(corner, name, codes):
         if PSEUDO_TRANSIENT not in str(error):
             raise
         voltages = powered_state(corner, f"{name}_power_up", body)
-    driven = re.compile("ref|refpin|trim_p|trim_m|(" + "|".join(CODES) + r")\d+")
-    return [f".ic v({net})={value:.6g}" for net, value in sorted(voltages.items())
-            if not driven.fullmatch(net)]
+    driven = {"ref", "refpin", "trim_p", "trim_m", *[net for code in CODES for net in line_nets(code)]}
+    return [f".ic v({net})={value:.6g}" for net, value in sorted(voltages.items()) if net not in driven]
+
+
+def held_guess(guess):
+    """A top_guess for a deck whose DAC is held (top_instance with held_dac).
+
+    The DAC's own nodes are left out, and the mirror's reference chain starts
+    where the DAC's does.
+    """
+    kept, found = [], {}
+    own = re.compile(r"\.ic v\((xdac\.|xtrack\d+\.|dump\)|vbf\))")
+    for line in guess:
+        match = re.fullmatch(r"\.ic v\((xdac\.nr|vbf)\)=(.+)", line)
+        if match:
+            found[match[1]] = match[2]
+        if not own.match(line):
+            kept.append(line)
+    if set(found) != {"xdac.nr", "vbf"}:
+        raise MeasureError("the guess gives no voltage on the DAC's reference chain (xdac.nr, vbf)")
+    return [*kept, f".ic v({HELD_PREFIX}nr)={found['xdac.nr']}", f".ic v({HELD_PREFIX}vbf)={found['vbf']}"]

@@ -105,7 +105,7 @@ def main(ndiv):
         # every node of the top over 4.9 us took 7.9 GB a run, and three corners side
         # by side ran the machine out of memory
         figures, wave = loop_run(corner, presets, presets.guess, "loop", first, step_at, stop,
-                                 saves, power_window, saved_only=True)
+                                 saves, power_window)
         loop_s = time.monotonic() - STARTED - preset_s
         fit, fit_failure = None, None
         try:

@@ -2,14 +2,16 @@
 * every block has its own supply pin so that the loop bench can read each block's current;
 * the v2i output (ifine) and the ring control node (ctl) are joined by the level above for the same reason;
 * refo is a port only for the benches' phase reads and must stay unloaded above; the logic is clocked from refc
+* the integral dac sits beside this top on ctl and vbt, with its own supply, because its 140
+* lines would take the top past 99 ports and ngspice misconnects every port from the 100th on
+* without a message
 
 .subckt mixlock ref refo refc cmp cnt_clk clk_out
 + band0 band1 band2 band3
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10
 + gain0 gain1 gain2 gain3 gain4 nsel0 nsel1 mute trim_p trim_m
-+ ifine ctl
++ ifine ctl vbt
 + vdd_bias vdd_refbuf vdd_mixer vdd_amp vdd_v2i vdd_intdump vdd_comparator
-+ vdd_dac vdd_ring vdd_outbuf vdd_div2 vdd_div456 vdd_dcc vss
++ vdd_ring vdd_outbuf vdd_div2 vdd_div456 vdd_dcc vss
 
 * bias and reference
 xbias vbn vbp vbt vdd_bias vss bias
@@ -28,7 +30,6 @@ xintdump mixp mixn refc vss vbn intp intn vdd_intdump vss intdump
 xcomparator intp intn refc cmp vdd_comparator vss comparator
 
 * oscillator
-xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 ctl vbt vdd_dac vss dac
 xring ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd_ring vss ring
 xoutbuf p1 p2 p3 clk_dcc clk_div vdd_outbuf vss outbuf
 

@@ -14,22 +14,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from benches.closed_loop import read_run
 from benches.deck import netlist_view
-from measure import crossings, phase_errors, read_wrdata
+from measure import crossings, phase_errors
 
 TREF = 20e-9
 
 
-RUNS = [("settling.dat", "settling run, behavioural oscillator and dividers"),
-        ("loop.dat", "whole transistor loop")]
+RUNS = [("settling", "settling run, behavioural oscillator and dividers"),
+        ("loop", "whole transistor loop")]
 
 
 def main(folder, output):
-    name, label = next(((name, label) for name, label in RUNS if (Path(folder) / name).is_file()),
+    name, label = next(((name, label) for name, label in RUNS if (Path(folder) / f"{name}.dat").is_file()),
                        (None, None))
     if name is None:
         sys.exit(f"{folder}: no settling.dat or loop.dat")
-    wave = read_wrdata(Path(folder) / name, single_scale=True)
+    # the DAC code comes from the logic's lines beside the waveforms (settling_dac.vcd)
+    wave = read_run(Path(folder), name)
     time = wave["time"]
     vdd = np.max(wave["v(refo)"])
     ref = crossings(time, wave["v(refo)"], vdd / 2, "rise", 0.1 * vdd)

@@ -52,7 +52,7 @@ def test_settling_top_replaces_the_oscillator_and_keeps_the_ports(fit, tmp_path)
     lines = settling_top(fit, 3, 24, 1.8, 0.8)
     names = {line.split()[0] for line in lines if line.strip() and not line.startswith("*")}
     assert not names & {"xring", "xoutbuf", "xdiv2a", "xdiv2b", "xdiv456", "xdcc", "cw_cnt_clk"}
-    assert {"xmixer", "xamp", "xv2i", "xdac", "xintdump", "xcomparator", "bdiv", "bdiv_b"} <= names
+    assert {"xmixer", "xamp", "xv2i", "xintdump", "xcomparator", "bdiv", "bdiv_b"} <= names
     netlist = tmp_path / "settling.spice"
     netlist.write_text("\n".join(lines) + "\n")
     assert tuple(subckt_ports(netlist, SUBCKT)) == top_ports()

@@ -157,7 +157,7 @@ def captured_decks(monkeypatch, tmp_path):
         return {}
 
     monkeypatch.setattr(closed_loop, "simulate", simulate)
-    monkeypatch.setattr(closed_loop, "read_wrdata", lambda *args, **kwargs: {})
+    monkeypatch.setattr(closed_loop, "read_run", lambda *args, **kwargs: {})
     return decks
 
 
@@ -171,7 +171,7 @@ def reference_waveform(tmp_path, name, body, control, options, closing):
     if closing is not None:
         write_raw(tmp_path / f"{name}_closing.raw", "closing", closing)
         control = control[:control.index("resume") + 1]
-    control = [line for line in control if not line.startswith(("shell", "wrdata", "let code", "set wr_"))]
+    control = [line for line in control if not line.startswith(("shell", "wrdata", "eprvcd", "set wr_"))]
     control = [line if not line.startswith("tran") else line.replace(" uic", "") for line in control]
     (tmp_path / f"{name}_alone.sp").write_text("\n".join([
         "reference alone", *sources, "rload ref 0 1e6", f".options method=trap {options}",
