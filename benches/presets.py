@@ -4,8 +4,8 @@ from dataclasses import dataclass, field, replace
 
 from measure import MeasureError
 
-from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, reference_pwl,
-                   require, simulate, top_guess, top_instance)
+from .deck import (OP_OPTIONS, TREF, block_instance, code_sources, code_width, held_guess,
+                   reference_pwl, require, simulate, top_guess, top_instance)
 
 CROSSOVER_HZ = 2.2e6
 COUNT_START = 20e-9
@@ -36,29 +36,32 @@ class Presets:
 
 
 def count_frequency(corner, guess, label, band, dac, gain, nsel, trim=0, start=COUNT_START,
-                    windows=1, slowest_hz=0.6e9, periods=COUNT_PERIODS):
+                    windows=1, slowest_hz=0.6e9, periods=COUNT_PERIODS, held=True):
     """Ring frequency counted on the VCO/4 clock of the muted analog top, as the calibration counts it.
 
     The top runs open loop at the given codes with the reference running and
     the proportional path fed from the muted mixer. It starts with uic from
     the guess, one operating point of the muted top for every count, because
-    the operating point at some codes takes ngspice's slowest method. Each window holds a number of periods of the VCO/4 clock, the first
-    starting at start, and one frequency is returned for each window.
+    the operating point at some codes takes ngspice's slowest method. Each
+    window holds a number of periods of the VCO/4 clock, the first starting at
+    start, and one frequency is returned for each window. The DAC's current is
+    held at its code by kit-device mirrors, or with held=False comes from the
+    DAC itself.
     """
     stop = start + (windows * periods + 2) * 4 / slowest_hz
     vdd = corner.vdd
     reference = [COUNT_REFERENCE + index * TREF for index in range(int(stop / TREF) + 2)]
     body = [
-        *top_instance(corner),
+        *(top_instance(corner, held_dac=dac) if held else top_instance(corner)),
         *reference_pwl(reference, stop, vdd),
         *code_sources(corner, "band", band),
-        *code_sources(corner, "dac", dac),
+        *([] if held else code_sources(corner, "dac", dac)),
         *code_sources(corner, "gain", gain),
         *code_sources(corner, "nsel", nsel),
         f"vmute mute 0 {vdd}",
         f"vtrim_p trim_p 0 {vdd if trim > 0 else 0}",
         f"vtrim_m trim_m 0 {vdd if trim < 0 else 0}",
-        *guess,
+        *(held_guess(guess) if held else guess),
     ]
     half = vdd / 2
     control = [f"tran 20p {stop:.4e} 0 16p uic"]
@@ -217,12 +220,15 @@ def last_count(corner, presets, log):
     so this count follows the gain trim. It waits until the proportional path
     has settled from the reference's start, which moves the ring by a few MHz
     over the first 100 ns, and it spans 8 reference periods at the target,
-    because 40 ns windows of the ring scatter by about 2 MHz.
+    because 40 ns windows of the ring scatter by about 2 MHz. It counts on the
+    DAC itself: the held mirror has no output switches, so its sources see
+    about 0.36 V more drain voltage and give about 0.6 % more current (1.35
+    MHz at code 1536 and band 5 at tt), which would go straight into the preset.
     """
     target = presets.target_hz
     first, second = count_frequency(corner, presets.guess, "last", presets.band, presets.dac,
                                     presets.gain, presets.nsel, start=COUNT_SETTLED, windows=2,
-                                    slowest_hz=0.9 * target, periods=LAST_PERIODS // 2)
+                                    slowest_hz=0.9 * target, periods=LAST_PERIODS // 2, held=False)
     counted = (first + second) / 2
     full_code = (1 << code_width("dac")) - 1
     code = min(full_code, max(0, round(presets.dac + (target - counted) / presets.dac_slope_hz)))
