@@ -201,8 +201,9 @@ COSIM_PORT_BITS = 31
 def cosim_widths():
     """Widths of the co-simulation wrapper's stimulus and response vectors.
 
-    Each vector may be split into ports of at most 31 bits (stimulus_1,
-    stimulus_0, ...), declared top part first, which vlnggen keeps in order.
+    Each vector may be split into numbered ports of at most 31 bits
+    (response_0, response_1, ...), declared top part first, an order that
+    vlnggen keeps.
     """
     text = COSIM_SOURCE.read_text()
     widths = {}
