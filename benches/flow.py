@@ -168,6 +168,11 @@ def main(argv=None):
         print(f"dac_skew_{corner}_ps = {figures['dac_skew_ps']:.1f}")
         print(f"dac_earliest_{corner}_ns = {figures['dac_earliest_ns']:.3f}")
         print(f"dac_latest_{corner}_ns = {figures['dac_latest_ns']:.3f}")
+    coarse_skew, coarse_corner = flow_reports.largest(timing, "dac_coarse_skew_ps")
+    print(f"dac_coarse_skew_ps = {coarse_skew:.1f}")
+    print(f"largest coarse line spread at {coarse_corner}")
+    for corner, figures in timing.items():
+        print(f"dac_coarse_skew_{corner}_ps = {figures['dac_coarse_skew_ps']:.1f}")
     print(f"cells = {cells}")
     print(f"cell_area_um2 = {area:.1f}")
     # the flow's default activity: 0.1 on every input, clocks at their constrained rate

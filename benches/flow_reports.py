@@ -8,9 +8,10 @@ ROUTER_DONE = "[INFO DRT-0198] Complete detail routing."
 VIOLATION = re.compile(r"^violation type:", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 STA_KEYS = ("setup_slack_ns", "hold_slack_ns", "unclocked_register_pins", "check_setup_clean", "dac_lines",
-            "dac_skew_ps", "dac_earliest_ns", "dac_latest_ns")
+            "dac_skew_ps", "dac_earliest_ns", "dac_latest_ns", "dac_coarse_lines", "dac_coarse_skew_ps")
 # coarse and tracking lines of the DAC, each with its complement
-DAC_LINES = 2 * (6 + 64)
+DAC_COARSE_LINES = 2 * 6
+DAC_LINES = DAC_COARSE_LINES + 2 * 64
 # OpenSTA reports a slack of about 1e30 when no path is constrained
 NO_PATH_NS = 1e6
 CELL_ROW = re.compile(r"^\s{2}(\S.*?)\s+(\d+)\s+([0-9.]+)\s*$")
@@ -57,6 +58,13 @@ def sta_figures(text, name="STA result"):
     if not 0 <= figures["dac_skew_ps"] <= 1000 * (figures["dac_latest_ns"] - figures["dac_earliest_ns"]) + 0.1:
         raise ReportError(f"{name}: a DAC line spread of {figures['dac_skew_ps']:g} ps does not fit its arrivals "
                           f"from {figures['dac_earliest_ns']:g} to {figures['dac_latest_ns']:g} ns")
+    if figures["dac_coarse_lines"] != DAC_COARSE_LINES:
+        raise ReportError(f"{name}: {figures['dac_coarse_lines']:g} coarse DAC lines timed, "
+                          f"{DAC_COARSE_LINES} expected")
+    # the coarse lines are some of all the lines, so their spread cannot be wider
+    if not 0 <= figures["dac_coarse_skew_ps"] <= figures["dac_skew_ps"]:
+        raise ReportError(f"{name}: a coarse line spread of {figures['dac_coarse_skew_ps']:g} ps does not fit "
+                          f"the spread of all lines, {figures['dac_skew_ps']:g} ps")
     return figures
 
 

@@ -28,6 +28,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 3
 # on some lines only, which spreads their arrival times.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
+# the coarse lines' pins in one group, their cells in one cluster beside them
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/cluster.tcl
+
 # both Liberty corners repaired
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

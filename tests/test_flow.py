@@ -9,12 +9,14 @@ from benches.flow_reports import (ReportError, annotation, at_supply, cell_usage
 FIXTURES = Path(__file__).parent / "fixtures" / "flow"
 CASES = Path(__file__).parent / "cases" / "flow"
 # figures of the run kept as fixtures
-SLOW_SETUP_NS = "0.1009"
-SLOW_HOLD_NS = "0.2223"
-FAST_SETUP_NS = "1.1726"
-FAST_HOLD_NS = "0.0932"
-SLOW_SKEW_PS = 197.7
-FAST_SKEW_PS = 65.9
+SLOW_SETUP_NS = "0.1421"
+SLOW_HOLD_NS = "0.2609"
+FAST_SETUP_NS = "1.1584"
+FAST_HOLD_NS = "0.1165"
+SLOW_SKEW_PS = 175.1
+FAST_SKEW_PS = 75.6
+SLOW_COARSE_SKEW_PS = 94.7
+FAST_COARSE_SKEW_PS = 46.8
 
 
 def text(folder, name):
@@ -66,6 +68,9 @@ def test_sta_dac_spread_of_a_real_run():
     assert slow["dac_lines"] == fast["dac_lines"] == 140
     assert slow["dac_skew_ps"] == pytest.approx(SLOW_SKEW_PS)
     assert fast["dac_skew_ps"] == pytest.approx(FAST_SKEW_PS)
+    assert slow["dac_coarse_lines"] == fast["dac_coarse_lines"] == 12
+    assert slow["dac_coarse_skew_ps"] == pytest.approx(SLOW_COARSE_SKEW_PS)
+    assert fast["dac_coarse_skew_ps"] == pytest.approx(FAST_COARSE_SKEW_PS)
     assert 0 < fast["dac_earliest_ns"] < fast["dac_latest_ns"] < slow["dac_latest_ns"]
 
 
@@ -92,6 +97,42 @@ def test_largest_dac_spread_is_the_wider_corner(order):
         assert largest(by_corner, "dac_skew_ps") == (pytest.approx(180.0), bad)
     with pytest.raises(ReportError):
         largest({}, "dac_skew_ps")
+
+
+def test_sta_coarse_spread_within_the_spread_of_all_lines():
+    good = text(CASES, "sta_setup_negative.txt")
+    assert sta_figures(good)["dac_coarse_skew_ps"] == pytest.approx(40.0)
+    assert sta_figures(good.replace("dac_coarse_skew_ps = 40.0", "dac_coarse_skew_ps = 180.0"))[
+        "dac_coarse_skew_ps"] == pytest.approx(180.0)
+    # twelve lines cannot spread wider than all 140, nor by a negative time
+    with pytest.raises(ReportError, match="coarse line spread of 180.5 ps"):
+        sta_figures(good.replace("dac_coarse_skew_ps = 40.0", "dac_coarse_skew_ps = 180.5"))
+    with pytest.raises(ReportError, match="coarse line spread of -1 ps"):
+        sta_figures(good.replace("dac_coarse_skew_ps = 40.0", "dac_coarse_skew_ps = -1.0"))
+
+
+def test_sta_coarse_lines_missing_or_garbled_fail():
+    good = text(CASES, "sta_setup_negative.txt")
+    with pytest.raises(ReportError, match="6 coarse DAC lines"):
+        sta_figures(good.replace("dac_coarse_lines = 12", "dac_coarse_lines = 6"))
+    with pytest.raises(ReportError, match="missing dac_coarse_skew_ps"):
+        sta_figures("\n".join(line for line in good.splitlines() if not line.startswith("dac_coarse_skew")))
+    with pytest.raises(ReportError, match="missing dac_coarse_lines"):
+        sta_figures("\n".join(line for line in good.splitlines() if not line.startswith("dac_coarse_lines")))
+    with pytest.raises(ReportError, match="not a number"):
+        sta_figures(good.replace("dac_coarse_skew_ps = 40.0", "dac_coarse_skew_ps = 40.0.1"))
+    with pytest.raises(ReportError, match="twice"):
+        sta_figures(good + "dac_coarse_skew_ps = 20.0\n")
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_largest_coarse_spread_is_the_wider_corner(order):
+    wide = sta_figures(text(CASES, "sta_setup_negative.txt"))
+    narrow = sta_figures(text(CASES, "sta_setup_negative.txt").replace("dac_coarse_skew_ps = 40.0",
+                                                                        "dac_coarse_skew_ps = 15.0"))
+    for bad in order:
+        by_corner = {corner: wide if corner == bad else narrow for corner in order}
+        assert largest(by_corner, "dac_coarse_skew_ps") == (pytest.approx(40.0), bad)
 
 
 def test_sta_negative_slack_keeps_its_sign():
