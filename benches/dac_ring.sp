@@ -1,11 +1,13 @@
 dac and ring: phase step of the ring at a tracking step and at a re-centring across the largest coarse carry
-* skew between the coarse and tracking line groups, edges of 50 ps on every line
-.param bandcode=3 skew=100p tline=50p tevent=40n tstop=80n
-.param coarse_a=31 track_a=31 coarse_b=31 track_b=32 lead=0
-.param tcoarse={tevent + max(-lead, 0)} ttrack={tevent + max(lead, 0)}
+* skews at the flow's bounds: skew_lines holds every dac line, skew_coarse the coarse lines among
+* themselves; edges of 50 ps on every line
+.param bandcode=3 skew_lines=250p skew_coarse=110p tline=50p tevent=40n tstop=80n
+.param coarse_a=31 track_a=31 coarse_b=31 track_b=32 dcarry=0 dcoarse=0 dtrack=0
+.param tcarry={tevent + dcarry} tcoarse={tevent + dcoarse} ttrack={tevent + dtrack}
 vdd vdd 0 {vdd}
 .csparam vsup = {vdd}
-.csparam skew = {skew}
+.csparam skew_lines = {skew_lines}
+.csparam skew_coarse = {skew_coarse}
 .csparam tevent = {tevent}
 .csparam tstop = {tstop}
 xbias vbn vbp vbt vdd 0 bias
@@ -17,20 +19,20 @@ vb2 band2 0 {vdd * (floor(bandcode / 4) - 2 * floor(bandcode / 8))}
 vb3 band3 0 {vdd * floor(bandcode / 8)}
 
 * dac lines as the logic registers them: every line and its complement moves from state
-* a to state b on one edge, the coarse group at tcoarse and the tracking group at ttrack
-* A positive lead moves the coarse lines first.
+* a to state b on one edge, coarse bit 5 at tcarry, coarse bits 0 to 4 at tcoarse and the
+* tracking cells at ttrack
 vc0 dacc0 0 pwl(0 {vdd * (floor(coarse_a / 1) - 2 * floor(coarse_a / 2))} {tcoarse} {vdd * (floor(coarse_a / 1) - 2 * floor(coarse_a / 2))} {tcoarse + tline} {vdd * (floor(coarse_b / 1) - 2 * floor(coarse_b / 2))})
 vc1 dacc1 0 pwl(0 {vdd * (floor(coarse_a / 2) - 2 * floor(coarse_a / 4))} {tcoarse} {vdd * (floor(coarse_a / 2) - 2 * floor(coarse_a / 4))} {tcoarse + tline} {vdd * (floor(coarse_b / 2) - 2 * floor(coarse_b / 4))})
 vc2 dacc2 0 pwl(0 {vdd * (floor(coarse_a / 4) - 2 * floor(coarse_a / 8))} {tcoarse} {vdd * (floor(coarse_a / 4) - 2 * floor(coarse_a / 8))} {tcoarse + tline} {vdd * (floor(coarse_b / 4) - 2 * floor(coarse_b / 8))})
 vc3 dacc3 0 pwl(0 {vdd * (floor(coarse_a / 8) - 2 * floor(coarse_a / 16))} {tcoarse} {vdd * (floor(coarse_a / 8) - 2 * floor(coarse_a / 16))} {tcoarse + tline} {vdd * (floor(coarse_b / 8) - 2 * floor(coarse_b / 16))})
 vc4 dacc4 0 pwl(0 {vdd * (floor(coarse_a / 16) - 2 * floor(coarse_a / 32))} {tcoarse} {vdd * (floor(coarse_a / 16) - 2 * floor(coarse_a / 32))} {tcoarse + tline} {vdd * (floor(coarse_b / 16) - 2 * floor(coarse_b / 32))})
-vc5 dacc5 0 pwl(0 {vdd * (floor(coarse_a / 32) - 2 * floor(coarse_a / 64))} {tcoarse} {vdd * (floor(coarse_a / 32) - 2 * floor(coarse_a / 64))} {tcoarse + tline} {vdd * (floor(coarse_b / 32) - 2 * floor(coarse_b / 64))})
+vc5 dacc5 0 pwl(0 {vdd * (floor(coarse_a / 32) - 2 * floor(coarse_a / 64))} {tcarry} {vdd * (floor(coarse_a / 32) - 2 * floor(coarse_a / 64))} {tcarry + tline} {vdd * (floor(coarse_b / 32) - 2 * floor(coarse_b / 64))})
 vcb0 daccb0 0 pwl(0 {vdd * (1 - (floor(coarse_a / 1) - 2 * floor(coarse_a / 2)))} {tcoarse} {vdd * (1 - (floor(coarse_a / 1) - 2 * floor(coarse_a / 2)))} {tcoarse + tline} {vdd * (1 - (floor(coarse_b / 1) - 2 * floor(coarse_b / 2)))})
 vcb1 daccb1 0 pwl(0 {vdd * (1 - (floor(coarse_a / 2) - 2 * floor(coarse_a / 4)))} {tcoarse} {vdd * (1 - (floor(coarse_a / 2) - 2 * floor(coarse_a / 4)))} {tcoarse + tline} {vdd * (1 - (floor(coarse_b / 2) - 2 * floor(coarse_b / 4)))})
 vcb2 daccb2 0 pwl(0 {vdd * (1 - (floor(coarse_a / 4) - 2 * floor(coarse_a / 8)))} {tcoarse} {vdd * (1 - (floor(coarse_a / 4) - 2 * floor(coarse_a / 8)))} {tcoarse + tline} {vdd * (1 - (floor(coarse_b / 4) - 2 * floor(coarse_b / 8)))})
 vcb3 daccb3 0 pwl(0 {vdd * (1 - (floor(coarse_a / 8) - 2 * floor(coarse_a / 16)))} {tcoarse} {vdd * (1 - (floor(coarse_a / 8) - 2 * floor(coarse_a / 16)))} {tcoarse + tline} {vdd * (1 - (floor(coarse_b / 8) - 2 * floor(coarse_b / 16)))})
 vcb4 daccb4 0 pwl(0 {vdd * (1 - (floor(coarse_a / 16) - 2 * floor(coarse_a / 32)))} {tcoarse} {vdd * (1 - (floor(coarse_a / 16) - 2 * floor(coarse_a / 32)))} {tcoarse + tline} {vdd * (1 - (floor(coarse_b / 16) - 2 * floor(coarse_b / 32)))})
-vcb5 daccb5 0 pwl(0 {vdd * (1 - (floor(coarse_a / 32) - 2 * floor(coarse_a / 64)))} {tcoarse} {vdd * (1 - (floor(coarse_a / 32) - 2 * floor(coarse_a / 64)))} {tcoarse + tline} {vdd * (1 - (floor(coarse_b / 32) - 2 * floor(coarse_b / 64)))})
+vcb5 daccb5 0 pwl(0 {vdd * (1 - (floor(coarse_a / 32) - 2 * floor(coarse_a / 64)))} {tcarry} {vdd * (1 - (floor(coarse_a / 32) - 2 * floor(coarse_a / 64)))} {tcarry + tline} {vdd * (1 - (floor(coarse_b / 32) - 2 * floor(coarse_b / 64)))})
 vt0 dact0 0 pwl(0 {track_a > 0 ? vdd : 0} {ttrack} {track_a > 0 ? vdd : 0} {ttrack + tline} {track_b > 0 ? vdd : 0})
 vt1 dact1 0 pwl(0 {track_a > 1 ? vdd : 0} {ttrack} {track_a > 1 ? vdd : 0} {ttrack + tline} {track_b > 1 ? vdd : 0})
 vt2 dact2 0 pwl(0 {track_a > 2 ? vdd : 0} {ttrack} {track_a > 2 ? vdd : 0} {ttrack + tline} {track_b > 2 ? vdd : 0})
@@ -202,37 +204,46 @@ ikick p1 0 pulse(0 200u 0 20p 20p 200p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let lag = -skew
+
+* the lagging arrivals, from the earliest line
+let coarse_after_track = skew_lines - skew_coarse
 
 * 200 steps a cycle at 1.2 GHz
 let tmax = 1 / 1.2e9 / 200
 
-* one run each, from state a to state b at tevent:
-* track, one tracking step at the largest carry, 1023 to 1024
-* lead, lag, even: the re-centring at that carry, coarse 31 and track 48 to coarse 32 and
-* track 17, with the coarse lines ahead, behind or with the tracking lines
+* One run each, from state a to state b at tevent. The re-centring across the
+* largest carry goes from coarse 31 and track 56 to coarse 32 and track 25.
+* track: one tracking step at coarse 31, 1023 to 1024
+* lead: coarse bit 5 first, bits 0 to 4 skew_coarse later and the tracking cells
+* last, so the coarse code reads 63 and then 32 with track 56
+* lag: the tracking cells first, then bits 0 to 4 and coarse bit 5 last, so the
+* coarse code reads 31 with track 25 and then 0
+* even: every line together, the coarse step alone
 foreach event track lead lag even
   strcmp one_step $event track
-  strcmp coarse_first $event lead
-  strcmp coarse_last $event lag
+  strcmp carry_first $event lead
+  strcmp carry_last $event lag
+  alterparam dcarry = 0
+  alterparam dcoarse = 0
+  alterparam dtrack = 0
   if $one_step eq 0
     alterparam coarse_a = 31
     alterparam track_a = 31
     alterparam coarse_b = 31
     alterparam track_b = 32
-    alterparam lead = 0
   else
     alterparam coarse_a = 31
-    alterparam track_a = 48
+    alterparam track_a = 56
     alterparam coarse_b = 32
-    alterparam track_b = 17
-    alterparam lead = 0
-    if $coarse_first eq 0
-      alterparam lead = $&skew
-    end
-    if $coarse_last eq 0
-      alterparam lead = $&lag
-    end
+    alterparam track_b = 25
+  end
+  if $carry_first eq 0
+    alterparam dcoarse = $&skew_coarse
+    alterparam dtrack = $&skew_lines
+  end
+  if $carry_last eq 0
+    alterparam dcoarse = $&coarse_after_track
+    alterparam dcarry = $&skew_lines
   end
   reset
   tran $&tmax $&tstop 0 $&tmax

@@ -1,3 +1,4 @@
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -9,7 +10,9 @@ from benches import dac_ring
 from measure import MeasureError, edges_from_phase
 from measure.phase_step import phase_step_ps
 
-CASES = Path(__file__).resolve().parent / "cases" / "dac_ring"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "dac_ring"
+DECK = ROOT / "benches" / "dac_ring.sp"
 KNOWN = tomllib.loads((CASES / "cases.toml").read_text())
 VDD = 1.8
 EVENT = 40.3e-9
@@ -165,3 +168,25 @@ def test_main_prints_figures_and_fails_on_a_missing_run(tmp_path, monkeypatch, c
     assert "phase_recentre_abs_ps = " in printed and "phase_track_abs_ps = " in printed
     (folder / "dac_ring_track.txt").unlink()
     assert dac_ring.main() == 1
+
+
+def deck_parameters():
+    """Every `name=value` of the deck's .param lines, values in SPICE units."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+    found = {}
+    for line in DECK.read_text().splitlines():
+        if not line.startswith(".param"):
+            continue
+        for name, number, suffix in re.findall(r"(\w+)=([0-9.]+)([fpnu]?)(?=\s|$)", line):
+            found[name] = float(number) * scale[suffix]
+    return found
+
+
+def test_deck_skews_are_the_flow_bounds():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "mixlock.toml").read_text())["spec"]}
+    parameters = deck_parameters()
+    for parameter, row in (("skew_lines", "dac_line_skew"), ("skew_coarse", "dac_coarse_skew")):
+        assert rows[row]["unit"] == "ps"
+        assert parameters[parameter] == pytest.approx(rows[row]["max"] * 1e-12, rel=1e-9), parameter
+        assert parameter in rows["dac_recentre_phase"]["about"]
+    assert parameters["skew_coarse"] < parameters["skew_lines"]
