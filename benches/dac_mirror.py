@@ -45,8 +45,8 @@ def geometry():
     """The devices a mirror copies: coarse unit, reference chain and tracking cell."""
     coarse = _instances(COARSE)
     tracking = _instances(TRACKING)
-    wanted = {"xsc0": coarse, "xref": coarse, "xnr": coarse, "xnf": coarse, "xpf": coarse,
-              "xst0": tracking}
+    wanted = {"xsc0": coarse, "xsw0": coarse, "xref": coarse, "xnr": coarse, "xnf": coarse,
+              "xpf": coarse, "xst0": tracking, "xtw0": tracking}
     missing = [name for name, table in wanted.items() if name not in table]
     if missing:
         raise MeasureError(f"DAC netlists lack {', '.join(missing)}")
@@ -58,20 +58,25 @@ def geometry():
     return devices
 
 
-def _line(name, nodes, device, parameters, count=None):
+def _line(name, nodes, device, parameters, count=None, matched=True):
     parameters = dict(parameters)
     if count is not None:
-        parameters["m"] = parameters["mult"] = str(count)
+        parameters["m"] = str(count)
+        if matched:
+            parameters["mult"] = str(count)
     text = " ".join(f"{key}={value}" for key, value in parameters.items())
     return f"{name} {' '.join(nodes)} {device} {text}"
 
 
-def held_dac_lines(code, output, vbt="vbt", vdd="vdd", vss="0", prefix="hd"):
+def held_dac_lines(code, output, vbt="vbt", vdd="vdd", vss="0", prefix="hd", switch_gate=None):
     """Kit-device lines that source the DAC's current at code into output.
 
     The code splits as the logic loads it. A coarse code of c is 2c coarse
     unit devices in parallel, since a unit is the coarse part's bit 0, and a
-    tracking code of t is t cells on a copy of the reference chain.
+    tracking code of t is t cells on a copy of the reference chain. With
+    switch_gate a node near vss, each source drives output through a copy of
+    the DAC's own output switch held on, so that its drain sits where the
+    DAC's does: without it the coarse sources read about 0.6 % high at 0.8 V.
     """
     if not 0 <= code <= 2047 or int(code) != code:
         raise MeasureError(f"DAC code {code} outside 0..2047")
@@ -79,10 +84,20 @@ def held_dac_lines(code, output, vbt="vbt", vdd="vdd", vss="0", prefix="hd"):
     coarse, track = (int(value) for value in load_split(int(code)))
     lines = []
 
+    def drain(name, count):
+        if switch_gate is None:
+            return output
+        node = f"{prefix}{name}"
+        _, device, parameters = devices["xsw0" if name == "sc" else "xtw0"]
+        lines.append(_line(f"x{prefix}{name}w", [output, switch_gate, node, vdd], device, parameters,
+                           int(parameters.get("m", "1")) * count, matched=False))
+        return node
+
     if coarse:
         _, device, parameters = devices["xsc0"]
         units = int(parameters["m"])
-        lines.append(_line(f"x{prefix}c", [output, vbt, vdd, vdd], device, parameters, units * coarse))
+        node = drain("sc", coarse)
+        lines.append(_line(f"x{prefix}c", [node, vbt, vdd, vdd], device, parameters, units * coarse))
 
     if track:
         reference, chain = f"{prefix}nr", f"{prefix}vbf"
@@ -91,5 +106,6 @@ def held_dac_lines(code, output, vbt="vbt", vdd="vdd", vss="0", prefix="hd"):
             nodes, device, parameters = devices[name]
             lines.append(_line(f"x{prefix}{name[1:]}", [names[node] for node in nodes], device, parameters))
         _, device, parameters = devices["xst0"]
-        lines.append(_line(f"x{prefix}t", [output, chain, vdd, vdd], device, parameters, track))
+        node = drain("st", track)
+        lines.append(_line(f"x{prefix}t", [node, chain, vdd, vdd], device, parameters, track))
     return lines

@@ -258,7 +258,7 @@ def top_instance(corner, held_dac=None):
         dac = dac_instance()
     else:
         dac = held_dac_lines(held_dac, "ctl", vbt="vbt", vdd=f"vdd_{DAC_SUPPLY}", vss="0",
-                             prefix=HELD_PREFIX)
+                             prefix=HELD_PREFIX, switch_gate="0")
     lines = [
         f"vdd vdd 0 {corner.vdd}",
         *[f"vs_{name} vdd vdd_{name} 0" for name in supplies()],

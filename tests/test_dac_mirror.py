@@ -74,3 +74,16 @@ def test_unreadable_parameter_fails(tmp_path, monkeypatch):
             held_dac_lines(40, "out")
     finally:
         dac_mirror.geometry.cache_clear()
+
+
+def test_switched_mirror_puts_a_switch_on_each_source():
+    lines = held_dac_lines(1040, "ctl", switch_gate="0")
+    found = counts(lines)
+    assert (found["xhdscw"], found["xhdstw"]) == (64, 16)
+    coarse_switch = next(line for line in lines if line.startswith("xhdscw "))
+    assert coarse_switch.split()[1:5] == ["ctl", "0", "hdsc", "vdd"]
+    assert "mult=" not in coarse_switch
+    source = next(line for line in lines if line.startswith("xhdc "))
+    assert source.split()[1] == "hdsc"
+    # unswitched, the sources drive the output straight
+    assert "xhdscw" not in counts(held_dac_lines(1040, "ctl"))

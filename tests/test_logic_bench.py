@@ -278,23 +278,22 @@ def drift_trace(codes, open_rows=1):
 
 
 def test_split_errors_pass_the_model_and_find_a_wrong_split():
-    codes = [1000, 1000, 1005, 1010, 1009, 1020, 1015, 1006, 1007, 975, 970, 1040, 1041, 1000]
+    codes = [1000, 1000, 1005, 1017, 1018, 1020, 1015, 1006, 1007, 975, 970, 1050, 1051, 1000]
     trace = drift_trace(codes)
     assert split_errors(trace) == []
-    # 1010 at coarse 30 leaves the middle half, so a row that keeps coarse 30 is wrong
-    row = codes.index(1010)
-    assert (trace["coarse"][row], trace["track"][row]) == (31, 18)
+    # 1017 at coarse 30 leaves [8, 56], so a row that keeps coarse 30 is wrong
+    row = codes.index(1017)
+    assert (trace["coarse"][row], trace["track"][row]) == (31, 25)
     wrong = dict(trace, coarse=list(trace["coarse"]), track=list(trace["track"]))
-    wrong["coarse"][row], wrong["track"][row] = 30, 50
+    wrong["coarse"][row], wrong["track"][row] = 30, 57
     assert split_errors(wrong) == [row]
-    # 1008 at coarse 30 stays inside it, so a re-centring there is wrong
-    assert split_errors({"coarse": [30, 31], "track": [40, 16], "mute": [0, 0]}) == [1]
-    assert split_errors({"coarse": [30, 30], "track": [40, 48], "mute": [0, 0]}) == []
+    # 1016 at coarse 30 stays inside, so a re-centring there is wrong
+    assert split_errors({"coarse": [30, 31], "track": [40, 24], "mute": [0, 0]}) == [1]
+    assert split_errors({"coarse": [30, 30], "track": [40, 56], "mute": [0, 0]}) == []
 
 
 def test_split_errors_split_a_load_afresh():
-    # a closed loop follows 1009 at coarse 30 as (30, 49) -> (31, 17); a load splits it as (31, 17) too,
-    # but 1008 differs: (30, 48) following, (31, 16) on a load
+    # 1008 at coarse 30 differs: (30, 48) following, (31, 16) on a load
     trace = {"coarse": [30, 30], "track": [40, 48], "mute": [0, 0]}
     assert split_errors(trace) == []
     assert split_errors(dict(trace, mute=[0, 1])) == [1]
@@ -303,9 +302,9 @@ def test_split_errors_split_a_load_afresh():
 
 
 def test_recentrings_count_each_direction_and_skip_loads():
-    # 1010 and 1041 re-centre up, 1005 and 975 down
-    trace = drift_trace([1000, 1000, 1010, 1009, 1040, 1041, 1030, 1005, 1006, 975])
-    assert trace["coarse"] == [30, 30, 31, 31, 31, 32, 31, 30, 30, 29]
+    # 1017 and 1049 re-centre up, 1030, 999 and 967 down
+    trace = drift_trace([1000, 1000, 1017, 1016, 1049, 1048, 1030, 999, 1000, 967])
+    assert trace["coarse"] == [30, 30, 31, 31, 32, 32, 31, 30, 30, 29]
     assert recentrings(trace) == (2, 3)
     trace["mute"] = [1] * len(trace["mute"])
     assert recentrings(trace) == (0, 0)
