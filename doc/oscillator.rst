@@ -2,11 +2,13 @@ Oscillator
 ==========
 
 The oscillator is a three-stage current-starved ring (``circuits/ring.spice``)
-with a four-bit MIM band on every stage node, and an 11-bit current DAC
-(``circuits/dac.spice``) whose output joins the v2i's at the ring's control
-node ``ctl``. Both take their unit current from the bias line ``vbt``, whose
-current is compensated for the ring's own temperature dependence, so the DAC
-span stays a fixed share of the ring's control current over corners and
+with a four-bit MIM band on every stage node, and an integral current DAC of
+2048 LSB whose output joins the v2i's at the ring's control node ``ctl``. The
+DAC is a coarse part in steps of 32 LSB (``circuits/dac.spice``) and a
+tracking part of 64 one-LSB cells in two cells of 32 (``circuits/dactrack.spice``).
+Both the ring and the DAC take their unit current from the bias line ``vbt``,
+whose current is compensated for the ring's own temperature dependence, so the
+DAC span stays a fixed share of the ring's control current over corners and
 temperature.
 
 Ports
@@ -20,11 +22,24 @@ Ports
    * - ``ring``
      - ``ctl band0 band1 band2 band3 p1 p2 p3 vbt vdd vss``
    * - ``dac``
-     - ``d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 iout vbt vdd vss``
+     - ``c0 .. c5 cb0 .. cb5 iout dump vbf vbt vdd vss``
+   * - ``dactrack``
+     - ``t0 .. t31 tb0 .. tb31 iout dump vbf vdd``
 
 ``vbt`` is a PMOS gate line that gives 10 uA in every ``pfet_01v8`` w=4 l=1
-unit at the typical corner. Band code 0 is the fastest band. A higher DAC code
-raises the current into ``ctl`` and the frequency.
+unit at the typical corner. Band code 0 is the fastest band. Coarse bit b
+(``c0`` to ``c5``) adds 32 * 2^b LSB, and tracking cell i is on while ``t(i)``
+is high; every line comes with its complement (``cb``, ``tb``), registered by
+the logic on the same edge. A higher code raises the current into ``ctl`` and
+the frequency.
+
+The DAC is placed beside the analog top (``circuits/mixlock.spice``), not
+inside it, and the top passes ``vbt`` out as a port. ngspice-45 leaves every
+port at position 100 or beyond of a subcircuit unconnected when it reaches a
+kit device, without a message (Design failures, "DAC lines beyond a
+subcircuit's 99th port"), so neither the 140 lines nor a single DAC cell of
+144 ports can pass through one subcircuit. No subcircuit of the design has
+more than 99 ports.
 
 Ring
 ----
@@ -75,13 +90,94 @@ without adding more capacitance than the unit itself.
 DAC
 ---
 
-Bits 0 to 4 are fine units of one LSB (about 198 nA), mirrored from one coarse
-unit into a 32-unit diode so that the carry from bit 4 to bit 5 rests on
-matching. Bits 5 to 10 are binary groups of 32-LSB coarse units taken straight
-from ``vbt``. Every source conducts all the time, into ``iout`` or into a dump
-diode, a stack like the ring's control diode at a third of its size, sized to
-sit near the control voltage, so a code change moves no stored charge into
-``ctl``.
+The locked loop moves the DAC between two adjacent codes every reference
+cycle, and the temperature drift walks that pair across 140 to 260 codes, so
+the step between any two adjacent codes that the loop can dither across sets
+the limit cycle and the peaking. Each of those steps switches exactly one
+tracking cell, and its error is that cell's own mismatch.
+
+A tracking cell is a ``pfet_01v8`` w=0.42 l=12 source on the line ``vbf`` with
+a pair of minimum switches at l=0.3 into ``iout`` or the shared dump diode.
+``vbf`` comes from a copy of one coarse unit mirrored into a diode of 32 cells,
+so 32 cells match a coarse step by construction over process and temperature,
+and a re-centring errs by mismatch alone. A coarse unit of 32 LSB is two
+``pfet_01v8`` w=3.1 l=2.2 on ``vbt``, four times the area of the binary DAC's
+unit, and coarse bit b is 2^b units behind one switch pair scaled with them.
+Every source conducts all the time, into ``iout`` or into the dump diode, a
+stack like the ring's control diode that sits near the control voltage, so a
+code change moves no stored charge into ``ctl``. ``mult`` follows ``m`` on
+every matched device, because the kit divides its threshold mismatch by the
+square root of l, w and ``mult``. The DAC has 217 devices, 133 more than the
+binary DAC it replaces.
+
+The logic holds the integral code as the coarse code times 32 plus the
+tracking code. A load places the tracking code in its middle half, 16 to 47.
+When the tracking code leaves 8 to 56, the coarse code moves one step towards
+it and the tracking code moves back by 32, which leaves the sum unchanged and
+lands it 17 codes from the edge that would undo the move, more than the
+largest coarse step error (Design failures, "Re-centring at the middle half's
+edges"). A re-centring changes the current by the coarse step's own error
+once per 32 codes of drift. Decks that need the DAC's current only at a held
+code (the fits' band runs, the presets' counts) take it from kit-device
+mirrors built from the DAC's own netlists (``benches/dac_mirror.py``); with a
+copy of the output switch on each source the mirror reads within 1 ppm of the
+DAC at codes 40 to 2047 (hand deck, tt, schematic).
+
+The DAC bench sweeps the tracking part at coarse code 31 and every coarse code
+at four tracking codes, and reads the error of every re-centring, up from
+(c, 56) to (c + 1, 25) and down from (c + 1, 8) to (c, 39), as the current
+step less one LSB. Its figures with the kit's
+five fixed-seed mismatch samples (DAC bench, ``signoff sim`` on commit f763b3c,
+schematic, output held at 0.7 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB (nA)
+     - Full scale (uA)
+     - Largest tracking step (LSB)
+     - Smallest tracking step (LSB)
+     - Largest re-centring error (LSB)
+   * - tt
+     - 166.8 to 210.3
+     - 334.0 to 436.4
+     - 1.032
+     - 0.970
+     - 5.01
+   * - slow
+     - 131.7 to 164.6
+     - 264.0 to 341.6
+     - 1.030
+     - 0.972
+     - 4.71
+   * - fast
+     - 201.7 to 257.5
+     - 403.2 to 534.6
+     - 1.035
+     - 0.967
+     - 5.24
+
+The rows hold the largest tracking step within 1.2 LSB and the smallest above
+0.8 LSB over the five samples at every corner. Every off switch leaks well under
+0.1 LSB: the current at code 0 is 2.1 nA at 125 °C, summed over all switches.
+The binary DAC it replaces read a largest DNL of 5.4 to 44 LSB on the same five
+samples at tt, four of them not monotonic (Design failures, "Binary integral
+DAC at a mismatched carry").
+
+A re-centring across the largest coarse carry (31 to 32) switches all six
+coarse lines and 32 tracking cells on one edge. While the lines are skewed the
+coarse code passes through 63 or 0, about ±1024 LSB. The DAC-and-ring deck
+(``benches/dac_ring.sp``) steps the code across that carry with the lines
+skewed by the flow's bounds and reads the ring's phase step against a
+reference that holds the old frequency up to the event and the new one after
+it. A tracking step reads under 0.3 ps at every corner. The re-centring reads
+25.1, 19.3 and 24.8 ps at tt, slow and fast against the 10 ps of the row
+``dac_recentre_phase`` (``signoff sim`` on commit 450e6d9, extracted ring,
+other blocks schematic), because the coarse lines' own spread is 94.7 ps at the
+slow Liberty corner and the phase step grows by about 0.2 ps for every ps of
+it. The row stays open in ``signoff/pending``; it needs about 30 ps among the
+coarse lines, or a unary coarse part.
 
 Testbenches
 -----------
@@ -102,8 +198,11 @@ Testbenches
      - the calibration's count deck: ring, dividers to the counter clock, corrector, proportional path from a muted mixer; counts at 20 ns and at 1.35 us
      - ``settle_mhz``, ``f_early_mhz``, ``f_late_mhz``, the off plate's mean and extremes
    * - ``dac`` (``benches/blocks/dac.sp``)
-     - DC sweep of all 2048 codes into 0.8 V
-     - ``lsb_na``, ``fs_ua``, ``monotonic``, ``dnl_lsb_max``
+     - bias, DAC and both tracking cells, DC sweeps of the tracking part and of every coarse code into 0.7 and 0.9 V, five fixed-seed mismatch samples
+     - ``lsb_na``, ``fs_ua``, ``track_step_max_lsb``, ``track_step_min_lsb``, ``coarse_error_max_lsb``, ``coarse_error_carry_lsb``
+   * - ``dac_ring`` (``benches/dac_ring.sp``)
+     - bias, DAC, ring with the ring bench's loads at band 3; one tracking step at 1023 to 1024 and the re-centring across coarse 31 to 32 with the coarse lines leading, lagging and together, skewed by the flow's bounds
+     - ``phase_track_abs_ps``, ``phase_recentre_abs_ps``
    * - ``ring`` of ``signoff/ring.toml`` (``benches/ring_alone.sp``)
      - the drawn ring alone on a resistor-referenced ``vbt`` and a full-scale DAC leg, band 0 at code 2047 and band 15 at code 0 (Ring sign-off bench)
      - ``f_high_ghz``, ``f_low_ghz``, ``ctl_v``, ``vbt_v``, ``ref_ua``, ``dac_fs_ua``

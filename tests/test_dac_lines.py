@@ -65,8 +65,11 @@ def test_dac_beside_the_top():
 def test_held_top_has_no_dac_lines():
     lines = top_instance(CORNER, held_dac=1300)
     assert not any(line.startswith(("xdac ", "xtrack")) for line in lines)
-    assert any(line.startswith("xhdc ctl vbt vdd_dac vdd_dac ") and "m=80 " in line for line in lines)
-    assert any(line.startswith("xhdt ctl hdvbf vdd_dac vdd_dac ") and "m=20 " in line for line in lines)
+    # each source drives ctl through a copy of the DAC's output switch, held on
+    assert any(line.startswith("xhdc hdsc vbt vdd_dac vdd_dac ") and "m=80 " in line for line in lines)
+    assert any(line.startswith("xhdscw ctl 0 hdsc vdd_dac ") and "m=80 " in line for line in lines)
+    assert any(line.startswith("xhdt hdst hdvbf vdd_dac vdd_dac ") and "m=20 " in line for line in lines)
+    assert any(line.startswith("xhdstw ctl 0 hdst vdd_dac ") and " m=20" in line for line in lines)
 
 
 def test_held_guess_moves_the_reference_chain():

@@ -11,13 +11,13 @@ vout iout 0 {vlow}
 
 * point index into (coarse, track), as the logic's registers would hold them
 * 0-64: coarse 31 with track 0 to 64, the tracking steps
-* 65-320: coarse c = 0 to 63 with track 16, 17, 47 and 48, the re-centrings
+* 65-320: coarse c = 0 to 63 with track 8, 25, 39 and 56, the re-centrings
 * 321: code 2047 (coarse 63, track 31), 322: code 0
 vpoint point 0 0
 bn n 0 v = floor(v(point) + 0.5)
 bslot slot 0 v = v(n) - 65 - 4 * floor((v(n) - 65) / 4)
 bcoarse coarse 0 v = v(n) < 64.5 ? 31 : v(n) < 320.5 ? floor((v(n) - 65) / 4) : v(n) < 321.5 ? 63 : 0
-btrack track 0 v = v(n) < 64.5 ? v(n) : v(n) < 320.5 ? 16 + (v(slot) > 0.5 ? 1 : 0) + (v(slot) > 1.5 ? 30 : 0) + (v(slot) > 2.5 ? 1 : 0) : v(n) < 321.5 ? 31 : 0
+btrack track 0 v = v(n) < 64.5 ? v(n) : v(n) < 320.5 ? 8 + (v(slot) > 0.5 ? 17 : 0) + (v(slot) > 1.5 ? 14 : 0) + (v(slot) > 2.5 ? 17 : 0) : v(n) < 321.5 ? 31 : 0
 
 * lines and complements, all from the same registered state
 bc0 dacc0 0 v = {vdd} * (floor((v(coarse) + 0.5) / 1) - 2 * floor((v(coarse) + 0.5) / 2))
@@ -209,7 +209,7 @@ while pass lt 2
   end
   let step = (iout[1,64] - iout[0,63]) / lsb
 
-  * re-centrings up, (c, 48) to (c + 1, 17), and down, (c + 1, 16) to (c, 47), each
+  * re-centrings up, (c, 56) to (c + 1, 25), and down, (c + 1, 8) to (c, 39), each
   * ideally one lsb
   let c = 0
   let worst = 0
