@@ -58,9 +58,12 @@ Ports
    * - band[3:0]
      - out
      - ring band, 0 fastest
-   * - dac[10:0]
+   * - dac_coarse[5:0], dac_coarse_b[5:0]
      - out
-     - integral DAC code
+     - integral DAC coarse code in steps of 32 LSB, and its complement
+   * - dac_track[63:0], dac_track_b[63:0]
+     - out
+     - integral DAC tracking cells as a thermometer code (cells 0 to track - 1 high), and its complement
    * - gain[4:0]
      - out
      - v2i gain code, about 7 % of Gm a code
@@ -252,17 +255,32 @@ Integral path
 
 The comparator decides on the rising ``clk`` edge that closes an integration
 half. The logic registers ``cmp`` on the following falling edge, and the
-accumulator and the DAC code change on the next rising edge, so a decision
-reaches ``dac`` one reference period after the comparator made it. A change of ``cmp`` after a falling edge is not seen until the next
+accumulator and the DAC lines change on the next rising edge, so a decision
+reaches the DAC one reference period after the comparator made it. A change of ``cmp`` after a falling edge is not seen until the next
 falling edge. Decisions are captured only while the loop is closed (states 13
 and 15). The decision taken on the edge that closes the loop covers a muted
 period and is discarded, so the first step comes two edges after closing.
 
-The decision is captured half a cycle before the code must move. To keep
-logic out of that half cycle, the accumulator registers its next state for
-both outcomes on every rising edge, together with the decision, and the
-decision only selects between the two registered states. The DAC code is
-therefore a multiplexer output of flip-flops, not a flip-flop output.
+The decision is captured half a cycle before the code must move. The
+accumulator computes its next code for both outcomes in the full cycle, and
+``dac_lines`` splits and decodes both into the DAC's lines, so the half cycle
+from the falling-edge flip-flop holds only a last 2:1 selection. Every DAC
+line and its complement is then a flip-flop of the same rising edge, without
+reset, so that all 140 are one kind of flip-flop and switch together; while the
+logic is held in reset the code is loaded on every edge, and the lines take
+the split of the reset code on the first edge.
+
+The code is split as the coarse code times 32 plus the tracking code. A load
+(the preset, and the edges that close and open the loop) places the tracking
+code in [16, 48) where the code allows: coarse = (code - 16) / 32, clipped to 0
+to 63. On every other edge the tracking code follows the code at the coarse
+code held, and when it leaves [8, 56] the coarse code moves one step towards it
+and the tracking code moves back by 32. A step in lock therefore switches
+one tracking line and its complement, and a re-centring switches the coarse
+lines and 32 tracking cells on one edge, once per 32 codes of drift. The 17
+codes between a re-centring and the one that would undo it exceed the largest
+coarse step error (Design failures, "Re-centring at the middle half's
+edges"). The register port still reads the 11-bit code.
 
 The accumulator holds 11 integer and 7 fraction bits. It is loaded with the
 preset code and a step of 1 LSB. Every decision adds or subtracts the step,
@@ -357,9 +375,9 @@ Co-simulation wrapper
 ---------------------
 
 The loop run uses ``mixlock_cosim``, compiled by Verilator through
-``ngspice vlnggen`` for the ngspice ``d_cosim`` model. Because vlnggen
-reorders ports, the wrapper has one input vector and one output vector. Port
-0 of a ``d_cosim`` list is the top bit of the vector. ``cnt_clk`` is tied low
+``ngspice vlnggen`` for the ngspice ``d_cosim`` model. The wrapper has one
+input vector and six output words, declared in the order of the deck's
+lists. Port 0 of a ``d_cosim`` list is the top bit of the first vector. ``cnt_clk`` is tied low
 inside the wrapper, so lock counts read 0 and ``locked`` stays 0 in the loop
 run.
 
@@ -375,26 +393,35 @@ d_cosim    stimulus     Input
 23, 24     1, 0         preset nsel[1], nsel[0]
 ========== ============ ==============================
 
-========== ============ ==============================
-d_cosim    response     Output
-========== ============ ==============================
-0 to 3     26 to 23     band[3] to band[0]
-4 to 14    22 to 12     dac[10] to dac[0]
-15 to 19   11 to 7      gain[4] to gain[0]
-20, 21     6, 5         nsel[1], nsel[0]
-22         4            mute
-23, 24     3, 2         trim_test[1], trim_test[0]
-25         1            tracking (track bit)
-26         0            decision (captured ``cmp``)
-========== ============ ==============================
+The outputs are six 26-bit words, ``response_0`` to ``response_5``, because
+vlnggen handles a port of at most 64 bits and reads its bits through a mask
+of type ``int`` (Design failures, "DAC lines through the co-simulation
+shim"). vlnggen lists them in the order they are declared, and together they
+hold, from the top bit of ``response_0``:
+
+==================================== ================================
+Bits of the joined words (top first)  Output
+==================================== ================================
+155 to 152                           band[3] to band[0]
+151 to 146                           dac_coarse[5] to dac_coarse[0]
+145 to 140                           dac_coarse_b[5] to dac_coarse_b[0]
+139 to 76                            dac_track[63] to dac_track[0]
+75 to 12                             dac_track_b[63] to dac_track_b[0]
+11 to 7                              gain[4] to gain[0]
+6, 5                                 nsel[1], nsel[0]
+4                                    mute
+3, 2                                 trim_test[1], trim_test[0]
+1                                    tracking (track bit)
+0                                    decision (captured ``cmp``)
+==================================== ================================
 
 After reset the wrapper writes band, dac, gain and nsel from the preset
-inputs and then writes 0x0005 to the control register (track and fine_step),
+inputs (the DAC's lines from the load split of the preset code) and then writes 0x0005 to the control register (track and fine_step),
 through the register port. The first
 write starts on the second rising edge after ``rst_n`` rises and each write
 takes two cycles, so ``tracking`` rises on the 12th rising edge after the
 release. The first decision is taken on the 13th edge, captured on its
-falling edge, and reaches ``dac`` on the 14th. Until ``tracking`` rises the
+falling edge, and reaches the DAC's lines on the 14th. Until ``tracking`` rises the
 preset inputs drive the codes, so the ring runs at its preset frequency from
 the start, while the logic behind them is in its start-up step.
 
