@@ -475,13 +475,17 @@ row says so.
        limit cycle and 5.4 dB of peaking for a 3 LSB step.
      - high
      - A coarse part in 32-LSB steps and a unary tracking part of 64 one-LSB
-       cells that the logic keeps in its middle half (Architecture, section
-       Integral DAC), so that every step of the locked loop switches one
+       cells that the logic re-centres by 32 when the tracking code leaves 8
+       to 56 (Architecture, section Integral DAC; Oscillator document,
+       section DAC), so that every step of the locked loop switches one
        cell.
-     - Open. To be covered by the work on the integral DAC: a DAC row with
-       fixed-seed mismatch samples on the largest tracking step, and the
-       model's limit cycle, peaking and re-centring transient at the worst
-       seed's table.
+     - Rows ``dac_track_step`` (largest tracking step within 1.2 LSB) and
+       ``dac_track_step_low`` (smallest at least 0.8 LSB), DAC bench with
+       five fixed-seed samples at tt, slow and fast: 0.967 to 1.035 LSB.
+       Model rows ``seed_jitter``, ``seed_peaking``, ``seed_recentre`` and
+       ``seed_lock_lost`` at the worst samples' tables at every corner. The
+       binary DAC's before-figures are kept in Design failures, "Binary
+       integral DAC at a mismatched carry".
    * - DR-40
      - The dividers' flip-flops race. In the divide-by-4/5/6 the second
        flip-flop's input changed while it still evaluated the same edge, and
@@ -598,8 +602,10 @@ row says so.
        the race margin read in one short run at the top of each corner's
        span.
      - The race margin is read in the divide-by-4/5/6 bench's one short run
-       (DR-40). The DAC part is open and is covered by the work on the
-       integral DAC, through CI's wall time and each bench's.
+       (DR-40). The DAC is decoded in the logic, has 217 devices against the
+       binary DAC's 84, and the fits' band runs and the presets' counts hold
+       it by mirrors (``benches/dac_mirror.py``). CI's wall time and each
+       bench's are printed by ``.ci/run`` (README, section Results).
    * - DR-47
      - Bit lines that change on one edge glitch at a major carry. 100 ps of
        skew at 1023 to 1024 makes a transient code of 0 or 2047, about 15 ps
@@ -609,9 +615,16 @@ row says so.
      - Every step in lock switches one tracking cell, and the DAC lines are
        registered together on one reference clock edge, with their skew
        bounded in the flow.
-     - Open. To be covered by the work on the integral DAC: a DAC-and-ring
-       deck that steps the code across the largest coarse carry and a
-       re-centring and prints the phase step of each.
+     - The logic registers all 140 DAC lines on one rising edge after a last
+       2:1 selection (Icarus tests ``dac_lines_tb`` and ``dac_trace_tb``), the
+       flow bounds their spread (rows ``dac_line_skew``, 250 ps, and
+       ``dac_coarse_skew`` among the coarse lines), and the DAC-and-ring
+       deck steps the code across the largest coarse carry with the lines
+       skewed by those bounds. A tracking step reads under 0.3 ps. Open: the
+       re-centring across the largest carry reads 19 to 25 ps against the
+       row ``dac_recentre_phase``'s 10 ps, because the coarse lines' own
+       spread is about 95 ps at the slow Liberty corner (Oscillator
+       document, section DAC; ``signoff/pending``).
    * - DR-48
      - Matching a binary carry to the limit cycle's budget needs 150 to
        900 um² a unit and 50 to 300 pF on its gate line, which ``vbt``
@@ -620,8 +633,13 @@ row says so.
      - The unary tracking part, whose step error is one cell's own
        mismatch, with the largest tracking step within 1.2 LSB over the
        seeds.
-     - Open. To be covered by the work on the integral DAC: the DAC row with
-       samples and the model at the worst seed's steps.
+     - The DAC rows with samples (DR-39), and the model bench at the worst
+       samples' tables: at tt 7.43 ps of jitter, 0.56 dB of peaking, a
+       0.97 ps limit cycle with the lock across the sample's largest
+       switched cell, and a 66.6 ps excursion of the divided edge at the
+       largest re-centring error of the samples (5.0 LSB at the 31 to 32
+       carry), without a loss of lock (model bench at tt on commit 632e4bf,
+       extracted ring, model).
    * - DR-49
      - The power budget had no margin once the logic is counted: the flow
        read 1.72 mW for the logic with inputs held at the slow Liberty
@@ -639,8 +657,10 @@ row says so.
      - medium
      - The fit reads the DAC's current per code, or per cell and coarse
        step, and the model reads that table.
-     - Open. To be covered by the work on the integral DAC: the model bench
-       at the worst seed's table.
+     - The fits read the DAC's current at all 64 coarse codes and all 65
+       tracking codes, nominal and at seeds 1 to 5, and the model reads
+       those tables at the state the logic drives (``tests/test_model.py``,
+       ``tests/test_fits.py``; the model rows of DR-39).
    * - DR-51
      - At fast the whole transistor loop on the drawn ring read 25 % up
        decisions over the lock window, 10.9 ps of lock error and a 0.63 MHz
