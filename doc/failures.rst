@@ -1194,3 +1194,35 @@ fast sat 0.45 % from the boundary, within about 1.7 counts of a 32-cycle
 count, and band search kept band 15 where band 14 was nearer. The cases now
 place their targets from the plant's own frequencies at mid-code with the
 quad held.
+
+Co-simulation lines written to a VCD file
+-----------------------------------------
+
+The loop runs read the DAC code back from the logic's own outputs, which
+ngspice writes to a VCD file with ``eprvcd``. With the 140 DAC lines in one
+file the first run wrote it empty, with the message "eprvcd currently limited
+to 93 arguments". The lines now go into two files of 70, merged on their
+common times, and every saved state is checked for a thermometer code and
+inverse complements.
+
+Held-code mirror without the output switches
+--------------------------------------------
+
+The first held-code mirror of the DAC drove ``ctl`` straight from its
+sources, whose drains then sat at the control voltage, about 0.36 V above
+those of the DAC's sources behind their switches. At code 1536 and tt it gave
+304.86 uA where the DAC gave 303.13 uA, 0.57 % or about 8.6 LSB, and a count
+1.35 MHz above the DAC's (count deck at band 5, one run each). The presets'
+counts now drive ``ctl`` through a copy of the DAC's output switch on each
+source, held on, which reads within 1 ppm of the DAC at codes 40 to 2047
+(hand deck, tt, schematic). The fits' band runs steer their mirrors through
+switches of their own.
+
+Ring-alone loads left unscaled
+------------------------------
+
+When the output buffer was scaled for noise its tap and dummy inputs became
+two devices each, but the ring's sign-off bench kept single devices. With the
+new DAC's full-scale leg it read 1.839 GHz against the ring deck's 1.781 GHz
+at tt; with the buffer's inputs as built it reads 1.757 GHz (ring bench of
+the ring's configuration, extracted ring).
