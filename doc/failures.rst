@@ -1226,3 +1226,32 @@ two devices each, but the ring's sign-off bench kept single devices. With the
 new DAC's full-scale leg it read 1.839 GHz against the ring deck's 1.781 GHz
 at tt; with the buffer's inputs as built it reads 1.757 GHz (ring bench of
 the ring's configuration, extracted ring).
+
+Re-centring glitch at the largest carry
+---------------------------------------
+
+A re-centring across coarse 31 to 32 turns bit 5 on and bits 0 to 4 off on
+one edge. While the coarse lines are skewed among themselves the coarse code
+reads 63 or 0, about ±1024 LSB, and the ring gains or loses about 0.2 ps of
+output phase for every ps of that skew (DAC-and-ring deck at tt, extracted
+ring). Three attempts were made to bring the coarse lines' own spread within
+the roughly 35 ps that the row ``dac_recentre_phase`` (10 ps) needs:
+
+* The coarse lines' 12 pins placed as one group: 124 ps at ss_100C_1v60.
+* Their flip-flops and port buffers also placed as one cluster beside the
+  pins: 94.7 ps at the slow corner and 46.8 ps at the fast one (kept). The
+  deck then reads 25.1, 19.3 and 24.8 ps at tt, slow and fast. Marking the
+  cluster dont_touch before the clock tree stopped the flow with ODB-0370,
+  because the tree builder reconnects every sink's clock pin.
+* The 12 flip-flops given no load but their port buffer (the split reads its
+  own copy of the coarse code), moved onto one clock leaf after the tree and
+  held at one size: 52.3 ps at the slow corner and 30.2 ps at the fast one,
+  and 14.7 ps of phase at tt with the deck's coarse skew at 60 ps. The same
+  run spread all 140 lines over 259 ps, beyond the row ``dac_line_skew``'s
+  250 ps, and raised the logic's power in lock to 2.05 mW, so it was not
+  kept.
+
+The row stays open. Aligning the coarse lines as a group needs either one
+register stage beside the DAC with matched buffers, or a coarse part that a
+re-centring changes by one unit (unary), which would leave only the group
+skew's glitch of about 1.4 ps.
