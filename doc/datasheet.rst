@@ -10,15 +10,20 @@ a continuous proportional path (feedback amplifier with a twin-T null at
 100 MHz, RC poles and a V-to-I converter with a 5-bit gain code) into the
 control node of a three-stage current-starved ring with a four-bit MIM band.
 In the integral path an integrate-and-dump and a clocked comparator step a
-digital accumulator that drives an 11-bit current DAC into the same node.
+digital accumulator that drives a current DAC of 2048 LSB into the same node:
+a coarse part in 32-LSB steps and 64 one-LSB tracking cells that every step
+in lock switches one at a time.
 After reset the logic calibrates the loop by counting the oscillator, closes
 it and reports lock.
 
-The IP comes as two views that the integrator joins. The analog top is the
+The IP comes as three views that the integrator joins. The analog top is the
 subcircuit ``mixlock`` in ``circuits/mixlock.spice``, hand-written SPICE on
 kit devices with ``res_high_po`` resistors, and its ring is drawn in Magic
-(Oscillator document, section Layout). The logic is the SystemVerilog module
-``mixlock_ctrl`` in ``rtl/``, which runs on the buffered reference.
+(Oscillator document, section Layout). The integral DAC is placed beside it:
+the subcircuit ``dac`` (``circuits/dac.spice``) and two ``dactrack`` cells
+(``circuits/dactrack.spice``) on the top's ``ctl`` and ``vbt``, with their own
+supply. The logic is the SystemVerilog module ``mixlock_ctrl`` in ``rtl/``,
+which runs on the buffered reference.
 
 Block diagram
 -------------
@@ -31,7 +36,7 @@ Block diagram
                    │   div456 ◄── div2 ◄── div2 ◄── outbuf ◄── ring ◄── control current sum
                    │     ▲ nsel     │ cnt_clk         │          ▲ band[3:0]  ▲
                    ▼ refc│          ▼                 │          │            │
-     logic: sequencer, counter, gain trim, accumulator, lock detect, registers ─── dac ◄── dac[10:0]
+     logic: sequencer, counter, gain trim, accumulator, lock detect, registers ─── dac ◄── coarse, tracking lines
                                                       ▼
                                           dcc ─► clk_out (500 fF spine input)
      bias: vbn, vbp (beta multiplier) and vbt (temperature-compensated, ring and DAC)
@@ -56,12 +61,17 @@ Pins
      - out
      - corrected clock at the spine input, sized for a 500 fF load
    * - ``vdd_bias``, ``vdd_refbuf``, ``vdd_mixer``, ``vdd_amp``,
-       ``vdd_v2i``, ``vdd_intdump``, ``vdd_comparator``, ``vdd_dac``,
+       ``vdd_v2i``, ``vdd_intdump``, ``vdd_comparator``,
        ``vdd_ring``, ``vdd_outbuf``, ``vdd_div2``, ``vdd_div456``, ``vdd_dcc``
      - analog
      - supply
      - one supply pin a block, all tied to the 1.8 V supply. They are kept
-       apart so that the testbenches can read each block's current.
+       apart so that the testbenches can read each block's current. The DAC's
+       ``vdd`` is tied to the same supply.
+   * - ``vbt``
+     - analog
+     - out
+     - the bias line that the DAC's units mirror, to the ``vbt`` of ``dac``
    * - ``vss``
      - analog
      - supply
@@ -85,7 +95,9 @@ Pins
 
 The analog top and the logic are joined as follows. The v2i output ``ifine``
 and the ring's control node ``ctl`` are separate pins of the analog top for
-the same reason as the supplies, and must be joined outside it.
+the same reason as the supplies, and must be joined outside it, where the
+DAC's ``iout`` joins them. The DAC's ``iout``, ``dump`` and ``vbf`` are shared
+by ``dac`` and both ``dactrack`` cells.
 
 .. list-table:: Connections between the analog top and the logic
    :header-rows: 1
@@ -109,9 +121,12 @@ the same reason as the supplies, and must be joined outside it.
    * - ``band0`` to ``band3``
      - ``band[3:0]``
      - ring band, 0 is the fastest
-   * - ``dac0`` to ``dac10``
-     - ``dac[10:0]``
-     - integral DAC code, a higher code raises the frequency
+   * - ``c0`` to ``c5``, ``cb0`` to ``cb5`` of ``dac``
+     - ``dac_coarse[5:0]``, ``dac_coarse_b[5:0]``
+     - integral DAC coarse code in 32-LSB steps and its complement, a higher code raises the frequency
+   * - ``t0`` to ``t31``, ``tb0`` to ``tb31`` of each ``dactrack``
+     - ``dac_track[63:0]``, ``dac_track_b[63:0]``
+     - integral DAC tracking cells, a thermometer code and its complement (cells 0 to 31 in the first ``dactrack``)
    * - ``gain0`` to ``gain4``
      - ``gain[4:0]``
      - v2i gain code, about 7 % of transconductance a code

@@ -1,6 +1,6 @@
 # suksa-mixlock
 
-suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference by N = 16, 20 or 24 and delivers 0.8, 1.0 or 1.2 GHz through its own duty-cycle corrector into a 500 fF clock-spine input, from 1.8 V ± 5 % over -40 to 125 °C. The loop has no charge pump. A Gilbert-cell mixer compares the reference with the divided clock and settles at quadrature. Its output drives a continuous proportional path (feedback amplifier with a twin-T null at 100 MHz, RC poles and a V-to-I converter with a 5-bit floating-point gain code) into a current-starved ring, and an integral path in which an integrate-and-dump and a clocked comparator step a digital accumulator that drives an 11-bit current DAC. The ring and the DAC take a temperature-compensated current from the bias. After reset the logic calibrates the loop by counting the oscillator: band search, DAC preset, gain trim, two counts and corrections after the trim, then close and lock.
+suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference by N = 16, 20 or 24 and delivers 0.8, 1.0 or 1.2 GHz through its own duty-cycle corrector into a 500 fF clock-spine input, from 1.8 V ± 5 % over -40 to 125 °C. The loop has no charge pump. A Gilbert-cell mixer compares the reference with the divided clock and settles at quadrature. Its output drives a continuous proportional path (feedback amplifier with a twin-T null at 100 MHz, RC poles and a V-to-I converter with a 5-bit floating-point gain code) into a current-starved ring, and an integral path in which an integrate-and-dump and a clocked comparator step a digital accumulator that drives a current DAC of 2048 LSB: a coarse part in 32-LSB steps and 64 one-LSB tracking cells, so every step in lock switches one cell. The ring and the DAC take a temperature-compensated current from the bias. After reset the logic calibrates the loop by counting the oscillator: band search, DAC preset, gain trim, two counts and corrections after the trim, then close and lock.
 
 ```
  ref ─► refbuf ─┬──────────► mixer ─┬─► amp + twin-T + RC ─► v2i ─────┐ fine current
@@ -9,7 +9,7 @@ suksa-mixlock is a core-clock PLL for SKY130. It multiplies a 50 MHz reference b
                 │   div456 ◄── div2 ◄── div2 ◄── outbuf ◄── ring ◄── control current sum
                 │     ▲ nsel     │ cnt_clk         │          ▲ band[3:0]  ▲
                 ▼     │          ▼                 │          │            │
-  logic: sequencer, counter, gain trim, accumulator, lock detect, registers ─── dac ◄── dac[10:0]
+  logic: sequencer, counter, gain trim, accumulator, lock detect, registers ─── dac ◄── coarse, tracking lines
                                                    ▼
                                        dcc ─► clk_out (500 fF spine input)
   bias: vbn, vbp (beta multiplier) and vbt (temperature-compensated, ring and DAC)
