@@ -638,8 +638,10 @@ row says so.
        0.97 ps limit cycle with the lock across the sample's largest
        switched cell, and a 66.6 ps excursion of the divided edge at the
        largest re-centring error of the samples (5.0 LSB at the 31 to 32
-       carry), without a loss of lock (model bench at tt on commit 632e4bf,
-       extracted ring, model).
+       carry), 54.7 and 76.7 ps at slow and fast, without a loss of lock
+       (model bench of the ``.ci/run`` rehearsal on commit c77eef0,
+       extracted ring, model). With the re-centring glitch of DR-47 added
+       at fast the excursion would reach about 101 ps (estimate).
    * - DR-49
      - The power budget had no margin once the logic is counted: the flow
        read 1.72 mW for the logic with inputs held at the slow Liberty

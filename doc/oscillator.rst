@@ -127,8 +127,8 @@ The DAC bench sweeps the tracking part at coarse code 31 and every coarse code
 at four tracking codes, and reads the error of every re-centring, up from
 (c, 56) to (c + 1, 25) and down from (c + 1, 8) to (c, 39), as the current
 step less one LSB. Its figures with the kit's
-five fixed-seed mismatch samples (DAC bench, ``signoff sim`` on commit f763b3c,
-schematic, output held at 0.7 V):
+five fixed-seed mismatch samples (DAC bench of the ``.ci/run`` rehearsal on a
+fresh clone of commit c77eef0, schematic, output held at 0.7 V):
 
 .. list-table::
    :header-rows: 1
@@ -144,19 +144,19 @@ schematic, output held at 0.7 V):
      - 334.0 to 436.4
      - 1.032
      - 0.970
-     - 5.01
+     - 4.93
    * - slow
      - 131.7 to 164.6
      - 264.0 to 341.6
      - 1.030
      - 0.972
-     - 4.71
+     - 4.63
    * - fast
      - 201.7 to 257.5
      - 403.2 to 534.6
      - 1.035
      - 0.967
-     - 5.24
+     - 5.15
 
 The rows hold the largest tracking step within 1.2 LSB and the smallest above
 0.8 LSB over the five samples at every corner. Every off switch leaks well under
@@ -173,11 +173,15 @@ skewed by the flow's bounds and reads the ring's phase step against a
 reference that holds the old frequency up to the event and the new one after
 it. A tracking step reads under 0.3 ps at every corner. The re-centring reads
 25.1, 19.3 and 24.8 ps at tt, slow and fast against the 10 ps of the row
-``dac_recentre_phase`` (``signoff sim`` on commit 450e6d9, extracted ring,
-other blocks schematic), because the coarse lines' own spread is 94.7 ps at the
+``dac_recentre_phase`` (the same rehearsal, extracted ring, other blocks
+schematic), because the coarse lines' own spread is 94.7 ps at the
 slow Liberty corner and the phase step grows by about 0.2 ps for every ps of
-it. The row stays open in ``signoff/pending``; it needs about 30 ps among the
-coarse lines, or a unary coarse part.
+it. The row stays open in ``signoff/pending``; it needs about 35 ps among the
+coarse lines, or a unary coarse part. The same carry holds the samples'
+largest coarse step error (sample 2), whose slow walk the model reads as a
+divided-edge excursion of 66.6, 54.7 and 76.7 ps at tt, slow and fast (model
+bench of the same rehearsal). Added at fast, the two would reach about
+101 ps against the lock window's 100 ps (estimate, not simulated together).
 
 Testbenches
 -----------

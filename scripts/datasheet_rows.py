@@ -38,6 +38,8 @@ NO_NETLIST = {
     "flow.setup_slack_ns": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
     "flow.hold_slack_ns": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
     "flow.power_lock_1v8_mw": "routed logic with the flow's extracted parasitics and its simulated activity in lock",
+    "flow.dac_skew_ps": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
+    "flow.dac_coarse_skew_ps": "routed logic with the flow's extracted parasitics, ss_100C_1v60 and ff_n40C_1v95",
 }
 CELL_LINE = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
 ANNOTATION = re.compile(r"^#\s+(\w+): (.+)$")

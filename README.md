@@ -97,6 +97,20 @@ The drawn ring is 45.67 by 61.03 um, and each stage node carries about 21 fF of 
 
 The temperature bench of the same run calibrates at one temperature extreme and holds the band: the code for 1.2 GHz at the other extreme lies 44.6 %, 23.7 %, 39.5 % of the DAC span inside its range at tt, slow and fast, against 10 %. At a fixed band and code the ring moves by 2.4 %, 5.6 %, 2.0 % at tt, slow and fast from -40 to 125 °C (`ring_drift` bench, stretch 6 %). The stacked control diode's share rises about 4 % more than a single device's from -40 to 125 °C, and the bias's temperature shares were not set again for it, so the slow corner's hold fell from 43 to 24 % and its drift rose from 3.9 to 5.6 %. The count deck reads 0.025 MHz between counts at 20 ns and 1.35 us (`ring_settle`, tt). These are extracted-ring figures. The divider deck runs the three whole chains (output buffer, div2, div2 and div456 at N = 16, 20 and 24) from three 120° sines at 22 frequencies from 0.35 to 2.6 GHz, and every chain divides correctly at every frequency at tt, slow and fast and at the temperature extremes of slow and fast, against each corner's span from the ring's lowest frequency to its highest plus 20 % (`dividers` deck, `signoff sim` runs on commit bacf7d6, and the same at tt, slow and fast in the rehearsal on commit 15f2e99, schematic; Dividers document). The bias starts from a 0 V supply ramp, holds 6.6 to 16.6 uA per unit at every corner and at both temperature extremes, and settles within 1.7 us. After a supply dip to 1.0 V and after 10 us at 0 V it restarts with the full filter bypass, and the ring is at most 0.13 MHz off its final frequency when band search would start (bias bench, same rehearsal; Bias document). Its `vbt` line is filtered to a 22 kHz corner for the noise of the mirrors behind it. The v2i's gain rises 7.6 % a code on average, 16.5 to 158 uA/V at tt, twice the release before for the halved ring gain, and the chain bench reads the mixer's 100 MHz ripple 56.1, 47.9, 36.8 dB down at the v2i at tt, slow and fast, and a lag of 15.9, 20.4, 12.5 degrees at 2.2 MHz (schematic, same rehearsal). The divide-by-4/5/6 is made of static flip-flops with hold delays and each divide-by-2 is fed back from its output inverter, so no flip-flop's input changes before its own evaluation of the same edge has finished: the div456 bench's race margin, read at a 5 ps step at the top of each corner's span with the top's own `cnt_clk` driver, is 90.7, 128.5 and 59.9 ps at tt, slow and fast (Dividers document). The reference buffer drives the integrate-and-dump, the comparator and the logic from a clock output of its own (`refc`), so the mixer's two reference gates carry equal loads, with 0.9 to 4.9 ps of skew between `refo` and `refo_b` at the corners and crossings (Reference buffer document), and `detector_zero` reads 0.0, 0.0, 12.5 ps at tt, slow and fast (detector bench, same rehearsal).
 
+### Integral DAC (schematic; model)
+
+The integral DAC is a coarse part of 32-LSB steps and 64 one-LSB tracking cells that the logic switches as a thermometer code and re-centres by 32 when the tracking code leaves 8 to 56, so every step of the locked loop switches one cell (`doc/oscillator.rst`, section DAC). Run: the `dac`, `dac_ring`, `model` and `flow` benches of the `.ci/run` rehearsal on a fresh clone of commit c77eef0, the DAC bench with the kit's five fixed-seed mismatch samples.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| largest / smallest tracking step over five samples | 1.032 / 0.970 LSB | 1.030 / 0.972 LSB | 1.035 / 0.967 LSB | 1.2 / 0.8 LSB |
+| largest re-centring error over five samples | 4.93 LSB | 4.63 LSB | 5.15 LSB | printed |
+| model on the worst tracking sample: jitter (estimate), peaking, limit cycle | 7.43 ps, 0.56 dB, 0.97 ps | 6.60 ps, 0.58 dB, 0.80 ps | 8.74 ps, 0.63 dB, 0.90 ps | 12 ps, 1.5 dB |
+| model: divided-edge excursion at the largest re-centring error, lock lost | 66.6 ps, no | 54.7 ps, no | 76.7 ps, no | 100 ps, no |
+| ring phase at one tracking step / at the re-centring across coarse 31 to 32 (extracted ring) | 0.21 / 25.1 ps | 0.28 / 19.3 ps | 0.15 / 24.8 ps | 1 / 10 ps |
+
+The re-centring across the largest carry misses its 10 ps because the coarse lines' own spread in the routed logic is 94.7 ps at ss_100C_1v60 (all 140 lines 175.1 ps); it stands in `signoff/pending` with its three attempts. On the same five samples the binary DAC it replaces read a largest DNL of 5.4 to 44 LSB, four of them not monotonic, and the model gave 25.6 ps of limit cycle and 5.26 dB of peaking across its worst carry (`doc/failures.rst`). The logic's 140 line flip-flops raised its power in lock to 2.00 mW from 1.31 mW (flow bench, simulated activity).
+
 ### Logic
 
 The `logic` bench of the `.ci/run` rehearsal on commit 1cf6614 (RTL in Icarus under cocotb around the model on the committed fits) runs its cases on the slow, typical and fast fits: cold starts at N = 16, 20 and 24, unreachable targets, the track state, DAC presets through every bit boundary, band boundaries, polarity and count width, and loss of lock with recovery. Every case passes, and the Icarus reset test reads no unknown output after reset. `make lint` runs Verilator on both tops and a Yosys `read_slang` and `synth` pass. The sequencer's calibration registers, divider and gain search run on a clock gated by a `sky130_fd_sc_hd__dlclkp` cell, which stops in lock. The flow bench (`make flow`) takes the logic through the stock OpenROAD flow on sky130hd with both Liberty corners repaired, and times the routed block once per corner (ss_100C_1v60 and ff_n40C_1v95) with a 5 % derate: 0 violations after detailed routing, worst setup slack 0.116 ns at the slow corner and worst hold slack 0.102 ns at the fast corner, 3954 cells in 34,687 um². It then simulates its own routed netlist in Icarus under the logic bench's harness through a calibration and 1000 cycles of lock, checks it against the RTL on every cycle, and reads its power with that activity: 1.03 and 1.50 mW in lock and 1.50 and 2.20 mW in calibration at the slow and fast Liberty corners, 1.31 mW in lock at 1.8 V (same rehearsal; Logic document, section Power from activity). With the loop run's 7.80 mW at tt the IP draws about 9.1 mW in lock, against the 15 mW that leave 1 mW of the 16 for the ring's regulator and the DAC's registers. The accumulator's last step is 1/64 LSB on 7 fraction bits (Logic document). The three planted faults of the main configuration (the twin-T's shunt unit, the band search keeping the farther band, the mixer's trim cells doubled) are each caught in the same rehearsal (the twin-T's only just: `prop_ripple` at fast reads -33.91 dB under the fault against -34 dB, and -36.79 dB without it), and the ring's configuration catches its two by LVS there (a missing via between a hold pair and its stage node in the layout script, and a hold device tied to the wrong stage in the schematic alone).
@@ -105,7 +119,9 @@ The `logic` bench of the `.ci/run` rehearsal on commit 1cf6614 (RTL in Icarus un
 
 Every figure not yet met and every part not yet built stands in `signoff/pending` with its reason. In short: `make corners` not yet rerun whole, nor at all since the ring and its neighbours were scaled for noise; the model and the loop at the four crossings; the reference input's duty and edge range; a supply dip that ends above the bias's trip level, which still leaves the ring off frequency if calibration restarts then. Every binding row of the specification is met at the three corners. `make whole-loop` has no figures on this release (it ran out of memory, Loop benches document), the bias's temperature shares were not set again for the stacked control diode, and the supply-ripple stretch row waits for the ring's regulator.
 
-The rehearsal on commit 1cf6614 (`.ci/run` on a fresh clone beside a copy of the shared documents, empty HOME, on this 8-core machine; load average 2.16 at its start, left from the runs before it, and 5.25 at its end, with only the plots of this document drawn beside it) ended green in 2140 s (35.7 minutes): 373 tests passed with the one listed miss, `SIGNOFF PASS mixlock` with all 57 spec rows met in 1837 s and the three planted faults caught in 244 s, and `SIGNOFF PASS ring` with its two faults caught. The loop benches took 17 to 23 minutes a corner, against 13 to 16 in the release before, and the fit transients run on the default solver again. An earlier rehearsal on commit 7a8991f, with the v2i's halved degeneration resistors, missed `v2i_step_low` at slow and -40 °C and did not catch the twin-T fault (-34.02 dB under the fault); it ran beside three whole-loop runs and took 64.6 minutes.
+The rehearsal on commit c77eef0 (`.ci/run` on a fresh clone beside a copy of the shared documents, empty HOME, on this 8-core machine, idle at its start with a load average of 0.16) ended with exit 0 in 3129 s (52.2 minutes), over the 50 minutes that CI must stay under: 487 tests passed, `SIGNOFF OPEN mixlock` with 66 of 67 spec rows met in 2725 s and the open row `dac_recentre_phase` on the pending list, the three planted faults caught in 269 s, and `SIGNOFF PASS ring`. The loop benches took 28 to 33 minutes a corner, against 17 to 23 before, since the settling run grew from 174 to 335 s and the transistor run from 1052 to 1220 s at tt with the split DAC's 217 devices and 140 lines, and the new DAC-and-ring deck (6 minutes a corner) and the DAC's mismatch samples started last. The wall time stands in `signoff/pending` as `ci_wall_time`.
+
+The rehearsal before, on commit 1cf6614 (`.ci/run` on a fresh clone beside a copy of the shared documents, empty HOME, on this 8-core machine; load average 2.16 at its start, left from the runs before it, and 5.25 at its end, with only the plots of this document drawn beside it) ended green in 2140 s (35.7 minutes): 373 tests passed with the one listed miss, `SIGNOFF PASS mixlock` with all 57 spec rows met in 1837 s and the three planted faults caught in 244 s, and `SIGNOFF PASS ring` with its two faults caught. The loop benches took 17 to 23 minutes a corner, against 13 to 16 in the release before, and the fit transients run on the default solver again. An earlier rehearsal on commit 7a8991f, with the v2i's halved degeneration resistors, missed `v2i_step_low` at slow and -40 °C and did not catch the twin-T fault (-34.02 dB under the fault); it ran beside three whole-loop runs and took 64.6 minutes.
 
 ## Running it
 
