@@ -190,21 +190,21 @@ def worst_index(values):
     return int(np.argmax(np.abs(values)))
 
 
-def worst_seed(tables):
-    """Seed whose largest tracking step, in its own mean cells, is largest."""
+def _worst_of(tables, measure):
     if not tables:
         raise FitError("worst of no seeds")
     seeds = sorted(tables)
-    return seeds[int(np.argmax([tables[seed].largest_step_lsb() for seed in seeds]))]
+    return seeds[int(np.argmax([measure(tables[seed]) for seed in seeds]))]
+
+
+def worst_seed(tables):
+    """Seed whose largest tracking step, in its own mean cells, is largest."""
+    return _worst_of(tables, lambda table: table.largest_step_lsb())
 
 
 def worst_recentring_seed(tables):
     """Seed whose worst re-centring steps the current furthest from one LSB."""
-    if not tables:
-        raise FitError("worst of no seeds")
-    seeds = sorted(tables)
-    errors = [np.max(np.abs(tables[seed].recentring_error_lsb())) for seed in seeds]
-    return seeds[int(np.argmax(errors))]
+    return _worst_of(tables, lambda table: np.max(np.abs(table.recentring_error_lsb())))
 
 
 # field readers
